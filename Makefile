@@ -9,8 +9,26 @@ BUILD := build
 all: cosim
 
 # ---- the integral filter as a d_cosim shared library (Verilator through ngspice's vlnggen)
+# vlnggen names its library and work folder after the first source that ends in .v, so the
+# wrapper enters through a link of that name; the library is build/cosim/idl_integral_cosim.so.
+# It is rebuilt only when a source is newer than it. No -march flags (vlnggen passes -fpic only).
+COSIM_DIR := $(BUILD)/cosim
+COSIM_TOP := idl_integral_cosim
+COSIM_SRC := rtl/idl_integral_cosim.sv rtl/idl_integral.sv
+COSIM_LIB := $(COSIM_DIR)/$(COSIM_TOP).so
+
 cosim:
-	@echo "cosim: not built yet" && false
+	@mkdir -p $(COSIM_DIR)
+	@if [ -f $(COSIM_LIB) ] && [ -z "$$(find $(COSIM_SRC) -newer $(COSIM_LIB))" ]; then \
+	  echo "cosim: $(COSIM_LIB) is up to date"; \
+	else \
+	  rm -f $(COSIM_LIB) && \
+	  ln -sfn $(abspath rtl/$(COSIM_TOP).sv) $(COSIM_DIR)/$(COSIM_TOP).v && \
+	  ( cd $(COSIM_DIR) && ngspice -- vlnggen --top-module $(COSIM_TOP) -Wall \
+	      $(COSIM_TOP).v $(abspath rtl/idl_integral.sv) ) </dev/null >$(COSIM_DIR)/vlnggen.log 2>&1; \
+	  if [ -f $(COSIM_LIB) ]; then echo "cosim: built $(COSIM_LIB)"; \
+	  else tail -n 30 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen failed, log in $(COSIM_DIR)/vlnggen.log"; exit 1; fi; \
+	fi
 
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim

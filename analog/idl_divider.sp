@@ -1,0 +1,23 @@
+* idl_divider: the feedback divider, a chain of four 2/3 cells (the first in TSPC).
+* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 24 used). ck is the buffer's divider tap; div is the
+* last cell's output, the divided clock that the PFD and the TDC take: it rises once per N input
+* cycles and is high for about N/2 input cycles when p3 = 0 and about N/3 when p3 = 1 (the last cell
+* divides by 3 then).
+* Parent: instances of the leaves idl_div23_tspc and idl_div23 and the local wire loads only.
+.subckt idl_divider VDD VSS ck p0 p1 p2 p3 div
+* cell 0: input clock up to 7 GHz, TSPC; its modout feeds nothing (the first cell of the chain)
+X0 VDD VSS ck p0 mod1 mod0 o0 idl_div23_tspc
+* cells 1 to 3: static CMOS, input clocks up to 3.5, 1.75 and 0.9 GHz
+X1 VDD VSS o0 p1 mod2 mod1 o1 idl_div23
+X2 VDD VSS o1 p2 mod3 mod2 o2 idl_div23
+* the last cell's modin is tied high: it asks to swallow once in every one of its output cycles
+X3 VDD VSS o2 p3 VDD mod3 div idl_div23
+* local wire loads
+Cw_o0 o0 VSS {cwire*cscale}
+Cw_o1 o1 VSS {cwire*cscale}
+Cw_o2 o2 VSS {cwire*cscale}
+Cw_mod0 mod0 VSS {cwire*cscale}
+Cw_mod1 mod1 VSS {cwire*cscale}
+Cw_mod2 mod2 VSS {cwire*cscale}
+Cw_mod3 mod3 VSS {cwire*cscale}
+.ends idl_divider

@@ -1,0 +1,43 @@
+* idl_tdc_cp: the delta-sigma TDC's charge-pump integrator.
+* Driven by the non-overlap pulses only (design review R2): UP sources Ip into vint for the width
+* of up, DN sinks Ip from vint for the width of dn, so a source's mismatch scales only the short
+* pulse and 2% costs about tau x 1% = 0.4 ps. Current steering: each source runs all the time and
+* is switched between vint and vcm, so its drain stays near vcm and no charge is dumped into vint
+* when it is switched (a source turned off would pull its drain to the rail and dump about
+* 0.1 fC, 5 ps of pulse, at every turn-on). vcm is the comparator's reference and the steered
+* current's return; it is made outside this cell.
+* Ip = 20 uA: 4 fins from vbp/vbn at about 5 uA a fin. Cint = 30 fF: a pulse of tau = 40 ps moves
+* vint 27 mV (the comparator decides 5 mV), and the largest step inside +-tau (2 tau = 80 ps)
+* 53 mV, so vint stays within about 60 mV of vcm while |e| < tau (swing limit 150 mV).
+.subckt idl_tdc_cp VDD VSS up dn vbp vbn vint vcm
+* Sources: the bias block's unit devices (1 fin, l = 20n) mirrored four times.
+Npsrc xp vbp VDD VDD pmos_lvt nfin=4 l=20n $ UP source, 4 x 5 uA = 20 uA
+Nnsrc xn vbn VSS VSS nmos_lvt nfin=4 l=20n $ DN sink, 4 x 5 uA = 20 uA
+* Switch drivers and steering switches. Each side's vcm switch is driven one inverter stage
+* before its vint switch: at the pulse's start the vcm switch opens one stage (about 5 ps) before
+* the vint switch closes, and the charge the source gathers on its drain meanwhile goes into vint
+* when it closes; at the end the vcm switch closes one stage before the vint switch opens. The
+* two sides thus add the same small extension to every pulse (it adds to tau, not to the zero).
+* UP: vcm switch from up itself, vint switch from upb (one stage).
+Nnu1 upb up VSS VSS nmos_lvt nfin=2 l=20n $ UP driver; N/P fins trimmed so UP and DN charge match
+Npu1 upb up VDD VDD pmos_lvt nfin=2 l=20n $ equal fins
+* DN: vcm switch from dnb (one stage), vint switch from dnd (two stages).
+Nnd1 dnb dn VSS VSS nmos_lvt nfin=2 l=20n $ DN driver, first stage
+Npd1 dnb dn VDD VDD pmos_lvt nfin=2 l=20n $ equal fins
+Nnd2 dnd dnb VSS VSS nmos_lvt nfin=2 l=20n $ DN driver, second stage
+Npd2 dnd dnb VDD VDD pmos_lvt nfin=2 l=20n $ equal fins
+* Switches: 2 fins; with vint and vcm near VDD/2 each has about 0.35 V of gate drive.
+Npsw1 xp upb vint VDD pmos_lvt nfin=2 l=20n $ UP into vint while up is high
+Npsw2 xp up vcm VDD pmos_lvt nfin=2 l=20n $ UP into vcm while up is low
+Nnsw1 xn dnd vint VSS nmos_lvt nfin=2 l=20n $ DN from vint while dn is high
+Nnsw2 xn dnb vcm VSS nmos_lvt nfin=2 l=20n $ DN from vcm while dn is low
+* Dummy: dn sees the same gate load as up (which also drives Npsw2), so the gate's two NOR3 match.
+Npdum vcm dn vcm VDD pmos_lvt nfin=2 l=20n $ copy of Npsw2's gate, source and drain on vcm
+* Integrating capacitor.
+Cint vint VSS {30f*cscale} $ 27 mV for a 40 ps pulse of 20 uA
+Cw_xp xp VSS {cwire*cscale}
+Cw_xn xn VSS {cwire*cscale}
+Cw_upb upb VSS {cwire*cscale}
+Cw_dnb dnb VSS {cwire*cscale}
+Cw_dnd dnd VSS {cwire*cscale}
+.ends idl_tdc_cp

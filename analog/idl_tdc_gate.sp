@@ -1,0 +1,149 @@
+* idl_tdc_gate: the delta-sigma TDC's timing generator (mask, AND gating, comparator clock).
+* Timed from the rising edges alone (design review R1 and the plan's second review, case 1):
+* each channel's rising edge sets a static edge-triggered flop (q1 for c1a, q2 for c2a); the mask
+* is q1 | q2, open from the earlier rising edge; rst = q1 & q2 through a delay of about 100 ps
+* clears both flops after the later edge, whatever the clocks' levels then. The pulses are the
+* non-overlap of the two flops, up = q1.!q2 and dn = q2.!q1 (gated off by rst so that the two
+* flops' reset does not glitch them), so each is as wide as the edge difference whatever the
+* clocks' high times. cmpclk = !(q1 | q2): it rises once both flops are cleared (the pulses have
+* ended and the pump has settled) and falls at the next cycle's earlier edge, so the comparator
+* decides once a reference cycle, about 120 ps after the later edge, and holds through the rest.
+*
+* Each flop (D tied high): an arming latch m, set while the clock is low and rst is low, cleared by
+* rst; and the output latch q, set by clk & m, cleared by rst. Both latches are cross-coupled NOR2
+* pairs: static, so a flop holds for the whole 4 ns cycle (a dynamic node would droop by leakage).
+* All NOR2 are 2/2 fins except where noted; the NOR's series PMOS pair makes its rise about as fast
+* as the single NMOS falls with equal fins at this size and load.
+.subckt idl_tdc_gate VDD VSS c1a c2a up dn cmpclk
+* ---------------- channel 1 (c1a -> q1) ----------------
+Nn1ck c1b c1a VSS VSS nmos_lvt nfin=2 l=20n $ clock inverter, same in both channels
+Np1ck c1b c1a VDD VDD pmos_lvt nfin=2 l=20n $ equal fins: the edge into s2 is the measured one
+* s1 = NOR(c1a, rst): arming request (clock low, not in reset)
+Nn1sa s1 c1a VSS VSS nmos_lvt nfin=1 l=20n $ arming is not timing-critical: minimum size
+Nn1sb s1 rst VSS VSS nmos_lvt nfin=1 l=20n $ minimum
+Np1sa s1p c1a VDD VDD pmos_lvt nfin=1 l=20n $ minimum
+Np1sb s1 rst s1p VDD pmos_lvt nfin=1 l=20n $ minimum
+* arming latch: m1 = NOR(rst, m1b), m1b = NOR(s1, m1)
+Nn1ma m1 rst VSS VSS nmos_lvt nfin=1 l=20n $ minimum: settles within the cycle
+Nn1mb m1 m1b VSS VSS nmos_lvt nfin=1 l=20n $ minimum
+Np1ma m1p rst VDD VDD pmos_lvt nfin=1 l=20n $ minimum
+Np1mb m1 m1b m1p VDD pmos_lvt nfin=1 l=20n $ minimum
+Nn1na m1b s1 VSS VSS nmos_lvt nfin=1 l=20n $ minimum
+Nn1nb m1b m1 VSS VSS nmos_lvt nfin=1 l=20n $ minimum
+Np1na m1bp s1 VDD VDD pmos_lvt nfin=1 l=20n $ minimum
+Np1nb m1b m1 m1bp VDD pmos_lvt nfin=1 l=20n $ minimum
+* set = NOR(c1b, m1b) = c1a & m1: the timing path
+Nn1ta t1 c1b VSS VSS nmos_lvt nfin=2 l=20n $ timing path: 2 fins
+Nn1tb t1 m1b VSS VSS nmos_lvt nfin=2 l=20n $ 2 fins
+Np1tb t1p m1b VDD VDD pmos_lvt nfin=2 l=20n $ static input at the rail, so the clock input's
+Np1ta t1 c1b t1p VDD pmos_lvt nfin=2 l=20n $ device is next to the output: the faster rise
+* output latch: q1b = NOR(t1, q1), q1 = NOR(rst, q1b)
+Nn1qa q1b t1 VSS VSS nmos_lvt nfin=2 l=20n $ timing path: 2 fins
+Nn1qb q1b q1 VSS VSS nmos_lvt nfin=2 l=20n $ 2 fins
+Np1qb q1bp q1 VDD VDD pmos_lvt nfin=2 l=20n $ 2 fins
+Np1qa q1b t1 q1bp VDD pmos_lvt nfin=2 l=20n $ 2 fins
+Nn1ra q1 rst VSS VSS nmos_lvt nfin=2 l=20n $ q drives only its latch and one NOR3: kept light
+Nn1rb q1 q1b VSS VSS nmos_lvt nfin=2 l=20n $ 2 fins
+Np1ra q1p rst VDD VDD pmos_lvt nfin=4 l=20n $ rst is low while q1 rises: rail side; 4 fins: q1 ends dn
+Np1rb q1 q1b q1p VDD pmos_lvt nfin=4 l=20n $ timing input next to the output; 4 fins: fast rise
+* ---------------- channel 2 (c2a -> q2), identical ----------------
+Nn2ck c2b c2a VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Np2ck c2b c2a VDD VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Nn2sa s2 c2a VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Nn2sb s2 rst VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Np2sa s2p c2a VDD VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Np2sb s2 rst s2p VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Nn2ma m2 rst VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Nn2mb m2 m2b VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Np2ma m2p rst VDD VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Np2mb m2 m2b m2p VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Nn2na m2b s2 VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Nn2nb m2b m2 VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Np2na m2bp s2 VDD VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Np2nb m2b m2 m2bp VDD pmos_lvt nfin=1 l=20n $ as channel 1
+Nn2ta t2 c2b VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Nn2tb t2 m2b VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Np2tb t2p m2b VDD VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Np2ta t2 c2b t2p VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Nn2qa q2b t2 VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Nn2qb q2b q2 VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Np2qb q2bp q2 VDD VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Np2qa q2b t2 q2bp VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Nn2ra q2 rst VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Nn2rb q2 q2b VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Np2ra q2p rst VDD VDD pmos_lvt nfin=4 l=20n $ as channel 1
+Np2rb q2 q2b q2p VDD pmos_lvt nfin=4 l=20n $ as channel 1
+* ---------------- reset: rst = q1 & q2 = !(q1b | q2b), delayed about 100 ps ----------------
+* Taken from q1b and q2b (not q1, q2) so that q1 and q2, whose rise ends the pulses, stay light.
+Nnra ra q1b VSS VSS nmos_lvt nfin=1 l=20n $ NOR2, minimum: its delay is wanted
+Nnrb ra q2b VSS VSS nmos_lvt nfin=1 l=20n $ NOR2
+Npra rai q1b VDD VDD pmos_lvt nfin=1 l=20n $ NOR2
+Nprb ra q2b rai VDD pmos_lvt nfin=1 l=20n $ NOR2
+Cra ra VSS {2f*cscale} $ with Crb, sets the ~100 ps from the later edge to rst
+Nnrc rb ra VSS VSS nmos_lvt nfin=1 l=20n $ delay stage into Crb
+Nprc rb ra VDD VDD pmos_lvt nfin=1 l=20n $ delay stage
+Crb rb VSS {2f*cscale} $ see Cra
+Nnre rst rb VSS VSS nmos_lvt nfin=3 l=20n $ drives ten gates (about 1 fF) with a sharp edge
+Npre rst rb VDD VDD pmos_lvt nfin=3 l=20n $ matches
+* ---------------- pulses: up = q1.!q2.!rst, dn = q2.!q1.!rst (NOR3 of q1b, q2, rst) ----------------
+* The rising edge of up comes from q1b falling (NOR3 pull-up, three PMOS in series); its falling
+* edge from q2 rising one latch stage later (NOR3 pull-down, one NMOS). The PMOS are sized so that
+* the slow series rise equals the extra stage plus the fast fall: the pulse then has the width of
+* the edge difference (the gate bench measures the error).
+Nnua up q1b VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from q1b (its falling edge ends nothing)
+Nnub up q2 VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from q2: ends the pulse
+Nnuc up rst VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from rst: holds up low during reset
+Npuc upp1 rst VDD VDD pmos_lvt nfin=1 l=20n $ rst is low by then: rail side
+Npub upp2 q2 upp1 VDD pmos_lvt nfin=1 l=20n $ series PMOS: sized for the width match
+Npua up q1b upp2 VDD pmos_lvt nfin=1 l=20n $ starts the pulse: next to the output
+Nnda dn q2b VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
+Nndb dn q1 VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
+Nndc dn rst VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
+Npdc dnp1 rst VDD VDD pmos_lvt nfin=1 l=20n $ mirror of up
+Npdb dnp2 q1 dnp1 VDD pmos_lvt nfin=1 l=20n $ mirror of up
+Npda dn q2b dnp2 VDD pmos_lvt nfin=1 l=20n $ mirror of up
+* ---------------- comparator clock: cmpclk = !(q1 | q2) = q1b & q2b ----------------
+Nnca cka q1b ncka VSS nmos_lvt nfin=1 l=20n $ NAND2 from q1b, q2b (keeps q1, q2 light), minimum
+Nncb ncka q2b VSS VSS nmos_lvt nfin=1 l=20n $ NAND2
+Npca cka q1b VDD VDD pmos_lvt nfin=1 l=20n $ NAND2
+Npcb cka q2b VDD VDD pmos_lvt nfin=1 l=20n $ NAND2
+Nncc cmpclk cka VSS VSS nmos_lvt nfin=2 l=20n $ drives the StrongARM's clock (about 1 fF)
+Npcc cmpclk cka VDD VDD pmos_lvt nfin=2 l=20n $ matches
+* ---------------- local wire loads ----------------
+Cw_c1b c1b VSS {cwire*cscale}
+Cw_s1 s1 VSS {cwire*cscale}
+Cw_s1p s1p VSS {cwire*cscale}
+Cw_m1 m1 VSS {cwire*cscale}
+Cw_m1p m1p VSS {cwire*cscale}
+Cw_m1b m1b VSS {cwire*cscale}
+Cw_m1bp m1bp VSS {cwire*cscale}
+Cw_t1 t1 VSS {cwire*cscale}
+Cw_t1p t1p VSS {cwire*cscale}
+Cw_q1 q1 VSS {cwire*cscale}
+Cw_q1p q1p VSS {cwire*cscale}
+Cw_q1b q1b VSS {cwire*cscale}
+Cw_q1bp q1bp VSS {cwire*cscale}
+Cw_c2b c2b VSS {cwire*cscale}
+Cw_s2 s2 VSS {cwire*cscale}
+Cw_s2p s2p VSS {cwire*cscale}
+Cw_m2 m2 VSS {cwire*cscale}
+Cw_m2p m2p VSS {cwire*cscale}
+Cw_m2b m2b VSS {cwire*cscale}
+Cw_m2bp m2bp VSS {cwire*cscale}
+Cw_t2 t2 VSS {cwire*cscale}
+Cw_t2p t2p VSS {cwire*cscale}
+Cw_q2 q2 VSS {cwire*cscale}
+Cw_q2p q2p VSS {cwire*cscale}
+Cw_q2b q2b VSS {cwire*cscale}
+Cw_q2bp q2bp VSS {cwire*cscale}
+Cw_ra ra VSS {cwire*cscale}
+Cw_rai rai VSS {cwire*cscale}
+Cw_rb rb VSS {cwire*cscale}
+Cw_rst rst VSS {cwire*cscale}
+Cw_upp1 upp1 VSS {cwire*cscale}
+Cw_upp2 upp2 VSS {cwire*cscale}
+Cw_dnp1 dnp1 VSS {cwire*cscale}
+Cw_dnp2 dnp2 VSS {cwire*cscale}
+Cw_cka cka VSS {cwire*cscale}
+Cw_ncka ncka VSS {cwire*cscale}
+.ends idl_tdc_gate

@@ -1,0 +1,110 @@
+"""Block fits that the loop bench needs at its corner, each from a short simulation of the block:
+the proportional pump's current at each kp (idl_pump biased by idl_bias) and the TDC's delay tau
+(idl_tdc_delay between two idl_mux2, against one idl_mux2 alone, as the TDC's two paths are).
+
+Functions take the corner's header and netlist files (signoff's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST) and a work folder, and raise RuntimeError when a run fails or stops early.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+
+def _run(work, name, text, end=None):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error", log, re.M):
+        raise RuntimeError(f"ngspice failed on {name}; see {work / name}.log")
+    if end is not None:
+        reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
+        if not reached or float(reached[-1]) < end * (1 - 1e-6):
+            raise RuntimeError(f"ngspice did not reach {end:g} s on {name}; see {work / name}.log")
+    return log
+
+
+def _value(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise RuntimeError(f"no value of {name} in the log")
+    return float(found[-1])
+
+
+def pump_currents(header, netlist, work, vr):
+    """Ip (A) for kp = 0..3: the mean of the UP current (UP on) and the DN current (DN on), with vr
+    held at the ring's fitted voltage and the gate biases from idl_bias at iref = 10 uA."""
+    out = []
+    for kp in range(4):
+        k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
+        text = f"""* pump current at kp = {kp}
+.include "{header}"
+.include "{netlist}"
+VDD VDD 0 {{vdd}}
+Iiref VDD iref 10u
+Xbias VDD 0 iref vrb vbp vbn idl_bias
+Vrb vrb 0 {vr}
+Vvr vr 0 {vr}
+Vup up 0 {{vdd}}
+Vdnb dnb 0 {{vdd}}
+Vk0 kp0 0 {{{k0}}}
+Vk1 kp1 0 {{{k1}}}
+Xpump VDD 0 up dnb vbp vbn kp0 kp1 vr idl_pump
+.control
+set num_threads=1
+op
+let iup = -i(Vvr)
+print iup
+alter Vup dc=0
+alter Vdnb dc=0
+op
+let idn = i(Vvr)
+print idn
+.endc
+.end
+"""
+        log = _run(work, f"pump_kp{kp}", text)
+        out.append(0.5 * (abs(_value(log, "iup")) + abs(_value(log, "idn"))))
+    return out
+
+
+def _vdd(header):
+    found = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text())
+    if not found:
+        raise RuntimeError(f"{header} sets no vdd")
+    return float(found[-1])
+
+
+def tdc_tau(header, netlist, work):
+    """tau (s): rising edge through mux, delay and mux, less the edge through one mux."""
+    end = 2e-9
+    half = _vdd(header) / 2
+    text = f"""* tau of the TDC's delay path
+.include "{header}"
+.include "{netlist}"
+VDD VDD 0 {{vdd}}
+Vin ins 0 pulse(0 {{vdd}} 200p 15p 15p 800p 2n)
+Rin ins in 200
+Xm1 VDD 0 in 0 0 m1 idl_mux2
+Xd VDD 0 m1 d idl_tdc_delay
+Xm2 VDD 0 d 0 0 out idl_mux2
+Xm3 VDD 0 in 0 0 out2 idl_mux2
+Xl1 VDD 0 out 0 0 l1 idl_mux2
+Xl2 VDD 0 out2 0 0 l2 idl_mux2
+.tran 0.2p {end} 0 1p
+.control
+set num_threads=1
+run
+meas tran reached_end find time at={end}
+meas tran tdelayed trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
+meas tran tdirect trig v(in) val={half} rise=1 targ v(out2) val={half} rise=1
+let tau = tdelayed - tdirect
+print tau
+.endc
+.end
+"""
+    log = _run(work, "tau", text, end)
+    return _value(log, "tau")
