@@ -11,8 +11,9 @@
 Nnd iref iref VSS VSS nmos_lvt nfin=2 l=20n $ 10 uA / 2 fins = 5 uA per fin
 * NMOS mirror, 6 fins: 3 x iref = 30 uA into the PMOS diode.
 Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode
-* PMOS diode, 10 fins: 3 uA per fin, Vsg about 0.32 V; vdssat of a unit is then about 0.14 V, so I0 and
-* the DAC stay in saturation down to VDD - vr = 0.15 V (the slow corner's floor).
+* PMOS diode, 10 fins: 3 uA per fin, Vsg about 0.33 V, low so that the I0 source's vdssat is only
+* 0.14 V: with VDD - vr >= 0.15 V (the slow corner's floor) it stays near saturation. The tune bench
+* at tt measured 0.078 V of margin (VDD - peak vr - vdssat); the slow corner is still to be run.
 Npd pd pd VDD VDD pmos_lvt nfin=10 l=20n $ 30 uA / 10 fins = 3 uA per fin
 Cw_pd pd VSS {cwire*cscale}
 * Gate filters: 100 kohm and 1 pF (1.6 MHz) keep the diodes' noise and the pumps' gate kicks off

@@ -5,8 +5,8 @@
 * feedback resistor Rf, so it slices the ring's waveform mid-swing whatever the gap VDD - vr.
 * out (clk_out) drives the kit's BUFx12f_ASAP7_75t_R plus 5 fF of wire; odiv is a separate tap
 * for the divider's first (TSPC) cell, so the divider's load does not skew clk_out.
-* Load on the ring node: Cc in series with the first stage's gate (about 0.3 fF, see the
-* divider run record in docs/runs/divider-tt.md).
+* Load on the ring node: Cc in series with the first stage's gate, 0.30 to 0.37 fF effective
+* (charge per rising edge over the swing, tt, 4 and 6.3 GHz; InuDriftLock: divider run at tt).
 .subckt idl_buf VDD VSS in out odiv
 * AC coupling: 2 fF against the first stage's ~0.3 fF gate keeps ~85% of the ring's swing at a.
 Cc in a {2f*cscale}

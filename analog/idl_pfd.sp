@@ -5,7 +5,7 @@
 * reset pulse (target <= 20 ps): long enough for the pump's switches to turn fully on, so the
 * net charge keeps its slope through e = 0 (no dead zone).
 * pen low holds both flops in reset (no pulses): the band search counts with the proportional
-* path off (design review finding R4).
+* path off ("InuDriftLock: design review of the plan", finding R4).
 * Outputs: up, dn (active high) and upb, dnb (their complements). The true outputs go through two
 * inverters and the complements through an always-on transmission gate and one inverter, so all
 * four leave the flop's output q with the same two-stage delay; the pump takes up and dnb.

@@ -6,7 +6,8 @@
 * override it: `Xpump ... idl_pump nu=6`). The PMOS sources run at the bias block's density
 * (gate vbp from idl_bias: about 3 uA a fin at l = 20n; through the switch's ~13 mV drop about
 * 2.4 uA a fin at vr = 0.50 V), so one unit is about 2.4 uA x nu and the nominal Ip is about
-* 20 x 2.4 uA x nu (nu = 8: about 390 uA at tt, measured: 338 uA at nu = 7).
+* 20 x 2.4 uA x nu (nu = 8: 386 uA measured at tt, DC, vr = 0.50 V). The charge per cycle near
+* e = 0 is about 2.5 times that current (see the run record): size the loop from the charge.
 *
 * Topology, and why:
 * - Switches sit on the source side (VDD - switch - source - vr, vr - sink - switch - VSS), so
@@ -16,7 +17,7 @@
 *   pump's notes and run record).
 * - VDD - vr is as small as 0.15 V at the slow corner, which leaves no room for a cascode on the
 *   PMOS side, and at l = 20n a PMOS source's current moves about 16% as its Vds goes from 0.3 to
-*   0.15 V (drain-induced barrier lowering). So the UP current is let follow vr and the DN
+*   0.15 V (drain-induced barrier lowering; measured at 5 uA a fin). So the UP current is let follow vr and the DN
 *   current is made to follow it: a replica branch (a PMOS source and sink with their switches
 *   held on, at 1/10 of the nominal size) and a five-transistor amplifier set the sinks' gate vgn
 *   so that the replica's PMOS and NMOS carry equal currents with the replica's middle node r
@@ -98,7 +99,8 @@ Nna2 vgn vr at VSS nmos_lvt nfin=2 l=20n $ as Nna1
 Npa3 ad ad VDD VDD pmos_lvt nfin=1 l=20n $ mirror load; its diode sits near 0.4 V, as vgn, so little systematic offset
 Npa4 vgn ad VDD VDD pmos_lvt nfin=1 l=20n $ as Npa3
 * Dominant pole on vgn: 500 fF against ~75 uS puts the loop's unity gain near 0.4 GHz, well under
-* the replica node's pole (~5 GHz), and holds vgn against the sinks' gate-drain kicks.
+* the replica node's pole (~5 GHz) (hand estimates; the loop's stability was not simulated), and
+* holds vgn against the sinks' gate-drain kicks.
 Cc vgn VSS {500f*cscale}
 *
 * ---- local wire loads

@@ -2,9 +2,10 @@
 * switched-capacitor band bank on each stage node. b_i = 1 switches capacitor i (weight 2^i) onto the
 * node: larger band code, slower ring. The ring is fed by current (bias I0 + DAC + pump) into vr, so vr
 * settles where the inverters carry that current and f is about I / (3 C vr): the band bank sets f by C.
-* Sizing at tt, 25 C, 2 mA: vr about 0.44 V, 3.0 GHz (band 31) to 7.5 GHz (band 0); the range is set
-* wide at tt so that ss 105 C (slower devices, cscale 1.15) still reaches 6.3 GHz and ff 0 C
-* (cscale 0.85) still reaches 3.8 GHz.
+* Measured by the tune bench at tt, 25 C (I0 1.84 mA, DAC 0 to 0.19 mA): 2.96 GHz (band 31, code 0)
+* to 7.44 GHz (band 0, code 1023), vr 0.43 to 0.44 V. The range is set wide at tt so that ss 105 C
+* (slower devices, cscale 1.15) can still reach 6.3 GHz and ff 0 C (cscale 0.85) 3.8 GHz: with an
+* ideal 1.9 to 2.1 mA, band 0 reached 6.73 GHz at ss 105 C and band 31 3.54 GHz at ff 0 C (by hand).
 .subckt idl_ring vr VSS b0 b1 b2 b3 b4 o1 o2 o3
 * Inverters: l=40n (twice the minimum) for lower flicker noise, which sets a ring's phase noise.
 * 420/630 fins: 2 mA flows at vr about 0.44 V at tt and 0.47 V at ss, so VDD - vr stays >= 0.19 V at
@@ -18,7 +19,8 @@ Nmp3 o3 o2 vr vr pmos_lvt nfin=630 l=40n $ stage 3 pull-up, see above
 Nmn3 o3 o2 VSS VSS nmos_lvt nfin=420 l=40n $ stage 3 pull-down, see above
 * Fixed load: with the inverters' own ~125 fF, 115 fF puts band 0 at 7.5 GHz at tt and 2.1 mA.
 * Band capacitors: unit 9 fF (x 31 = 279 fF) takes the node from ~240 fF to ~520 fF, band 31 at 3.0 GHz.
-* One band step is 2 to 4% of f; the DAC's span (about 7% of f) covers 1.8 steps or more.
+* One band step is 2 to 4% of f; the DAC's span (7 to 8% of f) leaves adjacent bands overlapping by
+* 44% or more of a band's span (tune bench, tt).
 * Switches: NMOS at the capacitor's bottom plate, gate at full VDD from the band code; 12 fins (lvt,
 * l=20n, about 700 ohm) per 9 fF unit keep R*C near 6 ps, so an on capacitor loads the node fully,
 * while the off switch adds only its small drain capacitance in series with the capacitor.
@@ -70,8 +72,9 @@ Cw_x33 x33 VSS {cwire*cscale}
 Cb34 o3 x34 {144f*cscale} $ band bit 4: 16 x 9 fF
 Ns34 x34 b4 VSS VSS nmos_lvt nfin=192 l=20n $ 16 x 12 fins, R*C about 6 ps
 Cw_x34 x34 VSS {cwire*cscale}
-* vr: a little explicit capacitance against the ring's own current ripple. With the ring's dynamic
-* resistance (about 60 ohm) and the devices' capacitance on vr, the time constant stays near 15 ps,
-* a small part of a 130 to 330 ps cycle, so the ring answers the pump's current pulses at once.
+* vr: a little explicit capacitance against the ring's own current ripple. The ring's dynamic
+* resistance dvr/dI is about 58 ohm (tune bench, tt); with this 50 fF and an estimated 100 fF of
+* device capacitance on vr the time constant is near 10 ps (an estimate, not a simulated step), a
+* small part of a 130 to 340 ps cycle, so the ring answers the pump's current pulses at once.
 Cvr vr VSS {50f*cscale}
 .ends idl_ring

@@ -28,7 +28,7 @@ Xor2 VDD VSS any1 VDD ref any idl_mux2
 Xsel VDD VSS bit sel any sel idl_mux2
 * vcm: a divider at VDD/2 (the comparator's reference and the steered current's return).
 * 2 x 100 kohm draws 3.5 uA; 500 fF holds vcm within about 3 mV while a pulse steers 20 uA for
-* up to 80 ps, and the divider restores it within the cycle (RC = 25 ns over many cycles).
+* up to 80 ps (RC = 25 ns: vcm follows only the average of the steered currents).
 Rvcm1 VDD vcm {100k*rscale}
 Rvcm2 vcm VSS {100k*rscale}
 Cvcm vcm VSS {500f*cscale}

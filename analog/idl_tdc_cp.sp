@@ -1,9 +1,9 @@
 * idl_tdc_cp: the delta-sigma TDC's charge-pump integrator.
 * Driven by the non-overlap pulses only (design review R2): UP sources Ip into vint for the width
 * of up, DN sinks Ip from vint for the width of dn, so a source's mismatch scales only the short
-* pulse and 2% costs about tau x 1% = 0.4 ps. Current steering: each source runs all the time and
+* pulse and 2% costs about tau x 1% = 0.4 ps (estimate). Current steering: each source runs all the time and
 * is switched between vint and vcm, so its drain stays near vcm and no charge is dumped into vint
-* when it is switched (a source turned off would pull its drain to the rail and dump about
+* when it is switched (a source turned off would pull its drain to the rail and dump, by estimate,
 * 0.1 fC, 5 ps of pulse, at every turn-on). vcm is the comparator's reference and the steered
 * current's return; it is made outside this cell.
 * Ip = 20 uA: 4 fins from vbp/vbn at about 5 uA a fin. Cint = 30 fF: a pulse of tau = 40 ps moves
@@ -32,7 +32,7 @@ Npsw2 xp up vcm VDD pmos_lvt nfin=2 l=20n $ UP into vcm while up is low
 Nnsw1 xn dnd vint VSS nmos_lvt nfin=2 l=20n $ DN from vint while dn is high
 Nnsw2 xn dnb vcm VSS nmos_lvt nfin=2 l=20n $ DN from vcm while dn is low
 * Dummy: dn sees the same gate load as up (which also drives Npsw2), so the gate's two NOR3 match.
-Npdum vcm dn vcm VDD pmos_lvt nfin=2 l=20n $ copy of Npsw2's gate, source and drain on vcm
+Npdum dumx dn vcm VDD pmos_lvt nfin=2 l=20n $ copy of Npsw2 (gate load on dn); its drain dumx goes nowhere
 * Integrating capacitor.
 Cint vint VSS {30f*cscale} $ 27 mV for a 40 ps pulse of 20 uA
 Cw_xp xp VSS {cwire*cscale}
@@ -40,4 +40,5 @@ Cw_xn xn VSS {cwire*cscale}
 Cw_upb upb VSS {cwire*cscale}
 Cw_dnb dnb VSS {cwire*cscale}
 Cw_dnd dnd VSS {cwire*cscale}
+Cw_dumx dumx VSS {cwire*cscale}
 .ends idl_tdc_cp

@@ -7,13 +7,11 @@
 * flops' reset does not glitch them), so each is as wide as the edge difference whatever the
 * clocks' high times. cmpclk = !(q1 | q2): it rises once both flops are cleared (the pulses have
 * ended and the pump has settled) and falls at the next cycle's earlier edge, so the comparator
-* decides once a reference cycle, about 120 ps after the later edge, and holds through the rest.
+* decides once a reference cycle, about 180 ps after the later edge, and holds through the rest.
 *
 * Each flop (D tied high): an arming latch m, set while the clock is low and rst is low, cleared by
 * rst; and the output latch q, set by clk & m, cleared by rst. Both latches are cross-coupled NOR2
 * pairs: static, so a flop holds for the whole 4 ns cycle (a dynamic node would droop by leakage).
-* All NOR2 are 2/2 fins except where noted; the NOR's series PMOS pair makes its rise about as fast
-* as the single NMOS falls with equal fins at this size and load.
 .subckt idl_tdc_gate VDD VSS c1a c2a up dn cmpclk
 * ---------------- channel 1 (c1a -> q1) ----------------
 Nn1ck c1b c1a VSS VSS nmos_lvt nfin=2 l=20n $ clock inverter, same in both channels
@@ -85,23 +83,34 @@ Nprc rb ra VDD VDD pmos_lvt nfin=1 l=20n $ delay stage
 Crb rb VSS {2f*cscale} $ see Cra
 Nnre rst rb VSS VSS nmos_lvt nfin=3 l=20n $ drives ten gates (about 1 fF) with a sharp edge
 Npre rst rb VDD VDD pmos_lvt nfin=3 l=20n $ matches
-* ---------------- pulses: up = q1.!q2.!rst, dn = q2.!q1.!rst (NOR3 of q1b, q2, rst) ----------------
-* The rising edge of up comes from q1b falling (NOR3 pull-up, three PMOS in series); its falling
-* edge from q2 rising one latch stage later (NOR3 pull-down, one NMOS). The PMOS are sized so that
-* the slow series rise equals the extra stage plus the fast fall: the pulse then has the width of
-* the edge difference (the gate bench measures the error).
-Nnua up q1b VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from q1b (its falling edge ends nothing)
+* ---------------- start-edge delay: q1d, q2d = q1b, q2b through two inverters ----------------
+* The pulse starts from q1b falling and ends from q2 rising, one latch stage later and through the
+* NOR3's fast pull-down instead of its slow series pull-up. Two inverters on the start edge match
+* that, so the NOR3 can be strong (sharp edges: a weak one lost up to 5 ps on 20 ps pulses).
+Nn1d1 q1x q1b VSS VSS nmos_lvt nfin=2 l=20n $ start-edge delay: 2 + 1 fins put the width error within 1 ps (gate bench)
+Np1d1 q1x q1b VDD VDD pmos_lvt nfin=2 l=20n $ start-edge delay
+Nn1d2 q1d q1x VSS VSS nmos_lvt nfin=1 l=20n $ start-edge delay
+Np1d2 q1d q1x VDD VDD pmos_lvt nfin=1 l=20n $ start-edge delay
+Nn2d1 q2x q2b VSS VSS nmos_lvt nfin=2 l=20n $ as channel 1
+Np2d1 q2x q2b VDD VDD pmos_lvt nfin=2 l=20n $ as channel 1
+Nn2d2 q2d q2x VSS VSS nmos_lvt nfin=1 l=20n $ as channel 1
+Np2d2 q2d q2x VDD VDD pmos_lvt nfin=1 l=20n $ as channel 1
+* ---------------- pulses: up = q1.!q2.!rst, dn = q2.!q1.!rst (NOR3 of q1d, q2, rst) ----------------
+* Both edges of up reach the NOR3 through the same number of stages from their clock: the start
+* from q1d (q1b through two inverters) falling, the end from q2 rising. 3 fins in the series PMOS
+* keep the rise sharp, so short pulses keep their width.
+Nnua up q1d VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from q1d (its falling edge ends nothing)
 Nnub up q2 VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from q2: ends the pulse
 Nnuc up rst VSS VSS nmos_lvt nfin=1 l=20n $ pull-down from rst: holds up low during reset
-Npuc upp1 rst VDD VDD pmos_lvt nfin=1 l=20n $ rst is low by then: rail side
-Npub upp2 q2 upp1 VDD pmos_lvt nfin=1 l=20n $ series PMOS: sized for the width match
-Npua up q1b upp2 VDD pmos_lvt nfin=1 l=20n $ starts the pulse: next to the output
-Nnda dn q2b VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
+Npuc upp1 rst VDD VDD pmos_lvt nfin=3 l=20n $ rst is low by then: rail side
+Npub upp2 q2 upp1 VDD pmos_lvt nfin=3 l=20n $ series PMOS: sized for the width match
+Npua up q1d upp2 VDD pmos_lvt nfin=3 l=20n $ starts the pulse: next to the output
+Nnda dn q2d VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
 Nndb dn q1 VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
 Nndc dn rst VSS VSS nmos_lvt nfin=1 l=20n $ mirror of up
-Npdc dnp1 rst VDD VDD pmos_lvt nfin=1 l=20n $ mirror of up
-Npdb dnp2 q1 dnp1 VDD pmos_lvt nfin=1 l=20n $ mirror of up
-Npda dn q2b dnp2 VDD pmos_lvt nfin=1 l=20n $ mirror of up
+Npdc dnp1 rst VDD VDD pmos_lvt nfin=3 l=20n $ mirror of up
+Npdb dnp2 q1 dnp1 VDD pmos_lvt nfin=3 l=20n $ mirror of up
+Npda dn q2d dnp2 VDD pmos_lvt nfin=3 l=20n $ mirror of up
 * ---------------- comparator clock: cmpclk = !(q1 | q2) = q1b & q2b ----------------
 Nnca cka q1b ncka VSS nmos_lvt nfin=1 l=20n $ NAND2 from q1b, q2b (keeps q1, q2 light), minimum
 Nncb ncka q2b VSS VSS nmos_lvt nfin=1 l=20n $ NAND2
@@ -144,6 +153,10 @@ Cw_upp1 upp1 VSS {cwire*cscale}
 Cw_upp2 upp2 VSS {cwire*cscale}
 Cw_dnp1 dnp1 VSS {cwire*cscale}
 Cw_dnp2 dnp2 VSS {cwire*cscale}
+Cw_q1x q1x VSS {cwire*cscale}
+Cw_q1d q1d VSS {cwire*cscale}
+Cw_q2x q2x VSS {cwire*cscale}
+Cw_q2d q2d VSS {cwire*cscale}
 Cw_cka cka VSS {cwire*cscale}
 Cw_ncka ncka VSS {cwire*cscale}
 .ends idl_tdc_gate

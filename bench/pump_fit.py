@@ -98,7 +98,8 @@ Xl2 VDD 0 out2 0 0 l2 idl_mux2
 .control
 set num_threads=1
 run
-meas tran reached_end find time at={end}
+let reached_end = time[length(time) - 1]
+print reached_end
 meas tran tdelayed trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
 meas tran tdirect trig v(in) val={half} rise=1 targ v(out2) val={half} rise=1
 let tau = tdelayed - tdirect

@@ -46,17 +46,23 @@ NEEDED = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", 
 COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
 
 # Run lengths, all as counts.
-SETTLE_CYCLES = 320        # reference cycles of the settling run
-TAIL = 64                  # the last cycles, over which lock is judged and the figures are taken
-E0_SETTLE = 100e-12        # stated initial phase error of the settling run: div 100 ps late
+SETTLE_CYCLES = 48         # reference cycles of the settling run
+TAIL = 16                  # the last cycles, over which lock is judged and the figures are taken
+E0_SETTLE = 40e-12         # stated initial phase error of the settling run: div 40 ps late (1 tau)
 E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 ps late
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
-PRE_CYCLES = 3             # reference cycles before that, for the ring and divider to start
+PRE_CYCLES = 2             # reference cycles before that, for the ring and divider to start
+OPEN_CYCLES = 2            # reference cycles of the open-loop run that refines the preset code
 STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle (tooling notes)
 # The behavioural ring's capacitance on vr. It sets only how fast vr follows a current step; the
 # charge of each pump pulse reaches the ring's phase whatever it is. An estimate from the ring's
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
 CVR = 500e-15
+# The largest time step. With ASAP7's BSIM-CMG in ngspice a step of 4 ps or more that lands on a
+# fast edge stops the run ("timestep too small" on a stacked node of idl_pfd or of a kit
+# inverter); 2 ps and less ran (docs/notes/loop-time-step.md).
+MAX_STEP = 2e-12
+FIT_JOBS = 4               # ngspice runs side by side in the fits, one thread each
 
 
 class Stop(Exception):
@@ -196,7 +202,7 @@ def bits(value, count):
 
 def cosim_lines(corner, init_code, k):
     """The integral filter as a d_cosim block, its inputs through adc_bridges and its outputs
-    through dac_bridges and two kit inverters each, so the DAC sees real edges."""
+    through an inversion, dac_bridges and one kit inverter each, so the DAC sees real edges."""
     lib = COSIM_LIB
     init = bits(init_code, 10)
     kk = bits(k, 3)
@@ -216,10 +222,12 @@ def cosim_lines(corner, init_code, k):
     inputs += ["dbit", "drstn", "ddiv"]
     outputs = ["lsat"] + [f"ld{9 - j}" for j in range(10)]
     lines.append(f"Aint [{' '.join(inputs)}] [{' '.join(outputs)}] lint")
-    lines.append(f"Adac_out [{' '.join(f'ld{j}' for j in range(10))}] [{' '.join(f'da{j}' for j in range(10))}] ldac")
+    # each bit inverted in the digital domain, then one kit inverter restores it with a real edge
+    lines += [f"Ainv_out{j} ld{j} ldn{j} linv" for j in range(10)]
+    lines.append(".model linv d_inverter(rise_delay=1p fall_delay=1p)")
+    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
     for j in range(10):
-        lines.append(f"Xdi{j}a VSS vddl da{j} dn{j} INVx2_ASAP7_75t_R")
-        lines.append(f"Xdi{j}b VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
+        lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
         lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
     return lines
 
@@ -235,10 +243,10 @@ def common_lines(corner, ref_delay, pen_at):
         "Xrefa VSS vddl refr refn INVx2_ASAP7_75t_R",
         "Xrefb VSS vddl refn ref INVx2_ASAP7_75t_R",
         "Cw_refn refn VSS {cwire*cscale}",
-        "* iref: 10 uA from a high-impedance source (a 1 Mohm source resistance)",
-        "Iiref VDD irefx 10u",
-        "Riref irefx VSS 1meg",
-        "Viref irefx iref 0",
+        "* iref: 10 uA through a bench PMOS mirror from VDD (a real source impedance), as in the tuning bench",
+        "Iset pbr 0 10u",
+        "Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n",
+        "Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n",
         f"Vpen pens 0 pwl(0 0 {pen_at:.6e} 0 {pen_at + 20e-12:.6e} {{vdd}})",
         "Rpen pens pen 1k",
         f"Vrst rstn_a 0 pwl(0 0 {pen_at:.6e} 0 {pen_at + 20e-12:.6e} {{vdd}})",
@@ -253,12 +261,16 @@ def static_lines(name, value):
 BLOCKS = ("bias", "dac", "pfd", "pump", "tdc")
 
 
-def settle_deck(corner, fit, design, behavioural=()):
+def settle_deck(corner, fit, design, behavioural=(), open_cycles=0):
     """The settling run: the ring, buffer and divider behavioural, every other block transistors,
-    except those named in behavioural (for the record of swaps, by hand only)."""
+    except those named in behavioural (for the record of swaps, by hand only). With open_cycles,
+    the same deck with the loop open (pen low, the logic in reset) for that many cycles: the
+    ring's frequency in the deck's own surroundings, from which the preset code is refined."""
     phi0 = E0_SETTLE * FREF + 0.5   # div rises half a cycle after t = 0, plus e0
     ref_delay = T / 2 - 12e-12       # ref at the PFD about T/2 after t = 0 (12 ps: two kit inverters)
-    end = (SETTLE_CYCLES + 1) * T
+    end = (open_cycles or SETTLE_CYCLES + 1) * T
+    name = "open" if open_cycles else "settle"
+    pen_at = 2 * end if open_cycles else 0.3 * T
     beh = {name: f"{name}_beh" if name in behavioural else name for name in BLOCKS}
     params = {"bias": f" i0={fit['i0']:.6e}", "dac": f" ilsb={fit['ilsb']:.6e}",
               "pump": f" ip={fit['ip']:.6e}", "pfd": "", "tdc": f" tau={design['tau']:.6e}"}
@@ -270,7 +282,7 @@ def settle_deck(corner, fit, design, behavioural=()):
         *([f'.include "{ROOT}/analog/idl_tdc.sp"'] if "tdc" not in behavioural else []),
         f'.include "{ROOT}/model/beh/idl_vcodiv_beh.sp"',
         *[f'.include "{ROOT}/model/beh/idl_{name}_beh.sp"' for name in BLOCKS if name in behavioural],
-        *common_lines(corner, ref_delay, 0.3 * T),
+        *common_lines(corner, ref_delay, pen_at),
         f"Xbias VDD VSS iref vr vbp vbn idl_{beh['bias']}{extra('bias')}",
         f"Xdac VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_{beh['dac']}{extra('dac')}",
         f"Xpfd VDD VSS ref div pen up dn upb dnb idl_{beh['pfd']}",
@@ -281,15 +293,16 @@ def settle_deck(corner, fit, design, behavioural=()):
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
         *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div")],
         *cosim_lines(corner, fit["code"], design["k"]),
-        f".tran 1p {end:.6e} 0 {T / 200:.6e}",
+        f".tran 1p {end:.6e} 0 {MAX_STEP:.6e}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"meas tran reached_end find time at={end:.6e}",
-        "wrdata settle.dat v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) "
+        "let reached_end = time[length(time) - 1]",
+        "print reached_end",
+        f"wrdata {name}.dat v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) "
         + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)",
         ".endc",
         ".end",
@@ -297,8 +310,24 @@ def settle_deck(corner, fit, design, behavioural=()):
     return "\n".join(lines) + "\n", end
 
 
-def pll_deck(corner, fit, design, ref_delay, cycles, name):
-    """The whole analog IP on transistors (idl_pll), from the fitted band and code."""
+PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
+            "p0 p1 p2 p3 kp0 kp1 idl_pll")
+# The start-up run: the ring's path alone (idl_pll's own lines for these blocks, same node names),
+# to find where the divided clock's edges fall before the PFD is enabled.
+PRE_LINES = [
+    "Xpll.xbias VDD VSS iref xpll.vr xpll.vbp xpll.vbn idl_bias",
+    "Xpll.xdac VDD VSS xpll.vbp xpll.vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac",
+    "Xpll.xring xpll.vr VSS b0 b1 b2 b3 b4 xpll.o1 xpll.o2 xpll.o3 idl_ring",
+    "Xpll.xbuf VDD VSS xpll.o3 clk_out xpll.odiv idl_buf",
+    "Xpll.xdiv VDD VSS xpll.odiv p0 p1 p2 p3 div idl_divider",
+    *[f"Cw_{n} xpll.{n} VSS {{cwire*cscale}}" for n in ("vr", "vbp", "vbn", "o1", "o2", "o3", "odiv")],
+    "Rtdc_bit tdc_bit VSS 1meg   $ no TDC in this run: its bit held low",
+]
+
+
+def pll_deck(corner, fit, design, ref_delay, cycles, name, ring_path_only=False):
+    """The whole analog IP on transistors (idl_pll), from the fitted band and code; or, for the
+    start-up run, the ring's path alone."""
     end = cycles * T
     fring = corner.fv
     lines = [
@@ -309,26 +338,30 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name):
         f'.include "{ROOT}/analog/idl_divider.sp"',
         f'.include "{ROOT}/analog/idl_pll.sp"',
         *common_lines(corner, ref_delay, PRE_CYCLES * T),
-        ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
-         "p0 p1 p2 p3 kp0 kp1 idl_pll"),
+        *(PRE_LINES if ring_path_only else [PLL_LINE]),
         "* clk_out drives the clock tree's root: the kit's BUFx12f plus 5 fF of wire",
         "Xroot VSS VDD clk_out root BUFx12f_ASAP7_75t_R",
         "Croot root VSS 5f",
         *[line for j, v in enumerate(bits(fit["band"], 5)) for line in static_lines(f"b{j}", v)],
         *[line for j, v in enumerate(bits(corner.nratio - 16, 4)) for line in static_lines(f"p{j}", v)],
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
-        "* the ring's start: a 20 uA, 20 ps kick into one stage node (bench stimulus, gone after 60 ps)",
-        "Ikick 0 xpll.o1 pulse(0 20u 20p 10p 10p 20p 1)",
+        "* the ring's start: one stage node held low in the operating point, then released",
+        ".ic v(xpll.o1)=0",
+        "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
+        "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
+        ".options rshunt=1e10",
         *cosim_lines(corner, fit["code"], design["k"]),
-        f".tran 1p {end:.6e} 0 {1 / fring / STEPS_PER_RING_CYCLE:.6e}",
+        f".tran 1p {end:.6e} 0 {min(MAX_STEP, 1 / fring / STEPS_PER_RING_CYCLE):.6e}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"meas tran reached_end find time at={end:.6e}",
-        f"wrdata {name}.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)",
+        "let reached_end = time[length(time) - 1]",
+        "print reached_end",
+        (f"wrdata {name}.dat v(ref) v(div) v(xpll.vr) v(clk_out) i(VDD)" if ring_path_only else
+         f"wrdata {name}.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"),
         ".endc",
         ".end",
     ]
@@ -338,19 +371,51 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name):
 # --------------------------------------------------------------------------------------- fits
 
 def fit_corner(corner):
-    """The band and code nearest fv, Kc, the ring's load on vr, the DAC's LSB, the pump's Ip by kp
-    and tau, each from a simulation of the block at this corner."""
+    """The band and code nearest fv, Kc, the ring's load on vr and the DAC's LSB, each from
+    simulations of the ring, bias, DAC and buffer at this corner (the tuning bench's measure), in
+    three rounds of runs side by side."""
     import tune  # the tuning bench's functions (bench/tune.py)
+    from concurrent.futures import ThreadPoolExecutor
     work = corner.dir / "fit"
     work.mkdir(exist_ok=True)
-    band, code, _ = tune.nearest(corner.header, corner.netlist, work, corner.fv)
-    step = 32
-    lo, hi = max(0, code - step), min(1023, code + step)
-    f_lo, i_lo, vr_lo = tune.measure(corner.header, corner.netlist, work, band, lo)
-    f_hi, i_hi, vr_hi = tune.measure(corner.header, corner.netlist, work, band, hi)
-    f_mid, i_mid, vr_mid = tune.measure(corner.header, corner.netlist, work, band, code)
-    return {"band": band, "code": code, "f": f_mid, "i": i_mid, "vr": vr_mid,
-            "kc": (f_hi - f_lo) / (i_hi - i_lo),   # Hz/A: the ring's gain at its band and code
+
+    def measure_all(points):
+        with ThreadPoolExecutor(FIT_JOBS) as pool:
+            found = list(pool.map(lambda point: tune.measure(corner.header, corner.netlist, work, *point), points))
+        return dict(zip(points, found))
+
+    # round 1: four bands at mid code; 1/f is close to linear in the band's capacitance
+    guess = [0, 10, 20, 31]
+    first = measure_all([(band, 512) for band in guess])
+    inverse = [(band, 1 / first[(band, 512)][0]) for band in guess]
+    target = 1 / corner.fv
+    band = 0
+    for (b0, y0), (b1, y1) in zip(inverse, inverse[1:]):
+        if y0 <= target <= y1:
+            band = round(b0 + (target - y0) * (b1 - b0) / (y1 - y0))
+            break
+    else:
+        band = 0 if target < inverse[0][1] else 31
+    # round 2: the band's two ends in code, and the bands beside it at mid code
+    second = measure_all([(band, 0), (band, 1023)])
+    f0, f1 = second[(band, 0)][0], second[(band, 1023)][0]
+    if not f0 <= corner.fv <= f1:
+        say(f"band {band} spans {f0 / 1e9:.4f} to {f1 / 1e9:.4f} GHz, not {corner.fv / 1e9:.4f} GHz; trying its neighbour")
+        band = band + 1 if corner.fv < f0 else band - 1
+        band = max(0, min(31, band))
+        second = measure_all([(band, 0), (band, 1023)])
+        f0, f1 = second[(band, 0)][0], second[(band, 1023)][0]
+    code = max(0, min(1023, round(1023 * (corner.fv - f0) / (f1 - f0))))
+    # round 3: the gain at the code, from codes 32 either side
+    lo, hi = max(0, code - 32), min(1023, code + 32)
+    third = measure_all([(band, lo), (band, code), (band, hi)])
+    (f_lo, i_lo, vr_lo), (f_mid, i_mid, vr_mid), (f_hi, i_hi, vr_hi) = third[(band, lo)], third[(band, code)], third[(band, hi)]
+    kc = (f_hi - f_lo) / (i_hi - i_lo)
+    # the code nearest fv from the local gain
+    measured_at = code
+    code = max(0, min(1023, round(code + (corner.fv - f_mid) / kc / ((i_hi - i_lo) / (hi - lo)))))
+    return {"band": band, "code": code, "code_i": measured_at, "f": f_mid, "i": i_mid, "vr": vr_mid,
+            "kc": kc,                               # Hz/A: the ring's gain at its band and code
             "rr": (vr_hi - vr_lo) / (i_hi - i_lo),  # ohm: the ring's load on vr, dvr/dI
             "ilsb": (i_hi - i_lo) / (hi - lo),      # A: the DAC's step at this code
             "cvr": CVR}
@@ -432,7 +497,7 @@ def judge_trans(corner, name, ref_delay):
 
 def first_div_edges(corner, fit, design):
     """A short transistor run with the PFD held off: where the divided clock's edges fall."""
-    deck, end = pll_deck(corner, fit, design, T / 2, PRE_CYCLES, "pll_pre")
+    deck, end = pll_deck(corner, fit, design, T / 2, PRE_CYCLES + 0.5, "pll_pre", ring_path_only=True)
     log = ngspice(deck, "pll_pre", corner, end)
     data = read_table(corner.dir / "pll_pre.dat")
     divs = rising(data["time"], data["v(div)"], corner.vdd / 2)
@@ -493,11 +558,23 @@ def loop(corner):
     k, ki = eq.ki_for_damping(bp, g_s, tau)
     bi = eq.bi(g_s, ki, tau)
     design = {"kp": kp, "k": k, "tau": tau, "bp": bp}
-    fit["i0"] = fit["i"] - fit["code"] * fit["ilsb"]
+    fit["i0"] = fit["i"] - fit.get("code_i", fit["code"]) * fit["ilsb"]
     fit["ip"] = ips[kp] / KP_FACTORS[kp]
     bw, peak = eq.bandwidth_peaking(bp, bi)
     say(f"design: kp {kp} Ip {ips[kp] * 1e6:.1f} uA bp {bp:.4f} tau {tau * 1e12:.1f} ps g {g_s * 1e12:.4f} ps "
         f"Ki 2^-{k} zeta {eq.zeta(bp, bi):.3f} bandwidth {bw / 1e6:.2f} MHz peaking {peak:.2f} dB (equations)")
+
+    # run 1a: the settling deck with the loop open, for the ring's frequency in its surroundings
+    deck, end = settle_deck(corner, fit, design, behavioural, OPEN_CYCLES)
+    ngspice(deck, "open", corner, end)
+    data = read_table(corner.dir / "open.dat")
+    t, ph = data["time"], data["v(xvco.ph)"]
+    offset = (interp(t, ph, end) - interp(t, ph, end - T)) / T     # f - fv, Hz
+    step = fit["kc"] * fit["ilsb"]                                 # Hz per code
+    preset = max(0, min(1023, round(fit["code"] - offset / step)))
+    say(f"open loop: the ring is {offset / 1e6:+.3f} MHz off fv at code {fit['code']}; preset code {preset}")
+    figure("open_offset_mhz", offset / 1e6)
+    fit = dict(fit, code=preset)
 
     # run 1: settling, behavioural ring and dividers
     deck, end = settle_deck(corner, fit, design, behavioural)

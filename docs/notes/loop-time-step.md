@@ -1,0 +1,17 @@
+# Loop bench: the largest time step on ASAP7
+
+**Seen.** The loop bench's first settling decks (transistor PFD, pump, TDC, DAC and bias with the
+behavioural ring) stopped a few hundred picoseconds in with "Timestep too small ... trouble with
+node xpfd.xu0" (a node between two stacked PMOS of idl_pfd's flop). A deck of idl_pfd and
+idl_pump alone, with pen rising at 1.2 ns and ref and div 50 ps apart, showed the same: it ran
+to its end with a largest step of 1 ps and 2 ps, and stopped at the first edge with 4 ps and 8 ps
+(and with 4 ps on a kit inverter's internal node once pen came through two INVx2). gmin, itl4,
+xmu, abstol, rshunt, cshunt and gear did not change it (runs by hand, tt, 25 C).
+
+**Cause.** A large step that lands on a fast edge: BSIM-CMG's OSDI model in ngspice does not
+converge there at any smaller step, so the step shrinks to nothing. The tool notes' "ASAP7 may
+need a step of 1 ps or less" is this.
+
+**Fix.** Every loop deck takes a largest step of 2 ps (`MAX_STEP` in the loop bench), which also
+bounds the settling run's length: 200 reference cycles from a 60 ps initial error (1.5 tau, so the
+TDC starts saturated), where the equations and the behavioural loop settle in about 100.
