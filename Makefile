@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim lock test tune tdc plots clean
+.PHONY: all cosim lock test clean
 
 all: cosim
 
@@ -33,6 +33,7 @@ cosim:
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
+	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt docs/lock_tt.png
 
 # ---- CI's tests: the whole sign-off run; its last line is the verdict
 test: cosim

@@ -11,7 +11,10 @@
 Xbias VDD VSS iref vr vbp vbn idl_bias
 Xdac VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 Xpfd VDD VSS ref div pen up dn upb dnb idl_pfd
-Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr idl_pump
+* The pump's unit (nu fins a unit): its charge per cycle near e = 0 is about 2.8 times its DC
+* current (the pump's own note on the charge slope), so nu = 4 puts its small-signal Ip at about
+* 400 to 620 uA over kp at tt, bp = Kc*Ip/fv about 0.15 to 0.24 at 5 GHz (loop bench, fits).
+Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr idl_pump nu=4
 Xtdc VDD VSS ref div vbp vbn tdc_bit idl_tdc
 Xring vr VSS b0 b1 b2 b3 b4 o1 o2 o3 idl_ring
 Xbuf VDD VSS o3 clk_out odiv idl_buf

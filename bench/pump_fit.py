@@ -34,7 +34,7 @@ def _value(log, name):
     return float(found[-1])
 
 
-def pump_currents(header, netlist, work, vr):
+def pump_currents(header, netlist, work, vr, nu):
     """Ip (A) for kp = 0..3: the mean of the UP current (UP on) and the DN current (DN on), with vr
     held at the ring's fitted voltage and the gate biases from idl_bias at iref = 10 uA."""
     out = []
@@ -52,7 +52,7 @@ Vup up 0 {{vdd}}
 Vdnb dnb 0 {{vdd}}
 Vk0 kp0 0 {{{k0}}}
 Vk1 kp1 0 {{{k1}}}
-Xpump VDD 0 up dnb vbp vbn kp0 kp1 vr idl_pump
+Xpump VDD 0 up dnb vbp vbn kp0 kp1 vr idl_pump nu={nu}
 .control
 set num_threads=1
 op
@@ -109,3 +109,55 @@ print tau
 """
     log = _run(work, "tau", text, end)
     return _value(log, "tau")
+
+
+def pump_slope(header, netlist, work, vr, nu, kp=1):
+    """The pump's small-signal gain through the PFD at one kp, as a current (A): the charge per
+    cycle into vr at e = +4 ps less that at e = -4 ps, over 8 ps. ref and div come through two kit
+    inverters each; vr is held at the ring's fitted voltage. The charge near e = 0 differs from
+    the DC current (the pump's switched nodes share charge with vr), so the loop's bp is sized
+    from this slope."""
+    from concurrent.futures import ThreadPoolExecutor
+    half = _vdd(header) / 2
+    period, cycles, e_ps = 4e-9, 4, 4.0
+    end = cycles * period
+
+    def one(e):
+        k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
+        name = f"slope_kp{kp}_{'p' if e > 0 else 'm'}"
+        text = f"""* pump charge per cycle at kp = {kp}, e = {e} ps
+.include "{header}"
+.include "{netlist}"
+VDD VDD 0 {{vdd}}
+Iiref VDD iref 10u
+Xbias VDD 0 iref vrb vbp vbn idl_bias
+Vrb vrb 0 {vr}
+Vref refs 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+Vdiv divs 0 pulse(0 {{vdd}} {1e-9 + e * 1e-12:.6e} 20p 20p 1.98n 4n)
+Xr1 0 VDD refs refn INVx2_ASAP7_75t_R
+Xr2 0 VDD refn ref INVx2_ASAP7_75t_R
+Xd1 0 VDD divs divn INVx2_ASAP7_75t_R
+Xd2 0 VDD divn div INVx2_ASAP7_75t_R
+Xpfd VDD 0 ref div VDD up dn upb dnb idl_pfd
+Vk0 kp0 0 {{{k0}}}
+Vk1 kp1 0 {{{k1}}}
+Xpump VDD 0 up dnb vbp vbn kp0 kp1 vrp idl_pump nu={nu}
+Vmeas vrp vr 0
+Vvr vr 0 {vr}
+.tran 0.5p {end:.6e} 0 1p
+.meas tran q integ i(Vmeas) from={end - period:.6e} to={end - 1e-12:.6e}
+.control
+set num_threads=1
+run
+let reached_end = time[length(time) - 1]
+print reached_end
+.endc
+.end
+"""
+        log = _run(work, name, text, end)
+        return _value(log, "q")
+
+    with ThreadPoolExecutor(2) as pool:
+        q_plus, q_minus = pool.map(one, (e_ps, -e_ps))
+    # i(Vmeas) is positive from vrp into vr: charge delivered into the ring's node
+    return (q_plus - q_minus) / (2 * e_ps * 1e-12)

@@ -34,21 +34,21 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
 T = 4e-9               # reference period
 WARM = 4               # reference cycles dropped at the start (divider, buffer bias, first pulse)
-COUNT = 32             # reference cycles counted for each density
-JOBS = 3               # ngspice processes at once, one thread each
+COUNT = 16             # reference cycles counted for each density (a density step of 1/16)
+JOBS = 2               # ngspice processes at once, one thread each
 TMAX = "2p"            # max time step: 1p and 5p gave the same pulse widths within 0.05 ps in the
                        # gate's runs, but the buffer's AC-coupled input stops the run at 5p
 FIT_PS = 30.0          # the gain and zero are fitted over |e| <= FIT_PS (inside tau)
-PER_DECK = 4           # TDCs on one divider, about the PLL's load on div (TDC, PFD, logic flops)
+PER_DECK = 5           # TDCs on one divider (the PLL's own load on div is one TDC, the PFD and the logic's flops)
 # Points (e target in ps, ref duty) for each N, PER_DECK to a deck. NEAR: +-2 tau; WHOLE: the
 # rest of the reference cycle, -333 ps being case 1; DUTY: case 2 at 40% and 60% ref duty.
-NEAR = [(e, 0.5) for e in (-80, -50, -30, -10, 10, 30, 50, 80)]
+NEAR = [(e, 0.5) for e in (-60, -30, -10, 10, 30, 60)]
 WHOLE = [(-1500, 0.5), (-333, 0.5)]
 DUTY = [(0, 0.4), (0, 0.6)]
 FCLK = {16: 4e9, 24: 6e9}
@@ -288,18 +288,20 @@ def main():
         res = run(cfg, f"deck{j:02d}_n{n}", n, refs, WARM + COUNT + 3)
         return [((n, e, duty, kind), density(cfg, r)) for (e, duty, kind), r in zip(pts, res)]
 
+    # The table is written as each deck ends, so a run cut short still leaves its finished rows.
     rows = []
-    with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        for out in ex.map(one, enumerate(decks)):
-            rows += out
-
     with open(os.path.join(sdir, "tdc.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["n", "kind", "ref_duty", "e_target_ps", "e_ps", "density", "tau_ps",
                     "vint_max_dev_mv", "bits"])
-        for (n, e, duty, kind), o in rows:
-            w.writerow([n, kind, duty, e, f"{o['e_ps']:.2f}", f"{o['density']:.5f}",
-                        f"{o['tau_ps']:.2f}", f"{o['vint_dev_mv']:.1f}", o["bits"]])
+        with ThreadPoolExecutor(max_workers=JOBS) as ex:
+            for fut in as_completed([ex.submit(one, job) for job in enumerate(decks)]):
+                out = fut.result()
+                rows += out
+                for (n, e, duty, kind), o in out:
+                    w.writerow([n, kind, duty, e, f"{o['e_ps']:.2f}", f"{o['density']:.5f}",
+                                f"{o['tau_ps']:.2f}", f"{o['vint_dev_mv']:.1f}", o["bits"]])
+                fh.flush()
 
     def fit(n):
         sel = [(o["e_ps"], o["density"]) for (nn, e, d, k), o in rows

@@ -25,7 +25,7 @@ CODES = (0, 1023)
 SETTLE_CYCLES = 12   # ring cycles left to settle (vr, the buffer's self-bias) before measuring
 COUNT_CYCLES = 16    # ring cycles measured
 STEPS_PER_CYCLE = 50 # max time step: a ring cycle at the band's fastest expected frequency / 50
-JOBS = 4             # parallel ngspice runs, one thread each
+JOBS = 2             # parallel ngspice runs, one thread each (sign-off runs six of these side by side)
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
        "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_NRATIO", "SIGNOFF_DIR", "SIGNOFF_HEADER",

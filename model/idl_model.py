@@ -46,9 +46,9 @@ NEEDED = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", 
 COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
 
 # Run lengths, all as counts.
-SETTLE_CYCLES = 48         # reference cycles of the settling run
+SETTLE_CYCLES = 64         # reference cycles of the settling run
 TAIL = 16                  # the last cycles, over which lock is judged and the figures are taken
-E0_SETTLE = 40e-12         # stated initial phase error of the settling run: div 40 ps late (1 tau)
+E0_SETTLE = 10e-12         # stated initial phase error of the settling run: div 10 ps late
 E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 ps late
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
 PRE_CYCLES = 2             # reference cycles before that, for the ring and divider to start
@@ -62,6 +62,9 @@ CVR = 500e-15
 # fast edge stops the run ("timestep too small" on a stacked node of idl_pfd or of a kit
 # inverter); 2 ps and less ran (docs/notes/loop-time-step.md).
 MAX_STEP = 2e-12
+# The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
+# cycles, by hand); it only places the stated initial error, which each run measures itself.
+REF_DRIVER = 25e-12
 FIT_JOBS = 4               # ngspice runs side by side in the fits, one thread each
 
 
@@ -261,13 +264,21 @@ def static_lines(name, value):
 BLOCKS = ("bias", "dac", "pfd", "pump", "tdc")
 
 
+def pump_nu():
+    """The pump's unit as idl_pll instantiates it (the parent is the one place it is written)."""
+    found = re.findall(r"(?m)^Xpump\b.*\bidl_pump\s+nu\s*=\s*(\d+)", (ROOT / "analog" / "idl_pll.sp").read_text())
+    if len(found) != 1:
+        raise Stop("analog/idl_pll.sp must instantiate idl_pump once with its nu")
+    return int(found[0])
+
+
 def settle_deck(corner, fit, design, behavioural=(), open_cycles=0):
     """The settling run: the ring, buffer and divider behavioural, every other block transistors,
     except those named in behavioural (for the record of swaps, by hand only). With open_cycles,
     the same deck with the loop open (pen low, the logic in reset) for that many cycles: the
     ring's frequency in the deck's own surroundings, from which the preset code is refined."""
     phi0 = E0_SETTLE * FREF + 0.5   # div rises half a cycle after t = 0, plus e0
-    ref_delay = T / 2 - 12e-12       # ref at the PFD about T/2 after t = 0 (12 ps: two kit inverters)
+    ref_delay = T / 2 - REF_DRIVER    # ref at the PFD about T/2 after t = 0
     end = (open_cycles or SETTLE_CYCLES + 1) * T
     name = "open" if open_cycles else "settle"
     pen_at = 2 * end if open_cycles else 0.3 * T
@@ -286,13 +297,16 @@ def settle_deck(corner, fit, design, behavioural=(), open_cycles=0):
         f"Xbias VDD VSS iref vr vbp vbn idl_{beh['bias']}{extra('bias')}",
         f"Xdac VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_{beh['dac']}{extra('dac')}",
         f"Xpfd VDD VSS ref div pen up dn upb dnb idl_{beh['pfd']}",
-        f"Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr idl_{beh['pump']}{extra('pump')}",
+        f"Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr idl_{beh['pump']}{extra('pump') or f' nu={pump_nu()}'}",
         f"Xtdc VDD VSS ref div vbp vbn tdc_bit idl_{beh['tdc']}{extra('tdc')}",
         (f"Xvco VDD VSS vr div idl_vcodiv_beh f0={fit['f']:.6e} i0={fit['i']:.6e} vr0={fit['vr']:.6e} "
          f"rr={fit['rr']:.6e} kc={fit['kc']:.6e} nn={corner.nratio} fref={FREF:.6e} phi0={phi0:.6e} cvr={fit['cvr']:.6e}"),
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
         *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div")],
         *cosim_lines(corner, fit["code"], design["k"]),
+        *([] if "tdc" in behavioural else
+          ["* the TDC's integrator starts at its comparator's reference (mid-supply), as after a reset",
+           f".ic v(xtdc.vint)={corner.vdd / 2:.4f}"]),
         f".tran 1p {end:.6e} 0 {MAX_STEP:.6e}",
         ".options method=trap",
         ".control",
@@ -312,22 +326,11 @@ def settle_deck(corner, fit, design, behavioural=(), open_cycles=0):
 
 PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
             "p0 p1 p2 p3 kp0 kp1 idl_pll")
-# The start-up run: the ring's path alone (idl_pll's own lines for these blocks, same node names),
-# to find where the divided clock's edges fall before the PFD is enabled.
-PRE_LINES = [
-    "Xpll.xbias VDD VSS iref xpll.vr xpll.vbp xpll.vbn idl_bias",
-    "Xpll.xdac VDD VSS xpll.vbp xpll.vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac",
-    "Xpll.xring xpll.vr VSS b0 b1 b2 b3 b4 xpll.o1 xpll.o2 xpll.o3 idl_ring",
-    "Xpll.xbuf VDD VSS xpll.o3 clk_out xpll.odiv idl_buf",
-    "Xpll.xdiv VDD VSS xpll.odiv p0 p1 p2 p3 div idl_divider",
-    *[f"Cw_{n} xpll.{n} VSS {{cwire*cscale}}" for n in ("vr", "vbp", "vbn", "o1", "o2", "o3", "odiv")],
-    "Rtdc_bit tdc_bit VSS 1meg   $ no TDC in this run: its bit held low",
-]
 
 
-def pll_deck(corner, fit, design, ref_delay, cycles, name, ring_path_only=False):
-    """The whole analog IP on transistors (idl_pll), from the fitted band and code; or, for the
-    start-up run, the ring's path alone."""
+def pll_deck(corner, fit, design, ref_delay, cycles, name, loop_open=False):
+    """The whole analog IP on transistors (idl_pll), from the fitted band and code; with
+    loop_open, the same deck with pen low throughout (the start-up run)."""
     end = cycles * T
     fring = corner.fv
     lines = [
@@ -337,8 +340,8 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name, ring_path_only=False)
         f'.include "{ROOT}/analog/idl_tdc.sp"',
         f'.include "{ROOT}/analog/idl_divider.sp"',
         f'.include "{ROOT}/analog/idl_pll.sp"',
-        *common_lines(corner, ref_delay, PRE_CYCLES * T),
-        *(PRE_LINES if ring_path_only else [PLL_LINE]),
+        *common_lines(corner, ref_delay, 2 * end if loop_open else PRE_CYCLES * T),
+        PLL_LINE,
         "* clk_out drives the clock tree's root: the kit's BUFx12f plus 5 fF of wire",
         "Xroot VSS VDD clk_out root BUFx12f_ASAP7_75t_R",
         "Croot root VSS 5f",
@@ -347,6 +350,7 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name, ring_path_only=False)
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
         "* the ring's start: one stage node held low in the operating point, then released",
         ".ic v(xpll.o1)=0",
+        f".ic v(xpll.xtdc.vint)={corner.vdd / 2:.4f}   $ the TDC's integrator at its comparator's reference",
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
@@ -360,8 +364,7 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name, ring_path_only=False)
         "run",
         "let reached_end = time[length(time) - 1]",
         "print reached_end",
-        (f"wrdata {name}.dat v(ref) v(div) v(xpll.vr) v(clk_out) i(VDD)" if ring_path_only else
-         f"wrdata {name}.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"),
+        f"wrdata {name}.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)",
         ".endc",
         ".end",
     ]
@@ -496,8 +499,9 @@ def judge_trans(corner, name, ref_delay):
 
 
 def first_div_edges(corner, fit, design):
-    """A short transistor run with the PFD held off: where the divided clock's edges fall."""
-    deck, end = pll_deck(corner, fit, design, T / 2, PRE_CYCLES + 0.5, "pll_pre", ring_path_only=True)
+    """The transistor deck with the PFD held off: where the divided clock's edges fall. The run
+    that follows is the same deck, so its start is the same until pen rises."""
+    deck, end = pll_deck(corner, fit, design, T / 2, PRE_CYCLES + 0.5, "pll_pre", loop_open=True)
     log = ngspice(deck, "pll_pre", corner, end)
     data = read_table(corner.dir / "pll_pre.dat")
     divs = rising(data["time"], data["v(div)"], corner.vdd / 2)
@@ -546,7 +550,14 @@ def loop(corner):
     else:
         fit = fit_corner(corner)
         import pump_fit  # bench/pump_fit.py: Ip by kp and tau at the corner
-        ips = pump_fit.pump_currents(corner.header, corner.netlist, corner.dir / "fit", fit["vr"])
+        nu = pump_nu()
+        dc = pump_fit.pump_currents(corner.header, corner.netlist, corner.dir / "fit", fit["vr"], nu)
+        # the loop takes the pump's small-signal gain through the PFD (charge per cycle near e = 0),
+        # measured at kp = 1 and scaled to the other kp by their DC currents
+        slope = pump_fit.pump_slope(corner.header, corner.netlist, corner.dir / "fit", fit["vr"], nu, 1)
+        ips = [slope * current / dc[1] for current in dc]
+        figure("ip_dc_ua", dc[1] * 1e6)
+        figure("ip_slope_ua", slope * 1e6)
         tau = pump_fit.tdc_tau(corner.header, corner.netlist, corner.dir / "fit")
     say(f"fit at {corner.name}: band {fit['band']} code {fit['code']} f {fit['f'] / 1e9:.4f} GHz "
         f"I {fit['i'] * 1e3:.4f} mA vr {fit['vr']:.4f} V Kc {fit['kc'] / 1e12:.4f} MHz/uA "
@@ -617,7 +628,7 @@ def loop(corner):
     later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
     # the first compared div edge: the first one after pen rises; ref is placed E0_TRANS before it
     anchor = later[0] if later else divs[-1] + T
-    ref_delay = (anchor - E0_TRANS - 12e-12) % T
+    ref_delay = (anchor - E0_TRANS - REF_DRIVER) % T
     deck, end = pll_deck(corner, fit2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll")
     t0 = time.monotonic()
     ngspice(deck, "pll", corner, end)
