@@ -34,25 +34,31 @@ def _value(log, name):
     return float(found[-1])
 
 
-def pump_currents(header, netlist, work, vr, nu):
-    """Ip (A) for kp = 0..3: the mean of the UP current (UP on) and the DN current (DN on), with vr
-    held at the ring's fitted voltage and the gate biases from idl_bias at iref = 10 uA."""
-    out = []
-    for kp in range(4):
-        k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
-        text = f"""* pump current at kp = {kp}
-.include "{header}"
+def _pump_lines(header, netlist, vr, nu, kp, out):
+    """Models, cells, the supply, idl_bias at iref = 10 uA (its I0 into a source at vr) and the pump
+    at kp and nu with its output on node out."""
+    k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
+    return f""".include "{header}"
 .include "{netlist}"
 VDD VDD 0 {{vdd}}
 Iiref VDD iref 10u
 Xbias VDD 0 iref vrb vbp vbn idl_bias
 Vrb vrb 0 {vr}
+Vk0 kp0 0 {{{k0}}}
+Vk1 kp1 0 {{{k1}}}
+Xpump VDD 0 up dnb vbp vbn kp0 kp1 {out} idl_pump nu={nu}"""
+
+
+def pump_currents(header, netlist, work, vr, nu):
+    """Ip (A) for kp = 0..3: the mean of the UP current (UP on) and the DN current (DN on), with vr
+    held at the ring's fitted voltage and the gate biases from idl_bias at iref = 10 uA."""
+    out = []
+    for kp in range(4):
+        text = f"""* pump current at kp = {kp}
+{_pump_lines(header, netlist, vr, nu, kp, "vr")}
 Vvr vr 0 {vr}
 Vup up 0 {{vdd}}
 Vdnb dnb 0 {{vdd}}
-Vk0 kp0 0 {{{k0}}}
-Vk1 kp1 0 {{{k1}}}
-Xpump VDD 0 up dnb vbp vbn kp0 kp1 vr idl_pump nu={nu}
 .control
 set num_threads=1
 op
@@ -79,7 +85,8 @@ def _vdd(header):
 
 
 def tdc_tau(header, netlist, work):
-    """tau (s): rising edge through mux, delay and mux, less the edge through one mux."""
+    """tau (s): rising edge through mux, delay and mux, less the edge through one mux, each mux
+    output loaded by a mux input and the delay by three, as in idl_tdc."""
     end = 2e-9
     half = _vdd(header) / 2
     text = f"""* tau of the TDC's delay path
@@ -94,6 +101,9 @@ Xm2 VDD 0 d 0 0 out idl_mux2
 Xm3 VDD 0 in 0 0 out2 idl_mux2
 Xl1 VDD 0 out 0 0 l1 idl_mux2
 Xl2 VDD 0 out2 0 0 l2 idl_mux2
+* the delay's other loads in idl_tdc: the second channel's mux and the select window's OR
+Xl3 VDD 0 d 0 0 l3 idl_mux2
+Xl4 VDD 0 d 0 0 l4 idl_mux2
 .tran 0.2p {end} 0 1p
 .control
 set num_threads=1
@@ -118,20 +128,13 @@ def pump_slope(header, netlist, work, vr, nu, kp=1):
     the DC current (the pump's switched nodes share charge with vr), so the loop's bp is sized
     from this slope."""
     from concurrent.futures import ThreadPoolExecutor
-    half = _vdd(header) / 2
     period, cycles, e_ps = 4e-9, 4, 4.0
     end = cycles * period
 
     def one(e):
-        k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
         name = f"slope_kp{kp}_{'p' if e > 0 else 'm'}"
         text = f"""* pump charge per cycle at kp = {kp}, e = {e} ps
-.include "{header}"
-.include "{netlist}"
-VDD VDD 0 {{vdd}}
-Iiref VDD iref 10u
-Xbias VDD 0 iref vrb vbp vbn idl_bias
-Vrb vrb 0 {vr}
+{_pump_lines(header, netlist, vr, nu, kp, "vrp")}
 Vref refs 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 Vdiv divs 0 pulse(0 {{vdd}} {1e-9 + e * 1e-12:.6e} 20p 20p 1.98n 4n)
 Xr1 0 VDD refs refn INVx2_ASAP7_75t_R
@@ -139,9 +142,6 @@ Xr2 0 VDD refn ref INVx2_ASAP7_75t_R
 Xd1 0 VDD divs divn INVx2_ASAP7_75t_R
 Xd2 0 VDD divn div INVx2_ASAP7_75t_R
 Xpfd VDD 0 ref div VDD up dn upb dnb idl_pfd
-Vk0 kp0 0 {{{k0}}}
-Vk1 kp1 0 {{{k1}}}
-Xpump VDD 0 up dnb vbp vbn kp0 kp1 vrp idl_pump nu={nu}
 Vmeas vrp vr 0
 Vvr vr 0 {vr}
 .tran 0.5p {end:.6e} 0 1p

@@ -256,6 +256,14 @@ def common_lines(corner, ref_delay, pen_at):
     ]
 
 
+def tran_lines(end, tmax, name, vectors):
+    """The transient (trap, one thread), the last time point printed as reached_end, and the
+    vectors written to NAME.dat with one time column."""
+    return [f".tran 1p {end:.6e} 0 {tmax:.6e}", ".options method=trap", ".control", "set num_threads=1",
+            "set wr_singlescale", "set wr_vecnames", "run", "let reached_end = time[length(time) - 1]",
+            "print reached_end", f"wrdata {name}.dat {vectors}", ".endc", ".end"]
+
+
 def static_lines(name, value):
     """A static control pin held at a rail through 1 kohm (a real source impedance)."""
     return [f"R{name} {name} {'VDD' if value else 'VSS'} 1k"]
@@ -307,19 +315,8 @@ def settle_deck(corner, fit, design, behavioural=(), open_cycles=0):
         *([] if "tdc" in behavioural else
           ["* the TDC's integrator starts at its comparator's reference (mid-supply), as after a reset",
            f".ic v(xtdc.vint)={corner.vdd / 2:.4f}"]),
-        f".tran 1p {end:.6e} 0 {MAX_STEP:.6e}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let reached_end = time[length(time) - 1]",
-        "print reached_end",
-        f"wrdata {name}.dat v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) "
-        + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)",
-        ".endc",
-        ".end",
+        *tran_lines(end, MAX_STEP, name, "v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) "
+                    + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)"),
     ]
     return "\n".join(lines) + "\n", end
 
@@ -355,18 +352,8 @@ def pll_deck(corner, fit, design, ref_delay, cycles, name, loop_open=False):
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
         *cosim_lines(corner, fit["code"], design["k"]),
-        f".tran 1p {end:.6e} 0 {min(MAX_STEP, 1 / fring / STEPS_PER_RING_CYCLE):.6e}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let reached_end = time[length(time) - 1]",
-        "print reached_end",
-        f"wrdata {name}.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)",
-        ".endc",
-        ".end",
+        *tran_lines(end, min(MAX_STEP, 1 / fring / STEPS_PER_RING_CYCLE), name,
+                    "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"),
     ]
     return "\n".join(lines) + "\n", end
 
@@ -439,6 +426,8 @@ def judge_settle(corner, design):
     out["locked"] = int(slips == 0 and len(good) == TAIL and max(abs(e) for e in good) < design["tau"])
     mean = sum(good) / len(good) if good else float("nan")
     out["static_error_ps"] = abs(mean) * 1e12
+    # how far e still moved across the tail (mean of its last four cycles less its first four)
+    out["tail_drift_ps"] = (sum(good[-4:]) - sum(good[:4])) / 4 * 1e12 if len(good) >= 8 else float("nan")
     # settle time: the first cycle after which |e - mean| stays within 5 ps
     within = [e is not None and abs(e - mean) < 5e-12 for e in errors]
     settle = next((n for n in range(len(within)) if all(within[n:])), len(within))
@@ -598,6 +587,7 @@ def loop(corner):
     write_settle_csv(corner, a)
     figure("locked_settle", a["locked"])
     figure("static_error_ps", a["static_error_ps"])
+    figure("tail_drift_ps", a["tail_drift_ps"])
     figure("delta_ps", a["delta_ps"])
     figure("spur_dbc", a["spur_dbc"])
     figure("settle_cycles", a["settle_cycles"])

@@ -8,7 +8,7 @@ docs/runs/.
 
 | id | finding, in short | where it is handled | test or run | state |
 |---|---|---|---|---|
-| R1 | TDC gating followed the clocks' high times (mask = earlier clock): bang-bang, 30 to 50 ps static error | idl_tdc_gate: edge-triggered pulses up = c1a.!c2a, dn = c2a.!c1a, reset a fixed time after the later rising edge | bench `tdc` (bench/tdc.py): density against edge difference, div from the real divider at N = 16 and 24; gain and zero in docs/runs/tdc.md | see docs/runs/tdc.md |
+| R1 | TDC gating followed the clocks' high times (mask = earlier clock): bang-bang, 30 to 50 ps static error | idl_tdc_gate: edge-triggered pulses up = c1a.!c2a, dn = c2a.!c1a, reset about 100 ps after the later rising edge | bench `tdc` (bench/tdc.py): density against edge difference, div from the real divider at N = 16 and 24 | with div from a pulse (300 ps high), tt: gain 0.01095/ps (-12% of 1/(2 tau)), zero +1.53 ps, both met (docs/runs/tdc.md); with the real divider: see docs/runs/tdc.md (open until recorded there: `tdc-real-divider`) |
 | R2 | TDC integrator's UP/DN mismatch multiplied the whole overlap | idl_tdc_cp driven by the non-overlap pulses only | bench `offset` (30 seeds) | open: `inudriftlock:spec:offset_3sigma` (bench not built yet); systematic part in the loop run's static_error_ps |
 | R3 | PFD zero and TDC zero differ: the difference is the reference spur | loop bench prints delta_ps beside spur_dbc | bench `loop` at every corner | tt: see README's table; ss and ff: open (corners, next issue) |
 | R4 | Band search counted with the proportional path live | idl_pfd's pen holds the PFD in reset | logic bench cases (nearest band chosen; ring short by < bp*fv flagged) | open: `logic-bench` (the logic bench is not built yet); pen is in idl_pfd |
@@ -17,6 +17,6 @@ docs/runs/.
 | R7 | vr-to-VDD gap moves more than planned; buffer switched against VDD | idl_buf: AC-coupled first stage, self-biased by a feedback resistor | bench `tune` prints VDD - vr, the sources' margin and clk_out's duty | tt: docs/runs/tune-tt.md; other corners: open (corners, next issue) |
 | R8 | Pump sized as for an ideal current-controlled oscillator | loop bench sizes Ip by kp from the measured Kc at its corner | bench `loop` prints bp and Kc; bench `model` prints bp and zeta per channel | loop: done at tt; `model` bench open |
 | R9 | CI time: the loop bench's serial chain passed 30 minutes | each bench fits only what it uses; the transistor run starts from the fitted band and code; two-run form | every bench prints its own run time | loop and tune print their seconds; CI's whole time recorded in docs/runs/ci.md |
-| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone | bench `tdc` swept over a whole reference cycle | see docs/runs/tdc.md |
-| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects only while ref, div and the delay's output are all low (idl_tdc) | bench `tdc` at 40% and 60% ref duty | see docs/runs/tdc.md |
-| C3 | Ramp rows can pass without a single band hop | the ramp bench (not built yet) must run from start codes near both ends and fail if a hop is missing | bench `ramp` | open: `ramp-hops` in signoff/pending |
+| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | held for the plan; handled in the design: with div from a pulse, e = -333 ps (div high 300 ps, low before ref rises) and -1500 ps give density 0, the right sign (docs/runs/tdc.md); +1500 ps not run |
+| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | held for the plan; handled in the design: with div from a pulse, density 0.500 at e = 0 at 40% and at 60% ref duty, as at 50% (docs/runs/tdc.md); duty at e != 0 not run |
+| C3 | Ramp rows can pass without a single band hop | the ramp bench (not built yet) must also run from start codes near both ends of the code and fail if a hop up or down is missing | bench `ramp` | held for the plan; not built yet: `ramp-hops` in signoff/pending |

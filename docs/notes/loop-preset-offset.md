@@ -1,0 +1,16 @@
+# Loop bench: the fitted preset code missed the ring's frequency in the loop's deck
+
+**Seen.** Settling runs started at the code that the tuning bench's simulations put at 5.000 GHz
+(band 10, code 368, tt) ran from +26 ps to -119 ps in 24 cycles while the code slewed down half a
+code a cycle: the behavioural ring sat about 20 MHz fast (its vr 0.4322 V against 0.4318 V in the
+fit). An open-loop run of the same deck (pen low, the logic in reset) measured +17.9 to +20.2 MHz.
+
+**Cause.** Two: the first loop deck fed iref from a 10 uA source with 1 Mohm beside it, which took
+about 0.3 uA (3%) of iref and so 3% of I0 (the tuning bench feeds iref through a PMOS mirror); and
+the ring's surroundings in the loop deck (the pump on vr, the DAC's drivers) differ from the
+tuning bench's, by a few microamps.
+
+**Fix.** The loop decks feed iref through the same PMOS mirror as the tuning bench, and the
+settling run is preceded by two cycles of the same deck with the loop open: the preset code is
+moved by the measured offset over Kc times the DAC's step (the counting that the band search will
+do on the chip).

@@ -1,0 +1,24 @@
+# Run record: closing the loop on behavioural blocks, then swapping in transistors
+
+One line a swap: which blocks were transistors, locked or not, the static error, and the run.
+All at tt (0.70 V, 25 C, N = 20, 5 GHz), the logic (rtl/idl_integral.sv) in d_cosim through
+bridges and kit inverters in every run. The ring, its buffer and the divider are one behavioural
+block (model/beh/idl_vcodiv_beh.sp) in every settling run; the last line is the whole idl_pll on
+transistors. Runs 0 to 4 were made by hand (`IDL_BEH=<blocks> ... python3 model/idl_model.py
+loop`, and the same deck through a work-folder driver for swaps 1 to 4, which used the fit below
+and not the bench's own); they used the settling run as it then was: 48 cycles from a stated
++40 ps (the first measured e was +25 to +29 ps: the reference's drivers were then taken as 12 ps,
+they are about 25 ps), pump at nu = 8 sized from its DC current. Their static errors are the mean
+of e over the last 16 cycles while the slow tail of docs/notes/loop-settling-tail.md was still
+decaying, not settled values.
+
+Fit used by swaps 1 to 4 (tuning bench's functions, tt, by hand): band 10, code 368 for 5.000 GHz,
+Kc 1.93 MHz/uA, ring load 58 ohm, DAC step 193 nA.
+
+| # | transistors | behavioural | locked | static error | run |
+|---|---|---|---|---|---|
+| 0 | none (nominal operating point) | bias, DAC, PFD, pump, TDC | 1 | 0.86 ps (320 cycles from +100 ps, settled after 104) | by hand, IDL_BEH=all, 257 s |
+| 1 | bias | DAC, PFD, pump, TDC | 1 | 8.3 ps (tail, 48 cycles) | by hand, 246 s |
+| 2 | bias, DAC | PFD, pump, TDC | 1 | 8.9 ps (tail, 48 cycles) | by hand, 377 s |
+| 3 | bias, DAC, PFD | pump, TDC | 1 | 10.6 ps (tail, 48 cycles) | by hand, 516 s |
+| 4 | bias, DAC, PFD, pump (nu = 8) | TDC | 1 | 12.0 ps (tail, 48 cycles; e flat at -12 ps: bp about 0.39, docs/notes/loop-pump-slope.md) | by hand, 714 s |
