@@ -25,6 +25,7 @@ CODES = (0, 1023)
 SETTLE_CYCLES = 12   # ring cycles left to settle (vr, the buffer's self-bias) before measuring
 COUNT_CYCLES = 16    # ring cycles measured
 STEPS_PER_CYCLE = 50 # max time step: a ring cycle at the band's fastest expected frequency / 50
+MAX_STEP = 2e-12     # largest time step
 JOBS = 2             # parallel ngspice runs, one thread each (sign-off runs six of these side by side)
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
@@ -142,7 +143,9 @@ def simulate(header, netlist, work, band, code, vdd=None, loads=None, steps=STEP
         loads = {"buf": _has(netlist, "idl_buf"), "div": _has(netlist, "idl_div23_tspc")}
     os.makedirs(work, exist_ok=True)
     f_lo, f_hi = _f_range(band)
-    tmax = float(f"{1.0 / (f_hi * steps):.4g}")
+    # at most 2 ps: a larger step that lands on an edge stops ASAP7 runs (the loop bench's note on
+    # its time step; seen here at ff, band 20, 3.3 ps: "timestep too small" at the bias's node pd)
+    tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
     tstop = float(f"{(settle + COUNT_CYCLES + 3) / f_lo:.6g}")  # as written in the deck
     tag = tag or f"b{band:02d}_c{code:04d}"
     deck = os.path.join(work, tag + ".sp")
