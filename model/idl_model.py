@@ -422,7 +422,7 @@ def judge_settle(corner, design):
     tail = errors[-TAIL:]
     slips = sum(e is None for e in errors[len(errors) // 2:])
     good = [e for e in tail if e is not None]
-    out = {"e": errors, "refs": refs}
+    out = {"e": errors, "refs": refs, "points": len(t)}
     out["locked"] = int(slips == 0 and len(good) == TAIL and max(abs(e) for e in good) < design["tau"])
     mean = sum(good) / len(good) if good else float("nan")
     out["static_error_ps"] = abs(mean) * 1e12
@@ -463,7 +463,7 @@ def judge_trans(corner, name, ref_delay):
     refs = [x for x in rising(t, data["v(ref)"], half) if x > pen_at]
     divs = [x for x in rising(t, data["v(div)"], half) if x > pen_at - T / 2]
     errors = pair_errors(refs, divs)
-    out = {"refs": refs, "errors": errors, "divs": divs}
+    out = {"refs": refs, "errors": errors, "divs": divs, "points": len(t)}
     out["count_right"] = int(len(refs) >= TRANS_CYCLES - 1 and all(e is not None for e in errors)
                              and abs(len([d for d in divs if refs[0] - T / 2 < d < refs[-1] + T / 2]) - len(refs)) == 0)
     good = [e for e in errors if e is not None]
@@ -604,6 +604,7 @@ def loop(corner):
     figure("kp", kp)
     figure("tau_ps", tau * 1e12)
     figure("settle_run_seconds", time_a)
+    figure("settle_run_points", a["points"])
     if behavioural:
         say(f"behavioural blocks {', '.join(behavioural)}: a closure run by hand; no transistor run, no 'locked'")
         figure("behavioural_blocks", len(behavioural))
@@ -632,6 +633,7 @@ def loop(corner):
     figure("e_last_ps", b["e_last_ps"])
     figure("power_mw", b["power_mw"])
     figure("trans_run_seconds", time_b)
+    figure("trans_run_points", b["points"])
     figure("locked", int(a["locked"] and b["count_right"] and b["right_sign"]))
     figure("loop_seconds", time.monotonic() - started)
 
