@@ -35,9 +35,11 @@ lock: cosim
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
 	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt docs/lock_tt.png
 
-# ---- CI's tests: the whole sign-off run; its last line is the verdict
+# ---- CI's tests: the whole sign-off run; its last line is the verdict. Nine runs side by side
+# (the tuning bench's six corner and temperature points, the loop bench's three corners), so that
+# the loop runs, the longest, never wait for a free slot.
 test: cosim
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 9
 
 clean:
 	rm -rf $(BUILD)

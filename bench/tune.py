@@ -26,7 +26,7 @@ SETTLE_CYCLES = 12   # ring cycles left to settle (vr, the buffer's self-bias) b
 COUNT_CYCLES = 16    # ring cycles measured
 STEPS_PER_CYCLE = 50 # max time step: a ring cycle at the band's fastest expected frequency / 50
 MAX_STEP = 2e-12     # largest time step
-JOBS = 2             # parallel ngspice runs, one thread each (sign-off runs six of these side by side)
+JOBS = 1             # ngspice runs at a time, one thread each: sign-off runs the six temperature points and three loop runs side by side
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
        "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_NRATIO", "SIGNOFF_DIR", "SIGNOFF_HEADER",

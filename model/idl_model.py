@@ -60,7 +60,7 @@ STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle (tooling notes)
 CVR = 500e-15
 # The largest time step. With ASAP7's BSIM-CMG in ngspice a step of 4 ps or more that lands on a
 # fast edge stops the run ("timestep too small" on a stacked node of idl_pfd or of a kit
-# inverter); 2 ps and less ran (docs/notes/loop-time-step.md).
+# inverter); 2 ps and less ran (the loop bench's note on its time step, in the notes on design failures).
 MAX_STEP = 2e-12
 # The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
 # cycles, by hand); it only places the stated initial error, which each run measures itself.

@@ -12,6 +12,12 @@ stop with "timestep too small" at a 5 ps maximum step (docs/notes/tdc-convergenc
 uses 2 ps, and a deck of 4 TDCs with the divider takes well over 30 minutes of CPU. To close: a
 larger `minutes` for the bench, fewer cycles or points, or a buffer that runs at a 5 ps step.
 
+A second attempt (the same command, `--out` in a work folder) with the bench trimmed to 6 points over
++-2 tau, 2 over the whole cycle and 2 of duty for each N, 5 TDCs a deck, 16 counted cycles and 2
+ngspice processes, on a machine loaded with the CI run's nine benches, had finished no deck after
+55 minutes (the first two N = 16 decks were still running) and was stopped. No figure with the
+real divider exists yet: open as `tdc-real-divider` in signoff/pending.
+
 ## Hand sweep with a pulse-fed div (tt)
 
 The same TDC (analog/idl_tdc.sp with its leaves) with div from a 250 MHz pulse through 1 kohm into
