@@ -487,14 +487,35 @@ def judge_trans(corner, name, ref_delay):
     return out
 
 
-def first_div_edges(corner, fit, design):
+def first_div_edges(corner, fit, design, cycles=PRE_CYCLES + 0.5, name="pll_pre"):
     """The transistor deck with the PFD held off: where the divided clock's edges fall. The run
     that follows is the same deck, so its start is the same until pen rises."""
-    deck, end = pll_deck(corner, fit, design, T / 2, PRE_CYCLES + 0.5, "pll_pre", loop_open=True)
-    log = ngspice(deck, "pll_pre", corner, end)
-    data = read_table(corner.dir / "pll_pre.dat")
+    deck, end = pll_deck(corner, fit, design, T / 2, cycles, name, loop_open=True)
+    log = ngspice(deck, name, corner, end)
+    data = read_table(corner.dir / f"{name}.dat")
     divs = rising(data["time"], data["v(div)"], corner.vdd / 2)
     return divs, log
+
+
+def start_code(corner, fit, design, settled):
+    """The code that the transistor run starts from: the settling run's, moved by the frequency
+    of the transistor ring and divider measured in the same deck with the loop open (the
+    behavioural ring of the settling run is a fit, and the closed settling loop settles a few
+    codes off; docs on the preset code). Returns the fit with that code and the divided clock's
+    edges of the open-loop run at it."""
+    fit2 = dict(fit, code=settled)
+    divs, _ = first_div_edges(corner, fit2, design, PRE_CYCLES + 1.5, "pll_open")
+    if len(divs) < 3:
+        raise Stop("the transistor ring and divider gave fewer than three divided edges with the loop open")
+    f_ring = corner.nratio / (divs[-1] - divs[-2])
+    moved = max(0, min(1023, round(settled + (corner.fv - f_ring) / (fit["kc"] * fit["ilsb"]))))
+    say(f"transistor ring with the loop open at code {settled}: {(f_ring - corner.fv) / 1e6:+.3f} MHz off fv; "
+        f"the transistor run starts at code {moved}")
+    figure("trans_open_offset_mhz", (f_ring - corner.fv) / 1e6)
+    figure("trans_code", moved)
+    fit2 = dict(fit, code=moved)
+    divs, _ = first_div_edges(corner, fit2, design)
+    return fit2, divs
 
 
 def steps(log):
@@ -611,8 +632,7 @@ def loop(corner):
         return
 
     # run 2: ten cycles on transistors, started in lock with a small error
-    fit2 = dict(fit, code=a["final_code"])
-    divs, _ = first_div_edges(corner, fit2, design)
+    fit2, divs = start_code(corner, fit, design, a["final_code"])
     pen_at = PRE_CYCLES * T
     if not divs:
         raise Stop("the transistor ring and divider gave no divided edge before the PFD was enabled")

@@ -14,3 +14,9 @@ tuning bench's, by a few microamps.
 settling run is preceded by two cycles of the same deck with the loop open: the preset code is
 moved by the measured offset over Kc times the DAC's step (the counting that the band search will
 do on the chip).
+
+**Still open.** With both fixes the settling runs of the sign-off run (CI's, 2026-12-20) still
+walked the code away from the preset: from 317 to 311 at tt and from 834 to 814 at ss in 64
+cycles, e running to -27 ps at tt and -117 ps at ss before turning back. The closed loop adds
+about 2 MHz (tt) to 7 MHz (ss) that the open-loop run does not show; the cause is not found yet
+(signoff/pending, `loop-preset-miss`).

@@ -15,3 +15,7 @@ need a step of 1 ps or less" is this.
 **Fix.** Every loop deck takes a largest step of 2 ps (`MAX_STEP` in the loop bench), which also
 bounds the settling run's length: 200 reference cycles from a 60 ps initial error (1.5 tau, so the
 TDC starts saturated), where the equations and the behavioural loop settle in about 100.
+
+**Still open at the fast corner.** The settling run at ff (0.735 V, 0 C, N = 16, band 29) stopped
+at 46.0 ns with "timestep too small ... cause unrecorded" at the 2 ps step as well (signoff sim,
+loop bench, 2026-12-20); the loop rows at ff stay open (signoff/pending, `lock`).
