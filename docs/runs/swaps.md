@@ -24,3 +24,5 @@ Kc 1.93 MHz/uA, ring load 58 ohm, DAC step 193 nA.
 | 4 | bias, DAC, PFD, pump (nu = 8) | TDC | 1 | 12.0 ps (tail, 48 cycles; e flat at -12 ps: bp about 0.39, docs/notes/loop-pump-slope.md) | by hand, 714 s |
 | 5 | bias, DAC, PFD, pump (nu = 8), TDC | none (ring, buffer, divider: the behavioural block) | 1 | 10.5 ps (tail, 48 cycles); delta -4.2 ps, spur -45.6 dBc | `signoff sim signoff/inudriftlock.toml loop --corner tt` (bench as it then was, its own fit: band 10, preset code 320 after the open-loop run's +17.9 MHz), settling run 1,169 s |
 | 6 | everything: idl_pll (ring, buffer, divider too) | none | count right, correction of the right sign (not a settling run) | e from +774 ps to +356 ps over 10 cycles (the start-up run then had the ring's path alone, so ref was placed 750 ps off); power 1.64 mW | by hand through the bench's functions, 10 + 2 cycles, 555 s |
+| 7 | bias, DAC, PFD, pump (nu = 4, sized from its charge slope), TDC | none (ring, buffer, divider: the behavioural block) | 1 | 13.8 ps (mean of the last 16 of 64 cycles from +10 ps; still moving 7.1 ps across them: not settled) | CI run (signoff run, clean clone), settling run 2,443 s |
+| 8 | everything: idl_pll on transistors, from code 383 | none | count right, correction of the right sign | e from +21.6 ps to -8.6 ps over 10 cycles; power 1.60 mW | the bench's functions by hand with the CI run's fit and settled code, 916 s (docs/runs/loop-tt.md) |
