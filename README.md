@@ -37,9 +37,14 @@ All figures are from the schematic (transistors, no layout: nothing analog is dr
 typical corner (tt, 0.70 V, 25 C, N = 20, 5 GHz) unless the row says otherwise. Each names the run
 that made it; the run records are in docs/runs/.
 
-CI run: `signoff run signoff/inudriftlock.toml` as `.ci/run` runs it, on a clean clone, 2026-12-20
-(the tuning bench at every corner, 0 and 105 C; the loop bench at every corner). The loop bench's
-two runs are described below; "settling run" and "transistor run" name them.
+"CI run": `.ci/run` (`signoff run signoff/inudriftlock.toml`, whole) on a clean clone of commit
+95bf19c with an empty HOME, 2026-12-20: the tuning bench at every corner at 0 and 105 C, the loop
+bench at every corner. It ended SIGNOFF FAIL, on three items: fmin at ff and ref_spur, then not
+yet on signoff/pending (they are now), and lock_tt, whose transistor run started off frequency (the
+bench's start code is changed since, and the changed run was checked by hand, below). The loop
+bench's two runs are described below; "settling run" and "transistor run" name them. Plots:
+docs/tuning.png (tuning curves, tuning bench at tt, 25 C) and docs/lock_tt.png (the CI run's
+settling run at tt).
 
 | figure | value | limit | run, source |
 |---|---|---|---|
