@@ -59,7 +59,7 @@ settling run at tt).
 | DAC step | 193 nA (0.37 MHz at 5 GHz) | <= 1 MHz (plan) | loop bench's fit at tt, CI run, schematic |
 | pump Ip (kp = 1): DC / small-signal slope | 173 / 369 uA | | loop bench's fit at tt, CI run, schematic |
 | tau | 38.3 ps | 40 ps +-25% (plan) | loop bench's fit at tt, CI run, schematic |
-| bp, Ki, zeta, bandwidth, peaking (equations) | 0.143, 2^-1, 1.04, 7.4 MHz, 1.3 dB | | loop bench's design step at tt, from the measured Kc, Ip and tau (equations, not a simulation) |
+| bp, Ki, zeta, bandwidth, peaking (equations) | 0.143, 2^-1, 1.14, 7.2 MHz, 1.1 dB | | loop bench's design step at tt, from the measured Kc, Ip and tau (equations, not a simulation) |
 | settling: from +13.4 ps (e0 stated +10 ps) | locked, within 5 ps of its tail's mean from cycle 48 on | | settling run at tt, CI run |
 | static error (mean e, last 16 of 64 cycles) | 13.8 ps, still moving (7.1 ps across those 16 cycles): not settled, not met | <= 10 ps | settling run at tt, CI run |
 | delta (UP less DN pulse width, last 16 cycles) | -9.7 ps (with the tail above) | <= 6 ps (plan) | settling run at tt, CI run |

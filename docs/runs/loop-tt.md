@@ -19,7 +19,7 @@ start code was changed, see "Transistor run" below).
 | DAC step | 193 nA |
 | pump at kp = 1: DC current, charge slope through the PFD near e = 0 | 172.6 uA, 369.2 uA |
 | tau (mux, delay, mux less mux, under the TDC's loads) | 38.3 ps |
-| design: kp, bp, Ki, zeta, bandwidth, peaking (the loop's equations) | 1, 0.143, 2^-1, 1.04, 7.4 MHz, 1.3 dB |
+| design: kp, bp, Ki, zeta, bandwidth, peaking (the loop's equations) | 1, 0.143, 2^-1, 1.14, 7.2 MHz, 1.1 dB |
 
 ## Settling run (ring, buffer and divider behavioural; every other block transistors)
 
