@@ -518,11 +518,6 @@ def start_code(corner, fit, design, settled):
     return fit2, divs
 
 
-def steps(log):
-    found = re.findall(r"(?mi)^\s*Transient iterations\s+(\d+)|^\s*Transient timepoints\s+(\d+)", log)
-    return found
-
-
 # --------------------------------------------------------------------------------------- bench loop
 
 KP_FACTORS = (0.7, 0.85, 1.0, 1.2)   # the pump's kp steps (idl_pump), for the behavioural pump only
