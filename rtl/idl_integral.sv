@@ -1,4 +1,4 @@
-// InuDriftLock: integral filter (first cut, band held at a preset).
+// InuDriftLock: integral filter and band hop.
 //
 // The integral path of "InuDriftLock: architecture and budgets", section Loop:
 //     c[n+1] = c[n] + Ki*(2*b[n] - 1),   Ki = 2^-k
@@ -6,30 +6,67 @@
 // rising edge a reference cycle). Its integer part drives the 10-bit current DAC (larger code,
 // more DAC current, faster ring). It saturates at 0 and at 1023.0 and never wraps.
 //
-// Band: not part of this module in this cut. The band code b[4:0] is held at a preset by the deck
-// (later by the start-up sequencer); the band hop near either end of the code arrives with the
-// sequencer and band search and will be added here then.
+// Band hop (hop_en high; section Logic and design review R6). A larger band code is a slower
+// ring. When the code reaches the top 5% of its span (>= 972) the ring needs more speed than the
+// band gives: the band steps down by one (faster) and, on the same div edge, the code drops by the
+// recorded offset; at the bottom 5% (<= 51) the band steps up (slower) and the code rises by it.
+// Offsets are kept as a share of the ring current I = I0 + code*Ilsb (c0 = I0/Ilsb, in LSBs):
+//     boundary b (band b faster, band b+1 slower), same frequency on both sides:
+//     q_dn[b] = (I_slow - I_fast)/I_slow   removed on a hop b+1 -> b: dc = -q_dn*(c0 + c)
+//     q_up[b] = (I_slow - I_fast)/I_fast   added   on a hop b -> b+1: dc = +q_up*(c0 + c)
+// so each hop rescales the offset to the present ring current. Shares are 16-bit fractions
+// (2^-16). Hysteresis: after a hop the next one waits until the code is back inside
+// [102, 921] (10% from each end).
 //
-// Reset: rst_n is asynchronous and active low. While it is low, the code is init_code (the preset
-// the loop starts from) with fraction 0, and the first div edge after its release steps from
+// Rewrite after a hop: 512 div edges after the hop the mean code is taken over 512 edges (mA),
+// then over the next 512 (mB); the code the loop would have settled to at the hop is
+// mA - 1.5*(mB - mA) (the slope removes a drift of the ring during the 1,536 edges), and the true
+// step D = |that - code before the hop| gives q_dn = D/I_slow and q_up = D/I_fast, handed to the
+// reference domain with a toggle (wr_tgl) and held data. A second hop before the measurement
+// ends drops it.
+//
+// With hop_en low the block is the first cut's integral filter, bit for bit (the band output
+// holds band_init; wr_tgl never moves).
+//
+// Reset: rst_n is asynchronous and active low. While it is low, the code is init_code with
+// fraction 0 and the band is band_init, and the first div edge after its release steps from
 // init_code. Every flop resets to a constant: the kit's flops have asynchronous set and reset,
 // not an asynchronous load of a data input, so the preset enters through the `fresh` flag and a
 // mux instead (same behaviour at the ports, no flop that loads data asynchronously).
 //
+// Inputs from the reference domain (k, init_code, band_init, c0, hop_en, q_dn_in, q_up_in) are
+// quasi-static: they change only while this block is held in reset or between hops (the share
+// table is read at the present band, whose entries change only on a calibration or a rewrite).
+//
 // k[2:0]: Ki = 2^-k for k = 0..6 (one step is 2^(6-k) fraction LSBs); k = 7 is taken as 6.
 
 module idl_integral (
-    input  logic       div,        // divided clock: one rising edge a reference cycle
-    input  logic       rst_n,      // asynchronous reset, active low
-    input  logic       tdc_bit,    // delta-sigma TDC bit: 1 asks for a faster ring
-    input  logic [2:0] k,          // Ki = 2^-k
-    input  logic [9:0] init_code,  // preset code the loop starts from
-    output logic [9:0] dac,        // integral code to the DAC (d9..d0)
-    output logic       sat         // the code sits at 0 or at 1023
+    input  logic        div,        // divided clock: one rising edge a reference cycle
+    input  logic        rst_n,      // asynchronous reset, active low
+    input  logic        tdc_bit,    // delta-sigma TDC bit: 1 asks for a faster ring
+    input  logic [2:0]  k,          // Ki = 2^-k
+    input  logic [9:0]  init_code,  // preset code the loop starts from
+    output logic [9:0]  dac,        // integral code to the DAC (d9..d0)
+    output logic        sat,        // the code sits at 0 or at 1023
+    // band hop (tie hop_en low for the first cut's behaviour)
+    input  logic        hop_en,
+    input  logic [4:0]  band_init,  // band the loop starts in
+    input  logic [15:0] c0,         // I0 in DAC LSBs
+    input  logic [15:0] q_dn_in,    // share of boundary band-1|band (hop to band-1)
+    input  logic [15:0] q_up_in,    // share of boundary band|band+1 (hop to band+1)
+    output logic [4:0]  band,       // band code to the ring (b4..b0)
+    output logic        wr_tgl,     // toggles when a rewritten share pair is ready
+    output logic [4:0]  wr_bnd,     // its boundary b (between bands b and b+1)
+    output logic [15:0] wr_q_dn,
+    output logic [15:0] wr_q_up
 );
 
     localparam int FRAC = 6;
     localparam logic [15:0] ACC_MAX = {10'd1023, 6'd0};  // 1023.0: the top end, no wrap
+    localparam logic [9:0]  HOP_HI  = 10'd972;           // 95% of 1023
+    localparam logic [9:0]  HOP_LO  = 10'd51;            // 5% of 1023
+    localparam logic [9:0]  ARM_HI  = 10'd921;           // 90%: re-arm below
+    localparam logic [9:0]  ARM_LO  = 10'd102;           // 10%: re-arm above
 
     logic [15:0] acc;      // 10.6 fixed point; meaningful once fresh is low
     logic        fresh;    // high from reset until the first div edge: the code is init_code
@@ -46,20 +83,148 @@ module idl_integral (
     assign acc_next = tdc_bit ? ((up > {1'b0, ACC_MAX}) ? ACC_MAX : up[15:0])
                               : ((base < step) ? 16'd0 : base - step);
 
+    // ---- hop decision and the rescaled offset (combinational, on acc_next)
+    logic [4:0]  band_r;
+    logic        armed;
+    logic [21:0] i_fx;       // ring current c0 + code, 16.6
+    logic [37:0] p_dn, p_up; // share x current
+    logic [21:0] dq_dn, dq_up;
+    logic        hop_f, hop_s;  // hop to the faster (band-1) / slower (band+1) band
+    logic [16:0] acc_hop_f, acc_hop_s;
+
+    assign i_fx  = {c0, 6'd0} + {6'd0, acc_next};
+    assign p_dn  = q_dn_in * i_fx;
+    assign p_up  = q_up_in * i_fx;
+    assign dq_dn = p_dn[37:16];
+    assign dq_up = p_up[37:16];
+    assign hop_f = hop_en && armed && !fresh && (acc_next[15:FRAC] >= HOP_HI) && (band_r != 5'd0);
+    assign hop_s = hop_en && armed && !fresh && (acc_next[15:FRAC] <= HOP_LO) && (band_r != 5'd31);
+    assign acc_hop_f = (dq_dn > {6'd0, acc_next}) ? 17'd0 : ({1'b0, acc_next} - dq_dn[16:0]);
+    assign acc_hop_s = ({1'b0, acc_next} + {1'b0, dq_up[15:0]} > {1'b0, ACC_MAX} || dq_up[21:16] != 6'd0)
+                       ? {1'b0, ACC_MAX} : ({1'b0, acc_next} + {1'b0, dq_up[15:0]});
+
+    // ---- the measurement after a hop
+    logic        meas;          // a measurement is running
+    logic [10:0] t_meas;        // edges since the hop, 0..1535
+    logic [24:0] sum_a, sum_b;  // sums of 512 accumulator values (10.6)
+    logic [15:0] c_pre;         // accumulator just before the hop (10.6)
+    logic        dir_s;         // the hop went to the slower band
+    logic [4:0]  bnd_m;         // its boundary
+
     // tdc_bit is sampled directly on div's rising edge, with no synchroniser: the TDC's
     // comparator decides the bit inside div's own cycle (its clock is near mid-cycle), so the
     // bit is settled well before div rises again; it does not cross a clock domain.
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            acc   <= 16'd0;
-            fresh <= 1'b1;
+            acc    <= 16'd0;
+            fresh  <= 1'b1;
+            band_r <= 5'd0;
+            armed  <= 1'b1;
+            meas   <= 1'b0;
+            t_meas <= 11'd0;
+            sum_a  <= 25'd0;
+            sum_b  <= 25'd0;
+            c_pre  <= 16'd0;
+            dir_s  <= 1'b0;
+            bnd_m  <= 5'd0;
         end else begin
-            acc   <= acc_next;
             fresh <= 1'b0;
+            if (fresh) band_r <= band_init;
+            if (hop_f || hop_s) begin
+                acc    <= hop_f ? acc_hop_f[15:0] : acc_hop_s[15:0];
+                band_r <= hop_f ? ((fresh ? band_init : band_r) - 5'd1)
+                                : ((fresh ? band_init : band_r) + 5'd1);
+                armed  <= 1'b0;
+                meas   <= 1'b1;      // a running measurement is dropped and restarted
+                t_meas <= 11'd0;
+                sum_a  <= 25'd0;
+                sum_b  <= 25'd0;
+                c_pre  <= acc_next;
+                dir_s  <= hop_s;
+                bnd_m  <= hop_f ? (band_r - 5'd1) : band_r;
+            end else begin
+                acc <= acc_next;
+                if (acc_next[15:FRAC] >= ARM_LO && acc_next[15:FRAC] <= ARM_HI) armed <= 1'b1;
+                if (meas) begin
+                    t_meas <= t_meas + 11'd1;
+                    if (t_meas[10:9] == 2'd1) sum_a <= sum_a + {9'd0, acc_next};
+                    if (t_meas[10:9] == 2'd2) sum_b <= sum_b + {9'd0, acc_next};
+                    if (t_meas == 11'd1535) meas <= 1'b0;   // the rewrite below starts
+                end
+            end
         end
     end
 
-    assign dac = base[15:FRAC];
-    assign sat = (dac == 10'd0) || (dac == 10'd1023);
+    assign dac  = base[15:FRAC];
+    assign sat  = (dac == 10'd0) || (dac == 10'd1023);
+    assign band = fresh ? band_init : band_r;
+
+    // ---- the rewrite: D, then two divisions, then the toggle
+    // settled code at the hop, 10.6 with 9 more fraction bits from the sums:
+    //     c_eq = 2.5*mA - 1.5*mB, mA = sum_a/512, mB = sum_b/512
+    logic signed [28:0] c_eq_x;    // c_eq * 512 * 2 (10.6 units x 1024)
+    logic signed [28:0] c_pre_x;
+    logic signed [28:0] d_x;
+    logic [15:0]        d_fx;      // |c_eq - c_pre|, 10.6
+    logic [21:0]        c_eq_fx;
+    logic [21:0]        i_pre, i_eq, i_slow, i_fast;
+
+    assign c_eq_x  = 29'(5 * {4'd0, sum_a}) - 29'(3 * {4'd0, sum_b});  // (2.5 mA - 1.5 mB)*1024
+    assign c_pre_x = {3'd0, c_pre, 10'd0};
+    assign d_x     = (c_eq_x > c_pre_x) ? (c_eq_x - c_pre_x) : (c_pre_x - c_eq_x);
+    assign d_fx    = (d_x[28:10] > 19'd65535) ? 16'hFFFF : d_x[25:10];
+    assign c_eq_fx = c_eq_x[28] ? 22'd0 : {3'd0, c_eq_x[28:10]};
+    assign i_pre   = {c0, 6'd0} + {6'd0, c_pre};
+    assign i_eq    = {c0, 6'd0} + c_eq_fx;
+    assign i_slow  = dir_s ? i_eq : i_pre;
+    assign i_fast  = dir_s ? i_pre : i_eq;
+
+    typedef enum logic [1:0] {RW_IDLE, RW_DN, RW_UP} rw_t;
+    rw_t         rw;
+    logic        dv_start, dv_busy, dv_done;
+    logic [31:0] dv_quo;
+    logic [21:0] dv_den;
+    logic        meas_d;
+
+    assign dv_den = (rw == RW_DN) ? i_slow : i_fast;
+
+    idl_udiv #(.NW(32), .DW(22)) u_div (
+        .clk(div), .rst_n(rst_n), .start(dv_start), .num({d_fx, 16'd0}), .den(dv_den),
+        .busy(dv_busy), .done(dv_done), .quo(dv_quo)
+    );
+
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            rw       <= RW_IDLE;
+            dv_start <= 1'b0;
+            meas_d   <= 1'b0;
+            wr_tgl   <= 1'b0;
+            wr_bnd   <= 5'd0;
+            wr_q_dn  <= 16'd0;
+            wr_q_up  <= 16'd0;
+        end else begin
+            meas_d   <= meas;
+            dv_start <= 1'b0;
+            if (hop_f || hop_s) begin
+                rw <= RW_IDLE;                       // a new hop drops a rewrite in progress
+            end else begin
+                case (rw)
+                    RW_IDLE: if (meas_d && !meas) begin rw <= RW_DN; dv_start <= 1'b1; end
+                    RW_DN:   if (dv_done) begin
+                                 wr_q_dn  <= (dv_quo[31:16] != 16'd0) ? 16'hFFFF : dv_quo[15:0];
+                                 rw       <= RW_UP;
+                                 dv_start <= 1'b1;
+                             end
+                    RW_UP:   if (dv_done) begin
+                                 wr_q_up <= (dv_quo[31:16] != 16'd0) ? 16'hFFFF : dv_quo[15:0];
+                                 wr_bnd  <= bnd_m;
+                                 wr_tgl  <= ~wr_tgl;
+                                 rw      <= RW_IDLE;
+                             end
+                    default: rw <= RW_IDLE;
+                endcase
+            end
+        end
+    end
 
 endmodule

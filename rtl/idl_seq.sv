@@ -1,0 +1,89 @@
+// InuDriftLock: start-up sequencer, on the reference clock ("InuDriftLock: architecture and
+// budgets", section Logic).
+//
+//   IDLE     after reset and while run is 0: pen low, band and code from the band search's
+//            outputs (band 16, code 512 after reset), the integral filter held in reset.
+//   SEARCH   band search and hop-offset calibration (idl_band_search): pen low, the code at the
+//            search's counting codes (mid code for the band itself).
+//   CALFAIL  no band brackets N*fref: cal_fail high, pen low, the loop not started; left by
+//            stopping (run 0) or by a new start.
+//   ACQ      pen high, the integral filter released at the chosen band and start code; lock
+//            detector running. Two good windows: LOCK. No lock in 64 windows (16,384 cycles):
+//            a new SEARCH.
+//   LOCK     lock high. A bad window (idl_lockdet's lol pulse): lol is latched in the register
+//            block and the loop is calibrated again from SEARCH.
+// A stop (run written 0) returns to IDLE from any state.
+
+module idl_seq (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       start,       // pulse from the register block
+    input  logic       bs_done,
+    input  logic       bs_fail,
+    input  logic       ld_lock,
+    input  logic       ld_lol,
+    input  logic       ld_win_end,
+    output logic [2:0] state,
+    output logic       stopped,     // IDLE or CALFAIL: configuration may be written
+    output logic       bs_start,
+    output logic       loop_on,     // ACQ or LOCK: pen, integral filter and lock detector
+    output logic       lock,
+    output logic       lol_set,
+    output logic       cal_fail
+);
+
+    localparam logic [2:0] IDLE = 3'd0, SEARCH = 3'd1, ACQ = 3'd2, LOCK = 3'd3, CALFAIL = 3'd4;
+    localparam logic [6:0] ACQ_WINDOWS = 7'd64;
+
+    logic [6:0] n_win;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= IDLE;
+            bs_start <= 1'b0;
+            lol_set  <= 1'b0;
+            n_win    <= 7'd0;
+        end else begin
+            bs_start <= 1'b0;
+            lol_set  <= 1'b0;
+            if (!run) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    IDLE, CALFAIL: if (start) begin
+                        state    <= SEARCH;
+                        bs_start <= 1'b1;
+                    end
+                    SEARCH: if (bs_done) begin
+                        state <= bs_fail ? CALFAIL : ACQ;
+                        n_win <= 7'd0;
+                    end
+                    ACQ: begin
+                        if (ld_lock) begin
+                            state <= LOCK;
+                        end else if (ld_win_end) begin
+                            n_win <= n_win + 7'd1;
+                            if (n_win == ACQ_WINDOWS - 7'd1) begin
+                                state    <= SEARCH;
+                                bs_start <= 1'b1;
+                            end
+                        end
+                    end
+                    LOCK: if (ld_lol || !ld_lock) begin
+                        lol_set  <= 1'b1;
+                        state    <= SEARCH;
+                        bs_start <= 1'b1;
+                    end
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign stopped  = (state == IDLE) || (state == CALFAIL);
+    assign loop_on  = (state == ACQ) || (state == LOCK);
+    assign lock     = (state == LOCK);
+    assign cal_fail = (state == CALFAIL);
+
+endmodule

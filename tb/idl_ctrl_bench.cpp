@@ -1,0 +1,523 @@
+// InuDriftLock: self-checking bench of the logic (idl_ctrl, Verilated), its loops closed around
+// a discrete-event model of the ring, divider, PFD, pump and TDC written from the loop's
+// equations ("InuDriftLock: architecture and budgets", section Loop):
+//
+//   ring      f = F(band) * ((I0 + code*Ilsb)/I0)^alpha * m(t) + s*Kc*Ip,   Kc = alpha*f/I
+//             F(band): steps of 4% (band 0) falling to 2% (band 30), each off by up to 10% (a
+//             fixed-seed draw); the DAC's span ((I0 + 1023 Ilsb)/I0)^alpha - 1 = 7.7%;
+//             m(t) a disturbance (drift, step) set by a case. Figures like the transistors'
+//             (the tuning bench at tt): 2.7 to 7.3 GHz, I0 1.75 mA, Ilsb 193 nA, Ip 369 uA at
+//             kp = 1 (the pump's slope), so bp = Kc*Ip/fv = 0.14 at 5 GHz.
+//   PFD       tri-state: a ref edge moves s up, a div edge down, s in {-1, 0, +1}; s = 0 while
+//             pen is low (held in reset). While s = +1 the pump's UP current Ip speeds the ring.
+//             A pulse of width e moves div by bp*e: e[n+1] = e[n] - bp*e[n] - g*c[n].
+//   divider   div rises every N ring cycles (the ring's phase integrated exactly between
+//             events) and stays high for 8 ring cycles.
+//   TDC       first-order delta-sigma on e = t(div) - t(nearest ref edge), |e| <= T/2:
+//             u = clamp(e/tau, -1, 1), v <- v + u - y, y = +1 if v >= 0 (bit 1), so
+//             E[2b - 1] = e/tau; the bit settles T/2 after div's edge (the comparator's clock).
+//             tau = 38.3 ps (the loop bench's fit at tt).
+//   ref       250 MHz, 50% duty.
+// Every case starts from the logic's reset, and a case that fails stays in and counts.
+// Prints one line a case (no '=' in them), then failures, calfail_flagged and nothing else in
+// 'name = number' form; bench/logic.py adds cpu_seconds.
+
+#include "Vidl_ctrl.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <cstdarg>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+// ---------------------------------------------------------------- model constants
+constexpr double T_REF = 4e-9;        // 250 MHz
+constexpr double ALPHA = 0.7;         // dln f / dln I of the ring
+constexpr double I0 = 1.75e-3;        // base ring current
+constexpr double ILSB = 193e-9;       // DAC LSB (loop bench's fit at tt)
+constexpr double IP_KP1 = 369e-6;     // pump slope at kp = 1 (loop bench's fit at tt)
+constexpr double KP_SCALE[4] = {0.70 / 0.85, 1.0, 1.0 / 0.85, 1.2 / 0.85};
+constexpr double TAU = 38.3e-12;      // TDC delay (loop bench's fit at tt)
+constexpr double F0 = 6.78e9;         // band 0 at code 0
+constexpr int DIV_HIGH = 8;           // ring cycles div stays high
+
+// Addresses of the register block (idl_regs)
+enum : uint8_t {
+    A_CTRL = 0x00, A_N = 0x01, A_KI = 0x02, A_KP = 0x03, A_STATUS = 0x09, A_BAND = 0x0A,
+    A_DAC = 0x0B, A_BSEL = 0x0C, A_CSTART = 0x0D, A_QDN = 0x20, A_QUP = 0x40
+};
+
+struct Ring {
+    double fb[32];       // F(band) at code 0
+    double scale = 1.0;  // a case's shift of the whole ring (short ring, a band placed)
+    Ring() {
+        uint32_t s = 0x1234567u;   // fixed seed: the band steps' errors
+        double lnf = std::log(F0);
+        for (int b = 0; b < 32; ++b) {
+            fb[b] = std::exp(lnf);
+            s = s * 1664525u + 1013904223u;
+            double u = ((s >> 8) & 0xFFFF) / 32767.5 - 1.0;   // -1..1
+            double step = (0.04 - 0.02 * std::min(b, 30) / 30.0) * (1.0 + 0.1 * u);
+            lnf -= step;
+        }
+    }
+    double current(double code) const { return I0 + code * ILSB; }
+    double f(int band, double code) const {
+        return scale * fb[band] * std::pow(current(code) / I0, ALPHA);
+    }
+    // the share q_up (added on a hop b -> b+1) and q_dn (removed on b+1 -> b) that keep f
+    double q_up_true(int b) const { return std::pow(fb[b] / fb[b + 1], 1.0 / ALPHA) - 1.0; }
+    double q_dn_true(int b) const { return 1.0 - std::pow(fb[b + 1] / fb[b], 1.0 / ALPHA); }
+};
+
+struct Sim {
+    Vidl_ctrl* top = nullptr;
+    Ring ring;
+    int n_div = 20;            // the divider's ratio: p from the logic, 16 + p
+    // time and events
+    double t = 0.0;
+    long ref_k = 0;            // index of the next ref rising edge
+    bool ref_high = false;
+    double phase = 0.0;        // ring cycles since the last div rise
+    bool div_high = false;
+    bool div_stopped = false;
+    double t_bit = 1e9;        // next TDC bit update
+    int bit_next = 0;
+    // PFD and TDC
+    int pfd = 0;
+    double v_ds = 0.0;
+    int y_ds = 1;
+    double e_last = 0.0;       // last e (s)
+    long n_div_edges = 0;
+    // disturbance m(t) = m0 * (1 + drift*(cycles since drift_k0))
+    double m0 = 1.0, drift = 0.0;
+    long drift_k0 = 0;
+    // monitor
+    bool watch = false;
+    double max_abs_e = 0.0;
+    long cycles = 0;
+
+    double m_now() const { return m0 * (1.0 + drift * double(ref_k - drift_k0)); }
+
+    double f_ring() const {
+        int band = top->band & 31;
+        double code = top->dac & 1023;
+        double fr = ring.f(band, code) * m_now();
+        double kc = ALPHA * fr / ring.current(code);
+        double ip = IP_KP1 * KP_SCALE[top->kp & 3];
+        return fr + pfd * kc * ip;
+    }
+
+    void eval() { top->eval(); }
+
+    void on_div_rise() {
+        div_high = true;
+        top->div = 1;
+        // e against the nearest ref edge, then the delta-sigma TDC
+        double tr = std::round(t / T_REF) * T_REF;
+        double e = t - tr;
+        e_last = e;
+        n_div_edges++;
+        if (watch) max_abs_e = std::max(max_abs_e, std::fabs(e));
+        double u = std::clamp(e / TAU, -1.0, 1.0);
+        v_ds += u - y_ds;
+        y_ds = (v_ds >= 0.0) ? 1 : -1;
+        bit_next = (y_ds > 0) ? 1 : 0;
+        t_bit = t + T_REF / 2;
+        if (top->pen) pfd = std::max(pfd - 1, -1); else pfd = 0;
+        eval();
+    }
+
+    // advance to the next ref rising edge and process it (and everything before it)
+    void step_ref() {
+        const double t_rise = ref_k * T_REF;
+        for (;;) {
+            const double f = f_ring();
+            double t_ev = t_rise;
+            int ev = 0;   // 0 ref rise, 1 ref fall, 2 div rise, 3 div fall, 4 bit
+            if (ref_high) {
+                double t_fall = (ref_k - 1) * T_REF + T_REF / 2;
+                if (t_fall < t_ev) { t_ev = t_fall; ev = 1; }
+            }
+            if (!div_stopped) {
+                double target = div_high ? DIV_HIGH : n_div;
+                double t_d = t + (target - phase) / f;
+                if (t_d < t_ev) { t_ev = t_d; ev = div_high ? 3 : 2; }
+            }
+            if (t_bit < t_ev) { t_ev = t_bit; ev = 4; }
+            if (!div_stopped) phase += f * (t_ev - t);
+            t = t_ev;
+            switch (ev) {
+                case 0:
+                    ref_high = true;
+                    top->ref_clk = 1;
+                    if (top->pen) pfd = std::min(pfd + 1, 1); else pfd = 0;
+                    eval();
+                    n_div = 16 + (top->p & 15);
+                    ref_k++;
+                    cycles++;
+                    return;
+                case 1:
+                    ref_high = false;
+                    top->ref_clk = 0;
+                    eval();
+                    break;
+                case 2:
+                    phase = 0.0;
+                    on_div_rise();
+                    break;
+                case 3:
+                    div_high = false;
+                    top->div = 0;
+                    eval();
+                    break;
+                case 4:
+                    top->tdc_bit = bit_next;
+                    t_bit = 1e9;
+                    eval();
+                    break;
+            }
+        }
+    }
+
+    void run(long n) { for (long i = 0; i < n; ++i) step_ref(); }
+
+    // a bus write: set up before a rising edge, held for one edge
+    void write(uint8_t a, uint16_t d) {
+        top->reg_we = 1; top->reg_addr = a; top->reg_wdata = d;
+        step_ref();
+        top->reg_we = 0;
+        step_ref();
+    }
+    uint16_t read(uint8_t a) {
+        top->reg_addr = a;
+        step_ref();
+        step_ref();
+        return top->reg_rdata;
+    }
+    int state() { return (read(A_STATUS) >> 4) & 7; }
+
+    // run until pred() or max cycles; returns true if pred became true
+    bool run_until(const std::function<bool()>& pred, long max_cycles) {
+        for (long i = 0; i < max_cycles; ++i) {
+            step_ref();
+            if (pred()) return true;
+        }
+        return false;
+    }
+
+    void reset() {
+        top->ref_clk = 0; top->div = 0; top->rst_n = 1; eval();
+        top->rst_n = 0; top->reg_we = 0; top->reg_addr = 0; top->reg_wdata = 0;
+        top->tdc_bit = 0; eval();
+        run(4);
+        top->rst_n = 1; eval();
+        run(4);
+    }
+};
+
+// ---------------------------------------------------------------- checks and cases
+int g_failures = 0;
+bool g_calfail_flagged = false;
+
+struct Case {
+    std::string name;
+    std::vector<std::string> misses;
+    std::string notes;
+    void check(bool ok, const std::string& what) { if (!ok) misses.push_back(what); }
+    void end() {
+        g_failures += int(misses.size());
+        std::printf("case %-16s %s", name.c_str(), misses.empty() ? "pass" : "FAIL");
+        if (!notes.empty()) std::printf(" (%s)", notes.c_str());
+        for (auto& m : misses) std::printf("; miss: %s", m.c_str());
+        std::printf("\n");
+        std::fflush(stdout);
+    }
+};
+
+std::string fmt(const char* f, ...) {
+    char buf[512];
+    va_list ap;
+    va_start(ap, f);
+    std::vsnprintf(buf, sizeof buf, f, ap);
+    va_end(ap);
+    return buf;
+}
+
+// the band whose mid-code frequency is nearest N*fref; tie: the two are within 3 counts
+int nearest_band(const Ring& r, int n, bool* tie, int* second) {
+    double tgt = n * 250e6;
+    int best = 0, sec = 1;
+    for (int b = 0; b < 32; ++b) {
+        double d = std::fabs(r.f(b, 512) - tgt);
+        if (d < std::fabs(r.f(best, 512) - tgt)) { sec = best; best = b; }
+        else if (b != best && d < std::fabs(r.f(sec, 512) - tgt)) sec = b;
+    }
+    double d0 = std::fabs(r.f(best, 512) - tgt), d1 = std::fabs(r.f(sec, 512) - tgt);
+    *tie = (d1 - d0) / tgt * 8192.0 < 3.0;
+    *second = sec;
+    return best;
+}
+
+constexpr long CAL_MAX = 400000;    // calibration (about 156,000 cycles) and acquisition
+
+// start the loop at N and wait for lock; returns the cycle count or -1
+long start_and_lock(Sim& s, int n, long max_cycles = CAL_MAX) {
+    s.write(A_N, n);
+    s.write(A_CTRL, 3);   // run, hop_en
+    long c0 = s.cycles;
+    bool ok = s.run_until([&] { return s.top->lock || s.top->cal_fail; }, max_cycles);
+    return (ok && s.top->lock) ? s.cycles - c0 : -1;
+}
+
+// hold for w windows: lock kept, no lol, |e| < tau, code inside [16, 1007]
+void hold_checks(Sim& s, Case& c, int windows, const char* when) {
+    s.watch = true; s.max_abs_e = 0.0;
+    bool lock_kept = true, code_ok = true;
+    for (long i = 0; i < 256L * windows; ++i) {
+        s.step_ref();
+        if (!s.top->lock || s.top->lol) lock_kept = false;
+        int code = s.top->dac & 1023;
+        if (code < 16 || code > 1007) code_ok = false;
+    }
+    s.watch = false;
+    c.check(lock_kept, fmt("lock not held over %d windows %s", windows, when));
+    c.check(code_ok, fmt("code outside 16..1007 %s", when));
+    c.check(s.max_abs_e < TAU, fmt("|e| reached %.1f ps %s (tau %.1f ps)", s.max_abs_e * 1e12,
+                                   when, TAU * 1e12));
+}
+
+void case_cold(Vidl_ctrl* top, int n) {
+    Case c{fmt("cold_n%d", n)};
+    Sim s; s.top = top; s.reset();
+    bool tie; int sec;
+    int nb = nearest_band(s.ring, n, &tie, &sec);
+    long tl = start_and_lock(s, n);
+    c.check(tl >= 0, "no lock");
+    int bsel = s.read(A_BSEL);
+    c.check(bsel == nb || (tie && bsel == sec), fmt("band %d chosen, nearest %d", bsel, nb));
+    c.check((s.top->p & 15) == n - 16, "p is not N - 16");
+    c.check(!s.top->cal_fail, "cal_fail set");
+    if (tl >= 0) hold_checks(s, c, 16, "after lock");
+    c.notes = fmt("band %d, nearest %d, start code %d, locked after %ld cycles, code %d, max |e| %.1f ps",
+                  bsel, nb, s.read(A_CSTART), tl, s.top->dac, s.max_abs_e * 1e12);
+    c.end();
+}
+
+// R4: N*fref placed a third of a band step from a band's mid code, with neighbours inside
+// bp*fv; the search runs with pen low, so the nearest band must be chosen.
+void case_band_inside(Vidl_ctrl* top) {
+    Case c{"band_inside_bp"};
+    Sim s; s.top = top; s.reset();
+    const int n = 22, b0 = 9;
+    double tgt = n * 250e6;
+    double step = std::log(s.ring.fb[b0] / s.ring.fb[b0 + 1]);
+    // band b0's mid code a third of a step above N*fref
+    s.ring.scale = tgt * std::exp(step / 3.0) / (s.ring.fb[b0] * std::pow(s.ring.current(512) / I0, ALPHA));
+    bool tie; int sec;
+    int nb = nearest_band(s.ring, n, &tie, &sec);
+    double kc = ALPHA * tgt / s.ring.current(512);
+    double bpfv = kc * IP_KP1;
+    int inside = 0;
+    for (int b = 0; b < 32; ++b) if (std::fabs(s.ring.f(b, 512) - tgt) < bpfv) inside++;
+    long tl = start_and_lock(s, n);
+    int bsel = s.read(A_BSEL);
+    c.check(nb == b0, "bench: placed band is not the nearest");
+    c.check(bsel == nb, fmt("band %d chosen, nearest %d", bsel, nb));
+    c.check(inside >= 3, "bench: fewer than 3 bands inside bp*fv");
+    c.check(tl >= 0, "no lock");
+    if (tl >= 0) hold_checks(s, c, 8, "after lock");
+    c.notes = fmt("N %d, %d bands within bp*fv (%.0f MHz) of N*fref, band %d chosen, nearest %d",
+                  n, inside, bpfv / 1e6, bsel, nb);
+    c.end();
+}
+
+// A ring short of the range by less than bp*fv: band 0 at code 1023 runs 1.5% under N*fref.
+void case_short_ring(Vidl_ctrl* top) {
+    Case c{"short_ring"};
+    Sim s; s.top = top; s.reset();
+    const int n = 24;
+    double tgt = n * 250e6;
+    s.ring.scale = tgt * 0.985 / (s.ring.fb[0] * std::pow(s.ring.current(1023) / I0, ALPHA));
+    s.write(A_N, n);
+    s.write(A_CTRL, 3);
+    bool pen_seen = false;
+    bool flagged = s.run_until([&] { pen_seen |= s.top->pen; return s.top->cal_fail; }, CAL_MAX);
+    c.check(flagged, "cal_fail not set");
+    s.run(4096);
+    c.check(s.top->cal_fail, "cal_fail did not stay");
+    c.check(!pen_seen && !s.top->pen, "pen rose");
+    c.check(!s.top->lock, "lock set");
+    g_calfail_flagged = flagged && s.top->cal_fail;
+    c.notes = fmt("N 24, ring's top 1.5%% short, cal_fail %s after %ld cycles", flagged ? "set" : "not set", s.cycles);
+    c.end();
+}
+
+// R5: a slipping loop. In lock the ring steps 20% fast, beyond the proportional path's reach
+// (bp*fv is about 14% of fv); lol within two windows.
+void case_slip(Vidl_ctrl* top) {
+    Case c{"slip"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    s.run(1024);
+    c.check(s.top->lock && !s.top->lol, "not locked before the step");
+    s.m0 = 1.20;
+    long k0 = s.cycles;
+    long n0 = s.n_div_edges;
+    bool got = s.run_until([&] { return s.top->lol; }, 2 * 256 + 8);
+    long dt = s.cycles - k0;
+    c.check(got, "lol not set within two windows");
+    c.check(!s.top->lock, "lock still set");
+    c.notes = fmt("ring 20%% fast at cycle %ld, lol after %ld cycles, %ld div edges in them", k0, dt,
+                  s.n_div_edges - n0);
+    c.end();
+}
+
+// R5: a stopped divider: lol within two windows.
+void case_div_stop(Vidl_ctrl* top) {
+    Case c{"div_stopped"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    s.run(1024);
+    c.check(s.top->lock && !s.top->lol, "not locked before the stop");
+    s.div_stopped = true;
+    long k0 = s.cycles;
+    bool got = s.run_until([&] { return s.top->lol; }, 2 * 256 + 8);
+    c.check(got, "lol not set within two windows");
+    c.check(!s.top->lock, "lock still set");
+    c.notes = fmt("div stopped at cycle %ld, lol after %ld cycles", k0, s.cycles - k0);
+    c.end();
+}
+
+// R6: a hop with the recorded share 5% off. dir +1: the ring drifts fast, the code falls to
+// the bottom 5% and the band steps up (slower); dir -1: the other way. The drift is 3 ppm of f a
+// reference cycle (about 7% over 100 us, the ring's move over 0 to 105 C in the tuning bench).
+void case_hop(Vidl_ctrl* top, int dir) {
+    Case c{dir > 0 ? "hop_to_slower" : "hop_to_faster"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    int b = s.top->band;
+    int bnd = dir > 0 ? b : b - 1;                  // boundary crossed
+    uint8_t a = dir > 0 ? uint8_t(A_QUP + bnd) : uint8_t(A_QDN + bnd);
+    double q_true = dir > 0 ? s.ring.q_up_true(bnd) : s.ring.q_dn_true(bnd);
+    uint16_t q_cal = s.read(a);
+    // 5% off the ring's true share: too much current added on the hop to the slower band,
+    // too little removed on the hop to the faster one (IDL_HOP_OFF overrides, for studies)
+    double off = dir > 0 ? 1.05 : 0.95;
+    if (const char* o = std::getenv("IDL_HOP_OFF")) off = std::atof(o);
+    uint16_t q_bad = uint16_t(std::lround(q_true * off * 65536.0));
+    s.write(a, q_bad);
+    c.check(s.read(a) == q_bad, "share write not read back");
+    s.drift = dir > 0 ? 3e-6 : -3e-6;
+    s.drift_k0 = s.ref_k;
+    bool hopped = s.run_until([&] { return int(s.top->band) != b; }, 60000);
+    c.check(hopped, "no hop within 60,000 cycles");
+    c.check(!hopped || int(s.top->band) == b + dir, "hop to the wrong band");
+    // excursion: 2,048 cycles from the hop, with the lock detector's view
+    s.watch = true; s.max_abs_e = 0.0;
+    bool kept = true;
+    for (int i = 0; i < 2048; ++i) {
+        s.step_ref();
+        if (!s.top->lock || s.top->lol) kept = false;
+        if (std::getenv("IDL_TRACE") && i % 8 == 0)
+            std::printf("trace %d band %d code %d e %.1f ps lock %d\n", i, s.top->band, s.top->dac,
+                        s.e_last * 1e12, s.top->lock);
+    }
+    s.watch = false;
+    c.check(kept, "lock lost after the hop");
+    c.check(s.max_abs_e < TAU, fmt("|e| reached %.1f ps after the hop (tau %.1f ps)", s.max_abs_e * 1e12, TAU * 1e12));
+    // the share rewritten from the settled code (1,536 div edges after the hop, then a few more)
+    uint16_t q_new = s.read(a);
+    double err_cal = (q_cal / 65536.0 - q_true) / q_true;
+    double err_new = (q_new / 65536.0 - q_true) / q_true;
+    c.check(q_new != q_bad, "share not rewritten after the hop");
+    c.check(std::fabs(err_new) < 0.015, fmt("rewritten share %.2f%% off", err_new * 100));
+    c.notes = fmt("band %d to %d, share calibrated %.2f%% off, written 5%% off, rewritten %.2f%% off, max |e| %.1f ps",
+                  b, int(s.top->band), err_cal * 100, err_new * 100, s.max_abs_e * 1e12);
+    c.end();
+}
+
+// Bad register writes: N of 15 and 25, Ki of 0, N written while locked; refused with a flag,
+// nothing started, nothing lost. Then a stop, a bad N while stopped (no search), a good N and a
+// start: locks at the new N.
+void case_bad_writes(Vidl_ctrl* top) {
+    Case c{"bad_writes"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    int band0 = s.top->band;
+    auto flag = [&] { return (s.read(A_STATUS) >> 3) & 1; };
+    auto clear = [&] { s.write(A_STATUS, 1 << 3); };
+    struct W { uint8_t a; uint16_t d; uint16_t keep; const char* what; };
+    const W ws[] = {{A_N, 15, 20, "N 15"}, {A_N, 25, 20, "N 25"}, {A_KI, 0, 32, "Ki 0"},
+                    {A_N, 22, 20, "N 22 while locked"}};
+    for (const W& w : ws) {
+        s.write(w.a, w.d);
+        c.check(flag() == 1, fmt("%s not flagged", w.what));
+        c.check(s.read(w.a) == w.keep, fmt("%s changed the register", w.what));
+        c.check(s.top->lock && !s.top->lol, fmt("%s lost lock", w.what));
+        c.check(s.state() == 3, fmt("%s left the lock state", w.what));
+        clear();
+        c.check(flag() == 0, "bad_write not cleared");
+    }
+    hold_checks(s, c, 4, "after the bad writes");
+    c.check(int(s.top->band) == band0, "band moved");
+    // stop, then a bad N while stopped: no search
+    s.write(A_CTRL, 2);
+    s.run(16);
+    c.check(s.state() == 0 && !s.top->pen, "stop did not return to idle");
+    s.write(A_N, 15);
+    c.check(flag() == 1, "N 15 while stopped not flagged");
+    bool searched = false;
+    for (int i = 0; i < 2048; ++i) { s.step_ref(); if (s.top->pen) searched = true; }
+    c.check(s.state() == 0 && !searched, "a bad N started something");
+    c.check(s.read(A_N) == 20, "N changed");
+    clear();
+    long tl2 = start_and_lock(s, 22);
+    c.check(s.read(A_N) == 22, "N 22 while stopped refused");
+    c.check(tl2 >= 0, "no lock at N 22 after the stop");
+    c.check(s.read(A_KI) == 32, "Ki lost");
+    if (tl2 >= 0) hold_checks(s, c, 4, "at N 22");
+    c.notes = fmt("4 bad writes while locked, 1 while stopped; relocked at N 22 after %ld cycles", tl2);
+    c.end();
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    Verilated::commandArgs(argc, argv);
+    auto* ctx = new VerilatedContext;
+    auto* top = new Vidl_ctrl{ctx};
+    top->ref_clk = 0; top->div = 0; top->rst_n = 1; top->tdc_bit = 0;
+    top->reg_we = 0; top->reg_addr = 0; top->reg_wdata = 0;
+    top->eval();
+
+    std::printf("logic bench: idl_ctrl (Verilator) around the loop model, fixed seeds\n");
+    case_cold(top, 16);
+    case_cold(top, 20);
+    case_cold(top, 24);
+    case_band_inside(top);
+    case_short_ring(top);
+    case_slip(top);
+    case_div_stop(top);
+    case_hop(top, +1);
+    case_hop(top, -1);
+    case_bad_writes(top);
+    std::printf("logic bench: end of cases reached\n");
+    std::printf("failures = %d\n", g_failures);
+    std::printf("calfail_flagged = %d\n", g_calfail_flagged ? 1 : 0);
+    top->final();
+    delete top;
+    delete ctx;
+    return 0;
+}
