@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim lock test clean
+.PHONY: all cosim lock test clean cosim-ctrl logic-bench reset-bench logic-synth
 
 all: cosim
 
@@ -14,7 +14,7 @@ all: cosim
 # It is rebuilt only when a source is newer than it. No -march flags (vlnggen passes -fpic only).
 COSIM_DIR := $(BUILD)/cosim
 COSIM_TOP := idl_integral_cosim
-COSIM_SRC := rtl/idl_integral_cosim.sv rtl/idl_integral.sv
+COSIM_SRC := rtl/idl_integral_cosim.sv rtl/idl_integral.sv rtl/idl_udiv.sv
 COSIM_LIB := $(COSIM_DIR)/$(COSIM_TOP).so
 
 cosim:
@@ -25,10 +25,57 @@ cosim:
 	  rm -f $(COSIM_LIB) && \
 	  ln -sfn $(abspath rtl/$(COSIM_TOP).sv) $(COSIM_DIR)/$(COSIM_TOP).v && \
 	  ( cd $(COSIM_DIR) && ngspice -- vlnggen --top-module $(COSIM_TOP) -Wall \
-	      $(COSIM_TOP).v $(abspath rtl/idl_integral.sv) ) </dev/null >$(COSIM_DIR)/vlnggen.log 2>&1; \
+	      $(COSIM_TOP).v $(abspath rtl/idl_integral.sv) $(abspath rtl/idl_udiv.sv) ) </dev/null >$(COSIM_DIR)/vlnggen.log 2>&1; \
 	  if [ -f $(COSIM_LIB) ]; then echo "cosim: built $(COSIM_LIB)"; \
 	  else tail -n 30 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen failed, log in $(COSIM_DIR)/vlnggen.log"; exit 1; fi; \
 	fi
+
+# ---- the logic (rtl/): its d_cosim block, its two benches' builds and the synthesis check.
+# At most two compile jobs (the project's share of the cores).
+LOGIC_SRC := rtl/idl_ctrl.sv rtl/idl_regs.sv rtl/idl_seq.sv rtl/idl_band_search.sv \
+             rtl/idl_lockdet.sv rtl/idl_integral.sv rtl/idl_sync.sv rtl/idl_rstsync.sv \
+             rtl/idl_divcount.sv rtl/idl_udiv.sv
+CTRL_COSIM_DIR := $(BUILD)/cosim_ctrl
+CTRL_COSIM_LIB := $(CTRL_COSIM_DIR)/idl_ctrl_cosim.so
+
+# idl_ctrl as a d_cosim library, built as `cosim` builds the integral filter's
+cosim-ctrl:
+	@mkdir -p $(CTRL_COSIM_DIR)
+	@if [ -f $(CTRL_COSIM_LIB) ] && [ -z "$$(find rtl/idl_ctrl_cosim.sv $(LOGIC_SRC) -newer $(CTRL_COSIM_LIB))" ]; then \
+	  echo "cosim-ctrl: $(CTRL_COSIM_LIB) is up to date"; \
+	else \
+	  rm -f $(CTRL_COSIM_LIB) && \
+	  ln -sfn $(abspath rtl/idl_ctrl_cosim.sv) $(CTRL_COSIM_DIR)/idl_ctrl_cosim.v && \
+	  ( cd $(CTRL_COSIM_DIR) && ngspice -- vlnggen --top-module idl_ctrl_cosim -Wall \
+	      -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL idl_ctrl_cosim.v $(abspath $(LOGIC_SRC)) ) \
+	      </dev/null >$(CTRL_COSIM_DIR)/vlnggen.log 2>&1; \
+	  if [ -f $(CTRL_COSIM_LIB) ]; then echo "cosim-ctrl: built $(CTRL_COSIM_LIB)"; \
+	  else tail -n 30 $(CTRL_COSIM_DIR)/vlnggen.log; echo "cosim-ctrl: vlnggen failed, log in $(CTRL_COSIM_DIR)/vlnggen.log"; exit 1; fi; \
+	fi
+
+# the logic bench: idl_ctrl Verilated with the C++ loop model (tb/idl_ctrl_bench.cpp)
+LOGIC_BIN := $(BUILD)/logic/Vidl_ctrl
+logic-bench: $(LOGIC_BIN)
+$(LOGIC_BIN): $(LOGIC_SRC) tb/idl_ctrl_bench.cpp
+	@mkdir -p $(BUILD)/logic
+	verilator --cc --exe --build -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	  --top-module idl_ctrl --Mdir $(BUILD)/logic -o Vidl_ctrl -CFLAGS -O2 \
+	  $(LOGIC_SRC) tb/idl_ctrl_bench.cpp
+
+# the reset test: idl_ctrl in Icarus (tb/idl_ctrl_reset_tb.sv)
+RESET_VVP := $(BUILD)/reset/idl_ctrl_reset_tb.vvp
+reset-bench: $(RESET_VVP)
+$(RESET_VVP): $(LOGIC_SRC) tb/idl_ctrl_reset_tb.sv
+	@mkdir -p $(BUILD)/reset
+	iverilog -g2012 -Wall -o $@ tb/idl_ctrl_reset_tb.sv $(LOGIC_SRC)
+
+# synthesis check (no latches, no errors): Yosys with its built-in slang front end
+logic-synth:
+	@mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(LOGIC_SRC); synth -top idl_ctrl; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; stat" >/dev/null
+	@grep -iE "latch|error" $(BUILD)/synth/yosys.log | grep -v "No latch inferred" | grep -iv "select -assert" || true
+	@echo "logic-synth: no latches, no errors (log in $(BUILD)/synth/yosys.log)"
 
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim

@@ -87,10 +87,14 @@ module idl_integral (
     logic [4:0]  band_r;
     logic        armed;
     logic [21:0] i_fx;       // ring current c0 + code, 16.6
-    logic [37:0] p_dn, p_up; // share x current
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [37:0] p_dn, p_up; // share x current (its 16 low bits are below the 10.6 LSB)
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [21:0] dq_dn, dq_up;
     logic        hop_f, hop_s;  // hop to the faster (band-1) / slower (band+1) band
-    logic [16:0] acc_hop_f, acc_hop_s;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [16:0] acc_hop_f, acc_hop_s;   // bit 16 is zero by construction (clamped)
+    /* verilator lint_on UNUSEDSIGNAL */
 
     assign i_fx  = {c0, 6'd0} + {6'd0, acc_next};
     assign p_dn  = q_dn_in * i_fx;
@@ -164,7 +168,9 @@ module idl_integral (
     //     c_eq = 2.5*mA - 1.5*mB, mA = sum_a/512, mB = sum_b/512
     logic signed [28:0] c_eq_x;    // c_eq * 512 * 2 (10.6 units x 1024)
     logic signed [28:0] c_pre_x;
-    logic signed [28:0] d_x;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [28:0] d_x;       // its 10 low bits are below the 10.6 LSB
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [15:0]        d_fx;      // |c_eq - c_pre|, 10.6
     logic [21:0]        c_eq_fx;
     logic [21:0]        i_pre, i_eq, i_slow, i_fast;
@@ -181,7 +187,10 @@ module idl_integral (
 
     typedef enum logic [1:0] {RW_IDLE, RW_DN, RW_UP} rw_t;
     rw_t         rw;
-    logic        dv_start, dv_busy, dv_done;
+    logic        dv_start, dv_done;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        dv_busy;          // the sequence waits on done alone
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [31:0] dv_quo;
     logic [21:0] dv_den;
     logic        meas_d;

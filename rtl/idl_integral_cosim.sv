@@ -22,6 +22,13 @@ module idl_integral_cosim (
     output logic [10:0] dout
 );
 
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [4:0]  nc_band;      // the hop's outputs, unused with hop_en low
+    logic        nc_wr_tgl;
+    logic [4:0]  nc_wr_bnd;
+    logic [15:0] nc_wr_q_dn, nc_wr_q_up;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     idl_integral u_int (
         .div       (din[0]),
         .rst_n     (din[1]),
@@ -29,7 +36,18 @@ module idl_integral_cosim (
         .k         (din[5:3]),
         .init_code (din[15:6]),
         .dac       (dout[9:0]),
-        .sat       (dout[10])
+        .sat       (dout[10]),
+        // band hop tied off: the first cut's behaviour, bit for bit (band held by the deck)
+        .hop_en    (1'b0),
+        .band_init (5'd0),
+        .c0        (16'd0),
+        .q_dn_in   (16'd0),
+        .q_up_in   (16'd0),
+        .band      (nc_band),
+        .wr_tgl    (nc_wr_tgl),
+        .wr_bnd    (nc_wr_bnd),
+        .wr_q_dn   (nc_wr_q_dn),
+        .wr_q_up   (nc_wr_q_up)
     );
 
     // Power-up in the reset state. Silicon resets while rst_n is low (a level); a simulator resets

@@ -21,7 +21,9 @@ module idl_udiv #(
     localparam int CW = $clog2(NW + 1);
 
     logic [NW-1:0] n_sh;     // numerator bits still to bring down
-    logic [DW:0]   rem;      // partial remainder, one bit wider than den
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [DW:0]   rem;      // partial remainder (its top bit is zero after each step)
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [DW-1:0] d_r;
     logic [CW-1:0] cnt;
     logic [DW:0]   trial;

@@ -11,11 +11,11 @@
 //
 // Runs, from the project's root (the build folders are examples):
 //   Icarus:
-//     $ iverilog -g2012 -o build/tb/idl_integral_tb.vvp tb/idl_integral_tb.sv rtl/idl_integral.sv
+//     $ iverilog -g2012 -o build/tb/idl_integral_tb.vvp tb/idl_integral_tb.sv rtl/idl_integral.sv rtl/idl_udiv.sv
 //     $ vvp -n build/tb/idl_integral_tb.vvp
 //   The same bench in Verilator, with --timing:
 //     $ verilator --binary --timing --top-module idl_integral_tb --Mdir build/tb/vl
-//         tb/idl_integral_tb.sv rtl/idl_integral.sv
+//         tb/idl_integral_tb.sv rtl/idl_integral.sv rtl/idl_udiv.sv
 //     $ build/tb/vl/Vidl_integral_tb
 
 `timescale 1ns / 1ps
@@ -30,9 +30,13 @@ module idl_integral_tb;
     logic [9:0] dac;
     logic       sat;
 
+    // band hop tied off, as in the d_cosim wrapper: the hop is covered by the logic bench
+    // (tb/idl_ctrl_bench.cpp), where the band and its offsets exist
     idl_integral dut (
         .div(div), .rst_n(rst_n), .tdc_bit(tdc_bit), .k(k), .init_code(init_code),
-        .dac(dac), .sat(sat)
+        .dac(dac), .sat(sat),
+        .hop_en(1'b0), .band_init(5'd0), .c0(16'd0), .q_dn_in(16'd0), .q_up_in(16'd0),
+        .band(), .wr_tgl(), .wr_bnd(), .wr_q_dn(), .wr_q_up()
     );
 
     int passed = 0;
