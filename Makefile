@@ -74,7 +74,7 @@ logic-synth:
 	@mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(LOGIC_SRC); synth -top idl_ctrl; \
 	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; stat" >/dev/null
-	@grep -iE "latch|error" $(BUILD)/synth/yosys.log | grep -v "No latch inferred" | grep -iv "select -assert" || true
+	@grep -iE "latch|error" $(BUILD)/synth/yosys.log | grep -viE "No latch inferred|select -assert|PROC_DLATCH|0 errors" || true
 	@echo "logic-synth: no latches, no errors (log in $(BUILD)/synth/yosys.log)"
 
 # ---- the main job: the loop bench at the typical corner, then its plot

@@ -61,7 +61,7 @@ module idl_band_search (
     logic [15:0] n_now;
     logic [2:0]  bitpos;       // binary search: 4..0, then 7 when finished
     logic [4:0]  b_acc;
-    logic [15:0] n_near0, n_near1;
+    logic [15:0] n_near0;
     logic        near_i;       // which of b*, b*+1 is being counted
     logic        br_i;         // bracket: code 0, then 1023
     logic [15:0] n_br0;
@@ -95,6 +95,20 @@ module idl_band_search (
     logic [2:0] jsel;
     assign jsel = 3'(b_sel - lo);
 
+    // combinational helpers of the sequence below
+    logic [4:0]  b_new;          // binary search: the band kept after this count
+    logic [15:0] d0, d1;         // |count - W| of b* and b*+1
+    logic [4:0]  bs;             // the nearer of the two
+    logic signed [33:0] c_lin;   // start code from the chosen band's line
+    logic signed [22:0] d_dn;    // cB - c' = 768 - X, 10.6
+    assign b_new = (last_cnt >= w_tgt) ? band_o : b_acc;
+    assign d0    = (n_near0 >= w_tgt) ? n_near0 - w_tgt : w_tgt - n_near0;
+    assign d1    = (last_cnt >= w_tgt) ? last_cnt - w_tgt : w_tgt - last_cnt;
+    assign bs    = (d1 < d0) ? b_acc + 5'd1 : b_acc;
+    assign c_lin = x_neg ? 34'(CA) - $signed({2'b0, dv_quo}) : 34'(CA) + $signed({2'b0, dv_quo});
+    assign d_dn  = x_neg ? 23'sd49152 + $signed({1'b0, dv_quo[21:0]})
+                         : 23'sd49152 - $signed({1'b0, dv_quo[21:0]});
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= S_IDLE; st_ret <= S_IDLE;
@@ -103,7 +117,7 @@ module idl_band_search (
             busy <= 1'b0; done <= 1'b0; fail <= 1'b0;
             b_sel <= 5'd16; c_start <= CMID; last_cnt <= '0;
             tw_en <= 1'b0; tw_bnd <= '0; tw_q_dn <= '0; tw_q_up <= '0;
-            bitpos <= 3'd4; b_acc <= '0; n_near0 <= '0; n_near1 <= '0;
+            bitpos <= 3'd4; b_acc <= '0; n_near0 <= '0;
             near_i <= 1'b0; br_i <= 1'b0; n_br0 <= '0; lo <= '0; hi <= '0; j <= '0; off_b <= 1'b0;
             for (int i = 0; i < 5; i++) begin nA[i] <= '0; nB[i] <= '0; end
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
@@ -142,8 +156,6 @@ module idl_band_search (
                 end
                 // ---- 1. binary search
                 S_BIN: begin
-                    logic [4:0] b_new;
-                    b_new = (last_cnt >= w_tgt) ? band_o : b_acc;
                     b_acc <= b_new;
                     if (bitpos == 3'd0) begin
                         near_i <= 1'b0;
@@ -171,12 +183,6 @@ module idl_band_search (
                             tmr <= 15'(SETTLE); st <= S_WAIT;
                         end
                     end else begin
-                        logic [15:0] d0, d1;
-                        logic [4:0]  bs;
-                        d0 = (n_near0 >= w_tgt) ? n_near0 - w_tgt : w_tgt - n_near0;
-                        d1 = (last_cnt >= w_tgt) ? last_cnt - w_tgt : w_tgt - last_cnt;
-                        bs = (d1 < d0) ? b_acc + 5'd1 : b_acc;
-                        n_near1 <= last_cnt;
                         b_sel   <= bs;
                         br_i <= 1'b0; band_o <= bs; code_o <= 10'd0;
                         tmr <= 15'(SETTLE); st <= S_WAIT; st_ret <= S_BR;
@@ -233,9 +239,7 @@ module idl_band_search (
                             skip <= 1'b1;          // here: waiting for this division
                         end
                     end else if (dv_done) begin
-                        logic signed [33:0] c;
-                        c = x_neg ? 34'(CA) - $signed({2'b0, dv_quo}) : 34'(CA) + $signed({2'b0, dv_quo});
-                        c_start <= (c < 34'sd102) ? 10'd102 : (c > 34'sd921) ? 10'd921 : c[9:0];
+                        c_start <= (c_lin < 34'sd102) ? 10'd102 : (c_lin > 34'sd921) ? 10'd921 : c_lin[9:0];
                         skip <= 1'b0;
                         j <= 3'd0;
                         st <= S_X;
@@ -257,10 +261,7 @@ module idl_band_search (
                         end
                     end else if (dv_done) begin
                         // cB - c' = 768 - X (codes, 10.6)
-                        logic signed [22:0] d;
-                        d = x_neg ? 23'sd49152 + $signed({1'b0, dv_quo[21:0]})
-                                  : 23'sd49152 - $signed({1'b0, dv_quo[21:0]});
-                        delta <= d;
+                        delta <= d_dn;
                         skip  <= 1'b0;
                         st    <= S_QDN;
                     end

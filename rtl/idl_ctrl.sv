@@ -63,7 +63,12 @@ module idl_ctrl (
     idl_sync u_sync_bit (.clk(ref_clk), .rst_n(rst_n_ref), .d(tdc_bit), .q(bit_ref));
 
     // ---- registers
-    logic        run, start, hop_en, bad_write;
+    logic        run, start, hop_en;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        bad_write;      // read in STATUS; no port of its own
+    logic        bs_busy;        // the sequencer waits on done
+    logic        int_sat;        // the hop keeps the code off its ends; sat is for the first cut
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0]  n;
     logic [2:0]  k;
     logic [2:0]  ovr;
@@ -73,7 +78,7 @@ module idl_ctrl (
     logic [15:0] c0;
     logic [2:0]  state;
     logic        stopped, seq_lock, lol_set;
-    logic        bs_start, bs_busy, bs_done, bs_fail;
+    logic        bs_start, bs_done, bs_fail;
     logic [4:0]  bs_band, b_sel;
     logic [9:0]  bs_code, c_start;
     logic [15:0] bs_count, ld_count;
@@ -124,7 +129,6 @@ module idl_ctrl (
 
     // ---- integral filter and band hop, on div
     logic wr_tgl, wr_tgl_ref, wr_tgl_d;
-    logic int_sat;
 
     idl_integral u_int (
         .div(div), .rst_n(int_rst_n), .tdc_bit(tdc_bit), .k(k), .init_code(c_start),

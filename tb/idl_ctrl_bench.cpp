@@ -398,11 +398,18 @@ void case_div_stop(Vidl_ctrl* top) {
     c.end();
 }
 
-// R6: a hop with the recorded share 5% off. dir +1: the ring drifts fast, the code falls to
-// the bottom 5% and the band steps up (slower); dir -1: the other way. The drift is 3 ppm of f a
-// reference cycle (about 7% over 100 us, the ring's move over 0 to 105 C in the tuning bench).
-void case_hop(Vidl_ctrl* top, int dir) {
-    Case c{dir > 0 ? "hop_to_slower" : "hop_to_faster"};
+// R6: a band hop while the ring drifts 3 ppm of f a reference cycle (about 7% over 100 us, the
+// ring's move over 0 to 105 C in the tuning bench). dir +1: the ring drifts fast, the code falls
+// to the bottom 5% and the band steps up (slower); dir -1: the other way.
+// stale: the share is written 5% off the ring's true share before the drift starts (too much
+// current added on the hop to the slower band, too little removed on the hop to the faster
+// one); the hop must stay inside tau and keep lock (design review R6). Otherwise the hop uses
+// the share the band search calibrated, and must stay within the architecture's hop budget
+// (a residual <= 2 MHz, a phase excursion <= 20 ps; section Logic).
+// Both: lock kept over the 2,048 cycles after the hop, and the share rewritten from the settled
+// code within 1.5% of the true share.
+void case_hop(Vidl_ctrl* top, int dir, bool stale) {
+    Case c{std::string(stale ? "hop5_" : "hop_") + (dir > 0 ? "to_slower" : "to_faster")};
     Sim s; s.top = top; s.reset();
     long tl = start_and_lock(s, 20);
     c.check(tl >= 0, "no lock");
@@ -411,19 +418,24 @@ void case_hop(Vidl_ctrl* top, int dir) {
     uint8_t a = dir > 0 ? uint8_t(A_QUP + bnd) : uint8_t(A_QDN + bnd);
     double q_true = dir > 0 ? s.ring.q_up_true(bnd) : s.ring.q_dn_true(bnd);
     uint16_t q_cal = s.read(a);
-    // 5% off the ring's true share: too much current added on the hop to the slower band,
-    // too little removed on the hop to the faster one (IDL_HOP_OFF overrides, for studies)
-    double off = dir > 0 ? 1.05 : 0.95;
-    if (const char* o = std::getenv("IDL_HOP_OFF")) off = std::atof(o);
-    uint16_t q_bad = uint16_t(std::lround(q_true * off * 65536.0));
-    s.write(a, q_bad);
-    c.check(s.read(a) == q_bad, "share write not read back");
+    uint16_t q_used = q_cal;
+    if (stale) {
+        double off = dir > 0 ? 1.05 : 0.95;
+        if (const char* o = std::getenv("IDL_HOP_OFF")) off = std::atof(o);   // for studies
+        q_used = uint16_t(std::lround(q_true * off * 65536.0));
+        s.write(a, q_used);
+        c.check(s.read(a) == q_used, "share write not read back");
+    }
     s.drift = dir > 0 ? 3e-6 : -3e-6;
     s.drift_k0 = s.ref_k;
     bool hopped = s.run_until([&] { return int(s.top->band) != b; }, 60000);
     c.check(hopped, "no hop within 60,000 cycles");
     c.check(!hopped || int(s.top->band) == b + dir, "hop to the wrong band");
-    // excursion: 2,048 cycles from the hop, with the lock detector's view
+    // the residual step at the ring: the share's error times the current, through Kc
+    double code = s.top->dac & 1023;
+    double f_now = s.ring.f(s.top->band & 31, code) * s.m_now();
+    double resid = std::fabs(q_used / 65536.0 - q_true) * s.ring.current(code) *
+                   ALPHA * f_now / s.ring.current(code);
     s.watch = true; s.max_abs_e = 0.0;
     bool kept = true;
     for (int i = 0; i < 2048; ++i) {
@@ -434,16 +446,20 @@ void case_hop(Vidl_ctrl* top, int dir) {
                         s.e_last * 1e12, s.top->lock);
     }
     s.watch = false;
+    const double lim = stale ? TAU : 20e-12;
     c.check(kept, "lock lost after the hop");
-    c.check(s.max_abs_e < TAU, fmt("|e| reached %.1f ps after the hop (tau %.1f ps)", s.max_abs_e * 1e12, TAU * 1e12));
-    // the share rewritten from the settled code (1,536 div edges after the hop, then a few more)
+    c.check(s.max_abs_e < lim, fmt("|e| reached %.2f ps after the hop (limit %.2f ps)",
+                                   s.max_abs_e * 1e12, lim * 1e12));
     uint16_t q_new = s.read(a);
     double err_cal = (q_cal / 65536.0 - q_true) / q_true;
+    double err_used = (q_used / 65536.0 - q_true) / q_true;
     double err_new = (q_new / 65536.0 - q_true) / q_true;
-    c.check(q_new != q_bad, "share not rewritten after the hop");
+    c.check(q_new != q_used, "share not rewritten after the hop");
     c.check(std::fabs(err_new) < 0.015, fmt("rewritten share %.2f%% off", err_new * 100));
-    c.notes = fmt("band %d to %d, share calibrated %.2f%% off, written 5%% off, rewritten %.2f%% off, max |e| %.1f ps",
-                  b, int(s.top->band), err_cal * 100, err_new * 100, s.max_abs_e * 1e12);
+    c.notes = fmt("band %d to %d, share calibrated %.2f%% off, used %.2f%% off (a %.1f MHz step), "
+                  "rewritten %.2f%% off, max |e| %.2f ps",
+                  b, int(s.top->band), err_cal * 100, err_used * 100, resid / 1e6, err_new * 100,
+                  s.max_abs_e * 1e12);
     c.end();
 }
 
@@ -510,8 +526,10 @@ int main(int argc, char** argv) {
     case_short_ring(top);
     case_slip(top);
     case_div_stop(top);
-    case_hop(top, +1);
-    case_hop(top, -1);
+    case_hop(top, +1, false);
+    case_hop(top, -1, false);
+    case_hop(top, +1, true);
+    case_hop(top, -1, true);
     case_bad_writes(top);
     std::printf("logic bench: end of cases reached\n");
     std::printf("failures = %d\n", g_failures);
