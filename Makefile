@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim lock test clean cosim-ctrl logic-bench reset-bench logic-synth
+.PHONY: all cosim lock test clean cosim-ctrl logic-bench reset-bench logic-synth logic-plot
 
 all: cosim
 
@@ -69,13 +69,20 @@ $(RESET_VVP): $(LOGIC_SRC) tb/idl_ctrl_reset_tb.sv
 	@mkdir -p $(BUILD)/reset
 	iverilog -g2012 -Wall -o $@ tb/idl_ctrl_reset_tb.sv $(LOGIC_SRC)
 
-# synthesis check (no latches, no errors): Yosys with its built-in slang front end
+# synthesis check (no latches, no errors): Yosys with its built-in slang front end. --top is
+# needed: slang takes the uninstantiated modules as tops (the two cosim wrappers) and flattens
+# idl_ctrl into them, so without it `synth -top idl_ctrl` finds no such module.
 logic-synth:
 	@mkdir -p $(BUILD)/synth
-	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang $(LOGIC_SRC); synth -top idl_ctrl; \
+	yosys -q -l $(BUILD)/synth/yosys.log -p "read_slang --top idl_ctrl rtl/*.sv; synth -top idl_ctrl; \
 	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr; stat" >/dev/null
 	@grep -iE "latch|error" $(BUILD)/synth/yosys.log | grep -viE "No latch inferred|select -assert|PROC_DLATCH|0 errors" || true
 	@echo "logic-synth: no latches, no errors (log in $(BUILD)/synth/yosys.log)"
+
+# the hop transients of the logic bench (e and code against cycles): docs/logic_hop.png
+logic-plot: $(LOGIC_BIN)
+	IDL_TRACE=1 $(LOGIC_BIN) > $(BUILD)/logic/trace.txt
+	python3 bench/plot_logic.py $(BUILD)/logic/trace.txt docs/logic_hop.png
 
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim

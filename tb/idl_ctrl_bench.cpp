@@ -441,8 +441,8 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
     for (int i = 0; i < 2048; ++i) {
         s.step_ref();
         if (!s.top->lock || s.top->lol) kept = false;
-        if (std::getenv("IDL_TRACE") && i % 8 == 0)
-            std::printf("trace %d band %d code %d e %.1f ps lock %d\n", i, s.top->band, s.top->dac,
+        if (std::getenv("IDL_TRACE"))   // for the plot (make logic-plot)
+            std::printf("trace %s %d %d %d %.3f %d\n", c.name.c_str(), i, s.top->band, s.top->dac,
                         s.e_last * 1e12, s.top->lock);
     }
     s.watch = false;
