@@ -431,24 +431,28 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
     bool hopped = s.run_until([&] { return int(s.top->band) != b; }, 60000);
     c.check(hopped, "no hop within 60,000 cycles");
     c.check(!hopped || int(s.top->band) == b + dir, "hop to the wrong band");
+    const int b_after = s.top->band;
     // the residual step at the ring: the share's error times the current, through Kc
     double code = s.top->dac & 1023;
     double f_now = s.ring.f(s.top->band & 31, code) * s.m_now();
     double resid = std::fabs(q_used / 65536.0 - q_true) * s.ring.current(code) *
                    ALPHA * f_now / s.ring.current(code);
+    // e is watched while the loop holds lock: once lock is lost the sequencer calibrates again
+    // with the loop open, and e no longer belongs to the hop
     s.watch = true; s.max_abs_e = 0.0;
     bool kept = true;
+    int lost_at = -1;
     for (int i = 0; i < 2048; ++i) {
         s.step_ref();
-        if (!s.top->lock || s.top->lol) kept = false;
+        if (kept && (!s.top->lock || s.top->lol)) { kept = false; lost_at = i; s.watch = false; }
         if (std::getenv("IDL_TRACE"))   // for the plot (make logic-plot)
             std::printf("trace %s %d %d %d %.3f %d\n", c.name.c_str(), i, s.top->band, s.top->dac,
                         s.e_last * 1e12, s.top->lock);
     }
     s.watch = false;
     const double lim = stale ? TAU : 20e-12;
-    c.check(kept, "lock lost after the hop");
-    c.check(s.max_abs_e < lim, fmt("|e| reached %.2f ps after the hop (limit %.2f ps)",
+    c.check(kept, fmt("lock lost %d cycles after the hop", lost_at));
+    c.check(s.max_abs_e < lim, fmt("|e| reached %.2f ps after the hop, in lock (limit %.2f ps)",
                                    s.max_abs_e * 1e12, lim * 1e12));
     uint16_t q_new = s.read(a);
     double err_cal = (q_cal / 65536.0 - q_true) / q_true;
@@ -457,8 +461,8 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
     c.check(q_new != q_used, "share not rewritten after the hop");
     c.check(std::fabs(err_new) < 0.015, fmt("rewritten share %.2f%% off", err_new * 100));
     c.notes = fmt("band %d to %d, share calibrated %.2f%% off, used %.2f%% off (a %.1f MHz step), "
-                  "rewritten %.2f%% off, max |e| %.2f ps",
-                  b, int(s.top->band), err_cal * 100, err_used * 100, resid / 1e6, err_new * 100,
+                  "rewritten %.2f%% off, max |e| in lock %.2f ps",
+                  b, b_after, err_cal * 100, err_used * 100, resid / 1e6, err_new * 100,
                   s.max_abs_e * 1e12);
     c.end();
 }
