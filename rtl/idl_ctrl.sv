@@ -42,8 +42,15 @@ module idl_ctrl (
     idl_rstsync u_rs_ref (.clk(ref_clk), .rst_n_in(rst_n), .rst_n_out(rst_n_ref));
     idl_rstsync u_rs_div (.clk(div),     .rst_n_in(rst_n), .rst_n_out(rst_n_div));
 
-    logic int_rst_src;
-    assign int_rst_src = rst_n & loop_on;   // loop_on is a decode of a ref flop state (below)
+    // the integral filter's reset comes from a flop (loop_on is a decode of the sequencer's
+    // state, which could glitch as two state bits change), one reference cycle after the outputs
+    // switch to the integral filter; it asserts at once and releases on div (idl_rstsync)
+    logic loop_on_q, int_rst_src;
+    always_ff @(posedge ref_clk or negedge rst_n_ref) begin
+        if (!rst_n_ref) loop_on_q <= 1'b0;
+        else            loop_on_q <= loop_on;
+    end
+    assign int_rst_src = rst_n & loop_on_q;
     idl_rstsync u_rs_int (.clk(div), .rst_n_in(int_rst_src), .rst_n_out(int_rst_n));
 
     // ---- div edge count, Gray, into ref

@@ -8,9 +8,12 @@
 //     count in 255..257    (256 +- 1: the window's edge is ambiguous by one)
 //     ones  in 112..144    (density 1/2 +- 1/16)
 //     no run of 64 equal bits (a saturated TDC)
-// Two good windows in a row set lock. Any bad window clears lock, and if lock was set it gives
-// a lol pulse. A stopped div gives a count of 0: a bad window; the detector runs on ref, so it
-// never stops with div. A slipping loop loses or gains edges: a count outside 256 +- 1.
+// Two good windows in a row set lock. Any bad window clears lock. A count outside 256 +- 1
+// (0 included) while lock is set also gives a lol pulse (loss of lock: the loop slipped or div
+// stopped); a window bad only in its density or run clears lock without lol (the loop still
+// counts right: its integral path is moving fast or the TDC sat at one end). A stopped div gives
+// a count of 0; the detector runs on ref, so it never stops with div. A slipping loop loses or
+// gains edges: a count outside 256 +- 1.
 
 module idl_lockdet (
     input  logic        ref_clk,
@@ -19,7 +22,7 @@ module idl_lockdet (
     input  logic [15:0] cnt,       // div edge count, binary, already in ref's domain
     input  logic        bit_s,     // TDC bit, already in ref's domain
     output logic        lock,
-    output logic        lol_pulse, // one cycle: a bad window while locked
+    output logic        lol_pulse, // one cycle: a wrong count while locked
     output logic        win_end,   // one cycle at each window's end (for the sequencer)
     output logic [15:0] last_cnt   // the last window's count (status)
 );
@@ -40,8 +43,9 @@ module idl_lockdet (
     assign n_win  = cnt - cnt0;
     assign ones_w = ones + {8'd0, bit_s};
     assign sat_w  = sat_run || (run >= 7'd63 && bit_s == bit_d);
-    assign good   = (n_win >= 16'd255) && (n_win <= 16'd257)
-                 && (ones_w >= 9'd112) && (ones_w <= 9'd144) && !sat_w;
+    logic count_ok;
+    assign count_ok = (n_win >= 16'd255) && (n_win <= 16'd257);
+    assign good     = count_ok && (ones_w >= 9'd112) && (ones_w <= 9'd144) && !sat_w;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,7 +98,7 @@ module idl_lockdet (
                         if (good_prev) lock <= 1'b1;
                     end else begin
                         lock <= 1'b0;
-                        if (lock) lol_pulse <= 1'b1;
+                        if (lock && !count_ok) lol_pulse <= 1'b1;
                     end
                 end else begin
                     ones <= ones_w;

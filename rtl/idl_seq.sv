@@ -10,8 +10,9 @@
 //   ACQ      pen high, the integral filter released at the chosen band and start code; lock
 //            detector running. Two good windows: LOCK. No lock in 64 windows (16,384 cycles):
 //            a new SEARCH.
-//   LOCK     lock high. A bad window (idl_lockdet's lol pulse): lol is latched in the register
-//            block and the loop is calibrated again from SEARCH.
+//   LOCK     lock high. A wrong count (idl_lockdet's lol pulse: a slip or a stopped div): lol
+//            is latched in the register block and the loop is calibrated again from SEARCH. A
+//            window bad only in density or run clears lock: back to ACQ, the loop running on.
 // A stop (run written 0) returns to IDLE from any state.
 
 module idl_seq (
@@ -70,10 +71,13 @@ module idl_seq (
                             end
                         end
                     end
-                    LOCK: if (ld_lol || !ld_lock) begin
+                    LOCK: if (ld_lol) begin
                         lol_set  <= 1'b1;
                         state    <= SEARCH;
                         bs_start <= 1'b1;
+                    end else if (!ld_lock) begin
+                        state <= ACQ;
+                        n_win <= 7'd0;
                     end
                     default: state <= IDLE;
                 endcase

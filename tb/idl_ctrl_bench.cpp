@@ -234,7 +234,7 @@ struct Case {
     void check(bool ok, const std::string& what) { if (!ok) misses.push_back(what); }
     void end() {
         g_failures += int(misses.size());
-        std::printf("case %-16s %s", name.c_str(), misses.empty() ? "pass" : "FAIL");
+        std::printf("case %-22s %s", name.c_str(), misses.empty() ? "pass" : "FAIL");
         if (!notes.empty()) std::printf(" (%s)", notes.c_str());
         for (auto& m : misses) std::printf("; miss: %s", m.c_str());
         std::printf("\n");
@@ -398,8 +398,9 @@ void case_div_stop(Vidl_ctrl* top) {
     c.end();
 }
 
-// R6: a band hop while the ring drifts 3 ppm of f a reference cycle (about 7% over 100 us, the
-// ring's move over 0 to 105 C in the tuning bench). dir +1: the ring drifts fast, the code falls
+// R6: a band hop while the ring drifts ppm parts per million of f a reference cycle (3 ppm:
+// about 7% over 100 us, the ring's move over 0 to 105 C in the tuning bench; each hop case runs
+// at 2, 3 and 4 ppm, so that the hop lands at other phases of the loop's dither). dir +1: the ring drifts fast, the code falls
 // to the bottom 5% and the band steps up (slower); dir -1: the other way.
 // stale: the share is written 5% off the ring's true share before the drift starts (too much
 // current added on the hop to the slower band, too little removed on the hop to the faster
@@ -408,8 +409,8 @@ void case_div_stop(Vidl_ctrl* top) {
 // (a residual <= 2 MHz, a phase excursion <= 20 ps; section Logic).
 // Both: lock kept over the 2,048 cycles after the hop, and the share rewritten from the settled
 // code within 1.5% of the true share.
-void case_hop(Vidl_ctrl* top, int dir, bool stale) {
-    Case c{std::string(stale ? "hop5_" : "hop_") + (dir > 0 ? "to_slower" : "to_faster")};
+void case_hop(Vidl_ctrl* top, int dir, bool stale, int ppm) {
+    Case c{fmt("%s%s_%dppm", stale ? "hop5_" : "hop_", dir > 0 ? "to_slower" : "to_faster", ppm)};
     Sim s; s.top = top; s.reset();
     long tl = start_and_lock(s, 20);
     c.check(tl >= 0, "no lock");
@@ -426,7 +427,7 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
         s.write(a, q_used);
         c.check(s.read(a) == q_used, "share write not read back");
     }
-    s.drift = dir > 0 ? 3e-6 : -3e-6;
+    s.drift = dir * ppm * 1e-6;
     s.drift_k0 = s.ref_k;
     bool hopped = s.run_until([&] { return int(s.top->band) != b; }, 60000);
     c.check(hopped, "no hop within 60,000 cycles");
@@ -437,22 +438,24 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
     double f_now = s.ring.f(s.top->band & 31, code) * s.m_now();
     double resid = std::fabs(q_used / 65536.0 - q_true) * s.ring.current(code) *
                    ALPHA * f_now / s.ring.current(code);
-    // e is watched while the loop holds lock: once lock is lost the sequencer calibrates again
-    // with the loop open, and e no longer belongs to the hop
+    // e is watched until lol: then the sequencer calibrates again with the loop open, and e no
+    // longer belongs to the hop (a window bad only in density clears lock but the loop runs on)
     s.watch = true; s.max_abs_e = 0.0;
-    bool kept = true;
-    int lost_at = -1;
+    bool kept = true, no_lol = true;
+    int lost_at = -1, lol_at = -1;
     for (int i = 0; i < 2048; ++i) {
         s.step_ref();
-        if (kept && (!s.top->lock || s.top->lol)) { kept = false; lost_at = i; s.watch = false; }
+        if (kept && !s.top->lock) { kept = false; lost_at = i; }
+        if (no_lol && s.top->lol) { no_lol = false; lol_at = i; s.watch = false; }
         if (std::getenv("IDL_TRACE"))   // for the plot (make logic-plot)
             std::printf("trace %s %d %d %d %.3f %d\n", c.name.c_str(), i, s.top->band, s.top->dac,
                         s.e_last * 1e12, s.top->lock);
     }
     s.watch = false;
     const double lim = stale ? TAU : 20e-12;
-    c.check(kept, fmt("lock lost %d cycles after the hop", lost_at));
-    c.check(s.max_abs_e < lim, fmt("|e| reached %.2f ps after the hop, in lock (limit %.2f ps)",
+    c.check(kept, fmt("lock cleared %d cycles after the hop", lost_at));
+    c.check(no_lol, fmt("lol %d cycles after the hop", lol_at));
+    c.check(s.max_abs_e < lim, fmt("|e| reached %.2f ps after the hop (limit %.2f ps)",
                                    s.max_abs_e * 1e12, lim * 1e12));
     uint16_t q_new = s.read(a);
     double err_cal = (q_cal / 65536.0 - q_true) / q_true;
@@ -461,7 +464,7 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale) {
     c.check(q_new != q_used, "share not rewritten after the hop");
     c.check(std::fabs(err_new) < 0.015, fmt("rewritten share %.2f%% off", err_new * 100));
     c.notes = fmt("band %d to %d, share calibrated %.2f%% off, used %.2f%% off (a %.1f MHz step), "
-                  "rewritten %.2f%% off, max |e| in lock %.2f ps",
+                  "rewritten %.2f%% off, max |e| %.2f ps",
                   b, b_after, err_cal * 100, err_used * 100, resid / 1e6, err_new * 100,
                   s.max_abs_e * 1e12);
     c.end();
@@ -530,10 +533,9 @@ int main(int argc, char** argv) {
     case_short_ring(top);
     case_slip(top);
     case_div_stop(top);
-    case_hop(top, +1, false);
-    case_hop(top, -1, false);
-    case_hop(top, +1, true);
-    case_hop(top, -1, true);
+    for (bool stale : {false, true})
+        for (int dir : {+1, -1})
+            for (int ppm : {2, 3, 4}) case_hop(top, dir, stale, ppm);
     case_bad_writes(top);
     std::printf("logic bench: end of cases reached\n");
     std::printf("failures = %d\n", g_failures);
