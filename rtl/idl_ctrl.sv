@@ -70,7 +70,7 @@ module idl_ctrl (
     idl_sync u_sync_bit (.clk(ref_clk), .rst_n(rst_n_ref), .d(tdc_bit), .q(bit_ref));
 
     // ---- registers
-    logic        run, start, hop_en;
+    logic        run, start, hop_en, gear_en;
     /* verilator lint_off UNUSEDSIGNAL */
     logic        bad_write;      // read in STATUS; no port of its own
     logic        bs_busy;        // the sequencer waits on done
@@ -103,7 +103,7 @@ module idl_ctrl (
     idl_regs u_regs (
         .ref_clk(ref_clk), .rst_n(rst_n_ref),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-        .run(run), .start(start), .hop_en(hop_en), .n(n), .k(k), .kp(kp), .ovr(ovr),
+        .run(run), .start(start), .hop_en(hop_en), .gear_en(gear_en), .n(n), .k(k), .kp(kp), .ovr(ovr),
         .band_ovr(band_ovr), .dac_ovr(dac_ovr), .wexp(wexp), .c0(c0),
         .lol(lol), .bad_write(bad_write),
         .state(state), .stopped(stopped), .lock(seq_lock), .lol_set(lol_set),
@@ -140,7 +140,7 @@ module idl_ctrl (
     idl_integral u_int (
         .div(div), .rst_n(int_rst_n), .tdc_bit(tdc_bit), .k(k), .init_code(c_start),
         .dac(int_dac), .sat(int_sat),
-        .hop_en(hop_en), .band_init(b_sel), .c0(c0), .q_dn_in(q_dn_rd), .q_up_in(q_up_rd),
+        .hop_en(hop_en), .gear_en(gear_en), .band_init(b_sel), .c0(c0), .q_dn_in(q_dn_rd), .q_up_in(q_up_rd),
         .band(int_band), .wr_tgl(wr_tgl), .wr_bnd(rw_bnd), .wr_q_dn(rw_q_dn), .wr_q_up(rw_q_up)
     );
 

@@ -25,8 +25,15 @@
 // reference domain with a toggle (wr_tgl) and held data. A second hop before the measurement
 // ends drops it.
 //
-// With hop_en low the block is the first cut's integral filter, bit for bit (the band output
-// holds band_init; wr_tgl never moves).
+// Gear after a hop (gear_en high): for the 256 div edges after a hop the step is 2*Ki. The
+// hop's residual step (the share's error times the ring current) is corrected by the integral
+// path alone; the doubled gain halves the bits it takes, so the phase excursion and the mean
+// phase error over the lock detector's window shrink (logic bench, shares 5% off: worst |e|
+// 39.6 ps without, 34.9 ps with; docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8
+// for those 256 cycles (bi doubles); the loop's steady state is unchanged.
+//
+// With hop_en and gear_en low the block is the first cut's integral filter, bit for bit (the
+// band output holds band_init; wr_tgl never moves).
 //
 // Reset: rst_n is asynchronous and active low. While it is low, the code is init_code with
 // fraction 0 and the band is band_init, and the first div edge after its release steps from
@@ -50,6 +57,7 @@ module idl_integral (
     output logic        sat,        // the code sits at 0 or at 1023
     // band hop (tie hop_en low for the first cut's behaviour)
     input  logic        hop_en,
+    input  logic        gear_en,    // step 2*Ki for 256 div edges after a hop
     input  logic [4:0]  band_init,  // band the loop starts in
     input  logic [15:0] c0,         // I0 in DAC LSBs
     input  logic [15:0] q_dn_in,    // share of boundary band-1|band (hop to band-1)
@@ -76,7 +84,8 @@ module idl_integral (
     logic [15:0] acc_next;
 
     assign base = fresh ? {init_code, {FRAC{1'b0}}} : acc;
-    assign step = (k >= 3'd6) ? 16'd1 : (16'd1 << (3'd6 - k));
+    logic [8:0]  gear;     // div edges of doubled step left after a hop
+    assign step = ((k >= 3'd6) ? 16'd1 : (16'd1 << (3'd6 - k))) << ((gear != 9'd0) ? 1 : 0);
     assign up   = {1'b0, base} + {1'b0, step};
 
     // b = 1: up by Ki, held at 1023.0; b = 0: down by Ki, held at 0
@@ -122,6 +131,7 @@ module idl_integral (
         if (!rst_n) begin
             acc    <= 16'd0;
             fresh  <= 1'b1;
+            gear   <= 9'd0;
             band_r <= 5'd0;
             armed  <= 1'b1;
             meas   <= 1'b0;
@@ -136,6 +146,7 @@ module idl_integral (
             if (fresh) band_r <= band_init;
             if (hop_f || hop_s) begin
                 acc    <= hop_f ? acc_hop_f[15:0] : acc_hop_s[15:0];
+                gear   <= gear_en ? 9'd256 : 9'd0;
                 band_r <= hop_f ? ((fresh ? band_init : band_r) - 5'd1)
                                 : ((fresh ? band_init : band_r) + 5'd1);
                 armed  <= 1'b0;
@@ -148,6 +159,7 @@ module idl_integral (
                 bnd_m  <= hop_f ? (band_r - 5'd1) : band_r;
             end else begin
                 acc <= acc_next;
+                if (gear != 9'd0) gear <= gear - 9'd1;
                 if (acc_next[15:FRAC] >= ARM_LO && acc_next[15:FRAC] <= ARM_HI) armed <= 1'b1;
                 if (meas) begin
                     t_meas <= t_meas + 11'd1;

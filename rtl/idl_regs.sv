@@ -9,8 +9,8 @@
 // nothing.
 //
 //   addr  name     bits  reset  meaning
-//   0x00  CTRL     1:0   0b10   [0] run (writing 1 while stopped starts a calibration; 0 stops),
-//                               [1] hop_en
+//   0x00  CTRL     2:0   0b110  [0] run (writing 1 while stopped starts a calibration; 0 stops),
+//                               [1] hop_en, [2] gear_en (2*Ki for 256 div edges after a hop)
 //   0x01  N        4:0   20     division ratio, 16..24; p = N - 16
 //   0x02  KI       6:0   32     Ki x 64, a power of two from 1 to 64 (Ki = 2^-k, k = 0..6);
 //                               0 (no integral path) and other values are refused
@@ -52,6 +52,7 @@ module idl_regs (
     output logic        run,
     output logic        start,      // pulse: run written 1 while stopped
     output logic        hop_en,
+    output logic        gear_en,
     output logic [4:0]  n,
     output logic [2:0]  k,
     output logic [1:0]  kp,
@@ -121,6 +122,7 @@ module idl_regs (
             run       <= 1'b0;
             start     <= 1'b0;
             hop_en    <= 1'b1;
+            gear_en   <= 1'b1;
             n         <= 5'd20;
             ki_x64    <= 7'd32;
             kp        <= 2'd1;
@@ -142,7 +144,8 @@ module idl_regs (
                 case (addr)
                     8'h00: begin
                         run    <= wdata[0];
-                        hop_en <= wdata[1];
+                        hop_en  <= wdata[1];
+                        gear_en <= wdata[2];
                         if (wdata[0] && stopped) start <= 1'b1;
                     end
                     8'h01: if (stopped && wdata >= 16'd16 && wdata <= 16'd24) n <= wdata[4:0];
@@ -186,7 +189,7 @@ module idl_regs (
             rdata <= 16'd0;
         end else begin
             case (addr)
-                8'h00: rdata <= {14'd0, hop_en, run};
+                8'h00: rdata <= {13'd0, gear_en, hop_en, run};
                 8'h01: rdata <= {11'd0, n};
                 8'h02: rdata <= {9'd0, ki_x64};
                 8'h03: rdata <= {14'd0, kp};

@@ -271,7 +271,8 @@ constexpr long CAL_MAX = 400000;    // calibration (about 156,000 cycles) and ac
 // start the loop at N and wait for lock; returns the cycle count or -1
 long start_and_lock(Sim& s, int n, long max_cycles = CAL_MAX) {
     s.write(A_N, n);
-    s.write(A_CTRL, 3);   // run, hop_en
+    // run, hop_en, gear_en (IDL_NOGEAR: gear off, for studies)
+    s.write(A_CTRL, std::getenv("IDL_NOGEAR") ? 3 : 7);
     long c0 = s.cycles;
     bool ok = s.run_until([&] { return s.top->lock || s.top->cal_fail; }, max_cycles);
     return (ok && s.top->lock) ? s.cycles - c0 : -1;
@@ -347,7 +348,7 @@ void case_short_ring(Vidl_ctrl* top) {
     double tgt = n * 250e6;
     s.ring.scale = tgt * 0.985 / (s.ring.fb[0] * std::pow(s.ring.current(1023) / I0, ALPHA));
     s.write(A_N, n);
-    s.write(A_CTRL, 3);
+    s.write(A_CTRL, 7);
     bool pen_seen = false;
     bool flagged = s.run_until([&] { pen_seen |= s.top->pen; return s.top->cal_fail; }, CAL_MAX);
     c.check(flagged, "cal_fail not set");
@@ -398,9 +399,12 @@ void case_div_stop(Vidl_ctrl* top) {
     c.end();
 }
 
-// R6: a band hop while the ring drifts ppm parts per million of f a reference cycle (3 ppm:
-// about 7% over 100 us, the ring's move over 0 to 105 C in the tuning bench; each hop case runs
-// at 2, 3 and 4 ppm, so that the hop lands at other phases of the loop's dither). dir +1: the ring drifts fast, the code falls
+// R6: a band hop while the ring drifts ppm parts per million of f a reference cycle; each hop
+// case runs at 2, 3 and 4 ppm, so that the hop lands at other phases of the loop's dither. These
+// rates keep the tracking error (rate x tau/Ki) inside the lock detector's density window alone
+// (1/2 +- 1/16 is |mean e| <= tau/8: about 4.6 ppm a cycle at Ki = 1/2); the specification's
+// ramp (0 to 105 C and back in 100 us, about 7% of f each way, so about 5.6 ppm) is past it, a
+// finding of its own (docs/notes/rtl-ramp-density.md). dir +1: the ring drifts fast, the code falls
 // to the bottom 5% and the band steps up (slower); dir -1: the other way.
 // stale: the share is written 5% off the ring's true share before the drift starts (too much
 // current added on the hop to the slower band, too little removed on the hop to the faster
@@ -496,7 +500,7 @@ void case_bad_writes(Vidl_ctrl* top) {
     hold_checks(s, c, 4, "after the bad writes");
     c.check(int(s.top->band) == band0, "band moved");
     // stop, then a bad N while stopped: no search
-    s.write(A_CTRL, 2);
+    s.write(A_CTRL, 6);
     s.run(16);
     c.check(s.state() == 0 && !s.top->pen, "stop did not return to idle");
     s.write(A_N, 15);
@@ -533,9 +537,12 @@ int main(int argc, char** argv) {
     case_short_ring(top);
     case_slip(top);
     case_div_stop(top);
+    // drift rates of the hop cases (IDL_PPM overrides with one rate, for studies)
+    std::vector<int> ppms = {2, 3, 4};
+    if (const char* p = std::getenv("IDL_PPM")) ppms = {std::atoi(p)};
     for (bool stale : {false, true})
         for (int dir : {+1, -1})
-            for (int ppm : {2, 3, 4}) case_hop(top, dir, stale, ppm);
+            for (int ppm : ppms) case_hop(top, dir, stale, ppm);
     case_bad_writes(top);
     std::printf("logic bench: end of cases reached\n");
     std::printf("failures = %d\n", g_failures);
