@@ -98,7 +98,7 @@ module idl_ctrl (
     logic [4:0]  int_band;
     logic [9:0]  int_dac;
     logic [15:0] q_dn_rd, q_up_rd;
-    logic        ld_lock, ld_lol, ld_win_end;
+    logic        ld_lock, ld_lol, ld_win_end, ld_cnt_ok;
 
     idl_regs u_regs (
         .ref_clk(ref_clk), .rst_n(rst_n_ref),
@@ -118,7 +118,7 @@ module idl_ctrl (
     idl_seq u_seq (
         .ref_clk(ref_clk), .rst_n(rst_n_ref), .run(run), .start(start),
         .bs_done(bs_done), .bs_fail(bs_fail), .ld_lock(ld_lock), .ld_lol(ld_lol),
-        .ld_win_end(ld_win_end), .state(state), .stopped(stopped), .bs_start(bs_start),
+        .ld_win_end(ld_win_end), .ld_cnt_ok(ld_cnt_ok), .state(state), .stopped(stopped), .bs_start(bs_start),
         .loop_on(loop_on), .lock(seq_lock), .lol_set(lol_set), .cal_fail(cal_fail)
     );
 
@@ -131,7 +131,8 @@ module idl_ctrl (
 
     idl_lockdet u_ld (
         .ref_clk(ref_clk), .rst_n(rst_n_ref), .en(loop_on), .cnt(cnt), .bit_s(bit_ref),
-        .lock(ld_lock), .lol_pulse(ld_lol), .win_end(ld_win_end), .last_cnt(ld_count)
+        .lock(ld_lock), .lol_pulse(ld_lol), .win_end(ld_win_end), .win_cnt_ok(ld_cnt_ok),
+        .last_cnt(ld_count)
     );
 
     // ---- integral filter and band hop, on div

@@ -24,6 +24,7 @@ module idl_lockdet (
     output logic        lock,
     output logic        lol_pulse, // one cycle: a wrong count while locked
     output logic        win_end,   // one cycle at each window's end (for the sequencer)
+    output logic        win_cnt_ok,// with win_end: that window's count was 256 +- 1
     output logic [15:0] last_cnt   // the last window's count (status)
 );
 
@@ -60,6 +61,7 @@ module idl_lockdet (
             lock      <= 1'b0;
             lol_pulse <= 1'b0;
             win_end   <= 1'b0;
+            win_cnt_ok <= 1'b0;
             last_cnt  <= 16'd0;
         end else begin
             lol_pulse <= 1'b0;
@@ -89,6 +91,7 @@ module idl_lockdet (
                 end
                 if (t == 8'd255) begin         // the window's last cycle
                     win_end   <= 1'b1;
+                    win_cnt_ok <= count_ok;
                     last_cnt  <= n_win;
                     cnt0      <= cnt;
                     ones      <= 9'd0;

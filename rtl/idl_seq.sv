@@ -8,8 +8,10 @@
 //   CALFAIL  no band brackets N*fref: cal_fail high, pen low, the loop not started; left by
 //            stopping (run 0) or by a new start.
 //   ACQ      pen high, the integral filter released at the chosen band and start code; lock
-//            detector running. Two good windows: LOCK. No lock in 64 windows (16,384 cycles):
-//            a new SEARCH.
+//            detector running. Two good windows: LOCK. 64 windows in a row with a wrong count
+//            (16,384 cycles: the loop can't hold the frequency): a new SEARCH. Windows that count
+//            right but miss the density (the integral path moving fast, as in a fast drift of
+//            the ring) never start a search: the loop runs on with lock low.
 //   LOCK     lock high. A wrong count (idl_lockdet's lol pulse: a slip or a stopped div): lol
 //            is latched in the register block and the loop is calibrated again from SEARCH. A
 //            window bad only in density or run clears lock: back to ACQ, the loop running on.
@@ -25,6 +27,7 @@ module idl_seq (
     input  logic       ld_lock,
     input  logic       ld_lol,
     input  logic       ld_win_end,
+    input  logic       ld_cnt_ok,
     output logic [2:0] state,
     output logic       stopped,     // IDLE or CALFAIL: configuration may be written
     output logic       bs_start,
@@ -63,6 +66,8 @@ module idl_seq (
                     ACQ: begin
                         if (ld_lock) begin
                             state <= LOCK;
+                        end else if (ld_win_end && ld_cnt_ok) begin
+                            n_win <= 7'd0;
                         end else if (ld_win_end) begin
                             n_win <= n_win + 7'd1;
                             if (n_win == ACQ_WINDOWS - 7'd1) begin
