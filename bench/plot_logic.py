@@ -3,7 +3,8 @@
 
 Reads the trace lines `trace CASE CYCLE BAND CODE E_PS LOCK` that tb/idl_ctrl_bench.cpp prints
 with IDL_TRACE set (the 2,048 reference cycles after each hop, the RTL in Verilator around the
-loop model) and draws e and the integral code against cycles, one colour a case.
+loop model) and draws e and the integral code against cycles for the cases at 3 ppm of drift, one colour a
+case.
 Usage: plot_logic.py TRACE PNG
 """
 import sys
@@ -22,7 +23,7 @@ def main():
     with open(src) as f:
         for line in f:
             w = line.split()
-            if len(w) != 7 or w[0] != "trace":
+            if len(w) != 7 or w[0] != "trace" or not w[1].endswith("_3ppm"):
                 continue
             c, e, code = runs[w[1]]
             c.append(int(w[2]))
@@ -41,7 +42,8 @@ def main():
     ax2.set_ylabel("code - code after the hop")
     ax2.set_xlabel("reference cycles after the hop")
     ax1.legend(fontsize=7, loc="upper right")
-    ax1.set_title("Band hops, N = 20: RTL (Verilator) around the loop model", fontsize=9)
+    ax1.set_title("Band hops at N = 20, drift 3 ppm/cycle: RTL (Verilator) around the loop model",
+                  fontsize=9)
     ax1.set_xlim(0, 400)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
