@@ -79,10 +79,10 @@ logic-synth:
 	@grep -iE "latch|error" $(BUILD)/synth/yosys.log | grep -viE "No latch inferred|select -assert|PROC_DLATCH|0 errors" || true
 	@echo "logic-synth: no latches, no errors (log in $(BUILD)/synth/yosys.log)"
 
-# the hop transients of the logic bench (e and code against cycles): docs/logic_hop.png
+# the hop transients of the logic bench (e and code against cycles): build/logic/logic_hop.png
 logic-plot: $(LOGIC_BIN)
 	IDL_TRACE=1 $(LOGIC_BIN) > $(BUILD)/logic/trace.txt
-	python3 bench/plot_logic.py $(BUILD)/logic/trace.txt docs/logic_hop.png
+	python3 bench/plot_logic.py $(BUILD)/logic/trace.txt $(BUILD)/logic/logic_hop.png
 
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim

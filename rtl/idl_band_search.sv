@@ -27,6 +27,7 @@ module idl_band_search (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        start,      // one-cycle pulse
+    input  logic        abort,      // the sequencer is not searching: back to idle at once
     input  logic [3:0]  wexp,       // W = 2^wexp (13 or 14; checked by the register block)
     input  logic [15:0] c0,         // I0 in DAC LSBs
     input  logic [15:0] cnt,        // div edge count, binary, in ref's domain
@@ -126,7 +127,13 @@ module idl_band_search (
             done     <= 1'b0;
             tw_en    <= 1'b0;
             dv_start <= 1'b0;
-            case (st)
+            if (abort && st != S_IDLE) begin
+                // a stop (run written 0) during the search: drop it, so a new start never
+                // collects an old search's result; the share table keeps what was written
+                st   <= S_IDLE;
+                busy <= 1'b0;
+                skip <= 1'b0;
+            end else case (st)
                 S_IDLE: if (start) begin
                     busy   <= 1'b1;
                     fail   <= 1'b0;

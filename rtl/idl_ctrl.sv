@@ -123,7 +123,8 @@ module idl_ctrl (
     );
 
     idl_band_search u_bs (
-        .ref_clk(ref_clk), .rst_n(rst_n_ref), .start(bs_start), .wexp(wexp), .c0(c0),
+        .ref_clk(ref_clk), .rst_n(rst_n_ref), .start(bs_start), .abort(state != 3'd1),
+        .wexp(wexp), .c0(c0),
         .cnt(cnt), .band_o(bs_band), .code_o(bs_code), .busy(bs_busy), .done(bs_done),
         .fail(bs_fail), .b_sel(b_sel), .c_start(c_start), .last_cnt(bs_count),
         .tw_en(tw_en), .tw_bnd(tw_bnd), .tw_q_dn(tw_q_dn), .tw_q_up(tw_q_up)

@@ -519,6 +519,30 @@ void case_bad_writes(Vidl_ctrl* top) {
     c.end();
 }
 
+// A stop in the middle of a search, a new N and a start: the old search is dropped and the
+// loop locks at the new N in its nearest band.
+void case_stop_in_search(Vidl_ctrl* top) {
+    Case c{"stop_in_search"};
+    Sim s; s.top = top; s.reset();
+    s.write(A_N, 20);
+    s.write(A_CTRL, 7);
+    s.run(50000);
+    c.check(s.state() == 1, "not searching 50,000 cycles after the start");
+    s.write(A_CTRL, 6);
+    s.run(16);
+    c.check(s.state() == 0, "stop did not return to idle");
+    bool tie; int sec;
+    int nb = nearest_band(s.ring, 24, &tie, &sec);
+    long tl = start_and_lock(s, 24);
+    int bsel = s.read(A_BSEL);
+    c.check(tl >= 0, "no lock at N 24");
+    c.check(bsel == nb || (tie && bsel == sec), fmt("band %d chosen, nearest %d", bsel, nb));
+    if (tl >= 0) hold_checks(s, c, 4, "at N 24");
+    c.notes = fmt("stopped 50,000 cycles into the search at N 20; at N 24 band %d, nearest %d, locked after %ld cycles",
+                  bsel, nb, tl);
+    c.end();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -544,6 +568,7 @@ int main(int argc, char** argv) {
         for (int dir : {+1, -1})
             for (int ppm : ppms) case_hop(top, dir, stale, ppm);
     case_bad_writes(top);
+    case_stop_in_search(top);
     std::printf("logic bench: end of cases reached\n");
     std::printf("failures = %d\n", g_failures);
     std::printf("calfail_flagged = %d\n", g_calfail_flagged ? 1 : 0);

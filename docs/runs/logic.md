@@ -61,8 +61,8 @@ What the cases check, and with what (the model's constants are in the bench's he
   register unchanged, lock kept, state LOCK; then a stop, N 15 while stopped (flagged, nothing
   started for 2,048 cycles, N still 20), N 22 and a start: locked at N 22 with Ki unchanged.
 
-Plot: docs/logic_hop.png (`make logic-plot`, commit d65c563, the four hop cases at 3 ppm: e and
-the code for 400 cycles after the hop; model with the RTL).
+Plot: `make logic-plot` draws build/logic/logic_hop.png (the four hop cases at 3 ppm: e and the
+code for 400 cycles after the hop; the RTL around the model), not committed here.
 
 ## Studies with the same bench (by hand, commit d65c563, 2026-12-20)
 
