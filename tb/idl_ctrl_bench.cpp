@@ -519,6 +519,37 @@ void case_bad_writes(Vidl_ctrl* top) {
     c.end();
 }
 
+// Design review L3: a pinned code must not pass as locked. In lock, band and code are held by
+// the override registers with the code 8 codes short: the loop is type I on the proportional
+// path alone, counts right and sits at e = 8*g/bp (about 17 ps, density about 0.7). Lock must
+// clear within two windows, with no lol (the count is right); released, the loop locks again.
+void case_pinned_code(Vidl_ctrl* top) {
+    Case c{"pinned_code"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    s.run(1024);
+    int band = s.top->band, code = s.top->dac;
+    s.write(0x05, band);
+    s.write(0x06, code - 8);
+    s.write(0x04, 3);            // band and code from the overrides
+    long k0 = s.cycles;
+    bool cleared = s.run_until([&] { return !s.top->lock; }, 2 * 256 + 8);
+    long dt = s.cycles - k0;
+    s.run(1024);
+    double e_pinned = s.e_last;
+    c.check(cleared, "lock not cleared within two windows on a pinned code");
+    c.check(!s.top->lol, "lol set on a pinned code that counts right");
+    c.check(!s.top->lock, "lock set again while pinned");
+    s.write(0x04, 0);
+    s.write(A_STATUS, 1 << 1);   // clear lol, if any
+    bool relocked = s.run_until([&] { return s.top->lock != 0; }, 64 * 256);
+    c.check(relocked, "no lock after the overrides were released");
+    c.notes = fmt("code held 8 short at %d: lock cleared after %ld cycles, e %.1f ps while pinned, relocked %s",
+                  code - 8, dt, e_pinned * 1e12, relocked ? "yes" : "no");
+    c.end();
+}
+
 // A stop in the middle of a search, a new N and a start: the old search is dropped and the
 // loop locks at the new N in its nearest band.
 void case_stop_in_search(Vidl_ctrl* top) {
@@ -567,6 +598,7 @@ int main(int argc, char** argv) {
     for (bool stale : {false, true})
         for (int dir : {+1, -1})
             for (int ppm : ppms) case_hop(top, dir, stale, ppm);
+    case_pinned_code(top);
     case_bad_writes(top);
     case_stop_in_search(top);
     std::printf("logic bench: end of cases reached\n");
