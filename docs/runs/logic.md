@@ -5,7 +5,7 @@ model of `tb/idl_ctrl_bench.cpp` (the equations of "InuDriftLock: architecture a
 section Loop, with figures like the transistors': the tuning and loop benches' fits at tt). None
 is from the schematic; no ngspice process ran for this record.
 
-## Bench `logic` (sign-off run), commit e969e25, 2026-12-20 23:22 UTC
+## Bench `logic` (sign-off run), commit f9d4034, 2026-12-20 23:26 UTC
 
     signoff sim signoff/inudriftlock.toml logic --corner tt --out build/logic-logic
 
@@ -30,16 +30,17 @@ is from the schematic; no ngspice process ran for this record.
     case hop5_to_faster_2ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.70% off, max |e| 34.89 ps)
     case hop5_to_faster_3ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.73% off, max |e| 33.81 ps)
     case hop5_to_faster_4ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.76% off, max |e| 32.50 ps)
+    case pinned_code            pass (code held 8 short at 374: lock cleared after 250 cycles, e 17.2 ps while pinned, relocked yes)
     case bad_writes             pass (4 bad writes while locked, 1 while stopped; relocked at N 22 after 157392 cycles)
     case stop_in_search         pass (stopped 50,000 cycles into the search at N 20; at N 24 band 4, nearest 4, locked after 157392 cycles)
     logic bench: end of cases reached
     failures = 1
     calfail_flagged = 1
-    cpu_seconds = 25.0
+    cpu_seconds = 24.4
 
 Rows: logic_bench missed (1 failure: the case hop5_to_slower_4ppm, docs/notes/rtl-hop-stale-share.md);
-logic_calfail met (1). Of the 25.0 CPU seconds about 21 are the Verilator build (C++ at -O2, two
-jobs); the run itself took 4.3 s of CPU (21 cases, each from reset through a calibration of
+logic_calfail met (1). Of the 24.4 CPU seconds about 20 are the Verilator build (C++ at -O2, two
+jobs); the run itself took 4.3 s of CPU (22 cases, each from reset through a calibration of
 about 157,000 reference cycles). With the build up to date the bench costs about 4.5 s.
 
 What the cases check, and with what (the model's constants are in the bench's header):
@@ -58,6 +59,10 @@ What the cases check, and with what (the model's constants are in the bench's he
   must stay within the architecture's hop budget (20 ps); with the share written 5% off the
   ring's true share (hop5_*) it must stay inside tau; both: lock kept and the share rewritten
   from the settled code within 1.5% of the true share.
+- pinned_code (design review L3): in lock, band and code held by the override registers with the
+  code 8 short: the loop counts right on its proportional path alone at e = 17.2 ps (density
+  about 0.7); lock must clear within two windows (it did after 250 cycles), with no lol, and come
+  back once the overrides are released.
 - stop_in_search: a stop 50,000 cycles into a search at N = 20, N 24 written, a start: the old
   search is dropped and the loop locks at N 24 in its nearest band (docs/notes/rtl-search-abort.md).
 - bad_writes: N 15, N 25, Ki 0 and N 22 written while locked: each flagged (STATUS bit 3), the
@@ -79,13 +84,13 @@ case lock was already low when the hop came (the density window, docs/notes/rtl-
 no lol, no new search; max |e| 5.84 and 8.36 ps (calibrated share, 5 ppm), 6.91 and 9.22 ps
 (6 ppm), 31.4 to 34.0 ps (5% off).
 
-## Bench `reset`, commit e969e25, 2026-12-20 23:23 UTC
+## Bench `reset`, commit f9d4034, 2026-12-20 23:26 UTC
 
     signoff sim signoff/inudriftlock.toml reset --corner tt --out build/logic-reset
 
     reset test: end reached
     unknown_bits = 0
-    cpu_seconds = 0.6
+    cpu_seconds = 0.8
 
 Row reset_unknowns met (0). Its check was shown to catch an unknown: a copy of idl_regs without
 kp's reset value (in a work folder, by hand) gave `unknown_bits = 4` (kp's two bits and two
