@@ -51,8 +51,13 @@ constexpr int DIV_HIGH = 8;           // ring cycles div stays high
 // Addresses of the register block (idl_regs)
 enum : uint8_t {
     A_CTRL = 0x00, A_N = 0x01, A_KI = 0x02, A_KP = 0x03, A_STATUS = 0x09, A_BAND = 0x0A,
-    A_DAC = 0x0B, A_BSEL = 0x0C, A_CSTART = 0x0D, A_QDN = 0x20, A_QUP = 0x40
+    A_DAC = 0x0B, A_BSEL = 0x0C, A_CSTART = 0x0D, A_C0 = 0x08, A_QDN = 0x20, A_QUP = 0x40
 };
+
+// I0/Ilsb of the model's ring, written to C0 as bring-up code writes the design's value: the
+// shares are then in the logic's own units of the ring current, and a share "5% off" moves the
+// hop's code step by 5%
+constexpr uint16_t C0_LSB = uint16_t(I0 / ILSB + 0.5);   // 9067
 
 struct Ring {
     double fb[32];       // F(band) at code 0
@@ -271,6 +276,7 @@ constexpr long CAL_MAX = 400000;    // calibration (about 156,000 cycles) and ac
 // start the loop at N and wait for lock; returns the cycle count or -1
 long start_and_lock(Sim& s, int n, long max_cycles = CAL_MAX) {
     s.write(A_N, n);
+    s.write(A_C0, C0_LSB);
     // run, hop_en, gear_en (IDL_NOGEAR: gear off, for studies)
     s.write(A_CTRL, std::getenv("IDL_NOGEAR") ? 3 : 7);
     long c0 = s.cycles;
@@ -348,6 +354,7 @@ void case_short_ring(Vidl_ctrl* top) {
     double tgt = n * 250e6;
     s.ring.scale = tgt * 0.985 / (s.ring.fb[0] * std::pow(s.ring.current(1023) / I0, ALPHA));
     s.write(A_N, n);
+    s.write(A_C0, C0_LSB);
     s.write(A_CTRL, 7);
     bool pen_seen = false;
     bool flagged = s.run_until([&] { pen_seen |= s.top->pen; return s.top->cal_fail; }, CAL_MAX);
@@ -556,6 +563,7 @@ void case_stop_in_search(Vidl_ctrl* top) {
     Case c{"stop_in_search"};
     Sim s; s.top = top; s.reset();
     s.write(A_N, 20);
+    s.write(A_C0, C0_LSB);
     s.write(A_CTRL, 7);
     s.run(50000);
     c.check(s.state() == 1, "not searching 50,000 cycles after the start");
