@@ -1,10 +1,11 @@
 # rtl: the lock detector's density window does not hold at the specification's ramp rate
 
 **Seen.** Logic bench with every hop case at one drift rate (`IDL_PPM=5`, `IDL_PPM=6`, commit
-d65c563, 2026-12-20; the RTL in Verilator around the loop model): lock was low before each hop
-in all eight cases, by the density criterion alone; the count stayed right (no lol, no new
-search) and max |e| was 5.8 to 9.2 ps with the calibrated shares. At 30 ppm max |e| reached 32 to
-37 ps; at 56 ppm (`IDL_PPM=56`) 363 and 1,409 ps: cycle slips.
+6b1282f, 2026-12-20; the RTL in Verilator around the loop model): lock was low when the hop came
+in seven of the eight cases (in the eighth, 29 cycles after it), by the density criterion alone;
+the count stayed right (no lol, no new search) and max |e| was 5.9 to 9.2 ps with the calibrated
+shares. At 30 ppm max |e| reached 32 and 37 ps; at 56 ppm (`IDL_PPM=56`) 365 and 1,426 ps:
+cycle slips.
 
 **Cause.** In lock the density of ones is 1/2 + mean(e)/(2 tau), and the integral path moves
 Ki*(2 density - 1) codes a cycle, so a ring drifting r codes a cycle needs a density of
