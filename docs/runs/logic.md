@@ -5,41 +5,41 @@ model of `tb/idl_ctrl_bench.cpp` (the equations of "InuDriftLock: architecture a
 section Loop, with figures like the transistors': the tuning and loop benches' fits at tt). None
 is from the schematic; no ngspice process ran for this record.
 
-## Bench `logic` (sign-off run), commit f9d4034, 2026-12-20 23:26 UTC
+## Bench `logic` (sign-off run), commit 77cd7bb, 2026-12-20 23:27 UTC
 
     signoff sim signoff/inudriftlock.toml logic --corner tt --out build/logic-logic
 
 (from an empty `build/logic`, so the figure includes the Verilator build.) Output, as printed:
 
     case cold_n16               pass (band 16, nearest 16, start code 438, locked after 157392 cycles, code 437, max |e| 0.3 ps)
-    case cold_n20               pass (band 9, nearest 9, start code 384, locked after 157392 cycles, code 383, max |e| 0.4 ps)
-    case cold_n24               pass (band 4, nearest 4, start code 417, locked after 157392 cycles, code 415, max |e| 0.4 ps)
+    case cold_n20               pass (band 9, nearest 9, start code 384, locked after 157392 cycles, code 382, max |e| 0.4 ps)
+    case cold_n24               pass (band 4, nearest 4, start code 417, locked after 157392 cycles, code 416, max |e| 0.4 ps)
     case band_inside_bp         pass (N 22, 8 bands within bp*fv (768 MHz) of N*fref, band 9 chosen, nearest 9)
-    case short_ring             pass (N 24, ring's top 1.5% short, cal_fail set after 78136 cycles)
-    case slip                   pass (ring 20% fast at cycle 158428, lol after 257 cycles, 280 div edges in them)
-    case div_stopped            pass (div stopped at cycle 158428, lol after 257 cycles)
-    case hop_to_slower_2ppm     pass (band 9 to 10, share calibrated 1.25% off, used 1.25% off (a 2.1 MHz step), rewritten 0.94% off, max |e| 5.37 ps)
-    case hop_to_slower_3ppm     pass (band 9 to 10, share calibrated 1.25% off, used 1.25% off (a 2.1 MHz step), rewritten 0.91% off, max |e| 6.45 ps)
-    case hop_to_slower_4ppm     pass (band 9 to 10, share calibrated 1.25% off, used 1.25% off (a 2.1 MHz step), rewritten 0.88% off, max |e| 7.22 ps)
-    case hop_to_faster_2ppm     pass (band 9 to 8, share calibrated 0.29% off, used 0.29% off (a 0.5 MHz step), rewritten 0.66% off, max |e| 2.49 ps)
-    case hop_to_faster_3ppm     pass (band 9 to 8, share calibrated 0.29% off, used 0.29% off (a 0.5 MHz step), rewritten 0.66% off, max |e| 3.55 ps)
-    case hop_to_faster_4ppm     pass (band 9 to 8, share calibrated 0.29% off, used 0.29% off (a 0.5 MHz step), rewritten 0.70% off, max |e| 4.67 ps)
-    case hop5_to_slower_2ppm    pass (band 9 to 10, share calibrated 1.25% off, used 5.02% off (a 8.6 MHz step), rewritten 0.81% off, max |e| 30.95 ps)
-    case hop5_to_slower_3ppm    pass (band 9 to 10, share calibrated 1.25% off, used 5.02% off (a 8.6 MHz step), rewritten 0.81% off, max |e| 31.78 ps)
-    case hop5_to_slower_4ppm    FAIL (band 9 to 10, share calibrated 1.25% off, used 5.02% off (a 8.6 MHz step), rewritten 0.78% off, max |e| 32.66 ps); miss: lock cleared 47 cycles after the hop
-    case hop5_to_faster_2ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.70% off, max |e| 34.89 ps)
-    case hop5_to_faster_3ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.73% off, max |e| 33.81 ps)
-    case hop5_to_faster_4ppm    pass (band 9 to 8, share calibrated 0.29% off, used -5.01% off (a 7.9 MHz step), rewritten 0.76% off, max |e| 32.50 ps)
+    case short_ring             pass (N 24, ring's top 1.5% short, cal_fail set after 78138 cycles)
+    case slip                   pass (ring 20% fast at cycle 158430, lol after 257 cycles, 279 div edges in them)
+    case div_stopped            pass (div stopped at cycle 158430, lol after 257 cycles)
+    case hop_to_slower_2ppm     pass (band 9 to 10, share calibrated 0.53% off, used 0.53% off (a 0.9 MHz step), rewritten 0.09% off, max |e| 5.74 ps)
+    case hop_to_slower_3ppm     pass (band 9 to 10, share calibrated 0.53% off, used 0.53% off (a 0.9 MHz step), rewritten 0.06% off, max |e| 6.45 ps)
+    case hop_to_slower_4ppm     pass (band 9 to 10, share calibrated 0.53% off, used 0.53% off (a 0.9 MHz step), rewritten 0.03% off, max |e| 7.22 ps)
+    case hop_to_faster_2ppm     pass (band 9 to 8, share calibrated -0.36% off, used -0.36% off (a 0.6 MHz step), rewritten 0.02% off, max |e| 2.49 ps)
+    case hop_to_faster_3ppm     pass (band 9 to 8, share calibrated -0.36% off, used -0.36% off (a 0.6 MHz step), rewritten 0.05% off, max |e| 3.55 ps)
+    case hop_to_faster_4ppm     pass (band 9 to 8, share calibrated -0.36% off, used -0.36% off (a 0.6 MHz step), rewritten 0.05% off, max |e| 4.68 ps)
+    case hop5_to_slower_2ppm    pass (band 9 to 10, share calibrated 0.53% off, used 5.02% off (a 8.6 MHz step), rewritten 0.19% off, max |e| 35.50 ps)
+    case hop5_to_slower_3ppm    FAIL (band 9 to 10, share calibrated 0.53% off, used 5.02% off (a 8.6 MHz step), rewritten 0.16% off, max |e| 35.84 ps); miss: lock cleared 249 cycles after the hop
+    case hop5_to_slower_4ppm    FAIL (band 9 to 10, share calibrated 0.53% off, used 5.02% off (a 8.6 MHz step), rewritten 0.12% off, max |e| 36.48 ps); miss: lock cleared 47 cycles after the hop
+    case hop5_to_faster_2ppm    pass (band 9 to 8, share calibrated -0.36% off, used -5.01% off (a 7.9 MHz step), rewritten 0.02% off, max |e| 29.89 ps)
+    case hop5_to_faster_3ppm    pass (band 9 to 8, share calibrated -0.36% off, used -5.01% off (a 7.9 MHz step), rewritten 0.02% off, max |e| 29.70 ps)
+    case hop5_to_faster_4ppm    pass (band 9 to 8, share calibrated -0.36% off, used -5.01% off (a 7.9 MHz step), rewritten 0.05% off, max |e| 28.78 ps)
     case pinned_code            pass (code held 8 short at 374: lock cleared after 250 cycles, e 17.2 ps while pinned, relocked yes)
     case bad_writes             pass (4 bad writes while locked, 1 while stopped; relocked at N 22 after 157392 cycles)
     case stop_in_search         pass (stopped 50,000 cycles into the search at N 20; at N 24 band 4, nearest 4, locked after 157392 cycles)
     logic bench: end of cases reached
-    failures = 1
+    failures = 2
     calfail_flagged = 1
-    cpu_seconds = 24.4
+    cpu_seconds = 24.9
 
-Rows: logic_bench missed (1 failure: the case hop5_to_slower_4ppm, docs/notes/rtl-hop-stale-share.md);
-logic_calfail met (1). Of the 24.4 CPU seconds about 20 are the Verilator build (C++ at -O2, two
+Rows: logic_bench missed (2 failures: the cases hop5_to_slower_3ppm and hop5_to_slower_4ppm,
+docs/notes/rtl-hop-stale-share.md); logic_calfail met (1). Of the 24.9 CPU seconds about 20 are the Verilator build (C++ at -O2, two
 jobs); the run itself took 4.3 s of CPU (22 cases, each from reset through a calibration of
 about 157,000 reference cycles). With the build up to date the bench costs about 4.5 s.
 
@@ -72,25 +72,30 @@ What the cases check, and with what (the model's constants are in the bench's he
 Plot: `make logic-plot` draws build/logic/logic_hop.png (the four hop cases at 3 ppm: e and the
 code for 400 cycles after the hop; the RTL around the model), not committed here.
 
-## Studies with the same bench (by hand, commit d65c563, 2026-12-20)
+## Studies with the same bench (by hand, commit 6b1282f, 2026-12-20)
 
-`IDL_NOGEAR=1 build/logic/Vidl_ctrl` (the gear after a hop off, CTRL bit 2 = 0): failures 5,
-all in hop5_*: max |e| 32.93, 34.06, 35.28 ps (to_slower at 2, 3, 4 ppm) and 39.61, 38.22,
-36.95 ps (to_faster), lock cleared in four of the six, |e| past tau at to_faster 2 ppm. With
-the gear (the default): 30.95 to 34.89 ps, one case missing.
+`IDL_NOGEAR=1 build/logic/Vidl_ctrl` (the gear after a hop off, CTRL bit 2 = 0): failures 6,
+all in hop5_*: max |e| 38.33, 39.26, 39.65 ps to the slower band at 2, 3, 4 ppm (past tau, lock
+cleared in each) and 34.26, 33.66, 32.40 ps to the faster band. With the gear (the default):
+35.50, 35.84, 36.48 ps and 29.89, 29.70, 28.78 ps, two cases with lock cleared.
 
-`IDL_PPM=5` and `IDL_PPM=6` (every hop case at one drift rate): failures 4 of 4 at each; in every
-case lock was already low when the hop came (the density window, docs/notes/rtl-ramp-density.md);
-no lol, no new search; max |e| 5.84 and 8.36 ps (calibrated share, 5 ppm), 6.91 and 9.22 ps
-(6 ppm), 31.4 to 34.0 ps (5% off).
+`IDL_PPM=5` and `IDL_PPM=6` (every hop case at one drift rate): failures 4 of 4 at each; lock was
+low when the hop came in seven of the eight cases (29 cycles after it in the eighth), by the
+density window alone (docs/notes/rtl-ramp-density.md); no lol, no new search; max |e| 8.35 and
+5.85 ps (calibrated share, 5 ppm), 9.22 and 6.92 ps (6 ppm), 26.7 to 38.7 ps (5% off).
+`IDL_PPM=30`: 32.10 and 37.01 ps with the calibrated share, lock low; `IDL_PPM=56` (about the
+stretch ramp's rate): 364.81 and 1,425.63 ps, the loop slipping.
 
-## Bench `reset`, commit f9d4034, 2026-12-20 23:26 UTC
+Before C0 was written with the model's I0/Ilsb (commit d65c563 and earlier) the hop figures
+differed: docs/notes/rtl-bench-c0-units.md.
+
+## Bench `reset`, commit 77cd7bb, 2026-12-20 23:27 UTC
 
     signoff sim signoff/inudriftlock.toml reset --corner tt --out build/logic-reset
 
     reset test: end reached
     unknown_bits = 0
-    cpu_seconds = 0.8
+    cpu_seconds = 0.7
 
 Row reset_unknowns met (0). Its check was shown to catch an unknown: a copy of idl_regs without
 kp's reset value (in a work folder, by hand) gave `unknown_bits = 4` (kp's two bits and two
