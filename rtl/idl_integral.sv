@@ -28,9 +28,10 @@
 // Gear after a hop (gear_en high): for the 256 div edges after a hop the step is 2*Ki. The
 // hop's residual step (the share's error times the ring current) is corrected by the integral
 // path alone; the doubled gain halves the bits it takes, so the phase excursion and the mean
-// phase error over the lock detector's window shrink (logic bench, shares 5% off: worst |e|
-// 39.6 ps without, 34.9 ps with; docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8
-// for those 256 cycles (bi doubles); the loop's steady state is unchanged.
+// phase error over the lock detector's window shrink (logic bench, shares 5% off, the RTL
+// around the loop model: worst |e| 39.65 ps without, 36.48 ps with, tau 38.3 ps;
+// docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8 for those 256 cycles (bi
+// doubles); the loop's steady state is unchanged.
 //
 // With hop_en and gear_en low the block is the first cut's integral filter, bit for bit (the
 // band output holds band_init; wr_tgl never moves).

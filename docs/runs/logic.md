@@ -39,9 +39,10 @@ is from the schematic; no ngspice process ran for this record.
     cpu_seconds = 24.9
 
 Rows: logic_bench missed (2 failures: the cases hop5_to_slower_3ppm and hop5_to_slower_4ppm,
-docs/notes/rtl-hop-stale-share.md); logic_calfail met (1). Of the 24.9 CPU seconds about 20 are the Verilator build (C++ at -O2, two
-jobs); the run itself took 4.3 s of CPU (22 cases, each from reset through a calibration of
-about 157,000 reference cycles). With the build up to date the bench costs about 4.5 s.
+docs/notes/rtl-hop-stale-share.md); logic_calfail met (1). Of the 24.9 CPU seconds about 20 are
+the Verilator build (C++ at -O2, two jobs); the run itself took 4.3 s of CPU (22 cases, each from
+reset through a calibration of about 157,000 reference cycles). With the build up to date the
+bench costs about 4.5 s.
 
 What the cases check, and with what (the model's constants are in the bench's header):
 - cold_nN: from reset, N written, run: calibration (19 counts of 8,192 cycles), acquisition,
