@@ -8,6 +8,7 @@
 //   tdc_bit -> ref:        two flops (the lock detector's density and run); the integral filter
 //                          takes the bit on div directly (it is decided inside div's cycle)
 //   integral rewrite -> ref: a toggle through two flops, data held (q_dn, q_up, boundary)
+//   CTRL's enables (hop, gear, rate) and "an override is set" -> div: two flops each
 //   ref -> div:            the integral filter's reset releases through idl_rstsync on div; its
 //                          configuration is quasi-static (written only while the loop is stopped)
 //
@@ -70,7 +71,7 @@ module idl_ctrl (
     idl_sync u_sync_bit (.clk(ref_clk), .rst_n(rst_n_ref), .d(tdc_bit), .q(bit_ref));
 
     // ---- registers
-    logic        run, start, hop_en, gear_en;
+    logic        run, start, hop_en, gear_en, rate_en;
     /* verilator lint_off UNUSEDSIGNAL */
     logic        bad_write;      // read in STATUS; no port of its own
     logic        bs_busy;        // the sequencer waits on done
@@ -103,7 +104,7 @@ module idl_ctrl (
     idl_regs u_regs (
         .ref_clk(ref_clk), .rst_n(rst_n_ref),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
-        .run(run), .start(start), .hop_en(hop_en), .gear_en(gear_en), .n(n), .k(k), .kp(kp), .ovr(ovr),
+        .run(run), .start(start), .hop_en(hop_en), .gear_en(gear_en), .rate_en(rate_en), .n(n), .k(k), .kp(kp), .ovr(ovr),
         .band_ovr(band_ovr), .dac_ovr(dac_ovr), .wexp(wexp), .c0(c0),
         .lol(lol), .bad_write(bad_write),
         .state(state), .stopped(stopped), .lock(seq_lock), .lol_set(lol_set),
@@ -138,11 +139,21 @@ module idl_ctrl (
 
     // ---- integral filter and band hop, on div
     logic wr_tgl, wr_tgl_ref, wr_tgl_d;
+    logic hop_en_div, gear_en_div, rate_en_div, hold_div;
+
+    // CTRL's enables and the overrides can be written while the loop runs: each crosses into
+    // div's domain through two flops (single bits, each used on its own). An override (band,
+    // code or pen) changes the loop the rate path would learn from: r is held at 0 while any is
+    // set (rate_hold).
+    idl_sync #(.W(4)) u_sync_en (.clk(div), .rst_n(int_rst_n),
+        .d({hop_en, gear_en, rate_en, ovr != 3'd0}),
+        .q({hop_en_div, gear_en_div, rate_en_div, hold_div}));
 
     idl_integral u_int (
         .div(div), .rst_n(int_rst_n), .tdc_bit(tdc_bit), .k(k), .init_code(c_start),
         .dac(int_dac), .sat(int_sat),
-        .hop_en(hop_en), .gear_en(gear_en), .band_init(b_sel), .c0(c0), .q_dn_in(q_dn_rd), .q_up_in(q_up_rd),
+        .hop_en(hop_en_div), .gear_en(gear_en_div), .rate_en(rate_en_div), .rate_hold(hold_div),
+        .band_init(b_sel), .c0(c0), .q_dn_in(q_dn_rd), .q_up_in(q_up_rd),
         .band(int_band), .wr_tgl(wr_tgl), .wr_bnd(rw_bnd), .wr_q_dn(rw_q_dn), .wr_q_up(rw_q_up)
     );
 

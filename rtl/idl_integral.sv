@@ -29,12 +29,30 @@
 // hop's residual step (the share's error times the ring current) is corrected by the integral
 // path alone; the doubled gain halves the bits it takes, so the phase excursion and the mean
 // phase error over the lock detector's window shrink (logic bench, shares 5% off, the RTL
-// around the loop model: worst |e| 39.65 ps without, 36.48 ps with, tau 38.3 ps;
-// docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8 for those 256 cycles (bi
-// doubles); the loop's steady state is unchanged.
+// around the loop model, rate path off: worst |e| 39.65 ps without, 36.48 ps with, tau
+// 38.3 ps; docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8 for those 256 cycles
+// (bi doubles); the loop's steady state is unchanged.
 //
-// With hop_en and gear_en low the block is the first cut's integral filter, bit for bit (the
-// band output holds band_init; wr_tgl never moves).
+// Drift-rate path (rate_en high; docs/notes/rtl-hop-drift-density.md). A ring drifting with
+// temperature needs its code to move at a steady rate. Without help the Ki path carries that
+// rate, at a TDC density of 1/2 + rate/(2 Ki): at 4 ppm of f a cycle that is 114 of the lock
+// detector's 112..144 ones a window, and a hop's correction on top clears lock. A rate r
+// (codes a div edge, 2^-16 units, |r| < 1) is added on every edge,
+//     c[n+1] = c[n] + Ki*(2*b[n] - 1) + r,
+// and learnt in blocks of 512 div edges from what the Ki path still carried in the block, M
+// codes:
+//     r <- r + M/(2*512)          (half the rest a block; M = 0 when r matches the drift)
+// so in a steady drift the density returns to 1/2 and the window's whole margin is left to the
+// hop. A block is not used after reset, after a hop (it holds the hop's correction), while an
+// override is held (rate_hold: the loop is open or changed; r is then 0) or when the code was
+// clamped at either end. The rate loop's error halves each block, a time constant of about 740
+// reference cycles (3 us), some 50 times the phase loop's (about 14 cycles: zeta 1.14, wn 0.062
+// rad a cycle at tt), so the phase loop's transfer near its bandwidth is unchanged (from the
+// loop's equations; not simulated in ngspice). acc carries 10 finer fraction bits (acc_f) that
+// only r fills.
+//
+// With hop_en, gear_en and rate_en low the block is the first cut's integral filter, bit for
+// bit (the band output holds band_init; wr_tgl never moves; acc_f and r stay 0).
 //
 // Reset: rst_n is asynchronous and active low. While it is low, the code is init_code with
 // fraction 0 and the band is band_init, and the first div edge after its release steps from
@@ -42,9 +60,10 @@
 // not an asynchronous load of a data input, so the preset enters through the `fresh` flag and a
 // mux instead (same behaviour at the ports, no flop that loads data asynchronously).
 //
-// Inputs from the reference domain (k, init_code, band_init, c0, hop_en, q_dn_in, q_up_in) are
+// Inputs from the reference domain (k, init_code, band_init, c0, q_dn_in, q_up_in) are
 // quasi-static: they change only while this block is held in reset or between hops (the share
 // table is read at the present band, whose entries change only on a calibration or a rewrite).
+// hop_en, gear_en, rate_en and rate_hold come through two-flop synchronisers on div (idl_ctrl).
 //
 // k[2:0]: Ki = 2^-k for k = 0..6 (one step is 2^(6-k) fraction LSBs); k = 7 is taken as 6.
 
@@ -59,6 +78,8 @@ module idl_integral (
     // band hop (tie hop_en low for the first cut's behaviour)
     input  logic        hop_en,
     input  logic        gear_en,    // step 2*Ki for 256 div edges after a hop
+    input  logic        rate_en,    // the drift-rate path (tie low for the first cut's behaviour)
+    input  logic        rate_hold,  // an override holds band, code or pen: r is 0, nothing learnt
     input  logic [4:0]  band_init,  // band the loop starts in
     input  logic [15:0] c0,         // I0 in DAC LSBs
     input  logic [15:0] q_dn_in,    // share of boundary band-1|band (hop to band-1)
@@ -81,17 +102,42 @@ module idl_integral (
     logic        fresh;    // high from reset until the first div edge: the code is init_code
     logic [15:0] base;     // the accumulator value the next edge steps from
     logic [15:0] step;     // Ki in fraction LSBs
-    logic [16:0] up;       // base + step, one bit wider to see the overflow
     logic [15:0] acc_next;
+
+    // ---- the drift-rate path (rate_en high)
+    localparam int RF = 10;                        // rate's fraction bits below acc's LSB
+    localparam logic signed [17:0] R_MAX = 18'sd65535;   // |r| < 1 code a div edge
+    logic signed [17:0] rate;      // r: codes a div edge, 2^-16 units
+    logic               rate_on;
+    logic [8:0]         t_blk;     // div edge within the 512-edge block
+    logic signed [17:0] m_blk;     // the Ki path's motion in the block, 2^-6 units
+    logic signed [17:0] m_next;
+    logic signed [18:0] r_sum;
+    logic               blk_skip;  // this block is not used (after reset, a hop, a hold, a clamp)
+    assign rate_on = rate_en && !rate_hold;
 
     assign base = fresh ? {init_code, {FRAC{1'b0}}} : acc;
     logic [8:0]  gear;     // div edges of doubled step left after a hop
     assign step = ((k >= 3'd6) ? 16'd1 : (16'd1 << (3'd6 - k))) << ((gear != 9'd0) ? 1 : 0);
-    assign up   = {1'b0, base} + {1'b0, step};
 
-    // b = 1: up by Ki, held at 1023.0; b = 0: down by Ki, held at 0
-    assign acc_next = tdc_bit ? ((up > {1'b0, ACC_MAX}) ? ACC_MAX : up[15:0])
-                              : ((base < step) ? 16'd0 : base - step);
+    // b = 1: up by Ki, b = 0: down by Ki, plus the drift rate r; held at 0 and at 1023.0.
+    // The sum is taken in 10.16 (acc and its 10 finer fraction bits acc_f, which only the rate
+    // path fills); with rate_on low acc_f stays 0 and this is the first cut's 10.6 step.
+    logic [RF-1:0]      acc_f;      // fraction bits below acc's LSB: 2^-7 .. 2^-16 of a code
+    logic [RF-1:0]      base_f;
+    logic signed [27:0] sum_x;      // base + (2b - 1)*step + r, 10.16 with sign and carry bits
+    logic               clamp_lo, clamp_hi;
+    logic [RF-1:0]      acc_f_next;
+    logic signed [17:0] rate_add;
+    assign base_f   = fresh ? '0 : acc_f;
+    assign rate_add = rate_on ? rate : 18'sd0;
+    assign sum_x    = $signed({2'b00, base, base_f})
+                    + (tdc_bit ? $signed({2'b00, step, {RF{1'b0}}}) : -$signed({2'b00, step, {RF{1'b0}}}))
+                    + 28'(rate_add);
+    assign clamp_lo = sum_x < 28'sd0;
+    assign clamp_hi = sum_x > $signed({2'b00, ACC_MAX, {RF{1'b0}}});
+    assign acc_next   = clamp_lo ? 16'd0 : (clamp_hi ? ACC_MAX : sum_x[25:RF]);
+    assign acc_f_next = (clamp_lo || clamp_hi) ? '0 : sum_x[RF-1:0];
 
     // ---- hop decision and the rescaled offset (combinational, on acc_next)
     logic [4:0]  band_r;
@@ -117,6 +163,12 @@ module idl_integral (
     assign acc_hop_s = ({1'b0, acc_next} + {1'b0, dq_up[15:0]} > {1'b0, ACC_MAX} || dq_up[21:16] != 6'd0)
                        ? {1'b0, ACC_MAX} : ({1'b0, acc_next} + {1'b0, dq_up[15:0]});
 
+    // ---- the rate estimate: r += m, m the Ki path's motion over a block of 512 edges in 2^-6
+    // units (m*2^-6/512 codes an edge is what the Ki path still carries, 2*m in r's 2^-16
+    // units; half of it is m), clamped to |r| <= R_MAX
+    assign m_next = m_blk + (tdc_bit ? $signed({2'b00, step}) : -$signed({2'b00, step}));
+    assign r_sum  = 19'(rate) + 19'(m_next);
+
     // ---- the measurement after a hop
     logic        meas;          // a measurement is running
     logic [10:0] t_meas;        // edges since the hop, 0..1535
@@ -131,6 +183,7 @@ module idl_integral (
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
             acc    <= 16'd0;
+            acc_f  <= '0;
             fresh  <= 1'b1;
             gear   <= 9'd0;
             band_r <= 5'd0;
@@ -145,6 +198,7 @@ module idl_integral (
         end else begin
             fresh <= 1'b0;
             if (fresh) band_r <= band_init;
+            acc_f <= acc_f_next;
             if (hop_f || hop_s) begin
                 acc    <= hop_f ? acc_hop_f[15:0] : acc_hop_s[15:0];
                 gear   <= gear_en ? 9'd256 : 9'd0;
@@ -168,6 +222,36 @@ module idl_integral (
                     if (t_meas[10:9] == 2'd2) sum_b <= sum_b + {9'd0, acc_next};
                     if (t_meas == 11'd1535) meas <= 1'b0;   // the rewrite below starts
                 end
+            end
+        end
+    end
+
+    // the rate path's block counter and estimate
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n) begin
+            rate     <= 18'sd0;
+            t_blk    <= 9'd0;
+            m_blk    <= 18'sd0;
+            blk_skip <= 1'b1;
+        end else if (!rate_on) begin
+            rate     <= 18'sd0;
+            t_blk    <= 9'd0;
+            m_blk    <= 18'sd0;
+            blk_skip <= 1'b1;
+        end else if (hop_f || hop_s) begin
+            t_blk    <= 9'd0;          // the block after a hop holds its correction: not used
+            m_blk    <= 18'sd0;
+            blk_skip <= 1'b1;
+        end else begin
+            t_blk <= t_blk + 9'd1;
+            if (t_blk == 9'd511) begin
+                if (!blk_skip && !clamp_lo && !clamp_hi)
+                    rate <= (r_sum > 19'(R_MAX)) ? R_MAX : ((r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0]);
+                m_blk    <= 18'sd0;
+                blk_skip <= 1'b0;
+            end else begin
+                m_blk <= m_next;
+                if (clamp_lo || clamp_hi) blk_skip <= 1'b1;
             end
         end
     end

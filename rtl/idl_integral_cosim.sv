@@ -40,6 +40,8 @@ module idl_integral_cosim (
         // band hop tied off: the first cut's behaviour, bit for bit (band held by the deck)
         .hop_en    (1'b0),
         .gear_en   (1'b0),
+        .rate_en   (1'b0),
+        .rate_hold (1'b0),
         .band_init (5'd0),
         .c0        (16'd0),
         .q_dn_in   (16'd0),

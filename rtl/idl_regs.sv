@@ -9,8 +9,9 @@
 // nothing.
 //
 //   addr  name     bits  reset  meaning
-//   0x00  CTRL     2:0   0b110  [0] run (writing 1 while stopped starts a calibration; 0 stops),
-//                               [1] hop_en, [2] gear_en (2*Ki for 256 div edges after a hop)
+//   0x00  CTRL     3:0   0b1110 [0] run (writing 1 while stopped starts a calibration; 0 stops),
+//                               [1] hop_en, [2] gear_en (2*Ki for 256 div edges after a hop),
+//                               [3] rate_en (the integral filter's drift-rate path)
 //   0x01  N        4:0   20     division ratio, 16..24; p = N - 16
 //   0x02  KI       6:0   32     Ki x 64, a power of two from 1 to 64 (Ki = 2^-k, k = 0..6);
 //                               0 (no integral path) and other values are refused
@@ -53,6 +54,7 @@ module idl_regs (
     output logic        start,      // pulse: run written 1 while stopped
     output logic        hop_en,
     output logic        gear_en,
+    output logic        rate_en,
     output logic [4:0]  n,
     output logic [2:0]  k,
     output logic [1:0]  kp,
@@ -123,6 +125,7 @@ module idl_regs (
             start     <= 1'b0;
             hop_en    <= 1'b1;
             gear_en   <= 1'b1;
+            rate_en   <= 1'b1;
             n         <= 5'd20;
             ki_x64    <= 7'd32;
             kp        <= 2'd1;
@@ -146,6 +149,7 @@ module idl_regs (
                         run    <= wdata[0];
                         hop_en  <= wdata[1];
                         gear_en <= wdata[2];
+                        rate_en <= wdata[3];
                         if (wdata[0] && stopped) start <= 1'b1;
                     end
                     8'h01: if (stopped && wdata >= 16'd16 && wdata <= 16'd24) n <= wdata[4:0];
@@ -189,7 +193,7 @@ module idl_regs (
             rdata <= 16'd0;
         end else begin
             case (addr)
-                8'h00: rdata <= {13'd0, gear_en, hop_en, run};
+                8'h00: rdata <= {12'd0, rate_en, gear_en, hop_en, run};
                 8'h01: rdata <= {11'd0, n};
                 8'h02: rdata <= {9'd0, ki_x64};
                 8'h03: rdata <= {14'd0, kp};

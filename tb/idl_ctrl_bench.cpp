@@ -271,14 +271,22 @@ int nearest_band(const Ring& r, int n, bool* tie, int* second) {
     return best;
 }
 
+// CTRL as bring-up writes it: run, hop_en, gear_en, rate_en (the register's reset value with run
+// set). Study switches: IDL_NOGEAR clears gear_en, IDL_NORATE clears rate_en.
+uint16_t ctrl_run() {
+    uint16_t v = 0xF;
+    if (std::getenv("IDL_NOGEAR")) v &= uint16_t(~4u);
+    if (std::getenv("IDL_NORATE")) v &= uint16_t(~8u);
+    return v;
+}
+
 constexpr long CAL_MAX = 400000;    // calibration (about 156,000 cycles) and acquisition
 
 // start the loop at N and wait for lock; returns the cycle count or -1
 long start_and_lock(Sim& s, int n, long max_cycles = CAL_MAX) {
     s.write(A_N, n);
     s.write(A_C0, C0_LSB);
-    // run, hop_en, gear_en (IDL_NOGEAR: gear off, for studies)
-    s.write(A_CTRL, std::getenv("IDL_NOGEAR") ? 3 : 7);
+    s.write(A_CTRL, ctrl_run());
     long c0 = s.cycles;
     bool ok = s.run_until([&] { return s.top->lock || s.top->cal_fail; }, max_cycles);
     return (ok && s.top->lock) ? s.cycles - c0 : -1;
@@ -355,7 +363,7 @@ void case_short_ring(Vidl_ctrl* top) {
     s.ring.scale = tgt * 0.985 / (s.ring.fb[0] * std::pow(s.ring.current(1023) / I0, ALPHA));
     s.write(A_N, n);
     s.write(A_C0, C0_LSB);
-    s.write(A_CTRL, 7);
+    s.write(A_CTRL, ctrl_run());
     bool pen_seen = false;
     bool flagged = s.run_until([&] { pen_seen |= s.top->pen; return s.top->cal_fail; }, CAL_MAX);
     c.check(flagged, "cal_fail not set");
@@ -507,7 +515,7 @@ void case_bad_writes(Vidl_ctrl* top) {
     hold_checks(s, c, 4, "after the bad writes");
     c.check(int(s.top->band) == band0, "band moved");
     // stop, then a bad N while stopped: no search
-    s.write(A_CTRL, 6);
+    s.write(A_CTRL, ctrl_run() & ~1);
     s.run(16);
     c.check(s.state() == 0 && !s.top->pen, "stop did not return to idle");
     s.write(A_N, 15);
@@ -564,10 +572,10 @@ void case_stop_in_search(Vidl_ctrl* top) {
     Sim s; s.top = top; s.reset();
     s.write(A_N, 20);
     s.write(A_C0, C0_LSB);
-    s.write(A_CTRL, 7);
+    s.write(A_CTRL, ctrl_run());
     s.run(50000);
     c.check(s.state() == 1, "not searching 50,000 cycles after the start");
-    s.write(A_CTRL, 6);
+    s.write(A_CTRL, ctrl_run() & ~1);
     s.run(16);
     c.check(s.state() == 0, "stop did not return to idle");
     bool tie; int sec;

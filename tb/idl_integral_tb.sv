@@ -35,7 +35,7 @@ module idl_integral_tb;
     idl_integral dut (
         .div(div), .rst_n(rst_n), .tdc_bit(tdc_bit), .k(k), .init_code(init_code),
         .dac(dac), .sat(sat),
-        .hop_en(1'b0), .gear_en(1'b0), .band_init(5'd0), .c0(16'd0), .q_dn_in(16'd0), .q_up_in(16'd0),
+        .hop_en(1'b0), .gear_en(1'b0), .rate_en(1'b0), .rate_hold(1'b0), .band_init(5'd0), .c0(16'd0), .q_dn_in(16'd0), .q_up_in(16'd0),
         .band(), .wr_tgl(), .wr_bnd(), .wr_q_dn(), .wr_q_up()
     );
 
