@@ -31,6 +31,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <functional>
 #include <string>
 #include <vector>
@@ -590,6 +591,48 @@ void case_stop_in_search(Vidl_ctrl* top) {
     c.end();
 }
 
+// Study, not a case (IDL_RAMP=ppm[,half], run alone, no figures): the ring drifts as a
+// triangle, ppm of f a cycle up for `half` cycles, then down, for two periods (the
+// specification's ramp, 0 to 105 C and back in 100 us, is about 5.6 ppm with half = 12,500; its
+// stretch, 10 us, about 56 ppm with half = 1,250). Prints the cycles with lock low, lol, the hops
+// and max |e|, and each stretch of lock low (IDL_RAMP_TRACE: band, code, e and lock every 32
+// cycles as `ramp_trace` lines).
+void study_ramp(Vidl_ctrl* top, double ppm, long half) {
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    std::printf("study ramp %.1f ppm, half period %ld cycles: %s\n", ppm, half,
+                tl >= 0 ? "locked at the start" : "NO LOCK at the start");
+    if (tl < 0) return;
+    s.run(1024);
+    s.watch = true; s.max_abs_e = 0.0;
+    long low = 0, hops = 0, low_from = -1;
+    int band = s.top->band;
+    s.drift = ppm * 1e-6; s.drift_k0 = s.ref_k;
+    for (long i = 0; i < 4 * half; ++i) {
+        if (i > 0 && i % half == 0) {          // turn: continue from the present m
+            s.m0 = s.m_now(); s.drift = -s.drift; s.drift_k0 = s.ref_k;
+        }
+        s.step_ref();
+        if (std::getenv("IDL_RAMP_TRACE") && i % 32 == 0)
+            std::printf("ramp_trace %ld %d %d %.2f %d\n", i, int(s.top->band), int(s.top->dac),
+                        s.e_last * 1e12, int(s.top->lock));
+        if (int(s.top->band) != band) {
+            hops++;
+            std::printf("study ramp: hop %d to %d at cycle %ld, max |e| before it %.2f ps\n", band,
+                        int(s.top->band), i, s.max_abs_e * 1e12);
+            band = s.top->band;
+        }
+        if (!s.top->lock) { low++; if (low_from < 0) low_from = i; }
+        else if (low_from >= 0) {
+            std::printf("study ramp: lock low from cycle %ld to %ld\n", low_from, i);
+            low_from = -1;
+        }
+    }
+    if (low_from >= 0) std::printf("study ramp: lock low from cycle %ld to the end\n", low_from);
+    std::printf("study ramp: %ld cycles, lock low %ld, lol %d, %ld hops, max |e| %.2f ps\n",
+                4 * half, low, int(s.top->lol), hops, s.max_abs_e * 1e12);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -600,6 +643,15 @@ int main(int argc, char** argv) {
     top->reg_we = 0; top->reg_addr = 0; top->reg_wdata = 0;
     top->eval();
 
+    if (const char* r = std::getenv("IDL_RAMP")) {   // a study alone, no figures
+        double ppm = std::atof(r);
+        const char* c = std::strchr(r, ',');
+        study_ramp(top, ppm, c ? std::atol(c + 1) : 12500);
+        top->final();
+        delete top;
+        delete ctx;
+        return 0;
+    }
     std::printf("logic bench: idl_ctrl (Verilator) around the loop model, fixed seeds\n");
     case_cold(top, 16);
     case_cold(top, 20);
