@@ -23,7 +23,12 @@
 // mA - 1.5*(mB - mA) (the slope removes a drift of the ring during the 1,536 edges), and the true
 // step D = |that - code before the hop| gives q_dn = D/I_slow and q_up = D/I_fast, handed to the
 // reference domain with a toggle (wr_tgl) and held data. A second hop before the measurement
-// ends drops it.
+// ends drops it. With the rate path on, so does a change of the drift inside the span (the
+// turn of a temperature ramp bends the code's line and the slope's extrapolation misses): with
+// r carrying the drift, the Ki path moves by its dither alone in each of the two blocks (at
+// most 2 codes in the logic bench's steady drifts), so more than M_TOL = 4 codes in either
+// means the drift changed, or r is still learning it, and the share is left as it was
+// (docs/notes/rtl-rewrite-drift-turn.md). With rate_en low there is no such check.
 //
 // Gear after a hop (gear_en high): for the 256 div edges after a hop the step is 2*Ki. The
 // hop's residual step (the share's error times the ring current) is corrected by the integral
@@ -43,12 +48,14 @@
 // codes:
 //     r <- r + M/(2*512)          (half the rest a block; M = 0 when r matches the drift)
 // so in a steady drift the density returns to 1/2 and the window's whole margin is left to the
-// hop. A block is not used after reset, after a hop (it holds the hop's correction), while an
-// override is held (rate_hold: the loop is open or changed; r is then 0) or when the code was
-// clamped at either end. The rate loop's error halves each block, a time constant of about 740
-// reference cycles (3 us), some 50 times the phase loop's (about 14 cycles: zeta 1.14, wn 0.062
-// rad a cycle at tt), so the phase loop's transfer near its bandwidth is unchanged (from the
-// loop's equations; not simulated in ngspice). acc carries 10 finer fraction bits (acc_f) that
+// hop. At a hop r is rescaled as the offset is (r x (1 + q_up) to the slower band, r x
+// (1 - q_dn) to the faster one: the code's rate for a given drift of f is proportional to the
+// ring current). A block is not used after reset, after a hop (it holds the hop's correction),
+// while an override is held (rate_hold: the loop is open or changed; r is then 0) or when the
+// code was clamped at either end. The rate loop's error halves each block, a time constant of
+// about 740 reference cycles (3 us), some 50 times the phase loop's (about 14 cycles: zeta 1.14,
+// wn 0.062 rad a cycle at tt), so the phase loop's transfer near its bandwidth is unchanged
+// (from the loop's equations; not simulated in ngspice). acc carries 10 finer fraction bits (acc_f) that
 // only r fills.
 //
 // With hop_en, gear_en and rate_en low the block is the first cut's integral filter, bit for
@@ -114,6 +121,8 @@ module idl_integral (
     logic signed [17:0] m_next;
     logic signed [18:0] r_sum;
     logic               blk_skip;  // this block is not used (after reset, a hop, a hold, a clamp)
+    logic               drift_chg; // the drift changed in the rewrite's span: no rewrite
+    localparam logic signed [17:0] M_TOL = 18'sd256;   // 4 codes of Ki-path motion a block
     assign rate_on = rate_en && !rate_hold;
 
     assign base = fresh ? {init_code, {FRAC{1'b0}}} : acc;
@@ -132,7 +141,8 @@ module idl_integral (
     assign base_f   = fresh ? '0 : acc_f;
     assign rate_add = rate_on ? rate : 18'sd0;
     assign sum_x    = $signed({2'b00, base, base_f})
-                    + (tdc_bit ? $signed({2'b00, step, {RF{1'b0}}}) : -$signed({2'b00, step, {RF{1'b0}}}))
+                    + (tdc_bit ?  $signed({2'b00, step, {RF{1'b0}}})
+                               : -$signed({2'b00, step, {RF{1'b0}}}))
                     + 28'(rate_add);
     assign clamp_lo = sum_x < 28'sd0;
     assign clamp_hi = sum_x > $signed({2'b00, ACC_MAX, {RF{1'b0}}});
@@ -168,6 +178,17 @@ module idl_integral (
     // units; half of it is m), clamped to |r| <= R_MAX
     assign m_next = m_blk + (tdc_bit ? $signed({2'b00, step}) : -$signed({2'b00, step}));
     assign r_sum  = 19'(rate) + 19'(m_next);
+
+    // ---- at a hop r is rescaled as the offset is: a drift of f moves the code at a rate
+    // proportional to the ring current, which the hop changes by the share (I x (1 + q_up) on a
+    // hop to the slower band, I x (1 - q_dn) to the faster one)
+    logic signed [34:0] r_q;        // r x share, 2^-32 units
+    logic signed [19:0] r_hop_x;
+    logic signed [17:0] r_hop;
+    assign r_q     = rate * $signed({1'b0, hop_s ? q_up_in : q_dn_in});
+    assign r_hop_x = hop_s ? (20'(rate) + 20'(r_q >>> 16)) : (20'(rate) - 20'(r_q >>> 16));
+    assign r_hop   = (r_hop_x > 20'(R_MAX))  ? R_MAX
+                   : (r_hop_x < -20'(R_MAX)) ? -R_MAX : r_hop_x[17:0];
 
     // ---- the measurement after a hop
     logic        meas;          // a measurement is running
@@ -229,24 +250,35 @@ module idl_integral (
     // the rate path's block counter and estimate
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            rate     <= 18'sd0;
-            t_blk    <= 9'd0;
-            m_blk    <= 18'sd0;
-            blk_skip <= 1'b1;
+            rate      <= 18'sd0;
+            t_blk     <= 9'd0;
+            m_blk     <= 18'sd0;
+            blk_skip  <= 1'b1;
+            drift_chg <= 1'b0;
         end else if (!rate_on) begin
-            rate     <= 18'sd0;
-            t_blk    <= 9'd0;
-            m_blk    <= 18'sd0;
-            blk_skip <= 1'b1;
+            rate      <= 18'sd0;
+            t_blk     <= 9'd0;
+            m_blk     <= 18'sd0;
+            blk_skip  <= 1'b1;
+            drift_chg <= 1'b0;
         end else if (hop_f || hop_s) begin
-            t_blk    <= 9'd0;          // the block after a hop holds its correction: not used
-            m_blk    <= 18'sd0;
-            blk_skip <= 1'b1;
+            rate      <= r_hop;        // the drift's code rate scales with the ring current
+            t_blk     <= 9'd0;         // the block after a hop holds its correction: not used
+            m_blk     <= 18'sd0;
+            blk_skip  <= 1'b1;
+            drift_chg <= 1'b0;
         end else begin
             t_blk <= t_blk + 9'd1;
             if (t_blk == 9'd511) begin
                 if (!blk_skip && !clamp_lo && !clamp_hi)
-                    rate <= (r_sum > 19'(R_MAX)) ? R_MAX : ((r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0]);
+                    rate <= (r_sum > 19'(R_MAX))  ? R_MAX
+                          : (r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0];
+                // the rewrite's two blocks (edges 513..1536 after a hop; the blocks restart
+                // at the hop, as the measurement does): with r carrying the drift the Ki path
+                // moves by the dither alone, so more than M_TOL means the drift changed
+                if (meas && (t_meas == 11'd1023 || t_meas == 11'd1535) &&
+                    (m_next > M_TOL || m_next < -M_TOL || blk_skip))
+                    drift_chg <= 1'b1;
                 m_blk    <= 18'sd0;
                 blk_skip <= 1'b0;
             end else begin
@@ -315,7 +347,10 @@ module idl_integral (
                 rw <= RW_IDLE;                       // a new hop drops a rewrite in progress
             end else begin
                 case (rw)
-                    RW_IDLE: if (meas_d && !meas) begin rw <= RW_DN; dv_start <= 1'b1; end
+                    RW_IDLE: if (meas_d && !meas && !drift_chg) begin
+                                 rw <= RW_DN;
+                                 dv_start <= 1'b1;
+                             end
                     RW_DN:   if (dv_done) begin
                                  wr_q_dn  <= (dv_quo[31:16] != 16'd0) ? 16'hFFFF : dv_quo[15:0];
                                  rw       <= RW_UP;
