@@ -33,9 +33,9 @@ hop to the slower band while the ring drifts fast.
    doubles); the steady-state loop is unchanged, and the hops with the calibrated share stay at
    2.5 to 7.2 ps.
 
-**Still missed.** hop5_to_slower at 3 and 4 ppm: lock cleared 249 and 47 cycles after the hop
-(the density window held the drift's tracking and most of the hop's correction). Both misses stay
-in the bench. Closing them needs a larger integral gain or a density window that allows for the
-integral's motion, both outside the logic's brief (the loop's design and the lock criterion of
-design review R5). The calibrated shares and the rewrite after each hop (0.02 to 0.19% off in
-every hop case) keep real hops far from a 5% error.
+**Still missed, then closed.** hop5_to_slower at 3 and 4 ppm cleared lock 249 and 47 cycles
+after the hop (commit 77cd7bb): the density window held the drift's tracking and most of the
+hop's correction. Closed by the integral filter's drift-rate path, which leaves the density at
+1/2 in a steady drift (docs/notes/rtl-hop-drift-density.md; logic bench at commit 10846aa: no
+failure). The calibrated shares and the rewrite after each hop (0.00 to 0.15% off in every hop
+case) keep real hops far from a 5% error.

@@ -25,3 +25,12 @@ no slip. Not fixed, and outside the logic's brief: lock stays low through the sp
 ramp, and the stretch ramp slips at Ki = 1/2. Either needs a larger integral gain while the ring
 drifts, or a density window scaled to the integral's motion; both are the loop's and the
 review's to decide. The ramp benches (model) are to confirm both figures.
+
+**Since (commit 10846aa).** The integral filter's drift-rate path (CTRL bit 3) carries a steady
+drift, so the density stays near 1/2: at `IDL_PPM=5` and `6` no failure (lock kept through every
+hop case). The bench's study `IDL_RAMP=5.6` (a triangle, two periods) kept lock except 512 cycles
+after the drift's start and 1,024 to 1,280 cycles after each turn, while r relearns the rate
+(4,096 of 50,000 cycles low, no lol, max |e| 12.43 ps); without the rate path lock was low for
+49,489 of them. The stretch ramp is not held either way: `IDL_RAMP=56,1250` slipped with lock low
+throughout, max |e| 1,253 ps with the rate path and 672 ps without (r is learnt from blocks where
+the loop slips). Not fixed: the stretch ramp needs the loop's own design.
