@@ -125,6 +125,13 @@ None of these is a case of the bench; they use its study switches on build/logic
   rewritten (r still learning, and a band lasts about 1,100 cycles at this rate, an estimate); max |e| 14.70 to 18.26 ps calibrated, 24.82 and 47.72 ps
   with the 5%-off share. `IDL_PPM=56`: 14 failures, the loop slipping (max |e| 267.73 to 418.55
   ps), as at commit 6b1282f (364.81 and 1,425.63 ps).
+- The margin on the share's error (`IDL_HOP_OFF=F`, the hop5 cases' share written F times the
+  true one): at 6% off (1.06, 0.94) max |e| reached 38.14 to 40.73 ps, past tau (38.3 ps) in 11
+  of 12 cases, lock kept; at 7% off 43.51 to 47.72 ps, lock kept; at 10% off 67.48 to 71.05 ps
+  and lock cleared in 10 of 12. So the design keeps a 5%-off share inside tau with about one
+  point of share (4.3 ps of e) to spare; the excursion is set by the loop's gains (bp, Ki and the
+  gear), not by the density window. Without the rate path (`IDL_NORATE=1`) at 6% off: 40.97 to
+  43.63 ps.
 - `IDL_RAMP=5.6` (a triangle of 5.6 ppm a cycle, 12,500 cycles each way, two periods: the
   specification's ramp): six hops, no lol, max |e| 12.43 ps; lock low for 4,096 of 50,000 cycles
   (cycles 511 to 1,023 after the drift's start, then stretches of 1,024 to 1,280 cycles starting
