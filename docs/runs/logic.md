@@ -128,7 +128,7 @@ None of these is a case of the bench; they use its study switches on build/logic
 - The margin on the share's error (`IDL_HOP_OFF=F`, the hop5 cases' share written F times the
   true one): at 6% off (1.06, 0.94) max |e| reached 38.14 to 40.73 ps, past tau (38.3 ps) in 11
   of 12 cases, lock kept; at 7% off 43.51 to 47.72 ps, lock kept; at 10% off 67.48 to 71.05 ps
-  and lock cleared in 10 of 12. So the design keeps a 5%-off share inside tau with about one
+  and lock cleared in 11 of 12. So the design keeps a 5%-off share inside tau with about one
   point of share (4.3 ps of e) to spare; the excursion is set by the loop's gains (bp, Ki and the
   gear), not by the density window. Without the rate path (`IDL_NORATE=1`) at 6% off: 40.97 to
   43.63 ps.
