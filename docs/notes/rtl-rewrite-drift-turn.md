@@ -30,3 +30,6 @@ four hop cases keep their old share (the Ki path moved 3 to 9 codes a block; bef
 these shares were rewritten 0.5 to 0.9% off). The
 4-code threshold is set from the model's dither, which has no random noise: to be checked against
 the jitter budget's noise when it exists.
+An override set, or rate_en written low and high again, inside a rewrite's span restarts the
+rate path's blocks out of step with the measurement, and the check is then not made for that
+rewrite (found by reading the RTL; no case covers it).
