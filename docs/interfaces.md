@@ -77,7 +77,7 @@ band hop, drift-rate path) and the div edge counter run on div; everything else 
 |---|---|---|---|---|
 | ref_clk | in | 1 | | the 250 MHz reference (`ref`) |
 | div | in | 1 | | the divided clock, one rising edge a reference cycle in lock |
-| rst_n | in | 1 | async | reset, active low; released through two flops into each domain |
+| rst_n | in | 1 | async | reset, active low; asserts at once, releases on the second edge of each domain's clock (idl_rstsync) |
 | tdc_bit | in | 1 | div | the delta-sigma TDC's bit (1 asks for a faster ring); the integral filter takes it on div's rising edge, the lock detector through two flops on ref |
 | reg_we | in | 1 | ref | register write strobe, sampled on ref's rising edge |
 | reg_addr | in | 8 | ref | register address |
@@ -92,9 +92,9 @@ band hop, drift-rate path) and the div edge counter run on div; everything else 
 | lol | out | 1 | ref | loss of lock, sticky until 1 is written to STATUS bit 1 |
 | cal_fail | out | 1 | ref | no band brackets N*fref (held until a stop or a new start) |
 
-band and dac come from the band search while it counts (ref) and from the integral filter in
-acquisition and lock (div): each changes at most once a reference cycle, right after the clock
-that owns it.
+band and dac come from the band search while it counts and while stopped (ref), from the integral
+filter in acquisition and lock (div), and from BAND_OVR and DAC_OVR while OVR bits 0 and 1 are set
+(ref): each changes at most once a reference cycle, right after the clock that owns it.
 
 ### Register map (idl_regs, on ref)
 
