@@ -31,6 +31,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <functional>
 #include <string>
 #include <vector>
@@ -271,14 +272,22 @@ int nearest_band(const Ring& r, int n, bool* tie, int* second) {
     return best;
 }
 
+// CTRL as bring-up writes it: run, hop_en, gear_en, rate_en (the register's reset value with run
+// set). Study switches: IDL_NOGEAR clears gear_en, IDL_NORATE clears rate_en.
+uint16_t ctrl_run() {
+    uint16_t v = 0xF;
+    if (std::getenv("IDL_NOGEAR")) v &= uint16_t(~4u);
+    if (std::getenv("IDL_NORATE")) v &= uint16_t(~8u);
+    return v;
+}
+
 constexpr long CAL_MAX = 400000;    // calibration (about 156,000 cycles) and acquisition
 
 // start the loop at N and wait for lock; returns the cycle count or -1
 long start_and_lock(Sim& s, int n, long max_cycles = CAL_MAX) {
     s.write(A_N, n);
     s.write(A_C0, C0_LSB);
-    // run, hop_en, gear_en (IDL_NOGEAR: gear off, for studies)
-    s.write(A_CTRL, std::getenv("IDL_NOGEAR") ? 3 : 7);
+    s.write(A_CTRL, ctrl_run());
     long c0 = s.cycles;
     bool ok = s.run_until([&] { return s.top->lock || s.top->cal_fail; }, max_cycles);
     return (ok && s.top->lock) ? s.cycles - c0 : -1;
@@ -355,7 +364,7 @@ void case_short_ring(Vidl_ctrl* top) {
     s.ring.scale = tgt * 0.985 / (s.ring.fb[0] * std::pow(s.ring.current(1023) / I0, ALPHA));
     s.write(A_N, n);
     s.write(A_C0, C0_LSB);
-    s.write(A_CTRL, 7);
+    s.write(A_CTRL, ctrl_run());
     bool pen_seen = false;
     bool flagged = s.run_until([&] { pen_seen |= s.top->pen; return s.top->cal_fail; }, CAL_MAX);
     c.check(flagged, "cal_fail not set");
@@ -507,7 +516,7 @@ void case_bad_writes(Vidl_ctrl* top) {
     hold_checks(s, c, 4, "after the bad writes");
     c.check(int(s.top->band) == band0, "band moved");
     // stop, then a bad N while stopped: no search
-    s.write(A_CTRL, 6);
+    s.write(A_CTRL, ctrl_run() & ~1);
     s.run(16);
     c.check(s.state() == 0 && !s.top->pen, "stop did not return to idle");
     s.write(A_N, 15);
@@ -564,10 +573,10 @@ void case_stop_in_search(Vidl_ctrl* top) {
     Sim s; s.top = top; s.reset();
     s.write(A_N, 20);
     s.write(A_C0, C0_LSB);
-    s.write(A_CTRL, 7);
+    s.write(A_CTRL, ctrl_run());
     s.run(50000);
     c.check(s.state() == 1, "not searching 50,000 cycles after the start");
-    s.write(A_CTRL, 6);
+    s.write(A_CTRL, ctrl_run() & ~1);
     s.run(16);
     c.check(s.state() == 0, "stop did not return to idle");
     bool tie; int sec;
@@ -582,6 +591,48 @@ void case_stop_in_search(Vidl_ctrl* top) {
     c.end();
 }
 
+// Study, not a case (IDL_RAMP=ppm[,half], run alone, no figures): the ring drifts as a
+// triangle, ppm of f a cycle up for `half` cycles, then down, for two periods (the
+// specification's ramp, 0 to 105 C and back in 100 us, is about 5.6 ppm with half = 12,500; its
+// stretch, 10 us, about 56 ppm with half = 1,250). Prints the cycles with lock low, lol, the hops
+// and max |e|, and each stretch of lock low (IDL_RAMP_TRACE: band, code, e and lock every 32
+// cycles as `ramp_trace` lines).
+void study_ramp(Vidl_ctrl* top, double ppm, long half) {
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    std::printf("study ramp %.1f ppm, half period %ld cycles: %s\n", ppm, half,
+                tl >= 0 ? "locked at the start" : "NO LOCK at the start");
+    if (tl < 0) return;
+    s.run(1024);
+    s.watch = true; s.max_abs_e = 0.0;
+    long low = 0, hops = 0, low_from = -1;
+    int band = s.top->band;
+    s.drift = ppm * 1e-6; s.drift_k0 = s.ref_k;
+    for (long i = 0; i < 4 * half; ++i) {
+        if (i > 0 && i % half == 0) {          // turn: continue from the present m
+            s.m0 = s.m_now(); s.drift = -s.drift; s.drift_k0 = s.ref_k;
+        }
+        s.step_ref();
+        if (std::getenv("IDL_RAMP_TRACE") && i % 32 == 0)
+            std::printf("ramp_trace %ld %d %d %.2f %d\n", i, int(s.top->band), int(s.top->dac),
+                        s.e_last * 1e12, int(s.top->lock));
+        if (int(s.top->band) != band) {
+            hops++;
+            std::printf("study ramp: hop %d to %d at cycle %ld, max |e| before it %.2f ps\n", band,
+                        int(s.top->band), i, s.max_abs_e * 1e12);
+            band = s.top->band;
+        }
+        if (!s.top->lock) { low++; if (low_from < 0) low_from = i; }
+        else if (low_from >= 0) {
+            std::printf("study ramp: lock low from cycle %ld to %ld\n", low_from, i);
+            low_from = -1;
+        }
+    }
+    if (low_from >= 0) std::printf("study ramp: lock low from cycle %ld to the end\n", low_from);
+    std::printf("study ramp: %ld cycles, lock low %ld, lol %d, %ld hops, max |e| %.2f ps\n",
+                4 * half, low, int(s.top->lol), hops, s.max_abs_e * 1e12);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -592,6 +643,15 @@ int main(int argc, char** argv) {
     top->reg_we = 0; top->reg_addr = 0; top->reg_wdata = 0;
     top->eval();
 
+    if (const char* r = std::getenv("IDL_RAMP")) {   // a study alone, no figures
+        double ppm = std::atof(r);
+        const char* c = std::strchr(r, ',');
+        study_ramp(top, ppm, c ? std::atol(c + 1) : 12500);
+        top->final();
+        delete top;
+        delete ctx;
+        return 0;
+    }
     std::printf("logic bench: idl_ctrl (Verilator) around the loop model, fixed seeds\n");
     case_cold(top, 16);
     case_cold(top, 20);
