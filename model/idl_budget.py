@@ -450,17 +450,18 @@ def estimate(corner, params):
     fr = isf_out["f_ring"]
     to_x = 1 / (2 * math.pi * fr) ** 2          # rad^2 of the ring -> s^2 at its edges
 
-    # free-running timing noise S_x (s^2/Hz) of each source at the ring, then through the loop
+    # free-running timing noise S_x (s^2/Hz) of each source at the ring, then through the loop;
+    # a current noise S_i into vr moves the ring's frequency by Kc: S_phi = Kc^2 S_i / f^2
     free = {"ring": [s * to_x for s in s_ring_phi]}
     share = params.get("pump_on_s", PUMP_ON_S) / T
     for name in ("bias", "dac", "iref"):
-        free[name] = [kc ** 2 * _loglog(freqs, groups[name], f) / f ** 2 / fr ** 2 for f in offsets]
+        free[name] = [kc ** 2 * _loglog(freqs, groups[name], f) / f ** 2 * to_x for f in offsets]
     # the pump's excess: white part (its value at 1 GHz) gated by the share of the cycle it is on,
     # its low-frequency rise (flicker) by the share squared (the gated mean of a slow noise)
     excess = groups["pump_on_excess"]
     white = _loglog(freqs, excess, 1e9)
     free["pump"] = [kc ** 2 * (share * white + share ** 2 * max(0.0, _loglog(freqs, excess, f) - white))
-                    / f ** 2 / fr ** 2 for f in offsets]
+                    / f ** 2 * to_x for f in offsets]
     g_s = eq.g(kc, params["ilsb"], fv)
     var_code = params["ki"] ** 2 / 3 + 1 / 12      # LSB^2: modulator error through Ki, the DAC's truncation
     kt = KB * (corner.temp + 273.15)
