@@ -614,7 +614,7 @@ def plot(src, dst):
         raise BudgetError(f"{src} has no rows")
     title = Path(src).with_suffix(".title").read_text().strip() if Path(src).with_suffix(".title").is_file() else ""
     f = [float(r["offset_hz"]) for r in rows]
-    fig, ax = plt.subplots(figsize=(8, 5), dpi=90)
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=80)
     for key in rows[0]:
         if key == "offset_hz":
             continue
@@ -645,7 +645,9 @@ def main(argv):
         started = time.monotonic()
         params = fit(corner)
         say("fit: " + ", ".join(f"{k} {v:.6g}" if isinstance(v, float) else f"{k} {v}" for k, v in params.items()))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = estimate(corner, params)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
     except (idl_model.Stop, BudgetError) as error:
         print(f"idl_budget.py: {error}", file=sys.stderr)
         return 1
@@ -671,8 +673,11 @@ def main(argv):
     print(f"jitter_ps = {result['jitter_ps']:.4g}")
     write_csv(corner.dir / "phase_noise.csv", result)
     (corner.dir / "phase_noise.title").write_text(
-        f"InuDriftLock phase noise at clk_out by source, estimate (schematic sensitivities and device "
-        f"noise), corner {corner.name}, N = {corner.nratio}: {result['jitter_ps']:.2f} ps rms, 10 kHz to 100 MHz")
+        f"InuDriftLock: phase noise at clk_out by source, an estimate from schematic sensitivities and device noise\n"
+        f"corner {corner.name}, N = {corner.nratio}: {result['jitter_ps']:.2f} ps rms from 10 kHz to 100 MHz "
+        f"(signoff sim ... jitter_budget --corner {corner.name})")
+    # the estimate's own ngspice runs (the model bench pays these), apart from the fits above
+    print(f"estimate_cpu_seconds = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_seconds = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
     return 0
