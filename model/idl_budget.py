@@ -15,8 +15,10 @@ silent in transient, so no run here shows jitter: the figure is built from
      and DN on and off (bench/noise_vr.sp);
   3. each source's phase noise at the ring, by the ISF for the ring's own devices (cyclostationary
      noise: white through the mean of h^2 S over the cycle, flicker through the square of the mean of
-     h sqrt(S)), and through the ring's gain Kc for current noise into vr (a charge q into vr moves
-     the phase by 2 pi Kc q at low offsets, which the vr kicks check);
+     h sqrt(S)), and for current noise into vr through k_vr, the vr kicks' h averaged over the cycle
+     over 2 pi (Hz/A): the ring's gain Kc times the share of a current into vr that enters the ring
+     and not the sources' output conductance (Kc, from the ring's own current, misses that share;
+     the figure had Kc been taken is printed beside);
   4. stated figures where nothing is simulated: the reference's phase noise (REF_* below), the
      delta-sigma TDC's quantisation as a linear model (first-order modulator, its error uniform,
      the DAC's truncation of the accumulator another uniform error), and the divider, buffer and
@@ -449,18 +451,26 @@ def estimate(corner, params):
     kc = params["kc"]
     fr = isf_out["f_ring"]
     to_x = 1 / (2 * math.pi * fr) ** 2          # rad^2 of the ring -> s^2 at its edges
+    # a slow current into vr moves the ring's frequency by k_vr = (the vr kicks' h over the cycle)
+    # / 2 pi, in Hz/A: Kc times the share of the current that enters the ring rather than the
+    # sources' output conductance (I0's source works near the edge of saturation at ss)
+    xs_vr = [p["x"] for p in isf_out["vr"]]
+    h_vr_mean = sum(w * p["h"] for w, p in zip(_weights(xs_vr), isf_out["vr"]))
+    k_vr = h_vr_mean / (2 * math.pi)
+    if not 0.3 * kc < k_vr < 1.5 * kc:
+        raise BudgetError(f"the vr kicks give {k_vr:.4g} Hz/A against Kc {kc:.4g} Hz/A: no estimate")
 
     # free-running timing noise S_x (s^2/Hz) of each source at the ring, then through the loop;
-    # a current noise S_i into vr moves the ring's frequency by Kc: S_phi = Kc^2 S_i / f^2
+    # a current noise S_i into vr: S_phi = k_vr^2 S_i / f^2
     free = {"ring": [s * to_x for s in s_ring_phi]}
     share = params.get("pump_on_s", PUMP_ON_S) / T
     for name in ("bias", "dac", "iref"):
-        free[name] = [kc ** 2 * _loglog(freqs, groups[name], f) / f ** 2 * to_x for f in offsets]
+        free[name] = [k_vr ** 2 * _loglog(freqs, groups[name], f) / f ** 2 * to_x for f in offsets]
     # the pump's excess: white part (its value at 1 GHz) gated by the share of the cycle it is on,
     # its low-frequency rise (flicker) by the share squared (the gated mean of a slow noise)
     excess = groups["pump_on_excess"]
     white = _loglog(freqs, excess, 1e9)
-    free["pump"] = [kc ** 2 * (share * white + share ** 2 * max(0.0, _loglog(freqs, excess, f) - white))
+    free["pump"] = [k_vr ** 2 * (share * white + share ** 2 * max(0.0, _loglog(freqs, excess, f) - white))
                     / f ** 2 * to_x for f in offsets]
     g_s = eq.g(kc, params["ilsb"], fv)
     var_code = params["ki"] ** 2 / 3 + 1 / 12      # LSB^2: modulator error through Ki, the DAC's truncation
@@ -479,9 +489,9 @@ def estimate(corner, params):
         out_x["buffer"].append(2 * EDGE_GATES_OUTPUT * sigma_gate ** 2 / fv)
     by_source = {name: math.sqrt(_integrate(offsets, out_x[name])) * 1e12 for name in SOURCES}
     total = math.sqrt(sum(v * v for v in by_source.values()))
-    # checks: the vr kicks' mean against 2 pi Kc; the kicks' measurement error against their size
-    xs_vr = [p["x"] for p in isf_out["vr"]]
-    h_vr_mean = sum(w * p["h"] for w, p in zip(_weights(xs_vr), isf_out["vr"]))
+    # checks: k_vr against Kc (and the total had Kc been taken); the kicks' measurement error
+    on_vr = sum(by_source[n] ** 2 for n in ("bias", "dac", "iref", "pump"))
+    with_kc = math.sqrt(total ** 2 + on_vr * ((kc / k_vr) ** 2 - 1))
     h_o1 = [p["h"] for p in isf_out["o1"]]
     w_o1 = _weights([p["x"] for p in isf_out["o1"]])
     spectra = {name: [10 * math.log10(max(1e-30, x * (2 * math.pi * fv) ** 2 / 2)) for x in out_x[name]]
@@ -495,7 +505,8 @@ def estimate(corner, params):
         "phase_noise_dbc": spectra,
         "checks": {
             "f_ring_hz": fr, "vr_v": isf_out["vr_mean"], "i_ring_a": isf_out["i_ring"],
-            "h_vr_over_2pi_kc": h_vr_mean / (2 * math.pi * kc),
+            "h_vr_over_2pi_kc": k_vr / kc,
+            "jitter_ps_with_kc": with_kc,
             "h_o1_rms": math.sqrt(sum(w * h * h for w, h in zip(w_o1, h_o1))),
             "h_o1_mean": sum(w * h for w, h in zip(w_o1, h_o1)),
             "kick_stderr_max": max(isf_out["stderr"]),
@@ -665,6 +676,7 @@ def main(argv):
     print(f"bp = {params['bp']:.6g}")
     print(f"f_ring_ghz = {c['f_ring_hz'] / 1e9:.6g}")
     print(f"h_vr_over_2pi_kc = {c['h_vr_over_2pi_kc']:.4g}")
+    print(f"jitter_with_kc_ps = {c['jitter_ps_with_kc']:.4g}")
     print(f"h_o1_rms_rad_per_fc = {c['h_o1_rms'] * 1e-15:.4g}")
     print(f"h_o1_mean_rad_per_fc = {c['h_o1_mean'] * 1e-15:.4g}")
     print(f"kick_stderr_max_rad_per_fc = {c['kick_stderr_max'] * 1e-15:.4g}")
