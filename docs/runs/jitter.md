@@ -8,9 +8,11 @@ its devices are silent in transient; no run shows jitter). Method: the module's 
     signoff sim signoff/inudriftlock.toml jitter_budget --corner ss --out build/jitter-jitter_budget-ss
 
 ss: 0.665 V, 105 C, N = 24 (6.0 GHz), rscale = cscale = 1.15, cwire 0.15 fF. Schematic
-(transistors; nothing is drawn). Run three times on 2026-12-20, at 23:11, 23:19 and 23:29 UTC; the
-figures below are the last two runs' (identical to every printed digit); the first run had the
-2 pi error of docs/notes/jitter-budget-bench.md (76.5 ps, bias 72.3 ps) and is void.
+(transistors; nothing is drawn). Run four times on 2026-12-20 (UTC): 23:11, void (the 2 pi error
+of docs/notes/jitter-budget-bench.md: 76.5 ps, bias 72.3 ps); 23:19 and 23:29, identical to every
+printed digit, 12.18 ps with the vr sources through Kc (void since: docs/notes/jitter-vr-current-share.md);
+23:40, the figures below: **10.10 ps**. Every run fitted the same band, code and gains (the fits
+and the transient are deterministic).
 
 ## What the run fitted (the tuning, pump and TDC benches' functions, at the corner)
 
@@ -29,10 +31,11 @@ figures below are the last two runs' (identical to every printed digit); the fir
 - o1: h from +0.0172 rad/fC (just after o1 rises) to -0.0067 rad/fC (near mid-cycle); rms over the
   cycle 0.0102 rad/fC, mean 0.0052 rad/fC. The large mean is the current-fed ring's: a charge put
   into a stage node while its PMOS conducts ends in vr, which sets the frequency.
-- vr: 0.0093 to 0.0136 rad/fC; its mean is 0.83 times 2 pi Kc (a charge q into vr should move the
-  phase by 2 pi Kc q at low offsets). The estimate takes Kc for every current into vr; had it taken
-  the kicks' figure, the bias, DAC, iref and pump shares would be 17% lower (total about 10.1 ps).
-  The local gain at code 791 is the open question (below).
+- vr: 0.0093 to 0.0136 rad/fC; its mean is 0.83 times 2 pi Kc: a current into vr divides between
+  the ring and I0's output conductance (its source sits at the edge of saturation at ss), so 0.83
+  of it reaches the ring (docs/notes/jitter-vr-current-share.md; Kc itself checked by hand at codes
+  759, 791 and 823: 2.151 MHz/uA, 0.997 of the fit). The estimate takes k_vr = 0.83 Kc for every
+  current into vr; with Kc it would read 12.18 ps (`jitter_with_kc_ps`).
 - Fit error: the largest standard error of a kick's phase step is 0.00074 rad/fC.
 - Kick size (by hand, the same transient with 1 fC kicks, at ss, band 1, code 791, 2026-12-20): the
   1 fC ISF, interpolated to the 2 fC kicks' phases, differs by 0.0008 rad/fC rms (8% of h's rms),
@@ -43,37 +46,39 @@ figures below are the last two runs' (identical to every printed digit); the fir
 
 | source | how | ps rms | share of the power |
 |---|---|---|---|
-| bias mirror (idl_bias: NMOS and PMOS diodes, mirror, vbp filter resistor, I0 source) | .noise, vr held; Kc; 1/(1+L) | 11.51 | 89.3% |
-| iref (the bench's PMOS mirror, standing for the reference current's source) | .noise, vr held; Kc; 1/(1+L) | 3.026 | 6.2% |
-| DAC (idl_dac at code 791: its reference mirror and units) | .noise, vr held; Kc; 1/(1+L) | 2.526 | 4.3% |
-| ring (idl_ring's devices, three stages) | .noise at 24 points of the cycle; ISF; 1/(1+L) | 0.4665 | 0.15% |
-| TDC bits (first-order delta-sigma quantisation and the DAC's truncation, Ki^2/3 + 1/12 LSB^2) | linear model; g; 1/(1+L) | 0.2032 | 0.03% |
+| bias mirror (idl_bias: NMOS and PMOS diodes, mirror, vbp filter resistor, I0 source) | .noise, vr held; k_vr; 1/(1+L) | 9.547 | 89.3% |
+| iref (the bench's PMOS mirror, standing for the reference current's source) | .noise, vr held; k_vr; 1/(1+L) | 2.509 | 6.2% |
+| DAC (idl_dac at code 791: its reference mirror and units) | .noise, vr held; k_vr; 1/(1+L) | 2.095 | 4.3% |
+| ring (idl_ring's devices, three stages) | .noise at 24 points of the cycle; ISF; 1/(1+L) | 0.4665 | 0.21% |
+| TDC bits (first-order delta-sigma quantisation and the DAC's truncation, Ki^2/3 + 1/12 LSB^2) | linear model; g; 1/(1+L) | 0.2032 | 0.04% |
 | divider and PFD edges (18 gates at 42.5 fs each: sqrt(kT/C)/slew, C = 2 fF x cscale, 15 ps edges) | stated; L/(1+L) | 0.0497 | < 0.01% |
 | reference (assumed: -135 dBc/Hz at 10 kHz, -20 dB a decade, floor -158 dBc/Hz at 250 MHz) | stated; L/(1+L) | 0.0384 | < 0.01% |
-| pump (idl_pump at kp = 1, both halves on for an assumed 25 ps a cycle: the PFD's reset pulse, 18.2 ps measured at tt) | .noise on less off; Kc; 1/(1+L) | 0.0250 | < 0.01% |
+| pump (idl_pump at kp = 1, both halves on for an assumed 25 ps a cycle: the PFD's reset pulse, 18.2 ps measured at tt) | .noise on less off; k_vr; 1/(1+L) | 0.0207 | < 0.01% |
 | buffer (5 gates to clk_out, outside the loop) | stated | 0.0173 | < 0.01% |
-| **total (sum in power)** | | **12.18** | |
+| **total (sum in power)** | | **10.10** | |
 
-Specification: at most 5 ps at the slow corner (stretch 4 ps): **not met** (12.2 ps). The cause
+Specification: at most 5 ps at the slow corner (stretch 4 ps): **not met** (10.1 ps). The cause
 and the fix, which lies in the bias block and the DAC, are in docs/notes/jitter-bias-noise.md. The
 architecture's budget for the same sources (ps): ring 2.5 (estimated 0.47), bias and DAC 1.5
-(estimated 14.0 with iref), pump 1 (0.03), TDC bits 1 (0.20), divider and buffer 0.5 (0.05).
+(estimated 10.1 with iref), pump 1 (0.02), TDC bits 1 (0.20), divider and buffer 0.5 (0.05).
 
 Phase noise by source at clk_out: docs/phase_noise_ss.png (made from this run's phase_noise.csv by
-`python3 model/idl_budget.py plot`); the total peaks at -73 dBc/Hz near 1 MHz, where the bias's
-noise is 1.2 MHz filtered and the loop suppresses the ring's frequency noise by 16 dB.
+`python3 model/idl_budget.py plot`); the total peaks at -75 dBc/Hz near 1 MHz, where the bias's
+noise is filtered only above 1.2 MHz and the loop suppresses the ring's frequency noise by 16 dB.
 
-What-if on the same run's data (a computation, no circuit changed or simulated): with the vbp
-filter's pole moved down 10, 30 and 100 times, the vbp path (diodes, filter resistor, iref) would
-give 2.0, 0.72 and 0.23 ps; the I0 source's own channel noise stays at 0.84 ps.
+What-if on the same run's noise tables and loop (a hand computation with the module's functions:
+the densities of the devices behind the vbp filter multiplied by |1 + jf/fp|^2 / |1 + jf m/fp|^2,
+fp = 1.2 MHz; no circuit changed or simulated): with the pole moved down m = 10, 30 and 100 times
+the vbp path (diodes, filter resistor, iref) would give 1.66, 0.60 and 0.19 ps, against 9.84 ps
+now; the I0 source's own noise stays at 0.70 ps.
 
 ## Cost
 
-CPU (the bench's figure cpu_seconds, self and children): 350 s and 385 s at ss on a machine with
-about ten busy cores; of it, the estimate itself (the ISF transient and 26 .noise decks, what the
-model bench pays) 126 s (`estimate_cpu_seconds`), the ISF transient alone 107 s of wall time; the
-rest is the fits (five tuning points, the pump's four DC points and two charge-slope transients,
-tau). One ngspice process at a time.
+CPU (the bench's figure cpu_seconds, self and children): 350, 385 and 381 s in the three runs at
+ss, on a machine with about ten busy cores; of it, the estimate itself (the ISF transient and 26
+.noise decks, what the model bench pays) 126 and 109 s (`estimate_cpu_seconds`), the ISF transient
+alone 107 s of wall time; the rest is the fits (three tuning points, the pump's four DC points and
+two charge-slope transients, tau). One ngspice process at a time.
 
 ## Not included, or taken as stated
 
@@ -88,5 +93,6 @@ tau). One ngspice process at a time.
 
 ## Open
 
-- The local Kc at code 791 against the secant (the vr kicks read 17% low): see below.
-- The estimate at tt and ff, and with doubled wire loads: not run.
+- The estimate at ff and with doubled wire loads: not run. tt: below.
+- The model bench (another part) calls `estimate(corner, params)` and prints model.jitter_ps for
+  the row; this record's figure comes from the budget's own command bench, which no row reads.
