@@ -97,7 +97,8 @@ EDGE_RISE = 15e-12
 EDGE_GATES_DETECTOR = 18
 EDGE_GATES_OUTPUT = 5
 # The pump's UP and DN both conduct for the PFD's reset pulse every cycle in lock: 18.2 ps at tt
-# (the pump bench, InuDriftLock: pump run at tt); taken as 25 ps where the caller gives none.
+# (the run "PFD and proportional pump at tt"); taken as 25 ps at every corner where the caller
+# gives none (an assumption: the slow corner's reset pulse is not measured).
 PUMP_ON_S = 25e-12
 
 SOURCES = ("ring", "bias", "dac", "iref", "pump", "tdc_bits", "reference", "divider_pfd", "buffer")

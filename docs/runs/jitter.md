@@ -8,11 +8,12 @@ its devices are silent in transient; no run shows jitter). Method: the module's 
     signoff sim signoff/inudriftlock.toml jitter_budget --corner ss --out build/jitter-jitter_budget-ss
 
 ss: 0.665 V, 105 C, N = 24 (6.0 GHz), rscale = cscale = 1.15, cwire 0.15 fF. Schematic
-(transistors; nothing is drawn). Run four times on 2026-12-20 (UTC): 23:11, void (the 2 pi error
-of docs/notes/jitter-budget-bench.md: 76.5 ps, bias 72.3 ps); 23:19 and 23:29, identical to every
-printed digit, 12.18 ps with the vr sources through Kc (void since: docs/notes/jitter-vr-current-share.md);
-23:40, the figures below: **10.10 ps**. Every run fitted the same band, code and gains (the fits
-and the transient are deterministic).
+(transistors; nothing is drawn). Started five times on 2026-12-20 (UTC): 23:08, stopped in its fits
+(a cell missing from the bench's list); 23:12, void (the 2 pi error: 76.5 ps, bias 72.3 ps); 23:20
+and 23:30, identical to every printed digit, 12.18 ps with the vr sources through Kc (void since:
+docs/notes/jitter-vr-current-share.md); 23:40, the figures below: **10.10 ps**. The first two
+failures are in docs/notes/jitter-budget-bench.md. Every run that got past its fits fitted the same
+band, code and gains (the fits and the transient are deterministic).
 
 ## What the run fitted (the tuning, pump and TDC benches' functions, at the corner)
 
@@ -53,7 +54,7 @@ and the transient are deterministic).
 | TDC bits (first-order delta-sigma quantisation and the DAC's truncation, Ki^2/3 + 1/12 LSB^2) | linear model; g; 1/(1+L) | 0.2032 | 0.04% |
 | divider and PFD edges (18 gates at 42.5 fs each: sqrt(kT/C)/slew, C = 2 fF x cscale, 15 ps edges) | stated; L/(1+L) | 0.0497 | < 0.01% |
 | reference (assumed: -135 dBc/Hz at 10 kHz, -20 dB a decade, floor -158 dBc/Hz at 250 MHz) | stated; L/(1+L) | 0.0384 | < 0.01% |
-| pump (idl_pump at kp = 1, both halves on for an assumed 25 ps a cycle: the PFD's reset pulse, 18.2 ps measured at tt) | .noise on less off; k_vr; 1/(1+L) | 0.0207 | < 0.01% |
+| pump (idl_pump at kp = 1, both halves on for an assumed 25 ps a cycle: the PFD's reset pulse, 18.2 ps at tt in the run "PFD and proportional pump at tt", not measured at ss) | .noise on less off; k_vr; 1/(1+L) | 0.0207 | < 0.01% |
 | buffer (5 gates to clk_out, outside the loop) | stated | 0.0173 | < 0.01% |
 | **total (sum in power)** | | **10.10** | |
 
