@@ -92,8 +92,20 @@ two charge-slope transients, tau). One ngspice process at a time.
 - The transistor ring at the loop's code is 6.8 MHz off fv in the ISF run; the estimate's
   timing uses the measured ring frequency.
 
+## The typical corner (for comparison; no row)
+
+    signoff sim signoff/inudriftlock.toml jitter_budget --corner tt --out build/jitter-jitter_budget-tt
+
+tt: 0.70 V, 25 C, N = 20 (5.0 GHz), started 2026-12-20 23:49 UTC. Fitted band 11, code 773 (the
+band search lands one band above the loop bench's band 10 at code 366; both bracket 5 GHz), Kc
+1.860 MHz/uA, DAC step 190.8 nA, Ip 433.2 uA at kp = 2, tau 38.30 ps, bp 0.1611, Ki 2^-1; the
+ring at 5.0069 GHz in the ISF run; k_vr 0.875 Kc. Estimate **12.07 ps** (13.80 ps with Kc): bias
+11.54, iref 2.866, DAC 2.045, ring 0.351, TDC bits 0.213, divider and PFD 0.051, reference 0.043,
+pump 0.034, buffer 0.017 ps. CPU 526 s (the estimate itself 136 s). The bias's share is as large
+at tt as at ss: its cause is the mirror's ratio and the filter's pole, not the corner.
+
 ## Open
 
-- The estimate at ff and with doubled wire loads: not run. tt: below.
+- The estimate at ff and with doubled wire loads: not run.
 - The model bench (another part) calls `estimate(corner, params)` and prints model.jitter_ps for
   the row; this record's figure comes from the budget's own command bench, which no row reads.
