@@ -115,7 +115,7 @@ def say(message):
 
 # --------------------------------------------------------------------------------------- decks
 
-def _deck(template, corner, params, includes=True):
+def _deck(template, corner, params):
     """The template deck with the corner's header and netlist and every .param set; every name in
     params must be on a .param line of the template."""
     text = (ROOT / "bench" / template).read_text()
