@@ -26,12 +26,15 @@ Xsa VDD VSS cmpclk vint vcm bit bitb idl_strongarm
 Xor1 VDD VSS dly VDD div any1 idl_mux2
 Xor2 VDD VSS any1 VDD ref any idl_mux2
 Xsel VDD VSS bit sel any sel idl_mux2
-* vcm: a divider at VDD/2 (the comparator's reference and the steered current's return).
-* 2 x 100 kohm draws 3.5 uA; 500 fF holds vcm within about 3 mV while a pulse steers 20 uA for
-* up to 80 ps (RC = 25 ns: vcm follows only the average of the steered currents).
-Rvcm1 VDD vcm {100k*rscale}
-Rvcm2 vcm VSS {100k*rscale}
-Cvcm vcm VSS {500f*cscale}
+* vcm: the comparator's reference and the return of both pump sources between pulses. A stiff
+* divider at VDD/2 (equal resistors, so their spread cancels): 2 x 10 kohm, 5 kohm seen from vcm,
+* sinks or sources whatever the UP source and the DN sink leave over (they are sized to cancel,
+* idl_tdc_cp), 1 uA of difference moving vcm 5 mV. It draws 35 uA (25 uW). The first cut's
+* 2 x 100 kohm turned the idle currents' 8 uA into -0.21 V (design review L6; the note on the TDC's
+* common-mode level). 500 fF holds vcm within about 2 mV while a pulse steers 15 uA for up to 80 ps.
+Rvcm1 VDD vcm {10k*rscale} $ 10 kohm: 5 kohm at vcm
+Rvcm2 vcm VSS {10k*rscale} $ equal to Rvcm1: vcm = VDD/2 at any rscale
+Cvcm vcm VSS {500f*cscale} $ RC = 2.5 ns: vcm settles within a reference cycle
 * Local wire loads.
 Cw_tin tin VSS {cwire*cscale}
 Cw_dly dly VSS {cwire*cscale}

@@ -1,155 +1,250 @@
 #!/usr/bin/env python3
-"""TDC bench `tdc`: the delta-sigma TDC (analog/idl_tdc.sp and its leaves) fed by the divider's own
-divided clock, the bit density against the edge difference e = t(div) - t(ref).
+"""Bench `tdc`: the delta-sigma TDC (analog/idl_tdc.sp and its leaves) in the loop's surroundings,
+its transfer (bit density against the edge difference e = t(div) - t(ref) at the pins) over
++-2 tau: gain, zero and saturation, beside the PFD's zero measured on the same edges.
 
-div comes from the transistor divider (analog/idl_divider.sp) at N = 16 and N = 24, clocked through
-the output buffer (idl_buf, its odiv tap) from a ring-like clock (4 GHz for N = 16, 6 GHz for N = 24:
-a pulse of VSS to 0.5 V, the ring node's swing, with 20 ps edges through 1 kohm into 4 fF). ref is a 250 MHz pulse through
-1 kohm into a kit inverter. e is set by ref's delay and measured at the TDC's pins. For each point
-the bench runs a fixed count of reference cycles, samples `bit` at each rising edge of div (as the
-logic does) and takes the density of ones over COUNT cycles after WARM cycles.
+Surroundings, as in the loop's decks (the loop bench's common lines): the bias is idl_bias fed
+iref = 10 uA through a bench PMOS mirror, its I0 into vr held at 0.45 V (the ring's node near
+5 GHz; the ring is not in this bench); ref is a source with 20 ps edges through 200 ohm and two kit
+inverters on the drivers' supply; ref and div each load the TDC and the PFD (idl_pfd, pen high),
+whose up and dnb drive the pump's input stages (a 5-fin inverter each, as in idl_pump); bit loads
+a wire. div comes from the transistor divider (analog/idl_divider.sp) at N = 16 and 24, clocked
+at N x 250 MHz (4 and 6 GHz) by a source with 20 ps edges through 200 ohm and two kit inverters
+(full-swing edges, as the output buffer's divider tap gives; the buffer itself stays out because
+its AC-coupled input forces a 2 ps step, the note on the TDC's convergence).
 
-Points: e over +-2 tau (NEAR), over the whole reference cycle (WHOLE, including the plan's second
-review's case 1: div 333 ps early and high for less than that, so it falls before ref rises), at
-ref duty 50%; and at 40% and 60% duty at a few points (case 2). Prints:
-  gain16_per_ps, zero16_ps, gain24_per_ps, zero24_ps   slope of the density near 0 (|e| <= FIT_PS)
-                                                       and the e where the fitted density is 1/2
-  tdc_gain_per_ps, tdc_zero_ps                         the N whose gain is farther from 1/(2 tau),
-                                                       and the zero of larger magnitude
-  tau16_ps, tau24_ps                                   tau as seen at the gate (c1a, c2a edges)
-  vint_swing_mv                                        largest |vint - vcm| over the points inside tau
-  whole_wrong                                          points of the whole-cycle and duty sweeps
-                                                       with |e| > 1.5 tau whose density has the
-                                                       wrong sign (case 1 and case 2: 0 expected)
-  duty_zero_shift_ps                                   largest shift of the fitted zero at 40% or
-                                                       60% duty from the 50% zero (case 2)
-  tdc_seconds                                          this bench's run time
-The density table goes to $SIGNOFF_DIR/tdc.csv. Bias: until the bias block is in this bench's cell
-list, vbp and vbn come from a PMOS and an NMOS diode of 2 fins (l = 20n) each fed 10 uA through a
-resistor (5 uA a fin, as the bias block's unit device).
+Method. One ngspice run at each N walks e through a schedule, a few reference cycles a point
+(ref's edges are placed from a short calibration run of the same deck, which finds div's phase):
+two cycles at e = 0, then -0.6 to +0.6 tau in seven steps of two cycles, then three cycles at
++2 tau and four at -2 tau. In every
+cycle the bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns
+before ref's edge), the step of vint over the cycle (the integrator's charge) and tau at the
+gate's inputs. A first-order delta-sigma loop's density at a fixed e is fixed by its two charges
+per cycle, q0(e) with bit 0 and q1(e) with bit 1: d(e) = q0 / (q0 - q1) (the integrator's level
+stays bounded, so the charges must balance over a long count). q0 and q1 are straight lines in e
+inside +-tau; they are fitted over the cycles with |e| <= 0.75 tau, and the density, its zero
+(d = 1/2) and its gain (dd/de at the zero) follow. The counted densities of each point are
+written beside them (a few cycles each: a coarse check only). The PFD's zero is the e where its
+up and dn pulses (at the pump's inputs) are equally wide, fitted over the same cycles.
+Saturation: over the last two cycles at +2 tau the bit is 1 and vint rises every cycle, and at
+-2 tau the bit is 0 and vint falls (the loop runs away: density 1 and 0).
+
+Prints (ps and V; N = 16, 24 in the per-N names):
+  gain_per_ps       the gain of the N farther from 1/(2 tau)      tau_ps  tau at the gate, mean
+  gain_err_pct      that gain against 1/(2 tau), per cent          zero_ps the TDC's zero less the
+  gainN_per_ps, zeroN_ps, tdc_zeroN_ps, pfd_zeroN_ps, tauN_ps         PFD's, the larger magnitude
+  sat_ok            1 when both N saturate as above
+  vcm_op_v, vint_op_v, xn_op_v, dn_sat_margin_v  the operating point (vint set to VDD/2 as the
+                    loop's deck sets it; the DN sink's drain and Vds - Vdsat there)
+  vcm_v, vint_v     their means over the cycles inside +-0.6 tau (sampled 1 ns before ref)
+  vint_dev_mv       the largest |vint - vcm| there; xn_min_v the DN sink's drain, lowest there
+  cpu_seconds       this bench and its children, user + system
+The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
+
+fit(header, netlist, work) is the cheap form for the loop and model benches: the same deck with div
+from a source (through 200 ohm and two kit inverters, high for the real divider's 8 input cycles
+at the header's nratio) and one run of 23 cycles. It returns tau_s, gain_per_s and zero_s (the
+TDC's zero, e at the pins), and pfd_zero_s.
 """
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
 
 import numpy as np
 
-T = 4e-9               # reference period
-WARM = 4               # reference cycles dropped at the start (divider, buffer bias, first pulse)
-COUNT = 16             # reference cycles counted for each density (a density step of 1/16)
-JOBS = 2               # ngspice processes at once, one thread each
-TMAX = "2p"            # max time step: 1p and 5p gave the same pulse widths within 0.05 ps in the
-                       # gate's runs, but the buffer's AC-coupled input stops the run at 5p
-FIT_PS = 30.0          # the gain and zero are fitted over |e| <= FIT_PS (inside tau)
-PER_DECK = 5           # TDCs on one divider (the PLL's own load on div is one TDC, the PFD and the logic's flops)
-# Points (e target in ps, ref duty) for each N, PER_DECK to a deck. NEAR: +-2 tau; WHOLE: the
-# rest of the reference cycle, -333 ps being case 1; DUTY: case 2 at 40% and 60% ref duty.
-NEAR = [(e, 0.5) for e in (-60, -30, -10, 10, 30, 60)]
-WHOLE = [(-1500, 0.5), (-333, 0.5)]
-DUTY = [(0, 0.4), (0, 0.6)]
-FCLK = {16: 4e9, 24: 6e9}
-PBITS = {16: (0, 0, 0, 0), 24: (0, 0, 0, 1)}
+T = 4e-9                 # reference period
+ROOT = Path(__file__).resolve().parent.parent
 KIT_INV = "INVx2_ASAP7_75t_R"
-ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-       "SIGNOFF_CWIRE", "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_NRATIO", "SIGNOFF_DIR",
-       "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("idl_tdc_delay", "idl_mux2", "idl_tdc_gate", "idl_tdc_cp", "idl_strongarm",
-         "idl_div23_tspc", "idl_div23", "idl_buf")
+VR = 0.45                # the ring's supply node, held, for the bias's I0 (about 1.9 mA)
+EDGE = 20e-12            # source edges
+MAX_STEP = 10e-12        # largest time step (20 ps stopped at the kit inverter's input, tdc-convergence note);
+                         # chgtol near a tenth of a small node's charge (tooling notes)
+OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
+SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
+FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
+INSIDE = (-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6)   # e / tau, the points inside tau
+CELLS = ("idl_tdc_delay", "idl_mux2", "idl_tdc_gate", "idl_tdc_cp", "idl_strongarm", "idl_bias",
+         "idl_pfd", KIT_INV)
+DIV_CELLS = ("idl_div23_tspc", "idl_div23")
 
 
-def fail(msg):
-    sys.stderr.write("tdc: " + msg + "\n")
-    sys.exit(1)
+class Failed(RuntimeError):
+    pass
 
 
-def has_subckt(text, cell):
-    return re.search(r"^\s*\.subckt\s+" + re.escape(cell) + r"\b", text, re.M | re.I) is not None
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def kit_cell(name, out):
-    """Copy one kit standard cell (and its parasitic subcircuits) into `out`, devices renamed N..."""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist",
-                        "asap7sc7p5t_28_R.sp")
-    subs, cur = {}, None
-    with open(path) as fh:
-        for line in fh.read().split("\n"):
-            m = re.match(r"\.subckt\s+(\S+)", line, re.I)
-            if m:
-                cur = m.group(1)
-                subs[cur] = [line]
-                continue
-            if cur:
-                subs[cur].append(line)
-                if re.match(r"\.ends", line, re.I):
-                    cur = None
-    need, seen, body = [name], set(), []
-    while need:
-        n = need.pop()
-        if n in seen:
-            continue
-        seen.add(n)
-        for line in subs[n]:
-            if line.startswith(("x", "+")):
-                need += [w for w in line.split() if w.startswith("PM_") and w in subs]
-            if re.match(r"M\S+\s", line):
-                line = "N" + re.sub(r"\sW=\S+", "", line)
-            body.append(line)
-    with open(out, "w") as fh:
-        fh.write("\n".join(body) + "\n")
+def header_param(header, name):
+    found = re.findall(rf"(?mi)^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text())
+    if not found:
+        raise Failed(f"{header} sets no {name}")
+    return float(found[-1])
 
 
-def deck(cfg, n, refs, tstop, out):
-    """One run: ring-like clock -> idl_buf -> idl_divider (N) -> div, which drives PER_DECK TDCs,
-    each with its own ref (delay, duty) through its own kit inverter."""
-    vdd = cfg["vdd"]
-    p = PBITS[n]
-    lines = [f"* tdc bench: N = {n}, refs " + ", ".join(f"{d*1e12:.1f} ps/{u:.2f}" for d, u in refs),
-             f".include {cfg['header']}", f".include {cfg['netlist']}"]
-    if cfg["kit"]:
-        lines.append(f".include {cfg['kit']}")
-    lines += [f".include {ROOT}/analog/idl_divider.sp", f".include {ROOT}/analog/idl_tdc.sp",
-              # the supply ramps up in 200 ps and the run starts from zero (uic): the divider and
-              # the TDCs together have no operating point that ngspice finds (at N = 24)
-              "Vdd VDD 0 PWL(0 0 200p {vdd})",
-              # ring-like clock: the ring node swings VSS to about 0.5 V with 20 ps edges, through
-              # 1 kohm into 4 fF (the ring stage's output resistance and its node)
-              f"Vck cks 0 PULSE(0 0.5 0 20p 20p {0.5/FCLK[n]-20e-12:.6e} {1/FCLK[n]:.6e})",
-              "Rck cks ckin 1k",
-              "Cckin ckin 0 {4f*cscale}",
-              "Xbuf VDD 0 ckin clk_out odiv idl_buf",
-              "Cclk clk_out 0 {7f*cscale}",   # BUFx12f's input and 5 fF of wire, as in the PLL
-              ]
-    for i, b in enumerate(p):
-        lines.append(f"Rp{i} {'VDD' if b else '0'} p{i} 1k")
-    lines += ["Xdiv VDD 0 odiv p0 p1 p2 p3 div idl_divider",
-              # bias: diodes of 2 fins at 10 uA each, fed through resistors (5 uA a fin)
-              f"Rbp vbp 0 {cfg['rbp']:.6g}",
-              "Nbp vbp vbp VDD VDD pmos_lvt nfin=2 l=20n",
-              f"Rbn VDD vbn {cfg['rbn']:.6g}",
-              "Nbn vbn vbn 0 0 nmos_lvt nfin=2 l=20n"]
-    ics, sv = [], ["v(div)"]
-    for k, (dly, duty) in enumerate(refs):
-        # ref: an inverted pulse through 1 kohm into a kit inverter (real edges)
-        lines += [f"Vref{k} refs{k} 0 PULSE({vdd} 0 {dly:.6e} 15p 15p {duty*T-15e-12:.6e} {T:g})",
-                  f"Rref{k} refs{k} refr{k} 1k",
-                  f"Xiref{k} 0 VDD refr{k} ref{k} {KIT_INV}",
-                  f"Xt{k} VDD 0 ref{k} div vbp vbn bit{k} idl_tdc",
-                  f"Cbit{k} bit{k} 0 {{1f*cscale}}"]   # the logic's input flop and its wire
-        # start with the integrator and vcm at mid-supply
-        ics += [f"v(xt{k}.vint)={vdd/2}", f"v(xt{k}.vcm)={vdd/2}"]
-        sv += [f"v(ref{k})", f"v(bit{k})", f"v(xt{k}.c1a)", f"v(xt{k}.c2a)", f"v(xt{k}.vint)",
-               f"v(xt{k}.vcm)"]
-    lines += [".ic " + " ".join(ics),
-              f".tran 1p {tstop:.6e} 0 {TMAX} uic",
-              ".control", "save " + " ".join(sv), "run",
-              f"wrdata {out}.dat " + " ".join(sv), ".endc", ".end"]
-    with open(out + ".sp", "w") as fh:
-        fh.write("\n".join(lines) + "\n")
+def check_cells(netlist, cells):
+    text = Path(netlist).read_text()
+    for cell in cells:
+        if not re.search(rf"(?mi)^\s*\.subckt\s+{re.escape(cell)}\b", text):
+            raise Failed(f"cell {cell} is not in {netlist}")
+
+
+def ngspice(work, name, text, end=None):
+    """Run one deck in work; fail on an error, an early stop or a missing end time."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error", log, re.M | re.I):
+        raise Failed(f"ngspice failed on {name}; see {work / name}.log")
+    if end is not None:
+        reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
+        if not reached or float(reached[-1]) < end * (1 - 1e-6):
+            raise Failed(f"ngspice did not reach {end:g} s on {name}; see {work / name}.log")
+    return log
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise Failed(f"no value of {name} in the log")
+    return float(found[-1])
+
+
+def read_table(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.array([list(map(float, line.split())) for line in lines[1:] if line.strip()])
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def pwl(vdd, rises, high):
+    """A clock source: a rising edge at each time in rises, high for `high`, 20 ps edges."""
+    pts = [(0.0, 0.0)]
+    for t in rises:
+        pts += [(t, 0.0), (t + EDGE, vdd), (t + high, vdd), (t + high + EDGE, 0.0)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+def tau_estimate(header, netlist, work):
+    """tau (s) for the schedule: mux, delay, mux less one mux, loaded as in idl_tdc (a short run)."""
+    end = 2e-9
+    half = header_param(header, "vdd") / 2
+    text = f"""* tdc bench: tau estimate for the schedule
+.include "{header}"
+.include "{netlist}"
+VDD VDD 0 {{vdd}}
+Vin ins 0 pulse(0 {{vdd}} 200p 15p 15p 800p 2n)
+Rin ins in 200
+Xm1 VDD 0 in 0 0 m1 idl_mux2
+Xd VDD 0 m1 d idl_tdc_delay
+Xm2 VDD 0 d 0 0 out idl_mux2
+Xm3 VDD 0 in 0 0 out2 idl_mux2
+Xl1 VDD 0 out 0 0 l1 idl_mux2
+Xl2 VDD 0 out2 0 0 l2 idl_mux2
+Xl3 VDD 0 d 0 0 l3 idl_mux2
+Xl4 VDD 0 d 0 0 l4 idl_mux2
+.tran 0.2p {end} 0 1p
+.control
+set num_threads=1
+run
+let reached_end = time[length(time) - 1]
+print reached_end
+meas tran tdelayed trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
+meas tran tdirect trig v(in) val={half} rise=1 targ v(out2) val={half} rise=1
+let tau = tdelayed - tdirect
+print tau
+.endc
+.end
+"""
+    return value(ngspice(work, "tau", text, end), "tau")
+
+
+def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0):
+    """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
+    vdd = header_param(header, "vdd")
+    lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT}/analog/idl_tdc.sp"']
+    if n is not None:
+        lines.append(f'.include "{ROOT}/analog/idl_divider.sp"')
+    lines += [
+        "VDD VDD 0 {vdd}",
+        "VDDL vddl 0 {vdd}          $ the bench's drivers, kept off the IP's supply",
+        "VSS VSS 0 0",
+        f"Vref refs 0 {pwl(vdd, ref_rises, T / 2)}",
+        "Rref refs refr 200        $ the reference's source impedance",
+        f"Xrefa VSS vddl refr refn {KIT_INV}",
+        f"Xrefb VSS vddl refn ref {KIT_INV}",
+        "* iref: 10 uA through a bench PMOS mirror from VDD, as in the loop's decks",
+        "Iset pbr 0 10u",
+        "Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n",
+        "Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n",
+        "Xbias VDD VSS iref vr vbp vbn idl_bias",
+        f"Vvr vr 0 {VR}               $ the ring's supply node (the ring is not in this bench)",
+        "Xt VDD VSS ref div vbp vbn bit idl_tdc",
+        "Xpfd VDD VSS ref div pen up dn upb dnb idl_pfd",
+        "Rpen pen VDD 1k",
+        "* the pump's input stages on up and dnb (idl_pump: a 5-fin inverter on each)",
+        "Nlup upl up VDD VDD pmos_lvt nfin=5 l=20n",
+        "Nlun upl up VSS VSS nmos_lvt nfin=5 l=20n",
+        "Nldp dnl dnb VDD VDD pmos_lvt nfin=5 l=20n",
+        "Nldn dnl dnb VSS VSS nmos_lvt nfin=5 l=20n",
+    ]
+    if n is None:
+        lines += [f"Vdiv divs 0 {pwl(vdd, div_rises, 8 * T / header_param(header, 'nratio'))}",
+                  "Rdiv divs divr 200",
+                  f"Xdiva VSS vddl divr divn {KIT_INV}",
+                  f"Xdivb VSS vddl divn div {KIT_INV}",
+                  "Cw_divr divr VSS {cwire*cscale}", "Cw_divn divn VSS {cwire*cscale}"]
+    else:
+        fck = n / T
+        lines += [f"Vck cks 0 PULSE(0 {vdd:.4g} {ck_delay:.6e} {EDGE:.0e} {EDGE:.0e} "
+                  f"{0.5 / fck - EDGE:.6e} {1 / fck:.6e})",
+                  "Rck cks ckr 200",
+                  f"Xcka VSS vddl ckr ckn {KIT_INV}",
+                  f"Xckb VSS vddl ckn ck {KIT_INV}",
+                  "Cw_ckr ckr VSS {cwire*cscale}", "Cw_ckn ckn VSS {cwire*cscale}",
+                  "Cw_ck ck VSS {cwire*cscale}",
+                  "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider"]
+        lines += [f"Rp{j} p{j} {'VDD' if (n - 16) >> j & 1 else 'VSS'} 1k" for j in range(4)]
+    lines += [f"Cw_{x} {x} VSS {{cwire*cscale}}" for x in
+              ("refr", "refn", "ref", "div", "vbp", "vbn", "up", "dn", "upb", "dnb", "upl", "dnl", "bit")]
+    vecs = ("v(ref) v(div) v(bit) v(xt.sel) v(xt.vint) v(xt.vcm) v(xt.c1a) v(xt.c2a) v(up) v(dn) "
+            "v(xt.xcp.xn)")
+    lines += [
+        "* vint's level at the operating point is the TDC's own (its 10 Mohm to vcm). The latches start",
+        "* decided: at the operating point ngspice leaves the gate's two output latches and the",
+        "* comparator at their metastable points (both clocks are low, so the comparator evaluates);",
+        "* a gate latch that resolves high holds a pulse into vint until the other clock's first edge,",
+        "* and the comparator regenerating from balance stopped the run at a 10 ps step. Here the gate",
+        "* starts as after its reset and the comparator as having decided vint < vcm.",
+        f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.xsa.o1)={vdd:.4f} v(xt.xsa.o2)=0",
+        OPTIONS,
+        f".tran 1p {end:.6e} 0 {MAX_STEP:.0e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "print v(xt.vcm) v(xt.vint) v(xt.xcp.xn) v(vbp) v(vbn)",
+        "print @n.xt.xcp.nnsrc[vdssat]",
+        "run",
+        "let reached_end = time[length(time) - 1]",
+        "print reached_end",
+        f"wrdata {name}.dat {vecs}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def crossings(t, x, th, rising=True):
@@ -160,199 +255,215 @@ def crossings(t, x, th, rising=True):
     return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
 
 
-def run(cfg, tag, n, refs, ncyc):
-    """Simulate one deck; return the waveforms of each TDC (or raise on a failed run)."""
-    out = os.path.join(cfg["dir"], tag)
-    tstop = ncyc * T
-    deck(cfg, n, refs, tstop, out)
-    with open(out + ".log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", out + ".sp"], stdout=log, stderr=subprocess.STDOUT,
-                            cwd=cfg["dir"]).returncode
-    if rc != 0 or not os.path.exists(out + ".dat"):
-        raise RuntimeError(f"{tag}: ngspice exit {rc} or no output (see {out}.log)")
-    d = np.loadtxt(out + ".dat")
-    os.remove(out + ".dat")
-    t = d[:, 0]
-    if t[-1] < tstop * (1 - 1e-6):
-        raise RuntimeError(f"{tag}: stopped at {t[-1]:.4e} s before {tstop:.4e} s")
-    half = cfg["vdd"] / 2
-    div = d[:, 1]
-    td = crossings(t, div, half)
-    res = []
-    for k in range(len(refs)):
-        v = {name: d[:, 2 * (1 + 6 * k + j) + 1] for j, name in
-             enumerate(("ref", "bit", "c1a", "c2a", "vint", "vcm"))}
-        v["div"] = div
-        res.append({"t": t, "v": v, "tr": crossings(t, v["ref"], half), "td": td,
-                    "out": f"{out}[{k}]"})
-    return res
+def nearest(edges, t):
+    return edges[np.argmin(np.abs(edges - t))] if len(edges) else np.nan
 
 
-def density(cfg, res):
-    t, v, tr, td = res["t"], res["v"], res["tr"], res["td"]
-    half = cfg["vdd"] / 2
-    if len(td) < WARM + COUNT + 1 or len(tr) < 2:
-        raise RuntimeError(f"{res['out']}: {len(td)} div edges, {len(tr)} ref edges")
-    use = td[WARM + 1: WARM + 1 + COUNT]
-    bits = np.array([np.interp(x - 2e-12, t, v["bit"]) > half for x in use], int)
-    es = []
-    for x in use:
-        k = np.argmin(np.abs(tr - x))
-        es.append(x - tr[k])
-    es = np.array(es)
-    # tau at the gate: c2a - c1a is e + tau with bit 0 and e - tau with bit 1
-    c1 = crossings(t, v["c1a"], half)
-    c2 = crossings(t, v["c2a"], half)
-    dd = []
-    for x in use:
-        k1 = np.argmin(np.abs(c1 - x))
-        k2 = np.argmin(np.abs(c2 - x))
-        dd.append(c2[k2] - c1[k1])
-    dd = np.array(dd)
-    e = float(np.mean(es))
-    tau = np.nan
-    if np.any(dd > e) and np.any(dd < e):
-        tau = 0.5 * (np.mean(dd[dd > e]) - np.mean(dd[dd < e]))
-    win = (t >= use[0]) & (t <= use[-1])
-    vint = v["vint"][win]
-    vcm = v["vcm"][win]
-    return {"e_ps": e * 1e12, "e_spread_ps": float(np.ptp(es)) * 1e12, "density": bits.mean(),
-            "bits": "".join(map(str, bits)), "tau_ps": tau * 1e12,
-            "vint_dev_mv": float(np.max(np.abs(vint - vcm))) * 1e3}
+def op_values(log):
+    """The operating point's lines: vcm, vint, the DN sink's drain, and its Vds - Vdsat."""
+    out = {}
+    for key, pat in (("vcm", r"v\(xt\.vcm\)"), ("vint", r"v\(xt\.vint\)"), ("xn", r"v\(xt\.xcp\.xn\)"),
+                     ("vbp", r"v\(vbp\)"), ("vbn", r"v\(vbn\)"),
+                     ("vdsat", r"@n\.xt\.xcp\.nnsrc\[vdssat\]")):
+        m = re.search(rf"(?m)^{pat}\s*=\s*(\S+)", log)
+        if not m:
+            raise Failed(f"the operating point's {key} is missing from the log")
+        out[key] = float(m.group(1))
+    return out
+
+
+def cycles(data, vdd, nref):
+    """Per reference cycle: e, the bit the muxes used, the step of vint, tau at the gate, the PFD's
+    pulse widths, vint, vcm and the DN sink's drain."""
+    t = data["time"]
+    half = vdd / 2
+    tr = crossings(t, data["v(ref)"], half)
+    td = crossings(t, data["v(div)"], half)
+    c1 = crossings(t, data["v(xt.c1a)"], half)
+    c2 = crossings(t, data["v(xt.c2a)"], half)
+    ur, uf = crossings(t, data["v(up)"], half), crossings(t, data["v(up)"], half, False)
+    dr, df = crossings(t, data["v(dn)"], half), crossings(t, data["v(dn)"], half, False)
+    if len(tr) < nref:
+        raise Failed(f"{len(tr)} ref edges, {nref} expected")
+    at = lambda name, x: float(np.interp(x, t, data[name]))
+    rows = []
+    for k in range(nref - 1):
+        r = tr[k]
+        d = nearest(td, r)
+        e = d - r
+        s0, s1 = r - SAMPLE, tr[k + 1] - SAMPLE
+        sel = int(at("v(xt.sel)", s0) > half)
+        dv = at("v(xt.vint)", s1) - at("v(xt.vint)", s0)
+        dd = nearest(c2, r) - nearest(c1, r)
+        tau = dd - e if sel == 0 else e - dd
+        u0 = nearest(ur, r)
+        w_up = uf[uf > u0][0] - u0 if np.any(uf > u0) else np.nan
+        d0 = nearest(dr, d)
+        w_dn = df[df > d0][0] - d0 if np.any(df > d0) else np.nan
+        win = (t >= s0) & (t <= s1)
+        rows.append({"e": e, "bit": sel, "dv": dv, "tau": tau, "w_up": w_up, "w_dn": w_dn,
+                     "vint": at("v(xt.vint)", s0), "vcm": at("v(xt.vcm)", s0),
+                     "xn_min": float(np.min(data["v(xt.xcp.xn)"][win])),
+                     "bit_at_div": int(at("v(bit)", d - 2e-12) > half)})
+    return rows
+
+
+def transfer(rows, tau_est):
+    """q0(e), q1(e) fitted inside +-FIT_SPAN tau; the density's zero and gain; the PFD's zero."""
+    inside = [r for r in rows if abs(r["e"]) <= FIT_SPAN * tau_est]
+    b0 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 0]
+    b1 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 1]
+    if len(b0) < 3 or len(b1) < 3 or np.ptp([x for x, _ in b0]) < 0.3 * tau_est \
+            or np.ptp([x for x, _ in b1]) < 0.3 * tau_est:
+        raise Failed(f"too few cycles of each bit inside tau to fit the charges ({len(b0)} with 0, {len(b1)} with 1)")
+    s0, a0 = np.polyfit(*zip(*b0), 1)
+    s1, a1 = np.polyfit(*zip(*b1), 1)
+    if not (a0 > 0 and a1 < 0 and s0 > 0 and s1 > 0):
+        raise Failed(f"the charges do not have the delta-sigma form: q0 = {a0:.3g} + {s0:.3g} e, "
+                     f"q1 = {a1:.3g} + {s1:.3g} e")
+    zero = -(a0 + a1) / (s0 + s1)
+    dens = lambda e: (a0 + s0 * e) / ((a0 + s0 * e) - (a1 + s1 * e))
+    h = 1e-12
+    gain = (dens(zero + h) - dens(zero - h)) / (2 * h)
+    pf = [(r["e"], r["w_up"] - r["w_dn"]) for r in inside if np.isfinite(r["w_up"] - r["w_dn"])]
+    if len(pf) < 3:
+        raise Failed("too few PFD pulses inside tau")
+    ps, pa = np.polyfit(*zip(*pf), 1)
+    taus = [r["tau"] for r in inside]
+    return {"zero": zero, "gain": gain, "pfd_zero": -pa / ps, "tau": float(np.mean(taus)),
+            "q": (a0, s0, a1, s1), "dens": dens}
+
+
+def schedule(tau, warm=2, per=2, tail=True):
+    es = [0.0] * warm + [x * tau for x in INSIDE for _ in range(per)]
+    if tail:
+        es += [2 * tau] * 3 + [-2 * tau] * 4
+    return es
+
+
+def run_divider(header, netlist, work, n, tau):
+    """The calibration run and the schedule's run at one N; returns the cycle rows."""
+    vdd = header_param(header, "vdd")
+    # calibration: ref at a fixed phase for 3 cycles, div's phase (mod T) and ref's latency
+    cal_src = [T / 2 + k * T for k in range(3)]
+    end = 3 * T
+    ngspice(work, f"cal{n}", deck(header, netlist, f"cal{n}", cal_src, end, n=n), end)
+    data = read_table(Path(work) / f"cal{n}.dat")
+    td = crossings(data["time"], data["v(div)"], vdd / 2)
+    tr = crossings(data["time"], data["v(ref)"], vdd / 2)
+    if len(td) < 2 or len(tr) < 2:
+        raise Failed(f"cal{n}: {len(td)} div edges and {len(tr)} ref edges in 3 cycles")
+    latency = tr[1] - cal_src[1]
+    period = td[-1] - td[-2]
+    if abs(period - T) > 1e-12:
+        raise Failed(f"cal{n}: div's period is {period * 1e12:.2f} ps, not {T * 1e12:.0f} ps (the divider counts wrong)")
+    phase = td[-1] % T
+    es = schedule(tau)
+    # cycle k: div rises at phase + k T (k >= 1: the first edge of the run is not used)
+    src = [phase + (k + 1) * T - e - latency for k, e in enumerate(es)]
+    end = src[-1] + latency + T
+    name = f"sweep{n}"
+    ngspice(work, name, deck(header, netlist, name, src, end, n=n), end)
+    log = (Path(work) / f"{name}.log").read_text()
+    data = read_table(Path(work) / f"{name}.dat")
+    rows = cycles(data, vdd, len(es) + 1)
+    (Path(work) / f"{name}.dat").unlink()
+    (Path(work) / f"cal{n}.dat").unlink()
+    for r, target in zip(rows, es):
+        r["target"] = target
+        if abs(r["e"] - target) > 5e-12:
+            raise Failed(f"sweep{n}: e {r['e'] * 1e12:.1f} ps where {target * 1e12:.1f} ps was placed "
+                         "(div's phase differs from the calibration run's)")
+    return rows, op_values(log), phase
+
+
+def fit(header, netlist, work):
+    """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s) with
+    zero_s the e at the pins where the density is 1/2, and pfd_zero_s, the PFD's zero."""
+    check_cells(netlist, CELLS)
+    vdd = header_param(header, "vdd")
+    tau = tau_estimate(header, netlist, work)
+    es = schedule(tau, warm=2, per=3, tail=False)
+    div_src = [(k + 1) * T for k in range(len(es))]
+    ref_src = [d - e for d, e in zip(div_src, es)]
+    end = div_src[-1] + T
+    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src), end)
+    data = read_table(Path(work) / "fit.dat")
+    rows = cycles(data, vdd, len(es))
+    (Path(work) / "fit.dat").unlink()
+    tr = transfer(rows[2:], tau)
+    return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"]}
 
 
 def main():
-    t_start = time.time()
-    missing = [k for k in ENV if not os.environ.get(k)]
-    if missing:
-        sys.stderr.write("tdc: not run under sign-off: missing " + ", ".join(missing) + "\n")
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    if [k for k in need if not os.environ.get(k)]:
+        sys.stderr.write("tdc: not run under sign-off: missing " + ", ".join(need) + "\n")
         sys.exit(2)
-    sdir = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    with open(netlist) as fh:
-        ntext = fh.read()
-    for c in CELLS:
-        if not has_subckt(ntext, c):
-            fail(f"cell {c} is not in $SIGNOFF_NETLIST")
-    with open(header) as fh:
-        m = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", fh.read())
-    vdd = float(m.group(1)) if m else float(os.environ["SIGNOFF_VDD"])
-    cfg = {"dir": sdir, "header": header, "netlist": netlist, "vdd": vdd, "kit": None, "t0": {}}
-    if not has_subckt(ntext, KIT_INV):
-        cfg["kit"] = os.path.join(sdir, "kit_" + KIT_INV + ".sp")
-        kit_cell(KIT_INV, cfg["kit"])
-    # Bias resistors for 10 uA into each 2-fin diode at this corner (diode voltage from an op run).
-    bdeck = os.path.join(sdir, "bias")
-    with open(bdeck + ".sp", "w") as fh:
-        fh.write(f"* tdc bench: bias diodes at 10 uA\n.include {header}\nVdd VDD 0 {{vdd}}\n"
-                 "Ip vbp 0 10u\nNbp vbp vbp VDD VDD pmos_lvt nfin=2 l=20n\n"
-                 "In VDD vbn 10u\nNbn vbn vbn 0 0 nmos_lvt nfin=2 l=20n\n"
-                 ".control\nop\necho vbp_v $&v(vbp)\necho vbn_v $&v(vbn)\n.endc\n.end\n")
-    r = subprocess.run(["ngspice", "-b", bdeck + ".sp"], capture_output=True, text=True, cwd=sdir)
-    with open(bdeck + ".log", "w") as fh:
-        fh.write(r.stdout + r.stderr)
-    mp = re.search(r"vbp_v\s+([0-9.eE+-]+)", r.stdout)
-    mn = re.search(r"vbn_v\s+([0-9.eE+-]+)", r.stdout)
-    if r.returncode != 0 or not mp or not mn:
-        fail("bias operating point failed (see bias.log)")
-    cfg["rbp"] = float(mp.group(1)) / 10e-6
-    cfg["rbn"] = (vdd - float(mn.group(1))) / 10e-6
-
-    # Calibration: where div rises (mod T) and how long it is high, for each N.
-    ncal = 4
-    phase, high = {}, {}
-    with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        futs = {n: ex.submit(run, cfg, f"cal{n}", n, [(1e-9, 0.5)], ncal) for n in (16, 24)}
-        for n, f in futs.items():
-            res = f.result()[0]
-            td = res["td"]
-            fd = crossings(res["t"], res["v"]["div"], vdd / 2, rising=False)
-            if len(td) < 3:
-                fail(f"cal{n}: the divider gave {len(td)} rising edges in {ncal} cycles")
-            phase[n] = td[-1] % T
-            fd = fd[fd > td[-2]]
-            high[n] = fd[0] - td[-2]
-    decks = []
+    header, netlist, work = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    check_cells(netlist, CELLS + DIV_CELLS)
+    tau = tau_estimate(header, netlist, work)
+    print(f"tdc: tau estimate {tau * 1e12:.2f} ps", file=sys.stderr)
+    res, ops = {}, {}
     for n in (16, 24):
-        pts = [(e, d, "near") for e, d in NEAR] + [(e, d, "whole") for e, d in WHOLE] + \
-              [(e, d, "duty") for e, d in DUTY]
-        for i in range(0, len(pts), PER_DECK):
-            decks.append((n, pts[i:i + PER_DECK]))
-
-    def one(job):
-        j, (n, pts) = job
-        refs = []
-        for e, duty, kind in pts:
-            dly = (phase[n] - e * 1e-12) % T
-            refs.append((dly + T, duty))   # one cycle of margin: edges start after 4 ns
-        res = run(cfg, f"deck{j:02d}_n{n}", n, refs, WARM + COUNT + 3)
-        return [((n, e, duty, kind), density(cfg, r)) for (e, duty, kind), r in zip(pts, res)]
-
-    # The table is written as each deck ends, so a run cut short still leaves its finished rows.
-    rows = []
-    with open(os.path.join(sdir, "tdc.csv"), "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["n", "kind", "ref_duty", "e_target_ps", "e_ps", "density", "tau_ps",
-                    "vint_max_dev_mv", "bits"])
-        with ThreadPoolExecutor(max_workers=JOBS) as ex:
-            for fut in as_completed([ex.submit(one, job) for job in enumerate(decks)]):
-                out = fut.result()
-                rows += out
-                for (n, e, duty, kind), o in out:
-                    w.writerow([n, kind, duty, e, f"{o['e_ps']:.2f}", f"{o['density']:.5f}",
-                                f"{o['tau_ps']:.2f}", f"{o['vint_dev_mv']:.1f}", o["bits"]])
-                fh.flush()
-
-    def fit(n):
-        sel = [(o["e_ps"], o["density"]) for (nn, e, d, k), o in rows
-               if nn == n and k == "near" and abs(o["e_ps"]) <= FIT_PS]
-        x = np.array([a for a, b in sel])
-        y = np.array([b for a, b in sel])
-        g, c = np.polyfit(x, y, 1)
-        return g, (0.5 - c) / g
-
-    figs, taus = {}, {}
+        rows, ops[n], phase = run_divider(header, netlist, work, n, tau)
+        print(f"tdc: N={n} done, {cpu_seconds():.0f} s of CPU so far", file=sys.stderr)
+        with open(work / f"tdc_{n}.csv", "w", newline="") as fh:
+            w = csv.writer(fh)
+            w.writerow(["cycle", "e_target_ps", "e_ps", "bit_used", "bit_at_div", "dvint_mv", "tau_ps",
+                        "pfd_up_ps", "pfd_dn_ps", "vint_v", "vcm_v", "xn_min_v"])
+            for k, r in enumerate(rows):
+                w.writerow([k, f"{r['target'] * 1e12:.1f}", f"{r['e'] * 1e12:.2f}", r["bit"], r["bit_at_div"],
+                            f"{r['dv'] * 1e3:.2f}", f"{r['tau'] * 1e12:.2f}", f"{r['w_up'] * 1e12:.2f}",
+                            f"{r['w_dn'] * 1e12:.2f}", f"{r['vint']:.4f}", f"{r['vcm']:.4f}", f"{r['xn_min']:.4f}"])
+        body = [r for r in rows[2:]]
+        tr = transfer(body, tau)
+        inside = [r for r in body if abs(r["target"]) <= 0.61 * tau]
+        sat_p = [r for r in body if r["target"] > 1.9 * tau][-2:]
+        sat_m = [r for r in body if r["target"] < -1.9 * tau][-2:]
+        sat = int(all(r["bit"] == 1 and r["dv"] > 0 for r in sat_p) and
+                  all(r["bit"] == 0 and r["dv"] < 0 for r in sat_m))
+        # counted densities of each point (coarse) beside the charge-balance density
+        for x in INSIDE:
+            pts = [r for r in inside if abs(r["target"] - x * tau) < 1e-13]
+            e = np.mean([r["e"] for r in pts])
+            print(f"tdc: N={n} e {e * 1e12:+7.2f} ps: counted {np.mean([r['bit'] for r in pts]):.2f} "
+                  f"({len(pts)} cycles), charge balance {tr['dens'](e):.3f}", file=sys.stderr)
+        res[n] = dict(tr, sat=sat,
+                      vcm=float(np.mean([r["vcm"] for r in inside])),
+                      vint=float(np.mean([r["vint"] for r in inside])),
+                      dev=max(abs(r["vint"] - r["vcm"]) for r in inside),
+                      xn=min(r["xn_min"] for r in inside), phase=phase)
     for n in (16, 24):
-        figs[n] = fit(n)
-        tt = [o["tau_ps"] for (nn, e, d, k), o in rows if nn == n and np.isfinite(o["tau_ps"])]
-        taus[n] = float(np.median(tt)) if tt else float("nan")
-    tau_nom = np.nanmean([taus[16], taus[24]])
-    # Case 2: the zero seen by a point inside tau at 40% or 60% duty, e - (density - 1/2)/gain,
-    # against the 50% fit's zero.
-    shift = 0.0
-    wrong = 0
-    for (n, e, d, k), o in rows:
-        if k == "duty" and abs(o["e_ps"]) < tau_nom:
-            z = o["e_ps"] - (o["density"] - 0.5) / figs[n][0]
-            shift = max(shift, abs(z - figs[n][1]))
-        # Cases 1 and 2: outside +-1.5 tau the density must saturate with the sign of e.
-        if abs(o["e_ps"]) > 1.5 * tau_nom:
-            want = 1.0 if o["e_ps"] > 0 else 0.0
-            if abs(o["density"] - want) > 0.1:
-                wrong += 1
-    target = 1.0 / (2 * 40.0)
-    worst = max((16, 24), key=lambda n: abs(figs[n][0] - target))
-    zworst = max((16, 24), key=lambda n: abs(figs[n][1]))
-    print(f"gain16_per_ps = {figs[16][0]:.5f}")
-    print(f"zero16_ps = {figs[16][1]:.2f}")
-    print(f"gain24_per_ps = {figs[24][0]:.5f}")
-    print(f"zero24_ps = {figs[24][1]:.2f}")
-    print(f"tdc_gain_per_ps = {figs[worst][0]:.5f}")
-    print(f"tdc_zero_ps = {figs[zworst][1]:.2f}")
-    print(f"tau16_ps = {taus[16]:.2f}")
-    print(f"tau24_ps = {taus[24]:.2f}")
-    print(f"div_high16_ps = {high[16]*1e12:.0f}")
-    print(f"div_high24_ps = {high[24]*1e12:.0f}")
-    swing = max(o["vint_dev_mv"] for (n, e, d, k), o in rows
-                if k == "near" and abs(o["e_ps"]) < tau_nom)
-    print(f"vint_swing_mv = {swing:.1f}")
-    print(f"whole_wrong = {wrong}")
-    print(f"duty_zero_shift_ps = {shift:.2f}")
-    print(f"tdc_seconds = {time.time() - t_start:.0f}")
+        r = res[n]
+        print(f"gain{n}_per_ps = {r['gain'] * 1e-12:.5f}")
+        print(f"zero{n}_ps = {(r['zero'] - r['pfd_zero']) * 1e12:.2f}")
+        print(f"tdc_zero{n}_ps = {r['zero'] * 1e12:.2f}")
+        print(f"pfd_zero{n}_ps = {r['pfd_zero'] * 1e12:.2f}")
+        print(f"tau{n}_ps = {r['tau'] * 1e12:.2f}")
+    err = {n: res[n]["gain"] * 2 * res[n]["tau"] - 1 for n in (16, 24)}
+    worst = max((16, 24), key=lambda n: abs(err[n]))
+    zworst = max((16, 24), key=lambda n: abs(res[n]["zero"] - res[n]["pfd_zero"]))
+    print(f"gain_per_ps = {res[worst]['gain'] * 1e-12:.5f}")
+    print(f"gain_err_pct = {err[worst] * 100:.1f}")
+    print(f"zero_ps = {(res[zworst]['zero'] - res[zworst]['pfd_zero']) * 1e12:.2f}")
+    print(f"tau_ps = {np.mean([res[n]['tau'] for n in (16, 24)]) * 1e12:.2f}")
+    print(f"sat_ok = {min(res[n]['sat'] for n in (16, 24))}")
+    op = ops[16]
+    print(f"vcm_op_v = {op['vcm']:.4f}")
+    print(f"vint_op_v = {op['vint']:.4f}")
+    print(f"xn_op_v = {op['xn']:.4f}")
+    print(f"dn_sat_margin_v = {op['xn'] - op['vdsat']:.4f}")
+    print(f"vcm_v = {np.mean([res[n]['vcm'] for n in (16, 24)]):.4f}")
+    print(f"vint_v = {np.mean([res[n]['vint'] for n in (16, 24)]):.4f}")
+    print(f"vint_dev_mv = {max(res[n]['dev'] for n in (16, 24)) * 1e3:.1f}")
+    print(f"xn_min_v = {min(res[n]['xn'] for n in (16, 24)):.4f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RuntimeError as exc:
-        fail(str(exc))
+    except Failed as exc:
+        sys.stderr.write(f"tdc: {exc}\n")
+        sys.exit(1)
