@@ -9,41 +9,47 @@ iref = 10 uA through a bench PMOS mirror, its I0 into vr held at 0.45 V (the rin
 inverters on the drivers' supply; ref and div each load the TDC and the PFD (idl_pfd, pen high),
 whose up and dnb drive the pump's input stages (a 5-fin inverter each, as in idl_pump); bit loads
 a wire. div comes from the transistor divider (analog/idl_divider.sp) at N = 16 and 24, clocked
-at N x 250 MHz (4 and 6 GHz) by a source with 20 ps edges through 200 ohm and two kit inverters
-(full-swing edges, as the output buffer's divider tap gives; the buffer itself stays out because
-its AC-coupled input forces a 2 ps step, the note on the TDC's convergence).
+at N x 250 MHz (4 and 6 GHz) by a source with 20 ps edges through 200 ohm and the output buffer's
+last two stages (plain inverters of 4 + 5 and 4 + 4 fins, as idl_buf's divider tap: full-swing
+edges; the buffer's AC-coupled input stays out, as it forces a 2 ps step, and kit cells there cost
+time: the note on the TDC's convergence).
 
-Method. One ngspice run at each N walks e through a schedule, a few reference cycles a point
-(ref's edges are placed from a short calibration run of the same deck, which finds div's phase):
-two cycles at e = 0, then -0.6 to +0.6 tau in seven steps of two cycles, then three cycles at
-+2 tau and four at -2 tau. In every
-cycle the bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns
-before ref's edge), the step of vint over the cycle (the integrator's charge) and tau at the
-gate's inputs. A first-order delta-sigma loop's density at a fixed e is fixed by its two charges
-per cycle, q0(e) with bit 0 and q1(e) with bit 1: d(e) = q0 / (q0 - q1) (the integrator's level
-stays bounded, so the charges must balance over a long count). q0 and q1 are straight lines in e
-inside +-tau; they are fitted over the cycles with |e| <= 0.75 tau, and the density, its zero
-(d = 1/2) and its gain (dd/de at the zero) follow. The counted densities of each point are
-written beside them (a few cycles each: a coarse check only). The PFD's zero is the e where its
-up and dn pulses (at the pump's inputs) are equally wide, fitted over the same cycles.
-Saturation: over the last two cycles at +2 tau the bit is 1 and vint rises every cycle, and at
--2 tau the bit is 0 and vint falls (the loop runs away: density 1 and 0).
+Method. One ngspice run at each N walks e through a schedule, one reference cycle a point (ref's
+edges are placed from a short calibration run of the same deck, which finds div's phase; every
+cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0, then six
+points from -0.6 to +0.6 tau, then two cycles at +2 tau and three at -2 tau. In every cycle the
+bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns before ref's
+edge, all clocks low), the step of vint over the cycle (the integrator's charge) and tau at the
+gate's inputs (c2a - c1a less e, either bit). A first-order delta-sigma loop's density at a fixed
+e is fixed by its two charges per cycle, q0(e) with bit 0 and q1(e) with bit 1:
+d(e) = q0 / (q0 - q1), since the integrator's level stays bounded and the charges must balance
+over a long count. q0 and q1 are straight lines in e inside +-tau; they are fitted over the cycles
+with |e| <= 0.75 tau, and the density, its zero (d = 1/2) and its gain (dd/de at the zero)
+follow. A count of bits would need hundreds of cycles a point for a 2 ps zero (one count of 16
+cycles is 5 ps of e); the charges give it from a dozen. The PFD's zero is the e where its up and
+dn pulses (at the pump's inputs) are equally wide, fitted over the same cycles. Saturation: at
++2 tau every cycle moves vint up, whichever bit it used (both charges positive: density 1), and
+the segment ends on bit 1; at -2 tau the mirror (density 0).
 
 Prints (ps and V; N = 16, 24 in the per-N names):
   gain_per_ps       the gain of the N farther from 1/(2 tau)      tau_ps  tau at the gate, mean
   gain_err_pct      that gain against 1/(2 tau), per cent          zero_ps the TDC's zero less the
   gainN_per_ps, zeroN_ps, tdc_zeroN_ps, pfd_zeroN_ps, tauN_ps         PFD's, the larger magnitude
   sat_ok            1 when both N saturate as above
-  vcm_op_v, vint_op_v, xn_op_v, dn_sat_margin_v  the operating point (vint set to VDD/2 as the
-                    loop's deck sets it; the DN sink's drain and Vds - Vdsat there)
+  vcm_op_v, vint_op_v, xn_op_v, dn_sat_margin_v  the operating point (an `op` analysis, nothing
+                    forced; the DN sink's drain and its Vds - Vdsat there)
   vcm_v, vint_v     their means over the cycles inside +-0.6 tau (sampled 1 ns before ref)
-  vint_dev_mv       the largest |vint - vcm| there; xn_min_v the DN sink's drain, lowest there
+  vint_dev_mv       the largest |vint - vcm| there
+  xn_v              the DN sink's drain between pulses, lowest over those cycles
+  xn_dip_v          its lowest point inside a cycle: the DN side's vcm switch opens one stage
+                    before its vint switch closes, and the sink pulls its drain down meanwhile
+                    (the charge goes into vint when the switch closes; idl_tdc_cp)
   cpu_seconds       this bench and its children, user + system
 The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
 
 fit(header, netlist, work) is the cheap form for the loop and model benches: the same deck with div
 from a source (through 200 ohm and two kit inverters, high for the real divider's 8 input cycles
-at the header's nratio) and one run of 23 cycles. It returns tau_s, gain_per_s and zero_s (the
+at the header's nratio) and one run of 14 cycles (the six points twice). It returns tau_s, gain_per_s and zero_s (the
 TDC's zero, e at the pins), and pfd_zero_s.
 """
 import csv
@@ -63,10 +69,11 @@ VR = 0.45                # the ring's supply node, held, for the bias's I0 (abou
 EDGE = 20e-12            # source edges
 MAX_STEP = 10e-12        # largest time step (20 ps stopped at the kit inverter's input, tdc-convergence note);
                          # chgtol near a tenth of a small node's charge (tooling notes)
-OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
+OPTIONS = ".options method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
 SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
-INSIDE = (-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6)   # e / tau, the points inside tau
+INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
+WARM = 1                 # cycles at e = 0 before the points (not used in the fits)
 CELLS = ("idl_tdc_delay", "idl_mux2", "idl_tdc_gate", "idl_tdc_cp", "idl_strongarm", "idl_bias",
          "idl_pfd", KIT_INV)
 DIV_CELLS = ("idl_div23_tspc", "idl_div23")
@@ -169,7 +176,7 @@ print tau
     return value(ngspice(work, "tau", text, end), "tau")
 
 
-def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0):
+def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False):
     """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
     vdd = header_param(header, "vdd")
     lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
@@ -210,8 +217,11 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         lines += [f"Vck cks 0 PULSE(0 {vdd:.4g} {ck_delay:.6e} {EDGE:.0e} {EDGE:.0e} "
                   f"{0.5 / fck - EDGE:.6e} {1 / fck:.6e})",
                   "Rck cks ckr 200",
-                  f"Xcka VSS vddl ckr ckn {KIT_INV}",
-                  f"Xckb VSS vddl ckn ck {KIT_INV}",
+                  "* the output buffer's last two stages into the divider tap (idl_buf: 4 + 5 fins, then 4 + 4)",
+                  "Nckn1 ckn ckr VSS VSS nmos_lvt nfin=4 l=20n",
+                  "Nckp1 ckn ckr VDD VDD pmos_lvt nfin=5 l=20n",
+                  "Nckn2 ck ckn VSS VSS nmos_lvt nfin=4 l=20n",
+                  "Nckp2 ck ckn VDD VDD pmos_lvt nfin=4 l=20n",
                   "Cw_ckr ckr VSS {cwire*cscale}", "Cw_ckn ckn VSS {cwire*cscale}",
                   "Cw_ck ck VSS {cwire*cscale}",
                   "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider"]
@@ -221,29 +231,28 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
     vecs = ("v(ref) v(div) v(bit) v(xt.sel) v(xt.vint) v(xt.vcm) v(xt.c1a) v(xt.c2a) v(up) v(dn) "
             "v(xt.xcp.xn)")
     lines += [
-        "* vint's level at the operating point is the TDC's own (its 10 Mohm to vcm). The latches start",
-        "* decided: at the operating point ngspice leaves the gate's two output latches and the",
-        "* comparator at their metastable points (both clocks are low, so the comparator evaluates);",
-        "* a gate latch that resolves high holds a pulse into vint until the other clock's first edge,",
-        "* and the comparator regenerating from balance stopped the run at a 10 ps step. Here the gate",
-        "* starts as after its reset and the comparator as having decided vint < vcm.",
-        f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.xsa.o1)={vdd:.4f} v(xt.xsa.o2)=0",
+        "* The latches start decided: at the operating point ngspice leaves the gate's two output",
+        "* latches and the comparator at their metastable points (both clocks low, the comparator",
+        "* evaluating vint against vcm 1 mV apart); a gate latch that resolves high holds a pulse into",
+        "* vint until the other clock's first edge, and the comparator regenerating from balance",
+        "* stopped runs at a 10 ps step. So the gate starts as after its reset, and vint 15 mV under",
+        "* VDD/2 (its own level is vcm less 1 mV, vcm 2 to 10 mV under VDD/2), so the comparator's",
+        "* inputs start apart. (Setting the comparator's outputs instead left the divider's deck",
+        "* without an operating point.)",
+        f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.vint)={vdd / 2 - 0.015:.4f}",
         OPTIONS,
         f".tran 1p {end:.6e} 0 {MAX_STEP:.0e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "print v(xt.vcm) v(xt.vint) v(xt.xcp.xn) v(vbp) v(vbn)",
-        "print @n.xt.xcp.nnsrc[vdssat]",
-        "run",
-        "let reached_end = time[length(time) - 1]",
-        "print reached_end",
-        f"wrdata {name}.dat {vecs}",
-        ".endc",
-        ".end",
     ]
+    if op_only:
+        lines += ["op", "print v(xt.vcm) v(xt.vint) v(xt.xcp.xn) v(vbp) v(vbn)", "print @n.xt.xcp.nnsrc[vdssat]"]
+    else:
+        lines += ["run", "let reached_end = time[length(time) - 1]", "print reached_end",
+                  f"wrdata {name}.dat {vecs}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -303,7 +312,7 @@ def cycles(data, vdd, nref):
         win = (t >= s0) & (t <= s1)
         rows.append({"e": e, "bit": sel, "dv": dv, "tau": tau, "w_up": w_up, "w_dn": w_dn,
                      "vint": at("v(xt.vint)", s0), "vcm": at("v(xt.vcm)", s0),
-                     "xn_min": float(np.min(data["v(xt.xcp.xn)"][win])),
+                     "xn_min": float(np.min(data["v(xt.xcp.xn)"][win])), "xn": at("v(xt.xcp.xn)", s0),
                      "bit_at_div": int(at("v(bit)", d - 2e-12) > half)})
     return rows
 
@@ -334,37 +343,35 @@ def transfer(rows, tau_est):
             "q": (a0, s0, a1, s1), "dens": dens}
 
 
-def schedule(tau, warm=2, per=2, tail=True):
+def schedule(tau, warm=WARM, per=1, tail=True):
     es = [0.0] * warm + [x * tau for x in INSIDE for _ in range(per)]
     if tail:
-        es += [2 * tau] * 3 + [-2 * tau] * 4
+        es += [2 * tau] * 2 + [-2 * tau] * 3
     return es
 
 
 def run_divider(header, netlist, work, n, tau):
     """The calibration run and the schedule's run at one N; returns the cycle rows."""
     vdd = header_param(header, "vdd")
-    # calibration: ref at a fixed phase for 3 cycles, div's phase (mod T) and ref's latency
-    cal_src = [T / 2 + k * T for k in range(3)]
-    end = 3 * T
+    # calibration: ref at a fixed phase for 1.3 cycles, div's phase (mod T) and ref's latency
+    cal_src = [T / 2 + k * T for k in range(2)]
+    end = 1.3 * T
     ngspice(work, f"cal{n}", deck(header, netlist, f"cal{n}", cal_src, end, n=n), end)
     data = read_table(Path(work) / f"cal{n}.dat")
     td = crossings(data["time"], data["v(div)"], vdd / 2)
     tr = crossings(data["time"], data["v(ref)"], vdd / 2)
-    if len(td) < 2 or len(tr) < 2:
-        raise Failed(f"cal{n}: {len(td)} div edges and {len(tr)} ref edges in 3 cycles")
-    latency = tr[1] - cal_src[1]
-    period = td[-1] - td[-2]
-    if abs(period - T) > 1e-12:
-        raise Failed(f"cal{n}: div's period is {period * 1e12:.2f} ps, not {T * 1e12:.0f} ps (the divider counts wrong)")
-    phase = td[-1] % T
+    td = td[td > 0.2e-9]
+    if len(td) < 1 or len(tr) < 1:
+        raise Failed(f"cal{n}: {len(td)} div edges and {len(tr)} ref edges in 1.3 cycles")
+    latency = tr[0] - cal_src[0]
+    phase = td[0] % T    # the sweep checks every cycle's e against its target: a divider that
+                         # counts wrong or a phase that moved fails there
     es = schedule(tau)
-    # cycle k: div rises at phase + k T (k >= 1: the first edge of the run is not used)
-    src = [phase + (k + 1) * T - e - latency for k, e in enumerate(es)]
-    end = src[-1] + latency + T
+    # cycle k: div rises at phase + (k + 1) T; one more ref edge closes the last cycle
+    src = [phase + (k + 1) * T - e - latency for k, e in enumerate(es + [0.0])]
+    end = src[-1] + latency + 0.3e-9
     name = f"sweep{n}"
     ngspice(work, name, deck(header, netlist, name, src, end, n=n), end)
-    log = (Path(work) / f"{name}.log").read_text()
     data = read_table(Path(work) / f"{name}.dat")
     rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / f"{name}.dat").unlink()
@@ -374,7 +381,7 @@ def run_divider(header, netlist, work, n, tau):
         if abs(r["e"] - target) > 5e-12:
             raise Failed(f"sweep{n}: e {r['e'] * 1e12:.1f} ps where {target * 1e12:.1f} ps was placed "
                          "(div's phase differs from the calibration run's)")
-    return rows, op_values(log), phase
+    return rows, phase
 
 
 def fit(header, netlist, work):
@@ -383,15 +390,15 @@ def fit(header, netlist, work):
     check_cells(netlist, CELLS)
     vdd = header_param(header, "vdd")
     tau = tau_estimate(header, netlist, work)
-    es = schedule(tau, warm=2, per=3, tail=False)
-    div_src = [(k + 1) * T for k in range(len(es))]
-    ref_src = [d - e for d, e in zip(div_src, es)]
-    end = div_src[-1] + T
+    es = schedule(tau, per=2, tail=False)
+    div_src = [(k + 1) * T for k in range(len(es) + 1)]
+    ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
+    end = div_src[-1] + 0.3e-9
     ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src), end)
     data = read_table(Path(work) / "fit.dat")
-    rows = cycles(data, vdd, len(es))
+    rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / "fit.dat").unlink()
-    tr = transfer(rows[2:], tau)
+    tr = transfer(rows[WARM:], tau)
     return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"]}
 
 
@@ -404,25 +411,30 @@ def main():
     check_cells(netlist, CELLS + DIV_CELLS)
     tau = tau_estimate(header, netlist, work)
     print(f"tdc: tau estimate {tau * 1e12:.2f} ps", file=sys.stderr)
-    res, ops = {}, {}
+    # the operating point (div from a source: the divider does not bear on it)
+    op = op_values(ngspice(work, "op", deck(header, netlist, "op", [T], T, div_rises=[T], op_only=True)))
+    res = {}
     for n in (16, 24):
-        rows, ops[n], phase = run_divider(header, netlist, work, n, tau)
+        rows, phase = run_divider(header, netlist, work, n, tau)
         print(f"tdc: N={n} done, {cpu_seconds():.0f} s of CPU so far", file=sys.stderr)
         with open(work / f"tdc_{n}.csv", "w", newline="") as fh:
             w = csv.writer(fh)
             w.writerow(["cycle", "e_target_ps", "e_ps", "bit_used", "bit_at_div", "dvint_mv", "tau_ps",
-                        "pfd_up_ps", "pfd_dn_ps", "vint_v", "vcm_v", "xn_min_v"])
+                        "pfd_up_ps", "pfd_dn_ps", "vint_v", "vcm_v", "xn_v", "xn_dip_v"])
             for k, r in enumerate(rows):
                 w.writerow([k, f"{r['target'] * 1e12:.1f}", f"{r['e'] * 1e12:.2f}", r["bit"], r["bit_at_div"],
                             f"{r['dv'] * 1e3:.2f}", f"{r['tau'] * 1e12:.2f}", f"{r['w_up'] * 1e12:.2f}",
-                            f"{r['w_dn'] * 1e12:.2f}", f"{r['vint']:.4f}", f"{r['vcm']:.4f}", f"{r['xn_min']:.4f}"])
-        body = [r for r in rows[2:]]
+                            f"{r['w_dn'] * 1e12:.2f}", f"{r['vint']:.4f}", f"{r['vcm']:.4f}", f"{r['xn']:.4f}",
+                            f"{r['xn_min']:.4f}"])
+        body = rows[WARM:]
         tr = transfer(body, tau)
         inside = [r for r in body if abs(r["target"]) <= 0.61 * tau]
-        sat_p = [r for r in body if r["target"] > 1.9 * tau][-2:]
-        sat_m = [r for r in body if r["target"] < -1.9 * tau][-2:]
-        sat = int(all(r["bit"] == 1 and r["dv"] > 0 for r in sat_p) and
-                  all(r["bit"] == 0 and r["dv"] < 0 for r in sat_m))
+        # saturation: at +2 tau every cycle moves vint up, whichever bit it used (so both charges
+        # are positive and the density is 1), and the segment ends on bit 1; at -2 tau the mirror
+        sat_p = [r for r in body if r["target"] > 1.9 * tau]
+        sat_m = [r for r in body if r["target"] < -1.9 * tau]
+        sat = int(all(r["dv"] > 0 for r in sat_p) and sat_p[-1]["bit_at_div"] == 1 and
+                  all(r["dv"] < 0 for r in sat_m) and sat_m[-1]["bit_at_div"] == 0)
         # counted densities of each point (coarse) beside the charge-balance density
         for x in INSIDE:
             pts = [r for r in inside if abs(r["target"] - x * tau) < 1e-13]
@@ -433,7 +445,7 @@ def main():
                       vcm=float(np.mean([r["vcm"] for r in inside])),
                       vint=float(np.mean([r["vint"] for r in inside])),
                       dev=max(abs(r["vint"] - r["vcm"]) for r in inside),
-                      xn=min(r["xn_min"] for r in inside), phase=phase)
+                      xn=min(r["xn"] for r in inside), dip=min(r["xn_min"] for r in inside), phase=phase)
     for n in (16, 24):
         r = res[n]
         print(f"gain{n}_per_ps = {r['gain'] * 1e-12:.5f}")
@@ -449,7 +461,6 @@ def main():
     print(f"zero_ps = {(res[zworst]['zero'] - res[zworst]['pfd_zero']) * 1e12:.2f}")
     print(f"tau_ps = {np.mean([res[n]['tau'] for n in (16, 24)]) * 1e12:.2f}")
     print(f"sat_ok = {min(res[n]['sat'] for n in (16, 24))}")
-    op = ops[16]
     print(f"vcm_op_v = {op['vcm']:.4f}")
     print(f"vint_op_v = {op['vint']:.4f}")
     print(f"xn_op_v = {op['xn']:.4f}")
@@ -457,7 +468,8 @@ def main():
     print(f"vcm_v = {np.mean([res[n]['vcm'] for n in (16, 24)]):.4f}")
     print(f"vint_v = {np.mean([res[n]['vint'] for n in (16, 24)]):.4f}")
     print(f"vint_dev_mv = {max(res[n]['dev'] for n in (16, 24)) * 1e3:.1f}")
-    print(f"xn_min_v = {min(res[n]['xn'] for n in (16, 24)):.4f}")
+    print(f"xn_v = {min(res[n]['xn'] for n in (16, 24)):.4f}")
+    print(f"xn_dip_v = {min(res[n]['dip'] for n in (16, 24)):.4f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
