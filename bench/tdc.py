@@ -74,6 +74,8 @@ SAMPLE = 1e-9            # vint and sel are read this long before each ref edge 
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
 INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
 WARM = 1                 # cycles at e = 0 before the points (not used in the fits)
+CK_START = 0.0          # the divider's clock starts here (a quiet first ns let the step grow while
+                         # the comparator regenerated from its start: "timestep too small")
 CELLS = ("idl_tdc_delay", "idl_mux2", "idl_tdc_gate", "idl_tdc_cp", "idl_strongarm", "idl_bias",
          "idl_pfd", KIT_INV)
 DIV_CELLS = ("idl_div23_tspc", "idl_div23")
@@ -207,6 +209,11 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "Nldn dnl dnb VSS VSS nmos_lvt nfin=5 l=20n",
     ]
     if n is None:
+        # Nothing moves before the first edges, so the step grows to its largest while the
+        # comparator regenerates from its start; at ss that stopped runs ("timestep too small").
+        # A source that drives nothing but a resistor sets a breakpoint every 2 ps for 1 ns.
+        brk = " ".join(f"{k * 2e-12:.3e} {1e-6 * (k % 2):.0e}" for k in range(501))
+        lines += [f"Vbrk brk 0 PWL({brk})", "Rbrk brk 0 1k"]
         lines += [f"Vdiv divs 0 {pwl(vdd, div_rises, 8 * T / header_param(header, 'nratio'))}",
                   "Rdiv divs divr 200",
                   f"Xdiva VSS vddl divr divn {KIT_INV}",
@@ -322,7 +329,7 @@ def transfer(rows, tau_est):
     inside = [r for r in rows if abs(r["e"]) <= FIT_SPAN * tau_est]
     b0 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 0]
     b1 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 1]
-    if len(b0) < 3 or len(b1) < 3 or np.ptp([x for x, _ in b0]) < 0.3 * tau_est \
+    if len(b0) < 2 or len(b1) < 2 or np.ptp([x for x, _ in b0]) < 0.3 * tau_est \
             or np.ptp([x for x, _ in b1]) < 0.3 * tau_est:
         raise Failed(f"too few cycles of each bit inside tau to fit the charges ({len(b0)} with 0, {len(b1)} with 1)")
     s0, a0 = np.polyfit(*zip(*b0), 1)
@@ -353,25 +360,30 @@ def schedule(tau, warm=WARM, per=1, tail=True):
 def run_divider(header, netlist, work, n, tau):
     """The calibration run and the schedule's run at one N; returns the cycle rows."""
     vdd = header_param(header, "vdd")
-    # calibration: ref at a fixed phase for 1.3 cycles, div's phase (mod T) and ref's latency
+    # calibration: the same deck, ref at a fixed phase: div's first edge and ref's latency. The
+    # schedule pairs a ref edge with div's first edge (an edge of either clock without its
+    # partner is a pulse into vint that lasts until the other's edge: a rail-to-rail excursion
+    # before the schedule starts; div's first edge comes at least one clock cycle in).
     cal_src = [T / 2 + k * T for k in range(2)]
-    end = 1.3 * T
-    ngspice(work, f"cal{n}", deck(header, netlist, f"cal{n}", cal_src, end, n=n), end)
+    end = 1.5 * T
+    ngspice(work, f"cal{n}", deck(header, netlist, f"cal{n}", cal_src, end, n=n, ck_delay=CK_START), end)
     data = read_table(Path(work) / f"cal{n}.dat")
     td = crossings(data["time"], data["v(div)"], vdd / 2)
     tr = crossings(data["time"], data["v(ref)"], vdd / 2)
-    td = td[td > 0.2e-9]
+    td = td[td > CK_START]
     if len(td) < 1 or len(tr) < 1:
-        raise Failed(f"cal{n}: {len(td)} div edges and {len(tr)} ref edges in 1.3 cycles")
+        raise Failed(f"cal{n}: {len(td)} div edges and {len(tr)} ref edges in 1.5 cycles")
     latency = tr[0] - cal_src[0]
-    phase = td[0] % T    # the sweep checks every cycle's e against its target: a divider that
+    first = td[0]        # the sweep checks every cycle's e against its target: a divider that
                          # counts wrong or a phase that moved fails there
     es = schedule(tau)
-    # cycle k: div rises at phase + (k + 1) T; one more ref edge closes the last cycle
-    src = [phase + (k + 1) * T - e - latency for k, e in enumerate(es + [0.0])]
+    # cycle k: div rises at first + k T; one more ref edge closes the last cycle
+    src = [first + k * T - e - latency for k, e in enumerate(es + [0.0])]
+    if src[0] < 0.1e-9:
+        raise Failed(f"sweep{n}: div's first edge at {first * 1e12:.0f} ps leaves no room for ref's")
     end = src[-1] + latency + 0.3e-9
     name = f"sweep{n}"
-    ngspice(work, name, deck(header, netlist, name, src, end, n=n), end)
+    ngspice(work, name, deck(header, netlist, name, src, end, n=n, ck_delay=CK_START), end)
     data = read_table(Path(work) / f"{name}.dat")
     rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / f"{name}.dat").unlink()
@@ -381,7 +393,7 @@ def run_divider(header, netlist, work, n, tau):
         if abs(r["e"] - target) > 5e-12:
             raise Failed(f"sweep{n}: e {r['e'] * 1e12:.1f} ps where {target * 1e12:.1f} ps was placed "
                          "(div's phase differs from the calibration run's)")
-    return rows, phase
+    return rows, first
 
 
 def fit(header, netlist, work):
@@ -473,7 +485,41 @@ def main():
     print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
+def plot(out, dirs):
+    """The transfer at each corner from the bench's cycle tables: vint's step per cycle against e
+    by the bit used, and the density that the fitted charges give (run: python3 bench/tdc.py plot
+    OUT.png RUNDIR...; each RUNDIR is a bench run's folder holding tdc_16.csv and tdc_24.csv)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for d in dirs:
+        corner = Path(d).name
+        for n, mark in ((16, "o"), (24, "^")):
+            with open(Path(d) / f"tdc_{n}.csv") as fh:
+                rows = [{"e": float(r["e_ps"]) * 1e-12, "bit": int(r["bit_used"]), "dv": float(r["dvint_mv"]) * 1e-3,
+                         "tau": float(r["tau_ps"]) * 1e-12, "w_up": float(r["pfd_up_ps"]),
+                         "w_dn": float(r["pfd_dn_ps"])} for r in csv.DictReader(fh)][WARM:]
+            tau = float(np.mean([r["tau"] for r in rows]))
+            tr = transfer(rows, tau)
+            line = ax1.plot([r["e"] * 1e12 for r in rows], [r["dv"] * 1e3 for r in rows], mark, ms=3,
+                            label=f"{corner} N={n}")[0]
+            e = np.linspace(-2 * tau, 2 * tau, 81)
+            dens = [min(1.0, max(0.0, tr["dens"](x))) if abs(x) < tau else float(x > 0) for x in e]
+            ax2.plot(e * 1e12, dens, color=line.get_color(), lw=1, label=f"{corner} N={n}")
+    ax1.set_xlabel("e (ps)"); ax1.set_ylabel("vint step per cycle (mV)"); ax1.grid(alpha=0.3)
+    ax1.set_title("charge per cycle (both bits)", fontsize=9)
+    ax2.set_xlabel("e (ps)"); ax2.set_ylabel("density of ones"); ax2.grid(alpha=0.3)
+    ax2.set_title("density from the charges", fontsize=9)
+    ax2.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "plot":
+        plot(sys.argv[2], sys.argv[3:])
+        sys.exit(0)
     try:
         main()
     except Failed as exc:

@@ -1,6 +1,68 @@
-# TDC run record (first cut, tt: 0.7 V, 25 C, cscale = rscale = 1)
+# TDC run record
 
-## Bench `tdc` (bench/tdc.py): not completed
+Schematic throughout (transistors; nothing analog is drawn on ASAP7). Corners: tt 0.70 V 25 C,
+ss 0.665 V 105 C (rscale = cscale = 1.15), ff 0.735 V 0 C (0.85). "Hand run" means the bench's own
+functions (bench/tdc.py) driven from a work-folder script with the corner's header and the leaf
+files, one ngspice process at a time, on a machine shared with seven more sessions.
+
+## Second round: the common-mode level (review L6), tau at the corners, the real divider
+
+### Bench `tdc` through sign-off
+
+    signoff sim signoff/inudriftlock.toml tdc --corner CORNER --out build/tdc-CORNER
+
+RESULTS_TABLE
+
+### Hand runs, 2026-12-20
+
+Operating point (the bench's `op` deck: idl_bias from 10 uA through the loop decks' PMOS mirror,
+the PFD on ref and div, div from a source; nothing forced), after the L6 fix:
+
+| corner | VDD/2 | vcm | vint | DN sink drain | its Vdsat | vbp | vbn |
+|---|---|---|---|---|---|---|---|
+| tt | 0.3500 | 0.3456 | 0.3446 | 0.2699 | 0.1148 | 0.3739 | 0.3374 |
+| ss | 0.3325 | 0.3222 | 0.3216 | 0.2235 | 0.1388 | 0.3502 | 0.3460 |
+| ff | 0.3675 | 0.3660 | 0.3650 | 0.3076 | 0.1024 | 0.4125 | 0.3235 |
+
+Before the 10 Mohm from vint to vcm, the same deck put vint at 0.0613 V (tt), 0.2056 V (ss),
+0.0464 V (ff): leakage alone (note on vint's start). Before the L6 fix the review measured vcm at
+0.142 V on the loop's settling deck at tt (the first cut's 4 + 4 fins and 2 x 100 kohm).
+
+tau in the TDC (the bench's deck with div from a source, three or four cycles at e = 0, c2a - c1a
+less e at the gate's inputs) and in the fit's deck (mux, delay, mux less one mux), ps:
+
+| delay | TDC tt / ss / ff | fit's deck tt / ss / ff |
+|---|---|---|
+| first cut: lvt, 8 + 8 fins of load | 42.4 / 56.8 / not run | 38.30 / 49.69 / 31.78 |
+| slvt, 7 + 7 fins of load | 36.4 / 48.4 / 29.7 | 32.65 / 42.07 / 27.44 |
+| slvt, 30 kohm into 1 + 1 fins | 38.4 / 50.0 / 31.5 | 34.72 / 43.78 / 29.22 |
+| slvt, 27 kohm (committed) | the bench, above | 33.51 at tt (the bench's estimate) |
+
+More variants in the note on tau at the corners.
+
+fit() at tt, div from a source (an earlier form: eight points twice, the comparator's outputs set
+by `.ic`), against the integration options:
+
+| options | tau | gain | zero | PFD zero | CPU |
+|---|---|---|---|---|---|
+| gear maxord 2, chgtol 1e-17, 10 ps | 37.89 ps | 0.012456 /ps | +0.92 ps | +0.45 ps | 175 s |
+| gear maxord 2, chgtol 1e-16, 10 ps | 37.99 ps | 0.012617 /ps | +0.72 ps | +0.47 ps | 121 s |
+| trap, chgtol 1e-16, 10 ps | stopped at 4.26 ns ("timestep too small" at the first ref edge) | | | | |
+
+Cost of the deck with the divider (N = 16, 4 ns, tt, the calibration deck, kit inverters then in
+its clock chain): gear, chgtol 1e-17: 2,363 time points, 10,274 iterations, 52 s of transient
+after 22 s of operating point; chgtol 1e-16: 1,222 points, 30 s; chgtol 1e-15: stopped at 23 ps;
+trap, chgtol 1e-17: 1,609 points, 33 s.
+
+Failures on the way (each in a note): the first tt launch of this round (kit inverters in the
+divider's clock chain, gear, chgtol 1e-17) was stopped by hand after its calibration run took
+about 150 s for 12 ns; the second stopped in its calibration run ("Transient op failed": singular
+matrix at the comparator) with the comparator's outputs set by `.ic` next to the divider; trap at
+10 and 20 ps stopped near the start at the first kit inverter's input (the convergence note).
+
+## First cut (tt: 0.7 V, 25 C, cscale = rscale = 1), as recorded then
+
+### Bench `tdc` (bench/tdc.py): not completed
 
     signoff sim signoff/inudriftlock.toml tdc --corner tt --out /tmp/work_tdc/signoff -j 1
 
@@ -18,7 +80,7 @@ ngspice processes, on a machine loaded with the CI run's nine benches, had finis
 55 minutes (the first two N = 16 decks were still running) and was stopped. No figure with the
 real divider exists yet: open as `tdc-real-divider` in signoff/pending.
 
-## Hand sweep with a pulse-fed div (tt)
+### Hand sweep with a pulse-fed div (tt)
 
 The same TDC (analog/idl_tdc.sp with its leaves) with div from a 250 MHz pulse through 1 kohm into
 a kit INVx2 (high 300 ps), ref the same way; bias diodes of 2 fins at 10 uA each (resistor-fed,
@@ -52,7 +114,7 @@ Fit over |e| <= 30 ps (50% duty): **gain 0.01095 per ps, zero +1.53 ps.**
 
 Not shown by this sweep: the real divider's div (N = 16, 24), +1500 ps, duty at e != 0.
 
-## Leaf measurements (hand decks, tt)
+### Leaf measurements (hand decks, tt)
 
 - idl_mux2: rising-edge skew a path to b path 0.013 ps (falling 0.016 ps); about 10.6 ps a mux.
 - tau: muxA + idl_tdc_delay as loaded in the TDC, 41.3 ps at the gate's inputs (c2a - c1a
