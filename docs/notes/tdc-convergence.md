@@ -40,3 +40,8 @@ outputs instead left the deck with the divider without an operating point). (5) 
 step, the clock chain into the divider of plain transistor inverters (the buffer's last two
 stages) instead of kit cells, and fewer, one-cycle points (the charge-balance method in the
 bench's header).
+
+**Still open.** (7) fit() (div from a source through kit inverters) at ff stopped at 16.2 ns with
+"timestep too small, trouble with node refr" (gear, chgtol 1e-16, 10 ps), after running at tt
+and ss; the bench with the real divider at ff was run separately (docs/runs/tdc.md). Not yet
+traced; the first thing to try is chgtol 1e-17 in that deck only.

@@ -11,7 +11,67 @@ files, one ngspice process at a time, on a machine shared with seven more sessio
 
     signoff sim signoff/inudriftlock.toml tdc --corner CORNER --out build/tdc-CORNER
 
-RESULTS_TABLE
+Runs of 2026-12-20/21 at the commit that carries this record's first version (bench/tdc.py as
+committed; each corner's folder build/tdc-CORNER, not committed). Figures as the bench printed
+them (its header defines each); ps, V, mV, /ps. Schematic.
+
+<!-- rows -->
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain16_per_ps | 0.01232 | 0.00987 | not run |
+| gain24_per_ps | 0.01226 | 0.00983 | not run |
+| gain_per_ps | 0.01226 | 0.00987 | not run |
+| gain_err_pct | -6 | -1 | not run |
+| tdc_zero16_ps | 0.12 | 1.06 | not run |
+| pfd_zero16_ps | 0.34 | 0.5 | not run |
+| zero16_ps | -0.22 | 0.56 | not run |
+| tdc_zero24_ps | 0.04 | 0.9 | not run |
+| pfd_zero24_ps | 0.39 | 0.45 | not run |
+| zero24_ps | -0.35 | 0.45 | not run |
+| zero_ps | -0.35 | 0.56 | not run |
+| tau16_ps | 38.17 | 50.11 | not run |
+| tau24_ps | 38.31 | 50.43 | not run |
+| tau_ps | 38.24 | 50.27 | not run |
+| sat_ok | 1 | 1 | not run |
+| vcm_op_v | 0.3456 | 0.3222 | not run |
+| vint_op_v | 0.3446 | 0.3216 | not run |
+| xn_op_v | 0.2699 | 0.2235 | not run |
+| dn_sat_margin_v | 0.1552 | 0.0848 | not run |
+| vcm_v | 0.3485 | 0.3282 | not run |
+| vint_v | 0.3383 | 0.3195 | not run |
+| vint_dev_mv | 33.9 | 32.2 | not run |
+| xn_v | 0.2716 | 0.2267 | not run |
+| xn_dip_v | 0.0289 | 0.0164 | not run |
+| cpu_seconds | 1124 | 1072 | not run |
+<!-- /rows -->
+
+Reading them:
+- Gain: the bench's gain against 1/(2 tau) with tau as measured in the same cycles (row
+  gain_err_pct, the N farther off): within the 25% of design review R1 at every corner run.
+- Zero: zeroN_ps is the TDC's zero less the PFD's zero (both e at the pins, from the same cycles);
+  within 2 ps at every corner run.
+- Saturation: sat_ok = 1: at +2 tau (of the bench's estimate; about 1.7 to 1.8 of the TDC's own
+  tau) every cycle moved vint up whatever its bit, and the bit ended 1; the mirror at -2 tau.
+- vcm and vint: the operating point within 10 mV of VDD/2; vint at vcm within 1 mV there and
+  within 34 mV (vint_dev_mv) through the sweep inside +-0.6 tau. The DN sink's drain between
+  pulses (xn_v) stays 75 to 100 mV under vcm, in saturation (dn_sat_margin_v at the operating
+  point); xn_dip_v is its dip at each DN pulse's start, by design (idl_tdc_cp's switch order).
+- tau within 40 ps +-25% (30 to 50 ps): 38.24 ps at tt; 50.27 ps at ss, 0.5% over the top:
+  not met (the note on tau at the corners, with the next step).
+- CPU: over the task's 15-minute aim at every corner run (the divider at 4 and 6 GHz holds the
+  step near 2 ps; the convergence note, item 6).
+- Counted densities (one cycle a point) are in each run's log beside the charge-balance density;
+  they are a check of sign only.
+
+fit(), the cheap form for the loop and model benches (div from a source, six points twice), by
+hand with the committed cells (hand headers with the corner's parameters):
+
+| corner | tau | gain | gain x 2 tau | zero (TDC) | zero (PFD) | CPU |
+|---|---|---|---|---|---|---|
+| tt (an earlier form: eight points twice, the comparator's outputs set by `.ic`) | 37.99 ps | 0.012617 /ps | 0.959 | +0.72 ps | +0.47 ps | 121 s |
+| ss | 50.22 ps | 0.010001 /ps | 1.004 | +1.67 ps | +0.65 ps | 98 s |
+| ff | stopped at 16.2 ns: "timestep too small" at the first kit inverter's input (the convergence note, item 7) | | | | | |
+
 
 ### Hand runs, 2026-12-20
 
