@@ -1,0 +1,38 @@
+# TDC: tau over the corners
+
+**Seen.** tau as the TDC itself sees it (c2a - c1a at the gate's inputs less e at the pins, both
+select states; hand runs of the bench's deck with div from a source, 2026-12-20) with the first
+cut's delay (two lvt inverters, the first into 8 + 8 fins of gate): 42.4 ps at tt, 56.8 ps at ss
+(0.665 V, 105 C): +42% over the plan's 40 ps, outside its +-25%. The loop bench's fit (mux, delay,
+mux less one mux, outside the TDC) read 38.3 ps at tt and 49.7 ps at ss: the TDC adds 4 to 7 ps
+to it (its own loads and paths), and more at ss.
+
+**Cause.** A delay of transistors alone moves with the kit's speed: ss over ff was 1.56 for the
+first cut's chain in the fit's deck, against 50 / 30 = 1.67 for the whole +-25% window, and 1.6
+in the TDC; centring alone leaves about 1% at each end.
+
+**Tried** (the fit's deck, tt / ss / ff in ps, ss over ff):
+- lvt chain, 8 + 8 fins of load (first cut): 38.30 / 49.69 / 31.78, 1.56
+- rvt first stage: 41.54 / 54.68 / 33.97, 1.61; sram first stage: 1.71; rvt both: 1.67 (worse:
+  at 0.7 V the kit's higher thresholds spread more with process than the hot corner gains)
+- slvt chain, 10 fins of load: 36.77 / 47.02 / 31.08, 1.51; 7 fins: 32.65 / 42.07 / 27.44, 1.53;
+  in the TDC 36.4 / 48.4 / 29.7 ps (1.63: ff under 30 ps)
+- slvt inverter, 30 kohm into a 1 + 1 fin gate load, slvt inverter: 34.72 / 43.78 / 29.22, 1.50;
+  in the TDC 38.4 / 50.0 / 31.5 ps
+
+**Fix, first step (committed).** The RC form: the resistor moves only with rscale (1.15 at ss,
+0.85 at ff) and the gate load little, so its share of tau spreads less than a transistor's; the
+inverters are slvt. 27 kohm. The bench `tdc` (docs/runs/tdc.md) then measured tau 38.24 ps at tt
+and 50.27 ps at ss: ss is still 0.5% over the window's top (50 ps). Not met.
+
+**Cause of what is left.** The resistor's share is only about 12 ps of the 38 at tt (0.4 ps a
+kohm in the fit's deck: 34.72 ps at 30 kohm, 33.51 ps at 27 kohm); the muxes' share and the
+slvt stages still spread as the kit does, and in the TDC ss over ff stays near 1.59 against the
+window's 1.67, so centring leaves about 2% at each end.
+
+**Next (not run).** 24 kohm: by the 0.4 ps a kohm above (0.46 at ss, 0.34 at ff) tau moves to
+about 37.0 ps at tt, 48.9 ps at ss and 30.9 ps at ff (an estimate from the runs above, ff's
+27 kohm figure taken as 31.7 ps from the ratio of the 30 kohm runs); the three corners must be
+rerun on the bench. For real margin the delay needs a share that does not follow the kit's speed
+at all (a current-starved stage from the bias block's iref-derived current, which needs vbn into
+idl_tdc_delay: a port change of the leaf, and of the loop's tau fit that instantiates it).
