@@ -1,6 +1,14 @@
-* idl_bias: plain current mirror from iref. iref (10 uA, sourced from VDD by the bench) enters an NMOS
-* diode; an NMOS mirror feeds a PMOS diode; the PMOS diode's gate, filtered, is vbp, and the same gate
-* sets the base ring current I0 into vr. vbn is the NMOS diode's gate, filtered.
+* idl_bias: current mirror from iref with two PMOS diodes, one for the base ring current I0 and one
+* for every other consumer (port vbp: the DAC, the pump's sources and kp gates, the TDC's pump).
+* iref (10 uA, sourced from VDD by the bench) enters an NMOS diode; two NMOS mirror legs feed the
+* two PMOS diodes. vbn is the NMOS diode's gate, filtered.
+* Why two diodes (InuDriftLock: design review of the first loop, L2): I0's source (630 fins near
+* threshold, 20 to 40 mS) sat on vbp behind 100 kohm, so the DC gate leakage of every consumer
+* flowed through that resistor. The pump's kp transmission gates leak VDD into vbp while a segment
+* is off (1.27 mV on vbp, 28 uA of I0, 117 DAC codes at tt 105 C, kp = 00; docs/runs/bias-vbp.md).
+* Now I0's gate vb0 carries only I0's own gate current (the same in every deck), and vbp is a
+* diode node with its filter capacitor straight across it: a filter that carries no DC, so the
+* consumers' leakage meets the diode's 1/gm (about 0.8 kohm) instead of 100 kohm.
 * Unit currents at tt, 25 C, VDD 0.7 V (1 fin, l=20n, lvt; operating point with iref = 10 uA):
 *   vbp (0.374 V): 3.1 uA per fin with |Vds| = 0.35 V, 2.6 uA with |Vds| = 0.15 V (PMOS source on VDD)
 *   vbn (0.337 V): 5.0 uA per fin with Vds = 0.35 V, 4.5 uA with Vds = 0.15 V (NMOS source on VSS)
@@ -9,20 +17,34 @@
 * NMOS diode, 2 fins: 5 uA per fin, a moderate-inversion point (Vgs about 0.33 V) that the pump and
 * the TDC's charge pump size from through vbn.
 Nnd iref iref VSS VSS nmos_lvt nfin=2 l=20n $ 10 uA / 2 fins = 5 uA per fin
-* NMOS mirror, 6 fins: 3 x iref = 30 uA into the PMOS diode.
-Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode
+*
+* ---- I0's own branch: mirror leg, diode, filter, source
+Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode, into I0's diode only
 * PMOS diode, 10 fins: 3 uA per fin, Vsg about 0.33 V, low so that the I0 source's vdssat is only
-* 0.14 V: with VDD - vr >= 0.15 V (the slow corner's floor) it stays near saturation. The tune bench
-* at tt measured 0.078 V of margin (VDD - peak vr - vdssat); the slow corner is still to be run.
+* 0.14 V: with VDD - vr >= 0.15 V (the slow corner's floor) it stays near saturation.
 Npd pd pd VDD VDD pmos_lvt nfin=10 l=20n $ 30 uA / 10 fins = 3 uA per fin
 Cw_pd pd VSS {cwire*cscale}
-* Gate filters: 100 kohm and 1 pF (1.6 MHz) keep the diodes' noise and the pumps' gate kicks off
-* vbp and vbn; the capacitors sit on each device's source rail, so supply steps do not move Vgs.
-Rfp pd vbp {100k*rscale} $ vbp filter
-Cfp vbp VDD {1p*cscale} $ vbp filter, to the PMOS source rail
-Rfn iref vbn {100k*rscale} $ vbn filter
-Cfn vbn VSS {1p*cscale} $ vbn filter, to the NMOS source rail
+* Gate filter: 100 kohm and 1 pF (1.6 MHz) keep the diode's noise off I0's gate; the capacitor sits
+* on the source rail, so supply steps do not move Vsg. Only Np0's own gate current flows in Rf0.
+Rf0 pd vb0 {100k*rscale} $ I0's gate filter
+Cf0 vb0 VDD {1p*cscale} $ I0's gate filter, to the PMOS source rail
+Cw_vb0 vb0 VSS {cwire*cscale}
 * Base ring current I0: 630 fins x about 2.9 uA = 1.84 mA at vr = 0.44 V (l=20n as the diode, so
 * the ratio holds over corners); the DAC adds 0 to 0.2 mA on top: about 1.94 mA at mid code.
-Np0 vr vbp VDD VDD pmos_lvt nfin=630 l=20n $ I0 = 63 x 30 uA
+Np0 vr vb0 VDD VDD pmos_lvt nfin=630 l=20n $ I0 = 63 x 30 uA
+*
+* ---- the consumers' branch: vbp
+Nnmc vbp iref VSS VSS nmos_lvt nfin=12 l=20n $ 60 uA: twice I0's leg, halves vbp's 1/gm
+* PMOS diode, 20 fins at the same 3 uA a fin as Npd, so vbp sits at pd's voltage and every
+* consumer sized from 3 uA a fin keeps its current.
+Npc vbp vbp VDD VDD pmos_lvt nfin=20 l=20n $ 60 uA / 20 fins = 3 uA per fin, gm about 1.3 mS at tt
+* vbp is the diode node itself. No series resistor: 1 pF straight across the diode (pole near 200 MHz at tt) takes the pump's
+* gate kicks and the diode's noise above it, and carries no DC.
+Cfp vbp VDD {1p*cscale} $ across the diode, to the PMOS source rail
+*
+* ---- vbn: the NMOS diode's gate, filtered (100 kohm, 1 pF). Its consumers (the pump amplifier's
+* tail, the TDC pump's sink) leak into the NMOS diode node through it; the run record shows
+* what that moves.
+Rfn iref vbn {100k*rscale} $ vbn filter
+Cfn vbn VSS {1p*cscale} $ vbn filter, to the NMOS source rail
 .ends idl_bias
