@@ -22,7 +22,7 @@ Nnd iref iref VSS VSS nmos_lvt nfin=2 l=20n $ 10 uA / 2 fins = 5 uA per fin
 Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode, into I0's diode only
 * PMOS diode, 10 fins: 3 uA per fin, Vsg about 0.33 V, low so that the I0 source's vdssat is only
 * 0.14 V: with VDD - vr >= 0.15 V (the slow corner's floor) it stays near saturation.
-Npd pd pd VDD VDD pmos_lvt nfin=10 l=20n $ 30 uA / 10 fins = 3 uA per fin
+Npd pd pd VDD VDD pmos_lvt nfin=20 l=20n $ 30 uA / 20 fins = 1.5 uA per fin
 Cw_pd pd VSS {cwire*cscale}
 * Gate filter: 100 kohm and 1 pF (1.6 MHz) keep the diode's noise off I0's gate; the capacitor sits
 * on the source rail, so supply steps do not move Vsg. Only Np0's own gate current flows in Rf0.
@@ -31,7 +31,7 @@ Cf0 vb0 VDD {1p*cscale} $ I0's gate filter, to the PMOS source rail
 Cw_vb0 vb0 VSS {cwire*cscale}
 * Base ring current I0: 630 fins x about 2.9 uA = 1.84 mA at vr = 0.44 V (l=20n as the diode, so
 * the ratio holds over corners); the DAC adds 0 to 0.2 mA on top: about 1.94 mA at mid code.
-Np0 vr vb0 VDD VDD pmos_lvt nfin=630 l=20n $ I0 = 63 x 30 uA
+Np0 vr vb0 VDD VDD pmos_lvt nfin=1200 l=20n $ I0 = 60 x 30 uA at 1.5 uA a fin (about 1.75 mA at vr 0.45 V)
 *
 * ---- the consumers' branch: vbp
 Nnmc vbp iref VSS VSS nmos_lvt nfin=12 l=20n $ 60 uA: twice I0's leg, halves vbp's 1/gm

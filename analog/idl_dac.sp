@@ -9,7 +9,7 @@
 Npr nr vbp VDD VDD pmos_lvt nfin=1 l=20n $ about 3 uA from vbp, the DAC's reference
 Nnd nr nr VSS VSS nmos_lvt nfin=1 l=20n $ NMOS diode for the reference
 Nnm vbd nr VSS VSS nmos_lvt nfin=1 l=20n $ 1:1 mirror, pulls the reference out of the PMOS diode
-Npd vbd vbd VDD VDD pmos_lvt nfin=16 l=40n $ 3 uA / 16 fins: about 0.2 uA per unit fin
+Npd vbd vbd VDD VDD pmos_lvt nfin=13 l=40n $ 3 uA / 13 fins: about 0.23 uA per unit fin (span for the band overlap)
 Cbd vbd VDD {200f*cscale} $ holds vbd against coupling from the steering switches
 Cw_nr nr VSS {cwire*cscale}
 * Per bit: unit source (2^i fins, l=40n), two steering switches and the inverter that makes d_i's

@@ -24,57 +24,57 @@ Nmn3 o3 o2 VSS VSS nmos_lvt nfin=420 l=40n $ stage 3 pull-down, see above
 * Switches: NMOS at the capacitor's bottom plate, gate at full VDD from the band code; 12 fins (lvt,
 * l=20n, about 700 ohm) per 9 fF unit keep R*C near 6 ps, so an on capacitor loads the node fully,
 * while the off switch adds only its small drain capacitance in series with the capacitor.
-Cf1 o1 VSS {115f*cscale} $ fixed node load, sets band 0
-Cb10 o1 x10 {9f*cscale} $ band bit 0: 1 x 9 fF
-Ns10 x10 b0 VSS VSS nmos_lvt nfin=12 l=20n $ 1 x 12 fins, R*C about 6 ps
+Cf1 o1 VSS {100f*cscale} $ fixed node load, sets band 0
+Cb10 o1 x10 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
+Ns10 x10 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
 Cw_x10 x10 VSS {cwire*cscale}
-Cb11 o1 x11 {18f*cscale} $ band bit 1: 2 x 9 fF
-Ns11 x11 b1 VSS VSS nmos_lvt nfin=24 l=20n $ 2 x 12 fins, R*C about 6 ps
+Cb11 o1 x11 {23f*cscale} $ band bit 1: 2 x 11.5 fF
+Ns11 x11 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
 Cw_x11 x11 VSS {cwire*cscale}
-Cb12 o1 x12 {36f*cscale} $ band bit 2: 4 x 9 fF
-Ns12 x12 b2 VSS VSS nmos_lvt nfin=48 l=20n $ 4 x 12 fins, R*C about 6 ps
+Cb12 o1 x12 {46f*cscale} $ band bit 2: 4 x 11.5 fF
+Ns12 x12 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
 Cw_x12 x12 VSS {cwire*cscale}
-Cb13 o1 x13 {72f*cscale} $ band bit 3: 8 x 9 fF
-Ns13 x13 b3 VSS VSS nmos_lvt nfin=96 l=20n $ 8 x 12 fins, R*C about 6 ps
+Cb13 o1 x13 {92f*cscale} $ band bit 3: 8 x 11.5 fF
+Ns13 x13 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
 Cw_x13 x13 VSS {cwire*cscale}
-Cb14 o1 x14 {144f*cscale} $ band bit 4: 16 x 9 fF
-Ns14 x14 b4 VSS VSS nmos_lvt nfin=192 l=20n $ 16 x 12 fins, R*C about 6 ps
+Cb14 o1 x14 {184f*cscale} $ band bit 4: 16 x 11.5 fF
+Ns14 x14 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
 Cw_x14 x14 VSS {cwire*cscale}
-Cf2 o2 VSS {115f*cscale} $ fixed node load, sets band 0
-Cb20 o2 x20 {9f*cscale} $ band bit 0: 1 x 9 fF
-Ns20 x20 b0 VSS VSS nmos_lvt nfin=12 l=20n $ 1 x 12 fins, R*C about 6 ps
+Cf2 o2 VSS {100f*cscale} $ fixed node load, sets band 0
+Cb20 o2 x20 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
+Ns20 x20 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
 Cw_x20 x20 VSS {cwire*cscale}
-Cb21 o2 x21 {18f*cscale} $ band bit 1: 2 x 9 fF
-Ns21 x21 b1 VSS VSS nmos_lvt nfin=24 l=20n $ 2 x 12 fins, R*C about 6 ps
+Cb21 o2 x21 {23f*cscale} $ band bit 1: 2 x 11.5 fF
+Ns21 x21 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
 Cw_x21 x21 VSS {cwire*cscale}
-Cb22 o2 x22 {36f*cscale} $ band bit 2: 4 x 9 fF
-Ns22 x22 b2 VSS VSS nmos_lvt nfin=48 l=20n $ 4 x 12 fins, R*C about 6 ps
+Cb22 o2 x22 {46f*cscale} $ band bit 2: 4 x 11.5 fF
+Ns22 x22 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
 Cw_x22 x22 VSS {cwire*cscale}
-Cb23 o2 x23 {72f*cscale} $ band bit 3: 8 x 9 fF
-Ns23 x23 b3 VSS VSS nmos_lvt nfin=96 l=20n $ 8 x 12 fins, R*C about 6 ps
+Cb23 o2 x23 {92f*cscale} $ band bit 3: 8 x 11.5 fF
+Ns23 x23 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
 Cw_x23 x23 VSS {cwire*cscale}
-Cb24 o2 x24 {144f*cscale} $ band bit 4: 16 x 9 fF
-Ns24 x24 b4 VSS VSS nmos_lvt nfin=192 l=20n $ 16 x 12 fins, R*C about 6 ps
+Cb24 o2 x24 {184f*cscale} $ band bit 4: 16 x 11.5 fF
+Ns24 x24 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
 Cw_x24 x24 VSS {cwire*cscale}
-Cf3 o3 VSS {115f*cscale} $ fixed node load, sets band 0
-Cb30 o3 x30 {9f*cscale} $ band bit 0: 1 x 9 fF
-Ns30 x30 b0 VSS VSS nmos_lvt nfin=12 l=20n $ 1 x 12 fins, R*C about 6 ps
+Cf3 o3 VSS {100f*cscale} $ fixed node load, sets band 0
+Cb30 o3 x30 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
+Ns30 x30 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
 Cw_x30 x30 VSS {cwire*cscale}
-Cb31 o3 x31 {18f*cscale} $ band bit 1: 2 x 9 fF
-Ns31 x31 b1 VSS VSS nmos_lvt nfin=24 l=20n $ 2 x 12 fins, R*C about 6 ps
+Cb31 o3 x31 {23f*cscale} $ band bit 1: 2 x 11.5 fF
+Ns31 x31 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
 Cw_x31 x31 VSS {cwire*cscale}
-Cb32 o3 x32 {36f*cscale} $ band bit 2: 4 x 9 fF
-Ns32 x32 b2 VSS VSS nmos_lvt nfin=48 l=20n $ 4 x 12 fins, R*C about 6 ps
+Cb32 o3 x32 {46f*cscale} $ band bit 2: 4 x 11.5 fF
+Ns32 x32 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
 Cw_x32 x32 VSS {cwire*cscale}
-Cb33 o3 x33 {72f*cscale} $ band bit 3: 8 x 9 fF
-Ns33 x33 b3 VSS VSS nmos_lvt nfin=96 l=20n $ 8 x 12 fins, R*C about 6 ps
+Cb33 o3 x33 {92f*cscale} $ band bit 3: 8 x 11.5 fF
+Ns33 x33 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
 Cw_x33 x33 VSS {cwire*cscale}
-Cb34 o3 x34 {144f*cscale} $ band bit 4: 16 x 9 fF
-Ns34 x34 b4 VSS VSS nmos_lvt nfin=192 l=20n $ 16 x 12 fins, R*C about 6 ps
+Cb34 o3 x34 {184f*cscale} $ band bit 4: 16 x 11.5 fF
+Ns34 x34 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
 Cw_x34 x34 VSS {cwire*cscale}
 * vr: a little explicit capacitance against the ring's own current ripple. The ring's dynamic
 * resistance dvr/dI is about 58 ohm (tune bench, tt); with this 50 fF and an estimated 100 fF of
 * device capacitance on vr the time constant is near 10 ps (an estimate, not a simulated step), a
 * small part of a 130 to 340 ps cycle, so the ring answers the pump's current pulses at once.
-Cvr vr VSS {50f*cscale}
+Cvr vr VSS {200f*cscale}
 .ends idl_ring

@@ -1,36 +1,66 @@
 #!/usr/bin/env python3
 """Tuning bench `tune`: the ring (idl_ring) fed by the bias mirror (idl_bias) and the integral DAC
-(idl_dac), loaded by the output buffer (idl_buf) and, once it exists, the divider's first cell.
+(idl_dac), loaded by the output buffer (idl_buf) and the divider's first cell (idl_div23_tspc).
 
 Sweeps all 32 bands at DAC codes 0 and 1023 at the corner that sign-off sets and prints:
 fmin_ghz, fmax_ghz, overlap_pct, kc_bNN_mhz_per_ua (df/dI between the two codes, each band),
-vr_6g_v, vdd_minus_vr_6g_v (band and code nearest 6 GHz), source_margin_v (least Vds - Vdsat of the
-bias's I0 source and the DAC's unit sources over the sweep), clk_duty_pct (clk_out at the band
-nearest 5 GHz) and tune_seconds. The sweep's table goes to $SIGNOFF_DIR/tune.csv.
+vr_6g_v, vdd_minus_vr_6g_v (band and code nearest 6 GHz), vdd_minus_vr_min_v (least over the
+sweep, at the ripple's top), source_margin_v (least Vsd - vdssat of the bias's I0 source and the
+DAC's unit sources over the sweep, instant by instant), clk_duty_pct (clk_out at the point nearest
+5 GHz), vbp_shift_codes (how far the pump at each kp and the TDC move the ring current through
+the bias, in DAC codes; design review of the first loop, L2), f_settle_ppm (the largest change of
+f between the two halves of a point's count) and cpu_seconds. The sweep's table goes to
+$SIGNOFF_DIR/tune.csv.
+
+Cost (design review of the first loop, L7): the 64 points run as one continuous transient in
+four ngspice runs (eight bands each, code 0 up the bands, then code 1023 down them), the bits
+stepped by PWL sources through kit inverters, so there is one operating point per eight bands
+and the ring never restarts. Each point is a window of time sized from an estimate of f; f is
+counted from every full cycle of o1 after the window's settling part, and the point fails if
+fewer than MIN_CYCLES are left. The largest step is a fiftieth of the fastest cycle in the run.
 
 Other benches import it:
-    measure(header, netlist, work, band, code)      -> (f_hz, ring_current_a, vr_v)
-    nearest(header, netlist, work, f_target_hz)     -> (band, code, f_hz)
+    measure(header, netlist, work, band, code)          -> (f_hz, ring_current_a, vr_v)
+    measure_many(header, netlist, work, points)         -> [(f_hz, ring_current_a, vr_v), ...]
+    nearest(header, netlist, work, f_target_hz)         -> (band, code, f_hz)
 """
 import csv
 import os
 import re
+import resource
+import struct
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 NBANDS = 32
 CODES = (0, 1023)
-SETTLE_CYCLES = 12   # ring cycles left to settle (vr, the buffer's self-bias) before measuring
-COUNT_CYCLES = 16    # ring cycles measured
-STEPS_PER_CYCLE = 50 # max time step: a ring cycle at the band's fastest expected frequency / 50
-MAX_STEP = 2e-12     # largest time step
-JOBS = 1             # ngspice runs at a time, one thread each: sign-off runs the six temperature points and three loop runs side by side
+SETTLE_CYCLES = 2    # cycles (at the estimate) after a step of the band bits before counting
+COUNT_CYCLES = 5     # cycles (at the estimate) counted in each window
+WARMUP_CYCLES = 12   # extra cycles at the start of a run (the ring's start, the buffer's self-bias)
+MIN_CYCLES = 4       # a point with fewer full cycles in its count fails
+STEPS_PER_CYCLE = 40 # largest step: the run's fastest cycle (estimate x 1.3) / 40, and at most
+MAX_STEP = 2.5e-12   # ASAP7 runs stopped ("timestep too small") at 6.2 ps here, and at 3.3 ps
+                     # in the first bench (ff, band 20), with or without chgtol at node scale
+VR_GUESS = 0.44      # vr held in the first run's operating point (it measures vr at each code)
+EDGE = 20e-12        # rise and fall of the bit sources' PWL steps
+R_BIT = "2k"         # the bits' source impedance: a kit INVx1's output (static bits, so a resistor
+                     # serves; 15 kit inverters cost a fifth of the run's device evaluations)
+BANDS_PER_RUN = 8    # eight runs of 8 points each for the whole sweep, plus the short first run
+JOBS = 1             # ngspice runs at a time, one thread each: sign-off runs the two
+                     # temperatures of a corner side by side
+# Estimate of f (Hz) at the typical corner, from the ring's design (fixed node load plus a band
+# unit a step): it only sizes windows and steps; every figure is counted from the run.
+F_EST_B0 = 7.3e9     # band 0 at code 0
+BAND_UNIT = 0.056    # a band's capacitance over the band-0 node load
+CODE_GAIN = 0.085    # code 1023 over code 0
+F_LOW = 0.75         # slowest corner over the estimate (windows); the fastest: 1.3 (steps)
+OPTIONS = "rshunt=1e10"
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
        "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_NRATIO", "SIGNOFF_DIR", "SIGNOFF_HEADER",
        "SIGNOFF_NETLIST")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _has(netlist, cell):
@@ -48,25 +78,104 @@ def _vdd_of(header):
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def _f_range(band):
-    """Expected frequency bounds of a band over every corner and code, from the ring's design
-    (node about 240 fF + 9 fF x band, 7.5 GHz at band 0 at tt): the stop time is a count of
-    cycles at the low bound, the max step a share of a cycle at the high bound."""
-    f_tt = 7.5e9 * 240.0 / (240.0 + 9.0 * band)
-    return 0.6 * f_tt, 1.4 * f_tt
+def f_est(band, code):
+    """Estimate of f at the typical corner (sizes windows and steps only)."""
+    return F_EST_B0 / (1.0 + BAND_UNIT * band) * (1.0 + CODE_GAIN * code / 1023.0)
 
 
-def _deck(header, netlist, band, code, vdd, tstop, tmax, loads, settle):
-    """One ngspice deck: bias + DAC + ring + buffer at one band and one code."""
-    bits = []
-    # Band and DAC bits come from kit inverters (full-swing CMOS levels, real edges and
-    # impedance); each inverter's input is the complement of the bit.
+def _read_raw(path):
+    """ngspice binary raw file (one real plot) -> {name: list of floats}."""
+    with open(path, "rb") as fh:
+        data = fh.read()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode("ascii", "replace").splitlines()
+    nvar = npts = None
+    names = []
+    in_vars = False
+    for line in head:
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise RuntimeError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            names.append(line.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        raise RuntimeError(f"{path}: unreadable header")
+    body = data[k + len(b"Binary:\n"):]
+    if len(body) < 8 * nvar * npts:
+        raise RuntimeError(f"{path}: {npts} points announced, fewer written")
+    vals = struct.unpack(f"<{nvar * npts}d", body[:8 * nvar * npts])
+    return {n: vals[i::nvar] for i, n in enumerate(names)}
+
+
+def _crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation between time points)."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return out
+
+
+def _window_avg(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoids; t0, t1 inside the run)."""
+    acc = 0.0
+    for i in range(1, len(t)):
+        a, b = max(t[i - 1], t0), min(t[i], t1)
+        if b <= a:
+            continue
+        f = lambda x: v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+        acc += 0.5 * (f(a) + f(b)) * (b - a)
+    return acc / (t1 - t0)
+
+
+def _schedule(points, settle, count, warmup):
+    """Start, count start and end time of each point's window, from the estimate of f at the
+    slowest corner (F_LOW), so that even there settle + count cycles fit."""
+    t = 0.0
+    out = []
+    for k, (band, code) in enumerate(points):
+        per = 1.0 / (F_LOW * f_est(band, code))
+        t_set = t + (settle + (warmup if k == 0 else 0)) * per
+        t_end = t_set + (count + 1) * per
+        out.append((t, t_set, t_end))
+        t = t_end
+    return out
+
+
+def _tstop(sched):
+    """The run's stop time, as written in the deck."""
+    return float(f"{sched[-1][2]:.6g}")
+
+
+def _pwl(name, node, bit_of, points, sched, vdd):
+    """PWL source for one bit (behind R_BIT), stepping at each window's start with EDGE-long
+    ramps."""
+    lvl = [vdd if bit_of(p) else 0.0 for p in points]
+    pts = [(0.0, lvl[0])]
+    for k in range(1, len(points)):
+        if lvl[k] != lvl[k - 1]:
+            t0 = sched[k][0]
+            pts += [(t0, lvl[k - 1]), (t0 + EDGE, lvl[k])]
+    body = " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
+    return f"{name} {node} 0 PWL({body})"
+
+
+def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic):
+    """One ngspice run through a list of points: bias + DAC + ring + buffer (+ the divider's
+    first cell); the band and code bits step at each window's start."""
+    src = []
     for i in range(5):
-        v = 0.0 if (band >> i) & 1 else vdd
-        bits.append(f"Vbi{i} bi{i} 0 {v}\nXbi{i} 0 VDD bi{i} b{i} INVx1_ASAP7_75t_R")
+        src.append(_pwl(f"Vbi{i}", f"bi{i}", lambda p, i=i: (p[0] >> i) & 1, points, sched, vdd))
+        src.append(f"Rbi{i} bi{i} b{i} {R_BIT}")
     for i in range(10):
-        v = 0.0 if (code >> i) & 1 else vdd
-        bits.append(f"Vdi{i} di{i} 0 {v}\nXdi{i} 0 VDD di{i} d{i} INVx1_ASAP7_75t_R")
+        src.append(_pwl(f"Vdi{i}", f"di{i}", lambda p, i=i: (p[1] >> i) & 1, points, sched, vdd))
+        src.append(f"Rdi{i} di{i} d{i} {R_BIT}")
     if loads["buf"]:
         out = ("Xbuf VDD 0 o3 clk_out odiv idl_buf\n"
                "Xck 0 VDD clk_out ck_root BUFx12f_ASAP7_75t_R\n"
@@ -77,18 +186,13 @@ def _deck(header, netlist, band, code, vdd, tstop, tmax, loads, settle):
                     "Cdv_o dv_o 0 {1f*cscale}\nCdv_mod dv_mod 0 {1f*cscale}\n")
         else:
             out += "Codiv odiv 0 {1f*cscale}\n"
+        ck = " v(clk_out)"
     else:
         out = "Co3 o3 0 {1f*cscale}\n"
-    meas_duty = ""
-    if loads["buf"]:
-        half = vdd / 2
-        k = settle
-        meas_duty = (f"meas tran ck_r1 when v(clk_out)={half:.4f} rise={k}\n"
-                     f"meas tran ck_r2 when v(clk_out)={half:.4f} rise={k + 1}\n"
-                     f"meas tran ck_f1 when v(clk_out)={half:.4f} fall={k}\n"
-                     f"meas tran ck_f2 when v(clk_out)={half:.4f} fall={k + 1}\n")
+        ck = ""
+    tstop = _tstop(sched)
     nl = "\n"
-    return f"""* tune: band {band}, code {code}
+    return f"""* tune: {len(points)} points of band and code in one continuous run
 .include {header}
 .include {netlist}
 Vdd VDD 0 {vdd}
@@ -101,30 +205,157 @@ Xdac VDD 0 vbp vr_s d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 * ammeter: the ring current, bias I0 plus DAC
 Vir vr_s vr 0
 Xring vr 0 b0 b1 b2 b3 b4 o1 o2 o3 idl_ring
-{nl.join(bits)}
+Cw_vr vr 0 {{cwire*cscale}}
+Cw_vbp vbp 0 {{cwire*cscale}}
+Cw_vbn vbn 0 {{cwire*cscale}}
+* band and code bits: PWL steps at each window's start, through the logic's output impedance
+{nl.join(src)}
 {out}
-* start the ring from a defined state: o1 held low in the operating point, then released
-.ic v(o1)=0
-* 100 pS from every node to ground (70 pA at most): lets the operating point converge through the
-* buffer's self-biased high-gain chain; far below any device's current here
-.options rshunt=1e10
+* start the ring from a defined state: o1 held low in the operating point, then released; vr
+* held at its running value in the operating point, so I0's gate filter starts settled
+.ic v(o1)=0 v(vr)={vr_ic:.4f}
+* rshunt: 100 pS from every node to ground (70 pA at most) lets the operating point converge
+* through the buffer's self-biased high-gain chain; far below any device's current here
+.options {OPTIONS}
+.save v(o1) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
 .control
 set num_threads=1
+set filetype=binary
 run
-meas tran ta when v(o1)={0.4 * vdd:.4f} rise={settle}
-meas tran tb when v(o1)={0.4 * vdd:.4f} rise={settle + COUNT_CYCLES}
-meas tran iring avg i(Vir) from=$&ta to=$&tb
-meas tran vravg avg v(vr) from=$&ta to=$&tb
-meas tran vrmax max v(vr) from=$&ta to=$&tb
-meas tran vsmin9 min v(xdac.s9) from=$&ta to=$&tb
-meas tran vsmin0 min v(xdac.s0) from=$&ta to=$&tb
+write {raw}
 let tlast = time[length(time) - 1]
 print tlast
-{meas_duty}print @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]
+echo run_end
 .endc
 .end
 """
+
+
+def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic):
+    """One continuous run through points; returns one dict a point. Raises RuntimeError when the
+    run failed, stopped before its end, or a point has fewer than MIN_CYCLES full cycles."""
+    sched = _schedule(points, settle, count, WARMUP_CYCLES)
+    f_hi = 1.3 * max(f_est(b, c) for b, c in points)
+    tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
+    deck = os.path.join(work, tag + ".sp")
+    log = os.path.join(work, tag + ".log")
+    raw = os.path.join(work, tag + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(deck, "w") as fh:
+        fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic))
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=work).returncode
+    with open(log) as fh:
+        text = fh.read()
+    tl = _parse(text, "tlast")
+    # the run must reach its stop time (ASAP7 runs can abort with exit code 0)
+    if (rc != 0 or tl is None or tl < _tstop(sched) * (1 - 1e-9)
+            or not re.search(r"^run_end\s*$", text, re.M) or not os.path.exists(raw)):
+        raise RuntimeError(f"run {tag} failed or did not reach its end; see {log}")
+    w = _read_raw(raw)
+    t = w["time"]
+    if None in (w.get("v(o1)"), w.get("v(vr)"), w.get("i(vir)")):
+        raise RuntimeError(f"run {tag}: a saved vector is missing in {raw}")
+    if abs(t[-1] - tl) > 1e-15:
+        raise RuntimeError(f"run {tag}: raw file ends at {t[-1]}, the run at {tl}")
+    vdsat = {n: w.get(f"@n.{n}[vdssat]", w.get(f"v(@n.{n}[vdssat])")) for n in ("xbias.np0", "xdac.nu9", "xdac.nu0")}
+    up = _crossings(t, w["v(o1)"], 0.4 * vdd)
+    out = []
+    for k, ((band, code), (t0, ts, te)) in enumerate(zip(points, sched)):
+        where = f"run {tag}, point {k} (band {band}, code {code})"
+        cyc = [x for x in up if ts <= x <= te]
+        n = len(cyc) - 1
+        if n < MIN_CYCLES:
+            raise RuntimeError(f"{where}: {n} full cycles in its count, fewer than {MIN_CYCLES}")
+        ta, tb = cyc[0], cyc[-1]
+        h = n // 2
+        res = {"band": band, "code": code, "f_hz": n / (tb - ta), "cycles": n,
+               "f_first_hz": h / (cyc[h] - ta), "f_second_hz": (n - h) / (tb - cyc[h])}
+        if None in vdsat.values():
+            raise RuntimeError(f"run {tag}: vdssat not saved in {raw}")
+        res["i_a"] = abs(_window_avg(t, w["i(vir)"], ta, tb))
+        res["vr_v"] = _window_avg(t, w["v(vr)"], ta, tb)
+        idx = [i for i in range(len(t)) if ta <= t[i] <= tb]
+        vr = w["v(vr)"]
+        res["vrmax_v"] = max(vr[i] for i in idx)
+        res["vb0_drift_v"] = w["v(xbias.vb0)"][idx[-1]] - w["v(xbias.vb0)"][idx[0]]
+        # Source margins, instant by instant: Vsd - vdssat of I0's source (drain on vr) and of
+        # the DAC's units whose bit steers into vr (drain on s_i, a switch's drop above vr).
+        res["margin_i0_v"] = min(vdd - vr[i] - abs(vdsat["xbias.np0"][i]) for i in idx)
+        m = 1.0
+        for bit, node, dev in ((9, "v(xdac.s9)", "xdac.nu9"), (0, "v(xdac.s0)", "xdac.nu0")):
+            if (code >> bit) & 1:
+                m = min(m, min(vdd - w[node][i] - abs(vdsat[dev][i]) for i in idx))
+        res["margin_dac_v"] = m
+        res["duty_pct"] = None
+        if "v(clk_out)" in w:
+            ck = w["v(clk_out)"]
+            r = [x for x in _crossings(t, ck, vdd / 2, True) if ta <= x <= tb]
+            f = [x for x in _crossings(t, ck, vdd / 2, False) if ta <= x <= tb]
+            highs = []
+            for a, b in zip(r, r[1:]):
+                fa = [x for x in f if a < x < b]
+                if len(fa) == 1:
+                    highs.append((fa[0] - a) / (b - a))
+            if len(highs) >= MIN_CYCLES - 1:
+                res["duty_pct"] = 100.0 * sum(highs) / len(highs)
+        out.append(res)
+    return out
+
+
+def _groups(points):
+    """Splits a list of points into runs of one code and at most BANDS_PER_RUN bands each: vr
+    depends on the current (the code), not on the band, so it stays put through a run."""
+    out = []
+    for c in sorted({c for _, c in points}):
+        bands = sorted({b for b, cc in points if cc == c})
+        for i in range(0, len(bands), BANDS_PER_RUN):
+            out.append([(b, c) for b in bands[i:i + BANDS_PER_RUN]])
+    return out
+
+
+def simulate_many(header, netlist, work, points, vdd=None, loads=None, tag="many",
+                  settle=SETTLE_CYCLES, count=COUNT_CYCLES, steps=STEPS_PER_CYCLE, jobs=1):
+    """Runs a list of (band, code) points, one run for each code and BANDS_PER_RUN bands;
+    returns one dict a point, in the order given.
+    Each run starts with vr held in its operating point at the value a short first run measured
+    at that code: I0's gate filter (100 kohm, 1 pF) takes about 100 ns to recover from a step of
+    vr, which couples into it through the 630-fin source's gate-drain capacitance, and a ring
+    held still in the operating point sits 0.13 V above its running vr (see the bias's note on
+    the tuning bench's start)."""
+    vdd = _vdd_of(header) if vdd is None else vdd
+    if loads is None:
+        loads = {"buf": _has(netlist, "idl_buf"), "div": _has(netlist, "idl_div23_tspc")}
+    os.makedirs(work, exist_ok=True)
+    uniq = list(dict.fromkeys(points))
+    codes = sorted({c for _, c in uniq})
+    mid = sorted({b for b, _ in uniq})[len({b for b, _ in uniq}) // 2]
+    first = _run_batch(header, netlist, work, [(mid, c) for c in codes], vdd, loads,
+                       f"{tag}_vr", settle + WARMUP_CYCLES, count, steps, VR_GUESS)
+    vr_of = {r["code"]: r["vr_v"] for r in first}
+    groups = _groups(uniq)
+    with ThreadPoolExecutor(jobs) as ex:
+        res = list(ex.map(lambda ig: _run_batch(header, netlist, work, ig[1], vdd, loads,
+                                                f"{tag}_{ig[0]}", settle, count, steps,
+                                                vr_of[ig[1][0][1]]),
+                          enumerate(groups)))
+    by = {(r["band"], r["code"]): r for rr in res for r in rr}
+    return [by[p] for p in points]
+
+
+def measure_many(header, netlist, work, points, tag="many"):
+    """[(f_hz, ring_current_a, vr_v)] for a list of (band, code)."""
+    return [(r["f_hz"], r["i_a"], r["vr_v"])
+            for r in simulate_many(header, netlist, work, points, tag=tag)]
+
+
+def measure(header, netlist, work, band, code):
+    """f (Hz), ring current (A) and vr (V) at one band and code."""
+    r = simulate_many(header, netlist, work, [(band, code)], tag=f"b{band:02d}_c{code:04d}")[0]
+    return r["f_hz"], r["i_a"], r["vr_v"]
 
 
 def _parse(text, name):
@@ -132,73 +363,6 @@ def _parse(text, name):
         return None
     m = re.search(r"^\s*" + re.escape(name) + r"\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
     return float(m.group(1)) if m else None
-
-
-def simulate(header, netlist, work, band, code, vdd=None, loads=None, steps=STEPS_PER_CYCLE,
-             settle=SETTLE_CYCLES, tag=None):
-    """Runs one point; returns a dict of f_hz, i_a, vr_v, margins, duty (None where absent).
-    Raises RuntimeError when the run failed or did not reach its end time."""
-    vdd = _vdd_of(header) if vdd is None else vdd
-    if loads is None:
-        loads = {"buf": _has(netlist, "idl_buf"), "div": _has(netlist, "idl_div23_tspc")}
-    os.makedirs(work, exist_ok=True)
-    f_lo, f_hi = _f_range(band)
-    # at most 2 ps: a larger step that lands on an edge stops ASAP7 runs (the loop bench's note on
-    # its time step; seen here at ff, band 20, 3.3 ps: "timestep too small" at the bias's node pd)
-    tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
-    tstop = float(f"{(settle + COUNT_CYCLES + 3) / f_lo:.6g}")  # as written in the deck
-    tag = tag or f"b{band:02d}_c{code:04d}"
-    deck = os.path.join(work, tag + ".sp")
-    log = os.path.join(work, tag + ".log")
-    with open(deck, "w") as fh:
-        fh.write(_deck(header, netlist, band, code, vdd, tstop, tmax, loads, settle))
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=work).returncode
-    with open(log) as fh:
-        text = fh.read()
-    ta, tb, tl = _parse(text, "ta"), _parse(text, "tb"), _parse(text, "tlast")
-    # the run must reach its stop time (ASAP7 runs can abort with exit code 0)
-    if (rc != 0 or ta is None or tb is None or tl is None or tb <= ta
-            or tl < tstop * (1 - 1e-6)):
-        raise RuntimeError(f"run {tag} failed or did not reach its end; see {log}")
-    res = {"band": band, "code": code, "f_hz": COUNT_CYCLES / (tb - ta),
-           "i_a": -_parse(text, "iring") if _parse(text, "iring") is not None else None,
-           "vr_v": _parse(text, "vravg")}
-    if res["i_a"] is None or res["vr_v"] is None:
-        raise RuntimeError(f"run {tag}: a measure failed; see {log}")
-    # The ammeter's current flows from vr_s into the ring: i(Vir) is positive into its + node,
-    # so the ring current is -i(Vir) in ngspice's sign; keep the magnitude.
-    res["i_a"] = abs(res["i_a"])
-    vdsat_i0 = _parse(text, "@n.xbias.np0[vdssat]")
-    vdsat_u9 = _parse(text, "@n.xdac.nu9[vdssat]")
-    vdsat_u0 = _parse(text, "@n.xdac.nu0[vdssat]")
-    vrmax = _parse(text, "vrmax")
-    vs9, vs0 = _parse(text, "vsmin9"), _parse(text, "vsmin0")
-    if None in (vdsat_i0, vdsat_u9, vdsat_u0, vrmax, vs9, vs0):
-        raise RuntimeError(f"run {tag}: a margin measure failed; see {log}")
-    # Source margins: Vsd - Vdsat at the worst instant (vr at its ripple's top). The DAC units'
-    # drains are the steering nodes s_i; with a bit steered to VSS its node is low and its margin
-    # large, so only bits steered into vr bound the margin.
-    res["margin_i0_v"] = (vdd - vrmax) - abs(vdsat_i0)
-    res["margin_dac_v"] = min((vdd - vrmax - abs(vdsat_u9)) if code >> 9 & 1 else 1.0,
-                              (vdd - vrmax - abs(vdsat_u0)) if code & 1 else 1.0,
-                              vdd - max(vs9, vs0) - max(abs(vdsat_u9), abs(vdsat_u0)))
-    res["duty_pct"] = None
-    if loads["buf"]:
-        r1, r2 = _parse(text, "ck_r1"), _parse(text, "ck_r2")
-        f1, f2 = _parse(text, "ck_f1"), _parse(text, "ck_f2")
-        if None not in (r1, r2, f1, f2) and r2 > r1:
-            fall = f1 if r1 < f1 < r2 else f2   # the fall inside the period r1..r2
-            if r1 < fall < r2:
-                res["duty_pct"] = 100.0 * (fall - r1) / (r2 - r1)
-    return res
-
-
-def measure(header, netlist, work, band, code):
-    """f (Hz), ring current (A) and vr (V) at one band and code."""
-    r = simulate(header, netlist, work, band, code)
-    return r["f_hz"], r["i_a"], r["vr_v"]
 
 
 def nearest(header, netlist, work, f_target):
@@ -247,40 +411,115 @@ def _overlap_pct(rows):
     return worst
 
 
+def vbp_shift(header, netlist, work, vdd):
+    """Design review of the first loop, L2: the bias's I0 and the DAC's full-scale current with
+    the loop's other consumers of vbp and vbn attached (the TDC, the pump at each kp, idle) against
+    the bias and DAC alone, in one operating point of seven copies side by side. vr is loaded by
+    an NMOS diode sized to put it near the running ring's value (a DC point needs a DC load; the
+    ring has none); the DAC, at code 1023, feeds its own diode so that its current does not move
+    vr. Returns (largest |shift| of I0 + DAC in DAC codes, the table of shifts)."""
+    cases = [("bias", ()), ("dac", ("dac",)), ("tdc", ("dac", "tdc"))] + \
+            [(f"kp{k}", ("dac", "tdc", "pump", k)) for k in range(4)]
+    lines = ["* tune: I0 and the DAC against the consumers of vbp and vbn",
+             f".include {header}", f".include {netlist}", f".include {ROOT}/analog/idl_tdc.sp",
+             f"Vdd VDD 0 {vdd}"]
+
+    def level(name, high, node):
+        return f"V{name} {node}_s 0 {vdd if high else 0.0}\nR{name} {node}_s {node} {R_BIT}"
+    for name, use in cases:
+        s = "_" + name
+        lines += [f"Iset{s} pbr{s} 0 10u",
+                  f"Nbr1{s} pbr{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
+                  f"Nbr2{s} iref{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
+                  f"Xbias{s} VDD 0 iref{s} vi0{s} vbp{s} vbn{s} idl_bias",
+                  f"Vi0{s} vi0{s} vr{s} 0",
+                  f"Nload{s} vr{s} vr{s} 0 0 nmos_lvt nfin=200 l=20n"]
+        if "dac" in use:
+            bits = " ".join(f"d{i}{s}" for i in range(10))
+            lines += [f"Xdac{s} VDD 0 vbp{s} vd{s} {bits} idl_dac", f"Vid{s} vd{s} vrd{s} 0",
+                      f"Nloadd{s} vrd{s} vrd{s} 0 0 nmos_lvt nfin=22 l=20n"]
+            lines += [level(f"d{i}{s}", True, f"d{i}{s}") for i in range(10)]
+        if "tdc" in use:
+            lines += [level(f"ref{s}", False, f"ref{s}"), level(f"div{s}", False, f"div{s}"),
+                      f"Xtdc{s} VDD 0 ref{s} div{s} vbp{s} vbn{s} bit{s} idl_tdc"]
+        if "pump" in use:
+            k = use[3]
+            lines += [level(f"up{s}", False, f"up{s}"), level(f"dnb{s}", True, f"dnb{s}"),
+                      level(f"kp0{s}", k & 1, f"kp0{s}"), level(f"kp1{s}", k & 2, f"kp1{s}"),
+                      f"Xpump{s} VDD 0 up{s} dnb{s} vbp{s} vbn{s} kp0{s} kp1{s} vr{s} idl_pump nu=4"]
+    lines += [".options rshunt=1e10", ".control", "set num_threads=1", "op"]
+    for name, use in cases:
+        lines.append(f"print i(vi0_{name})" + (f" i(vid_{name})" if "dac" in use else ""))
+    lines += ["echo op_end", ".endc", ".end"]
+    deck, log = os.path.join(work, "vbp.sp"), os.path.join(work, "vbp.log")
+    with open(deck, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=work).returncode
+    with open(log) as fh:
+        text = fh.read()
+    if rc != 0 or not re.search(r"^op_end\s*$", text, re.M):
+        raise RuntimeError(f"vbp deck failed; see {log}")
+    got = {}
+    for name, use in cases:
+        for v in ("vi0", "vid"):
+            if v == "vid" and "dac" not in use:
+                continue
+            x = _parse(text, f"i({v}_{name})")
+            if x is None:
+                raise RuntimeError(f"vbp deck: i({v}_{name}) not printed; see {log}")
+            got[(v, name)] = abs(x)
+    lsb = got[("vid", "dac")] / 1023
+    i0 = got[("vi0", "bias")]
+    idac = got[("vid", "dac")]
+    table = []
+    for name, use in cases[1:]:
+        d0 = got[("vi0", name)] - i0
+        dd = got[("vid", name)] - idac
+        table.append((name, d0 / lsb, dd / lsb))
+    return max(abs(a) + abs(b) for _, a, b in table), table, lsb
+
+
 def main():
     missing = [v for v in ENV if not os.environ.get(v)]
     if missing:
         sys.stderr.write("tune: set by signoff; missing: " + " ".join(missing) + "\n")
         return 2
-    t0 = time.time()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     out = os.environ["SIGNOFF_DIR"]
     work = os.path.join(out, "runs")
+    os.makedirs(work, exist_ok=True)
     loads = {"buf": _has(netlist, "idl_buf"), "div": _has(netlist, "idl_div23_tspc")}
-    for cell in ("idl_ring", "idl_bias", "idl_dac", "INVx1_ASAP7_75t_R") + (
+    for cell in ("idl_ring", "idl_bias", "idl_dac", "idl_pump", "idl_tdc_cp") + (
             ("BUFx12f_ASAP7_75t_R",) if loads["buf"] else ()):
         if not _has(netlist, cell):
             sys.stderr.write(f"tune: cell {cell} is not in the bench's netlist\n")
             return 2
-    points = [(b, c) for b in range(NBANDS) for c in CODES]
+    vdd = _vdd_of(header)
+    points = [(b, c) for c in CODES for b in range(NBANDS)]
     try:
-        with ThreadPoolExecutor(JOBS) as ex:
-            res = list(ex.map(lambda p: simulate(header, netlist, work, p[0], p[1],
-                                                 loads=loads), points))
+        res = simulate_many(header, netlist, work, points, vdd=vdd, loads=loads, tag="sweep",
+                            jobs=JOBS)
+        shift, table, lsb = vbp_shift(header, netlist, work, vdd)
     except RuntimeError as exc:
         sys.stderr.write(f"tune: {exc}\n")
         return 1
     rows = {(r["band"], r["code"]): r for r in res}
-    vdd = _vdd_of(header)
 
     with open(os.path.join(out, "tune.csv"), "w", newline="") as fh:
         wr = csv.writer(fh)
         wr.writerow(["corner", "temp_c", "vdd_v", "band", "code", "f_ghz", "i_ring_ma", "vr_v",
-                     "margin_i0_v", "margin_dac_v"])
+                     "vr_max_v", "margin_i0_v", "margin_dac_v", "duty_pct", "cycles"])
         for (b, c), r in sorted(rows.items()):
             wr.writerow([os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"], vdd, b, c,
                          f"{r['f_hz'] / 1e9:.5f}", f"{r['i_a'] * 1e3:.5f}", f"{r['vr_v']:.5f}",
-                         f"{r['margin_i0_v']:.5f}", f"{r['margin_dac_v']:.5f}"])
+                         f"{r['vrmax_v']:.5f}", f"{r['margin_i0_v']:.5f}",
+                         f"{r['margin_dac_v']:.5f}",
+                         "" if r["duty_pct"] is None else f"{r['duty_pct']:.3f}", r["cycles"]])
+    for name, d0, dd in table:
+        sys.stderr.write(f"tune: vbp check {name}: I0 {d0:+.3f} codes, DAC {dd:+.3f} codes "
+                         f"(LSB {lsb * 1e9:.1f} nA)\n")
 
     fmin = min(rows[(b, 0)]["f_hz"] for b in range(NBANDS))
     fmax = max(rows[(b, 1023)]["f_hz"] for b in range(NBANDS))
@@ -294,23 +533,28 @@ def main():
     r6 = min(res, key=lambda r: abs(r["f_hz"] - 6e9))
     print(f"vr_6g_v = {r6['vr_v']:.4f}")
     print(f"vdd_minus_vr_6g_v = {vdd - r6['vr_v']:.4f}")
+    print(f"vdd_minus_vr_min_v = {vdd - max(r['vrmax_v'] for r in res):.4f}")
     margin = min(min(r["margin_i0_v"], r["margin_dac_v"]) for r in res)
     print(f"source_margin_v = {margin:.4f}")
+    settle = max(abs(r["f_second_hz"] - r["f_first_hz"]) / r["f_hz"] for r in res)
+    print(f"f_settle_ppm = {settle * 1e6:.0f}")
     if loads["buf"]:
-        # clk_out's duty: the point nearest 5 GHz again, with 200 steps a cycle (1% of duty is
-        # 2 ps) and 40 cycles for the buffer's self-bias to settle
         r5 = min(res, key=lambda r: abs(r["f_hz"] - 5e9))
-        try:
-            r5 = simulate(header, netlist, work, r5["band"], r5["code"], loads=loads,
-                          steps=200, settle=40, tag="duty")
-        except RuntimeError as exc:
-            sys.stderr.write(f"tune: {exc}\n")
-            return 1
         if r5["duty_pct"] is None:
-            sys.stderr.write("tune: clk_out duty not measured at the band nearest 5 GHz\n")
+            sys.stderr.write("tune: clk_out duty not measured at the point nearest 5 GHz\n")
             return 1
         print(f"clk_duty_pct = {r5['duty_pct']:.2f}")
-    print(f"tune_seconds = {time.time() - t0:.0f}")
+        duties = [r["duty_pct"] for r in res if r["duty_pct"] is not None]
+        if len(duties) != len(res):
+            sys.stderr.write("tune: clk_out duty not measured at every point\n")
+            return 1
+        print(f"clk_duty_min_pct = {min(duties):.2f}")
+        print(f"clk_duty_max_pct = {max(duties):.2f}")
+    print(f"vbp_shift_codes = {shift:.3f}")
+    ru_s = resource.getrusage(resource.RUSAGE_SELF)
+    ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = ru_s.ru_utime + ru_s.ru_stime + ru_c.ru_utime + ru_c.ru_stime
+    print(f"cpu_seconds = {cpu:.0f}")
     return 0
 
 
