@@ -5,7 +5,7 @@
 * Why two diodes (InuDriftLock: design review of the first loop, L2): I0's source (630 fins near
 * threshold, 20 to 40 mS) sat on vbp behind 100 kohm, so the DC gate leakage of every consumer
 * flowed through that resistor. The pump's kp transmission gates leak VDD into vbp while a segment
-* is off (1.27 mV on vbp, 28 uA of I0, 117 DAC codes at tt 105 C, kp = 00; docs/runs/bias-vbp.md).
+* is off (1.27 mV on vbp, 28 uA of I0, 117 DAC codes at tt 105 C, kp = 00: docs/runs/bias-vbp.md).
 * Now I0's gate vb0 carries only I0's own gate current (the same in every deck), and vbp is a
 * diode node with its filter capacitor straight across it: a filter that carries no DC, so the
 * consumers' leakage meets the diode's 1/gm (about 0.8 kohm) instead of 100 kohm.
@@ -20,8 +20,10 @@ Nnd iref iref VSS VSS nmos_lvt nfin=2 l=20n $ 10 uA / 2 fins = 5 uA per fin
 *
 * ---- I0's own branch: mirror leg, diode, filter, source
 Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode, into I0's diode only
-* PMOS diode, 10 fins: 3 uA per fin, Vsg about 0.33 V, low so that the I0 source's vdssat is only
-* 0.14 V: with VDD - vr >= 0.15 V (the slow corner's floor) it stays near saturation.
+* PMOS diode, 20 fins: 1.5 uA per fin (was 3 uA a fin, 10 fins): at half the density I0's source
+* has a lower Vsg and vdssat, which at ss 105 C, with VDD 0.665 V and vr's ripple at its top near
+* 0.48 V, left it 16 mV out of saturation (design review of the first loop, L8; see the note
+* docs/notes/bias-source-margin.md).
 Npd pd pd VDD VDD pmos_lvt nfin=20 l=20n $ 30 uA / 20 fins = 1.5 uA per fin
 Cw_pd pd VSS {cwire*cscale}
 * Gate filter: 100 kohm and 1 pF (1.6 MHz) keep the diode's noise off I0's gate; the capacitor sits
@@ -29,8 +31,8 @@ Cw_pd pd VSS {cwire*cscale}
 Rf0 pd vb0 {100k*rscale} $ I0's gate filter
 Cf0 vb0 VDD {1p*cscale} $ I0's gate filter, to the PMOS source rail
 Cw_vb0 vb0 VSS {cwire*cscale}
-* Base ring current I0: 630 fins x about 2.9 uA = 1.84 mA at vr = 0.44 V (l=20n as the diode, so
-* the ratio holds over corners); the DAC adds 0 to 0.2 mA on top: about 1.94 mA at mid code.
+* Base ring current I0: 1200 fins at the diode's density, 60 x 30 uA, about 1.75 mA at vr = 0.45 V
+* (l=20n as the diode, so the ratio holds over corners); the DAC adds 0 to 0.24 mA on top.
 Np0 vr vb0 VDD VDD pmos_lvt nfin=1200 l=20n $ I0 = 60 x 30 uA at 1.5 uA a fin (about 1.75 mA at vr 0.45 V)
 *
 * ---- the consumers' branch: vbp

@@ -2,10 +2,10 @@
 * switched-capacitor band bank on each stage node. b_i = 1 switches capacitor i (weight 2^i) onto the
 * node: larger band code, slower ring. The ring is fed by current (bias I0 + DAC + pump) into vr, so vr
 * settles where the inverters carry that current and f is about I / (3 C vr): the band bank sets f by C.
-* Measured by the tune bench at tt, 25 C (I0 1.84 mA, DAC 0 to 0.19 mA): 2.96 GHz (band 31, code 0)
-* to 7.44 GHz (band 0, code 1023), vr 0.43 to 0.44 V. The range is set wide at tt so that ss 105 C
-* (slower devices, cscale 1.15) can still reach 6.3 GHz and ff 0 C (cscale 0.85) 3.8 GHz: with an
-* ideal 1.9 to 2.1 mA, band 0 reached 6.73 GHz at ss 105 C and band 31 3.54 GHz at ff 0 C (by hand).
+* Range (InuDriftLock: design review of the first loop, L8): the plan's 3.8 to 6.3 GHz at every corner
+* and both ends of temperature, band 31 at code 0 slowest at ff 105 C and band 0 at code 1023 fastest
+* at ss 0 C. Figures: docs/runs/tune-*.md (tuning bench, schematic); the first sizing and why it
+* changed: docs/notes/ring-band-switch.md, docs/notes/ring-range-corners.md.
 .subckt idl_ring vr VSS b0 b1 b2 b3 b4 o1 o2 o3
 * Inverters: l=40n (twice the minimum) for lower flicker noise, which sets a ring's phase noise.
 * 420/630 fins: 2 mA flows at vr about 0.44 V at tt and 0.47 V at ss, so VDD - vr stays >= 0.19 V at
@@ -17,12 +17,13 @@ Nmp2 o2 o1 vr vr pmos_lvt nfin=630 l=40n $ stage 2 pull-up, see above
 Nmn2 o2 o1 VSS VSS nmos_lvt nfin=420 l=40n $ stage 2 pull-down, see above
 Nmp3 o3 o2 vr vr pmos_lvt nfin=630 l=40n $ stage 3 pull-up, see above
 Nmn3 o3 o2 VSS VSS nmos_lvt nfin=420 l=40n $ stage 3 pull-down, see above
-* Fixed load: with the inverters' own ~125 fF, 115 fF puts band 0 at 7.5 GHz at tt and 2.1 mA.
-* Band capacitors: unit 9 fF (x 31 = 279 fF) takes the node from ~240 fF to ~520 fF, band 31 at 3.0 GHz.
-* One band step is 2 to 4% of f; the DAC's span (7 to 8% of f) leaves adjacent bands overlapping by
-* 44% or more of a band's span (tune bench, tt).
-* Switches: NMOS at the capacitor's bottom plate, gate at full VDD from the band code; 12 fins (lvt,
-* l=20n, about 700 ohm) per 9 fF unit keep R*C near 6 ps, so an on capacitor loads the node fully,
+* Fixed load: 100 fF with the inverters' own ~125 fF sets band 0 (was 115 fF: band 0 at code 1023
+* reached only 6.10 GHz at ss 0 C; 100 fF gives it about 6% more).
+* Band capacitors: unit 11.5 fF (x 31 = 356 fF; was 9 fF, band 31 at code 0 ran at 4.06 GHz at ff
+* 105 C) takes the node from ~225 fF to ~580 fF. The largest step, band 0 to 1, is about 6% of f, so
+* the DAC's span was widened with it (idl_dac) to keep adjacent bands overlapping by 25% or more.
+* Switches: NMOS at the capacitor's bottom plate, gate at full VDD from the band code; 15 fins (lvt,
+* l=20n, about 560 ohm) per 11.5 fF unit keep R*C near 6 ps, so an on capacitor loads the node fully,
 * while the off switch adds only its small drain capacitance in series with the capacitor.
 Cf1 o1 VSS {100f*cscale} $ fixed node load, sets band 0
 Cb10 o1 x10 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plots the tuning bench's table (tune.csv, written by bench/tune.py into its run folder):
-f against band at DAC codes 0 and 1023, with the 4.0 to 6.0 GHz output range marked.
+f against band at DAC codes 0 and 1023, with the 4.0 to 6.0 GHz output range and the plan's 3.8 to
+6.3 GHz range marked.
 
     python3 bench/plot_tune.py RUN_FOLDER/tune.csv docs/tuning.png
 """
@@ -23,7 +24,8 @@ def main(src, dst):
         pts = sorted((int(r["band"]), float(r["f_ghz"])) for r in rows if r["code"] == code)
         ax.plot([p[0] for p in pts], [p[1] for p in pts], style, ms=3,
                 label=f"DAC code {code}")
-    ax.axhspan(4.0, 6.0, color="0.9", zorder=0, label="output range 4.0 to 6.0 GHz")
+    ax.axhspan(3.8, 6.3, color="0.95", zorder=0, label="plan's range 3.8 to 6.3 GHz")
+    ax.axhspan(4.0, 6.0, color="0.85", zorder=0, label="output range 4.0 to 6.0 GHz")
     ax.set_xlabel("band code b[4:0] (larger: more capacitance)")
     ax.set_ylabel("ring frequency (GHz)")
     ax.set_title(f"InuDriftLock ring tuning, schematic: corner {corner}, {temp} C, "

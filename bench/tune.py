@@ -54,7 +54,8 @@ JOBS = 1             # ngspice runs at a time, one thread each: sign-off runs th
 F_EST_B0 = 7.3e9     # band 0 at code 0
 BAND_UNIT = 0.056    # a band's capacitance over the band-0 node load
 CODE_GAIN = 0.085    # code 1023 over code 0
-F_LOW = 0.75         # slowest corner over the estimate (windows); the fastest: 1.3 (steps)
+F_LOW = 0.75         # slowest corner over the estimate (the first run's windows)
+F_MARGIN = 0.9       # the other runs' windows: the first run's f over the estimate, times this
 OPTIONS = "rshunt=1e10"
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
@@ -134,13 +135,14 @@ def _window_avg(t, v, t0, t1):
     return acc / (t1 - t0)
 
 
-def _schedule(points, settle, count, warmup):
-    """Start, count start and end time of each point's window, from the estimate of f at the
-    slowest corner (F_LOW), so that even there settle + count cycles fit."""
+def _schedule(points, settle, count, warmup, f_low):
+    """Start, count start and end time of each point's window, from the estimate of f times
+    f_low (F_LOW for the first run, which may be at any corner; for the others the first run's
+    measured f over the estimate, times F_MARGIN), so that settle + count cycles fit."""
     t = 0.0
     out = []
     for k, (band, code) in enumerate(points):
-        per = 1.0 / (F_LOW * f_est(band, code))
+        per = 1.0 / (f_low * f_est(band, code))
         t_set = t + (settle + (warmup if k == 0 else 0)) * per
         t_end = t_set + (count + 1) * per
         out.append((t, t_set, t_end))
@@ -232,11 +234,12 @@ echo run_end
 """
 
 
-def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic):
+def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic,
+               f_low=F_LOW):
     """One continuous run through points; returns one dict a point. Raises RuntimeError when the
     run failed, stopped before its end, or a point has fewer than MIN_CYCLES full cycles."""
-    sched = _schedule(points, settle, count, WARMUP_CYCLES)
-    f_hi = 1.3 * max(f_est(b, c) for b, c in points)
+    sched = _schedule(points, settle, count, WARMUP_CYCLES, f_low)
+    f_hi = max(1.3, 1.2 * f_low / F_MARGIN) * max(f_est(b, c) for b, c in points)
     tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
@@ -336,11 +339,13 @@ def simulate_many(header, netlist, work, points, vdd=None, loads=None, tag="many
     first = _run_batch(header, netlist, work, [(mid, c) for c in codes], vdd, loads,
                        f"{tag}_vr", settle + WARMUP_CYCLES, count, steps, VR_GUESS)
     vr_of = {r["code"]: r["vr_v"] for r in first}
+    # windows for this corner: the first run's f over the estimate, with F_MARGIN to spare
+    f_low = F_MARGIN * min(r["f_hz"] / f_est(r["band"], r["code"]) for r in first)
     groups = _groups(uniq)
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(lambda ig: _run_batch(header, netlist, work, ig[1], vdd, loads,
                                                 f"{tag}_{ig[0]}", settle, count, steps,
-                                                vr_of[ig[1][0][1]]),
+                                                vr_of[ig[1][0][1]], f_low),
                           enumerate(groups)))
     by = {(r["band"], r["code"]): r for rr in res for r in rr}
     return [by[p] for p in points]
