@@ -1,52 +1,67 @@
 # Run record: tuning bench `tune`, typical process (schematic)
 
 Cells: idl_ring, idl_bias, idl_dac, idl_buf (clk_out into BUFx12f_ASAP7_75t_R plus 5 fF, odiv into
-idl_div23_tspc dividing by 2), code bits from INVx1_ASAP7_75t_R, iref 10 uA through a PMOS mirror.
-All 32 bands at DAC codes 0 and 1023; f from 16 ring cycles after 12 cycles of settling, 50 time
-steps a cycle; clk_out's duty from one extra run at the point nearest 5 GHz (200 steps a cycle, 40
-cycles of settling). Four ngspice runs at a time, one thread each.
+idl_div23_tspc dividing by 2), iref 10 uA through a PMOS mirror; band and code bits from PWL steps
+through 2 kohm. All 32 bands at DAC codes 0 and 1023 in one continuous transient per code and eight
+bands (one operating point each, vr held there at the value a short first run measured), a largest
+step of 2.5 ps, f from every full cycle of o1 after two cycles of settling (6 to 8 counted);
+clk_out's duty averaged over the same cycles. The bench's check of vbp (design review of the first
+loop, L2): one operating point of the bias with the DAC, the TDC and the pump at each kp attached
+against the bias alone. Design: commit "Tuning bench: one continuous run per code ..." (ring unit
+11.5 fF, fixed load 100 fF, Cvr 200 fF, DAC diode 13 fins, I0 1200 fins at 1.5 uA a fin).
 
 ## Command
 
-From the project's root (the runs recorded here used a copy of the configuration whose `tune`
-bench lists the same cells as `signoff/inudriftlock.toml` does now, the kit cells
-`INVx1_ASAP7_75t_R` and `BUFx12f_ASAP7_75t_R` included):
+    signoff sim signoff/inudriftlock.toml tune --corner tt --out build/biasrange-tune-tt
 
-    signoff sim signoff/inudriftlock.toml tune --corner tt --at temp=25 --out <dir> -j 1
-    signoff sim signoff/inudriftlock.toml tune --corner tt --at temp=0 --out <dir> -j 1
-    signoff sim signoff/inudriftlock.toml tune --corner tt --at temp=105 --out <dir> -j 1
-    python3 bench/plot_tune.py <dir>/spec/tune/tt_temp_25.0/tune.csv docs/tuning.png
+(2026-12-21, both temperatures side by side, one ngspice process each, on a machine running other
+benches: load average about 8 on 8 cores.) The windows were then sized from the estimate's F_LOW
+(0.75); the bench now sizes them from its first run's measured f (F_MARGIN 0.9), which shortens
+them and leaves the figures' method as it was.
 
-## Figures (tt process, VDD 0.70 V, cscale = rscale = 1)
+    python3 bench/plot_tune.py build/biasrange-tune-tt/spec/tune/tt_temp_0/tune.csv docs/tuning.png
 
-| figure | 0 C | 25 C | 105 C |
-|---|---|---|---|
-| fmin_ghz (band 31, code 0) | 2.9061 | 2.9595 | 3.1674 |
-| fmax_ghz (band 0, code 1023) | 7.3578 | 7.4406 | 7.7767 |
-| overlap_pct (least, adjacent bands) | 44.19 | 44.06 | 43.84 |
-| vr_6g_v (point nearest 6 GHz) | 0.4281 | 0.4388 | 0.4245 |
-| vdd_minus_vr_6g_v | 0.2719 | 0.2612 | 0.2755 |
-| source_margin_v (I0 and DAC sources, Vsd - vdssat at peak vr) | 0.0851 | 0.0776 | 0.0548 |
-| clk_duty_pct (clk_out, point nearest 5 GHz) | 50.55 | 50.51 | 50.58 |
-| kc_b00_mhz_per_ua | 2.6700 | 2.6061 | 2.3888 |
-| kc_b09_mhz_per_ua | 2.0033 | 1.9677 | 1.8473 |
-| kc_b16_mhz_per_ua | 1.6556 | 1.6298 | 1.5424 |
-| kc_b31_mhz_per_ua | 1.2012 | 1.1849 | 1.1278 |
-| tune_seconds | 544 | 600 | 896 |
+## Figures (tt process, VDD 0.70 V, cscale = rscale = 1; schematic)
 
-At 25 C (from the table `tune.csv`): ring current 1.844 mA at code 0 and 2.038 to 2.042 mA at code
-1023, so the DAC's LSB is 193 nA (0.37 MHz at band 9, 5.0 GHz, with Kc 1.97 MHz/uA; 0.50 MHz at
-band 0); vr 0.428 V at code 0 and 0.439 V at code 1023 in every band; band 9 spans 5.01 to 5.40 GHz.
-The ring's dynamic resistance dvr/dI is about 58 ohm.
+| figure | 0 C | 105 C |
+|---|---|---|
+| fmin_ghz (band 31, code 0) | 2.5484 | 2.8053 |
+| fmax_ghz (band 0, code 1023) | 8.0348 | 8.5005 |
+| overlap_pct (least, adjacent bands; bands 0 and 1) | 39.19 | 39.32 |
+| vr_6g_v (point nearest 6 GHz) | 0.4402 | 0.4413 |
+| vdd_minus_vr_6g_v | 0.2598 | 0.2587 |
+| vdd_minus_vr_min_v (VDD less vr's top, whole sweep) | 0.2199 | 0.2282 |
+| source_margin_v (I0 and DAC sources, Vsd - vdssat, instant by instant) | 0.1136 | 0.0858 |
+| f_settle_ppm (largest change of f between a count's halves) | 188 | 345 |
+| clk_duty_pct (clk_out, point nearest 5 GHz) | 51.64 | 51.00 |
+| clk_duty_min_pct / clk_duty_max_pct (all 64 points) | 50.94 / 53.44 | 50.91 / 53.27 |
+| vbp_shift_codes (largest I0 + DAC shift with the pump and TDC on vbp/vbn) | 0.006 | 0.208 |
+| kc_b00_mhz_per_ua | 2.8314 | 2.5187 |
+| kc_b10_mhz_per_ua | 1.8954 | 1.7520 |
+| kc_b31_mhz_per_ua | 1.0679 | 1.0017 |
+| cpu_seconds (bench and its ngspice runs) | 606 | 587 |
 
-## Bias unit currents (idl_bias at tt, 25 C, iref 10 uA; operating point)
+From tune.csv at 0 C: ring current 1.808 mA at code 0 and 2.050 mA at code 1023 (band 0), so the
+DAC's LSB is about 237 nA in the ring (the vbp check's full-scale current into a diode gives 255
+nA at 0 C, 287 nA at 105 C); the DAC step at band 0 is about 0.72 MHz (under the plan's 1 MHz). The
+least source margin is at band 31, code 1023 (vr's ripple is largest at the slowest band). Each
+point counted 6 to 7 full cycles (0 C) and 7 to 8 (105 C).
 
-| gate | voltage | 1 fin, l=20n, drain 0.35 V from its rail | drain 0.15 V from its rail |
-|---|---|---|---|
-| vbp (PMOS, source on VDD) | 0.374 V | 3.1 uA | 2.6 uA |
-| vbn (NMOS, source on VSS) | 0.337 V | 5.0 uA | 4.5 uA |
+vbp check at 105 C (codes of the DAC's LSB): DAC alone and TDC: 0.000; pump kp = 00: I0 -0.052,
+DAC -0.156; kp = 01: -0.055, -0.114; kp = 10: -0.058, -0.114; kp = 11: -0.061, -0.073. At 0 C every
+shift is under 0.006 codes.
+
+## Earlier record (first loop, kept for comparison)
+
+The first bench (a separate ngspice run for each point from its own operating point, 12 + 16
+cycles, 2 ps largest step) gave at tt 0 / 25 / 105 C: fmin 2.9061 / 2.9595 / 3.1674 GHz, fmax
+7.3578 / 7.4406 / 7.7767 GHz, overlap 44.19 / 44.06 / 43.84%, source margin 0.0851 / 0.0776 /
+0.0548 V, duty 50.55 / 50.51 / 50.58%, 544 / 600 / 896 s of wall time with four runs at a time
+(about an hour of CPU a point, design review of the first loop, L7), with the ring, DAC and bias
+of the first loop; its I0 was read before I0's gate filter had settled
+(docs/notes/bias-filter-start.md).
 
 ## Not run
 
-The slow and fast corners (ss 105 C, ff 0 C) of this bench; the DAC's monotonicity code by code
-(only codes 0 and 1023 are swept here); the `nearest` search that other benches import.
+25 C (sign-off runs 0 and 105 C); the DAC's monotonicity code by code (only codes 0 and 1023 are
+swept); `nearest`, which other benches import, was not run in this record.
