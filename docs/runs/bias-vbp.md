@@ -40,3 +40,8 @@ the cases' shifts are in each run's command.log. Schematic.
 |---|---|---|---|
 | tt | 0.006 codes (largest DAC shift 0.005, I0 0.000) | 0.208 codes (kp = 00: I0 -0.052, DAC -0.156) | signoff sim ... tune --corner tt, 2026-12-21 |
 | ss | 0.005 codes (largest DAC shift 0.005) | 0.191 codes (kp = 00: I0 -0.064, DAC -0.127) | signoff sim ... tune --corner ss, 2026-12-21 |
+| ff | 0.006 codes (largest DAC shift 0.005) | 0.227 codes (kp = 00: I0 -0.046, DAC -0.181) | signoff sim ... tune --corner ff, 2026-12-21 |
+
+Under one code at every corner and both temperatures. The pump's off kp gates still leak into
+vbp; the shift that remains is mostly the DAC's (its reference sits on vbp), through the vbp
+diode's 1/gm.
