@@ -51,6 +51,32 @@ vbp check at 105 C (codes of the DAC's LSB): DAC alone and TDC: 0.000; pump kp =
 DAC -0.156; kp = 01: -0.055, -0.114; kp = 10: -0.058, -0.114; kp = 11: -0.061, -0.073. At 0 C every
 shift is under 0.006 codes.
 
+## Against 2 ps runs (the bench's accuracy, design review of the first loop, L7)
+
+The bench's functions run by hand on the tt 0 C run's own header and cells (2026-12-21), with the
+largest step at 2 ps, 6 cycles of settling and 12 counted (13 to 14 full cycles), against the
+bench's own figures from the run above (2.5 ps, 2 and 6 to 7 cycles). Schematic.
+
+| points | f: bench against 2 ps | ring current | clk_out duty |
+|---|---|---|---|
+| bands 0 to 7, code 1023 (8.04 to 5.72 GHz) | -0.025 to -0.039% | within 0.02% | band 0: 53.44 against 52.58%; band 1: 51.84 against 51.21%; bands 3 to 7 within 0.2 points |
+| bands 24 to 31, code 0 (2.99 to 2.55 GHz) | -0.003 to -0.009% | within 0.01% | within 0.07 points |
+
+So f agrees within 0.04% (the aim: 0.2%). The duty reads up to 0.9 points high at the fastest bands
+(above 7 GHz, outside the plan's range) with the bench's 2.5 ps step; at 5 GHz, where the figure
+clk_duty_pct is taken, it agrees within 0.05 points. The two 2 ps runs cost 411 and 417 s of CPU
+for 8 points each (with their first runs), about 52 s a point against the bench's 9 s.
+
+## Cost
+
+cpu_seconds (the bench's process and its ngspice runs, user + system) at each point: tt 606 / 587
+s, ss 582 / 542 s, ff 517 / 494 s (0 / 105 C; tt and ss with the windows from F_LOW, ff with the
+windows from the first run's f), so about 3,330 s for the six sign-off points, against about an
+hour a point before. Over the target of 300 s a point: the 2.5 ps step cap (docs/notes/
+ring-bench-time-step.md) sets the count of time points (about 70,000 a point), and each costs
+about 8 ms for the bench's 140 BSIM-CMG devices on this loaded machine; the vbp check's operating
+point adds 20 to 80 s (source stepping at ff).
+
 ## Earlier record (first loop, kept for comparison)
 
 The first bench (a separate ngspice run for each point from its own operating point, 12 + 16
