@@ -73,8 +73,8 @@ cpu_seconds (the bench's process and its ngspice runs, user + system) at each po
 s, ss 582 / 542 s, ff 517 / 494 s (0 / 105 C; tt and ss with the windows from F_LOW, ff with the
 windows from the first run's f), so about 3,330 s for the six sign-off points, against about an
 hour a point before. Over the target of 300 s a point: the 2.5 ps step cap (docs/notes/
-ring-bench-time-step.md) sets the count of time points (about 70,000 a point), and each costs
-about 8 ms for the bench's 140 BSIM-CMG devices on this loaded machine; the vbp check's operating
+ring-bench-time-step.md) sets the count of time points (86,021 in the tt 0 C run's nine ngspice runs, 61,743 at ff 0 C
+with the shorter windows), and each costs about 6 to 7 ms for the bench's 140 BSIM-CMG devices on this loaded machine; the vbp check's operating
 point adds 20 to 80 s (source stepping at ff).
 
 ## Earlier record (first loop, kept for comparison)
