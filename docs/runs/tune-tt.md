@@ -51,6 +51,30 @@ vbp check at 105 C (codes of the DAC's LSB): DAC alone and TDC: 0.000; pump kp =
 DAC -0.156; kp = 01: -0.055, -0.114; kp = 10: -0.058, -0.114; kp = 11: -0.061, -0.073. At 0 C every
 shift is under 0.006 codes.
 
+## Second run, the bench as committed (windows from the first run's f)
+
+The same command, 2026-12-21 (after the ff run), into build/biasrange-tune-tt (the first run's
+folder kept aside). Schematic.
+
+| figure | 0 C | 105 C |
+|---|---|---|
+| fmin_ghz | 2.5484 | 2.8053 |
+| fmax_ghz | 8.0355 | 8.5020 |
+| overlap_pct | 39.10 | 39.24 |
+| vdd_minus_vr_6g_v / vdd_minus_vr_min_v | 0.2598 / 0.2199 | 0.2587 / 0.2282 |
+| source_margin_v | 0.1136 | 0.0858 |
+| f_settle_ppm | 263 | 360 |
+| clk_duty_pct (point nearest 5 GHz) | 52.11 | 51.03 |
+| clk_duty_min_pct / clk_duty_max_pct | 50.93 / 54.11 | 50.93 / 54.77 |
+| vbp_shift_codes | 0.006 | 0.208 |
+| kc_b00 / kc_b10 / kc_b31 (MHz/uA) | 2.8306 / 1.8945 / 1.0680 | 2.5197 / 1.7518 / 1.0017 |
+| cpu_seconds | 581 | 519 |
+
+f moved by at most 0.01% from the first run. The duty at the point nearest 5 GHz moved from 51.64
+to 52.11% at 0 C with fewer cycles averaged (6 to 7 before): the duty varies by about half a point
+from cycle to cycle there, so the figure is good to about +-0.5 points; the fastest bands read up
+to 0.9 points high against 2 ps runs (above).
+
 ## Against 2 ps runs (the bench's accuracy, design review of the first loop, L7)
 
 The bench's functions run by hand on the tt 0 C run's own header and cells (2026-12-21), with the
