@@ -71,9 +71,9 @@ folder kept aside). Schematic.
 | cpu_seconds | 581 | 519 |
 
 f moved by at most 0.01% from the first run. The duty at the point nearest 5 GHz moved from 51.64
-to 52.11% at 0 C with fewer cycles averaged (6 to 7 before): the duty varies by about half a point
-from cycle to cycle there, so the figure is good to about +-0.5 points; the fastest bands read up
-to 0.9 points high against 2 ps runs (above).
+to 52.11% at 0 C with fewer cycles averaged (6 to 7 before); the cycle-to-cycle spread of the duty was not
+examined, so take the figure as good to about half a point; the fastest bands read up to 0.9
+points high against 2 ps runs (above).
 
 ## Against 2 ps runs (the bench's accuracy, design review of the first loop, L7)
 
