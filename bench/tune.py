@@ -12,12 +12,14 @@ the bias, in DAC codes; design review of the first loop, L2), f_settle_ppm (the 
 f between the two halves of a point's count) and cpu_seconds. The sweep's table goes to
 $SIGNOFF_DIR/tune.csv.
 
-Cost (design review of the first loop, L7): the 64 points run as one continuous transient in
-four ngspice runs (eight bands each, code 0 up the bands, then code 1023 down them), the bits
-stepped by PWL sources through kit inverters, so there is one operating point per eight bands
-and the ring never restarts. Each point is a window of time sized from an estimate of f; f is
-counted from every full cycle of o1 after the window's settling part, and the point fails if
-fewer than MIN_CYCLES are left. The largest step is a fiftieth of the fastest cycle in the run.
+Cost (design review of the first loop, L7): a short first run measures vr and f at a middle band
+at each code; then the 64 points run as continuous transients, one ngspice run for each code and
+eight bands (the bits stepped by PWL sources through R_BIT), so there is one operating point per
+eight points, with vr held there at the first run's value, and the ring never restarts. Each point
+is a window of time sized from an estimate of f scaled by the first run; f is counted from every
+full cycle of o1 after the window's settling part, and the point fails if fewer than MIN_CYCLES
+are left. The largest step is the smaller of a fortieth of the run's fastest cycle and MAX_STEP.
+Against runs at a 2 ps step, f agreed within 0.04% at tt (docs/runs/tune-tt.md).
 
 Other benches import it:
     measure(header, netlist, work, band, code)          -> (f_hz, ring_current_a, vr_v)
