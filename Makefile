@@ -43,3 +43,10 @@ test: cosim
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- the divider at every ratio N = 16 to 24, every corner and temperature end, on transistors
+# (review of the first loop, L9): bench/channels.py writes one deck per corner and ratio from
+# bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md.
+.PHONY: channels
+channels:
+	python3 bench/channels.py --out $(BUILD)/channels --record docs/runs/channels.md

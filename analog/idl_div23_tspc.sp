@@ -6,16 +6,19 @@
 * Each flip-flop is a 9-transistor TSPC flip-flop with the logic merged into its first stage.
 * Both third stages are written so their output node is the true state (zq = q, zm = m): q and m
 * are never 1 on two edges running, so the known TSPC glitch (a held 1 pulled down while the
-* precharged second-stage node falls after ck rises) never occurs. In every stacked clocked
-* pull-down the clock device sits next to the output, so the held node shares no charge while
-* ck is low. Weak keepers make the state nodes static (semi-static TSPC).
+* precharged second-stage node falls after ck rises) never occurs. In every clocked stack the clock
+* device sits next to the output: in the third stages so the held node shares no charge while ck
+* is low, in the first stages so that a data input which changes just after ck rises (m and q are
+* this cell's own outputs) cannot connect the stack's precharged inner nodes to xq or xm while ck
+* is high (see the note on the divider's odd ratios). Weak keepers make the state nodes static
+* (semi-static TSPC).
 .subckt idl_div23_tspc VDD VSS ck p modin modout o
 *
 * ---- flip-flop Q: stage 1, xq = not(q or (p and m)) while ck is low (AOI21 with clocked PMOS)
-Npq1 xq1 ck VDD VDD pmos_lvt nfin=3 l=20n $ clock gate of a 3-PMOS stack: wider to settle in half a 7 GHz cycle
-Npq2 xq2 zq xq1 VDD pmos_lvt nfin=3 l=20n $ q input of the stack
-Npq3 xq zm xq2 VDD pmos_lvt nfin=3 l=20n $ m input, parallel with p
-Npq4 xq p xq2 VDD pmos_lvt nfin=3 l=20n $ p input, parallel with m
+Npq2 xq1 zq VDD VDD pmos_lvt nfin=3 l=20n $ q input, on VDD: a 3-PMOS stack, wider to settle in half a 7 GHz cycle
+Npq3 xq2 zm xq1 VDD pmos_lvt nfin=3 l=20n $ m input, parallel with p
+Npq4 xq2 p xq1 VDD pmos_lvt nfin=3 l=20n $ p input, parallel with m
+Npq1 xq ck xq2 VDD pmos_lvt nfin=3 l=20n $ clock device next to xq: while ck is high no stack node shares charge onto xq
 Nnq1 xq zq VSS VSS nmos_lvt nfin=2 l=20n $ q pulls xq low: the toggle path
 Nnq2 xq zm xq3 VSS nmos_lvt nfin=2 l=20n $ m and p in series: the swallow path
 Nnq3 xq3 p VSS VSS nmos_lvt nfin=2 l=20n $ p, static
@@ -29,9 +32,9 @@ Nnq6 zq ck zq1 VSS nmos_lvt nfin=3 l=20n $ clock device next to zq: zq isolated 
 Nnq7 zq1 yq VSS VSS nmos_lvt nfin=3 l=20n $ data device
 *
 * ---- flip-flop M: stage 1, xm = not(modinb or qb) = modin and q while ck is low (NOR2, clocked)
-Npm1 xm1 ck VDD VDD pmos_lvt nfin=2 l=20n $ clock gate; m has a full cycle of slack
-Npm2 xm2 modinb xm1 VDD pmos_lvt nfin=2 l=20n $ series NOR pull-up
-Npm3 xm qb xm2 VDD pmos_lvt nfin=2 l=20n $ series NOR pull-up
+Npm2 xm1 modinb VDD VDD pmos_lvt nfin=2 l=20n $ series NOR pull-up, on VDD
+Npm3 xm2 qb xm1 VDD pmos_lvt nfin=2 l=20n $ series NOR pull-up
+Npm1 xm ck xm2 VDD pmos_lvt nfin=2 l=20n $ clock device next to xm (as in flip-flop Q); m has a full cycle of slack
 Nnm1 xm modinb VSS VSS nmos_lvt nfin=1 l=20n $ NOR pull-down, light
 Nnm2 xm qb VSS VSS nmos_lvt nfin=1 l=20n $ NOR pull-down, light
 * stage 2

@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+"""Divider channels sweep (`make channels`): the feedback divider counts right at every ratio.
+
+For every corner and temperature point and every ratio N = 16 to 24 it writes one plain ngspice
+deck, a copy of bench/divider.sp (idl_buf's odiv tap clocking idl_divider, fed by a ring-like
+clock: a kit inverter on vr driving 4 fF) in which only the lines that deck marks `set by
+channels.py` change: the corner's models, the include paths, .temp, the .param lines, and the
+clock, a piecewise-linear source with the pulse source's 20 ps edges that steps its frequency
+through segments:
+    7.0 GHz        the ring's fastest (InuDriftLock: architecture and budgets, the divider's first
+                   cell: works to 7 GHz at ss, every temperature), at the slow corner only
+    6.3 GHz        the top of the range with 5% margin
+    N x 262.5 MHz  the ratio's own channel, N x 250 MHz, with 5% margin (6.3 GHz at N = 24, so
+                   that segment is not repeated)
+Each segment lasts NPER + 1 div periods, the first 1 ns more (the buffer's self-bias from
+power-up). A run passes when it reached its end time and ngspice exited
+with 0, every div period from the first div rise after 1 ns on holds exactly N rising edges of
+odiv (the divider's own clock), each segment holds at least NPER whole div periods, each of them
+N input periods long within 2 ps, and div's high time is at least 300 ps in every period.
+
+It prints, per run, the counts, the high time in ps and in input periods, and at the end
+`failed_runs = N` and `cpu_seconds = N` (this process and its children, user + system), and
+writes the record docs/runs/channels.md (command, date, every run, failures too) when --record
+is given. Two ngspice runs at a time, one thread each (set num_threads=1 in each .spiceinit).
+
+    python3 bench/channels.py [--out build/channels] [--record docs/runs/channels.md]
+                              [--points tt:25,ss:105,...] [--ratios 16,17,...] [--tmax 10p]
+"""
+import argparse
+import datetime
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+DECK = os.path.join(ROOT, "bench", "divider.sp")
+JOBS = 2            # ngspice processes at a time (the task's share of the machine's cores)
+NPER = 2            # whole div periods at least inside each frequency segment (more straddle them)
+SETTLE = 1e-9       # power-up time before the first counted div rise (buffer's self-bias)
+EDGE = 20e-12       # the clock's 10-to-90-free linear edge, as the pulse source's
+HIGH_MIN = 300e-12  # div's least high time (InuDriftLock: architecture and budgets, the PFD's input)
+PER_TOL = 2e-12     # a div period in a segment is N input periods within this
+VR = 0.43           # ring supply: the tuning bench at tt put vr at 0.428 to 0.439 V in every band
+CWIRE = 0.15e-15
+
+# corner: process, VDD, cscale = rscale (InuDriftLock: specification, corners)
+CORNERS = {"tt": ("TT", 0.70, 1.00), "ss": ("SS", 0.665, 1.15), "ff": ("FF", 0.735, 0.85)}
+POINTS = [("ss", 105), ("ss", 0), ("ff", 0), ("ff", 105), ("tt", 25), ("tt", 0), ("tt", 105)]
+RATIOS = list(range(16, 25))
+KIT = ("BUFx12f_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
+
+
+def kit_cells(out):
+    """The kit cells the deck uses, with their PM_ parasitic subcircuits, devices renamed N..."""
+    path = os.path.join(PDK, "asap7", "netlist", "asap7sc7p5t_28_R.sp")
+    keep, body = False, []
+    with open(path) as fh:
+        for line in fh.read().split("\n"):
+            m = re.match(r"\.subckt\s+(\S+)", line, re.I)
+            if m:
+                keep = any(m.group(1) == c or m.group(1).startswith("PM_" + c + "%") for c in KIT)
+            if keep:
+                if re.match(r"M\S*\s", line):
+                    line = "N" + re.sub(r"\sW=\S+", "", line[1:])
+                body.append(line)
+            if re.match(r"\.ends", line, re.I):
+                keep = False
+    with open(out, "w") as fh:
+        fh.write("\n".join(body) + "\n")
+
+
+def segments(corner, n):
+    """Frequency segments of one run: (f_hz, start_s, end_s)."""
+    fs = ([7.0e9] if corner == "ss" else []) + [6.3e9]
+    if abs(n * 262.5e6 - 6.3e9) > 1e6:
+        fs.append(n * 262.5e6)
+    segs, t = [], 0.0
+    for i, f in enumerate(fs):
+        tdiv = n / f
+        # whole input periods, so each segment starts on a rising edge
+        ncyc = (NPER + 1) * n + (int(round(SETTLE * f)) if i == 0 else 0)
+        segs.append((f, t, t + ncyc / f))
+        t += ncyc / f
+    return segs
+
+
+def pwl(segs, vr):
+    """The clock as a PWL source: rise over EDGE at each period's start, fall at half period."""
+    pts = ["0 0"]
+    for f, t0, t1 in segs:
+        per = 1.0 / f
+        k = 0
+        while True:
+            t = t0 + k * per
+            if t > t1 - 0.5 * per:
+                break
+            pts += [f"{t + EDGE:.6e} {vr}", f"{t + 0.5 * per:.6e} {vr}",
+                    f"{t + 0.5 * per + EDGE:.6e} 0", f"{t + per:.6e} 0"]
+            k += 1
+    lines = ["Vck pin 0 pwl("]
+    for i in range(0, len(pts), 6):
+        lines.append("+ " + " ".join(pts[i:i + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def write_deck(path, corner, temp, n, segs, tmax):
+    proc, vdd, scale = CORNERS[corner]
+    tstop = segs[-1][2]
+    with open(DECK) as fh:
+        src = fh.read().split("\n")
+    out = []
+    for line in src:
+        if re.match(r"\.include\s+\S*7nm_\w+\.pm", line):
+            line = f".include {PDK}/asap7/models/ngspice/7nm_{proc}.pm"
+        elif re.match(r"\.include\s+\.\./analog/", line):
+            line = ".include " + os.path.join(ROOT, "analog", os.path.basename(line.split()[1]))
+        elif re.match(r"\.temp\b", line):
+            line = f".temp {temp}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={vdd} cwire={CWIRE} cscale={scale} rscale={scale}"
+        elif line.startswith(".param vr="):
+            line = f".param vr={VR}"
+        elif line.startswith(".param fmhz="):
+            line = f".param fmhz={segs[0][0] / 1e6:g} nn={n} nper={NPER} tmax={tmax}"
+        elif line.startswith(".param tset="):
+            line = f".param tset={SETTLE + n / segs[0][0]:.6e} tstop={tstop:.6e}"
+        elif line.startswith("Vck "):
+            line = pwl(segs, VR)
+        out.append(line)
+    with open(path, "w") as fh:
+        fh.write("\n".join(out))
+    return tstop, vdd
+
+
+def crossings(t, x, th, rising):
+    a = x > th
+    i = np.where((~a[:-1] & a[1:]) if rising else (a[:-1] & ~a[1:]))[0]
+    return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+
+
+def analyse(dat, n, segs, tstop, vdd):
+    """Counts and high times from the run's odiv and div; a list of failure strings and rows."""
+    fails = []
+    with open(dat) as fh:
+        head = fh.readline().split()
+    d = np.loadtxt(dat, skiprows=1)
+    col = {head[2 * i + 1]: d[:, 2 * i + 1] for i in range(len(head) // 2)}
+    t = d[:, 0]
+    if t[-1] < tstop - 0.5e-12:
+        fails.append(f"stopped at {t[-1] * 1e9:.4f} ns before {tstop * 1e9:.4f} ns")
+        return fails, [], []
+    th = vdd / 2
+    ck = crossings(t, col["v(odiv)"], th, True)
+    dr = crossings(t, col["v(div)"], th, True)
+    df = crossings(t, col["v(div)"], th, False)
+    dr = dr[dr > SETTLE]
+    if len(dr) < 2:
+        fails.append("fewer than two div rises after 1 ns")
+        return fails, [], []
+    counts = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(dr[:-1], dr[1:])]
+    bad = [c for c in counts if c != n]
+    if bad:
+        fails.append(f"counts {counts} (N = {n})")
+    highs = []
+    for a, b in zip(dr[:-1], dr[1:]):
+        f_ = df[(df > a) & (df < b)]
+        if len(f_) != 1:
+            fails.append(f"div has {len(f_)} falls in the period from {a * 1e9:.4f} ns")
+            continue
+        highs.append((a, f_[0] - a))
+        if f_[0] - a < HIGH_MIN:
+            fails.append(f"div high {1e12 * (f_[0] - a):.1f} ps from {a * 1e9:.4f} ns")
+    rows = []
+    for f, t0, t1 in segs:
+        inside = [(a, b) for a, b in zip(dr[:-1], dr[1:]) if a >= t0 and b <= t1]
+        if len(inside) < NPER:
+            fails.append(f"{f / 1e9:.4f} GHz: {len(inside)} whole div periods (< {NPER})")
+        perr = max([abs((b - a) - n / f) for a, b in inside] or [float("nan")])
+        if perr > PER_TOL:
+            fails.append(f"{f / 1e9:.4f} GHz: a div period off N/f by {perr * 1e12:.2f} ps")
+        hs = [h for a, h in highs if t0 <= a and a + h <= t1]
+        cs = [c for (a, b), c in zip(zip(dr[:-1], dr[1:]), counts) if a >= t0 and b <= t1]
+        rows.append({"f": f, "periods": len(inside), "counts": cs,
+                     "high_min": min(hs) if hs else float("nan"),
+                     "high_max": max(hs) if hs else float("nan"),
+                     "perr": perr})
+    return fails, rows, counts
+
+
+def run_one(args, corner, temp, n):
+    tag = f"{corner}_{temp}C_n{n}"
+    work = os.path.join(args.out, tag)
+    os.makedirs(work, exist_ok=True)
+    for name in ("divider.dat",):
+        if os.path.exists(os.path.join(work, name)):
+            os.remove(os.path.join(work, name))
+    with open(os.path.join(work, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\nset ng_nomodcheck\n"
+                 f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    if not os.path.lexists(os.path.join(work, "kit_cells.sp")):
+        os.symlink(os.path.abspath(args.kit), os.path.join(work, "kit_cells.sp"))
+    segs = segments(corner, n)
+    tstop, vdd = write_deck(os.path.join(work, "deck.sp"), corner, temp, n, segs, args.tmax)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(work, "ngspice.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    res = {"corner": corner, "temp": temp, "n": n, "rc": rc, "segs": segs, "rows": [],
+           "counts": [], "fails": []}
+    with open(os.path.join(work, "ngspice.log")) as fh:
+        logtext = fh.read()
+    m = re.search(r"^tend_ns = (\S+)", logtext, re.M)
+    res["tend_ns"] = float(m.group(1)) if m else float("nan")
+    if rc != 0:
+        res["fails"].append(f"ngspice exit status {rc}")
+    dat = os.path.join(work, "divider.dat")
+    if not os.path.exists(dat):
+        res["fails"].append("no divider.dat (the run did not reach its end)")
+        return res
+    try:
+        out = analyse(dat, n, segs, tstop, vdd)
+    except Exception as exc:  # an unreadable data file is a failure, never a pass
+        res["fails"].append(f"analysis failed: {exc}")
+        return res
+    res["fails"] += out[0]
+    res["rows"], res["counts"] = out[1], out[2]
+    return res
+
+
+def cpu_seconds():
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def record(path, args, results, cpu, cmd, total):
+    """The run record: command, date, every run, failures too, the high-time table."""
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    L = ["# InuDriftLock: divider channels run", "",
+         "Generated by bench/channels.py (`make channels`); the text below the tables is the",
+         "generator's, the figures are the run's. Schematic figures (transistors, no extraction).", "",
+         "## Command", "", f"    {cmd}", "",
+         f"Date: {date}. ngspice 45, one thread a run, {JOBS} runs at a time; largest step "
+         f"{args.tmax}, `.options method=trap chgtol=1e-17`. CPU: {cpu:.0f} s "
+         "(this process and its children, user + system)."
+         + ("" if len(results) == total else
+            f" Partial: {len(results)} of {total} runs had finished when this was written."), "",
+         "Each run: ring-like clock (kit INVx2_ASAP7_75t_R on vr = "
+         f"{VR} V, 4 fF of ring node load, 20 ps edges) -> idl_buf (clk_out into "
+         "BUFx12f_ASAP7_75t_R + 5 fF) -> odiv -> idl_divider (p[3:0] from kit inverters) -> div "
+         "into INVx2_ASAP7_75t_R + 2 fF; cwire 0.15 fF, cscale = rscale per corner. The clock "
+         f"steps through its segments (7.0 GHz at ss only, 6.3 GHz, N x 262.5 MHz), each "
+         f"{NPER} + 1 div periods long. Pass: every div period after 1 ns holds exactly N odiv "
+         f"rising edges, each segment holds >= {NPER} whole periods of N/f (within "
+         f"{PER_TOL * 1e12:.0f} ps), div high >= 300 ps, the run reached its end time.", ""]
+    pts = []
+    for r in results:
+        if (r["corner"], r["temp"]) not in pts:
+            pts.append((r["corner"], r["temp"]))
+    nfail = sum(1 for r in results if r["fails"])
+    L += ["## Counts", "",
+          f"{len(results)} runs, {nfail} failed. A cell gives the counts of every div period "
+          "after 1 ns (all segments), or FAIL.", ""]
+    L.append("| N | " + " | ".join(f"{c} {t} C" for c, t in pts) + " |")
+    L.append("|---|" + "---|" * len(pts))
+    by = {(r["corner"], r["temp"], r["n"]): r for r in results}
+    ratios = sorted({r["n"] for r in results})
+    for n in ratios:
+        cells = []
+        for c, t in pts:
+            r = by.get((c, t, n))
+            if r is None:
+                cells.append("not run")
+            elif r["fails"]:
+                cells.append("FAIL")
+            else:
+                cs = sorted(set(r["counts"]))
+                cells.append(f"{len(r['counts'])} x {cs[0]}" if len(cs) == 1 else str(cs))
+        L.append(f"| {n} | " + " | ".join(cells) + " |")
+    L += ["", "## div high time", "",
+          "Least high time over the div periods inside each segment, in ps, and in input periods "
+          "(high time x f) in brackets. The channel column is the segment at N x 262.5 MHz "
+          "(6.3 GHz at N = 24).", ""]
+    for label, pick in (("channel, N x 262.5 MHz", "chan"), ("6.3 GHz", 6.3e9),
+                        ("7.0 GHz (ss)", 7.0e9)):
+        cols = [(c, t) for c, t in pts if pick != 7.0e9 or c == "ss"]
+        if not cols:
+            continue
+        L += [f"### {label}", ""]
+        L.append("| N | " + " | ".join(f"{c} {t} C" for c, t in cols) + " |")
+        L.append("|---|" + "---|" * len(cols))
+        for n in ratios:
+            cells = []
+            for c, t in cols:
+                r = by.get((c, t, n))
+                row = None
+                if r is not None:
+                    for x in r["rows"]:
+                        if pick == "chan" and abs(x["f"] - n * 262.5e6) < 1e6:
+                            row = x
+                        elif pick != "chan" and abs(x["f"] - pick) < 1e6:
+                            row = x
+                if row is None or not np.isfinite(row["high_min"]):
+                    cells.append("not run" if r is None else "-")
+                else:
+                    cells.append(f"{row['high_min'] * 1e12:.1f} ({row['high_min'] * row['f']:.2f})")
+            L.append(f"| {n} | " + " | ".join(cells) + " |")
+        L.append("")
+    L += ["## Failures", ""]
+    if nfail == 0:
+        L.append("None.")
+    for r in results:
+        for f in r["fails"]:
+            L.append(f"- {r['corner']} {r['temp']} C, N = {r['n']}: {f}")
+    L += ["", "## Runs", "",
+          "| corner | temp | N | end (ns) | ngspice exit | segments (GHz: whole periods, worst period error ps) |",
+          "|---|---|---|---|---|---|"]
+    for r in results:
+        segs = "; ".join(f"{x['f'] / 1e9:.4f}: {x['periods']}, {x['perr'] * 1e12:.2f}"
+                         for x in r["rows"]) or "-"
+        L.append(f"| {r['corner']} | {r['temp']} | {r['n']} | {r['tend_ns']:.3f} | {r['rc']} | {segs} |")
+    with open(path, "w") as fh:
+        fh.write("\n".join(L) + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "channels"))
+    ap.add_argument("--record", default=None)
+    ap.add_argument("--points", default=",".join(f"{c}:{t}" for c, t in POINTS))
+    ap.add_argument("--ratios", default=",".join(str(n) for n in RATIOS))
+    ap.add_argument("--tmax", default="10p")
+    args = ap.parse_args()
+    points = [(p.split(":")[0], int(p.split(":")[1])) for p in args.points.split(",")]
+    ratios = [int(x) for x in args.ratios.split(",")]
+    for c, _ in points:
+        if c not in CORNERS:
+            sys.exit(f"channels: unknown corner {c}")
+    os.makedirs(args.out, exist_ok=True)
+    args.kit = os.path.join(args.out, "kit_cells.sp")
+    kit_cells(args.kit)
+    jobs = [(c, t, n) for c, t in points for n in ratios]
+    cmd = "python3 bench/channels.py " + " ".join(sys.argv[1:])
+    results = []
+    with ThreadPoolExecutor(JOBS) as ex:
+        for r in ex.map(lambda j: run_one(args, *j), jobs):
+            results.append(r)
+            tag = f"{r['corner']}_{r['temp']}C_n{r['n']}"
+            for x in r["rows"]:
+                g = f"{x['f'] / 1e9:.4f}".replace(".", "p")
+                print(f"high_ps_{tag}_{g}ghz = {x['high_min'] * 1e12:.2f}")
+            print(f"count_ok_{tag} = {0 if r['fails'] else 1}")
+            for f in r["fails"]:
+                print(f"channels: {tag}: {f}", file=sys.stderr)
+            sys.stdout.flush()
+            if args.record:  # rewritten after each run, so a cut-short sweep leaves its record
+                record(args.record, args, results, cpu_seconds(), cmd, len(jobs))
+    nfail = sum(1 for r in results if r["fails"])
+    cpu = cpu_seconds()
+    print(f"failed_runs = {nfail}")
+    print(f"cpu_seconds = {cpu:.0f}")
+    if args.record:
+        record(args.record, args, results, cpu, cmd, len(jobs))
+    sys.exit(1 if nfail else 0)
+
+
+if __name__ == "__main__":
+    main()
