@@ -46,7 +46,9 @@ clean:
 
 # ---- the divider at every ratio N = 16 to 24, every corner and temperature end, on transistors
 # (review of the first loop, L9): bench/channels.py writes one deck per corner and ratio from
-# bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md.
+# bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md. First the
+# largest-step check (N = 17 at tt, 2 ps against 10 ps), which the record then includes.
 .PHONY: channels
 channels:
+	python3 bench/channels.py --check-step --out $(BUILD)/channels
 	python3 bench/channels.py --out $(BUILD)/channels --record docs/runs/channels.md

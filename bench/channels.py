@@ -28,6 +28,7 @@ is given. Two ngspice runs at a time, one thread each (set num_threads=1 in each
 """
 import argparse
 import datetime
+import json
 import os
 import re
 import resource
@@ -110,7 +111,10 @@ def pwl(segs, vr):
     return "\n".join(lines)
 
 
-def write_deck(path, corner, temp, n, segs, tmax):
+def write_deck(path, corner, temp, n, segs, tmax, signoff=None):
+    """One deck from bench/divider.sp. With signoff = (header, netlist) the corner's models and
+    parameters come from sign-off's header and the leaf cells (and the kit cells) from its
+    netlist; only the parent idl_divider is included from analog/."""
     proc, vdd, scale = CORNERS[corner]
     tstop = segs[-1][2]
     with open(DECK) as fh:
@@ -118,13 +122,20 @@ def write_deck(path, corner, temp, n, segs, tmax):
     out = []
     for line in src:
         if re.match(r"\.include\s+\S*7nm_\w+\.pm", line):
-            line = f".include {PDK}/asap7/models/ngspice/7nm_{proc}.pm"
+            line = (f".include {signoff[0]}" if signoff else
+                    f".include {PDK}/asap7/models/ngspice/7nm_{proc}.pm")
+        elif re.match(r"\.include\s+kit_cells\.sp", line):
+            line = f".include {signoff[1]}" if signoff else line
         elif re.match(r"\.include\s+\.\./analog/", line):
-            line = ".include " + os.path.join(ROOT, "analog", os.path.basename(line.split()[1]))
+            name = os.path.basename(line.split()[1])
+            line = ".include " + os.path.join(ROOT, "analog", name)
+            if signoff and name != "idl_divider.sp":
+                line = "* " + line + " (in sign-off's netlist)"
         elif re.match(r"\.temp\b", line):
             line = f".temp {temp}"
         elif line.startswith(".param vdd="):
-            line = f".param vdd={vdd} cwire={CWIRE} cscale={scale} rscale={scale}"
+            line = ("* the corner's vdd, cwire, cscale and rscale: sign-off's header" if signoff
+                    else f".param vdd={vdd} cwire={CWIRE} cscale={scale} rscale={scale}")
         elif line.startswith(".param vr="):
             line = f".param vr={VR}"
         elif line.startswith(".param fmhz="):
@@ -202,18 +213,23 @@ def run_one(args, corner, temp, n):
         if os.path.exists(os.path.join(work, name)):
             os.remove(os.path.join(work, name))
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ng_nomodcheck\n"
-                 f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
-    if not os.path.lexists(os.path.join(work, "kit_cells.sp")):
+        fh.write("set num_threads=1\nset ng_nomodcheck\n")
+        if not args.signoff:  # sign-off's header loads the model itself
+            fh.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    if not args.signoff and not os.path.lexists(os.path.join(work, "kit_cells.sp")):
         os.symlink(os.path.abspath(args.kit), os.path.join(work, "kit_cells.sp"))
     segs = segments(corner, n)
-    tstop, vdd = write_deck(os.path.join(work, "deck.sp"), corner, temp, n, segs, args.tmax)
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tstop, vdd = write_deck(os.path.join(work, "deck.sp"), corner, temp, n, segs, args.tmax,
+                            args.signoff)
+    if args.signoff:
+        vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(work, "ngspice.log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
+                             stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)  # this child's own CPU (two run side by side)
+        p.returncode = rc = os.waitstatus_to_exitcode(status)
     res = {"corner": corner, "temp": temp, "n": n, "rc": rc, "segs": segs, "rows": [],
-           "counts": [], "fails": []}
+           "counts": [], "fails": [], "cpu": ru.ru_utime + ru.ru_stime}
     with open(os.path.join(work, "ngspice.log")) as fh:
         logtext = fh.read()
     m = re.search(r"^tend_ns = (\S+)", logtext, re.M)
@@ -232,6 +248,69 @@ def run_one(args, corner, temp, n):
     res["fails"] += out[0]
     res["rows"], res["counts"] = out[1], out[2]
     return res
+
+
+def edge_times(dat, vdd):
+    """Rising and falling crossings of odiv, div and clk_out at VDD/2 after 1 ns."""
+    with open(dat) as fh:
+        head = fh.readline().split()
+    d = np.loadtxt(dat, skiprows=1)
+    out = {}
+    for i in range(len(head) // 2):
+        t, x = d[:, 2 * i], d[:, 2 * i + 1]
+        for rising in (True, False):
+            e = crossings(t, x, vdd / 2, rising)
+            out[head[2 * i + 1] + (" rise" if rising else " fall")] = e[e > SETTLE]
+    return out, len(d)
+
+
+def check_step(args):
+    """The same deck (tt, 25 C, N = 17, an odd ratio: the swallow path of the first cell) at a
+    2 ps largest step and at args.tmax: every edge of odiv, div and clk_out compared."""
+    res = {}
+    for tmax in ("2p", args.tmax):
+        sub = argparse.Namespace(**vars(args))
+        sub.out, sub.tmax = os.path.join(args.out, "step_" + tmax), tmax
+        res[tmax] = sub
+    with ThreadPoolExecutor(JOBS) as ex:
+        runs = dict(zip(res, ex.map(lambda a: run_one(a, "tt", 25, 17), res.values())))
+    fails = [f"{k}: {f}" for k, r in runs.items() for f in r["fails"]]
+    rows = []
+    if not fails:
+        ea, na = edge_times(os.path.join(res["2p"].out, "tt_25C_n17", "divider.dat"), 0.70)
+        eb, nb = edge_times(os.path.join(res[args.tmax].out, "tt_25C_n17", "divider.dat"), 0.70)
+        for k in ea:
+            if len(ea[k]) != len(eb[k]):
+                fails.append(f"{k}: {len(ea[k])} edges at 2p, {len(eb[k])} at {args.tmax}")
+                continue
+            d = (eb[k] - ea[k]) * 1e12
+            rows.append((k, len(d), float(np.max(np.abs(d))), float(np.mean(d))))
+    worst = max([r[2] for r in rows] or [float("nan")])
+    chk = {"tmax": args.tmax, "fails": fails, "rows": rows, "worst_ps": worst,
+           "points": [na, nb] if not fails else [],
+           "cpu": [runs[k]["cpu"] for k in runs],
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    with open(os.path.join(args.out, "stepcheck.json"), "w") as fh:
+        json.dump(chk, fh)
+    return chk
+
+
+def step_section(chk):
+    """The record's section on the largest step (from stepcheck.json)."""
+    L = ["## Largest step check", ""]
+    if chk is None:
+        return L + ["Not run (`python3 bench/channels.py --check-step`).", ""]
+    L += [f"`python3 bench/channels.py --check-step --tmax {chk['tmax']}`, {chk['date']}: the "
+          "deck at tt, 25 C, N = 17 (6.3 GHz and 4.4625 GHz segments) at a 2 ps largest step "
+          f"and at {chk['tmax']}, every edge at VDD/2 after 1 ns compared."]
+    if chk["fails"]:
+        return L + [""] + [f"- FAILED: {f}" for f in chk["fails"]] + [""]
+    L += [f"Time points: {chk['points'][0]} at 2 ps, {chk['points'][1]} at {chk['tmax']}; CPU "
+          f"{chk['cpu'][0]:.0f} s and {chk['cpu'][1]:.0f} s.", "",
+          "| signal | edges | largest difference (ps) | mean difference (ps) |", "|---|---|---|---|"]
+    for k, n, w, m in chk["rows"]:
+        L.append(f"| {k} | {n} | {w:.3f} | {m:+.3f} |")
+    return L + [""]
 
 
 def cpu_seconds():
@@ -313,6 +392,8 @@ def record(path, args, results, cpu, cmd, total):
                     cells.append(f"{row['high_min'] * 1e12:.1f} ({row['high_min'] * row['f']:.2f})")
             L.append(f"| {n} | " + " | ".join(cells) + " |")
         L.append("")
+    sc = os.path.join(args.out, "stepcheck.json")
+    L += step_section(json.load(open(sc)) if os.path.exists(sc) else None)
     L += ["## Failures", ""]
     if nfail == 0:
         L.append("None.")
@@ -320,12 +401,13 @@ def record(path, args, results, cpu, cmd, total):
         for f in r["fails"]:
             L.append(f"- {r['corner']} {r['temp']} C, N = {r['n']}: {f}")
     L += ["", "## Runs", "",
-          "| corner | temp | N | end (ns) | ngspice exit | segments (GHz: whole periods, worst period error ps) |",
-          "|---|---|---|---|---|---|"]
+          "| corner | temp | N | end (ns) | ngspice exit | CPU (s) | segments (GHz: whole periods, worst period error ps) |",
+          "|---|---|---|---|---|---|---|"]
     for r in results:
         segs = "; ".join(f"{x['f'] / 1e9:.4f}: {x['periods']}, {x['perr'] * 1e12:.2f}"
                          for x in r["rows"]) or "-"
-        L.append(f"| {r['corner']} | {r['temp']} | {r['n']} | {r['tend_ns']:.3f} | {r['rc']} | {segs} |")
+        L.append(f"| {r['corner']} | {r['temp']} | {r['n']} | {r['tend_ns']:.3f} | {r['rc']} | "
+                 f"{r.get('cpu', float('nan')):.0f} | {segs} |")
     with open(path, "w") as fh:
         fh.write("\n".join(L) + "\n")
 
@@ -337,22 +419,64 @@ def main():
     ap.add_argument("--points", default=",".join(f"{c}:{t}" for c, t in POINTS))
     ap.add_argument("--ratios", default=",".join(str(n) for n in RATIOS))
     ap.add_argument("--tmax", default="10p")
+    ap.add_argument("--signoff", action="store_true",
+                    help="a sign-off command bench: the corner and temperature from SIGNOFF_*, "
+                         "the corner's own ratio and N = 23 (every swallow of cells 0 to 2)")
+    ap.add_argument("--check-step", action="store_true",
+                    help="only the largest-step check (N = 17 at tt, 2 ps against --tmax); it "
+                         "rewrites that section of an existing --record")
     args = ap.parse_args()
+    if args.check_step:
+        os.makedirs(args.out, exist_ok=True)
+        args.signoff = None
+        args.kit = os.path.join(args.out, "kit_cells.sp")
+        kit_cells(args.kit)
+        chk = check_step(args)
+        print(f"step_check_worst_ps = {chk['worst_ps']:.3f}")
+        print(f"cpu_seconds = {cpu_seconds():.0f}")
+        if args.record and os.path.exists(args.record):
+            text = open(args.record).read()
+            new = "\n".join(step_section(chk))
+            if "## Largest step check" in text:
+                text = re.sub(r"## Largest step check\n.*?(?=\n## )",
+                              lambda m: new.rstrip("\n"), text, flags=re.S)
+            else:
+                text = text.replace("## Failures", new + "\n## Failures", 1)
+            with open(args.record, "w") as fh:
+                fh.write(text)
+        sys.exit(1 if chk["fails"] or not chk["worst_ps"] <= 2.0 else 0)
     points = [(p.split(":")[0], int(p.split(":")[1])) for p in args.points.split(",")]
     ratios = [int(x) for x in args.ratios.split(",")]
+    if args.signoff:
+        need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS",
+                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NRATIO")
+        miss = [v for v in need if v not in os.environ]
+        if miss:
+            sys.exit("channels: --signoff needs " + " ".join(miss))
+        points = [(os.environ["SIGNOFF_PROCESS"].lower(),
+                   int(round(float(os.environ["SIGNOFF_TEMP"]))))]
+        nr = int(round(float(os.environ["SIGNOFF_NRATIO"])))
+        ratios = sorted({nr, 23})
+        args.out = os.environ["SIGNOFF_DIR"]
+        args.record = None
+        args.signoff = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    else:
+        args.signoff = None
     for c, _ in points:
         if c not in CORNERS:
             sys.exit(f"channels: unknown corner {c}")
     os.makedirs(args.out, exist_ok=True)
     args.kit = os.path.join(args.out, "kit_cells.sp")
-    kit_cells(args.kit)
+    if not args.signoff:
+        kit_cells(args.kit)
     jobs = [(c, t, n) for c, t in points for n in ratios]
     cmd = "python3 bench/channels.py " + " ".join(sys.argv[1:])
     results = []
     with ThreadPoolExecutor(JOBS) as ex:
         for r in ex.map(lambda j: run_one(args, *j), jobs):
             results.append(r)
-            tag = f"{r['corner']}_{r['temp']}C_n{r['n']}"
+            # figure names: with the corner in them for the sweep, without under sign-off
+            tag = f"n{r['n']}" if args.signoff else f"{r['corner']}_{r['temp']}C_n{r['n']}"
             for x in r["rows"]:
                 g = f"{x['f'] / 1e9:.4f}".replace(".", "p")
                 print(f"high_ps_{tag}_{g}ghz = {x['high_min'] * 1e12:.2f}")

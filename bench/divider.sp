@@ -14,7 +14,7 @@
 * ng_nomodcheck, the osdi line for bsimcmg.osdi) and kit_cells.sp (BUFx12f_ASAP7_75t_R and
 * INVx2_ASAP7_75t_R with their PM_ subcircuits, devices renamed M... to N... and W= dropped),
 * `ngspice -b ../bench/divider.sp`. `make channels` (bench/channels.py) writes a copy of this deck
-* for each corner, ratio and frequency, changing only the lines marked `set by channels.py`.
+* for each corner and ratio, changing only the lines marked `set by channels.py` and the clock.
 *
 * Numerics (InuDriftLock: tooling notes, the time step on ASAP7): trap with chgtol at node scale
 * (a tenth of 0.15 fF x 0.7 V), so the step shrinks at each edge by itself, and a largest step
