@@ -59,6 +59,10 @@ CORNERS = {"tt": ("TT", 0.70, 1.00), "ss": ("SS", 0.665, 1.15), "ff": ("FF", 0.7
 POINTS = [("ss", 105), ("ss", 0), ("ff", 0), ("ff", 105), ("tt", 25), ("tt", 0), ("tt", 105)]
 RATIOS = list(range(16, 25))
 KIT = ("BUFx12f_ASAP7_75t_R", "INVx2_ASAP7_75t_R")
+# Integration method by point: at ff, 0 C every trap run stopped with "timestep too small" at the
+# clock's kit inverter (node xdrv.n_m0_d) within 4 ns; gear (order 2) runs there (InuDriftLock:
+# tooling notes, the time step on ASAP7; the note on the divider channels at ff, 0 C).
+METHOD = {("ff", 0): "gear maxord=2"}
 
 
 def kit_cells(out):
@@ -148,6 +152,8 @@ def write_deck(path, corner, temp, n, segs, tmax, signoff=None):
             line = f".param tset={SETTLE + n / segs[0][0]:.6e} tstop={tstop:.6e}"
         elif line.startswith("Vck "):
             line = pwl(segs, VR)
+        elif line.startswith(".options method=trap") and (corner, temp) in METHOD:
+            line = line.replace("method=trap", "method=" + METHOD[(corner, temp)])
         out.append(line)
     with open(path, "w") as fh:
         fh.write("\n".join(out))
@@ -175,7 +181,7 @@ def analyse(dat, n, segs, tstop, vdd):
     ck = crossings(t, col["v(odiv)"], th, True)
     dr = crossings(t, col["v(div)"], th, True)
     df = crossings(t, col["v(div)"], th, False)
-    dr = dr[dr > SETTLE]
+    dr = dr[(dr > SETTLE) & (dr < ck[-1])]  # a div rise after odiv's last edge has no index
     if len(dr) < 2:
         fails.append("fewer than two div rises after 1 ns")
         return fails, [], [], float("nan")
@@ -485,6 +491,7 @@ def main():
     ap.add_argument("--points", default=",".join(f"{c}:{t}" for c, t in POINTS))
     ap.add_argument("--ratios", default=",".join(str(n) for n in RATIOS))
     ap.add_argument("--tmax", default="10p")
+    ap.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time (at most 2)")
     ap.add_argument("--signoff", action="store_true",
                     help="a sign-off command bench: the corner and temperature from SIGNOFF_*, "
                          "the corner's own ratio and N = 23 (every swallow of cells 0 to 2)")
@@ -554,7 +561,7 @@ def main():
             record(args.record, args, results, cpu, cmd, len(jobs))
         sys.exit(1 if nfail else 0)
     results = []
-    with ThreadPoolExecutor(JOBS) as ex:
+    with ThreadPoolExecutor(max(1, min(args.jobs, JOBS))) as ex:
         for r in ex.map(lambda j: run_one(args, *j), jobs):
             results.append(r)
             # figure names: with the corner in them for the sweep, without under sign-off
