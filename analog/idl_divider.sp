@@ -2,7 +2,8 @@
 * N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 24 used). ck is the buffer's divider tap; div is the
 * last cell's output, the divided clock that the PFD and the TDC take: it rises once per N input
 * cycles and is high for 8 input cycles at every N, as every swallowed cycle falls in its low phase
-* (measured at tt: duty 50.0% at N = 16, 40.0% at N = 20, 33.4% at N = 24; high 1.60 ns at 5 GHz).
+* (measured from idl_buf's odiv at every N = 16 to 24 at ss, ff and tt: 8.00 to 8.02 input
+* periods, so duty 50% at N = 16 down to 33% at N = 24; InuDriftLock: divider channels run).
 * Parent: instances of the leaves idl_div23_tspc and idl_div23 and the local wire loads only.
 .subckt idl_divider VDD VSS ck p0 p1 p2 p3 div
 * cell 0: input clock up to 7 GHz, TSPC; its modout feeds nothing (the first cell of the chain)

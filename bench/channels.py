@@ -251,10 +251,14 @@ def _run_one(args, corner, temp, n):
     for name in ("divider.dat",):
         if os.path.exists(os.path.join(work, name)):
             os.remove(os.path.join(work, name))
-    with open(os.path.join(work, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ng_nomodcheck\n")
-        if not args.signoff:  # sign-off's header loads the model itself
-            fh.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    init = os.path.join(work, ".spiceinit")
+    if args.signoff:  # sign-off's own .spiceinit (one thread, the model's osdi) must be the one read
+        if os.path.exists(init):
+            os.remove(init)
+    else:
+        with open(init, "w") as fh:
+            fh.write("set num_threads=1\nset ng_nomodcheck\n"
+                     f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
     if not args.signoff and not os.path.lexists(os.path.join(work, "kit_cells.sp")):
         os.symlink(os.path.abspath(args.kit), os.path.join(work, "kit_cells.sp"))
     segs = segments(corner, n)
