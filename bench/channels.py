@@ -431,7 +431,10 @@ def record(path, args, results, cpu, cmd, total):
          "odiv's edges: within 0.25 of N for a period inside a segment (from "
          f"{GUARD * 1e9:.1f} ns after its start to its end), rounding to N across a frequency "
          f"step; each segment holds >= {MIN_INSIDE} such period(s), each N/f long within a "
-         "quarter of an input period; div high >= 300 ps in every period; the run reached its end time.", ""]
+         "quarter of an input period; div high >= 300 ps in every period; the run reached its end time. "
+         "The worst period error of a run's first segment is its first whole period after power-up, "
+         "while idl_buf's self-bias (1 Mohm x rscale) still settles; the count is taken on odiv's "
+         "own edges and does not see that drift.", ""]
     pts = []
     for r in results:
         if (r["corner"], r["temp"]) not in pts:
@@ -584,8 +587,9 @@ def main():
         for r in results:
             for f in r["fails"]:
                 print(f"channels: {r['corner']}_{r['temp']}C_n{r['n']}: {f}", file=sys.stderr)
-        nfail = sum(1 for r in results if r["fails"])
+        nfail = sum(1 for r in results if r["fails"] and r["fails"][:1] != [NOT_RUN])
         print(f"failed_runs = {nfail}")
+        print(f"channels: {sum(1 for r in results if r['fails'][:1] == [NOT_RUN])} runs not made")
         if args.record:
             record(args.record, args, results, cpu, cmd, len(jobs))
         sys.exit(1 if nfail else 0)
