@@ -24,10 +24,17 @@ high time is at least 300 ps in every period.
 It prints, per run, the counts, the high time in ps and in input periods, and at the end
 `failed_runs = N` and `cpu_seconds = N` (this process and its children, user + system), and
 writes the record docs/runs/channels.md (command, date, every run, failures too) when --record
-is given. Two ngspice runs at a time, one thread each (set num_threads=1 in each .spiceinit).
+is given. At most two ngspice runs at a time (--jobs), one thread each.
 
     python3 bench/channels.py [--out build/channels] [--record docs/runs/channels.md]
                               [--points tt:25,ss:105,...] [--ratios 16,17,...] [--tmax 10p]
+                              [--jobs 1|2]
+    --check-step    only the largest-step check: tt, 25 C, N = 17 at 2 ps and at --tmax, every
+                    edge compared (stepcheck.json in --out, which the record includes)
+    --reanalyse     no runs: the runs already in --out analysed again into --record, naming the
+                    commands that made them (--made-by)
+    --signoff       a sign-off command bench: the corner and temperature from SIGNOFF_*, the
+                    corner's own ratio and N = 23, sign-off's header and netlist, in SIGNOFF_DIR
 """
 import argparse
 import datetime
@@ -45,10 +52,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK = os.path.join(ROOT, "bench", "divider.sp")
 JOBS = 2            # ngspice processes at a time (the task's share of the machine's cores)
-NPER = 2            # whole div periods at least inside each frequency segment (more straddle them)
+NPER = 2            # each frequency segment lasts NPER + 1 div periods
 SETTLE = 1e-9       # power-up time before the first counted div rise (buffer's self-bias)
-EDGE = 20e-12       # the clock's 10-to-90-free linear edge, as the pulse source's
-HIGH_MIN = 300e-12  # div's least high time (InuDriftLock: architecture and budgets, the PFD's input)
+EDGE = 20e-12       # the clock's linear 0-to-vr edge, as the pulse source's in bench/divider.sp
+HIGH_MIN = 300e-12  # div's least high time (the plan's figure for the PFD's and TDC's input)
 GUARD = 0.5e-9      # a period inside a segment starts this long after the segment's start
 MIN_INSIDE = 1      # whole periods inside each segment, at least (all periods are counted)
 VR = 0.43           # ring supply: the tuning bench at tt put vr at 0.428 to 0.439 V in every band
