@@ -23,3 +23,7 @@ high, xq and xm are cut off from every stack node and can only fall, which a pos
 stage 2 tolerates. Same devices and fins. After the fix (tt, 25 C, 10 ps largest step): N = 17
 counts 17 at 6.3 GHz (2698.5 ps) and N = 23 counts 23 at 7.0 GHz (3286.0 ps); every ratio at
 every corner is in the divider channels run record.
+
+The operating point still converges after the fix (the keepers unchanged): `.op` of idl_divider
+at N = 23 and of one idl_div23_tspc, ck held at 0 V and at 0.7 V, tt, 25 C (a scratch deck, not
+committed), as the tuning and loop benches, which start from the operating point, need.
