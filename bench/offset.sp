@@ -1,0 +1,59 @@
+* offset harness: the delta-sigma TDC (idl_tdc with its bit forced), biased by idl_bias, driven
+* as the loop drives it. Included by the deck that
+* bench/offset.py writes after the corner's models and cells, the TDC parent with its forced-bit
+* port (idl_tdc_forced, written from analog/idl_tdc.sp by the script) and these parameters:
+*   t0     time of ref's first rising edge at its source
+*   edel   div's delay behind ref at the sources (e at the pins is measured, not assumed)
+*   divhi  div's high time (the divider holds it high for 8 ring cycles: 1.6 ns at 5 GHz)
+*   vint0  the integrator's start (the script sets it to this case's vcm, where the comparator
+*          holds it in the loop)
+* and the forced bit's source Vbitf, a PWL the script writes (its edges at mid-cycle, while the
+* select latch is open).
+*
+* Supplies: the IP's VDD and a separate supply for the bench's drivers (as the loop bench).
+VDD VDD 0 {vdd}
+VDDL vddl 0 {vdd}
+VSS VSS 0 0
+* ref: 250 MHz, 50% duty, 20 ps edges, through 200 ohm into two kit inverters (the loop bench's
+* reference driver).
+Vref refs 0 pulse(0 {vdd} {t0} 20p 20p {2n-20p} 4n)
+Rref refs refr 200
+Xrefa VSS vddl refr refn INVx2_ASAP7_75t_R
+Xrefb VSS vddl refn ref INVx2_ASAP7_75t_R
+* div: the same driver, high for divhi (the divider's high time), edel behind ref.
+Vdiv divs 0 pulse(0 {vdd} {t0+edel} 20p 20p {divhi-20p} 4n)
+Rdiv divs divr 200
+Xdiva VSS vddl divr divn INVx2_ASAP7_75t_R
+Xdivb VSS vddl divn div INVx2_ASAP7_75t_R
+* iref: 10 uA through a bench PMOS mirror from VDD (a real source impedance), as the loop bench.
+Iset pbr 0 10u
+Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n
+Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
+* The IP's blocks, connected as in idl_pll: the bias block (its I0 into vr, held where the ring
+* sits near 5 GHz: 0.6 VDD, 0.42 V at tt) and the TDC. The PFD's clock inputs (5 fins a side)
+* are stood in for by a kit inverter on each clock (4 fins), not by the PFD itself: the PFD and
+* the pump would add about half to the bench's time, and they load ref and div alike.
+Xbias VDD VSS iref vr vbp vbn idl_bias
+Vvr vr 0 {0.6*vdd}
+Xtdc VDD VSS ref div vbp vbn bit bitf idl_tdc_forced
+Xlref VSS vddl ref lref INVx2_ASAP7_75t_R
+Xldiv VSS vddl div ldiv INVx2_ASAP7_75t_R
+* The integrator starts at vcm (the comparator's reference); the latches of the gate and the
+* comparator start in their rest states (otherwise the operating point finds them metastable).
+.ic v(xtdc.vint)={vint0} v(bit)=0 v(xtdc.bitb)={vdd} v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0
++ v(xtdc.xgate.q1b)={vdd} v(xtdc.xgate.q2b)={vdd} v(xtdc.xgate.m1)={vdd} v(xtdc.xgate.m2)={vdd}
++ v(xtdc.xgate.m1b)=0 v(xtdc.xgate.m2b)=0 v(xtdc.xgate.rst)=0
+* The forced bit, through 1 kohm into the select latch's data input.
+Rbitf bitfs bitf 1k
+* Loads: the logic's input flop and wire on the comparator's bit; wire on every net between
+* blocks (as idl_pll).
+Cbit bit VSS {1f*cscale}
+Cw_bitf bitf VSS {cwire*cscale}
+Cw_ref ref VSS {cwire*cscale}
+Cw_div div VSS {cwire*cscale}
+Cw_refn refn VSS {cwire*cscale}
+Cw_divn divn VSS {cwire*cscale}
+Cw_vbp vbp VSS {cwire*cscale}
+Cw_vbn vbn VSS {cwire*cscale}
+Cw_lref lref VSS {cwire*cscale}
+Cw_ldiv ldiv VSS {cwire*cscale}
