@@ -156,9 +156,16 @@ def devices(lib, cell, path, params, out):
             raise Stop(f"{cell}: device {w[0]} is not a BSIM-CMG instance (N...)")
 
 
-def forced_tdc():
-    """analog/idl_tdc.sp as idl_tdc_forced: the select latch's data input from a new port bitf."""
+def forced_tdc(study=""):
+    """analog/idl_tdc.sp as idl_tdc_forced: the select latch's data input from a new port bitf.
+    Study vcm_held only: vcm's divider replaced by a source at VDD/2 (a diagnosis, never the IP)."""
     text = open(os.path.join(ROOT, "analog", "idl_tdc.sp")).read()
+    if study == "vcm_held":
+        div = re.findall(r"(?mi)^Rvcm[12]\s.*$", text)
+        if len(div) != 2:
+            raise Stop("study vcm_held: analog/idl_tdc.sp has no Rvcm1 and Rvcm2")
+        text = text.replace(div[0], "Vvcm_study vcm VSS {vdd/2} $ study only: vcm held at VDD/2")
+        text = text.replace(div[1], "")
     head = re.search(r"(?mi)^\.subckt\s+idl_tdc\s+(.*)$", text)
     latch = re.search(r"(?mi)^(Xsel\s+\S+\s+\S+\s+)bit(\s+sel\s+any\s+sel\s+idl_mux2\s*)$", text)
     if not head or not latch or not re.search(r"(?m)\bbit\b", head.group(1)):
@@ -176,7 +183,7 @@ def draws(devs, k):
     if k == 0:
         return np.zeros(len(devs))
     rng = np.random.default_rng(SEED0 + k)
-    sig = np.array([SIGMA_A / np.sqrt(nfin * l / 20e-9) for _, nfin, l in devs])
+    sig = np.array([SIGMA_A / np.sqrt(nfin * l / 20e-9) * on for _, nfin, l, on in devs])
     return rng.standard_normal(len(devs)) * sig
 
 
@@ -208,7 +215,7 @@ def deck(cfg, devs, cases, nodeset=None):
     for name, k, e in cases:
         d = draws(devs, k)
         setup = [f"alter @vdiv[pulse] = [ 0 {vdd} {T0 + e:.6e} 20p 20p {DIVHI - 20e-12:.6e} {T:.6e} ]"]
-        setup += [f"alter @{n}[delvtrand] = {v:.6e}" for (n, _, _), v in zip(devs, d)]
+        setup += [f"alter @{n}[delvtrand] = {v:.6e}" for (n, _, _, _), v in zip(devs, d)]
         lines.append(f"echo case {name}")
         lines += setup
         lines += ["tran 1p 2p 0 1p", "let v0 = v(xtdc.vcm)[0]", f"echo vcm_{name} $&v0",
@@ -310,7 +317,16 @@ def main():
     ntext = open(netlist).read()
     m = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", open(header).read())
     vdd = float(m[-1]) if m else float(os.environ["SIGNOFF_VDD"])
-    forced = forced_tdc()
+    # A study (environment OFFSET_STUDY, by hand only, never in sign-off) prints its figures
+    # under study_ names, so no row can read them:
+    #   vcm_held  vcm held at VDD/2 by a source: what a vcm reference that holds VDD/2 would give
+    #   cp_only   mismatch only in idl_tdc_cp and idl_bias: the integrator's share
+    #   no_cp     mismatch everywhere but idl_tdc_cp and idl_bias: the timing path's share
+    study = os.environ.get("OFFSET_STUDY", "")
+    if study not in ("", "vcm_held", "cp_only", "no_cp"):
+        raise Stop(f"unknown OFFSET_STUDY {study!r}")
+    pre = f"study_{study}_" if study else ""
+    forced = forced_tdc(study)
     fpath = os.path.join(sdir, "idl_tdc_forced.sp")
     with open(fpath, "w") as fh:
         fh.write(forced)
@@ -322,11 +338,16 @@ def main():
     devs = []
     devices(lib, "idl_bias", ["xbias"], {}, devs)
     devices(lib, "idl_tdc_forced", ["xtdc"], {}, devs)
+    if study in ("cp_only", "no_cp"):
+        cp = lambda n: n.startswith(("n.xbias.", "n.xtdc.xcp."))
+        devs = [d + (cp(d[0]) == (study == "cp_only"),) for d in devs]
+    else:
+        devs = [d + (True,) for d in devs]
     cfg = {"corner": os.environ["SIGNOFF_CORNER"], "dir": sdir, "header": header,
            "netlist": netlist, "forced": fpath, "vdd": vdd, "tmax": TMAX}
     with open(os.path.join(sdir, "offset_devices.csv"), "w") as fh:
         fh.write("device,nfin,l_m,sigma_v\n")
-        for n, nfin, l in devs:
+        for n, nfin, l, _ in devs:
             fh.write(f"{n},{nfin:g},{l:g},{SIGMA_A / np.sqrt(nfin * l / 20e-9):.5f}\n")
     # 1. the nominal operating point, for the main run's .nodeset
     text, _ = deck(cfg, devs, None)
@@ -367,18 +388,18 @@ def main():
                          f"offset {o['offset']*ps:+.2f} ps, repeat {o['rep']*ps:.2f} ps, "
                          f"vcm {o['vcm']*1e3:.0f} mV, |vint-vcm| {o['dev']*1e3:.0f} mV\n")
     mean, sigma = float(np.mean(offs)), float(np.std(offs, ddof=1))
-    print(f"offset_3sigma_ps = {(abs(mean) + 3 * sigma) * ps:.3f}")
-    print(f"offset_mean_ps = {mean * ps:.3f}")
-    print(f"offset_sigma_ps = {sigma * ps:.3f}")
-    print(f"offset_nominal_ps = {n0['offset'] * ps:.3f}")
-    print(f"slope_ratio = {ratio:.4f}")
-    print(f"tau_ps = {n0['tau'] * ps:.2f}")
-    print(f"repeat_max_ps = {max(o['rep'] for o in res.values()) * ps:.3f}")
-    print(f"vint_dev_max_mv = {max(o['dev'] for o in res.values()) * 1e3:.1f}")
-    print(f"vcm_nominal_mv = {n0['vcm'] * 1e3:.1f}")
-    print(f"vcm_sigma_mv = {float(np.std(vcms, ddof=1)) * 1e3:.1f}")
+    print(f"{pre}offset_3sigma_ps = {(abs(mean) + 3 * sigma) * ps:.3f}")
+    print(f"{pre}offset_mean_ps = {mean * ps:.3f}")
+    print(f"{pre}offset_sigma_ps = {sigma * ps:.3f}")
+    print(f"{pre}offset_nominal_ps = {n0['offset'] * ps:.3f}")
+    print(f"{pre}slope_ratio = {ratio:.4f}")
+    print(f"{pre}tau_ps = {n0['tau'] * ps:.2f}")
+    print(f"{pre}repeat_max_ps = {max(o['rep'] for o in res.values()) * ps:.3f}")
+    print(f"{pre}vint_dev_max_mv = {max(o['dev'] for o in res.values()) * 1e3:.1f}")
+    print(f"{pre}vcm_nominal_mv = {n0['vcm'] * 1e3:.1f}")
+    print(f"{pre}vcm_sigma_mv = {float(np.std(vcms, ddof=1)) * 1e3:.1f}")
     for k in range(1, SEEDS + 1):
-        print(f"offset_s{k:02d}_ps = {offs[k - 1] * ps:.3f}")
+        print(f"{pre}offset_s{k:02d}_ps = {offs[k - 1] * ps:.3f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 

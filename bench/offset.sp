@@ -38,9 +38,13 @@ Vvr vr 0 {0.6*vdd}
 Xtdc VDD VSS ref div vbp vbn bit bitf idl_tdc_forced
 Xlref VSS vddl ref lref INVx2_ASAP7_75t_R
 Xldiv VSS vddl div ldiv INVx2_ASAP7_75t_R
-* The integrator starts at vcm (the comparator's reference); the latches of the gate and the
-* comparator start in their rest states (otherwise the operating point finds them metastable).
-.ic v(xtdc.vint)={vint0} v(bit)=0 v(xtdc.bitb)={vdd} v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0
+* The integrator starts at vcm (the comparator's reference). The latches of the gate and of the
+* comparator start in a consistent rest state (the gate's flops cleared and armed; the StrongARM,
+* which evaluates while its clock is high between cycles, with o1 high and o2 low, so q = bit = 0):
+* otherwise the operating point finds them metastable (vint = vcm balances the comparator) and a
+* case stops with "timestep too small" as they resolve (docs/notes/offset-operating-point.md).
+.ic v(xtdc.vint)={vint0} v(xtdc.xsa.o1)={vdd} v(xtdc.xsa.o2)=0 v(xtdc.xsa.a1)=0 v(xtdc.xsa.a2)={vdd}
++ v(bit)=0 v(xtdc.bitb)={vdd} v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0
 + v(xtdc.xgate.q1b)={vdd} v(xtdc.xgate.q2b)={vdd} v(xtdc.xgate.m1)={vdd} v(xtdc.xgate.m2)={vdd}
 + v(xtdc.xgate.m1b)=0 v(xtdc.xgate.m2b)=0 v(xtdc.xgate.rst)=0
 * The forced bit, through 1 kohm into the select latch's data input.
