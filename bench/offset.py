@@ -65,6 +65,7 @@ SEEDS = 30          # mismatch seeds
 SEED0 = 20261220    # fixed: seed k draws from numpy's default_rng(SEED0 + k)
 SIGMA_A = 27e-3     # V: sigma = SIGMA_A / sqrt(nfin * L / 20 nm)
 TMAX = "10p"        # largest time step (checked against 2 ps on one seed: docs/runs/offset.md)
+RETRY = ("5p", "2p")  # largest steps for a case that stopped short at TMAX
 CHGTOL = "1e-17"    # charge tolerance at node scale (tooling notes, the time step on ASAP7)
 CINT = 30e-15       # idl_tdc_cp's Cint, nominal, for printing charges
 CELLS = ("idl_bias", "idl_tdc_delay", "idl_mux2", "idl_tdc_gate",
@@ -221,9 +222,15 @@ def deck(cfg, devs, cases, nodeset=None):
         lines += ["tran 1p 2p 0 1p", "let v0 = v(xtdc.vcm)[0]", f"echo vcm_{name} $&v0",
                   "alterparam vint0 = $&v0", "destroy all", "reset"]
         lines += setup
+        # a case that stops short ("timestep too small": seen at ff, in 2 of 33 cases at 10 ps)
+        # is run again at the next smaller largest step; each retry is logged and counted
         lines += [f"tran 1p {tstop:.6e} 0 {cfg['tmax']}",
-                  "let reached_end = time[length(time) - 1]",
-                  f"echo reached_end_{name} $&reached_end",
+                  "let reached_end = time[length(time) - 1]"]
+        for tm in RETRY:
+            lines += [f"if reached_end < {tstop * (1 - 1e-6):.6e}", f"echo retry_{name} {tm}",
+                      "destroy all", f"tran 1p {tstop:.6e} 0 {tm}",
+                      "let reached_end = time[length(time) - 1]", "end"]
+        lines += [f"echo reached_end_{name} $&reached_end",
                   f"wrdata {name}.dat {vecs}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -238,7 +245,9 @@ def run(cfg, name, text):
     log = r.stdout + r.stderr
     with open(os.path.join(cfg["dir"], name + ".log"), "w") as fh:
         fh.write(log)
-    if r.returncode != 0 or re.search(r"(?mi)timestep too small|simulation\(s\) aborted|^error", log):
+    # "timestep too small" ends one transient; the deck retries it at a smaller step and every
+    # case's end is checked by the caller, so only other errors stop here
+    if r.returncode != 0 or re.search(r"(?mi)^error|fatal", log):
         raise Stop(f"ngspice exit {r.returncode} or an error (see {name}.log)")
     if re.search(r"(?mi)unknown parameter|no such (device|parameter)|could not find|not found", log):
         raise Stop(f"an alter or a vector did not apply (see {name}.log)")
@@ -361,6 +370,9 @@ def main():
     text, tstop = deck(cfg, devs, cases, nodeset)
     sys.stderr.write(f"offset: {len(devs)} devices, {len(cases)} cases, one ngspice process\n")
     log = run(cfg, "offset_deck", text)
+    retries = re.findall(r"(?m)^retry_(\S+)\s+(\S+)", log)
+    for name, tm in retries:
+        sys.stderr.write(f"offset: case {name} stopped short and was run again at a {tm} step\n")
     res = {}
     for name, k, e in cases:
         got = re.findall(rf"(?m)^reached_end_{name}\s+(\S+)", log)
@@ -400,6 +412,7 @@ def main():
     print(f"{pre}vcm_sigma_mv = {float(np.std(vcms, ddof=1)) * 1e3:.1f}")
     for k in range(1, SEEDS + 1):
         print(f"{pre}offset_s{k:02d}_ps = {offs[k - 1] * ps:.3f}")
+    print(f"retries = {len(retries)}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 

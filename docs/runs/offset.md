@@ -1,0 +1,98 @@
+# Offset bench runs (bench `offset`, bench/offset.py with bench/offset.sp)
+
+The 3-sigma input offset of the delta-sigma TDC under threshold mismatch ("InuDriftLock: design
+review of the plan", R2 and R9). All figures are from the schematic (transistors: analog/idl_tdc.sp
+with its leaves as they stand on this branch, and idl_bias), 30 fixed seeds plus the nominal
+circuit, ngspice 45, one thread, one ngspice process at a time.
+
+## Method (what the bench does)
+
+- Mismatch: every BSIM-CMG device of idl_tdc_delay, the six idl_mux2, idl_tdc_gate, idl_tdc_cp,
+  idl_strongarm and idl_bias (230 devices) gets `delvtrand` drawn by the bench from a normal law,
+  sigma = 27 mV / sqrt(nfin x L / 20 nm) ("InuDriftLock: architecture and budgets", section
+  Budgets), seed k from numpy's default_rng(20261220 + k), one draw per device instance, set by
+  `alter @n.xtdc.xma.nnda[delvtrand] = ...` on the flattened instance names (a check with `show`
+  and `print @...[delvtrand]` confirmed that the OSDI BSIM-CMG instance takes it, that `alter`
+  keeps nfin and l, and that `reset` drops it, so the bench alters again after each `reset`). The
+  bench's drivers (kit inverters, the iref mirror) get none. The list with each sigma is written
+  to offset_devices.csv in the run folder.
+- Circuit: ref and div at 250 MHz through 200 ohm and two kit INVx2 each (the loop bench's
+  driver), div high 1.6 ns (the divider's 8 ring cycles at 5 GHz); the bias block from a 10 uA bench
+  mirror, its I0 into vr held at 0.6 VDD; a kit INVx2 on each clock for the PFD's clock inputs; the
+  TDC's bit into 1 fF (the logic's flop). The bit is forced through the TDC's own select latch: the
+  bench writes a copy of analog/idl_tdc.sp whose latch takes a bench pin (1 kohm, 20 ps edges,
+  switching at mid-cycle) instead of the comparator's output; nothing else differs.
+- Each case: 4 reference cycles, the bit forced to 1 (settling), 0, 1, 0; the integrator's charge
+  per cycle is the change of vint between samples 0.3 ns before each ref edge (shown as fC with the
+  nominal Cint of 30 fF; the offset is a ratio, Cint cancels). vint starts at the case's own vcm
+  (found by an operating point with the case's mismatch), where the comparator holds it in the loop
+  (the comparator's own offset, which moves that level by some tens of mV, is not included).
+- offset = e - ((Q1 + Q0)/2) / slope, e measured at the TDC's pins (within 0.03 ps of 0). The
+  slope is from Q0 - Q1 over 2 tau (tau from the edges c1a, c2a at the gate's inputs in the same
+  run), divided by the nominal circuit's ratio of that to the slope measured directly from cases at
+  e = -5, 0 and +5 ps (slope_ratio; docs/notes/offset-slope.md).
+- offset_3sigma_ps = |mean| + 3 x sigma over the 30 seeds, sigma the sample standard deviation
+  about the mean. The mean holds the systematic zero (the nominal circuit's offset_nominal_ps),
+  which the loop bench's static error also holds, so the goal static_error + offset_3sigma counts
+  it twice: conservative, as the row asks.
+- Numerics: trap, chgtol = 1e-17, largest step 10 ps; `.ic` on the latches' rest state and
+  `.nodeset` from a first nominal operating point (docs/notes/offset-operating-point.md). Every
+  case's last time point is checked against its stop time, and the bench fails on any ngspice
+  error, a failed `alter`, a missing edge or a select latch not in the forced state.
+
+## Runs
+
+Command for each corner (the run folder under build/ is not committed):
+
+    signoff sim signoff/inudriftlock.toml offset --corner CORNER --out build/offset-CORNER
+
+| corner | offset_3sigma_ps | mean | sigma | nominal | vcm nominal / sigma over seeds | tau | slope_ratio | repeat_max | cpu_seconds |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt (0.70 V, 25 C), 2026-12-20 23:33 to 23:46 UTC | **13.746** (row: 10, missed) | +3.550 | 3.399 | +4.081 | 151 mV / 90.5 mV | 42.18 ps | 1.1885 | 0.386 ps | 750 |
+| ss (0.665 V, 105 C), 2026-12-20 23:46 to 2026-12-21 00:00 UTC | **14.907** (missed) | +4.204 | 3.568 | +4.408 | 160 mV / 51.5 mV | 56.52 ps | 1.1650 | 0.409 ps | 760 |
+| ff (0.735 V, 0 C), 2026-12-21 00:14 to 00:29 UTC | **13.585** (missed) | +2.976 | 3.536 | +3.890 | 168 mV / 117.2 mV | 34.06 ps | 1.1636 | 0.178 ps | 864 (2 retries) |
+
+The tt and ss runs were made before the bench retried a case that stops short (the retry was added
+for ff, below); no case stopped short in them, so the retry would not have changed a figure.
+
+Per seed at tt (ps): -1.58, 9.36, 5.00, 5.33, 2.84, 12.27, -2.20, 4.97, -1.34, -0.32, 1.89, 4.92,
+8.52, 4.89, 3.58, 1.64, 2.50, 7.34, 2.56, 2.00, 2.48, 5.65, 1.56, -0.36, 8.71, 3.13, 4.05, 0.08,
+4.38, 2.64 (seeds 1 to 30).
+
+Per seed at ss (ps): 0.66, 9.44, 3.68, 8.48, 4.15, 11.63, -0.47, 7.51, -1.85, -1.08, -0.55, 5.58,
+7.06, 4.49, 5.24, 0.99, 2.60, 8.07, 2.82, 5.79, 3.06, 7.21, 2.66, -1.67, 9.92, 5.93, 4.68, 1.55,
+5.29, 3.26.
+
+Per seed at ff (ps): -2.89, 7.82, 5.91, 2.94, 2.28, 12.23, -3.13, 3.81, -1.31, -0.74, 3.44, 4.79,
+8.47, 5.20, 2.36, 2.18, 2.50, 6.90, 2.67, -0.56, 1.63, 4.92, 0.33, -0.20, 8.04, 1.05, 3.55, -1.22,
+4.14, 2.17. Seeds 13 and 30 stopped short at the 10 ps step and were run again at 5 ps.
+
+The mean over the seeds sits near the nominal circuit's offset at both corners: the systematic
+zero (+4.1 ps at tt, +4.4 ps at ss) is most of |mean|. tau at the gate is 56.5 ps at ss (the
+plan's 40 ps +-25% allows 50; open as tdc-tau-corners), and a longer tau scales the UP/DN
+mismatch's share of the offset with it.
+
+Reading of the tt run: the offset follows each seed's vcm (correlation -0.61 over the 30 seeds,
+-0.023 ps a mV by a straight-line fit, computed from the run's log): vcm is the return of the TDC
+pump's idle currents through the 2 x 100 kohm divider (review L6), so each seed's mismatch of its
+UP source, DN sink and the bias diodes moves vcm (sigma 90.5 mV, from 82 to 397 mV), and the
+balance of the UP and DN charges moves with the level the sources work at. The straight line puts
+the offset near 0 at vcm = 350 mV, and the seeds' spread about it is 2.7 ps (a regression on the
+run's figures, not a simulation; the study with vcm held is below). At ss the same fit gives a
+correlation of -0.34 (-0.024 ps a mV, vcm 104 to 298 mV) and a spread of 3.4 ps about the line:
+there the seeds' UP/DN and timing mismatch weigh more than vcm. At ff: -0.75, -0.023 ps a mV
+(vcm 75 to 467 mV), 2.4 ps about the line, which crosses 0 near VDD/2.
+
+## Failed and earlier runs
+
+- First ff run (2026-12-21, 00:00 UTC, the same command): stopped by the bench, two seeds' transients
+  ended at 5.8 and 9.5 ns with "timestep too small" (trouble node refr, the reference driver's
+  input) at the 10 ps largest step. The bench now runs such a case again at 5 ps, then 2 ps, logs
+  it and prints the count as `retries`; the rerun above needed 5 ps for both.
+- First tt run (2026-12-20, 23:18 UTC, the same command): stopped by the bench, seed 28's
+  transient ended at 30 ps with "timestep too small" (the comparator's inner latch fought the
+  forced bit at the operating point). Fixed by a consistent rest state
+  (docs/notes/offset-operating-point.md); no figure from it is used.
+- Development runs by hand (the bench's functions with SEEDS = 1, in a work folder): a largest step
+  of 20 ps stopped one case at 7.7 ns ("timestep too small"), so the bench keeps 10 ps; the slope
+  from Q0 - Q1 over 2 tau alone read the nominal offset 16% low (docs/notes/offset-slope.md).
