@@ -36,14 +36,15 @@ directly, d((Q1 + Q0) / 2) / de from the nominal cases at e = -DE and +DE. The r
 at tt: the pulses are longer than the edge differences by a part common to both states (it adds
 to tau, not to the zero), so the plain Q0 - Q1 over 2 tau would understate every offset.
 
-The PFD and the pump are not in this bench: with them each case took about half as long again
-(their own zero shift per seed is not printed; the brief asked for it only if cheap).
+The PFD and the pump are not in this bench: they add 95 devices to the 230 here (325 in all) and
+the time goes with the device count, so their own zero shift per seed is not printed (it was asked
+for only if cheap); a kit inverter on each clock stands in for the PFD's clock inputs as a load.
 
 Prints (name = number): offset_3sigma_ps = |mean| + 3 sigma of the 30 seeds' offsets (sigma the
 sample standard deviation, about the mean), offset_mean_ps, offset_sigma_ps, offset_nominal_ps,
 slope_ratio, tau_ps, repeat_max_ps (the two bit-0 cycles of a case, as e), vint_dev_max_mv,
-vcm_sigma_mv (vcm's spread over the seeds), per seed offset_sNN_ps, and cpu_seconds (this process
-and its children, user + system).
+vcm_nominal_mv, vcm_sigma_mv (vcm's spread over the seeds), per seed offset_sNN_ps, retries (cases
+run again at a smaller step) and cpu_seconds (this process and its children, user + system).
 """
 import os
 import re
@@ -161,6 +162,21 @@ def forced_tdc(study=""):
     """analog/idl_tdc.sp as idl_tdc_forced: the select latch's data input from a new port bitf.
     Study vcm_held only: vcm's divider replaced by a source at VDD/2 (a diagnosis, never the IP)."""
     text = open(os.path.join(ROOT, "analog", "idl_tdc.sp")).read()
+    if study == "servo":
+        # vcm's divider removed and the DN sink's gate trimmed slowly from vcm (an ideal amplifier
+        # of gain 1 and a 1 us RC): with nothing else returning current into vcm, the UP and DN
+        # currents are equal by Kirchhoff's law at vcm, mismatch included
+        div = re.findall(r"(?mi)^Rvcm[12]\s.*$", text)
+        cp = re.findall(r"(?mi)^(Xcp\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+)vbn(\s+vint\s+vcm\s+idl_tdc_cp\s*)$", text)
+        if len(div) != 2 or len(cp) != 1:
+            raise Stop("study servo: analog/idl_tdc.sp has no Rvcm1, Rvcm2 or Xcp line as expected")
+        line = re.search(r"(?mi)^Xcp\s.*$", text).group(0)
+        text = text.replace(line, cp[0][0] + "vbns" + cp[0][1].rstrip() + "\n"
+                            "Vmid_study vmid VSS {vdd/2} $ study only\n"
+                            "Esv_study vbnf vbn vcm vmid 1 $ study only: vbns = vbn + (vcm - VDD/2), slow\n"
+                            "Rsv_study vbnf vbns 1meg $ study only\n"
+                            "Csv_study vbns VSS 1p $ study only")
+        text = text.replace(div[0], "").replace(div[1], "")
     if study == "vcm_held":
         div = re.findall(r"(?mi)^Rvcm[12]\s.*$", text)
         if len(div) != 2:
@@ -329,10 +345,11 @@ def main():
     # A study (environment OFFSET_STUDY, by hand only, never in sign-off) prints its figures
     # under study_ names, so no row can read them:
     #   vcm_held  vcm held at VDD/2 by a source: what a vcm reference that holds VDD/2 would give
+    #   servo     no divider; the DN sink's gate trimmed slowly from vcm - VDD/2 (ideal, gain 1)
     #   cp_only   mismatch only in idl_tdc_cp and idl_bias: the integrator's share
     #   no_cp     mismatch everywhere but idl_tdc_cp and idl_bias: the timing path's share
     study = os.environ.get("OFFSET_STUDY", "")
-    if study not in ("", "vcm_held", "cp_only", "no_cp"):
+    if study not in ("", "vcm_held", "servo", "cp_only", "no_cp"):
         raise Stop(f"unknown OFFSET_STUDY {study!r}")
     pre = f"study_{study}_" if study else ""
     forced = forced_tdc(study)

@@ -96,3 +96,32 @@ there the seeds' UP/DN and timing mismatch weigh more than vcm. At ff: -0.75, -0
 - Development runs by hand (the bench's functions with SEEDS = 1, in a work folder): a largest step
   of 20 ps stopped one case at 7.7 ns ("timestep too small"), so the bench keeps 10 ps; the slope
   from Q0 - Q1 over 2 tau alone read the nominal offset 16% low (docs/notes/offset-slope.md).
+- Check of the step (2026-12-21, 00:43 to 00:48 UTC, tt, by hand: the bench's main() with SEEDS = 1
+  and TMAX = 2 ps, under the same header and cells as the tt run): nominal offset +4.070 ps
+  (10 ps: +4.081), seed 1 -1.524 ps (10 ps: -1.579), slope_ratio 1.1897 (1.1885), repeat_max
+  0.08 ps; 260 s of CPU for the four cases (docs/notes/offset-time-step.md).
+- The warm-up cycle: in the tt run the first cycle after the operating point (bit 1) differed from
+  the later bit-1 cycle by up to 1.2 mV of vint (seed 8; about 1.5 ps as offset), while the two
+  later bit-0 cycles agree within 0.39 ps (repeat_max), so the first cycle is not measured.
+
+## Studies (by hand, tt; never sign-off figures)
+
+Each study is the bench with one change, chosen by the environment variable OFFSET_STUDY; it
+prints its figures under study_ names, so no row reads them (sign-off reports the row as not
+measured). Same seeds and draws as the bench.
+
+    OFFSET_STUDY=vcm_held signoff sim signoff/inudriftlock.toml offset --corner tt --out build/offset-study-vcm-tt
+
+- vcm_held (2026-12-21, 00:29 to 00:43 UTC, 796 s of CPU): vcm's 2 x 100 kohm divider replaced by an
+  ideal source at VDD/2 (what a vcm reference alone, review L6's first fix, would give).
+  **study_vcm_held_offset_3sigma_ps = 31.13**: mean +9.80 ps, sigma 7.11 ps, nominal +10.69 ps
+  (Q1 -0.834 fC against Q0 +0.522 fC: the DN sink 60% stronger than the UP source), slope_ratio
+  1.1023, repeat_max 0.28 ps. Per seed (ps): -1.22, 13.66, 16.72, 7.04, 10.35, 25.18, -2.89, 14.06,
+  1.17, 1.87, 21.17, 16.22, 14.60, 13.17, 6.82, 13.67, 8.75, 19.02, 12.91, 0.82, 4.92, 11.62, 2.99,
+  4.04, 16.43, 3.96, 12.61, 0.57, 15.69, 7.97.
+  Reading: held at VDD/2 the offset is worse, not better. The divider-fed vcm settles where the
+  idle currents nearly balance (the DN sink, biased at about 5 uA a fin against the UP source's
+  3 uA, pulls vcm down until it loses enough current; the divider then supplies the rest, about
+  4 uA at 151 mV), so the self-biased vcm partly equalises the UP and DN currents that also make the
+  pulses' charge (nominal DN excess 18% instead of 60%), seed by seed. A vcm reference alone removes
+  that and shows the bias densities' difference and each seed's source mismatch in full.
