@@ -125,3 +125,21 @@ measured). Same seeds and draws as the bench.
   4 uA at 151 mV), so the self-biased vcm partly equalises the UP and DN currents that also make the
   pulses' charge (nominal DN excess 18% instead of 60%), seed by seed. A vcm reference alone removes
   that and shows the bias densities' difference and each seed's source mismatch in full.
+
+    OFFSET_STUDY=servo signoff sim signoff/inudriftlock.toml offset --corner tt --out build/offset-study-servo-tt
+
+- servo (2026-12-21, 00:48 to 01:02 UTC, 825 s of CPU): vcm's divider removed, and the DN sink's
+  gate (idl_tdc_cp's vbn pin) fed from vbn + (vcm - VDD/2) through an ideal amplifier of gain 1
+  and a 1 us RC (1 Mohm, 1 pF): with nothing else returning current into vcm, the UP and DN idle
+  currents, the same devices that make the pulses, are equal by Kirchhoff's law at vcm, each
+  seed's mismatch included. **study_servo_offset_3sigma_ps = 6.157**: mean -0.19 ps, sigma
+  1.99 ps, nominal -0.01 ps (Q1 -0.5263 fC, Q0 +0.5265 fC), vcm 319 mV nominal (the gain-1 loop
+  leaves it 31 mV under VDD/2), sigma 22.6 mV over the seeds, slope_ratio 1.1156, repeat_max
+  0.10 ps, no retries. Per seed (ps): -1.82, 0.40, -2.23, 2.64, 1.06, 1.56, -1.15, 2.72, -2.12,
+  -2.91, -4.97, 0.54, -1.77, -1.05, 1.75, -2.47, -1.10, 1.69, -0.82, 3.05, -1.02, 1.90, -0.28,
+  -3.11, 2.54, 1.27, 0.22, -0.51, 0.19, 0.14.
+  Reading: equal currents remove the systematic +4 ps and most of the spread; what is left (sigma
+  2 ps) is the timing path's mismatch (muxes, gate) and the sources' difference between idle and
+  pulse conditions. This is an ideal amplifier in a study, not a design: a transistor servo (its
+  own offset adds to vcm's level, not to the currents' equality) is for analog/ (review L6) and
+  was run at tt only.
