@@ -72,16 +72,14 @@ zero (+4.1 ps at tt, +4.4 ps at ss) is most of |mean|. tau at the gate is 56.5 p
 plan's 40 ps +-25% allows 50; open as tdc-tau-corners), and a longer tau scales the UP/DN
 mismatch's share of the offset with it.
 
-Reading of the tt run: the offset follows each seed's vcm (correlation -0.61 over the 30 seeds,
--0.023 ps a mV by a straight-line fit, computed from the run's log): vcm is the return of the TDC
-pump's idle currents through the 2 x 100 kohm divider (review L6), so each seed's mismatch of its
-UP source, DN sink and the bias diodes moves vcm (sigma 90.5 mV, from 82 to 397 mV), and the
-balance of the UP and DN charges moves with the level the sources work at. The straight line puts
-the offset near 0 at vcm = 350 mV, and the seeds' spread about it is 2.7 ps (a regression on the
-run's figures, not a simulation; the study with vcm held is below). At ss the same fit gives a
-correlation of -0.34 (-0.024 ps a mV, vcm 104 to 298 mV) and a spread of 3.4 ps about the line:
-there the seeds' UP/DN and timing mismatch weigh more than vcm. At ff: -0.75, -0.023 ps a mV
-(vcm 75 to 467 mV), 2.4 ps about the line, which crosses 0 near VDD/2.
+Reading of the runs: the offset follows each seed's vcm (correlation -0.61 over the 30 seeds at
+tt, -0.34 at ss, -0.75 at ff; about -0.023 ps a mV at each corner by a straight-line fit, computed
+from the runs' logs, not a simulation). vcm is the return of the TDC pump's idle currents through
+the 2 x 100 kohm divider (review L6), so each seed's mismatch of its UP source, DN sink and the bias
+diodes moves it (from 75 to 467 mV over the three corners). The line's extrapolation to VDD/2 is
+not what holding vcm there gives: the study vcm_held below reads 31 ps, because the self-biased vcm
+is itself what partly balances UP against DN. The study servo (equal currents by a loop on vcm)
+reads 6.2 ps (docs/notes/offset-tdc-mismatch.md).
 
 ## Failed and earlier runs
 
