@@ -1,0 +1,143 @@
+# Offset bench runs (bench `offset`, bench/offset.py with bench/offset.sp)
+
+The 3-sigma input offset of the delta-sigma TDC under threshold mismatch ("InuDriftLock: design
+review of the plan", R2 and R9). All figures are from the schematic (transistors: analog/idl_tdc.sp
+with its leaves as they stand on this branch, and idl_bias), 30 fixed seeds plus the nominal
+circuit, ngspice 45, one thread, one ngspice process at a time.
+
+## Method (what the bench does)
+
+- Mismatch: every BSIM-CMG device of idl_tdc_delay, the six idl_mux2, idl_tdc_gate, idl_tdc_cp,
+  idl_strongarm and idl_bias (230 devices) gets `delvtrand` drawn by the bench from a normal law,
+  sigma = 27 mV / sqrt(nfin x L / 20 nm) ("InuDriftLock: architecture and budgets", section
+  Budgets), seed k from numpy's default_rng(20261220 + k), one draw per device instance, set by
+  `alter @n.xtdc.xma.nnda[delvtrand] = ...` on the flattened instance names (a check with `show`
+  and `print @...[delvtrand]` confirmed that the OSDI BSIM-CMG instance takes it, that `alter`
+  keeps nfin and l, and that `reset` drops it, so the bench alters again after each `reset`). The
+  bench's drivers (kit inverters, the iref mirror) get none. The list with each sigma is written
+  to offset_devices.csv in the run folder.
+- Circuit: ref and div at 250 MHz through 200 ohm and two kit INVx2 each (the loop bench's
+  driver), div high 1.6 ns (the divider's 8 ring cycles at 5 GHz); the bias block from a 10 uA bench
+  mirror, its I0 into vr held at 0.6 VDD; a kit INVx2 on each clock for the PFD's clock inputs; the
+  TDC's bit into 1 fF (the logic's flop). The bit is forced through the TDC's own select latch: the
+  bench writes a copy of analog/idl_tdc.sp whose latch takes a bench pin (1 kohm, 20 ps edges,
+  switching at mid-cycle) instead of the comparator's output; nothing else differs.
+- Each case: 4 reference cycles, the bit forced to 1 (settling), 0, 1, 0; the integrator's charge
+  per cycle is the change of vint between samples 0.3 ns before each ref edge (shown as fC with the
+  nominal Cint of 30 fF; the offset is a ratio, Cint cancels). vint starts at the case's own vcm
+  (found by an operating point with the case's mismatch), where the comparator holds it in the loop
+  (the comparator's own offset, which moves that level by some tens of mV, is not included).
+- offset = e - ((Q1 + Q0)/2) / slope, e measured at the TDC's pins (within 0.03 ps of 0). The
+  slope is from Q0 - Q1 over 2 tau (tau from the edges c1a, c2a at the gate's inputs in the same
+  run), divided by the nominal circuit's ratio of that to the slope measured directly from cases at
+  e = -5, 0 and +5 ps (slope_ratio; docs/notes/offset-slope.md).
+- offset_3sigma_ps = |mean| + 3 x sigma over the 30 seeds, sigma the sample standard deviation
+  about the mean. The mean holds the systematic zero (the nominal circuit's offset_nominal_ps),
+  which the loop bench's static error also holds, so the goal static_error + offset_3sigma counts
+  it twice: conservative, as the row asks.
+- Numerics: trap, chgtol = 1e-17, largest step 10 ps; `.ic` on the latches' rest state and
+  `.nodeset` from a first nominal operating point (docs/notes/offset-operating-point.md). Every
+  case's last time point is checked against its stop time, and the bench fails on any ngspice
+  error, a failed `alter`, a missing edge or a select latch not in the forced state.
+
+## Runs
+
+Command for each corner (the run folder under build/ is not committed):
+
+    signoff sim signoff/inudriftlock.toml offset --corner CORNER --out build/offset-CORNER
+
+| corner | offset_3sigma_ps | mean | sigma | nominal | vcm nominal / sigma over seeds | tau | slope_ratio | repeat_max | cpu_seconds |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt (0.70 V, 25 C), 2026-12-20 23:33 to 23:46 UTC | **13.746** (row: 10, missed) | +3.550 | 3.399 | +4.081 | 151 mV / 90.5 mV | 42.18 ps | 1.1885 | 0.386 ps | 750 |
+| ss (0.665 V, 105 C), 2026-12-20 23:46 to 2026-12-21 00:00 UTC | **14.907** (missed) | +4.204 | 3.568 | +4.408 | 160 mV / 51.5 mV | 56.52 ps | 1.1650 | 0.409 ps | 760 |
+| ff (0.735 V, 0 C), 2026-12-21 00:14 to 00:29 UTC | **13.585** (missed) | +2.976 | 3.536 | +3.890 | 168 mV / 117.2 mV | 34.06 ps | 1.1636 | 0.178 ps | 864 (2 retries) |
+
+The tt and ss runs were made before the bench retried a case that stops short (the retry was added
+for ff, below); no case stopped short in them, so the retry would not have changed a figure.
+
+Per seed at tt (ps): -1.58, 9.36, 5.00, 5.33, 2.84, 12.27, -2.20, 4.97, -1.34, -0.32, 1.89, 4.92,
+8.52, 4.89, 3.58, 1.64, 2.50, 7.34, 2.56, 2.00, 2.48, 5.65, 1.56, -0.36, 8.71, 3.13, 4.05, 0.08,
+4.38, 2.64 (seeds 1 to 30).
+
+Per seed at ss (ps): 0.66, 9.44, 3.68, 8.48, 4.15, 11.63, -0.47, 7.51, -1.85, -1.08, -0.55, 5.58,
+7.06, 4.49, 5.24, 0.99, 2.60, 8.07, 2.82, 5.79, 3.06, 7.21, 2.66, -1.67, 9.92, 5.93, 4.68, 1.55,
+5.29, 3.26.
+
+Per seed at ff (ps): -2.89, 7.82, 5.91, 2.94, 2.28, 12.23, -3.13, 3.81, -1.31, -0.74, 3.44, 4.79,
+8.47, 5.20, 2.36, 2.18, 2.50, 6.90, 2.67, -0.56, 1.63, 4.92, 0.33, -0.20, 8.04, 1.05, 3.55, -1.22,
+4.14, 2.17. Seeds 13 and 30 stopped short at the 10 ps step and were run again at 5 ps.
+
+The mean over the seeds sits near the nominal circuit's offset at both corners: the systematic
+zero (+4.1 ps at tt, +4.4 ps at ss) is most of |mean|. tau at the gate is 56.5 ps at ss (the
+plan's 40 ps +-25% allows 50; open as tdc-tau-corners), and a longer tau scales the UP/DN
+mismatch's share of the offset with it.
+
+Reading of the runs: the offset follows each seed's vcm (correlation -0.61 over the 30 seeds at
+tt, -0.34 at ss, -0.75 at ff; about -0.023 ps a mV at each corner by a straight-line fit, computed
+from the runs' logs, not a simulation). vcm is the return of the TDC pump's idle currents through
+the 2 x 100 kohm divider (review L6), so each seed's mismatch of its UP source, DN sink and the bias
+diodes moves it (from 75 to 467 mV over the three corners). The line's extrapolation to VDD/2 is
+not what holding vcm there gives: the study vcm_held below reads 31 ps, because the self-biased vcm
+is itself what partly balances UP against DN. The study servo (equal currents by a loop on vcm)
+reads 6.2 ps (docs/notes/offset-tdc-mismatch.md).
+
+## Failed and earlier runs
+
+- First ff run (2026-12-21, 00:00 UTC, the same command): stopped by the bench, two seeds' transients
+  ended at 5.8 and 9.5 ns with "timestep too small" (trouble node refr, the reference driver's
+  input) at the 10 ps largest step. The bench now runs such a case again at 5 ps, then 2 ps, logs
+  it and prints the count as `retries`; the rerun above needed 5 ps for both.
+- First tt run (2026-12-20, 23:18 UTC, the same command): stopped by the bench, seed 28's
+  transient ended at 30 ps with "timestep too small" (the comparator's inner latch fought the
+  forced bit at the operating point). Fixed by a consistent rest state
+  (docs/notes/offset-operating-point.md); no figure from it is used.
+- Development runs by hand (the bench's functions with SEEDS = 1, in a work folder): a largest step
+  of 20 ps stopped one case at 7.7 ns ("timestep too small"), so the bench keeps 10 ps; the slope
+  from Q0 - Q1 over 2 tau alone read the nominal offset 16% low (docs/notes/offset-slope.md).
+- Check of the step (2026-12-21, 00:43 to 00:48 UTC, tt, by hand: the bench's main() with SEEDS = 1
+  and TMAX = 2 ps, under the same header and cells as the tt run): nominal offset +4.070 ps
+  (10 ps: +4.081), seed 1 -1.524 ps (10 ps: -1.579), slope_ratio 1.1897 (1.1885), repeat_max
+  0.08 ps; 260 s of CPU for the four cases (docs/notes/offset-time-step.md).
+- The warm-up cycle: in the tt run the first cycle after the operating point (bit 1) differed from
+  the later bit-1 cycle by up to 1.2 mV of vint (seed 8; about 1.5 ps as offset), while the two
+  later bit-0 cycles agree within 0.39 ps (repeat_max), so the first cycle is not measured.
+
+## Studies (by hand, tt; never sign-off figures)
+
+Each study is the bench with one change, chosen by the environment variable OFFSET_STUDY; it
+prints its figures under study_ names, so no row reads them (sign-off reports the row as not
+measured). Same seeds and draws as the bench.
+
+    OFFSET_STUDY=vcm_held signoff sim signoff/inudriftlock.toml offset --corner tt --out build/offset-study-vcm-tt
+
+- vcm_held (2026-12-21, 00:29 to 00:43 UTC, 796 s of CPU): vcm's 2 x 100 kohm divider replaced by an
+  ideal source at VDD/2 (what a vcm reference alone, review L6's first fix, would give).
+  **study_vcm_held_offset_3sigma_ps = 31.13**: mean +9.80 ps, sigma 7.11 ps, nominal +10.69 ps
+  (Q1 -0.834 fC against Q0 +0.522 fC: the DN sink 60% stronger than the UP source), slope_ratio
+  1.1023, repeat_max 0.28 ps. Per seed (ps): -1.22, 13.66, 16.72, 7.04, 10.35, 25.18, -2.89, 14.06,
+  1.17, 1.87, 21.17, 16.22, 14.60, 13.17, 6.82, 13.67, 8.75, 19.02, 12.91, 0.82, 4.92, 11.62, 2.99,
+  4.04, 16.43, 3.96, 12.61, 0.57, 15.69, 7.97.
+  Reading: held at VDD/2 the offset is worse, not better. The divider-fed vcm settles where the
+  idle currents nearly balance (the DN sink, biased at about 5 uA a fin against the UP source's
+  3 uA, pulls vcm down until it loses enough current; the divider then supplies the rest, about
+  4 uA at 151 mV), so the self-biased vcm partly equalises the UP and DN currents that also make the
+  pulses' charge (nominal DN excess 18% instead of 60%), seed by seed. A vcm reference alone removes
+  that and shows the bias densities' difference and each seed's source mismatch in full.
+
+    OFFSET_STUDY=servo signoff sim signoff/inudriftlock.toml offset --corner tt --out build/offset-study-servo-tt
+
+- servo (2026-12-21, 00:48 to 01:02 UTC, 825 s of CPU): vcm's divider removed, and the DN sink's
+  gate (idl_tdc_cp's vbn pin) fed from vbn + (vcm - VDD/2) through an ideal amplifier of gain 1
+  and a 1 us RC (1 Mohm, 1 pF): with nothing else returning current into vcm, the UP and DN idle
+  currents, the same devices that make the pulses, are equal by Kirchhoff's law at vcm, each
+  seed's mismatch included. **study_servo_offset_3sigma_ps = 6.157**: mean -0.19 ps, sigma
+  1.99 ps, nominal -0.01 ps (Q1 -0.5263 fC, Q0 +0.5265 fC), vcm 319 mV nominal (the gain-1 loop
+  leaves it 31 mV under VDD/2), sigma 22.6 mV over the seeds, slope_ratio 1.1156, repeat_max
+  0.10 ps, no retries. Per seed (ps): -1.82, 0.40, -2.23, 2.64, 1.06, 1.56, -1.15, 2.72, -2.12,
+  -2.91, -4.97, 0.54, -1.77, -1.05, 1.75, -2.47, -1.10, 1.69, -0.82, 3.05, -1.02, 1.90, -0.28,
+  -3.11, 2.54, 1.27, 0.22, -0.51, 0.19, 0.14.
+  Reading: equal currents remove the systematic +4 ps and most of the spread; what is left (sigma
+  2 ps) is the timing path's mismatch (muxes, gate) and the sources' difference between idle and
+  pulse conditions. This is an ideal amplifier in a study, not a design: a transistor servo (its
+  own offset adds to vcm's level, not to the currents' equality) is for analog/ (review L6) and
+  was run at tt only.
