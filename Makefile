@@ -4,9 +4,9 @@ SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim lock test clean
+.PHONY: all cosim vco lock test clean
 
-all: cosim
+all: cosim vco
 
 # ---- the integral filter as a d_cosim shared library (Verilator through ngspice's vlnggen)
 # vlnggen names its library and work folder after the first source that ends in .v, so the
@@ -30,6 +30,16 @@ cosim:
 	  else tail -n 30 $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen failed, log in $(COSIM_DIR)/vlnggen.log"; exit 1; fi; \
 	fi
 
+# ---- the ring and divider's phase-domain model (model/idl_vco.va) as an OSDI library for ngspice;
+# the model bench's loop deck loads build/osdi/idl_vco.osdi. Rebuilt when the source is newer.
+VCO_OSDI := $(BUILD)/osdi/idl_vco.osdi
+
+vco: $(VCO_OSDI)
+
+$(VCO_OSDI): model/idl_vco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
@@ -38,7 +48,7 @@ lock: cosim
 # ---- CI's tests: the whole sign-off run; its last line is the verdict. Nine runs side by side
 # (the tuning bench's six corner and temperature points, the loop bench's three corners), so that
 # the loop runs, the longest, never wait for a free slot.
-test: cosim
+test: cosim vco
 	signoff run $(CONFIG) -j 9
 
 clean:

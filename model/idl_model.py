@@ -660,8 +660,14 @@ def write_settle_csv(corner, a):
     (corner.dir / "settle.csv").write_text("\n".join(rows) + "\n")
 
 
-BENCHES = {"loop": loop}
-NOT_BUILT = ("model", "ramp", "ramp10", "monitor")
+def model(corner):
+    """Bench `model`: the behavioural loop (model/idl_loopmodel.py)."""
+    import idl_loopmodel
+    idl_loopmodel.bench(corner)
+
+
+BENCHES = {"loop": loop, "model": model}
+NOT_BUILT = ("ramp", "ramp10", "monitor")
 
 
 def main(argv):

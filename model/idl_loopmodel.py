@@ -1,0 +1,513 @@
+"""InuDriftLock's loop model: bench `model` (python3 model/idl_model.py model) and the model's phase
+step for the loop bench (InuDriftLock: architecture and budgets, sections Loop and Model).
+
+At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
+  1. fits the ring's two laws (model/idl_vco.va) at 0 and 105 C from the tuning bench's own
+     transistor runs (bench/tune.py `measure`: idl_ring fed by idl_bias and idl_dac, loaded by
+     idl_buf and the divider's first cell) at five points a temperature: bands 0 and 31 at codes 0
+     and 1023, band 15 at code 512;
+         vr = v1*(I/iref)^beta,   f = (I/iref)^alpha(band) / r(band)
+     with r(band) quadratic through bands 0, 15 and 31 and alpha linear in band; I0 (the ring's
+     current at code 0) and the DAC's step from the same runs;
+  2. fits the pump and the TDC (bench/pump_fit.py): the pump's DC current at each kp and tau at
+     both temperatures, the pump's charge slope through the PFD near e = 0 and its charge per
+     cycle there (Q0) at 105 C, scaled to 0 C by the DC current (stated below);
+  3. designs each channel N = 16..24 as the logic would set it: the band nearest N*fref at mid
+     code (the band search), the code that reaches fv in it, Kc = alpha*f/I there; kp and Ki = 2^-k
+     chosen once a channel for both temperatures (kp: bp nearest its target; k: the largest Ki with
+     zeta >= 1 at both ends, design review R8), and prints bp, zeta, bandwidth and peaking from the
+     loop's equations as log lines;
+  4. runs the behavioural loop (model/idl_loop.cir: the phase-domain ring and divider in OpenVAF,
+     the PFD, pump, TDC and DAC as fitted behavioural elements, the integral filter in d_cosim) at
+     every channel and both temperature ends with two reference phase steps of +-astep, reads the
+     closed loop's phase transfer from the divided clock's edges, and prints `bw_mhz` and
+     `peaking_db` for each (the rows' figures);
+  5. prints the jitter estimate of model/idl_budget.py when that file is in the tree
+     (`jitter_ps`), and `cpu_seconds`.
+
+phase_step(corner, fit, design, e0, cycles) runs the same behavioural loop from the loop bench's
+fit and design (one band's laws, linearised at its fitted point) and returns e per cycle.
+"""
+
+import cmath
+import importlib.util
+import math
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+import idl_equations as eq
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "model" / "idl_loop.cir"
+VA = ROOT / "model" / "idl_vco.va"
+OSDI = ROOT / "build" / "osdi" / "idl_vco.osdi"
+COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
+FREF, T = eq.FREF, eq.T
+
+TEMPS = (0.0, 105.0)           # the temperature ends, C
+FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 512))
+IREF = 1e-3                    # A: the current that the ring's laws are written about
+SLOPE_TEMP = 105.0             # the pump's charge slope and Q0 are measured at this end only
+CHANNELS = range(16, 25)
+E_PUMP_FIT = 4e-12             # pump_fit.pump_slope's +-e (its charges are read from its logs)
+# The phase-step runs, all as counts of reference cycles.
+STEP1, STEP2, CYCLES = 120, 380, 640   # +astep at STEP1, back at STEP2, end
+WINDOW = 250                           # cycles of each response read from its step on
+PRE = 10                               # cycles before each step inside its window
+TMAX = 20e-12                          # largest time step of the behavioural runs
+SETTLED = 0.03                         # a response's mean over its last 40 cycles within 3% of astep
+
+
+class ModelStop(Exception):
+    pass
+
+
+def say(message):
+    """A log line; never in the form 'name = number', which sign-off takes as a figure."""
+    print(f"# {message}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+# --------------------------------------------------------------------------------------- fits
+
+def header_at(corner, temp):
+    """The corner's header with its temperature replaced (the fits' own .temp line)."""
+    text = corner.header.read_text()
+    text, count = re.subn(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text)
+    if count != 1:
+        raise ModelStop(f"the header {corner.header} must hold one .temp line")
+    path = corner.dir / f"header_t{temp:g}.spice"
+    path.write_text(text)
+    return path
+
+
+def fit_ring(corner, temp, header):
+    """The ring's laws at one temperature from five tuning runs; returns the law's parameters,
+    I0 and the DAC's step, and the points."""
+    import tune
+    work = corner.dir / f"fit_t{temp:g}"
+    pts = {}
+    for band, code in FIT_POINTS:
+        try:
+            pts[(band, code)] = tune.measure(str(header), str(corner.netlist), str(work), band, code)
+        except RuntimeError as error:
+            raise ModelStop(f"tuning run at {temp:g} C: {error}") from None
+    return laws(temp, pts)
+
+
+def laws(temp, pts):
+    """The ring's laws from the five points {(band, code): (f, I, vr)} at one temperature."""
+    # vr = v1*(I/iref)^beta, least squares in logs over all five points
+    xs = [math.log(i / IREF) for _, i, _ in pts.values()]
+    ys = [math.log(vr) for _, _, vr in pts.values()]
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    beta = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    v1 = math.exp(my - beta * mx)
+    # alpha at bands 0 and 31 from their two codes
+    alpha = {}
+    for band in (0, 31):
+        (f0, i0, _), (f1, i1, _) = pts[(band, 0)], pts[(band, 1023)]
+        alpha[band] = math.log(f1 / f0) / math.log(i1 / i0)
+    al0, al1 = alpha[0], (alpha[31] - alpha[0]) / 31
+    # r(band) = (I/iref)^alpha / f at bands 0, 15, 31, then the quadratic through them
+    r = {}
+    for band in (0, 15, 31):
+        codes = [c for b, c in FIT_POINTS if b == band]
+        r[band] = sum((pts[(band, c)][1] / IREF) ** (al0 + al1 * band) / pts[(band, c)][0] for c in codes) / len(codes)
+    # r = r0 + r1*b + r2*b^2 through (0, r[0]), (15, r[15]), (31, r[31])
+    r0 = r[0]
+    a, b = (r[15] - r0) / 15, (r[31] - r0) / 31
+    r2 = (b - a) / (31 - 15)
+    r1 = a - r2 * 15
+    i0 = sum(pts[(band, 0)][1] for band in (0, 31)) / 2
+    ilsb = sum((pts[(band, 1023)][1] - pts[(band, 0)][1]) / 1023 for band in (0, 31)) / 2
+    law = {"r0": r0, "r1": r1, "r2": r2, "al0": al0, "al1": al1, "v1": v1, "beta": beta}
+    worst_f, worst_v = 0.0, 0.0
+    for (band, code), (f, i, vr) in pts.items():
+        worst_f = max(worst_f, abs(freq(law, band, i) / f - 1))
+        worst_v = max(worst_v, abs(v1 * (i / IREF) ** beta / vr - 1))
+    say(f"ring at {temp:g} C: " + "; ".join(f"b{b} c{c}: {f / 1e9:.4f} GHz {i * 1e3:.4f} mA {vr:.4f} V"
+                                            for (b, c), (f, i, vr) in pts.items()))
+    say(f"ring's laws at {temp:g} C: v1 {v1:.4f} V beta {beta:.4f}; alpha {alpha[0]:.4f} (band 0) "
+        f"{alpha[31]:.4f} (band 31); r {r0:.4e} {r1:.4e} {r2:.4e} s; I0 {i0 * 1e3:.4f} mA DAC step "
+        f"{ilsb * 1e9:.1f} nA; largest misfit at the points: f {worst_f * 100:.3f}%, vr {worst_v * 100:.3f}%")
+    return {"law": law, "i0": i0, "ilsb": ilsb, "points": pts}
+
+
+def freq(law, band, current):
+    return (current / IREF) ** (law["al0"] + law["al1"] * band) / (law["r0"] + law["r1"] * band + law["r2"] * band ** 2)
+
+
+def one_at_a_time():
+    """pump_fit.pump_slope runs its two decks side by side; the model bench runs its transistor
+    fits one ngspice at a time, so the executor it takes is held to one worker while it runs."""
+    import concurrent.futures as futures
+    original = futures.ThreadPoolExecutor
+
+    class Serial(original):
+        def __init__(self, *args, **kwargs):
+            super().__init__(max_workers=1)
+
+    class Held:
+        def __enter__(self):
+            futures.ThreadPoolExecutor = Serial
+
+        def __exit__(self, *exc):
+            futures.ThreadPoolExecutor = original
+
+    return Held()
+
+
+def fit_blocks(corner, headers, vr):
+    """The pump's DC current at each kp and tau at both temperatures; its charge slope through
+    the PFD and Q0 (both at kp = 1) at SLOPE_TEMP, scaled to the other end by the DC current."""
+    import idl_model
+    import pump_fit
+    nu = idl_model.pump_nu()
+    out = {}
+    for temp in TEMPS:
+        work = corner.dir / f"fit_t{temp:g}" / "blocks"
+        try:
+            dc = pump_fit.pump_currents(headers[temp], corner.netlist, work, vr[temp], nu)
+            tau = pump_fit.tdc_tau(headers[temp], corner.netlist, work)
+        except RuntimeError as error:
+            raise ModelStop(f"pump or tau fit at {temp:g} C: {error}") from None
+        out[temp] = {"dc": dc, "tau": tau}
+    work = corner.dir / f"fit_t{SLOPE_TEMP:g}" / "blocks"
+    try:
+        with one_at_a_time():
+            slope = pump_fit.pump_slope(headers[SLOPE_TEMP], corner.netlist, work, vr[SLOPE_TEMP], nu, 1)
+        charges = [pump_fit._value((work / f"slope_kp1_{s}.log").read_text(), "q") for s in ("p", "m")]
+    except (RuntimeError, OSError) as error:
+        raise ModelStop(f"pump slope at {SLOPE_TEMP:g} C: {error}") from None
+    q0 = sum(charges) / 2
+    ref = out[SLOPE_TEMP]["dc"][1]
+    for temp in TEMPS:
+        scale = out[temp]["dc"][1] / ref
+        out[temp]["ips"] = [slope * scale * current / out[temp]["dc"][1] for current in out[temp]["dc"]]
+        out[temp]["q0_kp1"] = q0 * scale
+        say(f"pump and TDC at {temp:g} C: DC {', '.join(f'{c * 1e6:.1f}' for c in out[temp]['dc'])} uA "
+            f"(kp 0..3); charge slope {out[temp]['ips'][1] * 1e6:.1f} uA at kp 1"
+            f"{'' if temp == SLOPE_TEMP else f' (scaled from {SLOPE_TEMP:g} C by the DC current)'}; "
+            f"Q0 {out[temp]['q0_kp1'] * 1e15:.2f} fC; tau {out[temp]['tau'] * 1e12:.2f} ps")
+    return out
+
+
+# --------------------------------------------------------------------------------------- design
+
+def operating_point(ring, fv):
+    """The band search's choice at mid code, the code that reaches fv there, and Kc."""
+    law, i0, ilsb = ring["law"], ring["i0"], ring["ilsb"]
+    mid = i0 + 512 * ilsb
+    band = min(range(32), key=lambda b: abs(freq(law, b, mid) - fv))
+    al = law["al0"] + law["al1"] * band
+    r = law["r0"] + law["r1"] * band + law["r2"] * band ** 2
+    current = IREF * (fv * r) ** (1 / al)
+    code = (current - i0) / ilsb
+    kc = al * fv / current
+    vr = law["v1"] * (current / IREF) ** law["beta"]
+    return {"band": band, "code_exact": code, "i": current, "kc": kc, "vr": vr, "alpha": al}
+
+
+def design_channel(n, rings, blocks):
+    fv = n * FREF
+    target = 0.135 if n >= 22 else 0.15     # as the loop bench: bp 0.12 to 0.15 for N >= 22
+    ops = {temp: operating_point(rings[temp], fv) for temp in TEMPS}
+    kp = min(range(4), key=lambda kp: max(abs(eq.bp(ops[t]["kc"], blocks[t]["ips"][kp], fv) - target) for t in TEMPS))
+    k = None
+    for kk in range(0, 7):
+        if all(eq.zeta(eq.bp(ops[t]["kc"], blocks[t]["ips"][kp], fv),
+                       eq.bi(eq.g(ops[t]["kc"], rings[t]["ilsb"], fv), 2.0 ** -kk, blocks[t]["tau"])) >= 1 for t in TEMPS):
+            k = kk
+            break
+    if k is None:
+        raise ModelStop(f"N = {n}: no Ki = 2^-k (k = 0..6) gives zeta >= 1 at both temperature ends")
+    out = {}
+    for t in TEMPS:
+        op, ring, blk = ops[t], rings[t], blocks[t]
+        ip = blk["ips"][kp]
+        q0 = blk["q0_kp1"] * blk["dc"][kp] / blk["dc"][1]
+        code0 = round(op["code_exact"] - q0 * FREF / ring["ilsb"])
+        if not 16 <= code0 <= 1007:
+            raise ModelStop(f"N = {n} at {t:g} C: band {op['band']} needs code {code0}, outside [16, 1007]")
+        bp = eq.bp(op["kc"], ip, fv)
+        g_s = eq.g(op["kc"], ring["ilsb"], fv)
+        bi = eq.bi(g_s, 2.0 ** -k, blk["tau"])
+        bw, peak = eq.bandwidth_peaking(bp, bi)
+        out[t] = dict(op, n=n, fv=fv, temp=t, kp=kp, k=k, ip=ip, q0=q0, code0=code0, bp=bp, g=g_s, bi=bi,
+                      tau=blk["tau"], i0=ring["i0"], ilsb=ring["ilsb"], zeta=eq.zeta(bp, bi), bw_eq=bw, peak_eq=peak)
+    return out
+
+
+# --------------------------------------------------------------------------------------- runs
+
+def check_built():
+    if not COSIM_LIB.is_file():
+        raise ModelStop(f"the integral filter's d_cosim library {COSIM_LIB} is missing: run `make cosim`")
+    if not OSDI.is_file() or OSDI.stat().st_mtime < VA.stat().st_mtime:
+        raise ModelStop(f"{OSDI} is missing or older than {VA}: run `make vco`")
+
+
+def law_params(rings):
+    """The ring's laws at both temperature ends as the deck's .param values."""
+    a, b = rings[TEMPS[0]]["law"], rings[TEMPS[1]]["law"]
+    out = {"ta": TEMPS[0], "tb": TEMPS[1], "iref": IREF}
+    for key in ("r0", "r1", "r2", "al0", "al1", "v1", "beta"):
+        out[key + "a"], out[key + "b"] = a[key], b[key]
+    return out
+
+
+def run_deck(workdir, name, params):
+    """Writes the loop deck with its .param lines set and runs it; fails unless it reached its end."""
+    text = DECK.read_text()
+    for key, value in params.items():
+        text, count = re.subn(rf"(?m)^\.param {key} = .*$", f".param {key} = {value:.10g}", text)
+        if count != 1:
+            raise ModelStop(f"the loop deck has no single `.param {key} = ...` line")
+    text = text.replace('"build/cosim/', f'"{ROOT}/build/cosim/').replace(" build/osdi/", f" {ROOT}/build/osdi/")
+    text = text.replace("wrdata loop.dat", f"wrdata {name}.dat")
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.cir").write_text(text)
+    with open(workdir / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error|failed to load", log, re.M):
+        raise ModelStop(f"ngspice failed on {workdir / name}.cir; see its log")
+    reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
+    end = params["ncyc"] * T
+    if not reached or float(reached[-1]) < end * (1 - 1e-6):
+        raise ModelStop(f"ngspice did not reach {end:g} s on {workdir / name}.cir")
+    return read_edges(workdir / f"{name}.dat", params["vdd"])
+
+
+def read_edges(path, vdd):
+    """ref's and div's rising edges, and the code at each ref edge, from wrdata's table."""
+    half = vdd / 2
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    col = {name: k for k, name in enumerate(names)}
+    iref_, idiv = col["v(ref)"], col["v(div)"]
+    ibits = [col[f"v(c{j})"] for j in range(10)]
+    isat = col["v(sata)"]
+    refs, divs, codes, sats = [], [], [], []
+    prev = None
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        row = [float(x) for x in line.split()]
+        if prev is not None:
+            t0, t1 = prev[0], row[0]
+            for k, out in ((iref_, refs), (idiv, divs)):
+                a, b = prev[k], row[k]
+                if a < half <= b:
+                    out.append(t0 + (half - a) * (t1 - t0) / (b - a))
+                    if k == iref_:
+                        codes.append(sum((prev[ibits[j]] > half) << j for j in range(10)))
+                        sats.append(prev[isat] > half)
+        prev = row
+    return {"refs": refs, "divs": divs, "codes": codes, "sats": sats}
+
+
+def errors(edges):
+    """e[n] = t(div) - t(ref) at each ref edge, with the one div edge within T/2; None on a slip."""
+    out, divs, j = [], edges["divs"], 0
+    for r in edges["refs"]:
+        while j < len(divs) and divs[j] < r - T / 2:
+            j += 1
+        near = [d for d in divs[j:j + 2] if abs(d - r) < T / 2]
+        out.append(near[0] - r if len(near) == 1 else None)
+    return out
+
+
+def transfer(edges, astep, freqs):
+    """The closed loop's phase transfer from the two steps: H = sum dy e^-jwn / sum dx e^-jwn over
+    each step's window (x: ref's deviation, y: div's), the mean of the two."""
+    e = errors(edges)
+    refs = edges["refs"]
+    if any(x is None for x in e):
+        raise ModelStop("a cycle slip in a phase-step run")
+    x = [r - (n + 0.5) * T for n, r in enumerate(refs)]
+    y = [xi + ei for xi, ei in zip(x, e)]
+    hs, residue = [], []
+    for step, sign in ((STEP1, 1), (STEP2, -1)):
+        lo, hi = step - PRE, step + WINDOW
+        if hi >= len(y):
+            raise ModelStop("the run is shorter than its phase-step windows")
+        dx = [x[n] - x[n - 1] for n in range(lo, hi)]
+        dy = [y[n] - y[n - 1] for n in range(lo, hi)]
+        base_y = sum(y[lo - 20:lo]) / 20
+        tail_y = sum(y[hi - 40:hi]) / 40
+        residue.append(abs((tail_y - base_y) / (sign * astep) - 1))
+        row = []
+        for f in freqs:
+            w = 2 * math.pi * f * T
+            num = sum(d * cmath.exp(-1j * w * (n - step)) for n, d in zip(range(lo, hi), dy))
+            den = sum(d * cmath.exp(-1j * w * (n - step)) for n, d in zip(range(lo, hi), dx))
+            row.append(num / den)
+        hs.append(row)
+    h = [(a + b) / 2 for a, b in zip(*hs)]
+    return h, max(residue), e
+
+
+def bw_peak(freqs, h):
+    """-3 dB bandwidth (the first fall through 1/sqrt(2), interpolated in log f) and peaking (dB)."""
+    gains = [20 * math.log10(abs(v)) for v in h]
+    level = -10 * math.log10(2)
+    bw = None
+    for k in range(1, len(freqs)):
+        if gains[k] < level <= gains[k - 1]:
+            s = (level - gains[k - 1]) / (gains[k] - gains[k - 1])
+            bw = freqs[k - 1] * (freqs[k] / freqs[k - 1]) ** s
+            break
+    return bw, max(gains)
+
+
+FREQS = [1e5 * (FREF / 2 / 1e5) ** (k / 320) for k in range(321)]   # 0.1 MHz to fref/2, 2.2% apart
+
+
+def loop_params(corner, law, d, astep, cycles=CYCLES, e0=0.0, steps=(STEP1, STEP2)):
+    p = dict(law)
+    p.update({"vdd": corner.vdd, "fref": FREF, "nn": d["n"], "band": d["band"], "tempc": d["temp"],
+              "code0": d["code0"], "k": d["k"], "ip": d["ip"], "q0": d["q0"], "i0": d["i0"], "ilsb": d["ilsb"],
+              "tau": d["tau"], "zero": 0.0, "e0": e0, "astep": astep, "tstep1": steps[0] * T,
+              "tstep2": steps[1] * T, "ncyc": cycles, "tmax": TMAX, "duty": 8 / d["n"]})
+    return p
+
+
+def simulate_channel(corner, law, d):
+    """Both phase steps at one channel and temperature: returns bw (Hz), peaking (dB) and checks."""
+    astep = 0.5 * d["tau"]
+    name = f"n{d['n']}_t{d['temp']:g}"
+    edges = run_deck(corner.dir / "loop", name, loop_params(corner, law, d, astep))
+    h, residue, e = transfer(edges, astep, FREQS)
+    codes = edges["codes"]
+    tail = codes[STEP1 - 60:STEP1]
+    return {"h": h, "residue": residue, "codes": codes, "e": e, "sat": any(edges["sats"][STEP1 - 60:]),
+            "code_lo": min(codes[STEP1 - 60:]), "code_hi": max(codes[STEP1 - 60:]),
+            "code_pre": sum(tail) / len(tail)}
+
+
+# --------------------------------------------------------------------------------------- bench
+
+def jitter_hook(corner, rings, blocks):
+    """model/idl_budget.py's estimate at the corner's own channel and temperature, when it exists."""
+    path = ROOT / "model" / "idl_budget.py"
+    if not path.is_file():
+        say("jitter: model/idl_budget.py is not in this tree; jitter_ps is not printed (the hook is "
+            "idl_loopmodel.jitter_hook, calling estimate(corner, params))")
+        return
+    spec = importlib.util.spec_from_file_location("idl_budget", path)
+    budget = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(budget)
+    # the laws and fits at the corner's temperature, linear between the two ends
+    w = (corner.temp - TEMPS[0]) / (TEMPS[1] - TEMPS[0])
+    mix = lambda a, b: a + w * (b - a)
+    ring = {"law": {key: mix(rings[TEMPS[0]]["law"][key], rings[TEMPS[1]]["law"][key]) for key in rings[TEMPS[0]]["law"]},
+            "i0": mix(rings[TEMPS[0]]["i0"], rings[TEMPS[1]]["i0"]),
+            "ilsb": mix(rings[TEMPS[0]]["ilsb"], rings[TEMPS[1]]["ilsb"])}
+    blk = {"ips": [mix(a, b) for a, b in zip(blocks[TEMPS[0]]["ips"], blocks[TEMPS[1]]["ips"])],
+           "tau": mix(blocks[TEMPS[0]]["tau"], blocks[TEMPS[1]]["tau"])}
+    design = design_channel(corner.nratio, rings, blocks)[TEMPS[0]]
+    op = operating_point(ring, corner.fv)
+    ip = blk["ips"][design["kp"]]
+    bp = eq.bp(op["kc"], ip, corner.fv)
+    params = {"fv": corner.fv, "nratio": corner.nratio, "kc": op["kc"], "ip": ip, "ilsb": ring["ilsb"],
+              "tau": blk["tau"], "ki": 2.0 ** -design["k"], "k": design["k"], "bp": bp, "band": op["band"],
+              "code": round(op["code_exact"]), "i_ring": op["i"], "vr": op["vr"], "temp": corner.temp}
+    result = budget.estimate(corner, params)
+    for name, value in sorted(result.get("by_source", {}).items()):
+        say(f"jitter from {name}: {value:.4f} ps (estimate)")
+    figure("jitter_ps", result["jitter_ps"])
+
+
+def bench(corner):
+    started = cpu_seconds()
+    check_built()
+    headers = {temp: header_at(corner, temp) for temp in TEMPS}
+    t0 = cpu_seconds()
+    rings = {temp: fit_ring(corner, temp, headers[temp]) for temp in TEMPS}
+    vr = {temp: rings[temp]["law"]["v1"] * ((rings[temp]["i0"] + 512 * rings[temp]["ilsb"]) / IREF) ** rings[temp]["law"]["beta"]
+          for temp in TEMPS}
+    blocks = fit_blocks(corner, headers, vr)
+    say(f"fits: {cpu_seconds() - t0:.0f} s of CPU")
+    law = law_params(rings)
+    designs = {n: design_channel(n, rings, blocks) for n in CHANNELS}
+    for n in CHANNELS:
+        for temp in TEMPS:
+            d = designs[n][temp]
+            say(f"N {n} at {temp:g} C (equations): band {d['band']} code {d['code0']} Kc {d['kc'] / 1e12:.4f} MHz/uA "
+                f"alpha {d['alpha']:.3f} kp {d['kp']} Ip {d['ip'] * 1e6:.1f} uA bp {d['bp']:.4f} g {d['g'] * 1e12:.4f} ps "
+                f"Ki 2^-{d['k']} tau {d['tau'] * 1e12:.2f} ps zeta {d['zeta']:.3f} bandwidth {d['bw_eq'] / 1e6:.2f} MHz "
+                f"peaking {d['peak_eq']:.2f} dB")
+    t0 = cpu_seconds()
+    results = {}
+    for n in CHANNELS:
+        for temp in TEMPS:
+            d = designs[n][temp]
+            r = simulate_channel(corner, law, d)
+            bw, peak = bw_peak(FREQS, r["h"])
+            if bw is None:
+                raise ModelStop(f"N = {n} at {temp:g} C: the simulated transfer never fell below -3 dB up to fref/2")
+            if r["residue"] > SETTLED:
+                raise ModelStop(f"N = {n} at {temp:g} C: a step's response had not settled within its window "
+                                f"({r['residue'] * 100:.1f}% of the step off its final value)")
+            if r["sat"] or r["code_lo"] < 16 or r["code_hi"] > 1007:
+                raise ModelStop(f"N = {n} at {temp:g} C: the integral code left [16, 1007] ({r['code_lo']} to {r['code_hi']})")
+            results[(n, temp)] = (bw, peak, r)
+            say(f"N {n} at {temp:g} C (behavioural loop, steps of +-{0.5 * d['tau'] * 1e12:.1f} ps): bandwidth "
+                f"{bw / 1e6:.2f} MHz peaking {peak:.2f} dB (equations {d['bw_eq'] / 1e6:.2f} MHz, {d['peak_eq']:.2f} dB); "
+                f"code {r['code_lo']} to {r['code_hi']} before the first step (preset {d['code0']}); "
+                f"worst step residue {r['residue'] * 100:.2f}%")
+            figure("bw_mhz", bw / 1e6)
+            figure("peaking_db", peak)
+    say(f"behavioural runs: {cpu_seconds() - t0:.0f} s of CPU for {len(results)} runs")
+    write_transfer_csv(corner, results, designs)
+    jitter_hook(corner, rings, blocks)
+    figure("cpu_seconds", cpu_seconds() - started)
+
+
+def write_transfer_csv(corner, results, designs):
+    """The simulated transfers and the equations' |T|, for the plot (model/plot_transfer.py)."""
+    rows = ["n,temp_c,f_hz,sim_gain_db,sim_phase_deg,eq_gain_db"]
+    for (n, temp), (_, _, r) in sorted(results.items()):
+        d = designs[n][temp]
+        for f, h in zip(FREQS, r["h"]):
+            rows.append(f"{n},{temp:g},{f:.6e},{20 * math.log10(abs(h)):.4f},{math.degrees(cmath.phase(h)):.3f},"
+                        f"{20 * math.log10(eq.closed_loop(d['bp'], d['bi'], f)):.4f}")
+    (corner.dir / "transfer.csv").write_text("\n".join(rows) + "\n")
+
+
+# --------------------------------------------------------------------------------------- agree
+
+def phase_step(corner, fit, design, e0, cycles):
+    """The behavioural loop from the loop bench's start (fit: band, code, f, i, vr, kc, rr, ilsb and
+    i0 if fitted; design: kp, k, tau, bp) with div e0 late at the first edge, for `cycles` reference
+    cycles; returns e (s) per cycle, None on a slip. The ring's laws are linearised at the fitted
+    point: alpha = Kc*I/f, beta = rr*I/vr, one band. The pump's slope is bp*fv/Kc (bp's definition);
+    Q0 is taken as 0 (the loop bench's start code already holds it)."""
+    check_built()
+    fv = corner.fv
+    alpha = fit["kc"] * fit["i"] / fit["f"]
+    beta = fit["rr"] * fit["i"] / fit["vr"]
+    law = {"ta": TEMPS[0], "tb": TEMPS[1], "iref": fit["i"]}
+    for end in ("a", "b"):
+        law.update({f"r0{end}": 1 / fit["f"], f"r1{end}": 0.0, f"r2{end}": 0.0, f"al0{end}": alpha, f"al1{end}": 0.0,
+                    f"v1{end}": fit["vr"], f"beta{end}": beta})
+    i0 = fit.get("i0", fit["i"] - fit.get("code_i", fit["code"]) * fit["ilsb"])
+    d = {"n": corner.nratio, "band": fit["band"], "temp": corner.temp, "code0": fit["code"], "k": design["k"],
+         "ip": design["bp"] * fv / fit["kc"], "q0": 0.0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"]}
+    params = loop_params(corner, law, d, 0.0, cycles=cycles + 1, e0=e0, steps=(cycles + 2, cycles + 3))
+    edges = run_deck(corner.dir / "agree", "step", params)
+    return errors(edges)[:cycles]

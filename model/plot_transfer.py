@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""The closed loop's phase transfer at one corner: the behavioural loop's (simulated phase steps,
+solid) against the loop's equations (dashed), at N = 16, 20 and 24 and both temperature ends.
+
+    python3 model/plot_transfer.py RUN_DIR/transfer.csv docs/model_transfer_tt.png [title]
+
+RUN_DIR is the model bench's run folder (signoff sim ... model --corner C --out D: D/spec/model/C).
+"""
+import csv
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    curves = {}
+    with open(argv[1]) as handle:
+        for row in csv.DictReader(handle):
+            key = (int(row["n"]), float(row["temp_c"]))
+            curves.setdefault(key, []).append((float(row["f_hz"]), float(row["sim_gain_db"]), float(row["eq_gain_db"])))
+    if not curves:
+        print(f"plot_transfer: no rows in {argv[1]}", file=sys.stderr)
+        return 1
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    colours = {16: "tab:blue", 20: "tab:green", 24: "tab:red"}
+    for (n, temp), rows in sorted(curves.items()):
+        if n not in colours:
+            continue
+        f = [r[0] / 1e6 for r in rows]
+        style = "-" if temp < 50 else "-."
+        ax.semilogx(f, [r[1] for r in rows], style, color=colours[n], lw=1.2, label=f"N = {n}, {temp:g} C, model run")
+        ax.semilogx(f, [r[2] for r in rows], ":", color=colours[n], lw=1.0)
+    ax.axhline(-3.01, color="grey", lw=0.6)
+    ax.axhline(2.0, color="grey", lw=0.6, ls="--")
+    ax.set_xlim(0.1, 125)
+    ax.set_ylim(-20, 4)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("|div phase / ref phase| (dB)")
+    ax.set_title(argv[3] if len(argv) > 3 else "closed-loop phase transfer (model); dotted: loop equations", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(argv[2])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
