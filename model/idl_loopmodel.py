@@ -442,6 +442,8 @@ def bench(corner):
           for temp in TEMPS}
     blocks = fit_blocks(corner, headers, vr)
     say(f"fits: {cpu_seconds() - t0:.0f} s of CPU")
+    say("TDC in the behavioural loop: tau as fitted, its density's gain taken as 1/(2 tau) and its zero "
+        "as 0 (the TDC bench's gain and zero take that bench's own run, not made here)")
     law = law_params(rings)
     designs = {n: design_channel(n, rings, blocks) for n in CHANNELS}
     for n in CHANNELS:
@@ -511,3 +513,13 @@ def phase_step(corner, fit, design, e0, cycles):
     params = loop_params(corner, law, d, 0.0, cycles=cycles + 1, e0=e0, steps=(cycles + 2, cycles + 3))
     edges = run_deck(corner.dir / "agree", "step", params)
     return errors(edges)[:cycles]
+
+
+def agree_pct(model_e, trans_e):
+    """The largest difference of e over the cycles that both runs have, as a percentage of the
+    initial error (the transistor run's first e): the `agree` row's figure. A slip in either run
+    (None) makes it infinite."""
+    pairs = list(zip(model_e, trans_e))
+    if not pairs or any(a is None or b is None for a, b in pairs) or trans_e[0] == 0:
+        return float("inf")
+    return 100 * max(abs(a - b) for a, b in pairs) / abs(trans_e[0])
