@@ -18,7 +18,7 @@
 *   DAC and bias               i0 + ilsb*code into vr (fitted), each bit a smooth step
 * Reference: 250 MHz with a phase (seconds, ref late > 0) of v(pm), a PWL of phase steps that the
 * runner sets (tstep1 to +astep, tstep2 back to 0), through rref into the PFD and TDC.
-* Prints reached_end; writes loop.dat (time, ref, div, tdc_bit, vr, the code's bits).
+* Prints reached_end; writes loop.dat (time, ref, div, the code as a voltage, sat).
 *
 * Units: seconds, amperes, volts, degrees C. Lengths are counts of reference cycles (ncyc).
 
@@ -177,6 +177,9 @@ Adac [sat q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [sata c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] lb
 Ii0 0 vr {i0}
 Bdac 0 vr I = {ilsb}*(u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
 + + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9)))
+* the code as one voltage (1 V a code), for the record only: it loads nothing
+Bcode code 0 V = u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
++ + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9))
 
 .options method=trap chgtol=1e-17
 .tran 1p {tend} 0 {tmax}
@@ -188,6 +191,6 @@ set wr_vecnames
 run
 let reached_end = time[length(time) - 1]
 print reached_end
-wrdata loop.dat v(ref) v(div) v(tdc_bit) v(vr) v(sata) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+wrdata loop.dat v(ref) v(div) v(code) v(sata)
 .endc
 .end

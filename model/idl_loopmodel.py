@@ -4,14 +4,14 @@ step for the loop bench (InuDriftLock: architecture and budgets, sections Loop a
 At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
   1. fits the ring's two laws (model/idl_vco.va) at 0 and 105 C from the tuning bench's own
      transistor runs (bench/tune.py `measure`: idl_ring fed by idl_bias and idl_dac, loaded by
-     idl_buf and the divider's first cell) at five points a temperature: bands 0 and 31 at codes 0
-     and 1023, band 15 at code 512;
+     idl_buf and the divider's first cell) at four points a temperature: bands 0 and 31 at codes 0
+     and 1023;
          vr = v1*(I/iref)^beta,   f = (I/iref)^alpha(band) / r(band)
-     with r(band) quadratic through bands 0, 15 and 31 and alpha linear in band; I0 (the ring's
-     current at code 0) and the DAC's step from the same runs;
-  2. fits the pump and the TDC (bench/pump_fit.py): the pump's DC current at each kp and tau at
-     both temperatures, the pump's charge slope through the PFD near e = 0 and its charge per
-     cycle there (Q0) at 105 C, scaled to 0 C by the DC current (stated below);
+     with r(band) and alpha linear in band; I0 (the ring's current at code 0) and the DAC's step
+     from the same runs;
+  2. fits the pump and the TDC (bench/pump_fit.py) at both temperatures: the pump's DC current at
+     each kp, its charge slope through the PFD near e = 0 and its charge per cycle there (Q0), and
+     tau;
   3. designs each channel N = 16..24 as the logic would set it: the band nearest N*fref at mid
      code (the band search), the code that reaches fv in it, Kc = alpha*f/I there; kp and Ki = 2^-k
      chosen once a channel for both temperatures (kp: bp nearest its target; k: the largest Ki with
@@ -19,9 +19,11 @@ At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
      loop's equations as log lines;
   4. runs the behavioural loop (model/idl_loop.cir: the phase-domain ring and divider in OpenVAF,
      the PFD, pump, TDC and DAC as fitted behavioural elements, the integral filter in d_cosim) at
-     every channel and both temperature ends with two reference phase steps of +-astep, reads the
-     closed loop's phase transfer from the divided clock's edges, and prints `bw_mhz` and
-     `peaking_db` for each (the rows' figures);
+     every channel and both temperature ends with two reference phase steps of +-tau/2, reads the
+     divided clock's response from its edges, fits the loop's equations (bp, bi) to both responses
+     (least squares), and prints `bw_mhz` and `peaking_db` of that fitted transfer for each (the
+     rows' figures); the transfer read directly from the responses' spectrum (noisier: the TDC's
+     and the code's quantisation) goes to the log beside it and to transfer.csv;
   5. prints the jitter estimate of model/idl_budget.py when that file is in the tree
      (`jitter_ps`), and `cpu_seconds`.
 
@@ -48,17 +50,17 @@ COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
 FREF, T = eq.FREF, eq.T
 
 TEMPS = (0.0, 105.0)           # the temperature ends, C
-FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 512))
+FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023))
 IREF = 1e-3                    # A: the current that the ring's laws are written about
-SLOPE_TEMP = 105.0             # the pump's charge slope and Q0 are measured at this end only
 CHANNELS = range(16, 25)
 E_PUMP_FIT = 4e-12             # pump_fit.pump_slope's +-e (its charges are read from its logs)
 # The phase-step runs, all as counts of reference cycles.
-STEP1, STEP2, CYCLES = 120, 380, 640   # +astep at STEP1, back at STEP2, end
-WINDOW = 250                           # cycles of each response read from its step on
+STEP1, STEP2, CYCLES = 100, 350, 600   # +astep at STEP1, back at STEP2, end
+WINDOW = 240                           # cycles of each response read from its step on
 PRE = 10                               # cycles before each step inside its window
 TMAX = 20e-12                          # largest time step of the behavioural runs
-SETTLED = 0.03                         # a response's mean over its last 40 cycles within 3% of astep
+MISFIT = 0.05                          # the loop's equations fitted to a run's responses: rms misfit / astep
+SPREAD = 8                             # codes: the integral code's spread over the 60 cycles before the steps
 
 
 class ModelStop(Exception):
@@ -121,16 +123,13 @@ def laws(temp, pts):
         (f0, i0, _), (f1, i1, _) = pts[(band, 0)], pts[(band, 1023)]
         alpha[band] = math.log(f1 / f0) / math.log(i1 / i0)
     al0, al1 = alpha[0], (alpha[31] - alpha[0]) / 31
-    # r(band) = (I/iref)^alpha / f at bands 0, 15, 31, then the quadratic through them
+    # r(band) = (I/iref)^alpha / f at bands 0 and 31 (each the mean of its two codes), linear in
+    # band between them as the bank's capacitance is (r2 = 0: a band 15 run at 0 C, tt, fell 0.4%
+    # off this line in f, docs/runs/model.md)
     r = {}
-    for band in (0, 15, 31):
-        codes = [c for b, c in FIT_POINTS if b == band]
-        r[band] = sum((pts[(band, c)][1] / IREF) ** (al0 + al1 * band) / pts[(band, c)][0] for c in codes) / len(codes)
-    # r = r0 + r1*b + r2*b^2 through (0, r[0]), (15, r[15]), (31, r[31])
-    r0 = r[0]
-    a, b = (r[15] - r0) / 15, (r[31] - r0) / 31
-    r2 = (b - a) / (31 - 15)
-    r1 = a - r2 * 15
+    for band in (0, 31):
+        r[band] = sum((pts[(band, c)][1] / IREF) ** (al0 + al1 * band) / pts[(band, c)][0] for c in (0, 1023)) / 2
+    r0, r1, r2 = r[0], (r[31] - r[0]) / 31, 0.0
     i0 = sum(pts[(band, 0)][1] for band in (0, 31)) / 2
     ilsb = sum((pts[(band, 1023)][1] - pts[(band, 0)][1]) / 1023 for band in (0, 31)) / 2
     law = {"r0": r0, "r1": r1, "r2": r2, "al0": al0, "al1": al1, "v1": v1, "beta": beta}
@@ -171,8 +170,9 @@ def one_at_a_time():
 
 
 def fit_blocks(corner, headers, vr):
-    """The pump's DC current at each kp and tau at both temperatures; its charge slope through
-    the PFD and Q0 (both at kp = 1) at SLOPE_TEMP, scaled to the other end by the DC current."""
+    """At both temperatures: the pump's DC current at each kp, its charge slope through the PFD
+    near e = 0 and its charge per cycle there (Q0), both at kp = 1 and taken to the other kp by
+    the DC current, and the TDC's tau."""
     import idl_model
     import pump_fit
     nu = idl_model.pump_nu()
@@ -182,26 +182,16 @@ def fit_blocks(corner, headers, vr):
         try:
             dc = pump_fit.pump_currents(headers[temp], corner.netlist, work, vr[temp], nu)
             tau = pump_fit.tdc_tau(headers[temp], corner.netlist, work)
-        except RuntimeError as error:
+            with one_at_a_time():
+                slope = pump_fit.pump_slope(headers[temp], corner.netlist, work, vr[temp], nu, 1)
+            charges = [pump_fit._value((work / f"slope_kp1_{s}.log").read_text(), "q") for s in ("p", "m")]
+        except (RuntimeError, OSError) as error:
             raise ModelStop(f"pump or tau fit at {temp:g} C: {error}") from None
-        out[temp] = {"dc": dc, "tau": tau}
-    work = corner.dir / f"fit_t{SLOPE_TEMP:g}" / "blocks"
-    try:
-        with one_at_a_time():
-            slope = pump_fit.pump_slope(headers[SLOPE_TEMP], corner.netlist, work, vr[SLOPE_TEMP], nu, 1)
-        charges = [pump_fit._value((work / f"slope_kp1_{s}.log").read_text(), "q") for s in ("p", "m")]
-    except (RuntimeError, OSError) as error:
-        raise ModelStop(f"pump slope at {SLOPE_TEMP:g} C: {error}") from None
-    q0 = sum(charges) / 2
-    ref = out[SLOPE_TEMP]["dc"][1]
-    for temp in TEMPS:
-        scale = out[temp]["dc"][1] / ref
-        out[temp]["ips"] = [slope * scale * current / out[temp]["dc"][1] for current in out[temp]["dc"]]
-        out[temp]["q0_kp1"] = q0 * scale
-        say(f"pump and TDC at {temp:g} C: DC {', '.join(f'{c * 1e6:.1f}' for c in out[temp]['dc'])} uA "
-            f"(kp 0..3); charge slope {out[temp]['ips'][1] * 1e6:.1f} uA at kp 1"
-            f"{'' if temp == SLOPE_TEMP else f' (scaled from {SLOPE_TEMP:g} C by the DC current)'}; "
-            f"Q0 {out[temp]['q0_kp1'] * 1e15:.2f} fC; tau {out[temp]['tau'] * 1e12:.2f} ps")
+        out[temp] = {"dc": dc, "tau": tau, "ips": [slope * current / dc[1] for current in dc],
+                     "q0_kp1": sum(charges) / 2}
+        say(f"pump and TDC at {temp:g} C (vr {vr[temp]:.4f} V): DC {', '.join(f'{c * 1e6:.1f}' for c in dc)} uA "
+            f"(kp 0..3); charge slope {slope * 1e6:.1f} uA at kp 1 ({slope / dc[1]:.3f} x DC); "
+            f"Q0 {out[temp]['q0_kp1'] * 1e15:.3f} fC at kp 1; tau {tau * 1e12:.2f} ps")
     return out
 
 
@@ -289,18 +279,17 @@ def run_deck(workdir, name, params):
     end = params["ncyc"] * T
     if not reached or float(reached[-1]) < end * (1 - 1e-6):
         raise ModelStop(f"ngspice did not reach {end:g} s on {workdir / name}.cir")
-    return read_edges(workdir / f"{name}.dat", params["vdd"])
+    edges = read_edges(workdir / f"{name}.dat", params["vdd"])
+    (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
+    return edges
 
 
 def read_edges(path, vdd):
-    """ref's and div's rising edges, and the code at each ref edge, from wrdata's table."""
+    """ref's and div's rising edges, and the code and sat at each ref edge, from wrdata's table."""
     half = vdd / 2
     lines = path.read_text().split("\n")
-    names = lines[0].split()
-    col = {name: k for k, name in enumerate(names)}
-    iref_, idiv = col["v(ref)"], col["v(div)"]
-    ibits = [col[f"v(c{j})"] for j in range(10)]
-    isat = col["v(sata)"]
+    col = {name: k for k, name in enumerate(lines[0].split())}
+    iref_, idiv, icode, isat = col["v(ref)"], col["v(div)"], col["v(code)"], col["v(sata)"]
     refs, divs, codes, sats = [], [], [], []
     prev = None
     for line in lines[1:]:
@@ -314,7 +303,7 @@ def read_edges(path, vdd):
                 if a < half <= b:
                     out.append(t0 + (half - a) * (t1 - t0) / (b - a))
                     if k == iref_:
-                        codes.append(sum((prev[ibits[j]] > half) << j for j in range(10)))
+                        codes.append(round(prev[icode]))
                         sats.append(prev[isat] > half)
         prev = row
     return {"refs": refs, "divs": divs, "codes": codes, "sats": sats}
@@ -358,7 +347,64 @@ def transfer(edges, astep, freqs):
             row.append(num / den)
         hs.append(row)
     h = [(a + b) / 2 for a, b in zip(*hs)]
-    return h, max(residue), e
+    return h, max(residue), e, x, y
+
+
+def step_model(bp_, bi_, x, y, lo, hi):
+    """The loop's equations driven by the measured reference phase x over cycles lo..hi, from the
+    measured y[lo] in steady state: y[n+1] = y[n] - bp*e[n] - s[n], s[n+1] = s[n] + bi*e[n],
+    e = y - x. Its transfer Y/X is eq.closed_loop's L/(1 + L)."""
+    ym, e0 = [y[lo]], y[lo] - x[lo]
+    s = -bp_ * e0
+    for n in range(lo, hi - 1):
+        e = ym[-1] - x[n]
+        ym.append(ym[-1] - bp_ * e - s)
+        s += bi_ * e
+    return ym
+
+
+def fit_loop(x, y, windows, start):
+    """bp and bi of the loop's equations that best fit the simulated responses (least squares over
+    both windows), by a Nelder-Mead search in log(bp), log(bi) from start; returns bp, bi and the
+    rms misfit (s)."""
+    def cost(p):
+        bp_, bi_ = math.exp(p[0]), math.exp(p[1])
+        if not (0 < bp_ < 1.5 and 0 < bi_ < 1):
+            return float("inf")
+        total, count = 0.0, 0
+        for lo, hi in windows:
+            for a, b in zip(step_model(bp_, bi_, x, y, lo, hi), y[lo:hi]):
+                total += (a - b) ** 2
+                count += 1
+        return total / count
+    simplex = [[math.log(start[0]), math.log(start[1])]]
+    simplex += [[simplex[0][0] + 0.2, simplex[0][1]], [simplex[0][0], simplex[0][1] + 0.4]]
+    values = [cost(p) for p in simplex]
+    for _ in range(200):
+        order = sorted(range(3), key=lambda k: values[k])
+        simplex, values = [simplex[k] for k in order], [values[k] for k in order]
+        if abs(simplex[2][0] - simplex[0][0]) + abs(simplex[2][1] - simplex[0][1]) < 1e-5:
+            break
+        centre = [(simplex[0][j] + simplex[1][j]) / 2 for j in range(2)]
+        reflect = [centre[j] + (centre[j] - simplex[2][j]) for j in range(2)]
+        fr = cost(reflect)
+        if fr < values[0]:
+            expand = [centre[j] + 2 * (centre[j] - simplex[2][j]) for j in range(2)]
+            fe = cost(expand)
+            simplex[2], values[2] = (expand, fe) if fe < fr else (reflect, fr)
+        elif fr < values[1]:
+            simplex[2], values[2] = reflect, fr
+        else:
+            contract = [centre[j] + 0.5 * (simplex[2][j] - centre[j]) for j in range(2)]
+            fc = cost(contract)
+            if fc < values[2]:
+                simplex[2], values[2] = contract, fc
+            else:
+                for k in (1, 2):
+                    simplex[k] = [simplex[0][j] + 0.5 * (simplex[k][j] - simplex[0][j]) for j in range(2)]
+                    values[k] = cost(simplex[k])
+    best = min(range(3), key=lambda k: values[k])
+    return math.exp(simplex[best][0]), math.exp(simplex[best][1]), math.sqrt(values[best])
 
 
 def bw_peak(freqs, h):
@@ -391,10 +437,13 @@ def simulate_channel(corner, law, d):
     astep = 0.5 * d["tau"]
     name = f"n{d['n']}_t{d['temp']:g}"
     edges = run_deck(corner.dir / "loop", name, loop_params(corner, law, d, astep))
-    h, residue, e = transfer(edges, astep, FREQS)
+    h, residue, e, x, y = transfer(edges, astep, FREQS)
+    windows = [(STEP1 - PRE, STEP1 + WINDOW), (STEP2 - PRE, STEP2 + WINDOW)]
+    bp_f, bi_f, misfit = fit_loop(x, y, windows, (d["bp"], d["bi"]))
     codes = edges["codes"]
     tail = codes[STEP1 - 60:STEP1]
     return {"h": h, "residue": residue, "codes": codes, "e": e, "sat": any(edges["sats"][STEP1 - 60:]),
+            "bp_fit": bp_f, "bi_fit": bi_f, "misfit": misfit / astep,
             "code_lo": min(codes[STEP1 - 60:]), "code_hi": max(codes[STEP1 - 60:]),
             "code_pre": sum(tail) / len(tail)}
 
@@ -459,19 +508,22 @@ def bench(corner):
         for temp in TEMPS:
             d = designs[n][temp]
             r = simulate_channel(corner, law, d)
-            bw, peak = bw_peak(FREQS, r["h"])
-            if bw is None:
-                raise ModelStop(f"N = {n} at {temp:g} C: the simulated transfer never fell below -3 dB up to fref/2")
-            if r["residue"] > SETTLED:
-                raise ModelStop(f"N = {n} at {temp:g} C: a step's response had not settled within its window "
-                                f"({r['residue'] * 100:.1f}% of the step off its final value)")
-            if r["sat"] or r["code_lo"] < 16 or r["code_hi"] > 1007:
-                raise ModelStop(f"N = {n} at {temp:g} C: the integral code left [16, 1007] ({r['code_lo']} to {r['code_hi']})")
+            bw_dtft, peak_dtft = bw_peak(FREQS, r["h"])
+            bw, peak = eq.bandwidth_peaking(r["bp_fit"], r["bi_fit"])
+            if r["misfit"] > MISFIT:
+                raise ModelStop(f"N = {n} at {temp:g} C: the loop's equations fit the simulated steps only to "
+                                f"{r['misfit'] * 100:.1f}% rms of the step (at most {MISFIT * 100:.0f}%)")
+            if r["sat"] or r["code_lo"] < 16 or r["code_hi"] > 1007 or r["code_hi"] - r["code_lo"] > SPREAD:
+                raise ModelStop(f"N = {n} at {temp:g} C: the integral code was not settled inside [16, 1007] before "
+                                f"the steps ({r['code_lo']} to {r['code_hi']})")
             results[(n, temp)] = (bw, peak, r)
-            say(f"N {n} at {temp:g} C (behavioural loop, steps of +-{0.5 * d['tau'] * 1e12:.1f} ps): bandwidth "
-                f"{bw / 1e6:.2f} MHz peaking {peak:.2f} dB (equations {d['bw_eq'] / 1e6:.2f} MHz, {d['peak_eq']:.2f} dB); "
-                f"code {r['code_lo']} to {r['code_hi']} before the first step (preset {d['code0']}); "
-                f"worst step residue {r['residue'] * 100:.2f}%")
+            say(f"N {n} at {temp:g} C (behavioural loop, steps of +-{0.5 * d['tau'] * 1e12:.1f} ps): fitted bp "
+                f"{r['bp_fit']:.4f} bi {r['bi_fit']:.5f} (equations {d['bp']:.4f}, {d['bi']:.5f}), rms misfit "
+                f"{r['misfit'] * 100:.2f}% of the step: bandwidth {bw / 1e6:.2f} MHz peaking {peak:.2f} dB; read "
+                f"directly from the responses' spectrum {'none' if bw_dtft is None else f'{bw_dtft / 1e6:.2f}'} MHz, "
+                f"{peak_dtft:.2f} dB; equations {d['bw_eq'] / 1e6:.2f} MHz, {d['peak_eq']:.2f} dB; code "
+                f"{r['code_lo']} to {r['code_hi']} before the first step (preset {d['code0']}); each response "
+                f"within {r['residue'] * 100:.2f}% of its step at its window's end")
             figure("bw_mhz", bw / 1e6)
             figure("peaking_db", peak)
     say(f"behavioural runs: {cpu_seconds() - t0:.0f} s of CPU for {len(results)} runs")
@@ -482,11 +534,12 @@ def bench(corner):
 
 def write_transfer_csv(corner, results, designs):
     """The simulated transfers and the equations' |T|, for the plot (model/plot_transfer.py)."""
-    rows = ["n,temp_c,f_hz,sim_gain_db,sim_phase_deg,eq_gain_db"]
+    rows = ["n,temp_c,f_hz,sim_gain_db,sim_phase_deg,fit_gain_db,eq_gain_db"]
     for (n, temp), (_, _, r) in sorted(results.items()):
         d = designs[n][temp]
         for f, h in zip(FREQS, r["h"]):
             rows.append(f"{n},{temp:g},{f:.6e},{20 * math.log10(abs(h)):.4f},{math.degrees(cmath.phase(h)):.3f},"
+                        f"{20 * math.log10(eq.closed_loop(r['bp_fit'], r['bi_fit'], f)):.4f},"
                         f"{20 * math.log10(eq.closed_loop(d['bp'], d['bi'], f)):.4f}")
     (corner.dir / "transfer.csv").write_text("\n".join(rows) + "\n")
 

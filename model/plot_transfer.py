@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""The closed loop's phase transfer at one corner: the behavioural loop's (simulated phase steps,
-solid) against the loop's equations (dashed), at N = 16, 20 and 24 and both temperature ends.
+"""The closed loop's phase transfer at one corner, at N = 16, 20 and 24 and both temperature ends:
+the behavioural loop's, as the loop's equations fitted to its simulated phase steps (solid), read
+directly from the responses' spectrum (thin, pale), and the loop's equations from the fitted
+blocks (dotted).
 
     python3 model/plot_transfer.py RUN_DIR/transfer.csv docs/model_transfer_tt.png [title]
 
@@ -22,18 +24,20 @@ def main(argv):
     with open(argv[1]) as handle:
         for row in csv.DictReader(handle):
             key = (int(row["n"]), float(row["temp_c"]))
-            curves.setdefault(key, []).append((float(row["f_hz"]), float(row["sim_gain_db"]), float(row["eq_gain_db"])))
+            curves.setdefault(key, []).append((float(row["f_hz"]), float(row["sim_gain_db"]), float(row["eq_gain_db"]),
+                                               float(row["fit_gain_db"])))
     if not curves:
         print(f"plot_transfer: no rows in {argv[1]}", file=sys.stderr)
         return 1
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     colours = {16: "tab:blue", 20: "tab:green", 24: "tab:red"}
     for (n, temp), rows in sorted(curves.items()):
         if n not in colours:
             continue
         f = [r[0] / 1e6 for r in rows]
         style = "-" if temp < 50 else "-."
-        ax.semilogx(f, [r[1] for r in rows], style, color=colours[n], lw=1.2, label=f"N = {n}, {temp:g} C, model run")
+        ax.semilogx(f, [r[1] for r in rows], "-", color=colours[n], lw=0.5, alpha=0.35)
+        ax.semilogx(f, [r[3] for r in rows], style, color=colours[n], lw=1.4, label=f"N = {n}, {temp:g} C, model run")
         ax.semilogx(f, [r[2] for r in rows], ":", color=colours[n], lw=1.0)
     ax.axhline(-3.01, color="grey", lw=0.6)
     ax.axhline(2.0, color="grey", lw=0.6, ls="--")
