@@ -473,7 +473,7 @@ def jitter_hook(corner, rings, blocks):
     ip = blk["ips"][design["kp"]]
     bp = eq.bp(op["kc"], ip, corner.fv)
     params = {"fv": corner.fv, "nratio": corner.nratio, "kc": op["kc"], "ip": ip, "ilsb": ring["ilsb"],
-              "tau": blk["tau"], "ki": 2.0 ** -design["k"], "k": design["k"], "bp": bp, "band": op["band"],
+              "tau": blk["tau"], "ki": 2.0 ** -design["k"], "k": design["k"], "kp": design["kp"], "bp": bp, "band": op["band"],
               "code": round(op["code_exact"]), "i_ring": op["i"], "vr": op["vr"], "temp": corner.temp}
     result = budget.estimate(corner, params)
     for name, value in sorted(result.get("by_source", {}).items()):
