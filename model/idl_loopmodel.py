@@ -4,11 +4,11 @@ step for the loop bench (InuDriftLock: architecture and budgets, sections Loop a
 At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
   1. fits the ring's two laws (model/idl_vco.va) at 0 and 105 C from the tuning bench's own
      transistor runs (bench/tune.py `measure`: idl_ring fed by idl_bias and idl_dac, loaded by
-     idl_buf and the divider's first cell) at four points a temperature: bands 0 and 31 at codes 0
-     and 1023;
+     idl_buf and the divider's first cell) at five points a temperature: bands 0 and 31 at codes 0
+     and 1023, band 15 at code 512;
          vr = v1*(I/iref)^beta,   f = (I/iref)^alpha(band) / r(band)
-     with r(band) and alpha linear in band; I0 (the ring's current at code 0) and the DAC's step
-     from the same runs;
+     with r(band) quadratic through bands 0, 15 and 31 and alpha linear in band; I0 (the ring's
+     current at code 0) and the DAC's step from the same runs;
   2. fits the pump and the TDC (bench/pump_fit.py) at both temperatures: the pump's DC current at
      each kp, its charge slope through the PFD near e = 0 and its charge per cycle there (Q0), and
      tau;
@@ -50,13 +50,13 @@ COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
 FREF, T = eq.FREF, eq.T
 
 TEMPS = (0.0, 105.0)           # the temperature ends, C
-FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023))
+FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 512))
 IREF = 1e-3                    # A: the current that the ring's laws are written about
 CHANNELS = range(16, 25)
 E_PUMP_FIT = 4e-12             # pump_fit.pump_slope's +-e (its charges are read from its logs)
 # The phase-step runs, all as counts of reference cycles.
-STEP1, STEP2, CYCLES = 100, 350, 600   # +astep at STEP1, back at STEP2, end
-WINDOW = 240                           # cycles of each response read from its step on
+STEP1, STEP2, CYCLES = 80, 290, 500    # +astep at STEP1, back at STEP2, end
+WINDOW = 200                           # cycles of each response read from its step on
 PRE = 10                               # cycles before each step inside its window
 TMAX = 20e-12                          # largest time step of the behavioural runs
 MISFIT = 0.05                          # the loop's equations fitted to a run's responses: rms misfit / astep
@@ -123,13 +123,18 @@ def laws(temp, pts):
         (f0, i0, _), (f1, i1, _) = pts[(band, 0)], pts[(band, 1023)]
         alpha[band] = math.log(f1 / f0) / math.log(i1 / i0)
     al0, al1 = alpha[0], (alpha[31] - alpha[0]) / 31
-    # r(band) = (I/iref)^alpha / f at bands 0 and 31 (each the mean of its two codes), linear in
-    # band between them as the bank's capacitance is (r2 = 0: a band 15 run at 0 C, tt, fell 0.4%
-    # off this line in f, docs/runs/model.md)
+    # r(band) = (I/iref)^alpha / f at bands 0, 15 and 31 (bands 0 and 31 the mean of their two
+    # codes), and the quadratic through them: 1/f is close to linear in the bank's capacitance,
+    # and r2 takes what is not (at tt, 0 C, a line through bands 0 and 31 alone missed band 15 by
+    # 1.0% in f, docs/runs/model.md)
     r = {}
-    for band in (0, 31):
-        r[band] = sum((pts[(band, c)][1] / IREF) ** (al0 + al1 * band) / pts[(band, c)][0] for c in (0, 1023)) / 2
-    r0, r1, r2 = r[0], (r[31] - r[0]) / 31, 0.0
+    for band in (0, 15, 31):
+        codes = [c for b, c in FIT_POINTS if b == band]
+        r[band] = sum((pts[(band, c)][1] / IREF) ** (al0 + al1 * band) / pts[(band, c)][0] for c in codes) / len(codes)
+    r0 = r[0]
+    a, b = (r[15] - r0) / 15, (r[31] - r0) / 31
+    r2 = (b - a) / (31 - 15)
+    r1 = a - r2 * 15
     i0 = sum(pts[(band, 0)][1] for band in (0, 31)) / 2
     ilsb = sum((pts[(band, 1023)][1] - pts[(band, 0)][1]) / 1023 for band in (0, 31)) / 2
     law = {"r0": r0, "r1": r1, "r2": r2, "al0": al0, "al1": al1, "v1": v1, "beta": beta}
