@@ -217,26 +217,41 @@ def operating_point(ring, fv):
 
 
 def design_channel(n, rings, blocks):
+    """kp, Ki and the operating point of channel n at both temperature ends. An end where the band
+    search's band can't reach fv inside the codes [16, 1007] is returned as {"unreachable": reason}
+    and takes no part in choosing kp and Ki."""
     fv = n * FREF
     target = 0.135 if n >= 22 else 0.15     # as the loop bench: bp 0.12 to 0.15 for N >= 22
     ops = {temp: operating_point(rings[temp], fv) for temp in TEMPS}
-    kp = min(range(4), key=lambda kp: max(abs(eq.bp(ops[t]["kc"], blocks[t]["ips"][kp], fv) - target) for t in TEMPS))
+    out, live = {}, []
+    for t in TEMPS:
+        q0_kp1 = blocks[t]["q0_kp1"]
+        # the preset moves by Q0 at the chosen kp; the range check uses kp = 1's (within a code)
+        code = round(ops[t]["code_exact"] - q0_kp1 * FREF / rings[t]["ilsb"])
+        if not 16 <= code <= 1007:
+            out[t] = {"unreachable": f"band {ops[t]['band']} (the band search's choice at code 512) needs code "
+                                     f"{code} for {fv / 1e9:.2f} GHz, outside [16, 1007]"}
+        else:
+            live.append(t)
+    if not live:
+        return out
+    kp = min(range(4), key=lambda kp: max(abs(eq.bp(ops[t]["kc"], blocks[t]["ips"][kp], fv) - target) for t in live))
     k = None
     for kk in range(0, 7):
         if all(eq.zeta(eq.bp(ops[t]["kc"], blocks[t]["ips"][kp], fv),
-                       eq.bi(eq.g(ops[t]["kc"], rings[t]["ilsb"], fv), 2.0 ** -kk, blocks[t]["tau"])) >= 1 for t in TEMPS):
+                       eq.bi(eq.g(ops[t]["kc"], rings[t]["ilsb"], fv), 2.0 ** -kk, blocks[t]["tau"])) >= 1 for t in live):
             k = kk
             break
     if k is None:
         raise ModelStop(f"N = {n}: no Ki = 2^-k (k = 0..6) gives zeta >= 1 at both temperature ends")
-    out = {}
-    for t in TEMPS:
+    for t in live:
         op, ring, blk = ops[t], rings[t], blocks[t]
         ip = blk["ips"][kp]
         q0 = blk["q0_kp1"] * blk["dc"][kp] / blk["dc"][1]
         code0 = round(op["code_exact"] - q0 * FREF / ring["ilsb"])
         if not 16 <= code0 <= 1007:
-            raise ModelStop(f"N = {n} at {t:g} C: band {op['band']} needs code {code0}, outside [16, 1007]")
+            out[t] = {"unreachable": f"band {op['band']} needs code {code0} at kp {kp}, outside [16, 1007]"}
+            continue
         bp = eq.bp(op["kc"], ip, fv)
         g_s = eq.g(op["kc"], ring["ilsb"], fv)
         bi = eq.bi(g_s, 2.0 ** -k, blk["tau"])
@@ -473,7 +488,11 @@ def jitter_hook(corner, rings, blocks):
             "ilsb": mix(rings[TEMPS[0]]["ilsb"], rings[TEMPS[1]]["ilsb"])}
     blk = {"ips": [mix(a, b) for a, b in zip(blocks[TEMPS[0]]["ips"], blocks[TEMPS[1]]["ips"])],
            "tau": mix(blocks[TEMPS[0]]["tau"], blocks[TEMPS[1]]["tau"])}
-    design = design_channel(corner.nratio, rings, blocks)[TEMPS[0]]
+    designs = design_channel(corner.nratio, rings, blocks)
+    design = next((designs[t] for t in TEMPS if "unreachable" not in designs[t]), None)
+    if design is None:
+        say(f"jitter: N = {corner.nratio} is reachable at neither temperature end; jitter_ps is not printed")
+        return
     op = operating_point(ring, corner.fv)
     ip = blk["ips"][design["kp"]]
     bp = eq.bp(op["kc"], ip, corner.fv)
@@ -500,9 +519,14 @@ def bench(corner):
         "as 0 (the TDC bench's gain and zero take that bench's own run, not made here)")
     law = law_params(rings)
     designs = {n: design_channel(n, rings, blocks) for n in CHANNELS}
+    unreachable = []
     for n in CHANNELS:
         for temp in TEMPS:
             d = designs[n][temp]
+            if "unreachable" in d:
+                unreachable.append(f"N = {n} at {temp:g} C: {d['unreachable']}")
+                say(f"N {n} at {temp:g} C: not reachable: {d['unreachable']}; no bandwidth or peaking for it")
+                continue
             say(f"N {n} at {temp:g} C (equations): band {d['band']} code {d['code0']} Kc {d['kc'] / 1e12:.4f} MHz/uA "
                 f"alpha {d['alpha']:.3f} kp {d['kp']} Ip {d['ip'] * 1e6:.1f} uA bp {d['bp']:.4f} g {d['g'] * 1e12:.4f} ps "
                 f"Ki 2^-{d['k']} tau {d['tau'] * 1e12:.2f} ps zeta {d['zeta']:.3f} bandwidth {d['bw_eq'] / 1e6:.2f} MHz "
@@ -512,6 +536,8 @@ def bench(corner):
     for n in CHANNELS:
         for temp in TEMPS:
             d = designs[n][temp]
+            if "unreachable" in d:
+                continue
             r = simulate_channel(corner, law, d)
             bw_dtft, peak_dtft = bw_peak(FREQS, r["h"])
             bw, peak = eq.bandwidth_peaking(r["bp_fit"], r["bi_fit"])
@@ -535,6 +561,8 @@ def bench(corner):
     write_transfer_csv(corner, results, designs)
     jitter_hook(corner, rings, blocks)
     figure("cpu_seconds", cpu_seconds() - started)
+    if unreachable:
+        raise ModelStop("channels the ring can't reach at this corner, so the bench fails: " + "; ".join(unreachable))
 
 
 def write_transfer_csv(corner, results, designs):
