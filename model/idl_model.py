@@ -663,7 +663,10 @@ def write_settle_csv(corner, a):
 def model(corner):
     """Bench `model`: the behavioural loop (model/idl_loopmodel.py)."""
     import idl_loopmodel
-    idl_loopmodel.bench(corner)
+    try:
+        idl_loopmodel.bench(corner)
+    except idl_loopmodel.ModelStop as stop:
+        raise Stop(str(stop)) from None
 
 
 BENCHES = {"loop": loop, "model": model}
