@@ -23,45 +23,45 @@
 * Units: seconds, amperes, volts, degrees C. Lengths are counts of reference cycles (ncyc).
 
 * ---- set by the runner (each `.param` line one name); the values here are the model bench's at tt,
-* N = 20, 0 C (signoff sim, 2026-12-20), so that the deck runs by hand from the project's root:
+* N = 20, 0 C (signoff sim, 2026-12-21), so that the deck runs by hand from the project's root:
 *     make cosim vco && ngspice -b model/idl_loop.cir
 .param vdd = 0.7
 .param fref = 2.5e+08
 .param nn = 20
-.param band = 9
+.param band = 10
 .param tempc = 0
-.param code0 = 301
+.param code0 = 592
 .param k = 1
-.param ip = 0.000412648
-.param q0 = 6.0432e-16
+.param ip = 0.000412664
+.param q0 = 6.04411e-16
 .param i0 = 0.00182076
 .param ilsb = 1.88054e-07
 .param tau = 3.73893e-11
 .param zero = 0
 .param e0 = 0
 .param astep = 1.86947e-11
-.param tstep1 = 4e-07
-.param tstep2 = 1.4e-06
-.param ncyc = 600
+.param tstep1 = 3.2e-07
+.param tstep2 = 1.16e-06
+.param ncyc = 500
 .param tmax = 2e-11
 .param duty = 0.4
 .param ta = 0
 .param iref = 0.001
 .param tb = 105
 .param r0a = 2.24741e-10
-.param r1a = 1.0273e-11
-.param r2a = 0
+.param r1a = 9.79311e-12
+.param r2a = 1.54808e-14
 .param al0a = 0.719833
 .param al1a = 0.00136549
-.param v1a = 0.370138
-.param betaa = 0.242974
+.param v1a = 0.370115
+.param betaa = 0.242863
 .param r0b = 2.1068e-10
-.param r1b = 9.38546e-12
-.param r2b = 0
+.param r1b = 8.7272e-12
+.param r2b = 2.12344e-14
 .param al0b = 0.647093
 .param al1b = 0.00174706
-.param v1b = 0.348641
-.param betab = 0.298487
+.param v1b = 0.34861
+.param betab = 0.298176
 .param cvr = 5e-13
 .param rout = 200
 * ---- derived

@@ -9,7 +9,7 @@ one corner at a time, one ngspice process at a time, from the project's root:
     signoff sim signoff/inudriftlock.toml model --corner tt --out build/model-tt
     python3 model/plot_transfer.py build/model-tt/spec/model/tt/transfer.csv docs/model_transfer_tt.png
 
-Runs of 2026-12-20 at commit 1f0c4f4-era sources (the bench's code as committed with this record),
+Runs of 2026-12-20 and 2026-12-21 (UTC), commits below,
 on a machine shared with seven other helpers' runs. Every figure below is from the **model**: the
 behavioural loop (model/idl_loop.cir: the phase-domain ring and divider of model/idl_vco.va in
 OpenVAF, PFD, pump, TDC and DAC as fitted behavioural elements, the integral filter
@@ -45,3 +45,157 @@ the blocks at the same corner, made by the same bench run. Nothing is read from 
 - Model errors on record: docs/notes/model-*.md (edges read between time points, a singular
   matrix at vr, the phase moved before the first edge, the bandwidth grid, the pump's slope across
   temperature).
+
+## Results
+
+Commits: ss at 965dbfb; ff and tt at 33c48dc (the same bench but for a channel that the ring
+can't reach, which 965dbfb stopped at and 33c48dc reports, runs the others, and then fails on).
+The dispatch's clean message for that stop (in place of a Python traceback) came after the ff run.
+
+| corner | bw_mhz (printed values) | peaking_db | result | cpu_seconds (fits + behavioural runs) | wall |
+|---|---|---|---|---|---|
+| ss (0.665 V; fits at 0 and 105 C) | 18 values, 6.01 to 8.32 MHz | 0.85 to 1.40 dB | both rows met at every channel and both ends | 1,090 s (818 + 272) | 18 min 16 s |
+| tt (0.70 V; fits at 0 and 105 C) | 18 values, 6.28 to 8.24 MHz | 0.74 to 1.15 dB | both rows met at every channel and both ends | 1,162 s (880 + 281) | 19 min 43 s |
+| ff (0.735 V; fits at 0 and 105 C) | 17 values, 6.33 to 8.28 MHz | 0.52 to 1.02 dB | the 17 met; N = 16 at 105 C not reachable (below), so the bench exits 1 and both rows read "not measured" at ff | 1,118 s (867 + 251) | 18 min 45 s |
+
+
+**ff, N = 16 at 105 C: not reachable.** The ring at ff, 105 C runs at 4.056 GHz in its slowest
+band (31) at code 0, so 4.0 GHz needs code -173: the band bank's range misses there (the tuning
+bench's fmin at ff, 105 C, already on signoff/pending). The bench prints every other channel and
+then fails with that channel named; it does not drop it silently.
+
+**Equations against the model run.** Across the 53 points of the three runs the fitted bp sits
+-3% to +7.5% from the equations' bp (bp = Kc*Ip/fv from the fitted blocks), the fitted bi -29% to
++26% from g*Ki/tau (the integral path's small share of a step response, seen through the TDC's and
+the code's quantisation, is the least certain part of the fit), the bandwidth -3% to +7% and the
+peaking -0.22 to +0.15 dB from the equations'; the rms misfit of the fits is 0.9% to 2.9% of the
+step. The transfer read directly from the responses' spectrum scatters further (bandwidth -18% to
++12% of the fitted one, peaking -0.11 to +0.28 dB), which is the reason the figure is the fit's.
+
+**Design chosen (the loop's equations from the fitted blocks).** kp = 2 for N = 16 to 21 and kp = 1
+for N = 22 to 24 at tt and ss (bp 0.15 to 0.16, and 0.125 to 0.135); at ff kp = 1 but N = 21 (kp 2).
+Ki: 2^-1 at tt, 2^0 for N = 16 to 21 and 2^-1 above at ss, 2^-2 at ff (2^-1 at N = 21); zeta from
+1.02 (ss, 0 C) to 1.55 (ff, 105 C).
+
+### Per channel
+
+Copied from each run's log lines (`# N .. at .. C (equations)` and `(behavioural loop ...)`):
+Kc, kp, Ki, bp and zeta are the design's; "fitted bp, bi; misfit" is the loop's equations fitted
+to the model run's two step responses, with the rms misfit as a share of the step; bw_mhz and
+peaking_db are the printed figures; the last column is read directly from the responses' spectrum.
+
+### ss
+
+| N | temp C | band | code | Kc MHz/uA | kp | Ki | bp | zeta | equations: bw MHz, peaking dB | model run: fitted bp, bi; misfit | bw_mhz | peaking_db | spectrum read: bw, peaking |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 16 | 0 | 10 | 451 | 1.7093 | 2 | 2^-0 | 0.1604 | 1.035 | 8.42, 1.30 | 0.1560, 0.00568; 1.84% | 8.16 | 1.29 | 7.96, 1.21 |
+| 16 | 105 | 12 | 523 | 1.4944 | 2 | 2^-0 | 0.1547 | 1.079 | 7.99, 1.21 | 0.1582, 0.00548; 1.54% | 8.20 | 1.23 | 7.86, 1.22 |
+| 17 | 0 | 8 | 365 | 1.8249 | 2 | 2^-0 | 0.1612 | 1.038 | 8.46, 1.29 | 0.1585, 0.00589; 1.62% | 8.32 | 1.30 | 7.51, 1.44 |
+| 17 | 105 | 10 | 518 | 1.5810 | 2 | 2^-0 | 0.1540 | 1.077 | 7.95, 1.21 | 0.1539, 0.00470; 1.33% | 7.84 | 1.13 | 7.78, 1.18 |
+| 18 | 0 | 7 | 692 | 1.8717 | 2 | 2^-0 | 0.1561 | 1.021 | 8.20, 1.32 | 0.1538, 0.00577; 1.58% | 8.11 | 1.34 | 7.30, 1.33 |
+| 18 | 105 | 8 | 403 | 1.6844 | 2 | 2^-0 | 0.1550 | 1.080 | 7.99, 1.20 | 0.1554, 0.00515; 1.11% | 8.01 | 1.20 | 7.60, 1.28 |
+| 19 | 0 | 5 | 404 | 2.0222 | 2 | 2^-0 | 0.1598 | 1.033 | 8.38, 1.30 | 0.1565, 0.00558; 1.56% | 8.16 | 1.27 | 8.13, 1.37 |
+| 19 | 105 | 7 | 726 | 1.7207 | 2 | 2^-0 | 0.1500 | 1.063 | 7.77, 1.23 | 0.1499, 0.00491; 1.45% | 7.73 | 1.22 | 7.16, 1.24 |
+| 20 | 0 | 4 | 588 | 2.0892 | 2 | 2^-0 | 0.1568 | 1.023 | 8.24, 1.32 | 0.1577, 0.00524; 1.41% | 8.13 | 1.19 | 8.16, 1.17 |
+| 20 | 105 | 5 | 414 | 1.8562 | 2 | 2^-0 | 0.1537 | 1.076 | 7.94, 1.21 | 0.1516, 0.00535; 1.37% | 7.92 | 1.29 | 8.90, 1.24 |
+| 21 | 0 | 3 | 716 | 2.1648 | 2 | 2^-0 | 0.1548 | 1.017 | 8.14, 1.33 | 0.1553, 0.00617; 1.42% | 8.26 | 1.40 | 7.33, 1.47 |
+| 21 | 105 | 4 | 598 | 1.9108 | 2 | 2^-0 | 0.1507 | 1.065 | 7.79, 1.23 | 0.1542, 0.00528; 1.42% | 7.99 | 1.24 | 7.88, 1.24 |
+| 22 | 0 | 2 | 786 | 2.2499 | 1 | 2^-1 | 0.1305 | 1.217 | 6.43, 0.97 | 0.1282, 0.00251; 1.12% | 6.24 | 0.90 | 6.35, 0.85 |
+| 22 | 105 | 3 | 727 | 1.9731 | 1 | 2^-1 | 0.1262 | 1.271 | 6.15, 0.90 | 0.1287, 0.00249; 0.94% | 6.25 | 0.88 | 6.10, 0.91 |
+| 23 | 0 | 1 | 798 | 2.3458 | 1 | 2^-1 | 0.1302 | 1.216 | 6.42, 0.97 | 0.1317, 0.00289; 0.98% | 6.49 | 0.96 | 6.12, 1.05 |
+| 23 | 105 | 2 | 801 | 2.0439 | 1 | 2^-1 | 0.1251 | 1.265 | 6.09, 0.91 | 0.1260, 0.00235; 0.93% | 6.11 | 0.87 | 5.79, 0.91 |
+| 24 | 0 | 0 | 751 | 2.4540 | 1 | 2^-1 | 0.1305 | 1.217 | 6.43, 0.97 | 0.1302, 0.00270; 1.21% | 6.37 | 0.93 | 6.33, 0.88 |
+| 24 | 105 | 1 | 818 | 2.1242 | 1 | 2^-1 | 0.1246 | 1.263 | 6.06, 0.91 | 0.1247, 0.00223; 1.02% | 6.01 | 0.85 | 5.99, 0.84 |
+    # ring's laws at 0 C: v1 0.3932 V beta 0.2524; alpha 0.7268 (band 0) 0.7638 (band 31); r 2.5311e-10 1.1973e-11 1.7434e-14 s; I0 1.6560 mA DAC step 160.7 nA; largest misfit at the points: f 0.000%, vr 0.092%
+    # ring's laws at 105 C: v1 0.3765 V beta 0.3027; alpha 0.6570 (band 0) 0.7067 (band 31); r 2.4001e-10 1.0819e-11 2.4961e-14 s; I0 1.7203 mA DAC step 170.8 nA; largest misfit at the points: f 0.000%, vr 0.237%
+    # pump and TDC at 0 C (vr 0.4521 V): DC 128.8, 156.5, 184.1, 211.7 uA (kp 0..3); charge slope 319.1 uA at kp 1 (2.039 x DC); Q0 0.597 fC at kp 1; tau 45.75 ps
+    # pump and TDC at 105 C (vr 0.4504 V): DC 130.9, 159.4, 187.5, 216.2 uA (kp 0..3); charge slope 351.9 uA at kp 1 (2.207 x DC); Q0 1.589 fC at kp 1; tau 49.69 ps
+    # fits: 818 s of CPU
+    # behavioural runs: 272 s of CPU for 18 runs
+    cpu_seconds = 1089.63
+
+### ff
+
+| N | temp C | band | code | Kc MHz/uA | kp | Ki | bp | zeta | equations: bw MHz, peaking dB | model run: fitted bp, bi; misfit | bw_mhz | peaking_db | spectrum read: bw, peaking |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 16 | 0 | 29 | 568 | 1.4353 | 1 | 2^-2 | 0.1391 | 1.407 | 6.66, 0.76 | 0.1400, 0.00199; 1.78% | 6.57 | 0.63 | 6.49, 0.86 |
+| 17 | 0 | 26 | 615 | 1.5075 | 1 | 2^-2 | 0.1375 | 1.399 | 6.59, 0.77 | 0.1478, 0.00252; 2.14% | 7.05 | 0.71 | 5.78, 0.99 |
+| 17 | 105 | 31 | 615 | 1.2947 | 1 | 2^-2 | 0.1417 | 1.538 | 6.68, 0.66 | 0.1516, 0.00224; 2.11% | 7.14 | 0.61 | 6.90, 0.78 |
+| 18 | 0 | 23 | 575 | 1.5921 | 1 | 2^-2 | 0.1372 | 1.397 | 6.57, 0.77 | 0.1437, 0.00270; 2.77% | 6.92 | 0.79 | 6.34, 0.68 |
+| 18 | 105 | 27 | 403 | 1.3863 | 1 | 2^-2 | 0.1433 | 1.547 | 6.76, 0.65 | 0.1474, 0.00211; 2.41% | 6.92 | 0.61 | 6.07, 0.68 |
+| 19 | 0 | 20 | 447 | 1.6915 | 1 | 2^-2 | 0.1381 | 1.402 | 6.62, 0.77 | 0.1469, 0.00228; 2.89% | 6.95 | 0.66 | 6.11, 0.68 |
+| 19 | 105 | 25 | 617 | 1.4217 | 1 | 2^-2 | 0.1393 | 1.525 | 6.57, 0.66 | 0.1405, 0.00262; 1.76% | 6.78 | 0.80 | 6.27, 0.81 |
+| 20 | 0 | 18 | 531 | 1.7571 | 1 | 2^-2 | 0.1363 | 1.393 | 6.54, 0.78 | 0.1420, 0.00259; 2.24% | 6.82 | 0.78 | 6.87, 0.99 |
+| 20 | 105 | 22 | 496 | 1.5028 | 1 | 2^-2 | 0.1398 | 1.528 | 6.60, 0.66 | 0.1422, 0.00199; 2.56% | 6.68 | 0.62 | 5.86, 0.73 |
+| 21 | 0 | 16 | 556 | 1.8318 | 2 | 2^-1 | 0.1592 | 1.154 | 8.07, 1.08 | 0.1641, 0.00472; 1.53% | 8.28 | 1.02 | 8.67, 1.15 |
+| 21 | 105 | 20 | 590 | 1.5528 | 2 | 2^-1 | 0.1619 | 1.261 | 8.05, 0.93 | 0.1629, 0.00349; 1.43% | 7.94 | 0.80 | 6.95, 0.82 |
+| 22 | 0 | 14 | 523 | 1.9168 | 1 | 2^-2 | 0.1351 | 1.387 | 6.48, 0.78 | 0.1387, 0.00278; 2.19% | 6.74 | 0.86 | 6.36, 0.90 |
+| 22 | 105 | 18 | 631 | 1.6102 | 1 | 2^-2 | 0.1362 | 1.508 | 6.43, 0.68 | 0.1383, 0.00209; 2.50% | 6.54 | 0.67 | 6.57, 0.69 |
+| 23 | 0 | 12 | 430 | 2.0141 | 1 | 2^-2 | 0.1358 | 1.390 | 6.51, 0.78 | 0.1379, 0.00169; 2.62% | 6.40 | 0.56 | 6.69, 0.46 |
+| 23 | 105 | 16 | 617 | 1.6758 | 1 | 2^-2 | 0.1356 | 1.505 | 6.40, 0.68 | 0.1371, 0.00155; 1.70% | 6.33 | 0.53 | 6.70, 0.58 |
+| 24 | 0 | 11 | 642 | 2.0516 | 1 | 2^-2 | 0.1326 | 1.374 | 6.36, 0.79 | 0.1330, 0.00287; 1.69% | 6.54 | 0.94 | 6.56, 0.99 |
+| 24 | 105 | 14 | 547 | 1.7511 | 1 | 2^-2 | 0.1358 | 1.506 | 6.40, 0.68 | 0.1396, 0.00157; 1.50% | 6.45 | 0.52 | 6.35, 0.51 |
+    # ring's laws at 0 C: v1 0.3503 V beta 0.2312; alpha 0.7076 (band 0) 0.7594 (band 31); r 2.0009e-10 7.8203e-12 1.4617e-14 s; I0 1.9840 mA DAC step 216.4 nA; largest misfit at the points: f 0.000%, vr 0.028%
+    # ring's laws at 105 C: v1 0.3251 V beta 0.2896; alpha 0.6329 (band 0) 0.6948 (band 31); r 1.8596e-10 6.8905e-12 1.8394e-14 s; I0 2.1316 mA DAC step 241.9 nA; largest misfit at the points: f 0.000%, vr 0.119%
+    # pump and TDC at 0 C (vr 0.4156 V): DC 152.5, 185.2, 217.9, 250.6 uA (kp 0..3); charge slope 387.8 uA at kp 1 (2.094 x DC); Q0 0.420 fC at kp 1; tau 31.78 ps
+    # pump and TDC at 105 C (vr 0.4114 V): DC 159.2, 194.1, 228.4, 263.7 uA (kp 0..3); charge slope 465.2 uA at kp 1 (2.397 x DC); Q0 1.449 fC at kp 1; tau 34.74 ps
+    # fits: 867 s of CPU
+    # behavioural runs: 251 s of CPU for 17 runs
+    cpu_seconds = 1118.08
+
+### tt
+
+| N | temp C | band | code | Kc MHz/uA | kp | Ki | bp | zeta | equations: bw MHz, peaking dB | model run: fitted bp, bi; misfit | bw_mhz | peaking_db | spectrum read: bw, peaking |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 16 | 0 | 18 | 518 | 1.5522 | 2 | 2^-1 | 0.1601 | 1.282 | 7.92, 0.90 | 0.1639, 0.00406; 1.38% | 8.11 | 0.90 | 7.32, 1.01 |
+| 16 | 105 | 21 | 370 | 1.3590 | 2 | 2^-1 | 0.1598 | 1.359 | 7.79, 0.82 | 0.1679, 0.00385; 1.12% | 8.24 | 0.83 | 7.86, 0.89 |
+| 17 | 0 | 16 | 660 | 1.6206 | 2 | 2^-1 | 0.1574 | 1.270 | 7.79, 0.92 | 0.1568, 0.00366; 1.14% | 7.71 | 0.89 | 7.79, 1.03 |
+| 17 | 105 | 19 | 577 | 1.4064 | 2 | 2^-1 | 0.1556 | 1.341 | 7.59, 0.83 | 0.1562, 0.00332; 1.09% | 7.61 | 0.82 | 7.10, 0.81 |
+| 18 | 0 | 13 | 340 | 1.7610 | 2 | 2^-1 | 0.1615 | 1.287 | 7.97, 0.90 | 0.1643, 0.00372; 1.43% | 8.05 | 0.83 | 8.27, 0.77 |
+| 18 | 105 | 16 | 347 | 1.5129 | 2 | 2^-1 | 0.1581 | 1.352 | 7.71, 0.82 | 0.1630, 0.00350; 1.06% | 7.94 | 0.80 | 7.50, 0.93 |
+| 19 | 0 | 12 | 697 | 1.7915 | 2 | 2^-1 | 0.1556 | 1.263 | 7.70, 0.92 | 0.1550, 0.00360; 1.28% | 7.62 | 0.89 | 7.94, 0.99 |
+| 19 | 105 | 14 | 382 | 1.5830 | 2 | 2^-1 | 0.1567 | 1.346 | 7.64, 0.83 | 0.1572, 0.00331; 1.11% | 7.64 | 0.81 | 7.68, 0.84 |
+| 20 | 0 | 10 | 592 | 1.8981 | 2 | 2^-1 | 0.1567 | 1.268 | 7.75, 0.92 | 0.1583, 0.00352; 1.34% | 7.75 | 0.84 | 7.23, 0.94 |
+| 20 | 105 | 12 | 340 | 1.6648 | 2 | 2^-1 | 0.1566 | 1.345 | 7.64, 0.83 | 0.1577, 0.00360; 1.12% | 7.75 | 0.87 | 7.18, 0.82 |
+| 21 | 0 | 8 | 403 | 2.0228 | 2 | 2^-1 | 0.1590 | 1.277 | 7.86, 0.91 | 0.1631, 0.00406; 1.26% | 8.07 | 0.91 | 7.85, 0.88 |
+| 21 | 105 | 11 | 644 | 1.6903 | 2 | 2^-1 | 0.1514 | 1.323 | 7.39, 0.85 | 0.1525, 0.00281; 0.99% | 7.32 | 0.74 | 7.62, 0.72 |
+| 22 | 0 | 7 | 596 | 2.0753 | 1 | 2^-1 | 0.1324 | 1.074 | 6.78, 1.20 | 0.1351, 0.00353; 1.31% | 6.81 | 1.09 | 6.42, 1.24 |
+| 22 | 105 | 9 | 466 | 1.7936 | 1 | 2^-1 | 0.1303 | 1.132 | 6.56, 1.10 | 0.1284, 0.00310; 1.09% | 6.42 | 1.06 | 7.02, 1.18 |
+| 23 | 0 | 6 | 750 | 2.1337 | 1 | 2^-1 | 0.1302 | 1.065 | 6.66, 1.22 | 0.1310, 0.00355; 1.47% | 6.65 | 1.15 | 6.39, 1.27 |
+| 23 | 105 | 8 | 675 | 1.8311 | 1 | 2^-1 | 0.1273 | 1.118 | 6.42, 1.12 | 0.1271, 0.00283; 1.14% | 6.28 | 1.00 | 6.49, 1.00 |
+| 24 | 0 | 4 | 352 | 2.3062 | 1 | 2^-1 | 0.1348 | 1.084 | 6.89, 1.18 | 0.1333, 0.00365; 1.24% | 6.76 | 1.15 | 7.23, 1.11 |
+| 24 | 105 | 6 | 360 | 1.9625 | 1 | 2^-1 | 0.1307 | 1.133 | 6.57, 1.10 | 0.1301, 0.00306; 1.04% | 6.48 | 1.03 | 6.38, 1.12 |
+    # ring's laws at 0 C: v1 0.3701 V beta 0.2429; alpha 0.7198 (band 0) 0.7622 (band 31); r 2.2474e-10 9.7931e-12 1.5481e-14 s; I0 1.8208 mA DAC step 188.1 nA; largest misfit at the points: f 0.000%, vr 0.053%
+    # ring's laws at 105 C: v1 0.3486 V beta 0.2982; alpha 0.6471 (band 0) 0.7013 (band 31); r 2.1068e-10 8.7272e-12 2.1234e-14 s; I0 1.9355 mA DAC step 207.4 nA; largest misfit at the points: f 0.000%, vr 0.179%
+    # pump and TDC at 0 C (vr 0.4335 V): DC 140.5, 170.6, 200.7, 230.9 uA (kp 0..3); charge slope 350.8 uA at kp 1 (2.056 x DC); Q0 0.514 fC at kp 1; tau 37.39 ps
+    # pump and TDC at 105 C (vr 0.4313 V): DC 145.4, 177.1, 208.4, 240.5 uA (kp 0..3); charge slope 399.7 uA at kp 1 (2.256 x DC); Q0 1.567 fC at kp 1; tau 40.80 ps
+    # fits: 880 s of CPU
+    # behavioural runs: 281 s of CPU for 18 runs
+    cpu_seconds = 1161.59
+
+## The deck by hand
+
+model/idl_loop.cir holds the tt, N = 20, 0 C values of the tt run above as its defaults:
+`make cosim vco && ngspice -b model/idl_loop.cir` from the project's root reached its end
+(2.0 us, 500 cycles; it writes loop.dat in the working folder); 2026-12-21.
+
+## The phase step for the loop bench (agree)
+
+`idl_loopmodel.phase_step(corner, fit, design, e0, cycles)` runs the same deck from the loop
+bench's fit (one band's laws linearised at its fitted point) and returns e per cycle;
+`agree_pct(model_e, trans_e)` gives the row's figure. Run by hand once (tt header, a made-up fit
+of band 10, code 366, 5.0 GHz, 1.93 mA, Kc 1.93 MHz/uA, 58 ohm, DAC step 193 nA; kp 1, Ki 2^-1,
+tau 38.3 ps, bp 0.143; 2026-12-20): from e0 = +10 ps the first edges read 9.94, 8.52, 7.35, 5.96,
+5.09 ps; from e0 = 0, 0.00 ps. Not yet called by the loop bench (its `agree_pct` is pending).
+
+## Not run, not done
+
+- jitter: model/idl_budget.py is not in this branch; the bench's hook (`jitter_hook`) calls its
+  `estimate(corner, params)` at the corner's own channel and temperature (the laws and fits
+  interpolated linearly between 0 and 105 C) and prints `jitter_ps` once the file is there. Not
+  run together.
+- The TDC's fitted gain and zero (the TDC bench's) are not used: gain 1/(2 tau), zero 0.
+- No transistor check of Kc at a channel's own band and code beyond the five fitted points a
+  temperature (the band-15 point is in the fit, not an independent check).
+- The bench's CPU is 18 to 19.5 minutes a corner, over its 15-minute target: the five tuning runs
+  and the two pump-slope runs a temperature are about 75% of it.
