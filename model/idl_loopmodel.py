@@ -100,12 +100,13 @@ def fit_ring(corner, temp, header):
     I0 and the DAC's step, and the points."""
     import tune
     work = corner.dir / f"fit_t{temp:g}"
-    pts = {}
-    for band, code in FIT_POINTS:
-        try:
-            pts[(band, code)] = tune.measure(str(header), str(corner.netlist), str(work), band, code)
-        except RuntimeError as error:
-            raise ModelStop(f"tuning run at {temp:g} C: {error}") from None
+    # one batched tuning run for the five points (the tuning bench's measure_many: a run per code
+    # for its bands), far cheaper than five single runs
+    try:
+        found = tune.measure_many(str(header), str(corner.netlist), str(work), list(FIT_POINTS))
+    except RuntimeError as error:
+        raise ModelStop(f"tuning run at {temp:g} C: {error}") from None
+    pts = dict(zip(FIT_POINTS, found))
     return laws(temp, pts)
 
 
@@ -559,7 +560,12 @@ def bench(corner):
             figure("peaking_db", peak)
     say(f"behavioural runs: {cpu_seconds() - t0:.0f} s of CPU for {len(results)} runs")
     write_transfer_csv(corner, results, designs)
-    jitter_hook(corner, rings, blocks)
+    # The jitter rows are at the slow corner alone (the specification states jitter there); the
+    # estimate costs about two minutes of CPU, so it runs where a row reads it.
+    if corner.process == "ss":
+        jitter_hook(corner, rings, blocks)
+    else:
+        say(f"jitter: not estimated at {corner.name} (the jitter rows read the slow corner only)")
     figure("cpu_seconds", cpu_seconds() - started)
     if unreachable:
         raise ModelStop("channels the ring can't reach at this corner, so the bench fails: " + "; ".join(unreachable))
