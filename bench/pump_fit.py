@@ -10,6 +10,10 @@ import re
 import subprocess
 from pathlib import Path
 
+# The charge runs' largest step: trap with chgtol at node scale shrinks the step at each edge by
+# itself (InuDriftLock tool notes, the time step on ASAP7); between edges nothing switches.
+PUMP_STEP = 10e-12
+
 
 def _run(work, name, text, end=None):
     work = Path(work)
@@ -121,30 +125,54 @@ print tau
     return _value(log, "tau")
 
 
-def pump_slope(header, netlist, work, vr, nu, kp=1):
-    """The pump's small-signal gain through the PFD at one kp, as a current (A): the charge per
-    cycle into vr at e = +4 ps less that at e = -4 ps, over 8 ps. ref and div come through two kit
-    inverters each; vr is held at the ring's fitted voltage. The charge near e = 0 differs from
-    the DC current (the pump's switched nodes share charge with vr), so the loop's bp is sized
-    from this slope."""
+def _charge_lines(header, netlist, vr, nu, kp):
+    """idl_bias at iref = 10 uA with its I0 on the measured node vrp, and the pump at kp and nu
+    into the same node, as in idl_pll: each pulse's kick on vbp reaches I0 and is measured with
+    the pump's own charge. vrp is held at vr through the ammeter Vmeas."""
+    k0, k1 = ("vdd" if kp & 1 else "0"), ("vdd" if kp & 2 else "0")
+    return f""".include "{header}"
+.include "{netlist}"
+VDD VDD 0 {{vdd}}
+Iiref VDD iref 10u
+Xbias VDD 0 iref vrp vbp vbn idl_bias
+Vk0 kp0 0 {{{k0}}}
+Vk1 kp1 0 {{{k1}}}
+Xpump VDD 0 up dnb vbp vbn kp0 kp1 vrp idl_pump nu={nu}
+Vmeas vrp vr 0
+Vvr vr 0 {vr}"""
+
+
+def pump_charge(header, netlist, work, vr, nu, kp=1):
+    """The pump's charge per reference cycle through the PFD at one kp, with idl_bias's I0 on the
+    same node (InuDriftLock: design review of the first loop, L5). Returns (slope, q0):
+      slope (A)  the small-signal gain: the charge into vr at e = +4 ps less that at e = -4 ps,
+                 over 8 ps;
+      q0 (C)     the charge that the proportional path leaves in vr each cycle at e = 0: the mean
+                 of the charges at +-4 ps less the idle charge (I0 and the pump's leakage with the
+                 PFD held in reset, an operating point of the same circuit, times the cycle).
+    ref and div come through two kit inverters each; vr is held at the ring's fitted voltage. The
+    charge near e = 0 differs from the DC current (the pump's switched nodes share charge with vr),
+    so the loop's bp is sized from this slope, and the preset code moves by q0/(T*Ilsb)."""
     from concurrent.futures import ThreadPoolExecutor
     period, cycles, e_ps = 4e-9, 4, 4.0
     end = cycles * period
+    common = _charge_lines(header, netlist, vr, nu, kp)
 
     def one(e):
-        name = f"slope_kp{kp}_{'p' if e > 0 else 'm'}"
-        text = f"""* pump charge per cycle at kp = {kp}, e = {e} ps
-{_pump_lines(header, netlist, vr, nu, kp, "vrp")}
+        name = f"charge_kp{kp}_{'p' if e > 0 else 'm'}"
+        text = f"""* pump charge per cycle at kp = {kp}, e = {e} ps, I0 on the node
+{common}
 Vref refs 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
 Vdiv divs 0 pulse(0 {{vdd}} {1e-9 + e * 1e-12:.6e} 20p 20p 1.98n 4n)
-Xr1 0 VDD refs refn INVx2_ASAP7_75t_R
+Rrs refs refr 200
+Rds divs divr 200
+Xr1 0 VDD refr refn INVx2_ASAP7_75t_R
 Xr2 0 VDD refn ref INVx2_ASAP7_75t_R
-Xd1 0 VDD divs divn INVx2_ASAP7_75t_R
+Xd1 0 VDD divr divn INVx2_ASAP7_75t_R
 Xd2 0 VDD divn div INVx2_ASAP7_75t_R
 Xpfd VDD 0 ref div VDD up dn upb dnb idl_pfd
-Vmeas vrp vr 0
-Vvr vr 0 {vr}
-.tran 0.5p {end:.6e} 0 1p
+.tran 1p {end:.6e} 0 {PUMP_STEP:g}
+.options method=trap chgtol=1e-17
 .meas tran q integ i(Vmeas) from={end - period:.6e} to={end - 1e-12:.6e}
 .control
 set num_threads=1
@@ -157,7 +185,33 @@ print reached_end
         log = _run(work, name, text, end)
         return _value(log, "q")
 
+    def idle():
+        # the same circuit and window with pen low (the PFD held in reset): I0 and the pump's
+        # leakage alone, integrated as the pulsed runs are, so the solver's error cancels
+        text = f"""* pump and I0 idle (PFD held in reset), kp = {kp}
+{common}
+Vref refs 0 pulse(0 {{vdd}} 1n 20p 20p 1.98n 4n)
+Rrs refs refr 200
+Xr1 0 VDD refr refn INVx2_ASAP7_75t_R
+Xr2 0 VDD refn ref INVx2_ASAP7_75t_R
+Xpfd VDD 0 ref ref 0 up dn upb dnb idl_pfd
+.tran 1p {end:.6e} 0 {PUMP_STEP:g}
+.options method=trap chgtol=1e-17
+.meas tran q integ i(Vmeas) from={end - period:.6e} to={end - 1e-12:.6e}
+.control
+set num_threads=1
+run
+let reached_end = time[length(time) - 1]
+print reached_end
+.endc
+.end
+"""
+        return _value(_run(work, f"charge_kp{kp}_idle", text, end), "q")
+
     with ThreadPoolExecutor(2) as pool:
         q_plus, q_minus = pool.map(one, (e_ps, -e_ps))
+    q_idle = idle()
     # i(Vmeas) is positive from vrp into vr: charge delivered into the ring's node
-    return (q_plus - q_minus) / (2 * e_ps * 1e-12)
+    slope = (q_plus - q_minus) / (2 * e_ps * 1e-12)
+    q0 = 0.5 * (q_plus + q_minus) - q_idle
+    return slope, q0, q_idle / (period - 1e-12)

@@ -1,0 +1,308 @@
+"""The loop bench's decks and their runner (the loop bench in model/idl_model.py is their one entry).
+
+Two decks, each built from the corner's header and netlist (signoff's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST):
+    settle_deck   the settling run's deck: bias, DAC, PFD, pump and TDC as transistors, the ring,
+                  its buffer and the divider as one behavioural block (model/beh/idl_vcodiv_beh.sp)
+                  fitted at the corner, the logic in d_cosim; with the loop open, with the code
+                  held, or closed;
+    pll_deck      the whole analog IP on transistors (analog/idl_pll.sp), the logic in d_cosim;
+                  with the loop open, or closed.
+Runners:
+    run           one deck in ngspice's batch mode to its end time;
+    run_blocks    one deck in ngspice's pipe mode, paused at each of a list of times so that the
+                  caller can judge what has run and stop, or let it go on.
+Both fail (raise Stop) unless ngspice reached the time it was asked for: ASAP7 runs can stop with
+exit code 0.
+
+Time step (InuDriftLock tool notes, the time step on ASAP7): trap with chgtol at node scale, a
+tenth of a 0.15 fF net's charge at VDD (1e-17 C), so that the step shrinks by itself at each
+edge, and a largest step of 20 ps where nothing switches; the transistor ring's deck also keeps
+50 steps a ring cycle (trap, for frequency).
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 250e6
+T = 1 / FREF
+
+MAX_STEP = 20e-12          # largest step where nothing switches (tool notes: 10 to 20 ps)
+CHGTOL = 1e-17             # C: a tenth of 0.15 fF x 0.7 V
+STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool notes)
+# The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
+# cycles, by hand); the behavioural div has the same two inverters, so this only centres the
+# first edges; each run measures e itself.
+REF_DRIVER = 25e-12
+
+BLOCKS = ("bias", "dac", "pfd", "pump", "tdc")
+
+
+class Stop(Exception):
+    """A condition under which the bench must stop with a message and a non-zero exit."""
+
+
+# --------------------------------------------------------------------------------------- runners
+
+FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|doAnalyses: .*(fail|abort)", re.M | re.I)
+
+
+def run(deck_text, name, work, end_time):
+    """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log."""
+    work = Path(work)
+    (work / f"{name}.sp").write_text(deck_text)
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
+    if FAILED.search(text):
+        raise Stop(f"ngspice stopped early on {name}; see {log}")
+    reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", text)
+    if not reached or float(reached[-1]) < end_time * (1 - 1e-6):
+        raise Stop(f"ngspice did not reach the end time {end_time:g} s on {name}; see {log}")
+    return text
+
+
+def run_blocks(deck_text, name, work, ends, vectors, judge):
+    """One deck (no control block) in ngspice's pipe mode: the transient pauses at each time in
+    ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
+    or after the last end. Fails unless each block reached its end. Returns the last end run."""
+    work = Path(work)
+    (work / f"{name}.sp").write_text(deck_text)
+    log = open(work / f"{name}.log", "w")
+    proc = subprocess.Popen(["ngspice", "-p"], cwd=work, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+    marks = [0]
+
+    def command(*lines):
+        marks[0] += 1
+        mark = f"IDL_MARK_{marks[0]}"
+        for line in (*lines, f"echo {mark}"):
+            proc.stdin.write(line + "\n")
+        proc.stdin.flush()
+        out = []
+        while True:
+            line = proc.stdout.readline()
+            if not line:
+                raise Stop(f"ngspice ended before the block's end on {name}; see {log.name}")
+            log.write(line)
+            if line.strip() == mark:
+                return "".join(out)
+            out.append(line)
+
+    try:
+        command("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {name}.sp")
+        for k, end in enumerate(ends):
+            text = command("delete all", f"stop when time > {end:.6e}", "run" if k == 0 else "resume",
+                           "let reached_end = time[length(time) - 1]", "print reached_end",
+                           f"wrdata {name}.dat {vectors}")
+            if FAILED.search(text):
+                raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
+            reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)
+            if not reached or float(reached[-1]) < end * (1 - 1e-6):
+                raise Stop(f"ngspice did not reach {end:g} s on {name}; see {log.name}")
+            if judge(end) or k == len(ends) - 1:
+                return end
+    finally:
+        try:
+            proc.stdin.write("quit\n")
+            proc.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        for line in proc.stdout:
+            log.write(line)
+        proc.wait()
+        log.close()
+
+
+# --------------------------------------------------------------------------------------- pieces
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def cosim_lines(cosim_lib, init_code, k):
+    """The integral filter (rtl/idl_integral.sv) as a d_cosim block, its inputs through
+    adc_bridges and its outputs through an inversion, dac_bridges and one kit inverter each, so
+    the DAC sees real edges. sat goes to the net lsat (printed by no deck)."""
+    init = bits(init_code, 10)
+    kk = bits(k, 3)
+    lines = [
+        "* ---- the integral filter (rtl/idl_integral.sv) in d_cosim, clocked by div",
+        ".model ladc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model ldac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
+        ".model lconst d_pullup(load=0)",
+        ".model lzero d_pulldown(load=0)",
+        f".model lint d_cosim(simulation=\"{cosim_lib}\" delay=1p)",
+        "Aadc_in [div tdc_bit rstn_a] [ddiv dbit drstn] ladc",
+        "Aone lone lconst",
+        "Azero lzero_n lzero",
+    ]
+    inputs = [("lone" if init[9 - j] else "lzero_n") for j in range(10)]
+    inputs += [("lone" if kk[2 - j] else "lzero_n") for j in range(3)]
+    inputs += ["dbit", "drstn", "ddiv"]
+    outputs = ["lsat"] + [f"ld{9 - j}" for j in range(10)]
+    lines.append(f"Aint [{' '.join(inputs)}] [{' '.join(outputs)}] lint")
+    lines += [f"Ainv_out{j} ld{j} ldn{j} linv" for j in range(10)]
+    lines.append(".model linv d_inverter(rise_delay=1p fall_delay=1p)")
+    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
+    for j in range(10):
+        lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
+        lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
+    return lines
+
+
+def common_lines(ref_delay, pen_at, rst_at):
+    """Supplies, the reference with real edges, iref, pen (rises at pen_at) and the logic's rst_n
+    (rises at rst_at). A time past the run's end holds the signal low throughout."""
+    return [
+        "VDD VDD 0 {vdd}",
+        "VDDL vddl 0 {vdd}          $ the logic's and the bench's drivers, kept off the IP's supply",
+        "VSS VSS 0 0",
+        f"Vref refs 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})",
+        "Rref refs refr 200        $ the reference's source impedance",
+        "Xrefa VSS vddl refr refn INVx2_ASAP7_75t_R",
+        "Xrefb VSS vddl refn ref INVx2_ASAP7_75t_R",
+        "Cw_refn refn VSS {cwire*cscale}",
+        "* iref: 10 uA through a bench PMOS mirror from VDD (a real source impedance), as in the tuning bench",
+        "Iset pbr 0 10u",
+        "Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n",
+        "Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n",
+        f"Vpen pens 0 pwl(0 0 {pen_at:.6e} 0 {pen_at + 20e-12:.6e} {{vdd}})",
+        "Rpen pens pen 1k",
+        f"Vrst rstn_s 0 pwl(0 0 {rst_at:.6e} 0 {rst_at + 20e-12:.6e} {{vdd}})",
+        "Rrst rstn_s rstn_a 1k",
+    ]
+
+
+def static_lines(name, value):
+    """A static control pin held at a rail through 1 kohm (a real source impedance)."""
+    return [f"R{name} {name} {'VDD' if value else 'VSS'} 1k"]
+
+
+def tran_lines(end, tmax, name=None, vectors=None):
+    """The transient; with name, a batch control block that prints the last time point as
+    reached_end and writes vectors to NAME.dat with one time column."""
+    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", f".options method=trap chgtol={CHGTOL:g}"]
+    if name:
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+                  "let reached_end = time[length(time) - 1]", "print reached_end",
+                  f"wrdata {name}.dat {vectors}", ".endc"]
+    return lines + [".end"]
+
+
+def pump_nu():
+    """The pump's unit as idl_pll instantiates it (the parent is the one place it is written)."""
+    found = re.findall(r"(?m)^Xpump\b.*\bidl_pump\s+nu\s*=\s*(\d+)", (ROOT / "analog" / "idl_pll.sp").read_text())
+    if len(found) != 1:
+        raise Stop("analog/idl_pll.sp must instantiate idl_pump once with its nu")
+    return int(found[0])
+
+
+# --------------------------------------------------------------------------------------- decks
+
+SETTLE_VECTORS = ("v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) v(xtdc.vint) v(xtdc.vcm) "
+                  + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)")
+
+
+def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_lib=None, behavioural=()):
+    """The settling run's deck to time end, from DAC code `code`.
+    beh: the behavioural ring and divider's fit (f0, vr0, i0, rr, kc, high); design: kp, k, tau
+    (and i0, ilsb, ip for blocks made behavioural by hand). mode:
+        "open"    pen low, the logic in reset (code held): the ring's frequency in its surroundings;
+        "held"    pen high from 0.3 T, the logic in reset (code held): the type-I loop;
+        "closed"  pen high and the logic running from 0.3 T: the settling run.
+    e0: div's first rising edge this much after ref's at the detector. vint0: the TDC
+    integrator's start (its comparator's reference vcm, as after a reset); None for mid-supply.
+    behavioural: blocks made behavioural, for the record of swaps (by hand only)."""
+    # ref's source edge at T/2 - REF_DRIVER; div's behavioural edge e0 later, through the same drivers
+    ref_delay = T / 2 - REF_DRIVER
+    phi0 = (ref_delay + e0) * FREF
+    pen_at = 0.3 * T if mode in ("held", "closed") else 2 * end
+    rst_at = 0.3 * T if mode == "closed" else 2 * end
+    kinds = {name: f"{name}_beh" if name in behavioural else name for name in BLOCKS}
+    params = {"bias": f" i0={design.get('i0', 0):.6e}", "dac": f" ilsb={design.get('ilsb', 0):.6e}",
+              "pump": f" ip={design.get('ip', 0):.6e}", "pfd": "", "tdc": f" tau={design['tau']:.6e}"}
+    extra = lambda name: params[name] if name in behavioural else ""
+    vint = corner.vdd / 2 if vint0 is None else vint0
+    lines = [
+        f"* InuDriftLock loop bench, settling run's deck ({mode}), corner {corner.name}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        *([f'.include "{ROOT}/analog/idl_tdc.sp"'] if "tdc" not in behavioural else []),
+        f'.include "{ROOT}/model/beh/idl_vcodiv_beh.sp"',
+        *[f'.include "{ROOT}/model/beh/idl_{name}_beh.sp"' for name in BLOCKS if name in behavioural],
+        *common_lines(ref_delay, pen_at, rst_at),
+        f"Xbias VDD VSS iref vr vbp vbn idl_{kinds['bias']}{extra('bias')}",
+        f"Xdac VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_{kinds['dac']}{extra('dac')}",
+        f"Xpfd VDD VSS ref div pen up dn upb dnb idl_{kinds['pfd']}",
+        f"Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr idl_{kinds['pump']}{extra('pump') or f' nu={pump_nu()}'}",
+        f"Xtdc VDD VSS ref div vbp vbn tdc_bit idl_{kinds['tdc']}{extra('tdc')}",
+        (f"Xvco VDD VSS vr div idl_vcodiv_beh f0={beh['f0']:.9e} i0={beh['i0']:.9e} vr0={beh['vr0']:.9e} "
+         f"rr={beh['rr']:.6e} kc={beh['kc']:.6e} nn={corner.nratio} fref={FREF:.6e} phi0={phi0:.9e} "
+         f"high={beh['high']:.6e} cvr={beh['cvr']:.6e}"),
+        *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
+        *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div", "vr", "tdc_bit")],
+        *cosim_lines(cosim_lib, code, design["k"]),
+        *([] if "tdc" in behavioural else
+          ["* the TDC's integrator starts at its comparator's reference, as after a reset",
+           f".ic v(xtdc.vint)={vint:.5f}"]),
+    ]
+    return lines
+
+
+def settle_batch(corner, beh, design, code, cycles, mode, name, **options):
+    """The settling run's deck in batch form, `cycles` reference cycles. Returns (text, end)."""
+    end = cycles * T
+    lines = settle_deck(corner, beh, design, code, end, mode, **options)
+    return "\n".join(lines + tran_lines(end, MAX_STEP, name, SETTLE_VECTORS)) + "\n", end
+
+
+def settle_pipe(corner, beh, design, code, cycles, **options):
+    """The closed settling run's deck for run_blocks, to at most `cycles` reference cycles."""
+    end = cycles * T
+    lines = settle_deck(corner, beh, design, code, end, "closed", **options)
+    return "\n".join(lines + tran_lines(end, MAX_STEP)) + "\n", end
+
+
+PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
+            "p0 p1 p2 p3 kp0 kp1 idl_pll")
+PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
+
+
+def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vint0=None):
+    """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
+    code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout).
+    Returns (text, end)."""
+    end = cycles * T
+    vint = corner.vdd / 2 if vint0 is None else vint0
+    lines = [
+        f"* InuDriftLock loop bench, transistor deck, corner {corner.name}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT}/analog/idl_tdc.sp"',
+        f'.include "{ROOT}/analog/idl_divider.sp"',
+        f'.include "{ROOT}/analog/idl_pll.sp"',
+        *common_lines(ref_delay, pen_at, pen_at),
+        PLL_LINE,
+        "* clk_out drives the clock tree's root: the kit's BUFx12f plus 5 fF of wire",
+        "Xroot VSS VDD clk_out root BUFx12f_ASAP7_75t_R",
+        "Croot root VSS {5f*cscale}",
+        *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("ref", "div", "tdc_bit", "pen")],
+        *[line for j, v in enumerate(bits(band, 5)) for line in static_lines(f"b{j}", v)],
+        *[line for j, v in enumerate(bits(corner.nratio - 16, 4)) for line in static_lines(f"p{j}", v)],
+        *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
+        "* the ring's start: one stage node held low in the operating point, then released",
+        ".ic v(xpll.o1)=0",
+        f".ic v(xpll.xtdc.vint)={vint:.5f}   $ the TDC's integrator at its comparator's reference",
+        "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
+        "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
+        ".options rshunt=1e10",
+        *cosim_lines(cosim_lib, code, design["k"]),
+        *tran_lines(end, min(MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS),
+    ]
+    return "\n".join(lines) + "\n", end
