@@ -17,8 +17,8 @@ exit code 0.
 
 Time step (InuDriftLock tool notes, the time step on ASAP7): trap with chgtol at node scale, a
 tenth of a 0.15 fF net's charge at VDD (1e-17 C), so that the step shrinks by itself at each
-edge, and a largest step of 20 ps where nothing switches; the transistor ring's deck also keeps
-50 steps a ring cycle (trap, for frequency).
+edge, and a largest step of 20 ps where nothing switches. The transistor ring's deck keeps
+ngspice's default chgtol and a 2 ps largest step (PLL_MAX_STEP).
 """
 
 import re
@@ -32,6 +32,11 @@ T = 1 / FREF
 MAX_STEP = 20e-12          # largest step where nothing switches (tool notes: 10 to 20 ps)
 CHGTOL = 1e-17             # C: a tenth of 0.15 fF x 0.7 V
 STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool notes)
+# The transistor ring's deck: every ring edge is a switching edge, so chgtol at node scale only
+# shrinks the step all the time (at tt, 3.5 cycles at a 4 ps largest step had not ended after 308 s
+# of CPU); ngspice's default chgtol and a 2 ps largest step, as the tuning bench (a 4 ps step put
+# the first divided edge 4 ps, 0.14%, off the 2 ps run's: docs/notes/loop-time-step.md).
+PLL_MAX_STEP = 2e-12
 # The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
 # cycles, by hand); the behavioural div has the same two inverters, so this only centres the
 # first edges; each run measures e itself.
@@ -184,10 +189,11 @@ def static_lines(name, value):
     return [f"R{name} {name} {'VDD' if value else 'VSS'} 1k"]
 
 
-def tran_lines(end, tmax, name=None, vectors=None):
-    """The transient; with name, a batch control block that prints the last time point as
-    reached_end and writes vectors to NAME.dat with one time column."""
-    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", f".options method=trap chgtol={CHGTOL:g}"]
+def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL):
+    """The transient (trap; chgtol None keeps ngspice's default); with name, a batch control block
+    that prints the last time point as reached_end and writes vectors to NAME.dat with one time
+    column."""
+    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", ".options method=trap" + (f" chgtol={chgtol:g}" if chgtol else "")]
     if name:
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                   "let reached_end = time[length(time) - 1]", "print reached_end",
@@ -303,6 +309,6 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
         *cosim_lines(cosim_lib, code, design["k"]),
-        *tran_lines(end, min(MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS),
+        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None),
     ]
     return "\n".join(lines) + "\n", end

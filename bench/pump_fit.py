@@ -153,7 +153,6 @@ def pump_charge(header, netlist, work, vr, nu, kp=1):
     ref and div come through two kit inverters each; vr is held at the ring's fitted voltage. The
     charge near e = 0 differs from the DC current (the pump's switched nodes share charge with vr),
     so the loop's bp is sized from this slope, and the preset code moves by q0/(T*Ilsb)."""
-    from concurrent.futures import ThreadPoolExecutor
     period, cycles, e_ps = 4e-9, 4, 4.0
     end = cycles * period
     common = _charge_lines(header, netlist, vr, nu, kp)
@@ -208,8 +207,7 @@ print reached_end
 """
         return _value(_run(work, f"charge_kp{kp}_idle", text, end), "q")
 
-    with ThreadPoolExecutor(2) as pool:
-        q_plus, q_minus = pool.map(one, (e_ps, -e_ps))
+    q_plus, q_minus = one(e_ps), one(-e_ps)   # one run at a time: the loop bench's share of cores
     q_idle = idle()
     # i(Vmeas) is positive from vrp into vr: charge delivered into the ring's node
     slope = (q_plus - q_minus) / (2 * e_ps * 1e-12)

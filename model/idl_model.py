@@ -75,7 +75,7 @@ BEH_TRANS_MAX = 3          # codes: the behavioural and transistor rings at one 
 # charge of each pump pulse reaches the ring's phase whatever it is. An estimate from the ring's
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
 CVR = 500e-15
-FIT_JOBS = 2               # ngspice runs side by side in the fits, one thread each
+FIT_JOBS = 1               # ngspice runs at a time in the fits (one thread each): two corners run side by side
 
 
 def say(message):
@@ -582,10 +582,13 @@ def run_loop(corner):
 
     # ---- 6. ten cycles on transistors, started in lock from the settled code with a small error
     code2 = in_dac(a["final_code"], "the settled code")
-    pre = trans_open(corner, fit["band"], code2, design, "pll_pre")
-    figure("trans_settled_open_offset_mhz", (pre["f"] - corner.fv) / 1e6)
+    # where div's edges fall at code2 with the PFD still off: the open-loop run's edges at the
+    # fitted code, in time scaled by the two codes' frequencies (the ring starts alike from the
+    # same held node, so its phase grows as f*t); the run measures e itself
+    f2 = trans["f"] + (code2 - fit["code"]) * step
+    divs = [d * trans["f"] / f2 for d in trans["divs"]]
     pen_at = PRE_CYCLES * T
-    later = [d for d in pre["divs"] if d > pen_at - T / 2 + 1e-12]
+    later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
     if not later:
         raise Stop("the transistor ring and divider gave no divided edge after the PFD is enabled")
     # ref is placed E0_TRANS before the first compared div edge (the first one after pen rises)
