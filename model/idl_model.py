@@ -65,7 +65,7 @@ E0_SETTLE = 10e-12         # stated initial phase error of the settling run: div
 E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 ps late
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
 PRE_CYCLES = 2             # reference cycles before that, for the ring and divider to start
-OPEN_CYCLES = 2            # reference cycles of the behavioural deck's open-loop runs
+OPEN_CYCLES = 1.5          # reference cycles of the behavioural deck's open-loop runs (the last one measured)
 TRANS_OPEN_CYCLES = 3.5    # reference cycles of the transistor deck's open-loop runs
 HELD_CYCLES = 7            # reference cycles of the type-I run (pen high, code held)
 CODE_LO, CODE_HI = 16, 1007    # the tail's codes must stay inside these (the DAC's ends, 16 codes in)
@@ -480,18 +480,29 @@ def run_loop(corner):
     figure("div_high_cycles", trans["high"] * corner.nratio)
     beh = {"f0": trans["f"], "vr0": trans["vr"], "i0": fit["i"], "rr": fit["rr"], "kc": fit["kc"],
            "high": trans["high"], "cvr": CVR}
-    # i0: the current that the deck's own sources deliver at vr0; the first open-loop run of the
-    # behavioural deck measures it (its ring's current at the vr it settles to)
-    deck, end = decks.settle_batch(corner, beh, design, fit["code"], OPEN_CYCLES, "open", "open1",
-                                   cosim_lib=COSIM_LIB, behavioural=behavioural)
-    decks.run(deck, "open1", corner.dir, end)
-    _, vr_b, _ = open_offset(corner, "open1")
-    beh["i0"] = beh["i0"] + (vr_b - beh["vr0"]) / beh["rr"]
-    deck, end = decks.settle_batch(corner, beh, design, fit["code"], OPEN_CYCLES, "open", "open2",
-                                   cosim_lib=COSIM_LIB, behavioural=behavioural)
-    decks.run(deck, "open2", corner.dir, end)
-    offset_b, vr_b, vcm = open_offset(corner, "open2")
-    beh_trans = (offset_b + corner.fv - trans["f"]) / step
+    # i0: the current that the deck's own sources deliver where the ring runs at the transistor
+    # ring's frequency. The first open-loop run of the behavioural deck starts from the tuning
+    # deck's current; the second moves i0 by the frequency error over Kc; a third, only when the
+    # two still differ by more than BEH_TRANS_MAX codes, takes the secant of the first two (the
+    # sources' output conductance takes a few per cent of each move).
+    tried = []
+    for attempt in range(1, 4):
+        if attempt == 2:
+            beh["i0"] = tried[-1][0] - tried[-1][1] / beh["kc"]
+        elif attempt == 3:
+            (i_a, d_a), (i_b, d_b) = tried[-2], tried[-1]
+            beh["i0"] = i_b - d_b * (i_b - i_a) / (d_b - d_a)
+        name = f"open{attempt}"
+        deck, end = decks.settle_batch(corner, beh, design, fit["code"], OPEN_CYCLES, "open", name,
+                                       cosim_lib=COSIM_LIB, behavioural=behavioural)
+        decks.run(deck, name, corner.dir, end)
+        offset_b, vr_b, vcm = open_offset(corner, name)
+        tried.append((beh["i0"], offset_b + corner.fv - trans["f"]))
+        say(f"behavioural ring, run {attempt}, i0 {beh['i0'] * 1e3:.5f} mA: {offset_b / 1e6:+.3f} MHz off fv, "
+            f"vr {vr_b:.5f} V")
+        if abs(tried[-1][1]) / step <= BEH_TRANS_MAX:
+            break
+    beh_trans = tried[-1][1] / step
     say(f"behavioural ring at code {fit['code']}: {offset_b / 1e6:+.3f} MHz off fv, vr {vr_b:.5f} V; "
         f"{beh_trans:+.2f} codes from the transistor ring; the TDC's vcm {vcm:.4f} V")
     figure("beh_trans_codes", beh_trans)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the loop bench's settling run: phase error at the detector and the integral code, each
-reference cycle. Usage: plot_lock.py RUN_FOLDER OUT.png (RUN_FOLDER holds settle.csv and the
-bench's command.log, from `signoff sim signoff/inudriftlock.toml loop --corner tt`)."""
+reference cycle. Usage: plot_lock.py RUN_FOLDER OUT.png (RUN_FOLDER holds settle.csv, from
+`signoff sim signoff/inudriftlock.toml loop --corner CORNER`; the corner is the folder's name)."""
 
 import csv
 import sys
@@ -22,12 +22,13 @@ def main(folder, out):
     top.plot(cycles, errors, ".-", ms=3)
     top.axhline(0, color="grey", lw=0.5)
     top.set_ylabel("e = t(div) - t(ref), ps")
-    top.set_title("InuDriftLock lock transient, settling run at tt (schematic; ring and divider behavioural)",
+    corner = Path(folder).resolve().name
+    top.set_title(f"InuDriftLock lock transient, settling run at {corner} (schematic; ring and divider behavioural)",
                   fontsize=9)
     bottom.step(range(len(codes)), codes, where="post")
     bottom.set_ylabel("integral code")
     bottom.set_xlabel("reference cycle (4 ns)")
-    fig.text(0.01, 0.01, "run: signoff sim signoff/inudriftlock.toml loop --corner tt (model/idl_model.py loop)",
+    fig.text(0.01, 0.01, f"run: signoff sim signoff/inudriftlock.toml loop --corner {corner} (model/idl_model.py loop)",
              fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out)

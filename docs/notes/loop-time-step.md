@@ -16,6 +16,18 @@ need a step of 1 ps or less" is this.
 bounds the settling run's length: 200 reference cycles from a 60 ps initial error (1.5 tau, so the
 TDC starts saturated), where the equations and the behavioural loop settle in about 100.
 
-**Still open at the fast corner.** The settling run at ff (0.735 V, 0 C, N = 16, band 29) stopped
+**Changed (review of the first loop, L7).** The 2 ps step everywhere made the settling run cost
+about 23 s of CPU a reference cycle. The settling run's decks (ring and divider behavioural) now
+take `.options method=trap chgtol=1e-17` and a 20 ps largest step (the tool notes' entry on the
+time step: with chgtol at a tenth of a 0.15 fF net's charge at VDD the step shrinks at each edge by
+itself). The transistor idl_pll's decks keep the default chgtol and 2 ps: there the ring switches
+all the time, so chgtol at node scale shrinks every step (at tt, 3.5 reference cycles with a 4 ps
+largest step and chgtol 1e-17 had not ended after 308 s of CPU, more than the 2 ps run's whole
+cost), and a 4 ps step without it moved the first divided edge 4 ps (0.14% in frequency) from the
+2 ps run's in the same deck (6 ns, tt, by hand: 91 s against 129 s of CPU). The pump's charge runs
+(bench/pump_fit.py) take chgtol 1e-17 and a 10 ps step: slope 355 against 361 uA and Q0 27.61
+against 27.64 fC at the 1 ps step, 48 s against 259 s of CPU (tt, by hand).
+
+**Still open at the fast corner (before the change above).** The settling run at ff (0.735 V, 0 C, N = 16, band 29) stopped
 at 46.0 ns with "timestep too small ... cause unrecorded" at the 2 ps step as well (signoff sim,
 loop bench, 2026-12-20); the loop rows at ff stay open (signoff/pending, `lock`).
