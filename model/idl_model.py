@@ -488,7 +488,7 @@ def run_loop(corner):
     tried = []
     for attempt in range(1, 4):
         if attempt == 2:
-            beh["i0"] = tried[-1][0] - tried[-1][1] / beh["kc"]
+            beh["i0"] = tried[-1][0] + tried[-1][1] / beh["kc"]   # f = f0 + kc*(I - i0), I set by the sources: f falls as i0 rises
         elif attempt == 3:
             (i_a, d_a), (i_b, d_b) = tried[-2], tried[-1]
             beh["i0"] = i_b - d_b * (i_b - i_a) / (d_b - d_a)
