@@ -325,8 +325,10 @@ def judge_settle(corner, design):
     good = [e for e in tail if e is not None]
     settled, mean, drift = judge_tail(errors, design)
     out = {"e": errors, "refs": refs, "points": len(t), "settled": int(settled), "cycles": len(refs)}
-    codes = [sum((interp(t, data[f"v(d{j})"], r) > half) << j for j in range(10)) for r in refs]
-    bitseq = [int(interp(t, data["v(tdc_bit)"], r) > half) for r in refs]
+    # the code and the TDC's bit half a cycle after each ref edge: div clocks the logic a few ps
+    # from ref, so the DAC's bits switch near ref's edge (a code read there was once 8 codes off)
+    codes = [sum((interp(t, data[f"v(d{j})"], r + T / 2) > half) << j for j in range(10)) for r in refs]
+    bitseq = [int(interp(t, data["v(tdc_bit)"], r + T / 2) > half) for r in refs]
     out["codes"], out["bits"] = codes, bitseq
     tail_codes = codes[-TAIL:]
     out["code_min"], out["code_max"] = min(tail_codes), max(tail_codes)
