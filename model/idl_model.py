@@ -306,15 +306,24 @@ def trans_open(corner, band, code, design, name):
             "high": high_time(t, data["v(div)"], half, a, b) / (b - a)}
 
 
-def judge_tail(errors, design):
-    """Whether the tail of e has settled, and its mean and drift (mean of its last four cycles
-    less its first four)."""
+def tail_bits(data, refs, half):
+    """The TDC's bit half a cycle after each ref edge (the bit of that cycle, settled)."""
+    t = data["time"]
+    return [int(interp(t, data["v(tdc_bit)"], r + T / 2) > half) for r in refs]
+
+
+def judge_tail(errors, bits):
+    """Whether the tail has settled: e's drift across it (mean of its last four cycles less its
+    first four) at most DRIFT_MAX, and the integral path at rest (the TDC's bit density within
+    1/2 +- DENSITY_TOL; a small drift at the turn of a slow tail is not a settled one). Returns
+    (settled, mean, drift, density)."""
     tail = errors[-TAIL:]
     if len(tail) < TAIL or any(e is None for e in tail):
-        return False, float("nan"), float("nan")
+        return False, float("nan"), float("nan"), float("nan")
     mean = sum(tail) / TAIL
     drift = (sum(tail[-4:]) - sum(tail[:4])) / 4
-    return abs(drift) <= DRIFT_MAX, mean, drift
+    density = sum(bits[-TAIL:]) / TAIL
+    return abs(drift) <= DRIFT_MAX and abs(density - 0.5) <= DENSITY_TOL + 1e-9, mean, drift, density
 
 
 def judge_settle(corner, design):
@@ -323,12 +332,12 @@ def judge_settle(corner, design):
     tail = errors[-TAIL:]
     slips = sum(e is None for e in errors[len(errors) // 2:])
     good = [e for e in tail if e is not None]
-    settled, mean, drift = judge_tail(errors, design)
+    settled, mean, drift, _ = judge_tail(errors, tail_bits(data, refs, half))
     out = {"e": errors, "refs": refs, "points": len(t), "settled": int(settled), "cycles": len(refs)}
     # the code and the TDC's bit half a cycle after each ref edge: div clocks the logic a few ps
     # from ref, so the DAC's bits switch near ref's edge (a code read there was once 8 codes off)
     codes = [sum((interp(t, data[f"v(d{j})"], r + T / 2) > half) << j for j in range(10)) for r in refs]
-    bitseq = [int(interp(t, data["v(tdc_bit)"], r + T / 2) > half) for r in refs]
+    bitseq = tail_bits(data, refs, half)
     out["codes"], out["bits"] = codes, bitseq
     tail_codes = codes[-TAIL:]
     out["code_min"], out["code_max"] = min(tail_codes), max(tail_codes)
@@ -539,10 +548,10 @@ def run_loop(corner):
     ends = [(cycles + 1) * T for cycles in range(SETTLE_FIRST, SETTLE_MAX + 1, SETTLE_BLOCK)]
 
     def settled(end):
-        errors, _, _ = errors_of(corner, "settle", T)
-        done, mean, drift = judge_tail(errors, design)
+        errors, refs, data = errors_of(corner, "settle", T)
+        done, mean, drift, density = judge_tail(errors, tail_bits(data, refs, corner.vdd / 2))
         say(f"settling run at {end * 1e9:.0f} ns ({len(errors)} cycles): tail mean {mean * 1e12:.2f} ps, "
-            f"drift {drift * 1e12:+.2f} ps, {'settled' if done else 'not settled'}")
+            f"drift {drift * 1e12:+.2f} ps, bit density {density:.4f}, {'settled' if done else 'not settled'}")
         return done
 
     t0, c0 = time.monotonic(), cpu_seconds()
