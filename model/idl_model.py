@@ -307,9 +307,11 @@ def trans_open(corner, band, code, design, name):
 
 
 def tail_bits(data, refs, half):
-    """The TDC's bit half a cycle after each ref edge (the bit of that cycle, settled)."""
+    """The TDC's bit a quarter cycle after each ref edge: the bit of the cycle before, which holds
+    from about 0.7 T after one ref edge to 0.5 T after the next (the comparator decides after
+    div's high time; seen in the settling run at tt)."""
     t = data["time"]
-    return [int(interp(t, data["v(tdc_bit)"], r + T / 2) > half) for r in refs]
+    return [int(interp(t, data["v(tdc_bit)"], r + T / 4) > half) for r in refs]
 
 
 def judge_tail(errors, bits):
@@ -334,9 +336,9 @@ def judge_settle(corner, design):
     good = [e for e in tail if e is not None]
     settled, mean, drift, _ = judge_tail(errors, tail_bits(data, refs, half))
     out = {"e": errors, "refs": refs, "points": len(t), "settled": int(settled), "cycles": len(refs)}
-    # the code and the TDC's bit half a cycle after each ref edge: div clocks the logic a few ps
-    # from ref, so the DAC's bits switch near ref's edge (a code read there was once 8 codes off)
-    codes = [sum((interp(t, data[f"v(d{j})"], r + T / 2) > half) << j for j in range(10)) for r in refs]
+    # the code a quarter cycle after each ref edge: div clocks the logic a few ps from ref, so the
+    # DAC's bits switch near ref's edge (a code read there was once 8 codes off)
+    codes = [sum((interp(t, data[f"v(d{j})"], r + T / 4) > half) << j for j in range(10)) for r in refs]
     bitseq = tail_bits(data, refs, half)
     out["codes"], out["bits"] = codes, bitseq
     tail_codes = codes[-TAIL:]

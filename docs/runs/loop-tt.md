@@ -1,5 +1,14 @@
 # Run record: loop bench at the typical corner
 
+Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off. tt: 0.70 V,
+25 C, N = 20 (5.0 GHz), cscale = rscale = 1. Schematic (transistors; nothing is drawn).
+
+## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
+
+SECOND_LOOP_TT
+
+## First loop (superseded by the section above)
+
 Bench `loop` (model/idl_model.py loop) through sign-off:
 
     signoff run signoff/inudriftlock.toml        (as .ci/run runs it, clean clone, 2026-12-20)
@@ -9,7 +18,7 @@ tt: 0.70 V, 25 C, N = 20 (5.0 GHz), cscale = rscale = 1. Schematic (transistors;
 The figures below are the CI run's (the clean clone of the commit before the transistor run's
 start code was changed, see "Transistor run" below).
 
-## Fits and design (simulations of the blocks at the corner)
+### Fits and design (simulations of the blocks at the corner)
 
 | quantity | value |
 |---|---|
@@ -21,7 +30,7 @@ start code was changed, see "Transistor run" below).
 | tau (mux, delay, mux less mux, under the TDC's loads) | 38.3 ps |
 | design: kp, bp, Ki, zeta, bandwidth, peaking (the loop's equations) | 1, 0.143, 2^-1, 1.14, 7.2 MHz, 1.1 dB |
 
-## Settling run (ring, buffer and divider behavioural; every other block transistors)
+### Settling run (ring, buffer and divider behavioural; every other block transistors)
 
 - Open loop, 2 cycles: the ring +18.28 MHz off fv at code 366: preset code 317.
 - 64 reference cycles from a stated +10 ps (first measured e +13.4 ps): `locked_settle = 1`,
@@ -31,7 +40,7 @@ start code was changed, see "Transistor run" below).
 - 2,443 s, 130,948 time points (a largest step of 2 ps) on a machine running eight more benches.
 - Plot: docs/lock_tt.png (made from this run's settle.csv by model/plot_lock.py).
 
-## Transistor run (idl_pll on transistors, 10 + 2 cycles)
+### Transistor run (idl_pll on transistors, 10 + 2 cycles)
 
 In the CI run the transistor run started from the settled code 311, at which the transistor ring
 and divider ran 0.5% slow (div period 4,021 ps with the loop open): the right count of divided
@@ -51,7 +60,7 @@ shrinking (`right_sign = 1`), so with the settling run `locked = 1`. Power 1.603
 four cycles, all analog blocks on VDD). 916 s for the two open-loop runs and the run, 24,175 time
 points in the run.
 
-## Run by hand with bad inputs (each exits non-zero and writes nothing)
+### Run by hand with bad inputs (each exits non-zero and writes nothing)
 
     env -i PATH=$PATH python3 model/idl_model.py loop          -> exit 1, "missing variable(s) ..."
     python3 model/idl_model.py nosuch                          -> exit 2, "unknown bench 'nosuch'"
