@@ -1,0 +1,51 @@
+# Run record: loop bench at the fast corner
+
+Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off:
+
+    signoff sim signoff/inudriftlock.toml loop --corner ff --out build/loop-ff     (2026-12-20/21)
+
+ff: 0.735 V, 0 C, N = 16 (4.0 GHz), cscale = rscale = 0.85. Schematic (transistors; nothing is
+drawn). Run beside the tt run on a machine shared with seven more helpers' benches; CPU seconds
+are the bench's own (getrusage, itself and its children).
+
+## Attempt 1 (commit 894d981 with the transistor deck at 2 ps): stopped at the behavioural check
+
+Fits as in attempt 2 below. One correction of the behavioural block's i0 (from vr) left the
+behavioural ring 3.16 codes from the transistor ring at code 566: the bench stopped with that
+message (`beh_trans_codes` over 3), after 766 s of CPU. Cause and fix: docs/notes/loop-beh-ring-fit.md.
+
+## Attempt 2 (commit dfea139 plus the three-run i0 fit): ran to its end, not locked
+
+| quantity | value | run |
+|---|---|---|
+| band, code nearest 4.0 GHz; Kc; DAC step | band 29, code 566 (3.9998 GHz); 1.433 MHz/uA; 218.1 nA | tuning deck's measure, schematic |
+| pump at kp = 1: DC current; charge slope; Q0 (I0 on the node) | 185.1 uA; 413.8 uA; -3.88 fC a cycle (-4.4 codes) | bench/pump_fit.py, schematic |
+| tau | 31.8 ps | bench/pump_fit.py, schematic |
+| design: kp, bp, Ki, zeta, bandwidth, peaking | 1, 0.148, 2^-1, 1.06, 7.7 MHz, 1.2 dB | the loop's equations |
+| transistor idl_pll, loop open, code 566 | -3.456 MHz off fv; vr 0.41613 V; div high 8.00 input cycles | transistor run (3.5 cycles), schematic |
+| behavioural ring's i0, three runs | 2.10842 mA: +10.15 MHz; 2.09893 mA: +22.89 MHz (the second run's move had the wrong sign, fixed since); secant 2.11856 mA: -3.475 MHz | settling deck, loop open |
+| beh_trans_codes (code 566) | -0.06 | settling deck against transistor run |
+| TDC's vcm at the open-loop run's end | 0.163 V (not VDD/2: review L6, the TDC's branch) | settling deck |
+| preset (open-loop offset + 9.3 codes, Q0 + 4.4 codes) | 581 | |
+| type-I run at 581, 7 cycles | e -0.91, 0.21, -2.69, -5.66, -8.62, -11.44, -14.35 ps: 12.0 codes high; start code 569 | settling deck, pen high, code held |
+| settling run, 48 cycles from e0 = +10 ps (first e +14.4 ps) | judged settled at 48 cycles by drift alone: tail mean -9.67 ps, drift -0.82 ps; TDC bit density 0.3125 (5 of 16), codes 561 to 564 (459 codes from the DAC's ends); `locked_settle = 0` (density) | settling run (ring and divider behavioural) |
+| delta (UP less DN, tail) | -14.8 ps (budget 6 ps: not met) | settling run |
+| spur | -45.8 dBc, printed as `spur_unlocked_dbc` (not locked) | settling run (behavioural ring's phase) |
+| transistor run from code 563 (e0 placed +20 ps) | 10 divided edges in 10 cycles; e 27.4, 29.7, 31.1, 31.3, 30.2, 29.0, 26.5, 23.3, 19.4, 15.1 ps; UP outweighing DN by 99.4 ps over the first three cycles: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll), 12 cycles |
+| power | 1.80 mW | transistor run |
+| `locked` | 0 (the settling run's density) | both runs |
+| CPU | 2,815 s in all (settling run 953 s for 48 cycles, 42,290 points; transistor run 846 s, 24,206 points); 3,581 s of wall time | |
+
+The time step: the settling deck ran its 196 ns at ff with trap, chgtol 1e-17 and a 20 ps
+largest step; the first loop's "timestep too small" at 46 ns (2 ps step, default chgtol) did not
+come back (docs/notes/loop-time-step.md).
+
+Read again by the committed judge (the same run's waveforms; the TDC's bit and code read a
+quarter cycle after ref, the tail settled only with the bit density within 1/2 +- 1/16): not
+settled at 48 cycles, so under the committed bench the run would have gone on in blocks of 16
+cycles, and static_error_ps would not be printed until it settled.
+
+The TDC's bits: 0 for the first seven cycles while e was +14 to +11 ps (div late), where a
+first-order delta-sigma TDC gives a density near 1/2 + e/(2 tau) = 0.72; the TDC's zero sits far
+from the PFD's in the loop, as review L6 found (its vcm at 0.16 V); the loop cannot settle to e = 0
+until the TDC's branch has mended it.
