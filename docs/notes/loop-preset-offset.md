@@ -20,3 +20,13 @@ walked the code away from the preset: from 317 to 311 at tt and from 834 to 814 
 cycles, e running to -27 ps at tt and -117 ps at ss before turning back. The closed loop adds
 about 2 MHz (tt) to 7 MHz (ss) that the open-loop run does not show; the cause is not found yet
 (signoff/pending, `loop-preset-miss`).
+
+**Second loop (review of the first loop, L1 and L5).** The behavioural ring is now fitted to the
+transistor idl_pll's own open-loop run (docs/notes/loop-beh-ring-fit.md), the preset includes the
+pump's Q0 and a type-I run refines it (docs/notes/loop-pump-q0.md). At tt (2026-12-20/21) the
+transistor ring ran 6.48 MHz slow at code 366 with the loop open (17.5 codes), Q0 moved the preset
+35.6 codes down to 348, the type-I run moved it 34.3 codes up to 382, and the closed loop settled
+at 371; at ff the same steps gave 566, 581, 569 and a code still walking at 562. The loop's
+charge at e = 0 builds over tens of cycles (the tail walks the code down at tt by 11 codes over
+96 cycles), which a slow kick on vbp through its 100 kohm, 1 pF filter (review L2) would give;
+the bias's branch is on it. Still open (signoff/pending, `loop-preset-miss`).

@@ -5,7 +5,56 @@ Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sig
 
 ## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
 
-SECOND_LOOP_TT
+Runs (each `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/loop-tt`, on a
+machine shared with seven more helpers' benches; the ff run beside it; CPU is the bench's own,
+getrusage of itself and its children):
+
+- Attempt 1 (commit 894d981 with the transistor deck at 2 ps, 2026-12-20): stopped at the
+  behavioural check, `beh_trans_codes = 3.59` over 3 after one correction of i0 from vr (the
+  sources' output conductance, docs/notes/loop-beh-ring-fit.md); 650 s of CPU.
+- Attempt 1a (by hand, before it): the transistor deck with chgtol 1e-17 and a 4 ps step had not
+  ended 3.5 cycles after 308 s of CPU and was stopped; the decks' time step since, in
+  docs/notes/loop-time-step.md.
+- Attempt 2 (commit dfea139 plus the three-run i0 fit, started 2026-12-20 23:40 UTC): ran to its
+  end, `locked = 1`. Its figures:
+
+| quantity | value | run |
+|---|---|---|
+| band, code nearest 5.0 GHz; Kc; DAC step; ring load | band 10, code 366 (5.0001 GHz); 1.931 MHz/uA; 193.0 nA; 58.3 ohm | tuning deck's measure, schematic |
+| pump at kp = 1: DC current; charge slope; Q0 (I0 on the node) | 172.7 uA; 386.3 uA; +27.50 fC a cycle (+35.6 codes) | bench/pump_fit.py, schematic |
+| tau | 38.3 ps | bench/pump_fit.py, schematic |
+| design: kp, bp, g, Ki, zeta, bandwidth, peaking | 1, 0.149, 0.298 ps, 2^-1, 1.20, 7.5 MHz, 1.0 dB | the loop's equations |
+| transistor idl_pll, loop open, code 366 | -6.484 MHz off fv (17.5 codes slow); vr 0.43151 V; div high 8.01 input cycles | transistor run (3.5 cycles), schematic |
+| behavioural ring's i0, three runs | 1.91558 mA (tuning deck): +10.61 MHz; 1.90673 mA: +26.45 MHz (the second run's move had the wrong sign, fixed since in commit "the second open-loop run moves i0 the right way"); secant 1.92514 mA: -6.481 MHz | settling deck, loop open (1.5 cycles each) |
+| beh_trans_codes (code 366) | +0.01 | settling deck against transistor run |
+| TDC's vcm at the open-loop run's end | 0.126 V (not VDD/2: review L6, the TDC's branch) | settling deck |
+| preset: 366 + 17.5 - 35.6 | 348 | |
+| type-I run at 348, 7 cycles from e = -0.15 ps | e -0.15, 10.52, 18.37, 25.28, 31.74, 37.66, 43.24 ps: 34.3 codes low; start code 382 | settling deck, pen high, code held |
+| settling run from 382, e0 stated +10 ps (first e +6.1 ps) | blocks to 32, 48, 64, 80, 96 cycles: tail mean -13.19, -11.15, -5.42, -1.58, +0.33 ps; drift -1.67, +3.92, +3.94, +1.96, +0.97 ps; settled at 96 cycles | settling run (ring and divider behavioural) |
+| static error (tail of 96 cycles) | 0.33 ps, drift 0.97 ps: `settled = 1` | settling run |
+| TDC bit density; codes in the tail | 0.4375 (7 of 16); 370 to 371 (370 codes from the DAC's nearer end) | settling run |
+| delta (UP less DN, tail) | +0.61 ps (budget 6 ps) | settling run |
+| reference spur | -63.9 dBc | settling run (behavioural ring's phase) |
+| `locked_settle` | 1 | settling run |
+| transistor run from code 371 (e0 placed +20 ps) | 10 divided edges in 10 cycles; e 24.9, 26.1, 26.5, 26.6, 26.1, 25.1, 23.8, 21.9, 19.3, 16.3 ps; UP outweighing DN by 92.0 ps over the first three cycles: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll), 12 cycles |
+| power, all analog blocks | 1.60 mW | transistor run |
+| `locked` | 1 | both runs |
+| CPU | 3,751 s in all: the fits and open-loop runs about 876 s, settling run 1,964 s (96 cycles, 84,729 points), transistor run 911 s (24,171 points); 4,813 s of wall time | |
+
+The budget of 25 minutes of CPU a corner (review L7) is not met: the settling run needed all 96
+cycles because it started 11 codes from where it settled (the preset's miss,
+docs/notes/loop-pump-q0.md), and the transistor run at a 2 ps step costs about 76 s of CPU a
+reference cycle on this shared machine. The settling deck's cost a cycle fell from about 23 s (2 ps
+step) to 20 s (trap, chgtol 1e-17, 20 ps largest step), less than the tool notes' measure (1,024 s
+for 64 cycles) on a machine this loaded. Not done: the comparison of e at every cycle against a
+2 ps run of the same deck (the tool notes' measure on the first loop's deck, e within 0.75 ps
+and the same final code, stands for it; not repeated here).
+
+The plot docs/lock_tt.png is this run's settling run (model/plot_lock.py on its settle.csv,
+the codes and bits read again from the run's waveforms by the committed judge, a quarter cycle
+after ref: the bench as it ran read the code at ref's edge, which caught one DAC transition at
+cycle 37 as code 368; its figures are the same, read again: settled 1, locked 1, density 0.4375,
+codes 370 to 371).
 
 ## First loop (superseded by the section above)
 
