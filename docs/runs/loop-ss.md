@@ -9,8 +9,8 @@ drawn). Started at 00:45 UTC at the committed bench of that hour (commit c1d5fd0
 i0 move's sign fixed), on a machine shared with seven more helpers' benches. Not run to its end:
 the whole bench takes about an hour of CPU a corner here (tt: 3,751 s), and the run was stopped by
 its own process ids before the project's deadline, during its settling run's third block. The
-first e was +31 ps where +10 ps was stated: the behavioural div's drivers delay it more than
-REF_DRIVER (25 ps at tt) at the slow corner, hot; each run measures its own e. No row at ss is judged
+first e was +31 ps where +10 ps was stated (the type-I run's first e was +6 ps with 0 stated);
+the cause was not examined; each run measures its own e. No row at ss is judged
 from it.
 
 | quantity | value | run |
