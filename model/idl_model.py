@@ -75,7 +75,6 @@ BEH_TRANS_MAX = 3          # codes: the behavioural and transistor rings at one 
 # charge of each pump pulse reaches the ring's phase whatever it is. An estimate from the ring's
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
 CVR = 500e-15
-FIT_JOBS = 1               # ngspice runs at a time in the fits (one thread each): two corners run side by side
 
 
 def say(message):
@@ -213,15 +212,15 @@ def mean_over(t, v, start, stop):
 def fit_corner(corner):
     """The band and code nearest fv, Kc, the ring's load on vr and the DAC's LSB, each from
     simulations of the ring, bias, DAC and buffer at this corner (the tuning bench's measure), in
-    three rounds of two runs side by side."""
+    three rounds, each one batched call of the tuning bench."""
     import tune  # the tuning bench's functions (bench/tune.py)
-    from concurrent.futures import ThreadPoolExecutor
     work = corner.dir / "fit"
     work.mkdir(exist_ok=True)
 
     def measure_all(points):
-        with ThreadPoolExecutor(FIT_JOBS) as pool:
-            found = list(pool.map(lambda point: tune.measure(corner.header, corner.netlist, work, *point), points))
+        # one batched call (the tuning bench's measure_many): a run for each code and its bands,
+        # after one short run that finds vr at those codes, fewer runs than a call a point
+        found = tune.measure_many(str(corner.header), str(corner.netlist), str(work), points)
         return dict(zip(points, found))
 
     # round 1: the two end bands at mid code; 1/f is close to linear in the band's capacitance
