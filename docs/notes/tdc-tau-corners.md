@@ -22,17 +22,17 @@ in the TDC; centring alone leaves about 1% at each end.
 
 **Fix, first step (committed).** The RC form: the resistor moves only with rscale (1.15 at ss,
 0.85 at ff) and the gate load little, so its share of tau spreads less than a transistor's; the
-inverters are slvt. 27 kohm. The bench `tdc` (docs/runs/tdc.md) then measured tau 38.24 ps at tt
-and 50.27 ps at ss: ss is still 0.5% over the window's top (50 ps). Not met.
+inverters are slvt. 27 kohm. The bench `tdc` (docs/runs/tdc.md) then measured tau 38.24 ps at tt,
+50.27 ps at ss and 31.09 ps at ff: ss is still 0.5% over the window's top (50 ps). Not met.
 
 **Cause of what is left.** The resistor's share is only about 12 ps of the 38 at tt (0.4 ps a
 kohm in the fit's deck: 34.72 ps at 30 kohm, 33.51 ps at 27 kohm); the muxes' share and the
 slvt stages still spread as the kit does, and in the TDC ss over ff stays near 1.59 against the
 window's 1.67, so centring leaves about 2% at each end.
 
-**Next (not run).** 24 kohm: by the 0.4 ps a kohm above (0.46 at ss, 0.34 at ff) tau moves to
-about 37.0 ps at tt, 48.9 ps at ss and 30.9 ps at ff (an estimate from the runs above, ff's
-27 kohm figure taken as 31.7 ps from the ratio of the 30 kohm runs); the three corners must be
-rerun on the bench. For real margin the delay needs a share that does not follow the kit's speed
+**Next (not run on the bench).** ss over ff is 1.62 in the TDC; the centre of the window for
+that ratio is 49.3 ps at ss and 30.5 ps at ff, 1.4% from each end. By the 0.4 ps a kohm above
+(about 0.46 at ss and 0.34 at ff) that is 25 kohm (an estimate); the three corners must be rerun
+on the bench. For real margin the delay needs a share that does not follow the kit's speed
 at all (a current-starved stage from the bias block's iref-derived current, which needs vbn into
 idl_tdc_delay: a port change of the leaf, and of the loop's tau fit that instantiates it).

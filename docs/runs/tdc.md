@@ -18,31 +18,31 @@ them (its header defines each); ps, V, mV, /ps. Schematic.
 <!-- rows -->
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain16_per_ps | 0.01232 | 0.00987 | not run |
-| gain24_per_ps | 0.01226 | 0.00983 | not run |
-| gain_per_ps | 0.01226 | 0.00987 | not run |
-| gain_err_pct | -6 | -1 | not run |
-| tdc_zero16_ps | 0.12 | 1.06 | not run |
-| pfd_zero16_ps | 0.34 | 0.5 | not run |
-| zero16_ps | -0.22 | 0.56 | not run |
-| tdc_zero24_ps | 0.04 | 0.9 | not run |
-| pfd_zero24_ps | 0.39 | 0.45 | not run |
-| zero24_ps | -0.35 | 0.45 | not run |
-| zero_ps | -0.35 | 0.56 | not run |
-| tau16_ps | 38.17 | 50.11 | not run |
-| tau24_ps | 38.31 | 50.43 | not run |
-| tau_ps | 38.24 | 50.27 | not run |
-| sat_ok | 1 | 1 | not run |
-| vcm_op_v | 0.3456 | 0.3222 | not run |
-| vint_op_v | 0.3446 | 0.3216 | not run |
-| xn_op_v | 0.2699 | 0.2235 | not run |
-| dn_sat_margin_v | 0.1552 | 0.0848 | not run |
-| vcm_v | 0.3485 | 0.3282 | not run |
-| vint_v | 0.3383 | 0.3195 | not run |
-| vint_dev_mv | 33.9 | 32.2 | not run |
-| xn_v | 0.2716 | 0.2267 | not run |
-| xn_dip_v | 0.0289 | 0.0164 | not run |
-| cpu_seconds | 1124 | 1072 | not run |
+| gain16_per_ps | 0.01232 | 0.00987 | 0.01429 |
+| gain24_per_ps | 0.01226 | 0.00983 | 0.01447 |
+| gain_per_ps | 0.01226 | 0.00987 | 0.01429 |
+| gain_err_pct | -6 | -1 | -11.2 |
+| tdc_zero16_ps | 0.12 | 1.06 | -0.63 |
+| pfd_zero16_ps | 0.34 | 0.5 | 0.39 |
+| zero16_ps | -0.22 | 0.56 | -1.02 |
+| tdc_zero24_ps | 0.04 | 0.9 | -0.69 |
+| pfd_zero24_ps | 0.39 | 0.45 | 0.33 |
+| zero24_ps | -0.35 | 0.45 | -1.03 |
+| zero_ps | -0.35 | 0.56 | -1.03 |
+| tau16_ps | 38.17 | 50.11 | 31.05 |
+| tau24_ps | 38.31 | 50.43 | 31.14 |
+| tau_ps | 38.24 | 50.27 | 31.09 |
+| sat_ok | 1 | 1 | 1 |
+| vcm_op_v | 0.3456 | 0.3222 | 0.366 |
+| vint_op_v | 0.3446 | 0.3216 | 0.365 |
+| xn_op_v | 0.2699 | 0.2235 | 0.3076 |
+| dn_sat_margin_v | 0.1552 | 0.0848 | 0.2052 |
+| vcm_v | 0.3485 | 0.3282 | 0.3681 |
+| vint_v | 0.3383 | 0.3195 | 0.3578 |
+| vint_dev_mv | 33.9 | 32.2 | 35.8 |
+| xn_v | 0.2716 | 0.2267 | 0.309 |
+| xn_dip_v | 0.0289 | 0.0164 | 0.0557 |
+| cpu_seconds | 1124 | 1072 | 1335 |
 <!-- /rows -->
 
 Reading them:
@@ -56,10 +56,17 @@ Reading them:
   within 34 mV (vint_dev_mv) through the sweep inside +-0.6 tau. The DN sink's drain between
   pulses (xn_v) stays 75 to 100 mV under vcm, in saturation (dn_sat_margin_v at the operating
   point); xn_dip_v is its dip at each DN pulse's start, by design (idl_tdc_cp's switch order).
-- tau within 40 ps +-25% (30 to 50 ps): 38.24 ps at tt; 50.27 ps at ss, 0.5% over the top:
-  not met (the note on tau at the corners, with the next step).
-- CPU: over the task's 15-minute aim at every corner run (the divider at 4 and 6 GHz holds the
+- tau within 40 ps +-25% (30 to 50 ps): 38.24 ps at tt, 31.09 ps at ff; 50.27 ps at ss, 0.5%
+  over the top: not met (the note on tau at the corners, with the next step).
+- gain_err_pct: -6.0 (tt), -1.0 (ss), -11.2 (ff); zero_ps: -0.35, +0.56, -1.03 ps.
+- CPU seconds: 1,124 (tt), 1,072 (ss), 1,335 (ff), on the shared machine.
+- CPU: over the task's 15-minute aim at every corner (the divider at 4 and 6 GHz holds the
   step near 2 ps; the convergence note, item 6).
+- Plot: docs/tdc_transfer.png, made from these three runs' cycle tables by
+  `python3 bench/tdc.py plot docs/tdc_transfer.png build/tdc-tt/spec/tdc/tt build/tdc-ss/spec/tdc/ss
+  build/tdc-ff/spec/tdc/ff`: left, vint's step per cycle against e (both bits, measured); right,
+  the density that the fitted charges give (an equation of the measured lines; 0 and 1 drawn
+  outside +-tau, where the runs showed saturation).
 - Counted densities (one cycle a point) are in each run's log beside the charge-balance density;
   they are a check of sign only.
 
