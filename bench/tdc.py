@@ -178,7 +178,8 @@ print tau
     return value(ngspice(work, "tau", text, end), "tau")
 
 
-def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False):
+def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False,
+         max_step=MAX_STEP):
     """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
     vdd = header_param(header, "vdd")
     lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
@@ -248,7 +249,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "* without an operating point.)",
         f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.vint)={vdd / 2 - 0.015:.4f}",
         OPTIONS,
-        f".tran 1p {end:.6e} 0 {MAX_STEP:.0e}",
+        f".tran 1p {end:.6e} 0 {max_step:.0e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -406,7 +407,9 @@ def fit(header, netlist, work):
     div_src = [(k + 1) * T for k in range(len(es) + 1)]
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
-    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src), end)
+    # 5 ps: at 10 ps this deck (quiet between its edges) stopped at a ref edge at tt and ff
+    # ("timestep too small" at the kit inverter's input, the convergence note, item 7)
+    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src, max_step=5e-12), end)
     data = read_table(Path(work) / "fit.dat")
     rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / "fit.dat").unlink()

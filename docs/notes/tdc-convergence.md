@@ -41,7 +41,7 @@ step, the clock chain into the divider of plain transistor inverters (the buffer
 stages) instead of kit cells, and fewer, one-cycle points (the charge-balance method in the
 bench's header).
 
-**Still open.** (7) fit() (div from a source through kit inverters) at ff stopped at 16.2 ns with
-"timestep too small, trouble with node refr" (gear, chgtol 1e-16, 10 ps), after running at tt
-and ss; the bench with the real divider at ff was run separately (docs/runs/tdc.md). Not yet
-traced; the first thing to try is chgtol 1e-17 in that deck only.
+(7) fit() (div from a source through kit inverters, quiet between its edges) at ff, and at tt
+with 25 kohm in the delay, stopped at 16.2 ns with "timestep too small, trouble with node refr"
+(gear, chgtol 1e-16, 10 ps) at a ref edge; at ss it ran. Not traced. Fix, in part: that deck's
+largest step is 5 ps (tt then ran, 171 s); ss and ff at 5 ps: docs/runs/tdc.md.

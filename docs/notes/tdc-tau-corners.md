@@ -32,7 +32,8 @@ window's 1.67, so centring leaves about 2% at each end.
 
 **Next (not run on the bench).** ss over ff is 1.62 in the TDC; the centre of the window for
 that ratio is 49.3 ps at ss and 30.5 ps at ff, 1.4% from each end. By the 0.4 ps a kohm above
-(about 0.46 at ss and 0.34 at ff) that is 25 kohm (an estimate); the three corners must be rerun
-on the bench. For real margin the delay needs a share that does not follow the kit's speed
+(about 0.46 at ss and 0.34 at ff) that is 25 kohm (an estimate); fit() with 25 kohm read 49.28 ps at ss
+(50.22 ps with 27 kohm in the same form, docs/runs/tdc.md). The three corners must be rerun on
+the bench before the cell changes. For real margin the delay needs a share that does not follow the kit's speed
 at all (a current-starved stage from the bias block's iref-derived current, which needs vbn into
 idl_tdc_delay: a port change of the leaf, and of the loop's tau fit that instantiates it).

@@ -75,9 +75,15 @@ hand with the committed cells (hand headers with the corner's parameters):
 
 | corner | tau | gain | gain x 2 tau | zero (TDC) | zero (PFD) | CPU |
 |---|---|---|---|---|---|---|
-| tt (an earlier form: eight points twice, the comparator's outputs set by `.ic`) | 37.99 ps | 0.012617 /ps | 0.959 | +0.72 ps | +0.47 ps | 121 s |
-| ss | 50.22 ps | 0.010001 /ps | 1.004 | +1.67 ps | +0.65 ps | 98 s |
-| ff | stopped at 16.2 ns: "timestep too small" at the first kit inverter's input (the convergence note, item 7) | | | | | |
+| tt, largest step 5 ps (as committed) | 38.07 ps | 0.012361 /ps | 0.941 | +0.54 ps | +0.48 ps | 171 s |
+| tt (an earlier form: eight points twice, the comparator's outputs set by `.ic`, 10 ps) | 37.99 ps | 0.012617 /ps | 0.959 | +0.72 ps | +0.47 ps | 121 s |
+| ss, 10 ps | 50.22 ps | 0.010001 /ps | 1.004 | +1.67 ps | +0.65 ps | 98 s |
+| ff, 10 ps | stopped at 16.2 ns: "timestep too small" at the first kit inverter's input (the convergence note, item 7) | | | | | |
+| tt with 25 kohm in the delay (not committed), 10 ps | stopped the same way at 16.3 ns | | | | | |
+| ss with 25 kohm in the delay (not committed), 10 ps | 49.28 ps | 0.010210 /ps | 1.006 | +1.60 ps | +0.64 ps | 110 s |
+
+fit() at ss ran at the 10 ps step before the step was cut to 5 ps for this deck; ss and ff at
+5 ps: FF5_ROW
 
 
 ### Hand runs, 2026-12-20
