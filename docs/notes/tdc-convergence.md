@@ -44,4 +44,5 @@ bench's header).
 (7) fit() (div from a source through kit inverters, quiet between its edges) at ff, and at tt
 with 25 kohm in the delay, stopped at 16.2 ns with "timestep too small, trouble with node refr"
 (gear, chgtol 1e-16, 10 ps) at a ref edge; at ss it ran. Not traced. Fix, in part: that deck's
-largest step is 5 ps (tt then ran, 171 s); ss and ff at 5 ps: docs/runs/tdc.md.
+largest step is 5 ps (tt then ran, 171 s), but ff stopped again at 1.62113e-08 s: fit() does not
+run at ff yet. Open.

@@ -83,7 +83,8 @@ hand with the committed cells (hand headers with the corner's parameters):
 | ss with 25 kohm in the delay (not committed), 10 ps | 49.28 ps | 0.010210 /ps | 1.006 | +1.60 ps | +0.64 ps | 110 s |
 
 fit() at ss ran at the 10 ps step before the step was cut to 5 ps for this deck; ss and ff at
-5 ps: FF5_ROW
+5 ps: ff stopped again, at 1.62113e-08 s ("timestep too small" at the same node), so fit() does not yet
+run at ff; ss at 5 ps was not run.
 
 
 ### Hand runs, 2026-12-20
