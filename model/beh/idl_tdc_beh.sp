@@ -5,7 +5,7 @@
 *   The integrator takes +icp during up and -icp during dn on cint; the comparator samples
 *   vint > vcm at cmpclk (80 ps after the later edge: the integration is over); the new bit reaches the mux selects only while
 *   ref, div and the delay's output are all low.
-.subckt idl_tdc_beh VDD VSS ref div vbp vbn bit tau=40p icp=20u cint=20f
+.subckt idl_tdc_beh VDD VSS ref div vbp vbn bit tau=40p icp=15u cint=30f
 Aadc [ref div] [dref ddiv] tdcb_adc
 * the select latch: open only while ref, div and the delay's output are all low
 Anor [dref ddiv dd] lowall tdcb_nor

@@ -1,22 +1,31 @@
 # InuDriftLock: review table
 
-Each finding of "InuDriftLock: design review of the plan" (R1 to R9) and each case of the second
+Each finding of "InuDriftLock: design review of the plan" (R1 to R9), each case of the second
 review of the plan (C1 to C3, cases found by reading the plan and the specification, nothing
-simulated then), with the test or run that shows it closed, or the open item (signoff/pending)
-that says it is not yet. "Closed" stands only where the named run was made and its figure is in
+simulated then) and each finding of its "Review of the first loop" (L1 to L9), with the test or run
+that shows it closed, or the open item (signoff/pending) that says it is not yet. "Closed" stands only where the named run was made and its figure is in
 docs/runs/.
 
 | id | finding, in short | where it is handled | test or run | state |
 |---|---|---|---|---|
-| R1 | TDC gating followed the clocks' high times (mask = earlier clock): bang-bang, 30 to 50 ps static error | idl_tdc_gate: edge-triggered pulses up = c1a.!c2a, dn = c2a.!c1a, reset about 100 ps after the later rising edge | bench `tdc` (bench/tdc.py): density against edge difference, div from the real divider at N = 16 and 24 | with div from a pulse (300 ps high), tt: gain 0.01095/ps (-12% of 1/(2 tau)), zero +1.53 ps, both met (docs/runs/tdc.md); with the real divider: see docs/runs/tdc.md (open until recorded there: `tdc-real-divider`) |
-| R2 | TDC integrator's UP/DN mismatch multiplied the whole overlap | idl_tdc_cp driven by the non-overlap pulses only | bench `offset` (30 seeds) | open: `inudriftlock:spec:offset_3sigma` (bench not built yet); systematic part in the loop run's static_error_ps |
-| R3 | PFD zero and TDC zero differ: the difference is the reference spur | loop bench prints delta_ps beside spur_dbc | bench `loop` at every corner | tt: see README's table; ss and ff: open (corners, next issue) |
-| R4 | Band search counted with the proportional path live | idl_pfd's pen holds the PFD in reset | logic bench cases (nearest band chosen; ring short by < bp*fv flagged) | open: `logic-bench` (the logic bench is not built yet); pen is in idl_pfd |
-| R5 | Lock detector saw neither slips nor a stopped divider | idl_lockdet (ref-clocked window count) | logic bench cases of a slipping loop and a stopped div | open: `logic-bench` (idl_lockdet not built yet) |
-| R6 | Hop offsets too coarse and stale with temperature | idl_band_search windows >= 6,000 cycles; offsets as a share of ring current | model's ramp with per-temperature fits; logic bench case with an offset 5% off | open: `ramp`, `logic-bench` |
-| R7 | vr-to-VDD gap moves more than planned; buffer switched against VDD | idl_buf: AC-coupled first stage, self-biased by a feedback resistor | bench `tune` prints VDD - vr, the sources' margin and clk_out's duty | tt: docs/runs/tune-tt.md; other corners: open (corners, next issue) |
-| R8 | Pump sized as for an ideal current-controlled oscillator | loop bench sizes Ip by kp from the measured Kc at its corner | bench `loop` prints bp and Kc; bench `model` prints bp and zeta per channel | loop: done at tt; `model` bench open |
-| R9 | CI time: the loop bench's serial chain passed 30 minutes | each bench fits only what it uses; the transistor run starts from the fitted band and code; two-run form | every bench prints its own run time | loop and tune print their seconds; CI's whole time recorded in docs/runs/ci.md |
-| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | held for the plan; handled in the design: with div from a pulse, e = -333 ps (div high 300 ps, low before ref rises) and -1500 ps give density 0, the right sign (docs/runs/tdc.md); +1500 ps not run |
-| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | held for the plan; handled in the design: with div from a pulse, density 0.500 at e = 0 at 40% and at 60% ref duty, as at 50% (docs/runs/tdc.md); duty at e != 0 not run |
+| R1 | TDC gating followed the clocks' high times (mask = earlier clock): bang-bang, 30 to 50 ps static error | idl_tdc_gate: edge-triggered pulses up = c1a.!c2a, dn = c2a.!c1a, reset about 100 ps after the later rising edge | bench `tdc` (bench/tdc.py): density against edge difference, div from the real divider at N = 16 and 24, the loop's own bias and drivers | closed: gain -6.0% / -1.0% / -11.2% of 1/(2 tau) at tt / ss / ff, zero -0.35 / +0.56 / -1.03 ps from the PFD's, saturated at +-2 tau (bench `tdc`, schematic, docs/runs/tdc.md) |
+| R2 | TDC integrator's UP/DN mismatch multiplied the whole overlap | idl_tdc_cp driven by the non-overlap pulses only | bench `offset` (30 seeds, bench/offset.py) | bench built; open: 3-sigma offset 21.2 ps at tt after the L6 fix (13.6 to 14.9 ps before it), row 10 ps: the sources' own mismatch (about 17% a sigma) is not cancelled (`inudriftlock:spec:offset_3sigma`, docs/runs/offset.md) |
+| R3 | PFD zero and TDC zero differ: the difference is the reference spur | loop bench prints delta_ps beside spur_dbc | bench `loop` at every corner | tt: delta +0.61 ps, spur -63.9 dBc (docs/runs/loop-tt.md); ss, ff: see the README's table (`inudriftlock:spec:ref_spur` while open) |
+| R4 | Band search counted with the proportional path live | idl_pfd's pen holds the PFD in reset; idl_seq holds pen low through the search | logic bench cases (nearest band chosen; ring short by < bp*fv flagged) | closed in the logic bench (RTL around the loop model): 8 bands within reach, the nearest chosen; a ring 1.5% short sets cal_fail (docs/runs/logic.md) |
+| R5 | Lock detector saw neither slips nor a stopped divider | idl_lockdet (ref-clocked window count) | logic bench cases of a slipping loop and a stopped div | closed in the logic bench: each flagged (lol) 257 cycles after it starts (docs/runs/logic.md) |
+| R6 | Hop offsets too coarse and stale with temperature | idl_band_search windows >= 6,000 cycles; offsets as a share of ring current, rescaled at each hop; a drift-rate path in idl_integral | model's ramp with per-temperature fits; logic bench case with an offset 5% off | logic bench: hops with a share 5% off stay within 33.3 to 34.0 ps (tau 38.3 ps) and locked at 2 to 4 ppm a cycle of drift (docs/runs/logic.md); the ramp is open (`ramp`) |
+| R7 | vr-to-VDD gap moves more than planned; buffer switched against VDD | idl_buf: AC-coupled first stage, self-biased by a feedback resistor | bench `tune` prints VDD - vr, the sources' margin and clk_out's duty | closed: duty 50.6 to 52.1% at the point nearest 5 GHz at every corner and both temperature ends, VDD - vr at 6 GHz >= 0.203 V (ss) (docs/runs/tune-tt.md, tune-ss.md, tune-ff.md) |
+| R8 | Pump sized as for an ideal current-controlled oscillator | loop and model benches size Ip by kp from the measured Kc at their corner | bench `loop` prints bp and Kc; bench `model` prints bp and zeta per channel | closed: the model bench prints bp, zeta, bandwidth and peaking for N = 16 to 24 at 0 and 105 C (docs/runs/model.md) |
+| R9 | CI time: the loop bench's serial chain passed 30 minutes | each bench fits only what it uses; the transistor run starts from the fitted band and code; two-run form | every bench prints its own CPU seconds (cpu_seconds); .ci/run prints their sum | printed; CI's whole time in docs/runs/ci.md; the budget is L7's |
+| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | held for the plan; handled in the design: with div from a pulse, e = -333 ps (div high 300 ps, low before ref rises) and -1500 ps give density 0, the right sign (docs/runs/tdc.md); +1500 ps not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
+| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | held for the plan; handled in the design: with div from a pulse, density 0.500 at e = 0 at 40% and at 60% ref duty, as at 50% (docs/runs/tdc.md); duty at e != 0 not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
 | C3 | Ramp rows can pass without a single band hop | the ramp bench (not built yet) must also run from start codes near both ends of the code and fail if a hop up or down is missing | bench `ramp` | held for the plan; not built yet: `ramp-hops` in signoff/pending |
+| L1 | The settling run's operating point is not the transistor loop's | the behavioural ring's i0 fitted from the transistor idl_pll's own open-loop run (up to three runs); div with the real high time (8.0 input cycles) through ref's drivers | bench `loop` prints beh_trans_codes and stops above 3 | closed at tt and ff: +0.01 and -0.06 codes (docs/runs/loop-tt.md, loop-ff.md) |
+| L2 | vbp carries DC behind a 100 kohm filter | idl_bias: I0 has its own mirror leg and gate filter; vbp is a diode node with its capacitor across it and no series resistor | bench `tune` prints vbp_shift_codes (I0 and DAC against the bias alone, pump at each kp, TDC pump) | closed: at most 0.23 codes at every corner, 0 and 105 C (docs/runs/bias-vbp.md, tune-*.md) |
+| L3 | A pinned code passes as locked | `locked` also needs the tail's codes inside [16, 1007] and the bit density within 1/2 +- 1/16; no clamp of a code anywhere in the bench (a code outside the DAC stops it) | bench `loop` | closed in the bench (model/idl_model.py) |
+| L4 | Static error read from a tail that has not settled | the settling run goes on in blocks of 16 cycles up to 96 until the tail's drift is <= 1 ps with the density in range; else static_error_ps is not printed | bench `loop` | closed in the bench; tt settled (docs/runs/loop-tt.md) |
+| L5 | The pump's fit drops its charge at e = 0 | Q0 measured with I0 on the node; the preset refined by a held-code run with pen high | bench `loop` prints q0_codes and held_shift_codes | built; Q0 from the pump's deck is not seen in the held-code run (`loop-preset-miss`) |
+| L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins, DN 3 fins, equal idle currents under the loop's bias, 10 Mohm from vint to vcm; vcm from 2 x 10 kohm | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row) and vcm/vint (0.346/0.345 V tt, 0.322/0.322 V ss, 0.366/0.365 V ff); the offset under mismatch grew (R2's row) |
+| L7 | Simulation cost | trap with chgtol 1e-17 and a 20 ps step in the settling run; batched tuning runs; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | open: `ci-cpu-budget` (docs/runs/ci.md) |
+| L8 | Range margins at the corners | ring's fixed load 100 fF, band unit 11.5 fF, 200 fF on vr; DAC diode 13 fins; I0 at half the current density | bench `tune` at every corner, 0 and 105 C | closed: fmin <= 3.62 GHz, fmax >= 6.74 GHz, overlap >= 30.0%, source margin >= 18 mV (docs/runs/tune-*.md) |
+| L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | divider: 54 of 63 runs, all right (docs/runs/channels.md; tt at 105 C not run: `divider-channels-tt-hot`); the loop deck at every ratio: `loop-ratios` |

@@ -1,5 +1,11 @@
 # InuDriftLock: divider run at tt
 
+> Superseded by docs/runs/channels.md. This record's runs were made on the first cut's TSPC cell and an
+> earlier form of bench/divider.sp (a run for each ratio and frequency in one deck), so its command no
+> longer reproduces its table. Its statement that N = 17 to 23 count right came from a cycle-level
+> model of the cell equations, not from transistors, and was wrong: on transistors every odd ratio
+> counted one short until the TSPC cell was mended (docs/notes/div-odd-ratio.md).
+
 Bench: the divider bench deck (a plain ngspice deck) on idl_buf and idl_divider (idl_div23_tspc and
 three idl_div23). Source: a kit INVx2_ASAP7_75t_R supplied from vr = 0.5 V, fed by a 0-to-vr pulse
 with 20 ps edges, with 4 fF of ring-node load. Loads: clk_out into BUFx12f_ASAP7_75t_R plus 5 fF

@@ -1,5 +1,9 @@
 # Run record: closing the loop on behavioural blocks, then swapping in transistors
 
+> The loop bench's IDL_BEH switch (blocks run behavioural by hand, and the nominal closure) that the
+> runs below used was removed in the second loop (review of the first loop, L1 to L7); the runs stand
+> as a record of the first loop only.
+
 One line a swap: which blocks were transistors, locked or not, the static error, and the run.
 All at tt (0.70 V, 25 C, N = 20, 5 GHz), the logic (rtl/idl_integral.sv) in d_cosim through
 bridges and kit inverters in every run. The ring, its buffer and the divider are one behavioural
