@@ -18,8 +18,8 @@ the blocks at the same corner, made by the same bench run. Nothing is read from 
 
 ## What the bench does (and what it assumes)
 
-- The ring's laws at 0 and 105 C (the header's own .temp replaced): five tuning runs a temperature
-  (bench/tune.py `measure`; bands 0 and 31 at codes 0 and 1023, band 15 at code 512), then
+- The ring's laws at 0 and 105 C (the header's own .temp replaced): five tuning points a temperature
+  (bench/tune.py `measure` in the runs below; since commit c675cad one batched `measure_many` call; bands 0 and 31 at codes 0 and 1023, band 15 at code 512), then
   vr = v1*(I/iref)^beta (least squares over the five), f = (I/iref)^alpha(band)/r(band) with alpha
   linear in band (from bands 0 and 31) and r quadratic through bands 0, 15 and 31. At tt, 0 C a
   line through bands 0 and 31 alone (an earlier form of the bench) missed band 15 at code 512 by
