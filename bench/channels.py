@@ -41,7 +41,7 @@ import datetime
 import json
 import os
 import re
-import resource
+from runcost import cpu_seconds
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -400,10 +400,6 @@ def reanalyse_one(args, corner, temp, n):
     return res
 
 
-def cpu_seconds():
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    c = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def record(path, args, results, cpu, cmd, total):

@@ -9,7 +9,7 @@ Exits non-zero, printing no figure, when the build fails, the run crashes or doe
 its end, or a figure line is missing or unparsed.
 """
 import re
-import resource
+from runcost import cpu_seconds
 import subprocess
 import sys
 from pathlib import Path
@@ -19,10 +19,6 @@ BIN = ROOT / "build" / "logic" / "Vidl_ctrl"
 END = "logic bench: end of cases reached"
 
 
-def cpu_seconds():
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    c = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def fail(msg):

@@ -48,7 +48,7 @@ run again at a smaller step) and cpu_seconds (this process and its children, use
 """
 import os
 import re
-import resource
+from runcost import cpu_seconds
 import subprocess
 import sys
 
@@ -78,10 +78,6 @@ class Stop(Exception):
     pass
 
 
-def cpu_seconds():
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    c = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def spice_number(text):

@@ -8,7 +8,7 @@ user + system). Exits non-zero, printing no figure, when the build fails, the ru
 does not reach its end, or the figure is missing.
 """
 import re
-import resource
+from runcost import cpu_seconds
 import subprocess
 import sys
 from pathlib import Path
@@ -18,10 +18,6 @@ VVP = ROOT / "build" / "reset" / "idl_ctrl_reset_tb.vvp"
 END = "reset test: end reached"
 
 
-def cpu_seconds():
-    s = resource.getrusage(resource.RUSAGE_SELF)
-    c = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def fail(msg):

@@ -55,7 +55,7 @@ TDC's zero, e at the pins), and pfd_zero_s.
 import csv
 import os
 import re
-import resource
+from runcost import cpu_seconds
 import subprocess
 import sys
 from pathlib import Path
@@ -85,10 +85,6 @@ class Failed(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def header_param(header, name):

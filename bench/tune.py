@@ -29,7 +29,7 @@ Other benches import it:
 import csv
 import os
 import re
-import resource
+from runcost import cpu_seconds
 import struct
 import subprocess
 import sys
@@ -558,10 +558,7 @@ def main():
         print(f"clk_duty_min_pct = {min(duties):.2f}")
         print(f"clk_duty_max_pct = {max(duties):.2f}")
     print(f"vbp_shift_codes = {shift:.3f}")
-    ru_s = resource.getrusage(resource.RUSAGE_SELF)
-    ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = ru_s.ru_utime + ru_s.ru_stime + ru_c.ru_utime + ru_c.ru_stime
-    print(f"cpu_seconds = {cpu:.0f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
 

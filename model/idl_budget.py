@@ -691,8 +691,8 @@ def main(argv):
         f"(signoff sim ... jitter_budget --corner {corner.name})")
     # the estimate's own ngspice runs (the model bench pays these), apart from the fits above
     print(f"estimate_cpu_seconds = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_seconds = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
+    from runcost import cpu_seconds
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
 

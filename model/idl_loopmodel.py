@@ -35,12 +35,12 @@ import cmath
 import importlib.util
 import math
 import re
-import resource
 import subprocess
 import time
 from pathlib import Path
 
 import idl_equations as eq
+from runcost import cpu_seconds  # bench/runcost.py (bench/ is on the path: model/idl_model.py)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "model" / "idl_loop.cir"
@@ -76,10 +76,6 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 # --------------------------------------------------------------------------------------- fits

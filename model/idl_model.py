@@ -36,7 +36,6 @@ Benches model, ramp, ramp10 and monitor are not built yet (signoff/pending).
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -48,6 +47,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import idl_equations as eq  # noqa: E402
 import loop_decks as decks  # noqa: E402
 from loop_decks import Stop  # noqa: E402
+from runcost import cpu_seconds  # noqa: E402
 
 FREF = eq.FREF
 T = eq.T
@@ -86,10 +86,6 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def cpu_seconds():
-    """CPU time of this process and its children (user + system)."""
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def in_dac(code, what):
