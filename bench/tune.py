@@ -448,7 +448,14 @@ def vbp_shift(header, netlist, work, vdd):
             lines += [level(f"d{i}{s}", True, f"d{i}{s}") for i in range(10)]
         if "tdc" in use:
             lines += [level(f"ref{s}", False, f"ref{s}"), level(f"div{s}", False, f"div{s}"),
-                      f"Xtdc{s} VDD 0 ref{s} div{s} vbp{s} vbn{s} bit{s} idl_tdc"]
+                      f"Xtdc{s} VDD 0 ref{s} div{s} vbp{s} vbn{s} bit{s} idl_tdc",
+                      # the TDC's rest state as the operating point's first guess: its gate's
+                      # flops cleared, the comparator's latch holding 0, vint at its reference.
+                      # Without it the latches sit at a metastable balance and the point did
+                      # not converge (tt, 0 C: gmin and source stepping failed; the note on the
+                      # vbp check's operating point)
+                      f".nodeset v(xtdc{s}.xgate.q1)=0 v(xtdc{s}.xgate.q2)=0 v(bit{s})=0 "
+                      f"v(xtdc{s}.bitb)={vdd} v(xtdc{s}.vint)={vdd / 2:.4f}"]
         if "pump" in use:
             k = use[3]
             lines += [level(f"up{s}", False, f"up{s}"), level(f"dnb{s}", True, f"dnb{s}"),
