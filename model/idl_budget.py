@@ -524,27 +524,6 @@ def estimate(corner, params):
 
 # --------------------------------------------------------------------------------------- by hand
 
-def _serial_pool():
-    """pump_fit.pump_slope runs its two decks side by side; this bench keeps to one ngspice
-    process at a time, so its pool is replaced by one that runs them in turn."""
-    import concurrent.futures as futures
-
-    class Serial:
-        def __init__(self, *_args, **_kwargs):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *_exc):
-            return False
-
-        def map(self, fn, items):
-            return [fn(item) for item in items]
-
-    return futures, Serial
-
-
 def fit(corner):
     """What estimate() takes, measured at the corner as the loop bench measures it, one ngspice
     run at a time: the band from band 0 at mid code (1/f about linear in the band's capacitance,
@@ -585,17 +564,12 @@ def fit(corner):
     w = (code - 512) / (c2 - 512)
     i_ring, vr = i_b + w * (i_c - i_b), vr_b + w * (vr_c - vr_b)
     nu = _pump_nu()
-    futures, serial = _serial_pool()
-    saved = futures.ThreadPoolExecutor
-    futures.ThreadPoolExecutor = serial
     try:
         dc = pump_fit.pump_currents(h, n, str(work), vr, nu)
-        slope = pump_fit.pump_slope(h, n, str(work), vr, nu, 1)
+        slope, _, _ = pump_fit.pump_charge(h, n, str(work), vr, nu, 1)
         tau = pump_fit.tdc_tau(h, n, str(work))
     except RuntimeError as error:
         raise BudgetError(str(error)) from None
-    finally:
-        futures.ThreadPoolExecutor = saved
     ips = [slope * current / dc[1] for current in dc]
     target = 0.135 if corner.nratio >= 22 else 0.15
     kp = min(range(4), key=lambda k: abs(eq.bp(kc, ips[k], fv) - target))

@@ -53,7 +53,6 @@ TEMPS = (0.0, 105.0)           # the temperature ends, C
 FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 512))
 IREF = 1e-3                    # A: the current that the ring's laws are written about
 CHANNELS = range(16, 25)
-E_PUMP_FIT = 4e-12             # pump_fit.pump_slope's +-e (its charges are read from its logs)
 # The phase-step runs, all as counts of reference cycles.
 STEP1, STEP2, CYCLES = 80, 290, 500    # +astep at STEP1, back at STEP2, end
 WINDOW = 200                           # cycles of each response read from its step on
@@ -151,46 +150,26 @@ def freq(law, band, current):
     return (current / IREF) ** (law["al0"] + law["al1"] * band) / (law["r0"] + law["r1"] * band + law["r2"] * band ** 2)
 
 
-def one_at_a_time():
-    """pump_fit.pump_slope runs its two decks side by side; the model bench runs its transistor
-    fits one ngspice at a time, so the executor it takes is held to one worker while it runs."""
-    import concurrent.futures as futures
-    original = futures.ThreadPoolExecutor
-
-    class Serial(original):
-        def __init__(self, *args, **kwargs):
-            super().__init__(max_workers=1)
-
-    class Held:
-        def __enter__(self):
-            futures.ThreadPoolExecutor = Serial
-
-        def __exit__(self, *exc):
-            futures.ThreadPoolExecutor = original
-
-    return Held()
-
-
 def fit_blocks(corner, headers, vr):
     """At both temperatures: the pump's DC current at each kp, its charge slope through the PFD
     near e = 0 and its charge per cycle there (Q0), both at kp = 1 and taken to the other kp by
     the DC current, and the TDC's tau."""
-    import idl_model
+    import loop_decks
     import pump_fit
-    nu = idl_model.pump_nu()
+    nu = loop_decks.pump_nu()
     out = {}
     for temp in TEMPS:
         work = corner.dir / f"fit_t{temp:g}" / "blocks"
         try:
             dc = pump_fit.pump_currents(headers[temp], corner.netlist, work, vr[temp], nu)
             tau = pump_fit.tdc_tau(headers[temp], corner.netlist, work)
-            with one_at_a_time():
-                slope = pump_fit.pump_slope(headers[temp], corner.netlist, work, vr[temp], nu, 1)
-            charges = [pump_fit._value((work / f"slope_kp1_{s}.log").read_text(), "q") for s in ("p", "m")]
+            # the charge slope near e = 0 and Q0 (the mean charge at +-4 ps less the idle
+            # charge, with I0 on the node: the pump's own fit, bench/pump_fit.py)
+            slope, q0, _ = pump_fit.pump_charge(headers[temp], corner.netlist, work, vr[temp], nu, 1)
         except (RuntimeError, OSError) as error:
             raise ModelStop(f"pump or tau fit at {temp:g} C: {error}") from None
         out[temp] = {"dc": dc, "tau": tau, "ips": [slope * current / dc[1] for current in dc],
-                     "q0_kp1": sum(charges) / 2}
+                     "q0_kp1": q0}
         say(f"pump and TDC at {temp:g} C (vr {vr[temp]:.4f} V): DC {', '.join(f'{c * 1e6:.1f}' for c in dc)} uA "
             f"(kp 0..3); charge slope {slope * 1e6:.1f} uA at kp 1 ({slope / dc[1]:.3f} x DC); "
             f"Q0 {out[temp]['q0_kp1'] * 1e15:.3f} fC at kp 1; tau {tau * 1e12:.2f} ps")
