@@ -581,12 +581,17 @@ def write_transfer_csv(corner, results, designs):
 
 # --------------------------------------------------------------------------------------- agree
 
-def phase_step(corner, fit, design, e0, cycles):
-    """The behavioural loop from the loop bench's start (fit: band, code, f, i, vr, kc, rr, ilsb and
-    i0 if fitted; design: kp, k, tau, bp) with div e0 late at the first edge, for `cycles` reference
-    cycles; returns e (s) per cycle, None on a slip. The ring's laws are linearised at the fitted
-    point: alpha = Kc*I/f, beta = rr*I/vr, one band. The pump's slope is bp*fv/Kc (bp's definition);
-    Q0 is taken as 0 (the loop bench's start code already holds it)."""
+def phase_step(corner, fit, design, e0, cycles, code0=None, q0=0.0, name="step"):
+    """The behavioural loop from a loop bench run's start, with div e0 late at its first compared
+    edge, for `cycles` reference cycles; returns e (s) per cycle from that edge on, None on a slip.
+    fit: band, code, and at that code the ring's f, i, vr, with kc, rr and ilsb (the loop bench's
+    fit, its f the frequency of the ring that the compared run holds); design: kp, k, tau, bp.
+    code0: the logic's start code (the fit's code if None); q0: the pump's charge per cycle at
+    e = 0 (C), a steady current q0*fref into vr as in the bench's pump. The ring's laws are
+    linearised at the fitted point: alpha = Kc*I/f, beta = rr*I/vr, one band. The pump's slope is
+    bp*fv/Kc (bp's definition). The logic leaves reset before the first compared edge, as in both
+    of the loop bench's runs (the deck's own reset at one cycle is moved to half of the edge's
+    time)."""
     check_built()
     fv = corner.fv
     alpha = fit["kc"] * fit["i"] / fit["f"]
@@ -595,19 +600,31 @@ def phase_step(corner, fit, design, e0, cycles):
     for end in ("a", "b"):
         law.update({f"r0{end}": 1 / fit["f"], f"r1{end}": 0.0, f"r2{end}": 0.0, f"al0{end}": alpha, f"al1{end}": 0.0,
                     f"v1{end}": fit["vr"], f"beta{end}": beta})
-    i0 = fit.get("i0", fit["i"] - fit.get("code_i", fit["code"]) * fit["ilsb"])
-    d = {"n": corner.nratio, "band": fit["band"], "temp": corner.temp, "code0": fit["code"], "k": design["k"],
-         "ip": design["bp"] * fv / fit["kc"], "q0": 0.0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"]}
+    i0 = fit["i"] - fit["code"] * fit["ilsb"]
+    start = fit["code"] if code0 is None else code0
+    if not 0 <= start <= 1023:
+        raise ModelStop(f"phase step: start code {start} is outside the DAC's range 0 to 1023")
+    d = {"n": corner.nratio, "band": fit["band"], "temp": corner.temp, "code0": start, "k": design["k"],
+         "ip": design["bp"] * fv / fit["kc"], "q0": q0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"]}
     params = loop_params(corner, law, d, 0.0, cycles=cycles + 1, e0=e0, steps=(cycles + 2, cycles + 3))
-    edges = run_deck(corner.dir / "agree", "step", params)
-    return errors(edges)[:cycles]
+    # the deck's first compared edge is at T/2; its logic's reset ends at tper (one cycle): at T/4
+    # here, so that the first div edge clocks the integral filter, as in the loop bench's decks
+    params["tper"] = T / 4
+    e = errors(run_deck(corner.dir / "agree", name, params))
+    if len(e) < cycles:
+        raise ModelStop(f"phase step {name}: {len(e)} reference edges, fewer than {cycles}")
+    return e[:cycles]
 
 
-def agree_pct(model_e, trans_e):
-    """The largest difference of e over the cycles that both runs have, as a percentage of the
-    initial error (the transistor run's first e): the `agree` row's figure. A slip in either run
-    (None) makes it infinite."""
-    pairs = list(zip(model_e, trans_e))
-    if not pairs or any(a is None or b is None for a, b in pairs) or trans_e[0] == 0:
-        return float("inf")
-    return 100 * max(abs(a - b) for a, b in pairs) / abs(trans_e[0])
+def agree_pct(model_e, trans_e, e0=None):
+    """The largest difference of e over the cycles given (the two lists of one length), as a
+    percentage of the initial error e0 (the compared run's first e if None): the `agree` row's
+    figure. A slip (None) in either run, or an initial error of 0, is a ModelStop: no figure."""
+    if not trans_e or len(model_e) != len(trans_e):
+        raise ModelStop(f"agree: {len(model_e)} model cycles against {len(trans_e)} of the compared run")
+    if any(a is None for a in model_e) or any(b is None for b in trans_e):
+        raise ModelStop("agree: a cycle slip in the model or the compared run; e is not comparable")
+    initial = trans_e[0] if e0 is None else e0
+    if initial == 0:
+        raise ModelStop("agree: an initial error of 0 gives no percentage")
+    return 100 * max(abs(a - b) for a, b in zip(model_e, trans_e)) / abs(initial)

@@ -23,7 +23,16 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
      settled code, and checks the right count of divided edges and a correction of the right sign;
   7. prints the figures: locked (1 only when both runs pass and the settling run's tail is settled,
      its codes inside [16, 1007] and its TDC bit density within 1/2 +- 1/16), static_error_ps,
-     delta_ps, spur_dbc (the settling run's), power_mw (the transistor run's), cpu_seconds.
+     delta_ps, spur_dbc (the settling run's), power_mw (the transistor run's), cpu_seconds;
+  8. compares the model with both runs (the `agree` row): the behavioural loop
+     (model/idl_loopmodel.py phase_step) from each run's own start (its band and start code; the
+     settling run's stated e0, the transistor run's first measured e; the ring at the frequency
+     that the run's ring had at the fitted code; the same design and Q0), e each cycle against the
+     run's over the settling run's first 32 cycles and the transistor run's ten; each largest
+     difference as a percentage of its initial error goes to the log, and agree_pct, the larger of
+     the two, is printed only when both ran. A comparison that can't run fails the bench (at its
+     end, after the transistor run). The e of both, each cycle, go to agree.csv
+     (model/plot_agree.py draws them).
 The decks and their runner are in bench/loop_decks.py. The loop on transistors alone takes far
 longer than 30 minutes a corner in ngspice, so the specification's two-run form serves; each
 figure names its run. The logic (the integral filter) runs in both runs as a d_cosim block built
@@ -75,6 +84,8 @@ BEH_TRANS_MAX = 3          # codes: the behavioural and transistor rings at one 
 # charge of each pump pulse reaches the ring's phase whatever it is. An estimate from the ring's
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
 CVR = 500e-15
+AGREE_CYCLES = 32          # cycles of the settling run over which the model is compared (the `agree` row)
+AGREE_START_TOL = 0.5e-12  # s: the model's first e must be its e0 within this or 2% of e0, else no comparison
 
 
 def say(message):
@@ -594,6 +605,22 @@ def run_loop(corner):
     figure("settle_run_seconds", time_a)
     figure("settle_run_cpu_seconds", cpu_a)
     figure("settle_run_points", a["points"])
+
+    # ---- 5a. the model from the settling run's start: its band, start code and stated e0, the
+    # ring at the frequency that the settling deck's behavioural ring ran at the fitted code
+    # (a comparison that can't run fails the bench, at its end: the transistor run still runs)
+    agree_a, agree_fail = None, None
+    try:
+        settle_e, settle_refs, _ = errors_of(corner, "settle", 0.0)
+        if not settle_refs or abs(settle_refs[0] - T / 2) > T / 4:
+            raise Stop("agree: the settling run's first reference edge is not at T/2, where e0 is stated")
+        fit_a = dict(fit, f=corner.fv + offset_b, vr=vr_b)
+        agree_a = compare(corner, "settle", fit_a, design, code0, E0_SETTLE, settle_e, AGREE_CYCLES, q0,
+                          E0_SETTLE)
+        write_agree_csv(corner)
+    except Stop as stop:
+        agree_fail = str(stop)
+        say(f"{agree_fail}; the bench goes on to the transistor run and fails at its end")
     if behavioural:
         say(f"behavioural blocks {', '.join(behavioural)}: a closure run by hand; no transistor run, no 'locked'")
         figure("behavioural_blocks", len(behavioural))
@@ -630,7 +657,58 @@ def run_loop(corner):
     figure("trans_run_cpu_seconds", cpu_b)
     figure("trans_run_points", b["points"])
     figure("locked", int(a["locked"] and b["count_right"] and b["right_sign"]))
+
+    # ---- 6a. the model from the transistor run's start: its band, code and first measured e (its
+    # placement is a prediction from the open-loop run), the ring at the transistor ring's
+    # open-loop frequency; then the `agree` row's figure, the larger of the two comparisons
     figure("loop_seconds", time.monotonic() - started)
+    trans_e = b["errors"]
+    if not trans_e or trans_e[0] is None:
+        raise Stop("agree: the transistor run has no first e to start the model from; no agree_pct")
+    fit_b = dict(fit, f=trans["f"], vr=trans["vr"])
+    agree_b = compare(corner, "trans", fit_b, design, code2, trans_e[0], trans_e, len(trans_e), q0, None)
+    write_agree_csv(corner)
+    if agree_fail:
+        raise Stop(f"{agree_fail}; no agree_pct")
+    figure("agree_pct", max(agree_a, agree_b))
+
+
+AGREE_ROWS = []
+
+
+def compare(corner, which, fit, design, code0, e0, run_e, cycles, q0, initial):
+    """The model's phase step (model/idl_loopmodel.py) from a run's start, against that run's e over
+    its first `cycles` cycles: the largest difference as a percentage of the initial error (e0 as
+    stated, or the run's first e if initial is None). The model runs as long as the run's e list."""
+    import idl_loopmodel
+    what = {"settle": "settling run", "trans": "transistor run"}[which]
+    if len(run_e) < cycles:
+        raise Stop(f"agree: the {what} has {len(run_e)} cycles, fewer than the {cycles} compared")
+    try:
+        model_e = idl_loopmodel.phase_step(corner, fit, design, e0, len(run_e), code0=code0, q0=q0, name=which)
+        if model_e[0] is None or abs(model_e[0] - e0) > max(AGREE_START_TOL, 0.02 * abs(e0)):
+            raise idl_loopmodel.ModelStop(f"the model's first e {model_e[0]} s is not its e0 {e0 * 1e12:.2f} ps "
+                                          f"within {max(AGREE_START_TOL, 0.02 * abs(e0)) * 1e12:.2f} ps")
+        pct = idl_loopmodel.agree_pct(model_e[:cycles], run_e[:cycles], initial)
+    except idl_loopmodel.ModelStop as stop:
+        raise Stop(f"agree, {what}: {stop}") from None
+    worst = max(range(cycles), key=lambda n: abs(model_e[n] - run_e[n]))
+    say(f"agree, {what}: the model from band {fit['band']} code {code0} e0 {e0 * 1e12:+.2f} ps (ring "
+        f"{(fit['f'] - corner.fv) / 1e6:+.3f} MHz off fv at code {fit['code']}, Q0 {q0 * 1e15:.2f} fC) over "
+        f"{cycles} cycles: largest difference {(model_e[worst] - run_e[worst]) * 1e12:+.2f} ps at cycle {worst}, "
+        f"{pct:.1f}% of the initial error {abs(run_e[0] if initial is None else initial) * 1e12:.2f} ps")
+    fmt = lambda es: ", ".join("slip" if e is None else f"{e * 1e12:.2f}" for e in es)
+    say(f"agree, {what}, e of the run (ps): {fmt(run_e)}")
+    say(f"agree, {what}, e of the model (ps): {fmt(model_e)}")
+    for n, (x, y) in enumerate(zip(run_e, model_e)):
+        AGREE_ROWS.append(f"{which},{n},{'' if x is None else f'{x * 1e12:.3f}'},{'' if y is None else f'{y * 1e12:.3f}'},"
+                          f"{int(n < cycles)}")
+    return pct
+
+
+def write_agree_csv(corner):
+    """Both comparisons' e per cycle, for the plot (model/plot_agree.py)."""
+    (corner.dir / "agree.csv").write_text("\n".join(["run,cycle,e_run_ps,e_model_ps,compared"] + AGREE_ROWS) + "\n")
 
 
 def write_settle_csv(corner, a):
