@@ -85,7 +85,12 @@ BEH_TRANS_MAX = 3          # codes: the behavioural and transistor rings at one 
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
 CVR = 500e-15
 AGREE_CYCLES = 32          # cycles of the settling run over which the model is compared (the `agree` row)
-AGREE_START_TOL = 0.5e-12  # s: the model's first e must be its e0 within this or 2% of e0, else no comparison
+# The model's first e must be its e0 within AGREE_START_TOL plus AGREE_START_SHARE of e0, else the
+# comparison does not run. The share: the first UP (or DN) pulse's own charge reaches the ring
+# through vr before div's first edge, moving that edge by a part that grows as e0 squared (2.0%
+# at 29.5 ps in the by-hand test on a tt run, docs/runs/loop-tt.md, section Model against the runs).
+AGREE_START_TOL = 0.5e-12
+AGREE_START_SHARE = 0.05
 
 
 def say(message):
@@ -686,9 +691,9 @@ def compare(corner, which, fit, design, code0, e0, run_e, cycles, q0, initial):
         raise Stop(f"agree: the {what} has {len(run_e)} cycles, fewer than the {cycles} compared")
     try:
         model_e = idl_loopmodel.phase_step(corner, fit, design, e0, len(run_e), code0=code0, q0=q0, name=which)
-        if model_e[0] is None or abs(model_e[0] - e0) > max(AGREE_START_TOL, 0.02 * abs(e0)):
+        if model_e[0] is None or abs(model_e[0] - e0) > AGREE_START_TOL + AGREE_START_SHARE * abs(e0):
             raise idl_loopmodel.ModelStop(f"the model's first e {model_e[0]} s is not its e0 {e0 * 1e12:.2f} ps "
-                                          f"within {max(AGREE_START_TOL, 0.02 * abs(e0)) * 1e12:.2f} ps")
+                                          f"within {(AGREE_START_TOL + AGREE_START_SHARE * abs(e0)) * 1e12:.2f} ps")
         pct = idl_loopmodel.agree_pct(model_e[:cycles], run_e[:cycles], initial)
     except idl_loopmodel.ModelStop as stop:
         raise Stop(f"agree, {what}: {stop}") from None
