@@ -70,6 +70,34 @@ and the transistor run's ten; each largest difference as a percentage of its ini
 stated; the transistor run's first e) goes to the log, and `agree_pct` is the larger. The model
 costs about 2.5 s for the settling run's 65 edges and under 1 s for the transistor run's ten.
 
+### The full run
+
+    make cosim vco && signoff sim signoff/inudriftlock.toml loop --corner tt --out build/agree-loop-tt
+
+Commit 7ee376b (branch agree), started 2026-12-21 01:43:39 UTC, ended 02:34 UTC (51 minutes of
+wall time on a machine shared with the other helpers' benches and a CI run); 2,864.8 s of CPU
+(`cpu_seconds`; settling run 1,230.6 s, transistor run 826.6 s, the two model runs about 4 s).
+Schematic runs at tt (ring and divider behavioural in the settling run) against the model. It
+printed every figure that the bench printed before, with the same values as the finished run of
+the by-hand test below (the same fits: band 9, code 261, kp 2, Ki 2^-1, tau 33.51 ps, bp 0.1637,
+Q0 1.835 fC; start code 365; settled at 359 to 360 in 64 cycles, static error 1.92 ps, drift
+-0.55 ps, bit density 0.4375, delta -3.36 ps, spur -67.2 dBc; transistor run from code 359: ten
+divided edges, e +29.48 to -7.42 ps, `right_sign = 1`, power 1.684 mW; `locked = 1`), then:
+
+| comparison | model from | largest difference | of the initial error |
+|---|---|---|---|
+| settling run, first 32 cycles | band 9, code 365, e0 +10.00 ps (first e 9.97 ps), ring -49.758 MHz at code 261 | -10.30 ps at cycle 20 | 103.0% |
+| transistor run, ten cycles | band 9, code 359, e0 +29.48 ps (first e 28.88 ps), ring -48.730 MHz at code 261 | +19.09 ps at cycle 9 | 64.7% |
+| `agree_pct` | | | **102.981** (row `agree`: at most 20: missed) |
+
+Sign-off's rows from this run: static_error, ref_spur, power, lock_tt, lock met; agree missed.
+Plot: docs/agree_tt.png (model/plot_agree.py on this run's agree.csv): e each cycle of both runs
+and of the model from their starts. Why they differ: the TDC's bit held at 0 from both runs'
+start (docs/notes/agree-tdc-start.md), the settling deck's equilibrium 5 to 6 codes from the
+model's (docs/notes/agree-start-code.md), the transistor run's ring not at rest when its cycles
+begin (docs/notes/agree-trans-start.md). None of them is mended in this branch: they are in the
+loop bench's decks and its fits, not in the comparison.
+
 ### By-hand test on a finished run (no transistor rerun)
 
 Inputs: a finished loop run at tt of the integration branch (2026-12-21, 00:42 to 01:37 UTC;
@@ -95,7 +123,9 @@ vr from 0.43067 to 0.43087 V: the ring was not at rest when the ten cycles began
 model's start does not have.
 
 The same settling deck with the gate's latches cleared (by hand, 33 cycles; the deck otherwise as
-the run wrote it): 91.4% over the first 32 cycles (docs/notes/agree-start-code.md).
+the run wrote it): 91.4% over the first 32 cycles (docs/notes/agree-start-code.md). The same
+transistor deck with the gate's latches cleared (by hand, 12 cycles): 65.0%, e the same to 0.01 ps,
+the bit still 0 at every cycle (div starts high there, docs/notes/agree-tdc-start.md).
 
 ## First loop (superseded by the section above)
 
