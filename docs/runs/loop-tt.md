@@ -76,7 +76,7 @@ costs about 2.5 s for the settling run's 65 edges and under 1 s for the transist
 
 Commit 7ee376b (branch agree), started 2026-12-21 01:43:39 UTC, ended 02:34 UTC (51 minutes of
 wall time on a machine shared with the other helpers' benches and a CI run); 2,864.8 s of CPU
-(`cpu_seconds`; settling run 1,230.6 s, transistor run 826.6 s, the two model runs about 4 s).
+(`cpu_seconds`; settling run 1,230.6 s, transistor run 826.6 s; the two model runs are not timed apart in the bench: the same calls by hand took 4.0 s of CPU with the reading of the waveforms).
 Schematic runs at tt (ring and divider behavioural in the settling run) against the model. It
 printed every figure that the bench printed before, with the same values as the finished run of
 the by-hand test below (the same fits: band 9, code 261, kp 2, Ki 2^-1, tau 33.51 ps, bp 0.1637,
