@@ -95,7 +95,7 @@ $(VCO_OSDI): model/idl_vco.va
 	openvaf $< -o $@
 
 # ---- the main job: the loop bench at the typical corner, then its plot
-lock: cosim
+lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
 	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt docs/lock_tt.png
 
