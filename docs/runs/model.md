@@ -186,16 +186,38 @@ bench's fit (one band's laws linearised at its fitted point) and returns e per c
 `agree_pct(model_e, trans_e)` gives the row's figure. Run by hand once (tt header, a made-up fit
 of band 10, code 366, 5.0 GHz, 1.93 mA, Kc 1.93 MHz/uA, 58 ohm, DAC step 193 nA; kp 1, Ki 2^-1,
 tau 38.3 ps, bp 0.143; 2026-12-20): from e0 = +10 ps the first edges read 9.94, 8.52, 7.35, 5.96,
-5.09 ps; from e0 = 0, 0.00 ps. Not yet called by the loop bench (its `agree_pct` is pending).
+5.09 ps; from e0 = 0, 0.00 ps. The loop bench calls it since commit 7ee376b (docs/runs/loop-tt.md,
+"Model against the runs").
+
+## The merged design (second loop), all three corners
+
+After the branches of the second loop were merged (the ring, DAC and bias resized for range, the
+TDC's common mode, the divider's TSPC cell, the loop bench's rework), the CI run of d53faf9 stopped
+the model bench at its start at every corner (it still called the loop bench's old `pump_nu` and
+`pump_slope`; mended in eb3f89e, which takes the pump's slope and Q0 from `pump_charge`, with I0
+on the node, and fits the ring's five points in one batched tuning call). Then, by hand:
+
+    signoff sim signoff/inudriftlock.toml model --corner tt,ss,ff -j 3 --out build/main-model
+
+(commit eb3f89e, 2026-12-21 02:24 to 02:38 UTC, on a machine also running four loop benches):
+
+| corner | bw_mhz (18 values) | peaking_db (18 values) | jitter_ps (estimate) | cpu_seconds |
+|---|---|---|---|---|
+| tt | 5.76 to 8.44 | 0.67 to 1.23 | not estimated (the rows read ss) | 598 |
+| ss | 5.53 to 7.90 | 0.53 to 1.08 | 13.90 (bias 13.46, iref 3.06, DAC 1.60, ring 0.45, TDC bits 0.21) | 737 |
+| ff | 6.06 to 7.82 | 0.62 to 1.16 | not estimated | 595 |
+
+Both rows met at every channel N = 16 to 24 and both temperature ends at every corner (model,
+parameters fitted from schematic runs in the same bench run). The jitter row misses (13.9 ps against
+5 ps): see the jitter budget's record and signoff/pending, `bias-noise`.
 
 ## Not run, not done
 
-- jitter: model/idl_budget.py is not in this branch; the bench's hook (`jitter_hook`) calls its
-  `estimate(corner, params)` at the corner's own channel and temperature (the laws and fits
-  interpolated linearly between 0 and 105 C) and prints `jitter_ps` once the file is there. Not
-  run together.
+- jitter: the hook (`jitter_hook`) calls model/idl_budget.py's `estimate(corner, params)` at the
+  corner's own channel and temperature (the laws and fits interpolated linearly between 0 and 105
+  C), at the slow corner only, where the jitter rows read it; run together since the merge (above).
 - The TDC's fitted gain and zero (the TDC bench's) are not used: gain 1/(2 tau), zero 0.
 - No transistor check of Kc at a channel's own band and code beyond the five fitted points a
   temperature (the band-15 point is in the fit, not an independent check).
-- The bench's CPU is 18 to 19.5 minutes a corner, over its 15-minute target: the five tuning runs
-  and the two pump-slope runs a temperature are about 75% of it.
+- The bench's CPU was 18 to 19.5 minutes a corner in the runs of the Results section; with the
+  batched tuning call and the pump's charge fit, 595 to 737 s (above).
