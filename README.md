@@ -47,7 +47,38 @@ the same corner in the same bench run. Corners: tt (0.70 V, 25 C, N = 20), ss (0
 N = 24), ff (0.735 V, 0 C, N = 16); the tuning rows also at 0 and 105 C. Each figure names its run;
 the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/runs/ci.md).
 
-RESULTS_TABLE
+| figure | tt | ss | ff | limit | run, source |
+|---|---|---|---|---|---|
+| lowest frequency, band 31, code 0 (0 / 105 C) | 2.55 / 2.81 GHz | 2.01 / 2.17 GHz | 3.27 / 3.62 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI run of d53faf9 (tt 0 C: bench by hand at ff67d57), schematic |
+| highest frequency, band 0, code 1023 (0 / 105 C) | 8.04 / 8.50 GHz | 6.74 / 7.02 GHz | 9.48 / 10.07 GHz | >= 6.0 GHz (plan 6.3) | as above |
+| least band overlap (0 / 105 C) | 39.1 / 39.3% | 30.6 / 30.0% | 47.7 / 47.7% | >= 15% (plan 25%) | as above |
+| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.114 / 0.086 V | 0.048 / 0.018 V | 0.177 / 0.153 V | >= 0 (plan) | as above |
+| VDD - vr at 6 GHz (0 / 105 C) | 0.260 / 0.259 V | 0.205 / 0.203 V | 0.313 / 0.314 V | >= 0.15 V at ss (plan) | as above |
+| clk_out duty, point nearest 5 GHz (0 / 105 C) | 52.1 / 51.0% | 50.8 / 50.6% | 51.2 / 51.3% | 45 to 55% (plan) | as above |
+| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.005 / 0.208 codes | 0.005 / 0.191 | 0.006 / 0.227 | < 1 code (review L2) | as above |
+| loop: locked | 1 | 0: not settled in 96 cycles; transistor run counted right, sign judged wrong | 0: not settled in 96 cycles; transistor run stopped (time step) | 1 | loop bench, CI run of d53faf9 (settling run: ring and divider behavioural; transistor run: whole idl_pll) |
+| static error (settled tail), tail drift | 1.92 ps, -0.55 ps | not settled (-3.8 ps, drift +1.8 ps) | not settled (-5.6 ps, drift +6.2 ps) | <= 10 ps | settling run, as above |
+| delta (UP less DN, tail) | -3.4 ps | -6.9 ps | -9.7 ps | <= 6 ps (plan) | settling run, as above |
+| reference spur | -67.2 dBc | (unlocked: -59.1) | (unlocked: -52.5) | <= -35 dBc | settling run (behavioural ring's phase), as above |
+| codes in the tail; distance from the DAC's ends | 359 to 360; 359 | 472 to 473; 472 | 594 to 595; 428 | inside [16, 1007] | settling run, as above |
+| behavioural against transistor ring at one code | -2.2 codes | -0.5 codes | -1.2 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
+| TDC's vcm in the loop deck | 0.341 V | 0.318 V | 0.368 V | VDD/2 (review L6) | loop bench's open-loop run, as above |
+| transistor run: e first, last | +29.5, -7.4 ps | +23.2, +27.6 ps | stopped at 22.9 ns | right count and sign | transistor run, as above |
+| power, all analog blocks, 5 GHz | 1.68 mW | | | <= 30 mW (tt) | transistor run at tt, as above |
+| model against transistors (agree) | 103% | not run | not run | <= 20% | loop bench by hand at 7ee376b (docs/runs/loop-tt.md), model and schematic |
+| bandwidth, every channel, 0 and 105 C | 5.76 to 8.44 MHz | 5.53 to 7.90 MHz | 6.06 to 7.82 MHz | 3 to 15 MHz | model bench by hand at eb3f89e (docs/runs/model.md), model |
+| peaking, every channel, 0 and 105 C | 0.67 to 1.23 dB | 0.53 to 1.08 dB | 0.62 to 1.16 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 13.9 ps (estimate) | | <= 5 ps (ss) | model bench by hand at eb3f89e: an estimate from simulated sensitivities (ISF) and device noise (.noise) |
+| TDC offset, 3 sigma over 30 seeds | 21.2 ps | 18.5 ps | 21.7 ps | <= 10 ps | offset bench, CI run of d53faf9, schematic |
+| TDC gain against 1/(2 tau); zero from the PFD's | -6.0%; -0.35 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md), schematic |
+| tau | 38.2 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
+| divider: every ratio N = 16 to 24 counts right | yes (25 C, 0 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 54 of 63 runs (tt 105 C not run), docs/runs/channels.md, schematic |
+| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of d53faf9 |
+| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of d53faf9 |
+| CPU of one CI run, all benches | 14,814 s summed without the model bench and tuning at tt 0 C (both stopped there) | | | 3 h (review L7) | CI run of d53faf9, docs/runs/ci.md |
+
+Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
+(route and slack), the doubled wire loads (signoff/pending).
 
 Plots: docs/tuning.png (tuning curves, tt), docs/lock_tt.png (the loop bench's settling run at tt),
 docs/model_transfer_tt.png (the model's closed-loop transfer, tt), docs/tdc_transfer.png (the TDC's

@@ -1,0 +1,33 @@
+# Run record: CI (`.ci/run` on a clean clone)
+
+Each run: `git clone` of the project into a fresh folder with a copy of the shared documents beside
+it (no write bits), then `bash .ci/run` with an empty HOME and CI=true, timed by `time`, on this
+project's 8-core machine. `.ci/run` prints, after signoff's verdict, the summed cpu_seconds of
+every bench run and the shell's own account of its children's CPU.
+
+## Second loop, first run: commit d53faf9 (2026-12-21, 01:28 to 02:31 UTC)
+
+The machine was also running one loop bench and one offset bench of the same design by hand for
+part of the time.
+
+- Wall time 63 min 12 s; CPU of everything the script ran (user + system): 282 min 16 s + 55 s.
+- Summed cpu_seconds of the benches: 14,814 s (4.11 h) over 17 bench runs, without the model
+  bench at its three corners and the tuning bench at tt, 0 C, which printed none (below).
+- Verdict: SIGNOFF FAIL. Failed and not on the open items' list:
+  - the tuning bench at tt, 0 C: its vbp check found no operating point (the TDC's latches at a
+    metastable balance; docs/notes/tune-vbp-check-op.md), so fmin, fmax and band_overlap had no
+    value there; mended in ff67d57 (a .nodeset on the TDC's rest state; the bench at tt by hand
+    then: both temperatures met, 508 and 515 s of CPU);
+  - the model bench at every corner: it stopped at its start on names that the loop bench's
+    rework had moved (`pump_nu`, `pump_slope`); mended in eb3f89e and run by hand at the three
+    corners (docs/runs/model.md): bandwidth and peaking met everywhere.
+- The loop bench: tt locked (static error 1.92 ps settled, spur -67.2 dBc, power 1.68 mW,
+  2,965 s of CPU); ss and ff did not settle in 96 cycles (3,318 and 3,140 s); the ff transistor
+  run stopped with "timestep too small" at 22.9 ns (signoff/pending).
+- Benches' CPU (cpu_seconds): tune 503 / 471 (ff 0 / 105 C), 676 / 615 (ss), 535 (tt 105 C);
+  loop 2,965 / 3,318 / 3,140 (tt / ss / ff); offset 880 / 810 / 871; logic 29.5; reset 0.9.
+- The budget of the design review of the first loop, L7 (3 hours) is not met: `ci-cpu-budget`.
+
+## Second loop, second run: commit 8ac3925 (2026-12-21, from 02:38 UTC)
+
+CI2_RESULT
