@@ -30,4 +30,4 @@ part of the time.
 
 ## Second loop, second run: commit 8ac3925 (2026-12-21, from 02:38 UTC)
 
-CI2_RESULT
+Started after the mends above and the open items' update; its result is recorded here when it ends.
