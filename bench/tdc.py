@@ -141,37 +141,13 @@ def pwl(vdd, rises, high):
 
 
 def tau_estimate(header, netlist, work):
-    """tau (s) for the schedule: mux, delay, mux less one mux, loaded as in idl_tdc (a short run)."""
-    end = 2e-9
-    half = header_param(header, "vdd") / 2
-    text = f"""* tdc bench: tau estimate for the schedule
-.include "{header}"
-.include "{netlist}"
-VDD VDD 0 {{vdd}}
-Vin ins 0 pulse(0 {{vdd}} 200p 15p 15p 800p 2n)
-Rin ins in 200
-Xm1 VDD 0 in 0 0 m1 idl_mux2
-Xd VDD 0 m1 d idl_tdc_delay
-Xm2 VDD 0 d 0 0 out idl_mux2
-Xm3 VDD 0 in 0 0 out2 idl_mux2
-Xl1 VDD 0 out 0 0 l1 idl_mux2
-Xl2 VDD 0 out2 0 0 l2 idl_mux2
-Xl3 VDD 0 d 0 0 l3 idl_mux2
-Xl4 VDD 0 d 0 0 l4 idl_mux2
-.tran 0.2p {end} 0 1p
-.control
-set num_threads=1
-run
-let reached_end = time[length(time) - 1]
-print reached_end
-meas tran tdelayed trig v(in) val={half} rise=1 targ v(out) val={half} rise=1
-meas tran tdirect trig v(in) val={half} rise=1 targ v(out2) val={half} rise=1
-let tau = tdelayed - tdirect
-print tau
-.endc
-.end
-"""
-    return value(ngspice(work, "tau", text, end), "tau")
+    """tau (s) for the schedule: the delay path (mux, delay, mux less one mux, loaded as in
+    idl_tdc) as the loop bench's fit measures it (bench/pump_fit.py, tdc_tau; a short run)."""
+    import pump_fit
+    try:
+        return pump_fit.tdc_tau(header, netlist, work)
+    except RuntimeError as error:
+        raise Failed(str(error)) from None
 
 
 def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False,
