@@ -30,4 +30,14 @@ part of the time.
 
 ## Second loop, second run: commit 8ac3925 (2026-12-21, from 02:38 UTC)
 
-Started after the mends above and the open items' update; its result is recorded here when it ends.
+Started after the mends above and the open items' update, on a machine running nothing else.
+Benches' CPU (cpu_seconds): tune 533 / 531 (tt 0 / 105 C), 630 / 620 (ss), 478 / 427 (ff); model
+617 / 765 / 601 (tt / ss / ff; jitter at ss 13.9 ps, an estimate); offset 805 / 750 / 831; logic
+27.5; reset 0.6; every tuning row met at all six points, bandwidth and peaking met at every corner.
+The loop bench: tt settled and locked as in the first run (static error 1.92 ps, spur -67.2 dBc,
+transistor run right count and sign, power 1.68 mW, agree_pct 103.0%, 2,887 s of CPU). At ss and ff
+the settling runs went on as in the first run, and the model comparison's start check failed (the
+model's first edge 11.1 and 11.2 ps against the stated 10 ps, outside 1 ps), so the bench fails at
+its end at those corners; lock, static_error, ref_spur and agree are open items there.
+
+CI2_VERDICT
