@@ -40,4 +40,6 @@ the settling runs went on as in the first run, and the model comparison's start 
 model's first edge 11.1 and 11.2 ps against the stated 10 ps, outside 1 ps), so the bench fails at
 its end at those corners; lock, static_error, ref_spur and agree are open items there.
 
-CI2_VERDICT
+Verdict and the run's summed CPU: the run had not ended when this record was last written (its
+ss and ff loop benches were in their transistor runs); the CI run after this session's stop is the
+first to give them.
