@@ -65,7 +65,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | TDC's vcm in the loop deck | 0.341 V | 0.318 V | 0.368 V | VDD/2 (review L6) | loop bench's open-loop run, as above |
 | transistor run: e first, last | +29.5, -7.4 ps | +23.2, +27.6 ps | stopped at 22.9 ns | right count and sign | transistor run, as above |
 | power, all analog blocks, 5 GHz | 1.68 mW | | | <= 30 mW (tt) | transistor run at tt, as above |
-| model against transistors (agree) | 103% | not run | not run | <= 20% | loop bench by hand at 7ee376b (docs/runs/loop-tt.md), model and schematic |
+| model against transistors (agree) | 103% | model's start check failed (first edge 11.1 ps for 10 ps) | as ss (11.2 ps) | <= 20% | loop bench, second CI run of 8ac3925 (docs/runs/ci.md), model against schematic |
 | bandwidth, every channel, 0 and 105 C | 5.76 to 8.44 MHz | 5.53 to 7.90 MHz | 6.06 to 7.82 MHz | 3 to 15 MHz | model bench by hand at eb3f89e (docs/runs/model.md), model |
 | peaking, every channel, 0 and 105 C | 0.67 to 1.23 dB | 0.53 to 1.08 dB | 0.62 to 1.16 dB | <= 2 dB | as above |
 | random jitter, 10 kHz to 100 MHz | | 13.9 ps (estimate) | | <= 5 ps (ss) | model bench by hand at eb3f89e: an estimate from simulated sensitivities (ISF) and device noise (.noise) |
