@@ -40,6 +40,7 @@ the settling runs went on as in the first run, and the model comparison's start 
 model's first edge 11.1 and 11.2 ps against the stated 10 ps, outside 1 ps), so the bench fails at
 its end at those corners; lock, static_error, ref_spur and agree are open items there.
 
-Verdict and the run's summed CPU: the run had not ended when this record was last written (its
-ss and ff loop benches were in their transistor runs); the CI run after this session's stop is the
-first to give them.
+Verdict: SIGNOFF OPEN (all that failed is on signoff/pending), exit 0. Wall time 58 min 20 s;
+CPU of everything the script ran 282 min 53 s user + 1 min 28 s system; summed cpu_seconds of the
+17 bench runs 17,009 s (4.72 h): the budget of the design review of the first loop, L7 (3 hours), is
+not met (`ci-cpu-budget`); on 2 cores this run would take about 2.4 hours, past CI's 120 minutes.
