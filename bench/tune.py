@@ -9,23 +9,34 @@ sweep, at the ripple's top), source_margin_v (least Vsd - vdssat of the bias's I
 DAC's unit sources over the sweep, instant by instant), clk_duty_pct (clk_out at the point nearest
 5 GHz), vbp_shift_codes (how far the pump at each kp and the TDC move the ring current through
 the bias, in DAC codes; design review of the first loop, L2), f_settle_ppm (the largest change of
-f between the two halves of a point's count) and cpu_seconds. The sweep's table goes to
+f between the two halves of a point's count), step_reruns and cpu_seconds. The sweep's table goes to
 $SIGNOFF_DIR/tune.csv.
 
-Cost (design review of the first loop, L7): a short first run measures vr and f at a middle band
-at each code; then the 64 points run as continuous transients, one ngspice run for each code and
-eight bands (the bits stepped by PWL sources through R_BIT), so there is one operating point per
-eight points, with vr held there at the first run's value, and the ring never restarts. Each point
-is a window of time sized from an estimate of f scaled by the first run; f is counted from every
-full cycle of o1 after the window's settling part, and the point fails if fewer than MIN_CYCLES
-are left. The largest step is the smaller of a fortieth of the run's fastest cycle and MAX_STEP.
-Against runs at a 2 ps step, f agreed within 0.04% at tt (docs/runs/tune-tt.md).
+Cost (design review of the first loop, L7: at most 300 s of CPU a point; docs/runs/tune-cost.md).
+The bench's sweep is sweep(): a first run holds vr in its operating point at a guess and measures
+band 0 and band 31 at code 0 and band 0 at code 1023, which give vr at each code and a line of the
+period against the band (linear in the band's capacitance; the line through bands 0 and 31 was
+0.03% to 2.9% above every band's period at ss). Then four runs, one for each code and band group
+(0 to 7, 8 to 31), each a continuous transient through its bands (the bits stepped by PWL sources
+through R_BIT) from one operating point with vr held at the first run's value for its code, so the
+ring never restarts. Each point is a window of SWEEP_SETTLE (more after a step of three or more
+bits) plus WINDOW_CYCLES predicted periods; f is counted from every full cycle of o1 after the
+settling part, and the point fails if fewer than MIN_CYCLES are left. A group's largest step is
+its fastest predicted cycle over 50, at most 4 ps (a run that stops early there is run again at
+MAX_STEP and counted in step_reruns). The vbp check's operating point starts from a first guess
+at every node (see vbp_shift). The importers' functions below keep the earlier runs: a first run
+at a middle band, then one run for each code and eight bands, windows from the estimate of f, a
+largest step of a fortieth of the fastest estimated cycle and at most MAX_STEP (against runs at a
+2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
+clk_out's duty at a run's first point is read while the buffer's self-bias (1 Mohm, 2 fF) still
+settles from the operating point (docs/notes/tune-duty-buffer-start.md).
 
 Other benches import it:
     measure(header, netlist, work, band, code)          -> (f_hz, ring_current_a, vr_v)
     measure_many(header, netlist, work, points)         -> [(f_hz, ring_current_a, vr_v), ...]
     nearest(header, netlist, work, f_target_hz)         -> (band, code, f_hz)
 """
+import bisect
 import csv
 import os
 import re
@@ -37,8 +48,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 NBANDS = 32
 CODES = (0, 1023)
-SETTLE_CYCLES = 2    # cycles (at the estimate) after a step of the band bits before counting
-COUNT_CYCLES = 5     # cycles (at the estimate) counted in each window
+SETTLE_CYCLES = 2    # cycles after a step of the band bits before counting
+COUNT_CYCLES = 5     # cycles (at the estimate) counted in each window (importers' runs)
 WARMUP_CYCLES = 12   # extra cycles at the start of a run (the ring's start, the buffer's self-bias)
 MIN_CYCLES = 4       # a point with fewer full cycles in its count fails
 STEPS_PER_CYCLE = 40 # largest step: the run's fastest cycle (estimate x 1.3) / 40, and at most
@@ -48,9 +59,26 @@ VR_GUESS = 0.44      # vr held in the first run's operating point (it measures v
 EDGE = 20e-12        # rise and fall of the bit sources' PWL steps
 R_BIT = "2k"         # the bits' source impedance: a kit INVx1's output (static bits, so a resistor
                      # serves; 15 kit inverters cost a fifth of the run's device evaluations)
-BANDS_PER_RUN = 8    # eight runs of 8 points each for the whole sweep, plus the short first run
-JOBS = 1             # ngspice runs at a time, one thread each: sign-off runs the two
-                     # temperatures of a corner side by side
+BANDS_PER_RUN = 8    # importers' runs: one code and at most eight bands each
+# The bench's own sweep (sweep(), design review of the first loop, L7): a first run of three
+# points gives vr at each code and the periods' line; then one run for each code and band group,
+# its windows from the predicted periods and its step from the group's fastest predicted cycle.
+FIRST_POINTS = ((0, 0), (NBANDS - 1, 0), (0, 1023))  # the periods' two ends at code 0, and code 1023
+FIRST_SETTLE = 2     # cycles (at the estimate) after each of the first run's steps (its first
+FIRST_COUNT = 5      # point has WARMUP_CYCLES more), and counted (a window of 6 at F_LOW)
+BAND_GROUPS = ((0, 8), (8, NBANDS))  # the fast bands in a run of their own, at their own step
+STEPS_PER_CYCLE_FIT = 50  # a group's largest step: its fastest predicted cycle over 50 (tooling
+                          # notes: trap with 50 steps a ring cycle for frequency),
+MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps (tt 0 C, bands 24
+                     # to 31; docs/notes/tune-step-clk-edges.md); such a run is run again at MAX_STEP
+SWEEP_SETTLE = 1.75  # cycles after a step of the band bits before counting (after a step of one
+                     # or two bits the second cycle was within 0.03% of the settled period)
+SETTLE_FLIP = 1      # and one more for each band bit beyond two that a step changes (a step of all
+                     # five bits, band 15 to 16, moved f by 0.3% in its next cycle, then about
+                     # halved it each cycle; ss 0 C)
+WINDOW_CYCLES = MIN_CYCLES + 1  # a count window of 5 predicted cycles holds at least 4 full ones
+FIT_MARGIN = 0.99    # windows sized for f 1% over the prediction: the line through bands 0 and 31
+                     # never fell below a band's period (0.03% to 2.9% above it at ss)
 # Estimate of f (Hz) at the typical corner, from the ring's design (fixed node load plus a band
 # unit a step): it only sizes windows and steps; every figure is counted from the run.
 F_EST_B0 = 7.3e9     # band 0 at code 0
@@ -238,11 +266,18 @@ echo run_end
 
 def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic,
                f_low=F_LOW):
-    """One continuous run through points; returns one dict a point. Raises RuntimeError when the
-    run failed, stopped before its end, or a point has fewer than MIN_CYCLES full cycles."""
+    """One continuous run through points, windows from the estimate of f times f_low; returns one
+    dict a point. Raises RuntimeError when the run failed, stopped before its end, or a point has
+    fewer than MIN_CYCLES full cycles."""
     sched = _schedule(points, settle, count, WARMUP_CYCLES, f_low)
     f_hi = max(1.3, 1.2 * f_low / F_MARGIN) * max(f_est(b, c) for b, c in points)
     tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
+    return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic)
+
+
+def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic):
+    """One continuous run through points with the given windows (start, count start, end) and
+    largest step; returns one dict a point (as _run_batch)."""
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
@@ -281,9 +316,13 @@ def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, st
                "f_first_hz": h / (cyc[h] - ta), "f_second_hz": (n - h) / (tb - cyc[h])}
         if None in vdsat.values():
             raise RuntimeError(f"run {tag}: vdssat not saved in {raw}")
-        res["i_a"] = abs(_window_avg(t, w["i(vir)"], ta, tb))
-        res["vr_v"] = _window_avg(t, w["v(vr)"], ta, tb)
-        idx = [i for i in range(len(t)) if ta <= t[i] <= tb]
+        # the time points of the count (and one either side, for the averages' end pieces)
+        i0, i1 = bisect.bisect_left(t, ta), bisect.bisect_right(t, tb)
+        sl = slice(max(i0 - 1, 0), min(i1 + 1, len(t)))
+        ts_, ir_, vr_ = t[sl], w["i(vir)"][sl], w["v(vr)"][sl]
+        res["i_a"] = abs(_window_avg(ts_, ir_, ta, tb))
+        res["vr_v"] = _window_avg(ts_, vr_, ta, tb)
+        idx = range(i0, i1)
         vr = w["v(vr)"]
         res["vrmax_v"] = max(vr[i] for i in idx)
         res["vb0_drift_v"] = w["v(xbias.vb0)"][idx[-1]] - w["v(xbias.vb0)"][idx[0]]
@@ -297,9 +336,9 @@ def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, st
         res["margin_dac_v"] = m
         res["duty_pct"] = None
         if "v(clk_out)" in w:
-            ck = w["v(clk_out)"]
-            r = [x for x in _crossings(t, ck, vdd / 2, True) if ta <= x <= tb]
-            f = [x for x in _crossings(t, ck, vdd / 2, False) if ta <= x <= tb]
+            ck = w["v(clk_out)"][sl]
+            r = [x for x in _crossings(ts_, ck, vdd / 2, True) if ta <= x <= tb]
+            f = [x for x in _crossings(ts_, ck, vdd / 2, False) if ta <= x <= tb]
             highs = []
             for a, b in zip(r, r[1:]):
                 fa = [x for x in f if a < x < b]
@@ -351,6 +390,81 @@ def simulate_many(header, netlist, work, points, vdd=None, loads=None, tag="many
                           enumerate(groups)))
     by = {(r["band"], r["code"]): r for rr in res for r in rr}
     return [by[p] for p in points]
+
+
+def _fit_periods(first, codes):
+    """Predicted period of every band at each code, from the first run's three points: the period
+    is linear in the band's capacitance (within 1.3% between bands 0 and 31 at every corner of the
+    CI run of 8ac3925, and never below the line), and a code scales every band alike (within
+    0.6%)."""
+    by = {(r["band"], r["code"]): 1.0 / r["f_hz"] for r in first}
+    c0 = codes[0]
+    p0, p1 = by[(0, c0)], by[(NBANDS - 1, c0)]
+    out = {}
+    for c in codes:
+        scale = by[(0, c)] / p0
+        for b in range(NBANDS):
+            out[(b, c)] = scale * (p0 + (p1 - p0) * b / (NBANDS - 1))
+    return out
+
+
+def _flips(a, b):
+    """Band bits that change from band a to band b."""
+    return bin(a ^ b).count("1")
+
+
+def _sched_periods(points, periods, warmup, margin):
+    """Windows from predicted periods (each lengthened by 1/margin): SWEEP_SETTLE cycles after the
+    band bits' step (warmup more for the run's first point; SETTLE_FLIP more for each bit beyond
+    two that the step changes), then a count window of WINDOW_CYCLES."""
+    t = 0.0
+    out = []
+    for k, per in enumerate(periods):
+        per = per / margin
+        if k == 0:
+            settle = warmup + SWEEP_SETTLE
+        else:
+            settle = SWEEP_SETTLE + SETTLE_FLIP * max(0, _flips(points[k - 1][0], points[k][0]) - 2)
+        t_set = t + settle * per
+        t_end = t_set + WINDOW_CYCLES * per
+        out.append((t, t_set, t_end))
+        t = t_end
+    return out
+
+
+def sweep(header, netlist, work, vdd, loads):
+    """Every band at each code of CODES (the bench's own sweep; see the docstring's cost
+    paragraph). Returns one dict a point and the count of runs run again at MAX_STEP."""
+    codes = list(CODES)
+    os.makedirs(work, exist_ok=True)
+    first = _run_batch(header, netlist, work, list(FIRST_POINTS), vdd, loads, "sweep_first",
+                       FIRST_SETTLE, FIRST_COUNT, STEPS_PER_CYCLE, VR_GUESS)
+    vr_of = {c: sum(r["vr_v"] for r in first if r["code"] == c) /
+             sum(1 for r in first if r["code"] == c) for c in codes}
+    period = _fit_periods(first, codes)
+    res, reruns = [], 0
+    for c in codes:
+        for lo, hi in BAND_GROUPS:
+            points = [(b, c) for b in range(lo, hi)]
+            pers = [period[p] for p in points]
+            sched = _sched_periods(points, pers, WARMUP_CYCLES, FIT_MARGIN)
+            # the largest step: STEPS_PER_CYCLE_FIT steps in the group's fastest predicted cycle,
+            # and at most MAX_STEP_FIT
+            tmax = float(f"{min(MAX_STEP_FIT, min(pers) / STEPS_PER_CYCLE_FIT):.4g}")
+            tag = f"sweep_c{c}_b{lo:02d}"
+            try:
+                res += _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax,
+                                  vr_of[c])
+            except RuntimeError as exc:
+                # a run that stopped early above MAX_STEP is run again once at MAX_STEP (ASAP7
+                # runs stopped at clk_out's edges at 5 ps); any other failure stands
+                if tmax <= MAX_STEP or "did not reach its end" not in str(exc):
+                    raise
+                sys.stderr.write(f"tune: {exc}; run again at a largest step of {MAX_STEP:g} s\n")
+                reruns += 1
+                res += _run_sched(header, netlist, work, points, vdd, loads, tag + "_again",
+                                  sched, MAX_STEP, vr_of[c])
+    return res, reruns
 
 
 def measure_many(header, netlist, work, points, tag="many"):
@@ -418,29 +532,63 @@ def _overlap_pct(rows):
     return worst
 
 
+def _op(deck_lines, work, name, write_raw=False):
+    """One ngspice operating point; returns the log's text (and the raw file's path)."""
+    deck, log = os.path.join(work, name + ".sp"), os.path.join(work, name + ".log")
+    raw = os.path.join(work, name + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(deck, "w") as fh:
+        fh.write("\n".join(deck_lines[:-3] + ([f"write {raw} all"] if write_raw else [])
+                           + deck_lines[-3:]) + "\n")
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=work).returncode
+    with open(log) as fh:
+        text = fh.read()
+    if rc != 0 or not re.search(r"^op_end\s*$", text, re.M) or (write_raw and
+                                                                not os.path.exists(raw)):
+        raise RuntimeError(f"{name} deck failed; see {log}")
+    return text, raw
+
+
+# Inputs held by sources in the vbp check (never given a first guess: their sources set them)
+_HELD = re.compile(r"^(d\d|ref|div|up|dnb|kp0|kp1)_|_s$")
+# idl_pump's nodes that follow its kp segment j, and where they rest while the segment is off:
+# the PMOS source's gate and source node and the gate inverter's output at VDD, the NMOS sink's
+# gate and source node at 0 (operating point of kp = 00, tt 105 C: within 16 mV of these)
+_SEGMENT = re.compile(r"\.(g(\d)p|k(\d)b|ps(\d)|g(\d)n|ns(\d))$")
+
+
 def vbp_shift(header, netlist, work, vdd):
     """Design review of the first loop, L2: the bias's I0 and the DAC's full-scale current with
     the loop's other consumers of vbp and vbn attached (the TDC, the pump at each kp, idle) against
     the bias and DAC alone, in one operating point of seven copies side by side. vr is loaded by
     an NMOS diode sized to put it near the running ring's value (a DC point needs a DC load; the
     ring has none); the DAC, at code 1023, feeds its own diode so that its current does not move
-    vr. Returns (largest |shift| of I0 + DAC in DAC codes, the table of shifts)."""
+    vr. Returns (largest |shift| of I0 + DAC in DAC codes, the table of shifts).
+    Cost: the seven copies' point is searched from a first guess (.nodeset) at every node, taken
+    from the operating point of one copy with every consumer attached (kp = 11), solved first on
+    its own; gmin and source stepping on all seven copies' 1,700 devices took
+    40 to 90 s in the CI run of 8ac3925. The guess only starts Newton's method: the answer is
+    the circuit's own."""
     cases = [("bias", ()), ("dac", ("dac",)), ("tdc", ("dac", "tdc"))] + \
             [(f"kp{k}", ("dac", "tdc", "pump", k)) for k in range(4)]
-    lines = ["* tune: I0 and the DAC against the consumers of vbp and vbn",
-             f".include {header}", f".include {netlist}", f".include {ROOT}/analog/idl_tdc.sp",
-             f"Vdd VDD 0 {vdd}"]
+    head = ["* tune: I0 and the DAC against the consumers of vbp and vbn",
+            f".include {header}", f".include {netlist}", f".include {ROOT}/analog/idl_tdc.sp",
+            f"Vdd VDD 0 {vdd}"]
 
     def level(name, high, node):
         return f"V{name} {node}_s 0 {vdd if high else 0.0}\nR{name} {node}_s {node} {R_BIT}"
-    for name, use in cases:
+
+    def copy(name, use):
         s = "_" + name
-        lines += [f"Iset{s} pbr{s} 0 10u",
-                  f"Nbr1{s} pbr{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
-                  f"Nbr2{s} iref{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
-                  f"Xbias{s} VDD 0 iref{s} vi0{s} vbp{s} vbn{s} idl_bias",
-                  f"Vi0{s} vi0{s} vr{s} 0",
-                  f"Nload{s} vr{s} vr{s} 0 0 nmos_lvt nfin=200 l=20n"]
+        lines = [f"Iset{s} pbr{s} 0 10u",
+                 f"Nbr1{s} pbr{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
+                 f"Nbr2{s} iref{s} pbr{s} VDD VDD pmos_lvt nfin=4 l=40n",
+                 f"Xbias{s} VDD 0 iref{s} vi0{s} vbp{s} vbn{s} idl_bias",
+                 f"Vi0{s} vi0{s} vr{s} 0",
+                 f"Nload{s} vr{s} vr{s} 0 0 nmos_lvt nfin=200 l=20n"]
         if "dac" in use:
             bits = " ".join(f"d{i}{s}" for i in range(10))
             lines += [f"Xdac{s} VDD 0 vbp{s} vd{s} {bits} idl_dac", f"Vid{s} vd{s} vrd{s} 0",
@@ -461,20 +609,41 @@ def vbp_shift(header, netlist, work, vdd):
             lines += [level(f"up{s}", False, f"up{s}"), level(f"dnb{s}", True, f"dnb{s}"),
                       level(f"kp0{s}", k & 1, f"kp0{s}"), level(f"kp1{s}", k & 2, f"kp1{s}"),
                       f"Xpump{s} VDD 0 up{s} dnb{s} vbp{s} vbn{s} kp0{s} kp1{s} vr{s} idl_pump nu=4"]
-    lines += [".options rshunt=1e10", ".control", "set num_threads=1", "op"]
+        return lines
+    tail = [".options rshunt=1e10", ".control", "set num_threads=1", "op"]
+    end = ["echo op_end", ".endc", ".end"]
+
+    # the first guess: one copy with every consumer and both kp segments on (kp = 11), solved
+    # on its own; an off segment's nodes rest at a rail
+    _, raw = _op(head + copy("kp3", cases[-1][1]) + tail + end, work, "vbp_seed", write_raw=True)
+    seed = {n[2:-1]: v[0] for n, v in _read_raw(raw).items()
+            if n.startswith("v(") and "#" not in n and n != "v(vdd)"}
+    lines = list(head)
+    for name, use in cases:
+        lines += copy(name, use)
+        kp = use[3] if "pump" in use else 3
+        guess = []
+        for node, v in seed.items():
+            if not node.split(".")[0].endswith("_kp3"):
+                continue
+            local = node.replace("_kp3", f"_{name}", 1)
+            block = local.split(".")[0]
+            if _HELD.search(block) or \
+                    (block.startswith(("xdac_", "vd_", "vrd_")) and "dac" not in use) or \
+                    (block.startswith(("xtdc_", "bit_")) and "tdc" not in use) or \
+                    (block.startswith("xpump_") and "pump" not in use):
+                continue
+            seg = _SEGMENT.search(local) if block.startswith("xpump_") else None
+            if seg and not (kp >> int(next(g for g in seg.groups()[1:] if g))) & 1:
+                v = vdd if seg.group(1)[0] in "gkp" and seg.group(1)[-1] != "n" else 0.0
+            guess.append(f"v({local})={v:.6g}")
+        for i in range(0, len(guess), 8):
+            lines.append(".nodeset " + " ".join(guess[i:i + 8]))
+    lines += tail
     for name, use in cases:
         lines.append(f"print i(vi0_{name})" + (f" i(vid_{name})" if "dac" in use else ""))
-    lines += ["echo op_end", ".endc", ".end"]
-    deck, log = os.path.join(work, "vbp.sp"), os.path.join(work, "vbp.log")
-    with open(deck, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=work).returncode
-    with open(log) as fh:
-        text = fh.read()
-    if rc != 0 or not re.search(r"^op_end\s*$", text, re.M):
-        raise RuntimeError(f"vbp deck failed; see {log}")
+    text, _ = _op(lines + end, work, "vbp")
+    log = os.path.join(work, "vbp.log")
     got = {}
     for name, use in cases:
         for v in ("vi0", "vid"):
@@ -511,10 +680,8 @@ def main():
             sys.stderr.write(f"tune: cell {cell} is not in the bench's netlist\n")
             return 2
     vdd = _vdd_of(header)
-    points = [(b, c) for c in CODES for b in range(NBANDS)]
     try:
-        res = simulate_many(header, netlist, work, points, vdd=vdd, loads=loads, tag="sweep",
-                            jobs=JOBS)
+        res, reruns = sweep(header, netlist, work, vdd, loads)
         shift, table, lsb = vbp_shift(header, netlist, work, vdd)
     except RuntimeError as exc:
         sys.stderr.write(f"tune: {exc}\n")
@@ -565,6 +732,7 @@ def main():
         print(f"clk_duty_min_pct = {min(duties):.2f}")
         print(f"clk_duty_max_pct = {max(duties):.2f}")
     print(f"vbp_shift_codes = {shift:.3f}")
+    print(f"step_reruns = {reruns}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
