@@ -20,8 +20,9 @@ period against the band (linear in the band's capacitance; the line through band
 (0 to 7, 8 to 31), each a continuous transient through its bands (the bits stepped by PWL sources
 through R_BIT) from one operating point with vr held at the first run's value for its code, so the
 ring never restarts. Each point is a window of SWEEP_SETTLE (more after a step of three or more
-bits) plus WINDOW_CYCLES predicted periods; f is counted from every full cycle of o1 after the
-settling part, and the point fails if fewer than MIN_CYCLES are left. A group's largest step is
+bits) plus WINDOW_CYCLES predicted periods; f is counted from the full cycles of a ring node after
+the settling part (o1, o2 or o3, rising or falling crossings, whichever has most in the window),
+and the point fails if fewer than MIN_CYCLES are left. A group's largest step is
 its fastest predicted cycle over 50, at most 4 ps (a run that stops early there is run again at
 MAX_STEP and counted in step_reruns). The vbp check's operating point starts from a first guess
 at every node (see vbp_shift). The importers' functions below keep the earlier runs: a first run
@@ -65,20 +66,24 @@ BANDS_PER_RUN = 8    # importers' runs: one code and at most eight bands each
 # its windows from the predicted periods and its step from the group's fastest predicted cycle.
 FIRST_POINTS = ((0, 0), (NBANDS - 1, 0), (0, 1023))  # the periods' two ends at code 0, and code 1023
 FIRST_SETTLE = 2     # cycles (at the estimate) after each of the first run's steps (its first
-FIRST_COUNT = 5      # point has WARMUP_CYCLES more), and counted (a window of 6 at F_LOW)
+FIRST_COUNT = 4      # point has WARMUP_CYCLES more), and counted (a window of 5 at F_LOW), on
+                     # any ring node's crossings
 BAND_GROUPS = ((0, 8), (8, NBANDS))  # the fast bands in a run of their own, at their own step
 STEPS_PER_CYCLE_FIT = 50  # a group's largest step: its fastest predicted cycle over 50 (tooling
                           # notes: trap with 50 steps a ring cycle for frequency),
 MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps (tt 0 C, bands 24
                      # to 31; docs/notes/tune-step-clk-edges.md); such a run is run again at MAX_STEP
-SWEEP_SETTLE = 1.75  # cycles after a step of the band bits before counting (after a step of one
-                     # or two bits the second cycle was within 0.03% of the settled period)
+SWEEP_SETTLE = 1.25  # cycles after a step of the band bits before the count's first crossing, so
+                     # the count starts in the second cycle after the step or later (after a step
+                     # of one or two bits the second cycle was within 0.03% of the settled period)
 SETTLE_FLIP = 1      # and one more for each band bit beyond two that a step changes (a step of all
                      # five bits, band 15 to 16, moved f by 0.3% in its next cycle, then about
                      # halved it each cycle; ss 0 C)
-WINDOW_CYCLES = MIN_CYCLES + 1  # a count window of 5 predicted cycles holds at least 4 full ones
+WINDOW_CYCLES = MIN_CYCLES + 0.4  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
 FIT_MARGIN = 0.99    # windows sized for f 1% over the prediction: the line through bands 0 and 31
                      # never fell below a band's period (0.03% to 2.9% above it at ss)
+RING_EDGES = ("v(o1)", "v(o2)", "v(o3)")  # the sweep counts on any ring node's crossings
+
 # Estimate of f (Hz) at the typical corner, from the ring's design (fixed node load plus a band
 # unit a step): it only sizes windows and steps; every figure is counted from the run.
 F_EST_B0 = 7.3e9     # band 0 at code 0
@@ -249,7 +254,7 @@ Cw_vbn vbn 0 {{cwire*cscale}}
 * rshunt: 100 pS from every node to ground (70 pA at most) lets the operating point converge
 * through the buffer's self-biased high-gain chain; far below any device's current here
 .options {OPTIONS}
-.save v(o1) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]
+.save v(o1) v(o2) v(o3) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
 .control
 set num_threads=1
@@ -265,19 +270,25 @@ echo run_end
 
 
 def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic,
-               f_low=F_LOW):
+               f_low=F_LOW, edges=("v(o1)",)):
     """One continuous run through points, windows from the estimate of f times f_low; returns one
     dict a point. Raises RuntimeError when the run failed, stopped before its end, or a point has
     fewer than MIN_CYCLES full cycles."""
     sched = _schedule(points, settle, count, WARMUP_CYCLES, f_low)
     f_hi = max(1.3, 1.2 * f_low / F_MARGIN) * max(f_est(b, c) for b, c in points)
     tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
-    return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic)
+    return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic, edges)
 
 
-def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic):
+def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic,
+               edges=("v(o1)",)):
     """One continuous run through points with the given windows (start, count start, end) and
-    largest step; returns one dict a point (as _run_batch)."""
+    largest step; returns one dict a point (as _run_batch). f is counted on the rising crossings
+    of o1; with edges = RING_EDGES, on whichever of the ring nodes' rising and falling crossings
+    has the most full cycles in the window (o1's rising first among equals): each repeats at the
+    ring's period, and the six lie about a sixth of a period apart (o1's high time was 40 to 49%
+    of its period at 0.4 VDD, which moves them by up to a twentieth), so a window of
+    MIN_CYCLES + 0.4 periods holds MIN_CYCLES full cycles of one of them."""
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
@@ -302,11 +313,12 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
     if abs(t[-1] - tl) > 1e-15:
         raise RuntimeError(f"run {tag}: raw file ends at {t[-1]}, the run at {tl}")
     vdsat = {n: w.get(f"@n.{n}[vdssat]", w.get(f"v(@n.{n}[vdssat])")) for n in ("xbias.np0", "xdac.nu9", "xdac.nu0")}
-    up = _crossings(t, w["v(o1)"], 0.4 * vdd)
+    kinds = [_crossings(t, w[node], 0.4 * vdd, rising) for node in edges
+             for rising in (True, False)]
     out = []
     for k, ((band, code), (t0, ts, te)) in enumerate(zip(points, sched)):
         where = f"run {tag}, point {k} (band {band}, code {code})"
-        cyc = [x for x in up if ts <= x <= te]
+        cyc = max(([x for x in kind if ts <= x <= te] for kind in kinds), key=len)
         n = len(cyc) - 1
         if n < MIN_CYCLES:
             raise RuntimeError(f"{where}: {n} full cycles in its count, fewer than {MIN_CYCLES}")
@@ -438,7 +450,7 @@ def sweep(header, netlist, work, vdd, loads):
     codes = list(CODES)
     os.makedirs(work, exist_ok=True)
     first = _run_batch(header, netlist, work, list(FIRST_POINTS), vdd, loads, "sweep_first",
-                       FIRST_SETTLE, FIRST_COUNT, STEPS_PER_CYCLE, VR_GUESS)
+                       FIRST_SETTLE, FIRST_COUNT, STEPS_PER_CYCLE, VR_GUESS, edges=RING_EDGES)
     vr_of = {c: sum(r["vr_v"] for r in first if r["code"] == c) /
              sum(1 for r in first if r["code"] == c) for c in codes}
     period = _fit_periods(first, codes)
@@ -454,7 +466,7 @@ def sweep(header, netlist, work, vdd, loads):
             tag = f"sweep_c{c}_b{lo:02d}"
             try:
                 res += _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax,
-                                  vr_of[c])
+                                  vr_of[c], RING_EDGES)
             except RuntimeError as exc:
                 # a run that stopped early above MAX_STEP is run again once at MAX_STEP (ASAP7
                 # runs stopped at clk_out's edges at 5 ps); any other failure stands
@@ -463,7 +475,7 @@ def sweep(header, netlist, work, vdd, loads):
                 sys.stderr.write(f"tune: {exc}; run again at a largest step of {MAX_STEP:g} s\n")
                 reruns += 1
                 res += _run_sched(header, netlist, work, points, vdd, loads, tag + "_again",
-                                  sched, MAX_STEP, vr_of[c])
+                                  sched, MAX_STEP, vr_of[c], RING_EDGES)
     return res, reruns
 
 
