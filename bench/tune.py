@@ -29,8 +29,9 @@ at every node (see vbp_shift). The importers' functions below keep the earlier r
 at a middle band, then one run for each code and eight bands, windows from the estimate of f, a
 largest step of a fortieth of the fastest estimated cycle and at most MAX_STEP (against runs at a
 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
-clk_out's duty at a run's first point is read while the buffer's self-bias (1 Mohm, 2 fF) still
-settles from the operating point (docs/notes/tune-duty-buffer-start.md).
+Each run's first point waits SWEEP_WARMUP (6 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
+settle from the operating point, where clk_out's duty starts near 80% (the earlier runs read it
+2 to 3 ns in; docs/notes/tune-duty-buffer-start.md).
 
 Other benches import it:
     measure(header, netlist, work, band, code)          -> (f_hz, ring_current_a, vr_v)
@@ -76,9 +77,12 @@ MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps
 SWEEP_SETTLE = 1.25  # cycles after a step of the band bits before the count's first crossing, so
                      # the count starts in the second cycle after the step or later (after a step
                      # of one or two bits the second cycle was within 0.03% of the settled period)
-SETTLE_FLIP = 1      # and one more for each band bit beyond two that a step changes (a step of all
-                     # five bits, band 15 to 16, moved f by 0.3% in its next cycle, then about
-                     # halved it each cycle; ss 0 C)
+SETTLE_FLIP = 2      # and two more for each band bit beyond two that a step changes (a step of
+                     # all five bits, band 15 to 16, moved f by 0.3% in its next cycle, then
+                     # about halved it each cycle; ss 0 C)
+SWEEP_WARMUP = 6e-9  # seconds before a run's first point: the buffer's self-bias (1 Mohm, 2 fF)
+                     # settles from the operating point with a time constant of about 1.5 ns, and
+                     # clk_out's duty from about 80% (docs/notes/tune-duty-buffer-start.md)
 WINDOW_CYCLES = MIN_CYCLES + 0.4  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
 FIT_MARGIN = 0.99    # windows sized for f 1% over the prediction: the line through bands 0 and 31
                      # never fell below a band's period (0.03% to 2.9% above it at ss)
@@ -427,17 +431,17 @@ def _flips(a, b):
 
 def _sched_periods(points, periods, warmup, margin):
     """Windows from predicted periods (each lengthened by 1/margin): SWEEP_SETTLE cycles after the
-    band bits' step (warmup more for the run's first point; SETTLE_FLIP more for each bit beyond
-    two that the step changes), then a count window of WINDOW_CYCLES."""
+    band bits' step (and warmup seconds before the run's first point; SETTLE_FLIP more cycles for
+    each bit beyond two that a step changes), then a count window of WINDOW_CYCLES."""
     t = 0.0
     out = []
     for k, per in enumerate(periods):
         per = per / margin
         if k == 0:
-            settle = warmup + SWEEP_SETTLE
+            t_set = t + warmup + SWEEP_SETTLE * per
         else:
-            settle = SWEEP_SETTLE + SETTLE_FLIP * max(0, _flips(points[k - 1][0], points[k][0]) - 2)
-        t_set = t + settle * per
+            t_set = t + (SWEEP_SETTLE + SETTLE_FLIP *
+                         max(0, _flips(points[k - 1][0], points[k][0]) - 2)) * per
         t_end = t_set + WINDOW_CYCLES * per
         out.append((t, t_set, t_end))
         t = t_end
@@ -459,7 +463,7 @@ def sweep(header, netlist, work, vdd, loads):
         for lo, hi in BAND_GROUPS:
             points = [(b, c) for b in range(lo, hi)]
             pers = [period[p] for p in points]
-            sched = _sched_periods(points, pers, WARMUP_CYCLES, FIT_MARGIN)
+            sched = _sched_periods(points, pers, SWEEP_WARMUP, FIT_MARGIN)
             # the largest step: STEPS_PER_CYCLE_FIT steps in the group's fastest predicted cycle,
             # and at most MAX_STEP_FIT
             tmax = float(f"{min(MAX_STEP_FIT, min(pers) / STEPS_PER_CYCLE_FIT):.4g}")
