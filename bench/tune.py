@@ -77,9 +77,9 @@ MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps
 SWEEP_SETTLE = 1.25  # cycles after a step of the band bits before the count's first crossing, so
                      # the count starts in the second cycle after the step or later (after a step
                      # of one or two bits the second cycle was within 0.03% of the settled period)
-SETTLE_FLIP = 2      # and two more for each band bit beyond two that a step changes (a step of
-                     # all five bits, band 15 to 16, moved f by 0.3% in its next cycle, then
-                     # about halved it each cycle; ss 0 C)
+SETTLE_FLIP = 2      # and 2k - 1 more for a step that changes 2 + k band bits (a step of all five
+                     # bits, band 15 to 16, moved f by 0.3% in its next cycle, then about halved
+                     # it each cycle; three bits, band 11 to 12, by 0.08%; ss 0 C)
 SWEEP_WARMUP = 6e-9  # seconds before a run's first point: the buffer's self-bias (1 Mohm, 2 fF)
                      # settles from the operating point with a time constant of about 1.5 ns, and
                      # clk_out's duty from about 80% (docs/notes/tune-duty-buffer-start.md)
@@ -431,8 +431,8 @@ def _flips(a, b):
 
 def _sched_periods(points, periods, warmup, margin):
     """Windows from predicted periods (each lengthened by 1/margin): SWEEP_SETTLE cycles after the
-    band bits' step (and warmup seconds before the run's first point; SETTLE_FLIP more cycles for
-    each bit beyond two that a step changes), then a count window of WINDOW_CYCLES."""
+    band bits' step (and warmup seconds before the run's first point; more after a step of three
+    or more bits, SETTLE_FLIP), then a count window of WINDOW_CYCLES."""
     t = 0.0
     out = []
     for k, per in enumerate(periods):
@@ -440,8 +440,8 @@ def _sched_periods(points, periods, warmup, margin):
         if k == 0:
             t_set = t + warmup + SWEEP_SETTLE * per
         else:
-            t_set = t + (SWEEP_SETTLE + SETTLE_FLIP *
-                         max(0, _flips(points[k - 1][0], points[k][0]) - 2)) * per
+            extra = _flips(points[k - 1][0], points[k][0]) - 2
+            t_set = t + (SWEEP_SETTLE + max(0, SETTLE_FLIP * extra - 1)) * per
         t_end = t_set + WINDOW_CYCLES * per
         out.append((t, t_set, t_end))
         t = t_end
