@@ -29,7 +29,7 @@ at every node (see vbp_shift). The importers' functions below keep the earlier r
 at a middle band, then one run for each code and eight bands, windows from the estimate of f, a
 largest step of a fortieth of the fastest estimated cycle and at most MAX_STEP (against runs at a
 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
-Each run's first point waits SWEEP_WARMUP (6 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
+Each run's first point waits SWEEP_WARMUP (4.5 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
 settle from the operating point, where clk_out's duty starts near 80% (the earlier runs read it
 2 to 3 ns in; docs/notes/tune-duty-buffer-start.md).
 
@@ -74,16 +74,17 @@ STEPS_PER_CYCLE_FIT = 50  # a group's largest step: its fastest predicted cycle 
                           # notes: trap with 50 steps a ring cycle for frequency),
 MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps (tt 0 C, bands 24
                      # to 31; docs/notes/tune-step-clk-edges.md); such a run is run again at MAX_STEP
-SWEEP_SETTLE = 1.25  # cycles after a step of the band bits before the count's first crossing, so
+SWEEP_SETTLE = 1.0   # cycles after a step of the band bits before the count's first crossing, so
                      # the count starts in the second cycle after the step or later (after a step
                      # of one or two bits the second cycle was within 0.03% of the settled period)
 SETTLE_FLIP = 2      # and 2k - 1 more for a step that changes 2 + k band bits (a step of all five
                      # bits, band 15 to 16, moved f by 0.3% in its next cycle, then about halved
                      # it each cycle; three bits, band 11 to 12, by 0.08%; ss 0 C)
-SWEEP_WARMUP = 6e-9  # seconds before a run's first point: the buffer's self-bias (1 Mohm, 2 fF)
-                     # settles from the operating point with a time constant of about 1.5 ns, and
-                     # clk_out's duty from about 80% (docs/notes/tune-duty-buffer-start.md)
-WINDOW_CYCLES = MIN_CYCLES + 0.4  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
+SWEEP_WARMUP = 4.5e-9  # seconds before a run's first point: the buffer's self-bias (1 Mohm,
+                     # 2 fF) settles from the operating point with a time constant of about 1.5 ns,
+                     # clk_out's duty from about 80% (within 1.5 points by 4.5 ns), and the ring's
+                     # period to 0.02% by 4 ns (docs/notes/tune-duty-buffer-start.md)
+WINDOW_CYCLES = MIN_CYCLES + 0.3  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
 FIT_MARGIN = 0.99    # windows sized for f 1% over the prediction: the line through bands 0 and 31
                      # never fell below a band's period (0.03% to 2.9% above it at ss)
 RING_EDGES = ("v(o1)", "v(o2)", "v(o3)")  # the sweep counts on any ring node's crossings
@@ -291,8 +292,9 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
     of o1; with edges = RING_EDGES, on whichever of the ring nodes' rising and falling crossings
     has the most full cycles in the window (o1's rising first among equals): each repeats at the
     ring's period, and the six lie about a sixth of a period apart (o1's high time was 40 to 49%
-    of its period at 0.4 VDD, which moves them by up to a twentieth), so a window of
-    MIN_CYCLES + 0.4 periods holds MIN_CYCLES full cycles of one of them."""
+    of its period at 0.4 VDD, which moves them by up to a twentieth: gaps of at most 0.27
+    period), so a window of MIN_CYCLES + 0.3 periods holds MIN_CYCLES full cycles of one of
+    them."""
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
