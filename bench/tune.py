@@ -208,7 +208,8 @@ def _pwl(name, node, bit_of, points, sched, vdd):
     return f"{name} {node} 0 PWL({body})"
 
 
-def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic):
+def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic, guess=None,
+          dvr=0.0):
     """One ngspice run through a list of points: bias + DAC + ring + buffer (+ the divider's
     first cell); the band and code bits step at each window's start."""
     src = []
@@ -234,6 +235,9 @@ def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic):
         ck = ""
     tstop = _tstop(sched)
     nl = "\n"
+    nodeset = "" if not guess else ("\n* a first guess at the bias's nodes (the vbp check's operating point): a start "
+                                    "for Newton's method only\n.nodeset " +
+                                    " ".join(f"v({n})={v:.5g}" for n, v in sorted(guess.items())))
     return f"""* tune: {len(points)} points of band and code in one continuous run
 .include {header}
 .include {netlist}
@@ -255,7 +259,7 @@ Cw_vbn vbn 0 {{cwire*cscale}}
 {out}
 * start the ring from a defined state: o1 held low in the operating point, then released; vr
 * held at its running value in the operating point, so I0's gate filter starts settled
-.ic v(o1)=0 v(vr)={vr_ic:.4f}
+.ic v(o1)=0 v(vr)={vr_ic + dvr:.4f}{nodeset}
 * rshunt: 100 pS from every node to ground (70 pA at most) lets the operating point converge
 * through the buffer's self-biased high-gain chain; far below any device's current here
 .options {OPTIONS}
@@ -275,18 +279,19 @@ echo run_end
 
 
 def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic,
-               f_low=F_LOW, edges=("v(o1)",)):
+               f_low=F_LOW, edges=("v(o1)",), op_tries=()):
     """One continuous run through points, windows from the estimate of f times f_low; returns one
     dict a point. Raises RuntimeError when the run failed, stopped before its end, or a point has
     fewer than MIN_CYCLES full cycles."""
     sched = _schedule(points, settle, count, WARMUP_CYCLES, f_low)
     f_hi = max(1.3, 1.2 * f_low / F_MARGIN) * max(f_est(b, c) for b, c in points)
     tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
-    return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic, edges)
+    return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic, edges,
+                      op_tries)
 
 
 def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic,
-               edges=("v(o1)",)):
+               edges=("v(o1)",), op_tries=()):
     """One continuous run through points with the given windows (start, count start, end) and
     largest step; returns one dict a point (as _run_batch). f is counted on the rising crossings
     of o1; with edges = RING_EDGES, on whichever of the ring nodes' rising and falling crossings
@@ -298,15 +303,26 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    with open(deck, "w") as fh:
-        fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic))
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=work).returncode
-    with open(log) as fh:
-        text = fh.read()
+    for attempt in range(1 + len(op_tries)):
+        if os.path.exists(raw):
+            os.remove(raw)
+        with open(deck, "w") as fh:
+            fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic,
+                           *(op_tries[attempt - 1] if attempt else (None, 0.0))))
+        with open(log, "w") as fh:
+            rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
+                                cwd=work).returncode
+        with open(log) as fh:
+            text = fh.read()
+        # the operating point with the ring held can fail where a nearby start converges (gmin
+        # and source stepping both fail, chaotically: tt 0 C, vr at 0.440 failed, 0.442 or the
+        # bias's nodes guessed converged); such a run is started again from op_tries' next
+        # (first guess, vr offset), and its log kept
+        if not re.search(r"Transient op failed|initial timepoint", text) or \
+                attempt == len(op_tries):
+            break
+        os.replace(log, os.path.join(work, f"{tag}_op{attempt}.log"))
+        sys.stderr.write(f"tune: run {tag}: no operating point; started again ({attempt + 1})\n")
     tl = _parse(text, "tlast")
     # the run must reach its stop time (ASAP7 runs can abort with exit code 0)
     if (rc != 0 or tl is None or tl < _tstop(sched) * (1 - 1e-9)
@@ -450,13 +466,17 @@ def _sched_periods(points, periods, warmup, margin):
     return out
 
 
-def sweep(header, netlist, work, vdd, loads):
+def sweep(header, netlist, work, vdd, loads, guess=None):
     """Every band at each code of CODES (the bench's own sweep; see the docstring's cost
     paragraph). Returns one dict a point and the count of runs run again at MAX_STEP."""
     codes = list(CODES)
     os.makedirs(work, exist_ok=True)
+    # a run whose operating point fails starts again from the bias's nodes guessed, then (the
+    # first run only, whose vr is a guess anyway) with vr 2 mV higher too
+    tries = ((guess, 0.0),) if guess else ()
     first = _run_batch(header, netlist, work, list(FIRST_POINTS), vdd, loads, "sweep_first",
-                       FIRST_SETTLE, FIRST_COUNT, STEPS_PER_CYCLE, VR_GUESS, edges=RING_EDGES)
+                       FIRST_SETTLE, FIRST_COUNT, STEPS_PER_CYCLE, VR_GUESS, edges=RING_EDGES,
+                       op_tries=tries + ((guess, 0.002),))
     vr_of = {c: sum(r["vr_v"] for r in first if r["code"] == c) /
              sum(1 for r in first if r["code"] == c) for c in codes}
     period = _fit_periods(first, codes)
@@ -472,7 +492,7 @@ def sweep(header, netlist, work, vdd, loads):
             tag = f"sweep_c{c}_b{lo:02d}"
             try:
                 res += _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax,
-                                  vr_of[c], RING_EDGES)
+                                  vr_of[c], RING_EDGES, tries)
             except RuntimeError as exc:
                 # a run that stopped early above MAX_STEP is run again once at MAX_STEP (ASAP7
                 # runs stopped at clk_out's edges at 5 ps); any other failure stands
@@ -481,7 +501,7 @@ def sweep(header, netlist, work, vdd, loads):
                 sys.stderr.write(f"tune: {exc}; run again at a largest step of {MAX_STEP:g} s\n")
                 reruns += 1
                 res += _run_sched(header, netlist, work, points, vdd, loads, tag + "_again",
-                                  sched, MAX_STEP, vr_of[c], RING_EDGES)
+                                  sched, MAX_STEP, vr_of[c], RING_EDGES, tries)
     return res, reruns
 
 
@@ -584,7 +604,8 @@ def vbp_shift(header, netlist, work, vdd):
     the bias and DAC alone, in one operating point of seven copies side by side. vr is loaded by
     an NMOS diode sized to put it near the running ring's value (a DC point needs a DC load; the
     ring has none); the DAC, at code 1023, feeds its own diode so that its current does not move
-    vr. Returns (largest |shift| of I0 + DAC in DAC codes, the table of shifts).
+    vr. Returns (largest |shift| of I0 + DAC in DAC codes, the table of shifts, the LSB, and the
+    bias's node voltages in the first guess's copy, a first guess for the sweep's runs).
     Cost: the seven copies' point is searched from a first guess (.nodeset) at every node, taken
     from the operating point of one copy with every consumer attached (kp = 11), solved first on
     its own; gmin and source stepping on all seven copies' 1,700 devices took
@@ -679,7 +700,9 @@ def vbp_shift(header, netlist, work, vdd):
         d0 = got[("vi0", name)] - i0
         dd = got[("vid", name)] - idac
         table.append((name, d0 / lsb, dd / lsb))
-    return max(abs(a) + abs(b) for _, a, b in table), table, lsb
+    bias = {n.replace("_kp3", ""): v for n, v in seed.items()
+            if n in ("pbr_kp3", "iref_kp3", "vbp_kp3", "vbn_kp3") or n.startswith("xbias_kp3.")}
+    return max(abs(a) + abs(b) for _, a, b in table), table, lsb, bias
 
 
 def main():
@@ -699,8 +722,8 @@ def main():
             return 2
     vdd = _vdd_of(header)
     try:
-        res, reruns = sweep(header, netlist, work, vdd, loads)
-        shift, table, lsb = vbp_shift(header, netlist, work, vdd)
+        shift, table, lsb, bias = vbp_shift(header, netlist, work, vdd)
+        res, reruns = sweep(header, netlist, work, vdd, loads, bias)
     except RuntimeError as exc:
         sys.stderr.write(f"tune: {exc}\n")
         return 1

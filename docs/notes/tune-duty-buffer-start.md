@@ -23,8 +23,10 @@ level that gives Cc its running charge instead: the operating points converged, 
 fell from 53.7% over 2 ns and band 0's f read 0.2 to 0.35% high (the ring's start from mid-level
 moves vr). Neither is in the bench.
 
-**Fix (not made).** A warm-up of about 6 ns at each run's start (4 runs) settles it to 0.5 point,
-at about 8,000 more time points at ss (about 50 s of CPU), which the budget of 300 s a point does
-not hold. The duty figures at a run's first points (bands 0 and 8 at each code; clk_duty_max_pct
-at every corner) are therefore read before the buffer has settled, as in the CI run, and read
-about 1.5 to 4 points above the settled duty. Open item tune-duty-start.
+**Fix.** Each of the sweep's runs waits 4.5 ns (three of the buffer's time constants) before its
+first point, and the ring's period has settled to 0.02% by then too (band 0, ss, 0 C: 0.8% short in
+the first cycle, 0.07% at 2 ns, 0.02% at 3 to 4 ns, 0.01% at 5 ns). The duty at a run's first
+point (bands 0 and 8 at each code) still reads up to about 1.5 points above its settled value, and
+0.5 point at 6 ns, which the budget of 300 s a point does not hold (6 ns cost about 15 s more at
+ss). clk_duty_max_pct (band 0, code 1023) falls from the CI run's 54.8 / 55.1% to about 51 to 52%
+at ss; the run records (docs/runs/tune-cost.md) give it at every corner.
