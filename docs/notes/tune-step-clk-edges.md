@@ -18,7 +18,10 @@ point), and `chgtol=3e-17` at 6 ps cost as much as a fixed 4 ps step on the slow
 times as much on bands 8 to 15 at ss, 0 C (with f 0.06% low). The ring's own edges are slow (its
 nodes carry 100 to 470 fF); the step is set by the buffer's.
 
-**Fix.** The bench's sweep caps the largest step at 4 ps for bands 8 to 31 and keeps 2.5 ps for
-bands 0 to 7 (a run of their own), each at most a fiftieth of the fastest predicted cycle in its
-run (the tooling notes' 50 steps a ring cycle for frequency). A run that stops early above 2.5 ps
-is run again once at 2.5 ps, and the bench prints the count as step_reruns.
+**Fix.** The bench's sweep runs bands 0 to 7 and bands 8 to 31 apart, each at a largest step of a
+fiftieth of the fastest predicted cycle in its run (the tooling notes' 50 steps a ring cycle for
+frequency) and at most 4 ps. A run that stops early above 2.5 ps is run again once at 2.5 ps, and
+the bench prints the count as step_reruns. It happened once in the six sign-off points of commit
+e0276f7: ff, 0 C, bands 8 to 31 at code 0, at 3.28 ps, stopped at 6.17 ns ("trouble with node
+pbr"); the run again at 2.5 ps reached its end (docs/runs/tune-cost.md). So the stop is not only
+above 4 ps; the retry keeps the bench whole at the cost of that run's CPU twice over.

@@ -40,3 +40,8 @@ took about 80 s of the bench's CPU time at each temperature.
 
 fmin 3.69 / 4.06 GHz (105 C missed 4.0), fmax 8.74 / 9.30 GHz, overlap 51.7%, duty 50.9% (README
 of the first loop, CI run).
+
+## Later: the cheaper sweep
+
+Since commit e0276f7 the bench runs a cheaper sweep (design review of the first loop, L7); its
+figures at this corner, against the CI run of 8ac3925, are in docs/runs/tune-cost.md.

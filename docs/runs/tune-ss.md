@@ -43,3 +43,8 @@ vbp check at 105 C (codes): pump kp = 00: I0 -0.064, DAC -0.127; kp = 01: -0.069
 
 fmin 2.29 / 2.45 GHz, fmax 6.10 / 6.33 GHz, overlap 35.3%, source margin -0.016 V at 105 C (not
 met), duty 50.3% (README of the first loop, CI run).
+
+## Later: the cheaper sweep
+
+Since commit e0276f7 the bench runs a cheaper sweep (design review of the first loop, L7); its
+figures at this corner, against the CI run of 8ac3925, are in docs/runs/tune-cost.md.

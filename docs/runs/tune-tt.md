@@ -115,3 +115,8 @@ of the first loop; its I0 was read before I0's gate filter had settled
 
 25 C (sign-off runs 0 and 105 C); the DAC's monotonicity code by code (only codes 0 and 1023 are
 swept); `nearest`, which other benches import, was not run in this record.
+
+## Later: the cheaper sweep
+
+Since commit e0276f7 the bench runs a cheaper sweep (design review of the first loop, L7); its
+figures at this corner, against the CI run of 8ac3925, are in docs/runs/tune-cost.md.
