@@ -22,10 +22,11 @@ through R_BIT) from one operating point with vr held at the first run's value fo
 ring never restarts. Each point is a window of SWEEP_SETTLE (more after a step of three or more
 bits) plus WINDOW_CYCLES predicted periods; f is counted from the full cycles of a ring node after
 the settling part (o1, o2 or o3, rising or falling crossings, whichever has most in the window),
-and the point fails if fewer than MIN_CYCLES are left. A group's largest step is
-its fastest predicted cycle over 50, at most 4 ps (a run that stops early there is run again at
-MAX_STEP and counted in step_reruns). The vbp check's operating point starts from a first guess
-at every node (see vbp_shift). The importers' functions below keep the earlier runs: a first run
+and the point fails if fewer than MIN_CYCLES are left. A group's largest step is its fastest
+predicted cycle over 50, at most 4 ps (a run that stops early there is run again at
+MAX_STEP and counted in step_reruns). The vbp check runs first; its operating point starts from
+a first guess at every node (see vbp_shift), and its bias nodes are the first guess for a sweep
+run whose operating point fails (docs/notes/tune-op-start.md). The importers' functions below keep the earlier runs: a first run
 at a middle band, then one run for each code and eight bands, windows from the estimate of f, a
 largest step of a fortieth of the fastest estimated cycle and at most MAX_STEP (against runs at a
 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
@@ -50,7 +51,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 NBANDS = 32
 CODES = (0, 1023)
-SETTLE_CYCLES = 2    # cycles after a step of the band bits before counting
+SETTLE_CYCLES = 2    # cycles after a step of the band bits before counting (importers' runs)
 COUNT_CYCLES = 5     # cycles (at the estimate) counted in each window (importers' runs)
 WARMUP_CYCLES = 12   # extra cycles at the start of a run (the ring's start, the buffer's self-bias)
 MIN_CYCLES = 4       # a point with fewer full cycles in its count fails
@@ -73,7 +74,8 @@ BAND_GROUPS = ((0, 8), (8, NBANDS))  # the fast bands in a run of their own, at 
 STEPS_PER_CYCLE_FIT = 50  # a group's largest step: its fastest predicted cycle over 50 (tooling
                           # notes: trap with 50 steps a ring cycle for frequency),
 MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps (tt 0 C, bands 24
-                     # to 31; docs/notes/tune-step-clk-edges.md); such a run is run again at MAX_STEP
+                     # to 31), and once at 3.28 ps (ff 0 C, bands 8 to 31; docs/notes/
+                     # tune-step-clk-edges.md); such a run is run again at MAX_STEP
 SWEEP_SETTLE = 1.0   # cycles after a step of the band bits before the count's first crossing, so
                      # the count starts in the second cycle after the step or later (after a step
                      # of one or two bits the second cycle was within 0.03% of the settled period)
@@ -85,8 +87,8 @@ SWEEP_WARMUP = 4.5e-9  # seconds before a run's first point: the buffer's self-b
                      # clk_out's duty from about 80% (within 1.5 points by 4.5 ns), and the ring's
                      # period to 0.02% by 4 ns (docs/notes/tune-duty-buffer-start.md)
 WINDOW_CYCLES = MIN_CYCLES + 0.3  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
-FIT_MARGIN = 0.99    # windows sized for f 1% over the prediction: the line through bands 0 and 31
-                     # never fell below a band's period (0.03% to 2.9% above it at ss)
+FIT_MARGIN = 0.99    # windows sized for f 1% under the prediction: the line through bands 0 and
+                     # 31 never fell below a band's period (0.03% to 2.9% above it at ss)
 RING_EDGES = ("v(o1)", "v(o2)", "v(o3)")  # the sweep counts on any ring node's crossings
 
 # Estimate of f (Hz) at the typical corner, from the ring's design (fixed node load plus a band

@@ -181,6 +181,9 @@ benches (ci-cpu-budget) is the lead's CI run. The vbp check's operating point no
 8 s a point (was 39 to 87 s); a transient run costs about 6 to 7.5 ms a time point under this
 load (5.2 ms idle).
 
+docs/tuning.png is drawn from this run's table at tt, 0 C (`python3 bench/plot_tune.py
+build/h-tune-tt/spec/tune/tt_temp_0/tune.csv docs/tuning.png`).
+
 Not run: a 2 ps reference at the new windows (the comparison is against the CI run's 2.5 ps
 bench, itself within 0.04% of 2 ps runs at tt); the importers' functions (measure, measure_many,
 nearest), which keep the earlier runs and were not changed in method.
