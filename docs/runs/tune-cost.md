@@ -37,9 +37,10 @@ run again by hand with `rusage all` (tt, 0 C, bands 24 to 31 at code 0, idle mac
 ## Tolerances (stated before the check)
 
 Against the CI run of 8ac3925 at the same point: fmin_ghz and fmax_ghz within 0.1%; f at every
-point within 0.15%, kc_bNN within 1%, overlap_pct within 0.5 point (two runs of this bench read a
-slow drift of f, 0.02 to 0.05% a ns, at different moments: f_settle_ppm, 200 to 500 ppm, is that
-drift across a count; see the open item tune-f-drift); vr_6g_v, vdd_minus_vr_6g_v within 1 mV;
+point within 0.15%, kc_bNN within 1%, overlap_pct within 0.5 point (the two benches read a run's
+first points at different times after the ring's start, whose period settles over about 4 ns;
+this reason was first written here as a slow drift of f, and corrected from the runs below);
+vr_6g_v, vdd_minus_vr_6g_v within 1 mV;
 vdd_minus_vr_min_v and source_margin_v within 2 mV; vbp_shift_codes within 0.01 code; clk_duty_pct
 and clk_duty_min_pct within 0.3 point; clk_duty_max_pct: not comparable, as the CI run read it in
 the buffer's start (docs/notes/tune-duty-buffer-start.md), checked instead against the settled
