@@ -62,7 +62,7 @@ margin under 300 s, and f after the large band steps still moving.
 
 Change: the buffer's coupled node held in the operating point at its running level (`.ic
 v(xbuf.a)`), so that the runs could start with a short warm-up. Run: as attempt 1, 05:08 UTC.
-Figure: none at 105 C: the operating point of the run of bands 0 to 7 at code 1023 failed (gmin
+Figures: cpu_seconds 314 at 0 C (its figures not compared); none at 105 C: the operating point of the run of bands 0 to 7 at code 1023 failed (gmin
 and source stepping), and with a first guess at every node too (05:08 UTC, bands 8 to 31 at code
 0). Short: the bench stopped.
 
