@@ -9,8 +9,8 @@ sweep, at the ripple's top), source_margin_v (least Vsd - vdssat of the bias's I
 DAC's unit sources over the sweep, instant by instant), clk_duty_pct (clk_out at the point nearest
 5 GHz), vbp_shift_codes (how far the pump at each kp and the TDC move the ring current through
 the bias, in DAC codes; design review of the first loop, L2), f_settle_ppm (the largest change of
-f between the two halves of a point's count), step_reruns and cpu_seconds. The sweep's table goes to
-$SIGNOFF_DIR/tune.csv.
+f between the two halves of a point's count), step_reruns and cpu_seconds. The sweep's table goes
+to $SIGNOFF_DIR/tune.csv.
 
 Cost (design review of the first loop, L7: at most 300 s of CPU a point; docs/runs/tune-cost.md).
 The bench's sweep is sweep(): a first run holds vr in its operating point at a guess and measures
@@ -23,13 +23,13 @@ ring never restarts. Each point is a window of SWEEP_SETTLE (more after a step o
 bits) plus WINDOW_CYCLES predicted periods; f is counted from the full cycles of a ring node after
 the settling part (o1, o2 or o3, rising or falling crossings, whichever has most in the window),
 and the point fails if fewer than MIN_CYCLES are left. A group's largest step is its fastest
-predicted cycle over 50, at most 4 ps (a run that stops early there is run again at
-MAX_STEP and counted in step_reruns). The vbp check runs first; its operating point starts from
-a first guess at every node (see vbp_shift), and its bias nodes are the first guess for a sweep
-run whose operating point fails (docs/notes/tune-op-start.md). The importers' functions below keep the earlier runs: a first run
-at a middle band, then one run for each code and eight bands, windows from the estimate of f, a
-largest step of a fortieth of the fastest estimated cycle and at most MAX_STEP (against runs at a
-2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
+predicted cycle over 50, at most 4 ps (a run that stops early there is run again at MAX_STEP and
+counted in step_reruns). The vbp check runs first; its operating point starts from a first guess
+at every node (see vbp_shift), and its bias nodes are the first guess for a sweep run whose
+operating point fails (docs/notes/tune-op-start.md). The importers' functions below keep the
+earlier runs: a first run at a middle band, then one run for each code and eight bands, windows
+from the estimate of f, a largest step of a fortieth of the fastest estimated cycle and at most
+MAX_STEP (against runs at a 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
 Each run's first point waits SWEEP_WARMUP (4.5 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
 settle from the operating point, where clk_out's duty starts near 80% (the earlier runs read it
 2 to 3 ns in; docs/notes/tune-duty-buffer-start.md).
