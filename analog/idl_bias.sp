@@ -26,10 +26,18 @@ Nnm pd iref VSS VSS nmos_lvt nfin=6 l=20n $ 30 uA, 3x the diode, into I0's diode
 * docs/notes/bias-source-margin.md).
 Npd pd pd VDD VDD pmos_lvt nfin=20 l=20n $ 30 uA / 20 fins = 1.5 uA per fin
 Cw_pd pd VSS {cwire*cscale}
-* Gate filter: 100 kohm and 1 pF (1.6 MHz) keep the diode's noise off I0's gate; the capacitor sits
-* on the source rail, so supply steps do not move Vsg. Only Np0's own gate current flows in Rf0.
-Rf0 pd vb0 {100k*rscale} $ I0's gate filter
-Cf0 vb0 VDD {1p*cscale} $ I0's gate filter, to the PMOS source rail
+* Gate filter, 100 kohm and 25 pF: pole 64 kHz (48 kHz at ss), 25 times below the 1.6 MHz of
+* 1 pF. I0 is the 10 uA branch mirrored 180 times, so the noise of Nnd, Nnm, Npd and iref's source
+* reaches vr 180 times larger, and Rf0's own noise voltage through Np0's gm (about 20 mS); the loop
+* (5.5 to 8.4 MHz) suppresses a current noise into vr only well below its bandwidth, so the pole
+* must sit far below it (jitter budget at ss, docs/runs/jitter.md: the bias block 13.5 ps of 13.9
+* with 1 pF, Rf0 alone 12.8). Rf0 stays 100 kohm because Np0's gate
+* current flows in it (0.4 nA at ss 105 C: 43 uV, about 1 uA of I0); the capacitor takes the pole
+* down. Rf0's own noise falls as 1/C at a fixed pole, so the capacitor is the lever. It sits on
+* the source rail, so supply steps do not move Vsg, and it is a MOM capacitor (no gate leakage:
+* a MOS capacitor's tunnelling current here would flow in Rf0 and move I0).
+Rf0 pd vb0 {100k*rscale} $ I0's gate filter; carries only Np0's gate current
+Cf0 vb0 VDD {25p*cscale} $ MOM, M2 to M5 fingers at about 5 fF/um2 (estimate, ASAP7 has no MIM): about 5,000 um2, 71 x 71 um
 Cw_vb0 vb0 VSS {cwire*cscale}
 * Base ring current I0: 1200 fins at the diode's density, 60 x 30 uA, about 1.75 mA at vr = 0.45 V
 * (l=20n as the diode, so the ratio holds over corners); the DAC adds 0 to 0.24 mA on top.

@@ -3,7 +3,8 @@
 * and drains see no glitch and the code steps stay monotonic).
 * Structure: a unit of 1 fin at l=20n from vbp gives about 3 uA, 13 times the 230 nA LSB, so the DAC
 * makes its own gate vbd: 1 fin from vbp (3 uA) into an NMOS diode, mirrored 1:1 into a PMOS diode of
-* 13 fins at l=40n, whose gate vbd gives about 0.23 uA per fin at l=40n. Bit i is 2^i such fins.
+* 13 fins at l=40n (node vbr), whose gate, filtered, is vbd: about 0.23 uA per unit fin at l=40n.
+* Bit i is 2^i such fins.
 * Span: 1023 LSB, about 12% of I0 and 8 to 9% of f, so that adjacent bands overlap by 25% or more
 * at the largest band step (band 0 to 1, about 6% of f); the LSB stays under 1 MHz of f (the plan's
 * DAC step) at the fastest band (InuDriftLock: design review of the first loop, L8; 16 fins and a
@@ -14,10 +15,18 @@
 .subckt idl_dac VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 Npr nr vbp VDD VDD pmos_lvt nfin=1 l=20n $ about 3 uA from vbp, the DAC's reference
 Nnd nr nr VSS VSS nmos_lvt nfin=1 l=20n $ NMOS diode for the reference
-Nnm vbd nr VSS VSS nmos_lvt nfin=1 l=20n $ 1:1 mirror, pulls the reference out of the PMOS diode
-Npd vbd vbd VDD VDD pmos_lvt nfin=13 l=40n $ 3 uA / 13 fins: about 0.23 uA per unit fin (span for the band overlap)
-Cbd vbd VDD {200f*cscale} $ holds vbd against coupling from the steering switches
+Nnm vbr nr VSS VSS nmos_lvt nfin=1 l=20n $ 1:1 mirror, pulls the reference out of the PMOS diode
+Npd vbr vbr VDD VDD pmos_lvt nfin=13 l=40n $ 3 uA / 13 fins: about 0.23 uA per unit fin (span for the band overlap)
+* Gate filter on vbd, 100 kohm and 5 pF: pole 320 kHz (240 kHz at ss), far below the loop's 5.5 to
+* 8.4 MHz. The reference chain (vbp's diode, Npr, Nnd, Nnm, Npd, iref's source) is mirrored up to
+* 79 times into vr; unfiltered (200 fF on the diode's 1/gm, pole near 50 MHz) it gave 1.6 ps at
+* ss (jitter budget, docs/runs/jitter.md). Only the units' gate current (about 0.2 nA at ss 105 C,
+* 1023 fins at l=40n) flows in Rbd: 23 uV, about 0.05% of the DAC's current. Rbd's own noise at
+* this pole is about 0.4 ps in the budget; 10 pF would take the DAC from 0.45 to 0.28 ps.
+Rbd vbr vbd {100k*rscale} $ vbd filter; carries only the units' gate current
+Cbd vbd VDD {5p*cscale} $ MOM, about 5 fF/um2 (estimate): about 1,000 um2, 32 x 32 um; also holds vbd against the steering switches
 Cw_nr nr VSS {cwire*cscale}
+Cw_vbr vbr VSS {cwire*cscale}
 * Per bit: unit source (2^i fins, l=40n), two steering switches and the inverter that makes d_i's
 * complement. Steering switches scale with the bit's current (2^i / 4 fins, at least 1) so that every
 * bit's source sees the same small drop (about 8 mV) and the binary ratios hold at the MSB step.

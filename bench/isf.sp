@@ -11,7 +11,7 @@
 .include NETLIST
 .param bb0=0 bb1=0 bb2=0 bb3=0 bb4=0
 .param dd0=0 dd1=0 dd2=0 dd3=0 dd4=0 dd5=0 dd6=0 dd7=0 dd8=0 dd9=0
-.param tstop=30n tmax=1p
+.param tstop=30n tmax=1p vvr=0.45
 Vdd VDD 0 {vdd}
 * iref: 10 uA sourced from VDD through a bench PMOS mirror (a real source impedance)
 Iset pbr 0 10u
@@ -63,8 +63,11 @@ Cdv_o dv_o 0 {1f*cscale}
 Cdv_mod dv_mod 0 {1f*cscale}
 * the kicks: Iko into o1 and Ikv into vr, triangular pulses of a stated charge
 .include isf_kicks.inc
-* start the ring from a defined state: o1 held low in the operating point, then released
-.ic v(o1)=0
+* start the ring from a defined state: o1 held low in the operating point, then released; vr held
+* at its running value (the ring's law at the loop's current) in the operating point, so that I0's
+* and the DAC's gate filters (tens of microseconds) start settled: a ring held still sits about
+* 0.13 V higher, and that step would couple into the filtered gates and last the whole run
+.ic v(o1)=0 v(vr)={vvr}
 * 100 pS from every node to ground (70 pA at most) lets the operating point converge through the
 * buffer's self-biased chain (the tuning bench's note on its operating point)
 .options rshunt=1e10 method=trap

@@ -260,7 +260,7 @@ def isf(corner, params):
     p = {f"bb{i}": b for i, b in enumerate(_bits(params["band"], 5))}
     p.update({f"dd{i}": b for i, b in enumerate(_bits(params["code"], 10))})
     tmax = float(f"{period0 / STEPS:.4g}")
-    p.update({"tstop": float(f"{tstop:.6g}"), "tmax": tmax})
+    p.update({"tstop": float(f"{tstop:.6g}"), "tmax": tmax, "vvr": float(params["vr"])})
     work = corner.dir / "jitter"
     work.mkdir(exist_ok=True)
     (work / "isf_kicks.inc").write_text(kick_text)
