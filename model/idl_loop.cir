@@ -184,6 +184,10 @@ Bcode code 0 V = u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) +
 + + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9))
 
 .options method=trap chgtol=1e-17
+* only what the runner reads is kept: the same time points and figures, and no more CPU than
+* keeping every node (ss, N = 20, 0 C, three pairs of runs on a loaded machine: 11.3, 16.2 and
+* 14.1 s against 14.8, 16.4 and 15.8 s; docs/runs/model.md, Cost)
+.save v(ref) v(div) v(code) v(sata)
 .tran 1p {tend} 0 {tmax}
 .control
 pre_osdi build/osdi/idl_vco.osdi

@@ -5,7 +5,7 @@ At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
   1. fits the ring's two laws (model/idl_vco.va) at 0 and 105 C from the tuning bench's own
      transistor runs (bench/tune.py `measure`: idl_ring fed by idl_bias and idl_dac, loaded by
      idl_buf and the divider's first cell) at five points a temperature: bands 0 and 31 at codes 0
-     and 1023, band 15 at code 512;
+     and 1023, band 15 at code 0;
          vr = v1*(I/iref)^beta,   f = (I/iref)^alpha(band) / r(band)
      with r(band) quadratic through bands 0, 15 and 31 and alpha linear in band; I0 (the ring's
      current at code 0) and the DAC's step from the same runs;
@@ -50,7 +50,11 @@ COSIM_LIB = ROOT / "build" / "cosim" / "idl_integral_cosim.so"
 FREF, T = eq.FREF, eq.T
 
 TEMPS = (0.0, 105.0)           # the temperature ends, C
-FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 512))
+# Band 15's point sits at code 0, beside bands 0 and 31: the tuning bench runs one code a run (and a
+# short first run a code for vr), so two codes make three runs a temperature where three codes made
+# four, with the first run a third shorter (band 15 at code 512 until commit 2191eb4; the comparison
+# is in docs/runs/model.md, section Cost).
+FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 0))
 IREF = 1e-3                    # A: the current that the ring's laws are written about
 CHANNELS = range(16, 25)
 # The phase-step runs, all as counts of reference cycles.
@@ -478,6 +482,17 @@ def jitter_hook(corner, rings, blocks):
     result = budget.estimate(corner, params)
     for name, value in sorted(result.get("by_source", {}).items()):
         say(f"jitter from {name}: {value:.4f} ps (estimate)")
+    c = result["checks"]
+    say(f"jitter: channel N = {corner.nratio} at {corner.temp:g} C, band {params['band']} code {params['code']} "
+        f"kp {params['kp']} Ki 2^-{params['k']} bp {bp:.4f}; ring in the ISF run {c['f_ring_hz'] / 1e9:.4f} GHz; "
+        f"k_vr {c['h_vr_over_2pi_kc']:.3f} Kc; {c['jitter_ps_with_kc']:.3f} ps had Kc been taken; largest kick "
+        f"error {c['kick_stderr_max'] * 1e-15:.5f} rad/fC against h_o1 rms {c['h_o1_rms'] * 1e-15:.4f} rad/fC")
+    # the phase noise by source, for the plot (python3 model/idl_budget.py plot CSV PNG)
+    budget.write_csv(corner.dir / "phase_noise.csv", result)
+    (corner.dir / "phase_noise.title").write_text(
+        "InuDriftLock: phase noise at clk_out by source, an estimate from schematic sensitivities and device "
+        f"noise\ncorner {corner.name}, N = {corner.nratio}: {result['jitter_ps']:.2f} ps rms from 10 kHz to "
+        f"100 MHz (signoff sim ... model --corner {corner.name})")
     figure("jitter_ps", result["jitter_ps"])
 
 
