@@ -24,8 +24,9 @@ At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
      (least squares), and prints `bw_mhz` and `peaking_db` of that fitted transfer for each (the
      rows' figures); the transfer read directly from the responses' spectrum (noisier: the TDC's
      and the code's quantisation) goes to the log beside it and to transfer.csv;
-  5. prints the jitter estimate of model/idl_budget.py when that file is in the tree
-     (`jitter_ps`), and `cpu_seconds`.
+  5. at the slow corner, prints the jitter estimate of model/idl_budget.py when that file is in
+     the tree (`jitter_ps`) and writes its phase noise by source (phase_noise.csv, for
+     `python3 model/idl_budget.py plot`); and `cpu_seconds`.
 
 phase_step(corner, fit, design, e0, cycles) runs the same behavioural loop from the loop bench's
 fit and design (one band's laws, linearised at its fitted point) and returns e per cycle.

@@ -16,3 +16,38 @@ longer than any point's run. Every point was read on a tail that still moved.
 the same code (`.ic v(vr)=...`), and runs each code's bands as one continuous transient, so vr
 never jumps and I0 starts settled; it prints f_settle_ppm, the largest change of f between the two
 halves of a point's count.
+
+## With the slower gate filters (25 pF on I0's gate, 5 pF on the DAC's vbd)
+
+**Seen (by reading each deck, 2026-12-21).** The jitter fix (docs/notes/jitter-bias-noise.md)
+made I0's gate filter 25 times slower (100 kohm, 25 pF: 2.5 us at tt, 3.3 us at ss with rscale
+and cscale) and gave the DAC's vbd a filter of 0.5 to 0.66 us. A step of vr at a deck's start now
+moves vb0 25 times less (0.13 V through Np0's 20 fF gate-drain capacitance onto 28.8 pF: about
+0.09 mV, about 2 uA of I0 at ss) but does not recover within any run: every run of the benches is
+shorter than one time constant.
+
+**Cause.** As above: a deck whose operating point holds the ring still puts vr about 0.13 V above
+its running value, and the ring's start steps it down.
+
+**Fix, deck by deck.** The tuning bench (and the model bench's ring fits, which call it) holds vr
+at its running value in the operating point (`.ic v(vr)=`, measured by its first run at the
+code): right. The jitter budget's ISF deck (bench/isf.sp) held only o1: it now holds vr at the
+ring's law at the loop's current as well (the model bench at ss, commit 2191eb4: 0.4530 V held,
+0.4533 V the run's mean). The .noise decks, the pump's fits (bench/pump_fit.py), the TDC, offset
+and PFD benches hold vr by a source or a fixed stand-in and start from their operating point, with
+no ring: right. The loop bench's settling deck starts the behavioural ring at its own DC point,
+which is its running vr: right. bench/divider.sp starts with `uic` but holds no bias or DAC.
+**Not right: the loop bench's transistor deck** (bench/loop_decks.py, pll_deck) holds only o1 in
+its operating point, so I0 and the DAC start about 2 uA off and stay there through its twelve
+cycles (before the change the same step moved I0 by tens of uA, gone in about half a microsecond,
+also longer than the run). That deck is the loop bench's: the fix is the tuning bench's, vr held at
+its running value at the deck's code. Not changed here (another part's file).
+
+**The IP's own start.** At power-up vb0 starts at VDD (Cf0 sits on VDD: I0 off) and reaches its
+operating point through Rf0: within a DAC step of I0 (about 1e-4) after about 10 time constants,
+about 35 us at ss. By hand (the bias and the DAC from a 100 ns supply and iref ramp at ss, 105 C,
+`uic`, vr held at 0.4535 V, code 468, 60 us; 2026-12-21): I0 and the DAC within 1% of their final
+1.8515 mA after 19.8 us, within ten DAC steps after 27.3 us, within one after 35.1 us. The band search's first count starts 32 reference cycles after `start`, so a
+start written sooner than about 40 us after power-up counts a ring whose I0 is still rising. Open
+(signoff/pending, bias-start): a wait stated in the datasheet, or a start-up switch across Rf0 and
+Rbd that the sequencer opens.

@@ -1,4 +1,86 @@
-# Run record: the jitter budget (model/idl_budget.py) at the slow corner
+# Run record: the jitter estimate at the slow corner
+
+An ESTIMATE of the locked loop's integrated random jitter, 10 kHz to 100 MHz at clk_out, from the
+schematic's simulated sensitivities and device noise (model/idl_budget.py; ngspice has no
+periodic noise analysis and its devices are silent in transient, so no run shows jitter). The row
+`jitter` (at most 5 ps at ss, stretch 4 ps) reads the model bench, which calls the budget's
+`estimate()` at the slow corner's channel (N = 24) and temperature (105 C). Corner ss: 0.665 V,
+105 C, rscale = cscale = 1.15, cwire 0.15 fF. Schematic: transistors, nothing drawn.
+
+## Where it stands
+
+**Met: 1.41 ps at ss** (model bench at 84a6322, below), against 13.9 ps in the CI run of 8ac3925.
+The cause of the 13.9 ps and its fix: docs/notes/jitter-bias-noise.md.
+
+| run | commit | circuit | jitter_ps | bias | iref | DAC | ring | TDC bits | rest | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CI run (docs/runs/ci.md) | 8ac3925 | I0's gate 100 kohm, 1 pF; vbd 200 fF, no resistor | 13.90 | 13.46 | 3.06 | 1.60 | 0.45 | 0.21 | < 0.05 each | 765 |
+| attempt 1 (below) | 2191eb4 | I0's gate 100 kohm, 25 pF; vbd behind 100 kohm, 5 pF | 1.440 | 1.211 | 0.322 | 0.465 | 0.489 | 0.209 | < 0.05 each | 759 |
+| the same circuit, the bench's cost changes (below) | 84a6322 | as attempt 1 | 1.407 | 1.175 | 0.314 | 0.462 | 0.491 | 0.209 | < 0.05 each | 611 |
+
+All in ps rms (each source in power), estimates. "rest": divider and PFD edges 0.049, reference
+0.038, pump 0.023, buffer 0.017 ps.
+
+## Attempt 1 at jitter: gate filters on I0 and on the DAC's vbd
+
+**Change** (commit 2191eb4): analog/idl_bias.sp, I0's gate filter 100 kohm with 25 pF in place of
+1 pF (pole 64 kHz, 48 kHz at ss); analog/idl_dac.sp, the units' gate vbd behind 100 kohm from the
+DAC's PMOS diode, with 5 pF (pole 320 kHz) in place of 200 fF on the diode. Both resistors' own
+noise is in the budget (the .noise decks hold every device of both blocks; Rf0 and Rbd are the
+largest of their blocks, below). The ISF deck now also holds vr at its running value in its
+operating point (docs/notes/bias-filter-start.md). Sizes from a hand computation on the CI run's
+ISF and loop with the changed circuit's .noise (Cf0 10 / 20 / 25 / 30 pF: 2.6 / 1.6 / 1.4 / 1.3 ps
+in all), the note's table.
+
+**Run.** `signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss`, commit
+2191eb4, 2026-12-21 04:41 to 04:56 UTC, with the tuning bench at tt running beside it.
+
+**Figure: 1.44 ps, met** (stretch 4 ps met). The channel: N = 24 at 105 C, band 2, code 457, kp 1,
+Ki 2^-2, bp 0.1235, tau 42.41 ps, Kc 2.1325 MHz/uA. ISF run: the ring at 6.0335 GHz, vr 0.4533 V
+(held at 0.4530 V in the operating point), 1.8487 mA, the law's current at the code within 0.1%;
+k_vr 0.929 Kc; the largest standard error of a kick 0.00055 rad/fC against h_o1's rms 0.0111
+(the last two from the run's own ISF table through the budget's functions, by hand, which gave
+the run's 1.4396 ps again). bandwidth and peaking were met at every channel in the same run
+(5.74 to 7.79 MHz, 0.55 to 1.12 dB). cpu_seconds 759: fits 383, behavioural runs 252, the estimate
+about 124 (the ISF transient 118 s of wall time).
+
+## The same circuit with the bench's cost changes (commit 84a6322)
+
+`signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss2`, 2026-12-21 05:04
+to 05:16 UTC, beside the model bench at tt. The changes (docs/runs/model.md, section Cost): the
+ring's fifth fit point at band 15, code 0; the ISF's largest step a fiftieth of a cycle (was a
+hundredth); the loop deck's .save. **1.407 ps**, met. The channel: band 2, code 468 (the fit point
+moved the law's code by 11), kp 1, Ki 2^-2, bp 0.1234. ISF: 6.0351 GHz, vr 0.4535 V, 1.8508 mA,
+87 s; k_vr 0.902 Kc (1.540 ps had Kc been taken); the largest kick error 0.00053 rad/fC against
+h_o1's rms 0.0111. cpu_seconds 611: fits 253, behavioural runs 266, the estimate about 92.
+
+Device by device (the run's own noise tables and ISF through the budget's functions, by hand; ps):
+I0's filter resistor Rf0 0.93, I0's source Np0 0.55, the NMOS diode Nnd 0.38, the DAC's filter
+resistor Rbd 0.37, the bench's iref mirror 0.23 and 0.22, Nnm 0.20, Npd 0.13, then the DAC's
+reference chain and units at 0.08 to 0.13 each. The bias, iref and DAC together: 1.30 ps, inside
+the architecture's 1.5 ps for bias and DAC (InuDriftLock: architecture and budgets, Budgets).
+
+Phase noise by source: docs/phase_noise_ss.png, drawn from this run's phase_noise.csv (which the
+model bench now writes) by `python3 model/idl_budget.py plot CSV PNG`. The total peaks near
+-90 dBc/Hz from 50 kHz to 500 kHz, the bias block's noise inside the loop's bandwidth, where before it
+peaked at -75 dBc/Hz near 1 MHz.
+
+## The DC operating point with the filters (tuning bench at tt)
+
+`signoff sim signoff/inudriftlock.toml tune --corner tt --out build/h-tune-tt`, commit 2191eb4,
+2026-12-21 04:41 to 04:59 UTC, both points (tt at 0 and 105 C), 64 band and code points each,
+against the CI run of 8ac3925 point by point: the ring's current within -111 to +284 ppm, vr within
+0.1 mV, the frequencies 0 to 0.10% lower (-1038 to +112 ppm, mean -561 ppm at 0 C and -253 ppm at
+105 C; the largest at the slow bands and code 1023; the run's own f_settle_ppm, the change between
+the two halves of a count, 263 to 523 ppm in both runs); I0's source margin 0.1 to 0.9 mV less.
+fmin 2.5464 / 2.8042 GHz, fmax 8.0346 / 8.503 GHz, band overlap 39.14 / 39.23% (0 / 105 C): rows
+met as before. The vbp check: 0.006 codes. cpu_seconds 533 and 531. The currents are the DC
+operating point and did not move; why the frequencies moved by up to 0.1% at the same current was
+not run down (a guess, not checked: vb0 no longer follows vr's ripple through Np0's gate-drain
+capacitance, which changed I0's current within the cycle).
+
+## Before the filters (1 pF on I0's gate): the budget's own bench at ss, 2026-12-20
+
 
 An ESTIMATE of the locked loop's integrated random jitter, 10 kHz to 100 MHz at clk_out, from the
 schematic's simulated sensitivities and device noise (ngspice has no periodic noise analysis and
@@ -15,7 +97,7 @@ docs/notes/jitter-vr-current-share.md); 23:40, the figures below: **10.10 ps**. 
 failures are in docs/notes/jitter-budget-bench.md. Every run that got past its fits fitted the same
 band, code and gains (the fits and the transient are deterministic).
 
-## What the run fitted (the tuning, pump and TDC benches' functions, at the corner)
+### What the run fitted (the tuning, pump and TDC benches' functions, at the corner)
 
 | quantity | value |
 |---|---|
@@ -27,7 +109,7 @@ band, code and gains (the fits and the transient are deterministic).
 | bp, Ki (the loop bench's design step) | 0.1259, 2^-1 |
 | ring in the ISF run | 6.0068 GHz, vr 0.4548 V, 1.858 mA |
 
-## The ring's impulse sensitivity (one transient, 24 kicks into o1 and 8 into vr, 2 fC each)
+### The ring's impulse sensitivity (one transient, 24 kicks into o1 and 8 into vr, 2 fC each)
 
 - o1: h from +0.0172 rad/fC (just after o1 rises) to -0.0067 rad/fC (near mid-cycle); rms over the
   cycle 0.0102 rad/fC, mean 0.0052 rad/fC. The large mean is the current-fed ring's: a charge put
@@ -43,7 +125,7 @@ band, code and gains (the fits and the transient are deterministic).
   the largest difference 0.0038 rad/fC at the one kick that fell 2.7 ps after o1's rising crossing;
   the cycle means agree within 0.3% (o1) and 1.8% (vr). The run is linear enough at 2 fC.
 
-## The estimate
+### The estimate
 
 | source | how | ps rms | share of the power |
 |---|---|---|---|
@@ -73,7 +155,7 @@ fp = 1.2 MHz; no circuit changed or simulated): with the pole moved down m = 10,
 the vbp path (diodes, filter resistor, iref) would give 1.66, 0.60 and 0.19 ps, against 9.84 ps
 now; the I0 source's own noise stays at 0.70 ps.
 
-## Cost
+### Cost
 
 CPU (the bench's figure cpu_seconds, self and children): 350, 385 and 381 s in the three runs at
 ss, on a machine with about ten busy cores; of it, the estimate itself (the ISF transient and 26
@@ -81,7 +163,7 @@ ss, on a machine with about ten busy cores; of it, the estimate itself (the ISF 
 alone 107 s of wall time; the rest is the fits (three tuning points, the pump's four DC points and
 two charge-slope transients, tau). One ngspice process at a time.
 
-## Not included, or taken as stated
+### Not included, or taken as stated
 
 - The TDC's own comparator and delay-line noise (its decisions are exact apart from quantisation),
   supply noise, the ring's stages 2 and 3 taken equal to stage 1 (the buffer loads o3 only), the
@@ -92,7 +174,7 @@ two charge-slope transients, tau). One ngspice process at a time.
 - The transistor ring at the loop's code is 6.8 MHz off fv in the ISF run; the estimate's
   timing uses the measured ring frequency.
 
-## The typical corner (for comparison; no row)
+### The typical corner (for comparison; no row)
 
     signoff sim signoff/inudriftlock.toml jitter_budget --corner tt --out build/jitter-jitter_budget-tt
 
@@ -104,7 +186,7 @@ ring at 5.0069 GHz in the ISF run; k_vr 0.875 Kc. Estimate **12.07 ps** (13.80 p
 pump 0.034, buffer 0.017 ps. CPU 526 s (the estimate itself 136 s). The bias's share is as large
 at tt as at ss: its cause is the mirror's ratio and the filter's pole, not the corner.
 
-## Open
+### Open
 
 - The estimate at ff and with doubled wire loads: not run.
 - The model bench (another part) calls `estimate(corner, params)` and prints model.jitter_ps for

@@ -211,6 +211,101 @@ Both rows met at every channel N = 16 to 24 and both temperature ends at every c
 parameters fitted from schematic runs in the same bench run). The jitter row misses (13.9 ps against
 5 ps): see the jitter budget's record and signoff/pending, `bias-noise`.
 
+## The gate filters and the bench's cost (2026-12-21)
+
+The bias's and DAC's gate filters (commit 2191eb4: 25 pF on I0's gate, vbd behind 100 kohm and
+5 pF; docs/notes/jitter-bias-noise.md) and the bench's cost changes (commit 84a6322, section Cost
+below), run one corner a process, at most two at a time, on a machine with a load of 6 to 8 on its
+8 cores (so the CPU figures carry the load's slowing; the same deck's CPU moved by up to 30% from
+run to run):
+
+    signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss     (2191eb4)
+    signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss2    (84a6322)
+    signoff sim signoff/inudriftlock.toml model --corner tt --out build/h-model-tt2    (84a6322)
+    signoff sim signoff/inudriftlock.toml model --corner ff --out build/h-model-ff2    (84a6322)
+
+| corner, commit | bw_mhz (18 values) | peaking_db (18 values) | jitter_ps (estimate) | cpu_seconds: all (fits, behavioural runs, estimate) |
+|---|---|---|---|---|
+| ss, 8ac3925 (CI run, the record before) | 5.53 to 7.90 | 0.53 to 1.08 | 13.90 | 765 (358, 263, about 144) |
+| ss, 2191eb4 (filters) | 5.74 to 7.79 | 0.55 to 1.12 | 1.440 | 759 (383, 252, about 124) |
+| ss, 84a6322 (filters and cost) | 5.85 to 7.81 | 0.57 to 1.10 | 1.407 | 611 (253, 266, about 92) |
+| tt, 8ac3925 (CI run) | 5.76 to 8.44 | 0.67 to 1.23 | not estimated | 617 (352, 264) |
+| tt, 84a6322 | 5.85 to 8.36 | 0.57 to 1.33 | not estimated | 510 (244, 266) |
+| ff, 8ac3925 (CI run) | 6.06 to 7.82 | 0.62 to 1.16 | not estimated | 601 (341, 260) |
+| ff, 84a6322 | 6.15 to 8.46 | 0.58 to 1.08 | not estimated | 566 (294, 272) |
+
+Both rows met at every channel N = 16 to 24 and both temperature ends at every corner in every
+run (model, its parameters fitted from schematic runs in the same bench run); jitter met at ss
+(docs/runs/jitter.md). Channel by channel against the CI run of 8ac3925: at ss the bandwidth moved
+by -3.5% to +12.0% (mean +0.9%) and the peaking by -0.19 to +0.14 dB; at tt by -6.2% to +9.4%
+(mean -0.1%) and -0.25 to +0.20 dB. The filters alone (ss, 2191eb4 against the CI run): -2.6% to
++6.1% and -0.17 to +0.14 dB. That is the fit's known scatter (the section "What the bench does": up
+to about 10% in bandwidth from one numerical setting to the next), with no trend. At ff the design
+itself moved: -11.4% to +18.4% (mean +2.9%) and -0.38 to +0.32 dB, because the pump's charge slope
+at kp 1 came out 7.1% lower at 0 C and 2.7% lower at 105 C (392.5 and 442.5 uA against 422.5 and
+455.0), so the design step took kp 2 in place of 1 for N = 16 to 21 (bp 0.15 to 0.16 against 0.13
+to 0.15, the equations' bandwidth 7.3 to 7.9 MHz against 6.6 to 7.4), and the band search's band
+moved by one at N = 16 and 24 at 105 C. The pump's fit moved at ss too: its slope 307.5 and
+347.5 uA at 0 and 105 C (306.2 and 341.2 before), Q0 1.790 and 0.770 fC (1.675 and 0.795). The
+pump's charge runs hold idl_bias's I0 on the measured node, and the pump's kicks on vbn reach I0's
+branch through the iref node; that the slower gate, holding I0 steadier through them, is what
+moved the slope is a reading, not checked by a run.
+
+### Cost
+
+Design review of the first loop, L7: at most 400 s of CPU a corner. **Not met**: 611 s at ss,
+510 s at tt, 566 s at ff (from 765, 617 and 601 in the CI run of 8ac3925).
+
+Where it goes (ss, 84a6322, wall times read from the run folder's files): the ring's fits 85 and
+77 s at 0 and 105 C (bench/tune.py's `measure_many`: a short run for vr and one run a code); the
+pump and TDC fits 56 and 35 s (bench/pump_fit.py: the pump's DC at four kp 1 to 2 s, tau 4 to 7 s,
+the charge slope's three transients 7 to 20 s each); the 18 behavioural runs 10 to 17 s each
+(N = 20 at 0 C: 161,703 time points; of the 145,346 written, 65% at the 20 ps largest step,
+covering 94% of the time, the rest at the edges); the ISF transient 87 s; the 26 .noise decks about 6 s.
+
+Changed (commit 84a6322), each checked against the run before on the same machine:
+- The ring's fifth fit point at band 15, code 0 (was code 512): the tuning bench's `measure_many`
+  runs one code a run plus a short first run a code for vr, so two codes in place of three make
+  three runs a temperature in place of four, the first a third shorter. The ring's fits at ss:
+  162 s of wall time in place of 293 s. The law is now exact at band 15, code 0; at band 15, code
+  512 it moved by 0.16% in f (r at band 15, 4.6734e-10 s to 4.6810e-10 s at 0 C), and the
+  channels' preset codes by up to about 11 (N = 24 at ss, 105 C: 457 to 468). The law's own error
+  is larger elsewhere: the ISF run's transistor ring at the law's code for 6.0 GHz (band 2) runs
+  at 6.0335 and 6.0351 GHz in the two runs, 0.56 and 0.59% fast.
+- The ISF's largest step a fiftieth of the ring's cycle (was a hundredth): on the same deck (ss,
+  band 2, code 457, the run of 2191eb4's own operating point) 73 s of CPU against 118 s, the
+  estimate 1.401 ps against 1.440 (-2.7%), k_vr 0.896 against 0.929 Kc, the ring 0.06% slower,
+  the largest kick error 0.00050 against 0.00055 rad/fC.
+- The loop deck keeps only the four vectors it writes (`.save`): the same time points and the same
+  figures to every printed digit; its CPU gain is within the machine's load noise (three pairs of
+  runs: 11.3, 16.2, 14.1 s against 14.8, 16.4, 15.8 s).
+- The ISF deck with only its five vectors kept: no gain (145 s against 118 s, the machine busier).
+  Not taken.
+
+Tried on the behavioural deck (ss, N = 20, 0 C, fitted by the bench's own functions; the bench's
+setting gives 7.26 MHz, 1.08 dB, misfit 1.20%, 161,703 time points), not taken:
+
+| setting | time points | bw MHz | peaking dB | misfit |
+|---|---|---|---|---|
+| largest step 10 ps | 254,541 | 7.45 | 1.08 | 1.17% |
+| largest step 15 ps | 190,958 | 7.17 | 1.07 | 1.24% |
+| largest step 30 ps | 125,406 | 7.04 | 1.13 | 1.61% |
+| largest step 50 ps | 98,740 | 6.27 | 1.38 | 6.23% |
+| largest step 100 ps | 77,876 | 4.60 | 1.60 | 14.55% |
+| 50 ps with reltol 1e-4 | 173,581 | 7.17 | 1.12 | 1.07% |
+| chgtol 1e-16 | 147,731 | 7.27 | 1.11 | 1.54% |
+| gear (maxord 2), 20 ps / 50 ps | 182,280 / 125,235 | 7.34 / 7.50 | 1.01 / 1.02 | 1.20 / 1.26% |
+| XSPICE's trtol kept at 3 / 7 (xtrtol; ngspice sets 1 with 'A' devices) | 138,257 / 115,042 | 4.91 / 3.38 | 1.85 / 1.57 | 6.5 / 21.9% |
+
+10 to 20 ps scatter within the fit's known scatter; from 30 ps on the proportional path's charge
+(the pump's pulses into vr, whose 0.5 pF settles in tens of picoseconds) is integrated wrongly and
+the loop reads slower. So the behavioural runs keep their 20 ps step and about 250 s a corner.
+
+What would bring the bench under 400 s is outside its own files: the ring's fits are the tuning
+bench's `measure_many` (about 160 s a corner; that bench's own cost work is another part's), the
+pump and TDC fits bench/pump_fit.py's (about 90 s; the loop bench's). With both halved the bench
+would sit near 385 s at tt and 485 s at ss (the estimate adds about 90 s there).
+
 ## Not run, not done
 
 - jitter: the hook (`jitter_hook`) calls model/idl_budget.py's `estimate(corner, params)` at the
@@ -220,4 +315,5 @@ parameters fitted from schematic runs in the same bench run). The jitter row mis
 - No transistor check of Kc at a channel's own band and code beyond the five fitted points a
   temperature (the band-15 point is in the fit, not an independent check).
 - The bench's CPU was 18 to 19.5 minutes a corner in the runs of the Results section; with the
-  batched tuning call and the pump's charge fit, 595 to 737 s (above).
+  batched tuning call and the pump's charge fit, 595 to 737 s (above); at 84a6322 510 to 611 s,
+  over the review's 400 s (section Cost, signoff/pending model-cost).
