@@ -177,11 +177,14 @@ Adac [sat q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [sata c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] lb
 * ---- bias and DAC: i0 + ilsb*code into vr
 .func u(x) {0.5*(1 + tanh((x - vdd/2)/0.02))}
 Ii0 0 vr {i0}
-Bdac 0 vr I = {ilsb}*(u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
+Bdac 0 dacm I = {ilsb}*(u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
 + + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9)))
-* the code as one voltage (1 V a code), for the record only: it loads nothing
-Bcode code 0 V = u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
-+ + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9))
+Vdacm dacm vr 0
+* the code as one voltage (1 V a code), for the record only: it loads nothing. It is the DAC's own
+* current over ilsb (the same sum of smooth bits), read through Vdacm, so the ten bits' tanh are
+* evaluated once (a second expression of its own took about a fifth of the run's CPU: ss, N = 20,
+* 0 C, two pairs of runs, 9.7 and 9.6 s against 11.9 and 12.4 s; docs/runs/model.md, Cost)
+Hcode code 0 Vdacm {1/ilsb}
 
 .options method=trap chgtol=1e-17
 * only what the runner reads is kept: the same time points and figures, and no more CPU than
