@@ -15,7 +15,7 @@
 *                              (tau here is the gain's tau, 1/(2 x gain))
 *   integral filter            rtl/idl_integral.sv in d_cosim (Verilator, `make cosim`), clocked
 *                              by div, preset code0, Ki = 2^-k
-*   DAC and bias               i0 + ilsb*code into vr (fitted), each bit a smooth step
+*   DAC and bias               i0 + ilsb*code into vr (fitted), each bit a 10 ps linear step
 * Reference: 250 MHz with a phase (seconds, ref late > 0) of v(pm), a PWL of phase steps that the
 * runner sets (tstep1 to +astep, tstep2 back to 0), through rref into the PFD and TDC.
 * Prints reached_end; writes loop.dat (time, ref, div, the code as a voltage, sat).
@@ -174,16 +174,25 @@ Aint [dic9 dic8 dic7 dic6 dic5 dic4 dic3 dic2 dic1 dic0 dk2 dk1 dk0 dbit drstn d
 Adac [sat q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [sata c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] lbit
 .model lbit dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
 
-* ---- bias and DAC: i0 + ilsb*code into vr
-.func u(x) {0.5*(1 + tanh((x - vdd/2)/0.02))}
+* ---- bias and DAC: i0 + ilsb*code into vr. Bit j is a linear source of 2^j*ilsb at vdd from its
+* bridge, whose 10 ps ramp is the bit's step (ten tanh steps in one expression cost about a third of
+* the run's CPU: ss, N = 20, 0 C, 7.5 and 7.3 s against 11.5 and 11.5 s, the same bandwidth within
+* the fit's scatter; docs/runs/model.md, Cost)
 Ii0 0 vr {i0}
-Bdac 0 dacm I = {ilsb}*(u(v(c0)) + 2*u(v(c1)) + 4*u(v(c2)) + 8*u(v(c3)) + 16*u(v(c4)) + 32*u(v(c5))
-+ + 64*u(v(c6)) + 128*u(v(c7)) + 256*u(v(c8)) + 512*u(v(c9)))
+Gd0 0 dacm c0 0 {1*ilsb/vdd}
+Gd1 0 dacm c1 0 {2*ilsb/vdd}
+Gd2 0 dacm c2 0 {4*ilsb/vdd}
+Gd3 0 dacm c3 0 {8*ilsb/vdd}
+Gd4 0 dacm c4 0 {16*ilsb/vdd}
+Gd5 0 dacm c5 0 {32*ilsb/vdd}
+Gd6 0 dacm c6 0 {64*ilsb/vdd}
+Gd7 0 dacm c7 0 {128*ilsb/vdd}
+Gd8 0 dacm c8 0 {256*ilsb/vdd}
+Gd9 0 dacm c9 0 {512*ilsb/vdd}
 Vdacm dacm vr 0
 * the code as one voltage (1 V a code), for the record only: it loads nothing. It is the DAC's own
-* current over ilsb (the same sum of smooth bits), read through Vdacm, so the ten bits' tanh are
-* evaluated once (a second expression of its own took about a fifth of the run's CPU: ss, N = 20,
-* 0 C, two pairs of runs, 9.7 and 9.6 s against 11.9 and 12.4 s; docs/runs/model.md, Cost)
+* current over ilsb, read through Vdacm (a second expression of its own took about a fifth of the
+* run's CPU: 9.7 and 9.6 s against 11.9 and 12.4 s, as above)
 Hcode code 0 Vdacm {1/ilsb}
 
 .options method=trap chgtol=1e-17

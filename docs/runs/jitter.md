@@ -30,7 +30,7 @@ noise is in the budget (the .noise decks hold every device of both blocks; Rf0 a
 largest of their blocks, below). The ISF deck now also holds vr at its running value in its
 operating point (docs/notes/bias-filter-start.md). Sizes from a hand computation on the CI run's
 ISF and loop with the changed circuit's .noise (Cf0 10 / 20 / 25 / 30 pF: 2.6 / 1.6 / 1.4 / 1.3 ps
-in all), the note's table.
+in all; the note).
 
 **Run.** `signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss`, commit
 2191eb4, 2026-12-21 04:41 to 04:56 UTC, with the tuning bench at tt running beside it.
@@ -72,9 +72,9 @@ peaked at -75 dBc/Hz near 1 MHz.
 against the CI run of 8ac3925 point by point: the ring's current within -111 to +284 ppm, vr within
 0.1 mV, the frequencies 0 to 0.10% lower (-1038 to +112 ppm, mean -561 ppm at 0 C and -253 ppm at
 105 C; the largest at the slow bands and code 1023; the run's own f_settle_ppm, the change between
-the two halves of a count, 263 to 523 ppm in both runs); I0's source margin 0.1 to 0.9 mV less.
+the two halves of a count, 327 and 523 ppm, and 263 and 354 in the CI run); I0's source margin 0.1 to 0.9 mV less.
 fmin 2.5464 / 2.8042 GHz, fmax 8.0346 / 8.503 GHz, band overlap 39.14 / 39.23% (0 / 105 C): rows
-met as before. The vbp check: 0.006 codes. cpu_seconds 533 and 531. The currents are the DC
+met as before. The vbp check: 0.006 codes. cpu_seconds 533 and 490 (the CI run: 533 and 531). The currents are the DC
 operating point and did not move; why the frequencies moved by up to 0.1% at the same current was
 not run down (a guess, not checked: vb0 no longer follows vr's ripple through Np0's gate-drain
 capacitance, which changed I0's current within the cycle).
