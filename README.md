@@ -66,9 +66,9 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | transistor run: e first, last | +29.5, -7.4 ps | +23.2, +27.6 ps | stopped at 22.9 ns | right count and sign | transistor run, as above |
 | power, all analog blocks, 5 GHz | 1.68 mW | | | <= 30 mW (tt) | transistor run at tt, as above |
 | model against transistors (agree) | 103% | model's start check failed (first edge 11.1 ps for 10 ps) | as ss (11.2 ps) | <= 20% | loop bench, second CI run of 8ac3925 (docs/runs/ci.md), model against schematic |
-| bandwidth, every channel, 0 and 105 C | 5.85 to 8.36 MHz | 5.85 to 7.81 MHz | 6.15 to 8.46 MHz | 3 to 15 MHz | model bench by hand at 84a6322 (docs/runs/model.md), model |
-| peaking, every channel, 0 and 105 C | 0.57 to 1.33 dB | 0.57 to 1.10 dB | 0.58 to 1.08 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.41 ps (estimate) | | <= 5 ps (ss) | model bench by hand at 84a6322 (docs/runs/jitter.md): an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters |
+| bandwidth, every channel, 0 and 105 C | 5.81 to 8.34 MHz | 5.73 to 7.88 MHz | 6.05 to 8.34 MHz | 3 to 15 MHz | model bench by hand at 495ae20 (docs/runs/model.md), model |
+| peaking, every channel, 0 and 105 C | 0.57 to 1.33 dB | 0.53 to 1.12 dB | 0.61 to 1.10 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 1.41 ps (estimate) | | <= 5 ps (ss) | model bench by hand at 84a6322 and 495ae20 (docs/runs/jitter.md): an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters |
 | TDC offset, 3 sigma over 30 seeds | 21.2 ps | 18.5 ps | 21.7 ps | <= 10 ps | offset bench, CI run of d53faf9, schematic |
 | TDC gain against 1/(2 tau); zero from the PFD's | -6.0%; -0.35 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md), schematic |
 | tau | 38.2 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |

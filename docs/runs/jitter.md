@@ -9,7 +9,9 @@ periodic noise analysis and its devices are silent in transient, so no run shows
 
 ## Where it stands
 
-**Met: 1.41 ps at ss** (model bench at 84a6322, below), against 13.9 ps in the CI run of 8ac3925.
+**Met: 1.41 ps at ss** (model bench at 84a6322, below, and the same 1.40736 ps at d89cc65 and
+495ae20, whose changes touch only the behavioural loop deck), against 13.9 ps in the CI run of
+8ac3925.
 The cause of the 13.9 ps and its fix: docs/notes/jitter-bias-noise.md.
 
 | run | commit | circuit | jitter_ps | bias | iref | DAC | ring | TDC bits | rest | cpu_seconds |
@@ -17,6 +19,7 @@ The cause of the 13.9 ps and its fix: docs/notes/jitter-bias-noise.md.
 | CI run (docs/runs/ci.md) | 8ac3925 | I0's gate 100 kohm, 1 pF; vbd 200 fF, no resistor | 13.90 | 13.46 | 3.06 | 1.60 | 0.45 | 0.21 | < 0.05 each | 765 |
 | attempt 1 (below) | 2191eb4 | I0's gate 100 kohm, 25 pF; vbd behind 100 kohm, 5 pF | 1.440 | 1.211 | 0.322 | 0.465 | 0.489 | 0.209 | < 0.05 each | 759 |
 | the same circuit, the bench's cost changes (below) | 84a6322 | as attempt 1 | 1.407 | 1.175 | 0.314 | 0.462 | 0.491 | 0.209 | < 0.05 each | 611 |
+| the same, the loop deck's changes (build/h-model-ss4) | 495ae20 | as attempt 1 | 1.407 | 1.175 | 0.314 | 0.462 | 0.491 | 0.209 | < 0.05 each | 530 |
 
 All in ps rms (each source in power), estimates. "rest": divider and PFD edges 0.049, reference
 0.038, pump 0.023, buffer 0.017 ps.

@@ -223,6 +223,11 @@ run to run):
     signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss2    (84a6322)
     signoff sim signoff/inudriftlock.toml model --corner tt --out build/h-model-tt2    (84a6322)
     signoff sim signoff/inudriftlock.toml model --corner ff --out build/h-model-ff2    (84a6322)
+    signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss3    (d89cc65)
+    signoff sim signoff/inudriftlock.toml model --corner tt --out build/h-model-tt3    (d89cc65)
+    signoff sim signoff/inudriftlock.toml model --corner ss --out build/h-model-ss4    (495ae20)
+    signoff sim signoff/inudriftlock.toml model --corner tt --out build/h-model-tt4    (495ae20)
+    signoff sim signoff/inudriftlock.toml model --corner ff --out build/h-model-ff4    (495ae20)
 
 | corner, commit | bw_mhz (18 values) | peaking_db (18 values) | jitter_ps (estimate) | cpu_seconds: all (fits, behavioural runs, estimate) |
 |---|---|---|---|---|
@@ -233,6 +238,11 @@ run to run):
 | tt, 84a6322 | 5.85 to 8.36 | 0.57 to 1.33 | not estimated | 510 (244, 266) |
 | ff, 8ac3925 (CI run) | 6.06 to 7.82 | 0.62 to 1.16 | not estimated | 601 (341, 260) |
 | ff, 84a6322 | 6.15 to 8.46 | 0.58 to 1.08 | not estimated | 566 (294, 272) |
+| ss, d89cc65 (the code's record) | 5.91 to 7.84 | 0.59 to 1.14 | 1.407 | 565 (279, 198, about 88) |
+| tt, d89cc65 | 5.76 to 8.48 | 0.58 to 1.26 | not estimated | 495 (289, 206) |
+| **ss, 495ae20 (the DAC's bits)** | 5.73 to 7.88 | 0.53 to 1.12 | 1.407 | 530 (289, 159, about 82) |
+| **tt, 495ae20** | 5.81 to 8.34 | 0.57 to 1.33 | not estimated | 453 (299, 154) |
+| **ff, 495ae20** | 6.05 to 8.34 | 0.61 to 1.10 | not estimated | 427 (281, 146) |
 
 Both rows met at every channel N = 16 to 24 and both temperature ends at every corner in every
 run (model, its parameters fitted from schematic runs in the same bench run); jitter met at ss
@@ -253,8 +263,11 @@ moved the slope is a reading, not checked by a run.
 
 ### Cost
 
-Design review of the first loop, L7: at most 400 s of CPU a corner. **Not met**: 611 s at ss,
-510 s at tt, 566 s at ff (from 765, 617 and 601 in the CI run of 8ac3925).
+Design review of the first loop, L7: at most 400 s of CPU a corner. **Not met**: 530 s at ss,
+453 s at tt, 427 s at ff at 495ae20 (from 765, 617 and 601 in the CI run of 8ac3925). The
+same work's CPU moved with the machine's load: the fits took 244 to 299 s at tt and 253 to 289 s
+at ss in runs of the same code; with the fits at their lightest the bench would read about 400 s
+at tt and 490 s at ss.
 
 Where it goes (ss, 84a6322, wall times read from the run folder's files): the ring's fits 85 and
 77 s at 0 and 105 C (bench/tune.py's `measure_many`: a short run for vr and one run a code); the
@@ -281,6 +294,17 @@ Changed (commit 84a6322), each checked against the run before on the same machin
   runs: 11.3, 16.2, 14.1 s against 14.8, 16.4, 15.8 s).
 - The ISF deck with only its five vectors kept: no gain (145 s against 118 s, the machine busier).
   Not taken.
+- The loop deck's record of the code (commit d89cc65): a second expression of the ten bits' tanh
+  steps (Bcode) gave way to the DAC's own current over ilsb (Vdacm and a CCVS), the same value. On
+  the deck of ss, N = 20, 0 C: 9.7 and 9.6 s of CPU against 11.9 and 12.4 s, 161,482 time points
+  against 161,703, 7.20 MHz and 1.07 dB against 7.26 and 1.08. The bench's behavioural runs: 198
+  and 206 s (ss, tt) against 266.
+- The DAC's bits (commit 495ae20): ten linear sources, 2^j ilsb at vdd from each bit's bridge,
+  whose 10 ps ramp is now the bit's step, in place of one expression of ten tanh steps (0.02 V
+  wide). On the same deck: 7.5 and 7.3 s against 11.5 and 11.5 s, 161,107 time points, 7.26 MHz
+  and 1.05 dB. The bench's behavioural runs: 159 and 154 s (ss, tt). Against the runs of 84a6322
+  channel by channel: bandwidth -2.1% to +3.3% and peaking -0.04 to +0.09 dB at ss, -3.5% to
+  +3.3% and -0.08 to +0.03 dB at tt, -6.0% to +6.9% and -0.10 to +0.10 dB at ff.
 
 Tried on the behavioural deck (ss, N = 20, 0 C, fitted by the bench's own functions; the bench's
 setting gives 7.26 MHz, 1.08 dB, misfit 1.20%, 161,703 time points), not taken:
@@ -297,14 +321,21 @@ setting gives 7.26 MHz, 1.08 dB, misfit 1.20%, 161,703 time points), not taken:
 | gear (maxord 2), 20 ps / 50 ps | 182,280 / 125,235 | 7.34 / 7.50 | 1.01 / 1.02 | 1.20 / 1.26% |
 | XSPICE's trtol kept at 3 / 7 (xtrtol; ngspice sets 1 with 'A' devices) | 138,257 / 115,042 | 4.91 / 3.38 | 1.85 / 1.57 | 6.5 / 21.9% |
 
-10 to 20 ps scatter within the fit's known scatter; from 30 ps on the proportional path's charge
-(the pump's pulses into vr, whose 0.5 pF settles in tens of picoseconds) is integrated wrongly and
-the loop reads slower. So the behavioural runs keep their 20 ps step and about 250 s a corner.
+10 to 20 ps scatter within the fit's known scatter; from 30 ps on the loop reads slower and the
+fit worsens (a reading, not checked: the proportional path's charge, the pump's pulses into vr
+whose 0.5 pF settles in tens of picoseconds, is integrated wrongly between the edges). So the
+behavioural runs keep their 20 ps step. A profile of one run (perf, before the two deck changes):
+63% in ngspice itself, 16% in libm (tanh's expm1 9%, pow 4%), 5% each in the C library, OpenMP's
+runtime and the kernel, 2% in the XSPICE gates, 1% in the ring's OSDI model and 0.3% in the
+integral filter's Verilator model; the two expressions removed above were most of the tanh.
 
-What would bring the bench under 400 s is outside its own files: the ring's fits are the tuning
-bench's `measure_many` (about 160 s a corner; that bench's own cost work is another part's), the
-pump and TDC fits bench/pump_fit.py's (about 90 s; the loop bench's). With both halved the bench
-would sit near 385 s at tt and 485 s at ss (the estimate adds about 90 s there).
+What remains is mostly outside the bench's own files: the ring's fits are the tuning bench's
+`measure_many` (160 to 200 s a corner; that bench's own cost work is another part's), the pump and
+TDC fits bench/pump_fit.py's (about 90 s; the loop bench's), the behavioural runs about 155 s, the
+estimate about 80 s at ss. With the gate filters of commit 2191eb4 a code step's vr step moves
+I0 by about 0.01% (10 mV through 20 fF onto 28.8 pF), so the tuning bench's one code a run and its
+short first run for vr are no longer needed for I0's sake (docs/notes/bias-filter-start.md): a
+finding for that bench, not tried here.
 
 ## Not run, not done
 
