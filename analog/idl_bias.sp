@@ -28,14 +28,14 @@ Npd pd pd VDD VDD pmos_lvt nfin=20 l=20n $ 30 uA / 20 fins = 1.5 uA per fin
 Cw_pd pd VSS {cwire*cscale}
 * Gate filter, 100 kohm and 25 pF: pole 64 kHz (48 kHz at ss), 25 times below the 1.6 MHz of
 * 1 pF. I0 is the 10 uA branch mirrored 180 times, so the noise of Nnd, Nnm, Npd and iref's source
-* reaches vr 180 times larger, and Rf0's own noise voltage through Np0's gm (about 20 mS); the loop
+* reaches vr 180 times larger, and Rf0's own noise voltage through Np0's gm (about 25 mS); the loop
 * (5.5 to 8.4 MHz) suppresses a current noise into vr only well below its bandwidth, so the pole
 * must sit far below it (jitter budget at ss, docs/runs/jitter.md: the bias block 13.5 ps of 13.9
-* with 1 pF, Rf0 alone 12.8). Rf0 stays 100 kohm because Np0's gate
-* current flows in it (0.4 nA at ss 105 C: 43 uV, about 1 uA of I0); the capacitor takes the pole
-* down. Rf0's own noise falls as 1/C at a fixed pole, so the capacitor is the lever. It sits on
-* the source rail, so supply steps do not move Vsg, and it is a MOM capacitor (no gate leakage:
-* a MOS capacitor's tunnelling current here would flow in Rf0 and move I0).
+* with 1 pF, Rf0 alone 12.8). Rf0 stays 100 kohm because Np0's gate current flows in it (0.4 nA
+* at ss 105 C: 43 uV, about 1 uA of I0); the capacitor takes the pole down, and at a fixed pole
+* Rf0's own noise falls as 1/C. The capacitor sits on the source rail, so supply steps do not move
+* Vsg, and it is a MOM capacitor: a MOS capacitor's gate current would flow in Rf0 and move I0.
+* It settles in about 35 us from power-up at ss (docs/notes/bias-filter-start.md).
 Rf0 pd vb0 {100k*rscale} $ I0's gate filter; carries only Np0's gate current
 Cf0 vb0 VDD {25p*cscale} $ MOM, M2 to M5 fingers at about 5 fF/um2 (estimate, ASAP7 has no MIM): about 5,000 um2, 71 x 71 um
 Cw_vb0 vb0 VSS {cwire*cscale}

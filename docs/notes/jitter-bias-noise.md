@@ -32,7 +32,7 @@ noise tables through the budget's own functions, by hand): I0's filter resistor 
 the NMOS diode Nnd 3.2, the bench's iref mirror 2.2 and 2.1, Nnm 1.9, Npd 1.5, the DAC's reference
 chain 0.7 to 0.9 a device, I0's source Np0 0.65, vbn's resistor Rfn 0.54 (its noise enters the
 iref node and so I0's branch). The resistor, not the mirror, was the largest source: its noise
-voltage reaches vr through Np0's gm (about 20 mS), and below its pole it is 4kTR, so at a fixed
+voltage reaches vr through Np0's gm (about 25 mS), and below its pole it is 4kTR, so at a fixed
 pole its share falls as 1/C, not as the pole.
 
 **Fix (made, analog/idl_bias.sp and analog/idl_dac.sp, commit 2191eb4).** I0's gate filter keeps

@@ -10,7 +10,7 @@ which the loop's accuracy needs: at 30 ps and more the fitted bandwidth falls an
 grows), and the jitter estimate's ISF transient at ss (a hundredth of a ring cycle a step). In the
 behavioural deck two expressions of the DAC's ten tanh-smoothed bits (the DAC's current and, for
 the record, the code) were evaluated with their ten derivatives at every Newton iteration: about
-half of the runs' CPU.
+two fifths of the runs' CPU.
 
 **Fix (commits 84a6322, d89cc65, 495ae20; docs/runs/model.md, Cost).** The ring's fifth point at
 band 15, code 0 (two codes: three tuning runs a temperature); the ISF's step a fiftieth of a
