@@ -78,9 +78,16 @@ against the CI run of 8ac3925 point by point: the ring's current within -111 to 
 the two halves of a count, 327 and 523 ppm, and 263 and 354 in the CI run); I0's source margin 0.1 to 0.9 mV less.
 fmin 2.5464 / 2.8042 GHz, fmax 8.0346 / 8.503 GHz, band overlap 39.14 / 39.23% (0 / 105 C): rows
 met as before. The vbp check: 0.006 codes. cpu_seconds 533 and 490 (the CI run: 533 and 531). The currents are the DC
-operating point and did not move; why the frequencies moved by up to 0.1% at the same current was
-not run down (a guess, not checked: vb0 no longer follows vr's ripple through Np0's gate-drain
-capacitance, which changed I0's current within the cycle).
+operating point and did not move. The frequencies moved at the same current, and both filters
+move them: by hand (the tuning bench's `simulate_many` at tt, 0 C, on the CI run's netlist with
+the old bias and DAC, with the new bias and the old DAC, and with both new; 2026-12-21), band 28,
+code 1023: 2.99606, 2.99430 and 2.99305 GHz at 2.04969, 2.04958 and 2.04954 mA; band 0, code 0
+(no DAC unit into vr): 7.35287, 7.35174 and 7.35174 GHz. So the bias's filter takes 154 to 587 ppm
+and the DAC's up to 418 ppm more where its units feed vr, most at the slow bands. A reading, not
+checked further: with the small capacitors the sources' gates followed vr's ripple through their
+gate-drain capacitance, so their current moved against vr within each cycle; with the large ones it
+does not. The ring's laws are fitted from the same circuit in every bench run, so nothing downstream
+leans on the old frequencies.
 
 ## Before the filters (1 pF on I0's gate): the budget's own bench at ss, 2026-12-20
 
