@@ -327,7 +327,7 @@ whose 0.5 pF settles in tens of picoseconds, is integrated wrongly between the e
 behavioural runs keep their 20 ps step. A profile of one run (perf, before the two deck changes):
 63% in ngspice itself, 16% in libm (tanh's expm1 9%, pow 4%), 5% each in the C library, OpenMP's
 runtime and the kernel, 2% in the XSPICE gates, 1% in the ring's OSDI model and 0.3% in the
-integral filter's Verilator model; the two expressions removed above were most of the tanh. Linear
+integral filter's Verilator model; the two expressions removed above held 20 of the deck's 28 tanh. Linear
 sources in place of the pump's and the TDC integrator's two linear expressions (Bpump, Bint): no
 gain (6.7 and 6.6 s against 7.3 and 6.0 s) and the bandwidth 3% off on the same deck; not taken.
 
