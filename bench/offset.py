@@ -7,42 +7,52 @@ Mismatch: every BSIM-CMG device of the TDC's leaves (idl_tdc_delay, six idl_mux2
 idl_tdc_cp, idl_strongarm) and of the bias block that feeds its pump (vbp, vbn) gets a
 threshold offset `delvtrand` drawn from a normal law with sigma = 27 mV / sqrt(nfin * L / 20 nm),
 by this script, from a fixed seed, one draw per device instance (every instance of a leaf its own).
-The bench's own drivers (kit inverters, the iref mirror) get none.
+The bench's own drivers (inverters, the iref mirror) get none.
 
 One ngspice process runs every case (a first, short one finds the nominal operating point, whose
 node voltages become .nodeset guesses: from them each case's operating point takes about 50
 Newton iterations instead of about 1,500 of gmin stepping). For each case the .control block sets
-every device's delvtrand with `alter`, finds the operating point (a 2 ps transient) and reads vcm,
-sets the integrator's start vint0 to it (`alterparam`, `reset`, and `alter` again, since `reset`
-drops alterations) and runs the transient. Cases: the nominal circuit (no mismatch) at e = -DE, 0,
-+DE, then SEEDS seeds at e = 0, where e = t(div) - t(ref) at the TDC's pins (measured, not
-assumed).
+every device's delvtrand with `alter` and runs the transient from the case's own operating
+point, where idl_tdc_cp's 10 Mohm puts vint at vcm. Cases: the nominal circuit (no mismatch) at
+e = -DE, 0, +DE, then SEEDS seeds at e = 0, where e = t(div) - t(ref) at the TDC's pins
+(measured, not assumed).
 
-Each case runs NCYC reference cycles with the TDC's bit forced through its select latch (the
-forced-bit copy of analog/idl_tdc.sp that this script writes: the latch's data input is a bench
-pin, the comparator's output is left on its load). Cycle 0 (bit 1) settles the start; in cycles
-1 to 3 the bit is forced to 0, 1, 0. The integrator's charge per cycle is read as the change of vint
-over the cycle (sampled 0.3 ns before each reference edge, while nothing switches), Q = Cint x dV
-(Cint nominal, for the printout only: the offset is a ratio and Cint cancels). With the bit 1
-(ref delayed by tau) the gate makes a DN pulse of about tau - e, with the bit 0 an UP pulse of
-about tau + e, so
+The TDC's bit is forced through its select latch (the forced-bit copy of analog/idl_tdc.sp that
+this script writes: the latch's data input is a bench pin, the comparator's output is left on its
+load) to 1, 0, 1, 0, 1 in successive reference cycles. Cycle 0 (bit 1) settles the start. The
+integrator's charge is read over windows of one reference period that run from AFTER past one
+reference edge to AFTER past the next (vint sampled while nothing moves it but its leak), so
+window k holds cycle k's pulse, the comparator's two kicks and one period of leak, Q = Cint x dV
+(Cint nominal, for the printout only: the offset is a ratio and Cint cancels). A case measures
+NWIN = 2 windows (bit 0, then bit 1); nom_0 measures NWIN_REPEAT = 4 (0, 1, 0, 1) for the repeat
+figure. With the bit 1 (ref delayed by tau) the gate makes a DN pulse of about tau - e, with the
+bit 0 an UP pulse of about tau + e, so
 
     offset = e - ((Q1 + Q0) / 2) / slope,   slope = (Q0 - Q1) / (dd0 - dd1) / ratio
 
 where dd is the edge difference c2a - c1a at the gate's inputs in each state (dd0 - dd1 = 2 tau as
 the gate sees it): the slope is from Q0 - Q1 over 2 tau, per case, with tau measured in the same
 run, divided by `ratio`, the nominal circuit's (Q0 - Q1) / (dd0 - dd1) over its slope measured
-directly, d((Q1 + Q0) / 2) / de from the nominal cases at e = -DE and +DE. The ratio is about 1.2
-at tt: the pulses are longer than the edge differences by a part common to both states (it adds
+directly, d((Q1 + Q0) / 2) / de from the nominal cases at e = -DE and +DE. The ratio is about 1.1
+to 1.2: the pulses are longer than the edge differences by a part common to both states (it adds
 to tau, not to the zero), so the plain Q0 - Q1 over 2 tau would understate every offset.
+
+Cost (design review of the first loop, L7; docs/notes/offset-bench-cost.md): the time goes with
+the edges, so a case runs only the settling cycle and its two windows (2.6 periods), div falls
+with ref (its high time that of 8 ring cycles at 4 GHz, so one falling-edge event a cycle), the
+largest step is TMAX where nothing switches, with breakpoints (COMB) where the gate's reset and
+the comparator regenerate, and the drivers are plain transistors without the kit cell's
+parasitics. A case that stops short is run again at 10 ps, then 5 ps.
 
 The PFD and the pump are not in this bench: they add 95 devices to the 230 here (325 in all) and
 the time goes with the device count, so their own zero shift per seed is not printed (it was asked
-for only if cheap); a kit inverter on each clock stands in for the PFD's clock inputs as a load.
+for only if cheap); an inverter of INVx2's devices on each clock stands in for the PFD's clock
+inputs as a load.
 
 Prints (name = number): offset_3sigma_ps = |mean| + 3 sigma of the 30 seeds' offsets (sigma the
 sample standard deviation, about the mean), offset_mean_ps, offset_sigma_ps, offset_nominal_ps,
-slope_ratio, tau_ps, repeat_max_ps (the two bit-0 cycles of a case, as e), vint_dev_max_mv,
+slope_ratio, tau_ps, repeat_max_ps (nom_0's two windows of each bit, the larger difference, as
+e), vint_dev_max_mv,
 vcm_nominal_mv, vcm_sigma_mv (vcm's spread over the seeds), per seed offset_sNN_ps, retries (cases
 run again at a smaller step) and cpu_seconds (this process and its children, user + system).
 """
@@ -56,21 +66,27 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T = 4e-9            # reference period
-T0 = 1e-9           # ref's first rising edge at its source
-DIVHI = 1.6e-9      # div's high time (8 ring cycles at 5 GHz, the divider's)
-NCYC = 4            # reference cycles a case: 1 to settle, 3 measured
-BITS = (1, 0, 1, 0)   # the forced bit in each cycle
-SAMPLE = 0.3e-9     # vint is sampled this long before each reference edge
+T0 = 0.5e-9         # ref's first rising edge at its source
+DIVHI = 2.0e-9      # div's high time (8 ring cycles at 4 GHz): div falls with ref
+BITS = (1, 0, 1, 0, 1)  # the forced bit in each cycle (cycle 0 settles the start)
+NWIN = 2            # windows measured in each case: the bit-0 and the bit-1 pulse
+NWIN_REPEAT = 4     # nom_0 measures four, for the repeat figure
+AFTER = 0.8e-9      # vint is sampled this long after each reference edge (the pulse, the
+                    # comparator and its kick are over; nothing moves vint until the next edge)
+BITF_AT = 1.5e-9    # the forced bit changes this long after the reference edge (latch closed)
 DE = 5e-12          # the nominal slope check: e = -DE and +DE
 SEEDS = 30          # mismatch seeds
 SEED0 = 20261220    # fixed: seed k draws from numpy's default_rng(SEED0 + k)
 SIGMA_A = 27e-3     # V: sigma = SIGMA_A / sqrt(nfin * L / 20 nm)
-TMAX = "10p"        # largest time step (checked against 2 ps on one seed: docs/runs/offset.md)
-RETRY = ("5p", "2p")  # largest steps for a case that stopped short at TMAX
+TMAX = "50p"        # largest time step where nothing switches
+COMB = (100e-12, 400e-12, 20e-12)  # breakpoints from 100 to 400 ps after each reference edge,
+                    # 20 ps apart: the step restarts small there (the gate's reset, the comparator)
+RETRY = ("10p", "5p")  # largest steps for a case that stopped short at TMAX
 CHGTOL = "1e-17"    # charge tolerance at node scale (tooling notes, the time step on ASAP7)
 CINT = 30e-15       # idl_tdc_cp's Cint, nominal, for printing charges
+METHOD = "method=trap"
 CELLS = ("idl_bias", "idl_tdc_delay", "idl_mux2", "idl_tdc_gate",
-         "idl_tdc_cp", "idl_strongarm", "INVx2_ASAP7_75t_R")
+         "idl_tdc_cp", "idl_strongarm")
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
@@ -154,31 +170,9 @@ def devices(lib, cell, path, params, out):
             raise Stop(f"{cell}: device {w[0]} is not a BSIM-CMG instance (N...)")
 
 
-def forced_tdc(study=""):
-    """analog/idl_tdc.sp as idl_tdc_forced: the select latch's data input from a new port bitf.
-    Study vcm_held only: vcm's divider replaced by a source at VDD/2 (a diagnosis, never the IP)."""
+def forced_tdc():
+    """analog/idl_tdc.sp as idl_tdc_forced: the select latch's data input from a new port bitf."""
     text = open(os.path.join(ROOT, "analog", "idl_tdc.sp")).read()
-    if study == "servo":
-        # vcm's divider removed and the DN sink's gate trimmed slowly from vcm (an ideal amplifier
-        # of gain 1 and a 1 us RC): with nothing else returning current into vcm, the UP and DN
-        # currents are equal by Kirchhoff's law at vcm, mismatch included
-        div = re.findall(r"(?mi)^Rvcm[12]\s.*$", text)
-        cp = re.findall(r"(?mi)^(Xcp\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+)vbn(\s+vint\s+vcm\s+idl_tdc_cp\s*)$", text)
-        if len(div) != 2 or len(cp) != 1:
-            raise Stop("study servo: analog/idl_tdc.sp has no Rvcm1, Rvcm2 or Xcp line as expected")
-        line = re.search(r"(?mi)^Xcp\s.*$", text).group(0)
-        text = text.replace(line, cp[0][0] + "vbns" + cp[0][1].rstrip() + "\n"
-                            "Vmid_study vmid VSS {vdd/2} $ study only\n"
-                            "Esv_study vbnf vbn vcm vmid 1 $ study only: vbns = vbn + (vcm - VDD/2), slow\n"
-                            "Rsv_study vbnf vbns 1meg $ study only\n"
-                            "Csv_study vbns VSS 1p $ study only")
-        text = text.replace(div[0], "").replace(div[1], "")
-    if study == "vcm_held":
-        div = re.findall(r"(?mi)^Rvcm[12]\s.*$", text)
-        if len(div) != 2:
-            raise Stop("study vcm_held: analog/idl_tdc.sp has no Rvcm1 and Rvcm2")
-        text = text.replace(div[0], "Vvcm_study vcm VSS {vdd/2} $ study only: vcm held at VDD/2")
-        text = text.replace(div[1], "")
     head = re.search(r"(?mi)^\.subckt\s+idl_tdc\s+(.*)$", text)
     latch = re.search(r"(?mi)^(Xsel\s+\S+\s+\S+\s+)bit(\s+sel\s+any\s+sel\s+idl_mux2\s*)$", text)
     if not head or not latch or not re.search(r"(?m)\bbit\b", head.group(1)):
@@ -200,22 +194,34 @@ def draws(devs, k):
     return rng.standard_normal(len(devs)) * sig
 
 
+def tstop_of(nwin):
+    """A case's stop time: cycle 0 settles, then nwin windows from AFTER past one edge to AFTER
+    past the next."""
+    return T0 + nwin * T + AFTER + 0.05e-9
+
+
 def deck(cfg, devs, cases, nodeset=None):
-    """The deck: every case, or (cases None) the nominal operating point written to op0.raw."""
+    """The deck: every case (name, seed, e, windows), or (cases None) the nominal operating point
+    written to op0.raw."""
     vdd = cfg["vdd"]
-    tstop = T0 + NCYC * T - SAMPLE + 0.1e-9
     pwl = [(0.0, BITS[0])]
-    for k in range(1, NCYC):
-        t = T0 + (k - 1) * T + 1e-9          # mid-cycle: ref still high, the latch closed
+    for k in range(1, len(BITS)):
+        t = T0 + (k - 1) * T + BITF_AT      # ref and div still high: the latch is closed
         pwl += [(t, BITS[k - 1]), (t + 20e-12, BITS[k])]
     pwl_s = " ".join(f"{t:.6e} {b * vdd:.4f}" for t, b in pwl)
+    comb = [T0 + k * T + c for k in range(len(BITS))
+            for c in np.arange(COMB[0], COMB[1] + COMB[2] / 2, COMB[2])]
+    comb_s = " ".join(f"{t:.6e} 0" for t in comb)
     lines = [f"* offset bench, corner {cfg['corner']}: {len(cases or [])} cases, {len(devs)} devices with delvtrand",
              f".include {cfg['header']}", f".include {cfg['netlist']}",
              f".include {cfg['forced']}",
-             f".param t0={T0:.6e} edel=0 divhi={DIVHI:.6e} vint0={vdd / 2:.4f}",
+             f".param t0={T0:.6e} edel=0 divhi={DIVHI:.6e}",
              f".include {ROOT}/bench/offset.sp",
              f"Vbitf bitfs 0 pwl({pwl_s})",
-             f".options method=trap chgtol={CHGTOL}"]
+             "* breakpoints only (no signal): the step restarts small where the gate's reset and the",
+             "* comparator regenerate, so the largest step elsewhere can be TMAX",
+             f"Vcomb comb 0 pwl(0 0 {comb_s})", "Rcomb comb 0 1meg",
+             f".options {METHOD} chgtol={CHGTOL}"]
     if nodeset:
         items = [f"v({n})={v:.6g}" for n, v in nodeset]
         lines += [("* the nominal operating point (first run) as a guess\n.nodeset " if i == 0 else "+ ")
@@ -223,19 +229,16 @@ def deck(cfg, devs, cases, nodeset=None):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if cases is None:
         lines += ["tran 1p 2p 0 1p", "set filetype=ascii", "write op0.raw", "quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n", 2e-12
+        return "\n".join(lines) + "\n"
     vecs = "v(ref) v(div) v(xtdc.c1a) v(xtdc.c2a) v(xtdc.vint) v(xtdc.vcm) v(xtdc.sel)"
-    for name, k, e in cases:
+    for name, k, e, nwin in cases:
+        tstop = tstop_of(nwin)
         d = draws(devs, k)
-        setup = [f"alter @vdiv[pulse] = [ 0 {vdd} {T0 + e:.6e} 20p 20p {DIVHI - 20e-12:.6e} {T:.6e} ]"]
-        setup += [f"alter @{n}[delvtrand] = {v:.6e}" for (n, _, _, _), v in zip(devs, d)]
         lines.append(f"echo case {name}")
-        lines += setup
-        lines += ["tran 1p 2p 0 1p", "let v0 = v(xtdc.vcm)[0]", f"echo vcm_{name} $&v0",
-                  "alterparam vint0 = $&v0", "destroy all", "reset"]
-        lines += setup
-        # a case that stops short ("timestep too small": seen at ff, in 2 of 33 cases at 10 ps)
-        # is run again at the next smaller largest step; each retry is logged and counted
+        lines.append(f"alter @vdiv[pulse] = [ 0 {vdd} {T0 + e:.6e} 20p 20p {DIVHI - 20e-12:.6e} {T:.6e} ]")
+        lines += [f"alter @{n}[delvtrand] = {v:.6e}" for (n, _, _, _), v in zip(devs, d)]
+        # a case that stops short ("timestep too small") is run again at the next smaller
+        # largest step; each retry is logged and counted
         lines += [f"tran 1p {tstop:.6e} 0 {cfg['tmax']}",
                   "let reached_end = time[length(time) - 1]"]
         for tm in RETRY:
@@ -246,7 +249,7 @@ def deck(cfg, devs, cases, nodeset=None):
                   f"wrdata {name}.dat {vecs}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", tstop
+    return "\n".join(lines) + "\n"
 
 
 def run(cfg, name, text):
@@ -286,7 +289,8 @@ def crossings(t, x, th):
     return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
 
 
-def measure(cfg, name, tstop):
+def measure(cfg, name, nwin):
+    tstop = tstop_of(nwin)
     path = os.path.join(cfg["dir"], name + ".dat")
     if not os.path.exists(path):
         raise Stop(f"case {name}: no waveform written (see offset.log)")
@@ -300,8 +304,10 @@ def measure(cfg, name, tstop):
     tr, td = crossings(t, ref, half), crossings(t, div, half)
     t1, t2 = crossings(t, c1a, half), crossings(t, c2a, half)
     cyc = []
-    for k in range(1, NCYC):
-        a = T0 + k * T - SAMPLE
+    for k in range(1, nwin + 1):
+        # window k: from AFTER past cycle k-1's edge to AFTER past cycle k's, so it holds cycle
+        # k's pulse, the comparator's kicks and one cycle of vint's leak
+        a = T0 + (k - 1) * T + AFTER
         b = a + T
         inwin = lambda x: x[(x > a) & (x < b)]
         r, dv, c1, c2 = inwin(tr), inwin(td), inwin(t1), inwin(t2)
@@ -322,8 +328,10 @@ def measure(cfg, name, tstop):
     slope = (dv0 - dv1) / (dd0 - dd1)            # V per second of e
     if not (dd0 > 0 > dd1) or slope <= 0:
         raise Stop(f"case {name}: dd0 {dd0*1e12:.2f} ps, dd1 {dd1*1e12:.2f} ps, slope {slope:.3e} V/s")
-    # repeatability: the two bit-0 cycles, as e
-    rep = abs(zero[0]["dv"] - zero[1]["dv"]) / slope
+    # repeatability (cases with two windows of each bit): the larger difference, as e
+    rep = None
+    if len(one) > 1 and len(zero) > 1:
+        rep = max(abs(zero[0]["dv"] - zero[1]["dv"]), abs(one[0]["dv"] - one[1]["dv"])) / slope
     return {"e": e, "dv1": dv1, "dv0": dv0, "mean": 0.5 * (dv1 + dv0), "slope": slope,
             "offset": e - 0.5 * (dv1 + dv0) / slope, "tau": 0.5 * (dd0 - dd1),
             "rep": rep, "dev": max(c["dev"] for c in cyc), "vcm": float(np.interp(T0, t, vcm))}
@@ -340,15 +348,15 @@ def main():
     vdd = float(m[-1]) if m else float(os.environ["SIGNOFF_VDD"])
     # A study (environment OFFSET_STUDY, by hand only, never in sign-off) prints its figures
     # under study_ names, so no row can read them:
-    #   vcm_held  vcm held at VDD/2 by a source: what a vcm reference that holds VDD/2 would give
-    #   servo     no divider; the DN sink's gate trimmed slowly from vcm - VDD/2 (ideal, gain 1)
     #   cp_only   mismatch only in idl_tdc_cp and idl_bias: the integrator's share
     #   no_cp     mismatch everywhere but idl_tdc_cp and idl_bias: the timing path's share
+    # (the studies vcm_held and servo of docs/runs/offset.md replaced parts of the first design's
+    # vcm divider, which the design no longer has)
     study = os.environ.get("OFFSET_STUDY", "")
-    if study not in ("", "vcm_held", "servo", "cp_only", "no_cp"):
+    if study not in ("", "cp_only", "no_cp"):
         raise Stop(f"unknown OFFSET_STUDY {study!r}")
     pre = f"study_{study}_" if study else ""
-    forced = forced_tdc(study)
+    forced = forced_tdc()
     fpath = os.path.join(sdir, "idl_tdc_forced.sp")
     with open(fpath, "w") as fh:
         fh.write(forced)
@@ -372,26 +380,25 @@ def main():
         for n, nfin, l, _ in devs:
             fh.write(f"{n},{nfin:g},{l:g},{SIGMA_A / np.sqrt(nfin * l / 20e-9):.5f}\n")
     # 1. the nominal operating point, for the main run's .nodeset
-    text, _ = deck(cfg, devs, None)
-    run(cfg, "offset_op", text)
+    run(cfg, "offset_op", deck(cfg, devs, None))
     nodeset = raw_point(os.path.join(sdir, "op0.raw"))
     if len(nodeset) < 100:
         raise Stop(f"op0.raw: only {len(nodeset)} node voltages read")
     # 2. every case in one process
-    cases = [("nom_m", 0, -DE), ("nom_0", 0, 0.0), ("nom_p", 0, DE)] + \
-            [(f"s{k:02d}", k, 0.0) for k in range(1, SEEDS + 1)]
-    text, tstop = deck(cfg, devs, cases, nodeset)
+    cases = [("nom_m", 0, -DE, NWIN), ("nom_0", 0, 0.0, NWIN_REPEAT), ("nom_p", 0, DE, NWIN)] + \
+            [(f"s{k:02d}", k, 0.0, NWIN) for k in range(1, SEEDS + 1)]
+    text = deck(cfg, devs, cases, nodeset)
     sys.stderr.write(f"offset: {len(devs)} devices, {len(cases)} cases, one ngspice process\n")
     log = run(cfg, "offset_deck", text)
     retries = re.findall(r"(?m)^retry_(\S+)\s+(\S+)", log)
     for name, tm in retries:
         sys.stderr.write(f"offset: case {name} stopped short and was run again at a {tm} step\n")
     res = {}
-    for name, k, e in cases:
+    for name, k, e, nwin in cases:
         got = re.findall(rf"(?m)^reached_end_{name}\s+(\S+)", log)
-        if not got or float(got[-1]) < tstop * (1 - 1e-6):
-            raise Stop(f"case {name} did not reach {tstop:.4e} s (see offset_deck.log)")
-        res[name] = measure(cfg, name, tstop)
+        if not got or float(got[-1]) < tstop_of(nwin) * (1 - 1e-6):
+            raise Stop(f"case {name} did not reach {tstop_of(nwin):.4e} s (see offset_deck.log)")
+        res[name] = measure(cfg, name, nwin)
     ps = 1e12
     nm, n0, npl = res["nom_m"], res["nom_0"], res["nom_p"]
     slope_meas = (npl["mean"] - nm["mean"]) / (npl["e"] - nm["e"])
@@ -406,11 +413,27 @@ def main():
         o["offset"] = o["e"] - o["mean"] / (o["slope"] / ratio)
     offs = np.array([res[f"s{k:02d}"]["offset"] for k in range(1, SEEDS + 1)])
     vcms = np.array([res[f"s{k:02d}"]["vcm"] for k in range(1, SEEDS + 1)])
+    # Which devices carry the offset: each device's draws over the seeds (in sigmas) against the
+    # seeds' offsets, a straight-line slope (ps per sigma) and its correlation. A diagnosis for the
+    # log only: with 30 seeds and 230 devices a correlation of about 0.5 arises by chance, so only
+    # the devices far above that, and the same at every corner, mean anything.
+    z = np.array([draws(devs, k) for k in range(1, SEEDS + 1)])
+    sig = np.array([SIGMA_A / np.sqrt(nfin * l / 20e-9) for _, nfin, l, _ in devs])
+    z = z / sig
+    sens = []
+    for i, (n, _, _, on) in enumerate(devs):
+        if on and np.std(z[:, i]) > 0:
+            r = float(np.corrcoef(z[:, i], offs)[0, 1])
+            b = float(np.polyfit(z[:, i], offs, 1)[0])
+            sens.append((abs(r), r, b, n))
+    for _, r, b, n in sorted(sens, reverse=True)[:8]:
+        sys.stderr.write(f"offset: sensitivity {n}: {b * ps:+.2f} ps per sigma, r = {r:+.2f}\n")
     for name in res:
         o = res[name]
         sys.stderr.write(f"offset: {name}: e {o['e']*ps:+.2f} ps, Q1 {o['dv1']*CINT*1e15:+.4f} fC, "
                          f"Q0 {o['dv0']*CINT*1e15:+.4f} fC, tau {o['tau']*ps:.2f} ps, "
-                         f"offset {o['offset']*ps:+.2f} ps, repeat {o['rep']*ps:.2f} ps, "
+                         f"offset {o['offset']*ps:+.2f} ps, "
+                         + (f"repeat {o['rep']*ps:.2f} ps, " if o["rep"] is not None else "") +
                          f"vcm {o['vcm']*1e3:.0f} mV, |vint-vcm| {o['dev']*1e3:.0f} mV\n")
     mean, sigma = float(np.mean(offs)), float(np.std(offs, ddof=1))
     print(f"{pre}offset_3sigma_ps = {(abs(mean) + 3 * sigma) * ps:.3f}")
@@ -419,7 +442,7 @@ def main():
     print(f"{pre}offset_nominal_ps = {n0['offset'] * ps:.3f}")
     print(f"{pre}slope_ratio = {ratio:.4f}")
     print(f"{pre}tau_ps = {n0['tau'] * ps:.2f}")
-    print(f"{pre}repeat_max_ps = {max(o['rep'] for o in res.values()) * ps:.3f}")
+    print(f"{pre}repeat_max_ps = {max(o['rep'] for o in res.values() if o['rep'] is not None) * ps:.3f}")
     print(f"{pre}vint_dev_max_mv = {max(o['dev'] for o in res.values()) * 1e3:.1f}")
     print(f"{pre}vcm_nominal_mv = {n0['vcm'] * 1e3:.1f}")
     print(f"{pre}vcm_sigma_mv = {float(np.std(vcms, ddof=1)) * 1e3:.1f}")

@@ -4,46 +4,53 @@
 * port (idl_tdc_forced, written from analog/idl_tdc.sp by the script) and these parameters:
 *   t0     time of ref's first rising edge at its source
 *   edel   div's delay behind ref at the sources (e at the pins is measured, not assumed)
-*   divhi  div's high time (the divider holds it high for 8 ring cycles: 1.6 ns at 5 GHz)
-*   vint0  the integrator's start (the script sets it to this case's vcm, where the comparator
-*          holds it in the loop)
-* and the forced bit's source Vbitf, a PWL the script writes (its edges at mid-cycle, while the
-* select latch is open).
+*   divhi  div's high time (the divider holds it high for 8 ring cycles: 2.0 ns at 4 GHz)
+* and the forced bit's source Vbitf, a PWL the script writes (its edges while ref and div are high,
+* so while the select latch is closed).
 *
 * Supplies: the IP's VDD and a separate supply for the bench's drivers (as the loop bench).
 VDD VDD 0 {vdd}
 VDDL vddl 0 {vdd}
 VSS VSS 0 0
-* ref: 250 MHz, 50% duty, 20 ps edges, through 200 ohm into two kit inverters (the loop bench's
-* reference driver).
+* The bench's inverter: the devices of the kit's INVx2 (two 3-fin rvt fingers a side) without the
+* cell's extracted network (attofarads behind ohms, time constants near 1e-20 s: stiff nodes on
+* which trap rings at a large step). The bench's 50 ps largest step was checked with these
+* (docs/notes/offset-bench-cost.md); they move the offsets by 0.1 to 0.25 ps against the kit cell.
+.subckt offset_inv VSS VDD a y
+Nn y a VSS VSS nmos_rvt nfin=6 l=20n $ INVx2's two 3-fin NMOS fingers
+Np y a VDD VDD pmos_rvt nfin=6 l=20n $ INVx2's two 3-fin PMOS fingers
+.ends offset_inv
+* ref: 250 MHz, 50% duty, 20 ps edges, through 200 ohm into two inverters of INVx2's devices (the
+* loop bench's reference driver, without the kit cell's parasitics).
 Vref refs 0 pulse(0 {vdd} {t0} 20p 20p {2n-20p} 4n)
 Rref refs refr 200
-Xrefa VSS vddl refr refn INVx2_ASAP7_75t_R
-Xrefb VSS vddl refn ref INVx2_ASAP7_75t_R
+Xrefa VSS vddl refr refn offset_inv
+Xrefb VSS vddl refn ref offset_inv
 * div: the same driver, high for divhi (the divider's high time), edel behind ref.
 Vdiv divs 0 pulse(0 {vdd} {t0+edel} 20p 20p {divhi-20p} 4n)
 Rdiv divs divr 200
-Xdiva VSS vddl divr divn INVx2_ASAP7_75t_R
-Xdivb VSS vddl divn div INVx2_ASAP7_75t_R
+Xdiva VSS vddl divr divn offset_inv
+Xdivb VSS vddl divn div offset_inv
 * iref: 10 uA through a bench PMOS mirror from VDD (a real source impedance), as the loop bench.
 Iset pbr 0 10u
 Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n
 Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
 * The IP's blocks, connected as in idl_pll: the bias block (its I0 into vr, held where the ring
 * sits near 5 GHz: 0.6 VDD, 0.42 V at tt) and the TDC. The PFD's clock inputs (5 fins a side)
-* are stood in for by a kit inverter on each clock (4 fins), not by the PFD itself: the PFD and
+* are stood in for by an inverter of INVx2's devices on each clock, not by the PFD itself: the PFD and
 * the pump would add about half to the bench's time, and they load ref and div alike.
 Xbias VDD VSS iref vr vbp vbn idl_bias
 Vvr vr 0 {0.6*vdd}
 Xtdc VDD VSS ref div vbp vbn bit bitf idl_tdc_forced
-Xlref VSS vddl ref lref INVx2_ASAP7_75t_R
-Xldiv VSS vddl div ldiv INVx2_ASAP7_75t_R
-* The integrator starts at vcm (the comparator's reference). The latches of the gate and of the
+Xlref VSS vddl ref lref offset_inv
+Xldiv VSS vddl div ldiv offset_inv
+* The integrator starts at vcm (the comparator's reference): idl_tdc_cp's 10 Mohm from vint to vcm
+* sets it in the operating point (within about 1 mV). The latches of the gate and of the
 * comparator start in a consistent rest state (the gate's flops cleared and armed; the StrongARM,
 * which evaluates while its clock is high between cycles, with o1 high and o2 low, so q = bit = 0):
 * otherwise the operating point finds them metastable (vint = vcm balances the comparator) and a
 * case stops with "timestep too small" as they resolve (docs/notes/offset-operating-point.md).
-.ic v(xtdc.vint)={vint0} v(xtdc.xsa.o1)={vdd} v(xtdc.xsa.o2)=0 v(xtdc.xsa.a1)=0 v(xtdc.xsa.a2)={vdd}
+.ic v(xtdc.xsa.o1)={vdd} v(xtdc.xsa.o2)=0 v(xtdc.xsa.a1)=0 v(xtdc.xsa.a2)={vdd}
 + v(bit)=0 v(xtdc.bitb)={vdd} v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0
 + v(xtdc.xgate.q1b)={vdd} v(xtdc.xgate.q2b)={vdd} v(xtdc.xgate.m1)={vdd} v(xtdc.xgate.m2)={vdd}
 + v(xtdc.xgate.m1b)=0 v(xtdc.xgate.m2b)=0 v(xtdc.xgate.rst)=0
