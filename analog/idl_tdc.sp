@@ -20,21 +20,23 @@ XmB VDD VSS ref dly sel c1a idl_mux2
 XmC VDD VSS dly div sel c2a idl_mux2
 * Timing generator, integrator, comparator.
 Xgate VDD VSS c1a c2a up dn cmpclk idl_tdc_gate
-Xcp VDD VSS up dn vbp vbn vint vcm idl_tdc_cp
+Xcp VDD VSS up dn vbp vint vcm idl_tdc_cp
 Xsa VDD VSS cmpclk vint vcm bit bitb idl_strongarm
 * Select latch, open only while ref, div and dly are all low.
 Xor1 VDD VSS dly VDD div any1 idl_mux2
 Xor2 VDD VSS any1 VDD ref any idl_mux2
 Xsel VDD VSS bit sel any sel idl_mux2
-* vcm: the comparator's reference and the return of both pump sources between pulses. A stiff
-* divider at VDD/2 (equal resistors, so their spread cancels): 2 x 10 kohm, 5 kohm seen from vcm,
-* sinks or sources whatever the UP source and the DN sink leave over (they are sized to cancel,
-* idl_tdc_cp), 1 uA of difference moving vcm 5 mV. It draws 35 uA (25 uW). The first cut's
-* 2 x 100 kohm turned the idle currents' 8 uA into -0.21 V (design review L6; the note on the TDC's
-* common-mode level). 500 fF holds vcm within about 2 mV while a pulse steers 15 uA for up to 80 ps.
-Rvcm1 VDD vcm {10k*rscale} $ 10 kohm: 5 kohm at vcm
-Rvcm2 vcm VSS {10k*rscale} $ equal to Rvcm1: vcm = VDD/2 at any rscale
-Cvcm vcm VSS {500f*cscale} $ RC = 2.5 ns: vcm settles within a reference cycle
+* vcm: the comparator's reference and the return of both pump sources between pulses. No divider:
+* the DN sink's gate is vcm (idl_tdc_cp), so vcm settles where the sink takes the UP source's idle
+* current, and with nothing else returning DC current into vcm the two are equal, mismatch
+* included (the first cuts' dividers, 2 x 100 kohm and then 2 x 10 kohm, took the difference of
+* two mismatched mirrors and left it in the pulses: docs/notes/offset-tdc-mismatch.md). vcm sits
+* at the sink's Vgs, within about 30 mV of VDD/2 at the corners (idl_tdc_cp). vbn is no longer
+* used inside the TDC; the port stays for the parents' interface.
+* 500 fF: a 40 ps DN pulse steers the sink away from vcm and the UP source lifts vcm 1.2 mV, which
+* adds about 1% to that pulse's current (about 0.2 ps of zero, estimate); RC about 2.4 ns with the
+* sink's 1/gm (about 5 kohm), so vcm recovers within the reference cycle.
+Cvcm vcm VSS {500f*cscale} $ holds the sink's gate through a pulse
 * Local wire loads.
 Cw_tin tin VSS {cwire*cscale}
 Cw_dly dly VSS {cwire*cscale}

@@ -1,25 +1,30 @@
 * idl_tdc_cp: the delta-sigma TDC's charge-pump integrator.
 * Driven by the non-overlap pulses only (design review R2): UP sources Ip into vint for the width
-* of up, DN sinks Ip from vint for the width of dn, so a source's mismatch scales only the short
-* pulse and 2% costs about tau x 1% = 0.4 ps (estimate). Current steering: each source runs all the time and
-* is switched between vint and vcm, so its drain stays near vcm and no charge is dumped into vint
-* when it is switched (a source turned off would pull its drain to the rail and dump, by estimate,
-* 0.1 fC, 5 ps of pulse, at every turn-on). vcm is the comparator's reference and the steered
-* current's return; it is made outside this cell.
-* Idle currents that cancel (design review L6): both sources run all the time and, between pulses,
-* both are steered into vcm, so any difference of UP and DN flows into vcm's reference. Under the
-* loop's own bias (idl_bias: about 3 uA a fin on vbp, 5 uA a fin on vbn, both set by mirror ratios
-* from iref) UP is 5 PMOS fins and DN 3 NMOS fins, 15 uA each, so the idle currents cancel to the
-* mirrors' drain-voltage error (a few per cent) and UP and DN deliver equal charge per ps of pulse.
-* (The first cut's 4 + 4 fins gave 12 uA against 20 uA; vcm's divider took the 8 uA and fell to
-* 0.14 V, the DN sink left saturation: the note on the TDC's common-mode level.)
+* of up, DN sinks Ip from vint for the width of dn, so only the short pulses carry the sources'
+* difference. Current steering: each source runs all the time and is switched between vint and
+* vcm, so its drain stays near vcm and no charge is dumped into vint when it is switched (a source
+* turned off would pull its drain to the rail and dump, by estimate, 0.1 fC, 5 ps of pulse, at
+* every turn-on). vcm is the comparator's reference and the steered currents' return.
+* UP and DN equal by construction: between pulses both sources are steered into vcm, and nothing
+* else returns DC current there (no divider: idl_tdc), so the DN sink's gate is vcm itself. vcm
+* settles where the sink takes exactly the UP source's current: a diode fed by the UP source, with
+* the steering switch in its drain. Kirchhoff's law at vcm makes the idle currents equal whatever
+* the devices' thresholds, and the pulses are made by the same two devices at the same gates, so
+* the bias mirrors' and the sources' mismatch (about 5 ps a sigma of offset with the sink on vbn:
+* docs/notes/offset-tdc-mismatch.md) drops out; what is left is the difference between idle and
+* pulse conditions (vint against vcm on the drains) and the timing path.
+* vcm is then the sink's Vgs at 3.75 uA a fin: its size sets vcm near VDD/2 at every corner
+* (ASAP7 lvt, 15 uA from the UP source: 4 fins at l=40n gave vcm - VDD/2 = -3, +19, -32 mV at tt,
+* ss, ff, operating points by hand; 3 fins at l=20n gave -13, +7, -41 mV, 2 fins +17, +43, -15 mV).
+* vbn is not used here any more (the port list of idl_tdc keeps it).
 * Cint = 30 fF: a pulse of tau = 40 ps of 15 uA moves vint 20 mV (the comparator decides 5 mV), and
 * the largest step inside +-tau (2 tau = 80 ps) 40 mV, so vint stays within about 50 mV of vcm
 * while |e| < tau (swing limit 150 mV).
-.subckt idl_tdc_cp VDD VSS up dn vbp vbn vint vcm
-* Sources: the bias block's unit devices (1 fin, l = 20n), sized for equal currents under its bias.
+.subckt idl_tdc_cp VDD VSS up dn vbp vint vcm
+* Sources. UP: the bias block's PMOS unit (1 fin, l=20n, as its diode, so the ratio holds). DN: a
+* diode through vcm, its current set by the UP source; its size sets only vcm's level.
 Npsrc xp vbp VDD VDD pmos_lvt nfin=5 l=20n $ UP source, 5 x 3 uA = 15 uA (vbp's PMOS unit: 3 uA a fin)
-Nnsrc xn vbn VSS VSS nmos_lvt nfin=3 l=20n $ DN sink, 3 x 5 uA = 15 uA (vbn's NMOS unit: 5 uA a fin)
+Nnsrc xn vcm VSS VSS nmos_lvt nfin=4 l=40n $ DN sink, gate on vcm: takes UP's 15 uA; 4 fins, l=40n put vcm near VDD/2
 * Switch drivers and steering switches. Each side's vcm switch is driven one inverter stage
 * before its vint switch: at the pulse's start the vcm switch opens one stage (about 5 ps) before
 * the vint switch closes, and the charge the source gathers on its drain meanwhile goes into vint
