@@ -31,3 +31,27 @@ gain 1 through a 1 us RC, tt only) gives 6.2 ps (mean -0.2 ps, sigma 2.0 ps, nom
 against 13.7 ps. Then larger sources (fins and length: sigma falls as 1/sqrt(nfin x L)) for what
 is left, and tau back inside 40 ps +-25% at ss (tdc-tau-corners). The row is not eased; the bench
 is rerun once analog/ changes.
+
+## Second round: the 2 x 10 kohm divider (CI runs of d53faf9 and 8ac3925)
+
+**Seen.** After the common-mode fix (UP 5 PMOS fins on vbp, DN 3 NMOS fins on vbn, vcm on
+2 x 10 kohm: the note on the TDC's common-mode level) the offset grew to 21.2 / 18.5 / 21.7 ps at
+tt / ss / ff, sigma 6.6 ps at tt, with the nominal circuit at +0.2 ps.
+
+**Cause.** The stiff divider holds vcm near VDD/2 whatever the idle currents, so each seed's UP
+and DN currents differ by the mismatch of two mirrors in full (the study vcm_held had shown the
+same at 31 ps). Per device, from the CI run's 30 seeds at tt (a least-squares fit of each seed's
+offset on the draws, in sigmas, of the five mirror devices; arithmetic on the records, not a
+simulation): DN sink +3.5 ps a sigma, UP source -2.4, the bias's consumer leg Nnmc -2.0, its PMOS
+diode Npc +1.7, its NMOS diode Nnd -0.9; together 89% of the variance (77% at ss, 92% at ff).
+
+**Fix (c12a185).** Equal by construction: the divider is gone and the DN sink's gate is vcm, so
+the sink is a diode fed by the UP source's idle current through its own vcm switch. With nothing
+else returning DC current into vcm, Kirchhoff's law makes the two idle currents equal, and the
+pulses are made by the same devices at the same gate voltages. The sink (4 fins, l=40n) sets only
+vcm's level (-3 / +19 / -32 mV from VDD/2 at tt / ss / ff). No amplifier, so no amplifier offset
+and nothing to stabilise: vcm is held by the sink's 1/gm (about 5 kohm) and 500 fF. Offset bench
+at c12a185 (docs/runs/offset.md, attempt 1): 5.19 / 8.17 / 3.95 ps at tt / ss / ff, sigma 1.7 /
+2.7 / 1.2 ps, nominal +0.1 / +0.5 / -0.3 ps. The row is met at every corner; what is left comes
+from the pulses themselves (the pump's switches and drivers, the gate, the muxes) and grows with
+tau, so ss has the least margin.

@@ -2,10 +2,143 @@
 
 The 3-sigma input offset of the delta-sigma TDC under threshold mismatch ("InuDriftLock: design
 review of the plan", R2 and R9). All figures are from the schematic (transistors: analog/idl_tdc.sp
-with its leaves as they stand on this branch, and idl_bias), 30 fixed seeds plus the nominal
-circuit, ngspice 45, one thread, one ngspice process at a time.
+with its leaves as they stand at the commit named, and idl_bias), 30 fixed seeds plus the nominal
+circuit, ngspice 45, one thread, one ngspice process a run.
 
-## Method (what the bench does)
+## Method (what the bench does, from 99dfa09)
+
+- Mismatch: every BSIM-CMG device of idl_tdc_delay, the six idl_mux2, idl_tdc_gate, idl_tdc_cp,
+  idl_strongarm and idl_bias (230 devices) gets `delvtrand` drawn by the bench from a normal law,
+  sigma = 27 mV / sqrt(nfin x L / 20 nm) ("InuDriftLock: architecture and budgets", section
+  Budgets), seed k from numpy's default_rng(20261220 + k), one draw per device instance, set by
+  `alter` on the flattened instance names. The bench's drivers (inverters, the iref mirror) get
+  none. The list with each sigma is written to offset_devices.csv in the run folder.
+- Circuit: ref and div at 250 MHz through 200 ohm and two inverters of the kit INVx2's devices
+  each (plain transistors, without the cell's extracted network), div high 2.0 ns (8 ring cycles
+  at 4 GHz, so it falls with ref); the bias block from a 10 uA bench mirror, its I0 into vr held
+  at 0.6 VDD; an inverter of INVx2's devices on each clock for the PFD's clock inputs; the TDC's
+  bit into 1 fF. The bit is forced through the TDC's own select latch (a copy of
+  analog/idl_tdc.sp whose latch takes a bench pin, switching 1.5 ns after each reference edge
+  while ref and div are high; nothing else differs).
+- Each case: the settling cycle (bit 1), then windows of one period from 0.8 ns after one
+  reference edge to 0.8 ns after the next; each window holds one pulse, the comparator's two kicks
+  and one period of vint's leak. The seeds and nom_m, nom_p measure two windows (bit 0, bit 1),
+  nom_0 four (0, 1, 0, 1). vint starts at the case's own vcm (the operating point, through
+  idl_tdc_cp's 10 Mohm), where the comparator holds it in the loop (the comparator's own offset,
+  which moves that level, is not included).
+- offset = e - ((Q1 + Q0)/2) / slope, e measured at the TDC's pins. The slope is from Q0 - Q1 over
+  2 tau (tau from the edges c1a, c2a at the gate's inputs in the same run), divided by the nominal
+  circuit's ratio of that to the slope measured directly from cases at e = -5, 0 and +5 ps
+  (slope_ratio; docs/notes/offset-slope.md).
+- offset_3sigma_ps = |mean| + 3 x sigma over the 30 seeds, sigma the sample standard deviation
+  about the mean. The mean holds the systematic zero (offset_nominal_ps), which the loop bench's
+  static error also holds, so the goal static_error + offset_3sigma counts it twice.
+- repeat_max_ps: nom_0's two windows of each bit, the larger difference, as e (the seeds' own
+  repeatability is no longer measured: docs/notes/offset-bench-cost.md).
+- Numerics: trap, chgtol = 1e-17, largest step 50 ps, with breakpoints every 20 ps from 100 to
+  400 ps after each reference edge (the gate's reset and the comparator); `.ic` on the latches'
+  rest state and `.nodeset` from a first nominal operating point
+  (docs/notes/offset-operating-point.md). A case that stops short runs again at 10 ps, then 5 ps
+  (`retries`); every case's last time point is checked against its stop time, and the bench fails
+  on any ngspice error, a failed `alter`, a missing edge or a select latch not in the forced state.
+- The log (command.log) also lists, for the 8 devices whose draws correlate most with the seeds'
+  offsets, a straight-line slope in ps per sigma: a diagnosis, not a figure (with 30 seeds and 230
+  devices, |r| near 0.5 arises by chance).
+
+Command for each run (the run folder under build/ is not committed):
+
+    signoff sim signoff/inudriftlock.toml offset --corner CORNER --out build/h-offset-...
+
+## Cost: the bench at 99dfa09 against the CI run (design review of the first loop, L7)
+
+The bench's changes (docs/notes/offset-bench-cost.md) on the design it was written for:
+`signoff sim signoff/inudriftlock.toml offset --corner tt --out build/h-offset-tt` at 99dfa09
+(analog/ as at 790d4ea), 2026-12-21 05:21 to 05:29 UTC, tt (0.70 V, 25 C), schematic:
+
+| run | offset_3sigma_ps | mean | sigma | nominal | slope_ratio | tau | repeat_max | retries | cpu_seconds |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| CI run of 8ac3925 (the previous bench) | 21.212 | -1.192 | 6.673 | +0.220 | 1.1430 | 36.91 ps | 0.764 | 0 | 805 |
+| this bench, 99dfa09 | **21.074** | -1.190 | 6.628 | +0.193 | 1.1227 | 37.06 ps | 0.068 (nom_0 only) | 0 | **322** |
+
+Per seed (ps), this bench: -16.22, -10.47, -1.60, 0.81, -4.14, 13.46, -7.91, 4.56, -5.69,
+-8.06, 7.00, 9.85, -4.95, 2.84, -0.61, 0.85, 0.60, 5.88, 1.19, 0.15, -6.73, 0.74, -10.44,
+-7.40, 5.27, 0.21, -0.16, -9.59, 3.95, 0.93 (seeds 1 to 30). Against the CI run's per-seed
+offsets: largest difference 0.34 ps (seed 4), rms 0.15 ps, mean difference +0.002 ps,
+correlation 0.9998. The CI run's own repeat figure (the two bit-0 cycles of a case) reached
+0.76 ps, so the two benches agree within the old bench's repeatability. The figure rests on the
+same 30 seeds and checks; the repeat figure is now nom_0's alone.
+
+## Attempt 1 at offset_3sigma: the DN sink's gate on vcm (c12a185)
+
+Change (analog/idl_tdc_cp.sp, analog/idl_tdc.sp): vcm's 2 x 10 kohm divider removed, the DN sink's
+gate moved from vbn to vcm and the sink made 4 fins at l=40n (it was 3 fins at l=20n on vbn), so
+the sink is a diode fed by the UP source's idle current through its vcm switch: with nothing else
+returning DC current into vcm, the two idle currents are equal by Kirchhoff's law, mismatch
+included (docs/notes/offset-tdc-mismatch.md). The sink's size sets vcm's level only (operating
+points by hand: vcm - VDD/2 = -3 / +19 / -32 mV at tt / ss / ff).
+
+Runs: `signoff sim signoff/inudriftlock.toml offset --corner CORNER --out build/h-offset-a1-CORNER`
+at c12a185, 2026-12-21, tt 05:22 to 05:29 UTC, ss and ff 05:30 to 05:36 UTC (two processes at
+once), schematic:
+
+| corner | offset_3sigma_ps | mean | sigma | nominal | slope_ratio | tau | repeat_max | vcm nominal / sigma | retries | cpu_seconds |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt (0.70 V, 25 C) | **5.188** (met) | -0.171 | 1.672 | +0.111 | 1.1186 | 37.05 ps | 0.055 | 347 / 24.6 mV | 0 | 326 |
+| ss (0.665 V, 105 C) | **8.166** (met) | +0.193 | 2.658 | +0.532 | 1.0704 | 48.52 ps | 0.045 | 352 / 19.8 mV | 0 | 276 |
+| ff (0.735 V, 0 C) | **3.950** (met) | -0.438 | 1.171 | -0.304 | 1.1426 | 30.29 ps | 0.015 | 336 / 26.5 mV | 0 | 307 |
+
+Per seed (ps, seeds 1 to 30):
+- tt: -1.84, -1.09, -1.23, 1.80, 1.05, 0.75, -1.64, 1.70, -2.00, -1.40, -5.29, 0.14, -0.91,
+  -1.02, 1.92, -2.00, -0.15, 1.42, -1.06, 2.51, -0.29, 1.95, 0.64, -2.11, 1.39, 0.39, 0.27,
+  -0.61, 0.74, 0.82.
+- ss: -2.37, -1.27, -1.36, 3.70, 1.94, 1.86, -2.44, 3.15, -2.87, -2.11, -7.58, 0.95, -0.66,
+  -0.59, 3.19, -2.67, 0.08, 2.71, -1.46, 4.49, 0.10, 3.65, 0.91, -3.22, 2.89, 1.69, 0.51, -0.63,
+  1.60, 1.59.
+- ff: -1.89, -1.32, -1.22, 0.76, 0.48, 0.34, -1.47, 0.83, -1.57, -1.23, -4.04, -0.26, -1.20,
+  -1.06, 1.03, -1.62, -0.33, 0.66, -0.87, 1.28, -0.49, 1.23, 0.19, -1.60, 0.71, -0.13, -0.14,
+  -0.66, 0.20, 0.22.
+
+Reading: the seeds' sigma fell from 6.6 ps (the CI run, tt) to 1.7 ps, and vcm's level no longer
+carries the offset. Which devices carried it before: over the CI run's 30 seeds, a fit of each
+seed's offset on the draws of the pump's and the bias's mirror devices (in sigmas; arithmetic on
+the runs' records, not a simulation) gave +3.5 ps a sigma for the DN sink, -2.4 for the UP source,
+-2.0 for the bias's consumer leg Nnmc, +1.7 for its PMOS diode Npc and -0.9 for the NMOS diode
+Nnd at tt (similar at ss and ff), together 77 to 92% of the variance. After the change no device
+stands out: the bench's own list (largest |r| 0.55, what 30 seeds give by chance among 230
+devices) mixes the gate, the muxes and the pump's switches and drivers. Seed 11 is the largest at
+every corner (-5.3 / -7.6 / -4.0 ps): its UP pulse charge exceeds its DN charge by 26 to 33% with
+the idle currents equal, so what is left is the pulses' own widths and the currents under pulse
+conditions (the switches' and drivers' mismatch, the gate's), which grow with tau (ss).
+
+### Trials after attempt 1 (by hand, ss, seeds 1 to 12; never sign-off figures)
+
+The bench's functions with SEEDS = 12 at ss, in a work folder (the cells of the CI run's ss folder
+with idl_tdc_cp replaced, analog/idl_tdc.sp at c12a185), 2026-12-21 05:38 to 05:44 UTC:
+
+| trial | sigma | mean | seed 11 | nominal | cpu_seconds |
+|---|---:|---:|---:|---:|---:|
+| attempt 1 as committed (seeds 1 to 12 of its ss run) | 3.18 ps | -0.70 | -7.58 | +0.53 | |
+| pump switches 4 fins (and the dummy) | 2.91 ps | -0.96 | -7.55 | +0.19 | 135 |
+| switches and their drivers 4 fins | 2.78 ps | -1.01 | -7.41 | +0.18 | 141 |
+| study cp_only (mismatch in idl_tdc_cp and idl_bias only) | 1.25 ps | +0.37 | -0.86 | +0.53 | |
+| study no_cp (mismatch everywhere else: gate, muxes, delay, comparator) | 2.46 ps | -0.54 | -6.29 | +0.53 | |
+
+Reading: at ss about 80% of the variance left is the timing path's (the gate and the muxes; seed
+11 is theirs), and the pump's own switches and drivers, doubled, take off about 13% of the sigma
+while moving the zero by 0.35 ps and loading the gate's pulse outputs twice as much. Not
+committed: the row is met, and the rest is in cells this change does not own (idl_tdc_gate,
+idl_mux2).
+
+## The previous bench and the first designs (history)
+
+The runs below used the bench before 99dfa09 (four reference cycles a case, div high 1.6 ns, kit
+inverters as drivers, a 10 ps largest step) and the pump of their time: the first table is the
+design with vcm on 2 x 100 kohm; the CI runs of d53faf9 and 8ac3925 (2 x 10 kohm, UP 5 PMOS fins
+on vbp, DN 3 NMOS fins on vbn) read 21.2 / 18.5 / 21.7 ps at tt / ss / ff, 805 / 760 / 864 s of
+CPU (docs/runs/ci.md). Its studies vcm_held and servo replaced parts of the vcm divider, which
+the design no longer has, and were removed from the bench.
+
+### Method of the previous bench
 
 - Mismatch: every BSIM-CMG device of idl_tdc_delay, the six idl_mux2, idl_tdc_gate, idl_tdc_cp,
   idl_strongarm and idl_bias (230 devices) gets `delvtrand` drawn by the bench from a normal law,
@@ -40,7 +173,7 @@ circuit, ngspice 45, one thread, one ngspice process at a time.
   case's last time point is checked against its stop time, and the bench fails on any ngspice
   error, a failed `alter`, a missing edge or a select latch not in the forced state.
 
-## Runs
+### Runs of the first design
 
 Command for each corner (the run folder under build/ is not committed):
 
@@ -81,7 +214,7 @@ not what holding vcm there gives: the study vcm_held below reads 31 ps, because 
 is itself what partly balances UP against DN. The study servo (equal currents by a loop on vcm)
 reads 6.2 ps (docs/notes/offset-tdc-mismatch.md).
 
-## Failed and earlier runs
+### Failed and earlier runs
 
 - First ff run (2026-12-21, 00:00 UTC, the same command): stopped by the bench, two seeds' transients
   ended at 5.8 and 9.5 ns with "timestep too small" (trouble node refr, the reference driver's
@@ -102,7 +235,7 @@ reads 6.2 ps (docs/notes/offset-tdc-mismatch.md).
   the later bit-1 cycle by up to 1.2 mV of vint (seed 8; about 1.5 ps as offset), while the two
   later bit-0 cycles agree within 0.39 ps (repeat_max), so the first cycle is not measured.
 
-## Studies (by hand, tt; never sign-off figures)
+### Studies (by hand, tt; never sign-off figures)
 
 Each study is the bench with one change, chosen by the environment variable OFFSET_STUDY; it
 prints its figures under study_ names, so no row reads them (sign-off reports the row as not
