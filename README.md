@@ -69,7 +69,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | bandwidth, every channel, 0 and 105 C | 5.76 to 8.44 MHz | 5.53 to 7.90 MHz | 6.06 to 7.82 MHz | 3 to 15 MHz | model bench by hand at eb3f89e (docs/runs/model.md), model |
 | peaking, every channel, 0 and 105 C | 0.67 to 1.23 dB | 0.53 to 1.08 dB | 0.62 to 1.16 dB | <= 2 dB | as above |
 | random jitter, 10 kHz to 100 MHz | | 13.9 ps (estimate) | | <= 5 ps (ss) | model bench by hand at eb3f89e: an estimate from simulated sensitivities (ISF) and device noise (.noise) |
-| TDC offset, 3 sigma over 30 seeds | 21.2 ps | 18.5 ps | 21.7 ps | <= 10 ps | offset bench, CI run of d53faf9, schematic |
+| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.17 ps | 3.95 ps | <= 10 ps | offset bench by hand at c12a185 (docs/runs/offset.md; the CI run of d53faf9, before the pump change: 21.2 / 18.5 / 21.7 ps), schematic |
 | TDC gain against 1/(2 tau); zero from the PFD's | -6.0%; -0.35 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md), schematic |
 | tau | 38.2 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
 | divider: every ratio N = 16 to 24 counts right | yes (25 C, 0 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 54 of 63 runs (tt 105 C not run), docs/runs/channels.md, schematic |

@@ -33,12 +33,12 @@ docs/notes/ and the datasheet give the measured number and the reason.
 | idl_tdc_delay | VDD VSS in out |
 | idl_mux2 | VDD VSS a b s y |
 | idl_tdc_gate | VDD VSS c1a c2a up dn cmpclk |
-| idl_tdc_cp | VDD VSS up dn vbp vbn vint vcm |
+| idl_tdc_cp | VDD VSS up dn vbp vint vcm |
 | idl_strongarm | VDD VSS clk inp inn q qb |
 | idl_div23_tspc | VDD VSS ck p modin modout o |
 | idl_div23 | VDD VSS ck p modin modout o |
 | idl_buf | VDD VSS in out odiv |
-| idl_tdc (parent) | VDD VSS ref div vbp vbn bit |
+| idl_tdc (parent) | VDD VSS ref div vbp vbn bit (vbn unused inside since c12a185: the TDC pump's DN sink takes its gate from vcm) |
 | idl_divider (parent) | VDD VSS ck p0 p1 p2 p3 div |
 | idl_pll (parent) | VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 p0 p1 p2 p3 kp0 kp1 |
 
