@@ -72,7 +72,7 @@ BITS = (1, 0, 1, 0, 1)  # the forced bit in each cycle (cycle 0 settles the star
 NWIN = 2            # windows measured in each case: the bit-0 and the bit-1 pulse
 NWIN_REPEAT = 4     # nom_0 measures four, for the repeat figure
 AFTER = 0.8e-9      # vint is sampled this long after each reference edge (the pulse, the
-                    # comparator and its kick are over; nothing moves vint until the next edge)
+                    # comparator and its kick are over; only vint's leak moves it until the next edge)
 BITF_AT = 1.5e-9    # the forced bit changes this long after the reference edge (latch closed)
 DE = 5e-12          # the nominal slope check: e = -DE and +DE
 SEEDS = 30          # mismatch seeds
