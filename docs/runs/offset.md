@@ -110,6 +110,38 @@ every corner (-5.3 / -7.6 / -4.0 ps): its UP pulse charge exceeds its DN charge 
 the idle currents equal, so what is left is the pulses' own widths and the currents under pulse
 conditions (the switches' and drivers' mismatch, the gate's), which grow with tau (ss).
 
+### The TDC's transfer and vbp after attempt 1 (tt, c12a185)
+
+Bench `tdc` (the real divider at N = 16 and 24, the PFD beside the TDC):
+`signoff sim signoff/inudriftlock.toml tdc --corner tt -j 1 --out build/h-tdc-tt` at c12a185,
+2026-12-21 05:45 to 06:05 UTC, schematic, against its record of the pump before (docs/runs/tdc.md,
+second round):
+
+| figure | before (docs/runs/tdc.md) | c12a185 | change |
+|---|---:|---:|---:|
+| tau_ps | 38.24 | 38.25 | +0.03% |
+| gain_per_ps | 0.01226 | 0.01214 | -1.0% |
+| gain_err_pct (against 1/(2 tau)) | -6.0 | -7.3 | |
+| zero_ps (TDC less PFD) | -0.35 | -0.50 | -0.15 ps |
+| tdc_zero16_ps / tdc_zero24_ps | +0.12 / +0.04 | +0.10 / -0.09 | |
+| vcm_op_v / vint_op_v (VDD/2 = 0.35) | 0.3456 / 0.3446 | 0.3441 / 0.3431 | |
+| dn_sat_margin_v | 0.1552 | 0.1418 | |
+| vint_dev_mv | 33.9 | 32.4 | |
+| sat_ok | 1 | 1 | |
+| cpu_seconds | 1124 | 1201 | |
+
+At ss and ff the operating point is the offset bench's nominal vcm: 352 mV (VDD/2 332.5 mV) and
+336 mV (367.5 mV); the DN sink's margin over Vdsat there (operating points by hand, the bias from
+its bench mirror): 0.086 V at ss and 0.164 V at ff, against 0.085 and 0.205 V before. The bench
+`tdc` was not run at ss or ff.
+
+Bench `tune` with its check of vbp (design review of the first loop, L2):
+`signoff sim signoff/inudriftlock.toml tune --corner tt -j 1 --out build/h-tune-tt` at c12a185,
+2026-12-21 05:45 to 06:05 UTC: the TDC moves I0 and the DAC by 0.000 codes at 0 and 105 C;
+vbp_shift_codes (every consumer, the largest) 0.006 at 0 C and 0.208 at 105 C (the README's
+0.005 / 0.208); fmin 2.548 / 2.805 GHz, fmax 8.036 / 8.502 GHz, overlap 39.10 / 39.25%, source
+margin 0.114 / 0.086 V at 0 / 105 C; cpu_seconds 539 and 466.
+
 ### Trials after attempt 1 (by hand, ss, seeds 1 to 12; never sign-off figures)
 
 The bench's functions with SEEDS = 12 at ss, in a work folder (the cells of the CI run's ss folder
