@@ -110,6 +110,11 @@ every corner (-5.3 / -7.6 / -4.0 ps): its UP pulse charge exceeds its DN charge 
 the idle currents equal, so what is left is the pulses' own widths and the currents under pulse
 conditions (the switches' and drivers' mismatch, the gate's), which grow with tau (ss).
 
+Repeat at the branch's last design commit (analog/ differs from c12a185 in comments only):
+`signoff sim signoff/inudriftlock.toml offset --corner tt|ss --out build/h-offset-head-tt|ss` at
+b43a418, 2026-12-21 06:08 to 06:15 UTC, two processes at once: tt 5.188 ps, ss 8.166 ps, the same
+figures to the last digit, no retries, cpu_seconds 293 (tt) and 286 (ss).
+
 ### The TDC's transfer and vbp after attempt 1 (tt, c12a185)
 
 Bench `tdc` (the real divider at N = 16 and 24, the PFD beside the TDC):
