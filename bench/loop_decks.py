@@ -37,6 +37,16 @@ STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool not
 # of CPU); ngspice's default chgtol and a 2 ps largest step, as the tuning bench (a 4 ps step put
 # the first divided edge 4 ps, 0.14%, off the 2 ps run's: docs/notes/loop-time-step.md).
 PLL_MAX_STEP = 2e-12
+# At ff (0.735 V, 0 C) the transistor deck with trap stopped with "timestep too small" 22.9 ns
+# into the closed-loop run (CI run of 8ac3925), as the divider's decks did at ff, 0 C
+# (docs/notes/div-channels-ff-timestep.md); gear of order 2 there, for both of the ff transistor
+# runs (open loop and closed), so the behavioural ring is fitted to the same numerics it is
+# compared with (docs/notes/loop-ff-trans-timestep.md). A larger step was tried on the open-loop
+# deck (by hand, docs/runs/loop-tt.md, the transistor deck's time step): at tt 3 and 4 ps took
+# 192 and 170 s of CPU for 3.5 cycles with the divided period 0.8 and 2.0 ps long (0.02% and
+# 0.05%, 2 and 5 codes), and 5 ps stopped at 29 ps; at ff 4 ps stopped at 22 ps (trap) and
+# 3.4 ns (gear). So 2 ps stays.
+PLL_METHOD = {"ff": "gear maxord=2"}
 # The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
 # cycles, by hand); the behavioural div has the same two inverters, so this only centres the
 # first edges; each run measures e itself.
@@ -130,7 +140,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def cosim_lines(cosim_lib, init_code, k):
+def cosim_lines(cosim_lib, init_code, k, vdd):
     """The integral filter (rtl/idl_integral.sv) as a d_cosim block, its inputs through
     adc_bridges and its outputs through an inversion, dac_bridges and one kit inverter each, so
     the DAC sees real edges. sat goes to the net lsat (printed by no deck)."""
@@ -158,6 +168,14 @@ def cosim_lines(cosim_lib, init_code, k):
     for j in range(10):
         lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
         lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
+    # The DAC at the start code in the operating point. The bridges' outputs are set by the
+    # digital nodes' states at time 0, before the block's first evaluation, so the operating point
+    # had code 0 and the code arrived about 12 ps later: vr stepped up by the code's current times
+    # the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0 through its source's
+    # gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm filter for hundreds of
+    # ns, speeding the ring up by about 15 codes over the run (docs/notes/loop-dac-start.md).
+    lines.append("* the DAC's bits at the start code in the operating point (the logic's reset value)")
+    lines.append(".ic " + " ".join(f"v(d{j})={vdd * init[j]:g} v(dn{j})={vdd * (1 - init[j]):g}" for j in range(10)))
     return lines
 
 
@@ -189,11 +207,11 @@ def static_lines(name, value):
     return [f"R{name} {name} {'VDD' if value else 'VSS'} 1k"]
 
 
-def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL):
-    """The transient (trap; chgtol None keeps ngspice's default); with name, a batch control block
-    that prints the last time point as reached_end and writes vectors to NAME.dat with one time
-    column."""
-    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", ".options method=trap" + (f" chgtol={chgtol:g}" if chgtol else "")]
+def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL, method="trap"):
+    """The transient (trap unless method says otherwise; chgtol None keeps ngspice's default); with
+    name, a batch control block that prints the last time point as reached_end and writes vectors
+    to NAME.dat with one time column."""
+    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", f".options method={method}" + (f" chgtol={chgtol:g}" if chgtol else "")]
     if name:
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                   "let reached_end = time[length(time) - 1]", "print reached_end",
@@ -212,7 +230,7 @@ def pump_nu():
 # --------------------------------------------------------------------------------------- decks
 
 SETTLE_VECTORS = ("v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) v(xtdc.vint) v(xtdc.vcm) "
-                  + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)")
+                  + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD) v(xbias.vb0)")
 
 
 def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_lib=None, behavioural=()):
@@ -253,10 +271,13 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
          f"high={beh['high']:.6e} cvr={beh['cvr']:.6e}"),
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
         *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div", "vr", "tdc_bit")],
-        *cosim_lines(cosim_lib, code, design["k"]),
+        *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
         *([] if "tdc" in behavioural else
-          ["* the TDC's integrator starts at its comparator's reference, as after a reset",
-           f".ic v(xtdc.vint)={vint:.5f}"]),
+          ["* the TDC starts as after a reset: its integrator at the comparator's reference, and the",
+           "* timing generator's two output latches cleared (left to the operating point, they sit at",
+           "* their metastable point and one resolves high at once, holding a pump source on vint)",
+           f".ic v(xtdc.vint)={vint:.5f}",
+           ".ic v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0"]),
     ]
     return lines
 
@@ -280,10 +301,10 @@ PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
 
 
-def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vint0=None):
+def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
-    code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout).
-    Returns (text, end)."""
+    code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
+    is the running ring's vr at that code, set in the operating point. Returns (text, end)."""
     end = cycles * T
     vint = corner.vdd / 2 if vint0 is None else vint0
     lines = [
@@ -302,13 +323,23 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         *[line for j, v in enumerate(bits(band, 5)) for line in static_lines(f"b{j}", v)],
         *[line for j, v in enumerate(bits(corner.nratio - 16, 4)) for line in static_lines(f"p{j}", v)],
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
-        "* the ring's start: one stage node held low in the operating point, then released",
+        "* the ring's start: one stage node held low in the operating point, then released; vr at",
+        "* the running ring's value there, since the ring held still pulls vr about 60 mV low (tt) and",
+        "* the step when it starts reaches I0's gate vb0 through its source's gate-drain capacitance",
+        "* (+0.74 mV, relaxing through its 100 kohm filter for hundreds of ns: docs/notes/loop-dac-start.md)",
         ".ic v(xpll.o1)=0",
+        f".ic v(xpll.vr)={vr0:.5f}",
         f".ic v(xpll.xtdc.vint)={vint:.5f}   $ the TDC's integrator at its comparator's reference",
+        "* the TDC's timing latches cleared as after a reset, and div low (the divider's last cell's",
+        "* slave latch q low): with div high at the start the gate's second channel sees no rising",
+        "* edge in the first cycle and the first bits are not the loop's",
+        ".ic v(xpll.xtdc.xgate.q1)=0 v(xpll.xtdc.xgate.q2)=0",
+        ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
-        *cosim_lines(cosim_lib, code, design["k"]),
-        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None),
+        *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
+        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None,
+                    method=PLL_METHOD.get(corner.process, "trap")),
     ]
     return "\n".join(lines) + "\n", end

@@ -585,7 +585,14 @@ def phase_step(corner, fit, design, e0, cycles, code0=None, q0=0.0, name="step")
         raise ModelStop(f"phase step: start code {start} is outside the DAC's range 0 to 1023")
     d = {"n": corner.nratio, "band": fit["band"], "temp": corner.temp, "code0": start, "k": design["k"],
          "ip": design["bp"] * fv / fit["kc"], "q0": q0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"]}
-    params = loop_params(corner, law, d, 0.0, cycles=cycles + 1, e0=e0, steps=(cycles + 2, cycles + 3))
+    # The deck places div e0 late for a ring at fv; its ring starts at its own frequency at the
+    # start code (the fitted point moved by the DAC's steps and Q0's steady current), so over the
+    # T/2 before the first compared edge div drifts by (T/2)(fv - f_start)/fv: at ss, 92 codes from
+    # the fitted point, 4.2 MHz slow and 1.4 ps (docs/notes/agree-start-drift.md). The placement
+    # takes it out, so that the first compared edge is e0 as the run's.
+    f_start = fit["f"] + fit["kc"] * (fit["ilsb"] * (start - fit["code"]) + q0 * FREF)
+    drift = 0.5 * T * (fv - f_start) / fv
+    params = loop_params(corner, law, d, 0.0, cycles=cycles + 1, e0=e0 - drift, steps=(cycles + 2, cycles + 3))
     # the deck's first compared edge is at T/2; its logic's reset ends at tper (one cycle): at T/4
     # here, so that the first div edge clocks the integral filter, as in the loop bench's decks
     params["tper"] = T / 4

@@ -16,7 +16,8 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
   4. predicts the state to start from: the preset code from the transistor ring's frequency, less
      Q0/(T*Ilsb), refined with pen high and the code held (a type-I loop: its e and de per cycle
      give the code's error through the loop's equations); the TDC's integrator at its
-     comparator's reference vcm;
+     comparator's reference vcm, the TDC's timing latches cleared and the DAC at the start code
+     in the operating point (bench/loop_decks.py);
   5. runs the settling run from there with a stated phase error, in blocks of cycles, until the
      tail of 16 cycles has settled (drift at most 1 ps) or a stated count is reached;
   6. runs ten reference cycles on transistors alone (the whole idl_pll), started in lock from the
@@ -26,9 +27,9 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
      delta_ps, spur_dbc (the settling run's), power_mw (the transistor run's), cpu_seconds;
   8. compares the model with both runs (the `agree` row): the behavioural loop
      (model/idl_loopmodel.py phase_step) from each run's own start (its band and start code; the
-     settling run's stated e0, the transistor run's first measured e; the ring at the frequency
-     that the run's ring had at the fitted code; the same design and Q0), e each cycle against the
-     run's over the settling run's first 32 cycles and the transistor run's ten; each largest
+     run's first measured e; the ring at the frequency that the run's ring had at the fitted code;
+     the same design and Q0), e each cycle against the run's over the settling run's first 32
+     cycles and the transistor run's ten; each largest
      difference as a percentage of its initial error goes to the log, and agree_pct, the larger of
      the two, is printed only when both ran. A comparison that can't run fails the bench (at its
      end, after the transistor run). The e of both, each cycle, go to agree.csv
@@ -301,11 +302,12 @@ def open_offset(corner, name):
             data["v(xtdc.vcm)"][-1])
 
 
-def trans_open(corner, band, code, design, name):
-    """The transistor idl_pll with the loop open at band and code: div's rising edges, the ring's
-    frequency over the last divided cycle, vr's mean and div's high time there."""
+def trans_open(corner, band, code, design, name, vr0):
+    """The transistor idl_pll with the loop open at band and code (vr0: vr at the operating point):
+    div's rising edges, the ring's frequency over the last divided cycle, vr's mean and div's high
+    time there."""
     deck, end = decks.pll_deck(corner, band, code, design, T / 2, TRANS_OPEN_CYCLES, name, 2 * TRANS_OPEN_CYCLES * T,
-                               COSIM_LIB)
+                               COSIM_LIB, vr0)
     decks.run(deck, name, corner.dir, end)
     data = read_table(corner.dir / f"{name}.dat")
     t, half = data["time"], corner.vdd / 2
@@ -497,7 +499,7 @@ def run_loop(corner):
         trans = {"f": fit["f"], "vr": fit["vr"], "high": 8 / corner.nratio}
         say("behavioural blocks by hand: the behavioural ring is fitted to the tuning deck, not to idl_pll")
     else:
-        trans = trans_open(corner, fit["band"], fit["code"], design, "pll_fit")
+        trans = trans_open(corner, fit["band"], fit["code"], design, "pll_fit", fit["vr"])
     say(f"transistor idl_pll, loop open, code {fit['code']}: {(trans['f'] - corner.fv) / 1e6:+.3f} MHz off fv, "
         f"vr {trans['vr']:.5f} V, div high {trans['high'] * corner.nratio:.2f} input cycles")
     figure("trans_open_offset_mhz", (trans["f"] - corner.fv) / 1e6)
@@ -534,10 +536,26 @@ def run_loop(corner):
     if abs(beh_trans) > BEH_TRANS_MAX:
         raise Stop(f"the behavioural and transistor rings differ by {beh_trans:+.2f} codes at code {fit['code']} "
                    f"(at most {BEH_TRANS_MAX})")
+    # Where the deck's div edge falls: the decks place div for a ring at fv through REF_DRIVER, an
+    # estimate of the drivers' delay; the open-loop run (placed at e = 0, its ring offset_b from fv)
+    # measures the rest at its first edge. A run from code c then starts at e0 when placed at
+    # e0 - place - (T/2)(fv - f(c))/fv, its ring's drift over the T/2 before that edge taken out
+    # (docs/notes/agree-start-drift.md).
+    open_e = errors_of(corner, name)[0]
+    if not open_e or open_e[0] is None:
+        raise Stop(f"the open-loop run {name} has no divided edge at its first reference edge")
+    place = open_e[0] + 0.5 * T * offset_b / corner.fv
+
+    def placed(e0, code):
+        return e0 - place - 0.5 * T * (-offset_b - step * (code - fit["code"])) / corner.fv
+
+    say(f"the decks' div placement: the open-loop run's first e {open_e[0] * 1e12:+.2f} ps, "
+        f"{place * 1e12:+.2f} ps beyond the placement")
+    figure("place_ps", place * 1e12)
 
     # ---- 4. the predicted start: the preset, then the type-I run with the code held
     preset = in_dac(round(fit["code"] + (corner.fv - trans["f"]) / step - q0_codes), "the preset")
-    deck, end = decks.settle_batch(corner, beh, design, preset, HELD_CYCLES, "held", "held",
+    deck, end = decks.settle_batch(corner, beh, design, preset, HELD_CYCLES, "held", "held", e0=placed(0.0, preset),
                                    cosim_lib=COSIM_LIB, behavioural=behavioural, vint0=vcm)
     decks.run(deck, "held", corner.dir, end)
     errors, _, _ = errors_of(corner, "held")
@@ -556,7 +574,7 @@ def run_loop(corner):
         raise Stop(f"the start code {code0} is within 16 codes of the DAC's ends: the band is wrong for lock")
 
     # ---- 5. the settling run, in blocks until its tail has settled
-    deck, _ = decks.settle_pipe(corner, beh, design, code0, SETTLE_MAX + 1, e0=E0_SETTLE, vint0=vcm,
+    deck, _ = decks.settle_pipe(corner, beh, design, code0, SETTLE_MAX + 1, e0=placed(E0_SETTLE, code0), vint0=vcm,
                                 cosim_lib=COSIM_LIB, behavioural=behavioural)
     ends = [(cycles + 1) * T for cycles in range(SETTLE_FIRST, SETTLE_MAX + 1, SETTLE_BLOCK)]
 
@@ -611,7 +629,7 @@ def run_loop(corner):
     figure("settle_run_cpu_seconds", cpu_a)
     figure("settle_run_points", a["points"])
 
-    # ---- 5a. the model from the settling run's start: its band, start code and stated e0, the
+    # ---- 5a. the model from the settling run's start: its band, start code and first e, the
     # ring at the frequency that the settling deck's behavioural ring ran at the fitted code
     # (a comparison that can't run fails the bench, at its end: the transistor run still runs)
     agree_a, agree_fail = None, None
@@ -620,8 +638,12 @@ def run_loop(corner):
         if not settle_refs or abs(settle_refs[0] - T / 2) > T / 4:
             raise Stop("agree: the settling run's first reference edge is not at T/2, where e0 is stated")
         fit_a = dict(fit, f=corner.fv + offset_b, vr=vr_b)
-        agree_a = compare(corner, "settle", fit_a, design, code0, E0_SETTLE, settle_e, AGREE_CYCLES, q0,
-                          E0_SETTLE)
+        # from the run's own first e (at T/2), as the transistor run's comparison: the deck's div is
+        # placed for a ring at fv, and its ring at the start code is not at fv, nor is the first
+        # pulse's charge in the placement, so the stated e0 is not the run's start
+        if settle_e[0] is None:
+            raise Stop("agree: the settling run has no e at its first edge to start the model from")
+        agree_a = compare(corner, "settle", fit_a, design, code0, settle_e[0], settle_e, AGREE_CYCLES, q0, None)
         write_agree_csv(corner)
     except Stop as stop:
         agree_fail = str(stop)
@@ -644,8 +666,9 @@ def run_loop(corner):
         raise Stop("the transistor ring and divider gave no divided edge after the PFD is enabled")
     # ref is placed E0_TRANS before the first compared div edge (the first one after pen rises)
     ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
+    vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
     deck, end = decks.pll_deck(corner, fit["band"], code2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
-                               pen_at, COSIM_LIB, vint0=vcm)
+                               pen_at, COSIM_LIB, vr2, vint0=vcm)
     t0, c0 = time.monotonic(), cpu_seconds()
     decks.run(deck, "pll", corner.dir, end)
     time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0

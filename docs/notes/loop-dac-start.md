@@ -1,0 +1,24 @@
+# Loop decks: the DAC started at code 0, and I0's gate filter carried the step for 100 ns
+
+**Seen.** The settling runs at ss and ff did not settle in 96 cycles, and every run's ring sped up
+long after its start: at ss (CI run of 8ac3925) the settling run's ring at its start code 480 ran
+about 15 codes slow in its first cycle, 1 code fast by cycle 4, 3.6 codes fast by cycle 12 and
+about 9 codes fast at cycle 95 (from e and its increments, the loop's equations with the designed
+bp and g, which fit the first cycles of the type-I and settling runs to 0.05 ps a cycle); the
+transistor run at tt sped up by 6 MHz over its ten cycles with the code falling
+(docs/notes/agree-trans-start.md). The held-code run's estimates of the code's error grew cycle by
+cycle (ss: 2.2 to 9.6 codes), and the settled code came 8 to 14 codes below the start code.
+
+**Cause.** A by-hand run of the CI's ss settling deck (13 cycles, recording the bias's nodes)
+showed all ten DAC bits at 0 V at time 0 and at the start code 12 to 20 ps later: the bridges
+that carry the logic's outputs start from the digital nodes' states at time 0, before the integral
+filter's first evaluation, so the operating point had the DAC at code 0. vr rose 7.3 mV when the
+code arrived (0.4445 V at the operating point, 0.4518 V in the first cycle), and the step reached
+I0's gate vb0 through the 1,200-fin source's gate-drain capacitance: vb0 went from 0.401638 V to
+0.401716 V in the first cycle (+78 uV, about 15 codes of I0 at 1 mV for 200 codes) and then fell
+by about 2 uV a cycle through its 100 kohm, 1 pF filter (132 ns at ss with rscale and cscale
+1.15), speeding the ring up over the whole run. The slow drift is the bench's start, not the loop.
+
+**Fix.** The decks set the DAC's bit nodes and their drivers' inputs to the start code in the
+operating point (`.ic` beside the TDC's), so vr and vb0 start where the running loop holds them
+(bench/loop_decks.py, cosim_lines).
