@@ -164,18 +164,22 @@ def cosim_lines(cosim_lib, init_code, k, vdd):
     lines.append(f"Aint [{' '.join(inputs)}] [{' '.join(outputs)}] lint")
     lines += [f"Ainv_out{j} ld{j} ldn{j} linv" for j in range(10)]
     lines.append(".model linv d_inverter(rise_delay=1p fall_delay=1p)")
-    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
-    for j in range(10):
-        lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
-        lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
-    # The DAC at the start code in the operating point. The bridges' outputs are set by the
+    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dnb{j}' for j in range(10))}] ldac")
+    # The DAC at the start code from the operating point on. The bridges' outputs follow the
     # digital nodes' states at time 0, before the block's first evaluation, so the operating point
     # had code 0 and the code arrived about 12 ps later: vr stepped up by the code's current times
     # the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0 through its source's
     # gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm filter for hundreds of
-    # ns, speeding the ring up by about 15 codes over the run (docs/notes/loop-dac-start.md).
-    lines.append("* the DAC's bits at the start code in the operating point (the logic's reset value)")
-    lines.append(".ic " + " ".join(f"v(d{j})={vdd * init[j]:g} v(dn{j})={vdd * (1 - init[j]):g}" for j in range(10)))
+    # ns, speeding the ring up by about 15 codes over the run (docs/notes/loop-dac-start.md). So
+    # each driver's input is the reset value (the inverse of the start code's bit) until 30 ps and
+    # the bridge's output from 50 ps, blended between (the bridge holds the reset value by 22 ps:
+    # the block's 1 ps, the inverter's 1 ps and its 10 ps edge). An .ic on the bit nodes instead
+    # let the bridges pull them back at 0+ and stopped two runs at 44 and 60 ps (timestep too small).
+    blend = "min(max((time-30e-12)/20e-12,0),1)"
+    for j in range(10):
+        lines.append(f"Bdn{j} dn{j} VSS V = {vdd * (1 - init[j]):g}*(1-{blend}) + v(dnb{j})*{blend}")
+        lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
+        lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
     return lines
 
 

@@ -19,6 +19,20 @@ I0's gate vb0 through the 1,200-fin source's gate-drain capacitance: vb0 went fr
 by about 2 uV a cycle through its 100 kohm, 1 pF filter (132 ns at ss with rscale and cscale
 1.15), speeding the ring up over the whole run. The slow drift is the bench's start, not the loop.
 
-**Fix.** The decks set the DAC's bit nodes and their drivers' inputs to the start code in the
-operating point (`.ic` beside the TDC's), so vr and vb0 start where the running loop holds them
-(bench/loop_decks.py, cosim_lines).
+**Fix.** Each DAC driver's input is the start code's reset value until 30 ps, then blends into
+its bridge's output by 50 ps (the bridge holds the same value from about 22 ps), so the operating
+point has the DAC at the start code and vr and vb0 start where the running loop holds them
+(bench/loop_decks.py, cosim_lines). By hand (ff open-loop deck, 6 ns): vr 0.41624 V and vb0
+0.446466 V from 0 to 6 ns, unchanged to the digits shown. A first try, `.ic` on the bit nodes,
+left the bridges to pull them back at 0+: the ss run passed, the tt settling run and the ff
+open-loop run stopped at 60 and 44 ps with "timestep too small" (loop bench, commit 8cf7263).
+
+In the transistor decks the ring, held still by `.ic v(xpll.o1)=0` in the operating point, also
+pulled vr about 60 mV low (0.3686 V against 0.4288 V running, tt), which kicked vb0 by 0.74 mV
+when the ring started (by hand, the CI's open-loop deck at tt with the DAC fixed: vb0 0.413268 V at
+the operating point, 0.414012 V in the first cycle, then falling 23 uV a cycle). Those decks now
+set vr to the running ring's value in the operating point (the tuning deck's vr at the fitted code
+for the open-loop run, that run's vr moved to the start code for the closed one). With both fixes
+the transistor ring at the fitted code ran 2.9 MHz slow at tt where it had run 48.7 MHz slow
+(loop bench, commit 8cf7263 against the CI run of 8ac3925): the fit of the behavioural ring and
+the preset were taken on a ring still speeding up.
