@@ -164,20 +164,28 @@ def cosim_lines(cosim_lib, init_code, k, vdd):
     lines.append(f"Aint [{' '.join(inputs)}] [{' '.join(outputs)}] lint")
     lines += [f"Ainv_out{j} ld{j} ldn{j} linv" for j in range(10)]
     lines.append(".model linv d_inverter(rise_delay=1p fall_delay=1p)")
-    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dnb{j}' for j in range(10))}] ldac")
     # The DAC at the start code from the operating point on. The bridges' outputs follow the
-    # digital nodes' states at time 0, before the block's first evaluation, so the operating point
-    # had code 0 and the code arrived about 12 ps later: vr stepped up by the code's current times
-    # the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0 through its source's
-    # gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm filter for hundreds of
-    # ns, speeding the ring up by about 15 codes over the run (docs/notes/loop-dac-start.md). So
-    # each driver's input is the reset value (the inverse of the start code's bit) until 30 ps and
-    # the bridge's output from 50 ps, blended between (the bridge holds the reset value by 22 ps:
-    # the block's 1 ps, the inverter's 1 ps and its 10 ps edge). An .ic on the bit nodes instead
-    # let the bridges pull them back at 0+ and stopped two runs at 44 and 60 ps (timestep too small).
-    blend = "min(max((time-30e-12)/20e-12,0),1)"
+    # digital nodes' states in the operating point, before the block's first evaluation, so the
+    # operating point had code 0 and the code arrived about 12 ps later: vr stepped up by the code's
+    # current times the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0
+    # through its source's gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm
+    # filter for hundreds of ns, speeding the ring up by about 15 codes over the run
+    # (docs/notes/loop-dac-start.md). So a start signal, high in the operating point and low from
+    # 40 ps, forces each bridge's input to the start code's value (an AND for a 1, an OR for a 0);
+    # the block holds that value itself by 3 ps. Tried first and dropped: an .ic on the bit nodes
+    # (the bridges pull them back at 0+: two runs stopped at 44 and 60 ps) and a behavioural
+    # source between bridge and driver (runs stopped near 160 ps; timestep too small).
+    lines += [
+        f"Vdstart dstarta 0 pwl(0 {vdd:g} 30p {vdd:g} 40p 0)",
+        "Adstart [dstarta] [dstart] ladc",
+        "Adstartn dstart dstartn linv",
+        ".model land d_and(rise_delay=1p fall_delay=1p)",
+        ".model lor d_or(rise_delay=1p fall_delay=1p)",
+    ]
+    lines += [f"Adst{j} [ldn{j} {'dstartn' if init[j] else 'dstart'}] lds{j} {'land' if init[j] else 'lor'}"
+              for j in range(10)]
+    lines.append(f"Adac_out [{' '.join(f'lds{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
     for j in range(10):
-        lines.append(f"Bdn{j} dn{j} VSS V = {vdd * (1 - init[j]):g}*(1-{blend}) + v(dnb{j})*{blend}")
         lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
         lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
     return lines
@@ -279,9 +287,11 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
         *([] if "tdc" in behavioural else
           ["* the TDC starts as after a reset: its integrator at the comparator's reference, and the",
            "* timing generator's two output latches cleared (left to the operating point, they sit at",
-           "* their metastable point and one resolves high at once, holding a pump source on vint)",
+           "* their metastable point and one resolves high at once, holding a pump source on vint); both",
+           "* sides of each latch, since q alone left its NOR's other side to the solver and the runs",
+           "* stopped near 150 ps (timestep too small)",
            f".ic v(xtdc.vint)={vint:.5f}",
-           ".ic v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0"]),
+           f".ic v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0 v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}"]),
     ]
     return lines
 
@@ -337,7 +347,8 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* the TDC's timing latches cleared as after a reset, and div low (the divider's last cell's",
         "* slave latch q low): with div high at the start the gate's second channel sees no rising",
         "* edge in the first cycle and the first bits are not the loop's",
-        ".ic v(xpll.xtdc.xgate.q1)=0 v(xpll.xtdc.xgate.q2)=0",
+        f".ic v(xpll.xtdc.xgate.q1)=0 v(xpll.xtdc.xgate.q2)=0 v(xpll.xtdc.xgate.q1b)={corner.vdd:g} "
+        f"v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
         ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
