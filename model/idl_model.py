@@ -77,10 +77,15 @@ TRANS_CYCLES = 10          # reference cycles of the transistor run after the PF
 PRE_CYCLES = 2             # reference cycles before that, for the ring and divider to start
 OPEN_CYCLES = 1.5          # reference cycles of the behavioural deck's open-loop runs (the last one measured)
 TRANS_OPEN_CYCLES = 3.5    # reference cycles of the transistor deck's open-loop runs
-HELD_CYCLES = 7            # reference cycles of the type-I run (pen high, code held)
+HELD_CYCLES = 5            # reference cycles of the type-I run (pen high, code held): three estimates (7 before the
+                           # decks' start was mended; since, each cycle's estimate within 0.15 codes of the others)
 CODE_LO, CODE_HI = 16, 1007    # the tail's codes must stay inside these (the DAC's ends, 16 codes in)
 DENSITY_TOL = 1 / 16       # the tail's TDC bit density must be within 1/2 of this
 BEH_TRANS_MAX = 3          # codes: the behavioural and transistor rings at one code, at most apart
+# codes: the i0 fit goes on (up to three open-loop runs) while the two rings differ by more than
+# this; the rest moves the transistor run's start code (at ss a fit left at 2.76 codes started the
+# transistor run about 3 codes slow, and its e grew: loop bench, commit 8cf7263)
+BEH_FIT_TARGET = 1
 # The behavioural ring's capacitance on vr. It sets only how fast vr follows a current step; the
 # charge of each pump pulse reaches the ring's phase whatever it is. An estimate from the ring's
 # inverters (about 0.3 fF a fin of source-side capacitance on 1,890 fins), not a fit.
@@ -509,7 +514,7 @@ def run_loop(corner):
     # i0: the current that the deck's own sources deliver where the ring runs at the transistor
     # ring's frequency. The first open-loop run of the behavioural deck starts from the tuning
     # deck's current; the second moves i0 by the frequency error over Kc; a third, only when the
-    # two still differ by more than BEH_TRANS_MAX codes, takes the secant of the first two (the
+    # two still differ by more than BEH_FIT_TARGET codes, takes the secant of the first two (the
     # sources' output conductance takes a few per cent of each move).
     tried = []
     for attempt in range(1, 4):
@@ -526,7 +531,7 @@ def run_loop(corner):
         tried.append((beh["i0"], offset_b + corner.fv - trans["f"]))
         say(f"behavioural ring, run {attempt}, i0 {beh['i0'] * 1e3:.5f} mA: {offset_b / 1e6:+.3f} MHz off fv, "
             f"vr {vr_b:.5f} V")
-        if abs(tried[-1][1]) / step <= BEH_TRANS_MAX:
+        if abs(tried[-1][1]) / step <= BEH_FIT_TARGET:
             break
     beh_trans = tried[-1][1] / step
     say(f"behavioural ring at code {fit['code']}: {offset_b / 1e6:+.3f} MHz off fv, vr {vr_b:.5f} V; "
@@ -654,7 +659,10 @@ def run_loop(corner):
         return
 
     # ---- 6. ten cycles on transistors, started in lock from the settled code with a small error
-    code2 = in_dac(a["final_code"], "the settled code")
+    # the settled code, moved by what is left of the behavioural ring's fit (beh_trans codes faster
+    # than the transistor ring at the fitted code: the transistor ring needs that many more)
+    code2 = in_dac(a["final_code"] + round(beh_trans), "the settled code")
+    say(f"transistor run's start code: settled code {a['final_code']} {round(beh_trans):+d} (the behavioural fit's rest)")
     # where div's edges fall at code2 with the PFD still off: the open-loop run's edges at the
     # fitted code, in time scaled by the two codes' frequencies (the ring starts alike from the
     # same held node, so its phase grows as f*t); the run measures e itself
