@@ -8,6 +8,23 @@ ff: 0.735 V, 0 C, N = 16 (4.0 GHz), cscale = rscale = 0.85. Schematic (transisto
 drawn). Run beside the tt run on a machine shared with seven more helpers' benches; CPU seconds
 are the bench's own (getrusage, itself and its children).
 
+## Third pass: the decks' start (design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-loop-ff` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+Both transistor runs take gear of order 2 at 2 ps here (docs/notes/loop-ff-trans-timestep.md).
+
+### Stopped runs while the decks' start was mended
+
+- Commit 8cf7263 (04:57 UTC): the transistor ring at code 500 ran -2.513 MHz off fv with the loop
+  open (-43.974 MHz in the CI run of 8ac3925); the first open-loop run of the settling deck stopped
+  at 44 ps, "timestep too small" (the DAC's `.ic`, docs/notes/loop-dac-start.md); 628 s of CPU.
+- Commit 10bb780 (05:14 UTC): transistor ring -2.448 MHz off fv at code 500; behavioural ring
+  -3.425 MHz, -2.57 codes from it after one run; the div placement 9.57 ps early; the type-I run
+  stopped at 184 ps (the behavioural source before the DAC's drivers); 707 s.
+
+## Earlier passes
+
 ## Attempt 1 (commit 894d981 with the transistor deck at 2 ps): stopped at the behavioural check
 
 Fits as in attempt 2 below. One correction of the behavioural block's i0 (from vr) left the

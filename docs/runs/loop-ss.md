@@ -1,5 +1,43 @@
 # Run record: loop bench at the slow corner
 
+## Third pass: the decks' start (InuDriftLock: design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner ss --out build/h-loop-ss` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+ss: 0.665 V, 105 C, N = 24 (6.0 GHz), cscale = rscale = 1.15. Schematic; the settling run's ring
+and divider behavioural, the transistor run the whole idl_pll. CPU is the bench's `cpu_seconds`.
+
+### Attempt 1 at lock, static_error, ref_spur (ss), and at agree: the decks' start mended
+
+Change (commit 8cf7263): the TDC gate's latches cleared, the DAC at the start code and the
+transistor decks' vr at the running ring's value in the operating point, div placed from the
+open-loop run's first edge (docs/notes/loop-dac-start.md, agree-start-drift.md); gear at ff.
+Started 04:57:35 UTC, ended 05:34 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 388 | -6.573 MHz off fv (-48.278 MHz in the CI run of 8ac3925, whose ring was still speeding up) | transistor run, 3.5 cycles |
+| behavioural ring, one open-loop run | -5.241 MHz: +2.76 codes from the transistor ring (at most 3) | settling deck, loop open |
+| type-I run at preset 401, 7 cycles | e 0.19, -0.83, -1.67, -2.41, -3.11, -3.66, -4.23 ps; code's error each cycle +2.9, +3.0, +3.1, +2.9, +3.2 codes: start code 398 | settling deck, pen high, code held |
+| settling run from 398, e0 stated 10 ps (first e 10.38 ps) | settled in its first block (32 cycles): tail mean +0.57 ps, drift -0.85 ps, bit density 0.5000, codes 398 to 398; `locked_settle = 1` | settling run |
+| static error; delta; spur | 0.57 ps; +1.07 ps; -53.4 dBc | settling run (spur from the behavioural ring's phase) |
+| transistor run from code 398 (e0 placed +20 ps) | ten divided edges; e 17.95, 17.52, 17.54, 18.06, 18.68, 19.13, 19.74, 20.29, 20.47, 20.96 ps; UP outweighing DN by 71.7 ps over three cycles: `count_right = 1`, `right_sign = 0` (e grew) | transistor run (idl_pll) |
+| power | 1.543 mW | transistor run |
+| `locked` | 0 (the transistor run) | both runs |
+| agree: settling run, 32 cycles | model from code 398 and the run's first e 10.38 ps: largest difference -1.51 ps at cycle 16, 14.6% | model against settling run |
+| agree: transistor run, 10 cycles | model from 17.95 ps: 17.67 falling to 9.17 ps, the run rising to 20.96: -11.79 ps at cycle 9, 65.7%; `agree_pct = 65.66` | model against transistor run |
+| CPU | 2,188 s: settling run 676 s (32 cycles, 25,765 points), transistor run 834 s (24,181 points), the fits, open-loop runs, type-I run and model runs 679 s | |
+
+Why the transistor run fell short: its ring at code 398 ran 3.3 MHz slow with the loop open
+(clk_out over its second cycle), where the settling deck's ring held fv there: the behavioural
+fit was left 2.76 codes fast (inside the check's 3, one open-loop run), and the proportional
+path's pulses moved the transistor ring's frequency by about 3 MHz where the pump's fit gives
+about 4.6 MHz (its vr rose 54 uV where the pump's net 24 ps a cycle gives about 160 uV; the open
+item pump-ip-share). So e grew slowly instead of falling. Change for attempt 2: the i0 fit goes
+on to 1 code, and the transistor run starts at the settled code moved by the fit's rest.
+
+## Second loop (superseded by the section above)
+
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off:
 
     signoff sim signoff/inudriftlock.toml loop --corner ss --out build/loop-ss     (2026-12-21)

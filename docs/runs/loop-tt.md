@@ -3,6 +3,43 @@
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off. tt: 0.70 V,
 25 C, N = 20 (5.0 GHz), cscale = rscale = 1. Schematic (transistors; nothing is drawn).
 
+## Third pass: the decks' start and the bench's cost (design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/h-loop-tt` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+tt: 0.70 V, 25 C, N = 20. Schematic; CPU is the bench's `cpu_seconds`.
+
+### The transistor deck's time step (by hand, before the runs)
+
+The CI run's open-loop transistor deck at tt (commit 8ac3925: idl_pll at band 9, code 261, loop
+open, 14 ns), copied and run with only its largest step changed (trap, ngspice's default chgtol),
+against the CI run's own 2 ps run of the same deck (7,049 points; divided period 4,039.14 and
+4,039.37 ps):
+
+| largest step | points | CPU | div's edges against 2 ps | divided period | clk_out period (last 20) |
+|---|---|---|---|---|---|
+| 2 ps (CI run) | 7,049 | about 250 s (35 ms a point, the CI's closed-loop run) | | 4,039.1, 4,039.4 ps | 201.923 ps |
+| 3 ps | 4,718 | 192.3 s | +1.76, +2.53, +3.33 ps | +0.8 ps a cycle (0.02%, 2 codes) | 201.963 ps |
+| 4 ps | 3,584 | 169.9 s | +3.85, +5.92, +7.75 ps | +2.0 ps a cycle (0.05%, 5 codes) | 202.032 ps |
+| 5 ps | | 58 s | stopped at 29 ps: timestep too small | | |
+| 4 ps, chgtol 1e-16 | | 150 s for 3.6 ns | stopped by hand: slower than 2 ps | | |
+| ff's deck, 4 ps, trap / gear order 2 | | | stopped at 22 ps / 3.4 ns: timestep too small | | |
+
+A larger step saves at most a third of the transistor runs' CPU, moves the ring's frequency by 2
+to 5 codes, and does not run at ff: the transistor decks keep 2 ps (bench/loop_decks.py). The
+cost (review L7) is taken instead from the settling run's length: a start good enough that it
+settles in its first block (below).
+
+### Stopped runs while the decks' start was mended
+
+- Commit 8cf7263 (04:57 UTC): the transistor ring at code 261 ran -2.986 MHz off fv with the loop
+  open (-48.730 MHz in the CI run of 8ac3925); one open-loop run put the behavioural ring +0.16
+  codes from it; the type-I run at 265 gave -1.6, -1.5, -1.6, -1.5, -1.7 codes a cycle, start code
+  267; the settling run stopped at 60 ps with "timestep too small" (the DAC's `.ic`,
+  docs/notes/loop-dac-start.md); 822 s of CPU.
+- Commit 10bb780 (05:14 UTC): stopped in its first open-loop run of the settling deck at 159.5 ps
+  (the gate latches' `.ic` on q alone, and the behavioural source before the DAC's drivers); 679 s.
+
 ## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
 
 Runs (each `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/loop-tt`, on a
