@@ -27,3 +27,15 @@ decks' initial conditions; read the held-code run to its balance (or from two he
 instead of from seven cycles; and judge whether the integral path's acquisition needs the logic's
 gear (a larger Ki for a set count of cycles, as after a hop) rather than more cycles of settling run,
 which the CI budget (review L7) can't carry.
+
+**Cause found since (branch h-loop, 2026-12-21).** The miss and the slow tails were the decks'
+start, not the loop: the operating point had the DAC at code 0 (the logic's bridges start from
+the digital nodes' states before the block's first evaluation) and, in the transistor decks, the
+ring held still pulling vr low; the step in vr when the code arrived (or the ring started) reached
+I0's gate vb0 through its 1,200-fin source's gate-drain capacitance and relaxed through the 100
+kohm gate filter for hundreds of ns, so every ring sped up through the whole run: the held-code
+run's estimates grew cycle by cycle and the settled code kept moving (docs/notes/loop-dac-start.md).
+With the start mended the type-I run's estimates agree cycle to cycle within 0.15 codes, and the ss
+settling run started at the code it settled to (398) and settled in its first block of 32 cycles
+(loop bench, commit 8cf7263, docs/runs/loop-ss.md). No gear in the integral path was needed (the
+logic's filter doubles Ki only for 256 cycles after a band hop, and hops are off in the decks).
