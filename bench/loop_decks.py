@@ -17,7 +17,7 @@ exit code 0.
 
 Time step (InuDriftLock tool notes, the time step on ASAP7): trap with chgtol at node scale, a
 tenth of a 0.15 fF net's charge at VDD (1e-17 C), so that the step shrinks by itself at each
-edge, and a largest step of 20 ps where nothing switches. The transistor ring's deck keeps
+edge, and a largest step of 10 ps where nothing switches. The transistor ring's deck keeps
 ngspice's default chgtol and a 2 ps largest step (PLL_MAX_STEP).
 """
 
@@ -29,7 +29,13 @@ ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
 T = 1 / FREF
 
-MAX_STEP = 20e-12          # largest step where nothing switches (tool notes: 10 to 20 ps)
+# Largest step where nothing switches (tool notes: 10 to 20 ps). 10 ps: at 20 ps, once the
+# start was set (the TDC gate's latches, the DAC's start code), the settling decks' first 200 ps
+# stopped with "timestep too small" in some decks and not others, and small changes (rshunt)
+# moved the failure from one deck to another; at 10 ps four decks (tt open and held, ss and ff
+# held) ran through their first 2.5 ns, in 29 to 50 s of CPU as at 20 ps (by hand,
+# docs/notes/loop-dac-start.md); the tool notes found the whole settling run's cost the same at 10 ps.
+MAX_STEP = 10e-12
 CHGTOL = 1e-17             # C: a tenth of 0.15 fF x 0.7 V
 STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool notes)
 # The transistor ring's deck: every ring edge is a switching edge, so chgtol at node scale only
@@ -287,11 +293,11 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
         *([] if "tdc" in behavioural else
           ["* the TDC starts as after a reset: its integrator at the comparator's reference, and the",
            "* timing generator's two output latches cleared (left to the operating point, they sit at",
-           "* their metastable point and one resolves high at once, holding a pump source on vint); both",
-           "* sides of each latch, since q alone left its NOR's other side to the solver and the runs",
-           "* stopped near 150 ps (timestep too small)",
+           "* their metastable point and one resolves high at once, holding a pump source on vint): each",
+           "* latch is set through its other side qb (high), and q (low) follows in the solution (an .ic",
+           "* on q, with or without qb, stopped runs between 60 and 180 ps: timestep too small)",
            f".ic v(xtdc.vint)={vint:.5f}",
-           f".ic v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0 v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}"]),
+           f".ic v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}"]),
     ]
     return lines
 
@@ -347,8 +353,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* the TDC's timing latches cleared as after a reset, and div low (the divider's last cell's",
         "* slave latch q low): with div high at the start the gate's second channel sees no rising",
         "* edge in the first cycle and the first bits are not the loop's",
-        f".ic v(xpll.xtdc.xgate.q1)=0 v(xpll.xtdc.xgate.q2)=0 v(xpll.xtdc.xgate.q1b)={corner.vdd:g} "
-        f"v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
+        f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
         ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",

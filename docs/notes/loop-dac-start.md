@@ -36,3 +36,15 @@ for the open-loop run, that run's vr moved to the start code for the closed one)
 the transistor ring at the fitted code ran 2.9 MHz slow at tt where it had run 48.7 MHz slow
 (loop bench, commit 8cf7263 against the CI run of 8ac3925): the fit of the behavioural ring and
 the preset were taken on a ring still speeding up.
+
+**The start's numerics.** Setting the start made the settling decks' first 200 ps fragile at the
+20 ps largest step: runs stopped with "timestep too small" between 44 and 184 ps with nothing
+switching (the bit nodes and vr flat to 0.1 mV), each time in a different deck, and removing any
+one of the TDC's `.ic` lines, or adding `rshunt`, moved the stop to another deck. The DAC's start
+first took an `.ic` on the bit nodes (the bridges pulled them back at 0+), then a behavioural
+source between bridge and driver (stopped near 160 ps), and now forces the bridges' digital
+inputs to the start code until 40 ps; the gate's latches take their `.ic` on qb (high) alone, q
+following in the solution. With these, four decks that had stopped (tt open-loop and type-I, ss
+and ff type-I, by hand, 2.5 ns each) ran through at a 10 ps largest step in 29 to 50 s of CPU
+(at 20 ps the tt open-loop deck still stopped at 57 ps), so the settling decks take 10 ps
+(bench/loop_decks.py, MAX_STEP).
