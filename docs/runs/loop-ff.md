@@ -14,14 +14,32 @@ Each run `signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-l
 h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
 Both transistor runs take gear of order 2 at 2 ps here (docs/notes/loop-ff-trans-timestep.md).
 
-### Stopped runs while the decks' start was mended
+### Attempts 1 and 2 at lock, static_error, ref_spur (ff): stopped while the decks' start was mended
 
-- Commit 8cf7263 (04:57 UTC): the transistor ring at code 500 ran -2.513 MHz off fv with the loop
+- Attempt 1, commit 8cf7263 (04:57 UTC): the transistor ring at code 500 ran -2.513 MHz off fv with the loop
   open (-43.974 MHz in the CI run of 8ac3925); the first open-loop run of the settling deck stopped
   at 44 ps, "timestep too small" (the DAC's `.ic`, docs/notes/loop-dac-start.md); 628 s of CPU.
-- Commit 10bb780 (05:14 UTC): transistor ring -2.448 MHz off fv at code 500; behavioural ring
+- Attempt 2, commit 10bb780 (05:14 UTC): transistor ring -2.448 MHz off fv at code 500; behavioural ring
   -3.425 MHz, -2.57 codes from it after one run; the div placement 9.57 ps early; the type-I run
   stopped at 184 ps (the behavioural source before the DAC's drivers); 707 s.
+
+### Attempt 3 at lock, static_error, ref_spur and agree (ff): the start mended (commit 97d0f81)
+
+Change: as at tt (docs/runs/loop-tt.md, attempt 3); gear of order 2 in both transistor runs.
+Started 05:41:15 UTC, ended 06:21:33 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 500 | -2.433 MHz off fv; vr 0.41627 V; div high 8.00 input cycles | transistor run, 3.5 cycles, gear |
+| behavioural ring, two open-loop runs | -3.410, then -2.499 MHz: -0.17 codes from the transistor ring | settling deck, loop open |
+| type-I run at preset 505, 5 cycles | e 0.05, 0.52, 0.87, 1.20, 1.45 ps; code's error -1.1, -1.2, -1.1 codes: start code 506 | settling deck |
+| settling run from 506 (first e 10.10 ps) | settled in its first block (32 cycles): tail mean +0.67 ps, drift -0.68 ps, bit density 0.5000, codes 506 to 506 | settling run |
+| static error; delta; spur | **0.67 ps**; +1.28 ps; **-60.1 dBc** | settling run |
+| transistor run from code 506 (e0 placed +20 ps), gear | ran to its end (24,380 points): e 23.76, 21.54, 19.73, 17.65, 16.05, 14.92, 13.53, 12.34, 10.88, 9.48 ps; UP-DN 75.8 ps: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll) |
+| power | 1.911 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 27.4% (-2.77 ps at cycle 12; the model settles to -2.3 ps); transistor run 23.3% (-5.53 ps at cycle 8); `agree_pct = 27.44` | model against both runs |
+| CPU | **2,369 s**: settling run 681 s (27,616 points), transistor run 811 s | |
 
 ## Earlier passes
 

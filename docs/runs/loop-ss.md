@@ -36,6 +36,14 @@ about 4.6 MHz (its vr rose 54 uV where the pump's net 24 ps a cycle gives about 
 item pump-ip-share). So e grew slowly instead of falling. Change for attempt 2: the i0 fit goes
 on to 1 code, and the transistor run starts at the settled code moved by the fit's rest.
 
+### Attempt 2 at lock, static_error, ref_spur (ss) and agree: stopped at its type-I run
+
+Change (commit 97d0f81): the DAC's start code forced at the bridges' inputs until 40 ps, both
+sides of the gate's latches set by `.ic`, the i0 fit to 1 code (two open-loop runs: -5.219, then
+-6.400 MHz, +0.30 codes from the transistor ring at -6.545 MHz), the transistor run's start code
+moved by the fit's rest. Started 05:41:03 UTC; the type-I run stopped at 63.6 ps with "timestep too
+small" (the start's numerics, docs/notes/loop-dac-start.md). No figure.
+
 ## Second loop (superseded by the section above)
 
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off:

@@ -30,15 +30,41 @@ to 5 codes, and does not run at ff: the transistor decks keep 2 ps (bench/loop_d
 cost (review L7) is taken instead from the settling run's length: a start good enough that it
 settles in its first block (below).
 
-### Stopped runs while the decks' start was mended
+### Attempts 1 and 2 at lock and agree (tt): stopped while the decks' start was mended
 
-- Commit 8cf7263 (04:57 UTC): the transistor ring at code 261 ran -2.986 MHz off fv with the loop
+- Attempt 1, commit 8cf7263 (04:57 UTC): the transistor ring at code 261 ran -2.986 MHz off fv with the loop
   open (-48.730 MHz in the CI run of 8ac3925); one open-loop run put the behavioural ring +0.16
   codes from it; the type-I run at 265 gave -1.6, -1.5, -1.6, -1.5, -1.7 codes a cycle, start code
   267; the settling run stopped at 60 ps with "timestep too small" (the DAC's `.ic`,
   docs/notes/loop-dac-start.md); 822 s of CPU.
-- Commit 10bb780 (05:14 UTC): stopped in its first open-loop run of the settling deck at 159.5 ps
+- Attempt 2, commit 10bb780 (05:14 UTC): stopped in its first open-loop run of the settling deck at 159.5 ps
   (the gate latches' `.ic` on q alone, and the behavioural source before the DAC's drivers); 679 s.
+
+### Attempt 3 at lock and agree (tt): the start mended (commit 97d0f81)
+
+Change: the DAC's start code forced at the bridges' inputs until 40 ps, the gate's latches and
+vr set in the operating point (docs/notes/loop-dac-start.md); the i0 fit to 1 code; the type-I
+run five cycles. Started 05:41:15 UTC, ended 06:20:24 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 261 | -2.921 MHz off fv; vr 0.43057 V; div high 8.01 input cycles | transistor run, 3.5 cycles |
+| behavioural ring, one open-loop run | -2.851 MHz: +0.15 codes from the transistor ring | settling deck, loop open |
+| div placement | the open-loop run's first e -7.91 ps: 9.05 ps beyond the drivers' estimate | settling deck |
+| type-I run at preset 265, 5 cycles | e 0.12, 0.64, 1.11, 1.45, 1.78 ps; code's error -1.5, -1.4, -1.5 codes: start code 266 | settling deck, pen high, code held |
+| settling run from 266 (first e 10.26 ps) | settled in its first block (32 cycles): tail mean +0.15 ps, drift -0.51 ps, bit density 0.5000, codes 266 to 267 | settling run |
+| static error; delta; spur | **0.15 ps**; +0.43 ps; **-57.3 dBc** | settling run (spur from the behavioural ring's phase) |
+| transistor run from code 266 (e0 placed +20 ps) | e 21.79, 20.35, 19.20, 18.53, 18.00, 17.81, 17.56, 17.77, 17.98, 18.50 ps; UP outweighing DN by 75.7 ps over three cycles: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll) |
+| power | 1.699 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree: settling run | model from 10.26 ps: -3.00 ps at cycle 13, 29.3% (the model settles to -1.7 ps, the run to 0; the model's first cycles fall faster) | model against settling run |
+| agree: transistor run | model 21.16 falling to 1.85 ps, the run to 17.56 and back to 18.50: -16.65 ps at cycle 9, 76.4%; `agree_pct = 76.44` | model against transistor run |
+| CPU | **2,300 s**: fits 295 s of wall time, transistor open-loop run 395 s, open-loop run 46 s, type-I run 129 s, settling run 684 s (32 cycles, 28,268 points), transistor run 790 s (24,203 points) | |
+
+The transistor ring answered the pump's pulses with about 40% of the model's correction: its
+clk_out rose from 4.9985 GHz (loop open) to 5.0026 GHz when the PFD started at e = 22 ps and then
+fell with e, reaching 4.9996 GHz at e = 18 ps; the settling deck's behavioural ring answered with
+about 70 to 75% of it (the model's first cycles fall by 15% a cycle, the settling run's by 12%).
 
 ## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
 
