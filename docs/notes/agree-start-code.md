@@ -23,3 +23,10 @@ note on the pump's slope); the DAC's step 100 codes from where the fit measured 
 model moved to the run's settled code would compare the run with itself. The fit to fix is the
 pump's charge against e near e = 0 (measured at +-1 ps as well as +-4 ps), with the DAC's step
 taken at the start code; open.
+
+**Since (branch h-loop, 2026-12-21).** With the decks' start mended (docs/notes/loop-dac-start.md)
+the settling runs settle at their start code (tt 266, ff 506, ss 398; commits 8cf7263 and 97d0f81),
+so the 5 to 6 codes were the start's drift. What is left between the model and the settling run:
+the model settles to -1.7 ps (tt), -2.3 ps (ff), -1.2 ps (ss) where the runs settle to 0.2 to 0.7 ps,
+and its first cycles fall faster (15% a cycle against 12% at tt), the pump in the deck giving
+about 70 to 80% of the model's bp x e.

@@ -22,3 +22,10 @@ part of the loop's phase-step response and is not in the model.
 latches cleared as after a reset, `.ic v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0` in the settling deck
 and `v(xpll.xtdc.xgate.q1)=0 v(xpll.xtdc.xgate.q2)=0` in the transistor deck, beside vint's. The
 comparison itself stays as it is: it compares the runs as they ran.
+
+**Mended since (branch h-loop, 2026-12-21).** The decks set each gate latch through its other
+side (`.ic` on q1b and q2b high; q low follows), and the transistor deck starts div low (the
+divider's last cell's slave latch and div by `.ic`; div then rises at about 12 ps, a real rising
+edge that the gate times). In the settling runs of commit 97d0f81 the first bits followed e: at tt
+four ones in the first six cycles at e = 9 to 5 ps (1/2 + e/(2 tau) = 0.6 to 0.63). An `.ic` on q
+alone, or on q and qb, stopped some runs within 200 ps (docs/notes/loop-dac-start.md).

@@ -24,3 +24,12 @@ model/idl_model.py's PRE_CYCLES and TRANS_OPEN_CYCLES, not the comparison's): en
 the PFD is enabled for the ring's frequency to stop moving (to be measured: clk_out's frequency
 each cycle with the loop open, until it moves less than the DAC's step), and the open-loop
 frequency read there. Each cycle costs about 76 s of CPU at tt.
+
+**Cause found since (branch h-loop, 2026-12-21).** The ring held still by `.ic v(xpll.o1)=0`
+pulled vr about 60 mV below its running value in the operating point, and the DAC started at
+code 0 there; both steps reached I0's gate vb0 through its source's gate-drain capacitance and
+relaxed through the 100 kohm filter for hundreds of ns (docs/notes/loop-dac-start.md). With vr and
+the DAC set in the operating point the open-loop ring at tt ran 4.9757, 4.9963 and 4.9968 GHz in
+its three cycles (commit 97d0f81): about 1 code of drift from the second cycle to the third, where
+it had been 6 MHz over ten. The transistor run's e still falls more slowly than the model's
+(docs/runs/loop-tt.md, attempt 3): the ring answers the pump's pulses with less than the model.
