@@ -70,14 +70,52 @@ class Stop(Exception):
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|doAnalyses: .*(fail|abort)", re.M | re.I)
 
 
+# The start's numerics (docs/notes/loop-dac-start.md): with the TDC's latches, vint and the DAC's
+# start set, a run can stop with "timestep too small" in its first few hundred ps, nothing
+# switching, and which run stops changes with any small change of the deck (by hand: the same
+# deck stopped at 69 ps with the .tran's first step 1 ps and ran to its end with 0.5 ps or 2 ps).
+# So a run that stops that way before START_WINDOW is run again from the start with the next
+# first step; a run counts only when it reaches its end, and each retry is printed.
+START_WINDOW = 1e-9
+FIRST_STEPS = ("1p", "0.5p", "2p")
+TOO_SMALL = re.compile(r"Timestep too small; time = (\S+?),")
+
+
+def early_stop(text):
+    """The time of a "timestep too small" stop inside START_WINDOW, or None."""
+    found = TOO_SMALL.search(text)
+    return float(found.group(1)) if found and float(found.group(1)) < START_WINDOW else None
+
+
+def with_first_step(deck_text, step):
+    out, count = re.subn(r"(?m)^\.tran 1p ", f".tran {step} ", deck_text)
+    if count != 1:
+        raise Stop("a deck must have one `.tran 1p ...` line")
+    return out
+
+
 def run(deck_text, name, work, end_time):
-    """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log."""
+    """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log.
+    A stop inside the start window is run again with the next first step (FIRST_STEPS)."""
+    for k, step in enumerate(FIRST_STEPS):
+        text = run_once(with_first_step(deck_text, step) if k else deck_text, name, work, end_time,
+                        retry=k + 1 < len(FIRST_STEPS))
+        if text is not None:
+            return text
+
+
+def run_once(deck_text, name, work, end_time, retry):
     work = Path(work)
     (work / f"{name}.sp").write_text(deck_text)
     log = work / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    stop = early_stop(text)
+    if retry and stop is not None:
+        print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
+              "run again with the next first step", flush=True)
+        return None
     if done.returncode != 0:
         raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
     if FAILED.search(text):
@@ -91,7 +129,16 @@ def run(deck_text, name, work, end_time):
 def run_blocks(deck_text, name, work, ends, vectors, judge):
     """One deck (no control block) in ngspice's pipe mode: the transient pauses at each time in
     ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
-    or after the last end. Fails unless each block reached its end. Returns the last end run."""
+    or after the last end. Fails unless each block reached its end. Returns the last end run.
+    A stop inside the start window (first block only) is run again with the next first step."""
+    for k, step in enumerate(FIRST_STEPS):
+        done = run_blocks_once(with_first_step(deck_text, step) if k else deck_text, name, work, ends, vectors,
+                               judge, retry=k + 1 < len(FIRST_STEPS))
+        if done is not None:
+            return done
+
+
+def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
     work = Path(work)
     (work / f"{name}.sp").write_text(deck_text)
     log = open(work / f"{name}.log", "w")
@@ -121,6 +168,11 @@ def run_blocks(deck_text, name, work, ends, vectors, judge):
             text = command("delete all", f"stop when time > {end:.6e}", "run" if k == 0 else "resume",
                            "let reached_end = time[length(time) - 1]", "print reached_end",
                            f"wrdata {name}.dat {vectors}")
+            stop = early_stop(text)
+            if retry and k == 0 and stop is not None:
+                print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start "
+                      "window): run again with the next first step", flush=True)
+                return None
             if FAILED.search(text):
                 raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
             reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)

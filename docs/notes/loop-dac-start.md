@@ -48,3 +48,8 @@ following in the solution. With these, four decks that had stopped (tt open-loop
 and ff type-I, by hand, 2.5 ns each) ran through at a 10 ps largest step in 29 to 50 s of CPU
 (at 20 ps the tt open-loop deck still stopped at 57 ps), so the settling decks take 10 ps
 (bench/loop_decks.py, MAX_STEP).
+That was not enough: the tt open-loop deck of the next run (commit 46e2836) stopped at 69 ps at
+10 ps as well, and ran to its end by hand with the `.tran`'s first step at 0.5 ps or 2 ps instead
+of 1 ps. The runner (bench/loop_decks.py, run and run_blocks) now runs a deck again from its start
+with the next first step (1, 0.5, 2 ps) when it stops with "timestep too small" inside its first
+nanosecond, prints each such retry, and counts a run only when it reaches its end.
