@@ -44,6 +44,28 @@ sides of the gate's latches set by `.ic`, the i0 fit to 1 code (two open-loop ru
 moved by the fit's rest. Started 05:41:03 UTC; the type-I run stopped at 63.6 ps with "timestep too
 small" (the start's numerics, docs/notes/loop-dac-start.md). No figure.
 
+### Attempt 3 at lock, static_error, ref_spur (ss) and agree: locked (commit 46e2836)
+
+Change: the settling decks at a 10 ps largest step, the gate's latches set through qb alone (the
+start's numerics, docs/notes/loop-dac-start.md). Started 06:17:09 UTC, ended 06:53:48 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 388 | -6.545 MHz off fv; vr 0.45209 V; div high 8.02 input cycles | transistor run, 3.5 cycles |
+| behavioural ring, two open-loop runs | -5.217, then -6.402 MHz: +0.30 codes from the transistor ring | settling deck, loop open |
+| type-I run at preset 401, 5 cycles | e 0.13, -0.09, -0.25, -0.42, -0.54 ps; code's error +0.5, +0.6, +0.5 codes: start code 400 | settling deck |
+| settling run from 400 (first e 10.33 ps) | first block (32 cycles): tail mean 0.73 ps, drift -1.26 ps, not settled; second (48 cycles): tail mean +0.56 ps, drift +0.73 ps, bit density 0.4375, codes 400 to 401: settled | settling run |
+| static error; delta; spur | **0.56 ps**; +0.96 ps; **-53.7 dBc** | settling run |
+| transistor run from code 400 (e0 placed +20 ps) | e 18.03, 17.01, 16.39, 16.26, 16.34, 16.23, 16.41, 16.46, 16.12, 16.31 ps; UP-DN 69.8 ps: `count_right = 1`, `right_sign = 1` (e fell 1.7 ps and then held near 16.3 ps) | transistor run (idl_pll) |
+| power | 1.543 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 11.8% (-1.22 ps at cycle 12); transistor run 59.5% (the model falls to 5.58 ps): `agree_pct = 59.49` | model against both runs |
+| CPU | **2,195 s**: settling run 924 s (48 cycles, 45,992 points), transistor run 662 s (24,212 points); fits from 06:17:09 to 06:19:43 UTC of wall time | |
+
+The transistor run holds e near 16 ps from its fourth cycle: its ring answers the pump's pulses
+with about a third of the model's correction, so the proportional path balances a ring a little
+slow at e = 16 ps where the model's reaches 5.6 ps. The row's check (ten right edges, UP over DN
+with e > 0, |e| smaller at the end) passes; the agree row does not.
 ## Second loop (superseded by the section above)
 
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off:
