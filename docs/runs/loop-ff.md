@@ -41,6 +41,21 @@ Started 05:41:15 UTC, ended 06:21:33 UTC.
 | agree | settling run 27.4% (-2.77 ps at cycle 12; the model settles to -2.3 ps); transistor run 23.3% (-5.53 ps at cycle 8); `agree_pct = 27.44` | model against both runs |
 | CPU | **2,369 s**: settling run 681 s (27,616 points), transistor run 811 s | |
 
+### Attempt 4 at lock, static_error, ref_spur and agree (ff): locked (commit 46e2836)
+
+Change: the settling decks at a 10 ps largest step, the gate's latches set through qb alone.
+Started 06:27 UTC, ended 07:00:00 UTC. The same fits, open-loop runs and start code 506 as
+attempt 3 (the type-I run's e within 0.03 ps of it).
+
+| quantity | value | run |
+|---|---|---|
+| settling run from 506 (first e 10.06 ps) | settled in its first block (32 cycles): tail mean +0.71 ps, drift -0.72 ps, bit density 0.5000, codes 506 to 506 | settling run |
+| static error; delta; spur | **0.71 ps**; +1.35 ps; **-59.9 dBc** | settling run |
+| transistor run from code 506, gear | e 23.8, 21.5, 19.7, 17.6, 16.1, 14.9, 13.5, 12.3, 10.9, 9.5 ps (as attempt 3); `count_right = 1`, `right_sign = 1`; power 1.911 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 29.2% (-2.94 ps at cycle 11), transistor run 23.6%: `agree_pct = 29.22` | model against both runs |
+| CPU | **1,976 s**: settling run 621 s (33,442 points), transistor run 557 s (24,380 points; 811 s in attempt 3 on a busier machine) | |
+
 ## Earlier passes
 
 ## Attempt 1 (commit 894d981 with the transistor deck at 2 ps): stopped at the behavioural check
