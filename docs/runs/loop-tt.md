@@ -66,6 +66,26 @@ clk_out rose from 4.9985 GHz (loop open) to 5.0026 GHz when the PFD started at e
 fell with e, reaching 4.9996 GHz at e = 18 ps; the settling deck's behavioural ring answered with
 about 70 to 75% of it (the model's first cycles fall by 15% a cycle, the settling run's by 12%).
 
+### Attempt 4 at lock and agree (tt): the final commit (fffe25d)
+
+Change: the settling decks at a 10 ps step, the gate's latches set through qb alone (commit
+46e2836; its tt run stopped at 69 ps in its open-loop run), and the runner's retry of a stop in
+the first nanosecond. Started 06:46:10 UTC, ended 07:15:25 UTC. The open-loop run and the type-I
+run each stopped in their first 70 ps and ran to their ends on a retry (open1: 1 ps, then 0.5 ps
+first step; held: 1, 0.5, then 2 ps), each printed in the log.
+
+| quantity | value | run |
+|---|---|---|
+| transistor ring, behavioural ring, start code | as attempt 3: -2.921 MHz, +0.15 codes, type-I run -1.5, -1.4, -1.5 codes: 266 | |
+| settling run from 266 (first e 10.16 ps) | settled in its first block: tail mean +0.16 ps, drift -0.50 ps, bit density 0.5000, codes 266 to 267 | settling run |
+| static error; delta; spur | **0.16 ps**; +0.44 ps; **-57.3 dBc** | settling run |
+| transistor run from code 266 | **started at e = -378 ps, not +20 ps**: the divider's first divided period was two ring cycles (400 ps) shorter than in the open-loop run it was placed from (div's second edge at 3.111 ns against 3.510 ns in attempt 3, whose deck differed only in the latches' `.ic`); e -378.0 to -176.3 ps over the ten cycles, DN over UP by 988 ps: `count_right = 1`, `right_sign = 1`, `locked = 1` by the check, but not the run from lock that the bench means (docs/notes/loop-trans-div-start.md) | transistor run |
+| power | 1.699 mW | transistor run |
+| agree | settling run 30.2%; transistor run 29.3% of 378 ps (a pull-in, not the small step); `agree_pct = 30.16` | |
+| CPU | **1,751 s**: settling run 451 s (33,761 points), transistor run 672 s (24,226 points), on a quieter machine | |
+
+Plots: docs/lock_tt.png is this run's settling run; docs/agree_tt.png is attempt 3's comparison
+(commit 97d0f81), whose transistor run started as designed.
 ## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
 
 Runs (each `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/loop-tt`, on a
