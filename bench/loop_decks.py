@@ -17,7 +17,7 @@ exit code 0.
 
 Time step (InuDriftLock tool notes, the time step on ASAP7): trap with chgtol at node scale, a
 tenth of a 0.15 fF net's charge at VDD (1e-17 C), so that the step shrinks by itself at each
-edge, and a largest step of 20 ps where nothing switches. The transistor ring's deck keeps
+edge, and a largest step of 10 ps where nothing switches. The transistor ring's deck keeps
 ngspice's default chgtol and a 2 ps largest step (PLL_MAX_STEP).
 """
 
@@ -29,7 +29,13 @@ ROOT = Path(__file__).resolve().parents[1]
 FREF = 250e6
 T = 1 / FREF
 
-MAX_STEP = 20e-12          # largest step where nothing switches (tool notes: 10 to 20 ps)
+# Largest step where nothing switches (tool notes: 10 to 20 ps). 10 ps: at 20 ps, once the
+# start was set (the TDC gate's latches, the DAC's start code), the settling decks' first 200 ps
+# stopped with "timestep too small" in some decks and not others, and small changes (rshunt)
+# moved the failure from one deck to another; at 10 ps four decks (tt open and held, ss and ff
+# held) ran through their first 2.5 ns, in 29 to 50 s of CPU as at 20 ps (by hand,
+# docs/notes/loop-dac-start.md); the tool notes found the whole settling run's cost the same at 10 ps.
+MAX_STEP = 10e-12
 CHGTOL = 1e-17             # C: a tenth of 0.15 fF x 0.7 V
 STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool notes)
 # The transistor ring's deck: every ring edge is a switching edge, so chgtol at node scale only
@@ -37,6 +43,16 @@ STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool not
 # of CPU); ngspice's default chgtol and a 2 ps largest step, as the tuning bench (a 4 ps step put
 # the first divided edge 4 ps, 0.14%, off the 2 ps run's: docs/notes/loop-time-step.md).
 PLL_MAX_STEP = 2e-12
+# At ff (0.735 V, 0 C) the transistor deck with trap stopped with "timestep too small" 22.9 ns
+# into the closed-loop run (CI run of 8ac3925), as the divider's decks did at ff, 0 C
+# (docs/notes/div-channels-ff-timestep.md); gear of order 2 there, for both of the ff transistor
+# runs (open loop and closed), so the behavioural ring is fitted to the same numerics it is
+# compared with (docs/notes/loop-ff-trans-timestep.md). A larger step was tried on the open-loop
+# deck (by hand, docs/runs/loop-tt.md, the transistor deck's time step): at tt 3 and 4 ps took
+# 192 and 170 s of CPU for 3.5 cycles with the divided period 0.8 and 2.0 ps long (0.02% and
+# 0.05%, 2 and 5 codes), and 5 ps stopped at 29 ps; at ff 4 ps stopped at 22 ps (trap) and
+# 3.4 ns (gear). So 2 ps stays.
+PLL_METHOD = {"ff": "gear maxord=2"}
 # The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
 # cycles, by hand); the behavioural div has the same two inverters, so this only centres the
 # first edges; each run measures e itself.
@@ -54,14 +70,52 @@ class Stop(Exception):
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|doAnalyses: .*(fail|abort)", re.M | re.I)
 
 
+# The start's numerics (docs/notes/loop-dac-start.md): with the TDC's latches, vint and the DAC's
+# start set, a run can stop with "timestep too small" in its first few hundred ps, nothing
+# switching, and which run stops changes with any small change of the deck (by hand: the same
+# deck stopped at 69 ps with the .tran's first step 1 ps and ran to its end with 0.5 ps or 2 ps).
+# So a run that stops that way before START_WINDOW is run again from the start with the next
+# first step; a run counts only when it reaches its end, and each retry is printed.
+START_WINDOW = 1e-9
+FIRST_STEPS = ("1p", "0.5p", "2p")
+TOO_SMALL = re.compile(r"Timestep too small; time = (\S+?),")
+
+
+def early_stop(text):
+    """The time of a "timestep too small" stop inside START_WINDOW, or None."""
+    found = TOO_SMALL.search(text)
+    return float(found.group(1)) if found and float(found.group(1)) < START_WINDOW else None
+
+
+def with_first_step(deck_text, step):
+    out, count = re.subn(r"(?m)^\.tran 1p ", f".tran {step} ", deck_text)
+    if count != 1:
+        raise Stop("a deck must have one `.tran 1p ...` line")
+    return out
+
+
 def run(deck_text, name, work, end_time):
-    """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log."""
+    """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log.
+    A stop inside the start window is run again with the next first step (FIRST_STEPS)."""
+    for k, step in enumerate(FIRST_STEPS):
+        text = run_once(with_first_step(deck_text, step) if k else deck_text, name, work, end_time,
+                        retry=k + 1 < len(FIRST_STEPS))
+        if text is not None:
+            return text
+
+
+def run_once(deck_text, name, work, end_time, retry):
     work = Path(work)
     (work / f"{name}.sp").write_text(deck_text)
     log = work / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    stop = early_stop(text)
+    if retry and stop is not None:
+        print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
+              "run again with the next first step", flush=True)
+        return None
     if done.returncode != 0:
         raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
     if FAILED.search(text):
@@ -75,7 +129,16 @@ def run(deck_text, name, work, end_time):
 def run_blocks(deck_text, name, work, ends, vectors, judge):
     """One deck (no control block) in ngspice's pipe mode: the transient pauses at each time in
     ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
-    or after the last end. Fails unless each block reached its end. Returns the last end run."""
+    or after the last end. Fails unless each block reached its end. Returns the last end run.
+    A stop inside the start window (first block only) is run again with the next first step."""
+    for k, step in enumerate(FIRST_STEPS):
+        done = run_blocks_once(with_first_step(deck_text, step) if k else deck_text, name, work, ends, vectors,
+                               judge, retry=k + 1 < len(FIRST_STEPS))
+        if done is not None:
+            return done
+
+
+def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
     work = Path(work)
     (work / f"{name}.sp").write_text(deck_text)
     log = open(work / f"{name}.log", "w")
@@ -105,6 +168,11 @@ def run_blocks(deck_text, name, work, ends, vectors, judge):
             text = command("delete all", f"stop when time > {end:.6e}", "run" if k == 0 else "resume",
                            "let reached_end = time[length(time) - 1]", "print reached_end",
                            f"wrdata {name}.dat {vectors}")
+            stop = early_stop(text)
+            if retry and k == 0 and stop is not None:
+                print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start "
+                      "window): run again with the next first step", flush=True)
+                return None
             if FAILED.search(text):
                 raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
             reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)
@@ -130,7 +198,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def cosim_lines(cosim_lib, init_code, k):
+def cosim_lines(cosim_lib, init_code, k, vdd):
     """The integral filter (rtl/idl_integral.sv) as a d_cosim block, its inputs through
     adc_bridges and its outputs through an inversion, dac_bridges and one kit inverter each, so
     the DAC sees real edges. sat goes to the net lsat (printed by no deck)."""
@@ -154,7 +222,27 @@ def cosim_lines(cosim_lib, init_code, k):
     lines.append(f"Aint [{' '.join(inputs)}] [{' '.join(outputs)}] lint")
     lines += [f"Ainv_out{j} ld{j} ldn{j} linv" for j in range(10)]
     lines.append(".model linv d_inverter(rise_delay=1p fall_delay=1p)")
-    lines.append(f"Adac_out [{' '.join(f'ldn{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
+    # The DAC at the start code from the operating point on. The bridges' outputs follow the
+    # digital nodes' states in the operating point, before the block's first evaluation, so the
+    # operating point had code 0 and the code arrived about 12 ps later: vr stepped up by the code's
+    # current times the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0
+    # through its source's gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm
+    # filter for hundreds of ns, speeding the ring up by about 15 codes over the run
+    # (docs/notes/loop-dac-start.md). So a start signal, high in the operating point and low from
+    # 40 ps, forces each bridge's input to the start code's value (an AND for a 1, an OR for a 0);
+    # the block holds that value itself by 3 ps. Tried first and dropped: an .ic on the bit nodes
+    # (the bridges pull them back at 0+: two runs stopped at 44 and 60 ps) and a behavioural
+    # source between bridge and driver (runs stopped near 160 ps; timestep too small).
+    lines += [
+        f"Vdstart dstarta 0 pwl(0 {vdd:g} 30p {vdd:g} 40p 0)",
+        "Adstart [dstarta] [dstart] ladc",
+        "Adstartn dstart dstartn linv",
+        ".model land d_and(rise_delay=1p fall_delay=1p)",
+        ".model lor d_or(rise_delay=1p fall_delay=1p)",
+    ]
+    lines += [f"Adst{j} [ldn{j} {'dstartn' if init[j] else 'dstart'}] lds{j} {'land' if init[j] else 'lor'}"
+              for j in range(10)]
+    lines.append(f"Adac_out [{' '.join(f'lds{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
     for j in range(10):
         lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
         lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
@@ -189,11 +277,11 @@ def static_lines(name, value):
     return [f"R{name} {name} {'VDD' if value else 'VSS'} 1k"]
 
 
-def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL):
-    """The transient (trap; chgtol None keeps ngspice's default); with name, a batch control block
-    that prints the last time point as reached_end and writes vectors to NAME.dat with one time
-    column."""
-    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", ".options method=trap" + (f" chgtol={chgtol:g}" if chgtol else "")]
+def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL, method="trap"):
+    """The transient (trap unless method says otherwise; chgtol None keeps ngspice's default); with
+    name, a batch control block that prints the last time point as reached_end and writes vectors
+    to NAME.dat with one time column."""
+    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", f".options method={method}" + (f" chgtol={chgtol:g}" if chgtol else "")]
     if name:
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                   "let reached_end = time[length(time) - 1]", "print reached_end",
@@ -212,7 +300,7 @@ def pump_nu():
 # --------------------------------------------------------------------------------------- decks
 
 SETTLE_VECTORS = ("v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) v(xtdc.vint) v(xtdc.vcm) "
-                  + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD)")
+                  + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD) v(xbias.vb0)")
 
 
 def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_lib=None, behavioural=()):
@@ -253,10 +341,15 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
          f"high={beh['high']:.6e} cvr={beh['cvr']:.6e}"),
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
         *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div", "vr", "tdc_bit")],
-        *cosim_lines(cosim_lib, code, design["k"]),
+        *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
         *([] if "tdc" in behavioural else
-          ["* the TDC's integrator starts at its comparator's reference, as after a reset",
-           f".ic v(xtdc.vint)={vint:.5f}"]),
+          ["* the TDC starts as after a reset: its integrator at the comparator's reference, and the",
+           "* timing generator's two output latches cleared (left to the operating point, they sit at",
+           "* their metastable point and one resolves high at once, holding a pump source on vint): each",
+           "* latch is set through its other side qb (high), and q (low) follows in the solution (an .ic",
+           "* on q, with or without qb, stopped runs between 60 and 180 ps: timestep too small)",
+           f".ic v(xtdc.vint)={vint:.5f}",
+           f".ic v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}"]),
     ]
     return lines
 
@@ -280,10 +373,10 @@ PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
 
 
-def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vint0=None):
+def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
-    code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout).
-    Returns (text, end)."""
+    code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
+    is the running ring's vr at that code, set in the operating point. Returns (text, end)."""
     end = cycles * T
     vint = corner.vdd / 2 if vint0 is None else vint0
     lines = [
@@ -302,13 +395,23 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         *[line for j, v in enumerate(bits(band, 5)) for line in static_lines(f"b{j}", v)],
         *[line for j, v in enumerate(bits(corner.nratio - 16, 4)) for line in static_lines(f"p{j}", v)],
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
-        "* the ring's start: one stage node held low in the operating point, then released",
+        "* the ring's start: one stage node held low in the operating point, then released; vr at",
+        "* the running ring's value there, since the ring held still pulls vr about 60 mV low (tt) and",
+        "* the step when it starts reaches I0's gate vb0 through its source's gate-drain capacitance",
+        "* (+0.74 mV, relaxing through its 100 kohm filter for hundreds of ns: docs/notes/loop-dac-start.md)",
         ".ic v(xpll.o1)=0",
+        f".ic v(xpll.vr)={vr0:.5f}",
         f".ic v(xpll.xtdc.vint)={vint:.5f}   $ the TDC's integrator at its comparator's reference",
+        "* the TDC's timing latches cleared as after a reset, and div low (the divider's last cell's",
+        "* slave latch q low): with div high at the start the gate's second channel sees no rising",
+        "* edge in the first cycle and the first bits are not the loop's",
+        f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
+        ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
-        *cosim_lines(cosim_lib, code, design["k"]),
-        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None),
+        *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
+        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None,
+                    method=PLL_METHOD.get(corner.process, "trap")),
     ]
     return "\n".join(lines) + "\n", end

@@ -8,6 +8,56 @@ ff: 0.735 V, 0 C, N = 16 (4.0 GHz), cscale = rscale = 0.85. Schematic (transisto
 drawn). Run beside the tt run on a machine shared with seven more helpers' benches; CPU seconds
 are the bench's own (getrusage, itself and its children).
 
+## Third pass: the decks' start (design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-loop-ff` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+Both transistor runs take gear of order 2 at 2 ps here (docs/notes/loop-ff-trans-timestep.md).
+
+### Attempts 1 and 2 at lock, static_error, ref_spur (ff): stopped while the decks' start was mended
+
+- Attempt 1, commit 8cf7263 (04:57 UTC): the transistor ring at code 500 ran -2.513 MHz off fv with the loop
+  open (-43.974 MHz in the CI run of 8ac3925); the first open-loop run of the settling deck stopped
+  at 44 ps, "timestep too small" (the DAC's `.ic`, docs/notes/loop-dac-start.md); 628 s of CPU.
+- Attempt 2, commit 10bb780 (05:14 UTC): transistor ring -2.448 MHz off fv at code 500; behavioural ring
+  -3.425 MHz, -2.57 codes from it after one run; the div placement 9.57 ps early; the type-I run
+  stopped at 184 ps (the behavioural source before the DAC's drivers); 707 s.
+
+### Attempt 3 at lock, static_error, ref_spur and agree (ff): the start mended (commit 97d0f81)
+
+Change: as at tt (docs/runs/loop-tt.md, attempt 3); gear of order 2 in both transistor runs.
+Started 05:41:15 UTC, ended 06:21:33 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 500 | -2.433 MHz off fv; vr 0.41627 V; div high 8.00 input cycles | transistor run, 3.5 cycles, gear |
+| behavioural ring, two open-loop runs | -3.410, then -2.499 MHz: -0.17 codes from the transistor ring | settling deck, loop open |
+| type-I run at preset 505, 5 cycles | e 0.05, 0.52, 0.87, 1.20, 1.45 ps; code's error -1.1, -1.2, -1.1 codes: start code 506 | settling deck |
+| settling run from 506 (first e 10.10 ps) | settled in its first block (32 cycles): tail mean +0.67 ps, drift -0.68 ps, bit density 0.5000, codes 506 to 506 | settling run |
+| static error; delta; spur | **0.67 ps**; +1.28 ps; **-60.1 dBc** | settling run |
+| transistor run from code 506 (e0 placed +20 ps), gear | ran to its end (24,380 points): e 23.76, 21.54, 19.73, 17.65, 16.05, 14.92, 13.53, 12.34, 10.88, 9.48 ps; UP-DN 75.8 ps: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll) |
+| power | 1.911 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 27.4% (-2.77 ps at cycle 12; the model settles to -2.3 ps); transistor run 23.3% (-5.53 ps at cycle 8); `agree_pct = 27.44` | model against both runs |
+| CPU | **2,369 s**: settling run 681 s (27,616 points), transistor run 811 s | |
+
+### Attempt 4 at lock, static_error, ref_spur and agree (ff): locked (commit 46e2836)
+
+Change: the settling decks at a 10 ps largest step, the gate's latches set through qb alone.
+Started 06:27 UTC, ended 07:00:00 UTC. The same fits, open-loop runs and start code 506 as
+attempt 3 (the type-I run's e within 0.03 ps of it).
+
+| quantity | value | run |
+|---|---|---|
+| settling run from 506 (first e 10.06 ps) | settled in its first block (32 cycles): tail mean +0.71 ps, drift -0.72 ps, bit density 0.5000, codes 506 to 506 | settling run |
+| static error; delta; spur | **0.71 ps**; +1.35 ps; **-59.9 dBc** | settling run |
+| transistor run from code 506, gear | e 23.8, 21.5, 19.7, 17.6, 16.1, 14.9, 13.5, 12.3, 10.9, 9.5 ps (as attempt 3); `count_right = 1`, `right_sign = 1`; power 1.911 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 29.2% (-2.94 ps at cycle 11), transistor run 23.6%: `agree_pct = 29.22` | model against both runs |
+| CPU | **1,976 s**: settling run 621 s (33,442 points), transistor run 557 s (24,380 points; 811 s in attempt 3 on a busier machine) | |
+
+## Earlier passes
+
 ## Attempt 1 (commit 894d981 with the transistor deck at 2 ps): stopped at the behavioural check
 
 Fits as in attempt 2 below. One correction of the behavioural block's i0 (from vr) left the

@@ -1,5 +1,73 @@
 # Run record: loop bench at the slow corner
 
+## Third pass: the decks' start (InuDriftLock: design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner ss --out build/h-loop-ss` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+ss: 0.665 V, 105 C, N = 24 (6.0 GHz), cscale = rscale = 1.15. Schematic; the settling run's ring
+and divider behavioural, the transistor run the whole idl_pll. CPU is the bench's `cpu_seconds`.
+
+### Attempt 1 at lock, static_error, ref_spur (ss), and at agree: the decks' start mended
+
+Change (commit 8cf7263): the TDC gate's latches cleared, the DAC at the start code and the
+transistor decks' vr at the running ring's value in the operating point, div placed from the
+open-loop run's first edge (docs/notes/loop-dac-start.md, agree-start-drift.md); gear at ff.
+Started 04:57:35 UTC, ended 05:34 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 388 | -6.573 MHz off fv (-48.278 MHz in the CI run of 8ac3925, whose ring was still speeding up) | transistor run, 3.5 cycles |
+| behavioural ring, one open-loop run | -5.241 MHz: +2.76 codes from the transistor ring (at most 3) | settling deck, loop open |
+| type-I run at preset 401, 7 cycles | e 0.19, -0.83, -1.67, -2.41, -3.11, -3.66, -4.23 ps; code's error each cycle +2.9, +3.0, +3.1, +2.9, +3.2 codes: start code 398 | settling deck, pen high, code held |
+| settling run from 398, e0 stated 10 ps (first e 10.38 ps) | settled in its first block (32 cycles): tail mean +0.57 ps, drift -0.85 ps, bit density 0.5000, codes 398 to 398; `locked_settle = 1` | settling run |
+| static error; delta; spur | 0.57 ps; +1.07 ps; -53.4 dBc | settling run (spur from the behavioural ring's phase) |
+| transistor run from code 398 (e0 placed +20 ps) | ten divided edges; e 17.95, 17.52, 17.54, 18.06, 18.68, 19.13, 19.74, 20.29, 20.47, 20.96 ps; UP outweighing DN by 71.7 ps over three cycles: `count_right = 1`, `right_sign = 0` (e grew) | transistor run (idl_pll) |
+| power | 1.543 mW | transistor run |
+| `locked` | 0 (the transistor run) | both runs |
+| agree: settling run, 32 cycles | model from code 398 and the run's first e 10.38 ps: largest difference -1.51 ps at cycle 16, 14.6% | model against settling run |
+| agree: transistor run, 10 cycles | model from 17.95 ps: 17.67 falling to 9.17 ps, the run rising to 20.96: -11.79 ps at cycle 9, 65.7%; `agree_pct = 65.66` | model against transistor run |
+| CPU | 2,188 s: settling run 676 s (32 cycles, 25,765 points), transistor run 834 s (24,181 points), the fits, open-loop runs, type-I run and model runs 679 s | |
+
+Why the transistor run fell short: its ring at code 398 ran 3.3 MHz slow with the loop open
+(clk_out over its second cycle), where the settling deck's ring held fv there: the behavioural
+fit was left 2.76 codes fast (inside the check's 3, one open-loop run), and the proportional
+path's pulses moved the transistor ring's frequency by about 3 MHz where the pump's fit gives
+about 4.6 MHz (its vr rose 54 uV where the pump's net 24 ps a cycle gives about 160 uV; the open
+item pump-ip-share). So e grew slowly instead of falling. Change for attempt 2: the i0 fit goes
+on to 1 code, and the transistor run starts at the settled code moved by the fit's rest.
+
+### Attempt 2 at lock, static_error, ref_spur (ss) and agree: stopped at its type-I run
+
+Change (commit 97d0f81): the DAC's start code forced at the bridges' inputs until 40 ps, both
+sides of the gate's latches set by `.ic`, the i0 fit to 1 code (two open-loop runs: -5.219, then
+-6.400 MHz, +0.30 codes from the transistor ring at -6.545 MHz), the transistor run's start code
+moved by the fit's rest. Started 05:41:03 UTC; the type-I run stopped at 63.6 ps with "timestep too
+small" (the start's numerics, docs/notes/loop-dac-start.md). No figure.
+
+### Attempt 3 at lock, static_error, ref_spur (ss) and agree: locked (commit 46e2836)
+
+Change: the settling decks at a 10 ps largest step, the gate's latches set through qb alone (the
+start's numerics, docs/notes/loop-dac-start.md). Started 06:17:09 UTC, ended 06:53:48 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 388 | -6.545 MHz off fv; vr 0.45209 V; div high 8.02 input cycles | transistor run, 3.5 cycles |
+| behavioural ring, two open-loop runs | -5.217, then -6.402 MHz: +0.30 codes from the transistor ring | settling deck, loop open |
+| type-I run at preset 401, 5 cycles | e 0.13, -0.09, -0.25, -0.42, -0.54 ps; code's error +0.5, +0.6, +0.5 codes: start code 400 | settling deck |
+| settling run from 400 (first e 10.33 ps) | first block (32 cycles): tail mean 0.73 ps, drift -1.26 ps, not settled; second (48 cycles): tail mean +0.56 ps, drift +0.73 ps, bit density 0.4375, codes 400 to 401: settled | settling run |
+| static error; delta; spur | **0.56 ps**; +0.96 ps; **-53.7 dBc** | settling run |
+| transistor run from code 400 (e0 placed +20 ps) | e 18.03, 17.01, 16.39, 16.26, 16.34, 16.23, 16.41, 16.46, 16.12, 16.31 ps; UP-DN 69.8 ps: `count_right = 1`, `right_sign = 1` (e fell 1.7 ps and then held near 16.3 ps) | transistor run (idl_pll) |
+| power | 1.543 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree | settling run 11.8% (-1.22 ps at cycle 12); transistor run 59.5% (the model falls to 5.58 ps): `agree_pct = 59.49` | model against both runs |
+| CPU | **2,195 s**: settling run 924 s (48 cycles, 45,992 points), transistor run 662 s (24,212 points); fits from 06:17:09 to 06:19:43 UTC of wall time | |
+
+The transistor run holds e near 16 ps from its fourth cycle: its ring answers the pump's pulses
+with about a third of the model's correction, so the proportional path balances a ring a little
+slow at e = 16 ps where the model's reaches 5.6 ps. The row's check (ten right edges, UP over DN
+with e > 0, |e| smaller at the end) passes; the agree row does not.
+## Second loop (superseded by the section above)
+
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off:
 
     signoff sim signoff/inudriftlock.toml loop --corner ss --out build/loop-ss     (2026-12-21)

@@ -3,6 +3,89 @@
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off. tt: 0.70 V,
 25 C, N = 20 (5.0 GHz), cscale = rscale = 1. Schematic (transistors; nothing is drawn).
 
+## Third pass: the decks' start and the bench's cost (design review of the first loop, L3, L4, L7)
+
+Each run `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/h-loop-tt` on branch
+h-loop, 2026-12-21, the three corners side by side on a machine shared with three more helpers.
+tt: 0.70 V, 25 C, N = 20. Schematic; CPU is the bench's `cpu_seconds`.
+
+### The transistor deck's time step (by hand, before the runs)
+
+The CI run's open-loop transistor deck at tt (commit 8ac3925: idl_pll at band 9, code 261, loop
+open, 14 ns), copied and run with only its largest step changed (trap, ngspice's default chgtol),
+against the CI run's own 2 ps run of the same deck (7,049 points; divided period 4,039.14 and
+4,039.37 ps):
+
+| largest step | points | CPU | div's edges against 2 ps | divided period | clk_out period (last 20) |
+|---|---|---|---|---|---|
+| 2 ps (CI run) | 7,049 | about 250 s (35 ms a point, the CI's closed-loop run) | | 4,039.1, 4,039.4 ps | 201.923 ps |
+| 3 ps | 4,718 | 192.3 s | +1.76, +2.53, +3.33 ps | +0.8 ps a cycle (0.02%, 2 codes) | 201.963 ps |
+| 4 ps | 3,584 | 169.9 s | +3.85, +5.92, +7.75 ps | +2.0 ps a cycle (0.05%, 5 codes) | 202.032 ps |
+| 5 ps | | 58 s | stopped at 29 ps: timestep too small | | |
+| 4 ps, chgtol 1e-16 | | 150 s for 3.6 ns | stopped by hand: slower than 2 ps | | |
+| ff's deck, 4 ps, trap / gear order 2 | | | stopped at 22 ps / 3.4 ns: timestep too small | | |
+
+A larger step saves at most a third of the transistor runs' CPU, moves the ring's frequency by 2
+to 5 codes, and does not run at ff: the transistor decks keep 2 ps (bench/loop_decks.py). The
+cost (review L7) is taken instead from the settling run's length: a start good enough that it
+settles in its first block (below).
+
+### Attempts 1 and 2 at lock and agree (tt): stopped while the decks' start was mended
+
+- Attempt 1, commit 8cf7263 (04:57 UTC): the transistor ring at code 261 ran -2.986 MHz off fv with the loop
+  open (-48.730 MHz in the CI run of 8ac3925); one open-loop run put the behavioural ring +0.16
+  codes from it; the type-I run at 265 gave -1.6, -1.5, -1.6, -1.5, -1.7 codes a cycle, start code
+  267; the settling run stopped at 60 ps with "timestep too small" (the DAC's `.ic`,
+  docs/notes/loop-dac-start.md); 822 s of CPU.
+- Attempt 2, commit 10bb780 (05:14 UTC): stopped in its first open-loop run of the settling deck at 159.5 ps
+  (the gate latches' `.ic` on q alone, and the behavioural source before the DAC's drivers); 679 s.
+
+### Attempt 3 at lock and agree (tt): the start mended (commit 97d0f81)
+
+Change: the DAC's start code forced at the bridges' inputs until 40 ps, the gate's latches and
+vr set in the operating point (docs/notes/loop-dac-start.md); the i0 fit to 1 code; the type-I
+run five cycles. Started 05:41:15 UTC, ended 06:20:24 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| transistor idl_pll, loop open, code 261 | -2.921 MHz off fv; vr 0.43057 V; div high 8.01 input cycles | transistor run, 3.5 cycles |
+| behavioural ring, one open-loop run | -2.851 MHz: +0.15 codes from the transistor ring | settling deck, loop open |
+| div placement | the open-loop run's first e -7.91 ps: 9.05 ps beyond the drivers' estimate | settling deck |
+| type-I run at preset 265, 5 cycles | e 0.12, 0.64, 1.11, 1.45, 1.78 ps; code's error -1.5, -1.4, -1.5 codes: start code 266 | settling deck, pen high, code held |
+| settling run from 266 (first e 10.26 ps) | settled in its first block (32 cycles): tail mean +0.15 ps, drift -0.51 ps, bit density 0.5000, codes 266 to 267 | settling run |
+| static error; delta; spur | **0.15 ps**; +0.43 ps; **-57.3 dBc** | settling run (spur from the behavioural ring's phase) |
+| transistor run from code 266 (e0 placed +20 ps) | e 21.79, 20.35, 19.20, 18.53, 18.00, 17.81, 17.56, 17.77, 17.98, 18.50 ps; UP outweighing DN by 75.7 ps over three cycles: `count_right = 1`, `right_sign = 1` | transistor run (idl_pll) |
+| power | 1.699 mW | transistor run |
+| `locked` | **1** | both runs |
+| agree: settling run | model from 10.26 ps: -3.00 ps at cycle 13, 29.3% (the model settles to -1.7 ps, the run to 0; the model's first cycles fall faster) | model against settling run |
+| agree: transistor run | model 21.16 falling to 1.85 ps, the run to 17.56 and back to 18.50: -16.65 ps at cycle 9, 76.4%; `agree_pct = 76.44` | model against transistor run |
+| CPU | **2,300 s**: fits 295 s of wall time, transistor open-loop run 395 s, open-loop run 46 s, type-I run 129 s, settling run 684 s (32 cycles, 28,268 points), transistor run 790 s (24,203 points) | |
+
+The transistor ring answered the pump's pulses with about 40% of the model's correction: its
+clk_out rose from 4.9985 GHz (loop open) to 5.0026 GHz when the PFD started at e = 22 ps and then
+fell with e, reaching 4.9996 GHz at e = 18 ps; the settling deck's behavioural ring answered with
+about 70 to 75% of it (the model's first cycles fall by 15% a cycle, the settling run's by 12%).
+
+### Attempt 4 at lock and agree (tt): the final commit (fffe25d)
+
+Change: the settling decks at a 10 ps step, the gate's latches set through qb alone (commit
+46e2836; its tt run stopped at 69 ps in its open-loop run), and the runner's retry of a stop in
+the first nanosecond. Started 06:46:10 UTC, ended 07:15:25 UTC. The open-loop run and the type-I
+run each stopped in their first 70 ps and ran to their ends on a retry (open1: 1 ps, then 0.5 ps
+first step; held: 1, 0.5, then 2 ps), each printed in the log.
+
+| quantity | value | run |
+|---|---|---|
+| transistor ring, behavioural ring, start code | as attempt 3: -2.921 MHz, +0.15 codes, type-I run -1.5, -1.4, -1.5 codes: 266 | |
+| settling run from 266 (first e 10.16 ps) | settled in its first block: tail mean +0.16 ps, drift -0.50 ps, bit density 0.5000, codes 266 to 267 | settling run |
+| static error; delta; spur | **0.16 ps**; +0.44 ps; **-57.3 dBc** | settling run |
+| transistor run from code 266 | **started at e = -378 ps, not +20 ps**: the divider's first divided period was two ring cycles (400 ps) shorter than in the open-loop run it was placed from (div's second edge at 3.111 ns against 3.510 ns in attempt 3, whose deck differed only in the latches' `.ic`); e -378.0 to -176.3 ps over the ten cycles, DN over UP by 988 ps: `count_right = 1`, `right_sign = 1`, `locked = 1` by the check, but not the run from lock that the bench means (docs/notes/loop-trans-div-start.md) | transistor run |
+| power | 1.699 mW | transistor run |
+| agree | settling run 30.2%; transistor run 29.3% of 378 ps (a pull-in, not the small step); `agree_pct = 30.16` | |
+| CPU | **1,751 s**: settling run 451 s (33,761 points), transistor run 672 s (24,226 points), on a quieter machine | |
+
+Plots: docs/lock_tt.png is this run's settling run; docs/agree_tt.png is attempt 3's comparison
+(commit 97d0f81), whose transistor run started as designed.
 ## Second loop (InuDriftLock: design review of the first loop, L1, L3, L4, L5, L7)
 
 Runs (each `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/loop-tt`, on a
