@@ -49,33 +49,33 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 31, code 0 (0 / 105 C) | 2.55 / 2.81 GHz | 2.01 / 2.17 GHz | 3.27 / 3.62 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI run of d53faf9 (tt 0 C: bench by hand at ff67d57), schematic |
-| highest frequency, band 0, code 1023 (0 / 105 C) | 8.04 / 8.50 GHz | 6.74 / 7.02 GHz | 9.48 / 10.07 GHz | >= 6.0 GHz (plan 6.3) | as above |
-| least band overlap (0 / 105 C) | 39.1 / 39.3% | 30.6 / 30.0% | 47.7 / 47.7% | >= 15% (plan 25%) | as above |
-| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.114 / 0.086 V | 0.048 / 0.018 V | 0.177 / 0.153 V | >= 0 (plan) | as above |
+| lowest frequency, band 31, code 0 (0 / 105 C) | 2.55 / 2.80 GHz | 2.00 / 2.17 GHz | 3.26 / 3.62 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI run of fb5df79 (docs/runs/ci.md), schematic |
+| highest frequency, band 0, code 1023 (0 / 105 C) | 8.03 / 8.50 GHz | 6.74 / 7.02 GHz | 9.47 / 10.07 GHz | >= 6.0 GHz (plan 6.3) | as above |
+| least band overlap (0 / 105 C) | 39.4 / 39.6% | 30.7 / 30.3% | 47.8 / 48.1% | >= 15% (plan 25%) | as above |
+| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.113 / 0.085 V | 0.047 / 0.018 V | 0.176 / 0.152 V | >= 0 (plan) | as above |
 | VDD - vr at 6 GHz (0 / 105 C) | 0.260 / 0.259 V | 0.205 / 0.203 V | 0.313 / 0.314 V | >= 0.15 V at ss (plan) | as above |
-| clk_out duty, point nearest 5 GHz (0 / 105 C) | 52.1 / 51.0% | 50.8 / 50.6% | 51.2 / 51.3% | 45 to 55% (plan) | as above |
-| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.005 / 0.208 codes | 0.005 / 0.191 | 0.006 / 0.227 | < 1 code (review L2) | as above |
-| loop: locked | 1 | 0: not settled in 96 cycles; transistor run counted right, sign judged wrong | 0: not settled in 96 cycles; transistor run stopped (time step) | 1 | loop bench, CI run of d53faf9 (settling run: ring and divider behavioural; transistor run: whole idl_pll) |
-| static error (settled tail), tail drift | 1.92 ps, -0.55 ps | not settled (-3.8 ps, drift +1.8 ps) | not settled (-5.6 ps, drift +6.2 ps) | <= 10 ps | settling run, as above |
-| delta (UP less DN, tail) | -3.4 ps | -6.9 ps | -9.7 ps | <= 6 ps (plan) | settling run, as above |
-| reference spur | -67.2 dBc | (unlocked: -59.1) | (unlocked: -52.5) | <= -35 dBc | settling run (behavioural ring's phase), as above |
-| codes in the tail; distance from the DAC's ends | 359 to 360; 359 | 472 to 473; 472 | 594 to 595; 428 | inside [16, 1007] | settling run, as above |
-| behavioural against transistor ring at one code | -2.2 codes | -0.5 codes | -1.2 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
-| TDC's vcm in the loop deck | 0.341 V | 0.318 V | 0.368 V | VDD/2 (review L6) | loop bench's open-loop run, as above |
-| transistor run: e first, last | +29.5, -7.4 ps | +23.2, +27.6 ps | stopped at 22.9 ns | right count and sign | transistor run, as above |
-| power, all analog blocks, 5 GHz | 1.68 mW | | | <= 30 mW (tt) | transistor run at tt, as above |
-| model against transistors (agree) | 103% | model's start check failed (first edge 11.1 ps for 10 ps) | as ss (11.2 ps) | <= 20% | loop bench, second CI run of 8ac3925 (docs/runs/ci.md), model against schematic |
-| bandwidth, every channel, 0 and 105 C | 5.81 to 8.34 MHz | 5.73 to 7.88 MHz | 6.05 to 8.34 MHz | 3 to 15 MHz | model bench by hand at 495ae20 (docs/runs/model.md), model |
-| peaking, every channel, 0 and 105 C | 0.57 to 1.33 dB | 0.53 to 1.12 dB | 0.61 to 1.10 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.41 ps (estimate) | | <= 5 ps (ss) | model bench by hand at 84a6322 and 495ae20 (docs/runs/jitter.md): an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters |
-| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.17 ps | 3.95 ps | <= 10 ps | offset bench by hand at c12a185 (docs/runs/offset.md; the CI run of d53faf9, before the pump change: 21.2 / 18.5 / 21.7 ps), schematic |
-| TDC gain against 1/(2 tau); zero from the PFD's | -6.0%; -0.35 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md), schematic |
-| tau | 38.2 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
-| divider: every ratio N = 16 to 24 counts right | yes (25 C, 0 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 54 of 63 runs (tt 105 C not run), docs/runs/channels.md, schematic |
-| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of d53faf9 |
-| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of d53faf9 |
-| CPU of one CI run, all benches | 14,814 s summed without the model bench and tuning at tt 0 C (both stopped there) | | | 3 h (review L7) | CI run of d53faf9, docs/runs/ci.md |
+| clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.4 / 51.1% | 51.0 / 50.6% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
+| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.006 / 0.208 codes | 0.005 / 0.191 | 0.006 / 0.227 | < 1 code (review L2) | as above |
+| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI run of fb5df79, schematic |
+| static error (settled tail), tail drift | 0.87 ps, -0.62 ps (32 cycles) | 0.29 ps, +0.68 ps (48 cycles) | 0.56 ps, -0.39 ps (32 cycles) | <= 10 ps | settling run, as above |
+| delta (UP less DN, tail) | +1.68 ps | -0.55 ps | +1.09 ps | <= 6 ps (plan) | settling run, as above |
+| reference spur | -54.7 dBc | -56.7 dBc | -59.8 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
+| codes in the tail; distance from the DAC's ends | 269; 269 | 400 to 401; 400 | 515; 508 | inside [16, 1007] | settling run, as above |
+| behavioural against transistor ring at one code | +0.78 codes | +0.35 codes | -0.88 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
+| TDC's vcm in the loop deck | 0.347 V | 0.352 V | 0.336 V | near VDD/2 (review L6) | loop bench's open-loop run, as above |
+| power, all analog blocks, 5 GHz | 1.67 mW | 1.52 mW | 1.88 mW | <= 30 mW (tt) | transistor run, as above |
+| model against transistors (agree) | 37.7% (settling run 37.7%; transistor run 28.3%, started at -378 ps) | 68.0% (settling run 12.4%, transistor run 68.0%) | 29.4% (settling run 24.4%, transistor run 29.4%) | <= 20% | loop bench, CI run of fb5df79, model against schematic; not met (signoff/pending) |
+| bandwidth, every channel, 0 and 105 C | 5.69 to 8.58 MHz | 5.80 to 7.79 MHz | 6.17 to 8.26 MHz | 3 to 15 MHz | model bench, CI run of fb5df79, model |
+| peaking, every channel, 0 and 105 C | 0.51 to 1.25 dB | 0.72 to 1.12 dB | 0.55 to 1.17 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 1.42 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI run of fb5df79: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
+| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.19 ps | 3.97 ps | <= 10 ps | offset bench, CI run of fb5df79, schematic |
+| static phase error goal (static error + offset) | | 9.05 ps (largest) | | <= 10 ps | signoff's goal from the two rows above, CI run of fb5df79 |
+| TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
+| tau | 38.3 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
+| divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
+| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of fb5df79 |
+| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of fb5df79 |
+| CPU of one CI run, all benches | 8,523 s (2.37 h) summed over 17 bench runs; 30 min 43 s wall on 8 cores | | | 3 h (review L7) | CI run of fb5df79, docs/runs/ci.md |
 
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
 (route and slack), the doubled wire loads (signoff/pending).

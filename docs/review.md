@@ -9,7 +9,7 @@ docs/runs/.
 | id | finding, in short | where it is handled | test or run | state |
 |---|---|---|---|---|
 | R1 | TDC gating followed the clocks' high times (mask = earlier clock): bang-bang, 30 to 50 ps static error | idl_tdc_gate: edge-triggered pulses up = c1a.!c2a, dn = c2a.!c1a, reset about 100 ps after the later rising edge | bench `tdc` (bench/tdc.py): density against edge difference, div from the real divider at N = 16 and 24, the loop's own bias and drivers | closed: gain -6.0% / -1.0% / -11.2% of 1/(2 tau) at tt / ss / ff, zero -0.35 / +0.56 / -1.03 ps from the PFD's, saturated at +-2 tau (bench `tdc`, schematic, docs/runs/tdc.md) |
-| R2 | TDC integrator's UP/DN mismatch multiplied the whole overlap | idl_tdc_cp driven by the non-overlap pulses only | bench `offset` (30 seeds, bench/offset.py) | bench built; open: 3-sigma offset 21.2 ps at tt after the L6 fix (13.6 to 14.9 ps before it), row 10 ps: the sources' own mismatch (about 17% a sigma) is not cancelled (`inudriftlock:spec:offset_3sigma`, docs/runs/offset.md) |
+| R2 | TDC integrator's UP/DN mismatch multiplied the whole overlap | idl_tdc_cp driven by the non-overlap pulses only; its DN sink's gate on vcm, so UP's and DN's idle currents are equal by construction | bench `offset` (30 seeds, bench/offset.py) | closed: 3-sigma offset 5.19 / 8.19 / 3.97 ps at tt / ss / ff over 30 seeds (CI run of fb5df79; 21.2 / 18.5 / 21.7 ps before the DN sink's change, docs/runs/offset.md) |
 | R3 | PFD zero and TDC zero differ: the difference is the reference spur | loop bench prints delta_ps beside spur_dbc | bench `loop` at every corner | tt: delta +0.61 ps, spur -63.9 dBc (docs/runs/loop-tt.md); ss, ff: see the README's table (`inudriftlock:spec:ref_spur` while open) |
 | R4 | Band search counted with the proportional path live | idl_pfd's pen holds the PFD in reset; idl_seq holds pen low through the search | logic bench cases (nearest band chosen; ring short by < bp*fv flagged) | closed in the logic bench (RTL around the loop model): 8 bands within reach, the nearest chosen; a ring 1.5% short sets cal_fail (docs/runs/logic.md) |
 | R5 | Lock detector saw neither slips nor a stopped divider | idl_lockdet (ref-clocked window count) | logic bench cases of a slipping loop and a stopped div | closed in the logic bench: each flagged (lol) 257 cycles after it starts (docs/runs/logic.md) |
@@ -20,12 +20,12 @@ docs/runs/.
 | C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | held for the plan; handled in the design: with div from a pulse, e = -333 ps (div high 300 ps, low before ref rises) and -1500 ps give density 0, the right sign (docs/runs/tdc.md); +1500 ps not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
 | C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | held for the plan; handled in the design: with div from a pulse, density 0.500 at e = 0 at 40% and at 60% ref duty, as at 50% (docs/runs/tdc.md); duty at e != 0 not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
 | C3 | Ramp rows can pass without a single band hop | the ramp bench (not built yet) must also run from start codes near both ends of the code and fail if a hop up or down is missing | bench `ramp` | held for the plan; not built yet: `ramp-hops` in signoff/pending |
-| L1 | The settling run's operating point is not the transistor loop's | the behavioural ring's i0 fitted from the transistor idl_pll's own open-loop run (up to three runs); div with the real high time (8.0 input cycles) through ref's drivers | bench `loop` prints beh_trans_codes and stops above 3 | closed at tt and ff: +0.01 and -0.06 codes (docs/runs/loop-tt.md, loop-ff.md) |
+| L1 | The settling run's operating point is not the transistor loop's | the behavioural ring's i0 fitted from the transistor idl_pll's own open-loop run (up to three runs); div with the real high time (8.0 input cycles) through ref's drivers | bench `loop` prints beh_trans_codes and stops above 3 | closed at every corner: +0.78 / +0.35 / -0.88 codes at tt / ss / ff (CI run of fb5df79, docs/runs/ci.md) |
 | L2 | vbp carries DC behind a 100 kohm filter | idl_bias: I0 has its own mirror leg and gate filter; vbp is a diode node with its capacitor across it and no series resistor | bench `tune` prints vbp_shift_codes (I0 and DAC against the bias alone, pump at each kp, TDC pump) | closed: at most 0.23 codes at every corner, 0 and 105 C (docs/runs/bias-vbp.md, tune-*.md) |
 | L3 | A pinned code passes as locked | `locked` also needs the tail's codes inside [16, 1007] and the bit density within 1/2 +- 1/16; no clamp of a code anywhere in the bench (a code outside the DAC stops it) | bench `loop` | closed in the bench (model/idl_model.py) |
-| L4 | Static error read from a tail that has not settled | the settling run goes on in blocks of 16 cycles up to 96 until the tail's drift is <= 1 ps with the density in range; else static_error_ps is not printed | bench `loop` | closed in the bench; tt settled (docs/runs/loop-tt.md) |
-| L5 | The pump's fit drops its charge at e = 0 | Q0 measured with I0 on the node; the preset refined by a held-code run with pen high | bench `loop` prints q0_codes and held_shift_codes | built; Q0 from the pump's deck is not seen in the held-code run (`loop-preset-miss`) |
-| L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins, DN 3 fins, equal idle currents under the loop's bias, 10 Mohm from vint to vcm; vcm from 2 x 10 kohm | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row) and vcm/vint (0.346/0.345 V tt, 0.322/0.322 V ss, 0.366/0.365 V ff); the offset under mismatch grew (R2's row) |
-| L7 | Simulation cost | trap with chgtol 1e-17 and a 20 ps step in the settling run; batched tuning runs; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | open: `ci-cpu-budget` (docs/runs/ci.md) |
+| L4 | Static error read from a tail that has not settled | the settling run goes on in blocks of 16 cycles up to 96 until the tail's drift is <= 1 ps with the density in range; else static_error_ps is not printed | bench `loop` | closed in the bench; settled at every corner in the CI run of fb5df79 (drift -0.62 / +0.68 / -0.39 ps in 32 / 48 / 32 cycles) |
+| L5 | The pump's fit drops its charge at e = 0 | Q0 measured with I0 on the node; the preset refined by a held-code run with pen high | bench `loop` prints q0_codes and held_shift_codes | closed: with the decks' start mended (DAC, vr and the TDC's latches set in the operating point) the held-code run's cycles agree within 0.2 codes and the settling runs settle at their start code (CI run of fb5df79; docs/notes/loop-dac-start.md) |
+| L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins; the DN sink (4 fins, l=40n) takes its gate from vcm, so the idle currents are equal by Kirchhoff's law at vcm; 10 Mohm from vint to vcm; no vcm divider | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row); idl_tdc_cp's DN sink now takes its gate from vcm, so the idle currents are equal by construction and vcm sits at 0.347 / 0.352 / 0.336 V in the loop deck (CI run of fb5df79); delta +1.68 / -0.55 / +1.09 ps; the offset under mismatch 5.19 / 8.19 / 3.97 ps (R2's row) |
+| L7 | Simulation cost | trap with chgtol 1e-17 in the settling run; the decks started at the running point so that the settling run settles in one or two blocks; tuning sweeps from predicted periods; the offset bench's windows and step; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | closed: 8,523 s (2.37 h) summed over the 17 bench runs of the CI run of fb5df79, 30 min 43 s wall on 8 cores (docs/runs/ci.md) |
 | L8 | Range margins at the corners | ring's fixed load 100 fF, band unit 11.5 fF, 200 fF on vr; DAC diode 13 fins; I0 at half the current density | bench `tune` at every corner, 0 and 105 C | closed: fmin <= 3.62 GHz, fmax >= 6.74 GHz, overlap >= 30.0%, source margin >= 18 mV (docs/runs/tune-*.md) |
-| L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | divider: 54 of 63 runs, all right (docs/runs/channels.md; tt at 105 C not run: `divider-channels-tt-hot`); the loop deck at every ratio: `loop-ratios` |
+| L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | divider: 63 of 63 runs, all right (docs/runs/channels.md); the loop deck at every ratio: `loop-ratios` |

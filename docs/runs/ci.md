@@ -44,3 +44,40 @@ Verdict: SIGNOFF OPEN (all that failed is on signoff/pending), exit 0. Wall time
 CPU of everything the script ran 282 min 53 s user + 1 min 28 s system; summed cpu_seconds of the
 17 bench runs 17,009 s (4.72 h): the budget of the design review of the first loop, L7 (3 hours), is
 not met (`ci-cpu-budget`); on 2 cores this run would take about 2.4 hours, past CI's 120 minutes.
+
+## Third loop: commit fb5df79 (2026-12-21, 07:32 to 08:03 UTC)
+
+The merge of four pieces of work, each run bench by bench before it: the tuning bench's cheaper
+sweep (docs/runs/tune-cost.md), the bias's and DAC's gate filters and the model bench's cost
+(docs/runs/jitter.md, model.md), the TDC pump's DN sink on vcm and the offset bench's cost
+(docs/runs/offset.md), and the loop decks' start (DAC, vr, TDC latches and div set in the operating
+point; docs/runs/loop-*.md). Clean clone, copy of the shared documents beside it without write
+bits, empty HOME, CI=true, on a machine running nothing else.
+
+- Verdict: SIGNOFF OPEN (all that failed is on signoff/pending). 15 of 23 spec items passed; failed
+  and open: agree (29.4 to 68.0%) and the seven rows of benches not built yet (ramp, monitor,
+  flow).
+- Wall time 30 min 43 s; CPU of everything the script ran 141 min 38 s user + 57 s system.
+- Summed cpu_seconds of the 17 bench runs: 8,523 s (2.37 h), inside the 3 hours of the design
+  review of the first loop, L7 (on 2 cores, by the same sum, about 71 minutes of bench time
+  before the builds).
+- Benches' CPU (cpu_seconds): tune 215 / 213 (tt 0 / 105 C), 230 / 214 (ss), 288 / 202 (ff); loop
+  1,701 / 1,748 / 1,759 (tt / ss / ff); model 378 / 436 / 353; offset 251 / 236 / 269; logic 29.9;
+  reset 0.6.
+- Loop bench (schematic): locked 1 at tt, ss and ff. Static error 0.87 / 0.29 / 0.56 ps, each from
+  a settled tail (drift -0.62 / +0.68 / -0.39 ps; 32, 48 and 32 cycles); spur -54.7 / -56.7 /
+  -59.8 dBc; delta +1.68 / -0.55 / +1.09 ps; codes 269, 400 to 401, 515 (distance from the DAC's
+  ends 269 / 400 / 508); behavioural against transistor ring +0.78 / +0.35 / -0.88 codes; power
+  1.67 / 1.52 / 1.88 mW; agree_pct 37.7 / 68.0 / 29.4% (settling run 37.7 / 12.4 / 24.4%,
+  transistor run 28.3 / 68.0 / 29.4%). At tt the transistor run started at -378 ps instead of the
+  placed +20 ps (the divider's cells other than the last start in whatever state the operating
+  point finds: signoff/pending, loop-trans-div-start); it pulled in, counted right, and its agree
+  figure is taken from that start.
+- Model bench (model): bandwidth 5.69 to 8.58 / 5.80 to 7.79 / 6.17 to 8.26 MHz, peaking 0.51 to
+  1.25 / 0.72 to 1.12 / 0.55 to 1.17 dB over every channel at 0 and 105 C; jitter at ss 1.42 ps, an
+  estimate from sensitivities and device noise (stretch row of 4 ps met as well).
+- Offset bench (schematic): 5.19 / 8.19 / 3.97 ps; the goal static_phase_error_ps 9.05 ps (at most
+  10).
+- Tuning bench (schematic): every row met at the six points (fmin at most 3.62 GHz, fmax at least
+  6.74 GHz, overlap at least 30.3%).
+- Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
