@@ -81,3 +81,17 @@ bits, empty HOME, CI=true, on a machine running nothing else.
 - Tuning bench (schematic): every row met at the six points (fmin at most 3.62 GHz, fmax at least
   6.74 GHz, overlap at least 30.3%).
 - Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
+
+## Third loop, second run: commit a50a664 (2026-12-21, 08:05 to 08:40 UTC)
+
+Commit a50a664 adds to fb5df79 only the records and the open items' list. Clean clone, empty HOME,
+CI=true; the machine also ran one ngspice process of a by-hand run (the loop deck at every ratio)
+for most of the time.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. The same 15 of 23 spec items passed, with every
+  figure as in the run of fb5df79 (static error 0.87 / 0.29 / 0.56 ps, agree 37.7 / 68.0 / 29.4%,
+  jitter 1.42 ps, offset 5.19 / 8.19 / 3.97 ps, goal static_phase_error_ps 9.05 ps).
+- Wall time 34 min 12 s; CPU of everything the script ran 148 min 43 s user + 54 s system.
+- Summed cpu_seconds of the 17 bench runs: 8,946 s (2.48 h), inside L7's 3 hours: tune 197 / 192
+  (tt 0 / 105 C), 211 / 193 (ss), 273 / 187 (ff); loop 1,841 / 1,910 / 1,907 (tt / ss / ff); model
+  385 / 433 / 353; offset 278 / 268 / 293; logic 23.9; reset 0.6.
