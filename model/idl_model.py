@@ -279,7 +279,8 @@ def fit_corner(corner):
             "vr": vr_lo + share * (vr_hi - vr_lo),  # V: vr there
             "kc": kc,                               # Hz/A: the ring's gain at its band and code
             "rr": (vr_hi - vr_lo) / (i_hi - i_lo),  # ohm: the ring's load on vr, dvr/dI
-            "ilsb": ilsb}                           # A: the DAC's step at this code
+            "ilsb": ilsb,                           # A: the DAC's step at this code
+            "f_code0": f0, "f_code1023": f1}        # Hz: the band's two ends (round 2)
 
 
 # --------------------------------------------------------------------------------------- runs
