@@ -297,6 +297,7 @@ def main():
     ap.add_argument("--made-by", action="append", default=[])
     ap.add_argument("--one")
     args = ap.parse_args()
+    args.out = str(Path(args.out).resolve())  # the fit's and the deck's runners work in their own folders
     if args.one:
         name, n = args.one.split(":")
         res = one(name, int(n), args.out)
