@@ -112,7 +112,15 @@ clean:
 # (review of the first loop, L9): bench/channels.py writes one deck per corner and ratio from
 # bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md. First the
 # largest-step check (N = 17 at tt, 2 ps against 10 ps), which the record then includes.
-.PHONY: channels
+# Its second step, `make loop-ratios` (review of the first loop, L9, second half): the loop bench's
+# transistor deck (the whole idl_pll, loop open, 3.5 reference cycles) at every corner and ratio,
+# the band and code for N x 250 MHz from the loop bench's tuning fit (bench/loop_ratios.py), at
+# most six ngspice runs at a time; its section of docs/runs/channels.md.
+.PHONY: channels loop-ratios
 channels:
 	python3 bench/channels.py --check-step --out $(BUILD)/channels
 	python3 bench/channels.py --out $(BUILD)/channels --record docs/runs/channels.md
+	$(MAKE) loop-ratios
+
+loop-ratios: cosim
+	python3 bench/loop_ratios.py --out $(BUILD)/loop_ratios --jobs 6 --record docs/runs/channels.md

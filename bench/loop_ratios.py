@@ -16,9 +16,11 @@ ff: process, supply, temperature, rscale, cscale, cwire from its [[corner]] rows
      to its end (bench/loop_decks.py run: a run counts only when ngspice reached its end time);
   4. checks: the operating point was found ("Initial Transient Solution" in the log), the run
      reached its end, every div period (between two div rises; what comes before the first rise
-     is the divider's start state) is N ring cycles (clk_out's rising edges, each div rise placed
-     on clk_out's edge train as a fractional edge index, as bench/channels.py counts; within 0.25
-     of N), at least two such periods (3.5 reference cycles hold three div rises at every N), and N x fref inside the band's reach from where the ring runs: the ring's frequency
+     is the divider's start state) is N ring cycles as the divider receives them (idl_buf's odiv,
+     the divider's clock: each div rise placed on odiv's edge train as a fractional edge index, as
+     bench/channels.py counts; within 0.25 of N), at least two such periods (3.5 reference cycles
+     hold three div rises at every N), the buffer passing every ring cycle (as many rises of the
+     ring's node o3 as of odiv from the first div rise to the last, within half a cycle), and N x fref inside the band's reach from where the ring runs: the ring's frequency
      over the last div period plus the tuning fit's span of the band from the fitted code down to
      code 0 and up to code 1023.
 kp and Ki (static pins of the deck) are the loop bench's design at the corner's own ratio (its
@@ -62,6 +64,11 @@ COUNT_TOL = 0.25     # a div period's fractional count of ring cycles must be wi
 MIN_PERIODS = 2      # div periods (between div rises), at least
 # The loop bench's design at each corner's own ratio (CI run of fb5df79, docs/runs/ci.md; the
 # loop bench's log): kp (pump units) and k (Ki = 2^-k). Static pins here: the loop is open.
+# Written besides the loop bench's vectors: the divider's clock (idl_buf's odiv, the edges the
+# divider counts) and the ring's node o3 (idl_buf's input). Counted on clk_out, the first div
+# periods at tt, N = 16 came out 15.24 and 15.64 cycles: idl_buf's self-bias still settling moves
+# its delay by most of a cycle in the first periods (docs/notes/loop-ratios-count-clock.md).
+EXTRA_VECTORS = "v(xpll.odiv) v(xpll.o3)"
 DESIGN = {"tt": {"kp": 2, "k": 1}, "ss": {"kp": 1, "k": 1}, "ff": {"kp": 1, "k": 2}}
 SECTION = "## The loop's transistor deck at every ratio (bench/loop_ratios.py)"
 
@@ -151,6 +158,7 @@ def one(name, n, out):
     import loop_decks as decks
     corner_row = corners()[name]
     work = Path(out) / f"{name}_n{n}"
+    work.mkdir(parents=True, exist_ok=True)
     res = {"corner": name, "n": n, "fails": [], "op": 0, "end": 0}
     try:
         env = write_corner_files(work, corner_row, n)
@@ -160,7 +168,16 @@ def one(name, n, out):
         pll_name = "pll_open"
         for stale in (f"{pll_name}.dat", f"{pll_name}.log"):
             (work / stale).unlink(missing_ok=True)
-        trans = model.trans_open(corner, fit["band"], fit["code"], DESIGN[name], pll_name, fit["vr"])
+        # the loop bench's open-loop transistor deck (model/idl_model.py trans_open), writing also
+        # the divider's clock odiv and the ring's node o3 (that drives idl_buf)
+        deck, end = decks.pll_deck(corner, fit["band"], fit["code"], DESIGN[name], model.T / 2,
+                                   model.TRANS_OPEN_CYCLES, pll_name, 2 * model.TRANS_OPEN_CYCLES * model.T,
+                                   model.COSIM_LIB, fit["vr"])
+        wr = f"wrdata {pll_name}.dat {decks.PLL_VECTORS}"
+        if deck.count(wr) != 1:
+            raise decks.Stop("the transistor deck's wrdata line is not the loop bench's")
+        deck = deck.replace(wr, wr + " " + EXTRA_VECTORS)
+        decks.run(deck, pll_name, work, end)
         res["end"] = 1
         log = (work / f"{pll_name}.log").read_text(errors="replace")
         res["op"] = 1 if "Initial Transient Solution" in log else 0
@@ -168,17 +185,38 @@ def one(name, n, out):
             res["fails"].append("no operating point ('Initial Transient Solution' not in the log)")
         data = model.read_table(work / f"{pll_name}.dat")
         t, half = data["time"], corner.vdd / 2
-        ring = model.rising(t, data["v(clk_out)"], half)
-        divs = trans["divs"]
-        counts = []
-        for a, b in zip(divs[:-1], divs[1:]):
-            ia, ib = edge_index(ring, a), edge_index(ring, b)
-            counts.append(None if ia is None or ib is None else ib - ia)
-        res["counts"] = [None if c is None else round(c, 3) for c in counts]
+        divs = model.rising(t, data["v(div)"], half)
+        if len(divs) < 2:
+            raise decks.Stop(f"{len(divs)} div rises in the run")
+        odiv = model.rising(t, data["v(xpll.odiv)"], half)
+        o3 = data["v(xpll.o3)"]
+        tail = [v for x, v in zip(t, o3) if x > t[-1] / 2]
+        ring = model.rising(t, o3, 0.5 * (min(tail) + max(tail)))  # o3 swings from VSS to vr
+        clk = model.rising(t, data["v(clk_out)"], half)
+
+        def counts_on(edges):
+            out = []
+            for a, b in zip(divs[:-1], divs[1:]):
+                ia, ib = edge_index(edges, a), edge_index(edges, b)
+                out.append(None if ia is None or ib is None else round(ib - ia, 3))
+            return out
+
+        counts = counts_on(odiv)
+        res["counts"], res["counts_o3"], res["counts_clk"] = counts, counts_on(ring), counts_on(clk)
         if len(counts) < MIN_PERIODS:
             res["fails"].append(f"{len(counts)} div periods (< {MIN_PERIODS})")
         if any(c is None or abs(c - n) > COUNT_TOL for c in counts):
-            res["fails"].append(f"ring cycles a div period {res['counts']} (N = {n})")
+            res["fails"].append(f"odiv cycles a div period {counts} (N = {n})")
+        # the buffer passes every ring cycle: as many odiv rises as o3 rises from the first div
+        # rise to the last (each train's fractional index; its delay may move by less than a cycle)
+        span_o3 = edge_index(ring, divs[-1]) - edge_index(ring, divs[0])
+        span_odiv = edge_index(odiv, divs[-1]) - edge_index(odiv, divs[0])
+        res["span_o3_minus_odiv"] = round(span_o3 - span_odiv, 3)
+        if abs(span_o3 - span_odiv) >= 0.5:
+            res["fails"].append(f"o3 and odiv cycles between the first and last div rise differ by "
+                                f"{span_o3 - span_odiv:+.3f}")
+        a, b = divs[-2], divs[-1]
+        trans = {"f": n / (b - a), "high": model.high_time(t, data["v(div)"], half, a, b) / (b - a)}
         res["f_ring"] = trans["f"]
         res["high_cycles"] = trans["high"] * n
         lo = trans["f"] + fit["f_code0"] - fit["f"]
@@ -203,7 +241,8 @@ def line(res):
         fv = res["n"] * 250e6
         tag += (f" f {res['f_ring'] / 1e9:.4f} GHz ({(res['f_ring'] - fv) / 1e6:+.1f} MHz off N x fref; reach "
                 f"{(res['reach_lo'] - fv) / 1e6:+.1f} to {(res['reach_hi'] - fv) / 1e6:+.1f} MHz) "
-                f"ring cycles a div period {res['counts']} div high {res['high_cycles']:.2f} cycles")
+                f"odiv cycles a div period {res['counts']} (o3 {res['counts_o3']}, clk_out {res['counts_clk']}; "
+                f"o3 - odiv over the run {res['span_o3_minus_odiv']:+.3f}) div high {res['high_cycles']:.2f} cycles")
     tag += f" op {res.get('op', 0)} end {res.get('end', 0)}"
     if "cpu" in res:
         tag += f" cpu_s {res['cpu']:.0f}"
@@ -267,8 +306,9 @@ def record(path, out, names, ratios, made_by):
             "deck (bench/loop_decks.py pll_deck, 3.5 reference cycles, 2 ps largest step, trap at tt and ss,",
             "gear of order 2 at ff), the band and code from the loop bench's tuning fit at the corner and N.",
             "Pass: the operating point found, the run at its end, every div period (between two div rises)",
-            f"N ring cycles (clk_out's rising edges, fractional edge index, within {COUNT_TOL} of N), at least",
-            f"{MIN_PERIODS} such periods, N x 250 MHz inside the band's reach (the ring's frequency over the last",
+            f"N ring cycles as the divider gets them (odiv's rising edges, fractional edge index, within",
+            f"{COUNT_TOL} of N), at least {MIN_PERIODS} such periods, as many o3 (ring) as odiv rises from the first",
+            "div rise to the last (within half a cycle), N x 250 MHz inside the band's reach (the ring's frequency over the last",
             "div period, plus the fit's span of the band from the fitted code to codes 0 and 1023).", "",
             f"{len(rows)} runs of {len(names) * len(ratios)}, {len(failed)} failed; CPU of the runs "
             f"(each run's process with its ngspice children, user + system): {cpu:.0f} s.", "",
