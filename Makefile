@@ -113,7 +113,7 @@ clean:
 # bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md. First the
 # largest-step check (N = 17 at tt, 2 ps against 10 ps), which the record then includes.
 # Its second step, `make loop-ratios` (review of the first loop, L9, second half): the loop bench's
-# transistor deck (the whole idl_pll, loop open, 3.5 reference cycles) at every corner and ratio,
+# transistor deck (the whole idl_pll, loop open, 5.5 reference cycles) at every corner and ratio,
 # the band and code for N x 250 MHz from the loop bench's tuning fit (bench/loop_ratios.py), at
 # most six ngspice runs at a time; its section of docs/runs/channels.md.
 .PHONY: channels loop-ratios

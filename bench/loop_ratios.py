@@ -11,15 +11,16 @@ ff: process, supply, temperature, rscale, cscale, cwire from its [[corner]] rows
      tuning fit at the corner (model/idl_model.py fit_corner: three batched tuning runs of the
      ring, bias, DAC and buffer); a ratio whose N x fref no band spans fails here;
   3. writes the whole transistor idl_pll's deck with the loop open (bench/loop_decks.py pll_deck,
-     as the loop bench's trans_open: 3.5 reference cycles, pen and the logic's reset held low, the
+     as the loop bench's trans_open, but 5.5 reference cycles: pen and the logic's reset held low, the
      divider's p[3:0] = N - 16, vr set at the tuning fit's vr in the operating point) and runs it
      to its end (bench/loop_decks.py run: a run counts only when ngspice reached its end time);
   4. checks: the operating point was found ("Initial Transient Solution" in the log), the run
-     reached its end, every div period (between two div rises; what comes before the first rise
-     is the divider's start state) is N ring cycles as the divider receives them (idl_buf's odiv,
+     reached its end, every div period from the third div rise on (the first two periods are the
+     divider's start: its cells but the last start in whatever state the operating point finds,
+     docs/notes/loop-trans-div-start.md and loop-ratios-div-start.md) is N ring cycles as the divider receives them (idl_buf's odiv,
      the divider's clock: each div rise placed on odiv's edge train as a fractional edge index, as
-     bench/channels.py counts; within 0.25 of N), at least two such periods (3.5 reference cycles
-     hold three div rises at every N), the buffer passing every ring cycle (as many rises of the
+     bench/channels.py counts; within 0.25 of N), at least two such periods (5.5 reference cycles
+     hold five div rises at every N), the buffer passing every ring cycle (as many rises of the
      ring's node o3 as of odiv from the first div rise to the last, within half a cycle), and N x fref inside the band's reach from where the ring runs: the ring's frequency
      over the last div period plus the tuning fit's span of the band from the fitted code down to
      code 0 and up to code 1023.
@@ -61,7 +62,12 @@ RATIOS = list(range(16, 25))
 CORNERS = ("tt", "ss", "ff")
 JOBS = 6             # processes at a time (the task's share of the machine once CI has ended)
 COUNT_TOL = 0.25     # a div period's fractional count of ring cycles must be within this of N
-MIN_PERIODS = 2      # div periods (between div rises), at least
+MIN_PERIODS = 2      # div periods judged (from the third div rise on), at least
+START_RISES = 2      # div rises of the divider's start, not judged (the periods they open are printed)
+# Reference cycles of the open deck: the loop bench's 3.5 hold three div rises at every N, and at
+# tt, N = 16 the first two periods counted 15 and 16 cycles with the second rise 90 ps late (the
+# divider's start), so 5.5: five rises at every N, two periods judged.
+CYCLES = 5.5
 # The loop bench's design at each corner's own ratio (CI run of fb5df79, docs/runs/ci.md; the
 # loop bench's log): kp (pump units) and k (Ki = 2^-k). Static pins here: the loop is open.
 # Written besides the loop bench's vectors: the divider's clock (idl_buf's odiv, the edges the
@@ -171,7 +177,7 @@ def one(name, n, out):
         # the loop bench's open-loop transistor deck (model/idl_model.py trans_open), writing also
         # the divider's clock odiv and the ring's node o3 (that drives idl_buf)
         deck, end = decks.pll_deck(corner, fit["band"], fit["code"], DESIGN[name], model.T / 2,
-                                   model.TRANS_OPEN_CYCLES, pll_name, 2 * model.TRANS_OPEN_CYCLES * model.T,
+                                   CYCLES, pll_name, 2 * CYCLES * model.T,
                                    model.COSIM_LIB, fit["vr"])
         wr = f"wrdata {pll_name}.dat {decks.PLL_VECTORS}"
         if deck.count(wr) != 1:
@@ -203,14 +209,15 @@ def one(name, n, out):
 
         counts = counts_on(odiv)
         res["counts"], res["counts_o3"], res["counts_clk"] = counts, counts_on(ring), counts_on(clk)
-        if len(counts) < MIN_PERIODS:
-            res["fails"].append(f"{len(counts)} div periods (< {MIN_PERIODS})")
-        if any(c is None or abs(c - n) > COUNT_TOL for c in counts):
-            res["fails"].append(f"odiv cycles a div period {counts} (N = {n})")
+        judged = counts[START_RISES:]
+        if len(judged) < MIN_PERIODS:
+            res["fails"].append(f"{len(judged)} div periods from the third div rise (< {MIN_PERIODS})")
+        if any(c is None or abs(c - n) > COUNT_TOL for c in judged):
+            res["fails"].append(f"odiv cycles a div period from the third div rise {judged} (N = {n})")
         # the buffer passes every ring cycle: as many odiv rises as o3 rises from the first div
         # rise to the last (each train's fractional index; its delay may move by less than a cycle)
         span_o3 = edge_index(ring, divs[-1]) - edge_index(ring, divs[0])
-        span_odiv = edge_index(odiv, divs[-1]) - edge_index(odiv, divs[0])
+        span_odiv = edge_index(odiv, divs[-1]) - edge_index(odiv, divs[0])  # None on a missing edge: fails below
         res["span_o3_minus_odiv"] = round(span_o3 - span_odiv, 3)
         if abs(span_o3 - span_odiv) >= 0.5:
             res["fails"].append(f"o3 and odiv cycles between the first and last div rise differ by "
@@ -303,9 +310,10 @@ def record(path, out, names, ratios, made_by):
             "### Commands", ""] + [f"    {c}" for c in made_by] + [
             "", f"Commit {commit()} (bench/loop_ratios.py and the decks as there); record written {now}.",
             "ngspice 45, one thread a run, one ngspice process a run; the deck is the loop bench's transistor",
-            "deck (bench/loop_decks.py pll_deck, 3.5 reference cycles, 2 ps largest step, trap at tt and ss,",
+            "deck (bench/loop_decks.py pll_deck, 5.5 reference cycles, 2 ps largest step, trap at tt and ss,",
             "gear of order 2 at ff), the band and code from the loop bench's tuning fit at the corner and N.",
-            "Pass: the operating point found, the run at its end, every div period (between two div rises)",
+            "Pass: the operating point found, the run at its end, every div period from the third div rise",
+            "(the first two are the divider's start; a run's counts list every period, the first two too)",
             f"N ring cycles as the divider gets them (odiv's rising edges, fractional edge index, within",
             f"{COUNT_TOL} of N), at least {MIN_PERIODS} such periods, as many o3 (ring) as odiv rises from the first",
             "div rise to the last (within half a cycle), N x 250 MHz inside the band's reach (the ring's frequency over the last",
