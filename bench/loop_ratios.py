@@ -71,9 +71,8 @@ CYCLES = 5.5
 # The loop bench's design at each corner's own ratio (CI run of fb5df79, docs/runs/ci.md; the
 # loop bench's log): kp (pump units) and k (Ki = 2^-k). Static pins here: the loop is open.
 # Written besides the loop bench's vectors: the divider's clock (idl_buf's odiv, the edges the
-# divider counts) and the ring's node o3 (idl_buf's input). Counted on clk_out, the first div
-# periods at tt, N = 16 came out 15.24 and 15.64 cycles: idl_buf's self-bias still settling moves
-# its delay by most of a cycle in the first periods (docs/notes/loop-ratios-count-clock.md).
+# divider counts, as bench/channels.py counts them) and the ring's node o3 (idl_buf's input), to
+# check that the buffer passes every ring cycle (docs/notes/loop-ratios-div-start.md).
 EXTRA_VECTORS = "v(xpll.odiv) v(xpll.o3)"
 DESIGN = {"tt": {"kp": 2, "k": 1}, "ss": {"kp": 1, "k": 1}, "ff": {"kp": 1, "k": 2}}
 SECTION = "## The loop's transistor deck at every ratio (bench/loop_ratios.py)"
