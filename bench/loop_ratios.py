@@ -33,6 +33,7 @@ children, is its cpu_s); at most --jobs (6) at a time, one ngspice process each,
                                  [--jobs N] [--resume] [--record docs/runs/channels.md]
     --resume      skip the runs already claimed in --out (another invocation's, or done), so two
                   invocations can share the list
+    --reanalyse   no runs: the finished decks' data in --out analysed again into their result files
     --record-only no runs: the section of --record from the result files in --out (--made-by names
                   the commands that made them)
 
@@ -157,6 +158,64 @@ def edge_index(edges, t):
     return j - 1 + (t - edges[j - 1]) / (edges[j] - edges[j - 1])
 
 
+def analyse(res, work, vdd, n, fit):
+    """The checks on a finished deck's log and data (the fit's figures in fit); fills res."""
+    import idl_model as model
+    import loop_decks as decks
+    pll_name = "pll_open"
+    corner_vdd = vdd
+    res["end"] = 1
+    log = (work / f"{pll_name}.log").read_text(errors="replace")
+    res["op"] = 1 if "Initial Transient Solution" in log else 0
+    if not res["op"]:
+        res["fails"].append("no operating point ('Initial Transient Solution' not in the log)")
+    data = model.read_table(work / f"{pll_name}.dat")
+    t, half = data["time"], corner_vdd / 2
+    divs = model.rising(t, data["v(div)"], half)
+    if len(divs) < 2:
+        raise decks.Stop(f"{len(divs)} div rises in the run")
+    odiv = model.rising(t, data["v(xpll.odiv)"], half)
+    o3 = data["v(xpll.o3)"]
+    tail = [v for x, v in zip(t, o3) if x > t[-1] / 2]
+    ring = model.rising(t, o3, 0.5 * (min(tail) + max(tail)))  # o3 swings from VSS to vr
+    clk = model.rising(t, data["v(clk_out)"], half)
+
+    def counts_on(edges):
+        out = []
+        for a, b in zip(divs[:-1], divs[1:]):
+            ia, ib = edge_index(edges, a), edge_index(edges, b)
+            out.append(None if ia is None or ib is None else round(ib - ia, 3))
+        return out
+
+    counts = counts_on(odiv)
+    res["counts"], res["counts_o3"], res["counts_clk"] = counts, counts_on(ring), counts_on(clk)
+    judged = counts[START_RISES:]
+    if len(judged) < MIN_PERIODS:
+        res["fails"].append(f"{len(judged)} div periods from the third div rise (< {MIN_PERIODS})")
+    if any(c is None or abs(c - n) > COUNT_TOL for c in judged):
+        res["fails"].append(f"odiv cycles a div period from the third div rise {judged} (N = {n})")
+    # the buffer passes every ring cycle: as many odiv rises as o3 rises from the third div rise
+    # to the last (each train's fractional index; its delay may move by less than a cycle). At tt
+    # (N = 18, 20, 21) the first div rise came before odiv's second edge, so it has no index there.
+    first = divs[START_RISES] if len(divs) > START_RISES + 1 else divs[0]  # the judged rises' span
+    span_o3 = edge_index(ring, divs[-1]) - edge_index(ring, first)
+    span_odiv = edge_index(odiv, divs[-1]) - edge_index(odiv, first)
+    res["span_o3_minus_odiv"] = round(span_o3 - span_odiv, 3)
+    if abs(span_o3 - span_odiv) >= 0.5:
+        res["fails"].append(f"o3 and odiv cycles from the third div rise to the last differ by "
+                            f"{span_o3 - span_odiv:+.3f}")
+    a, b = divs[-2], divs[-1]
+    trans = {"f": n / (b - a), "high": model.high_time(t, data["v(div)"], half, a, b) / (b - a)}
+    res["f_ring"] = trans["f"]
+    res["high_cycles"] = trans["high"] * n
+    lo = trans["f"] + fit["f_code0"] - fit["f"]
+    hi = trans["f"] + fit["f_code1023"] - fit["f"]
+    res["reach_lo"], res["reach_hi"] = lo, hi
+    if not lo <= n * decks.FREF <= hi:
+        res["fails"].append(f"N x fref {n * decks.FREF / 1e9:.4f} GHz outside the band's reach "
+                            f"{lo / 1e9:.4f} to {hi / 1e9:.4f} GHz from the ring's {trans['f'] / 1e9:.4f} GHz")
+
+
 def one(name, n, out):
     """One run (in its own process): the fit, the deck, the checks; writes result.json."""
     import idl_model as model
@@ -183,54 +242,7 @@ def one(name, n, out):
             raise decks.Stop("the transistor deck's wrdata line is not the loop bench's")
         deck = deck.replace(wr, wr + " " + EXTRA_VECTORS)
         decks.run(deck, pll_name, work, end)
-        res["end"] = 1
-        log = (work / f"{pll_name}.log").read_text(errors="replace")
-        res["op"] = 1 if "Initial Transient Solution" in log else 0
-        if not res["op"]:
-            res["fails"].append("no operating point ('Initial Transient Solution' not in the log)")
-        data = model.read_table(work / f"{pll_name}.dat")
-        t, half = data["time"], corner.vdd / 2
-        divs = model.rising(t, data["v(div)"], half)
-        if len(divs) < 2:
-            raise decks.Stop(f"{len(divs)} div rises in the run")
-        odiv = model.rising(t, data["v(xpll.odiv)"], half)
-        o3 = data["v(xpll.o3)"]
-        tail = [v for x, v in zip(t, o3) if x > t[-1] / 2]
-        ring = model.rising(t, o3, 0.5 * (min(tail) + max(tail)))  # o3 swings from VSS to vr
-        clk = model.rising(t, data["v(clk_out)"], half)
-
-        def counts_on(edges):
-            out = []
-            for a, b in zip(divs[:-1], divs[1:]):
-                ia, ib = edge_index(edges, a), edge_index(edges, b)
-                out.append(None if ia is None or ib is None else round(ib - ia, 3))
-            return out
-
-        counts = counts_on(odiv)
-        res["counts"], res["counts_o3"], res["counts_clk"] = counts, counts_on(ring), counts_on(clk)
-        judged = counts[START_RISES:]
-        if len(judged) < MIN_PERIODS:
-            res["fails"].append(f"{len(judged)} div periods from the third div rise (< {MIN_PERIODS})")
-        if any(c is None or abs(c - n) > COUNT_TOL for c in judged):
-            res["fails"].append(f"odiv cycles a div period from the third div rise {judged} (N = {n})")
-        # the buffer passes every ring cycle: as many odiv rises as o3 rises from the first div
-        # rise to the last (each train's fractional index; its delay may move by less than a cycle)
-        span_o3 = edge_index(ring, divs[-1]) - edge_index(ring, divs[0])
-        span_odiv = edge_index(odiv, divs[-1]) - edge_index(odiv, divs[0])  # None on a missing edge: fails below
-        res["span_o3_minus_odiv"] = round(span_o3 - span_odiv, 3)
-        if abs(span_o3 - span_odiv) >= 0.5:
-            res["fails"].append(f"o3 and odiv cycles between the first and last div rise differ by "
-                                f"{span_o3 - span_odiv:+.3f}")
-        a, b = divs[-2], divs[-1]
-        trans = {"f": n / (b - a), "high": model.high_time(t, data["v(div)"], half, a, b) / (b - a)}
-        res["f_ring"] = trans["f"]
-        res["high_cycles"] = trans["high"] * n
-        lo = trans["f"] + fit["f_code0"] - fit["f"]
-        hi = trans["f"] + fit["f_code1023"] - fit["f"]
-        res["reach_lo"], res["reach_hi"] = lo, hi
-        if not lo <= n * decks.FREF <= hi:
-            res["fails"].append(f"N x fref {n * decks.FREF / 1e9:.4f} GHz outside the band's reach "
-                                f"{lo / 1e9:.4f} to {hi / 1e9:.4f} GHz from the ring's {trans['f'] / 1e9:.4f} GHz")
+        analyse(res, work, corner.vdd, n, fit)
     except decks.Stop as error:
         res["fails"].append(str(error))
     except Exception as error:  # a check that can't run fails
@@ -248,7 +260,7 @@ def line(res):
         tag += (f" f {res['f_ring'] / 1e9:.4f} GHz ({(res['f_ring'] - fv) / 1e6:+.1f} MHz off N x fref; reach "
                 f"{(res['reach_lo'] - fv) / 1e6:+.1f} to {(res['reach_hi'] - fv) / 1e6:+.1f} MHz) "
                 f"odiv cycles a div period {res['counts']} (o3 {res['counts_o3']}, clk_out {res['counts_clk']}; "
-                f"o3 - odiv over the run {res['span_o3_minus_odiv']:+.3f}) div high {res['high_cycles']:.2f} cycles")
+                f"o3 - odiv from the third div rise {res['span_o3_minus_odiv']:+.3f}) div high {res['high_cycles']:.2f} cycles")
     tag += f" op {res.get('op', 0)} end {res.get('end', 0)}"
     if "cpu" in res:
         tag += f" cpu_s {res['cpu']:.0f}"
@@ -343,6 +355,7 @@ def main():
     ap.add_argument("--record-only", action="store_true")
     ap.add_argument("--made-by", action="append", default=[])
     ap.add_argument("--one")
+    ap.add_argument("--reanalyse", action="store_true")
     args = ap.parse_args()
     args.out = str(Path(args.out).resolve())  # the fit's and the deck's runners work in their own folders
     if args.one:
@@ -359,6 +372,26 @@ def main():
     if not 1 <= args.jobs <= JOBS:
         raise SystemExit(f"loop_ratios: --jobs must be 1 to {JOBS}")
     cmd = "python3 bench/loop_ratios.py " + " ".join(sys.argv[1:])
+    if args.reanalyse:  # no runs: the finished decks' data analysed again into their result files
+        for name in names:
+            for n in ratios:
+                work = Path(args.out) / f"{name}_n{n}"
+                path = work / "result.json"
+                if not path.is_file() or not (work / "pll_open.dat").is_file():
+                    continue
+                res = json.loads(path.read_text())
+                if "f_code0" not in res or not res.get("end"):
+                    continue
+                res["fails"] = []
+                try:
+                    analyse(res, work, known[name]["vdd"], n, res)
+                except Exception as error:  # a check that can't run fails
+                    res["fails"].append(f"{type(error).__name__}: {error}")
+                res["reanalysed"] = 1
+                path.write_text(json.dumps(res))
+                print(line(res), flush=True)
+        if not args.record_only:
+            sys.exit(0)
     if args.record_only:
         failed, missing = record(args.record, args.out, names, ratios, args.made_by or [cmd])
         sys.exit(1 if failed or missing else 0)
