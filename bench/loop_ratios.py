@@ -308,10 +308,11 @@ def record(path, out, names, ratios, made_by):
     for name in names:
         for n in ratios:
             res_path = Path(out) / f"{name}_n{n}" / "result.json"
+            held = Path(out) / f"{name}_n{n}" / "held"
             if res_path.is_file() and "cpu" in json.loads(res_path.read_text()):
                 rows.append(json.loads(res_path.read_text()))
             else:
-                missing.append(f"{name} N={n}")
+                missing.append(f"{name} N={n}" + (f" ({held.read_text().strip()})" if held.is_file() else ""))
     failed = [r for r in rows if r["fails"]]
     cpu = sum(r["cpu"] for r in rows)
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -335,8 +336,7 @@ def record(path, out, names, ratios, made_by):
     text += [f"    {line(r)}" for r in rows]
     text += ["", "### Failures", ""] + ([f"- {r['corner']} N={r['n']}: {'; '.join(r['fails'])}" for r in failed]
                                       or ["None."])
-    text += ["", "### Not run", ""] + ([", ".join(missing) + " (no result: not run before the record was written)"]
-                                      if missing else ["None."])
+    text += ["", "### Not run", ""] + ([f"- {m}" for m in missing] if missing else ["None."])
     p = Path(path)
     old = p.read_text() if p.is_file() else ""
     keep = old.split(SECTION)[0].rstrip("\n")
