@@ -21,7 +21,7 @@ ff: process, supply, temperature, rscale, cscale, cwire from its [[corner]] rows
      the divider's clock: each div rise placed on odiv's edge train as a fractional edge index, as
      bench/channels.py counts; within 0.25 of N), at least two such periods (5.5 reference cycles
      hold five div rises at every N), the buffer passing every ring cycle (as many rises of the
-     ring's node o3 as of odiv from the first div rise to the last, within half a cycle), and N x fref inside the band's reach from where the ring runs: the ring's frequency
+     ring's node o3 as of odiv from the third div rise to the last, within half a cycle), and N x fref inside the band's reach from where the ring runs: the ring's frequency
      over the last div period plus the tuning fit's span of the band from the fitted code down to
      code 0 and up to code 1023.
 kp and Ki (static pins of the deck) are the loop bench's design at the corner's own ratio (its
@@ -227,7 +227,10 @@ def one(name, n, out):
     try:
         env = write_corner_files(work, corner_row, n)
         corner = model.Corner(env)
-        fit = model.fit_corner(corner)
+        try:
+            fit = model.fit_corner(corner)
+        except (decks.Stop, RuntimeError) as error:
+            raise decks.Stop(f"the tuning fit: {error}") from None
         res.update({k: fit[k] for k in ("band", "code", "f", "vr", "f_code0", "f_code1023")})
         pll_name = "pll_open"
         for stale in (f"{pll_name}.dat", f"{pll_name}.log"):
@@ -327,7 +330,7 @@ def record(path, out, names, ratios, made_by):
             "Pass: the operating point found, the run at its end, every div period from the third div rise",
             "(the first two are the divider's start; a run's counts list every period, the first two too)",
             f"N ring cycles as the divider gets them (odiv's rising edges, fractional edge index, within",
-            f"{COUNT_TOL} of N), at least {MIN_PERIODS} such periods, as many o3 (ring) as odiv rises from the first",
+            f"{COUNT_TOL} of N), at least {MIN_PERIODS} such periods, as many o3 (ring) as odiv rises from the third",
             "div rise to the last (within half a cycle), N x 250 MHz inside the band's reach (the ring's frequency over the last",
             "div period, plus the fit's span of the band from the fitted code to codes 0 and 1023).", "",
             f"{len(rows)} runs of {len(names) * len(ratios)}, {len(failed)} failed; CPU of the runs "
