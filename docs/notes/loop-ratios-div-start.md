@@ -1,7 +1,7 @@
 # Loop deck at every ratio: the first two div periods are the divider's start
 
 **Seen.** The first run of bench/loop_ratios.py (tt, 25 C, N = 16, band 16, code 500, commit
-75b0198, 2026-12-21, the loop bench's 3.5 reference cycles) failed its count: its three div
+66db3d8, 2026-12-21, the loop bench's 3.5 reference cycles) failed its count: its three div
 periods came to 15.24, 15.64 and 16.00 cycles of clk_out. Run again with the divider's clock odiv
 and the ring's node o3 also written (commit d877b02), they were 15.35, 15.64 and 16.00 cycles of
 odiv and 15.30, 15.64 and 16.00 of o3, with o3 and odiv within 0.06 cycle of each other over the
