@@ -73,23 +73,29 @@ METHOD = {("ff", 0): "gear maxord=2"}
 NOT_RUN = "not run (no log or data file)"
 
 
-def kit_cells(out):
-    """The kit cells the deck uses, with their PM_ parasitic subcircuits, devices renamed N..."""
+def kit_cell_text(names):
+    """The kit's cells `names` with their PM_ parasitic subcircuits, devices renamed N... (no W=),
+    as one text; bench/loop_ratios.py takes its kit cells here too."""
     path = os.path.join(PDK, "asap7", "netlist", "asap7sc7p5t_28_R.sp")
     keep, body = False, []
     with open(path) as fh:
         for line in fh.read().split("\n"):
             m = re.match(r"\.subckt\s+(\S+)", line, re.I)
             if m:
-                keep = any(m.group(1) == c or m.group(1).startswith("PM_" + c + "%") for c in KIT)
+                keep = any(m.group(1) == c or m.group(1).startswith("PM_" + c + "%") for c in names)
             if keep:
                 if re.match(r"M\S*\s", line):
                     line = "N" + re.sub(r"\sW=\S+", "", line[1:])
                 body.append(line)
             if re.match(r"\.ends", line, re.I):
                 keep = False
+    return "\n".join(body) + "\n"
+
+
+def kit_cells(out):
+    """The kit cells the deck uses, written to out."""
     with open(out, "w") as fh:
-        fh.write("\n".join(body) + "\n")
+        fh.write(kit_cell_text(KIT))
 
 
 def segments(corner, n):

@@ -94,24 +94,14 @@ def loop_cells():
 
 
 def kit_cell_text(names):
-    """The kit's cells with their PM_ parasitic subcircuits, devices renamed N... (no W=), as
-    bench/channels.py takes them."""
-    keep, body = False, []
-    path = Path(PDK) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
-    for line in path.read_text().split("\n"):
-        m = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if m:
-            keep = any(m.group(1) == c or m.group(1).startswith("PM_" + c + "%") for c in names)
-        if keep:
-            if re.match(r"M\S*\s", line):
-                line = "N" + re.sub(r"\sW=\S+", "", line[1:])
-            body.append(line)
-        if re.match(r"\.ends", line, re.I):
-            keep = False
-    found = [c for c in names if any(re.match(rf"\.subckt\s+{re.escape(c)}\s", b) for b in body)]
+    """The kit's cells with their PM_ parasitic subcircuits, devices renamed N... (no W=), taken as
+    bench/channels.py takes them; every name must be found."""
+    from channels import kit_cell_text as channels_kit_text
+    text = channels_kit_text(names)
+    found = [c for c in names if re.search(rf"(?mi)^\.subckt\s+{re.escape(c)}\s", text)]
     if len(found) != len(names):
         raise SystemExit(f"loop_ratios: kit cells not found: {sorted(set(names) - set(found))}")
-    return "\n".join(body) + "\n"
+    return text
 
 
 def write_corner_files(work, corner, n):
