@@ -84,6 +84,7 @@ module idl_ctrl (
     logic [9:0]  dac_ovr;
     logic [3:0]  wexp;
     logic [15:0] c0;
+    logic [15:0] twait;
     logic [2:0]  state;
     logic        stopped, seq_lock, lol_set;
     logic        bs_start, bs_done, bs_fail;
@@ -105,7 +106,7 @@ module idl_ctrl (
         .ref_clk(ref_clk), .rst_n(rst_n_ref),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
         .run(run), .start(start), .hop_en(hop_en), .gear_en(gear_en), .rate_en(rate_en), .n(n), .k(k), .kp(kp), .ovr(ovr),
-        .band_ovr(band_ovr), .dac_ovr(dac_ovr), .wexp(wexp), .c0(c0),
+        .band_ovr(band_ovr), .dac_ovr(dac_ovr), .wexp(wexp), .c0(c0), .twait(twait),
         .lol(lol), .bad_write(bad_write),
         .state(state), .stopped(stopped), .lock(seq_lock), .lol_set(lol_set),
         .cal_fail(cal_fail), .band(band), .dac(dac), .b_sel(b_sel), .c_start(c_start),
@@ -117,7 +118,7 @@ module idl_ctrl (
 
     // ---- sequencer, band search, lock detector
     idl_seq u_seq (
-        .ref_clk(ref_clk), .rst_n(rst_n_ref), .run(run), .start(start),
+        .ref_clk(ref_clk), .rst_n(rst_n_ref), .run(run), .start(start), .twait(twait),
         .bs_done(bs_done), .bs_fail(bs_fail), .ld_lock(ld_lock), .ld_lol(ld_lol),
         .ld_win_end(ld_win_end), .ld_cnt_ok(ld_cnt_ok), .state(state), .stopped(stopped), .bs_start(bs_start),
         .loop_on(loop_on), .lock(seq_lock), .lol_set(lol_set), .cal_fail(cal_fail)

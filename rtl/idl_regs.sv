@@ -3,7 +3,7 @@
 // A simple synchronous bus: on a ref edge with we high, wdata is written to addr; rdata holds,
 // from the next ref edge on, the register at the addr of the previous edge.
 //
-// Configuration (N, Ki, window, c0) is taken only while the loop is stopped (state IDLE or
+// Configuration (N, Ki, window, c0, the start wait) is taken only while the loop is stopped (state IDLE or
 // CALFAIL); a write while it runs, or a value out of range, is refused: the register keeps its
 // value and bad_write is set (status bit 3, cleared by writing 1). A refused write starts
 // nothing.
@@ -23,7 +23,7 @@
 //                               (W >= 6,000 at N = 24: design review R6)
 //   0x08  C0       15:0  9000   I0 / Ilsb (base ring current in DAC LSBs), not 0
 //   0x09  STATUS   r/w1c        [0] lock, [1] lol (sticky, w1c), [2] cal_fail, [3] bad_write
-//                               (sticky, w1c), [6:4] sequencer state
+//                               (sticky, w1c), [6:4] sequencer state (5: WAIT)
 //   0x0A  BAND     r            band code at the ring
 //   0x0B  DAC      r            integral code at the DAC
 //   0x0C  BSEL     r            band chosen by the last search
@@ -33,6 +33,11 @@
 //   0x10-0x1F      reserved for the capture control (idl_capture): reads 0, writes ignored
 //   0x20+b Q_DN[b] 15:0         share table, boundary b|b+1, 2^-16: removed on a hop b+1 -> b
 //   0x40+b Q_UP[b] 15:0         share table: added on a hop b -> b+1
+//   0x60   TWAIT   15:0  16384  reference cycles after reset's release before a calibration may
+//                               start counting (a start sooner waits in state WAIT): the bias's
+//                               gate filters settle after power-up. 16,384 cycles (65.5 us) is
+//                               1.8 times the slowest start in the bias's start-up run record
+//                               (35.9 us to within one DAC step, ss 0 C). 0 is no wait.
 // The share table is written by the bus, by the band search and by the integral filter's
 // rewrite after a hop (in that order of precedence, last wins). Its reset values are those of a
 // band step of 3% with alpha = 0.7 (q_dn = 1 - 0.97^(1/0.7), q_up = q_dn/(1 - q_dn)).
@@ -63,6 +68,7 @@ module idl_regs (
     output logic [9:0]  dac_ovr,
     output logic [3:0]  wexp,
     output logic [15:0] c0,
+    output logic [15:0] twait,      // start wait, reference cycles after reset's release
     output logic        lol,        // sticky
     output logic        bad_write,  // sticky
     // status in
@@ -95,6 +101,7 @@ module idl_regs (
 
     localparam logic [15:0] Q_DN_RST = 16'd2794;   // 0.04263 x 2^16
     localparam logic [15:0] Q_UP_RST = 16'd2918;   // 0.04453 x 2^16
+    localparam logic [15:0] TWAIT_RST = 16'd16384; // 65.5 us at 250 MHz (see the table above)
 
     logic [15:0] q_dn [32];
     logic [15:0] q_up [32];
@@ -134,6 +141,7 @@ module idl_regs (
             dac_ovr   <= 10'd512;
             wexp      <= 4'd13;
             c0        <= 16'd9000;
+            twait     <= TWAIT_RST;
             lol       <= 1'b0;
             bad_write <= 1'b0;
             for (int i = 0; i < 32; i++) begin
@@ -163,6 +171,8 @@ module idl_regs (
                     8'h07: if (stopped && (wdata == 16'd13 || wdata == 16'd14)) wexp <= wdata[3:0];
                            else bad_write <= 1'b1;
                     8'h08: if (stopped && wdata != 16'd0) c0 <= wdata;
+                           else bad_write <= 1'b1;
+                    8'h60: if (stopped) twait <= wdata;
                            else bad_write <= 1'b1;
                     8'h09: begin
                         if (wdata[1] && !lol_set) lol <= 1'b0;
@@ -209,6 +219,7 @@ module idl_regs (
                 8'h0D: rdata <= {6'd0, c_start};
                 8'h0E: rdata <= bs_count;
                 8'h0F: rdata <= ld_count;
+                8'h60: rdata <= twait;
                 default: begin
                     if (addr[7:5] == 3'b001)      rdata <= q_dn[addr[4:0]];
                     else if (addr[7:5] == 3'b010) rdata <= q_up[addr[4:0]];

@@ -3,6 +3,16 @@
 //
 //   IDLE     after reset and while run is 0: pen low, band and code from the band search's
 //            outputs (band 16, code 512 after reset), the integral filter held in reset.
+//   WAIT     a start written sooner than twait reference cycles after reset's release waits
+//            here (pen low, as IDLE) until that count is reached, then enters SEARCH. The bias's
+//            gate filters start with power-up and take tens of microseconds to settle (I0's,
+//            100 kohm and 25 pF: 35.9 us to within one DAC step at ss, 0 C, from a 100 ns ramp
+//            of VDD and iref; the bias's start-up run record), and the search's first count
+//            begins 32 cycles after SEARCH: counted on a ring whose I0 still rises, it reads the
+//            ring slow and can steer the binary search to the wrong half. The count runs once
+//            from reset's release (held at its top), so a start after it, a stop and a start, or
+//            a new search after a loss of lock does not wait. rst_n must be held until VDD and
+//            iref are up: the wait counts from its release.
 //   SEARCH   band search and hop-offset calibration (idl_band_search): pen low, the code at the
 //            search's counting codes (mid code for the band itself).
 //   CALFAIL  no band brackets N*fref: cal_fail high, pen low, the loop not started; left by
@@ -15,13 +25,14 @@
 //   LOCK     lock high. A wrong count (idl_lockdet's lol pulse: a slip or a stopped div): lol
 //            is latched in the register block and the loop is calibrated again from SEARCH. A
 //            window bad only in density or run clears lock: back to ACQ, the loop running on.
-// A stop (run written 0) returns to IDLE from any state.
+// A stop (run written 0) returns to IDLE from any state, WAIT included.
 
 module idl_seq (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       run,
     input  logic       start,       // pulse from the register block
+    input  logic [15:0] twait,      // reference cycles after reset's release before a search
     input  logic       bs_done,
     input  logic       bs_fail,
     input  logic       ld_lock,
@@ -37,10 +48,19 @@ module idl_seq (
     output logic       cal_fail
 );
 
-    localparam logic [2:0] IDLE = 3'd0, SEARCH = 3'd1, ACQ = 3'd2, LOCK = 3'd3, CALFAIL = 3'd4;
+    localparam logic [2:0] IDLE = 3'd0, SEARCH = 3'd1, ACQ = 3'd2, LOCK = 3'd3, CALFAIL = 3'd4,
+                           WAIT = 3'd5;
     localparam logic [6:0] ACQ_WINDOWS = 7'd64;
 
-    logic [6:0] n_win;
+    logic [6:0]  n_win;
+    logic [15:0] n_up;      // reference cycles since reset's release, held at its top
+    logic        up_done;   // the start-up wait is over
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)                n_up <= 16'd0;
+        else if (n_up != 16'hFFFF) n_up <= n_up + 16'd1;
+    end
+    assign up_done = (n_up >= twait);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,6 +76,14 @@ module idl_seq (
             end else begin
                 case (state)
                     IDLE, CALFAIL: if (start) begin
+                        if (up_done) begin
+                            state    <= SEARCH;
+                            bs_start <= 1'b1;
+                        end else begin
+                            state    <= WAIT;
+                        end
+                    end
+                    WAIT: if (up_done) begin
                         state    <= SEARCH;
                         bs_start <= 1'b1;
                     end
