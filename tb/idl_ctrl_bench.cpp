@@ -18,7 +18,13 @@
 //             E[2b - 1] = e/tau; the bit settles T/2 after div's edge (the comparator's clock).
 //             tau = 38.3 ps (the loop bench's fit at tt).
 //   ref       250 MHz, 50% duty.
-// Every case starts from the logic's reset, and a case that fails stays in and counts.
+//   bias      I0 is steady from reset in every case but bias_start, where it rises from reset's
+//             release as the transistor bias's I0 does from power-up at its slowest point (ss,
+//             0 C: the bias's start-up run record): nothing for BIAS_TD, then a time constant
+//             BIAS_TAU.
+// Every case starts from the logic's reset, and a case that fails stays in and counts. Every case
+// runs with the start wait at its reset value (TWAIT, 16,384 cycles from reset's release), so
+// each first search begins about 65.5 us after reset.
 // Prints one line a case (no '=' in them), then failures, calfail_flagged and nothing else in
 // 'name = number' form; bench/logic.py adds cpu_seconds.
 
@@ -48,11 +54,18 @@ constexpr double KP_SCALE[4] = {0.70 / 0.85, 1.0, 1.0 / 0.85, 1.2 / 0.85};
 constexpr double TAU = 38.3e-12;      // TDC delay (loop bench's fit at tt)
 constexpr double F0 = 6.78e9;         // band 0 at code 0
 constexpr int DIV_HIGH = 8;           // ring cycles div stays high
+// I0's start from power-up, fitted to the bias's start-up run at ss, 0 C (the slowest point): its
+// sum of I0 and DAC came within 1%, ten and one DAC step after 21.20, 28.16 and 35.89 us, which
+// an exponential of 3.36 us (from the last two) that starts at 5.75 us gives within 0.1 us
+constexpr double BIAS_TD = 5.75e-6;
+constexpr double BIAS_TAU = 3.36e-6;
+constexpr uint16_t TWAIT_RST = 16384; // the start wait's reset value (rtl/idl_regs.sv)
 
 // Addresses of the register block (idl_regs)
 enum : uint8_t {
     A_CTRL = 0x00, A_N = 0x01, A_KI = 0x02, A_KP = 0x03, A_STATUS = 0x09, A_BAND = 0x0A,
-    A_DAC = 0x0B, A_BSEL = 0x0C, A_CSTART = 0x0D, A_C0 = 0x08, A_QDN = 0x20, A_QUP = 0x40
+    A_DAC = 0x0B, A_BSEL = 0x0C, A_CSTART = 0x0D, A_C0 = 0x08, A_QDN = 0x20, A_QUP = 0x40,
+    A_TWAIT = 0x60
 };
 
 // I0/Ilsb of the model's ring, written to C0 as bring-up code writes the design's value: the
@@ -105,6 +118,10 @@ struct Sim {
     // disturbance m(t) = m0 * (1 + drift*(cycles since drift_k0))
     double m0 = 1.0, drift = 0.0;
     long drift_k0 = 0;
+    // the bias's start (case bias_start): I0 rises from reset's release
+    bool bias_ramp = false;
+    double t_up = 0.0;         // reset's release
+    long k_up = 0;             // the ref edge count at reset's release
     // monitor
     bool watch = false;
     double max_abs_e = 0.0;
@@ -112,11 +129,23 @@ struct Sim {
 
     double m_now() const { return m0 * (1.0 + drift * double(ref_k - drift_k0)); }
 
+    double i0_now() const {
+        double x = t - t_up - BIAS_TD;
+        return (!bias_ramp) ? I0 : (x <= 0.0 ? 0.0 : I0 * (1.0 - std::exp(-x / BIAS_TAU)));
+    }
+
     double f_ring() const {
         int band = top->band & 31;
         double code = top->dac & 1023;
-        double fr = ring.f(band, code) * m_now();
-        double kc = ALPHA * fr / ring.current(code);
+        double fr, kc;
+        if (!bias_ramp) {
+            fr = ring.f(band, code) * m_now();
+            kc = ALPHA * fr / ring.current(code);
+        } else {   // the same law with the present I0
+            double cur = i0_now() + code * ILSB;
+            fr = ring.scale * ring.fb[band] * std::pow(cur / I0, ALPHA) * m_now();
+            kc = ALPHA * fr / cur;
+        }
         double ip = IP_KP1 * KP_SCALE[top->kp & 3];
         return fr + pfd * kc * ip;
     }
@@ -225,6 +254,8 @@ struct Sim {
         top->tdc_bit = 0; eval();
         run(4);
         top->rst_n = 1; eval();
+        t_up = t;
+        k_up = cycles;
         run(4);
     }
 };
@@ -490,7 +521,7 @@ void case_hop(Vidl_ctrl* top, int dir, bool stale, int ppm) {
     c.end();
 }
 
-// Bad register writes: N of 15 and 25, Ki of 0, N written while locked; refused with a flag,
+// Bad register writes: N of 15 and 25, Ki of 0, N and TWAIT written while locked; refused with a flag,
 // nothing started, nothing lost. Then a stop, a bad N while stopped (no search), a good N and a
 // start: locks at the new N.
 void case_bad_writes(Vidl_ctrl* top) {
@@ -503,7 +534,8 @@ void case_bad_writes(Vidl_ctrl* top) {
     auto clear = [&] { s.write(A_STATUS, 1 << 3); };
     struct W { uint8_t a; uint16_t d; uint16_t keep; const char* what; };
     const W ws[] = {{A_N, 15, 20, "N 15"}, {A_N, 25, 20, "N 25"}, {A_KI, 0, 32, "Ki 0"},
-                    {A_N, 22, 20, "N 22 while locked"}};
+                    {A_N, 22, 20, "N 22 while locked"},
+                    {A_TWAIT, 100, TWAIT_RST, "TWAIT while locked"}};
     for (const W& w : ws) {
         s.write(w.a, w.d);
         c.check(flag() == 1, fmt("%s not flagged", w.what));
@@ -531,7 +563,7 @@ void case_bad_writes(Vidl_ctrl* top) {
     c.check(tl2 >= 0, "no lock at N 22 after the stop");
     c.check(s.read(A_KI) == 32, "Ki lost");
     if (tl2 >= 0) hold_checks(s, c, 4, "at N 22");
-    c.notes = fmt("4 bad writes while locked, 1 while stopped; relocked at N 22 after %ld cycles", tl2);
+    c.notes = fmt("5 bad writes while locked, 1 while stopped; relocked at N 22 after %ld cycles", tl2);
     c.end();
 }
 
@@ -588,6 +620,79 @@ void case_stop_in_search(Vidl_ctrl* top) {
     if (tl >= 0) hold_checks(s, c, 4, "at N 24");
     c.notes = fmt("stopped 50,000 cycles into the search at N 20; at N 24 band %d, nearest %d, locked after %ld cycles",
                   bsel, nb, tl);
+    c.end();
+}
+
+// The bias's start after power-up (signoff/pending, bias-start): I0 rises from reset's release as
+// the transistor bias's does at ss, 0 C, and the start is written at once. The search must not
+// begin before TWAIT cycles after reset (state WAIT until then, read in STATUS every two cycles)
+// and must begin when they end; its first count (32 cycles later) must see I0 within one DAC step
+// of its final value; the loop must lock in the nearest band. The ring is placed (as in
+// band_inside_bp) with band 20's mid code a third of a band step above N*fref at N = 20, four
+// bands slower than band 16, the binary search's first count: counted while I0 rises (from 0 for
+// 5.75 us, then 3.36 us), band 16 reads about a fifth slow, below N*fref, and the search goes to
+// the faster half; the second pass (b*, b*+1) can mend one band, not four. The same start with
+// TWAIT written 0 is the case's control: it must go wrong (another band chosen, or cal_fail), or
+// the ring's start would not bear on the search.
+void case_bias_start(Vidl_ctrl* top) {
+    Case c{"bias_start"};
+    const int n = 20, b0 = 20;
+    auto place = [&](Sim& s) {
+        double tgt = n * 250e6;
+        double step = std::log(s.ring.fb[b0] / s.ring.fb[b0 + 1]);
+        s.ring.scale = tgt * std::exp(step / 3.0) /
+                       (s.ring.fb[b0] * std::pow(s.ring.current(512) / I0, ALPHA));
+    };
+    int band_nowait = -1;
+    bool fail_nowait = false;
+    {
+        Sim s; s.top = top; s.bias_ramp = true; place(s); s.reset();
+        s.write(A_TWAIT, 0);
+        c.check(s.read(A_TWAIT) == 0, "bench: TWAIT 0 not taken while stopped");
+        start_and_lock(s, n);
+        fail_nowait = s.top->cal_fail;
+        band_nowait = s.read(A_BSEL);
+    }
+    Sim s; s.top = top; s.bias_ramp = true; place(s); s.reset();
+    bool tie; int sec;
+    int nb = nearest_band(s.ring, n, &tie, &sec);
+    c.check(nb == b0, "bench: placed band is not the nearest");
+    const uint16_t tw = s.read(A_TWAIT);
+    c.check(tw == TWAIT_RST, fmt("TWAIT reads %u, not its reset value %u", tw, TWAIT_RST));
+    s.write(A_N, n);
+    s.write(A_C0, C0_LSB);
+    s.write(A_CTRL, ctrl_run());
+    const long k_start = s.cycles - s.k_up;
+    long k_search = -1;
+    bool wait_seen = false, other_seen = false;
+    while (s.cycles - s.k_up < long(tw) + 4096) {
+        int st = s.state();
+        if (st == 5) wait_seen = true;
+        else if (st == 1) { k_search = s.cycles - s.k_up; break; }
+        else other_seen = true;
+    }
+    const double i0_short = (I0 - s.i0_now()) / ILSB;   // at the first sight of SEARCH
+    c.check(wait_seen && !other_seen, "the state between the start and the search was not WAIT alone");
+    c.check(k_search >= long(tw), fmt("the search began %ld cycles after reset, before TWAIT (%u)",
+                                      k_search, tw));
+    c.check(k_search >= 0 && k_search <= long(tw) + 8,
+            fmt("the search began %ld cycles after reset, not at the end of TWAIT (%u)", k_search, tw));
+    c.check(i0_short < 1.0, fmt("I0 %.2f DAC steps short of its final value when the search began",
+                                i0_short));
+    long k0 = s.cycles;
+    bool done = s.run_until([&] { return s.top->lock || s.top->cal_fail; }, CAL_MAX);
+    long tl = (done && s.top->lock) ? s.cycles - k0 : -1;
+    int bsel = s.read(A_BSEL);
+    c.check(tl >= 0, "no lock");
+    c.check(!s.top->cal_fail, "cal_fail set");
+    c.check(bsel == nb || (tie && bsel == sec), fmt("band %d chosen, nearest %d", bsel, nb));
+    if (tl >= 0) hold_checks(s, c, 4, "after lock");
+    c.check(fail_nowait || band_nowait != nb,
+            "bench: with TWAIT 0 the search still chose the nearest band (the control shows nothing)");
+    c.notes = fmt("start %ld cycles after reset, search from cycle %ld (TWAIT %u), I0 %.3f steps short "
+                  "then; band %d, nearest %d, locked %ld cycles later; with TWAIT 0: %s band %d",
+                  k_start, k_search, tw, i0_short, bsel, nb, tl,
+                  fail_nowait ? "cal_fail," : "locked in", band_nowait);
     c.end();
 }
 
@@ -669,6 +774,7 @@ int main(int argc, char** argv) {
     case_pinned_code(top);
     case_bad_writes(top);
     case_stop_in_search(top);
+    case_bias_start(top);
     std::printf("logic bench: end of cases reached\n");
     std::printf("failures = %d\n", g_failures);
     std::printf("calfail_flagged = %d\n", g_calfail_flagged ? 1 : 0);

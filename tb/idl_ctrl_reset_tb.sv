@@ -5,8 +5,10 @@
 // clocks slide past each other), with tdc_bit from a fixed-seed LFSR changing mid-cycle. From
 // the first ref edge after rst_n's rise, each of the 41 output bits (reg_rdata, cal_fail, lol,
 // lock, pen, kp, p, dac, band) is checked at every ref edge for 3,000 cycles, while the bus
-// reads every register address and then starts a calibration (N 20, run), so the band search's
-// outputs are seen too. A bit that is ever x or z counts once. Prints the count as
+// reads every register address and then starts a calibration (N 20, the start wait TWAIT cut
+// from its 16,384 cycles to 1,000 so that both fit: the start waits in state WAIT from about
+// cycle 520 to 1,000, then the band search runs), so the band search's outputs are seen too. A
+// bit that is ever x or z counts once. Prints the count as
 // `unknown_bits = N` and, last, `reset test: end reached`.
 //
 // The check is `b !== 1'b0 && b !== 1'b1` bit by bit: in Icarus 13, !$isunknown(...) inside a
@@ -82,8 +84,9 @@ module idl_ctrl_reset_tb;
             reg_addr = 8'(a);
             @(negedge ref_clk);
         end
-        // a calibration: N 20, run with hops
+        // a calibration: N 20, a start wait of 1,000 cycles from reset, run with hops
         bus_write(8'h01, 16'd20);
+        bus_write(8'h60, 16'd1000);
         bus_write(8'h00, 16'd3);
         reg_addr = 8'h09;
         repeat (3000 - 600) @(posedge ref_clk);
