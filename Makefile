@@ -127,8 +127,9 @@ loop-ratios: cosim
 
 # ---- the bias's start after power-up: idl_bias and idl_dac from a 100 ns ramp of VDD and iref at
 # every corner and temperature end, the time until I0 and the DAC stay within one DAC step of their
-# final value (bench/bias_start.sp, bench/bias_start.py; one ngspice run at a time), recorded in
-# docs/runs/bias-start.md. It sizes the sequencer's start wait (TWAIT, rtl/idl_regs.sv); not CI's.
+# final value (bench/bias_start.sp, bench/bias_start.py; one ngspice run at a time), with vr held
+# and again with vr on a load like the ring's, recorded in docs/runs/bias-start.md. It sizes the
+# sequencer's start wait (TWAIT, rtl/idl_regs.sv); not CI's (about 2 minutes of CPU).
 .PHONY: bias-start
 bias-start:
-	python3 bench/bias_start.py --out $(BUILD)/bias_start --record docs/runs/bias-start.md
+	python3 bench/bias_start.py --out $(BUILD)/bias_start --vr-load --record docs/runs/bias-start.md

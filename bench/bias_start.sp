@@ -2,7 +2,10 @@
 *
 * VDD and iref rise together from 0 in tramp (100 ns), with every node at 0 (`uic`: the power-up
 * state); vr is held by a source at the running ring's value for the corner (it rises with VDD),
-* so that I0 and the DAC each feed an ammeter into one fixed node. The DAC's code is the band
+* so that I0 and the DAC each feed an ammeter into one fixed node. bench/bias_start.py's check
+* run puts in the source's place a load that, like the ring, lets vr rise with the current (an
+* NMOS diode of 200 fins and the ring's 200 fF), so that vr's rise couples into I0's gate as it
+* would in the IP. The DAC's code is the band
 * search's mid code (512, every bit from a level that rises with VDD, as the logic's reset
 * drives it). I0's gate vb0 starts at VDD (Cf0 sits on VDD: I0 off) and reaches its operating
 * point through Rf0 (100 kohm, 25 pF: 2.5 us at tt, 3.3 us at ss with rscale and cscale); the
@@ -11,7 +14,8 @@
 * It prints, each as `name = number`: the final I0, DAC current and one DAC step (the DAC's final
 * current over its code), and the time from the ramp's start after which I0, the DAC and their
 * sum (the ring's current) stay within one DAC step of their final value (t_*_1lsb_us), within
-* ten steps (t_*_10lsb_us) and within 1% (t_*_1pct_us); the change of each over the run's last
+* ten steps (t_*_10lsb_us) and within 1% (t_*_1pct_us); vr's final value; the change of each
+* current over the run's last
 * 10 us, in DAC steps (tail_*_lsb: the final value is taken as settled only when it is far below
 * one step); the run's end time. A time is that of the last crossing of the band's edge, so a
 * current that overshoots and comes back is read at its return. `run_end` is the last line.
@@ -54,7 +58,7 @@ Xbias VDD 0 iref vi0 vbp vbn idl_bias
 Xdac VDD 0 vbp vid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 Vi0 vi0 vr 0
 Vid vid vr 0
-Vr vr 0 pwl(0 0 {tramp} {vrun})
+Vr vr 0 pwl(0 0 {tramp} {vrun}) $ set by bias_start.py: vr held, or a load in its place
 Cw_vbp vbp 0 {cwire*cscale}
 Cw_vbn vbn 0 {cwire*cscale}
 
@@ -70,7 +74,7 @@ Vd7 d7 0 pwl(0 0 {tramp} {b7*vdd})
 Vd8 d8 0 pwl(0 0 {tramp} {b8*vdd})
 Vd9 d9 0 pwl(0 0 {tramp} {b9*vdd})
 
-.save i(vi0) i(vid) v(xbias.vb0) v(xdac.vbd) v(vbp)
+.save i(vi0) i(vid) v(xbias.vb0) v(xdac.vbd) v(vbp) v(vr)
 .tran {tmax} {tstop} 0 {tmax} uic
 
 .control
@@ -116,6 +120,8 @@ let i0_ma = i0f * 1e3
 let idac_ua = idacf * 1e6
 let lsb_na = lsb * 1e9
 let tend_us = tlast * 1e6
+let vrf = v(vr)[n - 1]
+echo "vr_final_v = $&vrf"
 echo "i0_final_ma = $&i0_ma"
 echo "dac_final_ua = $&idac_ua"
 echo "lsb_na = $&lsb_na"
