@@ -6,7 +6,9 @@ ASAP7 predictive FinFET kit at 0.7 V (5% either way), 0 to 105 C. A three-stage 
 proportional path (a PFD whose UP/DN pulses switch a current into vr) and a digital integral path
 (a delta-sigma TDC whose bitstream feeds an accumulator that drives a 10-bit current DAC into vr)
 hold it at N x 250 MHz, N = 16 to 24. The logic is SystemVerilog, clocked at the reference rate:
-a start-up sequencer, a counter band search that records each band's code offset, the integral
+a start-up sequencer (which holds the first band search until the bias's gate filters have
+settled after power-up: the start wait TWAIT, 65.5 us from reset's release, docs/interfaces.md),
+a counter band search that records each band's code offset, the integral
 filter that hops one band without a glitch near either end of its code, a lock and loss-of-lock
 detector and a register block. In the loop's decks the integral filter runs inside ngspice as a
 d_cosim block (Verilator).
@@ -75,6 +77,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
 | loop's transistor deck (loop open) at every ratio N = 16 to 24 | 8 of 9 right; N = 23 not run (the tuning fit found no operating point) | N = 16 to 21 right; 22 to 24 not run | not run | every ratio (review L9) | make loop-ratios by hand at 07fd257's branch (docs/runs/channels.md), schematic; open item loop-ratios |
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of fb5df79 |
+| bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of fb5df79 |
 | CPU of one CI run, all benches | 8,523 s (2.37 h) summed over 17 bench runs; 30 min 43 s wall on 8 cores | | | 3 h (review L7) | CI run of fb5df79, docs/runs/ci.md |
 
@@ -126,7 +129,8 @@ everything that failed is on signoff/pending.
 bench's cpu_seconds summed) and the machine's core count.
 
 Other targets: `make channels` (every divider ratio at every corner on transistors,
-docs/runs/channels.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
+docs/runs/channels.md), `make bias-start` (the bias's start after power-up at every corner and
+temperature end, which sizes the start wait; docs/runs/bias-start.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
 latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library).
 
 ## Layout of the repository

@@ -77,7 +77,7 @@ band hop, drift-rate path) and the div edge counter run on div; everything else 
 |---|---|---|---|---|
 | ref_clk | in | 1 | | the 250 MHz reference (`ref`) |
 | div | in | 1 | | the divided clock, one rising edge a reference cycle in lock |
-| rst_n | in | 1 | async | reset, active low; asserts at once, releases on the second edge of each domain's clock (idl_rstsync) |
+| rst_n | in | 1 | async | reset, active low; asserts at once, releases on the second edge of each domain's clock (idl_rstsync); held low until VDD and iref are up, since the start wait (TWAIT) counts from its release |
 | tdc_bit | in | 1 | div | the delta-sigma TDC's bit (1 asks for a faster ring); the integral filter takes it on div's rising edge, the lock detector through two flops on ref |
 | reg_we | in | 1 | ref | register write strobe, sampled on ref's rising edge |
 | reg_addr | in | 8 | ref | register address |
@@ -98,7 +98,7 @@ filter in acquisition and lock (div), and from BAND_OVR and DAC_OVR while OVR bi
 
 ### Register map (idl_regs, on ref)
 
-A write takes effect on the ref edge with reg_we high. N, KI, WEXP and C0 are taken only while the
+A write takes effect on the ref edge with reg_we high. N, KI, WEXP, C0 and TWAIT are taken only while the
 loop is stopped (state IDLE or CALFAIL); a write while it runs, or a value out of range, is refused:
 the register keeps its value and STATUS bit 3 (bad_write) is set. A refused write starts nothing.
 
@@ -113,7 +113,7 @@ the register keeps its value and STATUS bit 3 (bad_write) is set. A refused writ
 | 0x06 | DAC_OVR | 9:0 | 512 | integral code while OVR bit 1 is set |
 | 0x07 | WEXP | 3:0 | 13 | count window W = 2^WEXP reference cycles, 13 or 14 (W >= 6,000 at N = 24: design review R6) |
 | 0x08 | C0 | 15:0 | 9000 | I0/Ilsb, the ring's base current in DAC LSBs; not 0 (below) |
-| 0x09 | STATUS | r, w1c | | [0] lock, [1] lol (sticky, write 1 to clear), [2] cal_fail, [3] bad_write (sticky, write 1 to clear), [6:4] sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 LOCK, 4 CALFAIL |
+| 0x09 | STATUS | r, w1c | | [0] lock, [1] lol (sticky, write 1 to clear), [2] cal_fail, [3] bad_write (sticky, write 1 to clear), [6:4] sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 LOCK, 4 CALFAIL, 5 WAIT (a start held by TWAIT) |
 | 0x0A | BAND | r | | band code at the ring |
 | 0x0B | DAC | r | | integral code at the DAC |
 | 0x0C | BSEL | r | | band chosen by the last search |
@@ -123,12 +123,30 @@ the register keeps its value and STATUS bit 3 (bad_write) is set. A refused writ
 | 0x10-0x1F | | | | reserved for the capture control (idl_capture): read 0, writes ignored |
 | 0x20+b | Q_DN[b] | 15:0 | 2794 | share of boundary b (band b faster, b+1 slower) removed on a hop b+1 -> b, 2^-16 units: (I_slow - I_fast)/I_slow |
 | 0x40+b | Q_UP[b] | 15:0 | 2918 | share of boundary b added on a hop b -> b+1: (I_slow - I_fast)/I_fast |
+| 0x60 | TWAIT | 15:0 | 16384 | start wait: reference cycles after reset's release before a calibration starts (below); 0 is no wait |
 
 The share table is written by the bus, by the band search (each boundary within reach of the
 chosen band) and by the integral filter's rewrite, from 1,536 div edges after each hop, in that order of
 precedence (the last wins). Its reset values are those of a band step of 3% with alpha = 0.7.
 BAND and DAC read quasi-static words from the div domain: a status value only. The register block
 checks nothing about OVR, BAND_OVR, DAC_OVR and KP: they are taken at any time.
+
+### TWAIT: the start wait after power-up
+
+The bias's gate filters (I0's 100 kohm and 25 pF, the DAC's 100 kohm and 5 pF) start at power-up
+and bring I0 and the DAC within one DAC step of their final value 18.8 to 35.9 us after a 100 ns
+ramp of VDD and iref (ss, 0 C the slowest; `make bias-start`, docs/runs/bias-start.md,
+schematic). A band search that counted sooner would count a ring whose I0 still rises and could
+choose the wrong band or fail (docs/notes/bias-filter-start.md). So the sequencer counts reference
+cycles from reset's release, and a start written before the count reaches TWAIT waits in state
+WAIT (STATUS[6:4] = 5; pen low, band 16 and code 512 as in IDLE) and enters the search when it
+does. The reset value, 16,384 cycles (65.5 us at 250 MHz), is 1.8 times the slowest run. The count
+runs once after reset: a later start, a stop and a start, or the new search after a loss of lock
+does not wait. A write while the loop runs is refused and flagged as the other configuration
+registers' are. Requirements: rst_n held low until VDD and iref are up; a supply or iref that
+rises in more than about 30 us needs a larger TWAIT (written while stopped, before the first
+start: the count runs on to 65,535 cycles, so a value written before the count reaches it holds the start)
+or a later release of rst_n.
 
 ### C0: the value bring-up must write
 
@@ -147,8 +165,9 @@ silicon is open. The reset value 9,000 is a placeholder: with it, 0.7% under the
 the logic bench's shares written in the model's units gave steps 0.7% short, its "5% off" shares
 4.3% and 5.7% off (docs/notes/rtl-bench-c0-units.md).
 
-Bring-up order: write C0 (and N, KI, WEXP if not the reset values) while stopped, then CTRL =
-0b1111 (run with hop, gear and rate on); wait for STATUS bit 0. A write of CTRL takes all four
+Bring-up order: hold rst_n until VDD and iref are up; write C0 (and N, KI, WEXP, TWAIT if not the
+reset values) while stopped, then CTRL = 0b1111 (run with hop, gear and rate on); wait for STATUS
+bit 0 (the first search begins no sooner than TWAIT cycles after reset's release). A write of CTRL takes all four
 bits: a stop is CTRL = 0b1110, which keeps hop, gear and rate on.
 
 ### d_cosim vectors of idl_ctrl_cosim (rtl/idl_ctrl_cosim.sv)

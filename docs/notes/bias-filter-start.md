@@ -47,7 +47,41 @@ its running value at the deck's code. Not changed here (another part's file).
 operating point through Rf0: within a DAC step of I0 (about 1e-4) after about 10 time constants,
 about 35 us at ss. By hand (the bias and the DAC from a 100 ns supply and iref ramp at ss, 105 C,
 `uic`, vr held at 0.4535 V, code 468, 60 us; 2026-12-21): I0 and the DAC within 1% of their final
-1.8515 mA after 19.8 us, within ten DAC steps after 27.3 us, within one after 35.1 us. The band search's first count starts 32 reference cycles after `start`, so a
-start written sooner than about 40 us after power-up counts a ring whose I0 is still rising. Open
-(signoff/pending, bias-start): a wait stated in the datasheet, or a start-up switch across Rf0 and
-Rbd that the sequencer opens.
+1.8515 mA after 19.8 us, within ten DAC steps after 27.3 us, within one after 35.1 us.
+
+**Seen, at every corner (`make bias-start`, docs/runs/bias-start.md).** The same start as a bench
+(bench/bias_start.sp: code 512, vr held at each corner's running value, 100 us): I0 plus the DAC
+stays within one DAC step of its final value from 26.0 to 27.2 us at tt, 34.4 to 35.9 us at ss and
+18.8 to 19.6 us at ff (0 and 105 C); the slowest is ss, 0 C, 35.9 us (8,973 reference cycles).
+The DAC alone is within a step after 3.2 to 6.1 us; I0's filter sets the time.
+
+**Cause, in the logic.** After `start` the band search counts at once: its first count begins 32
+reference cycles after it and lasts W = 8,192 cycles (32.8 us). That count is the binary search's
+first step (band 16 at code 512). Counted while I0 rises, band 16 reads slow, and when the
+nearest band is a few bands slower than band 16 the search goes to the faster half; the second
+pass (b* and b*+1 counted again) mends one band, not several, and the bracket check then fails
+(cal_fail) or a band other than the nearest is taken. The offsets themselves (step 4, codes 128
+and 896) are counted some 300 us after the start, on a settled I0: the damage is to the band's
+choice, not to the recorded offsets directly.
+
+**Fix (rtl/idl_seq.sv, rtl/idl_regs.sv, rtl/idl_ctrl.sv's wiring).** A start wait: a 16-bit count
+of reference cycles from reset's release (held at its top), and a register TWAIT (0x60, reset
+value 16,384 cycles, 65.5 us, written only while the loop is stopped like N, KI, WEXP and C0; a
+write while it runs is refused and flagged). A start written sooner than TWAIT cycles after
+reset's release waits in the sequencer's new state WAIT (STATUS[6:4] = 5) and enters the search
+when the count reaches TWAIT; a later start, a stop and a start, or a new search after a loss of
+lock does not wait (the bias has no enable: it stays settled). 16,384 cycles is 1.8 times the
+slowest run (35.9 us at ss, 0 C), a margin of 29.6 us for a supply or iref that rises more slowly
+than the bench's 100 ns and for the filter's spread beyond the corners' rscale and cscale (+15%
+each at ss). The wait counts from reset's release, so rst_n must be held until VDD and iref are
+up. It costs 65.5 us once after power-up, about a tenth of a search (0.62 ms). A start-up switch
+across Rf0 and Rbd was not chosen: it changes idl_bias's ports, which every deck instantiates,
+and the wait meets the need with the logic's files alone.
+
+**Checked.** The logic bench's case bias_start (I0 in its loop model rising as the ss, 0 C run's:
+nothing for 5.75 us, then a time constant of 3.36 us; the ring placed with its nearest band four
+bands slower than band 16, N = 20): with the reset value the search enters 16,388 cycles after
+reset, I0 then within 0.001 of a step, band 20 (the nearest) chosen and locked; with TWAIT written
+0, the same start ends in cal_fail (band 16). The logic bench, reset test and model bench runs are
+in docs/runs/bias-start.md, section "By hand". Not run: the whole IP's start on transistors (the
+ring, bias and logic together for tens of microseconds is far beyond any bench's budget).
