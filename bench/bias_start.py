@@ -19,6 +19,8 @@ its children, user + system), and writes the record (--record, docs/runs/bias-st
 
     python3 bench/bias_start.py [--out build/bias_start] [--record docs/runs/bias-start.md]
                                 [--points tt:0,tt:105,...] [--tmax 20n] [--vr-load]
+                                [--tramp 100n]
+    --tramp         the ramp of VDD and iref (a slower supply's start, for a study by hand)
 """
 import argparse
 import datetime
@@ -52,7 +54,7 @@ NAMES = ["vr_final_v", "i0_final_ma", "dac_final_ua", "lsb_na",
 TAIL_MAX = 0.1      # DAC steps over the last 10 us
 
 
-def write_deck(path, corner, temp, tmax, load=False):
+def write_deck(path, corner, temp, tmax, load=False, tramp="100n"):
     proc, vdd, scale = CORNERS[corner]
     out = []
     with open(DECK) as fh:
@@ -70,20 +72,20 @@ def write_deck(path, corner, temp, tmax, load=False):
             elif line.startswith("Vr vr 0 ") and load:
                 line = LOAD
             elif line.startswith(".param code="):
-                line = f".param code={CODE} tramp=100n tstop={TSTOP} tmax={tmax}"
+                line = f".param code={CODE} tramp={tramp} tstop={TSTOP} tmax={tmax}"
             out.append(line)
     with open(path, "w") as fh:
         fh.write("\n".join(out))
 
 
-def run_one(out, corner, temp, tmax, tag=None, load=False):
+def run_one(out, corner, temp, tmax, tag=None, load=False, tramp="100n"):
     tag = tag or f"{corner}_{temp}C" + ("_load" if load else "")
     work = os.path.join(out, tag)
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ng_nomodcheck\n"
                  f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
-    write_deck(os.path.join(work, "deck.sp"), corner, temp, tmax, load)
+    write_deck(os.path.join(work, "deck.sp"), corner, temp, tmax, load, tramp)
     with open(os.path.join(work, "ngspice.log"), "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
                              stderr=subprocess.STDOUT)
@@ -142,7 +144,7 @@ def table(results):
     return L + [""]
 
 
-def record(path, cmd, results, loads, chk, cpu, tmax):
+def record(path, cmd, results, loads, chk, cpu, tmax, tramp):
     """The run record. A section of an earlier record headed `## By hand` (runs of other
     benches written in by hand) is kept, at the end."""
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -164,7 +166,7 @@ def record(path, cmd, results, loads, chk, cpu, tmax):
          f"ngspice 45, one thread, one run at a time; trap, largest step {tmax}, {TSTOP} a run. "
          f"CPU: {cpu:.0f} s (this process and its children, user + system).", "",
          "Each run: VDD and iref (10 uA through the tuning bench's PMOS mirror) rise from 0 in "
-         "100 ns, every node at 0 (`uic`); the DAC at code 512, the band search's mid code. One "
+         f"{tramp}, every node at 0 (`uic`); the DAC at code 512, the band search's mid code. One "
          "DAC step is the DAC's final current over 512. A time is counted from the ramp's start "
          "to the last entry of the current into the band around its final value (one step, ten "
          "steps, 1%). Pass: ngspice exit 0, `run_end`, the end time reached, every figure "
@@ -204,6 +206,7 @@ def main():
     ap.add_argument("--record", default=None)
     ap.add_argument("--points", default=",".join(f"{c}:{t}" for c, t in POINTS))
     ap.add_argument("--tmax", default="20n")
+    ap.add_argument("--tramp", default="100n", help="the ramp of VDD and iref")
     ap.add_argument("--vr-load", action="store_true",
                     help="every point again with vr on a load like the ring's")
     args = ap.parse_args()
@@ -216,7 +219,7 @@ def main():
     results, loads = [], []
     for load in ([False, True] if args.vr_load else [False]):
         for c, t in points:
-            r = run_one(args.out, c, t, args.tmax, load=load)
+            r = run_one(args.out, c, t, args.tmax, load=load, tramp=args.tramp)
             (loads if load else results).append(r)
             f = r["fig"]
             for k in T1 + ("t_sum_10lsb_us", "t_sum_1pct_us", "i0_final_ma", "lsb_na", "vr_final_v"):
@@ -231,7 +234,7 @@ def main():
         _, slow = slowest(ok)
         q = f"{float(args.tmax[:-1]) / 4:g}{args.tmax[-1]}"
         chk = (slow, run_one(args.out, slow["corner"], slow["temp"], q,
-                             tag=f"{slow['tag']}_step{q}", load=slow["load"]))
+                             tag=f"{slow['tag']}_step{q}", load=slow["load"], tramp=args.tramp))
         for msg in chk[1]["fails"]:
             print(f"bias_start: step check: {msg}", file=sys.stderr)
     nfail = sum(1 for r in results + loads if r["fails"]) + (1 if chk and chk[1]["fails"] else 0)
@@ -240,7 +243,7 @@ def main():
             print(f"{name} = {slowest(runs)[0]:.3f}")
     cpu = cpu_seconds()
     if args.record:
-        record(args.record, cmd, results, loads, chk, cpu, args.tmax)
+        record(args.record, cmd, results, loads, chk, cpu, args.tmax, args.tramp)
     print(f"failed_runs = {nfail}")
     print(f"cpu_seconds = {cpu:.1f}")
     sys.exit(1 if nfail else 0)
