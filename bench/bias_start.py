@@ -166,7 +166,7 @@ def record(path, cmd, results, loads, chk, cpu, tmax, tramp):
          f"ngspice 45, one thread, one run at a time; trap, largest step {tmax}, {TSTOP} a run. "
          f"CPU: {cpu:.0f} s (this process and its children, user + system).", "",
          "Each run: VDD and iref (10 uA through the tuning bench's PMOS mirror) rise from 0 in "
-         f"{tramp}, every node at 0 (`uic`); the DAC at code 512, the band search's mid code. One "
+         f"{tramp.replace('n', ' ns').replace('u', ' us')}, every node at 0 (`uic`); the DAC at code 512, the band search's mid code. One "
          "DAC step is the DAC's final current over 512. A time is counted from the ramp's start "
          "to the last entry of the current into the band around its final value (one step, ten "
          "steps, 1%). Pass: ngspice exit 0, `run_end`, the end time reached, every figure "

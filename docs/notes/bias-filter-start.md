@@ -53,7 +53,11 @@ about 35 us at ss. By hand (the bias and the DAC from a 100 ns supply and iref r
 (bench/bias_start.sp: code 512, vr held at each corner's running value, 100 us): I0 plus the DAC
 stays within one DAC step of its final value from 26.0 to 27.2 us at tt, 34.4 to 35.9 us at ss and
 18.8 to 19.6 us at ff (0 and 105 C); the slowest is ss, 0 C, 35.9 us (8,973 reference cycles).
-The DAC alone is within a step after 3.2 to 6.1 us; I0's filter sets the time.
+The DAC alone is within a step after 3.2 to 6.1 us; I0's filter sets the time. With vr on a load
+that rises with the current as the ring's does (an NMOS diode and 200 fF in the source's place, vr
+settling 40 to 45 mV below the running value), so that vr's rise couples into vb0 through Np0:
+18.7 to 35.7 us, the same within 0.2 us. With VDD and iref rising in 30 us instead of 100 ns (ss,
+0 C, by hand): 54.4 us from the ramp's start.
 
 **Cause, in the logic.** After `start` the band search counts at once: its first count begins 32
 reference cycles after it and lasts W = 8,192 cycles (32.8 us). That count is the binary search's
@@ -72,8 +76,8 @@ reset's release waits in the sequencer's new state WAIT (STATUS[6:4] = 5) and en
 when the count reaches TWAIT; a later start, a stop and a start, or a new search after a loss of
 lock does not wait (the bias has no enable: it stays settled). 16,384 cycles is 1.8 times the
 slowest run (35.9 us at ss, 0 C), a margin of 29.6 us for a supply or iref that rises more slowly
-than the bench's 100 ns and for the filter's spread beyond the corners' rscale and cscale (+15%
-each at ss). The wait counts from reset's release, so rst_n must be held until VDD and iref are
+than the bench's 100 ns (a 30 us ramp still ends inside it, counted from the ramp's start) and for
+the filter's spread beyond the corners' rscale and cscale (+15% each at ss). The wait counts from reset's release, so rst_n must be held until VDD and iref are
 up. It costs 65.5 us once after power-up, about a tenth of a search (0.62 ms). A start-up switch
 across Rf0 and Rbd was not chosen: it changes idl_bias's ports, which every deck instantiates,
 and the wait meets the need with the logic's files alone.
@@ -81,7 +85,8 @@ and the wait meets the need with the logic's files alone.
 **Checked.** The logic bench's case bias_start (I0 in its loop model rising as the ss, 0 C run's:
 nothing for 5.75 us, then a time constant of 3.36 us; the ring placed with its nearest band four
 bands slower than band 16, N = 20): with the reset value the search enters 16,388 cycles after
-reset, I0 then within 0.001 of a step, band 20 (the nearest) chosen and locked; with TWAIT written
+reset, I0 then settled (under a thousandth of a step short), band 20 (the nearest) chosen and
+locked; with TWAIT written
 0, the same start ends in cal_fail (band 16). The logic bench, reset test and model bench runs are
 in docs/runs/bias-start.md, section "By hand". Not run: the whole IP's start on transistors (the
 ring, bias and logic together for tens of microseconds is far beyond any bench's budget).
