@@ -94,14 +94,30 @@ def with_first_step(deck_text, step):
     return out
 
 
+class StartStop(Exception):
+    """A "timestep too small" stop inside START_WINDOW, in a run that may be retried."""
+
+    def __init__(self, at):
+        super().__init__(at)
+        self.at = at
+
+
+def with_retries(deck_text, name, once):
+    """once(text, retry) on the deck, then, while it raises StartStop, on the deck with the next
+    first step of FIRST_STEPS (each retry printed); the last try is made with retry False, so its
+    early stop fails as any other. Returns what once returned."""
+    for k, step in enumerate(FIRST_STEPS):
+        try:
+            return once(with_first_step(deck_text, step) if k else deck_text, k + 1 < len(FIRST_STEPS))
+        except StartStop as stop:
+            print(f"# ngspice stopped at {stop.at * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
+                  "run again with the next first step", flush=True)
+
+
 def run(deck_text, name, work, end_time):
     """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log.
     A stop inside the start window is run again with the next first step (FIRST_STEPS)."""
-    for k, step in enumerate(FIRST_STEPS):
-        text = run_once(with_first_step(deck_text, step) if k else deck_text, name, work, end_time,
-                        retry=k + 1 < len(FIRST_STEPS))
-        if text is not None:
-            return text
+    return with_retries(deck_text, name, lambda text, retry: run_once(text, name, work, end_time, retry))
 
 
 def run_once(deck_text, name, work, end_time, retry):
@@ -113,9 +129,7 @@ def run_once(deck_text, name, work, end_time, retry):
     text = log.read_text(errors="replace")
     stop = early_stop(text)
     if retry and stop is not None:
-        print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
-              "run again with the next first step", flush=True)
-        return None
+        raise StartStop(stop)
     if done.returncode != 0:
         raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
     if FAILED.search(text):
@@ -131,11 +145,8 @@ def run_blocks(deck_text, name, work, ends, vectors, judge):
     ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
     or after the last end. Fails unless each block reached its end. Returns the last end run.
     A stop inside the start window (first block only) is run again with the next first step."""
-    for k, step in enumerate(FIRST_STEPS):
-        done = run_blocks_once(with_first_step(deck_text, step) if k else deck_text, name, work, ends, vectors,
-                               judge, retry=k + 1 < len(FIRST_STEPS))
-        if done is not None:
-            return done
+    return with_retries(deck_text, name,
+                        lambda text, retry: run_blocks_once(text, name, work, ends, vectors, judge, retry))
 
 
 def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
@@ -170,9 +181,7 @@ def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
                            f"wrdata {name}.dat {vectors}")
             stop = early_stop(text)
             if retry and k == 0 and stop is not None:
-                print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start "
-                      "window): run again with the next first step", flush=True)
-                return None
+                raise StartStop(stop)
             if FAILED.search(text):
                 raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
             reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)
