@@ -380,13 +380,46 @@ def settle_pipe(corner, beh, design, code, cycles, **options):
 PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
             "p0 p1 p2 p3 kp0 kp1 idl_pll")
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
+# The divider's state (analog/idl_divider.sp: cell x0 is idl_div23_tspc, x1 to x3 idl_div23): each
+# flip-flop's storage nodes, both sides of every latch, and div. The open-loop run writes them; the
+# closed run sets each in its operating point to the open-loop run's value at time 0, the instant
+# from which its ref is placed, so both runs' dividers count alike from the start
+# (docs/notes/loop-trans-div-start.md).
+DIV_CELL_NODES = {"idl_div23_tspc": ("xq", "yq", "zq", "xm", "ym", "zm"),
+                  "idl_div23": ("qa", "qab", "qs", "q", "ma", "mab", "ms", "mq")}
+DIV_CELLS = {"x0": "idl_div23_tspc", "x1": "idl_div23", "x2": "idl_div23", "x3": "idl_div23"}
+DIV_STATE = [f"xpll.xdiv.{cell}.{node}" for cell, kind in DIV_CELLS.items() for node in DIV_CELL_NODES[kind]] + ["div"]
 
 
-def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None):
+def check_div_state():
+    """Each state node must be a node of its cell's subcircuit and each cell an instance in
+    idl_divider, as analog/ writes them (a renamed node would leave the state unset)."""
+    divider = (ROOT / "analog" / "idl_divider.sp").read_text()
+    for cell, kind in DIV_CELLS.items():
+        if not re.search(rf"(?mi)^{cell}\s.*\b{kind}\s*$", divider):
+            raise Stop(f"analog/idl_divider.sp has no cell {cell} of {kind}")
+        text = (ROOT / "analog" / f"{kind}.sp").read_text()
+        devices = [line.split() for line in text.splitlines() if line[:1] in "NnCc"]
+        for node in DIV_CELL_NODES[kind]:
+            if not any(node in fields[1:5] for fields in devices):
+                raise Stop(f"analog/{kind}.sp has no node {node}")
+
+
+def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None,
+             div_state=None, vectors=PLL_VECTORS):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
     code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
-    is the running ring's vr at that code, set in the operating point. Returns (text, end)."""
+    is the running ring's vr at that code, set in the operating point. div_state: the divider's
+    state (DIV_STATE's nodes and their voltages) to set in the operating point; None sets only the
+    last cell's slave latch and div low. Returns (text, end)."""
     end = cycles * T
+    if div_state is None:
+        div_ic = [".ic v(xpll.xdiv.x3.q)=0 v(div)=0"]
+    else:
+        if sorted(div_state) != sorted(DIV_STATE):
+            raise Stop("the divider's state must give every node of DIV_STATE")
+        div_ic = ["* the divider's every cell as the open-loop run had it at time 0 (DIV_STATE)",
+                  *[f".ic v({node})={div_state[node]:.5f}" for node in DIV_STATE]]
     vint = corner.vdd / 2 if vint0 is None else vint0
     lines = [
         f"* InuDriftLock loop bench, transistor deck, corner {corner.name}",
@@ -415,12 +448,12 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* slave latch q low): with div high at the start the gate's second channel sees no rising",
         "* edge in the first cycle and the first bits are not the loop's",
         f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
-        ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
+        *div_ic,
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
         *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
-        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None,
+        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, vectors, chgtol=None,
                     method=PLL_METHOD.get(corner.process, "trap")),
     ]
     return "\n".join(lines) + "\n", end

@@ -74,7 +74,14 @@ DRIFT_MAX = 1e-12          # s: settled when e's drift across the tail is at mos
 E0_SETTLE = 10e-12         # stated initial phase error of the settling run: div 10 ps late
 E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 ps late
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
-PRE_CYCLES = 2             # reference cycles before that, for the ring and divider to start
+# Reference cycles with the loop open before the PFD and the logic start. The band bank's off
+# capacitors' bottom plates float (only the off switches' leakage holds them), so the operating
+# point leaves them anywhere, and once the ring runs they creep towards their running level: at ss
+# the ring at a held code slowed by 130 ppm (1.6 codes) from the second cycle to the seventh and
+# then held within 10 ppm (by hand, docs/notes/loop-trans-ring-start.md). 2 cycles put that drift
+# inside the compared cycles; from 7 the compared cycles start with the ring at its running speed,
+# which the last open cycle measures for the model.
+PRE_CYCLES = 7
 OPEN_CYCLES = 1.5          # reference cycles of the behavioural deck's open-loop runs (the last one measured)
 TRANS_OPEN_CYCLES = 3.5    # reference cycles of the transistor deck's open-loop runs
 HELD_CYCLES = 5            # reference cycles of the type-I run (pen high, code held): three estimates (7 before the
@@ -311,18 +318,23 @@ def open_offset(corner, name):
 def trans_open(corner, band, code, design, name, vr0):
     """The transistor idl_pll with the loop open at band and code (vr0: vr at the operating point):
     div's rising edges, the ring's frequency over the last divided cycle, vr's mean and div's high
-    time there."""
+    time there, and the divider's state at time 0 (for the closed run's operating point)."""
+    decks.check_div_state()
     deck, end = decks.pll_deck(corner, band, code, design, T / 2, TRANS_OPEN_CYCLES, name, 2 * TRANS_OPEN_CYCLES * T,
-                               COSIM_LIB, vr0)
+                               COSIM_LIB, vr0, vectors=" ".join([decks.PLL_VECTORS] + [f"v({n})" for n in decks.DIV_STATE
+                                                                          if f"v({n})" not in decks.PLL_VECTORS.split()]))
     decks.run(deck, name, corner.dir, end)
     data = read_table(corner.dir / f"{name}.dat")
     t, half = data["time"], corner.vdd / 2
+    if t[0] != 0.0:
+        raise Stop(f"the open-loop run {name} has no point at time 0 for the divider's state")
+    div_state = {n: data[f"v({n})"][0] for n in decks.DIV_STATE}
     divs = rising(t, data["v(div)"], half)
     if len(divs) < 3:
         raise Stop(f"the transistor ring and divider gave fewer than three divided edges with the loop open ({name})")
     a, b = divs[-2], divs[-1]
     return {"divs": divs, "f": corner.nratio / (b - a), "vr": mean_over(t, data["v(xpll.vr)"], a, b),
-            "high": high_time(t, data["v(div)"], half, a, b) / (b - a)}
+            "high": high_time(t, data["v(div)"], half, a, b) / (b - a), "div_state": div_state}
 
 
 def tail_bits(data, refs, half):
@@ -402,6 +414,15 @@ def judge_trans(corner, name):
     divs = [x for x in rising(t, data["v(div)"], half) if x > pen_at - T / 2]
     errors = pair_errors(refs, divs)
     out = {"refs": refs, "errors": errors, "divs": divs, "points": len(t)}
+    # the ring with the loop open over the last two cycles before pen: its frequency (from clk_out's
+    # rising edges, a whole number of ring cycles) and vr's mean in the last one
+    clk = rising(t, data["v(clk_out)"], half)
+    for key, (a, b) in (("f_pre", (pen_at - T, pen_at)), ("f_pre_before", (pen_at - 2 * T, pen_at - T))):
+        inside = [x for x in clk if a <= x <= b]
+        if len(inside) < 2:
+            raise Stop(f"the transistor run {name} has no ring edges between {a:g} and {b:g} s")
+        out[key] = (len(inside) - 1) / (inside[-1] - inside[0])
+    out["vr_pre"] = mean_over(t, data["v(xpll.vr)"], pen_at - T, pen_at)
     out["count_right"] = int(len(refs) >= TRANS_CYCLES - 1 and all(e is not None for e in errors)
                              and abs(len([d for d in divs if refs[0] - T / 2 < d < refs[-1] + T / 2]) - len(refs)) == 0)
     good = [e for e in errors if e is not None]
@@ -670,6 +691,10 @@ def run_loop(corner):
     f2 = trans["f"] + (code2 - fit["code"]) * step
     divs = [d * trans["f"] / f2 for d in trans["divs"]]
     pen_at = PRE_CYCLES * T
+    # past the open-loop run's end, each further edge a divided period of a ring at f2 later (the
+    # run measures e itself; the divider's state is the open-loop run's, so the count is the same)
+    while divs[-1] < pen_at:
+        divs.append(divs[-1] + corner.nratio / f2)
     later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
     if not later:
         raise Stop("the transistor ring and divider gave no divided edge after the PFD is enabled")
@@ -677,7 +702,7 @@ def run_loop(corner):
     ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
     vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
     deck, end = decks.pll_deck(corner, fit["band"], code2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
-                               pen_at, COSIM_LIB, vr2, vint0=vcm)
+                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state=trans["div_state"])
     t0, c0 = time.monotonic(), cpu_seconds()
     decks.run(deck, "pll", corner.dir, end)
     time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0
@@ -694,15 +719,32 @@ def run_loop(corner):
     figure("trans_run_cpu_seconds", cpu_b)
     figure("trans_run_points", b["points"])
     figure("locked", int(a["locked"] and b["count_right"] and b["right_sign"]))
+    # the ring's own frequency at code2 with the loop open, and the code's distance from lock there
+    # (Q0's steady current taken as the model takes it): the standing frequency error that the
+    # proportional path holds with an e of its own until the integral path has moved the code
+    pre_ppm = (b["f_pre"] / corner.fv - 1) * 1e6
+    standing = (corner.fv - b["f_pre"]) / step - q0_codes
+    say(f"transistor run, loop open before the PFD, code {code2}: the ring {pre_ppm:+.0f} ppm from N*fref over the "
+        f"last open cycle ({(b['f_pre_before'] / corner.fv - 1) * 1e6:+.0f} ppm the cycle before), vr "
+        f"{b['vr_pre']:.5f} V; with Q0, lock is {standing:+.2f} codes away (steps of Kc x DAC step)")
+    figure("trans_open_ppm", pre_ppm)
+    figure("trans_open_drift_ppm", (b["f_pre"] - b["f_pre_before"]) / corner.fv * 1e6)
+    figure("trans_standing_codes", standing)
 
     # ---- 6a. the model from the transistor run's start: its band, code and first measured e (its
-    # placement is a prediction from the open-loop run), the ring at the transistor ring's
-    # open-loop frequency; then the `agree` row's figure, the larger of the two comparisons
+    # placement is a prediction from the open-loop run), the ring at the frequency that the run's
+    # own ring had at that code in its last cycle with the loop open (docs/notes/loop-trans-ring-start.md);
+    # then the `agree` row's figure, the larger of the two comparisons
     figure("loop_seconds", time.monotonic() - started)
     trans_e = b["errors"]
     if not trans_e or trans_e[0] is None:
         raise Stop("agree: the transistor run has no first e to start the model from; no agree_pct")
-    fit_b = dict(fit, f=trans["f"], vr=trans["vr"])
+    # the run is the loop's answer to a small step only if it started as placed: a divider that
+    # started in another state moves its first e by whole ring cycles (docs/notes/loop-trans-div-start.md)
+    if abs(trans_e[0] - E0_TRANS) > E0_TRANS:
+        raise Stop(f"agree: the transistor run started at e = {trans_e[0] * 1e12:.1f} ps, not near its placed "
+                   f"{E0_TRANS * 1e12:.0f} ps (at most {E0_TRANS * 1e12:.0f} ps off); no agree_pct")
+    fit_b = dict(fit, code=code2, f=b["f_pre"], vr=b["vr_pre"], i=fit["i"] + fit["ilsb"] * (code2 - fit["code"]))
     agree_b = compare(corner, "trans", fit_b, design, code2, trans_e[0], trans_e, len(trans_e), q0, None)
     write_agree_csv(corner)
     if agree_fail:
