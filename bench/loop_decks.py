@@ -381,14 +381,23 @@ PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 
             "p0 p1 p2 p3 kp0 kp1 idl_pll")
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
 # The divider's state (analog/idl_divider.sp: cell x0 is idl_div23_tspc, x1 to x3 idl_div23): each
-# flip-flop's storage nodes, both sides of every latch, and div. The open-loop run writes them; the
-# closed run sets each in its operating point to the open-loop run's value at time 0, the instant
-# from which its ref is placed, so both runs' dividers count alike from the start
-# (docs/notes/loop-trans-div-start.md).
+# flip-flop's storage nodes, both sides of every latch, and div. The open-loop run starts from a
+# stated state (DIV_RESET) and writes them; the closed run sets each in its operating point to the
+# open-loop run's value at time 0, the instant from which its ref is placed, so both runs' dividers
+# count alike from the start (docs/notes/loop-trans-div-start.md).
 DIV_CELL_NODES = {"idl_div23_tspc": ("xq", "yq", "zq", "xm", "ym", "zm"),
                   "idl_div23": ("qa", "qab", "qs", "q", "ma", "mab", "ms", "mq")}
 DIV_CELLS = {"x0": "idl_div23_tspc", "x1": "idl_div23", "x2": "idl_div23", "x3": "idl_div23"}
 DIV_STATE = [f"xpll.xdiv.{cell}.{node}" for cell, kind in DIV_CELLS.items() for node in DIV_CELL_NODES[kind]] + ["div"]
+# The stated start: every cell's q and m low, both latches of each flip-flop set to it (static
+# cells: master qa = q, slave qs = not q; M's master ma = not m, slave ms = m), the TSPC cell's
+# state nodes zq, zm low (its stage nodes follow from them and ck in the operating point). Left to
+# the operating point, cells sat at their metastable point (at tt the second cell's slave at
+# 0.34 V) and resolved either way from one deck to the next.
+DIV_RESET = {**{f"xpll.xdiv.x0.{node}": 0 for node in ("zq", "zm")},
+             **{f"xpll.xdiv.{cell}.{node}": level for cell in ("x1", "x2", "x3")
+                for node, level in (("qa", 0), ("qab", 1), ("qs", 1), ("q", 0), ("ma", 1), ("mab", 0), ("ms", 0), ("mq", 1))},
+             "div": 0}
 
 
 def check_div_state():
@@ -403,6 +412,8 @@ def check_div_state():
         for node in DIV_CELL_NODES[kind]:
             if not any(node in fields[1:5] for fields in devices):
                 raise Stop(f"analog/{kind}.sp has no node {node}")
+    if not set(DIV_RESET) <= set(DIV_STATE):
+        raise Stop("DIV_RESET names a node outside DIV_STATE")
 
 
 def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None,
@@ -410,11 +421,14 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
     code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
     is the running ring's vr at that code, set in the operating point. div_state: the divider's
-    state (DIV_STATE's nodes and their voltages) to set in the operating point; None sets only the
-    last cell's slave latch and div low. Returns (text, end)."""
+    state to set in the operating point: "reset" for DIV_RESET, or DIV_STATE's nodes and their
+    voltages; None sets only the last cell's slave latch and div low. Returns (text, end)."""
     end = cycles * T
     if div_state is None:
         div_ic = [".ic v(xpll.xdiv.x3.q)=0 v(div)=0"]
+    elif div_state == "reset":
+        div_ic = ["* the divider's every cell from a stated state (DIV_RESET)",
+                  *[f".ic v({node})={level * corner.vdd:g}" for node, level in DIV_RESET.items()]]
     else:
         if sorted(div_state) != sorted(DIV_STATE):
             raise Stop("the divider's state must give every node of DIV_STATE")

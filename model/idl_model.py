@@ -20,15 +20,19 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
      in the operating point (bench/loop_decks.py);
   5. runs the settling run from there with a stated phase error, in blocks of cycles, until the
      tail of 16 cycles has settled (drift at most 1 ps) or a stated count is reached;
-  6. runs ten reference cycles on transistors alone (the whole idl_pll), started in lock from the
-     settled code, and checks the right count of divided edges and a correction of the right sign;
+  6. runs ten reference cycles on transistors alone (the whole idl_pll) from the settled code,
+     after seven cycles with the loop open (the ring's start drift; the last one measures its
+     frequency at that code), its divider started in the open-loop run's state and div placed a
+     small error late, and checks the right count of divided edges and a correction of the right
+     sign;
   7. prints the figures: locked (1 only when both runs pass and the settling run's tail is settled,
      its codes inside [16, 1007] and its TDC bit density within 1/2 +- 1/16), static_error_ps,
      delta_ps, spur_dbc (the settling run's), power_mw (the transistor run's), cpu_seconds;
   8. compares the model with both runs (the `agree` row): the behavioural loop
      (model/idl_loopmodel.py phase_step) from each run's own start (its band and start code; the
-     run's first measured e; the ring at the frequency that the run's ring had at the fitted code;
-     the same design and Q0), e each cycle against the run's over the settling run's first 32
+     run's first measured e; the ring at the frequency that the run's ring had with the loop open,
+     at the fitted code for the settling run and at its start code for the transistor run; the
+     same design and Q0), e each cycle against the run's over the settling run's first 32
      cycles and the transistor run's ten; each largest
      difference as a percentage of its initial error goes to the log, and agree_pct, the larger of
      the two, is printed only when both ran. A comparison that can't run fails the bench (at its
@@ -321,14 +325,19 @@ def trans_open(corner, band, code, design, name, vr0):
     time there, and the divider's state at time 0 (for the closed run's operating point)."""
     decks.check_div_state()
     deck, end = decks.pll_deck(corner, band, code, design, T / 2, TRANS_OPEN_CYCLES, name, 2 * TRANS_OPEN_CYCLES * T,
-                               COSIM_LIB, vr0, vectors=" ".join([decks.PLL_VECTORS] + [f"v({n})" for n in decks.DIV_STATE
+                               COSIM_LIB, vr0, div_state="reset", vectors=" ".join([decks.PLL_VECTORS] + [f"v({n})" for n in decks.DIV_STATE
                                                                           if f"v({n})" not in decks.PLL_VECTORS.split()]))
     decks.run(deck, name, corner.dir, end)
     data = read_table(corner.dir / f"{name}.dat")
     t, half = data["time"], corner.vdd / 2
     if t[0] != 0.0:
         raise Stop(f"the open-loop run {name} has no point at time 0 for the divider's state")
+    # the divider's state at time 0, each node at a rail (a node left between would resolve either
+    # way in the closed run): the closed run's operating point takes it
     div_state = {n: data[f"v({n})"][0] for n in decks.DIV_STATE}
+    if between := {n: round(v, 3) for n, v in div_state.items() if 0.1 * corner.vdd < v < 0.9 * corner.vdd}:
+        raise Stop(f"the open-loop run {name} started with divider nodes between the rails: {between}")
+    div_state = {n: corner.vdd * (v > corner.vdd / 2) for n, v in div_state.items()}
     divs = rising(t, data["v(div)"], half)
     if len(divs) < 3:
         raise Stop(f"the transistor ring and divider gave fewer than three divided edges with the loop open ({name})")

@@ -1,0 +1,47 @@
+# Loop bench: the transistor ring slows for six cycles after its start, and the transistor run starts codes from lock
+
+**Seen.** The closed transistor run at ss of the last CI run (commit a50a664, loop bench, code 400)
+held e at 17.9 to 19.1 ps for all ten cycles where the model fell from 18.8 to 5.1 ps (68.0%).
+Rerun by hand from that run's deck (2026-12-21, the same deck with the divider's nodes, vbp, vbn,
+vb0, vint and the code written out), and the same deck with pen and the logic's reset held low
+(code 400 held, 12 cycles), the ring's frequency from clk_out's edges, each reference cycle:
+
+| cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|
+| loop open, code 400 (ppm from N x fref) | -281 | -336 | -352 | -376 | -397 | -420 | -415 | -413 | -410 |
+| closed run, between pulses (0.3 to 0.95 of the cycle) | -352 | -405 | -513 | -449 | -466 | -472 | -475 | -407 | -473 |
+| closed run, code | 399 | 399 | 398 | 399 | 399 | 399 | 399 | 400 | 399 |
+
+vbp, vbn and I0's gate vb0 held within 1 uV in both runs; vr fell 39 uV in the open run. So the
+ring between the pump's pulses runs as the open ring at the same code (-410 ppm at 400, about 82
+ppm a code less at 399), and the open ring itself slows by 130 ppm (1.6 codes) from the second
+cycle to the seventh, then holds. The bench's open-loop run (3.5 cycles, at the fitted code 389)
+measured -998 ppm over its last divided cycle, inside that drift.
+
+**Cause.** The band bank's off capacitors. Each band capacitor's bottom plate sits on its NMOS
+switch; with the switch off the plate is held only by leakage, so the operating point leaves it
+at whatever the solver finds with the ring held still (o1 low). Written out in the open run at
+ss (band 2, bits 0, 2, 3, 4 off): the plates on o1 and o3 started at 225 to 227 mV and fell by
+about 3.3 mV a cycle; those on o2 (high in the operating point) started at 68 to 73 mV and rose
+to 143 to 148 mV by the fifth cycle. Their junction capacitance in series with the band
+capacitors moves the ring's load as they creep. In silicon this happens once, after power-up,
+and the integral path takes it; in the loop bench it was inside the compared cycles (the PFD was
+enabled after two), and the model was given the open-loop run's frequency from inside it.
+Two more parts of the same start code error: the bench's open-loop run is at the fitted code
+(389 at ss) and the transistor run at the settled code (400), moved by the tuning deck's step
+(Kc x DAC step, 82 ppm a code at ss), where idl_pll's ring moved 71 ppm a code between those
+two runs' second cycles; and the settled code comes from the behavioural ring, fitted to the
+open-loop run's frequency. Together the transistor run started about five codes below its lock:
+e = 18 ps is where the pump's pulses make up 400 to 480 ppm a cycle.
+
+**Fix (loop bench, model/idl_model.py).** The PFD and the logic start after 7 open cycles
+(PRE_CYCLES, was 2), past the drift; the transistor run measures its own ring's frequency over
+its last open cycle (figure `trans_open_ppm`, its change from the cycle before
+`trans_open_drift_ppm`, and the start code's distance from lock `trans_standing_codes`), and the
+model compared with it starts from that frequency at that code (it had the open-loop run's
+frequency at the fitted code moved by Kc x DAC step). The run is then the loop's answer to a
+phase step from a ring a stated few codes off lock, the same for run and model. Cost: five
+transistor cycles more a corner (about 53 s of CPU each at ss in the CI run). Not made: an
+operating point that holds the off plates at their running level (it would depend on corner and
+band), and a start code from the transistor ring's own lock (a second open-loop run at the
+settled code).
