@@ -381,10 +381,12 @@ PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 
             "p0 p1 p2 p3 kp0 kp1 idl_pll")
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
 # The divider's state (analog/idl_divider.sp: cell x0 is idl_div23_tspc, x1 to x3 idl_div23): each
-# flip-flop's storage nodes, both sides of every latch, and div. The open-loop run starts from a
-# stated state (DIV_RESET) and writes them; the closed run sets each in its operating point to the
-# open-loop run's value at time 0, the instant from which its ref is placed, so both runs' dividers
-# count alike from the start (docs/notes/loop-trans-div-start.md).
+# flip-flop's storage nodes, both sides of every latch, and div. Both transistor decks set a stated
+# state (DIV_RESET) in their operating point; the open-loop run writes these nodes, and the loop
+# bench checks that its divider was in that state at time 0, the instant from which the closed
+# run's ref is placed, so both runs' dividers count alike from the start
+# (docs/notes/loop-trans-div-start.md). Setting all of these nodes in the closed deck (the open-loop
+# run's values, each at a rail) stopped its operating point at tt (source stepping failed).
 DIV_CELL_NODES = {"idl_div23_tspc": ("xq", "yq", "zq", "xm", "ym", "zm"),
                   "idl_div23": ("qa", "qab", "qs", "q", "ma", "mab", "ms", "mq")}
 DIV_CELLS = {"x0": "idl_div23_tspc", "x1": "idl_div23", "x2": "idl_div23", "x3": "idl_div23"}

@@ -332,18 +332,20 @@ def trans_open(corner, band, code, design, name, vr0):
     t, half = data["time"], corner.vdd / 2
     if t[0] != 0.0:
         raise Stop(f"the open-loop run {name} has no point at time 0 for the divider's state")
-    # the divider's state at time 0, each node at a rail (a node left between would resolve either
-    # way in the closed run): the closed run's operating point takes it
+    # the divider's state at time 0: each node at a rail (a node left between would resolve either
+    # way from one deck to the next) and the stated nodes at their stated levels; the closed run
+    # sets the same stated state, so its divider starts as this run's did
     div_state = {n: data[f"v({n})"][0] for n in decks.DIV_STATE}
     if between := {n: round(v, 3) for n, v in div_state.items() if 0.1 * corner.vdd < v < 0.9 * corner.vdd}:
         raise Stop(f"the open-loop run {name} started with divider nodes between the rails: {between}")
-    div_state = {n: corner.vdd * (v > corner.vdd / 2) for n, v in div_state.items()}
+    if wrong := [n for n, level in decks.DIV_RESET.items() if (div_state[n] > corner.vdd / 2) != bool(level)]:
+        raise Stop(f"the open-loop run {name} did not start the divider in its stated state: {wrong}")
     divs = rising(t, data["v(div)"], half)
     if len(divs) < 3:
         raise Stop(f"the transistor ring and divider gave fewer than three divided edges with the loop open ({name})")
     a, b = divs[-2], divs[-1]
     return {"divs": divs, "f": corner.nratio / (b - a), "vr": mean_over(t, data["v(xpll.vr)"], a, b),
-            "high": high_time(t, data["v(div)"], half, a, b) / (b - a), "div_state": div_state}
+            "high": high_time(t, data["v(div)"], half, a, b) / (b - a)}
 
 
 def tail_bits(data, refs, half):
@@ -711,7 +713,7 @@ def run_loop(corner):
     ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
     vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
     deck, end = decks.pll_deck(corner, fit["band"], code2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
-                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state=trans["div_state"])
+                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state="reset")
     t0, c0 = time.monotonic(), cpu_seconds()
     decks.run(deck, "pll", corner.dir, end)
     time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0

@@ -1,5 +1,42 @@
 # Run record: loop bench at the slow corner
 
+## Fourth pass: the transistor run's start (open items loop-trans-div-start and loop-trans-pump)
+
+Run `signoff sim signoff/inudriftlock.toml loop --corner ss --out build/h-loop-ss` on branch
+h-agree, commit b271d6b, 2026-12-21, started 10:21 UTC, ended 11:04 UTC, beside the tt run on a
+machine shared with three more helpers. ss: 0.665 V, 105 C, N = 24 (6.0 GHz), cscale = rscale =
+1.15. Schematic; the settling run's ring and divider behavioural, the transistor run the whole
+idl_pll.
+
+### Attempt 5 at agree (ss): the divider's state set, the PFD after 7 open cycles, the model from the run's own ring
+
+Change: the closed transistor deck sets every divider cell's nodes to the open-loop run's at
+time 0 (at ss all at a rail; the final commit bc3865e starts both decks from a stated state
+instead, docs/notes/loop-trans-div-start.md); the PFD and the logic start after 7 open cycles
+(was 2), and the model compared with the transistor run takes the ring's frequency from the
+run's last open cycle at its own code (docs/notes/loop-trans-ring-start.md, loop-trans-pump.md).
+
+| quantity | value | run |
+|---|---|---|
+| fits, design | band 2, code 389, Kc 2.198 MHz/uA, DAC step 225.0 nA; kp 1, bp 0.1273, tau 42.4 ps, Ki 2^-1; Q0 0.78 fC (+0.9 codes) | as in the CI run of a50a664 |
+| transistor idl_pll, loop open, code 389 (3.5 cycles) | -5.987 MHz off fv | transistor run |
+| type-I run, start code | code 400: e 0.10 to 0.27 ps, -0.21 codes; start code 400 | settling deck |
+| settling run | 48 cycles, settled, locked; tail mean -0.29 ps, bit density 0.4375, codes 400 to 401 | settling run |
+| transistor run, loop open at code 400, cycles 2 to 6 | -164, -214, -243, -271, -278 ppm from N x fref, then -280 over the last open cycle (`trans_open_drift_ppm = -2.1`); lock 2.53 codes above (`trans_standing_codes`) | transistor run |
+| transistor run from code 400 (placed +20 ps) | e 20.68, 20.18, 19.36, 18.53, 17.85, 17.14, 16.07, 15.54, 14.70, 13.64 ps; `count_right = 1`, `right_sign = 1`, `locked = 1`; power 1.524 mW | transistor run (idl_pll) |
+| agree: settling run, 32 cycles | 12.4% (largest difference -1.27 ps at cycle 11) | model against settling run |
+| agree: transistor run, 10 cycles | model 20.30 falling to 9.64 ps against the run's 13.64: -4.24 ps at cycle 8, 20.5% | model against transistor run |
+| `agree_pct` | **20.52** (limit 20: missed) | both |
+| CPU | **2,404 s** (`cpu_seconds`): settling run 758 s, transistor run 945 s (17 cycles, 34,239 points; 642 s for 12 cycles in the CI run of a50a664) | |
+
+The transistor run started as placed and fell every cycle (it held near 18 ps in the CI run).
+The model still falls faster: 0.8 to 1.5 ps a cycle against the run's 0.5 to 1.1. At e = 20 ps
+the pump's charge is below its slope near e = 0 times e (the slope is measured at +-4 ps, and the
+charge above a few ps grows nearer the DC current: docs/notes/loop-pump-slope.md), and 12% of a
+pulse's charge does not reach either ring (pump-ip-share, docs/notes/loop-trans-pump.md). The
+ring's open-loop level at code 400 was -280 ppm here and -410 ppm in the by-hand rerun of the CI
+deck: the floating band plates' start moves it by about 1.5 codes from one deck to another.
+
 ## Third pass: the decks' start (InuDriftLock: design review of the first loop, L3, L4, L7)
 
 Each run `signoff sim signoff/inudriftlock.toml loop --corner ss --out build/h-loop-ss` on branch
