@@ -17,14 +17,16 @@ operating point in both decks, or place ref from the closed deck's own first div
 first cycles with pen low, run in pipe mode before ref's first edge is due), and stop the bench
 when the first compared e is not the placed one within a few ps.
 
-**Fix made (branch h-agree, commits b271d6b and bc3865e).** Both transistor decks now set the
-divider's state in the operating point (bench/loop_decks.py DIV_STATE, DIV_RESET): the open-loop
-run starts every cell with q and m low (both latches of each flip-flop, the TSPC cell's zq and
-zm, and div), writes the cells' nodes, and stops unless each is at a rail at time 0; the closed
-run sets all 30 nodes and div to those values, so both dividers count alike from the instant
-from which ref is placed. The first try (b271d6b) copied the open-loop run's operating point as
-the solver left it: at tt that had the second cell's slave latch at 0.34 V and the TSPC cell's zm
-at 0.34 V, a metastable start that the copy would have carried over, hence the stated state.
-The loop bench now also stops with no agree_pct when the transistor run's first e is more than
-E0_TRANS (20 ps) from its placed 20 ps: a divider in another state moves it by whole ring cycles
-(167 to 250 ps).
+**Fix made (branch h-agree, commits b271d6b, bc3865e, be0d02f).** Both transistor decks set the
+divider's state in the operating point from a stated state (bench/loop_decks.py DIV_RESET: every
+cell's q and m low, both latches of each static flip-flop, the TSPC cell's zq and zm, and div);
+the open-loop run writes the cells' 30 nodes and div, and the loop bench stops unless each was at
+a rail at time 0 and the stated ones at their stated levels, so the closed run's divider starts
+as the open-loop run's did at the instant from which ref is placed. Two tries before it: copying
+the open-loop run's operating point as the solver left it (b271d6b) ran at ss, but at tt that
+operating point had the second cell's slave latch and the TSPC cell's zm at 0.34 V, a metastable
+start the copy would carry over; and setting all 31 nodes in the closed deck at the open-loop
+run's levels (bc3865e) stopped the closed deck's operating point at tt (gmin and source stepping
+failed). The loop bench also stops with no agree_pct when the transistor run's first e is more
+than E0_TRANS (20 ps) from its placed 20 ps: a divider in another state moves it by whole ring
+cycles (167 to 250 ps).

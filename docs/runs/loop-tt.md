@@ -3,6 +3,46 @@
 Bench `loop` (model/idl_model.py loop, decks in bench/loop_decks.py) through sign-off. tt: 0.70 V,
 25 C, N = 20 (5.0 GHz), cscale = rscale = 1. Schematic (transistors; nothing is drawn).
 
+## Fourth pass: the transistor run's start (open items loop-trans-div-start and loop-trans-pump)
+
+Runs `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/h-loop-tt` on branch
+h-agree, 2026-12-21, beside the ss or ff run on a machine shared with three more helpers (from
+11:40 UTC with three more loop benches: CPU times ran about 1.5 to 2 times the CI run's for the
+same work). tt: 0.70 V, 25 C, N = 20. Schematic; CPU is the bench's `cpu_seconds`.
+
+### Attempt 5 at agree (tt), first try: the closed deck's operating point failed (commit bc3865e)
+
+Both transistor decks set the divider's stated state, and the closed deck all 31 of the divider's
+nodes at the open-loop run's levels. Started 10:37 UTC. The fits, the open-loop run (its divider
+at the stated state at time 0, div rising at 0.353 ns) and the settling run ran (settled, locked,
+codes 269 to 269; agree against the settling run 36.8%); the closed transistor deck stopped in
+its operating point (gmin and source stepping failed, "Transient op failed, timestep too small"),
+ngspice exited 1, the bench exited 1 after 1,301 s of CPU. Changed for the second try: the closed
+deck sets the same stated state as the open-loop deck (commit be0d02f).
+
+### Attempt 5 at agree (tt): the divider's state set, the PFD after 7 open cycles, the model from the run's own ring (commit be0d02f)
+
+Started 11:08 UTC, ended 11:59 UTC.
+
+| quantity | value | run |
+|---|---|---|
+| fits, design | band 9, code 265, Kc 1.937 MHz/uA, DAC step 241.7 nA; kp 1, bp 0.1399, tau 33.5 ps, Ki 2^-2; Q0 1.98 fC (+2.0 codes) | as in the CI run of a50a664 |
+| transistor idl_pll, loop open, code 265 (3.5 cycles) | -2.721 MHz off fv; divider at its stated state at time 0 | transistor run |
+| type-I run, start code | code 269: e 0.03 to 0.54 ps, -0.44 codes; start code 269 | settling deck |
+| settling run | 32 cycles, settled, locked, codes 269 to 269 | settling run |
+| transistor run, loop open at code 270, last two open cycles | -173, -162 ppm from N x fref; lock -0.31 codes away (`trans_standing_codes`) | transistor run |
+| transistor run from code 270 (placed +20 ps) | e 22.12, 20.56, 19.20, 17.91, 16.61, 15.52, 14.06, 13.06, 11.85, 10.54 ps (the CI run of a50a664 started at -378.4 ps); `count_right = 1`, `right_sign = 1`, `locked = 1`; power 1.674 mW | transistor run (idl_pll) |
+| agree: settling run, 32 cycles | model from 10.16 ps settling to -2.50 ps, the run to +1.20 ps: -3.74 ps at cycle 17, 36.8% | model against settling run |
+| agree: transistor run, 10 cycles | model 21.55 falling to 5.28 ps against the run's 10.54: -5.64 ps at cycle 8, 25.5% | model against transistor run |
+| `agree_pct` | **36.84** (limit 20: missed) | both |
+| CPU | **2,901 s** (`cpu_seconds`): settling run 809 s (525 s in the CI run), transistor run 1,279 s (17 cycles, 34,237 points; 665 s for 12 cycles in the CI run), on the loaded machine | |
+
+The transistor run started as placed, with its ring within 0.3 codes of lock, and fell every
+cycle by 1.0 to 1.6 ps; the model fell by 2.7 to 0.9 ps, about 1.7 times as fast in the first
+cycles. With no standing error to take, what is left is the pump's charge at e = 10 to 22 ps
+against the model's linear bp x e from the slope at +-4 ps (docs/notes/loop-pump-slope.md) and
+the 12% of a charge that does not reach the ring (docs/notes/loop-trans-pump.md).
+
 ## Third pass: the decks' start and the bench's cost (design review of the first loop, L3, L4, L7)
 
 Each run `signoff sim signoff/inudriftlock.toml loop --corner tt --out build/h-loop-tt` on branch
