@@ -45,3 +45,10 @@ transistor cycles more a corner (about 53 s of CPU each at ss in the CI run). No
 operating point that holds the off plates at their running level (it would depend on corner and
 band), and a start code from the transistor ring's own lock (a second open-loop run at the
 settled code).
+
+**Since (attempt 5 at agree, docs/runs/loop-agree.md).** With the fix the ring moved 2 ppm (ss),
+11 ppm (tt) and 23 ppm (ff) between its last two open cycles, and the transistor runs started
+-0.31 (tt), +2.53 (ss) and +0.93 (ff) codes from their ring's lock. The level the ring holds after
+the drift depends on where the operating point left the plates: at ss, code 400, it was -280 ppm
+in the loop bench's run and -410 ppm in the by-hand rerun of the CI deck (its divider started
+otherwise), about 1.5 codes apart; hence the model takes the run's own level.

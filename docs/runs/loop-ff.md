@@ -8,6 +8,33 @@ ff: 0.735 V, 0 C, N = 16 (4.0 GHz), cscale = rscale = 0.85. Schematic (transisto
 drawn). Run beside the tt run on a machine shared with seven more helpers' benches; CPU seconds
 are the bench's own (getrusage, itself and its children).
 
+## Fourth pass: the transistor run's start (open items loop-trans-div-start and loop-trans-pump)
+
+Run `signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-loop-ff` on branch
+h-agree, commit be0d02f, 2026-12-21, started 11:08 UTC, ended 12:02 UTC, beside the tt run on a
+machine shared with three more helpers (from 11:40 UTC with three more loop benches: CPU times
+ran about 1.7 to 2 times the CI run's for the same work). ff: 0.735 V, 0 C, N = 16 (4.0 GHz),
+cscale = rscale = 0.85. Schematic; gear of order 2 in both transistor runs.
+
+### Attempt 5 at agree (ff): the divider's state set, the PFD after 7 open cycles, the model from the run's own ring
+
+| quantity | value | run |
+|---|---|---|
+| fits, design | band 24, code 509, Kc 1.408 MHz/uA, DAC step 269.8 nA; kp 2, bp 0.1553, tau 28.1 ps, Ki 2^-2; Q0 1.55 fC (+1.4 codes) | as in the CI run of a50a664 |
+| transistor idl_pll, loop open, code 509 (3.5 cycles) | -2.168 MHz off fv; divider at its stated state at time 0 | transistor run |
+| type-I run, start code | code 513: -2.16 codes; start code 515 | settling deck |
+| settling run | 32 cycles, settled, locked, codes 515 to 515 | settling run |
+| transistor run, loop open at code 514, last two open cycles | -248, -226 ppm from N x fref (`trans_open_drift_ppm = +22.8`: still moving); lock +0.93 codes away | transistor run |
+| transistor run from code 514 (placed +20 ps) | e 28.17, 25.79, 23.95, 22.30, 20.31, 18.25, 16.59, 15.28, 14.05, 13.14 ps; `count_right = 1`, `right_sign = 1`, `locked = 1`; power 1.879 mW | transistor run (idl_pll) |
+| agree: settling run, 32 cycles | -2.45 ps at cycle 13, 24.4% | model against settling run |
+| agree: transistor run, 10 cycles | model 26.88 falling to 7.55 ps against the run's 13.14: -5.59 ps at cycle 9, 19.8% | model against transistor run |
+| `agree_pct` | **24.39** (limit 20: missed, by the settling run) | both |
+| CPU | **3,104 s** (`cpu_seconds`): settling run 855 s (502 s in the CI run), transistor run 1,372 s (17 cycles, 34,460 points; 695 s for 12 cycles in the CI run), on the loaded machine | |
+
+The transistor run started 8 ps later than placed (the extrapolated placement past the open-loop
+run's 3.5 cycles) and fell every cycle by 0.9 to 2.4 ps; the model by 1.4 to 3.1 ps. The
+transistor comparison alone is inside the row's 20% here; the settling run's is not.
+
 ## Third pass: the decks' start (design review of the first loop, L3, L4, L7)
 
 Each run `signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-loop-ff` on branch
