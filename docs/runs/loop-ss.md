@@ -11,7 +11,7 @@ idl_pll.
 ### Attempt 5 at agree (ss): the divider's state set, the PFD after 7 open cycles, the model from the run's own ring
 
 Change: the closed transistor deck sets every divider cell's nodes to the open-loop run's at
-time 0 (at ss all at a rail; the final commit bc3865e starts both decks from a stated state
+time 0 (at ss all at a rail; the final commit be0d02f starts both decks from a stated state
 instead, docs/notes/loop-trans-div-start.md); the PFD and the logic start after 7 open cycles
 (was 2), and the model compared with the transistor run takes the ring's frequency from the
 run's last open cycle at its own code (docs/notes/loop-trans-ring-start.md, loop-trans-pump.md).
@@ -36,6 +36,8 @@ charge above a few ps grows nearer the DC current: docs/notes/loop-pump-slope.md
 pulse's charge does not reach either ring (pump-ip-share, docs/notes/loop-trans-pump.md). The
 ring's open-loop level at code 400 was -280 ppm here and -410 ppm in the by-hand rerun of the CI
 deck: the floating band plates' start moves it by about 1.5 codes from one deck to another.
+Not rerun at ss with the final commit be0d02f (the stated divider state in both decks): the
+deadline; at ss the copied state had every node at a rail, as the stated one does.
 
 ## Third pass: the decks' start (InuDriftLock: design review of the first loop, L3, L4, L7)
 
