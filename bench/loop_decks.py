@@ -94,14 +94,30 @@ def with_first_step(deck_text, step):
     return out
 
 
+class StartStop(Exception):
+    """A "timestep too small" stop inside START_WINDOW, in a run that may be retried."""
+
+    def __init__(self, at):
+        super().__init__(at)
+        self.at = at
+
+
+def with_retries(deck_text, name, once):
+    """once(text, retry) on the deck, then, while it raises StartStop, on the deck with the next
+    first step of FIRST_STEPS (each retry printed); the last try is made with retry False, so its
+    early stop fails as any other. Returns what once returned."""
+    for k, step in enumerate(FIRST_STEPS):
+        try:
+            return once(with_first_step(deck_text, step) if k else deck_text, k + 1 < len(FIRST_STEPS))
+        except StartStop as stop:
+            print(f"# ngspice stopped at {stop.at * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
+                  "run again with the next first step", flush=True)
+
+
 def run(deck_text, name, work, end_time):
     """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log.
     A stop inside the start window is run again with the next first step (FIRST_STEPS)."""
-    for k, step in enumerate(FIRST_STEPS):
-        text = run_once(with_first_step(deck_text, step) if k else deck_text, name, work, end_time,
-                        retry=k + 1 < len(FIRST_STEPS))
-        if text is not None:
-            return text
+    return with_retries(deck_text, name, lambda text, retry: run_once(text, name, work, end_time, retry))
 
 
 def run_once(deck_text, name, work, end_time, retry):
@@ -113,9 +129,7 @@ def run_once(deck_text, name, work, end_time, retry):
     text = log.read_text(errors="replace")
     stop = early_stop(text)
     if retry and stop is not None:
-        print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start window): "
-              "run again with the next first step", flush=True)
-        return None
+        raise StartStop(stop)
     if done.returncode != 0:
         raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
     if FAILED.search(text):
@@ -131,11 +145,8 @@ def run_blocks(deck_text, name, work, ends, vectors, judge):
     ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
     or after the last end. Fails unless each block reached its end. Returns the last end run.
     A stop inside the start window (first block only) is run again with the next first step."""
-    for k, step in enumerate(FIRST_STEPS):
-        done = run_blocks_once(with_first_step(deck_text, step) if k else deck_text, name, work, ends, vectors,
-                               judge, retry=k + 1 < len(FIRST_STEPS))
-        if done is not None:
-            return done
+    return with_retries(deck_text, name,
+                        lambda text, retry: run_blocks_once(text, name, work, ends, vectors, judge, retry))
 
 
 def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
@@ -170,9 +181,7 @@ def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
                            f"wrdata {name}.dat {vectors}")
             stop = early_stop(text)
             if retry and k == 0 and stop is not None:
-                print(f"# ngspice stopped at {stop * 1e12:.1f} ps on {name} (timestep too small, in the start "
-                      "window): run again with the next first step", flush=True)
-                return None
+                raise StartStop(stop)
             if FAILED.search(text):
                 raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
             reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)
@@ -371,13 +380,62 @@ def settle_pipe(corner, beh, design, code, cycles, **options):
 PLL_LINE = ("Xpll VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 "
             "p0 p1 p2 p3 kp0 kp1 idl_pll")
 PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_out) i(VDD)"
+# The divider's state (analog/idl_divider.sp: cell x0 is idl_div23_tspc, x1 to x3 idl_div23): each
+# flip-flop's storage nodes, both sides of every latch, and div. Both transistor decks set a stated
+# state (DIV_RESET) in their operating point; the open-loop run writes these nodes, and the loop
+# bench checks that its divider was in that state at time 0, the instant from which the closed
+# run's ref is placed, so both runs' dividers count alike from the start
+# (docs/notes/loop-trans-div-start.md). Setting all of these nodes in the closed deck (the open-loop
+# run's values, each at a rail) stopped its operating point at tt (source stepping failed).
+DIV_CELL_NODES = {"idl_div23_tspc": ("xq", "yq", "zq", "xm", "ym", "zm"),
+                  "idl_div23": ("qa", "qab", "qs", "q", "ma", "mab", "ms", "mq")}
+DIV_CELLS = {"x0": "idl_div23_tspc", "x1": "idl_div23", "x2": "idl_div23", "x3": "idl_div23"}
+DIV_STATE = [f"xpll.xdiv.{cell}.{node}" for cell, kind in DIV_CELLS.items() for node in DIV_CELL_NODES[kind]] + ["div"]
+# The stated start: every cell's q and m low, both latches of each flip-flop set to it (static
+# cells: master qa = q, slave qs = not q; M's master ma = not m, slave ms = m), the TSPC cell's
+# state nodes zq, zm low (its stage nodes follow from them and ck in the operating point). Left to
+# the operating point, cells sat at their metastable point (at tt the second cell's slave at
+# 0.34 V) and resolved either way from one deck to the next.
+DIV_RESET = {**{f"xpll.xdiv.x0.{node}": 0 for node in ("zq", "zm")},
+             **{f"xpll.xdiv.{cell}.{node}": level for cell in ("x1", "x2", "x3")
+                for node, level in (("qa", 0), ("qab", 1), ("qs", 1), ("q", 0), ("ma", 1), ("mab", 0), ("ms", 0), ("mq", 1))},
+             "div": 0}
 
 
-def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None):
+def check_div_state():
+    """Each state node must be a node of its cell's subcircuit and each cell an instance in
+    idl_divider, as analog/ writes them (a renamed node would leave the state unset)."""
+    divider = (ROOT / "analog" / "idl_divider.sp").read_text()
+    for cell, kind in DIV_CELLS.items():
+        if not re.search(rf"(?mi)^{cell}\s.*\b{kind}\s*$", divider):
+            raise Stop(f"analog/idl_divider.sp has no cell {cell} of {kind}")
+        text = (ROOT / "analog" / f"{kind}.sp").read_text()
+        devices = [line.split() for line in text.splitlines() if line[:1] in "NnCc"]
+        for node in DIV_CELL_NODES[kind]:
+            if not any(node in fields[1:5] for fields in devices):
+                raise Stop(f"analog/{kind}.sp has no node {node}")
+    if not set(DIV_RESET) <= set(DIV_STATE):
+        raise Stop("DIV_RESET names a node outside DIV_STATE")
+
+
+def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None,
+             div_state=None, vectors=PLL_VECTORS):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
     code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
-    is the running ring's vr at that code, set in the operating point. Returns (text, end)."""
+    is the running ring's vr at that code, set in the operating point. div_state: the divider's
+    state to set in the operating point: "reset" for DIV_RESET, or DIV_STATE's nodes and their
+    voltages; None sets only the last cell's slave latch and div low. Returns (text, end)."""
     end = cycles * T
+    if div_state is None:
+        div_ic = [".ic v(xpll.xdiv.x3.q)=0 v(div)=0"]
+    elif div_state == "reset":
+        div_ic = ["* the divider's every cell from a stated state (DIV_RESET)",
+                  *[f".ic v({node})={level * corner.vdd:g}" for node, level in DIV_RESET.items()]]
+    else:
+        if sorted(div_state) != sorted(DIV_STATE):
+            raise Stop("the divider's state must give every node of DIV_STATE")
+        div_ic = ["* the divider's every cell as the open-loop run had it at time 0 (DIV_STATE)",
+                  *[f".ic v({node})={div_state[node]:.5f}" for node in DIV_STATE]]
     vint = corner.vdd / 2 if vint0 is None else vint0
     lines = [
         f"* InuDriftLock loop bench, transistor deck, corner {corner.name}",
@@ -406,12 +464,12 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* slave latch q low): with div high at the start the gate's second channel sees no rising",
         "* edge in the first cycle and the first bits are not the loop's",
         f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
-        ".ic v(xpll.xdiv.x3.q)=0 v(div)=0",
+        *div_ic,
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",
         *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
-        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, PLL_VECTORS, chgtol=None,
+        *tran_lines(end, min(PLL_MAX_STEP, 1 / corner.fv / STEPS_PER_RING_CYCLE), name, vectors, chgtol=None,
                     method=PLL_METHOD.get(corner.process, "trap")),
     ]
     return "\n".join(lines) + "\n", end
