@@ -30,6 +30,8 @@ operating point fails (docs/notes/tune-op-start.md). The importers' functions be
 earlier runs: a first run at a middle band, then one run for each code and eight bands, windows
 from the estimate of f, a largest step of a fortieth of the fastest estimated cycle and at most
 MAX_STEP (against runs at a 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
+Their runs, too, start again when the operating point fails (_run_sched's op_tries: the
+bias's nodes from the call's first run as a first guess; docs/notes/loop-ratios-fit-op.md).
 Each run's first point waits SWEEP_WARMUP (4.5 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
 settle from the operating point, where clk_out's duty starts near 80% (the earlier runs read it
 2 to 3 ns in; docs/notes/tune-duty-buffer-start.md).
@@ -99,6 +101,13 @@ CODE_GAIN = 0.085    # code 1023 over code 0
 F_LOW = 0.75         # slowest corner over the estimate (the first run's windows)
 F_MARGIN = 0.9       # the other runs' windows: the first run's f over the estimate, times this
 OPTIONS = "rshunt=1e10"
+# The operating point with the ring held can fail where a nearby start converges (docs/notes/
+# tune-op-start.md): a run whose log shows none is started again (_run_sched, op_tries). The
+# bench's sweep gives its tries (the vbp check's bias nodes); the importers' runs (simulate_many)
+# take the bias's nodes from their call's first run's operating point, or, for that first run,
+# whose vr is a guess anyway, a vr held OP_DVR higher, then lower.
+OP_DVR = 0.002       # V
+GUESS_NODES = ("pbr", "iref", "vbp", "vbn", "xbias.pd", "xbias.vb0")  # the bias's six nodes
 
 ENV = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CWIRE",
        "SIGNOFF_CSCALE", "SIGNOFF_RSCALE", "SIGNOFF_NRATIO", "SIGNOFF_DIR", "SIGNOFF_HEADER",
@@ -211,7 +220,7 @@ def _pwl(name, node, bit_of, points, sched, vdd):
 
 
 def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic, guess=None,
-          dvr=0.0):
+          dvr=0.0, save_more=""):
     """One ngspice run through a list of points: bias + DAC + ring + buffer (+ the divider's
     first cell); the band and code bits step at each window's start."""
     src = []
@@ -265,7 +274,7 @@ Cw_vbn vbn 0 {{cwire*cscale}}
 * rshunt: 100 pS from every node to ground (70 pA at most) lets the operating point converge
 * through the buffer's self-biased high-gain chain; far below any device's current here
 .options {OPTIONS}
-.save v(o1) v(o2) v(o3) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]
+.save v(o1) v(o2) v(o3) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]{save_more}
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
 .control
 set num_threads=1
@@ -281,19 +290,19 @@ echo run_end
 
 
 def _run_batch(header, netlist, work, points, vdd, loads, tag, settle, count, steps, vr_ic,
-               f_low=F_LOW, edges=("v(o1)",), op_tries=()):
+               f_low=F_LOW, edges=("v(o1)",), op_tries=None, op_nodes=None):
     """One continuous run through points, windows from the estimate of f times f_low; returns one
     dict a point. Raises RuntimeError when the run failed, stopped before its end, or a point has
-    fewer than MIN_CYCLES full cycles."""
+    fewer than MIN_CYCLES full cycles. op_tries and op_nodes: as _run_sched."""
     sched = _schedule(points, settle, count, WARMUP_CYCLES, f_low)
     f_hi = max(1.3, 1.2 * f_low / F_MARGIN) * max(f_est(b, c) for b, c in points)
     tmax = float(f"{min(MAX_STEP, 1.0 / (f_hi * steps)):.4g}")
     return _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic, edges,
-                      op_tries)
+                      op_tries, op_nodes)
 
 
 def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_ic,
-               edges=("v(o1)",), op_tries=()):
+               edges=("v(o1)",), op_tries=None, op_nodes=None):
     """One continuous run through points with the given windows (start, count start, end) and
     largest step; returns one dict a point (as _run_batch). f is counted on the rising crossings
     of o1; with edges = RING_EDGES, on whichever of the ring nodes' rising and falling crossings
@@ -301,7 +310,18 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
     ring's period, and the six lie about a sixth of a period apart (o1's high time was 40 to 49%
     of its period at 0.4 VDD, which moves them by up to a twentieth: gaps of at most 0.27
     period), so a window of MIN_CYCLES + 0.3 periods holds MIN_CYCLES full cycles of one of
-    them."""
+    them.
+    op_tries: the starts of a run whose log shows no operating point, each (first guess at nodes
+    or None, vr offset); the bench's sweep gives its own. None (the importers' runs): the bias's
+    nodes from op_nodes["guess"] with vr as set, then vr OP_DVR higher; with no guess, vr OP_DVR
+    higher, then lower. op_nodes: a dict that, when given, gets the run's operating point at
+    GUESS_NODES (key "guess": {node: V}, the run's first time point) for its caller's next runs."""
+    if op_tries is None:
+        guess = (op_nodes or {}).get("guess")
+        op_tries = ((guess, 0.0), (guess, OP_DVR)) if guess else ((None, OP_DVR), (None, -OP_DVR))
+    # the bias's nodes saved too (xbias.vb0 is saved anyway) when the caller wants them
+    save_more = "" if op_nodes is None else "".join(
+        f" v({n})" for n in GUESS_NODES if n != "xbias.vb0")
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
@@ -310,7 +330,8 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
             os.remove(raw)
         with open(deck, "w") as fh:
             fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic,
-                           *(op_tries[attempt - 1] if attempt else (None, 0.0))))
+                           *(op_tries[attempt - 1] if attempt else (None, 0.0)),
+                           save_more=save_more))
         with open(log, "w") as fh:
             rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
                                 cwd=work).returncode
@@ -336,6 +357,11 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
         raise RuntimeError(f"run {tag}: a saved vector is missing in {raw}")
     if abs(t[-1] - tl) > 1e-15:
         raise RuntimeError(f"run {tag}: raw file ends at {t[-1]}, the run at {tl}")
+    if op_nodes is not None and "guess" not in op_nodes:
+        got = {n: w.get(f"v({n})") for n in GUESS_NODES}
+        if None in got.values():
+            raise RuntimeError(f"run {tag}: the bias's nodes not saved in {raw}")
+        op_nodes["guess"] = {n: v[0] for n, v in got.items()}
     vdsat = {n: w.get(f"@n.{n}[vdssat]", w.get(f"v(@n.{n}[vdssat])")) for n in ("xbias.np0", "xdac.nu9", "xdac.nu0")}
     kinds = [_crossings(t, w[node], 0.4 * vdd, rising) for node in edges
              for rising in (True, False)]
@@ -413,8 +439,12 @@ def simulate_many(header, netlist, work, points, vdd=None, loads=None, tag="many
     uniq = list(dict.fromkeys(points))
     codes = sorted({c for _, c in uniq})
     mid = sorted({b for b, _ in uniq})[len({b for b, _ in uniq}) // 2]
+    # a run whose operating point fails starts again (_run_sched): this first run with vr held
+    # OP_DVR higher, then lower; the others from the bias's nodes in this run's operating point
+    op_nodes = {}
     first = _run_batch(header, netlist, work, [(mid, c) for c in codes], vdd, loads,
-                       f"{tag}_vr", settle + WARMUP_CYCLES, count, steps, VR_GUESS)
+                       f"{tag}_vr", settle + WARMUP_CYCLES, count, steps, VR_GUESS,
+                       op_nodes=op_nodes)
     vr_of = {r["code"]: r["vr_v"] for r in first}
     # windows for this corner: the first run's f over the estimate, with F_MARGIN to spare
     f_low = F_MARGIN * min(r["f_hz"] / f_est(r["band"], r["code"]) for r in first)
@@ -422,7 +452,7 @@ def simulate_many(header, netlist, work, points, vdd=None, loads=None, tag="many
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(lambda ig: _run_batch(header, netlist, work, ig[1], vdd, loads,
                                                 f"{tag}_{ig[0]}", settle, count, steps,
-                                                vr_of[ig[1][0][1]], f_low),
+                                                vr_of[ig[1][0][1]], f_low, op_nodes=op_nodes),
                           enumerate(groups)))
     by = {(r["band"], r["code"]): r for rr in res for r in rr}
     return [by[p] for p in points]
