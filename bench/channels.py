@@ -31,6 +31,10 @@ is given. At most two ngspice runs at a time (--jobs), one thread each.
                               [--jobs 1|2]
     --check-step    only the largest-step check: tt, 25 C, N = 17 at 2 ps and at --tmax, every
                     edge compared (stepcheck.json in --out, which the record includes)
+    --check-gear    only the method check at a point of METHOD (--points, one; --ratios, one;
+                    default ff:0, N = 17): trap at a 2 ps largest step against the point's own
+                    method at --tmax, every edge compared (gearcheck.json in --out; its section
+                    of --record, if given)
     --reanalyse     no runs: the runs already in --out analysed again into --record, naming the
                     commands that made them (--made-by)
     --signoff       a sign-off command bench: the corner and temperature from SIGNOFF_*, the
@@ -133,10 +137,11 @@ def pwl(segs, vr):
     return "\n".join(lines)
 
 
-def write_deck(path, corner, temp, n, segs, tmax, signoff=None):
+def write_deck(path, corner, temp, n, segs, tmax, signoff=None, force_trap=False):
     """One deck from bench/divider.sp. With signoff = (header, netlist) the corner's models and
     parameters come from sign-off's header and the leaf cells (and the kit cells) from its
-    netlist; only the parent idl_divider is included from analog/."""
+    netlist; only the parent idl_divider is included from analog/. force_trap: trap even at a
+    point of METHOD (the method check)."""
     proc, vdd, scale = CORNERS[corner]
     tstop = segs[-1][2]
     with open(DECK) as fh:
@@ -166,7 +171,8 @@ def write_deck(path, corner, temp, n, segs, tmax, signoff=None):
             line = f".param tset={SETTLE + n / segs[0][0]:.6e} tstop={tstop:.6e}"
         elif line.startswith("Vck "):
             line = pwl(segs, VR)
-        elif line.startswith(".options method=trap") and (corner, temp) in METHOD:
+        elif line.startswith(".options method=trap") and (corner, temp) in METHOD \
+                and not force_trap:
             line = line.replace("method=trap", "method=" + METHOD[(corner, temp)])
         out.append(line)
     with open(path, "w") as fh:
@@ -276,7 +282,7 @@ def _run_one(args, corner, temp, n):
         os.symlink(os.path.abspath(args.kit), os.path.join(work, "kit_cells.sp"))
     segs = segments(corner, n)
     tstop, vdd = write_deck(os.path.join(work, "deck.sp"), corner, temp, n, segs, args.tmax,
-                            args.signoff)
+                            args.signoff, getattr(args, "force_trap", False))
     if args.signoff:
         vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(work, "ngspice.log"), "w") as log:
@@ -350,6 +356,64 @@ def check_step(args):
     with open(os.path.join(args.out, "stepcheck.json"), "w") as fh:
         json.dump(chk, fh)
     return chk
+
+
+def check_gear(args, corner, temp, n):
+    """The method check: the deck at a point of METHOD with trap at a 2 ps largest step against
+    the point's own method at args.tmax (as the sweep runs it), one run after the other; every
+    edge of odiv, div and clk_out compared when both reach their ends."""
+    runs, subs = {}, {}
+    for key, tmax, trap in (("trap 2p", "2p", True), (f"{METHOD[(corner, temp)]} {args.tmax}",
+                                                     args.tmax, False)):
+        sub = argparse.Namespace(**vars(args))
+        sub.out = os.path.join(args.out, "trap_2p" if trap else "method_" + args.tmax)
+        sub.tmax, sub.force_trap = tmax, trap
+        subs[key] = sub
+        runs[key] = run_one(sub, corner, temp, n)
+    tag = f"{corner}_{temp}C_n{n}"
+    fails = [f"{k}: {f}" for k, r in runs.items() for f in r["fails"]]
+    rows, points = [], {}
+    ok = [k for k, r in runs.items() if not r["fails"]]
+    edges = {k: edge_times(os.path.join(subs[k].out, tag, "divider.dat"), CORNERS[corner][1])
+             for k in ok}
+    points = {k: e[1] for k, e in edges.items()}
+    if len(ok) == 2:
+        (ka, (ea, _)), (kb, (eb, _)) = edges.items()
+        for k in ea:
+            if len(ea[k]) != len(eb[k]):
+                fails.append(f"{k}: {len(ea[k])} edges with {ka}, {len(eb[k])} with {kb}")
+                continue
+            d = (eb[k] - ea[k]) * 1e12
+            rows.append((k, len(d), float(np.max(np.abs(d))), float(np.mean(d))))
+    chk = {"corner": corner, "temp": temp, "n": n, "keys": list(runs), "fails": fails,
+           "rows": rows, "points": points,
+           "tend_ns": {k: r["tend_ns"] for k, r in runs.items()},
+           "cpu": {k: r["cpu"] for k, r in runs.items()},
+           "worst_ps": max([r[2] for r in rows] or [float("nan")]),
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    with open(os.path.join(args.out, "gearcheck.json"), "w") as fh:
+        json.dump(chk, fh)
+    return chk
+
+
+def gear_section(chk, cmd):
+    """The record's section on the method check (from gearcheck.json)."""
+    ka, kb = chk["keys"]
+    L = [f"## Method check at {chk['corner']}, {chk['temp']} C", "",
+         f"`{cmd}`, {chk['date']}: the deck at {chk['corner']}, {chk['temp']} C, N = {chk['n']} with "
+         f"{ka} (largest step) against {kb} (the sweep's setting there), one run after the other, "
+         "every edge at VDD/2 after 1 ns compared (the second's time minus the first's).", ""]
+    for k in chk["keys"]:
+        L.append(f"- {k}: end {chk['tend_ns'][k]:.3f} ns, CPU {chk['cpu'][k]:.0f} s"
+                 + (f", {chk['points'][k]} time points" if k in chk["points"] else ""))
+    L.append("")
+    if chk["fails"]:
+        L += [f"- FAILED: {f}" for f in chk["fails"]] + [""]
+    if chk["rows"]:
+        L += ["| signal | edges | largest difference (ps) | mean difference (ps) |",
+              "|---|---|---|---|"]
+        L += [f"| {k} | {n} | {w:.3f} | {m:+.3f} |" for k, n, w, m in chk["rows"]] + [""]
+    return L
 
 
 def step_section(chk):
@@ -544,7 +608,40 @@ def main():
     ap.add_argument("--check-step", action="store_true",
                     help="only the largest-step check (N = 17 at tt, 2 ps against --tmax); it "
                          "rewrites that section of an existing --record")
+    ap.add_argument("--check-gear", action="store_true",
+                    help="only the method check at a point of METHOD (default ff:0, N = 17): trap "
+                         "at 2 ps against the point's method at --tmax")
     args = ap.parse_args()
+    if args.check_gear:
+        point = "ff:0" if args.points == ap.get_default("points") else args.points
+        corner, temp = point.split(":")[0], int(point.split(":")[1])
+        n = 17 if args.ratios == ap.get_default("ratios") else int(args.ratios)
+        if (corner, temp) not in METHOD:
+            sys.exit(f"channels: {corner}:{temp} has no method of its own (METHOD)")
+        os.makedirs(args.out, exist_ok=True)
+        args.signoff = None
+        args.kit = os.path.join(args.out, "kit_cells.sp")
+        kit_cells(args.kit)
+        chk = check_gear(args, corner, temp, n)
+        for k, n_, w, m in chk["rows"]:
+            print(f"gear_check {k}: {n_} edges, largest {w:.3f} ps, mean {m:+.3f} ps")
+        for f in chk["fails"]:
+            print(f"channels: gear check: {f}", file=sys.stderr)
+        print(f"gear_check_worst_ps = {chk['worst_ps']:.3f}")
+        print(f"cpu_seconds = {cpu_seconds():.0f}")
+        if args.record and os.path.exists(args.record):
+            cmd = "python3 bench/channels.py " + " ".join(sys.argv[1:])
+            text = open(args.record).read()
+            new = "\n".join(gear_section(chk, cmd)).rstrip("\n")
+            head = f"## Method check at {corner}, {temp} C"
+            if head in text:
+                text = re.sub(re.escape(head) + r"\n.*?(?=\n## |\Z)", lambda m: new, text,
+                              flags=re.S)
+            else:
+                text = text.replace("## Failures", new + "\n\n## Failures", 1)
+            with open(args.record, "w") as fh:
+                fh.write(text)
+        sys.exit(1 if chk["fails"] else 0)
     if args.check_step:
         os.makedirs(args.out, exist_ok=True)
         args.signoff = None

@@ -15,6 +15,13 @@ higher (bench/tune.py sweep, op_tries), but fit_corner calls measure_many, which
 op_tries, so one failing start stops the fit. The loop bench at the sign-off corners has not met
 one so far; the ratio sweep runs the fit 27 times and met one.
 
-**Fix (not made here; signoff/pending loop-ratios).** Let measure_many take the tuning bench's
-op_tries and let fit_corner pass them, as sweep does, then run tt, N = 23 again. The files are the
-tuning bench's and the loop bench's, outside this task's.
+**Fix.** The retry is now the shared runner's (bench/tune.py _run_sched, commit 2440ef7): a run
+whose log shows no operating point is started again. The bench's sweep passes its own starts as
+before (the vbp check's bias nodes as a first guess, and vr 2 mV higher for its first run), so its
+decks are unchanged. The importers' runs (simulate_many, under measure and measure_many) save the
+bias's six nodes (pbr, iref, vbp, vbn, I0's diode pd and gate vb0) and take them from the call's
+first run's operating point as the first guess for a later run that fails, then the same with vr
+held 2 mV higher; the call's first run, whose vr is a guess anyway, is started again with vr 2 mV
+higher, then 2 mV lower. A guess only starts Newton's method; the point found is the circuit's own.
+A run that passes its operating point at the first start is as before. tt, N = 23 was run again
+with it (docs/runs/channels.md, the loop deck at every ratio).
