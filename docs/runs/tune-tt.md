@@ -120,3 +120,21 @@ swept); `nearest`, which other benches import, was not run in this record.
 
 Since commit e0276f7 the bench runs a cheaper sweep (design review of the first loop, L7); its
 figures at this corner, against the CI run of 8ac3925, are in docs/runs/tune-cost.md.
+
+## The importers' operating-point retry (commit 2440ef7): the bench unchanged at tt, 0 C
+
+The retry of a run whose operating point fails is now the shared runner's, so the importers'
+runs (measure_many, the loop bench's tuning fit) have it too (docs/notes/loop-ratios-fit-op.md);
+the bench's sweep passes its own starts as before. Check at one point, schematic:
+
+    signoff sim signoff/inudriftlock.toml tune --corner tt --at temp=0 -j 1 --out build/h-tune-tt0
+
+(2026-12-21 09:53 to 09:59 UTC, commit 2440ef7, beside three other ngspice runs of this task and
+four of other work: load average 5 to 7 on 8 cores.) Against the CI run of a50a664 at tt, 0 C
+(its command.log): every printed figure the same (fmin_ghz 2.5461, fmax_ghz 8.0322, overlap_pct
+39.38, the 32 kc_bNN, vr_6g_v 0.4402, vdd_minus_vr_min_v 0.2194, source_margin_v 0.1127,
+f_settle_ppm 407, clk_duty_pct 51.36, vbp_shift_codes 0.006, step_reruns 0); tune.csv the same
+in every row but the temperature's spelling (0.0 for 0); the seven decks the same text (paths
+aside); each run's raw file the same number of time points (3,377, 4,362, 11,646, 4,522, 11,619)
+and the same last 4,000 bytes. cpu_seconds 241 here against 197 in the CI run: the same runs on
+a busier machine (no run started again here: no TAG_op0.log).
