@@ -102,6 +102,26 @@ Time points: 13501 at 2 ps, 9492 at 10p; CPU 152 s and 128 s.
 | v(clk_out) rise | 102 | 0.753 | +0.064 |
 | v(clk_out) fall | 102 | 0.695 | -0.023 |
 
+## Method check at ff, 0 C
+
+`python3 bench/channels.py --check-gear --out build/channels_gear --record docs/runs/channels.md`, 2026-12-21 10:07 UTC: the deck at ff, 0 C, N = 17 with trap 2p (largest step) against gear maxord=2 10p (the sweep's setting there), one run after the other, every edge at VDD/2 after 1 ns compared (the second's time minus the first's).
+
+Commit 0d68b82, ngspice 45, one thread, one run at a time (the task's other runs beside it); the
+gear run is the sweep's own deck at this point. Both runs reached their end and counted 17 odiv
+cycles in each of their five div periods after 1 ns (no failure).
+
+- trap 2p: end 20.476 ns, CPU 179 s, 14884 time points
+- gear maxord=2 10p: end 20.476 ns, CPU 267 s, 18127 time points
+
+| signal | edges | largest difference (ps) | mean difference (ps) |
+|---|---|---|---|
+| v(odiv) rise | 102 | 0.739 | -0.546 |
+| v(odiv) fall | 102 | 0.713 | -0.468 |
+| v(div) rise | 6 | 0.718 | -0.552 |
+| v(div) fall | 6 | 0.703 | -0.603 |
+| v(clk_out) rise | 102 | 0.709 | -0.467 |
+| v(clk_out) fall | 102 | 0.733 | -0.525 |
+
 ## Failures
 
 None.
