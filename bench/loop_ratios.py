@@ -77,6 +77,11 @@ CYCLES = 5.5
 EXTRA_VECTORS = "v(xpll.odiv) v(xpll.o3)"
 DESIGN = {"tt": {"kp": 2, "k": 1}, "ss": {"kp": 1, "k": 1}, "ff": {"kp": 1, "k": 2}}
 SECTION = "## The loop's transistor deck at every ratio (bench/loop_ratios.py)"
+# Starts of a deck whose operating point fails (gmin and source stepping both failing, as the
+# tuning deck's do at a few starts; ff N = 18, docs/notes/loop-ratios-deck-op.md): vr held in
+# the operating point this much above, then below the tuning fit's vr. A start only: the run
+# then goes where the circuit takes it, and every check is the same.
+OP_DVR = (0.002, -0.002)  # V
 
 
 def corners():
@@ -234,7 +239,25 @@ def one(name, n, out):
         if deck.count(wr) != 1:
             raise decks.Stop("the transistor deck's wrdata line is not the loop bench's")
         deck = deck.replace(wr, wr + " " + EXTRA_VECTORS)
-        decks.run(deck, pll_name, work, end)
+        res["op_retries"] = 0
+        for k, dvr in enumerate((0.0,) + OP_DVR):
+            if k:  # the same deck, vr held dvr from the fit's in the operating point
+                deck, end = decks.pll_deck(corner, fit["band"], fit["code"], DESIGN[name], model.T / 2,
+                                           CYCLES, pll_name, 2 * CYCLES * model.T,
+                                           model.COSIM_LIB, fit["vr"] + dvr)
+                deck = deck.replace(wr, wr + " " + EXTRA_VECTORS)
+                print(f"# no operating point on {pll_name}: started again with vr {dvr * 1e3:+.0f} mV "
+                      f"(the failed log kept as {pll_name}_op{k - 1}.log)", flush=True)
+                res["op_retries"] = k
+            try:
+                decks.run(deck, pll_name, work, end)
+                break
+            except decks.Stop:
+                log = work / f"{pll_name}.log"
+                text = log.read_text(errors="replace") if log.is_file() else ""
+                if k == len(OP_DVR) or "Transient op failed" not in text:
+                    raise
+                os.replace(log, work / f"{pll_name}_op{k}.log")
         analyse(res, work, corner.vdd, n, fit)
     except decks.Stop as error:
         res["fails"].append(str(error))
@@ -255,6 +278,8 @@ def line(res):
                 f"odiv cycles a div period {res['counts']} (o3 {res['counts_o3']}, clk_out {res['counts_clk']}; "
                 f"o3 - odiv from the third div rise {res['span_o3_minus_odiv']:+.3f}) div high {res['high_cycles']:.2f} cycles")
     tag += f" op {res.get('op', 0)} end {res.get('end', 0)}"
+    if res.get("op_retries"):
+        tag += f" (operating point at start {res['op_retries'] + 1})"
     if "cpu" in res:
         tag += f" cpu_s {res['cpu']:.0f}"
     return ("FAIL " if res["fails"] else "PASS ") + tag + ("" if not res["fails"] else "; " + "; ".join(res["fails"]))
