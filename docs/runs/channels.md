@@ -205,12 +205,19 @@ result files; schematic figures (transistors, no extraction), the loop open.
 
 ### Commands
 
-    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 1   (08:27 UTC, commit dc41344; one ngspice run at a time while the project's CI ran; its total cpu_seconds 2339)
-    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 5 --resume   (08:40 UTC, commit 6447d95, the code of dc41344; six runs at a time with the first; its total cpu_seconds 6303)
-    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss --reanalyse   (09:02 and 09:08 UTC, commit d3b0eaa: every finished deck's data analysed again; at tt N = 18, 20 and 21 the first analysis had stopped on a div rise before odiv's second edge, a TypeError, now the o3 against odiv check spans the judged rises)
-    ss N = 22 to 24 and ff N = 16 to 24 were held back (claimed, not run) at 08:55 and 08:59 UTC for the deadline
+    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 2 --resume   (09:52 UTC; with the next, the runs of this session's first version, under Earlier runs below)
+    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 1 --resume   (10:09 UTC)
+    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 2 --resume   (10:53 UTC)
+    python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 1 --resume   (11:00 UTC)
 
-Commit d3b0eaa (bench/loop_ratios.py and the decks as there); record written 2026-12-21 09:07 UTC.
+The four commands shared the list through the script's claim files (--resume); the 27 runs
+counted here were all started between 10:31 and 11:56 UTC, at commit 6468719 (bench/loop_ratios.py,
+bench/tune.py and the decks as there; later commits change only records and notes), ngspice at
+most three at a time beside other work; record written 2026-12-21 12:14 UTC. At tt N = 23 the tuning fit's
+third round (many_1, band 6 code 466) found no operating point at its first start and found it
+from the bias's nodes of the call's first run (bench/tune.py, commit 2440ef7; docs/notes/
+loop-ratios-fit-op.md); at ff N = 18 and 20 the loop deck found its operating point at its second
+start, vr held 2 mV higher (docs/notes/loop-ratios-deck-op.md); every other start was the first.
 ngspice 45, one thread a run, one ngspice process a run; the deck is the loop bench's transistor
 deck (bench/loop_decks.py pll_deck, 5.5 reference cycles, 2 ps largest step, trap at tt and ss,
 gear of order 2 at ff), the band and code from the loop bench's tuning fit at the corner and N.
@@ -221,56 +228,60 @@ N ring cycles as the divider gets them (odiv's rising edges, fractional edge ind
 div rise to the last (within half a cycle), N x 250 MHz inside the band's reach (the ring's frequency over the last
 div period, plus the fit's span of the band from the fitted code to codes 0 and 1023).
 
-15 runs of 27, 1 failed; CPU of the runs (each run's process with its ngspice children, user + system): 8642 s.
+27 runs of 27, 0 failed; CPU of the runs (each run's process with its ngspice children, user + system): 16301 s.
 
 ### Runs
 
 One line a run, as the script prints it (cpu_s: the run's CPU in seconds).
 
-    PASS tt N=16 band 16 code 500 f 3.9987 GHz (-1.3 MHz off N x fref; reach -188.0 to +189.5 MHz) odiv cycles a div period [15.353, 15.642, 16.0, 16.0, 16.0] (o3 [15.295, 15.641, 16.0, 16.0, 16.0], clk_out [15.237, 15.638, 15.999, 16.0, 16.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 457
-    PASS tt N=17 band 14 code 452 f 4.2482 GHz (-1.8 MHz off N x fref; reach -181.8 to +220.0 MHz) odiv cycles a div period [17.0, 17.0, 17.0, 17.0] (o3 [16.98, 16.999, 17.0, 17.0], clk_out [16.955, 16.998, 17.0, 17.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 591
-    PASS tt N=18 band 12 code 335 f 4.4978 GHz (-2.2 MHz off N x fref; reach -145.0 to +283.7 MHz) odiv cycles a div period [None, 18.0, 18.0, 18.0, 18.0] (o3 [16.934, 17.996, 18.0, 18.0, 18.0], clk_out [None, 17.99, 18.0, 18.0, 18.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 669
-    PASS tt N=19 band 11 code 526 f 4.7474 GHz (-2.6 MHz off N x fref; reach -233.5 to +210.1 MHz) odiv cycles a div period [18.995, 19.0, 19.0, 19.0, 19.0] (o3 [18.941, 18.998, 19.0, 19.0, 19.0], clk_out [18.888, 18.996, 19.0, 19.0, 19.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 624
-    PASS tt N=20 band 9 code 265 f 4.9970 GHz (-3.0 MHz off N x fref; reach -128.7 to +347.3 MHz) odiv cycles a div period [None, 20.0, 20.0, 20.0, 20.0] (o3 [None, 19.992, 20.0, 20.0, 20.0], clk_out [None, 19.982, 19.999, 20.0, 20.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 665
-    PASS tt N=21 band 8 code 364 f 5.2465 GHz (-3.5 MHz off N x fref; reach -182.1 to +311.5 MHz) odiv cycles a div period [None, 21.0, 21.0, 21.0, 21.0] (o3 [None, 20.996, 21.0, 21.0, 21.0], clk_out [None, 20.991, 21.0, 21.0, 21.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 647
-    PASS tt N=22 band 7 code 407 f 5.4967 GHz (-3.3 MHz off N x fref; reach -210.7 to +302.3 MHz) odiv cycles a div period [21.987, 22.0, 22.0, 22.0, 22.0] (o3 [21.907, 21.998, 22.0, 22.0, 22.0], clk_out [21.843, 21.995, 21.999, 21.999, 22.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 663
-    FAIL tt N=23 op 0 end 0 cpu_s 168; RuntimeError: run many_1 failed or did not reach its end; see /work/wt/ratios/build/loop_ratios/tt_n23/fit/many_1.log
-    PASS tt N=24 band 5 code 402 f 5.9959 GHz (-4.1 MHz off N x fref; reach -225.5 to +328.6 MHz) odiv cycles a div period [23.995, 24.0, 24.0, 24.0, 24.0] (o3 [23.955, 23.998, 24.0, 24.0, 24.0], clk_out [23.915, 23.997, 24.0, 24.0, 24.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 619
-    PASS ss N=16 band 11 code 421 f 3.9971 GHz (-2.9 MHz off N x fref; reach -147.5 to +197.1 MHz) odiv cycles a div period [None, 15.999, 16.0, 16.0, 16.0] (o3 [None, 15.991, 15.999, 16.0, 16.0], clk_out [None, 15.98, 15.998, 16.0, 16.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 637
-    PASS ss N=17 band 9 code 207 f 4.2465 GHz (-3.5 MHz off N x fref; reach -80.6 to +290.6 MHz) odiv cycles a div period [None, 16.999, 17.0, 17.0, 17.0] (o3 [None, 16.992, 16.999, 17.0, 17.0], clk_out [None, 16.983, 16.999, 17.0, 17.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 615
-    PASS ss N=18 band 8 code 391 f 4.4967 GHz (-3.3 MHz off N x fref; reach -153.8 to +231.8 MHz) odiv cycles a div period [None, 17.999, 18.0, 18.0, 18.0] (o3 [None, 17.992, 17.999, 18.0, 18.0], clk_out [None, 17.983, 17.998, 18.0, 18.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 590
-    PASS ss N=19 band 7 code 503 f 4.7457 GHz (-4.3 MHz off N x fref; reach -205.1 to +196.6 MHz) odiv cycles a div period [None, 18.999, 19.0, 19.0, 19.0] (o3 [None, 18.992, 18.999, 19.0, 19.0], clk_out [None, 18.983, 18.998, 19.0, 19.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 589
-    PASS ss N=20 band 6 code 586 f 4.9952 GHz (-4.8 MHz off N x fref; reach -247.5 to +170.4 MHz) odiv cycles a div period [None, 19.999, 20.0, 20.0, 20.0] (o3 [None, 19.991, 19.999, 20.0, 20.0], clk_out [None, 19.982, 19.999, 20.0, 20.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 604
-    PASS ss N=21 band 5 code 609 f 5.2450 GHz (-5.0 MHz off N x fref; reach -267.5 to +167.8 MHz) odiv cycles a div period [None, 20.999, 21.0, 21.0, 21.0] (o3 [None, 20.992, 20.999, 21.0, 21.0], clk_out [None, 20.982, 20.999, 21.0, 21.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 504
+    PASS tt N=16 band 16 code 500 f 3.9987 GHz (-1.3 MHz off N x fref; reach -188.0 to +189.5 MHz) odiv cycles a div period [15.353, 15.642, 16.0, 16.0, 16.0] (o3 [15.295, 15.641, 16.0, 16.0, 16.0], clk_out [15.237, 15.638, 15.999, 16.0, 16.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 507
+    PASS tt N=17 band 14 code 452 f 4.2482 GHz (-1.8 MHz off N x fref; reach -181.8 to +220.0 MHz) odiv cycles a div period [17.0, 17.0, 17.0, 17.0] (o3 [16.98, 16.999, 17.0, 17.0], clk_out [16.955, 16.998, 17.0, 17.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 502
+    PASS tt N=18 band 12 code 335 f 4.4978 GHz (-2.2 MHz off N x fref; reach -145.0 to +283.7 MHz) odiv cycles a div period [None, 18.0, 18.0, 18.0, 18.0] (o3 [16.934, 17.996, 18.0, 18.0, 18.0], clk_out [None, 17.99, 18.0, 18.0, 18.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 484
+    PASS tt N=19 band 11 code 526 f 4.7474 GHz (-2.6 MHz off N x fref; reach -233.5 to +210.1 MHz) odiv cycles a div period [18.995, 19.0, 19.0, 19.0, 19.0] (o3 [18.941, 18.998, 19.0, 19.0, 19.0], clk_out [18.888, 18.996, 19.0, 19.0, 19.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 543
+    PASS tt N=20 band 9 code 265 f 4.9970 GHz (-3.0 MHz off N x fref; reach -128.7 to +347.3 MHz) odiv cycles a div period [None, 20.0, 20.0, 20.0, 20.0] (o3 [None, 19.992, 20.0, 20.0, 20.0], clk_out [None, 19.982, 19.999, 20.0, 20.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 555
+    PASS tt N=21 band 8 code 364 f 5.2465 GHz (-3.5 MHz off N x fref; reach -182.1 to +311.5 MHz) odiv cycles a div period [None, 21.0, 21.0, 21.0, 21.0] (o3 [None, 20.996, 21.0, 21.0, 21.0], clk_out [None, 20.991, 21.0, 21.0, 21.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 604
+    PASS tt N=22 band 7 code 407 f 5.4967 GHz (-3.3 MHz off N x fref; reach -210.7 to +302.3 MHz) odiv cycles a div period [21.987, 22.0, 22.0, 22.0, 22.0] (o3 [21.907, 21.998, 22.0, 22.0, 22.0], clk_out [21.843, 21.995, 21.999, 21.999, 22.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 603
+    PASS tt N=23 band 6 code 427 f 5.7461 GHz (-3.9 MHz off N x fref; reach -230.0 to +302.7 MHz) odiv cycles a div period [22.991, 23.0, 23.0, 23.0, 23.0] (o3 [22.924, 22.998, 23.0, 23.0, 23.0], clk_out [22.868, 22.994, 23.0, 23.001, 23.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 580
+    PASS tt N=24 band 5 code 402 f 5.9959 GHz (-4.1 MHz off N x fref; reach -225.5 to +328.6 MHz) odiv cycles a div period [23.995, 24.0, 24.0, 24.0, 24.0] (o3 [23.955, 23.998, 24.0, 24.0, 24.0], clk_out [23.915, 23.997, 24.0, 24.0, 24.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 688
+    PASS ss N=16 band 11 code 421 f 3.9971 GHz (-2.9 MHz off N x fref; reach -147.5 to +197.1 MHz) odiv cycles a div period [None, 15.999, 16.0, 16.0, 16.0] (o3 [None, 15.991, 15.999, 16.0, 16.0], clk_out [None, 15.98, 15.998, 16.0, 16.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 727
+    PASS ss N=17 band 9 code 207 f 4.2465 GHz (-3.5 MHz off N x fref; reach -80.6 to +290.6 MHz) odiv cycles a div period [None, 16.999, 17.0, 17.0, 17.0] (o3 [None, 16.992, 16.999, 17.0, 17.0], clk_out [None, 16.983, 16.999, 17.0, 17.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 716
+    PASS ss N=18 band 8 code 391 f 4.4967 GHz (-3.3 MHz off N x fref; reach -153.8 to +231.8 MHz) odiv cycles a div period [None, 17.999, 18.0, 18.0, 18.0] (o3 [None, 17.992, 17.999, 18.0, 18.0], clk_out [None, 17.983, 17.998, 18.0, 18.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 646
+    PASS ss N=19 band 7 code 503 f 4.7457 GHz (-4.3 MHz off N x fref; reach -205.1 to +196.6 MHz) odiv cycles a div period [None, 18.999, 19.0, 19.0, 19.0] (o3 [None, 18.992, 18.999, 19.0, 19.0], clk_out [None, 18.983, 18.998, 19.0, 19.0]; o3 - odiv from the third div rise -0.001) div high 8.01 cycles op 1 end 1 cpu_s 619
+    PASS ss N=20 band 6 code 586 f 4.9952 GHz (-4.8 MHz off N x fref; reach -247.5 to +170.4 MHz) odiv cycles a div period [None, 19.999, 20.0, 20.0, 20.0] (o3 [None, 19.991, 19.999, 20.0, 20.0], clk_out [None, 19.982, 19.999, 20.0, 20.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 635
+    PASS ss N=21 band 5 code 609 f 5.2450 GHz (-5.0 MHz off N x fref; reach -267.5 to +167.8 MHz) odiv cycles a div period [None, 20.999, 21.0, 21.0, 21.0] (o3 [None, 20.992, 20.999, 21.0, 21.0], clk_out [None, 20.982, 20.999, 21.0, 21.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 697
+    PASS ss N=22 band 4 code 590 f 5.4948 GHz (-5.2 MHz off N x fref; reach -270.4 to +182.8 MHz) odiv cycles a div period [None, 21.999, 22.0, 22.0, 22.0] (o3 [None, 21.991, 21.999, 22.0, 22.0], clk_out [None, 21.982, 21.999, 22.0, 22.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 689
+    PASS ss N=23 band 3 code 505 f 5.7448 GHz (-5.2 MHz off N x fref; reach -242.6 to +229.7 MHz) odiv cycles a div period [None, 22.999, 23.0, 23.0, 23.0] (o3 [None, 22.992, 22.999, 23.0, 23.0], clk_out [None, 22.982, 22.998, 23.0, 23.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 683
+    PASS ss N=24 band 2 code 389 f 5.9932 GHz (-6.8 MHz off N x fref; reach -198.5 to +293.9 MHz) odiv cycles a div period [None, 23.999, 24.0, 24.0, 24.0] (o3 [None, 23.991, 23.999, 24.0, 24.0], clk_out [None, 23.982, 23.998, 24.0, 24.0]; o3 - odiv from the third div rise -0.001) div high 8.02 cycles op 1 end 1 cpu_s 639
+    PASS ff N=16 band 24 code 509 f 3.9977 GHz (-2.3 MHz off N x fref; reach -201.6 to +194.7 MHz) odiv cycles a div period [15.998, 16.0, 16.0, 16.0, 16.0] (o3 [15.961, 16.0, 16.0, 16.0, 16.0], clk_out [15.914, 15.999, 16.0, 16.0, 16.0]; o3 - odiv from the third div rise -0.000) div high 8.00 cycles op 1 end 1 cpu_s 685
+    PASS ff N=17 band 21 code 372 f 4.2473 GHz (-2.7 MHz off N x fref; reach -159.9 to +265.8 MHz) odiv cycles a div period [16.998, 17.0, 17.0, 17.0, 17.0] (o3 [16.958, 16.999, 17.0, 17.0, 17.0], clk_out [16.91, 16.999, 17.0, 17.0, 17.0]; o3 - odiv from the third div rise +0.000) div high 8.00 cycles op 1 end 1 cpu_s 671
+    PASS ff N=18 band 19 code 421 f 4.4970 GHz (-3.0 MHz off N x fref; reach -189.9 to +257.6 MHz) odiv cycles a div period [17.996, 18.0, 18.0, 18.0, 18.0] (o3 [17.953, 18.0, 18.0, 18.0, 18.0], clk_out [17.904, 17.999, 18.0, 18.0, 18.0]; o3 - odiv from the third div rise -0.000) div high 8.00 cycles op 1 end 1 (operating point at start 2) cpu_s 615
+    PASS ff N=19 band 17 code 413 f 4.7463 GHz (-3.7 MHz off N x fref; reach -196.9 to +274.7 MHz) odiv cycles a div period [18.996, 19.0, 19.0, 19.0, 19.0] (o3 [18.95, 18.999, 19.0, 19.0, 19.0], clk_out [18.899, 18.999, 19.0, 19.0, 19.0]; o3 - odiv from the third div rise +0.000) div high 8.00 cycles op 1 end 1 cpu_s 526
+    PASS ff N=20 band 15 code 335 f 4.9960 GHz (-4.0 MHz off N x fref; reach -169.8 to +328.7 MHz) odiv cycles a div period [19.994, 20.0, 20.0, 20.0, 20.0] (o3 [19.946, 20.0, 20.0, 20.0, 20.0], clk_out [19.895, 19.999, 20.0, 20.0, 20.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 (operating point at start 2) cpu_s 566
+    PASS ff N=21 band 14 code 529 f 5.2450 GHz (-5.0 MHz off N x fref; reach -273.2 to +239.4 MHz) odiv cycles a div period [20.994, 21.0, 21.0, 21.0, 21.0] (o3 [20.943, 20.999, 21.0, 21.0, 21.0], clk_out [20.89, 20.998, 21.0, 21.0, 21.0]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 519
+    PASS ff N=22 band 12 code 355 f 5.4950 GHz (-5.0 MHz off N x fref; reach -196.8 to +347.0 MHz) odiv cycles a div period [21.993, 22.0, 22.0, 22.0, 22.0] (o3 [21.94, 22.0, 22.0, 22.0, 22.0], clk_out [21.885, 21.999, 22.0, 22.0, 21.999]; o3 - odiv from the third div rise -0.000) div high 8.01 cycles op 1 end 1 cpu_s 501
+    PASS ff N=23 band 11 code 465 f 5.7442 GHz (-5.8 MHz off N x fref; reach -264.6 to +296.5 MHz) odiv cycles a div period [22.993, 23.0, 23.0, 23.0, 23.0] (o3 [22.936, 22.999, 23.0, 23.0, 23.0], clk_out [22.882, 22.998, 23.0, 23.0, 23.0]; o3 - odiv from the third div rise -0.000) div high 8.00 cycles op 1 end 1 cpu_s 526
+    PASS ff N=24 band 10 code 558 f 5.9941 GHz (-5.9 MHz off N x fref; reach -324.5 to +254.3 MHz) odiv cycles a div period [23.991, 24.0, 24.0, 24.0, 24.0] (o3 [23.932, 23.999, 24.0, 24.0, 24.0], clk_out [23.876, 23.998, 24.0, 24.0, 24.0]; o3 - odiv from the third div rise +0.000) div high 8.01 cycles op 1 end 1 cpu_s 575
 
 ### Failures
 
-- tt N=23: RuntimeError: run many_1 failed or did not reach its end; see /work/wt/ratios/build/loop_ratios/tt_n23/fit/many_1.log (the loop bench's tuning fit, no operating point at band 6 code 466; docs/notes/loop-ratios-fit-op.md)
+None.
 
 ### Not run
 
-- ss N=22 (not run: held back at 08:59 UTC for the deadline)
-- ss N=23 (not run: held back at 08:59 UTC for the deadline)
-- ss N=24 (not run: held back at 08:59 UTC for the deadline)
-- ff N=16 (not run: held back at 08:59 UTC for the deadline)
-- ff N=17 (not run: held back at 08:55 UTC for the deadline)
-- ff N=18 (not run: held back at 08:55 UTC for the deadline)
-- ff N=19 (not run: held back at 08:55 UTC for the deadline)
-- ff N=20 (not run: held back at 08:55 UTC for the deadline)
-- ff N=21 (not run: held back at 08:55 UTC for the deadline)
-- ff N=22 (not run: held back at 08:55 UTC for the deadline)
-- ff N=23 (not run: held back at 08:55 UTC for the deadline)
-- ff N=24 (not run: held back at 08:59 UTC for the deadline)
+None.
 
-### Earlier tries (not in the runs above)
+### Earlier runs (not in the counts above)
 
-- `python3 bench/loop_ratios.py --out build/loop_ratios --corners tt,ss,ff --jobs 1`, commit 66db3d8,
-  08:09 UTC, the loop bench's 3.5 reference cycles, counted on clk_out: tt N = 16 (band 16, code
-  500, 3.9988 GHz) FAIL, its three div periods 15.237, 15.638 and 15.999 cycles; CPU 446 s. Stopped
-  after it.
-- The same at commit d877b02, 08:20 UTC, counted on odiv with o3 checked: tt N = 16 FAIL, 15.353,
-  15.642 and 16.000 odiv cycles (o3 15.295, 15.641, 16.000); CPU 380 s. The first two periods are
-  the divider's start (docs/notes/loop-ratios-div-start.md); from commit dc41344 the deck runs 5.5
-  cycles and the periods from the third div rise are judged.
-- A first start (commit 75b0198) ran nothing: --out relative, the tuning fit's deck not found
-  (27 fails in 12 s of CPU).
+- This session's first version (commits 2440ef7 and 0d68b82, the loop deck without its own
+  retry), 09:52 to 10:34 UTC: PASS tt N = 16, 17, 23, ss N = 22, 23, 24, ff N = 16, 17, 19 (CPU 579
+  to 678 s); FAIL ff N = 18 (band 19 code 421, 290 s) and ff N = 20 (band 15 code 335, 269 s):
+  "ngspice exited 1 on pll_open", no operating point (gmin and source stepping failed; singular
+  matrix at the divider's last cell, xdiv.x3), docs/notes/loop-ratios-deck-op.md. The nine passes
+  were run again at 6468719 above: each rerun wrote the same deck and a byte-identical
+  pll_open.dat.
+- The earlier record of this section (commit 2ad3f1d, runs at dc41344 to d3b0eaa, 2026-12-21
+  08:09 to 09:08 UTC): 14 of 27 passed with the same figures as above (tt N = 16 to 22 and 24, ss
+  N = 16 to 21); tt N = 23 failed in the tuning fit (no operating point, before bench/tune.py's
+  retry); ss N = 22 to 24 and ff were not run; and its earlier tries at 3.5 reference cycles
+  counted on clk_out (tt N = 16: 15.237, 15.638, 15.999) led to the 5.5 cycles and the judging from
+  the third div rise (docs/notes/loop-ratios-div-start.md).
