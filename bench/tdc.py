@@ -47,10 +47,12 @@ Prints (ps and V; N = 16, 24 in the per-N names):
   cpu_seconds       this bench and its children, user + system
 The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
 
-fit(header, netlist, work) is the cheap form for the loop and model benches: the same deck with div
-from a source (through 200 ohm and two kit inverters, high for the real divider's 8 input cycles
-at the header's nratio) and one run of 14 cycles (the six points twice). It returns tau_s, gain_per_s and zero_s (the
-TDC's zero, e at the pins), and pfd_zero_s.
+fit(header, netlist, work, tau=None) is the cheap form for the loop and model benches: the same
+deck with div from a source (through 200 ohm and two kit inverters, high for the real divider's 8
+input cycles at the header's nratio) and one run of ten cycles (one at e = 0, then e at -0.6, -0.2,
++0.2 and +0.6 tau, each twice), chgtol at node scale and a 50 ps largest step (FIT_OPTIONS: about
+90 to 120 s of CPU, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
+returns tau_s, gain_per_s and zero_s (the TDC's zero, e at the pins), pfd_zero_s and tau_est_s.
 """
 import csv
 import os
@@ -70,9 +72,15 @@ EDGE = 20e-12            # source edges
 MAX_STEP = 10e-12        # largest time step (20 ps stopped at the kit inverter's input, tdc-convergence note);
                          # chgtol near a tenth of a small node's charge (tooling notes)
 OPTIONS = ".options method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
+# fit(): chgtol at node scale (a tenth of 0.15 fF x VDD, the tool notes on the time step), so the
+# step shrinks at each edge by itself and the largest step can grow between the edges; at 1e-16
+# this deck stopped ("timestep too small", the convergence note, item 7)
+FIT_OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
+FIT_STEP = 50e-12
 SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
 INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
+FIT_INSIDE = (-0.6, -0.2, 0.2, 0.6)              # fit()'s points, each twice (four a bit, about)
 WARM = 1                 # cycles at e = 0 before the points (not used in the fits)
 CK_START = 0.0          # the divider's clock starts here (a quiet first ns let the step grow while
                          # the comparator regenerated from its start: "timestep too small")
@@ -151,7 +159,7 @@ def tau_estimate(header, netlist, work):
 
 
 def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False,
-         max_step=MAX_STEP):
+         max_step=MAX_STEP, options=OPTIONS):
     """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
     vdd = header_param(header, "vdd")
     lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
@@ -220,7 +228,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "* inputs start apart. (Setting the comparator's outputs instead left the divider's deck",
         "* without an operating point.)",
         f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.vint)={vdd / 2 - 0.015:.4f}",
-        OPTIONS,
+        options,
         f".tran 1p {end:.6e} 0 {max_step:.0e}",
         ".control",
         "set num_threads=1",
@@ -323,8 +331,8 @@ def transfer(rows, tau_est):
             "q": (a0, s0, a1, s1), "dens": dens}
 
 
-def schedule(tau, warm=WARM, per=1, tail=True):
-    es = [0.0] * warm + [x * tau for x in INSIDE for _ in range(per)]
+def schedule(tau, warm=WARM, per=1, tail=True, inside=INSIDE):
+    es = [0.0] * warm + [x * tau for x in inside for _ in range(per)]
     if tail:
         es += [2 * tau] * 2 + [-2 * tau] * 3
     return es
@@ -369,24 +377,28 @@ def run_divider(header, netlist, work, n, tau):
     return rows, first
 
 
-def fit(header, netlist, work):
-    """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s) with
-    zero_s the e at the pins where the density is 1/2, and pfd_zero_s, the PFD's zero."""
+def fit(header, netlist, work, tau=None):
+    """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s,
+    pfd_zero_s, tau_est_s): tau_s the delay at the gate's inputs (mean over the cycles), gain_per_s the
+    density's slope at its zero, zero_s the e at the pins where the density is 1/2, pfd_zero_s the
+    PFD's zero on the same edges, tau_est_s the delay path's estimate that placed the points (tau if
+    given: pump_fit.tdc_tau's figure, which the caller may have measured already)."""
     check_cells(netlist, CELLS)
     vdd = header_param(header, "vdd")
-    tau = tau_estimate(header, netlist, work)
-    es = schedule(tau, per=2, tail=False)
+    if tau is None:
+        tau = tau_estimate(header, netlist, work)
+    es = schedule(tau, per=2, tail=False, inside=FIT_INSIDE)
     div_src = [(k + 1) * T for k in range(len(es) + 1)]
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
-    # 5 ps: at 10 ps this deck (quiet between its edges) stopped at a ref edge at tt and ff
-    # ("timestep too small" at the kit inverter's input, the convergence note, item 7)
-    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src, max_step=5e-12), end)
+    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src, max_step=FIT_STEP,
+                              options=FIT_OPTIONS), end)
     data = read_table(Path(work) / "fit.dat")
     rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / "fit.dat").unlink()
     tr = transfer(rows[WARM:], tau)
-    return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"]}
+    return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"],
+            "tau_est_s": tau}
 
 
 def main():

@@ -9,9 +9,12 @@ At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
          vr = v1*(I/iref)^beta,   f = (I/iref)^alpha(band) / r(band)
      with r(band) quadratic through bands 0, 15 and 31 and alpha linear in band; I0 (the ring's
      current at code 0) and the DAC's step from the same runs;
-  2. fits the pump and the TDC (bench/pump_fit.py) at both temperatures: the pump's DC current at
-     each kp, its charge slope through the PFD near e = 0 and its charge per cycle there (Q0), and
-     tau;
+  2. fits the pump (bench/pump_fit.py) and the TDC (bench/tdc.py fit) at both temperatures: the
+     pump's DC current at each kp, its charge slope through the PFD near e = 0 and its charge per
+     cycle there (Q0); the TDC's gain, zero and tau with the loop's bias, drivers and loads
+     (printed as tdc_gain_per_ps, tdc_gain_err_pct against 1/(2 tau), tdc_zero_ps, tdc_zero_pfd_ps
+     against the PFD's zero on the same edges, tdc_tau_ps); the loop takes tau = 1/(2 gain) and
+     the zero;
   3. designs each channel N = 16..24 as the logic would set it: the band nearest N*fref at mid
      code (the band search), the code that reaches fv in it, Kc = alpha*f/I there; kp and Ki = 2^-k
      chosen once a channel for both temperatures (kp: bp nearest its target; k: the largest Ki with
@@ -158,26 +161,48 @@ def freq(law, band, current):
 def fit_blocks(corner, headers, vr):
     """At both temperatures: the pump's DC current at each kp, its charge slope through the PFD
     near e = 0 and its charge per cycle there (Q0), both at kp = 1 and taken to the other kp by
-    the DC current, and the TDC's tau."""
+    the DC current; and the TDC's transfer (bench/tdc.py fit: the TDC with the loop's bias, ref and
+    div drivers and loads, its bit density against e over +-0.6 tau from the charge per cycle of
+    each bit): its gain (the density's slope at its zero), its zero (e at the pins where the
+    density is 1/2) and its delay tau at the gate. The loop takes the gain as its tau,
+    1/(2 gain), the tau of E[2b - 1] = e/tau (model/idl_equations.py), and the zero as the
+    behavioural TDC's."""
     import loop_decks
     import pump_fit
+    import tdc
     nu = loop_decks.pump_nu()
     out = {}
     for temp in TEMPS:
         work = corner.dir / f"fit_t{temp:g}" / "blocks"
         try:
             dc = pump_fit.pump_currents(headers[temp], corner.netlist, work, vr[temp], nu)
-            tau = pump_fit.tdc_tau(headers[temp], corner.netlist, work)
+            tau_path = pump_fit.tdc_tau(headers[temp], corner.netlist, work)
             # the charge slope near e = 0 and Q0 (the mean charge at +-4 ps less the idle
             # charge, with I0 on the node: the pump's own fit, bench/pump_fit.py)
             slope, q0, _ = pump_fit.pump_charge(headers[temp], corner.netlist, work, vr[temp], nu, 1)
+            t0 = cpu_seconds()
+            fit = tdc.fit(str(headers[temp]), str(corner.netlist), work / "tdc", tau_path)
+            tdc_cpu = cpu_seconds() - t0
         except (RuntimeError, OSError) as error:
-            raise ModelStop(f"pump or tau fit at {temp:g} C: {error}") from None
-        out[temp] = {"dc": dc, "tau": tau, "ips": [slope * current / dc[1] for current in dc],
+            raise ModelStop(f"pump or TDC fit at {temp:g} C: {error}") from None
+        gain, tau = fit["gain_per_s"], fit["tau_s"]
+        out[temp] = {"dc": dc, "tau": 1 / (2 * gain), "tau_delay": tau, "gain": gain, "zero": fit["zero_s"],
+                     "pfd_zero": fit["pfd_zero_s"], "ips": [slope * current / dc[1] for current in dc],
                      "q0_kp1": q0}
-        say(f"pump and TDC at {temp:g} C (vr {vr[temp]:.4f} V): DC {', '.join(f'{c * 1e6:.1f}' for c in dc)} uA "
+        say(f"pump at {temp:g} C (vr {vr[temp]:.4f} V): DC {', '.join(f'{c * 1e6:.1f}' for c in dc)} uA "
             f"(kp 0..3); charge slope {slope * 1e6:.1f} uA at kp 1 ({slope / dc[1]:.3f} x DC); "
-            f"Q0 {out[temp]['q0_kp1'] * 1e15:.3f} fC at kp 1; tau {tau * 1e12:.2f} ps")
+            f"Q0 {out[temp]['q0_kp1'] * 1e15:.3f} fC at kp 1")
+        say(f"TDC at {temp:g} C: gain {gain * 1e-12:.5f} /ps against 1/(2 tau) {0.5e-12 / tau:.5f} /ps "
+            f"({(2 * gain * tau - 1) * 100:+.1f}%), tau {tau * 1e12:.2f} ps at the gate (the delay path's "
+            f"estimate {tau_path * 1e12:.2f} ps), zero {fit['zero_s'] * 1e12:+.2f} ps against the PFD's "
+            f"{fit['pfd_zero_s'] * 1e12:+.2f} ps ({(fit['zero_s'] - fit['pfd_zero_s']) * 1e12:+.2f} ps); "
+            f"the loop's tau 1/(2 gain) {0.5 / gain * 1e12:.2f} ps; {tdc_cpu:.0f} s of CPU")
+        figure("tdc_gain_per_ps", gain * 1e-12)
+        figure("tdc_gain_err_pct", (2 * gain * tau - 1) * 100)
+        figure("tdc_tau_ps", tau * 1e12)
+        figure("tdc_zero_ps", fit["zero_s"] * 1e12)
+        figure("tdc_zero_pfd_ps", (fit["zero_s"] - fit["pfd_zero_s"]) * 1e12)
+        figure("tdc_fit_cpu_seconds", tdc_cpu)
     return out
 
 
@@ -238,7 +263,7 @@ def design_channel(n, rings, blocks):
         bi = eq.bi(g_s, 2.0 ** -k, blk["tau"])
         bw, peak = eq.bandwidth_peaking(bp, bi)
         out[t] = dict(op, n=n, fv=fv, temp=t, kp=kp, k=k, ip=ip, q0=q0, code0=code0, bp=bp, g=g_s, bi=bi,
-                      tau=blk["tau"], i0=ring["i0"], ilsb=ring["ilsb"], zeta=eq.zeta(bp, bi), bw_eq=bw, peak_eq=peak)
+                      tau=blk["tau"], zero=blk["zero"], i0=ring["i0"], ilsb=ring["ilsb"], zeta=eq.zeta(bp, bi), bw_eq=bw, peak_eq=peak)
     return out
 
 
@@ -428,7 +453,7 @@ def loop_params(corner, law, d, astep, cycles=CYCLES, e0=0.0, steps=(STEP1, STEP
     p = dict(law)
     p.update({"vdd": corner.vdd, "fref": FREF, "nn": d["n"], "band": d["band"], "tempc": d["temp"],
               "code0": d["code0"], "k": d["k"], "ip": d["ip"], "q0": d["q0"], "i0": d["i0"], "ilsb": d["ilsb"],
-              "tau": d["tau"], "zero": 0.0, "e0": e0, "astep": astep, "tstep1": steps[0] * T,
+              "tau": d["tau"], "zero": d.get("zero", 0.0), "e0": e0, "astep": astep, "tstep1": steps[0] * T,
               "tstep2": steps[1] * T, "ncyc": cycles, "tmax": TMAX, "duty": 8 / d["n"]})
     return p
 
@@ -507,8 +532,8 @@ def bench(corner):
           for temp in TEMPS}
     blocks = fit_blocks(corner, headers, vr)
     say(f"fits: {cpu_seconds() - t0:.0f} s of CPU")
-    say("TDC in the behavioural loop: tau as fitted, its density's gain taken as 1/(2 tau) and its zero "
-        "as 0 (the TDC bench's gain and zero take that bench's own run, not made here)")
+    say("TDC in the behavioural loop: its fitted gain (as tau = 1/(2 gain), the delay of the deck's TDC) and "
+        "its fitted zero, each at its temperature end")
     law = law_params(rings)
     designs = {n: design_channel(n, rings, blocks) for n in CHANNELS}
     unreachable = []
@@ -600,7 +625,8 @@ def phase_step(corner, fit, design, e0, cycles, code0=None, q0=0.0, name="step")
     if not 0 <= start <= 1023:
         raise ModelStop(f"phase step: start code {start} is outside the DAC's range 0 to 1023")
     d = {"n": corner.nratio, "band": fit["band"], "temp": corner.temp, "code0": start, "k": design["k"],
-         "ip": design["bp"] * fv / fit["kc"], "q0": q0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"]}
+         "ip": design["bp"] * fv / fit["kc"], "q0": q0, "i0": i0, "ilsb": fit["ilsb"], "tau": design["tau"],
+         "zero": design.get("zero", 0.0)}
     # The deck places div e0 late for a ring at fv; its ring starts at its own frequency at the
     # start code (the fitted point moved by the DAC's steps and Q0's steady current), so over the
     # T/2 before the first compared edge div drifts by (T/2)(fv - f_start)/fv: at ss, 92 codes from

@@ -7,8 +7,8 @@ Bench `loop` (InuDriftLock: architecture and budgets, Model; the specification, 
 check): at the corner that sign-off names through its SIGNOFF_* variables it
   1. fits what the run needs from block simulations at that corner: the ring's band and code nearest
      N*fref, its gain Kc, its load on vr and the DAC's step (the tuning bench's measure), the
-     pump's charge per cycle through the PFD (its slope and its charge at e = 0, Q0) and the TDC's
-     delay tau (bench/pump_fit.py);
+     pump's charge per cycle through the PFD (its slope and its charge at e = 0, Q0; bench/pump_fit.py)
+     and the TDC's gain and zero (bench/tdc.py fit; the loop's tau is 1/(2 gain));
   2. sizes the loop from the measured gains (design review R8; Ki = 2^-k for zeta >= 1);
   3. fits the settling run's behavioural ring and divider to the transistor idl_pll's own
      open-loop run at the fitted code (its frequency, vr and div's high time), and checks the
@@ -466,9 +466,22 @@ def run_loop(corner):
         # the loop takes the pump's small-signal gain through the PFD (charge per cycle near e = 0),
         # measured at kp = 1 and scaled to the other kp by their DC currents
         slope, q0, i_idle = pump_fit.pump_charge(corner.header, corner.netlist, work, fit["vr"], nu, 1)
-        tau = pump_fit.tdc_tau(corner.header, corner.netlist, work)
+        # the TDC's transfer with the loop's bias, drivers and loads (bench/tdc.py fit): the loop
+        # takes its gain as tau = 1/(2 gain) and its zero (design review of the first loop, L6)
+        import tdc
+        tdc_fit = tdc.fit(str(corner.header), str(corner.netlist), work / "tdc",
+                          pump_fit.tdc_tau(corner.header, corner.netlist, work))
+        tau, tdc_zero = 0.5 / tdc_fit["gain_per_s"], tdc_fit["zero_s"]
     except RuntimeError as error:
         raise Stop(str(error)) from None
+    say(f"TDC at {corner.name}: gain {tdc_fit['gain_per_s'] * 1e-12:.5f} /ps against 1/(2 tau) "
+        f"{0.5e-12 / tdc_fit['tau_s']:.5f} /ps, tau {tdc_fit['tau_s'] * 1e12:.2f} ps at the gate, zero "
+        f"{tdc_zero * 1e12:+.2f} ps against the PFD's {tdc_fit['pfd_zero_s'] * 1e12:+.2f} ps; the loop's tau "
+        f"1/(2 gain) {tau * 1e12:.2f} ps")
+    figure("tdc_gain_per_ps", tdc_fit["gain_per_s"] * 1e-12)
+    figure("tdc_tau_ps", tdc_fit["tau_s"] * 1e12)
+    figure("tdc_zero_ps", tdc_zero * 1e12)
+    figure("tdc_zero_pfd_ps", (tdc_zero - tdc_fit["pfd_zero_s"]) * 1e12)
     ips = [slope * current / dc[1] for current in dc]
     target_bp = 0.135 if corner.nratio >= 22 else 0.15
     kp = min(range(4), key=lambda k: abs(eq.bp(fit["kc"], ips[k], corner.fv) - target_bp))
@@ -489,7 +502,7 @@ def run_loop(corner):
     g_s = eq.g(fit["kc"], fit["ilsb"], corner.fv)
     k, ki = eq.ki_for_damping(bp, g_s, tau)
     bi = eq.bi(g_s, ki, tau)
-    design = {"kp": kp, "k": k, "tau": tau, "bp": bp,
+    design = {"kp": kp, "k": k, "tau": tau, "zero": tdc_zero, "bp": bp,
               "i0": fit["i"] - fit["code"] * fit["ilsb"], "ilsb": fit["ilsb"], "ip": ips[kp] / KP_FACTORS[kp]}
     bw, peak = eq.bandwidth_peaking(bp, bi)
     step = fit["kc"] * fit["ilsb"]                                 # Hz per code
