@@ -145,6 +145,9 @@ Atpa [tp tn] [tpa tna] lpulse
 Bint 0 vint I = 1e-6*((v(tpa) - v(tna))/{vdd} - {zero*fref})
 Cint vint 0 1e-15
 Rint vint 0 1e12
+* the integrator starts at the comparator's threshold: at the operating point zero's steady current
+* (zero*fref uA) would flow through Rint alone and put vint at -zero*fref*1e6 V (-30 V at 0.12 ps)
+.ic v(vint)=0
 Acmpin [vint] [vpos] lcmpadc
 .model lcmpadc adc_bridge(in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
 Aq vpos cmpclk NULL NULL bit NULL lff

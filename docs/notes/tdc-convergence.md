@@ -45,4 +45,5 @@ bench's header).
 with 25 kohm in the delay, stopped at 16.2 ns with "timestep too small, trouble with node refr"
 (gear, chgtol 1e-16, 10 ps) at a ref edge; at ss it ran. Not traced. Fix, in part: that deck's
 largest step is 5 ps (tt then ran, 171 s), but ff stopped again at 1.62113e-08 s: fit() does not
-run at ff yet. Open.
+run at ff yet. Mended since by fit()'s own options, gear with chgtol 1e-17 at a 50 ps largest
+step (docs/notes/tdc-fit-ff.md).
