@@ -44,6 +44,14 @@ Prints (ps and V; N = 16, 24 in the per-N names):
   xn_dip_v          its lowest point inside a cycle: the DN side's vcm switch opens one stage
                     before its vint switch closes, and the sink pulls its drain down meanwhile
                     (the charge goes into vint when the switch closes; idl_tdc_cp)
+  c1_ok, c1_wrong   case C1 of the second review of the plan: e held three cycles at each of
+                    -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns (div from a source, as fit()); from each
+                    cycle must move vint the way of e's sign (up for e > 0) unless vint is within
+                    0.1 V of that rail, and each segment's last bit must be 1 for e > 0, 0 for
+                    e < 0 (c1_wrong counts the cycles that were not)
+  zero_dD_ps, zero_shift_dD_ps, gain_dD_pct  case C2: fit() at 40% and 60% ref duty (D = 40, 60):
+                    the TDC's zero less the PFD's, its shift and the gain's against 50% (zero_d50_ps,
+                    gain_d50_per_ps)
   cpu_seconds       this bench and its children, user + system
 The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
 
@@ -159,7 +167,7 @@ def tau_estimate(header, netlist, work):
 
 
 def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False,
-         max_step=MAX_STEP, options=OPTIONS):
+         max_step=MAX_STEP, options=OPTIONS, ref_high=T / 2):
     """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
     vdd = header_param(header, "vdd")
     lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
@@ -170,7 +178,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "VDD VDD 0 {vdd}",
         "VDDL vddl 0 {vdd}          $ the bench's drivers, kept off the IP's supply",
         "VSS VSS 0 0",
-        f"Vref refs 0 {pwl(vdd, ref_rises, T / 2)}",
+        f"Vref refs 0 {pwl(vdd, ref_rises, ref_high)}",
         "Rref refs refr 200        $ the reference's source impedance",
         f"Xrefa VSS vddl refr refn {KIT_INV}",
         f"Xrefb VSS vddl refn ref {KIT_INV}",
@@ -377,7 +385,7 @@ def run_divider(header, netlist, work, n, tau):
     return rows, first
 
 
-def fit(header, netlist, work, tau=None):
+def fit(header, netlist, work, tau=None, duty=0.5):
     """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s,
     pfd_zero_s, tau_est_s): tau_s the delay at the gate's inputs (mean over the cycles), gain_per_s the
     density's slope at its zero, zero_s the e at the pins where the density is 1/2, pfd_zero_s the
@@ -391,14 +399,58 @@ def fit(header, netlist, work, tau=None):
     div_src = [(k + 1) * T for k in range(len(es) + 1)]
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
-    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src, max_step=FIT_STEP,
-                              options=FIT_OPTIONS), end)
-    data = read_table(Path(work) / "fit.dat")
+    name = "fit" if duty == 0.5 else f"fit_d{round(duty * 100)}"
+    ngspice(work, name, deck(header, netlist, name, ref_src, end, div_rises=div_src, max_step=FIT_STEP,
+                             options=FIT_OPTIONS, ref_high=duty * T), end)
+    data = read_table(Path(work) / f"{name}.dat")
     rows = cycles(data, vdd, len(es) + 1)
-    (Path(work) / "fit.dat").unlink()
+    (Path(work) / f"{name}.dat").unlink()
     tr = transfer(rows[WARM:], tau)
     return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"],
             "tau_est_s": tau}
+
+
+# Case C1 of the second review of the plan: e over the whole reference cycle, each held for
+# WHOLE_CYCLES cycles, in order (a jump of e shortens ref's period by as much: from -1 to +1 ns it
+# would leave ref's 2 ns high time no room); -1.9 ns is div falling before ref rises at N >= 18.
+WHOLE = (-1.9e-9, -1.0e-9, -0.3e-9, 0.3e-9, 1.0e-9, 1.9e-9)
+WHOLE_CYCLES = 3
+RAIL = 0.1               # V: vint this close to a rail may not move further that way
+
+
+def whole_cycle(header, netlist, work):
+    """C1: e over the whole reference cycle (div from a source, as fit()). Outside +-tau every
+    cycle's charge must have the sign of e whichever bit the muxes use (div late, e > 0: vint up,
+    so the bits turn to 1 and ask for a faster ring), whatever the two clocks' overlap, unless vint
+    already sits at that rail; the bit used in each segment's last cycle must be the sign's.
+    Returns one row a cycle (target, e, bit used, step of vint, vint at the cycle's start)."""
+    check_cells(netlist, CELLS)
+    vdd = header_param(header, "vdd")
+    es = [0.0] * WARM + [e for e in WHOLE for _ in range(WHOLE_CYCLES)]
+    div_src = [(k + 1) * T for k in range(len(es) + 1)]
+    ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
+    end = div_src[-1] + 0.3e-9
+    ngspice(work, "whole", deck(header, netlist, "whole", ref_src, end, div_rises=div_src, max_step=FIT_STEP,
+                                options=FIT_OPTIONS), end)
+    data = read_table(Path(work) / "whole.dat")
+    t = data["time"]
+    half = vdd / 2
+    tr, td = crossings(t, data["v(ref)"], half), crossings(t, data["v(div)"], half)
+    lat = tr[0] - ref_src[0]                              # the drivers' latency to the pins
+    at = lambda name, x: float(np.interp(x, t, data[name]))
+    starts = []
+    for k, e in enumerate(es + [0.0]):
+        r, d = nearest(tr, ref_src[k] + lat), nearest(td, div_src[k] + lat)
+        if abs(d - r - e) > 5e-12:
+            raise Failed(f"whole: e {(d - r) * 1e12:.1f} ps where {e * 1e12:.1f} ps was placed")
+        starts.append((d - r, min(r, d) - 5e-12))  # the select as the earlier edge enters the muxes
+    rows = []
+    for k, e in enumerate(es):
+        (ek, s0), (_, s1) = starts[k], starts[k + 1]
+        rows.append({"target": e, "e": ek, "bit": int(at("v(xt.sel)", s0) > half),
+                     "dv": at("v(xt.vint)", s1) - at("v(xt.vint)", s0), "vint": at("v(xt.vint)", s0)})
+    (Path(work) / "whole.dat").unlink()
+    return rows[WARM:], vdd
 
 
 def main():
@@ -469,7 +521,48 @@ def main():
     print(f"vint_dev_mv = {max(res[n]['dev'] for n in (16, 24)) * 1e3:.1f}")
     print(f"xn_v = {min(res[n]['xn'] for n in (16, 24)):.4f}")
     print(f"xn_dip_v = {min(res[n]['dip'] for n in (16, 24)):.4f}")
+    cases(header, netlist, work / "cases", tau)
     print(f"cpu_seconds = {cpu_seconds():.0f}")
+
+
+def cases(header, netlist, work, tau):
+    """C1 and C2 of the second review of the plan, div from a source (as fit()): the bit's sign over
+    the whole reference cycle, and the transfer at 40% and 60% ref duty against 50%. Prints
+    c1_ok, c1_wrong (cycles whose bit had the wrong sign), and for each duty D its zero and gain
+    against the 50% run's: zero_dD_ps (the TDC's zero less the PFD's), zero_shift_dD_ps, gain_dD_pct."""
+    c1(header, netlist, work)
+    c2(header, netlist, work, tau)
+
+
+def c1(header, netlist, work):
+    """Case C1's figures (cases())."""
+    rows, vdd = whole_cycle(header, netlist, work)
+    # a cycle is wrong when its charge has the other sign (or none) while vint is not at the rail
+    # that e's sign points to (within RAIL of it), or when it ends its segment on the other bit
+    railed = lambda r: r["vint"] > vdd - RAIL if r["target"] > 0 else r["vint"] < RAIL
+    wrong = [r for k, r in enumerate(rows) if (r["dv"] * r["target"] <= 0 and not railed(r)) or
+             (k % WHOLE_CYCLES == WHOLE_CYCLES - 1 and r["bit"] != int(r["target"] > 0))]
+    for e in WHOLE:
+        seg = [r for r in rows if r["target"] == e]
+        bits = "".join(str(r["bit"]) for r in seg)
+        steps = ", ".join(f"{r['dv'] * 1e3:+.0f}" for r in seg)
+        print(f"tdc: C1 e {e * 1e12:+6.0f} ps: bits used {bits}, vint steps {steps} mV from {seg[0]['vint']:.3f} V",
+              file=sys.stderr)
+    print(f"c1_wrong = {len(wrong)}")
+    print(f"c1_ok = {int(not wrong)}")
+
+
+def c2(header, netlist, work, tau):
+    """Case C2's figures (cases())."""
+    base = fit(header, netlist, work, tau)
+    for duty in (0.4, 0.6):
+        d = fit(header, netlist, work, tau, duty)
+        tag = round(duty * 100)
+        print(f"zero_d{tag}_ps = {(d['zero_s'] - d['pfd_zero_s']) * 1e12:.2f}")
+        print(f"zero_shift_d{tag}_ps = {(d['zero_s'] - base['zero_s']) * 1e12:.2f}")
+        print(f"gain_d{tag}_pct = {(d['gain_per_s'] / base['gain_per_s'] - 1) * 100:.1f}")
+    print(f"zero_d50_ps = {(base['zero_s'] - base['pfd_zero_s']) * 1e12:.2f}")
+    print(f"gain_d50_per_ps = {base['gain_per_s'] * 1e-12:.5f}")
 
 
 def plot(out, dirs):
