@@ -12,7 +12,9 @@
 *   delta-sigma TDC            first order: the channel that the bit picks is delayed by tau, the
 *                              integrator sums (e - zero - tau*(2b - 1)) each cycle and a clocked
 *                              comparator gives b; density 1/2 + (e - zero)/(2 tau) for |e| < tau
-*                              (tau here is the gain's tau, 1/(2 x gain))
+*                              (tau here is the gain's tau, 1/(2 x gain), and zero the e at the
+*                              pins where the density is 1/2: both fitted on the transistor TDC
+*                              with the loop's bias, drivers and loads, bench/tdc.py fit)
 *   integral filter            rtl/idl_integral.sv in d_cosim (Verilator, `make cosim`), clocked
 *                              by div, preset code0, Ki = 2^-k
 *   DAC and bias               i0 + ilsb*code into vr (fitted), each bit a 10 ps linear step
@@ -23,23 +25,24 @@
 * Units: seconds, amperes, volts, degrees C. Lengths are counts of reference cycles (ncyc).
 
 * ---- set by the runner (each `.param` line one name); the values here are the model bench's at tt,
-* N = 20, 0 C (signoff sim, 2026-12-21), so that the deck runs by hand from the project's root:
+* N = 20, 0 C (signoff sim at commit e75e921, 2026-12-21: the TDC's fitted gain as tau and its zero),
+* so that the deck runs by hand from the project's root:
 *     make cosim vco && ngspice -b model/idl_loop.cir
 .param vdd = 0.7
 .param fref = 2.5e+08
 .param nn = 20
-.param band = 10
+.param band = 9
 .param tempc = 0
-.param code0 = 592
+.param code0 = 493
 .param k = 1
-.param ip = 0.000412664
-.param q0 = 6.04411e-16
-.param i0 = 0.00182076
-.param ilsb = 1.88054e-07
-.param tau = 3.73893e-11
-.param zero = 0
+.param ip = 0.000405882
+.param q0 = 5.64706e-16
+.param i0 = 0.00180834
+.param ilsb = 2.35801e-07
+.param tau = 4.01736e-11
+.param zero = 1.19975e-13
 .param e0 = 0
-.param astep = 1.86947e-11
+.param astep = 2.00868e-11
 .param tstep1 = 3.2e-07
 .param tstep2 = 1.16e-06
 .param ncyc = 500
@@ -48,20 +51,20 @@
 .param ta = 0
 .param iref = 0.001
 .param tb = 105
-.param r0a = 2.24741e-10
-.param r1a = 9.79311e-12
-.param r2a = 1.54808e-14
-.param al0a = 0.719833
-.param al1a = 0.00136549
-.param v1a = 0.370115
-.param betaa = 0.242863
-.param r0b = 2.1068e-10
-.param r1b = 8.7272e-12
-.param r2b = 2.12344e-14
-.param al0b = 0.647093
-.param al1b = 0.00174706
-.param v1b = 0.34861
-.param betab = 0.298176
+.param r0a = 2.07007e-10
+.param r1a = 1.25212e-11
+.param r2a = 2.42996e-14
+.param al0a = 0.708896
+.param al1a = 0.00186874
+.param v1a = 0.369774
+.param betaa = 0.243294
+.param r0b = 1.95947e-10
+.param r1b = 1.11855e-11
+.param r2b = 3.02557e-14
+.param al0b = 0.641722
+.param al1b = 0.00213871
+.param v1b = 0.347191
+.param betab = 0.302931
 .param cvr = 5e-13
 .param rout = 200
 * ---- derived
