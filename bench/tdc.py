@@ -58,9 +58,11 @@ The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
 fit(header, netlist, work, tau=None) is the cheap form for the loop and model benches: the same
 deck with div from a source (through 200 ohm and two kit inverters, high for the real divider's 8
 input cycles at the header's nratio) and one run of ten cycles (one at e = 0, then e at -0.6, -0.2,
-+0.2 and +0.6 tau, each twice), chgtol at node scale and a 50 ps largest step (FIT_OPTIONS: about
-90 to 120 s of CPU, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
-returns tau_s, gain_per_s and zero_s (the TDC's zero, e at the pins), pfd_zero_s and tau_est_s.
++0.2 and +0.6 tau, each twice), chgtol at node scale and a 50 ps largest step, run again at 10 ps
+after a "timestep too small" (FIT_OPTIONS, FIT_STEPS: 73 to 105 s of CPU in the runs of
+docs/runs/tdc.md, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
+returns tau_s, gain_per_s and zero_s (the TDC's zero, e at the pins), pfd_zero_s, tau_est_s and
+step_s (the largest step of the run that ended).
 """
 import csv
 import os
@@ -84,7 +86,10 @@ OPTIONS = ".options method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
 # step shrinks at each edge by itself and the largest step can grow between the edges; at 1e-16
 # this deck stopped ("timestep too small", the convergence note, item 7)
 FIT_OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
-FIT_STEP = 50e-12
+# largest steps, in turn: a run that stops with "timestep too small" is run again at the next (at
+# ss, 0 C the 50 ps run stopped as the comparator fired in the first cycle, and 10 ps ran; at tt
+# 20 and 50 ps gave the same transfer to 0.03%: docs/notes/tdc-fit-ff.md)
+FIT_STEPS = (50e-12, 10e-12)
 SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
 INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
@@ -400,14 +405,30 @@ def fit(header, netlist, work, tau=None, duty=0.5):
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
     name = "fit" if duty == 0.5 else f"fit_d{round(duty * 100)}"
-    ngspice(work, name, deck(header, netlist, name, ref_src, end, div_rises=div_src, max_step=FIT_STEP,
-                             options=FIT_OPTIONS, ref_high=duty * T), end)
+    step = fit_run(header, netlist, work, name, ref_src, end, div_src, ref_high=duty * T)
     data = read_table(Path(work) / f"{name}.dat")
     rows = cycles(data, vdd, len(es) + 1)
     (Path(work) / f"{name}.dat").unlink()
     tr = transfer(rows[WARM:], tau)
     return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"],
-            "tau_est_s": tau}
+            "tau_est_s": tau, "step_s": step}
+
+
+def fit_run(header, netlist, work, name, ref_src, end, div_src, ref_high=T / 2):
+    """fit()'s deck at FIT_STEPS in turn, the next only after a "timestep too small"; returns the
+    largest step of the run that reached its end."""
+    for step in FIT_STEPS:
+        try:
+            ngspice(work, name, deck(header, netlist, name, ref_src, end, div_rises=div_src, max_step=step,
+                                     options=FIT_OPTIONS, ref_high=ref_high), end)
+            return step
+        except Failed:
+            log = (Path(work) / f"{name}.log").read_text()
+            if step == FIT_STEPS[-1] or not re.search(r"Timestep too small", log, re.I):
+                raise
+            (Path(work) / f"{name}.log").rename(Path(work) / f"{name}_{step * 1e12:.0f}ps.log")
+            print(f"tdc: {name} stopped at a {step * 1e12:.0f} ps largest step (timestep too small); "
+                  "run again at the next", file=sys.stderr)
 
 
 # Case C1 of the second review of the plan: e over the whole reference cycle, each held for
@@ -430,8 +451,7 @@ def whole_cycle(header, netlist, work):
     div_src = [(k + 1) * T for k in range(len(es) + 1)]
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
-    ngspice(work, "whole", deck(header, netlist, "whole", ref_src, end, div_rises=div_src, max_step=FIT_STEP,
-                                options=FIT_OPTIONS), end)
+    fit_run(header, netlist, work, "whole", ref_src, end, div_src)
     data = read_table(Path(work) / "whole.dat")
     t = data["time"]
     half = vdd / 2

@@ -196,7 +196,8 @@ def fit_blocks(corner, headers, vr):
             f"({(2 * gain * tau - 1) * 100:+.1f}%), tau {tau * 1e12:.2f} ps at the gate (the delay path's "
             f"estimate {tau_path * 1e12:.2f} ps), zero {fit['zero_s'] * 1e12:+.2f} ps against the PFD's "
             f"{fit['pfd_zero_s'] * 1e12:+.2f} ps ({(fit['zero_s'] - fit['pfd_zero_s']) * 1e12:+.2f} ps); "
-            f"the loop's tau 1/(2 gain) {0.5 / gain * 1e12:.2f} ps; {tdc_cpu:.0f} s of CPU")
+            f"the loop's tau 1/(2 gain) {0.5 / gain * 1e12:.2f} ps; {tdc_cpu:.0f} s of CPU, largest step "
+            f"{fit['step_s'] * 1e12:.0f} ps")
         figure("tdc_gain_per_ps", gain * 1e-12)
         figure("tdc_gain_err_pct", (2 * gain * tau - 1) * 100)
         figure("tdc_tau_ps", tau * 1e12)

@@ -30,5 +30,15 @@ largest step can then be 50 ps (nothing moves between the edges). Hand runs, gea
 | ff, the cells of the first failure (idl_tdc, idl_tdc_cp and idl_bias of commit 2c97116) | 50 ps | ran | 10,925 | 131 s |
 | tt, four points twice (fit() as committed) | 50 ps | ran | 8,564 | 98 s |
 
-trap at 1e-17 stopped (above), so gear stays. The bench's own sweep with the real divider keeps
+trap at 1e-17 stopped (above), so gear stays.
+
+**Seen again, and the fix completed.** The first model bench run at ss with this form (commit
+4ccaefc, 2026-12-21) stopped in the fit at 0 C (ss, 0.665 V): "timestep too small" at 4.232 ns,
+232 ps after the first cycle's edges, naming refr again: the comparator firing once more. The same
+deck at a 10 ps largest step ran (73 s of CPU, 10,702 time points). So chgtol at node scale
+made the stop rarer, not impossible, and a smaller largest step is what else helps. fit() now
+runs its deck at 50 ps and, only after a "timestep too small", again at 10 ps (FIT_STEPS; the
+first run's log is kept beside it, and the model bench prints the step that ran); a run that
+stops at 10 ps, or stops in any other way, still fails the bench. At tt 20 and 50 ps gave the same
+transfer to 0.03% (above), so the step that ran does not move the figures. The bench's own sweep with the real divider keeps
 its options (chgtol 1e-16, 10 ps; the divider at 4 to 6 GHz holds the step near 2 ps anyway).
