@@ -37,3 +37,29 @@ that ratio is 49.3 ps at ss and 30.5 ps at ff, 1.4% from each end. By the 0.4 ps
 the bench before the cell changes. For real margin the delay needs a share that does not follow the kit's speed
 at all (a current-starved stage from the bias block's iref-derived current, which needs vbn into
 idl_tdc_delay: a port change of the leaf, and of the loop's tau fit that instantiates it).
+
+## Attempt 1 at tau at the corners: 25 kohm (2026-12-21)
+
+**Change.** idl_tdc_delay's resistor 27 kohm to 25 kohm, in a copy of the tree at commit 2ad3f1d,
+run through `signoff sim ... tdc` at ss, ff and tt (docs/runs/tdc.md, third round). Not committed.
+
+**Figures** (tau at the gate, ps, the bench's mean over the cycles inside +-0.75 of its estimate):
+ss 48.70 at N = 16 and 48.70 at N = 24 (the bench ran to its end: 2.6% inside the top);
+ff 30.12 at N = 16 (0.4% inside the bottom), N = 24 not run; tt 37.37 at N = 16, N = 24 not run.
+
+**Why it fell short.** The bench did not finish at tt and ff, so it printed no tau there, and the
+ff figure sits 0.12 ps from the window's edge:
+- ff: at N = 16 the six points gave bit 0 in two cycles only, 6.7 ps apart (the bench asks for two
+  cycles of each bit spread over 0.3 tau), so the charges could not be fitted and the bench stopped
+  before N = 24. The tau above is read from its cycle table (tdc_16.csv).
+- tt: N = 16 ran; N = 24's calibration run found no operating point ("Transient op failed,
+  timestep too small", the first kit inverter's input), as the convergence note's item 2 at
+  N = 24 once did.
+The cell keeps 27 kohm: the three corners were not all measured inside by runs that ended.
+
+**What the runs say for the next step.** From 27 to 25 kohm tau moved -1.57 ps at ss and -0.97 ps
+at ff (0.79 and 0.49 ps a kohm, against the 0.46 and 0.34 estimated above). The same margin at
+both ends (about 1.5%) falls near 25.7 kohm by those slopes (ss about 49.2 ps, ff about 30.4 ps,
+an interpolation). The bench must first finish at every corner with its one cycle a point: two
+cycles at the points nearest zero, or an order of points that turns the integrator over, and an
+operating point for N = 24 that does not hang on the cell's resistance.

@@ -5,6 +5,139 @@ ss 0.665 V 105 C (rscale = cscale = 1.15), ff 0.735 V 0 C (0.85). "Hand run" mea
 functions (bench/tdc.py) driven from a work-folder script with the corner's header and the leaf
 files, one ngspice process at a time, on a machine shared with seven more sessions.
 
+## Third round (2026-12-21): fit() at every corner, in the model bench; tau at 25 kohm; C1 and C2
+
+### fit(): its stop at ff, and its cost
+
+fit() (div from a source through 200 ohm and two kit inverters, high for the divider's 8 input
+cycles; the loop's bias, PFD and pump input stages beside the TDC) by hand with the committed cells
+(2ad3f1d; the model bench's headers of the CI run of a50a664), gear (maxord 2):
+
+| corner, form | chgtol, largest step | result | time points | tau | gain | gain x 2 tau | zero (TDC) | zero (PFD) | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, six points twice (as committed before) | 1e-16, 5 ps | ran | | 30.89 ps | 0.014708 /ps | 0.909 | +0.23 ps | +0.45 ps | 144 s |
+| tt, six points twice | 1e-16, 20 ps | stopped at 56.187 ns | | | | | | | |
+| tt, six points twice | trap, 1e-17, 20 ps | stopped at 28.211 ns | | | | | | | |
+| tt, six points twice | 1e-17, 20 ps | ran | 12,590 | 38.15 ps | 0.012205 /ps | 0.931 | +0.58 ps | +0.48 ps | 123 s |
+| tt, six points twice | 1e-17, 50 ps | ran | 11,148 | 38.15 ps | 0.012202 /ps | 0.931 | +0.58 ps | +0.48 ps | 118 s |
+| ff, six points twice | 1e-17, 50 ps | ran | 11,049 | 30.86 ps | 0.014686 /ps | 0.906 | +0.36 ps | +0.44 ps | 116 s |
+| ff, six points twice, the cells of the first stop (2c97116's idl_tdc, idl_tdc_cp, idl_bias) | 1e-17, 50 ps | ran | 10,925 | 30.94 ps | 0.014311 /ps | 0.885 | -0.02 ps | +0.47 ps | 131 s |
+| **tt, four points twice (committed, 39dfe97)** | **1e-17, 50 ps** | ran | 8,564 | 38.10 ps | 0.012290 /ps | 0.937 | +0.26 ps | +0.51 ps | 98 s |
+
+(CPU of the transient alone; the delay path's estimate adds about 6 s, which the model bench has
+measured already and passes in.) The stops and their cause: docs/notes/tdc-fit-ff.md. Against the
+bench with the real divider at tt after the pump's change (docs/runs/offset.md, c12a185: tau
+38.25 ps, gain 0.01214 /ps, TDC less PFD -0.50 ps at N = 24, tdc_zero16 +0.10 ps), the committed
+fit reads tau 0.15 ps lower, the gain 1.2% higher and the TDC less the PFD -0.25 ps: the same
+transfer within the bench's own scatter between N = 16 and 24.
+
+### In the model bench, at every corner
+
+The model bench now runs fit() at both of its temperature ends (0 and 105 C) at the corner's
+supply and kit corner, and takes tau = 1/(2 gain) and the zero (docs/runs/model.md, section The
+TDC's fitted gain and zero). Its figures, schematic:
+
+| corner, temperature | gain /ps | against 1/(2 tau) | tau at the gate | zero (TDC) | zero (PFD) | TDC less PFD | largest step | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0 C | 0.01245 | -7.0% | 37.38 ps | +0.12 ps | +0.48 ps | -0.36 ps | 50 ps | 105 s |
+| tt, 105 C | 0.01185 | -4.6% | 40.25 ps | +0.76 ps | +0.61 ps | +0.15 ps | 50 ps | 76 s |
+| ss, 0 C | 0.01004 | -5.3% | 47.16 ps | -0.46 ps | +0.55 ps | -1.01 ps | 10 ps (50 ps stopped) | 103 s |
+| ss, 105 C | 0.00977 | -1.1% | 50.60 ps | +0.60 ps | +0.68 ps | -0.08 ps | 50 ps | 54 s |
+| ff, 0 C | 0.01448 | -10.2% | 30.99 ps | +0.43 ps | +0.48 ps | -0.04 ps | 50 ps | 93 s |
+| ff, 105 C | 0.01414 | -6.2% | 33.16 ps | +0.12 ps | +0.58 ps | -0.46 ps | 50 ps | 63 s |
+
+Runs: build/h-model-tt2 (e75e921), build/h-model-ss2 and build/h-model-ff (720ecae). Gain
+within 25% of 1/(2 tau) (review R1) and the zero within 2 ps of the PFD's at every corner and
+both temperature ends; 156 to 181 s of CPU a corner for the two. At the sign-off corners'
+own temperatures the bench with the real divider read (second round below, before the TDC
+pump's change): ss, 105 C tau 50.27 ps, gain 0.00987 /ps (-1.0%), TDC less PFD +0.56 ps; ff,
+0 C 31.09 ps, 0.01429 /ps (-11.2%), -1.03 ps: the fit's tau within 0.33 ps and its gain within
+1.3% of the bench's; the zeros differ by 0.6 ps (ss) and 1.0 ps (ff), where the pump's change
+moved the bench's zero by 0.15 ps at tt. The fit's own scatter with its points: at ss, 0 C the
+six points twice (10 ps, by hand: zero +0.42 ps, PFD +0.54 ps, gain 0.010192 /ps, tau 47.02 ps)
+against the four points twice above (-0.46 ps, 0.010045 /ps): 0.9 ps of zero and 1.5% of gain;
+at tt, 25 C 0.3 ps and 0.7% (the table of fit()'s cost above). The tau at ss, 105 C (50.60 ps)
+is the fit's; tau at the corners is judged on the bench (below).
+
+### In the loop bench, at tt
+
+The loop bench (model/idl_model.py loop) takes the same fit at its corner (tau = 1/(2 gain) for
+its design, the zero into its design):
+
+    signoff sim signoff/inudriftlock.toml loop --corner tt --out build/h-loop-tt   (05b64cc, 10:44 to 11:05 UTC)
+
+The fit as by hand (gain 0.01229 /ps against 1/(2 tau) 0.01312 /ps, tau 38.10 ps, zero +0.26 ps
+against the PFD's +0.51 ps; about 98 s of CPU added to the bench); the loop's tau 40.7 ps where
+the delay path gave 33.5 ps, so the design took Ki 2^-1 (zeta 1.031, 7.27 MHz and 1.29 dB by the
+equations) where the CI run of a50a664 took 2^-2 (zeta 1.324). The settling run (schematic but
+for the behavioural ring and divider) settled within its first 32 cycles and locked: static error 0.22 ps
+(0.87 ps in the CI run), delta -0.22 ps (+1.68), spur -60.4 dBc (-54.7), bit density 0.5000,
+codes 269 to 270; agree over its 32 cycles 30.5% (37.7% in the CI run). **The transistor run
+failed**: started from the settled code 270 + 1 (the behavioural fit's rest; 270 in the CI run),
+its deck found no operating point ("singular matrix" at xpll.xdiv.x3's inner node, gmin and
+source stepping failed, "Transient op failed"), so the bench stopped with locked, power_mw and
+agree_pct unprinted: cpu_seconds 1,293 at the stop (signoff/pending, loop-tdc-fit). By hand
+(the operating point alone, the decks cut to 20 ps): the CI run's transistor deck (code 270) finds
+its operating point here only by source stepping, after both gmin steppings fail; the same deck
+from this run (code 271, Ki 2^-1) fails all three. Not rerun at ss or ff.
+
+### Attempt 1 at tau at the corners: 25 kohm
+
+A copy of the tree at 2ad3f1d with idl_tdc_delay's resistor at 25 kohm (not committed), bench
+`tdc` through sign-off, 2026-12-21, one run at a time beside one other:
+
+    signoff sim signoff/inudriftlock.toml tdc --corner ss --out build/h-tdc25-ss   (10:04 to 10:21 UTC)
+    signoff sim signoff/inudriftlock.toml tdc --corner ff --out build/h-tdc25-ff   (10:25 to 10:33 UTC)
+    signoff sim signoff/inudriftlock.toml tdc --corner tt --out build/h-tdc25-tt   (10:34 to 10:41 UTC)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tau16_ps | 37.37 (from tdc_16.csv) | 48.70 | 30.12 (from tdc_16.csv) |
+| tau24_ps | not run | 48.70 | not run |
+| tau_ps (printed) | none: stopped | **48.70** | none: stopped |
+| gain_per_ps, gain_err_pct | 0.01265 at N = 16 (from tdc_16.csv), -5.4% | 0.01027, +0.1 | none |
+| zero_ps (TDC less PFD) | -0.25 at N = 16 (from tdc_16.csv) | +0.19 | none |
+| sat_ok | | 1 | |
+| vcm_op_v, vint_op_v | | 0.3447, 0.3442 | |
+| dn_sat_margin_v, vint_dev_mv | | 0.0936, 16.7 | |
+| cpu_seconds | 400 at N = 16, then stopped | 1,014 | 506 at N = 16, then stopped |
+| how it ended | N = 24's calibration run: "Transient op failed, timestep too small" (the first kit inverter's input) | ran to its end | N = 16's charges: bit 0 in two cycles 6.7 ps apart, fewer than the fit asks for |
+
+ss comes inside (48.70 ps against 50.27 ps at 27 kohm, 2.6% under the window's top); ff at
+N = 16 sits 0.12 ps inside the bottom (30.12 against 30 ps). The bench did not finish at tt and
+ff, so the cell keeps 27 kohm and tdc-tau-corners stays open (the note on tau at the corners:
+its attempt 1, the slopes it measured and the next step, about 25.7 kohm, after the bench's two
+stops are mended). The loop bench was not rerun for it (the cell did not change).
+
+### Cases C1 and C2 (the second review of the plan), div from a source
+
+bench/tdc.py `cases` (called at the end of the bench's main; run here by hand with the bench's own
+functions, commit 4ccaefc, cells of 2ad3f1d, the model bench's headers of the CI run):
+
+| corner (the model bench's header: temperature, N) | C1: bits used in each segment, e = -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns | C1: vint's step in each segment's first cycle (mV) | c1_wrong, c1_ok | C2: zero shift at 40% / 60% duty | C2: gain at 40% / 60% | TDC less PFD at 50% | CPU |
+|---|---|---|---|---|---|---|---|
+| tt (25 C, N = 20) | 000 000 000 001 111 111 | -313, +1, +2, +170, +218, -0 | 0, 1 | +0.01 / -0.01 ps | -0.1% / 0.0% | -0.25 ps | 377 s (cases), 207 s (C1 again) |
+| ss (105 C, N = 24) | 000 000 000 000 111 111 | -295, +1, +3, +144, +201, +1 | 0, 1 | +0.04 / -0.57 ps | -0.0% / -1.2% | -0.08 ps | 412 s (cases), 195 s (C1 again) |
+| ff (0 C, N = 16) | 100 000 000 001 111 111 | -368, +1, +2, +209, +163, -0 | 0, 1 | +0.03 / -0.07 ps | +0.6% / -1.9% | -0.04 ps | 420 s |
+
+Hand runs of 2026-12-21, 11:00 to 11:27 UTC: `cases` at tt and ss with the first form of the C1
+check (commit 4ccaefc; its C2 figures stand), then C1 again with the committed check (8f1fb88),
+and `cases` at ff at 8f1fb88. In every cycle at every corner the charge had e's sign or vint sat
+at that rail (the small steps of +1 to +3 mV at -1.0 and -0.3 ns are vint at 2 to 5 mV, the
+lower rail; -0 to -3 mV at +1.9 ns, vint at 0.66 to 0.72 V); -1.9 ns is div falling before ref
+rises at N = 20 and 24 (div high 1.6 and 1.33 ns), and its first cycle drove vint down 295 to
+368 mV. C2: at 40% and 60% ref duty the transfer is the 50% one within 0.6 ps of zero and 2% of
+gain (the fit's own scatter, above, is 0.3 to 0.9 ps). C1 and C2 ran with div from a source, not
+the real divider.
+
+The first form of the C1 check (every bit from each segment's second cycle on) failed at tt at
++300 ps after three cycles at -300 ps: bits 0, 0, 1 while vint climbed 170, 165 and 120 mV a
+cycle from 7 mV, where the -300 ps cycles had left it at the rail. That is the integrator's
+memory, not a charge of the wrong sign, so the check became the charge's sign in every cycle
+(unless vint is within 0.1 V of the rail that the sign points to) and each segment's last bit.
+The whole bench (the real divider's sweep and the cases in one run) was not run through sign-off
+after the cases were added.
+
 ## Second round: the common-mode level (review L6), tau at the corners, the real divider
 
 ### Bench `tdc` through sign-off
