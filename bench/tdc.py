@@ -45,7 +45,7 @@ Prints (ps and V; N = 16, 24 in the per-N names):
                     before its vint switch closes, and the sink pulls its drain down meanwhile
                     (the charge goes into vint when the switch closes; idl_tdc_cp)
   c1_ok, c1_wrong   case C1 of the second review of the plan: e held three cycles at each of
-                    -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns (div from a source, as fit()); from each
+                    -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns (div from a source, as fit()); every
                     cycle must move vint the way of e's sign (up for e > 0) unless vint is within
                     0.1 V of that rail (c1_wrong counts the cycles that did not); the bits used
                     go to the log
@@ -546,9 +546,9 @@ def main():
 
 
 def cases(header, netlist, work, tau):
-    """C1 and C2 of the second review of the plan, div from a source (as fit()): the bit's sign over
-    the whole reference cycle, and the transfer at 40% and 60% ref duty against 50%. Prints
-    c1_ok, c1_wrong (cycles whose bit had the wrong sign), and for each duty D its zero and gain
+    """C1 and C2 of the second review of the plan, div from a source (as fit()): the charge's sign
+    over the whole reference cycle, and the transfer at 40% and 60% ref duty against 50%. Prints
+    c1_ok, c1_wrong (cycles whose charge had the wrong sign), and for each duty D its zero and gain
     against the 50% run's: zero_dD_ps (the TDC's zero less the PFD's), zero_shift_dD_ps, gain_dD_pct."""
     c1(header, netlist, work)
     c2(header, netlist, work, tau)
