@@ -15,7 +15,7 @@ cycles; the loop's bias, PFD and pump input stages beside the TDC) by hand with 
 
 | corner, form | chgtol, largest step | result | time points | tau | gain | gain x 2 tau | zero (TDC) | zero (PFD) | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| ff, six points twice (as committed before) | 1e-16, 5 ps | ran | | 30.89 ps | 0.014708 /ps | 0.909 | +0.23 ps | +0.45 ps | 144 s |
+| ff, six points twice (as committed before) | 1e-16, 5 ps | ran | | 30.89 ps | 0.014708 /ps | 0.909 | +0.23 ps | +0.45 ps | 144 s (with the estimate) |
 | tt, six points twice | 1e-16, 20 ps | stopped at 56.187 ns | | | | | | | |
 | tt, six points twice | trap, 1e-17, 20 ps | stopped at 28.211 ns | | | | | | | |
 | tt, six points twice | 1e-17, 20 ps | ran | 12,590 | 38.15 ps | 0.012205 /ps | 0.931 | +0.58 ps | +0.48 ps | 123 s |
@@ -27,7 +27,7 @@ cycles; the loop's bias, PFD and pump input stages beside the TDC) by hand with 
 (CPU of the transient alone; the delay path's estimate adds about 6 s, which the model bench has
 measured already and passes in.) The stops and their cause: docs/notes/tdc-fit-ff.md. Against the
 bench with the real divider at tt after the pump's change (docs/runs/offset.md, c12a185: tau
-38.25 ps, gain 0.01214 /ps, TDC less PFD -0.50 ps at N = 24, tdc_zero16 +0.10 ps), the committed
+38.25 ps, gain 0.01214 /ps, TDC less PFD -0.50 ps at the N farther off, tdc_zero16 +0.10 ps), the committed
 fit reads tau 0.15 ps lower, the gain 1.2% higher and the TDC less the PFD -0.25 ps: the same
 transfer within the bench's own scatter between N = 16 and 24.
 
