@@ -135,8 +135,17 @@ The first form of the C1 check (every bit from each segment's second cycle on) f
 cycle from 7 mV, where the -300 ps cycles had left it at the rail. That is the integrator's
 memory, not a charge of the wrong sign, so the check became the charge's sign in every cycle
 (unless vint is within 0.1 V of the rail that the sign points to) and each segment's last bit.
-The whole bench (the real divider's sweep and the cases in one run) was not run through sign-off
-after the cases were added.
+The whole bench (the real divider's sweep, then the cases) through sign-off at tt:
+
+    signoff sim signoff/inudriftlock.toml tdc --corner tt --out build/h-tdc-tt   (e82f46f, 11:30 to 12:00 UTC)
+
+tau_ps 38.25 (38.18 / 38.31 at N = 16 / 24), gain_per_ps 0.01215 (gain_err_pct -7.2), zero_ps
+-0.50 (tdc_zero16 +0.10, tdc_zero24 -0.09, pfd_zero16 +0.37, pfd_zero24 +0.41), sat_ok 1,
+vcm_op_v 0.3441, dn_sat_margin_v 0.1418, vint_dev_mv 32.4: the same as the run at c12a185 in
+docs/runs/offset.md to every printed digit but for gain_per_ps (0.01214 there); c1_ok 1
+(c1_wrong 0, the bits and steps of the table above), zero_shift_d40_ps +0.01, zero_shift_d60_ps
+-0.01, gain_d40_pct -0.1, gain_d60_pct 0.0, zero_d50_ps -0.25; cpu_seconds 1,759 (the cases
+about 550 of it; the bench is not in CI, no row reads it). Not run through sign-off at ss or ff.
 
 ## Second round: the common-mode level (review L6), tau at the corners, the real divider
 
