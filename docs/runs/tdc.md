@@ -142,7 +142,8 @@ The whole bench (the real divider's sweep, then the cases) through sign-off at t
 tau_ps 38.25 (38.18 / 38.31 at N = 16 / 24), gain_per_ps 0.01215 (gain_err_pct -7.2), zero_ps
 -0.50 (tdc_zero16 +0.10, tdc_zero24 -0.09, pfd_zero16 +0.37, pfd_zero24 +0.41), sat_ok 1,
 vcm_op_v 0.3441, dn_sat_margin_v 0.1418, vint_dev_mv 32.4: the same as the run at c12a185 in
-docs/runs/offset.md to every printed digit but for gain_per_ps (0.01214 there); c1_ok 1
+docs/runs/offset.md to every printed digit but for gain_per_ps and gain_err_pct (0.01214 and -7.3
+there); c1_ok 1
 (c1_wrong 0, the bits and steps of the table above), zero_shift_d40_ps +0.01, zero_shift_d60_ps
 -0.01, gain_d40_pct -0.1, gain_d60_pct 0.0, zero_d50_ps -0.25; cpu_seconds 1,759 (the cases
 about 550 of it; the bench is not in CI, no row reads it). Not run through sign-off at ss or ff.
