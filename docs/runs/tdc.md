@@ -79,7 +79,18 @@ source stepping failed, "Transient op failed"), so the bench stopped with locked
 agree_pct unprinted: cpu_seconds 1,293 at the stop (signoff/pending, loop-tdc-fit). By hand
 (the operating point alone, the decks cut to 20 ps): the CI run's transistor deck (code 270) finds
 its operating point here only by source stepping, after both gmin steppings fail; the same deck
-from this run (code 271, Ki 2^-1) fails all three. Not rerun at ss or ff.
+from this run (code 271, Ki 2^-1) fails all three.
+
+    signoff sim signoff/inudriftlock.toml loop --corner ff --out build/h-loop-ff   (e82f46f, 11:30 to 12:15 UTC)
+
+At ff the fit (the same as the model bench's at 0 C: gain 0.01448 /ps, tau 30.99 ps, zero +0.43
+ps against the PFD's +0.48 ps) gave the loop's tau 34.5 ps where the delay path gave 28.1 ps, and
+Ki 2^-1 (zeta 1.047) where the CI run of a50a664 took 2^-2 (zeta 1.337). The bench ran to its
+end: locked 1, static error 0.36 ps (0.56 in the CI run), delta -0.58 ps (+1.09), spur
+-70.9 dBc (-59.8), power 1.879 mW, the transistor run from code 515 counted right with the right
+sign (e 24.8 to 5.9 ps over its ten cycles), agree_pct 24.3% (29.4%); cpu_seconds 2,647 against
+1,907 in the CI run (the fit about 95 s of it; the rest is the machine's load: its transistor
+run took 847 s against 695 s for the same ten cycles). Not run at ss.
 
 ### Attempt 1 at tau at the corners: 25 kohm
 
