@@ -44,13 +44,25 @@ Prints (ps and V; N = 16, 24 in the per-N names):
   xn_dip_v          its lowest point inside a cycle: the DN side's vcm switch opens one stage
                     before its vint switch closes, and the sink pulls its drain down meanwhile
                     (the charge goes into vint when the switch closes; idl_tdc_cp)
+  c1_ok, c1_wrong   case C1 of the second review of the plan: e held three cycles at each of
+                    -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns (div from a source, as fit()); every
+                    cycle must move vint the way of e's sign (up for e > 0) unless vint is within
+                    0.1 V of that rail (c1_wrong counts the cycles that did not); the bits used
+                    go to the log
+  zero_dD_ps, zero_shift_dD_ps, gain_dD_pct  case C2: fit() at 40% and 60% ref duty (D = 40, 60):
+                    the TDC's zero less the PFD's, its shift and the gain's against 50% (zero_d50_ps,
+                    gain_d50_per_ps)
   cpu_seconds       this bench and its children, user + system
 The cycle table goes to $SIGNOFF_DIR/tdc_N.csv.
 
-fit(header, netlist, work) is the cheap form for the loop and model benches: the same deck with div
-from a source (through 200 ohm and two kit inverters, high for the real divider's 8 input cycles
-at the header's nratio) and one run of 14 cycles (the six points twice). It returns tau_s, gain_per_s and zero_s (the
-TDC's zero, e at the pins), and pfd_zero_s.
+fit(header, netlist, work, tau=None) is the cheap form for the loop and model benches: the same
+deck with div from a source (through 200 ohm and two kit inverters, high for the real divider's 8
+input cycles at the header's nratio) and one run of ten cycles (one at e = 0, then e at -0.6, -0.2,
++0.2 and +0.6 tau, each twice), chgtol at node scale and a 50 ps largest step, run again at 10 ps
+after a "timestep too small" (FIT_OPTIONS, FIT_STEPS: 73 to 105 s of CPU in the runs of
+docs/runs/tdc.md, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
+returns tau_s, gain_per_s and zero_s (the TDC's zero, e at the pins), pfd_zero_s, tau_est_s and
+step_s (the largest step of the run that ended).
 """
 import csv
 import os
@@ -70,9 +82,18 @@ EDGE = 20e-12            # source edges
 MAX_STEP = 10e-12        # largest time step (20 ps stopped at the kit inverter's input, tdc-convergence note);
                          # chgtol near a tenth of a small node's charge (tooling notes)
 OPTIONS = ".options method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
+# fit(): chgtol at node scale (a tenth of 0.15 fF x VDD, the tool notes on the time step), so the
+# step shrinks at each edge by itself and the largest step can grow between the edges; at 1e-16
+# this deck stopped ("timestep too small", the convergence note, item 7)
+FIT_OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
+# largest steps, in turn: a run that stops with "timestep too small" is run again at the next (at
+# ss, 0 C the 50 ps run stopped as the comparator fired in the first cycle, and 10 ps ran; at tt
+# 20 and 50 ps gave the same transfer to 0.03%: docs/notes/tdc-fit-ff.md)
+FIT_STEPS = (50e-12, 10e-12)
 SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
 INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
+FIT_INSIDE = (-0.6, -0.2, 0.2, 0.6)              # fit()'s points, each twice (four a bit, about)
 WARM = 1                 # cycles at e = 0 before the points (not used in the fits)
 CK_START = 0.0          # the divider's clock starts here (a quiet first ns let the step grow while
                          # the comparator regenerated from its start: "timestep too small")
@@ -151,7 +172,7 @@ def tau_estimate(header, netlist, work):
 
 
 def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay=0.0, op_only=False,
-         max_step=MAX_STEP):
+         max_step=MAX_STEP, options=OPTIONS, ref_high=T / 2):
     """The TDC in the loop's surroundings. div from a source (div_rises) or from the divider at n."""
     vdd = header_param(header, "vdd")
     lines = [f"* tdc bench: {name}", f'.include "{header}"', f'.include "{netlist}"',
@@ -162,7 +183,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "VDD VDD 0 {vdd}",
         "VDDL vddl 0 {vdd}          $ the bench's drivers, kept off the IP's supply",
         "VSS VSS 0 0",
-        f"Vref refs 0 {pwl(vdd, ref_rises, T / 2)}",
+        f"Vref refs 0 {pwl(vdd, ref_rises, ref_high)}",
         "Rref refs refr 200        $ the reference's source impedance",
         f"Xrefa VSS vddl refr refn {KIT_INV}",
         f"Xrefb VSS vddl refn ref {KIT_INV}",
@@ -220,7 +241,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
         "* inputs start apart. (Setting the comparator's outputs instead left the divider's deck",
         "* without an operating point.)",
         f".ic v(xt.xgate.q1)=0 v(xt.xgate.q2)=0 v(xt.vint)={vdd / 2 - 0.015:.4f}",
-        OPTIONS,
+        options,
         f".tran 1p {end:.6e} 0 {max_step:.0e}",
         ".control",
         "set num_threads=1",
@@ -323,8 +344,8 @@ def transfer(rows, tau_est):
             "q": (a0, s0, a1, s1), "dens": dens}
 
 
-def schedule(tau, warm=WARM, per=1, tail=True):
-    es = [0.0] * warm + [x * tau for x in INSIDE for _ in range(per)]
+def schedule(tau, warm=WARM, per=1, tail=True, inside=INSIDE):
+    es = [0.0] * warm + [x * tau for x in inside for _ in range(per)]
     if tail:
         es += [2 * tau] * 2 + [-2 * tau] * 3
     return es
@@ -369,24 +390,87 @@ def run_divider(header, netlist, work, n, tau):
     return rows, first
 
 
-def fit(header, netlist, work):
-    """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s) with
-    zero_s the e at the pins where the density is 1/2, and pfd_zero_s, the PFD's zero."""
+def fit(header, netlist, work, tau=None, duty=0.5):
+    """The TDC at the corner, cheaply (div from a source): dict(tau_s, gain_per_s, zero_s,
+    pfd_zero_s, tau_est_s): tau_s the delay at the gate's inputs (mean over the cycles), gain_per_s the
+    density's slope at its zero, zero_s the e at the pins where the density is 1/2, pfd_zero_s the
+    PFD's zero on the same edges, tau_est_s the delay path's estimate that placed the points (tau if
+    given: pump_fit.tdc_tau's figure, which the caller may have measured already)."""
     check_cells(netlist, CELLS)
     vdd = header_param(header, "vdd")
-    tau = tau_estimate(header, netlist, work)
-    es = schedule(tau, per=2, tail=False)
+    if tau is None:
+        tau = tau_estimate(header, netlist, work)
+    es = schedule(tau, per=2, tail=False, inside=FIT_INSIDE)
     div_src = [(k + 1) * T for k in range(len(es) + 1)]
     ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
     end = div_src[-1] + 0.3e-9
-    # 5 ps: at 10 ps this deck (quiet between its edges) stopped at a ref edge at tt and ff
-    # ("timestep too small" at the kit inverter's input, the convergence note, item 7)
-    ngspice(work, "fit", deck(header, netlist, "fit", ref_src, end, div_rises=div_src, max_step=5e-12), end)
-    data = read_table(Path(work) / "fit.dat")
+    name = "fit" if duty == 0.5 else f"fit_d{round(duty * 100)}"
+    step = fit_run(header, netlist, work, name, ref_src, end, div_src, ref_high=duty * T)
+    data = read_table(Path(work) / f"{name}.dat")
     rows = cycles(data, vdd, len(es) + 1)
-    (Path(work) / "fit.dat").unlink()
+    (Path(work) / f"{name}.dat").unlink()
     tr = transfer(rows[WARM:], tau)
-    return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"]}
+    return {"tau_s": tr["tau"], "gain_per_s": tr["gain"], "zero_s": tr["zero"], "pfd_zero_s": tr["pfd_zero"],
+            "tau_est_s": tau, "step_s": step}
+
+
+def fit_run(header, netlist, work, name, ref_src, end, div_src, ref_high=T / 2):
+    """fit()'s deck at FIT_STEPS in turn, the next only after a "timestep too small"; returns the
+    largest step of the run that reached its end."""
+    for step in FIT_STEPS:
+        try:
+            ngspice(work, name, deck(header, netlist, name, ref_src, end, div_rises=div_src, max_step=step,
+                                     options=FIT_OPTIONS, ref_high=ref_high), end)
+            return step
+        except Failed:
+            log = (Path(work) / f"{name}.log").read_text()
+            if step == FIT_STEPS[-1] or not re.search(r"Timestep too small", log, re.I):
+                raise
+            (Path(work) / f"{name}.log").rename(Path(work) / f"{name}_{step * 1e12:.0f}ps.log")
+            print(f"tdc: {name} stopped at a {step * 1e12:.0f} ps largest step (timestep too small); "
+                  "run again at the next", file=sys.stderr)
+
+
+# Case C1 of the second review of the plan: e over the whole reference cycle, each held for
+# WHOLE_CYCLES cycles, in order (a jump of e shortens ref's period by as much: from -1 to +1 ns it
+# would leave ref's 2 ns high time no room); -1.9 ns is div falling before ref rises at N >= 18.
+WHOLE = (-1.9e-9, -1.0e-9, -0.3e-9, 0.3e-9, 1.0e-9, 1.9e-9)
+WHOLE_CYCLES = 3
+RAIL = 0.1               # V: vint this close to a rail may not move further that way
+
+
+def whole_cycle(header, netlist, work):
+    """C1: e over the whole reference cycle (div from a source, as fit()). Outside +-tau every
+    cycle's charge must have the sign of e whichever bit the muxes use (div late, e > 0: vint up,
+    so the bits turn to 1 and ask for a faster ring), whatever the two clocks' overlap, unless vint
+    already sits at that rail.
+    Returns one row a cycle (target, e, bit used, step of vint, vint at the cycle's start)."""
+    check_cells(netlist, CELLS)
+    vdd = header_param(header, "vdd")
+    es = [0.0] * WARM + [e for e in WHOLE for _ in range(WHOLE_CYCLES)]
+    div_src = [(k + 1) * T for k in range(len(es) + 1)]
+    ref_src = [d - e for d, e in zip(div_src, es + [0.0])]
+    end = div_src[-1] + 0.3e-9
+    fit_run(header, netlist, work, "whole", ref_src, end, div_src)
+    data = read_table(Path(work) / "whole.dat")
+    t = data["time"]
+    half = vdd / 2
+    tr, td = crossings(t, data["v(ref)"], half), crossings(t, data["v(div)"], half)
+    lat = tr[0] - ref_src[0]                              # the drivers' latency to the pins
+    at = lambda name, x: float(np.interp(x, t, data[name]))
+    starts = []
+    for k, e in enumerate(es + [0.0]):
+        r, d = nearest(tr, ref_src[k] + lat), nearest(td, div_src[k] + lat)
+        if abs(d - r - e) > 5e-12:
+            raise Failed(f"whole: e {(d - r) * 1e12:.1f} ps where {e * 1e12:.1f} ps was placed")
+        starts.append((d - r, min(r, d) - 5e-12))  # the select as the earlier edge enters the muxes
+    rows = []
+    for k, e in enumerate(es):
+        (ek, s0), (_, s1) = starts[k], starts[k + 1]
+        rows.append({"target": e, "e": ek, "bit": int(at("v(xt.sel)", s0) > half),
+                     "dv": at("v(xt.vint)", s1) - at("v(xt.vint)", s0), "vint": at("v(xt.vint)", s0)})
+    (Path(work) / "whole.dat").unlink()
+    return rows[WARM:], vdd
 
 
 def main():
@@ -457,7 +541,49 @@ def main():
     print(f"vint_dev_mv = {max(res[n]['dev'] for n in (16, 24)) * 1e3:.1f}")
     print(f"xn_v = {min(res[n]['xn'] for n in (16, 24)):.4f}")
     print(f"xn_dip_v = {min(res[n]['dip'] for n in (16, 24)):.4f}")
+    cases(header, netlist, work / "cases", tau)
     print(f"cpu_seconds = {cpu_seconds():.0f}")
+
+
+def cases(header, netlist, work, tau):
+    """C1 and C2 of the second review of the plan, div from a source (as fit()): the charge's sign
+    over the whole reference cycle, and the transfer at 40% and 60% ref duty against 50%. Prints
+    c1_ok, c1_wrong (cycles whose charge had the wrong sign), and for each duty D its zero and gain
+    against the 50% run's: zero_dD_ps (the TDC's zero less the PFD's), zero_shift_dD_ps, gain_dD_pct."""
+    c1(header, netlist, work)
+    c2(header, netlist, work, tau)
+
+
+def c1(header, netlist, work):
+    """Case C1's figures (cases())."""
+    rows, vdd = whole_cycle(header, netlist, work)
+    # a cycle is wrong when its charge has the other sign (or none) while vint is not at the rail
+    # that e's sign points to (within RAIL of it). The bits are printed, not judged: after a
+    # segment that drove vint to one rail they keep the old sign until vint has crossed vcm again
+    # (two to four cycles at 300 ps), the integrator's memory and not a charge of the wrong sign
+    railed = lambda r: r["vint"] > vdd - RAIL if r["target"] > 0 else r["vint"] < RAIL
+    wrong = [r for r in rows if r["dv"] * r["target"] <= 0 and not railed(r)]
+    for e in WHOLE:
+        seg = [r for r in rows if r["target"] == e]
+        bits = "".join(str(r["bit"]) for r in seg)
+        steps = ", ".join(f"{r['dv'] * 1e3:+.0f}" for r in seg)
+        print(f"tdc: C1 e {e * 1e12:+6.0f} ps: bits used {bits}, vint steps {steps} mV from {seg[0]['vint']:.3f} V",
+              file=sys.stderr)
+    print(f"c1_wrong = {len(wrong)}")
+    print(f"c1_ok = {int(not wrong)}")
+
+
+def c2(header, netlist, work, tau):
+    """Case C2's figures (cases())."""
+    base = fit(header, netlist, work, tau)
+    for duty in (0.4, 0.6):
+        d = fit(header, netlist, work, tau, duty)
+        tag = round(duty * 100)
+        print(f"zero_d{tag}_ps = {(d['zero_s'] - d['pfd_zero_s']) * 1e12:.2f}")
+        print(f"zero_shift_d{tag}_ps = {(d['zero_s'] - base['zero_s']) * 1e12:.2f}")
+        print(f"gain_d{tag}_pct = {(d['gain_per_s'] / base['gain_per_s'] - 1) * 100:.1f}")
+    print(f"zero_d50_ps = {(base['zero_s'] - base['pfd_zero_s']) * 1e12:.2f}")
+    print(f"gain_d50_per_ps = {base['gain_per_s'] * 1e-12:.5f}")
 
 
 def plot(out, dirs):
