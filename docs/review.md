@@ -17,15 +17,15 @@ docs/runs/.
 | R7 | vr-to-VDD gap moves more than planned; buffer switched against VDD | idl_buf: AC-coupled first stage, self-biased by a feedback resistor | bench `tune` prints VDD - vr, the sources' margin and clk_out's duty | closed: duty 50.6 to 52.1% at the point nearest 5 GHz at every corner and both temperature ends, VDD - vr at 6 GHz >= 0.203 V (ss) (docs/runs/tune-tt.md, tune-ss.md, tune-ff.md) |
 | R8 | Pump sized as for an ideal current-controlled oscillator | loop and model benches size Ip by kp from the measured Kc at their corner | bench `loop` prints bp and Kc; bench `model` prints bp and zeta per channel | closed: the model bench prints bp, zeta, bandwidth and peaking for N = 16 to 24 at 0 and 105 C (docs/runs/model.md) |
 | R9 | CI time: the loop bench's serial chain passed 30 minutes | each bench fits only what it uses; the transistor run starts from the fitted band and code; two-run form | every bench prints its own CPU seconds (cpu_seconds); .ci/run prints their sum | printed; CI's whole time in docs/runs/ci.md; the budget is L7's |
-| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | held for the plan; handled in the design: with div from a pulse, e = -333 ps (div high 300 ps, low before ref rises) and -1500 ps give density 0, the right sign (docs/runs/tdc.md); +1500 ps not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
-| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | held for the plan; handled in the design: with div from a pulse, density 0.500 at e = 0 at 40% and at 60% ref duty, as at 50% (docs/runs/tdc.md); duty at e != 0 not run; these points ran on the first cut's TDC pump and delay (both changed since, review L6) and are not in the rewritten bench `tdc`: `tdc-whole-cycle` |
+| C1 | TDC can steer the wrong way during acquisition when div falls before ref rises (mask needs both clocks high) | idl_tdc_gate timed from the rising edges alone (built so from the first cut) | bench `tdc` swept over a whole reference cycle | closed: bench `tdc`'s case C1 (e held at -1.9, -1.0, -0.3, +0.3, +1.0, +1.9 ns, div from a source with the real divider's high time): every cycle's charge has e's sign or vint sits at that rail, at tt, ss and ff (c1_ok = 1; hand runs with the bench's functions and the bench through sign-off at tt, docs/runs/tdc.md); not run with the real divider's div |
+| C2 | TDC's muxes switch at mid-cycle where ref falls (55% ref duty makes a false pulse) | the new bit reaches the mux selects through a latch open only while ref, div and the delay's output are all low (idl_tdc, built so from the first cut) | bench `tdc` at 40% and 60% ref duty | closed: bench `tdc`'s case C2: at 40% and 60% ref duty the transfer is the 50% one within 0.57 ps of zero and 1.9% of gain at tt, ss and ff (div from a source, docs/runs/tdc.md) |
 | C3 | Ramp rows can pass without a single band hop | the ramp bench (not built yet) must also run from start codes near both ends of the code and fail if a hop up or down is missing | bench `ramp` | held for the plan; not built yet: `ramp-hops` in signoff/pending |
 | L1 | The settling run's operating point is not the transistor loop's | the behavioural ring's i0 fitted from the transistor idl_pll's own open-loop run (up to three runs); div with the real high time (8.0 input cycles) through ref's drivers | bench `loop` prints beh_trans_codes and stops above 3 | closed at every corner: +0.78 / +0.35 / -0.88 codes at tt / ss / ff (CI run of fb5df79, docs/runs/ci.md) |
 | L2 | vbp carries DC behind a 100 kohm filter | idl_bias: I0 has its own mirror leg and gate filter; vbp is a diode node with its capacitor across it and no series resistor | bench `tune` prints vbp_shift_codes (I0 and DAC against the bias alone, pump at each kp, TDC pump) | closed: at most 0.23 codes at every corner, 0 and 105 C (docs/runs/bias-vbp.md, tune-*.md) |
 | L3 | A pinned code passes as locked | `locked` also needs the tail's codes inside [16, 1007] and the bit density within 1/2 +- 1/16; no clamp of a code anywhere in the bench (a code outside the DAC stops it) | bench `loop` | closed in the bench (model/idl_model.py) |
 | L4 | Static error read from a tail that has not settled | the settling run goes on in blocks of 16 cycles up to 96 until the tail's drift is <= 1 ps with the density in range; else static_error_ps is not printed | bench `loop` | closed in the bench; settled at every corner in the CI run of fb5df79 (drift -0.62 / +0.68 / -0.39 ps in 32 / 48 / 32 cycles) |
 | L5 | The pump's fit drops its charge at e = 0 | Q0 measured with I0 on the node; the preset refined by a held-code run with pen high | bench `loop` prints q0_codes and held_shift_codes | closed: with the decks' start mended (DAC, vr and the TDC's latches set in the operating point) the held-code run's cycles agree within 0.2 codes and the settling runs settle at their start code (CI run of fb5df79; docs/notes/loop-dac-start.md) |
-| L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins; the DN sink (4 fins, l=40n) takes its gate from vcm, so the idle currents are equal by Kirchhoff's law at vcm; 10 Mohm from vint to vcm; no vcm divider | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row); idl_tdc_cp's DN sink now takes its gate from vcm, so the idle currents are equal by construction and vcm sits at 0.347 / 0.352 / 0.336 V in the loop deck (CI run of fb5df79); delta +1.68 / -0.55 / +1.09 ps; the offset under mismatch 5.19 / 8.19 / 3.97 ps (R2's row) |
+| L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins; the DN sink (4 fins, l=40n) takes its gate from vcm, so the idle currents are equal by Kirchhoff's law at vcm; 10 Mohm from vint to vcm; no vcm divider | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row); idl_tdc_cp's DN sink now takes its gate from vcm, so the idle currents are equal by construction and vcm sits at 0.347 / 0.352 / 0.336 V in the loop deck (CI run of fb5df79); delta +1.68 / -0.55 / +1.09 ps; the offset under mismatch 5.19 / 8.19 / 3.97 ps (R2's row); the model and loop benches now fit the TDC at their corner (the transistor TDC with the loop's bias, drivers and loads, div from a source with the real divider's high time) and take its gain and zero: gain within 1.1 to 10.2% of 1/(2 tau), zero within 1.01 ps of the PFD's at tt, ss, ff and both temperature ends (model bench by hand, docs/runs/model.md) |
 | L7 | Simulation cost | trap with chgtol 1e-17 in the settling run; the decks started at the running point so that the settling run settles in one or two blocks; tuning sweeps from predicted periods; the offset bench's windows and step; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | closed: 8,523 s (2.37 h) summed over the 17 bench runs of the CI run of fb5df79, 30 min 43 s wall on 8 cores (docs/runs/ci.md) |
 | L8 | Range margins at the corners | ring's fixed load 100 fF, band unit 11.5 fF, 200 fF on vr; DAC diode 13 fins; I0 at half the current density | bench `tune` at every corner, 0 and 105 C | closed: fmin <= 3.62 GHz, fmax >= 6.74 GHz, overlap >= 30.0%, source margin >= 18 mV (docs/runs/tune-*.md) |
-| L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | divider: 63 of 63 runs, all right (docs/runs/channels.md); the loop deck at every ratio: `loop-ratios` |
+| L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | closed: the divider 63 of 63 runs right; the loop's transistor deck (loop open) at every ratio, 27 of 27 runs right at tt, ss and ff (`make loop-ratios` at 6468719, 2026-12-21, docs/runs/channels.md), schematic |
