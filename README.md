@@ -75,7 +75,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
 | tau | 38.3 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
 | divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
-| loop's transistor deck (loop open) at every ratio N = 16 to 24 | 8 of 9 right; N = 23 not run (the tuning fit found no operating point) | N = 16 to 21 right; 22 to 24 not run | not run | every ratio (review L9) | make loop-ratios by hand at 07fd257's branch (docs/runs/channels.md), schematic; open item loop-ratios |
+| loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (docs/runs/channels.md), schematic |
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of fb5df79 |
 | bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of fb5df79 |
