@@ -61,3 +61,39 @@ What the runs of attempts 1 to 4 showed (read from the printed e of both runs in
   transistor and the behavioural ring, and the transistor run continued past ten cycles.
 - At tt the transistor run's first e depends on the state in which the divider's cells start
   (loop-trans-div-start): -378 ps in attempts 3 and 4, +20 ps as placed in attempt 2.
+
+## Attempt 6 at agree: attempt 5 with the TDC's fitted gain and zero (the merged tree)
+
+Change: none of its own. The loop bench of attempt 5 (the divider's stated start, the PFD after 7
+open cycles, the model at the transistor run's own open-loop frequency; branch h-agree at be0d02f)
+merged with the TDC's fitted gain and zero in the loop's design (branch h-tdc at ae2ba0d: tau =
+1/(2 gain) of the TDC's own fit, its zero into the design; Ki 2^-1 at every corner). Run on the
+merge c75360d (its bench, model and circuit files are those of main's 29de03d but for
+bench/tune.py's retry of a failed operating point, which none of these runs took, and
+bench/loop_ratios.py), 2026-12-21, 11:45 to 12:42 UTC, the three corners side by side on a
+machine loaded by 4 to 7 other ngspice runs:
+
+    signoff sim signoff/inudriftlock.toml loop --corner tt --out build/i-loop-tt   (and ss, ff)
+
+| | tt | ss | ff |
+|---|---|---|---|
+| locked (settling run, transistor run) | 1 (1, 1) | 1 (1, 1) | 1 (1, 1) |
+| TDC: gain against 1/(2 tau); the loop's tau | -6.3%; 40.7 ps | -1.1%; 51.2 ps | -10.3%; 34.5 ps |
+| design (equations) | kp 1, Ki 2^-1, zeta 1.031, 7.27 MHz, 1.29 dB | kp 1, Ki 2^-1, zeta 1.121, 6.42 MHz, 1.11 dB | kp 2, Ki 2^-1, zeta 1.047, 8.11 MHz, 1.27 dB |
+| static error; delta; spur | 0.37 ps; +0.82 ps; -57.1 dBc | 0.54 ps; -0.93 ps; -58.6 dBc | 0.36 ps; -0.58 ps; -70.9 dBc |
+| transistor run: first e; its ring from lock (codes) | +21.9 ps; -1.44 | +17.4 ps; +0.52 | +28.0 ps; -0.05 |
+| agree: settling run (32 cycles) | 35.2% | 11.7% | 24.7% |
+| agree: transistor run (10 cycles) | 27.0% | 14.0% | 12.2% |
+| **agree_pct** (the larger) | **35.2%** | **14.0%** (met) | **24.7%** |
+| power | 1.67 mW | 1.52 mW | 1.88 mW |
+| cpu_seconds (settling run, transistor run) | 2,877 (666, 1,209) | 2,741 (593, 1,222) | 2,961 (663, 1,202) |
+
+Figures: model against schematic. Met at ss (13.98%, the first corner to meet the row); short at
+tt and ff, where the settling run's comparison is now the larger: the model settles to -2.5 ps
+(tt) where the run settles to +0.2 ps, and its largest difference comes at cycles 13 to 15, as in
+attempts 4 and 5 (the model's start about 1.4 codes fast at tt: the pump's Q0 and the DAC's step,
+attempt 5). The transistor runs now fall every cycle and agree within 12 to 27%.
+
+CPU: the same fits' decks took up to twice their CPU in the CI run of a50a664 on this load (the
+pump's charge fit at tt, 38 s against 17 s), so these totals overstate what CI spends; the CI run
+of this tree is the measure (docs/runs/ci.md).
