@@ -58,28 +58,29 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | VDD - vr at 6 GHz (0 / 105 C) | 0.260 / 0.259 V | 0.205 / 0.203 V | 0.313 / 0.314 V | >= 0.15 V at ss (plan) | as above |
 | clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.4 / 51.1% | 51.0 / 50.6% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
 | I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.006 / 0.208 codes | 0.005 / 0.191 | 0.006 / 0.227 | < 1 code (review L2) | as above |
-| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI run of fb5df79, schematic |
-| static error (settled tail), tail drift | 0.87 ps, -0.62 ps (32 cycles) | 0.29 ps, +0.68 ps (48 cycles) | 0.56 ps, -0.39 ps (32 cycles) | <= 10 ps | settling run, as above |
-| delta (UP less DN, tail) | +1.68 ps | -0.55 ps | +1.09 ps | <= 6 ps (plan) | settling run, as above |
-| reference spur | -54.7 dBc | -56.7 dBc | -59.8 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
+| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI run of 0916835 (docs/runs/ci.md), schematic |
+| static error (settled tail), tail drift | 0.37 ps, -0.73 ps (32 cycles) | 0.54 ps, -0.81 ps (32 cycles) | 0.36 ps, -0.39 ps (32 cycles) | <= 10 ps | settling run, as above |
+| delta (UP less DN, tail) | +0.82 ps | -0.93 ps | -0.58 ps | <= 6 ps (plan) | settling run, as above |
+| reference spur | -57.1 dBc | -58.6 dBc | -70.9 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
 | codes in the tail; distance from the DAC's ends | 269; 269 | 400 to 401; 400 | 515; 508 | inside [16, 1007] | settling run, as above |
-| behavioural against transistor ring at one code | +0.78 codes | +0.35 codes | -0.88 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
+| behavioural against transistor ring at one code | +0.79 codes | -0.85 codes | -0.88 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
 | TDC's vcm in the loop deck | 0.347 V | 0.352 V | 0.336 V | near VDD/2 (review L6) | loop bench's open-loop run, as above |
 | power, all analog blocks, 5 GHz | 1.67 mW | 1.52 mW | 1.88 mW | <= 30 mW (tt) | transistor run, as above |
-| model against transistors (agree) | 37.7% (settling run 37.7%; transistor run 28.3%, started at -378 ps) | 68.0% (settling run 12.4%, transistor run 68.0%) | 29.4% (settling run 24.4%, transistor run 29.4%) | <= 20% | loop bench, CI run of fb5df79, model against schematic; not met (signoff/pending) |
-| bandwidth, every channel, 0 and 105 C | 5.69 to 8.58 MHz | 5.80 to 7.79 MHz | 6.17 to 8.26 MHz | 3 to 15 MHz | model bench, CI run of fb5df79, model |
-| peaking, every channel, 0 and 105 C | 0.51 to 1.25 dB | 0.72 to 1.12 dB | 0.55 to 1.17 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.42 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI run of fb5df79: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
-| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.19 ps | 3.97 ps | <= 10 ps | offset bench, CI run of fb5df79, schematic |
-| static phase error goal (static error + offset) | | 9.05 ps (largest) | | <= 10 ps | signoff's goal from the two rows above, CI run of fb5df79 |
+| model against transistors (agree) | 35.2% (settling run 35.2%, transistor run 27.0%) | 14.0% (settling run 11.7%, transistor run 14.0%) | 24.7% (settling run 24.7%, transistor run 12.2%) | <= 20% | loop bench, CI run of 0916835, model against schematic; met at ss, not at tt and ff (signoff/pending) |
+| bandwidth, every channel, 0 and 105 C | 5.84 to 8.18 MHz | 6.02 to 7.66 MHz | 6.12 to 8.44 MHz | 3 to 15 MHz | model bench, CI run of 0916835, model (the TDC fitted at the corner) |
+| peaking, every channel, 0 and 105 C | 0.22 to 1.10 dB | 0.72 to 1.16 dB | 0.59 to 1.21 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 1.23 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI run of 0916835: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
+| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.19 ps | 3.97 ps | <= 10 ps | offset bench, CI run of 0916835, schematic |
+| static phase error goal (static error + offset) | | 8.73 ps (largest) | | <= 10 ps | signoff's goal from the two rows above, CI run of 0916835 |
 | TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
+| TDC gain against 1/(2 tau); zero from the PFD's, the model's fit (0 / 105 C) | -7.0 / -4.6%; -0.36 / +0.15 ps | -5.3 / -1.1%; -1.01 / -0.08 ps | -10.2 / -6.2%; -0.04 / -0.46 ps | 25%; 2 ps (review L6) | model bench's fit of the TDC (div from a source with the divider's high time), CI run of 0916835, schematic |
 | tau | 38.3 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
 | divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
 | loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (docs/runs/channels.md), schematic |
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of fb5df79 |
 | bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of fb5df79 |
-| CPU of one CI run, all benches | 8,523 s (2.37 h) summed over 17 bench runs; 30 min 43 s wall on 8 cores | | | 3 h (review L7) | CI run of fb5df79, docs/runs/ci.md |
+| CPU of one CI run, all benches | 14,894 s (4.14 h) summed over 17 bench runs; 59 min 37 s wall on 8 cores | | | 3 h (review L7); not met (signoff/pending, ci-cpu-budget) | CI run of 0916835, docs/runs/ci.md |
 
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
 (route and slack), the doubled wire loads (signoff/pending).
@@ -106,12 +107,13 @@ form serves, and `locked` is 1 only when both runs pass:
    TDC's bit density within 1/2 +- 1/16) or 96 cycles have passed; static error, delta and spur
    come only from a settled tail, and `locked` also needs the tail's codes inside [16, 1007];
 2. ten reference cycles on transistors alone (the whole idl_pll, its divided clock from the real
-   divider), started in lock from the settled code with div placed 20 ps late: the right count of
-   divided edges and a correction of the right sign; power comes from this run.
+   divider, every divider cell started from a stated state), started from the settled code with
+   the PFD and the logic held off for 7 open cycles (the ring's start drift, the band bank's off
+   plates: signoff/pending, ring-off-plates) and div placed 20 ps late: the right count of divided
+   edges and a correction of the right sign; power comes from this run.
 
 The loop is designed from measured gains (design review R8): Kc from the ring at its band and
-code, Ip from the pump's charge per cycle through the PFD near e = 0, tau from the TDC's delay
-path, Ki = 2^-k for zeta >= 1 (model/idl_equations.py).
+code, Ip from the pump's charge per cycle through the PFD near e = 0, tau from the TDC's own fit at the corner (tau = 1/(2 gain)), its zero into the design, Ki = 2^-k for zeta >= 1 (model/idl_equations.py).
 
 ## Commands
 

@@ -26,6 +26,6 @@ docs/runs/.
 | L4 | Static error read from a tail that has not settled | the settling run goes on in blocks of 16 cycles up to 96 until the tail's drift is <= 1 ps with the density in range; else static_error_ps is not printed | bench `loop` | closed in the bench; settled at every corner in the CI run of fb5df79 (drift -0.62 / +0.68 / -0.39 ps in 32 / 48 / 32 cycles) |
 | L5 | The pump's fit drops its charge at e = 0 | Q0 measured with I0 on the node; the preset refined by a held-code run with pen high | bench `loop` prints q0_codes and held_shift_codes | closed: with the decks' start mended (DAC, vr and the TDC's latches set in the operating point) the held-code run's cycles agree within 0.2 codes and the settling runs settle at their start code (CI run of fb5df79; docs/notes/loop-dac-start.md) |
 | L6 | The TDC does not act in the loop as on its bench | idl_tdc_cp: UP 5 fins; the DN sink (4 fins, l=40n) takes its gate from vcm, so the idle currents are equal by Kirchhoff's law at vcm; 10 Mohm from vint to vcm; no vcm divider | bench `tdc` with the loop's bias, drivers and the real divider; vcm and vint at each corner | closed for the zero and gain (R1's row); idl_tdc_cp's DN sink now takes its gate from vcm, so the idle currents are equal by construction and vcm sits at 0.347 / 0.352 / 0.336 V in the loop deck (CI run of fb5df79); delta +1.68 / -0.55 / +1.09 ps; the offset under mismatch 5.19 / 8.19 / 3.97 ps (R2's row); the model and loop benches now fit the TDC at their corner (the transistor TDC with the loop's bias, drivers and loads, div from a source with the real divider's high time) and take its gain and zero: gain within 1.1 to 10.2% of 1/(2 tau), zero within 1.01 ps of the PFD's at tt, ss, ff and both temperature ends (model bench by hand, docs/runs/model.md) |
-| L7 | Simulation cost | trap with chgtol 1e-17 in the settling run; the decks started at the running point so that the settling run settles in one or two blocks; tuning sweeps from predicted periods; the offset bench's windows and step; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | closed: 8,523 s (2.37 h) summed over the 17 bench runs of the CI run of fb5df79, 30 min 43 s wall on 8 cores (docs/runs/ci.md) |
+| L7 | Simulation cost | trap with chgtol 1e-17 in the settling run; the decks started at the running point so that the settling run settles in one or two blocks; tuning sweeps from predicted periods; the offset bench's windows and step; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | open again: 14,894 s (4.14 h) summed over the 17 bench runs of the CI run of 0916835 (8,946 s at a50a664): the transistor run's 7 open cycles (the ring's start drift), the TDC's fits in the model and loop benches, and dearer runs on that machine (docs/notes/ci-cpu-budget-third-loop.md; signoff/pending, ci-cpu-budget) |
 | L8 | Range margins at the corners | ring's fixed load 100 fF, band unit 11.5 fF, 200 fF on vr; DAC diode 13 fins; I0 at half the current density | bench `tune` at every corner, 0 and 105 C | closed: fmin <= 3.62 GHz, fmax >= 6.74 GHz, overlap >= 30.0%, source margin >= 18 mV (docs/runs/tune-*.md) |
 | L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | closed: the divider 63 of 63 runs right; the loop's transistor deck (loop open) at every ratio, 27 of 27 runs right at tt, ss and ff (`make loop-ratios` at 6468719, 2026-12-21, docs/runs/channels.md), schematic |

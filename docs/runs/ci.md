@@ -95,3 +95,40 @@ for most of the time.
 - Summed cpu_seconds of the 17 bench runs: 8,946 s (2.48 h), inside L7's 3 hours: tune 197 / 192
   (tt 0 / 105 C), 211 / 193 (ss), 273 / 187 (ff); loop 1,841 / 1,910 / 1,907 (tt / ss / ff); model
   385 / 433 / 353; offset 278 / 268 / 293; logic 23.9; reset 0.6.
+
+## Issue "Logic, model and corners", third session: commit 0916835 (2026-12-21, 12:43 to 13:43 UTC)
+
+Clean clone of 0916835 (the merges of the branches h-start, h-agree, h-ratios and h-tdc: the start
+wait, the divider's stated start and the PFD after 7 open cycles, the importers' operating-point
+retry, the TDC's fitted gain and zero in the model and loop benches), empty HOME, CI=true, nothing
+else running on the machine.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. 15 of 23 spec items passed; open: agree (35.2
+  / 14.0 / 24.7% at tt / ss / ff: met at ss, short at tt and ff) and the seven rows of benches not
+  built yet (ramp, monitor, flow). Goal static_phase_error_ps 8.73 ps.
+- Wall time 59 min 37 s (was 30 min 43 s and 34 min 12 s); CPU of everything the script ran
+  247 min 40 s user + 1 min 28 s system.
+- **Summed cpu_seconds of the 17 bench runs: 14,894 s (4.14 h): over the 3 hours of the design
+  review of the first loop, L7 (8,946 s in the CI run of a50a664).** tune 239 / 215 (tt 0 / 105
+  C), 250 / 240 (ss), 319 / 231 (ff); loop 3,245 / 3,116 / 3,396 (tt / ss / ff; settling run 848 /
+  762 / 874, transistor run 1,327 / 1,379 / 1,305); model 765 / 935 / 744; offset 379 / 366 / 419;
+  logic 35.4; reset 1.0. Where it went (docs/notes/ci-cpu-budget-third-loop.md): the transistor
+  run's five more open cycles and its dearer cycles (+660 to +740 s a corner), the TDC's fits in
+  the model and loop benches (about 100 to 180 s a corner each), and the same decks costing more
+  CPU on this run than on the last (the tuning and offset benches, unchanged, +10 to +50%).
+- Loop bench (schematic): locked 1 at tt, ss and ff, both runs. Static error 0.37 / 0.54 / 0.36 ps
+  from settled tails (drift -0.73 / -0.81 / -0.39 ps, 32 cycles each); delta +0.82 / -0.93 / -0.58
+  ps; spur -57.1 / -58.6 / -70.9 dBc; behavioural against transistor ring +0.79 / -0.85 / -0.88
+  codes; vcm 0.347 / 0.352 / 0.336 V; power 1.67 / 1.52 / 1.88 mW; the transistor run's ring
+  -1.44 / +0.52 / -0.05 codes from its lock; agree_pct 35.2 / 14.0 / 24.7% (settling run 35.2 /
+  11.7 / 24.7%, transistor run 27.0 / 14.0 / 12.2%). Every figure equals the integration run's
+  (docs/runs/loop-agree.md, attempt 6). The tt transistor run found its operating point (it had
+  not in the TDC branch's run before the divider's stated start was merged).
+- Model bench (model, the TDC fitted at each corner and temperature end): bandwidth 5.84 to 8.18 /
+  6.02 to 7.66 / 6.12 to 8.44 MHz, peaking 0.22 to 1.10 / 0.72 to 1.16 / 0.59 to 1.21 dB over every
+  channel at 0 and 105 C; the TDC's gain -4.6 to -7.0% / -1.1 to -5.3% / -6.2 to -10.2% from 1/(2
+  tau), zero within 1.01 ps of the PFD's; jitter at ss 1.23 ps, an estimate from sensitivities and
+  device noise (stretch row of 4 ps met).
+- Offset bench (schematic): 5.19 / 8.19 / 3.97 ps. Tuning bench: every row met at the six points.
+- Logic bench 0 failures, calibration failure flagged (with the new start-wait case); reset test 0
+  unknown bits.
