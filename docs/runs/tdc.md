@@ -358,3 +358,8 @@ Not shown by this sweep: the real divider's div (N = 16, 24), +1500 ps, duty at 
   less than the DN sink with this bench bias. The 2% mismatch check (zero shift <= 0.5 ps) was
   not run.
 - idl_strongarm: 5 mV decided in 44 ps and 55 ps (clock 50% to q 50%), 1 mV in 50 and 61 ps.
+
+Since (2026-12-21): with the divider's stated start merged (branch h-agree), the loop bench with the
+TDC's fit found the transistor run's operating point at tt, ss and ff, in the integration run
+(docs/runs/loop-agree.md, attempt 6) and in the CI run of 0916835 (docs/runs/ci.md); the open item
+loop-tdc-fit is closed by those runs.
