@@ -77,6 +77,18 @@ METHOD = {("ff", 0): "gear maxord=2"}
 NOT_RUN = "not run (no log or data file)"
 
 
+def compare_edges(ea, eb, la, lb, rows, fails):
+    """Every edge list of run a against run b, key by key: a count that differs is a failure
+    (worded with the runs' labels la and lb); else one row (key, edges, largest |b - a| in ps,
+    mean b - a in ps)."""
+    for k in ea:
+        if len(ea[k]) != len(eb[k]):
+            fails.append(f"{k}: {len(ea[k])} edges {la}, {len(eb[k])} {lb}")
+            continue
+        d = (eb[k] - ea[k]) * 1e12
+        rows.append((k, len(d), float(np.max(np.abs(d))), float(np.mean(d))))
+
+
 def kit_cell_text(names):
     """The kit's cells `names` with their PM_ parasitic subcircuits, devices renamed N... (no W=),
     as one text; bench/loop_ratios.py takes its kit cells here too."""
@@ -342,12 +354,7 @@ def check_step(args):
     if not fails:
         ea, na = edge_times(os.path.join(res["2p"].out, "tt_25C_n17", "divider.dat"), 0.70)
         eb, nb = edge_times(os.path.join(res[args.tmax].out, "tt_25C_n17", "divider.dat"), 0.70)
-        for k in ea:
-            if len(ea[k]) != len(eb[k]):
-                fails.append(f"{k}: {len(ea[k])} edges at 2p, {len(eb[k])} at {args.tmax}")
-                continue
-            d = (eb[k] - ea[k]) * 1e12
-            rows.append((k, len(d), float(np.max(np.abs(d))), float(np.mean(d))))
+        compare_edges(ea, eb, "at 2p", f"at {args.tmax}", rows, fails)
     worst = max([r[2] for r in rows] or [float("nan")])
     chk = {"tmax": args.tmax, "fails": fails, "rows": rows, "worst_ps": worst,
            "points": [na, nb] if not fails else [],
@@ -379,12 +386,7 @@ def check_gear(args, corner, temp, n):
     points = {k: e[1] for k, e in edges.items()}
     if len(ok) == 2:
         (ka, (ea, _)), (kb, (eb, _)) = edges.items()
-        for k in ea:
-            if len(ea[k]) != len(eb[k]):
-                fails.append(f"{k}: {len(ea[k])} edges with {ka}, {len(eb[k])} with {kb}")
-                continue
-            d = (eb[k] - ea[k]) * 1e12
-            rows.append((k, len(d), float(np.max(np.abs(d))), float(np.mean(d))))
+        compare_edges(ea, eb, f"with {ka}", f"with {kb}", rows, fails)
     chk = {"corner": corner, "temp": temp, "n": n, "keys": list(runs), "fails": fails,
            "rows": rows, "points": points,
            "tend_ns": {k: r["tend_ns"] for k, r in runs.items()},
