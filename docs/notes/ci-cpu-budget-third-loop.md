@@ -33,3 +33,8 @@ slow drift out of silicon's start; the TDC's fit shared by the model bench's two
 ends where the two fits' decks differ only in temperature (one run with .step, or fewer repeated
 points); then a CI run, and a measure of the same run on 2 cores (taskset) to show that `.ci/run`
 ends inside its 120 minutes there.
+
+**The model bench's share, read from the same CI run's logs.** The TDC's fits: 129 + 108 s (tt, 0 /
+105 C), 188 + 111 s (ss), 117 + 107 s (ff); the model's other fits 357 / 361 / 351 s; its
+behavioural runs 168 to 170 s for 18 runs. So the TDC's two fits are 224 to 299 s of each corner's
+744 to 935 s.
