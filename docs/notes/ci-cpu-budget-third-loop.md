@@ -38,3 +38,10 @@ ends inside its 120 minutes there.
 105 C), 188 + 111 s (ss), 117 + 107 s (ff); the model's other fits 357 / 361 / 351 s; its
 behavioural runs 168 to 170 s for 18 runs. So the TDC's two fits are 224 to 299 s of each corner's
 744 to 935 s.
+
+**Tried after the CI run (2026-12-21, on branches, not merged; their records are on them).** Branch
+h-plates: a PMOS pull from vr on each off plate (pmos_sram, 1 fin a unit, l=20n, gate on the band
+bit); at ss 105 C the ring's node held within 55 ppm from cycle 2 (clk_out's cycle 2 still 326 ppm
+slow, the buffer's start), but the tuning bench's f_settle_ppm rose from 555 to 2,682 ppm and tt and
+ff were not run. Branch h-tdcfit: a shorter TDC fit deck moved the gain and zero at ff by more
+than the fit's scatter and was reverted; the fit now states its scatter.
