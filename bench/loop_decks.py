@@ -422,9 +422,9 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
              div_state=None, vectors=PLL_VECTORS):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
     code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
-    is the running ring's vr at that code, set in the operating point. div_state: the divider's
-    state to set in the operating point: "reset" for DIV_RESET, or DIV_STATE's nodes and their
-    voltages; None sets only the last cell's slave latch and div low. Returns (text, end)."""
+    is the running ring's vr at that code, set in the operating point. div_state: "reset" sets
+    the divider's stated state (DIV_RESET) in the operating point; None sets only the last cell's
+    slave latch and div low. Returns (text, end)."""
     end = cycles * T
     if div_state is None:
         div_ic = [".ic v(xpll.xdiv.x3.q)=0 v(div)=0"]
@@ -432,10 +432,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         div_ic = ["* the divider's every cell from a stated state (DIV_RESET)",
                   *[f".ic v({node})={level * corner.vdd:g}" for node, level in DIV_RESET.items()]]
     else:
-        if sorted(div_state) != sorted(DIV_STATE):
-            raise Stop("the divider's state must give every node of DIV_STATE")
-        div_ic = ["* the divider's every cell as the open-loop run had it at time 0 (DIV_STATE)",
-                  *[f".ic v({node})={div_state[node]:.5f}" for node in DIV_STATE]]
+        raise Stop(f"pll_deck: div_state must be None or 'reset', not {div_state!r}")
     vint = corner.vdd / 2 if vint0 is None else vint0
     lines = [
         f"* InuDriftLock loop bench, transistor deck, corner {corner.name}",

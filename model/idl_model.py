@@ -22,8 +22,8 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
      tail of 16 cycles has settled (drift at most 1 ps) or a stated count is reached;
   6. runs ten reference cycles on transistors alone (the whole idl_pll) from the settled code,
      after seven cycles with the loop open (the ring's start drift; the last one measures its
-     frequency at that code), its divider started in the open-loop run's state and div placed a
-     small error late, and checks the right count of divided edges and a correction of the right
+     frequency at that code), its divider started in the stated state (DIV_RESET) that the open-loop
+     run started in, and div placed a small error late, and checks the right count of divided edges and a correction of the right
      sign;
   7. prints the figures: locked (1 only when both runs pass and the settling run's tail is settled,
      its codes inside [16, 1007] and its TDC bit density within 1/2 +- 1/16), static_error_ps,
@@ -322,7 +322,8 @@ def open_offset(corner, name):
 def trans_open(corner, band, code, design, name, vr0):
     """The transistor idl_pll with the loop open at band and code (vr0: vr at the operating point):
     div's rising edges, the ring's frequency over the last divided cycle, vr's mean and div's high
-    time there, and the divider's state at time 0 (for the closed run's operating point)."""
+    time there. The run fails unless its divider started in the stated state (DIV_RESET) that the
+    closed run sets too."""
     decks.check_div_state()
     deck, end = decks.pll_deck(corner, band, code, design, T / 2, TRANS_OPEN_CYCLES, name, 2 * TRANS_OPEN_CYCLES * T,
                                COSIM_LIB, vr0, div_state="reset", vectors=" ".join([decks.PLL_VECTORS] + [f"v({n})" for n in decks.DIV_STATE
@@ -716,7 +717,7 @@ def run_loop(corner):
     divs = [d * trans["f"] / f2 for d in trans["divs"]]
     pen_at = PRE_CYCLES * T
     # past the open-loop run's end, each further edge a divided period of a ring at f2 later (the
-    # run measures e itself; the divider's state is the open-loop run's, so the count is the same)
+    # run measures e itself; both runs' dividers start in the same stated state, so the count is the same)
     while divs[-1] < pen_at:
         divs.append(divs[-1] + corner.nratio / f2)
     later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
