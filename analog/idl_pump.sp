@@ -2,26 +2,34 @@
 * UP (up high) sources Ip from VDD into vr; DN (dnb low) sinks Ip from vr to VSS.
 * kp[1:0] selects Ip: a base segment of 14 units plus 3 units (kp0) and 6 units (kp1):
 *   kp = 00, 01, 10, 11 -> 14, 17, 20, 23 units = 0.70, 0.85, 1.00, 1.15 x the nominal (kp = 10).
-* One unit is nu fins of source (parameter nu, written once on the .subckt line; an instance can
-* override it: `Xpump ... idl_pump nu=6`). The PMOS sources run at the bias block's density
-* (gate vbp from idl_bias: about 3 uA a fin at l = 20n; through the switch's ~13 mV drop about
-* 2.4 uA a fin at vr = 0.50 V), so one unit is about 2.4 uA x nu and the nominal Ip is about
-* 20 x 2.4 uA x nu (nu = 8: 386 uA measured at tt, DC, vr = 0.50 V). The charge per cycle near
-* e = 0 is about 2.5 times that current (see the run record): size the loop from the charge.
+* One unit carries the current of nu fins at l = 20n from the bias block's vbp (parameter nu,
+* written once on the .subckt line; an instance can override it: `Xpump ... idl_pump nu=6`), about
+* 2.5 uA x nu, so the nominal Ip is about 20 x 2.5 uA x nu (nu = 4: 204 uA measured at tt, DC,
+* vr = 0.43 V). The charge per cycle near e = 0 is about 2 times that current (see the run
+* records): size the loop from the charge.
 *
 * Topology, and why:
-* - Switches sit on the source side (VDD - switch - source - vr, vr - sink - switch - VSS), so
-*   the switches' gate edges do not couple into vr and the switch drop is tracked by the replica.
+* - Switches sit on the source side (VDD - switch - resistor - source - vr, and the mirror image
+*   for the sinks), so the switches' gate edges do not couple into vr and the switch drop is
+*   tracked by the replica.
 *   The switched nodes (psb.., nsb..) still empty into vr through the near-threshold sources
 *   after each pulse; that tail charge raises the charge's slope near e = 0 (measured in the
 *   pump's notes and run record).
 * - VDD - vr is as small as 0.15 V at the slow corner, which leaves no room for a cascode on the
-*   PMOS side, and at l = 20n a PMOS source's current moves about 16% as its Vds goes from 0.3 to
-*   0.15 V (drain-induced barrier lowering; measured at 5 uA a fin). So the UP current is let follow vr and the DN
-*   current is made to follow it: a replica branch (a PMOS source and sink with their switches
-*   held on, at 1/10 of the nominal size) and a five-transistor amplifier set the sinks' gate vgn
-*   so that the replica's PMOS and NMOS carry equal currents with the replica's middle node r
-*   held at vr. The sinks share vgn, so DN matches UP at whatever vr the ring takes.
+*   PMOS side, and a PMOS source's current moves with its Vds (drain-induced barrier lowering).
+*   So the UP current is let follow vr and the DN current is made to follow it: a replica branch
+*   (a PMOS source and sink with their switches held on, the size of the nominal kp = 10 branch)
+*   and a five-transistor amplifier set the sinks' gate vgn so that the replica's PMOS and NMOS
+*   carry equal currents with the replica's middle node r held at vr. The sinks share vgn, so DN
+*   matches UP at whatever vr the ring takes.
+* - Matching (threshold sigma 27 mV / sqrt(nfin * L / 20 nm)): UP less DN with both switches on
+*   carries the offsets of the UP sources against the replica's PMOS, of the sinks against the
+*   replica's NMOS, and the amplifier's input offset. The sources are long (l = 120n) and lightly
+*   degenerated (about 30 mV), which is all the headroom allows. The sinks have the headroom for
+*   about 0.2 V of degeneration, which cuts their threshold sensitivity about fourfold, so they
+*   can be shorter. The resistors are ideal and follow rscale. Long, degenerated sources do not
+*   track the bias block's l = 20n diode exactly over corners (Ip within 3% of tt at ss and ff,
+*   where the plain mirror moved 7%); the loop refits Ip at each corner.
 * - Segments are switched at their gates (kp on: the gate takes vbp or vgn through a transmission
 *   gate; off: pulled to VDD or VSS), which costs no headroom.
 * - Each switch is driven by an odd chain of inverters from its port (up -> not up on the PMOS
@@ -46,21 +54,28 @@ Nnid2 dnc dna VSS VSS nmos_lvt nfin=24 l=20n $ as Nniu2
 Npid3 dnsw dnc VDD VDD pmos_lvt nfin={14*nu} l=20n $ as Npiu3; its rising edge turns DN on
 Nnid3 dnsw dnc VSS VSS nmos_lvt nfin={14*nu} l=20n $ as Nniu3
 *
-* ---- UP: each PMOS source segment with its own switch above it (the same switch-to-source fin
-* ratio everywhere, replica included, so every segment sees the same drop and the same density:
-* near threshold a 4 mV difference in drop would move a segment's current by about 12%)
-Npswb psb upsw VDD VDD pmos_lvt nfin={28*nu} l=20n $ 2 fins a source fin: ~16 mV drop (7.2 kohm a fin), leaves the sources ~0.13 V at VDD - vr = 0.15 V
+* ---- UP: each PMOS source segment with its own switch and resistor above it (the same switch
+* fins and resistance a unit everywhere, replica included, so every segment sees the same drop and
+* the same density). One unit is 8 nu fins at l = 120n behind 11.4 kohm / nu: the current of nu
+* fins at l = 20n from the bias block's vbp.
+Npswb psb upsw VDD VDD pmos_lvt nfin={28*nu} l=20n $ 2 nu fins a unit: ~16 mV drop (7.2 kohm a fin)
 Npsw0 ps0 upsw VDD VDD pmos_lvt nfin={6*nu} l=20n $ as Npswb
 Npsw1 ps1 upsw VDD VDD pmos_lvt nfin={12*nu} l=20n $ as Npswb
-Npb vr vbp psb VDD pmos_lvt nfin={14*nu} l=20n $ base segment, 0.70 x nominal; l = 20n as the bias block's diode, so the mirror ratio is the fin ratio
-Np0 vr g0p ps0 VDD pmos_lvt nfin={3*nu} l=20n $ kp0 segment, 0.15 x nominal
-Np1 vr g1p ps1 VDD pmos_lvt nfin={6*nu} l=20n $ kp1 segment, 0.30 x nominal
+Rpb psb ptb {11.4k/(14*nu)*rscale} $ degeneration, about 30 mV: the source's threshold sensitivity falls from about 15 to 11 per volt
+Npb vr vbp ptb VDD pmos_lvt nfin={112*nu} l=120n $ base segment, 0.70 x nominal; long for matching and for its output conductance
+Rp0 ps0 pt0 {11.4k/(3*nu)*rscale} $ as Rpb
+Np0 vr g0p pt0 VDD pmos_lvt nfin={24*nu} l=120n $ kp0 segment, 0.15 x nominal
+Rp1 ps1 pt1 {11.4k/(6*nu)*rscale} $ as Rpb
+Np1 vr g1p pt1 VDD pmos_lvt nfin={48*nu} l=120n $ kp1 segment, 0.30 x nominal
 *
-* ---- DN: NMOS sink segments from vr, each with its own switch below it (as UP)
-Nnb vr vgn nsb VSS nmos_rvt nfin={14*nu} l=20n $ base segment, as Npb; rvt puts vgn near 0.4 V, inside the amplifier's output range
-Nn0 vr g0n ns0 VSS nmos_rvt nfin={3*nu} l=20n $ kp0 segment, as Np0
-Nn1 vr g1n ns1 VSS nmos_rvt nfin={6*nu} l=20n $ kp1 segment, as Np1
-Nnswb nsb dnsw VSS VSS nmos_lvt nfin={28*nu} l=20n $ 2 fins a sink fin, as Npswb (~12 mV drop, 5.3 kohm a fin)
+* ---- DN: NMOS sink segments from vr, each with its own resistor and switch below it (as UP)
+Nnb vr vgn ntb VSS nmos_slvt nfin={56*nu} l=80n $ base segment, as Npb; slvt holds vgn near 0.43 V over 0.2 V of degeneration, inside the amplifier's output range
+Rnb ntb nsb {83k/(14*nu)*rscale} $ degeneration, about 0.2 V: the sink's threshold sensitivity falls from about 18 to 4 per volt
+Nn0 vr g0n nt0 VSS nmos_slvt nfin={12*nu} l=80n $ kp0 segment, as Np0
+Rn0 nt0 ns0 {83k/(3*nu)*rscale} $ as Rnb
+Nn1 vr g1n nt1 VSS nmos_slvt nfin={24*nu} l=80n $ kp1 segment, as Np1
+Rn1 nt1 ns1 {83k/(6*nu)*rscale} $ as Rnb
+Nnswb nsb dnsw VSS VSS nmos_lvt nfin={28*nu} l=20n $ 2 nu fins a unit, as Npswb (~12 mV drop, 5.3 kohm a fin)
 Nnsw0 ns0 dnsw VSS VSS nmos_lvt nfin={6*nu} l=20n $ as Nnswb
 Nnsw1 ns1 dnsw VSS VSS nmos_lvt nfin={12*nu} l=20n $ as Nnswb
 *
@@ -84,24 +99,32 @@ Ntn1n g1n kp1 vgn VSS nmos_lvt nfin=2 l=20n $ as Ntn0n
 Ntp1n g1n k1b vgn VDD pmos_lvt nfin=2 l=20n $ as Ntp0n
 Nno1n g1n k1b VSS VSS nmos_lvt nfin=1 l=20n $ as Nno0n
 *
-* ---- replica: 1/10 of the nominal branch (2 units), switches held on
-Nprs rps VSS VDD VDD pmos_lvt nfin={4*nu} l=20n $ replica UP switch, always on: 2 fins a source fin, as Npswb
-Nprp r vbp rps VDD pmos_lvt nfin={2*nu} l=20n $ replica source: 2 units, ~39 uA at nu = 8
-Nnrp r vgn rns VSS nmos_rvt nfin={2*nu} l=20n $ replica sink, as Nnb
-Nnrs rns VDD VSS VSS nmos_lvt nfin={4*nu} l=20n $ replica DN switch, always on, as Nnswb
+* ---- replica: the nominal kp = 10 branch (20 units), switches held on
+* The replica's offsets enter UP less DN as fully as the segments' own, so it is as large as the
+* kp = 10 branch. It draws that Ip from VDD all the time (about 0.2 mA at nu = 4, 0.14 mW at tt);
+* the 1/10 replica it replaces spread UP less DN by about 20% of Ip, against 5% allowed.
+Nprs rps VSS VDD VDD pmos_lvt nfin={40*nu} l=20n $ replica UP switch, always on: 2 nu fins a unit, as Npswb
+Rprp rps rpt {11.4k/(20*nu)*rscale} $ as Rpb
+Nprp r vbp rpt VDD pmos_lvt nfin={160*nu} l=120n $ replica source: 20 units, as Npb
+Nnrp r vgn rnt VSS nmos_slvt nfin={80*nu} l=80n $ replica sink: 20 units, as Nnb
+Rnrp rnt rns {83k/(20*nu)*rscale} $ as Rnb
+Nnrs rns VDD VSS VSS nmos_lvt nfin={40*nu} l=20n $ replica DN switch, always on, as Nnswb
 *
 * ---- amplifier: r on the diode side (non-inverting), vr on the output side, output vgn.
 * r rising -> vgn rising -> the replica sink pulls r down: negative feedback. Its input pair
-* sits at 0.40 to 0.55 V, so an NMOS pair at low density (about 1.2 uA a fin).
-Nnat at vbn VSS VSS nmos_lvt nfin=1 l=20n $ tail: one fin at the bias density, ~5 uA
-Nna1 ad r at VSS nmos_lvt nfin=2 l=20n $ input pair, 2 fins at ~2.5 uA: Vgs ~0.29 V leaves the tail ~0.1 V at vr = 0.40 V
-Nna2 vgn vr at VSS nmos_lvt nfin=2 l=20n $ as Nna1
-Npa3 ad ad VDD VDD pmos_lvt nfin=1 l=20n $ mirror load; its diode sits near 0.4 V, as vgn, so little systematic offset
-Npa4 vgn ad VDD VDD pmos_lvt nfin=1 l=20n $ as Npa3
-* Dominant pole on vgn: 500 fF against ~75 uS puts the loop's unity gain near 0.4 GHz, well under
-* the replica node's pole (~5 GHz) (hand estimates; the loop's stability was not simulated), and
-* holds vgn against the sinks' gate-drain kicks.
-Cc vgn VSS {500f*cscale}
+* sits at 0.40 to 0.55 V, so an NMOS pair at low density. An input offset of 1 mV moves UP less
+* DN by about 0.1% of Ip (through the replica's output conductance), so the pair and the loads
+* are sized for about 2 mV of offset sigma.
+Nnat at vbn VSS VSS nmos_lvt nfin=2 l=20n $ tail: two fins at the bias density, ~10 uA
+Nna1 ad r at VSS nmos_lvt nfin=64 l=100n $ input pair, weak inversion at ~5 uA: 1.5 mV sigma
+Nna2 vgn vr at VSS nmos_lvt nfin=64 l=100n $ as Nna1
+Npa3 ad ad VDD VDD pmos_lvt nfin=32 l=160n $ mirror load, 1.7 mV sigma; its many fins hold Vsg near 0.26 V, so the pair stays saturated at ss
+Npa4 vgn ad VDD VDD pmos_lvt nfin=32 l=160n $ as Npa3
+* Dominant pole on vgn, 500 fF. The replica node r is slow (the long replica's drains against its
+* small output conductance), so a plain capacitor left the loop ringing after a step of vr (37%
+* overshoot at ff); Rz puts a zero near 300 MHz that damps it (3.5% overshoot at ff, monotonic at ss).
+Cc vgn cz {500f*cscale} $ dominant pole; also holds vgn against the sinks' gate kicks
+Rz cz VSS {1k*rscale} $ compensation zero
 *
 * ---- local wire loads
 Cw_upa upa VSS {cwire*cscale}
@@ -128,4 +151,13 @@ Cw_rns rns VSS {cwire*cscale}
 Cw_at at VSS {cwire*cscale}
 Cw_ad ad VSS {cwire*cscale}
 Cw_vgn vgn VSS {cwire*cscale}
+Cw_cz cz VSS {cwire*cscale}
+Cw_ptb ptb VSS {cwire*cscale}
+Cw_pt0 pt0 VSS {cwire*cscale}
+Cw_pt1 pt1 VSS {cwire*cscale}
+Cw_ntb ntb VSS {cwire*cscale}
+Cw_nt0 nt0 VSS {cwire*cscale}
+Cw_nt1 nt1 VSS {cwire*cscale}
+Cw_rpt rpt VSS {cwire*cscale}
+Cw_rnt rnt VSS {cwire*cscale}
 .ends idl_pump
