@@ -38,7 +38,13 @@ Commit 8f09cf2, 2026-12-21 (tt 19:29, ss 19:31, ff 19:32 UTC), one run at a time
     signoff sim signoff/inudriftlock.toml match --corner ff --out build/match_ff
 
 Every case reached its end (cases_stopped_short = 0, retries = 0, cmp_unresolved = 0 at each
-corner). signoff's exit is 1 because the four rows miss.
+corner). signoff's exit is 1 because the four rows miss. The comparator's bisections of the
+nominal case and seeds 1 to 3 at tt, rerun by hand at a 0.5 ps largest step (the bench's 2 ps),
+ended in the same brackets.
+
+Cost at ff, each process rerun by hand from the run folder: 25.8 s for the 22 nominal operating
+points from no guess, 14.0 s for the currents' 682 operating points and 45.3 s for the
+comparator's 310 trials.
 
 ## Figures (schematic)
 
