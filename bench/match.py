@@ -16,9 +16,10 @@ to their own voltage source at the ring's vr near 5 GHz (VR below), which is tha
 The ring's vr follows its current rather than its band, so one voltage serves every band: tt
 0.432 V (the transistor loop run at N = 20, 5 GHz, docs/runs/loop-tt.md), ss 0.450 V and ff 0.416 V
 (the model bench's ring laws at code 512 at the corner's temperature, docs/runs/model.md). The pump
-runs at kp = 10 with the unit size (nu) of its instance in analog/idl_pll.sp. Its up and dnb inputs
-are driven by inverters built from idl_pfd's own output devices (those whose drain is the port up,
-or dnb), each fed through 1 kohm, so the pump's first stage sees the PFD's drive and load. The PFD
+runs at kp = 10 with its instance's parameters in analog/idl_pll.sp (nu = 4 today). Its up and
+dnb inputs are driven by inverters built from idl_pfd's own output devices (those whose drain is
+the port up, or dnb), each fed through 1 kohm, so the pump's first stage sees the PFD's drive and
+load. The PFD
 itself is not in the deck: a DC figure of UP less DN needs both switches held on, which the PFD's
 reset never allows, and its mismatch moves the pulses' timing, not these currents. The states:
 the DAC at codes 0, 1023 and each side of every major transition (2^k - 1 and 2^k, k = 1 to 9)
@@ -133,7 +134,7 @@ def instance_params(path, cell):
 
 def output_stage(lib, cell, port, name):
     """A bench inverter (ports VSS VDD a y) of the devices of cell whose drain is port."""
-    ports, defaults, body = lib[cell]
+    _, defaults, body = lib[cell]
     lines = [f".subckt {name} VSS VDD a y"]
     for s in body:
         w = s.split()
@@ -176,7 +177,8 @@ def states():
 
 def state_circuit(cfg, state, nodeset=None):
     """One state of the currents as a whole deck (title to .end)."""
-    vdd, vr, nu = cfg["vdd"], cfg["vr"], cfg["nu"]
+    vdd, vr = cfg["vdd"], cfg["vr"]
+    pump = " ".join(f"{k}={v:g}" for k, v in cfg["pump"].items())
     name, code, up, dn = state
     bits = "\n".join(f"Vd{i} d{i}s 0 dc {vdd * ((code >> i) & 1)}\nRd{i} d{i}s d{i} {{1k*rscale}}\n"
                      f"Cw_d{i} d{i} VSS {{cwire*cscale}}" for i in range(BITS))
@@ -196,7 +198,7 @@ Vvr_d vr_d 0 {vr}
 Vvr_p vr_p 0 {vr}
 Xbias VDD VSS iref vr_b vbp vbn idl_bias
 Xdac VDD VSS vbp vr_d d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
-Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr_p idl_pump nu={nu:g}
+Xpump VDD VSS up dnb vbp vbn kp0 kp1 vr_p idl_pump {pump}
 * the pump's inputs from copies of the PFD's output stages
 Vupin upins 0 dc {vdd * (1 - up)}
 Rupin upins upin {{1k*rscale}}
@@ -342,6 +344,8 @@ def run(cfg, name, text):
 
 def node_voltages(path):
     """Node voltages of the operating point in an ASCII raw file, for .nodeset."""
+    if not os.path.exists(path):
+        raise Stop(f"{path} was not written (see the run's log)")
     text = open(path).read()
     if "Values:" not in text:
         raise Stop(f"{path}: no values")
@@ -413,7 +417,6 @@ def main():
         if c not in lib:
             raise Stop(f"cell {c} is not in $SIGNOFF_NETLIST")
     pump = instance_params(os.path.join(ROOT, "analog", "idl_pll.sp"), "idl_pump")
-    nu = pump.get("nu", offset.spice_number(lib["idl_pump"][1].get("nu", "nan")))
     drivers = "\n".join([output_stage(lib, "idl_pfd", "up", "match_drive_up"),
                          output_stage(lib, "idl_pfd", "dnb", "match_drive_dnb")])
 
@@ -421,7 +424,7 @@ def main():
     devs = []
     offset.devices(lib, "idl_bias", ["xbias"], {}, devs)
     offset.devices(lib, "idl_dac", ["xdac"], {}, devs)
-    offset.devices(lib, "idl_pump", ["xpump"], {"nu": nu}, devs)
+    offset.devices(lib, "idl_pump", ["xpump"], pump, devs)
     split = len(devs)
     offset.devices(lib, "idl_strongarm", ["xsa"], {}, devs)
     with open(os.path.join(sdir, "match_devices.csv"), "w") as fh:
@@ -429,9 +432,9 @@ def main():
         for n, nfin, length in devs:
             fh.write(f"{n},{nfin:g},{length:g},{sigma_of(nfin, length):.5f}\n")
     cfg = {"corner": corner, "dir": sdir, "header": header, "netlist": netlist, "vdd": vdd,
-           "vr": VR[corner], "nu": nu, "drivers": drivers}
+           "vr": VR[corner], "pump": pump, "drivers": drivers}
     cases = [("nom", 0)] + [(f"s{k:02d}", k) for k in range(1, SEEDS + 1)]
-    sys.stderr.write(f"match: {split} devices in the bias, DAC and pump (nu = {nu:g}), "
+    sys.stderr.write(f"match: {split} devices in the bias, DAC and pump (" + " ".join(f"{k}={v:g}" for k, v in pump.items()) + "), "
                      f"{len(devs) - split} in the comparator, {len(cases)} cases, vr {VR[corner]} V\n")
 
     # currents: each state's nominal operating point, then every case
