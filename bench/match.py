@@ -177,8 +177,7 @@ def states():
 
 def state_circuit(cfg, state, nodeset=None):
     """One state of the currents as a whole deck (title to .end)."""
-    vdd, vr = cfg["vdd"], cfg["vr"]
-    pump = " ".join(f"{k}={v:g}" for k, v in cfg["pump"].items())
+    vdd, vr, pump = cfg["vdd"], cfg["vr"], cfg["pump_text"]
     name, code, up, dn = state
     bits = "\n".join(f"Vd{i} d{i}s 0 dc {vdd * ((code >> i) & 1)}\nRd{i} d{i}s d{i} {{1k*rscale}}\n"
                      f"Cw_d{i} d{i} VSS {{cwire*cscale}}" for i in range(BITS))
@@ -432,9 +431,10 @@ def main():
         for n, nfin, length in devs:
             fh.write(f"{n},{nfin:g},{length:g},{sigma_of(nfin, length):.5f}\n")
     cfg = {"corner": corner, "dir": sdir, "header": header, "netlist": netlist, "vdd": vdd,
-           "vr": VR[corner], "pump": pump, "drivers": drivers}
+           "vr": VR[corner], "pump_text": " ".join(f"{k}={v:g}" for k, v in pump.items()),
+           "drivers": drivers}
     cases = [("nom", 0)] + [(f"s{k:02d}", k) for k in range(1, SEEDS + 1)]
-    sys.stderr.write(f"match: {split} devices in the bias, DAC and pump (" + " ".join(f"{k}={v:g}" for k, v in pump.items()) + "), "
+    sys.stderr.write(f"match: {split} devices in the bias, DAC and pump ({cfg['pump_text']}), "
                      f"{len(devs) - split} in the comparator, {len(cases)} cases, vr {VR[corner]} V\n")
 
     # currents: each state's nominal operating point, then every case
