@@ -42,6 +42,10 @@ corner). signoff's exit is 1 because the four rows miss. The comparator's bisect
 nominal case and seeds 1 to 3 at tt, rerun by hand at a 0.5 ps largest step (the bench's 2 ps),
 ended in the same brackets.
 
+The same tt command at 8432e4a (the pump takes its instance's parameters, a message for a missing
+operating-point file) printed every figure unchanged, at 80 s of CPU on a machine with a load
+average near 8.
+
 Cost at ff, each process rerun by hand from the run folder: 25.8 s for the 22 nominal operating
 points from no guess, 14.0 s for the currents' 682 operating points and 45.3 s for the
 comparator's 310 trials.
