@@ -101,7 +101,7 @@ Nno1n g1n k1b VSS VSS nmos_lvt nfin=1 l=20n $ as Nno0n
 *
 * ---- replica: the nominal kp = 10 branch (20 units), switches held on
 * The replica's offsets enter UP less DN as fully as the segments' own, so it is as large as the
-* kp = 10 branch. It draws that Ip from VDD all the time (about 0.2 mA at nu = 4, 0.14 mW at tt);
+* kp = 10 branch. It draws that Ip from VDD all the time (the idle pump 0.21 mA at nu = 4, 0.15 mW at tt);
 * the 1/10 replica it replaces spread UP less DN by about 20% of Ip, against 5% allowed.
 Nprs rps VSS VDD VDD pmos_lvt nfin={40*nu} l=20n $ replica UP switch, always on: 2 nu fins a unit, as Npswb
 Rprp rps rpt {11.4k/(20*nu)*rscale} $ as Rpb
@@ -121,8 +121,8 @@ Nna2 vgn vr at VSS nmos_lvt nfin=64 l=100n $ as Nna1
 Npa3 ad ad VDD VDD pmos_lvt nfin=32 l=160n $ mirror load, 1.7 mV sigma; its many fins hold Vsg near 0.26 V, so the pair stays saturated at ss
 Npa4 vgn ad VDD VDD pmos_lvt nfin=32 l=160n $ as Npa3
 * Dominant pole on vgn, 500 fF. The replica node r is slow (the long replica's drains against its
-* small output conductance), so a plain capacitor left the loop ringing after a step of vr (37%
-* overshoot at ff); Rz puts a zero near 300 MHz that damps it (3.5% overshoot at ff, monotonic at ss).
+* small output conductance), so a plain capacitor left the loop ringing after a step of vr (39%
+* overshoot at ff); Rz puts a zero near 320 MHz that damps it (3.5% overshoot at ff, none at ss).
 Cc vgn cz {500f*cscale} $ dominant pole; also holds vgn against the sinks' gate kicks
 Rz cz VSS {1k*rscale} $ compensation zero
 *
