@@ -7,17 +7,22 @@ fitted value) before and after the resize for matching: Q0 went from +2.04 to +3
 moves from -5.9 to -11.1 ps at tt, -2.4 to -6.4 ps at ss and -0.8 to -10.6 ps at ff. The figures and
 commands are in the run record of the pump sized for matching.
 
-**Cause (partly separated).** Q0 is what is left of the UP and DN tail charges of the switched nodes
-after each pulse, and the resize changed both sides' nodes. Variants at tt, each with the same DC
-balance: the new sources with the old rvt l = 20n sinks, +2.50 fC (so the sources add about 0.5 fC
-and the sinks about 1.1 fC); the resistors moved to the rail side of the switches, +4.83 fC; sinks
-at l = 40n, +3.49 fC; half the sinks' degeneration, +3.72 fC; lvt sinks at l = 80n, +3.73 fC; rvt
-sinks at l = 80n with 0.1 V of degeneration, +3.90 fC; rvt sinks at l = 40n with 0.1 V, +1.25 fC but
-UP less DN at 3.7% of Ip at 3 sigma at tt (linear estimate, against 2.5% for the cell as committed).
-The dependence on the sinks' threshold and length is not understood yet.
+**Cause.** Q0 is what is left of the UP and DN tail charges of the switched nodes after each pulse.
+The sources' and sinks' drain currents metered apart inside a scratch copy of the cell (tt, kp = 01,
+the same PFD deck as pump_charge, last of four cycles): the UP charge a cycle, mean of e = +-4 ps,
+went from 4.91 to 6.54 fC and the DN charge from 4.33 to 4.40 fC. So the UP tail grew by about 1.6
+fC and the DN side is unchanged: the long sources' gate-source capacitance sits on the switched
+source node, which still swings between the on level and the level where the source cuts off. The
+sinks' tail did not grow, presumably because with 0.2 V of degeneration their source node's on level
+lies close to the level where a sink cuts off (read from the operating points, not from the
+waveforms). Variants at tt (pump_charge's Q0): the resistors on the rail side of the switches, +4.83
+fC; sinks at l = 40n, +3.49 fC; half the sinks' degeneration, +3.72 fC; rvt sinks at l = 40n with
+0.1 V of degeneration, +1.25 fC but UP less DN at 3.7% of Ip at 3 sigma at tt (linear estimate,
+against 2.5% for the cell as committed).
 
 **Not yet fixed.** The cell keeps the sizing that meets the matching budget with the most margin.
-The loop bench refits Q0 at each corner and moves its preset by Q0 / (T x Ilsb) (about 1.6 codes more
-at tt); the reference spur through the PFD's zero has not been rerun. Next: separate the UP and DN
-tails in a transient (the two currents metered apart) and size the sinks' source node for equal
-tails.
+The loop bench refits Q0 at each corner and moves its preset by Q0 / (T x Ilsb) (about 1.6 codes
+more at tt); the reference spur through the PFD's zero has not been rerun. Ways out, not tried: a DN
+tail made equal to the UP tail (capacitance on the sinks' source nodes, which also moves the slope),
+shorter sources with more area elsewhere, or the drain-side steering of the note on the pump's tail
+charge.

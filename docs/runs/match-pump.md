@@ -95,7 +95,9 @@ the kit's INVx2_ASAP7_75t_R. Before: fee85a5's cell; after: the cell at e2dcfa5.
   lines reordered gave 330.0 uA at tt (Q0 +3.570 fC): the slope measure scatters by about 2%.
 - Q0 rises by 1.4 to 3.4 fC (docs/notes/pump-q0-matching.md, open). As -Q0 / slope (an
   estimate) the PFD and pump's zero moves from -5.9 to -11.1 ps at tt, -2.4 to -6.4 ps at ss and
-  -0.8 to -10.6 ps at ff.
+  -0.8 to -10.6 ps at ff. With the sources' and sinks' currents metered apart (scratch copy of the
+  cell, tt, the same deck) the UP charge a cycle rose from 4.91 to 6.54 fC and the DN charge from
+  4.33 to 4.40 fC: the long sources' switched node carries the extra tail.
 
 ## Other checks
 
