@@ -22,7 +22,10 @@ against 2.5% for the cell as committed).
 
 **Not yet fixed.** The cell keeps the sizing that meets the matching budget with the most margin.
 The loop bench refits Q0 at each corner and moves its preset by Q0 / (T x Ilsb) (about 1.6 codes
-more at tt); the reference spur through the PFD's zero has not been rerun. Ways out, not tried: a DN
-tail made equal to the UP tail (capacitance on the sinks' source nodes, which also moves the slope),
-shorter sources with more area elsewhere, or the drain-side steering of the note on the pump's tail
-charge.
+more at tt); the reference spur through the PFD's zero has not been rerun. One way out was tried and
+not committed: a capacitor of 0.5 fF x units x nu (28 fF on the base segment) from each sink's
+source node to VSS raises the DN tail (DN charge 4.40 to 5.99 fC at tt) and brings Q0 to +2.01 /
++0.26 / +2.30 fC at tt / ss / ff, but raises the charge slope to 398.7 / 427.5 / 427.5 uA (2.30 to
+2.43 times DC; before the resize 346.2 / 342.5 / 391.3 uA), so the loop's bp would move by 9 to 25%
+instead. Not tried: shorter sources with more degeneration elsewhere, or the drain-side steering of
+the note on the pump's tail charge.

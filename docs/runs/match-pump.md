@@ -98,6 +98,8 @@ the kit's INVx2_ASAP7_75t_R. Before: fee85a5's cell; after: the cell at e2dcfa5.
   -0.8 to -10.6 ps at ff. With the sources' and sinks' currents metered apart (scratch copy of the
   cell, tt, the same deck) the UP charge a cycle rose from 4.91 to 6.54 fC and the DN charge from
   4.33 to 4.40 fC: the long sources' switched node carries the extra tail.
+- A variant with 0.5 fF x units x nu on the sinks' source nodes (not committed) brings Q0 to +2.005
+  / +0.260 / +2.300 fC at tt / ss / ff but raises the slope to 398.7 / 427.5 / 427.5 uA.
 
 ## Other checks
 
