@@ -1,21 +1,24 @@
 * idl_strongarm: StrongARM comparator and SR latch; the delta-sigma TDC's quantiser.
-* clk high: evaluate; clk low: precharge (o1, o2, x1, x2 to VDD) while the NAND SR latch holds.
+* clk high: evaluate; clk low: precharge (o1, o2, x1, x2 to VDD) while the NOR SR latch holds.
 * q = 1 when inp > inn at clk's rising edge (o1 falls first), i.e. bit = (vint > vcm).
-* NMOS inputs: vint and vcm sit near VDD/2 (0.35 V), enough for lvt at this tail current, and a
-* static input offset does not move a first-order delta-sigma loop's density (the integrator's
-* level shifts instead), so the pair is sized for speed, not matching.
+* NMOS inputs: vint and vcm sit near VDD/2 (0.35 V), enough for lvt at this tail current.
+* The comparator's offset moves the TDC's zero: the loop holds vint at vcm plus that offset, where
+* the integrator's leak to vcm and its sources' drain voltages differ from the balanced case (about
+* 0.07 ps a mV in the offset bench). The devices that set it (the input pair, the cross-coupled
+* pairs) are sized for matching, and the gate area of the pair is held where its kick onto the
+* integrator's 30 fF stays a few mV (offset, speed and kick: docs/runs/offset.md).
 .subckt idl_strongarm VDD VSS clk inp inn q qb
 Nnt ts clk VSS VSS nmos_lvt nfin=4 l=20n $ tail switch: strong, so the pair starts at once
-Nni1 x1 inp ts VSS nmos_lvt nfin=4 l=20n $ input pair: 4 fins for gm, small kickback onto 30 fF
-Nni2 x2 inn ts VSS nmos_lvt nfin=4 l=20n $ matches Nni1
-Nnx1 o1 o2 x1 VSS nmos_lvt nfin=2 l=20n $ cross-coupled NMOS: regeneration
-Nnx2 o2 o1 x2 VSS nmos_lvt nfin=2 l=20n $ matches Nnx1
-Npx1 o1 o2 VDD VDD pmos_lvt nfin=2 l=20n $ cross-coupled PMOS: full swing
-Npx2 o2 o1 VDD VDD pmos_lvt nfin=2 l=20n $ matches Npx1
-Npp1 o1 clk VDD VDD pmos_lvt nfin=1 l=20n $ precharge: 4 ns to do it, minimum size
-Npp2 o2 clk VDD VDD pmos_lvt nfin=1 l=20n $ precharge
-Npp3 x1 clk VDD VDD pmos_lvt nfin=1 l=20n $ precharge of the pair's drains: no memory of the last bit
-Npp4 x2 clk VDD VDD pmos_lvt nfin=1 l=20n $ precharge
+Nni1 x1 inp ts VSS nmos_lvt nfin=8 l=40n $ input pair: 16 times the minimum area, sigma 6.8 mV a device; kick onto vint about 4 mV at ss
+Nni2 x2 inn ts VSS nmos_lvt nfin=8 l=40n $ matches Nni1
+Nnx1 o1 o2 x1 VSS nmos_lvt nfin=4 l=20n $ cross-coupled NMOS: regeneration; 4 fins, its offset reaches the input divided by the pair's gain
+Nnx2 o2 o1 x2 VSS nmos_lvt nfin=4 l=20n $ matches Nnx1
+Npx1 o1 o2 VDD VDD pmos_lvt nfin=4 l=20n $ cross-coupled PMOS: full swing; 4 fins for matching, as Nnx1
+Npx2 o2 o1 VDD VDD pmos_lvt nfin=4 l=20n $ matches Npx1
+Npp1 o1 clk VDD VDD pmos_lvt nfin=2 l=20n $ precharge: clk is low only 150 to 200 ps a cycle; 2 fins finish it on the larger nodes at ss
+Npp2 o2 clk VDD VDD pmos_lvt nfin=2 l=20n $ precharge, as Npp1
+Npp3 x1 clk VDD VDD pmos_lvt nfin=2 l=20n $ precharge of the pair's drains: no memory of the last bit
+Npp4 x2 clk VDD VDD pmos_lvt nfin=2 l=20n $ precharge, as Npp3
 * Buffers: o1 and o2 each drive one equal inverter, a load that does not depend on the latch's
 * state (driving the SR latch's gates directly gave a state-dependent load, and a 5 mV input
 * repeated the previous decision: tdc-strongarm-memory note).
