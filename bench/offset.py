@@ -29,14 +29,15 @@ the same draws, so a seed is one circuit. A first, short run of each finds its n
 point, whose node voltages become .nodeset guesses (from them each case's operating point takes
 about 50 Newton iterations instead of about 1,500 of gmin stepping). For each case the .control
 block sets every device's delvtrand with `alter` and runs the transient from the case's own
-operating point. Cases: the nominal circuit at centres e = -DC, 0, +DC, then SEEDS seeds at 0.
-e = t(div) - t(ref) at the pins is measured, not assumed: cycle 0 has e = E0, then e is the
-centre + DE in odd cycles and the centre - DE in even ones, so every pair of windows gives the
-pump two points of its charge.
+operating point. Cases of the TDC: the nominal circuit at centres e = -DC, 0, +DC, then SEEDS
+seeds at 0; of the PFD: the nominal circuit and the seeds at 0. e = t(div) - t(ref) at the pins
+is measured, not assumed: it is the centre + DE in odd cycles and the centre - DE in even ones,
+but for the TDC's cycle 0 (E0, the start), so each pair of cycles gives the pump two points of its
+charge.
 
 The TDC's own bit closes its loop in every cycle. The operating point starts the comparator and
 the select latch at bit 0 and vint at vcm (idl_tdc_cp's 10 Mohm), and cycle 0's short UP pulse
-(e = E0) lifts vint by about half a step, so that with the comparator's threshold within about a
+(e = E0) lifts vint by a fraction of a step, so that with the comparator's threshold within about a
 step of vcm the loop is in its limit cycle (bits 0 and 1 in turn about the threshold) from cycle
 1. The integrator's charge is read over windows of one reference period from AFTER past one
 reference edge to AFTER past the next (vint sampled while only its leak moves it), so window k
@@ -57,13 +58,16 @@ plus the two windows' difference of e), and ext is the part by which the pulses 
 the edge differences in both states (it adds to tau, not to the zero), read from the nominal
 circuit's slope measured directly, d((Q1 + Q0) / 2) / de from the cases at -DC and +DC.
 
-The pump's pulse charge in each window is its current into the held source less its idle current
-(read in the same cycle's quiet stretch IDLE), and its zero is where the line through the two
-windows' charges crosses 0 (a chord over 2 DE: near e = 0 the charge bends, docs/notes/
-pump-tail-charge.md, so a zero further out than DE is extrapolated along that chord).
+The pump's pulse charge in a cycle is its current into the held source from PULSE[0] before to
+PULSE[1] after the reference edge, less its idle current read later in the same cycle (IDLE).
+Cycles 0 and 1 are measured (the PFD needs no start: nom_0's cycles 2 and 3 give the same zero
+within pfd_repeat_ps), and the zero is where the line through their charges crosses 0 (a chord
+over 2 DE: near e = 0 the charge bends, docs/notes/pump-tail-charge.md, so a zero further out than
+DE is extrapolated along that chord).
 
 Cost (design review of the first loop, L7; docs/notes/offset-bench-cost.md): the time goes with
-the edges, so a case runs only the start cycle and its two windows (2.3 periods), div falls with
+the edges, so a TDC case runs only the start cycle and its two windows (2.3 periods), a PFD case
+two cycles without the TDC's breakpoints, div falls with
 ref (its high time that of 8 ring cycles at 4 GHz, so one falling-edge event a cycle), the largest
 step is TMAX where nothing switches, with breakpoints (COMB) where the gate's reset and the
 comparator regenerate, and the drivers are plain transistors without the kit cell's parasitics. A
@@ -72,7 +76,7 @@ case that stops short is run again at 10 ps, then 5 ps.
 Prints (name = number): offset_3sigma_ps = |mean| + 3 sigma of the 30 seeds' TDC zeros (sigma the
 sample standard deviation, about the mean), offset_mean_ps, offset_sigma_ps, offset_nominal_ps;
 pfd_zero_3sigma_ps, pfd_zero_mean_ps, pfd_zero_sigma_ps, pfd_zero_nominal_ps (the PFD and pump's
-zero); delta_3sigma_ps, delta_mean_ps, delta_sigma_ps (TDC zero less PFD zero, seed by seed);
+zero), pfd_repeat_ps; delta_3sigma_ps, delta_mean_ps, delta_sigma_ps (TDC zero less PFD zero, seed by seed);
 pump_slope_nominal_fc_per_ps, pump_current_held_max_ua; slope_ratio (the nominal (Q0 - Q1) /
 (dd0 - dd1) over the measured slope), pulse_extension_ps (ext), tau_ps, repeat_max_ps (nom_0's
 two windows of each bit, the larger difference, as e), vint_dev_max_mv, vint_hold_nominal_mv and
@@ -94,13 +98,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T = 4e-9            # reference period
 T0 = 0.5e-9         # ref's first rising edge at its source
 DIVHI = 2.0e-9      # div's high time (8 ring cycles at 4 GHz): div falls with ref
-E0 = -20e-12        # e in cycle 0, the start: bit 0 and a short UP pulse
+E0 = -30e-12        # e in cycle 0 of the TDC, the start: bit 0 and a short UP pulse
 LAST = 2            # the measured windows are cycles LAST - 1 and LAST
 LAST_LONG = 4       # a TDC case whose windows are not a bit 0 and a bit 1 runs again to this cycle
 NWIN_REPEAT = 4     # nom_0 measures four windows, for the repeat figure
 AFTER = 0.8e-9      # vint is sampled this long after each reference edge (the pulse, the
                     # comparator and its kick are over; only vint's leak moves it until the next edge)
-IDLE = (1.2e-9, 3.7e-9)  # the pump's idle current is read this long after a reference edge
+PULSE = (0.3e-9, 0.8e-9)  # the pump's pulse charge is read from this long before to this long
+                    # after a reference edge (the pulse and its tail)
+IDLE = (1.2e-9, 3.7e-9)  # and its idle current from IDLE[0] to IDLE[1] after the edge
 DE = 5e-12          # e is the case's centre + DE in odd cycles and - DE in even ones
 DC = 5e-12          # the nominal slope check: centres -DC and +DC
 SEEDS = 30          # mismatch seeds
@@ -216,9 +222,10 @@ def owned(devs, part):
     return [d[0].startswith(cells) for d in devs]
 
 
-def tstop_of(last):
-    """A case's stop time: AFTER past cycle last's reference edge."""
-    return T0 + last * T + AFTER + 0.05e-9
+def tstop_of(last, part="tdc"):
+    """A case's stop time: AFTER past cycle last's reference edge (tdc), or the end of its idle
+    stretch (pfd)."""
+    return T0 + last * T + (AFTER if part == "tdc" else IDLE[1]) + 0.05e-9
 
 
 def deck(cfg, devs, cases, nodeset=None, part="tdc"):
@@ -235,10 +242,11 @@ def deck(cfg, devs, cases, nodeset=None, part="tdc"):
              f".include {ROOT}/analog/idl_tdc.sp",
              f".param t0={T0:.6e} e0={E0:.6e} edel={DE:.6e} edel2={-DE:.6e} divhi={DIVHI:.6e}",
              f".lib {ROOT}/bench/offset.sp common", f".lib {ROOT}/bench/offset.sp {part}",
-             "* breakpoints only (no signal): the step restarts small where the gate's reset and the",
-             "* comparator regenerate, so the largest step elsewhere can be TMAX",
-             f"Vcomb comb 0 pwl(0 0 {comb_s})", "Rcomb comb 0 1meg",
              f".options {METHOD} chgtol={CHGTOL}"]
+    if part == "tdc":
+        lines += ["* breakpoints only (no signal): the step restarts small where the gate's reset and",
+                  "* the comparator regenerate, so the largest step elsewhere can be TMAX",
+                  f"Vcomb comb 0 pwl(0 0 {comb_s})", "Rcomb comb 0 1meg"]
     if nodeset:
         items = [f"v({n})={v:.6g}" for n, v in nodeset]
         lines += [("* the nominal operating point (first run) as a guess\n.nodeset " if i == 0 else "+ ")
@@ -249,10 +257,12 @@ def deck(cfg, devs, cases, nodeset=None, part="tdc"):
         return "\n".join(lines) + "\n"
     mine = owned(devs, part)
     for name, k, e, last in cases:
-        tstop = tstop_of(last)
+        tstop = tstop_of(last, part)
         d = draws(devs, k)
         lines.append(f"echo case {name}")
-        for src, at in (("vdiv0", T0 + E0), ("vdiv1", T0 + T + e + DE), ("vdiv2", T0 + 2 * T + e - DE)):
+        # the PFD needs no start: its cycle 0 is measured, at the centre - DE as the even cycles
+        start = T0 + E0 if part == "tdc" else T0 + e - DE
+        for src, at in (("vdiv0", start), ("vdiv1", T0 + T + e + DE), ("vdiv2", T0 + 2 * T + e - DE)):
             period = 1.0 if src == "vdiv0" else 2 * T
             lines.append(f"alter @{src}[pulse] = [ 0 {vdd} {at:.6e} 20p 20p {DIVHI - 20e-12:.6e} {period:.6e} ]")
         lines += [f"alter @{n}[delvtrand] = {v:.6e}" for (n, _, _, _), v, own in zip(devs, d, mine) if own]
@@ -291,12 +301,12 @@ def run(cfg, name, text):
     return log
 
 
-def check_ends(log, deckname, cases):
+def check_ends(log, deckname, cases, part="tdc"):
     """Every case of a deck reached its stop time; the retries (case, step) it logged."""
     for name, k, e, last, nwin in cases:
         got = re.findall(rf"(?m)^reached_end_{name}\s+(\S+)", log)
-        if not got or float(got[-1]) < tstop_of(last) * (1 - 1e-6):
-            raise Stop(f"case {name} did not reach {tstop_of(last):.4e} s (see {deckname}.log)")
+        if not got or float(got[-1]) < tstop_of(last, part) * (1 - 1e-6):
+            raise Stop(f"case {name} did not reach {tstop_of(last, part):.4e} s (see {deckname}.log)")
     got = re.findall(r"(?m)^retry_(\S+)\s+(\S+)", log)
     for name, tm in got:
         sys.stderr.write(f"offset: {deckname}: case {name} stopped short and was run again at a {tm} step\n")
@@ -323,16 +333,17 @@ def crossings(t, x, th):
     return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
 
 
-def load(cfg, part, name, last):
-    """A case's waveforms (time first), checked to reach its stop time."""
-    tstop = tstop_of(last)
+def load(cfg, part, name, last, keep=False):
+    """A case's waveforms (time first), checked to reach cycle last's stop time where last is
+    given (every case's end is also checked on its deck's log)."""
     path = os.path.join(cfg["dir"], f"{part}_{name}.dat")
     if not os.path.exists(path):
         raise Stop(f"case {part} {name}: no waveform written (see offset_{part}.log)")
     d = np.loadtxt(path, skiprows=1)
-    os.remove(path)
-    if d[-1, 0] < tstop * (1 - 1e-6):
-        raise Stop(f"case {part} {name}: stopped at {d[-1, 0]:.4e} s before {tstop:.4e} s")
+    if not keep:
+        os.remove(path)
+    if last is not None and d[-1, 0] < tstop_of(last, part) * (1 - 1e-6):
+        raise Stop(f"case {part} {name}: stopped at {d[-1, 0]:.4e} s before {tstop_of(last, part):.4e} s")
     return d
 
 
@@ -386,18 +397,27 @@ def measure_tdc(cfg, name, last, nwin):
             "hold": float(np.mean([c["hold"] for c in cyc])), "last": last}
 
 
-def measure_pfd(cfg, name, last):
-    """The pump's pulse charge in the windows of cycles last - 1 and last (e = centre -+ DE) and
-    the zero of the line through them."""
-    d = load(cfg, "pfd", name, last)
+def measure_pfd(cfg, name, first, keep=False):
+    """The pump's pulse charge in cycles first and first + 1 (e = centre -+ DE) and the zero of the
+    line through them."""
+    d = load(cfg, "pfd", name, None, keep)
     t = d[:, 0]
     ref, div, ipump = d[:, 1], d[:, 2], d[:, 3]
     pts = []
-    for k in (last - 1, last):
-        a, b, w, (r, dv) = edges(cfg, name, t, (ref, div), k)
-        # its current over the window less its idle current (leakage, which the DAC takes like
-        # any DC current and which makes no spur)
-        idle = (t >= r - T + IDLE[0]) & (t <= r - T + IDLE[1])
+    for k in (first, first + 1):
+        edge = []
+        for x in (ref, div):
+            c = crossings(t, x, cfg["vdd"] / 2)
+            c = c[np.abs(c - (T0 + k * T)) < 0.3e-9]
+            if len(c) != 1:
+                raise Stop(f"case {name}, cycle {k}: {len(c)} rising edges of a clock near the reference edge")
+            edge.append(c[0])
+        r, dv = edge
+        # its current from PULSE[0] before to PULSE[1] after the edge, less its idle current
+        # (leakage, which the DAC takes like any DC current and which makes no spur) read later in
+        # the same cycle
+        w = (t >= r - PULSE[0]) & (t <= r + PULSE[1])
+        idle = (t >= r + IDLE[0]) & (t <= r + IDLE[1])
         if np.count_nonzero(idle) < 3:
             raise Stop(f"case {name}, cycle {k}: too few points in the pump's idle stretch")
         i_idle = np.trapezoid(ipump[idle], t[idle]) / (t[idle][-1] - t[idle][0])
@@ -490,11 +510,14 @@ def main():
         if not todo:
             break
 
-    # 3. the PFD and the pump: the same cases, their windows at LAST - 1 and LAST
-    log = run(cfg, "offset_pfd", deck(cfg, devs, [(n, k, e, LAST) for n, k, e, _, _ in cases],
-                                      nodesets["pfd"], "pfd"))
-    retries += check_ends(log, "offset_pfd", [(n, k, e, LAST, 2) for n, k, e, _, _ in cases])
-    pfd = {name: measure_pfd(cfg, name, LAST) for name, _, _, _, _ in cases}
+    # 3. the PFD and the pump: cycles 0 and 1 of every seed and of the nominal circuit, whose
+    # cycles 2 and 3 give the repeat figure
+    pcases = [("nom_0", 0, 0.0, 3)] + [(f"s{k:02d}", k, 0.0, 1) for k in range(1, SEEDS + 1)]
+    log = run(cfg, "offset_pfd", deck(cfg, devs, pcases, nodesets["pfd"], "pfd"))
+    retries += check_ends(log, "offset_pfd", [c + (2,) for c in pcases], "pfd")
+    prepeat = measure_pfd(cfg, "nom_0", 2, keep=True)["zero"]
+    pfd = {name: measure_pfd(cfg, name, 0) for name, _, _, _ in pcases}
+    prepeat = abs(prepeat - pfd["nom_0"]["zero"])
 
     ps = 1e12
     nm, n0, npl = res["nom_m"], res["nom_0"], res["nom_p"]
@@ -536,16 +559,17 @@ def main():
         for _, r, b, n in sorted(sens, reverse=True)[:8]:
             sys.stderr.write(f"offset: sensitivity of the {label}, {n}: {b * ps:+.2f} ps per sigma, r = {r:+.2f}\n")
     for name in res:
-        o, p = res[name], pfd[name]
+        o, p = res[name], pfd.get(name)
         sys.stderr.write(f"offset: {name}: bits {''.join(map(str, o['bits']))} to cycle {o['last']}, "
                          f"e {o['e']*ps:+.2f} ps, Q1 {o['dv1']*CINT*1e15:+.4f} fC, "
                          f"Q0 {o['dv0']*CINT*1e15:+.4f} fC, tau {o['tau']*ps:.2f} ps, "
                          f"offset {o['offset']*ps:+.2f} ps, "
                          + (f"repeat {o['rep']*ps:.2f} ps, " if o["rep"] is not None else "") +
                          f"vcm {o['vcm']*1e3:.0f} mV, vint held at vcm {o['hold']*1e3:+.1f} mV, "
-                         f"|vint-vcm| {o['dev']*1e3:.0f} mV; pump {p['q']*1e15:+.3f} fC at "
-                         f"{p['e']*ps:+.2f} ps, slope {p['slope']*1e3:.3f} fC/ps, idle "
-                         f"{p['idle']*1e9:+.2f} nA, pump zero {p['zero']*ps:+.2f} ps\n")
+                         f"|vint-vcm| {o['dev']*1e3:.0f} mV"
+                         + (f"; pump {p['q']*1e15:+.3f} fC at {p['e']*ps:+.2f} ps, slope "
+                            f"{p['slope']*1e3:.3f} fC/ps, idle {p['idle']*1e9:+.2f} nA, pump zero "
+                            f"{p['zero']*ps:+.2f} ps" if p else "") + "\n")
     stat = lambda x: (float(np.mean(x)), float(np.std(x, ddof=1)))
     mean, sigma = stat(offs)
     pmean, psigma = stat(pz)
@@ -561,6 +585,7 @@ def main():
     print(f"{pre}delta_3sigma_ps = {(abs(dmean) + 3 * dsigma) * ps:.3f}")
     print(f"{pre}delta_mean_ps = {dmean * ps:.3f}")
     print(f"{pre}delta_sigma_ps = {dsigma * ps:.3f}")
+    print(f"{pre}pfd_repeat_ps = {prepeat * ps:.3f}")
     print(f"{pre}pump_slope_nominal_fc_per_ps = {pfd['nom_0']['slope'] * 1e3:.4f}")
     print(f"{pre}pump_current_held_max_ua = {float(np.max(np.abs(i_held))) * 1e6:.3f}")
     print(f"{pre}slope_ratio = {ratio:.4f}")
