@@ -11,8 +11,8 @@ Ip x Delta with Delta = TDC zero - PFD zero. That charge is a DC current into vr
 code takes back (it moves the code, not e), and a pulse each cycle, which is the reference spur.
 So the static error's random part is the TDC's zero alone (offset_3sigma_ps), and the PFD's and
 the pump's zero enter Delta and the spur only (delta_3sigma_ps, the spur's budget line). The bench
-shows the size of that DC current at each seed's TDC zero (pump_current_held_max_ua): a few tenths
-of a uA, about one DAC step, which the integral path absorbs.
+shows the size of that DC current at each seed's TDC zero (pump_current_held_max_ua): at most 1.5
+to 2.2 uA (tt, ss), under ten of the DAC's 0.23 uA steps, which the integral path absorbs.
 
 Mismatch: every BSIM-CMG device of the TDC's leaves (idl_tdc_delay, six idl_mux2, idl_tdc_gate,
 idl_tdc_cp, idl_strongarm), of the PFD, of the pump and of the bias block gets a threshold offset

@@ -1,11 +1,134 @@
 # Offset bench runs (bench `offset`, bench/offset.py with bench/offset.sp)
 
-The 3-sigma input offset of the delta-sigma TDC under threshold mismatch ("InuDriftLock: design
-review of the plan", R2 and R9). All figures are from the schematic (transistors: analog/idl_tdc.sp
-with its leaves as they stand at the commit named, and idl_bias), 30 fixed seeds plus the nominal
-circuit, ngspice 45, one thread, one ngspice process a run.
+The 3-sigma zero of the delta-sigma TDC with its comparator under threshold mismatch, and beside
+it the zero of the PFD with the proportional pump under the same draws ("InuDriftLock: design
+review of the plan", R2, R3 and R9; the design review of the second loop, M4). All figures are from
+the schematic (transistors: analog/idl_tdc.sp with its leaves, idl_pfd, idl_pump and idl_bias as
+they stand at the commit named), 30 fixed seeds plus the nominal circuit, ngspice 45, one thread,
+one ngspice process at a time.
 
-## Method (what the bench does, from 99dfa09)
+## Method (from 93087a2)
+
+- Mismatch: as in the forced-bit bench below, now also on idl_pfd and idl_pump (nu = 4, kp = 10):
+  325 devices. The draws run over the bias, the TDC, the PFD and the pump in that order, so each
+  seed's draws for the bias and the TDC are those of the forced-bit bench (the comparator's
+  devices keep their standard-normal draws when they are resized).
+- Two decks, each with the bias block under the same draws: the TDC as in idl_pll (section tdc
+  of bench/offset.sp) and the PFD with the pump into a source held at vr's level, 0.6 VDD (section
+  pfd). In one deck the PFD and the pump doubled the time a cycle (a hand run of 5 cases, tt,
+  135 s of CPU).
+- The TDC's own bit closes its loop in every cycle: no forced bit. The operating point starts the
+  comparator and the select latch at bit 0 and vint at vcm; cycle 0 runs at e = -30 ps (-20 ps at
+  dcc83d8), a short UP pulse that lifts vint by a fraction of a step. The windows of cycles 1 and 2
+  are measured and must hold one bit 0 and one bit 1 (the limit cycle about the comparator's
+  threshold); a seed whose threshold is more than about a step from the start has not reached it
+  and runs again to cycle 4 in a second process (printed as `longer`). vint then sits where the
+  loop holds it, so the integrator's leak to vcm and its sources' drain voltages at that level are
+  in each seed's zero.
+- e alternates by +-5 ps about each case's centre (odd cycles +5, even cycles -5). The TDC's slope
+  uses the pulse extension (the part by which the pulses are longer than the edge differences in
+  both states), read from the nominal cases at centres -5 and +5 ps, since each pair of windows
+  also differs by 10 ps of e.
+- The pump's pulse charge in a cycle is its current into the held source from 0.3 ns before to
+  0.8 ns after the reference edge, less its idle current read 1.2 to 3.7 ns after it (at ss, 105 C,
+  the idle current is about 220 nA). The PFD and pump's zero is where the line through two cycles'
+  charges crosses 0. The PFD deck measures cycles 0 and 1 and has no breakpoints (at dcc83d8 it
+  measured cycles 1 and 2 with the TDC's breakpoints); the nominal circuit's cycles 2 and 3 give
+  the same zero within pfd_repeat_ps.
+- offset_3sigma_ps is the TDC's zero alone: in lock the integral path holds e where the TDC's
+  density is 1/2, and the PFD and pump's net charge there (Ip x Delta a cycle) is a DC current into
+  vr that the DAC's code takes back, and the spur. The bench prints that current at each seed's TDC
+  zero (pump_current_held_max_ua) and Delta's 3 sigma (delta_3sigma_ps, |mean| + 3 sigma of TDC
+  zero less PFD zero, seed by seed), the spur's budget line ("InuDriftLock: architecture and
+  budgets", section Budgets: Delta at most 6 ps).
+
+## The comparator in the loop, before and after its sizing
+
+Command for each run (the run folder under build/ is not committed):
+
+    signoff sim signoff/inudriftlock.toml offset --corner CORNER --out build/RUN
+
+- before: the bench at dcc83d8 with the comparator of fee85a5 (pair 4 fins at l = 20n),
+  2026-12-21, tt 19:24 to 19:31 UTC, ss 19:33 to 19:44, ff 19:35 to 19:45 (ss and ff from an
+  export of dcc83d8, two processes at once);
+- after: the bench at 93087a2 with the comparator of f025228 (pair 8 fins at l = 40n,
+  cross-coupled pairs 4 fins, precharge 2 fins; analog/ differs from 93087a2 later in comments
+  only), 2026-12-21, tt and ss 19:45 to 19:53 UTC, ff 19:53 to 20:01.
+
+The forced-bit figures are, at tt, this machine's run of fee85a5's bench (5.191 ps, 303 s of CPU,
+2026-12-21 19:06 to 19:11 UTC) and, at ss and ff, attempt 1's runs below. All schematic. The goal
+static_phase_error_ps adds the loop's systematic static error (0.54 ps at ss in the CI run of
+0916835): about 9.7 ps before and 9.3 ps after at ss (arithmetic, not a signoff run).
+
+| corner | figure | forced bit (fee85a5) | before | after |
+|---|---|---:|---:|---:|
+| tt (0.70 V, 25 C) | offset_3sigma_ps | 5.19 | 5.650 | **5.492** (met) |
+| | mean / sigma / nominal (ps) | -0.17 / 1.67 / +0.10 | +0.12 / 1.84 / +0.61 | +0.11 / 1.80 / +0.32 |
+| | pfd_zero_3sigma_ps (mean / sigma / nominal) | | 10.63 (-1.25 / 3.13 / -1.38) | 10.70 (-1.28 / 3.14 / -1.41) |
+| | delta_3sigma_ps (mean / sigma) | | 12.97 (+1.37 / 3.87) | **12.71** (+1.39 / 3.78) |
+| | vint's hold level: nominal / sigma (mV) | | -0.5 / 17.9 | -8.6 / 10.6 |
+| | pump_current_held_max_ua | | 1.62 | 1.54 |
+| | longer / retries / cpu_seconds | 0 / 0 / 303 | 12 / 0 / 450 | 1 / 0 / **406** |
+| ss (0.665 V, 105 C) | offset_3sigma_ps | 8.17 | 9.150 | **8.748** (met) |
+| | mean / sigma / nominal (ps) | +0.19 / 2.66 / +0.53 | +0.47 / 2.89 / +1.23 | +0.57 / 2.73 / +1.10 |
+| | pfd_zero_3sigma_ps (mean / sigma / nominal) | | 12.81 (-2.22 / 3.53 / -2.46) | 12.86 (-2.24 / 3.54 / -2.50) |
+| | delta_3sigma_ps (mean / sigma) | | 17.18 (+2.69 / 4.83) | **17.12** (+2.82 / 4.77) |
+| | vint's hold level: nominal / sigma (mV) | | +1.3 / 15.1 | -3.4 / 9.3 |
+| | pump_current_held_max_ua | | 2.24 | 2.19 |
+| | longer / retries / cpu_seconds | 0 / 0 / 276 | 13 / 0 / 577 | 5 / 0 / **453** |
+| ff (0.735 V, 0 C) | offset_3sigma_ps | 3.95 | 4.274 | **3.881** (met) |
+| | mean / sigma / nominal (ps) | -0.44 / 1.17 / -0.30 | -0.04 / 1.41 / +0.11 | -0.05 / 1.28 / -0.02 |
+| | pfd_zero_3sigma_ps (mean / sigma / nominal) | | 8.98 (-0.65 / 2.78 / -0.75) | 8.97 (-0.66 / 2.77 / -0.75) |
+| | delta_3sigma_ps (mean / sigma) | | 10.43 (+0.60 / 3.28) | **10.13** (+0.61 / 3.18) |
+| | vint's hold level: nominal / sigma (mV) | | -2.2 / 14.5 | -8.6 / 10.5 |
+| | pump_current_held_max_ua | | 1.22 | 1.18 |
+| | longer / retries / cpu_seconds | 0 / 0 / 307 | 9 / 0 / 560 | 1 / 0 / **468** |
+
+Other figures after: tau 37.40 / 48.88 / 30.50 ps, slope_ratio 1.149 / 1.083 / 1.165, pulse
+extension 4.80 / 3.61 / 4.19 ps, repeat_max 0.069 / 0.082 / 0.029 ps, pfd_repeat 0.028 / 0.002 /
+0.025 ps, the pump's nominal slope 0.421 / 0.424 / 0.451 fC/ps at tt / ss / ff.
+
+Per seed after (ps, seeds 1 to 30), TDC zero:
+- tt: -1.47, -0.78, -1.19, 2.13, 1.41, 0.93, -1.24, 2.44, -1.84, -1.32, -5.15, 0.37, -0.84, -0.73,
+  2.21, -1.87, 0.51, 1.82, -1.78, 2.97, -0.18, 2.62, 0.80, -1.97, 1.77, 0.75, 0.56, 0.16, 1.20, 0.93.
+- ss: -1.50, -0.52, -0.97, 3.03, 3.04, 2.23, -1.67, 4.24, -2.07, -1.72, -7.19, 0.36, -0.09, -1.22,
+  3.83, -3.35, 0.55, 3.09, -2.22, 4.96, 0.45, 4.17, 1.55, -2.60, 3.36, 1.99, 1.17, 0.21, 2.09, 2.01.
+- ff: -1.11, -0.47, -1.03, 1.10, 0.74, -0.21, -0.70, 1.76, -1.34, -1.05, -3.90, 0.01, -0.92, -0.80,
+  1.37, -1.51, -0.17, 1.04, -0.75, 2.16, -0.34, 2.13, 0.43, -1.40, 0.95, 0.68, 0.09, 0.34, 1.00, 0.38.
+
+PFD and pump's zero:
+- tt: -4.14, -2.52, -4.24, 4.53, -2.70, -0.50, -0.15, -1.29, -0.66, -0.38, -2.29, -3.33, -2.41,
+  -3.89, -4.21, 3.57, 2.78, -7.97, -1.28, 3.42, -0.84, -6.39, 1.39, 3.44, -4.72, -2.77, 0.01, 3.10,
+  -4.07, 0.08.
+- ss: -5.48, -3.53, -5.23, 3.53, -3.74, -2.59, -0.69, -1.62, -2.11, -1.05, -3.39, -5.77, -3.70,
+  -5.28, -5.98, 3.55, 2.36, -9.47, -2.51, 3.38, -2.11, -7.98, 1.28, 3.11, -5.77, -3.48, -0.49, 2.30,
+  -4.94, 0.17.
+- ff: -3.38, -1.81, -3.56, 4.50, -1.92, 0.45, 0.24, -0.76, -0.01, 0.03, -1.68, -1.79, -1.79, -2.99,
+  -3.14, 3.42, 2.95, -6.49, -0.57, 3.23, -0.22, -5.02, 1.66, 3.48, -3.65, -2.22, 0.41, 3.50, -3.32,
+  0.68.
+
+Reading:
+- With the comparator of fee85a5 in the loop the 3-sigma zero rose by 0.3 to 1.0 ps over the
+  forced-bit bench (9.15 ps at ss, where the goal static_phase_error_ps comes to about 9.7 ps with
+  the loop's systematic 0.54 ps). Seed by seed at tt, the change follows vint's hold level (the
+  comparator's offset) with r = 0.94: about 0.04 ps a mV on average, +2.5 ps at +36 mV and -1.1 ps
+  at -41 mV (docs/notes/offset-comparator.md).
+- The sized comparator halves the hold level's spread (sigma 18 to 11 mV at tt, 15 to 9 mV at ss)
+  and brings the 3-sigma zero to within 0.3 to 0.6 ps of the forced-bit figure at tt and ss and
+  under it at ff. Its kick onto vint moves the nominal hold level by about -8 mV and the nominal
+  zero by -0.1 to -0.3 ps; the loop's systematic static error was not rerun with it.
+- The PFD and pump's zero spreads three times as much as the TDC's, so Delta misses its budget
+  line (6 ps) at every corner: 12.7 / 17.1 / 10.1 ps (docs/notes/offset-pfd-delta.md). The
+  comparator does not move it. At each seed's TDC zero the pump delivers at most 1.2 to 2.2 uA of
+  DC current into vr, under ten of the DAC's steps: the integral path takes it back, so it moves
+  the code, not the lock point.
+- Cost: the TDC deck took 305 to 362 s of CPU after, against 228 to 329 s before for the same
+  cases: this machine's load moves CPU time by a fifth (the forced-bit bench took 303 s here and
+  251 s in the CI run of 0916835). A seed whose loop has not reached its limit cycle by cycle 2
+  (longer) costs about 15 s more; the sized comparator leaves 1 to 5 of them, against 9 to 13.
+  The bench's cost, 406 / 453 / 468 s, is at the limit of about 450 s on this machine.
+
+## Method of the forced-bit bench (99dfa09 to fee85a5)
 
 - Mismatch: every BSIM-CMG device of idl_tdc_delay, the six idl_mux2, idl_tdc_gate, idl_tdc_cp,
   idl_strongarm and idl_bias (230 devices) gets `delvtrand` drawn by the bench from a normal law,
