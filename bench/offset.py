@@ -24,12 +24,12 @@ none.
 
 Two circuits, each in its own ngspice process (sections of bench/offset.sp): the TDC (section
 tdc) and the PFD with the pump at kp = 10, its output into a source held at vr's level (section
-pfd). Together they cost about twice as much a cycle as the TDC alone. Each has the bias block with
-the same draws, so a seed is one circuit. A first, short run of each finds its nominal operating
-point, whose node voltages become .nodeset guesses (from them each case's operating point takes
-about 50 Newton iterations instead of about 1,500 of gmin stepping). For each case the .control
-block sets every device's delvtrand with `alter` and runs the transient from the case's own
-operating point. Cases of the TDC: the nominal circuit at centres e = -DC, 0, +DC, then SEEDS
+pfd): in one deck they cost about twice as much a cycle as the TDC alone. Each holds the bias
+block with the same draws, so a seed is one circuit. A first, short run of each finds its nominal
+operating point, whose node voltages become .nodeset guesses (from them each case's operating
+point takes about 50 Newton iterations instead of about 1,500 of gmin stepping). For each case the
+.control block sets every device's delvtrand with `alter` and runs the transient from the case's
+own operating point. Cases of the TDC: the nominal circuit at centres e = -DC, 0, +DC, then SEEDS
 seeds at 0; of the PFD: the nominal circuit and the seeds at 0. e = t(div) - t(ref) at the pins
 is measured, not assumed: it is the centre + DE in odd cycles and the centre - DE in even ones,
 but for the TDC's cycle 0 (E0, the start), so each pair of cycles gives the pump two points of its
@@ -76,8 +76,8 @@ case that stops short is run again at 10 ps, then 5 ps.
 Prints (name = number): offset_3sigma_ps = |mean| + 3 sigma of the 30 seeds' TDC zeros (sigma the
 sample standard deviation, about the mean), offset_mean_ps, offset_sigma_ps, offset_nominal_ps;
 pfd_zero_3sigma_ps, pfd_zero_mean_ps, pfd_zero_sigma_ps, pfd_zero_nominal_ps (the PFD and pump's
-zero), pfd_repeat_ps; delta_3sigma_ps, delta_mean_ps, delta_sigma_ps (TDC zero less PFD zero, seed by seed);
-pump_slope_nominal_fc_per_ps, pump_current_held_max_ua; slope_ratio (the nominal (Q0 - Q1) /
+zero), pfd_repeat_ps; delta_3sigma_ps, delta_mean_ps, delta_sigma_ps (TDC zero less PFD zero,
+seed by seed); pump_slope_nominal_fc_per_ps, pump_current_held_max_ua; slope_ratio (the nominal (Q0 - Q1) /
 (dd0 - dd1) over the measured slope), pulse_extension_ps (ext), tau_ps, repeat_max_ps (nom_0's
 two windows of each bit, the larger difference, as e), vint_dev_max_mv, vint_hold_nominal_mv and
 vint_hold_sigma_mv (vint's mean over the windows less vcm: where the comparator holds the loop),
