@@ -84,6 +84,12 @@ static_phase_error_ps adds the loop's systematic static error (0.54 ps at ss in 
 | | pump_current_held_max_ua | | 1.22 | 1.18 |
 | | longer / retries / cpu_seconds | 0 / 0 / 307 | 9 / 0 / 560 | 1 / 0 / **468** |
 
+The comparator of fee85a5 on the bench at 93087a2 (an export of 93087a2 with
+analog/idl_strongarm.sp of dcc83d8), ss, 2026-12-21 19:53 to 20:04 UTC, schematic:
+offset_3sigma_ps 9.345 (mean +0.51, sigma 2.94, nominal +0.98 ps), pfd_zero_3sigma_ps 12.86,
+delta_3sigma_ps 17.55, vint's hold level sigma 18.4 mV, longer 12, retries 0, 562 s of CPU. tt and
+ff were not run in this form.
+
 Other figures after: tau 37.40 / 48.88 / 30.50 ps, slope_ratio 1.149 / 1.083 / 1.165, pulse
 extension 4.80 / 3.61 / 4.19 ps, repeat_max 0.069 / 0.082 / 0.029 ps, pfd_repeat 0.028 / 0.002 /
 0.025 ps, the pump's nominal slope 0.421 / 0.424 / 0.451 fC/ps at tt / ss / ff.
@@ -113,10 +119,14 @@ Reading:
   the loop's systematic 0.54 ps). Seed by seed at tt, the change follows vint's hold level (the
   comparator's offset) with r = 0.94: about 0.04 ps a mV on average, +2.5 ps at +36 mV and -1.1 ps
   at -41 mV (docs/notes/offset-comparator.md).
-- The sized comparator halves the hold level's spread (sigma 18 to 11 mV at tt, 15 to 9 mV at ss)
+- The sized comparator narrows the hold level's spread (sigma 18 to 11 mV at tt, 15 to 9 mV at ss)
   and brings the 3-sigma zero to within 0.3 to 0.6 ps of the forced-bit figure at tt and ss and
-  under it at ff. Its kick onto vint moves the nominal hold level by about -8 mV and the nominal
-  zero by -0.1 to -0.3 ps; the loop's systematic static error was not rerun with it.
+  under it at ff. The start pulse also changed between the two columns (e = -20 to -30 ps), which
+  moves where each seed's limit cycle sits within its step: on the same bench (93087a2) with the
+  comparator of fee85a5, ss read 9.345 ps (below), so the sizing itself gains 0.6 ps there. On
+  that bench its larger kick moves the nominal zero by +0.12 ps at ss (0.98 to 1.10 ps) and the
+  nominal hold level not at all (-3.4 mV both); the loop's systematic static error was not rerun
+  with it.
 - The PFD and pump's zero spreads three times as much as the TDC's, so Delta misses its budget
   line (6 ps) at every corner: 12.7 / 17.1 / 10.1 ps (docs/notes/offset-pfd-delta.md). The
   comparator does not move it. At each seed's TDC zero the pump delivers at most 1.2 to 2.2 uA of
