@@ -42,6 +42,8 @@ and high for 3.85 ns as cmpclk is; ideal inputs +-5 mV in turn for the speed; fo
 the sigma; the cross-coupled pairs go to 4 fins and the precharge devices to 2 fins (the nodes are
 larger; clk is low only 150 to 200 ps a cycle, not the 4 ns the old comment gave). The pair's area
 stops there because the kick onto vint grows with it (a pair of 16 fins at l = 80n, a quarter of
-this sigma again, kicked 10 mV): the kick acts as a systematic offset of a few mV, about 0.2 ps,
-while a sigma below 9 mV adds less than that to the TDC's 3 sigma. Speed stays within 100 ps at
-ss. The offset bench with the sized comparator is in docs/runs/offset.md.
+this sigma again, kicked 10 mV): the kick acts as a systematic offset (on the offset bench at ss
+it moved the nominal zero by +0.12 ps), and below this sigma the comparator adds only a few tenths
+of a ps to the TDC's 3 sigma. Speed stays within 100 ps at ss. Offset bench at 93087a2 with the
+sized comparator (docs/runs/offset.md): 5.49 / 8.75 / 3.88 ps at tt / ss / ff, against 5.19 /
+8.17 / 3.95 ps with the bit forced and 9.35 ps at ss with the old comparator on the same bench.
