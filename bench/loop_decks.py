@@ -418,13 +418,40 @@ def check_div_state():
         raise Stop("DIV_RESET names a node outside DIV_STATE")
 
 
+# The band bank's off plates (analog/idl_ring.sp: o<n>'s capacitor of bit i has its bottom plate on
+# x<n><i>). An off plate floats on its switch's leakage, so the operating point leaves it at VSS
+# whatever its stage node holds. Once the ring runs, a plate settles where its low point sits near
+# VSS (the off switch clamps it there), about 0.22 V at tt. The plates of o2, which sits at vr in
+# the operating point, start about vr below that and creep up over tens of reference cycles: the
+# ring, bias, DAC and buffer alone (tt, band 2, code 512, by hand) slowed by 300 ppm from the second
+# reference cycle to the eighth. With each off plate set in the operating point at its own node's
+# level the same deck held within 1 ppm from the second cycle on (docs/notes/loop-trans-ring-start.md).
+RING_PLATES = {1: 0, 2: 1, 3: 0}   # stage node -> 1 where it sits at vr in the operating point (o1 held low)
+
+
+def check_ring_plates():
+    """Each plate named in RING_PLATES' decks must be a node of idl_ring, as analog/ writes it."""
+    text = (ROOT / "analog" / "idl_ring.sp").read_text()
+    for node in RING_PLATES:
+        for bit in range(5):
+            if not re.search(rf"(?mi)^Cb{node}{bit}\s+o{node}\s+x{node}{bit}\s", text):
+                raise Stop(f"analog/idl_ring.sp has no band capacitor from o{node} to x{node}{bit}")
+
+
+def plate_lines(corner, band, vr0):
+    check_ring_plates()
+    return [f".ic v(xpll.xring.x{node}{bit})={high * vr0:.5f}"
+            for node, high in RING_PLATES.items() for bit in range(5) if not band >> bit & 1]
+
+
 def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_lib, vr0, vint0=None,
-             div_state=None, vectors=PLL_VECTORS):
+             div_state=None, vectors=PLL_VECTORS, plates=False):
     """The whole analog IP on transistors (idl_pll) at band and DAC code, its logic starting from
     code; pen and the logic's reset rise at pen_at (past the end: the loop open throughout); vr0
     is the running ring's vr at that code, set in the operating point. div_state: "reset" sets
     the divider's stated state (DIV_RESET) in the operating point; None sets only the last cell's
-    slave latch and div low. Returns (text, end)."""
+    slave latch and div low. plates: the band bank's off plates at their running level in the
+    operating point (RING_PLATES). Returns (text, end)."""
     end = cycles * T
     if div_state is None:
         div_ic = [".ic v(xpll.xdiv.x3.q)=0 v(div)=0"]
@@ -462,6 +489,8 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* edge in the first cycle and the first bits are not the loop's",
         f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
         *div_ic,
+        *(["* the band bank's off plates at their running level (RING_PLATES)", *plate_lines(corner, band, vr0)]
+          if plates else []),
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
         ".options rshunt=1e10",

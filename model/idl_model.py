@@ -21,8 +21,8 @@ check): at the corner that sign-off names through its SIGNOFF_* variables it
   5. runs the settling run from there with a stated phase error, in blocks of cycles, until the
      tail of 16 cycles has settled (drift at most 1 ps) or a stated count is reached;
   6. runs ten reference cycles on transistors alone (the whole idl_pll) from the settled code,
-     after seven cycles with the loop open (the ring's start drift; the last one measures its
-     frequency at that code), its divider started in the stated state (DIV_RESET) that the open-loop
+     after two cycles with the loop open (the band bank's off plates set at their running level in
+     the operating point; the last cycle measures the ring's frequency at that code), its divider started in the stated state (DIV_RESET) that the open-loop
      run started in, and div placed a small error late, and checks the right count of divided edges and a correction of the right
      sign;
   7. prints the figures: locked (1 only when both runs pass and the settling run's tail is settled,
@@ -78,14 +78,13 @@ DRIFT_MAX = 1e-12          # s: settled when e's drift across the tail is at mos
 E0_SETTLE = 10e-12         # stated initial phase error of the settling run: div 10 ps late
 E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 ps late
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
-# Reference cycles with the loop open before the PFD and the logic start. The band bank's off
-# capacitors' bottom plates float (only the off switches' leakage holds them), so the operating
-# point leaves them anywhere, and once the ring runs they creep towards their running level: at ss
-# the ring at a held code slowed by 130 ppm (1.6 codes) from the second cycle to the seventh and
-# then held within 10 ppm (by hand, docs/notes/loop-trans-ring-start.md). 2 cycles put that drift
-# inside the compared cycles; from 7 the compared cycles start with the ring at its running speed,
-# which the last open cycle measures for the model.
-PRE_CYCLES = 7
+# Reference cycles with the loop open before the PFD and the logic start; the last one measures the
+# ring's frequency for the model. The band bank's off plates are set at their running level in the
+# operating point (bench/loop_decks.py, RING_PLATES), so the ring runs at its running speed from the
+# second cycle. Left as the operating point found them, they slowed the ring by 130 ppm (1.6 codes)
+# from the second cycle to the seventh at ss, and the PFD waited for 7 cycles
+# (docs/notes/loop-trans-ring-start.md).
+PRE_CYCLES = 2
 OPEN_CYCLES = 1.5          # reference cycles of the behavioural deck's open-loop runs (the last one measured)
 TRANS_OPEN_CYCLES = 3.5    # reference cycles of the transistor deck's open-loop runs
 HELD_CYCLES = 5            # reference cycles of the type-I run (pen high, code held): three estimates (7 before the
@@ -727,7 +726,7 @@ def run_loop(corner):
     ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
     vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
     deck, end = decks.pll_deck(corner, fit["band"], code2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
-                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state="reset")
+                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state="reset", plates=True)
     t0, c0 = time.monotonic(), cpu_seconds()
     decks.run(deck, "pll", corner.dir, end)
     time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0
