@@ -114,10 +114,47 @@ def with_retries(deck_text, name, once):
                   "run again with the next first step", flush=True)
 
 
+# The operating point. Every deck here failed both of ngspice's gmin steppings (dynamic, then true)
+# and converged by source stepping, and the failed steppings took most of the operating point's
+# cost: the transistor deck's operating point at tt took 123 s of CPU, and 38 s with gmin stepping
+# off (gminsteps=0: Newton, then source stepping at once), every node within 0.2 mV of the other
+# (by hand, on the loop bench's open-loop deck). A deck whose operating point still fails that way
+# is run again once with ngspice's whole sequence.
+GMIN_OFF = "gminsteps=0"
+OP_FAILED = re.compile(r"Transient op failed|initial timepoint|source stepping failed", re.I)
+
+
+def with_gmin(deck_text):
+    out, count = re.subn(rf"(?m)^(\.options .*) {GMIN_OFF}$", r"\1", deck_text)
+    if count != 1:
+        raise Stop(f"a deck must have one `.options ... {GMIN_OFF}` line")
+    return out
+
+
+def with_op_retry(deck_text, name, attempt):
+    """attempt(text) on the deck, then, when its operating point failed with gmin stepping off, once
+    more with it on (printed)."""
+    try:
+        return attempt(deck_text)
+    except Stop as stop:
+        if GMIN_OFF not in deck_text or not getattr(stop, "op_failed", False):
+            raise
+        print(f"# no operating point on {name} with gmin stepping off: run again with it on", flush=True)
+        return attempt(with_gmin(deck_text))
+
+
+def op_failed_stop(message, text):
+    stop = Stop(message)
+    stop.op_failed = bool(OP_FAILED.search(text))
+    return stop
+
+
 def run(deck_text, name, work, end_time):
     """One deck in batch mode in folder work; fail unless it reached end_time. Returns the log.
-    A stop inside the start window is run again with the next first step (FIRST_STEPS)."""
-    return with_retries(deck_text, name, lambda text, retry: run_once(text, name, work, end_time, retry))
+    A stop inside the start window is run again with the next first step (FIRST_STEPS); a deck
+    with no operating point, once with gmin stepping on."""
+    return with_op_retry(deck_text, name, lambda deck: with_retries(
+        deck, name, lambda text, retry: run_once(text, name, work, end_time, retry)))
 
 
 def run_once(deck_text, name, work, end_time, retry):
@@ -131,12 +168,12 @@ def run_once(deck_text, name, work, end_time, retry):
     if retry and stop is not None:
         raise StartStop(stop)
     if done.returncode != 0:
-        raise Stop(f"ngspice exited {done.returncode} on {name}; see {log}")
+        raise op_failed_stop(f"ngspice exited {done.returncode} on {name}; see {log}", text)
     if FAILED.search(text):
-        raise Stop(f"ngspice stopped early on {name}; see {log}")
+        raise op_failed_stop(f"ngspice stopped early on {name}; see {log}", text)
     reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", text)
     if not reached or float(reached[-1]) < end_time * (1 - 1e-6):
-        raise Stop(f"ngspice did not reach the end time {end_time:g} s on {name}; see {log}")
+        raise op_failed_stop(f"ngspice did not reach the end time {end_time:g} s on {name}; see {log}", text)
     return text
 
 
@@ -144,9 +181,10 @@ def run_blocks(deck_text, name, work, ends, vectors, judge):
     """One deck (no control block) in ngspice's pipe mode: the transient pauses at each time in
     ends, writes vectors to NAME.dat and calls judge(end); the run stops when judge returns True
     or after the last end. Fails unless each block reached its end. Returns the last end run.
-    A stop inside the start window (first block only) is run again with the next first step."""
-    return with_retries(deck_text, name,
-                        lambda text, retry: run_blocks_once(text, name, work, ends, vectors, judge, retry))
+    A stop inside the start window (first block only) is run again with the next first step; a
+    deck with no operating point, once with gmin stepping on."""
+    return with_op_retry(deck_text, name, lambda deck: with_retries(
+        deck, name, lambda text, retry: run_blocks_once(text, name, work, ends, vectors, judge, retry)))
 
 
 def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
@@ -183,10 +221,10 @@ def run_blocks_once(deck_text, name, work, ends, vectors, judge, retry):
             if retry and k == 0 and stop is not None:
                 raise StartStop(stop)
             if FAILED.search(text):
-                raise Stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}")
+                raise op_failed_stop(f"ngspice stopped early on {name} before {end:g} s; see {log.name}", text)
             reached = re.findall(r"(?m)reached_end\s*=\s*(\S+)", text)
             if not reached or float(reached[-1]) < end * (1 - 1e-6):
-                raise Stop(f"ngspice did not reach {end:g} s on {name}; see {log.name}")
+                raise op_failed_stop(f"ngspice did not reach {end:g} s on {name}; see {log.name}", text)
             if judge(end) or k == len(ends) - 1:
                 return end
     finally:
@@ -290,7 +328,8 @@ def tran_lines(end, tmax, name=None, vectors=None, chgtol=CHGTOL, method="trap")
     """The transient (trap unless method says otherwise; chgtol None keeps ngspice's default); with
     name, a batch control block that prints the last time point as reached_end and writes vectors
     to NAME.dat with one time column."""
-    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}", f".options method={method}" + (f" chgtol={chgtol:g}" if chgtol else "")]
+    lines = [f".tran 1p {end:.6e} 0 {tmax:.6e}",
+             f".options method={method}" + (f" chgtol={chgtol:g}" if chgtol else "") + f" {GMIN_OFF}"]
     if name:
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                   "let reached_end = time[length(time) - 1]", "print reached_end",
