@@ -101,6 +101,11 @@ CODE_GAIN = 0.085    # code 1023 over code 0
 F_LOW = 0.75         # slowest corner over the estimate (the first run's windows)
 F_MARGIN = 0.9       # the other runs' windows: the first run's f over the estimate, times this
 OPTIONS = "rshunt=1e10"
+# Gmin stepping off in the runs' operating point: every run failed both gmin steppings and converged
+# by source stepping, so it goes to source stepping at once (a loop bench fit deck at tt: 9.6 s of
+# CPU against 7.4 s, f the same to 0.02 ppm, by hand). A run with no operating point that way is
+# run once more with ngspice's whole sequence, after its op_tries.
+GMIN_OFF = "gminsteps=0"
 # The operating point with the ring held can fail where a nearby start converges (docs/notes/
 # tune-op-start.md): a run whose log shows none is started again (_run_sched, op_tries). The
 # bench's sweep gives its tries (the vbp check's bias nodes); the importers' runs (simulate_many)
@@ -220,7 +225,7 @@ def _pwl(name, node, bit_of, points, sched, vdd):
 
 
 def _deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic, guess=None,
-          dvr=0.0, save_more=""):
+          dvr=0.0, save_more="", gmin_off=True):
     """One ngspice run through a list of points: bias + DAC + ring + buffer (+ the divider's
     first cell); the band and code bits step at each window's start."""
     src = []
@@ -273,7 +278,7 @@ Cw_vbn vbn 0 {{cwire*cscale}}
 .ic v(o1)=0 v(vr)={vr_ic + dvr:.4f}{nodeset}
 * rshunt: 100 pS from every node to ground (70 pA at most) lets the operating point converge
 * through the buffer's self-biased high-gain chain; far below any device's current here
-.options {OPTIONS}
+.options {OPTIONS}{' ' + GMIN_OFF if gmin_off else ''}
 .save v(o1) v(o2) v(o3) v(vr) i(vir) v(xdac.s9) v(xdac.s0) v(xbias.vb0){ck} @n.xbias.np0[vdssat] @n.xdac.nu9[vdssat] @n.xdac.nu0[vdssat]{save_more}
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
 .control
@@ -325,13 +330,13 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
     deck = os.path.join(work, tag + ".sp")
     log = os.path.join(work, tag + ".log")
     raw = os.path.join(work, tag + ".raw")
-    for attempt in range(1 + len(op_tries)):
+    starts = [((None, 0.0), True), *[(start, True) for start in op_tries], ((None, 0.0), False)]
+    for attempt, (start, gmin_off) in enumerate(starts):
         if os.path.exists(raw):
             os.remove(raw)
         with open(deck, "w") as fh:
-            fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic,
-                           *(op_tries[attempt - 1] if attempt else (None, 0.0)),
-                           save_more=save_more))
+            fh.write(_deck(header, netlist, points, sched, vdd, loads, tmax, raw, vr_ic, *start,
+                           save_more=save_more, gmin_off=gmin_off))
         with open(log, "w") as fh:
             rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT,
                                 cwd=work).returncode
@@ -342,7 +347,7 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
         # bias's nodes guessed converged); such a run is started again from op_tries' next
         # (first guess, vr offset), and its log kept
         if not re.search(r"Transient op failed|initial timepoint", text) or \
-                attempt == len(op_tries):
+                attempt == len(starts) - 1:
             break
         os.replace(log, os.path.join(work, f"{tag}_op{attempt}.log"))
         sys.stderr.write(f"tune: run {tag}: no operating point; started again ({attempt + 1})\n")

@@ -45,3 +45,9 @@ bit); at ss 105 C the ring's node held within 55 ppm from cycle 2 (clk_out's cyc
 slow, the buffer's start), but the tuning bench's f_settle_ppm rose from 555 to 2,682 ppm and tt and
 ff were not run. Branch h-tdcfit: a shorter TDC fit deck moved the gain and zero at ff by more
 than the fit's scatter and was reverted; the fit now states its scatter.
+
+**Since (branch h-cpu, 2026-12-21).** Two changes in the loop bench's decks, no circuit change
+(docs/runs/ci-cost.md): the transistor run sets the band bank's off plates at their running level
+in its operating point and starts the PFD after 2 open cycles again, 5 transistor cycles less
+(docs/notes/loop-trans-ring-start.md); and every deck's operating point skips the gmin steppings,
+which failed in every deck before source stepping converged (docs/notes/op-gmin-stepping.md).

@@ -52,3 +52,18 @@ settled code).
 the drift depends on where the operating point left the plates: at ss, code 400, it was -280 ppm
 in the loop bench's run and -410 ppm in the by-hand rerun of the CI deck (its divider started
 otherwise), about 1.5 codes apart; hence the model takes the run's own level.
+
+**Since (the CI budget, 2026-12-21).** The off plates' start was traced in a deck of the ring, bias,
+DAC and buffer alone (tt, band 2, code 512, 32 ns, by hand). The operating point leaves every off
+plate at VSS, with o1 held low, o2 at vr and o3 low. Once the ring runs, an off plate settles where
+its low point sits near VSS, since the off switch conducts when the plate goes below it: about
+0.22 V at tt. The plates of o1 and o3 start there, because their node was low when they were left
+at VSS. The plates of o2 start about vr below it and creep up (38, 81, 95 ... 124 mV over eight
+cycles), and the ring fell by 294 ppm from its second cycle to its eighth. With o2's off plates set
+at vr in the operating point (`.ic`, the level of their node), they started at 229 mV and held
+within 6 mV, and the ring held within 1 ppm from its second cycle on. So the transistor run now
+sets every off plate at its node's level in the operating point (bench/loop_decks.py,
+RING_PLATES) and starts the PFD after 2 open cycles again. The open-loop run keeps its start
+unchanged, so the settling run and its figures do not move (a change there would move the
+behavioural ring's fit). In silicon the plates still start at VSS; the circuit pull on each off
+plate was not made.
