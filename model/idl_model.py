@@ -80,10 +80,11 @@ E0_TRANS = 20e-12          # the transistor run's small starting error: div 20 p
 TRANS_CYCLES = 10          # reference cycles of the transistor run after the PFD is enabled
 # Reference cycles with the loop open before the PFD and the logic start; the last one measures the
 # ring's frequency for the model. The band bank's off plates are set at their running level in the
-# operating point (bench/loop_decks.py, RING_PLATES), so the ring runs at its running speed from the
-# second cycle. Left as the operating point found them, they slowed the ring by 130 ppm (1.6 codes)
-# from the second cycle to the seventh at ss, and the PFD waited for 7 cycles
-# (docs/notes/loop-trans-ring-start.md).
+# operating point (bench/loop_decks.py, RING_PLATES), so they no longer slow the ring. Left as the
+# operating point found them, they slowed it by 130 ppm from the second cycle to the seventh at ss,
+# and the PFD waited for 7 cycles (docs/notes/loop-trans-ring-start.md). Note that the ring still
+# speeds up through its first two cycles (within the second, by about 370 ppm at tt and 750 ppm at
+# ss, loop bench of commit af8f09d), as in the open-loop run, whose plates are not set.
 PRE_CYCLES = 2
 OPEN_CYCLES = 1.5          # reference cycles of the behavioural deck's open-loop runs (the last one measured)
 TRANS_OPEN_CYCLES = 3.5    # reference cycles of the transistor deck's open-loop runs
