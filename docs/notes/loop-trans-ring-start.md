@@ -64,6 +64,8 @@ at vr in the operating point (`.ic`, the level of their node), they started at 2
 within 6 mV, and the ring held within 1 ppm from its second cycle on. So the transistor run now
 sets every off plate at its node's level in the operating point (bench/loop_decks.py,
 RING_PLATES) and starts the PFD after 2 open cycles again. The open-loop run keeps its start
-unchanged, so the settling run and its figures do not move (a change there would move the
-behavioural ring's fit). In silicon the plates still start at VSS; the circuit pull on each off
-plate was not made.
+unchanged, so that the behavioural ring's fit does not move. In the loop bench (commit af8f09d,
+docs/runs/ci-cost.md) the ring still sped up through its first two cycles, about 370 ppm (tt) and
+750 ppm (ss) within the second, as the open-loop run's ring does: that part is the ring's start,
+not the plates. In silicon the plates still start at VSS; the circuit pull on each off plate was
+not made.
