@@ -119,7 +119,9 @@ def with_retries(deck_text, name, once):
 # cost: the transistor deck's operating point at tt took 123 s of CPU, and 38 s with gmin stepping
 # off (gminsteps=0: Newton, then source stepping at once), every node within 0.2 mV of the other
 # (by hand, on the loop bench's open-loop deck). A deck whose operating point still fails that way
-# is run again once with ngspice's whole sequence.
+# is run again once with ngspice's whole sequence. Note that the TDC's comparator, which no deck
+# sets, then started resolved instead of at its balance in two decks at ss, and the settling run
+# took another path (docs/notes/op-gmin-stepping.md).
 GMIN_OFF = "gminsteps=0"
 OP_FAILED = re.compile(r"Transient op failed|initial timepoint|source stepping failed", re.I)
 
