@@ -120,8 +120,8 @@ def with_retries(deck_text, name, once):
 # off (gminsteps=0: Newton, then source stepping at once), every node within 0.2 mV of the other
 # (by hand, on the loop bench's open-loop deck). A deck whose operating point still fails that way
 # is run again once with ngspice's whole sequence. Note that the TDC's comparator, which no deck
-# sets, then started resolved instead of at its balance in two decks at ss, and the settling run
-# took another path (docs/notes/op-gmin-stepping.md).
+# sets, then started resolved instead of at its balance in the settling deck at ss, and the
+# settling run took another path (docs/notes/op-gmin-stepping.md).
 GMIN_OFF = "gminsteps=0"
 OP_FAILED = re.compile(r"Transient op failed|initial timepoint|source stepping failed", re.I)
 

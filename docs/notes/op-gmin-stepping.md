@@ -31,8 +31,8 @@ step), so tdc.py was not changed.
 
 **Hazard found with it.** The TDC's StrongARM comparator is set by no deck in the operating point.
 Most decks found it at its metastable balance (both outputs near 0.36 V) whichever stepping
-converged; with gmin stepping off, the loop bench's settling deck and open-loop transistor deck at
-ss found it resolved (o1 at VDD, o2 at VSS). The ss settling run then took another path: the same
-deck with gmin stepping on did not settle in 32 cycles, and with it off it settled to 0.39 ps
-(docs/runs/ci-cost.md). The comparator's state should be set in the decks, as the gate's latches
-are, before the settling figures at ss are repeatable.
+converged, and the open-loop transistor deck at ss found it resolved both ways. The loop bench's
+settling deck at ss found it resolved (o1 at VDD, o2 at VSS) with gmin stepping off and balanced
+with it on, and the run took another path: with it on the same deck did not settle in 32 cycles,
+with it off it settled to 0.39 ps (docs/runs/ci-cost.md). The comparator's state should be set in
+the decks, as the gate's latches are, before the settling figures at ss are repeatable.

@@ -69,17 +69,17 @@ error, spur, power, lock), and agree (pending) moved by -0.5 to -1.4 points, its
 part from 12 to 27% down to 6.5 to 12.6%.
 
 At tt and ff the fits, the open-loop runs, the type-I run and the start code were the same as
-before, and the settling runs moved by at most 0.03 ps and 0.3 dB. At ss they did not: the
-behavioural ring came out +0.52 codes from the transistor ring (-0.85 in the CI run of 0916835),
-and the settling run's static error, delta and spur moved by 0.15 ps, 1.7 ps and 4.3 dB. The cause
-is the TDC's StrongARM comparator, which no deck sets in the operating point. With gmin stepping
-off, ss's settling deck and open-loop transistor deck found it resolved (xtdc.xsa.o1 at VDD, o2 at
-VSS), where every other deck, and the same decks with gmin stepping on, found it at its metastable
-balance (both outputs near 0.355 V). The same ss settling deck, run by hand with gmin stepping on
-(so only the comparator's start differs), did not settle in 32 cycles (tail mean 3.6 ps, drift
--1.8 ps): the ss settling figures depend on how the comparator starts, whichever way the
-operating point is found, so they have no scatter smaller than this until the decks set its
-state.
+before, and the settling runs moved by at most 0.03 ps and 0.3 dB. At ss the behavioural ring came
+out +0.52 codes from the transistor ring (-0.85 in the CI run of 0916835) and the settling run's
+static error, delta and spur moved by 0.15 ps, 1.7 ps and 4.3 dB. The open-loop transistor run is
+not the cause: run again by hand with gmin stepping on, it gave -6.696 MHz against -6.694 MHz, its
+operating point within 36 uV. The settling deck is: its operating point found the TDC's StrongARM
+comparator (set by no deck) resolved (xtdc.xsa.o1 at VDD, o2 at VSS) with gmin stepping off, and
+at its metastable balance (both outputs near 0.355 V) with it on. The same ss settling deck run by
+hand with gmin stepping on, so that only the comparator's start differs, did not settle in 32
+cycles (tail mean 3.6 ps, drift -1.8 ps). So the ss settling figures depend on how the comparator
+starts, and they have no scatter smaller than this until the decks set its state. The behavioural
+open-loop runs at ss were not run again with gmin stepping on.
 
 The ring's start: with its off plates set, the transistor run's ring still speeds up through its
 first two cycles, about 370 ppm (tt) and 750 ppm (ss) within the second, as the open-loop run's
