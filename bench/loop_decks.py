@@ -116,7 +116,7 @@ def with_retries(deck_text, name, once):
 
 # The operating point. Every deck here failed both of ngspice's gmin steppings (dynamic, then true)
 # and converged by source stepping, and the failed steppings took most of the operating point's
-# cost: the transistor deck's operating point at tt took 123 s of CPU, and 38 s with gmin stepping
+# cost: the transistor deck's operating point at tt took 120 s of CPU, and 29 s with gmin stepping
 # off (gminsteps=0: Newton, then source stepping at once), every node within 0.2 mV of the other
 # (by hand, on the loop bench's open-loop deck). A deck whose operating point still fails that way
 # is run again once with ngspice's whole sequence. Note that the TDC's comparator, which no deck
@@ -479,7 +479,7 @@ def check_ring_plates():
                 raise Stop(f"analog/idl_ring.sp has no band capacitor from o{node} to x{node}{bit}")
 
 
-def plate_lines(corner, band, vr0):
+def plate_lines(band, vr0):
     check_ring_plates()
     return [f".ic v(xpll.xring.x{node}{bit})={high * vr0:.5f}"
             for node, high in RING_PLATES.items() for bit in range(5) if not band >> bit & 1]
@@ -530,7 +530,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* edge in the first cycle and the first bits are not the loop's",
         f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
         *div_ic,
-        *(["* the band bank's off plates at their running level (RING_PLATES)", *plate_lines(corner, band, vr0)]
+        *(["* the band bank's off plates at their running level (RING_PLATES)", *plate_lines(band, vr0)]
           if plates else []),
         "* 100 pS from every node to ground (70 pA at most) lets the operating point converge through",
         "* the buffer's self-biased chain (the tuning bench's note on its operating point)",
