@@ -38,14 +38,15 @@ and model benches (docs/notes/op-gmin-stepping.md).
 | change | files | figures it can move |
 |---|---|---|
 | The transistor run sets the band bank's off plates at their node's level in its operating point and starts the PFD after 2 open cycles (was 7): 5 transistor cycles less | bench/loop_decks.py (RING_PLATES), model/idl_model.py (PRE_CYCLES) | the transistor run's (its start, trans_open_ppm, power, its agree); the settling run's decks are unchanged |
-| Gmin stepping off in the loop bench's operating points (source stepping at once), one retry with it on | bench/loop_decks.py | none beyond 0.7 mV on undriven nodes at time 0 |
+| Gmin stepping off in the loop bench's operating points (source stepping at once), one retry with it on | bench/loop_decks.py | undriven nodes at time 0 by up to 0.7 mV; the TDC's comparator can start resolved instead of balanced (ss settling deck, below) |
+| The same in the tuning bench's runs, one more start with gmin stepping on after its op_tries | bench/tune.py | f at a point by up to 45 ppm (below); the loop and model benches' ring fits use these runs |
 
 ## The loop bench after the changes (commit af8f09d)
 
     signoff sim signoff/inudriftlock.toml loop --corner tt --out build/loop-tt-new   (and ss, ff)
 
 Run 2026-12-21 from 19:27 to 20:06 UTC, the three corners side by side beside other helpers'
-runs. Schematic runs; the figures in the last columns are the model's against them. Before: the
+runs. Schematic runs; agree_pct is the model's against them. Before: the
 CI run of 0916835 and attempt 6 at agree (docs/runs/ci.md, docs/runs/loop-agree.md), whose decks
 fee85a5 keeps unchanged.
 
