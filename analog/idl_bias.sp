@@ -26,8 +26,9 @@ Nnm pd iref nm_source VSS nmos_lvt nfin=1000 l=200n $ 125 uA, 12.5 x the diode
 Rnm nm_source VSS {960*rscale} $ 0.12 V at 125 uA
 Cw_nm_source nm_source VSS {cwire*cscale}
 * PMOS diode and I0's source at l=60n and 0.62 uA a fin, the same density as each other. The
-* longer channel is for matching; the density is the lowest that keeps I0's source in saturation
-* at ss 105 C (its vdssat 7 mV above the l=20n source's at 1.5 uA a fin there).
+* longer channel is for matching. A lower density would lower I0's vdssat but raise its gm, and
+* with it the share of Rf0's noise in I0; at this one vdssat at ss 105 C is 7 mV above the l=20n
+* source's at 1.5 uA a fin, and gm 6% above it at tt.
 Npd pd pd VDD VDD pmos_lvt nfin=200 l=60n $ 125 uA / 200 fins; sigma 1.1 mV, 2.2% of I0
 Cw_pd pd VSS {cwire*cscale}
 * Gate filter, 100 kohm and 25 pF: pole 64 kHz (48 kHz at ss), far below the loop's 5.5 to 8.4
@@ -40,7 +41,7 @@ Cw_pd pd VSS {cwire*cscale}
 Rf0 pd vb0 {100k*rscale} $ I0's gate filter; carries only Np0's gate current
 Cf0 vb0 VDD {25p*cscale} $ MOM, M2 to M5 fingers at about 5 fF/um2 (estimate, ASAP7 has no MIM): about 5,000 um2, 71 x 71 um
 Cw_vb0 vb0 VSS {cwire*cscale}
-* Base ring current I0 = 14.7 x 125 uA, about 1.81 mA at vr = 0.45 V; the DAC adds 0 to 0.24 mA.
+* Base ring current I0, 2949 / 200 x 125 uA, about 1.81 mA at vr = 0.45 V; the DAC adds 0 to 0.24 mA.
 Np0 vr vb0 VDD VDD pmos_lvt nfin=2949 l=60n $ I0 at the diode's 0.62 uA a fin
 
 * CONSUMERS' BRANCH: VBP
@@ -58,7 +59,8 @@ Cfp vbp VDD {1p*cscale} $ across the diode, to the PMOS source rail
 
 * VBN
 * vbn's own NMOS diode at l=20n and 5 uA a fin, the density its consumers size from; the degenerated
-* root above sits near 0.38 V, too high for them. Fed from vbp at the consumers' length.
+* root above sits near 0.38 V, too high for them. Its feed from vbp has the vbp diode's length, so
+* its share of that diode's current holds over corners.
 Npn vbn_diode vbp VDD VDD pmos_lvt nfin=40 l=160n $ about 20 uA at Npc's density
 Nnn vbn_diode vbn_diode VSS VSS nmos_lvt nfin=4 l=20n $ 5 uA a fin
 Cw_vbn_diode vbn_diode VSS {cwire*cscale}
