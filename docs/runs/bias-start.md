@@ -8,7 +8,7 @@ transistors, no extraction).
 
     python3 bench/bias_start.py --out build/bias_start --vr-load --record docs/runs/bias-start.md
 
-Commit 88077b5. Date: 2026-12-21 10:33 UTC. ngspice 45, one thread, one run at a time; trap, largest step 20n, 100u a run. CPU: 85 s (this process and its children, user + system).
+Commit 54dde62. Date: 2026-12-21 20:14 UTC. ngspice 45, one thread, one run at a time; trap, largest step 20n, 100u a run. CPU: 95 s (this process and its children, user + system).
 
 Each run: VDD and iref (10 uA through the tuning bench's PMOS mirror) rise from 0 in 100 ns, every node at 0 (`uic`); the DAC at code 512, the band search's mid code. One DAC step is the DAC's final current over 512. A time is counted from the ramp's start to the last entry of the current into the band around its final value (one step, ten steps, 1%). Pass: ngspice exit 0, `run_end`, the end time reached, every figure printed, each current's change over the last 10 us under 0.1 of a step.
 
@@ -18,14 +18,14 @@ vr from a source that rises with VDD to the tuning bench's vr nearest 6 GHz (CI 
 
 | corner | temp | vr final (V) | I0 (mA) | DAC (uA) | step (nA) | I0: 1 step | DAC: 1 step | sum: 1 step | sum: 10 steps | sum: 1% | tail, sum (steps) | CPU (s) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.4402 | 1.7914 | 129.4 | 252.7 | 27.17 | 4.67 | 27.17 | 21.32 | 16.15 | 1.0e-03 | 5.0 | pass |
-| tt | 105 | 0.4413 | 1.9256 | 146.1 | 285.3 | 25.99 | 4.42 | 25.99 | 20.11 | 15.05 | 9.6e-04 | 4.2 | pass |
-| ss | 0 | 0.4597 | 1.6357 | 113.5 | 221.6 | 35.89 | 6.13 | 35.89 | 28.16 | 21.20 | 1.6e-03 | 5.6 | pass |
-| ss | 105 | 0.4620 | 1.7221 | 125.7 | 245.5 | 34.35 | 5.82 | 34.35 | 26.59 | 19.77 | 7.9e-04 | 5.7 | pass |
-| ff | 0 | 0.4225 | 1.9604 | 147.8 | 288.7 | 19.64 | 3.41 | 19.64 | 15.41 | 11.75 | 6.9e-04 | 5.8 | pass |
-| ff | 105 | 0.4212 | 2.1236 | 167.6 | 327.4 | 18.78 | 3.22 | 18.78 | 14.53 | 10.93 | 2.1e-04 | 5.8 | pass |
+| tt | 0 | 0.4402 | 1.7997 | 130.0 | 253.8 | 27.14 | 4.65 | 27.14 | 21.32 | 16.18 | 2.6e-04 | 6.5 | pass |
+| tt | 105 | 0.4413 | 1.8761 | 144.7 | 282.6 | 25.82 | 4.41 | 25.82 | 20.00 | 15.02 | 1.5e-03 | 5.5 | pass |
+| ss | 0 | 0.4597 | 1.6926 | 111.4 | 217.6 | 35.95 | 6.12 | 35.95 | 28.27 | 21.21 | 3.8e-04 | 6.0 | pass |
+| ss | 105 | 0.4620 | 1.7355 | 122.5 | 239.2 | 34.23 | 5.81 | 34.23 | 26.55 | 19.71 | 1.4e-03 | 6.5 | pass |
+| ff | 0 | 0.4225 | 1.8796 | 149.5 | 291.9 | 19.58 | 3.39 | 19.58 | 15.36 | 11.80 | 9.4e-04 | 6.4 | pass |
+| ff | 105 | 0.4212 | 1.9765 | 166.7 | 325.7 | 18.61 | 3.21 | 18.61 | 14.39 | 10.94 | 3.6e-04 | 6.5 | pass |
 
-Slowest: ss, 0 C, 35.89 us to within one DAC step (8973 reference cycles at 250 MHz).
+Slowest: ss, 0 C, 35.95 us to within one DAC step (8987 reference cycles at 250 MHz).
 
 ## vr on a load like the ring's (us from the ramp's start)
 
@@ -33,18 +33,18 @@ In the source's place an NMOS diode of 200 fins (l = 20 nm) and 200 fF: vr rises
 
 | corner | temp | vr final (V) | I0 (mA) | DAC (uA) | step (nA) | I0: 1 step | DAC: 1 step | sum: 1 step | sum: 10 steps | sum: 1% | tail, sum (steps) | CPU (s) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.3968 | 1.8474 | 131.2 | 256.3 | 27.07 | 11.16 | 27.06 | 21.20 | 15.99 | 1.3e-03 | 5.9 | pass |
-| tt | 105 | 0.3959 | 1.9862 | 148.2 | 289.5 | 25.87 | 10.50 | 25.86 | 19.98 | 14.88 | 1.3e-04 | 5.1 | pass |
-| ss | 0 | 0.4173 | 1.6877 | 115.2 | 225.1 | 35.75 | 15.18 | 35.74 | 28.00 | 20.99 | 1.9e-03 | 6.4 | pass |
-| ss | 105 | 0.4173 | 1.7885 | 128.3 | 250.5 | 34.17 | 14.80 | 34.16 | 26.39 | 19.52 | 5.9e-04 | 6.5 | pass |
-| ff | 0 | 0.3796 | 2.0269 | 149.9 | 292.7 | 19.57 | 7.98 | 19.57 | 15.32 | 11.62 | 8.9e-04 | 6.7 | pass |
-| ff | 105 | 0.3774 | 2.1872 | 169.8 | 331.6 | 18.70 | 7.34 | 18.69 | 14.44 | 10.81 | 1.4e-03 | 6.5 | pass |
+| tt | 0 | 0.3954 | 1.8199 | 131.8 | 257.5 | 27.14 | 11.30 | 27.13 | 21.30 | 16.16 | 9.0e-04 | 5.5 | pass |
+| tt | 105 | 0.3911 | 1.9054 | 147.0 | 287.2 | 25.81 | 10.53 | 25.80 | 19.97 | 14.98 | 1.1e-03 | 6.3 | pass |
+| ss | 0 | 0.4190 | 1.7185 | 113.1 | 220.9 | 35.92 | 15.42 | 35.91 | 28.22 | 21.14 | 4.0e-04 | 6.7 | pass |
+| ss | 105 | 0.4163 | 1.7774 | 125.0 | 244.1 | 34.17 | 14.88 | 34.15 | 26.46 | 19.59 | 1.5e-03 | 5.3 | pass |
+| ff | 0 | 0.3741 | 1.8979 | 151.8 | 296.5 | 19.59 | 8.05 | 19.58 | 15.35 | 11.79 | 8.9e-04 | 6.9 | pass |
+| ff | 105 | 0.3682 | 1.9997 | 169.3 | 330.6 | 18.62 | 7.33 | 18.61 | 14.38 | 10.92 | 5.2e-04 | 6.5 | pass |
 
-Slowest: ss, 0 C, 35.75 us to within one DAC step (8938 reference cycles at 250 MHz).
+Slowest: ss, 0 C, 35.92 us to within one DAC step (8981 reference cycles at 250 MHz).
 
 ## Largest step check
 
-ss_0C again at a largest step of 5n: the times to one step moved by at most 0.000 us (sum 35.894 against 35.894 us); CPU 15.7 s.
+ss_0C again at a largest step of 5n: the times to one step moved by at most 0.000 us (sum 35.950 against 35.949 us); CPU 19.6 s.
 
 ## Failures
 
