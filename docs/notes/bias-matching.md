@@ -48,6 +48,7 @@ The measured spreads and the runs are in the bias matching run record (docs/runs
 - I0's source has a higher gm/Id at l=60n (36 against 34 mS at tt), so Rf0's and its own noise
   reach vr slightly larger, and the quiet roots take away less than that: a scratch `.noise`
   estimate of I0's noise current into vr, weighted by a loop's transfer, is 2.6% higher at ss
-  105 C. The jitter estimate is in the run record.
+  105 C. The model bench's jitter estimate at ss fell from 1.226 to 1.156 ps (the bias's part
+  0.986 to 0.940 ps), partly because the loop it designs is wider with the new k_vr (below).
 - I0's source has 2.4 times the output resistance (1.8 against 0.74 kohm at tt), so a larger share
-  of any current into vr reaches the ring.
+  of any current into vr reaches the ring: k_vr 0.938 Kc at ss in the model bench, against 0.902.

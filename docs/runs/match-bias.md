@@ -161,3 +161,31 @@ resized on another branch) is not in it. The seeds' own extremes lie inside the 
 
 Both extremes keep the range and the overlap: fmax 6.66 GHz at ss 0 C and fmin 3.52 GHz at ff
 105 C, 11% and 12% inside the specification's limits.
+
+## Noise: the jitter estimate at ss
+
+    signoff sim signoff/inudriftlock.toml model --corner ss -j 1 --out build/model_ss
+
+Commit 54dde62, 2026-12-21, 20:01 to 20:12 UTC, 634 s of CPU. An estimate (the model bench's
+jitter budget), schematic. **jitter_ps 1.156**, met (stretch 4 ps met too). The channel: N = 24 at
+105 C, band 2, code 446, kp 2, Ki 2^-1, bp 0.1408, k_vr 0.938 Kc. By source (ps): bias 0.940, ring
+0.461, DAC 0.347, TDC bits 0.252, iref 0.224, the rest under 0.06 each. bandwidth 6.59 to 7.50 MHz
+and peaking 0.65 to 0.90 dB over the channels, both met.
+
+Before, the same bench at the same commit with fee85a5's bias written back into the working copy
+until the bench had written its netlist (`--out build/model_ss_before`, 20:14 to 20:24 UTC, 587 s
+of CPU): **jitter_ps 1.226**; bias 0.986, ring 0.498, DAC 0.392, TDC bits 0.267, iref 0.232 ps. Its
+channel: band 2, code 468, kp 1, Ki 2^-1, bp 0.1211, k_vr 0.902 Kc; bandwidth 6.02 to 7.66 MHz,
+peaking 0.72 to 1.16 dB.
+
+The bias's own part fell from 0.986 to 0.940 ps. Part of the change is the channel's: I0's source
+has 2.4 times the output resistance, so k_vr rose from 0.902 to 0.938, and the bench's design step
+took kp 2 (bp 0.141) where it took kp 1 (bp 0.121), a wider loop that suppresses more of the
+in-band noise. The scratch `.noise` estimate above, which holds the loop fixed, gives the bias's
+noise current into vr 2.6% higher.
+
+## The bias's start
+
+`make bias-start` at 54dde62 (2026-12-21 20:14 UTC, 95 s of CPU; the bias start record): every run
+passes, and the slowest, ss 0 C, is within one DAC step after 35.95 us (35.89 us before). The start
+wait (TWAIT, 65.5 us) keeps its margin.
