@@ -13,7 +13,7 @@ bias's matching (docs/notes/bias-matching.md).
 | Nnm, I0's leg | 6 fins, l=20n | 1000 fins, l=200n, 960 ohm | 125 uA (was 30) | 0.27 mV |
 | Npd, I0's diode | 20 fins, l=20n | 200 fins, l=60n | 125 uA (was 30) | 1.10 mV |
 | Np0, I0's source | 1200 fins, l=20n | 2949 fins, l=60n | 1.81 mA at vr 0.45 V | 0.29 mV |
-| Nnmc, vbp's leg | 12 fins, l=20n | 640 fins, l=200n, 1.5 kohm | 80 uA (was 60) | 0.38 mV |
+| Nnmc, vbp's leg | 12 fins, l=20n | 640 fins, l=200n, 1.5 kohm | 80 uA (was 60) | 0.34 mV |
 | Npc, vbp's diode | 20 fins, l=20n | 158 fins, l=160n | 80 uA (was 60) | 0.76 mV |
 | Npn, vbn's feed | (vbn was Nnd's gate) | 40 fins, l=160n, from vbp | about 20 uA | |
 | Nnn, vbn's diode | | 4 fins, l=20n | about 20 uA | |
