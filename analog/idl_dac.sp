@@ -22,13 +22,14 @@ Npr nr vbp VDD VDD pmos_lvt nfin=32 l=1u $ about 2.7 uA from vbp; 32 fins at l=1
 Nnd nr nr VSS VSS nmos_lvt nfin=24 l=2u $ NMOS diode; 24 fins at l=2u for about 1% (gm/Id about 15), Vgs low enough to keep Npr saturated at ss 105 C
 Nnm vbr nr VSS VSS nmos_lvt nfin=24 l=2u $ 1:1 mirror into the PMOS diode, sized as Nnd
 Npd vbr vbr VDD VDD pmos_lvt nfin=335 l=1u $ the units' density: 335 / 32 = 10.5 units, sets the LSB (0.26 uA at tt)
-* Gate filter on vbd, 5 kohm and 5 pF plus the units' gate capacitance (11 to 14 pF): pole near
-* 1.9 MHz for Rbd, 0.45 to 0.6 MHz with the diode's 1/gm (about 12 kohm) in series, below the
+* Gate filter on vbd, 5 kohm and 10 pF plus the units' gate capacitance (11 to 14 pF): pole 1.2
+* to 1.7 MHz for Rbd, 0.33 to 0.5 MHz with the diode's 1/gm (10 to 16 kohm) in series, below the
 * loop's 5.5 to 8.4 MHz. The units' gate current (65 nA at ss 105 C, 33,000 fins at l=1u) flows in
-* Rbd, so Rbd is 5 kohm (0.4 mV, 0.9% of the current there) where 1 fin a unit had 100 kohm. The
-* chain's larger devices are quieter, so the DAC's noise into vr did not grow (docs/runs/match-dac.md).
+* Rbd, so Rbd is 5 kohm (0.4 mV, 0.9% of the current there) where 1 fin a unit had 100 kohm. With
+* 5 pF the DAC's noise into vr came out as before at the loop's code near 6 GHz at ss; 10 pF takes
+* it below (docs/runs/match-dac.md).
 Rbd vbr vbd {5k*rscale} $ vbd filter; carries only the units' gate current
-Cbd vbd VDD {5p*cscale} $ MOM, about 5 fF/um2 (estimate): about 1,000 um2, 32 x 32 um; also holds vbd against the steering switches
+Cbd vbd VDD {10p*cscale} $ MOM, about 5 fF/um2 (estimate): about 2,000 um2, 45 x 45 um; also holds vbd against the steering switches
 Cw_nr nr VSS {cwire*cscale}
 Cw_vbr vbr VSS {cwire*cscale}
 * Per bit: unit source (2^i units), two steering switches and the inverter that makes d_i's

@@ -19,9 +19,9 @@ the current sigma falls as 1/L with the fins growing as L. A unit is now 32 fins
 above the old unit. The reference chain is long and wide: Npr 32 fins at l=1u on vbp, Nnd and
 Nnm 24 fins at l=2u, the PMOS diode Npd 335 fins at l=1u, each at about 1% or less.
 
-The units' gate area grew about 500 times, and with it their gate current (65 nA at ss 105 C),
-which flows in the vbd filter's resistor. At 100 kohm that would have taken about 7 mV, 15%, off
-the current at the hot corners, so Rbd is now 5 kohm (0.4 mV). The gate capacitance (11 to 14 pF)
+The units' gate area grew 800 times, and with it their gate current (65 nA at ss 105 C), which
+flows in the vbd filter's resistor. At 100 kohm that would have taken about 7.5 mV, some 17%, off
+the current at the hot corner, so Rbd is now 5 kohm (0.4 mV). The gate capacitance (11 to 14 pF)
 adds to the 5 pF, so the filter's poles are 1.9 MHz for Rbd alone and 0.45 to 0.6 MHz with the
 diode's 1/gm in series. The DAC's noise into vr did not grow (the chain's devices are larger and
 run at lower gm/Id).
