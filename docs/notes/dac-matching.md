@@ -21,10 +21,10 @@ Nnm 24 fins at l=2u, the PMOS diode Npd 335 fins at l=1u, each at about 1% or le
 
 The units' gate area grew 800 times, and with it their gate current (65 nA at ss 105 C), which
 flows in the vbd filter's resistor. At 100 kohm that would have taken about 7.5 mV, some 17%, off
-the current at the hot corner, so Rbd is now 5 kohm (0.4 mV). The gate capacitance (11 to 14 pF)
-adds to the 5 pF, so the filter's poles are 1.9 MHz for Rbd alone and 0.45 to 0.6 MHz with the
-diode's 1/gm in series. The DAC's noise into vr did not grow (the chain's devices are larger and
-run at lower gm/Id).
+the current at the hot corner, so Rbd is now 5 kohm (0.4 mV). The gate capacitance (11 to 14
+pF) adds to the filter's capacitor. With 5 pF there the DAC's noise into vr came out as the old
+DAC's (jitter budget at ss, 0.66 ps at the bench's channel); with 10 pF it is 0.54 ps. The poles
+are then 1.2 to 1.7 MHz for Rbd and 0.33 to 0.5 MHz with the diode's 1/gm in series.
 
 A binary-weighted DAC with this budget is monotonic only nominally: at |DNL| <= 4 LSB at 3 sigma
 a few seeds still step backwards at the upper transitions (docs/runs/match-dac.md counts them).
@@ -33,3 +33,8 @@ a few seeds still step backwards at the upper transitions (docs/runs/match-dac.m
 +5% at ss and -5% at ff, within 1% over temperature). The span moves with it, and the range rows
 were run again (docs/runs/match-dac.md). The bias block's own mismatch on vbp (M1) adds to the
 span's spread and is that block's to close.
+
+The units' drain capacitance on s0 to s9 grew with their fins, and a code change across the MSB
+transition now brings about 8 fC more into vr than the static currents (2.8 fC before; scratch
+transient at tt, docs/runs/match-dac.md), settled within 0.5 ns. No limit reads it. The loop's
+static error and spur at the worst seed (review M2's test) are not run yet, with or without it.

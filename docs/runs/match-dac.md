@@ -14,12 +14,15 @@ ngspice 45, one thread, one ngspice process at a time.
 | Npr (from vbp) | 1 fin, l=20n | 32 fins, l=1u |
 | Nnd, Nnm (NMOS 1:1) | 1 fin, l=20n | 24 fins, l=2u |
 | Npd (PMOS diode) | 13 fins, l=40n | 335 fins, l=1u (10.5 units) |
-| Rbd, Cbd | 100 kohm, 5 pF | 5 kohm, 5 pF (plus 11 to 14 pF of the units' gates) |
+| Rbd, Cbd | 100 kohm, 5 pF | 5 kohm, 10 pF (plus 11 to 14 pF of the units' gates) |
 
 The coding, the steering switches, the inverters and the ports are unchanged, and so are the
 names that the benches read (Nu0, Nu9, s0, s9, vbd).
 
 ## Attempt 1 at match-dac: units and chain sized for the law
+
+The DNL figures of this attempt hold for attempt 2, which adds only capacitance; its range
+figures were run again (attempt 2).
 
 Commit 45e77f6 (analog/idl_dac.sp), 2026-12-21. The match bench's two commits (310ae4a and
 ad6ebb3 on this branch, cherry-picked from branch h-match) came after it and change no cell.
@@ -172,3 +175,59 @@ fC), so it is not the nodes' swing. Not a limit of its own. At 0.38 ps a LSB x c
 phase kick of about 3 ps (1 ps before) each time the loop crosses the MSB transition, which the
 loop bench's transistor run includes. Open: the loop's static error and spur at the worst seed
 (review M2's test) with it.
+
+## Attempt 2 at match-dac: 10 pF on vbd
+
+Commit ad0f867, 2026-12-21: Cbd 5 to 10 pF (MOM, about 2,000 um2), nothing else. A capacitor moves
+no operating point, so the match bench (operating points only) was not run again.
+
+### Jitter budget at ss (schematic sensitivities and device noise, an estimate)
+
+    signoff sim signoff/inudriftlock.toml jitter_budget --corner ss --out build/jitter_ss
+    signoff sim signoff/inudriftlock.toml jitter_budget --corner ss --out build/jitter_ss2
+
+The bench fits its own channel: band 3, code 978 (attempt 1) and 980 (attempt 2), N = 24 at
+105 C, Kc 2.153 and 2.156 MHz/uA, Ki 2^-1, bp 0.125. The jitter record's runs (code 468) are at
+another channel, so the old DAC is compared by the scratch .noise above at the same channel
+(code 978, this run's loop).
+
+| | old DAC (scratch) | attempt 1 (bench, 45e77f6) | attempt 2 (bench, ad0f867) |
+|---|---:|---:|---:|
+| jitter_dac_ps | 0.657 | 0.663 (scratch 0.660) | **0.537** (scratch 0.533) |
+| jitter_ps (all sources) | | 1.272 | 1.207 |
+| cpu_seconds | | 203 | 168 |
+
+Attempt 1 kept the DAC's noise at the old DAC's within 1% at this channel and lowered it at code
+468 (0.445 to 0.422 ps, scratch); attempt 2 takes it 19% below the old DAC's. The scratch .noise
+reproduces the bench's DAC figure within 0.6%.
+
+### Start after power-up with 10 pF
+
+    python3 bench/bias_start.py --out build/bias_start2 --vr-load
+
+Commit ad0f867, failed_runs 0, cpu_seconds 87.9. The DAC alone within one step after 2.8 to 3.7 us
+(vr held) and 6.7 to 14.8 us (on the load). I0 plus the DAC: slowest ss 0 C, 35.63 us (held) and
+35.48 us (load), the same as attempt 1: the start wait (65.5 us) stays. The vbd filter's poles:
+1.2 to 1.7 MHz for Rbd with Cbd and the gates, 0.33 to 0.5 MHz with Npd's 1/gm in series.
+
+### Tuning bench with 10 pF
+
+    signoff sim signoff/inudriftlock.toml tune --corner ss --at temp=0,105 -j 1 --out build/tune_ss2
+    signoff sim signoff/inudriftlock.toml tune --corner ff --at temp=0,105 -j 1 --out build/tune_ff2
+
+Commit ad0f867, 20:13 to 20:29 UTC, one ngspice process at a time.
+
+| figure | ss 0 C | ss 105 C | ff 0 C | ff 105 C |
+|---|---:|---:|---:|---:|
+| fmin_ghz | 2.0044 | 2.1689 | 3.2616 | 3.6167 |
+| fmax_ghz | 6.8148 | 7.0563 | 9.4647 | 10.0154 |
+| overlap_pct | 39.16 | 34.75 | 47.63 | 44.71 |
+| source_margin_v | 0.0564 | 0.0248 | 0.1869 | 0.1613 |
+| vdd_minus_vr_min_v | 0.1721 | 0.1789 | 0.2856 | 0.2935 |
+| kc_b00_mhz_per_ua | 2.7727 | 2.4424 | 3.1122 | 2.7098 |
+| vbp_shift_codes | 0.006 | 0.207 | 0.007 | 0.268 |
+| step_reruns | 0 | 0 | 0 | 0 |
+| cpu_seconds | 225 | 203 | 196 | 177 |
+
+Every row is met, and every figure is within 0.5% of attempt 1's (fmin and fmax within
+0.02%, overlap within 0.2 points, source_margin_v within 0.5 mV).
