@@ -353,6 +353,15 @@ SETTLE_VECTORS = ("v(ref) v(div) v(up) v(dn) v(vr) v(xvco.ph) v(tdc_bit) v(xtdc.
                   + " ".join(f"v(d{j})" for j in range(10)) + " i(VDD) v(xbias.vb0)")
 
 
+def comparator_ic(path):
+    """The TDC's comparator decided (bit 0) in the operating point. vint starts at vcm, and where
+    the comparator's clock is high there (the settling deck at ss) the operating point left it at
+    its metastable balance or resolved, depending on the stepping that converged, and the settling
+    run took another path each way (docs/notes/op-gmin-stepping.md). o2 is set low, and o1 and the
+    output latch follow (the ss settling deck so set ran its first 1.5 ns with gmin stepping on)."""
+    return ["* the TDC's comparator decided (bit 0) in the operating point", f".ic v({path}.o2)=0"]
+
+
 def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_lib=None, behavioural=()):
     """The settling run's deck to time end, from DAC code `code`.
     beh: the behavioural ring and divider's fit (f0, vr0, i0, rr, kc, high); design: kp, k, tau
@@ -399,7 +408,8 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
            "* latch is set through its other side qb (high), and q (low) follows in the solution (an .ic",
            "* on q, with or without qb, stopped runs between 60 and 180 ps: timestep too small)",
            f".ic v(xtdc.vint)={vint:.5f}",
-           f".ic v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}"]),
+           f".ic v(xtdc.xgate.q1b)={corner.vdd:g} v(xtdc.xgate.q2b)={corner.vdd:g}",
+           *comparator_ic("xtdc.xsa")]),
     ]
     return lines
 
@@ -529,6 +539,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* slave latch q low): with div high at the start the gate's second channel sees no rising",
         "* edge in the first cycle and the first bits are not the loop's",
         f".ic v(xpll.xtdc.xgate.q1b)={corner.vdd:g} v(xpll.xtdc.xgate.q2b)={corner.vdd:g}",
+        *comparator_ic("xpll.xtdc.xsa"),
         *div_ic,
         *(["* the band bank's off plates at their running level (RING_PLATES)", *plate_lines(band, vr0)]
           if plates else []),

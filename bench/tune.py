@@ -403,9 +403,13 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
         res["margin_dac_v"] = m
         res["duty_pct"] = None
         if "v(clk_out)" in w:
-            ck = w["v(clk_out)"][sl]
-            r = [x for x in _crossings(ts_, ck, vdd / 2, True) if ta <= x <= tb]
-            f = [x for x in _crossings(ts_, ck, vdd / 2, False) if ta <= x <= tb]
+            # clk_out's own crossings over the whole settled window: bounded by the ring node's
+            # counted crossings, a whole clk_out period was lost where the buffer's edges fell a
+            # fraction of a ps outside them (docs/notes/tune-duty-window.md)
+            j0, j1 = bisect.bisect_left(t, ts), bisect.bisect_right(t, te)
+            tw, ck = t[max(j0 - 1, 0):j1 + 1], w["v(clk_out)"][max(j0 - 1, 0):j1 + 1]
+            r = [x for x in _crossings(tw, ck, vdd / 2, True) if ts <= x <= te]
+            f = [x for x in _crossings(tw, ck, vdd / 2, False) if ts <= x <= te]
             highs = []
             for a, b in zip(r, r[1:]):
                 fa = [x for x in f if a < x < b]

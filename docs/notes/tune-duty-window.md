@@ -12,7 +12,9 @@ point clk_out rose 0.4 ps before the window's first crossing and 0.1 ps after it
 two whole periods lay inside. Which point hits this depends on the buffer's delay against the ring
 node's edge, so a change of the ring's current anywhere can move it from one point to another.
 
-**Fix (for the bench's owner; bench/tune.py is not this block's file).** Read the duty from
-clk_out's own crossings over the whole point window (from its settling end to its end) rather than
-between the ring node's first and last counted crossings, or widen the duty's window by one clk_out
-period on each side.
+**Fix.** The duty is read from clk_out's own crossings over the whole settled window of the point
+(from the end of its settling part to its end), not between the ring node's first and last counted
+crossings. Run at ss (`signoff sim signoff/inudriftlock.toml tune --corner ss --out build/tune_ss`,
+the merged tree with the bias, DAC, pump and comparator sized for matching, 2026-12-21): both
+temperature ends measured every point's duty (50.5 to 52.0%), and fmin, fmax and band overlap were
+met (2.045 / 6.941 GHz and 38.1% at 0 C, 2.171 / 7.070 GHz and 34.9% at 105 C).
