@@ -133,3 +133,12 @@ loop-ratios: cosim
 .PHONY: bias-start
 bias-start:
 	python3 bench/bias_start.py --out $(BUILD)/bias_start --vr-load --record docs/runs/bias-start.md
+
+# ---- the loop at the worst DAC seed's step (design review of the second loop, M2): the loop's
+# equations with the match bench's worst seed's DNL at each major transition and the loop bench's
+# design, both read from one sign-off run's folder (RUN, by default the last `make test`); the
+# model, with that seed's measured steps. Its table goes to docs/runs/dac-worst.md by hand.
+.PHONY: dac-worst
+RUN ?= $(BUILD)/signoff/inudriftlock
+dac-worst:
+	python3 model/dac_worst.py $(RUN)
