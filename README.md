@@ -17,7 +17,11 @@ State: the second loop. Every analog block is a transistor design, with the revi
 loop (L1 to L9) worked through: the TDC's common mode, the bias's vbp, the range at every corner,
 every divider ratio, the loop bench's judge. The logic is built with its self-checking bench and
 reset test; the behavioural model (an OpenVAF phase-domain ring and divider in an ngspice loop)
-gives bandwidth and peaking at every channel; a jitter budget estimates random jitter. Not built
+gives bandwidth and peaking at every channel; a jitter budget estimates random jitter. The
+currents that set range and loop gain (the bias's roots, the DAC, the pump's replica and amplifier)
+and the TDC's comparator are sized for the plan's mismatch law and shown over 30 seeds by the
+mismatch bench `match`, and the offset bench closes the TDC's loop through its own comparator and
+measures the PFD and pump's zero under the same seeds. Not built
 yet: the temperature ramp, the spectrum monitor, the logic's flow, the doubled wire loads, the
 datasheet and the planted faults. signoff/pending lists every open item with its reason.
 
@@ -51,35 +55,44 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 31, code 0 (0 / 105 C) | 2.55 / 2.80 GHz | 2.00 / 2.17 GHz | 3.26 / 3.62 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI run of fb5df79 (docs/runs/ci.md), schematic |
-| highest frequency, band 0, code 1023 (0 / 105 C) | 8.03 / 8.50 GHz | 6.74 / 7.02 GHz | 9.47 / 10.07 GHz | >= 6.0 GHz (plan 6.3) | as above |
-| least band overlap (0 / 105 C) | 39.4 / 39.6% | 30.7 / 30.3% | 47.8 / 48.1% | >= 15% (plan 25%) | as above |
-| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.113 / 0.085 V | 0.047 / 0.018 V | 0.176 / 0.152 V | >= 0 (plan) | as above |
-| VDD - vr at 6 GHz (0 / 105 C) | 0.260 / 0.259 V | 0.205 / 0.203 V | 0.313 / 0.314 V | >= 0.15 V at ss (plan) | as above |
-| clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.4 / 51.1% | 51.0 / 50.6% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
-| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.006 / 0.208 codes | 0.005 / 0.191 | 0.006 / 0.227 | < 1 code (review L2) | as above |
-| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI run of 0916835 (docs/runs/ci.md), schematic |
-| static error (settled tail), tail drift | 0.37 ps, -0.73 ps (32 cycles) | 0.54 ps, -0.81 ps (32 cycles) | 0.36 ps, -0.39 ps (32 cycles) | <= 10 ps | settling run, as above |
-| delta (UP less DN, tail) | +0.82 ps | -0.93 ps | -0.58 ps | <= 6 ps (plan) | settling run, as above |
-| reference spur | -57.1 dBc | -58.6 dBc | -70.9 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
-| codes in the tail; distance from the DAC's ends | 269; 269 | 400 to 401; 400 | 515; 508 | inside [16, 1007] | settling run, as above |
-| behavioural against transistor ring at one code | +0.79 codes | -0.85 codes | -0.88 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
-| TDC's vcm in the loop deck | 0.347 V | 0.352 V | 0.336 V | near VDD/2 (review L6) | loop bench's open-loop run, as above |
-| power, all analog blocks, 5 GHz | 1.67 mW | 1.52 mW | 1.88 mW | <= 30 mW (tt) | transistor run, as above |
-| model against transistors (agree) | 35.2% (settling run 35.2%, transistor run 27.0%) | 14.0% (settling run 11.7%, transistor run 14.0%) | 24.7% (settling run 24.7%, transistor run 12.2%) | <= 20% | loop bench, CI run of 0916835, model against schematic; met at ss, not at tt and ff (signoff/pending) |
-| bandwidth, every channel, 0 and 105 C | 5.84 to 8.18 MHz | 6.02 to 7.66 MHz | 6.12 to 8.44 MHz | 3 to 15 MHz | model bench, CI run of 0916835, model (the TDC fitted at the corner) |
-| peaking, every channel, 0 and 105 C | 0.22 to 1.10 dB | 0.72 to 1.16 dB | 0.59 to 1.21 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.23 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI run of 0916835: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
-| TDC offset, 3 sigma over 30 seeds | 5.19 ps | 8.19 ps | 3.97 ps | <= 10 ps | offset bench, CI run of 0916835, schematic |
-| static phase error goal (static error + offset) | | 8.73 ps (largest) | | <= 10 ps | signoff's goal from the two rows above, CI run of 0916835 |
+| lowest frequency, band 31, code 0 (0 / 105 C) | 2.54 / 2.74 GHz | 2.05 / 2.17 GHz | 3.14 / 3.42 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI runs of 9450461 (docs/runs/ci.md), schematic |
+| highest frequency, band 0, code 1023 (0 / 105 C) | 8.10 / 8.37 GHz | 6.94 / 7.07 GHz | 9.24 / 9.64 GHz | >= 6.0 GHz (plan 6.3) | as above |
+| least band overlap (0 / 105 C) | 45.3 / 42.7% | 38.1 / 34.9% | 52.7 / 50.6% | >= 15% (plan 25%) | as above |
+| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.118 / 0.091 V | 0.047 / 0.017 V | 0.188 / 0.165 V | >= 0 (plan) | as above |
+| VDD - vr at 6 GHz (0 / 105 C) | 0.259 / 0.279 V | 0.216 / 0.202 V | 0.316 / 0.322 V | >= 0.15 V at ss (plan) | as above |
+| clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.5 / 51.0% | 51.0 / 50.7% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
+| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.003 / 0.157 codes | 0.004 / 0.146 | 0.003 / 0.177 | < 1 code (review L2) | as above |
+| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI runs of 9450461 (docs/runs/ci.md), schematic |
+| static error (settled tail), tail drift | 1.49 ps, -0.66 ps (32 cycles) | 0.63 ps, -0.84 ps (32 cycles) | 0.30 ps, -0.58 ps (32 cycles) | <= 10 ps | settling run, as above |
+| delta (UP less DN, tail) | +2.75 ps | +1.21 ps | +0.64 ps | <= 6 ps (plan) | settling run, as above |
+| reference spur | -45.6 dBc | -45.7 dBc | -49.8 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
+| codes in the tail; distance from the DAC's ends | 289; 289 | 348 to 349; 348 | 535; 488 | inside [16, 1007] | settling run, as above |
+| behavioural against transistor ring at one code | +0.73 codes | +0.22 codes | -0.47 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
+| TDC's vcm in the loop deck | 0.347 V | 0.349 V | 0.336 V | near VDD/2 (review L6) | loop bench's open-loop run, as above |
+| power, all analog blocks, 5 GHz | 1.89 mW | 1.74 mW | 2.05 mW | <= 30 mW (tt) | transistor run, as above |
+| model against transistors (agree) | 47.5% (settling run 47.5%, transistor run 12.5%) | 13.7% (settling run 10.0%, transistor run 13.7%) | 49.2% (settling run 49.2%, transistor run 26.5%) | <= 20% | loop bench, CI runs of 9450461, model against schematic; met at ss, not at tt and ff (signoff/pending) |
+| bandwidth, every channel, 0 and 105 C | 5.80 to 8.01 MHz | 6.24 to 7.45 MHz | 6.28 to 7.46 MHz | 3 to 15 MHz | model bench, CI runs of 9450461, model (the TDC fitted at the corner) |
+| peaking, every channel, 0 and 105 C | 0.33 to 1.26 dB | 0.75 to 1.17 dB | 0.39 to 1.09 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 1.13 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI runs of 9450461: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
+| TDC offset (its comparator closing its loop), 3 sigma over 30 seeds | 4.73 ps | 7.32 ps | 3.22 ps | <= 10 ps | offset bench, CI runs of 9450461, schematic |
+| PFD and pump's zero; Delta (TDC zero less PFD zero), 3 sigma over the same seeds | 10.6; 12.6 ps | 13.1; 16.7 ps | 10.2; 11.3 ps | Delta <= 6 ps (plan; signoff/pending, pfd-delta) | as above |
+| static phase error goal (static error + offset) | 6.22 ps | 7.95 ps (largest) | 3.52 ps | <= 10 ps | signoff's goal from the static error and TDC offset rows, CI runs of 9450461 |
 | TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
-| TDC gain against 1/(2 tau); zero from the PFD's, the model's fit (0 / 105 C) | -7.0 / -4.6%; -0.36 / +0.15 ps | -5.3 / -1.1%; -1.01 / -0.08 ps | -10.2 / -6.2%; -0.04 / -0.46 ps | 25%; 2 ps (review L6) | model bench's fit of the TDC (div from a source with the divider's high time), CI run of 0916835, schematic |
-| tau | 38.3 ps | 50.3 ps | 31.1 ps | 40 ps +-25% (plan) | as above |
+| TDC gain against 1/(2 tau); zero from the PFD's, the model's fit (0 / 105 C) | -6.8 / -4.0%; -0.33 / +0.38 ps | -5.2 / -2.7%; -0.90 / -0.51 ps | -10.2 / -6.3%; -0.03 / -0.31 ps | 25%; 2 ps (review L6) | model bench's fit of the TDC (div from a source with the divider's high time), CI runs of 9450461, schematic |
+| tau | 38.0 ps | 50.3 ps | 31.0 ps | 40 ps +-25% (plan) | the loop bench's fit of the TDC at the corner, CI runs of 9450461, schematic |
+| I0, 3-sigma spread over 30 seeds of threshold mismatch | 5.5% | 4.1% | 6.4% | <= 10% (row match_i0) | match bench, CI runs of 9450461 (docs/runs/match.md), schematic |
+| pump's Ip at kp = 10, 3-sigma spread | 3.7% | 2.8% | 4.3% | <= 10% (row match_ip) | as above |
+| pump's UP less DN with both switches on, mean plus 3 sigma | 2.7% of Ip | 2.1% | 3.1% | <= 5% (row match_updn) | as above |
+| DAC's DNL at the worst major transition, mean plus 3 sigma | 1.79 LSB | 1.39 LSB | 2.01 LSB | <= 4 LSB (row match_dnl) | as above |
+| DAC's span, 3-sigma spread | 7.3% | 5.5% | 8.7% | (range at the extremes) | as above |
+| TDC comparator's offset, mean plus 3 sigma | 34.4 mV | 34.5 mV | 35.1 mV | (in the TDC offset above) | as above |
+| the loop at the worst DAC seed's step: static error; idle tone at fref/2 | +0.00 ps; -47.9 dBc | +0.00 ps; -49.3 dBc | +0.00 ps; -49.0 dBc | (review M2) | make dac-worst on the CI run's figures (docs/runs/dac-worst.md), model with the seed's measured steps |
+| range at I0's 3-sigma extremes: fmax at ss 0 C; fmin at ff 105 C | | 6.66 GHz | 3.52 GHz | >= 6.0; <= 4.0 GHz | tuning sweep with iref scaled by the extreme, by hand on the bias's branch before the DAC and pump were merged (docs/runs/match-bias.md), schematic |
 | divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
 | loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (docs/runs/channels.md), schematic |
-| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of fb5df79 |
+| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI runs of 9450461 |
 | bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
-| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of fb5df79 |
+| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI runs of 9450461 |
 | CPU of one CI run, all benches | 14,894 s (4.14 h) summed over 17 bench runs; 59 min 37 s wall on 8 cores | | | 3 h (review L7); not met (signoff/pending, ci-cpu-budget) | CI run of 0916835, docs/runs/ci.md |
 
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
@@ -133,13 +146,17 @@ bench's cpu_seconds summed) and the machine's core count.
 Other targets: `make channels` (every divider ratio at every corner on transistors,
 docs/runs/channels.md), `make bias-start` (the bias's start after power-up at every corner and
 temperature end, which sizes the start wait; docs/runs/bias-start.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
-latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library).
+latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library),
+`make dac-worst` (the loop's equations at the mismatch bench's worst DAC seed, read from one sign-off
+run's folder; docs/runs/dac-worst.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
+of that model's measurements (not yet part of `make test`).
 
 ## Layout of the repository
 
-analog/ (blocks), bench/ (benches: tune, tdc, offset, channels, logic, reset, the loop's deck
+analog/ (blocks), bench/ (benches: tune, tdc, offset, match, channels, logic, reset, the loop's deck
 builders, the pump's fits, the jitter budget's decks), rtl/ and tb/ (SystemVerilog), model/ (the
 command benches' entry idl_model.py, the Verilog-A ring and divider, the behavioural loop deck, the
-model bench, the loop's equations, the jitter budget, behavioural stand-ins), signoff/
+model bench, the loop's equations, the jitter budget, the worst DAC seed's loop, behavioural
+stand-ins), tests/ (tests of the project's own measurements), signoff/
 (configuration, the locked limits copy, the open items), docs/ (interfaces, review table, notes on
 design failures, run records, plots).

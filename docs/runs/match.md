@@ -129,11 +129,39 @@ seed (not run yet):
 - The comparator's offset sigma (19.4 to 19.5 mV) hardly moves with the corner; its 4-fin pair
   alone gives 13.5 mV x sqrt(2) = 19.1 mV.
 
+## After the sizing for matching (the merged blocks)
+
+The bias (docs/runs/match-bias.md), the DAC (docs/runs/match-dac.md), the pump
+(docs/runs/match-pump.md) and the comparator (docs/runs/offset.md) were sized on their own
+branches and merged at commit 9450461. The bench at that commit, inside the integration run of
+`.ci/run` on a clean clone (6 cores, 2026-12-21 20:32 to 21:15 UTC, docs/runs/ci.md), schematic:
+
+| figure | tt | ss | ff | budget | before (8f09cf2), tt / ss / ff |
+|---|---:|---:|---:|---:|---|
+| i0_nominal_ma | 1.8179 | 1.7483 | 1.8822 | | 1.8309 / 1.7417 / 1.9705 |
+| i0_3sigma_pct | 5.53 | 4.09 | 6.44 | <= 10 | 83.69 / 62.48 / 98.03 |
+| ip_nominal_ua | 204.65 | 203.11 | 212.22 | | 203.71 / 187.37 / 220.96 |
+| ip_3sigma_pct | 3.67 | 2.78 | 4.29 | <= 10 | 83.05 / 60.07 / 98.06 |
+| dac_lsb_nominal_na | 260.55 | 248.36 | 279.11 | | 259.96 / 247.00 / 289.35 |
+| dac_span_3sigma_pct | 7.34 | 5.49 | 8.67 | | 252.19 / 185.60 / 293.83 |
+| dac_dnl_3sigma_lsb | 1.792 | 1.386 | 2.005 | <= 4 | 52.182 / 39.849 / 58.059 |
+| dac_dnl_worst_lsb | 1.228 | 0.948 | 1.375 | | 44.586 / 34.537 / 49.431 |
+| dac_backward_steps (of 270) | 1 | 0 | 1 | | 108 / 95 / 111 |
+| dac_worst_seed | 3 | 3 | 3 | | 12 / 12 / 12 |
+| updn_3sigma_pct | 2.67 | 2.05 | 3.13 | <= 5 | 76.74 / 58.57 / 89.08 |
+| cmp_offset_sigma_mv | 10.78 | 10.94 | 10.78 | | 19.51 / 19.42 / 19.46 |
+| cmp_offset_3sigma_mv | 34.37 | 34.50 | 35.08 | | 63.08 / 63.18 / 62.62 |
+| cpu_seconds | 75 | 76 | 85 | | 54 / 70 / 91 |
+
+Every row is met at every corner. The DAC's span still spreads by 5.5 to 8.7% (3 sigma), mostly
+the bias's vbp leg against I0's leg. The worst seed's steps drive the loop's equations in
+docs/runs/dac-worst.md.
+
 ## Not run
 
-- The PFD's own mismatch (the random part of its zero) and the pump's charge per cycle under
-  mismatch: both need transients of the PFD and pump (open item offset-pfd).
+- The PFD's own mismatch in this bench. The random part of its zero and of the pump's is measured
+  by the offset bench (docs/runs/offset.md); the pump's charge per cycle under mismatch is not.
 - The comparator inside the TDC with its own timing gate: here it is clocked by a bench inverter.
-- Range and overlap at the 3-sigma extremes of I0 and the DAC span, and the loop's static error and
-  spur at the worst seed (design review of the second loop, M1 and M2).
+- Range and overlap at the 3-sigma extremes of I0 and the DAC span here (an equivalent run with iref
+  scaled is in docs/runs/match-bias.md).
 - Temperatures other than each corner's own, and the doubled wire load.
