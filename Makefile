@@ -99,11 +99,13 @@ lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
 	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt docs/lock_tt.png
 
-# ---- CI's tests: the whole sign-off run; its last line is the verdict. Nine runs side by side
-# (the tuning bench's six corner and temperature points, the loop bench's three corners), so that
-# the loop runs, the longest, never wait for a free slot.
+# ---- CI's tests: the whole sign-off run; its last line is the verdict. One run more than the
+# cores, at most nine (the tuning bench's six corner and temperature points and the loop bench's
+# three corners start first): nine runs side by side on two cores made every run dearer in CPU
+# (docs/runs/ci.md), so a small machine runs fewer at once.
+JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
 test: cosim vco
-	signoff run $(CONFIG) -j 9
+	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)
@@ -142,3 +144,16 @@ bias-start:
 RUN ?= $(BUILD)/signoff/inudriftlock
 dac-worst:
 	python3 model/dac_worst.py $(RUN)
+
+# ---- the range at I0's 3-sigma extremes (design review of the second loop, M1): the tuning sweep
+# with iref scaled by I0's 3-sigma share where each range row is tightest, fmax at ss 0 C (-5.49%)
+# and fmin at ff 105 C (+4.84%), the match bench's figures at those temperatures
+# (docs/runs/match-bias.md), on a tuning bench run's header and cells (TUNE_RUN, by default the
+# last `make test`); its figures go to docs/runs/match-bias.md by hand.
+.PHONY: range-extremes
+TUNE_RUN ?= $(BUILD)/signoff/inudriftlock/spec/tune
+range-extremes:
+	python3 bench/range_extremes.py $(TUNE_RUN)/ss_temp_0/header.spice $(TUNE_RUN)/ss_temp_0/cells.spice \
+	  $(BUILD)/extremes/ss0 -0.0549
+	python3 bench/range_extremes.py $(TUNE_RUN)/ff_temp_105/header.spice $(TUNE_RUN)/ff_temp_105/cells.spice \
+	  $(BUILD)/extremes/ff105 0.0484

@@ -148,7 +148,8 @@ docs/runs/channels.md), `make bias-start` (the bias's start after power-up at ev
 temperature end, which sizes the start wait; docs/runs/bias-start.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
 latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library),
 `make dac-worst` (the loop's equations at the mismatch bench's worst DAC seed, read from one sign-off
-run's folder; docs/runs/dac-worst.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
+run's folder; docs/runs/dac-worst.md), `make range-extremes` (the tuning sweep with iref scaled to I0's
+3-sigma extremes at ss 0 C and ff 105 C; docs/runs/match-bias.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
 of that model's measurements (not yet part of `make test`).
 
 ## Layout of the repository

@@ -132,3 +132,41 @@ else running on the machine.
 - Offset bench (schematic): 5.19 / 8.19 / 3.97 ps. Tuning bench: every row met at the six points.
 - Logic bench 0 failures, calibration failure flagged (with the new start-wait case); reset test 0
   unknown bits.
+
+## Issue "Matching where it matters, and CI on two cores": commit 9450461 (2026-12-21)
+
+Commit 9450461 merges the mismatch bench `match`, the bias, DAC, pump and comparator sized for the
+plan's mismatch law, the offset bench with its comparator closing the TDC's loop and the PFD and
+pump under the same seeds, the loop bench's cheaper transistor run (the off plates set in its
+operating point, the PFD after 2 open cycles, gmin stepping off: docs/runs/ci-cost.md), the tuning
+bench's duty window (docs/notes/tune-duty-window.md), the TDC comparator decided in the loop decks'
+operating point and the benches' time-outs for two cores. Two clean clones of it ran `.ci/run`
+side by side on this 8-core machine (empty HOME, CI=true, a copy of the shared documents beside
+each), one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). Nothing
+else ran on the machine after 20:33 UTC.
+
+### 6 cores (taskset -c 2-7), 20:32 to 21:15 UTC
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. 19 of 27 spec items passed (the four new
+  match rows among them); open: agree (47.5 / 13.7 / 49.2% at tt / ss / ff, met at ss) and the
+  seven rows of benches not built yet (ramp, monitor, flow). Goal static_phase_error_ps met.
+- Wall time 42 min 56 s (the 2-core run beside it the whole time); CPU of everything the script
+  ran 184 min 42 s user + 1 min 19 s system.
+- **Summed cpu_seconds of the 20 bench runs: 11,119 s (3.09 h), over L7's 3 hours by 319 s.**
+  tune 226 / 211 (tt 0 / 105 C), 227 / 227 (ss), 280 / 222 (ff); loop 2,108 / 1,957 / 2,143 (tt /
+  ss / ff; settling run 708 / 635 / 698, transistor run 728 / 715 / 727); model 579 / 732 / 584;
+  offset 470 / 404 / 477; match 75 / 76 / 85; logic 33.9; reset 0.7.
+- Loop bench (schematic): locked 1 at every corner, both runs. Static error 1.49 / 0.63 / 0.30 ps
+  (drift -0.66 / -0.84 / -0.58 ps, 32 cycles each); delta +2.75 / +1.21 / +0.64 ps; spur -45.6 /
+  -45.7 / -49.8 dBc (-57.1 / -58.6 / -70.9 dBc in the CI run of 0916835: the pump's larger Q0,
+  signoff/pending pump-q0-matching); codes 289, 348 to 349, 535; behavioural against transistor
+  ring +0.73 / +0.22 / -0.47 codes; power 1.89 / 1.74 / 2.05 mW (1.67 / 1.52 / 1.88 before: the
+  pump's full-size replica and the bias's larger roots); agree 47.5 / 13.7 / 49.2%.
+- Model bench (model): bandwidth 5.80 to 8.01 / 6.24 to 7.45 / 6.28 to 7.46 MHz, peaking 0.33 to
+  1.26 / 0.75 to 1.17 / 0.39 to 1.09 dB; jitter at ss 1.13 ps (1.23 ps before), an estimate from
+  sensitivities and device noise.
+- Offset bench (schematic, the comparator in the loop): 4.73 / 7.32 / 3.22 ps; the goal per
+  corner (static error + offset) 6.22 / 7.95 / 3.52 ps. Delta's 3 sigma 12.6 / 16.7 / 11.3 ps
+  (signoff/pending, pfd-delta).
+- Match bench (schematic): every row met (docs/runs/match.md). Tuning bench: every row met at the
+  six points. Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
