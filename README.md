@@ -87,7 +87,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | DAC's span, 3-sigma spread | 7.3% | 5.5% | 8.7% | (range at the extremes) | as above |
 | TDC comparator's offset, mean plus 3 sigma | 34.4 mV | 34.5 mV | 35.1 mV | (in the TDC offset above) | as above |
 | the loop at the worst DAC seed's step: static error; idle tone at fref/2 | +0.00 ps; -47.9 dBc | +0.00 ps; -49.3 dBc | +0.00 ps; -49.0 dBc | (review M2) | make dac-worst on the CI run's figures (docs/runs/dac-worst.md), model with the seed's measured steps |
-| range at I0's 3-sigma extremes: fmax at ss 0 C; fmin at ff 105 C | | 6.66 GHz | 3.52 GHz | >= 6.0; <= 4.0 GHz | tuning sweep with iref scaled by the extreme, by hand on the bias's branch before the DAC and pump were merged (docs/runs/match-bias.md), schematic |
+| range at I0's 3-sigma extremes: fmax and overlap at ss 0 C; fmin and overlap at ff 105 C | | 6.72 GHz, 38.4% | 3.52 GHz, 50.4% | >= 6.0 GHz; <= 4.0 GHz; >= 15% | make range-extremes on the tuning runs of 9450461 (iref scaled by I0's 3-sigma share, docs/runs/match-bias.md), schematic |
 | divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
 | loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (docs/runs/channels.md), schematic |
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI runs of 9450461 |

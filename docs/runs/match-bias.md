@@ -162,6 +162,17 @@ resized on another branch) is not in it. The seeds' own extremes lie inside the 
 Both extremes keep the range and the overlap: fmax 6.66 GHz at ss 0 C and fmin 3.52 GHz at ff
 105 C, 11% and 12% inside the specification's limits.
 
+The same sweep on the merged blocks (the bias, DAC, pump and comparator sized for matching, commit
+9450461), as `make range-extremes TUNE_RUN=/tmp/ci6/main/build/signoff/inudriftlock/spec/tune`
+(bench/range_extremes.py at b431d23, the header and cells of the 6-core CI run of 9450461,
+docs/runs/ci.md), 2026-12-21, 21:21 to 21:25 UTC, schematic. The DAC's own span now spreads by
+1.1 to 1.75% (one sigma, docs/runs/match-dac.md), which the run leaves out:
+
+| case | iref | fmin_ghz | fmax_ghz | overlap_pct | source_margin_v | cpu_seconds |
+|---|---|---|---|---|---|---|
+| ss 0 C, I0 at -3 sigma (-5.49%) | 9.451 uA | 1.9741 | 6.7233 (at least 6.0) | 38.44 | 0.0542 | 240 |
+| ff 105 C, I0 at +3 sigma (+4.84%) | 10.484 uA | 3.5243 (at most 4.0) | 9.8885 | 50.35 | 0.1591 | 226 |
+
 ## Noise: the jitter estimate at ss
 
     signoff sim signoff/inudriftlock.toml model --corner ss -j 1 --out build/model_ss
