@@ -142,8 +142,8 @@ operating point, the PFD after 2 open cycles, gmin stepping off: docs/runs/ci-co
 bench's duty window (docs/notes/tune-duty-window.md), the TDC comparator decided in the loop decks'
 operating point and the benches' time-outs for two cores. Two clean clones of it ran `.ci/run`
 side by side on this 8-core machine (empty HOME, CI=true, a copy of the shared documents beside
-each), one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). Nothing
-else ran on the machine after 20:33 UTC.
+each), one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). Besides
+the two, nothing ran on the machine from 20:33 to 21:21 UTC.
 
 ### 6 cores (taskset -c 2-7), 20:32 to 21:15 UTC
 
@@ -170,3 +170,23 @@ else ran on the machine after 20:33 UTC.
   (signoff/pending, pfd-delta).
 - Match bench (schematic): every row met (docs/runs/match.md). Tuning bench: every row met at the
   six points. Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
+
+### 2 cores (taskset -c 0,1), 20:32 to 22:03 UTC
+
+`make test` ran `signoff run -j 9` here (commit 9450461 has the fixed nine). For its first 43
+minutes the 6-core run above ran beside it on the other cores; after that only the by-hand range
+sweeps of docs/runs/match-bias.md (21:21 to 21:25 UTC, two processes) and, from 21:22 UTC, the
+2-core run of b431d23 below on cores 6 and 7.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, the same 19 of 27 spec items passed. Every
+  figure that a bench printed, but its CPU and time counts, equals the 6-core run's.
+- **Wall time 90 min 14 s, inside CI's 120 minutes.** CPU of everything the script ran 177 min
+  30 s user + 1 min 16 s system; `nproc` 2.
+- **Summed cpu_seconds of the 20 bench runs: 10,665 s (2.96 h), inside L7's 3 hours by 135 s.**
+  tune 241 / 234 (tt 0 / 105 C), 254 / 247 (ss), 297 / 239 (ff); loop 1,852 / 1,803 / 1,926
+  (tt / ss / ff; transistor run 594 / 651 / 688); model 587 / 690 / 561; offset 498 / 467 / 523;
+  match 73 / 68 / 75; logic 29.1; reset 0.9.
+- The tuning runs, which ran nine to a pair of cores, cost 234 to 297 s against 211 to 280 s in
+  the 6-core run and 160 to 170 s by hand beside a lighter load (docs/runs/ci-cost.md); the loop
+  benches, which ran last with fewer beside them, cost less than in the 6-core run. From this,
+  `make test` now runs one bench more than the cores (three on two cores), at most nine.
