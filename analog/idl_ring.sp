@@ -74,8 +74,8 @@ Cb34 o3 x34 {184f*cscale} $ band bit 4: 16 x 11.5 fF
 Ns34 x34 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
 Cw_x34 x34 VSS {cwire*cscale}
 * vr: a little explicit capacitance against the ring's own current ripple. The ring's dynamic
-* resistance dvr/dI is about 58 ohm (tune bench, tt); with this 50 fF and an estimated 100 fF of
-* device capacitance on vr the time constant is near 10 ps (an estimate, not a simulated step), a
+* resistance dvr/dI is about 58 ohm (tune bench, tt); with this 200 fF and an estimated 100 fF of
+* device capacitance on vr the time constant is near 17 ps (an estimate, not a simulated step), a
 * small part of a 130 to 340 ps cycle, so the ring answers the pump's current pulses at once.
 Cvr vr VSS {200f*cscale}
 .ends idl_ring

@@ -29,3 +29,8 @@ docs/runs/.
 | L7 | Simulation cost | trap with chgtol 1e-17 in the settling run; the decks started at the running point so that the settling run settles in one or two blocks; tuning sweeps from predicted periods; the offset bench's windows and step; CPU seconds printed by every bench and summed by .ci/run | CI's sum of cpu_seconds <= 3 hours | open again: 14,894 s (4.14 h) summed over the 17 bench runs of the CI run of 0916835 (8,946 s at a50a664): the transistor run's 7 open cycles (the ring's start drift), the TDC's fits in the model and loop benches, and dearer runs on that machine (docs/notes/ci-cpu-budget-third-loop.md; signoff/pending, ci-cpu-budget) |
 | L8 | Range margins at the corners | ring's fixed load 100 fF, band unit 11.5 fF, 200 fF on vr; DAC diode 13 fins; I0 at half the current density | bench `tune` at every corner, 0 and 105 C | closed: fmin <= 3.62 GHz, fmax >= 6.74 GHz, overlap >= 30.0%, source margin >= 18 mV (docs/runs/tune-*.md) |
 | L9 | The divider ran at three of its nine ratios | the TSPC cell's clock PMOS moved next to its output (odd ratios counted one short) | `make channels`: every ratio at every corner, 0 and 105 C | closed: the divider 63 of 63 runs right; the loop's transistor deck (loop open) at every ratio, 27 of 27 runs right at tt, ss and ff (`make loop-ratios` at 6468719, 2026-12-21, docs/runs/channels.md), schematic |
+| M1 | The bias's roots (1- and 2-fin devices) spread I0 and every current from vbp by a quarter | idl_bias: degenerated l=200n NMOS roots, I0's diode and source at l=60n, vbp's diode at l=160n, vbn from its own diode | bench `match` (rows match_i0, match_ip, 30 seeds); `make range-extremes` | closed: I0 3 sigma 5.5 / 4.1 / 6.4%, Ip 3.7 / 2.8 / 4.3% at tt / ss / ff (CI runs of 9450461, docs/runs/match.md); range at I0's 3-sigma extremes fmax 6.72 GHz (ss 0 C), fmin 3.52 GHz (ff 105 C) (docs/runs/match-bias.md) |
+| M2 | The binary-weighted DAC is not monotonic under mismatch (DNL sigma 19 LSB at 511 to 512) | idl_dac: units 32 fins at l=1u, a long and wide reference chain | bench `match` (row match_dnl); `make dac-worst` (the loop's equations at the worst seed's steps) | closed: DNL 1.79 / 1.39 / 2.01 LSB at 3 sigma (CI runs of 9450461); at the worst seed the static error does not move and the dither's tone at fref/2 is -47.9 to -49.3 dBc (model, docs/runs/dac-worst.md) |
+| M3 | The pump's UP and DN differ by a fifth of Ip under mismatch | idl_pump: a full-size replica, long degenerated sources and sinks, a larger amplifier | bench `match` (row match_updn); bench `offset` (the PFD and pump's zero, Delta) | closed at the row: UP less DN 2.7 / 2.1 / 3.1% of Ip (CI runs of 9450461); open: Delta's 3 sigma 12.6 / 16.7 / 11.3 ps against the plan's 6 ps (`pfd-delta`) and the larger Q0 (`pump-q0-matching`) |
+| M4 | The comparator's offset is missing from the static-error goal | idl_strongarm: pair 8 fins at l=40n; bench `offset` closes the TDC's loop through its own comparator | bench `offset` (row offset_3sigma, goal static_phase_error_ps) | closed: offset 4.73 / 7.32 / 3.22 ps, goal 6.22 / 7.95 / 3.52 ps at tt / ss / ff (CI runs of 9450461, docs/runs/offset.md) |
+| M5 to M8 | The share table's reset, tests of the project's measurements, the corners' crossings, plots and comments | the next issue | | open; M8's three comments are mended (idl_ring's Cvr, idl_bias's Npd density, idl_strongarm's precharge time) |
