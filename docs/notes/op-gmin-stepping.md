@@ -36,3 +36,11 @@ settling deck at ss found it resolved (o1 at VDD, o2 at VSS) with gmin stepping 
 with it on, and the run took another path: with it on the same deck did not settle in 32 cycles,
 with it off it settled to 0.39 ps (docs/runs/ci-cost.md). The comparator's state should be set in
 the decks, as the gate's latches are, before the settling figures at ss are repeatable.
+
+**The comparator's start, mended.** The loop decks now set the comparator decided (bit 0) in the
+operating point, with an .ic of 0 V on its node o2; o1 and the output latch follow (the helper
+`comparator_ic` in bench/loop_decks.py, commit 9450461). The ss settling deck so set, with gmin
+stepping on, solved its operating point with o1 at VDD, o2 at 0 and the bit 0, where without the
+.ic it had found o1 and o2 both at 0.355 V, and ran its first 1.5 ns (by hand, 2026-12-21). In the
+CI runs of 9450461 the settling runs settled in 32 cycles at every corner (static error 1.49 /
+0.63 / 0.30 ps at tt / ss / ff, docs/runs/ci.md).
