@@ -190,3 +190,23 @@ sweeps of docs/runs/match-bias.md (21:21 to 21:25 UTC, two processes) and, from 
   the 6-core run and 160 to 170 s by hand beside a lighter load (docs/runs/ci-cost.md); the loop
   benches, which ran last with fewer beside them, cost less than in the 6-core run. From this,
   `make test` now runs one bench more than the cores (three on two cores), at most nine.
+
+### 2 cores (taskset -c 6,7), commit b431d23, 21:21 to 22:41 UTC
+
+Commit b431d23 adds to 9450461 `make test`'s job count (one bench more than the cores, at most
+nine: `-j 3` here), `make range-extremes`, `make dac-worst` and records; nothing that CI runs
+differs but the job count. The 2-core run of 9450461 ran beside it on cores 0 and 1 until 22:03
+UTC, and the range sweeps of docs/runs/match-bias.md on cores 2 to 5 until 21:25 UTC.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, 19 of 27 spec items passed; every figure
+  equals the runs of 9450461.
+- **Wall time 79 min 28 s**; CPU of everything the script ran 156 min 55 s user + 1 min 12 s
+  system; `nproc` 2.
+- **Summed cpu_seconds of the 20 bench runs: 9,442 s (2.62 h)**, against 10,665 s at `-j 9` on
+  two cores: tune 235 / 219 (tt 0 / 105 C), 226 / 194 (ss), 229 / 198 (ff); loop 1,722 / 1,515 /
+  1,821 (tt / ss / ff); model 520 / 634 / 552; offset 392 / 319 / 423; match 71 / 63 / 76; logic
+  31.0; reset 0.9.
+- L7's budget (3 hours of bench CPU in one CI run, so that CI ends inside 120 minutes on two
+  cores) is met in both 2-core runs; the 6-core run of 9450461, with the 2-core run beside it on
+  the same machine, summed 11,119 s.
+
