@@ -98,10 +98,13 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
 (route and slack), the doubled wire loads (signoff/pending).
 
-Plots: docs/tuning.png (tuning curves, tt), docs/lock_tt.png (the loop bench's settling run at tt),
-docs/model_transfer_tt.png (the model's closed-loop transfer, tt), docs/tdc_transfer.png (the TDC's
-density against edge difference, three corners), docs/phase_noise_ss.png (phase noise by source,
-the jitter budget at ss: an estimate).
+Plots: docs/tuning.png (tuning curves, tt, 0 C), docs/lock_tt.png (the loop bench's settling run at
+tt), docs/agree_tt.png (the model against both runs at tt), docs/model_transfer_tt.png (the model's
+closed-loop transfer, tt) and docs/phase_noise_ss.png (phase noise by source, the jitter budget at
+ss: an estimate) are drawn from the 2-core CI run of b431d23 (docs/runs/ci.md), whose figures equal
+the table's; docs/tdc_transfer.png (the TDC's density against edge difference, three corners) is
+from bench tdc by hand (docs/runs/tdc.md), before the comparator's sizing. The images themselves
+do not yet name their commit.
 
 ## The loop bench and its two runs
 
