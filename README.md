@@ -124,9 +124,9 @@ form serves, and `locked` is 1 only when both runs pass:
    come only from a settled tail, and `locked` also needs the tail's codes inside [16, 1007];
 2. ten reference cycles on transistors alone (the whole idl_pll, its divided clock from the real
    divider, every divider cell started from a stated state), started from the settled code with
-   the PFD and the logic held off for 7 open cycles (the ring's start drift, the band bank's off
-   plates: signoff/pending, ring-off-plates) and div placed 20 ps late: the right count of divided
-   edges and a correction of the right sign; power comes from this run.
+   the band bank's off plates set at their running level and the TDC's comparator decided in the
+   operating point, the PFD and the logic held off for 2 open cycles, and div placed 20 ps late:
+   the right count of divided edges and a correction of the right sign; power comes from this run.
 
 The loop is designed from measured gains (design review R8): Kc from the ring at its band and
 code, Ip from the pump's charge per cycle through the PFD near e = 0, tau from the TDC's own fit at the corner (tau = 1/(2 gain)), its zero into the design, Ki = 2^-k for zeta >= 1 (model/idl_equations.py).
