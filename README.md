@@ -93,7 +93,7 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI runs of 9450461 |
 | bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI runs of 9450461 |
-| CPU of one CI run, all benches | 9,442 s (2.62 h) summed over 20 bench runs, 79 min 28 s wall on 2 cores (`make test` at `-j 3`); 10,665 s, 90 min 14 s at `-j 9` | | | 3 h (review L7); CI inside 120 minutes on 2 cores | CI runs of b431d23 and 9450461 on 2 cores (docs/runs/ci.md) |
+| CPU of one CI run, all benches | 7,768 s (2.16 h) summed over 20 bench runs, 26 min 14 s wall on 8 cores; on 2 cores 9,442 s, 79 min 28 s (`make test` at `-j 3`) | | | 3 h (review L7); CI inside 120 minutes on 2 cores | CI runs of a2e9a14 (8 cores) and b431d23 (2 cores), docs/runs/ci.md |
 
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
 (route and slack), the doubled wire loads (signoff/pending).

@@ -210,3 +210,15 @@ UTC, and the range sweeps of docs/runs/match-bias.md on cores 2 to 5 until 21:25
   cores) is met in both 2-core runs; the 6-core run of 9450461, with the 2-core run beside it on
   the same machine, summed 11,119 s.
 
+### 8 cores, commit a2e9a14, 22:43 to 23:10 UTC
+
+Commit a2e9a14 adds records and the open items' list to b431d23 (ci-cpu-budget removed). Clean
+clone, empty HOME, CI=true, nothing else running on the machine; `make test` ran `-j 9`.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, 19 of 27 spec items passed; every figure
+  equals the runs of 9450461 and b431d23.
+- **Wall time 26 min 14 s**; CPU of everything the script ran 128 min 58 s user + 59 s system.
+- **Summed cpu_seconds of the 20 bench runs: 7,768 s (2.16 h)**: tune 164 / 163 (tt 0 / 105 C),
+  173 / 166 (ss), 198 / 165 (ff); loop 1,425 / 1,358 / 1,477 (tt / ss / ff); model 414 / 486 /
+  412; offset 332 / 294 / 336; match 61 / 55 / 60; logic 27.0; reset 0.8.
+
