@@ -409,8 +409,7 @@ def main():
         raise Stop(f"no vr stated for corner {corner}")
     sdir = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    m = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", open(header).read())
-    vdd = float(m[-1]) if m else float(os.environ["SIGNOFF_VDD"])
+    vdd = offset.vdd_of(header)
     lib = offset.subckts(open(netlist).read())
     for c in CELLS:
         if c not in lib:

@@ -133,6 +133,12 @@ class Stop(Exception):
 
 
 
+def vdd_of(header):
+    """VDD from the corner's header (its last .param vdd), else from SIGNOFF_VDD."""
+    found = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", open(header).read())
+    return float(found[-1]) if found else float(os.environ["SIGNOFF_VDD"])
+
+
 def spice_number(text):
     m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
     if not m:
@@ -438,8 +444,7 @@ def main():
     sdir = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ntext = open(netlist).read()
-    m = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*(\S+)", open(header).read())
-    vdd = float(m[-1]) if m else float(os.environ["SIGNOFF_VDD"])
+    vdd = vdd_of(header)
     # A study (environment OFFSET_STUDY, by hand only, never in sign-off) prints its figures
     # under study_ names, so no row can read them:
     #   cp_only   mismatch only in idl_tdc_cp and idl_bias: the integrator's share
