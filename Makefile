@@ -97,12 +97,12 @@ $(VCO_OSDI): model/idl_vco.va
 # ---- the main job: the loop bench at the typical corner, then its plot
 lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
-	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt docs/lock_tt.png
+	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt doc/plots/lock_tt.png
 
 # ---- CI's tests: the whole sign-off run; its last line is the verdict. One run more than the
 # cores, at most nine (the tuning bench's six corner and temperature points and the loop bench's
 # three corners start first): nine runs side by side on two cores made every run dearer in CPU
-# (docs/runs/ci.md), so a small machine runs fewer at once.
+# (doc/runs/ci.md), so a small machine runs fewer at once.
 JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
 test: cosim vco
 	signoff run $(CONFIG) -j $(JOBS)
@@ -112,34 +112,34 @@ clean:
 
 # ---- the divider at every ratio N = 16 to 24, every corner and temperature end, on transistors
 # (review of the first loop, L9): bench/channels.py writes one deck per corner and ratio from
-# bench/divider.sp, two ngspice runs at a time, and the record docs/runs/channels.md. First the
+# bench/divider.sp, two ngspice runs at a time, and the record doc/runs/channels.md. First the
 # largest-step check (N = 17 at tt, 2 ps against 10 ps), which the record then includes.
 # Its second step, `make loop-ratios` (review of the first loop, L9, second half): the loop bench's
 # transistor deck (the whole idl_pll, loop open, 5.5 reference cycles) at every corner and ratio,
 # the band and code for N x 250 MHz from the loop bench's tuning fit (bench/loop_ratios.py), at
-# most six ngspice runs at a time; its section of docs/runs/channels.md.
+# most six ngspice runs at a time; its section of doc/runs/channels.md.
 .PHONY: channels loop-ratios
 channels:
 	python3 bench/channels.py --check-step --out $(BUILD)/channels
-	python3 bench/channels.py --out $(BUILD)/channels --record docs/runs/channels.md
+	python3 bench/channels.py --out $(BUILD)/channels --record doc/runs/channels.md
 	$(MAKE) loop-ratios
 
 loop-ratios: cosim
-	python3 bench/loop_ratios.py --out $(BUILD)/loop_ratios --jobs 6 --record docs/runs/channels.md
+	python3 bench/loop_ratios.py --out $(BUILD)/loop_ratios --jobs 6 --record doc/runs/channels.md
 
 # ---- the bias's start after power-up: idl_bias and idl_dac from a 100 ns ramp of VDD and iref at
 # every corner and temperature end, the time until I0 and the DAC stay within one DAC step of their
 # final value (bench/bias_start.sp, bench/bias_start.py; one ngspice run at a time), with vr held
-# and again with vr on a load like the ring's, recorded in docs/runs/bias-start.md. It sizes the
+# and again with vr on a load like the ring's, recorded in doc/runs/bias-start.md. It sizes the
 # sequencer's start wait (TWAIT, rtl/idl_regs.sv); not CI's (about 2 minutes of CPU).
 .PHONY: bias-start
 bias-start:
-	python3 bench/bias_start.py --out $(BUILD)/bias_start --vr-load --record docs/runs/bias-start.md
+	python3 bench/bias_start.py --out $(BUILD)/bias_start --vr-load --record doc/runs/bias-start.md
 
 # ---- the loop at the worst DAC seed's step (design review of the second loop, M2): the loop's
 # equations with the match bench's worst seed's DNL at each major transition and the loop bench's
 # design, both read from one sign-off run's folder (RUN, by default the last `make test`); the
-# model, with that seed's measured steps. Its table goes to docs/runs/dac-worst.md by hand.
+# model, with that seed's measured steps. Its table goes to doc/runs/dac-worst.md by hand.
 .PHONY: dac-worst
 RUN ?= $(BUILD)/signoff/inudriftlock
 dac-worst:
@@ -148,8 +148,8 @@ dac-worst:
 # ---- the range at I0's 3-sigma extremes (design review of the second loop, M1): the tuning sweep
 # with iref scaled by I0's 3-sigma share where each range row is tightest, fmax at ss 0 C (-5.49%)
 # and fmin at ff 105 C (+4.84%), the match bench's figures at those temperatures
-# (docs/runs/match-bias.md), on a tuning bench run's header and cells (TUNE_RUN, by default the
-# last `make test`); its figures go to docs/runs/match-bias.md by hand.
+# (doc/runs/match-bias.md), on a tuning bench run's header and cells (TUNE_RUN, by default the
+# last `make test`); its figures go to doc/runs/match-bias.md by hand.
 .PHONY: range-extremes
 TUNE_RUN ?= $(BUILD)/signoff/inudriftlock/spec/tune
 range-extremes:

@@ -27,7 +27,7 @@ Npd vbr vbr VDD VDD pmos_lvt nfin=335 l=1u $ the units' density: 335 / 32 = 10.5
 * loop's 5.5 to 8.4 MHz. The units' gate current (65 nA at ss 105 C, 33,000 fins at l=1u) flows in
 * Rbd, so Rbd is 5 kohm (0.4 mV, 0.9% of the current there) where 1 fin a unit had 100 kohm. With
 * 5 pF the DAC's noise into vr came out as before at the loop's code near 6 GHz at ss; 10 pF takes
-* it below (docs/runs/match-dac.md).
+* it below (doc/runs/match-dac.md).
 Rbd vbr vbd {5k*rscale} $ vbd filter; carries only the units' gate current
 Cbd vbd VDD {10p*cscale} $ MOM, about 5 fF/um2 (estimate): about 2,000 um2, 45 x 45 um; also holds vbd against the steering switches
 Cw_nr nr VSS {cwire*cscale}

@@ -4,8 +4,8 @@
 * settles where the inverters carry that current and f is about I / (3 C vr): the band bank sets f by C.
 * Range (InuDriftLock: design review of the first loop, L8): the plan's 3.8 to 6.3 GHz at every corner
 * and both ends of temperature, band 31 at code 0 slowest at ff 105 C and band 0 at code 1023 fastest
-* at ss 0 C. Figures: docs/runs/tune-*.md (tuning bench, schematic); the first sizing and why it
-* changed: docs/notes/ring-band-switch.md, docs/notes/ring-range-corners.md.
+* at ss 0 C. Figures: doc/runs/tune-*.md (tuning bench, schematic); the first sizing and why it
+* changed: doc/notes/ring-band-switch.md, doc/notes/ring-range-corners.md.
 .subckt idl_ring vr VSS b0 b1 b2 b3 b4 o1 o2 o3
 * Inverters: l=40n (twice the minimum) for lower flicker noise, which sets a ring's phase noise.
 * 420/630 fins: 2 mA flows at vr about 0.44 V at tt and 0.47 V at ss, so VDD - vr stays >= 0.19 V at

@@ -6,7 +6,7 @@
 * the integrator's leak to vcm and its sources' drain voltages differ from the balanced case (0.04
 * ps a mV on average at tt, steeper above vcm). The devices that set it (the input pair, the
 * cross-coupled pairs) are sized for matching, and the pair's gate area is held where its kick onto
-* the integrator's 30 fF stays a few mV (docs/notes/offset-comparator.md).
+* the integrator's 30 fF stays a few mV (doc/notes/offset-comparator.md).
 .subckt idl_strongarm VDD VSS clk inp inn q qb
 Nnt ts clk VSS VSS nmos_lvt nfin=4 l=20n $ tail switch: strong, so the pair starts at once
 Nni1 x1 inp ts VSS nmos_lvt nfin=8 l=40n $ input pair: 16 times the minimum area, sigma 6.8 mV a device; kick onto vint about 4 mV at ss

@@ -30,7 +30,7 @@ Xsel VDD VSS bit sel any sel idl_mux2
 * the DN sink's gate is vcm (idl_tdc_cp), so vcm settles where the sink takes the UP source's idle
 * current, and with nothing else returning DC current into vcm the two are equal, mismatch
 * included (the first cuts' dividers, 2 x 100 kohm and then 2 x 10 kohm, took the difference of
-* two mismatched mirrors and left it in the pulses: docs/notes/offset-tdc-mismatch.md). vcm sits
+* two mismatched mirrors and left it in the pulses: doc/notes/offset-tdc-mismatch.md). vcm sits
 * at the sink's Vgs, within about 30 mV of VDD/2 at the corners (idl_tdc_cp). vbn is no longer
 * used inside the TDC; the port stays for the parents' interface.
 * 500 fF: a 40 ps DN pulse steers the sink away from vcm and the UP source lifts vcm 1.2 mV, which

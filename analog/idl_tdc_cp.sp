@@ -11,9 +11,9 @@
 * the steering switch in its drain. Kirchhoff's law at vcm makes the idle currents equal whatever
 * the devices' thresholds, and the pulses are made by the same two devices at the same gates, so
 * the bias mirrors' and the sources' mismatch (about 5 of the 6.7 ps sigma of offset at tt with the
-* sink on vbn: docs/notes/offset-tdc-mismatch.md) drops out; what is left is the difference
+* sink on vbn: doc/notes/offset-tdc-mismatch.md) drops out; what is left is the difference
 * between idle and pulse conditions (vint against vcm on the drains) and the timing path (offset
-* bench, 3 sigma: 5.2 / 8.2 / 4.0 ps at tt / ss / ff, docs/runs/offset.md).
+* bench, 3 sigma: 5.2 / 8.2 / 4.0 ps at tt / ss / ff, doc/runs/offset.md).
 * vcm is then the sink's Vgs at 3.75 uA a fin: its size sets vcm near VDD/2 at every corner
 * (ASAP7 lvt, 15 uA from the UP source: 4 fins at l=40n gave vcm - VDD/2 = -3, +19, -32 mV at tt,
 * ss, ff, operating points by hand; 3 fins at l=20n gave -13, +7, -41 mV, 2 fins +17, +43, -15 mV).

@@ -15,9 +15,9 @@ capacitance as in the IP: a second table.
 
 It prints each point's times and at the end the slowest time to one DAC step (`t_settle_us`,
 of I0, the DAC and their sum, at any point), `failed_runs` and `cpu_seconds` (this process and
-its children, user + system), and writes the record (--record, docs/runs/bias-start.md).
+its children, user + system), and writes the record (--record, doc/runs/bias-start.md).
 
-    python3 bench/bias_start.py [--out build/bias_start] [--record docs/runs/bias-start.md]
+    python3 bench/bias_start.py [--out build/bias_start] [--record doc/runs/bias-start.md]
                                 [--points tt:0,tt:105,...] [--tmax 20n] [--vr-load]
                                 [--tramp 100n]
     --tramp         the ramp of VDD and iref (a slower supply's start, for a study by hand)

@@ -23,10 +23,10 @@ high time is at least 300 ps in every period.
 
 It prints, per run, the counts, the high time in ps and in input periods, and at the end
 `failed_runs = N` and `cpu_seconds = N` (this process and its children, user + system), and
-writes the record docs/runs/channels.md (command, date, every run, failures too) when --record
+writes the record doc/runs/channels.md (command, date, every run, failures too) when --record
 is given. At most two ngspice runs at a time (--jobs), one thread each.
 
-    python3 bench/channels.py [--out build/channels] [--record docs/runs/channels.md]
+    python3 bench/channels.py [--out build/channels] [--record doc/runs/channels.md]
                               [--points tt:25,ss:105,...] [--ratios 16,17,...] [--tmax 10p]
                               [--jobs 1|2]
     --check-step    only the largest-step check: tt, 25 C, N = 17 at 2 ps and at --tmax, every

@@ -34,21 +34,21 @@ T = 1 / FREF
 # stopped with "timestep too small" in some decks and not others, and small changes (rshunt)
 # moved the failure from one deck to another; at 10 ps four decks (tt open and held, ss and ff
 # held) ran through their first 2.5 ns, in 29 to 50 s of CPU as at 20 ps (by hand,
-# docs/notes/loop-dac-start.md); the tool notes found the whole settling run's cost the same at 10 ps.
+# doc/notes/loop-dac-start.md); the tool notes found the whole settling run's cost the same at 10 ps.
 MAX_STEP = 10e-12
 CHGTOL = 1e-17             # C: a tenth of 0.15 fF x 0.7 V
 STEPS_PER_RING_CYCLE = 50  # trap, 50 steps a ring cycle for frequency (tool notes)
 # The transistor ring's deck: every ring edge is a switching edge, so chgtol at node scale only
 # shrinks the step all the time (at tt, 3.5 cycles at a 4 ps largest step had not ended after 308 s
 # of CPU); ngspice's default chgtol and a 2 ps largest step, as the tuning bench (a 4 ps step put
-# the first divided edge 4 ps, 0.14%, off the 2 ps run's: docs/notes/loop-time-step.md).
+# the first divided edge 4 ps, 0.14%, off the 2 ps run's: doc/notes/loop-time-step.md).
 PLL_MAX_STEP = 2e-12
 # At ff (0.735 V, 0 C) the transistor deck with trap stopped with "timestep too small" 22.9 ns
 # into the closed-loop run (CI run of 8ac3925), as the divider's decks did at ff, 0 C
-# (docs/notes/div-channels-ff-timestep.md); gear of order 2 there, for both of the ff transistor
+# (doc/notes/div-channels-ff-timestep.md); gear of order 2 there, for both of the ff transistor
 # runs (open loop and closed), so the behavioural ring is fitted to the same numerics it is
-# compared with (docs/notes/loop-ff-trans-timestep.md). A larger step was tried on the open-loop
-# deck (by hand, docs/runs/loop-tt.md, the transistor deck's time step): at tt 3 and 4 ps took
+# compared with (doc/notes/loop-ff-trans-timestep.md). A larger step was tried on the open-loop
+# deck (by hand, doc/runs/loop-tt.md, the transistor deck's time step): at tt 3 and 4 ps took
 # 192 and 170 s of CPU for 3.5 cycles with the divided period 0.8 and 2.0 ps long (0.02% and
 # 0.05%, 2 and 5 codes), and 5 ps stopped at 29 ps; at ff 4 ps stopped at 22 ps (trap) and
 # 3.4 ns (gear). So 2 ps stays.
@@ -70,7 +70,7 @@ class Stop(Exception):
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|doAnalyses: .*(fail|abort)", re.M | re.I)
 
 
-# The start's numerics (docs/notes/loop-dac-start.md): with the TDC's latches, vint and the DAC's
+# The start's numerics (doc/notes/loop-dac-start.md): with the TDC's latches, vint and the DAC's
 # start set, a run can stop with "timestep too small" in its first few hundred ps, nothing
 # switching, and which run stops changes with any small change of the deck (by hand: the same
 # deck stopped at 69 ps with the .tran's first step 1 ps and ran to its end with 0.5 ps or 2 ps).
@@ -121,7 +121,7 @@ def with_retries(deck_text, name, once):
 # (by hand, on the loop bench's open-loop deck). A deck whose operating point still fails that way
 # is run again once with ngspice's whole sequence. Note that the TDC's comparator, which no deck
 # sets, then started resolved instead of at its balance in the settling deck at ss, and the
-# settling run took another path (docs/notes/op-gmin-stepping.md).
+# settling run took another path (doc/notes/op-gmin-stepping.md).
 GMIN_OFF = "gminsteps=0"
 OP_FAILED = re.compile(r"Transient op failed|initial timepoint|source stepping failed", re.I)
 
@@ -277,7 +277,7 @@ def cosim_lines(cosim_lib, init_code, k, vdd):
     # current times the ring's load (7.3 mV at ss, code 480), the step reached I0's gate vb0
     # through its source's gate-drain capacitance (+78 uV), and vb0 relaxed through its 100 kohm
     # filter for hundreds of ns, speeding the ring up by about 15 codes over the run
-    # (docs/notes/loop-dac-start.md). So a start signal, high in the operating point and low from
+    # (doc/notes/loop-dac-start.md). So a start signal, high in the operating point and low from
     # 40 ps, forces each bridge's input to the start code's value (an AND for a 1, an OR for a 0);
     # the block holds that value itself by 3 ps. Tried first and dropped: an .ic on the bit nodes
     # (the bridges pull them back at 0+: two runs stopped at 44 and 60 ps) and a behavioural
@@ -357,7 +357,7 @@ def comparator_ic(path):
     """The TDC's comparator decided (bit 0) in the operating point. vint starts at vcm, and where
     the comparator's clock is high there (the settling deck at ss) the operating point left it at
     its metastable balance or resolved, depending on the stepping that converged, and the settling
-    run took another path each way (docs/notes/op-gmin-stepping.md). o2 is set low, and o1 and the
+    run took another path each way (doc/notes/op-gmin-stepping.md). o2 is set low, and o1 and the
     output latch follow (the ss settling deck so set ran its first 1.5 ns with gmin stepping on)."""
     return ["* the TDC's comparator decided (bit 0) in the operating point", f".ic v({path}.o2)=0"]
 
@@ -436,7 +436,7 @@ PLL_VECTORS = "v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.vr) v(tdc_bit) v(clk_o
 # state (DIV_RESET) in their operating point; the open-loop run writes these nodes, and the loop
 # bench checks that its divider was in that state at time 0, the instant from which the closed
 # run's ref is placed, so both runs' dividers count alike from the start
-# (docs/notes/loop-trans-div-start.md). Setting all of these nodes in the closed deck (the open-loop
+# (doc/notes/loop-trans-div-start.md). Setting all of these nodes in the closed deck (the open-loop
 # run's values, each at a rail) stopped its operating point at tt (source stepping failed).
 DIV_CELL_NODES = {"idl_div23_tspc": ("xq", "yq", "zq", "xm", "ym", "zm"),
                   "idl_div23": ("qa", "qab", "qs", "q", "ma", "mab", "ms", "mq")}
@@ -476,7 +476,7 @@ def check_div_state():
 # the operating point, start about vr below that and creep up over tens of reference cycles: the
 # ring, bias, DAC and buffer alone (tt, band 2, code 512, by hand) slowed by 300 ppm from the second
 # reference cycle to the eighth. With each off plate set in the operating point at its own node's
-# level the same deck held within 1 ppm from the second cycle on (docs/notes/loop-trans-ring-start.md).
+# level the same deck held within 1 ppm from the second cycle on (doc/notes/loop-trans-ring-start.md).
 RING_PLATES = {1: 0, 2: 1, 3: 0}   # stage node -> 1 where it sits at vr in the operating point (o1 held low)
 
 
@@ -531,7 +531,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* the ring's start: one stage node held low in the operating point, then released; vr at",
         "* the running ring's value there, since the ring held still pulls vr about 60 mV low (tt) and",
         "* the step when it starts reaches I0's gate vb0 through its source's gate-drain capacitance",
-        "* (+0.74 mV, relaxing through its 100 kohm filter for hundreds of ns: docs/notes/loop-dac-start.md)",
+        "* (+0.74 mV, relaxing through its 100 kohm filter for hundreds of ns: doc/notes/loop-dac-start.md)",
         ".ic v(xpll.o1)=0",
         f".ic v(xpll.vr)={vr0:.5f}",
         f".ic v(xpll.xtdc.vint)={vint:.5f}   $ the TDC's integrator at its comparator's reference",

@@ -17,7 +17,7 @@ ff: process, supply, temperature, rscale, cscale, cwire from its [[corner]] rows
   4. checks: the operating point was found ("Initial Transient Solution" in the log), the run
      reached its end, every div period from the third div rise on (the first two periods are the
      divider's start: its cells but the last start in whatever state the operating point finds,
-     docs/notes/loop-trans-div-start.md and loop-ratios-div-start.md) is N ring cycles as the divider receives them (idl_buf's odiv,
+     doc/notes/loop-trans-div-start.md and loop-ratios-div-start.md) is N ring cycles as the divider receives them (idl_buf's odiv,
      the divider's clock: each div rise placed on odiv's edge train as a fractional edge index, as
      bench/channels.py counts; within 0.25 of N), at least two such periods (5.5 reference cycles
      hold five div rises at every N), the buffer passing every ring cycle (as many rises of the
@@ -30,7 +30,7 @@ no current into vr. Each (corner, N) runs in its own Python process (its CPU, wi
 children, is its cpu_s); at most --jobs (6) at a time, one ngspice process each, one thread each.
 
     python3 bench/loop_ratios.py [--out build/loop_ratios] [--corners tt,ss,ff] [--ratios 16,...]
-                                 [--jobs N] [--resume] [--record docs/runs/channels.md]
+                                 [--jobs N] [--resume] [--record doc/runs/channels.md]
     --resume      skip the runs already claimed in --out (another invocation's, or done), so two
                   invocations can share the list
     --reanalyse   no runs: the finished decks' data in --out analysed again into their result files
@@ -69,16 +69,16 @@ START_RISES = 2      # div rises of the divider's start, not judged (the periods
 # tt, N = 16 the first two periods counted 15 and 16 cycles with the second rise 90 ps late (the
 # divider's start), so 5.5: five rises at every N, two periods judged.
 CYCLES = 5.5
-# The loop bench's design at each corner's own ratio (CI run of fb5df79, docs/runs/ci.md; the
+# The loop bench's design at each corner's own ratio (CI run of fb5df79, doc/runs/ci.md; the
 # loop bench's log): kp (pump units) and k (Ki = 2^-k). Static pins here: the loop is open.
 # Written besides the loop bench's vectors: the divider's clock (idl_buf's odiv, the edges the
 # divider counts, as bench/channels.py counts them) and the ring's node o3 (idl_buf's input), to
-# check that the buffer passes every ring cycle (docs/notes/loop-ratios-div-start.md).
+# check that the buffer passes every ring cycle (doc/notes/loop-ratios-div-start.md).
 EXTRA_VECTORS = "v(xpll.odiv) v(xpll.o3)"
 DESIGN = {"tt": {"kp": 2, "k": 1}, "ss": {"kp": 1, "k": 1}, "ff": {"kp": 1, "k": 2}}
 SECTION = "## The loop's transistor deck at every ratio (bench/loop_ratios.py)"
 # Starts of a deck whose operating point fails (gmin and source stepping both failing, as the
-# tuning deck's do at a few starts; ff N = 18, docs/notes/loop-ratios-deck-op.md): vr held in
+# tuning deck's do at a few starts; ff N = 18, doc/notes/loop-ratios-deck-op.md): vr held in
 # the operating point this much above, then below the tuning fit's vr. A start only: the run
 # then goes where the circuit takes it, and every check is the same.
 OP_DVR = (0.002, -0.002)  # V

@@ -14,8 +14,8 @@ Currents (operating points only): iref is 10 uA sourced from VDD through a bench
 the tuning and offset benches feed it). The bias block's vr, the DAC's vr and the pump's vr each go
 to their own voltage source at the ring's vr near 5 GHz (VR below), which is that block's ammeter.
 The ring's vr follows its current rather than its band, so one voltage serves every band: tt
-0.432 V (the transistor loop run at N = 20, 5 GHz, docs/runs/loop-tt.md), ss 0.450 V and ff 0.416 V
-(the model bench's ring laws at code 512 at the corner's temperature, docs/runs/model.md). The pump
+0.432 V (the transistor loop run at N = 20, 5 GHz, doc/runs/loop-tt.md), ss 0.450 V and ff 0.416 V
+(the model bench's ring laws at code 512 at the corner's temperature, doc/runs/model.md). The pump
 runs at kp = 10 with its instance's parameters in analog/idl_pll.sp (nu = 4 today). Its up and
 dnb inputs are driven by inverters built from idl_pfd's own output devices (those whose drain is
 the port up, or dnb), each fed through 1 kohm, so the pump's first stage sees the PFD's drive and

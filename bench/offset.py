@@ -62,10 +62,10 @@ The pump's pulse charge in a cycle is its current into the held source from PULS
 PULSE[1] after the reference edge, less its idle current read later in the same cycle (IDLE).
 Cycles 0 and 1 are measured (the PFD needs no start: nom_0's cycles 2 and 3 give the same zero
 within pfd_repeat_ps), and the zero is where the line through their charges crosses 0 (a chord
-over 2 DE: near e = 0 the charge bends, docs/notes/pump-tail-charge.md, so a zero further out than
+over 2 DE: near e = 0 the charge bends, doc/notes/pump-tail-charge.md, so a zero further out than
 DE is extrapolated along that chord).
 
-Cost (design review of the first loop, L7; docs/notes/offset-bench-cost.md): the time goes with
+Cost (design review of the first loop, L7; doc/notes/offset-bench-cost.md): the time goes with
 the edges, so a TDC case runs only the start cycle and its two windows (2.3 periods), a PFD case
 two cycles without the TDC's breakpoints, div falls with
 ref (its high time that of 8 ring cycles at 4 GHz, so one falling-edge event a cycle), the largest
@@ -449,7 +449,7 @@ def main():
     # under study_ names, so no row can read them:
     #   cp_only   mismatch only in idl_tdc_cp and idl_bias: the integrator's share
     #   no_cp     mismatch everywhere but idl_tdc_cp and idl_bias: the timing path's share
-    # (the studies vcm_held and servo of docs/runs/offset.md replaced parts of the first design's
+    # (the studies vcm_held and servo of doc/runs/offset.md replaced parts of the first design's
     # vcm divider, which the design no longer has)
     #   no_sa     mismatch everywhere but the comparator: the comparator's share
     study = os.environ.get("OFFSET_STUDY", "")

@@ -15,7 +15,7 @@ VSS VSS 0 0
 * The bench's inverter: the devices of the kit's INVx2 (two 3-fin rvt fingers a side) without the
 * cell's extracted network (attofarads behind ohms, time constants near 1e-20 s: stiff nodes on
 * which trap rings at a large step). The bench's 50 ps largest step was checked with these
-* (docs/notes/offset-bench-cost.md); they move the offsets by 0.1 to 0.25 ps against the kit cell.
+* (doc/notes/offset-bench-cost.md); they move the offsets by 0.1 to 0.25 ps against the kit cell.
 .subckt offset_inv VSS VDD a y
 Nn y a VSS VSS nmos_rvt nfin=6 l=20n $ INVx2's two 3-fin NMOS fingers
 Np y a VDD VDD pmos_rvt nfin=6 l=20n $ INVx2's two 3-fin PMOS fingers
@@ -65,7 +65,7 @@ Xldiv VSS vddl div ldiv offset_inv
 * which evaluates while its clock is high between cycles, with o1 high and o2 low, so q = bit = 0,
 * and the select latch, transparent at the operating point, takes it): otherwise the operating
 * point finds them metastable (vint = vcm balances the comparator) and a case stops with "timestep
-* too small" as they resolve (docs/notes/offset-operating-point.md).
+* too small" as they resolve (doc/notes/offset-operating-point.md).
 .ic v(xtdc.xsa.o1)={vdd} v(xtdc.xsa.o2)=0 v(xtdc.xsa.a1)=0 v(xtdc.xsa.a2)={vdd}
 + v(bit)=0 v(xtdc.bitb)={vdd} v(xtdc.xgate.q1)=0 v(xtdc.xgate.q2)=0
 + v(xtdc.xgate.q1b)={vdd} v(xtdc.xgate.q2b)={vdd} v(xtdc.xgate.m1)={vdd} v(xtdc.xgate.m2)={vdd}

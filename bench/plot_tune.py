@@ -3,7 +3,7 @@
 f against band at DAC codes 0 and 1023, with the 4.0 to 6.0 GHz output range and the plan's 3.8 to
 6.3 GHz range marked.
 
-    python3 bench/plot_tune.py RUN_FOLDER/tune.csv docs/tuning.png
+    python3 bench/plot_tune.py RUN_FOLDER/tune.csv doc/plots/tuning.png
 """
 import csv
 import sys

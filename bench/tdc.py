@@ -60,7 +60,7 @@ deck with div from a source (through 200 ohm and two kit inverters, high for the
 input cycles at the header's nratio) and one run of ten cycles (one at e = 0, then e at -0.6, -0.2,
 +0.2 and +0.6 tau, each twice), chgtol at node scale and a 50 ps largest step, run again at 10 ps
 after a "timestep too small" (FIT_OPTIONS, FIT_STEPS: 73 to 105 s of CPU in the runs of
-docs/runs/tdc.md, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
+doc/runs/tdc.md, against 171 s for the six points twice at chgtol 1e-16 and a 5 ps step). It
 returns tau_s, gain_per_s and zero_s (the TDC's zero, e at the pins), pfd_zero_s, tau_est_s and
 step_s (the largest step of the run that ended).
 """
@@ -88,7 +88,7 @@ OPTIONS = ".options method=gear maxord=2 chgtol=1e-16 rshunt=1e10"
 FIT_OPTIONS = ".options method=gear maxord=2 chgtol=1e-17 rshunt=1e10"
 # largest steps, in turn: a run that stops with "timestep too small" is run again at the next (at
 # ss, 0 C the 50 ps run stopped as the comparator fired in the first cycle, and 10 ps ran; at tt
-# 20 and 50 ps gave the same transfer to 0.03%: docs/notes/tdc-fit-ff.md)
+# 20 and 50 ps gave the same transfer to 0.03%: doc/notes/tdc-fit-ff.md)
 FIT_STEPS = (50e-12, 10e-12)
 SAMPLE = 1e-9            # vint and sel are read this long before each ref edge (all clocks low)
 FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau

@@ -12,7 +12,7 @@ the bias, in DAC codes; design review of the first loop, L2), f_settle_ppm (the 
 f between the two halves of a point's count), step_reruns and cpu_seconds. The sweep's table goes
 to $SIGNOFF_DIR/tune.csv.
 
-Cost (design review of the first loop, L7: at most 300 s of CPU a point; docs/runs/tune-cost.md).
+Cost (design review of the first loop, L7: at most 300 s of CPU a point; doc/runs/tune-cost.md).
 The bench's sweep is sweep(): a first run holds vr in its operating point at a guess and measures
 band 0 and band 31 at code 0 and band 0 at code 1023, which give vr at each code and a line of the
 period against the band (linear in the band's capacitance; the line through bands 0 and 31 was
@@ -26,15 +26,15 @@ and the point fails if fewer than MIN_CYCLES are left. A group's largest step is
 predicted cycle over 50, at most 4 ps (a run that stops early there is run again at MAX_STEP and
 counted in step_reruns). The vbp check runs first; its operating point starts from a first guess
 at every node (see vbp_shift), and its bias nodes are the first guess for a sweep run whose
-operating point fails (docs/notes/tune-op-start.md). The importers' functions below keep the
+operating point fails (doc/notes/tune-op-start.md). The importers' functions below keep the
 earlier runs: a first run at a middle band, then one run for each code and eight bands, windows
 from the estimate of f, a largest step of a fortieth of the fastest estimated cycle and at most
-MAX_STEP (against runs at a 2 ps step, f agreed within 0.04% at tt, docs/runs/tune-tt.md).
+MAX_STEP (against runs at a 2 ps step, f agreed within 0.04% at tt, doc/runs/tune-tt.md).
 Their runs, too, start again when the operating point fails (_run_sched's op_tries: the
-bias's nodes from the call's first run as a first guess; docs/notes/loop-ratios-fit-op.md).
+bias's nodes from the call's first run as a first guess; doc/notes/loop-ratios-fit-op.md).
 Each run's first point waits SWEEP_WARMUP (4.5 ns) for the buffer's self-bias (1 Mohm, 2 fF) to
 settle from the operating point, where clk_out's duty starts near 80% (the earlier runs read it
-2 to 3 ns in; docs/notes/tune-duty-buffer-start.md).
+2 to 3 ns in; doc/notes/tune-duty-buffer-start.md).
 
 Other benches import it:
     measure(header, netlist, work, band, code)          -> (f_hz, ring_current_a, vr_v)
@@ -76,7 +76,7 @@ BAND_GROUPS = ((0, 8), (8, NBANDS))  # the fast bands in a run of their own, at 
 STEPS_PER_CYCLE_FIT = 50  # a group's largest step: its fastest predicted cycle over 50 (tooling
                           # notes: trap with 50 steps a ring cycle for frequency),
 MAX_STEP_FIT = 4e-12 # and at most 4 ps: runs stopped at clk_out's edges at 5 ps (tt 0 C, bands 24
-                     # to 31), and once at 3.28 ps (ff 0 C, bands 8 to 31; docs/notes/
+                     # to 31), and once at 3.28 ps (ff 0 C, bands 8 to 31; doc/notes/
                      # tune-step-clk-edges.md); such a run is run again at MAX_STEP
 SWEEP_SETTLE = 1.0   # cycles after a step of the band bits before the count's first crossing, so
                      # the count starts in the second cycle after the step or later (after a step
@@ -87,7 +87,7 @@ SETTLE_FLIP = 2      # and 2k - 1 more for a step that changes 2 + k band bits (
 SWEEP_WARMUP = 4.5e-9  # seconds before a run's first point: the buffer's self-bias (1 Mohm,
                      # 2 fF) settles from the operating point with a time constant of about 1.5 ns,
                      # clk_out's duty from about 80% (within 1.5 points by 4.5 ns), and the ring's
-                     # period to 0.02% by 4 ns (docs/notes/tune-duty-buffer-start.md)
+                     # period to 0.02% by 4 ns (doc/notes/tune-duty-buffer-start.md)
 WINDOW_CYCLES = MIN_CYCLES + 0.3  # holds MIN_CYCLES full cycles on some ring node (_run_sched)
 FIT_MARGIN = 0.99    # windows sized for f 1% under the prediction: the line through bands 0 and
                      # 31 never fell below a band's period (0.03% to 2.9% above it at ss)
@@ -106,7 +106,7 @@ OPTIONS = "rshunt=1e10"
 # CPU against 7.4 s, f the same to 0.02 ppm, by hand). A run with no operating point that way is
 # run once more with ngspice's whole sequence, after its op_tries.
 GMIN_OFF = "gminsteps=0"
-# The operating point with the ring held can fail where a nearby start converges (docs/notes/
+# The operating point with the ring held can fail where a nearby start converges (doc/notes/
 # tune-op-start.md): a run whose log shows none is started again (_run_sched, op_tries). The
 # bench's sweep gives its tries (the vbp check's bias nodes); the importers' runs (simulate_many)
 # take the bias's nodes from their call's first run's operating point, or, for that first run,
@@ -405,7 +405,7 @@ def _run_sched(header, netlist, work, points, vdd, loads, tag, sched, tmax, vr_i
         if "v(clk_out)" in w:
             # clk_out's own crossings over the whole settled window: bounded by the ring node's
             # counted crossings, a whole clk_out period was lost where the buffer's edges fell a
-            # fraction of a ps outside them (docs/notes/tune-duty-window.md)
+            # fraction of a ps outside them (doc/notes/tune-duty-window.md)
             j0, j1 = bisect.bisect_left(t, ts), bisect.bisect_right(t, te)
             tw, ck = t[max(j0 - 1, 0):j1 + 1], w["v(clk_out)"][max(j0 - 1, 0):j1 + 1]
             r = [x for x in _crossings(tw, ck, vdd / 2, True) if ts <= x <= te]

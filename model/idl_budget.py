@@ -80,7 +80,7 @@ AFTER = (1.5, 5.5)       # cycles after a kick whose edges the fit takes (the ri
 STEPS = 50               # largest time step: a ring cycle / STEPS (the kick's corners add points).
                          # 50 against 100 on the same deck (ss, band 2, code 457, 2026-12-21): 73 s
                          # of CPU against 118 s, the estimate 1.401 against 1.440 ps, k_vr 0.896
-                         # against 0.929 Kc, the ring 0.06% slower (docs/runs/model.md, Cost)
+                         # against 0.929 Kc, the ring 0.06% slower (doc/runs/model.md, Cost)
 # ---- offsets
 F_LO, F_HI = 1e4, 1e8    # the specification's integration band
 GRID = 400               # log-spaced points over it

@@ -183,7 +183,7 @@ Adac [sat q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [sata c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] lb
 * ---- bias and DAC: i0 + ilsb*code into vr. Bit j is a linear source of 2^j*ilsb at vdd from its
 * bridge, whose 10 ps ramp is the bit's step (ten tanh steps in one expression cost about a third of
 * the run's CPU: ss, N = 20, 0 C, 7.5 and 7.3 s against 11.5 and 11.5 s, the same bandwidth within
-* the fit's scatter; docs/runs/model.md, Cost)
+* the fit's scatter; doc/runs/model.md, Cost)
 Ii0 0 vr {i0}
 Gd0 0 dacm c0 0 {1*ilsb/vdd}
 Gd1 0 dacm c1 0 {2*ilsb/vdd}
@@ -204,7 +204,7 @@ Hcode code 0 Vdacm {1/ilsb}
 .options method=trap chgtol=1e-17
 * only what the runner reads is kept: the same time points and figures, and no more CPU than
 * keeping every node (ss, N = 20, 0 C, three pairs of runs on a loaded machine: 11.3, 16.2 and
-* 14.1 s against 14.8, 16.4 and 15.8 s; docs/runs/model.md, Cost)
+* 14.1 s against 14.8, 16.4 and 15.8 s; doc/runs/model.md, Cost)
 .save v(ref) v(div) v(code) v(sata)
 .tran 1p {tend} 0 {tmax}
 .control

@@ -57,7 +57,7 @@ TEMPS = (0.0, 105.0)           # the temperature ends, C
 # Band 15's point sits at code 0, beside bands 0 and 31: the tuning bench runs one code a run (and a
 # short first run a code for vr), so two codes make three runs a temperature where three codes made
 # four, with the first run a third shorter (band 15 at code 512 until commit 2191eb4; the comparison
-# is in docs/runs/model.md, section Cost).
+# is in doc/runs/model.md, section Cost).
 FIT_POINTS = ((0, 0), (0, 1023), (31, 0), (31, 1023), (15, 0))
 IREF = 1e-3                    # A: the current that the ring's laws are written about
 CHANNELS = range(16, 25)
@@ -130,7 +130,7 @@ def laws(temp, pts):
     # r(band) = (I/iref)^alpha / f at bands 0, 15 and 31 (bands 0 and 31 the mean of their two
     # codes), and the quadratic through them: 1/f is close to linear in the bank's capacitance,
     # and r2 takes what is not (at tt, 0 C, a line through bands 0 and 31 alone missed band 15 by
-    # 1.0% in f, docs/runs/model.md)
+    # 1.0% in f, doc/runs/model.md)
     r = {}
     for band in (0, 15, 31):
         codes = [c for b, c in FIT_POINTS if b == band]
@@ -631,7 +631,7 @@ def phase_step(corner, fit, design, e0, cycles, code0=None, q0=0.0, name="step")
     # The deck places div e0 late for a ring at fv; its ring starts at its own frequency at the
     # start code (the fitted point moved by the DAC's steps and Q0's steady current), so over the
     # T/2 before the first compared edge div drifts by (T/2)(fv - f_start)/fv: at ss, 92 codes from
-    # the fitted point, 4.2 MHz slow and 1.4 ps (docs/notes/agree-start-drift.md). The placement
+    # the fitted point, 4.2 MHz slow and 1.4 ps (doc/notes/agree-start-drift.md). The placement
     # takes it out, so that the first compared edge is e0 as the run's.
     f_start = fit["f"] + fit["kc"] * (fit["ilsb"] * (start - fit["code"]) + q0 * FREF)
     drift = 0.5 * T * (fv - f_start) / fv

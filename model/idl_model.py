@@ -82,7 +82,7 @@ TRANS_CYCLES = 10          # reference cycles of the transistor run after the PF
 # ring's frequency for the model. The band bank's off plates are set at their running level in the
 # operating point (bench/loop_decks.py, RING_PLATES), so they no longer slow the ring. Left as the
 # operating point found them, they slowed it by 130 ppm from the second cycle to the seventh at ss,
-# and the PFD waited for 7 cycles (docs/notes/loop-trans-ring-start.md). Note that the ring still
+# and the PFD waited for 7 cycles (doc/notes/loop-trans-ring-start.md). Note that the ring still
 # speeds up through its first two cycles (within the second, by about 370 ppm at tt and 750 ppm at
 # ss, loop bench of commit af8f09d), as in the open-loop run, whose plates are not set.
 PRE_CYCLES = 2
@@ -105,7 +105,7 @@ AGREE_CYCLES = 32          # cycles of the settling run over which the model is 
 # The model's first e must be its e0 within AGREE_START_TOL plus AGREE_START_SHARE of e0, else the
 # comparison does not run. The share: the first UP (or DN) pulse's own charge reaches the ring
 # through vr before div's first edge, moving that edge by a part that grows as e0 squared (2.0%
-# at 29.5 ps in the by-hand test on a tt run, docs/runs/loop-tt.md, section Model against the runs).
+# at 29.5 ps in the by-hand test on a tt run, doc/runs/loop-tt.md, section Model against the runs).
 AGREE_START_TOL = 0.5e-12
 AGREE_START_SHARE = 0.05
 
@@ -592,7 +592,7 @@ def run_loop(corner):
     # estimate of the drivers' delay; the open-loop run (placed at e = 0, its ring offset_b from fv)
     # measures the rest at its first edge. A run from code c then starts at e0 when placed at
     # e0 - place - (T/2)(fv - f(c))/fv, its ring's drift over the T/2 before that edge taken out
-    # (docs/notes/agree-start-drift.md).
+    # (doc/notes/agree-start-drift.md).
     open_e = errors_of(corner, name)[0]
     if not open_e or open_e[0] is None:
         raise Stop(f"the open-loop run {name} has no divided edge at its first reference edge")
@@ -758,14 +758,14 @@ def run_loop(corner):
 
     # ---- 6a. the model from the transistor run's start: its band, code and first measured e (its
     # placement is a prediction from the open-loop run), the ring at the frequency that the run's
-    # own ring had at that code in its last cycle with the loop open (docs/notes/loop-trans-ring-start.md);
+    # own ring had at that code in its last cycle with the loop open (doc/notes/loop-trans-ring-start.md);
     # then the `agree` row's figure, the larger of the two comparisons
     figure("loop_seconds", time.monotonic() - started)
     trans_e = b["errors"]
     if not trans_e or trans_e[0] is None:
         raise Stop("agree: the transistor run has no first e to start the model from; no agree_pct")
     # the run is the loop's answer to a small step only if it started as placed: a divider that
-    # started in another state moves its first e by whole ring cycles (docs/notes/loop-trans-div-start.md)
+    # started in another state moves its first e by whole ring cycles (doc/notes/loop-trans-div-start.md)
     if abs(trans_e[0] - E0_TRANS) > E0_TRANS:
         raise Stop(f"agree: the transistor run started at e = {trans_e[0] * 1e12:.1f} ps, not near its placed "
                    f"{E0_TRANS * 1e12:.0f} ps (at most {E0_TRANS * 1e12:.0f} ps off); no agree_pct")

@@ -4,7 +4,7 @@ the behavioural loop's, as the loop's equations fitted to its simulated phase st
 directly from the responses' spectrum (thin, pale), and the loop's equations from the fitted
 blocks (dotted).
 
-    python3 model/plot_transfer.py RUN_DIR/transfer.csv docs/model_transfer_tt.png [title]
+    python3 model/plot_transfer.py RUN_DIR/transfer.csv doc/plots/model_transfer_tt.png [title]
 
 RUN_DIR is the model bench's run folder (signoff sim ... model --corner C --out D: D/spec/model/C).
 """

@@ -20,7 +20,7 @@
 // Reset: the flops reset on rst_n's falling edge in simulation (silicon resets on the level), so
 // a deck drives rst_n high at time 0 and then low for a few reference cycles; Verilator's
 // initial zeros are not the reset values (N 20, c0 9000, band 16, code 512). See the note on the
-// integral filter's cosim reset (docs/notes/rtl-cosim-reset-edge.md).
+// integral filter's cosim reset (doc/notes/rtl-cosim-reset-edge.md).
 
 module idl_ctrl_cosim (
     input  logic [28:0] din,

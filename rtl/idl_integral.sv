@@ -28,17 +28,17 @@
 // r carrying the drift, the Ki path moves by its dither alone in each of the two blocks (at
 // most 2 codes in the logic bench's steady drifts), so more than M_TOL = 4 codes in either
 // means the drift changed, or r is still learning it, and the share is left as it was
-// (docs/notes/rtl-rewrite-drift-turn.md). With rate_en low there is no such check.
+// (doc/notes/rtl-rewrite-drift-turn.md). With rate_en low there is no such check.
 //
 // Gear after a hop (gear_en high): for the 256 div edges after a hop the step is 2*Ki. The
 // hop's residual step (the share's error times the ring current) is corrected by the integral
 // path alone; the doubled gain halves the bits it takes, so the phase excursion and the mean
 // phase error over the lock detector's window shrink (logic bench, shares 5% off, the RTL
 // around the loop model, rate path off: worst |e| 39.65 ps without, 36.48 ps with, tau
-// 38.3 ps; docs/notes/rtl-hop-stale-share.md). zeta falls to about 0.8 for those 256 cycles
+// 38.3 ps; doc/notes/rtl-hop-stale-share.md). zeta falls to about 0.8 for those 256 cycles
 // (bi doubles); the loop's steady state is unchanged.
 //
-// Drift-rate path (rate_en high; docs/notes/rtl-hop-drift-density.md). A ring drifting with
+// Drift-rate path (rate_en high; doc/notes/rtl-hop-drift-density.md). A ring drifting with
 // temperature needs its code to move at a steady rate. Without help the Ki path carries that
 // rate, at a TDC density of 1/2 + rate/(2 Ki): at 4 ppm of f a cycle that is 114 of the lock
 // detector's 112..144 ones a window, and a hop's correction on top clears lock. A rate r

@@ -451,7 +451,7 @@ void case_div_stop(Vidl_ctrl* top) {
 // rates keep the tracking error (rate x tau/Ki) inside the lock detector's density window alone
 // (1/2 +- 1/16 is |mean e| <= tau/8: about 4.6 ppm a cycle at Ki = 1/2); the specification's
 // ramp (0 to 105 C and back in 100 us, about 7% of f each way, so about 5.6 ppm) is past it, a
-// finding of its own (docs/notes/rtl-ramp-density.md). dir +1: the ring drifts fast, the code falls
+// finding of its own (doc/notes/rtl-ramp-density.md). dir +1: the ring drifts fast, the code falls
 // to the bottom 5% and the band steps up (slower); dir -1: the other way.
 // stale: the share is written 5% off the ring's true share before the drift starts (too much
 // current added on the hop to the slower band, too little removed on the hop to the faster

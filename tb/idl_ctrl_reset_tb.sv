@@ -12,7 +12,7 @@
 // `unknown_bits = N` and, last, `reset test: end reached`.
 //
 // The check is `b !== 1'b0 && b !== 1'b1` bit by bit: in Icarus 13, !$isunknown(...) inside a
-// condition is not to be trusted (docs/notes/rtl-tb-isunknown.md).
+// condition is not to be trusted (doc/notes/rtl-tb-isunknown.md).
 //
 // Run, from the project's root:
 //   $ iverilog -g2012 -o build/reset/idl_ctrl_reset_tb.vvp tb/idl_ctrl_reset_tb.sv rtl/idl_*.sv

@@ -7,7 +7,7 @@ proportional path (a PFD whose UP/DN pulses switch a current into vr) and a digi
 (a delta-sigma TDC whose bitstream feeds an accumulator that drives a 10-bit current DAC into vr)
 hold it at N x 250 MHz, N = 16 to 24. The logic is SystemVerilog, clocked at the reference rate:
 a start-up sequencer (which holds the first band search until the bias's gate filters have
-settled after power-up: the start wait TWAIT, 65.5 us from reset's release, docs/interfaces.md),
+settled after power-up: the start wait TWAIT, 65.5 us from reset's release, doc/interfaces.md),
 a counter band search that records each band's code offset, the integral
 filter that hops one band without a glitch near either end of its code, a lock and loss-of-lock
 detector and a register block. In the loop's decks the integral filter runs inside ngspice as a
@@ -43,7 +43,7 @@ datasheet and the planted faults. signoff/pending lists every open item with its
 
 `analog/` holds one leaf block a file (the thirteen cells of the sign-off configuration);
 `analog/idl_tdc.sp`, `analog/idl_divider.sp` and `analog/idl_pll.sp` are parents that decks
-include. Interfaces, signs, idl_ctrl's ports and registers: docs/interfaces.md.
+include. Interfaces, signs, idl_ctrl's ports and registers: doc/interfaces.md.
 
 ## Results
 
@@ -51,18 +51,18 @@ Sources: "schematic" is transistors with estimated wire loads and no layout (not
 drawn on ASAP7); "model" is the behavioural loop with its parameters fitted from schematic runs at
 the same corner in the same bench run. Corners: tt (0.70 V, 25 C, N = 20), ss (0.665 V, 105 C,
 N = 24), ff (0.735 V, 0 C, N = 16); the tuning rows also at 0 and 105 C. Each figure names its run;
-the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/runs/ci.md).
+the run records are in doc/runs/. "CI run" is `.ci/run` on a clean clone (doc/runs/ci.md).
 
 | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 31, code 0 (0 / 105 C) | 2.54 / 2.74 GHz | 2.05 / 2.17 GHz | 3.14 / 3.42 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI runs of 9450461 (docs/runs/ci.md), schematic |
+| lowest frequency, band 31, code 0 (0 / 105 C) | 2.54 / 2.74 GHz | 2.05 / 2.17 GHz | 3.14 / 3.42 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI runs of 9450461 (doc/runs/ci.md), schematic |
 | highest frequency, band 0, code 1023 (0 / 105 C) | 8.10 / 8.37 GHz | 6.94 / 7.07 GHz | 9.24 / 9.64 GHz | >= 6.0 GHz (plan 6.3) | as above |
 | least band overlap (0 / 105 C) | 45.3 / 42.7% | 38.1 / 34.9% | 52.7 / 50.6% | >= 15% (plan 25%) | as above |
 | I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.118 / 0.091 V | 0.047 / 0.017 V | 0.188 / 0.165 V | >= 0 (plan) | as above |
 | VDD - vr at 6 GHz (0 / 105 C) | 0.259 / 0.279 V | 0.216 / 0.202 V | 0.316 / 0.322 V | >= 0.15 V at ss (plan) | as above |
 | clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.5 / 51.0% | 51.0 / 50.7% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
 | I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.003 / 0.157 codes | 0.004 / 0.146 | 0.003 / 0.177 | < 1 code (review L2) | as above |
-| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI runs of 9450461 (docs/runs/ci.md), schematic |
+| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI runs of 9450461 (doc/runs/ci.md), schematic |
 | static error (settled tail), tail drift | 1.49 ps, -0.66 ps (32 cycles) | 0.63 ps, -0.84 ps (32 cycles) | 0.30 ps, -0.58 ps (32 cycles) | <= 10 ps | settling run, as above |
 | delta (UP less DN, tail) | +2.75 ps | +1.21 ps | +0.64 ps | <= 6 ps (plan) | settling run, as above |
 | reference spur | -45.6 dBc | -45.7 dBc | -49.8 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
@@ -73,44 +73,44 @@ the run records are in docs/runs/. "CI run" is `.ci/run` on a clean clone (docs/
 | model against transistors (agree) | 47.5% (settling run 47.5%, transistor run 12.5%) | 13.7% (settling run 10.0%, transistor run 13.7%) | 49.2% (settling run 49.2%, transistor run 26.5%) | <= 20% | loop bench, CI runs of 9450461, model against schematic; met at ss, not at tt and ff (signoff/pending) |
 | bandwidth, every channel, 0 and 105 C | 5.80 to 8.01 MHz | 6.24 to 7.45 MHz | 6.28 to 7.46 MHz | 3 to 15 MHz | model bench, CI runs of 9450461, model (the TDC fitted at the corner) |
 | peaking, every channel, 0 and 105 C | 0.33 to 1.26 dB | 0.75 to 1.17 dB | 0.39 to 1.09 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.13 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI runs of 9450461: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (docs/runs/jitter.md) |
+| random jitter, 10 kHz to 100 MHz | | 1.13 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI runs of 9450461: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (doc/runs/jitter.md) |
 | TDC offset (its comparator closing its loop), 3 sigma over 30 seeds | 4.73 ps | 7.32 ps | 3.22 ps | <= 10 ps | offset bench, CI runs of 9450461, schematic |
 | PFD and pump's zero; Delta (TDC zero less PFD zero), 3 sigma over the same seeds | 10.6; 12.6 ps | 13.1; 16.7 ps | 10.2; 11.3 ps | Delta <= 6 ps (plan; signoff/pending, pfd-delta) | as above |
 | static phase error goal (static error + offset) | 6.22 ps | 7.95 ps (largest) | 3.52 ps | <= 10 ps | signoff's goal from the static error and TDC offset rows, CI runs of 9450461 |
-| TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (docs/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
+| TDC gain against 1/(2 tau); zero from the PFD's | -1.0%; -0.50 ps | -1.0%; +0.56 ps | -11.2%; -1.03 ps | 25%; 2 ps (review R1) | TDC bench with the real divider, by hand (doc/runs/tdc.md; tt after the pump change at c12a185, ss and ff before it), schematic |
 | TDC gain against 1/(2 tau); zero from the PFD's, the model's fit (0 / 105 C) | -6.8 / -4.0%; -0.33 / +0.38 ps | -5.2 / -2.7%; -0.90 / -0.51 ps | -10.2 / -6.3%; -0.03 / -0.31 ps | 25%; 2 ps (review L6) | model bench's fit of the TDC (div from a source with the divider's high time), CI runs of 9450461, schematic |
 | tau | 38.0 ps | 50.3 ps | 31.0 ps | 40 ps +-25% (plan) | the loop bench's fit of the TDC at the corner, CI runs of 9450461, schematic |
-| I0, 3-sigma spread over 30 seeds of threshold mismatch | 5.5% | 4.1% | 6.4% | <= 10% (row match_i0) | match bench, CI runs of 9450461 (docs/runs/match.md), schematic |
+| I0, 3-sigma spread over 30 seeds of threshold mismatch | 5.5% | 4.1% | 6.4% | <= 10% (row match_i0) | match bench, CI runs of 9450461 (doc/runs/match.md), schematic |
 | pump's Ip at kp = 10, 3-sigma spread | 3.7% | 2.8% | 4.3% | <= 10% (row match_ip) | as above |
 | pump's UP less DN with both switches on, mean plus 3 sigma | 2.7% of Ip | 2.1% | 3.1% | <= 5% (row match_updn) | as above |
 | DAC's DNL at the worst major transition, mean plus 3 sigma | 1.79 LSB | 1.39 LSB | 2.01 LSB | <= 4 LSB (row match_dnl) | as above |
 | DAC's span, 3-sigma spread | 7.3% | 5.5% | 8.7% | (range at the extremes) | as above |
 | TDC comparator's offset, mean plus 3 sigma | 34.4 mV | 34.5 mV | 35.1 mV | (in the TDC offset above) | as above |
-| the loop at the worst DAC seed's step: static error; idle tone at fref/2 | +0.00 ps; -47.9 dBc | +0.00 ps; -49.3 dBc | +0.00 ps; -49.0 dBc | (review M2) | make dac-worst on the CI run's figures (docs/runs/dac-worst.md), model with the seed's measured steps |
-| range at I0's 3-sigma extremes: fmax and overlap at ss 0 C; fmin and overlap at ff 105 C | | 6.72 GHz, 38.4% | 3.52 GHz, 50.4% | >= 6.0 GHz; <= 4.0 GHz; >= 15% | make range-extremes on the tuning runs of 9450461 (iref scaled by I0's 3-sigma share, docs/runs/match-bias.md), schematic |
-| divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, docs/runs/channels.md, schematic |
-| loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (docs/runs/channels.md), schematic |
+| the loop at the worst DAC seed's step: static error; idle tone at fref/2 | +0.00 ps; -47.9 dBc | +0.00 ps; -49.3 dBc | +0.00 ps; -49.0 dBc | (review M2) | make dac-worst on the CI run's figures (doc/runs/dac-worst.md), model with the seed's measured steps |
+| range at I0's 3-sigma extremes: fmax and overlap at ss 0 C; fmin and overlap at ff 105 C | | 6.72 GHz, 38.4% | 3.52 GHz, 50.4% | >= 6.0 GHz; <= 4.0 GHz; >= 15% | make range-extremes on the tuning runs of 9450461 (iref scaled by I0's 3-sigma share, doc/runs/match-bias.md), schematic |
+| divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, doc/runs/channels.md, schematic |
+| loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (doc/runs/channels.md), schematic |
 | logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI runs of 9450461 |
-| bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (docs/runs/bias-start.md), schematic |
+| bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (doc/runs/bias-start.md), schematic |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI runs of 9450461 |
-| CPU of one CI run, all benches | 7,768 s (2.16 h) summed over 20 bench runs, 26 min 14 s wall on 8 cores; on 2 cores 9,442 s, 79 min 28 s (`make test` at `-j 3`) | | | 3 h (review L7); CI inside 120 minutes on 2 cores | CI runs of a2e9a14 (8 cores) and b431d23 (2 cores), docs/runs/ci.md |
+| CPU of one CI run, all benches | 7,768 s (2.16 h) summed over 20 bench runs, 26 min 14 s wall on 8 cores; on 2 cores 9,442 s, 79 min 28 s (`make test` at `-j 3`) | | | 3 h (review L7); CI inside 120 minutes on 2 cores | CI runs of a2e9a14 (8 cores) and b431d23 (2 cores), doc/runs/ci.md |
 
 Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
 (route and slack), the doubled wire loads (signoff/pending).
 
-Plots: docs/tuning.png (tuning curves, tt, 0 C), docs/lock_tt.png (the loop bench's settling run at
-tt), docs/agree_tt.png (the model against both runs at tt), docs/model_transfer_tt.png (the model's
-closed-loop transfer, tt) and docs/phase_noise_ss.png (phase noise by source, the jitter budget at
-ss: an estimate) are drawn from the 2-core CI run of b431d23 (docs/runs/ci.md), whose figures equal
-the table's; docs/tdc_transfer.png (the TDC's density against edge difference, three corners) is
-from bench tdc by hand (docs/runs/tdc.md), before the comparator's sizing. The images themselves
+Plots: doc/plots/tuning.png (tuning curves, tt, 0 C), doc/plots/lock_tt.png (the loop bench's settling run at
+tt), doc/plots/agree_tt.png (the model against both runs at tt), doc/plots/model_transfer_tt.png (the model's
+closed-loop transfer, tt) and doc/plots/phase_noise_ss.png (phase noise by source, the jitter budget at
+ss: an estimate) are drawn from the 2-core CI run of b431d23 (doc/runs/ci.md), whose figures equal
+the table's; doc/plots/tdc_transfer.png (the TDC's density against edge difference, three corners) is
+from bench tdc by hand (doc/runs/tdc.md), before the comparator's sizing. The images themselves
 do not yet name their commit.
 
 ## The loop bench and its two runs
 
 The loop on transistors alone takes far longer than the specification's 30 minutes a corner
 (ngspice with ASAP7's BSIM-CMG needs a 2 ps largest step wherever the ring runs: about 76 s of CPU
-a reference cycle for the whole idl_pll, docs/runs/loop-tt.md), so the specification's two-run
+a reference cycle for the whole idl_pll, doc/runs/loop-tt.md), so the specification's two-run
 form serves, and `locked` is 1 only when both runs pass:
 
 1. the settling run: every block as transistors except the ring, its buffer and the divider,
@@ -139,7 +139,7 @@ for the plots). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOF
 everything that failed is on signoff/pending.
 
     make lock    # the main job: builds the logic for d_cosim, runs the loop bench at the typical
-                 # corner (build/lock/) and draws its lock transient (docs/lock_tt.png)
+                 # corner (build/lock/) and draws its lock transient (doc/plots/lock_tt.png)
     make test    # CI's tests: builds the logic and the model, then `signoff run
                  # signoff/inudriftlock.toml`, whole
 
@@ -147,12 +147,12 @@ everything that failed is on signoff/pending.
 bench's cpu_seconds summed) and the machine's core count.
 
 Other targets: `make channels` (every divider ratio at every corner on transistors,
-docs/runs/channels.md), `make bias-start` (the bias's start after power-up at every corner and
-temperature end, which sizes the start wait; docs/runs/bias-start.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
+doc/runs/channels.md), `make bias-start` (the bias's start after power-up at every corner and
+temperature end, which sizes the start wait; doc/runs/bias-start.md), `make logic-bench`, `make reset-bench`, `make logic-synth` (Yosys, no
 latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library),
 `make dac-worst` (the loop's equations at the mismatch bench's worst DAC seed, read from one sign-off
-run's folder; docs/runs/dac-worst.md), `make range-extremes` (the tuning sweep with iref scaled to I0's
-3-sigma extremes at ss 0 C and ff 105 C; docs/runs/match-bias.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
+run's folder; doc/runs/dac-worst.md), `make range-extremes` (the tuning sweep with iref scaled to I0's
+3-sigma extremes at ss 0 C and ff 105 C; doc/runs/match-bias.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
 of that model's measurements (not yet part of `make test`).
 
 ## Layout of the repository
@@ -162,5 +162,5 @@ builders, the pump's fits, the jitter budget's decks), rtl/ and tb/ (SystemVeril
 command benches' entry idl_model.py, the Verilog-A ring and divider, the behavioural loop deck, the
 model bench, the loop's equations, the jitter budget, the worst DAC seed's loop, behavioural
 stand-ins), tests/ (tests of the project's own measurements), signoff/
-(configuration, the locked limits copy, the open items), docs/ (interfaces, review table, notes on
+(configuration, the locked limits copy, the open items), doc/ (interfaces, review table, notes on
 design failures, run records, plots).

@@ -1,0 +1,212 @@
+# InuDriftLock: block interfaces and first-cut operating point
+
+The working agreement between the blocks of the first loop. The specification's limits are in the
+locked limits file; the plan of record is the architecture document ("Analog blocks", "Loop",
+"Budgets"). Where a block's measured number differs from a target here, the block's note in
+doc/notes/ and the datasheet give the measured number and the reason.
+
+## Netlist rules (every file in analog/)
+
+- One leaf block a file, `analog/<cell>.sp`, holding `.subckt <cell> <ports>` exactly as below and
+  nothing else (no `.include`, no models, no `.param`, no sources). Parents (`idl_tdc.sp`,
+  `idl_divider.sp`, `idl_pll.sp`) hold only `X` instances of leaves and their own wire loads; they
+  never include the leaves: decks include the leaves (through `$SIGNOFF_NETLIST`) and then parents.
+- Devices are BSIM-CMG FinFETs named `N...`: `Nname d g s b nmos_lvt nfin=2 l=20n` (flavours
+  nmos_/pmos_ rvt, lvt, slvt; bulk of NMOS on VSS, PMOS on its source rail). `l` is 20n unless a
+  comment says why (twice the minimum for flicker noise or matching).
+- Every device's size has its reason in a short comment beside it (`$ ...` at the line's end or a
+  `*` line above it).
+- Every local net (every node inside a subcircuit that is not a port) carries
+  `Cw_<net> <net> VSS {cwire*cscale}`. Ideal capacitors are `{C*cscale}` (e.g. `{4f*cscale}`),
+  resistors `{R*rscale}`. No ideal source, switch, delay or amplifier inside a block.
+- Parameters that decks and signoff define: `vdd`, `cwire` (0.15 fF), `cscale`, `rscale`, `nratio`.
+
+## Ports (as the architecture's table)
+
+| cell | ports |
+|---|---|
+| idl_ring | vr VSS b0 b1 b2 b3 b4 o1 o2 o3 |
+| idl_bias | VDD VSS iref vr vbp vbn |
+| idl_dac | VDD VSS vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 |
+| idl_pfd | VDD VSS ref div pen up dn upb dnb |
+| idl_pump | VDD VSS up dnb vbp vbn kp0 kp1 vr |
+| idl_tdc_delay | VDD VSS in out |
+| idl_mux2 | VDD VSS a b s y |
+| idl_tdc_gate | VDD VSS c1a c2a up dn cmpclk |
+| idl_tdc_cp | VDD VSS up dn vbp vint vcm |
+| idl_strongarm | VDD VSS clk inp inn q qb |
+| idl_div23_tspc | VDD VSS ck p modin modout o |
+| idl_div23 | VDD VSS ck p modin modout o |
+| idl_buf | VDD VSS in out odiv |
+| idl_tdc (parent) | VDD VSS ref div vbp vbn bit (vbn unused inside since c12a185: the TDC pump's DN sink takes its gate from vcm) |
+| idl_divider (parent) | VDD VSS ck p0 p1 p2 p3 div |
+| idl_pll (parent) | VDD VSS ref iref clk_out div tdc_bit pen b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 p0 p1 p2 p3 kp0 kp1 |
+
+## Signs and codes
+
+- e = t(div) - t(ref) at the detector; e > 0 means div is late (ring slow).
+- PFD: ref earlier gives an UP pulse of width e; the pump then sources Ip into vr (ring faster).
+- TDC bit b: 1 asks for a faster ring. With b = 1 ref is delayed by tau (c1a = ref + tau, c2a = div),
+  with b = 0 div is (c1a = ref, c2a = div + tau). The integrator takes charge for up = c1a.!c2a and
+  removes it for dn = c2a.!c1a, so the next b = (vint > vcm). Then E[2b - 1] = e/tau for |e| < tau.
+- Integral code d[9:0]: larger code, more DAC current, faster ring. d_i = 1 turns bit i on.
+- Band code b[4:0]: b_i = 1 switches band capacitor i (weight 2^i) onto the ring's nodes, so a
+  larger band code is a slower ring.
+- Divider: N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (a chain of four 2/3 cells, the first in TSPC).
+- kp[1:0] selects the pump current (00 lowest).
+
+## First-cut operating point (tt, 0.7 V, 25 C, N = 20, 5 GHz)
+
+- Ring supply vr about 0.45 to 0.55 V; VDD - vr >= 0.15 V at the slow corner.
+- Ring current I about 2 mA at 5 GHz (base I0 from the bias mirror plus the DAC).
+- DAC: LSB about 200 nA (about 0.35 MHz at 5 GHz with alpha = 0.7), full span about 200 uA.
+- Pump: Ip = bp * fv / Kc, about 0.15 * I / alpha = 400 uA at N = 20; kp selects about 0.7, 0.85,
+  1.0, 1.2 times that.
+- TDC: tau = 40 ps; integrator swing <= 150 mV.
+- Bias: iref = 10 uA from the bench, sourced from VDD into the iref pin (a real source impedance: a PMOS
+  mirror in the bench or a large resistor), into an NMOS diode in idl_bias.
+
+## The logic's top, idl_ctrl (rtl/idl_ctrl.sv)
+
+Synthesisable SystemVerilog ("InuDriftLock: architecture and budgets", section Logic). Two clock
+domains: the reference (port `ref_clk`, the block diagram's `ref`, renamed because `ref` is a
+reserved word of SystemVerilog) and the divided clock `div`. Only the integral filter (accumulator,
+band hop, drift-rate path) and the div edge counter run on div; everything else runs on ref.
+
+| port | dir | bits | domain | meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | the 250 MHz reference (`ref`) |
+| div | in | 1 | | the divided clock, one rising edge a reference cycle in lock |
+| rst_n | in | 1 | async | reset, active low; asserts at once, releases on the second edge of each domain's clock (idl_rstsync); held low until VDD and iref are up, since the start wait (TWAIT) counts from its release |
+| tdc_bit | in | 1 | div | the delta-sigma TDC's bit (1 asks for a faster ring); the integral filter takes it on div's rising edge, the lock detector through two flops on ref |
+| reg_we | in | 1 | ref | register write strobe, sampled on ref's rising edge |
+| reg_addr | in | 8 | ref | register address |
+| reg_wdata | in | 16 | ref | write data |
+| reg_rdata | out | 16 | ref | read data: the register at the address of the previous ref edge |
+| band | out | 5 | div in loop, ref in search | band code b4..b0 to idl_ring (larger, slower ring) |
+| dac | out | 10 | div in loop, ref in search | integral code d9..d0 to idl_dac (larger, faster ring) |
+| p | out | 4 | ref | divider setting p3..p0 = N - 16 to idl_divider |
+| kp | out | 2 | ref | pump current select kp1, kp0 to idl_pump |
+| pen | out | 1 | ref | PFD enable to idl_pfd: high in acquisition and lock unless OVR bit 2 is set; low in the band search (design review R4) and while stopped |
+| lock | out | 1 | ref | the sequencer is in LOCK (two good lock windows in a row) |
+| lol | out | 1 | ref | loss of lock, sticky until 1 is written to STATUS bit 1 |
+| cal_fail | out | 1 | ref | no band brackets N*fref (held until a stop or a new start) |
+
+band and dac come from the band search while it counts and while stopped (ref), from the integral
+filter in acquisition and lock (div), and from BAND_OVR and DAC_OVR while OVR bits 0 and 1 are set
+(ref): each changes at most once a reference cycle, right after the clock that owns it.
+
+### Register map (idl_regs, on ref)
+
+A write takes effect on the ref edge with reg_we high. N, KI, WEXP, C0 and TWAIT are taken only while the
+loop is stopped (state IDLE or CALFAIL); a write while it runs, or a value out of range, is refused:
+the register keeps its value and STATUS bit 3 (bad_write) is set. A refused write starts nothing.
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 3:0 | 0b1110 | [0] run (1 while stopped starts a calibration; 0 stops, from any state), [1] hop_en (band hops), [2] gear_en (2*Ki for 256 div edges after a hop), [3] rate_en (the integral filter's drift-rate path); bits 1 to 3 reach the div domain through two flops |
+| 0x01 | N | 4:0 | 20 | division ratio 16..24; p = N - 16 |
+| 0x02 | KI | 6:0 | 32 | Ki x 64: a power of two 1..64 (Ki = 2^-k, k = 0..6); 0 and other values refused |
+| 0x03 | KP | 1:0 | 1 | pump current select |
+| 0x04 | OVR | 2:0 | 0 | overrides: [0] band from BAND_OVR, [1] code from DAC_OVR, [2] pen held low; while any is set the drift rate is held at 0 |
+| 0x05 | BAND_OVR | 4:0 | 16 | band code while OVR bit 0 is set |
+| 0x06 | DAC_OVR | 9:0 | 512 | integral code while OVR bit 1 is set |
+| 0x07 | WEXP | 3:0 | 13 | count window W = 2^WEXP reference cycles, 13 or 14 (W >= 6,000 at N = 24: design review R6) |
+| 0x08 | C0 | 15:0 | 9000 | I0/Ilsb, the ring's base current in DAC LSBs; not 0 (below) |
+| 0x09 | STATUS | r, w1c | | [0] lock, [1] lol (sticky, write 1 to clear), [2] cal_fail, [3] bad_write (sticky, write 1 to clear), [6:4] sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 LOCK, 4 CALFAIL, 5 WAIT (a start held by TWAIT) |
+| 0x0A | BAND | r | | band code at the ring |
+| 0x0B | DAC | r | | integral code at the DAC |
+| 0x0C | BSEL | r | | band chosen by the last search |
+| 0x0D | CSTART | r | | start code of the last search |
+| 0x0E | COUNT | r | | the band search's last count |
+| 0x0F | LDCOUNT | r | | the lock detector's last window count |
+| 0x10-0x1F | | | | reserved for the capture control (idl_capture): read 0, writes ignored |
+| 0x20+b | Q_DN[b] | 15:0 | 2794 | share of boundary b (band b faster, b+1 slower) removed on a hop b+1 -> b, 2^-16 units: (I_slow - I_fast)/I_slow |
+| 0x40+b | Q_UP[b] | 15:0 | 2918 | share of boundary b added on a hop b -> b+1: (I_slow - I_fast)/I_fast |
+| 0x60 | TWAIT | 15:0 | 16384 | start wait: reference cycles after reset's release before a calibration starts (below); 0 is no wait |
+
+The share table is written by the bus, by the band search (each boundary within reach of the
+chosen band) and by the integral filter's rewrite, from 1,536 div edges after each hop, in that order of
+precedence (the last wins). Its reset values are those of a band step of 3% with alpha = 0.7.
+BAND and DAC read quasi-static words from the div domain: a status value only. The register block
+checks nothing about OVR, BAND_OVR, DAC_OVR and KP: they are taken at any time.
+
+### TWAIT: the start wait after power-up
+
+The bias's gate filters (I0's 100 kohm and 25 pF, the DAC's 100 kohm and 5 pF) start at power-up
+and bring I0 and the DAC within one DAC step of their final value 18.8 to 35.9 us after a 100 ns
+ramp of VDD and iref (ss, 0 C the slowest; `make bias-start`, doc/runs/bias-start.md,
+schematic). A band search that counted sooner would count a ring whose I0 still rises and could
+choose the wrong band or fail (doc/notes/bias-filter-start.md). So the sequencer counts reference
+cycles from reset's release, and a start written before the count reaches TWAIT waits in state
+WAIT (STATUS[6:4] = 5; pen low, band 16 and code 512 as in IDLE) and enters the search when it
+does. The reset value, 16,384 cycles (65.5 us at 250 MHz), is 1.8 times the slowest run. The count
+runs once after reset: a later start, a stop and a start, or the new search after a loss of lock
+does not wait. A write while the loop runs is refused and flagged as the other configuration
+registers' are. Requirements: rst_n held low until VDD and iref are up; a supply or iref that
+rises in more than about 30 us needs a larger TWAIT (written while stopped, before the first
+start: the count runs on to 65,535 cycles, so a value written before the count reaches it holds the start)
+or a later release of rst_n.
+
+### C0: the value bring-up must write
+
+A hop moves the code by q x (c0 + code), q a share from the table and c0 = C0 = I0/Ilsb, so
+that the step follows the ring current I = I0 + code x Ilsb as it drifts (design review R6).
+The band search and the rewrite after a hop compute their shares with the same c0, so for them a
+c0 off by a fraction x moves a hop's step by only about x (c_hop - c_cal)/(c0 + c), under 1% of
+x (from the equations, not run); but a share written over the bus, or any share compared with
+the ring's own, is a fraction of the true ring current only when C0 is the design's ratio. So
+bring-up writes C0, while the loop is stopped and before the first run, with I0/Ilsb of the
+corner from the design's fits (I0 the bias block's base current into vr, Ilsb the DAC's step).
+At tt the loop bench's fit gives Ilsb = 193 nA; the logic bench's model ring has I0 = 1.75 mA and
+writes C0 = 9,067 (1.75 mA / 193 nA). The transistors' I0 is not yet given as one fitted figure
+(about 1.8 mA fed the pump bench's ring stand-in, doc/runs/pfd-pump-tt.md), so the value for
+silicon is open. The reset value 9,000 is a placeholder: with it, 0.7% under the model's ratio,
+the logic bench's shares written in the model's units gave steps 0.7% short, its "5% off" shares
+4.3% and 5.7% off (doc/notes/rtl-bench-c0-units.md).
+
+Bring-up order: hold rst_n until VDD and iref are up; write C0 (and N, KI, WEXP, TWAIT if not the
+reset values) while stopped, then CTRL = 0b1111 (run with hop, gear and rate on); wait for STATUS
+bit 0 (the first search begins no sooner than TWAIT cycles after reset's release). A write of CTRL takes all four
+bits: a stop is CTRL = 0b1110, which keeps hop, gear and rate on.
+
+### d_cosim vectors of idl_ctrl_cosim (rtl/idl_ctrl_cosim.sv)
+
+In the decks the logic runs inside ngspice as one d_cosim block (Verilator through vlnggen), with
+one input and one output vector, because vlnggen lists a Verilated block's ports in Verilator's
+order, not the source's. d_cosim maps the nodes of an instance's bracket from the vector's most
+significant bit down: the first node is din[28] (dout[40]), the last din[0] (dout[0]).
+
+    din[28:0]  = {reg_wdata[15:0], reg_addr[7:0], reg_we, tdc_bit, rst_n, div, ref}
+    dout[40:0] = {reg_rdata[15:0], cal_fail, lol, lock, pen, kp[1:0], p[3:0], dac[9:0], band[4:0]}
+
+| vector bits | signal |
+|---|---|
+| din[28:13] | reg_wdata[15:0] |
+| din[12:5] | reg_addr[7:0] |
+| din[4] | reg_we |
+| din[3] | tdc_bit |
+| din[2] | rst_n |
+| din[1] | div |
+| din[0] | ref (ref_clk) |
+| dout[40:25] | reg_rdata[15:0] |
+| dout[24] | cal_fail |
+| dout[23] | lol |
+| dout[22] | lock |
+| dout[21] | pen |
+| dout[20:19] | kp[1:0] |
+| dout[18:15] | p[3:0] |
+| dout[14:5] | dac[9:0] |
+| dout[4:0] | band[4:0] |
+
+Instance in a deck (29 inputs, 41 outputs):
+
+    actl [wd15 .. wd0 a7 .. a0 we tdc_bit rst_n div ref]
+    +    [rd15 .. rd0 cal_fail lol lock pen kp1 kp0 p3 p2 p1 p0 d9 .. d0 b4 .. b0] idl_ctrl_cosim
+
+Reset in a deck: the flops reset on rst_n's falling edge in simulation (silicon resets on the
+level), so a deck drives rst_n high at time 0, then low for a few reference cycles, then high;
+Verilator's initial zeros are not the reset values (doc/notes/rtl-cosim-reset-edge.md). A deck
+that runs the loop writes C0 and CTRL through reg_we, reg_addr and reg_wdata as bring-up does,
+one write a reference cycle, with the data settled around ref's rising edge. The library is built
+by `make cosim-ctrl` (build/cosim_ctrl/idl_ctrl_cosim.so); it has not been run in ngspice yet.

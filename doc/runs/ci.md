@@ -1,0 +1,224 @@
+# Run record: CI (`.ci/run` on a clean clone)
+
+Each run: `git clone` of the project into a fresh folder with a copy of the shared documents beside
+it (no write bits), then `bash .ci/run` with an empty HOME and CI=true, timed by `time`, on this
+project's 8-core machine. `.ci/run` prints, after signoff's verdict, the summed cpu_seconds of
+every bench run and the shell's own account of its children's CPU.
+
+## Second loop, first run: commit d53faf9 (2026-12-21, 01:28 to 02:31 UTC)
+
+The machine was also running one loop bench and one offset bench of the same design by hand for
+part of the time.
+
+- Wall time 63 min 12 s; CPU of everything the script ran (user + system): 282 min 16 s + 55 s.
+- Summed cpu_seconds of the benches: 14,814 s (4.11 h) over 17 bench runs, without the model
+  bench at its three corners and the tuning bench at tt, 0 C, which printed none (below).
+- Verdict: SIGNOFF FAIL. Failed and not on the open items' list:
+  - the tuning bench at tt, 0 C: its vbp check found no operating point (the TDC's latches at a
+    metastable balance; doc/notes/tune-vbp-check-op.md), so fmin, fmax and band_overlap had no
+    value there; mended in ff67d57 (a .nodeset on the TDC's rest state; the bench at tt by hand
+    then: both temperatures met, 508 and 515 s of CPU);
+  - the model bench at every corner: it stopped at its start on names that the loop bench's
+    rework had moved (`pump_nu`, `pump_slope`); mended in eb3f89e and run by hand at the three
+    corners (doc/runs/model.md): bandwidth and peaking met everywhere.
+- The loop bench: tt locked (static error 1.92 ps settled, spur -67.2 dBc, power 1.68 mW,
+  2,965 s of CPU); ss and ff did not settle in 96 cycles (3,318 and 3,140 s); the ff transistor
+  run stopped with "timestep too small" at 22.9 ns (signoff/pending).
+- Benches' CPU (cpu_seconds): tune 503 / 471 (ff 0 / 105 C), 676 / 615 (ss), 535 (tt 105 C);
+  loop 2,965 / 3,318 / 3,140 (tt / ss / ff); offset 880 / 810 / 871; logic 29.5; reset 0.9.
+- The budget of the design review of the first loop, L7 (3 hours) is not met: `ci-cpu-budget`.
+
+## Second loop, second run: commit 8ac3925 (2026-12-21, from 02:38 UTC)
+
+Started after the mends above and the open items' update, on a machine running nothing else.
+Benches' CPU (cpu_seconds): tune 533 / 531 (tt 0 / 105 C), 630 / 620 (ss), 478 / 427 (ff); model
+617 / 765 / 601 (tt / ss / ff; jitter at ss 13.9 ps, an estimate); offset 805 / 750 / 831; logic
+27.5; reset 0.6; every tuning row met at all six points, bandwidth and peaking met at every corner.
+The loop bench: tt settled and locked as in the first run (static error 1.92 ps, spur -67.2 dBc,
+transistor run right count and sign, power 1.68 mW, agree_pct 103.0%, 2,887 s of CPU). At ss and ff
+the settling runs went on as in the first run, and the model comparison's start check failed (the
+model's first edge 11.1 and 11.2 ps against the stated 10 ps, outside 1 ps), so the bench fails at
+its end at those corners; lock, static_error, ref_spur and agree are open items there.
+
+Verdict: SIGNOFF OPEN (all that failed is on signoff/pending), exit 0. Wall time 58 min 20 s;
+CPU of everything the script ran 282 min 53 s user + 1 min 28 s system; summed cpu_seconds of the
+17 bench runs 17,009 s (4.72 h): the budget of the design review of the first loop, L7 (3 hours), is
+not met (`ci-cpu-budget`); on 2 cores this run would take about 2.4 hours, past CI's 120 minutes.
+
+## Third loop: commit fb5df79 (2026-12-21, 07:32 to 08:03 UTC)
+
+The merge of four pieces of work, each run bench by bench before it: the tuning bench's cheaper
+sweep (doc/runs/tune-cost.md), the bias's and DAC's gate filters and the model bench's cost
+(doc/runs/jitter.md, model.md), the TDC pump's DN sink on vcm and the offset bench's cost
+(doc/runs/offset.md), and the loop decks' start (DAC, vr, TDC latches and div set in the operating
+point; doc/runs/loop-*.md). Clean clone, copy of the shared documents beside it without write
+bits, empty HOME, CI=true, on a machine running nothing else.
+
+- Verdict: SIGNOFF OPEN (all that failed is on signoff/pending). 15 of 23 spec items passed; failed
+  and open: agree (29.4 to 68.0%) and the seven rows of benches not built yet (ramp, monitor,
+  flow).
+- Wall time 30 min 43 s; CPU of everything the script ran 141 min 38 s user + 57 s system.
+- Summed cpu_seconds of the 17 bench runs: 8,523 s (2.37 h), inside the 3 hours of the design
+  review of the first loop, L7 (on 2 cores, by the same sum, about 71 minutes of bench time
+  before the builds).
+- Benches' CPU (cpu_seconds): tune 215 / 213 (tt 0 / 105 C), 230 / 214 (ss), 288 / 202 (ff); loop
+  1,701 / 1,748 / 1,759 (tt / ss / ff); model 378 / 436 / 353; offset 251 / 236 / 269; logic 29.9;
+  reset 0.6.
+- Loop bench (schematic): locked 1 at tt, ss and ff. Static error 0.87 / 0.29 / 0.56 ps, each from
+  a settled tail (drift -0.62 / +0.68 / -0.39 ps; 32, 48 and 32 cycles); spur -54.7 / -56.7 /
+  -59.8 dBc; delta +1.68 / -0.55 / +1.09 ps; codes 269, 400 to 401, 515 (distance from the DAC's
+  ends 269 / 400 / 508); behavioural against transistor ring +0.78 / +0.35 / -0.88 codes; power
+  1.67 / 1.52 / 1.88 mW; agree_pct 37.7 / 68.0 / 29.4% (settling run 37.7 / 12.4 / 24.4%,
+  transistor run 28.3 / 68.0 / 29.4%). At tt the transistor run started at -378 ps instead of the
+  placed +20 ps (the divider's cells other than the last start in whatever state the operating
+  point finds: signoff/pending, loop-trans-div-start); it pulled in, counted right, and its agree
+  figure is taken from that start.
+- Model bench (model): bandwidth 5.69 to 8.58 / 5.80 to 7.79 / 6.17 to 8.26 MHz, peaking 0.51 to
+  1.25 / 0.72 to 1.12 / 0.55 to 1.17 dB over every channel at 0 and 105 C; jitter at ss 1.42 ps, an
+  estimate from sensitivities and device noise (stretch row of 4 ps met as well).
+- Offset bench (schematic): 5.19 / 8.19 / 3.97 ps; the goal static_phase_error_ps 9.05 ps (at most
+  10).
+- Tuning bench (schematic): every row met at the six points (fmin at most 3.62 GHz, fmax at least
+  6.74 GHz, overlap at least 30.3%).
+- Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
+
+## Third loop, second run: commit a50a664 (2026-12-21, 08:05 to 08:40 UTC)
+
+Commit a50a664 adds to fb5df79 only the records and the open items' list. Clean clone, empty HOME,
+CI=true; the machine also ran one ngspice process of a by-hand run (the loop deck at every ratio)
+for most of the time.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. The same 15 of 23 spec items passed, with every
+  figure as in the run of fb5df79 (static error 0.87 / 0.29 / 0.56 ps, agree 37.7 / 68.0 / 29.4%,
+  jitter 1.42 ps, offset 5.19 / 8.19 / 3.97 ps, goal static_phase_error_ps 9.05 ps).
+- Wall time 34 min 12 s; CPU of everything the script ran 148 min 43 s user + 54 s system.
+- Summed cpu_seconds of the 17 bench runs: 8,946 s (2.48 h), inside L7's 3 hours: tune 197 / 192
+  (tt 0 / 105 C), 211 / 193 (ss), 273 / 187 (ff); loop 1,841 / 1,910 / 1,907 (tt / ss / ff); model
+  385 / 433 / 353; offset 278 / 268 / 293; logic 23.9; reset 0.6.
+
+## Issue "Logic, model and corners", third session: commit 0916835 (2026-12-21, 12:43 to 13:43 UTC)
+
+Clean clone of 0916835 (the merges of the branches h-start, h-agree, h-ratios and h-tdc: the start
+wait, the divider's stated start and the PFD after 7 open cycles, the importers' operating-point
+retry, the TDC's fitted gain and zero in the model and loop benches), empty HOME, CI=true, nothing
+else running on the machine.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. 15 of 23 spec items passed; open: agree (35.2
+  / 14.0 / 24.7% at tt / ss / ff: met at ss, short at tt and ff) and the seven rows of benches not
+  built yet (ramp, monitor, flow). Goal static_phase_error_ps 8.73 ps.
+- Wall time 59 min 37 s (was 30 min 43 s and 34 min 12 s); CPU of everything the script ran
+  247 min 40 s user + 1 min 28 s system.
+- **Summed cpu_seconds of the 17 bench runs: 14,894 s (4.14 h): over the 3 hours of the design
+  review of the first loop, L7 (8,946 s in the CI run of a50a664).** tune 239 / 215 (tt 0 / 105
+  C), 250 / 240 (ss), 319 / 231 (ff); loop 3,245 / 3,116 / 3,396 (tt / ss / ff; settling run 848 /
+  762 / 874, transistor run 1,327 / 1,379 / 1,305); model 765 / 935 / 744; offset 379 / 366 / 419;
+  logic 35.4; reset 1.0. Where it went (doc/notes/ci-cpu-budget-third-loop.md): the transistor
+  run's five more open cycles and its dearer cycles (+660 to +740 s a corner), the TDC's fits in
+  the model and loop benches (about 100 to 180 s a corner each), and the same decks costing more
+  CPU on this run than on the last (the tuning and offset benches, unchanged, +10 to +50%).
+- Loop bench (schematic): locked 1 at tt, ss and ff, both runs. Static error 0.37 / 0.54 / 0.36 ps
+  from settled tails (drift -0.73 / -0.81 / -0.39 ps, 32 cycles each); delta +0.82 / -0.93 / -0.58
+  ps; spur -57.1 / -58.6 / -70.9 dBc; behavioural against transistor ring +0.79 / -0.85 / -0.88
+  codes; vcm 0.347 / 0.352 / 0.336 V; power 1.67 / 1.52 / 1.88 mW; the transistor run's ring
+  -1.44 / +0.52 / -0.05 codes from its lock; agree_pct 35.2 / 14.0 / 24.7% (settling run 35.2 /
+  11.7 / 24.7%, transistor run 27.0 / 14.0 / 12.2%). Every figure equals the integration run's
+  (doc/runs/loop-agree.md, attempt 6). The tt transistor run found its operating point (it had
+  not in the TDC branch's run before the divider's stated start was merged).
+- Model bench (model, the TDC fitted at each corner and temperature end): bandwidth 5.84 to 8.18 /
+  6.02 to 7.66 / 6.12 to 8.44 MHz, peaking 0.22 to 1.10 / 0.72 to 1.16 / 0.59 to 1.21 dB over every
+  channel at 0 and 105 C; the TDC's gain -4.6 to -7.0% / -1.1 to -5.3% / -6.2 to -10.2% from 1/(2
+  tau), zero within 1.01 ps of the PFD's; jitter at ss 1.23 ps, an estimate from sensitivities and
+  device noise (stretch row of 4 ps met).
+- Offset bench (schematic): 5.19 / 8.19 / 3.97 ps. Tuning bench: every row met at the six points.
+- Logic bench 0 failures, calibration failure flagged (with the new start-wait case); reset test 0
+  unknown bits.
+
+## Issue "Matching where it matters, and CI on two cores": commit 9450461 (2026-12-21)
+
+Commit 9450461 merges the mismatch bench `match`, the bias, DAC, pump and comparator sized for the
+plan's mismatch law, the offset bench with its comparator closing the TDC's loop and the PFD and
+pump under the same seeds, the loop bench's cheaper transistor run (the off plates set in its
+operating point, the PFD after 2 open cycles, gmin stepping off: doc/runs/ci-cost.md), the tuning
+bench's duty window (doc/notes/tune-duty-window.md), the TDC comparator decided in the loop decks'
+operating point and the benches' time-outs for two cores. Two clean clones of it ran `.ci/run`
+side by side on this 8-core machine (empty HOME, CI=true, a copy of the shared documents beside
+each), one under `taskset -c 2-7` (6 cores) and one under `taskset -c 0,1` (2 cores). Besides
+the two, nothing ran on the machine from 20:33 to 21:21 UTC.
+
+### 6 cores (taskset -c 2-7), 20:32 to 21:15 UTC
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0. 19 of 27 spec items passed (the four new
+  match rows among them); open: agree (47.5 / 13.7 / 49.2% at tt / ss / ff, met at ss) and the
+  seven rows of benches not built yet (ramp, monitor, flow). Goal static_phase_error_ps met.
+- Wall time 42 min 56 s (the 2-core run beside it the whole time); CPU of everything the script
+  ran 184 min 42 s user + 1 min 19 s system.
+- **Summed cpu_seconds of the 20 bench runs: 11,119 s (3.09 h), over L7's 3 hours by 319 s.**
+  tune 226 / 211 (tt 0 / 105 C), 227 / 227 (ss), 280 / 222 (ff); loop 2,108 / 1,957 / 2,143 (tt /
+  ss / ff; settling run 708 / 635 / 698, transistor run 728 / 715 / 727); model 579 / 732 / 584;
+  offset 470 / 404 / 477; match 75 / 76 / 85; logic 33.9; reset 0.7.
+- Loop bench (schematic): locked 1 at every corner, both runs. Static error 1.49 / 0.63 / 0.30 ps
+  (drift -0.66 / -0.84 / -0.58 ps, 32 cycles each); delta +2.75 / +1.21 / +0.64 ps; spur -45.6 /
+  -45.7 / -49.8 dBc (-57.1 / -58.6 / -70.9 dBc in the CI run of 0916835: the pump's larger Q0,
+  signoff/pending pump-q0-matching); codes 289, 348 to 349, 535; behavioural against transistor
+  ring +0.73 / +0.22 / -0.47 codes; power 1.89 / 1.74 / 2.05 mW (1.67 / 1.52 / 1.88 before: the
+  pump's full-size replica and the bias's larger roots); agree 47.5 / 13.7 / 49.2%.
+- Model bench (model): bandwidth 5.80 to 8.01 / 6.24 to 7.45 / 6.28 to 7.46 MHz, peaking 0.33 to
+  1.26 / 0.75 to 1.17 / 0.39 to 1.09 dB; jitter at ss 1.13 ps (1.23 ps before), an estimate from
+  sensitivities and device noise.
+- Offset bench (schematic, the comparator in the loop): 4.73 / 7.32 / 3.22 ps; the goal per
+  corner (static error + offset) 6.22 / 7.95 / 3.52 ps. Delta's 3 sigma 12.6 / 16.7 / 11.3 ps
+  (signoff/pending, pfd-delta).
+- Match bench (schematic): every row met (doc/runs/match.md). Tuning bench: every row met at the
+  six points. Logic bench 0 failures, calibration failure flagged; reset test 0 unknown bits.
+
+### 2 cores (taskset -c 0,1), 20:32 to 22:03 UTC
+
+`make test` ran `signoff run -j 9` here (commit 9450461 has the fixed nine). For its first 43
+minutes the 6-core run above ran beside it on the other cores; after that only the by-hand range
+sweeps of doc/runs/match-bias.md (21:21 to 21:25 UTC, two processes) and, from 21:22 UTC, the
+2-core run of b431d23 below on cores 6 and 7.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, the same 19 of 27 spec items passed. Every
+  figure that a bench printed, but its CPU and time counts, equals the 6-core run's.
+- **Wall time 90 min 14 s, inside CI's 120 minutes.** CPU of everything the script ran 177 min
+  30 s user + 1 min 16 s system; `nproc` 2.
+- **Summed cpu_seconds of the 20 bench runs: 10,665 s (2.96 h), inside L7's 3 hours by 135 s.**
+  tune 241 / 234 (tt 0 / 105 C), 254 / 247 (ss), 297 / 239 (ff); loop 1,852 / 1,803 / 1,926
+  (tt / ss / ff; transistor run 594 / 651 / 688); model 587 / 690 / 561; offset 498 / 467 / 523;
+  match 73 / 68 / 75; logic 29.1; reset 0.9.
+- The tuning runs, which ran nine to a pair of cores, cost 234 to 297 s against 211 to 280 s in
+  the 6-core run and 160 to 170 s by hand beside a lighter load (doc/runs/ci-cost.md); the loop
+  benches, which ran last with fewer beside them, cost less than in the 6-core run. From this,
+  `make test` now runs one bench more than the cores (three on two cores), at most nine.
+
+### 2 cores (taskset -c 6,7), commit b431d23, 21:21 to 22:41 UTC
+
+Commit b431d23 adds to 9450461 `make test`'s job count (one bench more than the cores, at most
+nine: `-j 3` here), `make range-extremes`, `make dac-worst` and records; nothing that CI runs
+differs but the job count. The 2-core run of 9450461 ran beside it on cores 0 and 1 until 22:03
+UTC, and the range sweeps of doc/runs/match-bias.md on cores 2 to 5 until 21:25 UTC.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, 19 of 27 spec items passed; every figure
+  equals the runs of 9450461.
+- **Wall time 79 min 28 s**; CPU of everything the script ran 156 min 55 s user + 1 min 12 s
+  system; `nproc` 2.
+- **Summed cpu_seconds of the 20 bench runs: 9,442 s (2.62 h)**, against 10,665 s at `-j 9` on
+  two cores: tune 235 / 219 (tt 0 / 105 C), 226 / 194 (ss), 229 / 198 (ff); loop 1,722 / 1,515 /
+  1,821 (tt / ss / ff); model 520 / 634 / 552; offset 392 / 319 / 423; match 71 / 63 / 76; logic
+  31.0; reset 0.9.
+- L7's budget (3 hours of bench CPU in one CI run, so that CI ends inside 120 minutes on two
+  cores) is met in both 2-core runs; the 6-core run of 9450461, with the 2-core run beside it on
+  the same machine, summed 11,119 s.
+
+### 8 cores, commit a2e9a14, 22:43 to 23:10 UTC
+
+Commit a2e9a14 adds records and the open items' list to b431d23 (ci-cpu-budget removed). Clean
+clone, empty HOME, CI=true, nothing else running on the machine; `make test` ran `-j 9`.
+
+- Verdict: SIGNOFF OPEN, `.ci/run`'s exit status 0, 19 of 27 spec items passed; every figure
+  equals the runs of 9450461 and b431d23.
+- **Wall time 26 min 14 s**; CPU of everything the script ran 128 min 58 s user + 59 s system.
+- **Summed cpu_seconds of the 20 bench runs: 7,768 s (2.16 h)**: tune 164 / 163 (tt 0 / 105 C),
+  173 / 166 (ss), 198 / 165 (ff); loop 1,425 / 1,358 / 1,477 (tt / ss / ff); model 414 / 486 /
+  412; offset 332 / 294 / 336; match 61 / 55 / 60; logic 27.0; reset 0.8.
+
