@@ -598,6 +598,97 @@ void case_pinned_code(Vidl_ctrl* top) {
     c.end();
 }
 
+// Design review of the second loop, M5: no reset of the integral filter may write the share
+// table. In lock at N = 20 the ring drifts 3 ppm of f a cycle until the band hops to the slower
+// band and the share of the boundary crossed is rewritten; then the loop is reset by a stop (run
+// written 0) or by a loss of lock (div stopped). The whole table is read back after lock, after
+// the rewrite and after the reset: only the crossed boundary may differ from the first read, and
+// the reset may change nothing. Then div runs again, the drift stops and the loop is started
+// again; a second hop's rewrite must still reach the table.
+struct ShareTable {
+    uint16_t dn[32], up[32];
+};
+
+ShareTable read_table(Sim& s) {
+    ShareTable t;
+    for (int b = 0; b < 32; ++b) {
+        t.dn[b] = s.read(uint8_t(A_QDN + b));
+        t.up[b] = s.read(uint8_t(A_QUP + b));
+    }
+    return t;
+}
+
+// the boundaries whose pair differs, with both pairs
+std::string table_diff(const ShareTable& a, const ShareTable& b, int except) {
+    std::string d;
+    for (int i = 0; i < 32; ++i)
+        if (i != except && (a.dn[i] != b.dn[i] || a.up[i] != b.up[i]))
+            d += fmt("%sboundary %d %u/%u to %u/%u", d.empty() ? "" : ", ", i, a.dn[i], a.up[i],
+                     b.dn[i], b.up[i]);
+    return d;
+}
+
+// hop to the slower band at ppm and wait for the rewrite of the boundary crossed; returns it or -1
+int hop_and_rewrite(Sim& s, Case& c, int ppm, const char* when) {
+    const int b = s.top->band;
+    const uint16_t dn0 = s.read(uint8_t(A_QDN + b)), up0 = s.read(uint8_t(A_QUP + b));
+    s.drift = ppm * 1e-6;
+    s.drift_k0 = s.ref_k;
+    bool hopped = s.run_until([&] { return int(s.top->band) != b; }, 60000);
+    c.check(hopped && int(s.top->band) == b + 1, fmt("no hop to the slower band %s", when));
+    if (!hopped) return -1;
+    s.run(2048);   // the rewrite starts 1,536 div edges after the hop
+    bool rewritten = s.read(uint8_t(A_QDN + b)) != dn0 || s.read(uint8_t(A_QUP + b)) != up0;
+    c.check(rewritten, fmt("boundary %d not rewritten %s", b, when));
+    return rewritten ? b : -1;
+}
+
+void case_share_reset(Vidl_ctrl* top, bool lol) {
+    Case c{lol ? "share_reset_lol" : "share_reset_stop"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    if (tl < 0) { c.end(); return; }
+    const ShareTable t_lock = read_table(s);
+    const int bnd = hop_and_rewrite(s, c, 3, "after lock");
+    if (bnd < 0) { c.end(); return; }
+    const ShareTable t_rw = read_table(s);
+    std::string d = table_diff(t_lock, t_rw, bnd);
+    c.check(d.empty(), "the rewrite changed " + d);
+
+    // the reset of the integral filter
+    if (lol) {
+        s.div_stopped = true;
+        bool got = s.run_until([&] { return s.top->lol; }, 2 * 256 + 8);
+        c.check(got, "lol not set within two windows");
+    } else {
+        s.write(A_CTRL, ctrl_run() & ~1);
+    }
+    s.run(64);
+    c.check(!s.top->pen, "the loop still runs after the reset");
+    const ShareTable t_after = read_table(s);
+    d = table_diff(t_lock, t_after, bnd);
+    c.check(d.empty(), fmt("after the %s: ", lol ? "loss of lock" : "stop") + d);
+    c.check(t_after.dn[bnd] == t_rw.dn[bnd] && t_after.up[bnd] == t_rw.up[bnd],
+            fmt("the rewritten pair of boundary %d went to %u/%u", bnd, t_after.dn[bnd],
+                t_after.up[bnd]));
+
+    // the crossing still works: a new start, lock, a second hop and its rewrite
+    s.div_stopped = false;
+    s.m0 = s.m_now(); s.drift = 0.0;
+    s.write(A_CTRL, ctrl_run() & ~1);
+    s.run(16);
+    long tl2 = start_and_lock(s, 20);
+    c.check(tl2 >= 0, "no lock after the new start");
+    int bnd2 = (tl2 >= 0) ? hop_and_rewrite(s, c, 3, "after the new start") : -1;
+    c.notes = fmt("hop at boundary %d, its pair %u/%u to %u/%u; boundary 0 %u/%u after lock, %u/%u "
+                  "after the %s; after a new start the rewrite of boundary %d %s",
+                  bnd, t_lock.dn[bnd], t_lock.up[bnd], t_rw.dn[bnd], t_rw.up[bnd], t_lock.dn[0],
+                  t_lock.up[0], t_after.dn[0], t_after.up[0], lol ? "loss of lock" : "stop", bnd2,
+                  bnd2 >= 0 ? "reached the table" : "did not reach the table");
+    c.end();
+}
+
 // A stop in the middle of a search, a new N and a start: the old search is dropped and the
 // loop locks at the new N in its nearest band.
 void case_stop_in_search(Vidl_ctrl* top) {
@@ -773,6 +864,8 @@ int main(int argc, char** argv) {
             for (int ppm : ppms) case_hop(top, dir, stale, ppm);
     case_pinned_code(top);
     case_bad_writes(top);
+    case_share_reset(top, false);
+    case_share_reset(top, true);
     case_stop_in_search(top);
     case_bias_start(top);
     std::printf("logic bench: end of cases reached\n");
