@@ -600,11 +600,13 @@ void case_pinned_code(Vidl_ctrl* top) {
 
 // Design review of the second loop, M5: no reset of the integral filter may write the share
 // table. In lock at N = 20 the ring drifts 3 ppm of f a cycle until the band hops to the slower
-// band and the share of the boundary crossed is rewritten; then the loop is reset by a stop (run
-// written 0) or by a loss of lock (div stopped). The whole table is read back after lock, after
-// the rewrite and after the reset: only the crossed boundary may differ from the first read, and
-// the reset may change nothing. Then div runs again, the drift stops and the loop is started
-// again; a second hop's rewrite must still reach the table.
+// band and the share of the boundary crossed is rewritten. Then the loop is reset in one of three
+// ways: a stop (run written 0), a loss of lock (div stopped), or an acquisition time-out (code
+// pinned 8 short by the overrides, so lock clears with the count right, then the ring 20% fast,
+// so that 64 windows count wrong in ACQ and a new search starts). The whole table is read back
+// after lock, after the rewrite and after the reset: only the crossed boundary may differ from
+// the first read, and the reset may change nothing. Then the ring and the registers are put back
+// and the loop is started again; a second hop's rewrite must still reach the table.
 struct ShareTable {
     uint16_t dn[32], up[32];
 };
@@ -643,8 +645,13 @@ int hop_and_rewrite(Sim& s, Case& c, int ppm, const char* when) {
     return rewritten ? b : -1;
 }
 
-void case_share_reset(Vidl_ctrl* top, bool lol) {
-    Case c{lol ? "share_reset_lol" : "share_reset_stop"};
+enum class LoopReset { stop, lol, timeout };
+
+void case_share_reset(Vidl_ctrl* top, LoopReset how) {
+    const char* what = how == LoopReset::stop ? "stop"
+                     : how == LoopReset::lol  ? "loss of lock" : "acquisition time-out";
+    Case c{how == LoopReset::stop ? "share_reset_stop"
+         : how == LoopReset::lol  ? "share_reset_lol" : "share_reset_timeout"};
     Sim s; s.top = top; s.reset();
     long tl = start_and_lock(s, 20);
     c.check(tl >= 0, "no lock");
@@ -657,26 +664,42 @@ void case_share_reset(Vidl_ctrl* top, bool lol) {
     c.check(d.empty(), "the rewrite changed " + d);
 
     // the reset of the integral filter
-    if (lol) {
+    const double m_run = s.m_now();
+    if (how == LoopReset::stop) {
+        s.write(A_CTRL, ctrl_run() & ~1);
+    } else if (how == LoopReset::lol) {
         s.div_stopped = true;
         bool got = s.run_until([&] { return s.top->lol; }, 2 * 256 + 8);
         c.check(got, "lol not set within two windows");
     } else {
-        s.write(A_CTRL, ctrl_run() & ~1);
+        s.m0 = m_run; s.drift = 0.0;
+        s.write(0x05, s.top->band);
+        s.write(0x06, s.top->dac - 8);
+        s.write(0x04, 3);
+        bool cleared = s.run_until([&] { return !s.top->lock; }, 2 * 256 + 8);
+        c.check(cleared && s.state() == 2 && !s.top->lol, "no ACQ with the count right on a pinned code");
+        s.m0 = 1.20 * m_run;
+        s.write(0x04, 0);
+        bool searched = false;
+        for (long i = 0; i < 70L * 256 && !searched; i += 2) searched = s.state() == 1;
+        c.check(searched, "no new search within 70 windows in ACQ");
+        c.check(!s.top->lol, "lol set in ACQ");
     }
     s.run(64);
     c.check(!s.top->pen, "the loop still runs after the reset");
     const ShareTable t_after = read_table(s);
     d = table_diff(t_lock, t_after, bnd);
-    c.check(d.empty(), fmt("after the %s: ", lol ? "loss of lock" : "stop") + d);
+    c.check(d.empty(), fmt("after the %s: ", what) + d);
     c.check(t_after.dn[bnd] == t_rw.dn[bnd] && t_after.up[bnd] == t_rw.up[bnd],
             fmt("the rewritten pair of boundary %d went to %u/%u", bnd, t_after.dn[bnd],
                 t_after.up[bnd]));
 
     // the crossing still works: a new start, lock, a second hop and its rewrite
     s.div_stopped = false;
-    s.m0 = s.m_now(); s.drift = 0.0;
+    s.m0 = m_run; s.drift = 0.0;
+    s.write(0x04, 0);
     s.write(A_CTRL, ctrl_run() & ~1);
+    s.write(A_STATUS, 1 << 1);
     s.run(16);
     long tl2 = start_and_lock(s, 20);
     c.check(tl2 >= 0, "no lock after the new start");
@@ -684,7 +707,7 @@ void case_share_reset(Vidl_ctrl* top, bool lol) {
     c.notes = fmt("hop at boundary %d, its pair %u/%u to %u/%u; boundary 0 %u/%u after lock, %u/%u "
                   "after the %s; after a new start the rewrite of boundary %d %s",
                   bnd, t_lock.dn[bnd], t_lock.up[bnd], t_rw.dn[bnd], t_rw.up[bnd], t_lock.dn[0],
-                  t_lock.up[0], t_after.dn[0], t_after.up[0], lol ? "loss of lock" : "stop", bnd2,
+                  t_lock.up[0], t_after.dn[0], t_after.up[0], what, bnd2,
                   bnd2 >= 0 ? "reached the table" : "did not reach the table");
     c.end();
 }
@@ -864,8 +887,8 @@ int main(int argc, char** argv) {
             for (int ppm : ppms) case_hop(top, dir, stale, ppm);
     case_pinned_code(top);
     case_bad_writes(top);
-    case_share_reset(top, false);
-    case_share_reset(top, true);
+    for (LoopReset how : {LoopReset::stop, LoopReset::lol, LoopReset::timeout})
+        case_share_reset(top, how);
     case_stop_in_search(top);
     case_bias_start(top);
     std::printf("logic bench: end of cases reached\n");
