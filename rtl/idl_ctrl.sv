@@ -7,7 +7,8 @@
 //   div edge count -> ref: Gray code through two flops (idl_divcount, idl_sync)
 //   tdc_bit -> ref:        two flops (the lock detector's density and run); the integral filter
 //                          takes the bit on div directly (it is decided inside div's cycle)
-//   integral rewrite -> ref: a toggle through two flops, data held (q_dn, q_up, boundary)
+//   integral rewrite -> ref: a toggle through two flops, data held (q_dn, q_up, boundary),
+//                          taken only while the loop runs (the filter's reset clears the toggle)
 //   CTRL's enables (hop, gear, rate) and "an override is set" -> div: two flops each
 //   ref -> div:            the integral filter's reset releases through idl_rstsync on div; its
 //                          configuration is quasi-static (written only while the loop is stopped)
@@ -158,12 +159,18 @@ module idl_ctrl (
         .band(int_band), .wr_tgl(wr_tgl), .wr_bnd(rw_bnd), .wr_q_dn(rw_q_dn), .wr_q_up(rw_q_up)
     );
 
+    // The rewrite's toggle is taken only while loop_on_q is high. The integral filter's reset
+    // (a stop, a loss of lock, an acquisition time-out) clears wr_tgl and the held pair while
+    // this side's two flops keep theirs, which would read as a pair of zeros for boundary 0. That
+    // reset asserts only after loop_on_q falls, so the reset toggle and the cleared data always
+    // arrive masked. The synchroniser still follows wr_tgl, so both sides agree again long before
+    // the loop next runs (a whole search comes first).
     idl_sync u_sync_wr (.clk(ref_clk), .rst_n(rst_n_ref), .d(wr_tgl), .q(wr_tgl_ref));
     always_ff @(posedge ref_clk or negedge rst_n_ref) begin
         if (!rst_n_ref) wr_tgl_d <= 1'b0;
         else            wr_tgl_d <= wr_tgl_ref;
     end
-    assign rw_en = wr_tgl_ref ^ wr_tgl_d;
+    assign rw_en = (wr_tgl_ref ^ wr_tgl_d) && loop_on_q;
 
     // ---- outputs
     assign band = ovr[0] ? band_ovr : (loop_on ? int_band : bs_band);

@@ -65,7 +65,10 @@
 // fraction 0 and the band is band_init, and the first div edge after its release steps from
 // init_code. Every flop resets to a constant: the kit's flops have asynchronous set and reset,
 // not an asynchronous load of a data input, so the preset enters through the `fresh` flag and a
-// mux instead (same behaviour at the ports, no flop that loads data asynchronously).
+// mux instead (same behaviour at the ports, no flop that loads data asynchronously). The reset
+// also clears wr_tgl, wr_bnd and the held pair, which the reference side sees as a toggle when
+// wr_tgl was 1; idl_ctrl takes a rewrite only while the loop runs, so that toggle is never
+// written to the share table.
 //
 // Inputs from the reference domain (k, init_code, band_init, c0, q_dn_in, q_up_in) are
 // quasi-static: they change only while this block is held in reset or between hops (the share

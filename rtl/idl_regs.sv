@@ -40,7 +40,8 @@
 //                               (35.9 us to within one DAC step, ss 0 C). 0 is no wait.
 // The share table is written by the bus, by the band search and by the integral filter's
 // rewrite after a hop (in that order of precedence, last wins). Its reset values are those of a
-// band step of 3% with alpha = 0.7 (q_dn = 1 - 0.97^(1/0.7), q_up = q_dn/(1 - q_dn)).
+// band step of 3% with alpha = 0.7 (q_dn = 1 - 0.97^(1/0.7), q_up = q_dn/(1 - q_dn)), and only
+// rst_n restores them: rw_en is masked while the loop is off (idl_ctrl).
 //
 // Band and code read back from the integral filter cross from div's domain as quasi-static
 // words (they change at most once a reference cycle, by a hop or a code step); a read is a
