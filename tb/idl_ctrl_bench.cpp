@@ -712,6 +712,39 @@ void case_share_reset(Vidl_ctrl* top, LoopReset how) {
     c.end();
 }
 
+// An override held in lock: band and code pinned by the override registers, the code 8 short (as
+// in pinned_code), for 32 windows. The integral filter runs on behind the overrides, and its
+// code climbs towards the top end. No share may be rewritten from a loop held open this way: the
+// table read back at the release must equal the one read at lock. After the release the loop
+// must lock again.
+void case_share_override(Vidl_ctrl* top) {
+    Case c{"share_override"};
+    Sim s; s.top = top; s.reset();
+    long tl = start_and_lock(s, 20);
+    c.check(tl >= 0, "no lock");
+    if (tl < 0) { c.end(); return; }
+    const ShareTable t_lock = read_table(s);
+    const int band = s.top->band, code = s.top->dac;
+    s.write(0x05, band);
+    s.write(0x06, code - 8);
+    s.write(0x04, 3);
+    s.run(32 * 256);
+    s.write(0x04, 0);
+    const int band_rel = s.top->band;
+    const ShareTable t_rel = read_table(s);
+    std::string d = table_diff(t_lock, t_rel, -1);
+    c.check(d.empty(), "changed while the overrides were held: " + d);
+    s.write(A_STATUS, 1 << 1);
+    long k_rel = s.cycles;
+    bool relocked = s.run_until([&] { return s.top->lock != 0; }, CAL_MAX);
+    c.check(relocked, "no lock after the overrides were released");
+    c.notes = fmt("band %d and code %d held for 32 windows, band %d at the release; table %s; "
+                  "lol %d, lock again after %ld cycles",
+                  band, code - 8, band_rel, d.empty() ? "unchanged" : "changed", int(s.top->lol),
+                  relocked ? s.cycles - k_rel : -1L);
+    c.end();
+}
+
 // A stop in the middle of a search, a new N and a start: the old search is dropped and the
 // loop locks at the new N in its nearest band.
 void case_stop_in_search(Vidl_ctrl* top) {
@@ -889,6 +922,7 @@ int main(int argc, char** argv) {
     case_bad_writes(top);
     for (LoopReset how : {LoopReset::stop, LoopReset::lol, LoopReset::timeout})
         case_share_reset(top, how);
+    case_share_override(top);
     case_stop_in_search(top);
     case_bias_start(top);
     std::printf("logic bench: end of cases reached\n");
