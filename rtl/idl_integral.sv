@@ -23,12 +23,15 @@
 // mA - 1.5*(mB - mA) (the slope removes a drift of the ring during the 1,536 edges), and the true
 // step D = |that - code before the hop| gives q_dn = D/I_slow and q_up = D/I_fast, handed to the
 // reference domain with a toggle (wr_tgl) and held data. A second hop before the measurement
-// ends drops it. With the rate path on, so does a change of the drift inside the span (the
-// turn of a temperature ramp bends the code's line and the slope's extrapolation misses): with
-// r carrying the drift, the Ki path moves by its dither alone in each of the two blocks (at
-// most 2 codes in the logic bench's steady drifts), so more than M_TOL = 4 codes in either
-// means the drift changed, or r is still learning it, and the share is left as it was
-// (doc/notes/rtl-rewrite-drift-turn.md). With rate_en low there is no such check.
+// ends drops it, and so does an override held at any time in its span (rate_hold: the code the
+// filter sees is not the ring's, so the pair would be learnt from an open loop;
+// doc/notes/rtl-override-rewrite.md). With the rate path on, so does a change of the drift
+// inside the span (the turn of a temperature ramp bends the code's line and the slope's
+// extrapolation misses): with r carrying the drift, the Ki path moves by its dither alone in
+// each of the two blocks (at most 2 codes in the logic bench's steady drifts), so more than
+// M_TOL = 4 codes in either means the drift changed, or r is still learning it, and the share
+// is left as it was (doc/notes/rtl-rewrite-drift-turn.md). With rate_en low there is no such
+// check.
 //
 // Gear after a hop (gear_en high): for the 256 div edges after a hop the step is 2*Ki. The
 // hop's residual step (the share's error times the ring current) is corrected by the integral
@@ -200,6 +203,7 @@ module idl_integral (
     logic [15:0] c_pre;         // accumulator just before the hop (10.6)
     logic        dir_s;         // the hop went to the slower band
     logic [4:0]  bnd_m;         // its boundary
+    logic        meas_held;     // an override was held during it: no rewrite
 
     // tdc_bit is sampled directly on div's rising edge, with no synchroniser: the TDC's
     // comparator decides the bit inside div's own cycle (its clock is near mid-cycle), so the
@@ -219,6 +223,7 @@ module idl_integral (
             c_pre  <= 16'd0;
             dir_s  <= 1'b0;
             bnd_m  <= 5'd0;
+            meas_held <= 1'b0;
         end else begin
             fresh <= 1'b0;
             if (fresh) band_r <= band_init;
@@ -236,12 +241,14 @@ module idl_integral (
                 c_pre  <= acc_next;
                 dir_s  <= hop_s;
                 bnd_m  <= hop_f ? (band_r - 5'd1) : band_r;
+                meas_held <= rate_hold;
             end else begin
                 acc <= acc_next;
                 if (gear != 9'd0) gear <= gear - 9'd1;
                 if (acc_next[15:FRAC] >= ARM_LO && acc_next[15:FRAC] <= ARM_HI) armed <= 1'b1;
                 if (meas) begin
                     t_meas <= t_meas + 11'd1;
+                    if (rate_hold) meas_held <= 1'b1;
                     if (t_meas[10:9] == 2'd1) sum_a <= sum_a + {9'd0, acc_next};
                     if (t_meas[10:9] == 2'd2) sum_b <= sum_b + {9'd0, acc_next};
                     if (t_meas == 11'd1535) meas <= 1'b0;   // the rewrite below starts
@@ -350,7 +357,7 @@ module idl_integral (
                 rw <= RW_IDLE;                       // a new hop drops a rewrite in progress
             end else begin
                 case (rw)
-                    RW_IDLE: if (meas_d && !meas && !drift_chg) begin
+                    RW_IDLE: if (meas_d && !meas && !drift_chg && !meas_held) begin
                                  rw <= RW_DN;
                                  dv_start <= 1'b1;
                              end
