@@ -127,7 +127,10 @@ the register keeps its value and STATUS bit 3 (bad_write) is set. A refused writ
 
 The share table is written by the bus, by the band search (each boundary within reach of the
 chosen band) and by the integral filter's rewrite, from 1,536 div edges after each hop, in that order of
-precedence (the last wins). Its reset values are those of a band step of 3% with alpha = 0.7.
+precedence (the last wins). Its reset values are those of a band step of 3% with alpha = 0.7,
+and only rst_n restores them. A stop, a loss of lock or an acquisition time-out leaves the table
+as it is, and a rewrite that has not reached the reference domain when the loop stops is dropped
+(doc/notes/rtl-share-reset.md).
 BAND and DAC read quasi-static words from the div domain: a status value only. The register block
 checks nothing about OVR, BAND_OVR, DAC_OVR and KP: they are taken at any time.
 

@@ -5,6 +5,79 @@ model of `tb/idl_ctrl_bench.cpp` (the equations of "InuDriftLock: architecture a
 section Loop, with figures like the transistors': the tuning and loop benches' fits at tt). None
 is from the schematic; no ngspice process ran for this record.
 
+## The share table across a reset of the loop (design review of the second loop, M5)
+
+Four cases were added to the bench. Each starts from reset and locks at N = 20 in band 9, and
+each reads the whole share table (Q_DN and Q_UP of the 32 boundaries) back over the bus.
+- share_reset_stop, share_reset_lol, share_reset_timeout: the ring drifts 3 ppm of f a cycle
+  until the band hops to 10 and boundary 9's pair is rewritten; then the loop is reset by a stop
+  (run written 0), by a loss of lock (div stopped), or by an acquisition time-out (band and code
+  held by the overrides with the code 8 short until lock clears, then released with the ring 20%
+  fast, so that 64 windows count wrong in ACQ). The table is read after lock, after the rewrite
+  and 64 cycles after the reset; only boundary 9 may differ from the first read, and the reset
+  may change nothing. The loop is then started again (ring back, drift stopped), locks, and a
+  second hop's rewrite must reach the table.
+- share_override: in lock, band and code held by the overrides for 32 windows with the code 8
+  short; the table read at the release must equal the one read at lock, and the loop must lock
+  again.
+
+### Runs
+
+    signoff sim signoff/inudriftlock.toml logic --out build/l     (commit f5ecaed, 2026-12-22 00:39 UTC)
+
+The binary was built just before by hand with the Makefile's Verilator command at `-j 1`, so the
+figure has no build in it. The 23 other cases printed exactly the lines of the CI run of commit
+a2e9a14. The new lines:
+
+    case share_reset_stop       pass (hop at boundary 9, its pair 3026/3206 to 3043/3191; boundary 0 2794/2918 after lock, 2794/2918 after the stop; after a new start the rewrite of boundary 10 reached the table)
+    case share_reset_lol        pass (hop at boundary 9, its pair 3026/3206 to 3043/3191; boundary 0 2794/2918 after lock, 2794/2918 after the loss of lock; after a new start the rewrite of boundary 10 reached the table)
+    case share_reset_timeout    pass (hop at boundary 9, its pair 3026/3206 to 3043/3191; boundary 0 2794/2918 after lock, 2794/2918 after the acquisition time-out; after a new start the rewrite of boundary 10 reached the table)
+    case share_override         pass (band 9 and code 374 held for 32 windows, band 5 at the release; table unchanged; lol 0, lock again after 173510 cycles)
+    logic bench: end of cases reached
+    failures = 0
+    calfail_flagged = 1
+    cpu_seconds = 5.8
+
+Before the fixes, the bench of commit f5ecaed was built by hand against the RTL of commit a98dab4
+(Verilator into /tmp, 2026-12-22 00:36 UTC) and gave `failures = 4`:
+
+    case share_reset_stop       FAIL (...; boundary 0 2794/2918 after lock, 0/0 after the stop; ...); miss: after the stop: boundary 0 2794/2918 to 0/0
+    case share_reset_lol        FAIL (...; boundary 0 2794/2918 after lock, 0/0 after the loss of lock; ...); miss: after the loss of lock: boundary 0 2794/2918 to 0/0
+    case share_reset_timeout    FAIL (...; boundary 0 2794/2918 after lock, 0/0 after the acquisition time-out; ...); miss: after the acquisition time-out: boundary 0 2794/2918 to 0/0
+    case share_override         FAIL (band 9 and code 374 held for 32 windows, band 5 at the release; table changed; ...); miss: changed while the overrides were held: boundary 6 2794/2918 to 2423/2516, boundary 7 3222/3416 to 2852/2981, boundary 8 2932/3102 to 2559/2663
+
+The pairs read back (Q_DN/Q_UP, 2^-16 units):
+
+| read | RTL of a98dab4 | commit 670b8fc (rw_en masked) | commit f5ecaed (and meas_held) |
+|---|---|---|---|
+| boundary 9 after lock, then after the rewrite | 3026/3206, 3043/3191 | the same | the same |
+| boundary 0 after a stop | 0/0 | 2794/2918 | 2794/2918 |
+| boundary 0 after a loss of lock | 0/0 | 2794/2918 | 2794/2918 |
+| boundary 0 after an acquisition time-out | 0/0 | 2794/2918 | 2794/2918 |
+| boundaries 6, 7, 8 after 32 windows of overrides | 2423/2516, 2852/2981, 2559/2663 | the same | 2794/2918, 3222/3416, 2932/3102 (unchanged) |
+| failures | 4 | 1 (share_override) | 0 |
+
+The first three cases match design review M5's figures. The fixes are in
+doc/notes/rtl-share-reset.md (rw_en taken only while loop_on_q is high) and
+doc/notes/rtl-override-rewrite.md (no rewrite from a measurement during which an override was
+held). share_override also shows what is left: the filter still hops behind the overrides (band
+9 to 5), so the loop relocks only after the acquisition time-out and a new search.
+
+The same commit, by hand:
+- `signoff sim signoff/inudriftlock.toml reset --out build/r`: `unknown_bits = 0`,
+  `cpu_seconds = 0.9`.
+- `make logic-synth`: no latch, no error; 24,587 generic cells with 2,101 flops. The same command
+  gave 24,699 cells and 2,100 flops at commit 670b8fc, and 24,530 cells and 2,100 flops on the
+  RTL of a98dab4. The mask is one gate and meas_held one flop; we did not trace the rest of the
+  cell counts' spread.
+- `make cosim cosim-ctrl`: both d_cosim libraries built, no warning from vlnggen's `-Wall`; they
+  were not run in ngspice. idl_integral's ports are unchanged.
+- tb/idl_integral_tb.sv in Icarus: `4815 passed, 0 failed`.
+
+CPU: the bench's binary took 5.8 to 7.1 s (user) at commit f5ecaed against 4.7 to 5.3 s at
+commit a98dab4, three runs each side by side while the other work loaded the machine, so the
+four cases add about 1 to 2 s to a CI run (the bench has no corners).
+
 ## Bench `logic` (sign-off run), commit 10846aa, 2026-12-20 23:46 UTC
 
     signoff sim signoff/inudriftlock.toml logic --corner tt --out build/logic2-logic
