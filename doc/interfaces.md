@@ -108,7 +108,7 @@ the register keeps its value and STATUS bit 3 (bad_write) is set. A refused writ
 | 0x01 | N | 4:0 | 20 | division ratio 16..24; p = N - 16 |
 | 0x02 | KI | 6:0 | 32 | Ki x 64: a power of two 1..64 (Ki = 2^-k, k = 0..6); 0 and other values refused |
 | 0x03 | KP | 1:0 | 1 | pump current select |
-| 0x04 | OVR | 2:0 | 0 | overrides: [0] band from BAND_OVR, [1] code from DAC_OVR, [2] pen held low; while any is set the drift rate is held at 0 |
+| 0x04 | OVR | 2:0 | 0 | overrides: [0] band from BAND_OVR, [1] code from DAC_OVR, [2] pen held low; while any is set the drift rate is held at 0 and no hop rewrites a share |
 | 0x05 | BAND_OVR | 4:0 | 16 | band code while OVR bit 0 is set |
 | 0x06 | DAC_OVR | 9:0 | 512 | integral code while OVR bit 1 is set |
 | 0x07 | WEXP | 3:0 | 13 | count window W = 2^WEXP reference cycles, 13 or 14 (W >= 6,000 at N = 24: design review R6) |
