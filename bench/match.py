@@ -51,6 +51,7 @@ Prints (name = number; the seeds' figures go to match_seeds.csv):
   retries (trials run again at a smaller step), cases_stopped_short and cpu_seconds. A case that
   stops short or whose operating point fails stops the bench with a non-zero exit.
 """
+import math
 import os
 import re
 import subprocess
@@ -58,6 +59,7 @@ import sys
 
 import numpy as np
 
+import measure
 import offset
 from runcost import cpu_seconds
 
@@ -87,27 +89,48 @@ class Stop(Exception):
 
 # ---------------------------------------------------------------- STATISTICS
 
+def _nominal(nominal):
+    if not (math.isfinite(nominal) and nominal > 0):
+        raise Stop(f"a nominal of {nominal} gives no percentage")
+    return nominal
+
+
 def spread_pct(values, nominal):
     """3 x the sample sigma of values, in % of nominal."""
-    return 300.0 * float(np.std(values, ddof=1)) / nominal
+    return 300.0 * measure.three_sigma(values)[1] / _nominal(nominal)
 
 
 def mean_shift_pct(values, nominal):
-    return 100.0 * (float(np.mean(values)) / nominal - 1.0)
+    return 100.0 * (measure.three_sigma(values)[0] / _nominal(nominal) - 1.0)
 
 
 def abs_mean_3sigma(values):
-    return abs(float(np.mean(values))) + 3.0 * float(np.std(values, ddof=1))
+    return measure.three_sigma(values)[2]
 
 
 def dac_steps(current):
     """Span, LSB and {k: DNL in LSB} at the major transitions from {code: current}."""
+    needed = sorted({0, FULL} | {c for k in MAJOR for c in (2 ** k - 1, 2 ** k)})
+    if missing := [c for c in needed if c not in current]:
+        raise Stop(f"the DAC's current is missing at codes {missing}")
+    if not all(math.isfinite(current[c]) for c in needed):
+        raise Stop("the DAC's current is not finite at every code")
     span = current[FULL] - current[0]
     if span <= 0:
         raise Stop(f"the DAC's span is {span * 1e6:.3f} uA")
     lsb = span / FULL
     dnl = {k: (current[2 ** k] - current[2 ** k - 1]) / lsb - 1.0 for k in MAJOR}
     return span, lsb, dnl
+
+
+def worst_dnl(dnl):
+    """DNL (LSB) a seed a row and a major transition a column: the worst transition's |mean| +
+    3 sigma over the seeds, the largest |DNL|, and the row of the seed that holds it."""
+    dnl = np.asarray(dnl, dtype=float)
+    if dnl.ndim != 2 or dnl.shape[0] < 2 or dnl.shape[1] < 1:
+        raise Stop(f"a DNL table of shape {dnl.shape}: at least two seeds and one transition are needed")
+    return (max(abs_mean_3sigma(dnl[:, j]) for j in range(dnl.shape[1])), float(np.max(np.abs(dnl))),
+            int(np.argmax(np.max(np.abs(dnl), axis=1))))
 
 
 def offset_of(bracket):
@@ -482,7 +505,7 @@ def main():
     updn = {n: 100.0 * net[n] / ip[n] for n, _ in cases}
     dnl = np.array([[dac[s][2][k] for k in MAJOR] for s in seeds])
     steps = np.array([[(dac[s][2][k] + 1.0) for k in MAJOR] for s in seeds])
-    worst = int(np.argmax(np.max(np.abs(dnl), axis=1)))
+    dnl_3sigma, dnl_worst, worst = worst_dnl(dnl)
 
     with open(os.path.join(sdir, "match_seeds.csv"), "w") as fh:
         fh.write("case,i0_ma,ip_ua,updn_pct,dac_span_ua,dac_lsb_na,"
@@ -507,8 +530,8 @@ def main():
     print(f"dac_span_3sigma_pct = {spread_pct(spans, span_nom):.2f}")
     print(f"dac_span_mean_shift_pct = {mean_shift_pct(spans, span_nom):.2f}")
     print(f"dac_dnl_nominal_worst_lsb = {max(abs(v) for v in dnl_nom.values()):.3f}")
-    print(f"dac_dnl_3sigma_lsb = {max(abs_mean_3sigma(dnl[:, j]) for j in range(len(MAJOR))):.3f}")
-    print(f"dac_dnl_worst_lsb = {float(np.max(np.abs(dnl))):.3f}")
+    print(f"dac_dnl_3sigma_lsb = {dnl_3sigma:.3f}")
+    print(f"dac_dnl_worst_lsb = {dnl_worst:.3f}")
     print(f"dac_backward_steps = {int(np.sum(steps < 0))}")
     print(f"dac_worst_seed = {worst + 1}")
     for j, k in enumerate(MAJOR):
@@ -528,6 +551,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (Stop, offset.Stop) as exc:
+    except (Stop, offset.Stop, measure.MeasureError) as exc:
         sys.stderr.write("match: " + str(exc) + "\n")
         sys.exit(1)

@@ -88,6 +88,7 @@ system).
 import os
 import re
 import resource
+import measure
 from runcost import cpu_seconds
 import subprocess
 import sys
@@ -334,9 +335,7 @@ def raw_point(path):
     return out
 
 
-def crossings(t, x, th):
-    i = np.where((x[:-1] < th) & (x[1:] >= th))[0]
-    return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+crossings = measure.crossings
 
 
 def load(cfg, part, name, last, keep=False):
@@ -435,6 +434,15 @@ def measure_pfd(cfg, name, first, keep=False):
                    f"{qb*1e15:+.3f} fC at {eb*1e12:+.2f} ps)")
     return {"zero": ea - qa / slope, "slope": slope, "q": 0.5 * (qa + qb), "e": 0.5 * (ea + eb),
             "idle": 0.5 * (ia + ib)}
+
+
+def seed_statistics(offs, pz):
+    """Mean, sigma and |mean| + 3 sigma over the seeds of the TDC's zero, of the PFD's zero and of
+    Delta, the TDC's zero less the PFD's, seed by seed."""
+    offs, pz = np.asarray(offs, dtype=float), np.asarray(pz, dtype=float)
+    if offs.shape != pz.shape:
+        raise Stop(f"{offs.size} TDC zeros against {pz.size} PFD zeros")
+    return measure.three_sigma(offs), measure.three_sigma(pz), measure.three_sigma(offs - pz)
 
 
 def main():
@@ -540,7 +548,6 @@ def main():
     names = [f"s{k:02d}" for k in range(1, SEEDS + 1)]
     offs = np.array([res[n]["offset"] for n in names])
     pz = np.array([pfd[n]["zero"] for n in names])
-    delta = offs - pz
     vcms = np.array([res[n]["vcm"] for n in names])
     holds = np.array([res[n]["hold"] for n in names])
     # the pump's charge per cycle at each seed's TDC zero, where the integral path holds e: a DC
@@ -575,19 +582,16 @@ def main():
                          + (f"; pump {p['q']*1e15:+.3f} fC at {p['e']*ps:+.2f} ps, slope "
                             f"{p['slope']*1e3:.3f} fC/ps, idle {p['idle']*1e9:+.2f} nA, pump zero "
                             f"{p['zero']*ps:+.2f} ps" if p else "") + "\n")
-    stat = lambda x: (float(np.mean(x)), float(np.std(x, ddof=1)))
-    mean, sigma = stat(offs)
-    pmean, psigma = stat(pz)
-    dmean, dsigma = stat(delta)
-    print(f"{pre}offset_3sigma_ps = {(abs(mean) + 3 * sigma) * ps:.3f}")
+    (mean, sigma, three), (pmean, psigma, pthree), (dmean, dsigma, dthree) = seed_statistics(offs, pz)
+    print(f"{pre}offset_3sigma_ps = {three * ps:.3f}")
     print(f"{pre}offset_mean_ps = {mean * ps:.3f}")
     print(f"{pre}offset_sigma_ps = {sigma * ps:.3f}")
     print(f"{pre}offset_nominal_ps = {n0['offset'] * ps:.3f}")
-    print(f"{pre}pfd_zero_3sigma_ps = {(abs(pmean) + 3 * psigma) * ps:.3f}")
+    print(f"{pre}pfd_zero_3sigma_ps = {pthree * ps:.3f}")
     print(f"{pre}pfd_zero_mean_ps = {pmean * ps:.3f}")
     print(f"{pre}pfd_zero_sigma_ps = {psigma * ps:.3f}")
     print(f"{pre}pfd_zero_nominal_ps = {pfd['nom_0']['zero'] * ps:.3f}")
-    print(f"{pre}delta_3sigma_ps = {(abs(dmean) + 3 * dsigma) * ps:.3f}")
+    print(f"{pre}delta_3sigma_ps = {dthree * ps:.3f}")
     print(f"{pre}delta_mean_ps = {dmean * ps:.3f}")
     print(f"{pre}delta_sigma_ps = {dsigma * ps:.3f}")
     print(f"{pre}pfd_repeat_ps = {prepeat * ps:.3f}")
@@ -614,6 +618,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except Stop as exc:
+    except (Stop, measure.MeasureError) as exc:
         sys.stderr.write("offset: " + str(exc) + "\n")
         sys.exit(1)

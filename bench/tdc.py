@@ -67,6 +67,7 @@ step_s (the largest step of the run that ended).
 import csv
 import os
 import re
+import measure
 from runcost import cpu_seconds
 import subprocess
 import sys
@@ -257,12 +258,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
     return "\n".join(lines) + "\n"
 
 
-def crossings(t, x, th, rising=True):
-    if rising:
-        i = np.where((x[:-1] < th) & (x[1:] >= th))[0]
-    else:
-        i = np.where((x[:-1] >= th) & (x[1:] < th))[0]
-    return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+crossings = measure.crossings
 
 
 def nearest(edges, t):
@@ -320,7 +316,12 @@ def cycles(data, vdd, nref):
 
 def transfer(rows, tau_est):
     """q0(e), q1(e) fitted inside +-FIT_SPAN tau; the density's zero and gain; the PFD's zero."""
+    # a cycle with no e (a clock edge not found) must stop the fit, not drop out of the span
+    if not all(np.isfinite(r["e"]) for r in rows):
+        raise Failed("a cycle has no finite e: a clock's edge is missing")
     inside = [r for r in rows if abs(r["e"]) <= FIT_SPAN * tau_est]
+    if not all(np.isfinite([r["dv"], r["tau"]]).all() for r in inside):
+        raise Failed("a cycle inside the span has no finite charge or tau")
     b0 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 0]
     b1 = [(r["e"], r["dv"]) for r in inside if r["bit"] == 1]
     if len(b0) < 2 or len(b1) < 2 or np.ptp([x for x, _ in b0]) < 0.3 * tau_est \

@@ -45,6 +45,7 @@ import bisect
 import csv
 import os
 import re
+import measure
 from runcost import cpu_seconds
 import struct
 import subprocess
@@ -170,13 +171,7 @@ def _read_raw(path):
 
 
 def _crossings(t, v, level, rising=True):
-    """Times where v crosses level (linear interpolation between time points)."""
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if (a < 0 <= b) if rising else (a >= 0 > b):
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
-    return out
+    return measure.crossings(t, v, level, rising).tolist()
 
 
 def _window_avg(t, v, t0, t1):

@@ -63,6 +63,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import idl_equations as eq  # noqa: E402
+import measure  # noqa: E402
 
 FREF = eq.FREF
 T = eq.T
@@ -170,12 +171,7 @@ def _bits(value, count):
 # --------------------------------------------------------------------------------------- the ISF
 
 def _crossings(t, v, level, rising):
-    out = []
-    for k in range(1, len(t)):
-        a, b = v[k - 1] - level, v[k] - level
-        if (a < 0 <= b) if rising else (a >= 0 > b):
-            out.append(t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a))
-    return out
+    return measure.crossings(t, v, level, rising).tolist()
 
 
 def _interp(t, v, x):

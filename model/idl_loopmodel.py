@@ -44,6 +44,7 @@ import time
 from pathlib import Path
 
 import idl_equations as eq
+import measure  # bench/measure.py
 from runcost import cpu_seconds  # bench/runcost.py (bench/ is on the path: model/idl_model.py)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -314,37 +315,16 @@ def run_deck(workdir, name, params):
 def read_edges(path, vdd):
     """ref's and div's rising edges, and the code and sat at each ref edge, from wrdata's table."""
     half = vdd / 2
-    lines = path.read_text().split("\n")
-    col = {name: k for k, name in enumerate(lines[0].split())}
-    iref_, idiv, icode, isat = col["v(ref)"], col["v(div)"], col["v(code)"], col["v(sata)"]
-    refs, divs, codes, sats = [], [], [], []
-    prev = None
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        row = [float(x) for x in line.split()]
-        if prev is not None:
-            t0, t1 = prev[0], row[0]
-            for k, out in ((iref_, refs), (idiv, divs)):
-                a, b = prev[k], row[k]
-                if a < half <= b:
-                    out.append(t0 + (half - a) * (t1 - t0) / (b - a))
-                    if k == iref_:
-                        codes.append(round(prev[icode]))
-                        sats.append(prev[isat] > half)
-        prev = row
-    return {"refs": refs, "divs": divs, "codes": codes, "sats": sats}
+    data = measure.read_table(path, ("time", "v(ref)", "v(div)", "v(code)", "v(sata)"))
+    t = data["time"]
+    at, refs = measure.crossings_at(t, data["v(ref)"], half)
+    codes = [round(data["v(code)"][k]) for k in at]
+    sats = [data["v(sata)"][k] > half for k in at]
+    return {"refs": refs.tolist(), "divs": measure.rising(t, data["v(div)"], half), "codes": codes, "sats": sats}
 
 
 def errors(edges):
-    """e[n] = t(div) - t(ref) at each ref edge, with the one div edge within T/2; None on a slip."""
-    out, divs, j = [], edges["divs"], 0
-    for r in edges["refs"]:
-        while j < len(divs) and divs[j] < r - T / 2:
-            j += 1
-        near = [d for d in divs[j:j + 2] if abs(d - r) < T / 2]
-        out.append(near[0] - r if len(near) == 1 else None)
-    return out
+    return measure.pair_errors(edges["refs"], edges["divs"], T)
 
 
 def transfer(edges, astep, freqs):
@@ -643,17 +623,3 @@ def phase_step(corner, fit, design, e0, cycles, code0=None, q0=0.0, name="step")
     if len(e) < cycles:
         raise ModelStop(f"phase step {name}: {len(e)} reference edges, fewer than {cycles}")
     return e[:cycles]
-
-
-def agree_pct(model_e, trans_e, e0=None):
-    """The largest difference of e over the cycles given (the two lists of one length), as a
-    percentage of the initial error e0 (the compared run's first e if None): the `agree` row's
-    figure. A slip (None) in either run, or an initial error of 0, is a ModelStop: no figure."""
-    if not trans_e or len(model_e) != len(trans_e):
-        raise ModelStop(f"agree: {len(model_e)} model cycles against {len(trans_e)} of the compared run")
-    if any(a is None for a in model_e) or any(b is None for b in trans_e):
-        raise ModelStop("agree: a cycle slip in the model or the compared run; e is not comparable")
-    initial = trans_e[0] if e0 is None else e0
-    if initial == 0:
-        raise ModelStop("agree: an initial error of 0 gives no percentage")
-    return 100 * max(abs(a - b) for a, b in zip(model_e, trans_e)) / abs(initial)

@@ -47,7 +47,6 @@ the bench with a message.
 Benches model, ramp, ramp10 and monitor are not built yet (signoff/pending).
 """
 
-import math
 import os
 import re
 import sys
@@ -60,6 +59,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import idl_equations as eq  # noqa: E402
 import loop_decks as decks  # noqa: E402
+import measure  # noqa: E402
+from measure import high_time, interp, mean_over, read_table, rising  # noqa: E402
 from loop_decks import Stop  # noqa: E402
 from runcost import cpu_seconds  # noqa: E402
 
@@ -165,77 +166,6 @@ class Corner:
         self.fv = self.nratio * FREF
 
 
-# --------------------------------------------------------------------------------------- waveforms
-
-def read_table(path):
-    """wrdata with one scale: a header of names, then rows of numbers."""
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    rows = [list(map(float, line.split())) for line in lines[1:] if line.strip()]
-    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
-
-
-def rising(t, v, level):
-    """Times at which v rises through level, by linear interpolation."""
-    out = []
-    for k in range(1, len(t)):
-        if v[k - 1] < level <= v[k]:
-            out.append(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
-    return out
-
-
-def falling(t, v, level):
-    return rising(t, [-x for x in v], -level)
-
-
-def high_time(t, v, level, start, stop):
-    """Time that v spends above level between start and stop."""
-    total = 0.0
-    for k in range(1, len(t)):
-        a, b = max(t[k - 1], start), min(t[k], stop)
-        if b <= a:
-            continue
-        va, vb = v[k - 1], v[k]
-        if va >= level and vb >= level:
-            total += b - a
-        elif (va >= level) != (vb >= level):
-            cross = t[k - 1] + (level - va) * (t[k] - t[k - 1]) / (vb - va)
-            total += (min(cross, b) - a) if va >= level else (b - max(cross, a))
-    return total
-
-
-def interp(t, v, x):
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return v[lo]
-    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
-
-
-def pair_errors(ref_edges, div_edges):
-    """e[n] = t(div) - t(ref) for each reference edge, with the div edge nearest it; None on a slip."""
-    errors = []
-    for r in ref_edges:
-        near = [d for d in div_edges if abs(d - r) < T / 2]
-        errors.append(near[0] - r if len(near) == 1 else None)
-    return errors
-
-
-def mean_over(t, v, start, stop):
-    """Time average of v between start and stop (trapezoids)."""
-    total = 0.0
-    for k in range(1, len(t)):
-        a, b = max(t[k - 1], start), min(t[k], stop)
-        if b > a:
-            total += (b - a) * 0.5 * (interp(t, v, a) + interp(t, v, b))
-    return total / (stop - start)
-
-
 # --------------------------------------------------------------------------------------- fits
 
 def fit_corner(corner):
@@ -306,7 +236,7 @@ def errors_of(corner, name, after=0.0):
     data, t, half = settle_data(corner, name)
     refs = [x for x in rising(t, data["v(ref)"], half) if x > after]
     divs = rising(t, data["v(div)"], half)
-    return pair_errors(refs, divs), refs, data
+    return measure.pair_errors(refs, divs, T), refs, data
 
 
 def open_offset(corner, name):
@@ -357,64 +287,21 @@ def tail_bits(data, refs, half):
     return [int(interp(t, data["v(tdc_bit)"], r + T / 4) > half) for r in refs]
 
 
-def judge_tail(errors, bits):
-    """Whether the tail has settled: e's drift across it (mean of its last four cycles less its
-    first four) at most DRIFT_MAX, and the integral path at rest (the TDC's bit density within
-    1/2 +- DENSITY_TOL; a small drift at the turn of a slow tail is not a settled one). Returns
-    (settled, mean, drift, density)."""
-    tail = errors[-TAIL:]
-    if len(tail) < TAIL or any(e is None for e in tail):
-        return False, float("nan"), float("nan"), float("nan")
-    mean = sum(tail) / TAIL
-    drift = (sum(tail[-4:]) - sum(tail[:4])) / 4
-    density = sum(bits[-TAIL:]) / TAIL
-    return abs(drift) <= DRIFT_MAX and abs(density - 0.5) <= DENSITY_TOL + 1e-9, mean, drift, density
-
-
 def judge_settle(corner, design):
     errors, refs, data = errors_of(corner, "settle", T)
     t, half = data["time"], corner.vdd / 2
-    tail = errors[-TAIL:]
-    slips = sum(e is None for e in errors[len(errors) // 2:])
-    good = [e for e in tail if e is not None]
-    settled, mean, drift, _ = judge_tail(errors, tail_bits(data, refs, half))
-    out = {"e": errors, "refs": refs, "points": len(t), "settled": int(settled), "cycles": len(refs)}
     # the code a quarter cycle after each ref edge: div clocks the logic a few ps from ref, so the
     # DAC's bits switch near ref's edge (a code read there was once 8 codes off)
     codes = [sum((interp(t, data[f"v(d{j})"], r + T / 4) > half) << j for j in range(10)) for r in refs]
-    bitseq = tail_bits(data, refs, half)
-    out["codes"], out["bits"] = codes, bitseq
-    tail_codes = codes[-TAIL:]
-    out["code_min"], out["code_max"] = min(tail_codes), max(tail_codes)
-    out["code_end_distance"] = min(out["code_min"], 1023 - out["code_max"])
-    out["density"] = sum(bitseq[-TAIL:]) / TAIL
-    out["codes_inside"] = int(CODE_LO <= out["code_min"] and out["code_max"] <= CODE_HI)
-    out["density_ok"] = int(abs(out["density"] - 0.5) <= DENSITY_TOL + 1e-9)
-    out["bounded"] = int(slips == 0 and len(good) == TAIL and max(abs(e) for e in good) < design["tau"])
-    out["locked"] = int(out["bounded"] and settled and out["codes_inside"] and out["density_ok"])
-    out["static_error_ps"] = abs(mean) * 1e12
-    out["mean_ps"] = mean * 1e12
-    out["tail_drift_ps"] = drift * 1e12
-    # settle time: the first cycle after which |e - mean| stays within 5 ps
-    within = [e is not None and abs(e - mean) < 5e-12 for e in errors]
-    out["settle_cycles"] = next((n for n in range(len(within)) if all(within[n:])), len(within))
+    bits = tail_bits(data, refs, half)
+    out = measure.settle_figures(errors, codes, bits, design["tau"], TAIL, DRIFT_MAX, DENSITY_TOL, CODE_LO, CODE_HI)
+    out.update({"e": errors, "refs": refs, "points": len(t), "cycles": len(refs), "codes": codes, "bits": bits})
     start, stop = refs[-TAIL], refs[-1]
     up = high_time(t, data["v(up)"], half, start, stop)
     dn = high_time(t, data["v(dn)"], half, start, stop)
     out["delta_ps"] = (up - dn) / (TAIL - 1) * 1e12
-    # reference spur: the ring's phase modulation at fref over the tail (behavioural ring phase)
-    ph = data["v(xvco.ph)"]
-    samples = 64
-    times = [start + (stop - start) * s / (samples * (TAIL - 1)) for s in range(samples * (TAIL - 1))]
-    values = [interp(t, ph, x) for x in times]
-    n = len(values)
-    slope = (values[-1] - values[0]) / (times[-1] - times[0])
-    values = [v - slope * (x - times[0]) for v, x in zip(values, times)]
-    re_ = sum(v * math.cos(2 * math.pi * FREF * (x - start)) for v, x in zip(values, times)) * 2 / n
-    im_ = sum(v * math.sin(2 * math.pi * FREF * (x - start)) for v, x in zip(values, times)) * 2 / n
-    amplitude_rad = 2 * math.pi * math.hypot(re_, im_)
-    out["spur_dbc"] = 20 * math.log10(max(amplitude_rad / 2, 1e-12))
-    out["final_code"] = round(sum(tail_codes) / TAIL)
+    # reference spur: the behavioural ring's phase modulation at fref over the tail
+    out["spur_dbc"] = measure.spur_dbc(t, data["v(xvco.ph)"], start, stop, FREF, TAIL - 1)
     return out
 
 
@@ -424,7 +311,7 @@ def judge_trans(corner, name):
     pen_at = PRE_CYCLES * T
     refs = [x for x in rising(t, data["v(ref)"], half) if x > pen_at]
     divs = [x for x in rising(t, data["v(div)"], half) if x > pen_at - T / 2]
-    errors = pair_errors(refs, divs)
+    errors = measure.pair_errors(refs, divs, T)
     out = {"refs": refs, "errors": errors, "divs": divs, "points": len(t)}
     # the ring with the loop open over the last two cycles before pen: its frequency (from clk_out's
     # rising edges, a whole number of ring cycles) and vr's mean in the last one
@@ -632,7 +519,8 @@ def run_loop(corner):
 
     def settled(end):
         errors, refs, data = errors_of(corner, "settle", T)
-        done, mean, drift, density = judge_tail(errors, tail_bits(data, refs, corner.vdd / 2))
+        done, mean, drift, density = measure.judge_tail(errors, tail_bits(data, refs, corner.vdd / 2), TAIL,
+                                                        DRIFT_MAX, DENSITY_TOL)
         say(f"settling run at {end * 1e9:.0f} ns ({len(errors)} cycles): tail mean {mean * 1e12:.2f} ps, "
             f"drift {drift * 1e12:+.2f} ps, bit density {density:.4f}, {'settled' if done else 'not settled'}")
         return done
@@ -793,8 +681,8 @@ def compare(corner, which, fit, design, code0, e0, run_e, cycles, q0, initial):
         if model_e[0] is None or abs(model_e[0] - e0) > AGREE_START_TOL + AGREE_START_SHARE * abs(e0):
             raise idl_loopmodel.ModelStop(f"the model's first e {model_e[0]} s is not its e0 {e0 * 1e12:.2f} ps "
                                           f"within {(AGREE_START_TOL + AGREE_START_SHARE * abs(e0)) * 1e12:.2f} ps")
-        pct = idl_loopmodel.agree_pct(model_e[:cycles], run_e[:cycles], initial)
-    except idl_loopmodel.ModelStop as stop:
+        pct = measure.agree_pct(model_e[:cycles], run_e[:cycles], initial)
+    except (idl_loopmodel.ModelStop, measure.MeasureError) as stop:
         raise Stop(f"agree, {what}: {stop}") from None
     worst = max(range(cycles), key=lambda n: abs(model_e[n] - run_e[n]))
     say(f"agree, {what}: the model from band {fit['band']} code {code0} e0 {e0 * 1e12:+.2f} ps (ring "
@@ -849,7 +737,7 @@ def main(argv):
     try:
         corner = Corner(os.environ)
         BENCHES[bench](corner)
-    except Stop as stop:
+    except (Stop, measure.MeasureError) as stop:
         print(f"idl_model.py: {stop}", file=sys.stderr)
         return 1
     return 0
