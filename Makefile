@@ -1,10 +1,11 @@
 # InuDriftLock: build and run targets. `make lock` runs the main job (the typical-corner lock with
-# its plot); `make test` runs CI's tests (signoff run on the whole configuration).
+# its plot); `make test` runs CI's tests (the measurements' tests, then signoff run on the whole
+# configuration); `make unit` runs the measurements' tests alone.
 SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim vco lock test clean cosim-ctrl logic-bench reset-bench logic-synth logic-plot
+.PHONY: all cosim vco lock test unit clean cosim-ctrl logic-bench reset-bench logic-synth logic-plot
 
 all: cosim vco
 
@@ -104,8 +105,17 @@ lock: cosim vco
 # three corners start first): nine runs side by side on two cores made every run dearer in CPU
 # (doc/runs/ci.md), so a small machine runs fewer at once.
 JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
+# The measurements' tests run first and in seconds; signoff runs whatever they found, so that its
+# verdict stays the last line, and make then fails if either did.
 test: cosim vco
-	signoff run $(CONFIG) -j $(JOBS)
+	@python3 tests/run.py; units=$$?; \
+	echo "signoff run $(CONFIG) -j $(JOBS)"; signoff run $(CONFIG) -j $(JOBS); verdict=$$?; \
+	if [ $$units -ne 0 ]; then exit $$units; fi; exit $$verdict
+
+# ---- the tests of the project's own measurements (tests/), closing with "N passed, N failed"; a
+# failure not listed in signoff/pending, or a listed miss that passes, fails the run
+unit:
+	python3 tests/run.py
 
 clean:
 	rm -rf $(BUILD)
