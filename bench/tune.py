@@ -45,7 +45,7 @@ import bisect
 import csv
 import os
 import re
-import measure
+from measure import crossings
 from runcost import cpu_seconds
 import struct
 import subprocess
@@ -171,7 +171,7 @@ def _read_raw(path):
 
 
 def _crossings(t, v, level, rising=True):
-    return measure.crossings(t, v, level, rising).tolist()
+    return crossings(t, v, level, rising).tolist()
 
 
 def _window_avg(t, v, t0, t1):

@@ -104,6 +104,22 @@ class Edges(unittest.TestCase):
             measure.mean_over(t, [0.0, 1.0, 0.0], 1.0, 1.0)
 
 
+class BenchEdges(unittest.TestCase):
+    def test_benches_find_the_same_edges(self):
+        import idl_budget
+        import offset
+        import tdc
+        import tune
+        t, v = square(4e-9, 1.5e-9, 12e-9, 5e-12, delay=1e-9)
+        up, down = measure.rising(t, v, 0.35), measure.falling(t, v, 0.35)
+        self.assertEqual(len(up), 3)
+        for name, find in (("tune", tune._crossings), ("tdc", tdc.crossings), ("jitter budget", idl_budget._crossings)):
+            with self.subTest(name):
+                self.assertEqual(list(find(t, v, 0.35, True)), up)
+                self.assertEqual(list(find(t, v, 0.35, False)), down)
+        self.assertEqual(list(offset.crossings(t, v, 0.35)), up)
+
+
 # ---- PAIRS
 
 class Pairs(unittest.TestCase):
