@@ -370,299 +370,333 @@ def loop(corner):
 
 
 def run_loop(corner):
-    started = time.monotonic()
-    behavioural = behavioural_blocks()
-    if not COSIM_LIB.is_file():
-        raise Stop(f"the integral filter's d_cosim library {COSIM_LIB} is missing: run `make cosim`")
-    work = corner.dir / "fit"
-    work.mkdir(exist_ok=True)
+    run = LoopRun(corner)
+    run.fits()
+    run.design_loop()
+    run.fit_behavioural()
+    run.preset()
+    run.settle()
+    run.compare_settle()
+    if run.behavioural:
+        say(f"behavioural blocks {', '.join(run.behavioural)}: a closure run by hand; no transistor run, no 'locked'")
+        figure("behavioural_blocks", len(run.behavioural))
+        return
+    run.transistors()
+    run.compare_transistors()
+
+
+class LoopRun:
+    """The loop bench's runs at one corner, in order; each step keeps what the later ones need."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.started = time.monotonic()
+        self.behavioural = behavioural_blocks()
+        if not COSIM_LIB.is_file():
+            raise Stop(f"the integral filter's d_cosim library {COSIM_LIB} is missing: run `make cosim`")
+        self.work = corner.dir / "fit"
+        self.work.mkdir(exist_ok=True)
 
     # ---- 1. fits at the corner
-    fit = fit_corner(corner)
-    import pump_fit  # bench/pump_fit.py: the pump's currents and charge, tau
-    nu = decks.pump_nu()
-    try:
-        dc = pump_fit.pump_currents(corner.header, corner.netlist, work, fit["vr"], nu)
-        # the loop takes the pump's small-signal gain through the PFD (charge per cycle near e = 0),
-        # measured at kp = 1 and scaled to the other kp by their DC currents
-        slope, q0, i_idle = pump_fit.pump_charge(corner.header, corner.netlist, work, fit["vr"], nu, 1)
-        # the TDC's transfer with the loop's bias, drivers and loads (bench/tdc.py fit): the loop
-        # takes its gain as tau = 1/(2 gain) and its zero (design review of the first loop, L6)
-        import tdc
-        tdc_fit = tdc.fit(str(corner.header), str(corner.netlist), work / "tdc",
-                          pump_fit.tdc_tau(corner.header, corner.netlist, work))
-        tau, tdc_zero = 0.5 / tdc_fit["gain_per_s"], tdc_fit["zero_s"]
-    except RuntimeError as error:
-        raise Stop(str(error)) from None
-    say(f"TDC at {corner.name}: gain {tdc_fit['gain_per_s'] * 1e-12:.5f} /ps against 1/(2 tau) "
-        f"{0.5e-12 / tdc_fit['tau_s']:.5f} /ps, tau {tdc_fit['tau_s'] * 1e12:.2f} ps at the gate, zero "
-        f"{tdc_zero * 1e12:+.2f} ps against the PFD's {tdc_fit['pfd_zero_s'] * 1e12:+.2f} ps; the loop's tau "
-        f"1/(2 gain) {tau * 1e12:.2f} ps")
-    figure("tdc_gain_per_ps", tdc_fit["gain_per_s"] * 1e-12)
-    figure("tdc_tau_ps", tdc_fit["tau_s"] * 1e12)
-    figure("tdc_zero_ps", tdc_zero * 1e12)
-    figure("tdc_zero_pfd_ps", (tdc_zero - tdc_fit["pfd_zero_s"]) * 1e12)
-    ips = [slope * current / dc[1] for current in dc]
-    target_bp = 0.135 if corner.nratio >= 22 else 0.15
-    kp = min(range(4), key=lambda k: abs(eq.bp(fit["kc"], ips[k], corner.fv) - target_bp))
-    if kp != 1:
+    def fits(self):
+        corner, work = self.corner, self.work
+        fit = self.fit = fit_corner(corner)
+        import pump_fit  # bench/pump_fit.py: the pump's currents and charge, tau
+        nu = decks.pump_nu()
         try:
-            slope_kp, q0, i_idle = pump_fit.pump_charge(corner.header, corner.netlist, work, fit["vr"], nu, kp)
+            dc = pump_fit.pump_currents(corner.header, corner.netlist, work, fit["vr"], nu)
+            # the loop takes the pump's small-signal gain through the PFD (charge per cycle near e = 0),
+            # measured at kp = 1 and scaled to the other kp by their DC currents
+            slope, q0, i_idle = pump_fit.pump_charge(corner.header, corner.netlist, work, fit["vr"], nu, 1)
+            # the TDC's transfer with the loop's bias, drivers and loads (bench/tdc.py fit): the loop
+            # takes its gain as tau = 1/(2 gain) and its zero (design review of the first loop, L6)
+            import tdc
+            tdc_fit = tdc.fit(str(corner.header), str(corner.netlist), work / "tdc",
+                              pump_fit.tdc_tau(corner.header, corner.netlist, work))
+            tau, tdc_zero = 0.5 / tdc_fit["gain_per_s"], tdc_fit["zero_s"]
         except RuntimeError as error:
             raise Stop(str(error)) from None
-        ips[kp] = slope_kp
-    say(f"fit at {corner.name}: band {fit['band']} code {fit['code']} f {fit['f'] / 1e9:.4f} GHz "
-        f"I {fit['i'] * 1e3:.4f} mA vr {fit['vr']:.4f} V Kc {fit['kc'] / 1e12:.4f} MHz/uA "
-        f"DAC LSB {fit['ilsb'] * 1e9:.1f} nA (tuning deck)")
-    figure("ip_dc_ua", dc[1] * 1e6)
-    figure("ip_slope_ua", slope * 1e6)
+        say(f"TDC at {corner.name}: gain {tdc_fit['gain_per_s'] * 1e-12:.5f} /ps against 1/(2 tau) "
+            f"{0.5e-12 / tdc_fit['tau_s']:.5f} /ps, tau {tdc_fit['tau_s'] * 1e12:.2f} ps at the gate, zero "
+            f"{tdc_zero * 1e12:+.2f} ps against the PFD's {tdc_fit['pfd_zero_s'] * 1e12:+.2f} ps; the loop's tau "
+            f"1/(2 gain) {tau * 1e12:.2f} ps")
+        figure("tdc_gain_per_ps", tdc_fit["gain_per_s"] * 1e-12)
+        figure("tdc_tau_ps", tdc_fit["tau_s"] * 1e12)
+        figure("tdc_zero_ps", tdc_zero * 1e12)
+        figure("tdc_zero_pfd_ps", (tdc_zero - tdc_fit["pfd_zero_s"]) * 1e12)
+        ips = [slope * current / dc[1] for current in dc]
+        target_bp = 0.135 if corner.nratio >= 22 else 0.15
+        kp = min(range(4), key=lambda k: abs(eq.bp(fit["kc"], ips[k], corner.fv) - target_bp))
+        if kp != 1:
+            try:
+                slope_kp, q0, i_idle = pump_fit.pump_charge(corner.header, corner.netlist, work, fit["vr"], nu, kp)
+            except RuntimeError as error:
+                raise Stop(str(error)) from None
+            ips[kp] = slope_kp
+        say(f"fit at {corner.name}: band {fit['band']} code {fit['code']} f {fit['f'] / 1e9:.4f} GHz "
+            f"I {fit['i'] * 1e3:.4f} mA vr {fit['vr']:.4f} V Kc {fit['kc'] / 1e12:.4f} MHz/uA "
+            f"DAC LSB {fit['ilsb'] * 1e9:.1f} nA (tuning deck)")
+        figure("ip_dc_ua", dc[1] * 1e6)
+        figure("ip_slope_ua", slope * 1e6)
+        self.q0, self.tau, self.tdc_zero, self.ips, self.kp = q0, tau, tdc_zero, ips, kp
 
     # ---- 2. the loop's design from the measured gains
-    bp = eq.bp(fit["kc"], ips[kp], corner.fv)
-    g_s = eq.g(fit["kc"], fit["ilsb"], corner.fv)
-    k, ki = eq.ki_for_damping(bp, g_s, tau)
-    bi = eq.bi(g_s, ki, tau)
-    design = {"kp": kp, "k": k, "tau": tau, "zero": tdc_zero, "bp": bp,
-              "i0": fit["i"] - fit["code"] * fit["ilsb"], "ilsb": fit["ilsb"], "ip": ips[kp] / KP_FACTORS[kp]}
-    bw, peak = eq.bandwidth_peaking(bp, bi)
-    step = fit["kc"] * fit["ilsb"]                                 # Hz per code
-    q0_codes = q0 / (T * fit["ilsb"])
-    say(f"design: kp {kp} Ip {ips[kp] * 1e6:.1f} uA bp {bp:.4f} tau {tau * 1e12:.1f} ps g {g_s * 1e12:.4f} ps "
-        f"Ki 2^-{k} zeta {eq.zeta(bp, bi):.3f} bandwidth {bw / 1e6:.2f} MHz peaking {peak:.2f} dB (equations); "
-        f"pump Q0 {q0 * 1e15:.2f} fC a cycle at e = 0 ({q0_codes:+.1f} codes)")
-    figure("q0_fc", q0 * 1e15)
-    figure("q0_codes", q0_codes)
+    def design_loop(self):
+        corner, fit, kp, tau = self.corner, self.fit, self.kp, self.tau
+        bp = eq.bp(fit["kc"], self.ips[kp], corner.fv)
+        g_s = eq.g(fit["kc"], fit["ilsb"], corner.fv)
+        k, ki = eq.ki_for_damping(bp, g_s, tau)
+        bi = eq.bi(g_s, ki, tau)
+        self.design = {"kp": kp, "k": k, "tau": tau, "zero": self.tdc_zero, "bp": bp,
+                       "i0": fit["i"] - fit["code"] * fit["ilsb"], "ilsb": fit["ilsb"], "ip": self.ips[kp] / KP_FACTORS[kp]}
+        bw, peak = eq.bandwidth_peaking(bp, bi)
+        self.step = fit["kc"] * fit["ilsb"]                            # Hz per code
+        self.q0_codes = self.q0 / (T * fit["ilsb"])
+        say(f"design: kp {kp} Ip {self.ips[kp] * 1e6:.1f} uA bp {bp:.4f} tau {tau * 1e12:.1f} ps g {g_s * 1e12:.4f} ps "
+            f"Ki 2^-{k} zeta {eq.zeta(bp, bi):.3f} bandwidth {bw / 1e6:.2f} MHz peaking {peak:.2f} dB (equations); "
+            f"pump Q0 {self.q0 * 1e15:.2f} fC a cycle at e = 0 ({self.q0_codes:+.1f} codes)")
+        figure("q0_fc", self.q0 * 1e15)
+        figure("q0_codes", self.q0_codes)
+        self.bp, self.g_s, self.k = bp, g_s, k
 
     # ---- 3. the behavioural ring and divider, fitted to the transistor idl_pll's open-loop run
-    if behavioural:
-        trans = {"f": fit["f"], "vr": fit["vr"], "high": 8 / corner.nratio}
-        say("behavioural blocks by hand: the behavioural ring is fitted to the tuning deck, not to idl_pll")
-    else:
-        trans = trans_open(corner, fit["band"], fit["code"], design, "pll_fit", fit["vr"])
-    say(f"transistor idl_pll, loop open, code {fit['code']}: {(trans['f'] - corner.fv) / 1e6:+.3f} MHz off fv, "
-        f"vr {trans['vr']:.5f} V, div high {trans['high'] * corner.nratio:.2f} input cycles")
-    figure("trans_open_offset_mhz", (trans["f"] - corner.fv) / 1e6)
-    figure("div_high_cycles", trans["high"] * corner.nratio)
-    beh = {"f0": trans["f"], "vr0": trans["vr"], "i0": fit["i"], "rr": fit["rr"], "kc": fit["kc"],
-           "high": trans["high"], "cvr": CVR}
-    # i0: the current that the deck's own sources deliver where the ring runs at the transistor
-    # ring's frequency. The first open-loop run of the behavioural deck starts from the tuning
-    # deck's current; the second moves i0 by the frequency error over Kc; a third, only when the
-    # two still differ by more than BEH_FIT_TARGET codes, takes the secant of the first two (the
-    # sources' output conductance takes a few per cent of each move).
-    tried = []
-    for attempt in range(1, 4):
-        if attempt == 2:
-            beh["i0"] = tried[-1][0] + tried[-1][1] / beh["kc"]   # f = f0 + kc*(I - i0), I set by the sources: f falls as i0 rises
-        elif attempt == 3:
-            (i_a, d_a), (i_b, d_b) = tried[-2], tried[-1]
-            beh["i0"] = i_b - d_b * (i_b - i_a) / (d_b - d_a)
-        name = f"open{attempt}"
-        deck, end = decks.settle_batch(corner, beh, design, fit["code"], OPEN_CYCLES, "open", name,
-                                       cosim_lib=COSIM_LIB, behavioural=behavioural)
-        decks.run(deck, name, corner.dir, end)
-        offset_b, vr_b, vcm = open_offset(corner, name)
-        tried.append((beh["i0"], offset_b + corner.fv - trans["f"]))
-        say(f"behavioural ring, run {attempt}, i0 {beh['i0'] * 1e3:.5f} mA: {offset_b / 1e6:+.3f} MHz off fv, "
-            f"vr {vr_b:.5f} V")
-        if abs(tried[-1][1]) / step <= BEH_FIT_TARGET:
-            break
-    beh_trans = tried[-1][1] / step
-    say(f"behavioural ring at code {fit['code']}: {offset_b / 1e6:+.3f} MHz off fv, vr {vr_b:.5f} V; "
-        f"{beh_trans:+.2f} codes from the transistor ring; the TDC's vcm {vcm:.4f} V")
-    figure("beh_trans_codes", beh_trans)
-    figure("vcm_v", vcm)
-    if abs(beh_trans) > BEH_TRANS_MAX:
-        raise Stop(f"the behavioural and transistor rings differ by {beh_trans:+.2f} codes at code {fit['code']} "
-                   f"(at most {BEH_TRANS_MAX})")
-    # Where the deck's div edge falls: the decks place div for a ring at fv through REF_DRIVER, an
-    # estimate of the drivers' delay; the open-loop run (placed at e = 0, its ring offset_b from fv)
-    # measures the rest at its first edge. A run from code c then starts at e0 when placed at
-    # e0 - place - (T/2)(fv - f(c))/fv, its ring's drift over the T/2 before that edge taken out
-    # (doc/notes/agree-start-drift.md).
-    open_e = errors_of(corner, name)[0]
-    if not open_e or open_e[0] is None:
-        raise Stop(f"the open-loop run {name} has no divided edge at its first reference edge")
-    place = open_e[0] + 0.5 * T * offset_b / corner.fv
+    def fit_behavioural(self):
+        corner, fit, design, step = self.corner, self.fit, self.design, self.step
+        if self.behavioural:
+            trans = {"f": fit["f"], "vr": fit["vr"], "high": 8 / corner.nratio}
+            say("behavioural blocks by hand: the behavioural ring is fitted to the tuning deck, not to idl_pll")
+        else:
+            trans = trans_open(corner, fit["band"], fit["code"], design, "pll_fit", fit["vr"])
+        say(f"transistor idl_pll, loop open, code {fit['code']}: {(trans['f'] - corner.fv) / 1e6:+.3f} MHz off fv, "
+            f"vr {trans['vr']:.5f} V, div high {trans['high'] * corner.nratio:.2f} input cycles")
+        figure("trans_open_offset_mhz", (trans["f"] - corner.fv) / 1e6)
+        figure("div_high_cycles", trans["high"] * corner.nratio)
+        beh = {"f0": trans["f"], "vr0": trans["vr"], "i0": fit["i"], "rr": fit["rr"], "kc": fit["kc"],
+               "high": trans["high"], "cvr": CVR}
+        # i0: the current that the deck's own sources deliver where the ring runs at the transistor
+        # ring's frequency. The first open-loop run of the behavioural deck starts from the tuning
+        # deck's current; the second moves i0 by the frequency error over Kc; a third, only when the
+        # two still differ by more than BEH_FIT_TARGET codes, takes the secant of the first two (the
+        # sources' output conductance takes a few per cent of each move).
+        tried = []
+        for attempt in range(1, 4):
+            if attempt == 2:
+                beh["i0"] = tried[-1][0] + tried[-1][1] / beh["kc"]   # f = f0 + kc*(I - i0), I set by the sources: f falls as i0 rises
+            elif attempt == 3:
+                (i_a, d_a), (i_b, d_b) = tried[-2], tried[-1]
+                beh["i0"] = i_b - d_b * (i_b - i_a) / (d_b - d_a)
+            name = f"open{attempt}"
+            deck, end = decks.settle_batch(corner, beh, design, fit["code"], OPEN_CYCLES, "open", name,
+                                           cosim_lib=COSIM_LIB, behavioural=self.behavioural)
+            decks.run(deck, name, corner.dir, end)
+            offset_b, vr_b, vcm = open_offset(corner, name)
+            tried.append((beh["i0"], offset_b + corner.fv - trans["f"]))
+            say(f"behavioural ring, run {attempt}, i0 {beh['i0'] * 1e3:.5f} mA: {offset_b / 1e6:+.3f} MHz off fv, "
+                f"vr {vr_b:.5f} V")
+            if abs(tried[-1][1]) / step <= BEH_FIT_TARGET:
+                break
+        beh_trans = tried[-1][1] / step
+        say(f"behavioural ring at code {fit['code']}: {offset_b / 1e6:+.3f} MHz off fv, vr {vr_b:.5f} V; "
+            f"{beh_trans:+.2f} codes from the transistor ring; the TDC's vcm {vcm:.4f} V")
+        figure("beh_trans_codes", beh_trans)
+        figure("vcm_v", vcm)
+        if abs(beh_trans) > BEH_TRANS_MAX:
+            raise Stop(f"the behavioural and transistor rings differ by {beh_trans:+.2f} codes at code {fit['code']} "
+                       f"(at most {BEH_TRANS_MAX})")
+        # Where the deck's div edge falls: the decks place div for a ring at fv through REF_DRIVER, an
+        # estimate of the drivers' delay; the open-loop run (placed at e = 0, its ring offset_b from fv)
+        # measures the rest at its first edge. A run from code c then starts at e0 when placed at
+        # e0 - place - (T/2)(fv - f(c))/fv, its ring's drift over the T/2 before that edge taken out
+        # (doc/notes/agree-start-drift.md).
+        open_e = errors_of(corner, name)[0]
+        if not open_e or open_e[0] is None:
+            raise Stop(f"the open-loop run {name} has no divided edge at its first reference edge")
+        self.place = open_e[0] + 0.5 * T * offset_b / corner.fv
+        say(f"the decks' div placement: the open-loop run's first e {open_e[0] * 1e12:+.2f} ps, "
+            f"{self.place * 1e12:+.2f} ps beyond the placement")
+        figure("place_ps", self.place * 1e12)
+        self.trans, self.beh, self.beh_trans = trans, beh, beh_trans
+        self.offset_b, self.vr_b, self.vcm = offset_b, vr_b, vcm
 
-    def placed(e0, code):
-        return e0 - place - 0.5 * T * (-offset_b - step * (code - fit["code"])) / corner.fv
-
-    say(f"the decks' div placement: the open-loop run's first e {open_e[0] * 1e12:+.2f} ps, "
-        f"{place * 1e12:+.2f} ps beyond the placement")
-    figure("place_ps", place * 1e12)
+    def placed(self, e0, code):
+        return e0 - self.place - 0.5 * T * (-self.offset_b - self.step * (code - self.fit["code"])) / self.corner.fv
 
     # ---- 4. the predicted start: the preset, then the type-I run with the code held
-    preset = in_dac(round(fit["code"] + (corner.fv - trans["f"]) / step - q0_codes), "the preset")
-    deck, end = decks.settle_batch(corner, beh, design, preset, HELD_CYCLES, "held", "held", e0=placed(0.0, preset),
-                                   cosim_lib=COSIM_LIB, behavioural=behavioural, vint0=vcm)
-    decks.run(deck, "held", corner.dir, end)
-    errors, _, _ = errors_of(corner, "held")
-    if len(errors) < HELD_CYCLES or any(e is None for e in errors):
-        raise Stop(f"the type-I run (code {preset} held) slipped or gave too few edges: e {errors}")
-    # e[n+1] = e[n] - bp e[n] - g c  (the loop's equations with the code c codes off): c from each cycle
-    shifts = [(errors[n + 1] - errors[n] + bp * errors[n]) / g_s for n in range(1, len(errors) - 1)]
-    shift = sum(shifts) / len(shifts)
-    code0 = in_dac(round(preset + shift), "the refined preset")
-    say(f"type-I run at code {preset}: e {', '.join(f'{e * 1e12:.2f}' for e in errors)} ps; "
-        f"code's error {-shift:+.2f} codes (each cycle {', '.join(f'{-x:+.1f}' for x in shifts)}); start code {code0}")
-    figure("preset_code", preset)
-    figure("held_shift_codes", shift)
-    figure("start_code", code0)
-    if not CODE_LO <= code0 <= CODE_HI:
-        raise Stop(f"the start code {code0} is within 16 codes of the DAC's ends: the band is wrong for lock")
+    def preset(self):
+        corner, fit, step = self.corner, self.fit, self.step
+        preset = in_dac(round(fit["code"] + (corner.fv - self.trans["f"]) / step - self.q0_codes), "the preset")
+        deck, end = decks.settle_batch(corner, self.beh, self.design, preset, HELD_CYCLES, "held", "held",
+                                       e0=self.placed(0.0, preset), cosim_lib=COSIM_LIB, behavioural=self.behavioural,
+                                       vint0=self.vcm)
+        decks.run(deck, "held", corner.dir, end)
+        errors, _, _ = errors_of(corner, "held")
+        if len(errors) < HELD_CYCLES or any(e is None for e in errors):
+            raise Stop(f"the type-I run (code {preset} held) slipped or gave too few edges: e {errors}")
+        # e[n+1] = e[n] - bp e[n] - g c  (the loop's equations with the code c codes off): c from each cycle
+        shifts = [(errors[n + 1] - errors[n] + self.bp * errors[n]) / self.g_s for n in range(1, len(errors) - 1)]
+        shift = sum(shifts) / len(shifts)
+        code0 = in_dac(round(preset + shift), "the refined preset")
+        say(f"type-I run at code {preset}: e {', '.join(f'{e * 1e12:.2f}' for e in errors)} ps; "
+            f"code's error {-shift:+.2f} codes (each cycle {', '.join(f'{-x:+.1f}' for x in shifts)}); start code {code0}")
+        figure("preset_code", preset)
+        figure("held_shift_codes", shift)
+        figure("start_code", code0)
+        if not CODE_LO <= code0 <= CODE_HI:
+            raise Stop(f"the start code {code0} is within 16 codes of the DAC's ends: the band is wrong for lock")
+        self.code0 = code0
 
     # ---- 5. the settling run, in blocks until its tail has settled
-    deck, _ = decks.settle_pipe(corner, beh, design, code0, SETTLE_MAX + 1, e0=placed(E0_SETTLE, code0), vint0=vcm,
-                                cosim_lib=COSIM_LIB, behavioural=behavioural)
-    ends = [(cycles + 1) * T for cycles in range(SETTLE_FIRST, SETTLE_MAX + 1, SETTLE_BLOCK)]
+    def settle(self):
+        corner, fit = self.corner, self.fit
+        deck, _ = decks.settle_pipe(corner, self.beh, self.design, self.code0, SETTLE_MAX + 1,
+                                    e0=self.placed(E0_SETTLE, self.code0), vint0=self.vcm, cosim_lib=COSIM_LIB,
+                                    behavioural=self.behavioural)
+        ends = [(cycles + 1) * T for cycles in range(SETTLE_FIRST, SETTLE_MAX + 1, SETTLE_BLOCK)]
 
-    def settled(end):
-        errors, refs, data = errors_of(corner, "settle", T)
-        done, mean, drift, density = measure.judge_tail(errors, tail_bits(data, refs, corner.vdd / 2), TAIL,
-                                                        DRIFT_MAX, DENSITY_TOL)
-        say(f"settling run at {end * 1e9:.0f} ns ({len(errors)} cycles): tail mean {mean * 1e12:.2f} ps, "
-            f"drift {drift * 1e12:+.2f} ps, bit density {density:.4f}, {'settled' if done else 'not settled'}")
-        return done
+        def settled(end):
+            errors, refs, data = errors_of(corner, "settle", T)
+            done, mean, drift, density = measure.judge_tail(errors, tail_bits(data, refs, corner.vdd / 2), TAIL,
+                                                            DRIFT_MAX, DENSITY_TOL)
+            say(f"settling run at {end * 1e9:.0f} ns ({len(errors)} cycles): tail mean {mean * 1e12:.2f} ps, "
+                f"drift {drift * 1e12:+.2f} ps, bit density {density:.4f}, {'settled' if done else 'not settled'}")
+            return done
 
-    t0, c0 = time.monotonic(), cpu_seconds()
-    decks.run_blocks(deck, "settle", corner.dir, ends, decks.SETTLE_VECTORS, settled)
-    time_a, cpu_a = time.monotonic() - t0, cpu_seconds() - c0
-    a = judge_settle(corner, design)
-    say(f"settling run: {a['cycles']} cycles from e0 = {E0_SETTLE * 1e12:.0f} ps, settled {a['settled']}, "
-        f"locked {a['locked']} (bounded {a['bounded']}, codes {a['code_min']} to {a['code_max']}, "
-        f"bit density {a['density']:.4f}), {time_a:.0f} s")
-    write_settle_csv(corner, a)
-    figure("settled", a["settled"])
-    figure("locked_settle", a["locked"])
-    if a["settled"]:
-        figure("static_error_ps", a["static_error_ps"])
-    else:
-        say(f"the tail did not settle within {SETTLE_MAX} cycles: static_error_ps is not printed")
-        figure("static_error_unsettled_ps", a["static_error_ps"])
-    figure("tail_mean_ps", a["mean_ps"])
-    figure("tail_drift_ps", a["tail_drift_ps"])
-    if a["locked"]:
-        figure("spur_dbc", a["spur_dbc"])
-    else:
-        figure("spur_unlocked_dbc", a["spur_dbc"])
-    figure("delta_ps", a["delta_ps"])
-    figure("bit_density", a["density"])
-    figure("code_min", a["code_min"])
-    figure("code_max", a["code_max"])
-    figure("code_end_distance", a["code_end_distance"])
-    figure("settle_cycles", a["settle_cycles"])
-    figure("settle_run_cycles", a["cycles"])
-    figure("e0_settle_ps", E0_SETTLE * 1e12)
-    figure("band", fit["band"])
-    figure("code", fit["code"])
-    figure("final_code", a["final_code"])
-    figure("f_fit_ghz", fit["f"] / 1e9)
-    figure("kc_mhz_per_ua", fit["kc"] / 1e12)
-    figure("dac_lsb_na", fit["ilsb"] * 1e9)
-    figure("vr_v", trans["vr"])
-    figure("bp", bp)
-    figure("ki_log2", -k)
-    figure("kp", kp)
-    figure("tau_ps", tau * 1e12)
-    figure("settle_run_seconds", time_a)
-    figure("settle_run_cpu_seconds", cpu_a)
-    figure("settle_run_points", a["points"])
+        t0, c0 = time.monotonic(), cpu_seconds()
+        decks.run_blocks(deck, "settle", corner.dir, ends, decks.SETTLE_VECTORS, settled)
+        time_a, cpu_a = time.monotonic() - t0, cpu_seconds() - c0
+        a = self.settling = judge_settle(corner, self.design)
+        say(f"settling run: {a['cycles']} cycles from e0 = {E0_SETTLE * 1e12:.0f} ps, settled {a['settled']}, "
+            f"locked {a['locked']} (bounded {a['bounded']}, codes {a['code_min']} to {a['code_max']}, "
+            f"bit density {a['density']:.4f}), {time_a:.0f} s")
+        write_settle_csv(corner, a)
+        figure("settled", a["settled"])
+        figure("locked_settle", a["locked"])
+        if a["settled"]:
+            figure("static_error_ps", a["static_error_ps"])
+        else:
+            say(f"the tail did not settle within {SETTLE_MAX} cycles: static_error_ps is not printed")
+            figure("static_error_unsettled_ps", a["static_error_ps"])
+        figure("tail_mean_ps", a["mean_ps"])
+        figure("tail_drift_ps", a["tail_drift_ps"])
+        if a["locked"]:
+            figure("spur_dbc", a["spur_dbc"])
+        else:
+            figure("spur_unlocked_dbc", a["spur_dbc"])
+        figure("delta_ps", a["delta_ps"])
+        figure("bit_density", a["density"])
+        for name in ("code_min", "code_max", "code_end_distance", "settle_cycles"):
+            figure(name, a[name])
+        figure("settle_run_cycles", a["cycles"])
+        figure("e0_settle_ps", E0_SETTLE * 1e12)
+        figure("band", fit["band"])
+        figure("code", fit["code"])
+        figure("final_code", a["final_code"])
+        figure("f_fit_ghz", fit["f"] / 1e9)
+        figure("kc_mhz_per_ua", fit["kc"] / 1e12)
+        figure("dac_lsb_na", fit["ilsb"] * 1e9)
+        figure("vr_v", self.trans["vr"])
+        figure("bp", self.bp)
+        figure("ki_log2", -self.k)
+        figure("kp", self.kp)
+        figure("tau_ps", self.tau * 1e12)
+        figure("settle_run_seconds", time_a)
+        figure("settle_run_cpu_seconds", cpu_a)
+        figure("settle_run_points", a["points"])
 
     # ---- 5a. the model from the settling run's start: its band, start code and first e, the
     # ring at the frequency that the settling deck's behavioural ring ran at the fitted code
     # (a comparison that can't run fails the bench, at its end: the transistor run still runs)
-    agree_a, agree_fail = None, None
-    try:
-        settle_e, settle_refs, _ = errors_of(corner, "settle", 0.0)
-        if not settle_refs or abs(settle_refs[0] - T / 2) > T / 4:
-            raise Stop("agree: the settling run's first reference edge is not at T/2, where e0 is stated")
-        fit_a = dict(fit, f=corner.fv + offset_b, vr=vr_b)
-        # from the run's own first e (at T/2), as the transistor run's comparison: the deck's div is
-        # placed for a ring at fv, and its ring at the start code is not at fv, nor is the first
-        # pulse's charge in the placement, so the stated e0 is not the run's start
-        if settle_e[0] is None:
-            raise Stop("agree: the settling run has no e at its first edge to start the model from")
-        agree_a = compare(corner, "settle", fit_a, design, code0, settle_e[0], settle_e, AGREE_CYCLES, q0, None)
-        write_agree_csv(corner)
-    except Stop as stop:
-        agree_fail = str(stop)
-        say(f"{agree_fail}; the bench goes on to the transistor run and fails at its end")
-    if behavioural:
-        say(f"behavioural blocks {', '.join(behavioural)}: a closure run by hand; no transistor run, no 'locked'")
-        figure("behavioural_blocks", len(behavioural))
-        return
+    def compare_settle(self):
+        corner = self.corner
+        self.agree_settle, self.agree_fail = None, None
+        try:
+            settle_e, settle_refs, _ = errors_of(corner, "settle", 0.0)
+            if not settle_refs or abs(settle_refs[0] - T / 2) > T / 4:
+                raise Stop("agree: the settling run's first reference edge is not at T/2, where e0 is stated")
+            fit_a = dict(self.fit, f=corner.fv + self.offset_b, vr=self.vr_b)
+            # from the run's own first e (at T/2), as the transistor run's comparison: the deck's div is
+            # placed for a ring at fv, and its ring at the start code is not at fv, nor is the first
+            # pulse's charge in the placement, so the stated e0 is not the run's start
+            if settle_e[0] is None:
+                raise Stop("agree: the settling run has no e at its first edge to start the model from")
+            self.agree_settle = compare(corner, "settle", fit_a, self.design, self.code0, settle_e[0], settle_e,
+                                        AGREE_CYCLES, self.q0, None)
+            write_agree_csv(corner)
+        except Stop as stop:
+            self.agree_fail = str(stop)
+            say(f"{self.agree_fail}; the bench goes on to the transistor run and fails at its end")
 
     # ---- 6. ten cycles on transistors, started in lock from the settled code with a small error
-    # the settled code, moved by what is left of the behavioural ring's fit (beh_trans codes faster
-    # than the transistor ring at the fitted code: the transistor ring needs that many more)
-    code2 = in_dac(a["final_code"] + round(beh_trans), "the settled code")
-    say(f"transistor run's start code: settled code {a['final_code']} {round(beh_trans):+d} (the behavioural fit's rest)")
-    # where div's edges fall at code2 with the PFD still off: the open-loop run's edges at the
-    # fitted code, in time scaled by the two codes' frequencies (the ring starts alike from the
-    # same held node, so its phase grows as f*t); the run measures e itself
-    f2 = trans["f"] + (code2 - fit["code"]) * step
-    divs = [d * trans["f"] / f2 for d in trans["divs"]]
-    pen_at = PRE_CYCLES * T
-    # past the open-loop run's end, each further edge a divided period of a ring at f2 later (the
-    # run measures e itself; both runs' dividers start in the same stated state, so the count is the same)
-    while divs[-1] < pen_at:
-        divs.append(divs[-1] + corner.nratio / f2)
-    later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
-    if not later:
-        raise Stop("the transistor ring and divider gave no divided edge after the PFD is enabled")
-    # ref is placed E0_TRANS before the first compared div edge (the first one after pen rises)
-    ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
-    vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
-    deck, end = decks.pll_deck(corner, fit["band"], code2, design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
-                               pen_at, COSIM_LIB, vr2, vint0=vcm, div_state="reset", plates=True)
-    t0, c0 = time.monotonic(), cpu_seconds()
-    decks.run(deck, "pll", corner.dir, end)
-    time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0
-    b = judge_trans(corner, "pll")
-    say(f"transistor run from code {code2}: {TRANS_CYCLES} cycles, count right {b['count_right']}, "
-        f"e {', '.join('slip' if e is None else f'{e * 1e12:.1f}' for e in b['errors'])} ps, "
-        f"UP-DN {b['up_minus_dn_ps']:.1f} ps, {time_b:.0f} s")
-    figure("count_right", b["count_right"])
-    figure("right_sign", b["right_sign"])
-    figure("e_first_ps", b["e_first_ps"])
-    figure("e_last_ps", b["e_last_ps"])
-    figure("power_mw", b["power_mw"])
-    figure("trans_run_seconds", time_b)
-    figure("trans_run_cpu_seconds", cpu_b)
-    figure("trans_run_points", b["points"])
-    figure("locked", int(a["locked"] and b["count_right"] and b["right_sign"]))
-    # the ring's own frequency at code2 with the loop open, and the code's distance from lock there
-    # (Q0's steady current taken as the model takes it): the standing frequency error that the
-    # proportional path holds with an e of its own until the integral path has moved the code
-    pre_ppm = (b["f_pre"] / corner.fv - 1) * 1e6
-    standing = (corner.fv - b["f_pre"]) / step - q0_codes
-    say(f"transistor run, loop open before the PFD, code {code2}: the ring {pre_ppm:+.0f} ppm from N*fref over the "
-        f"last open cycle ({(b['f_pre_before'] / corner.fv - 1) * 1e6:+.0f} ppm the cycle before), vr "
-        f"{b['vr_pre']:.5f} V; with Q0, lock is {standing:+.2f} codes away (steps of Kc x DAC step)")
-    figure("trans_open_ppm", pre_ppm)
-    figure("trans_open_drift_ppm", (b["f_pre"] - b["f_pre_before"]) / corner.fv * 1e6)
-    figure("trans_standing_codes", standing)
+    def transistors(self):
+        corner, fit, trans, a = self.corner, self.fit, self.trans, self.settling
+        # the settled code, moved by what is left of the behavioural ring's fit (beh_trans codes faster
+        # than the transistor ring at the fitted code: the transistor ring needs that many more)
+        code2 = self.code2 = in_dac(a["final_code"] + round(self.beh_trans), "the settled code")
+        say(f"transistor run's start code: settled code {a['final_code']} {round(self.beh_trans):+d} (the behavioural fit's rest)")
+        # where div's edges fall at code2 with the PFD still off: the open-loop run's edges at the
+        # fitted code, in time scaled by the two codes' frequencies (the ring starts alike from the
+        # same held node, so its phase grows as f*t); the run measures e itself
+        f2 = trans["f"] + (code2 - fit["code"]) * self.step
+        divs = [d * trans["f"] / f2 for d in trans["divs"]]
+        pen_at = PRE_CYCLES * T
+        # past the open-loop run's end, each further edge a divided period of a ring at f2 later (the
+        # run measures e itself; both runs' dividers start in the same stated state, so the count is the same)
+        while divs[-1] < pen_at:
+            divs.append(divs[-1] + corner.nratio / f2)
+        later = [d for d in divs if d > pen_at - T / 2 + 1e-12]
+        if not later:
+            raise Stop("the transistor ring and divider gave no divided edge after the PFD is enabled")
+        # ref is placed E0_TRANS before the first compared div edge (the first one after pen rises)
+        ref_delay = (later[0] - E0_TRANS - decks.REF_DRIVER) % T
+        vr2 = trans["vr"] + fit["rr"] * fit["ilsb"] * (code2 - fit["code"])   # the open-loop run's vr, moved to code2
+        deck, end = decks.pll_deck(corner, fit["band"], code2, self.design, ref_delay, PRE_CYCLES + TRANS_CYCLES, "pll",
+                                   pen_at, COSIM_LIB, vr2, vint0=self.vcm, div_state="reset", plates=True)
+        t0, c0 = time.monotonic(), cpu_seconds()
+        decks.run(deck, "pll", corner.dir, end)
+        time_b, cpu_b = time.monotonic() - t0, cpu_seconds() - c0
+        b = self.transistor = judge_trans(corner, "pll")
+        say(f"transistor run from code {code2}: {TRANS_CYCLES} cycles, count right {b['count_right']}, "
+            f"e {', '.join('slip' if e is None else f'{e * 1e12:.1f}' for e in b['errors'])} ps, "
+            f"UP-DN {b['up_minus_dn_ps']:.1f} ps, {time_b:.0f} s")
+        for name in ("count_right", "right_sign", "e_first_ps", "e_last_ps", "power_mw"):
+            figure(name, b[name])
+        figure("trans_run_seconds", time_b)
+        figure("trans_run_cpu_seconds", cpu_b)
+        figure("trans_run_points", b["points"])
+        figure("locked", int(a["locked"] and b["count_right"] and b["right_sign"]))
+        # the ring's own frequency at code2 with the loop open, and the code's distance from lock there
+        # (Q0's steady current taken as the model takes it): the standing frequency error that the
+        # proportional path holds with an e of its own until the integral path has moved the code
+        pre_ppm = (b["f_pre"] / corner.fv - 1) * 1e6
+        standing = (corner.fv - b["f_pre"]) / self.step - self.q0_codes
+        say(f"transistor run, loop open before the PFD, code {code2}: the ring {pre_ppm:+.0f} ppm from N*fref over the "
+            f"last open cycle ({(b['f_pre_before'] / corner.fv - 1) * 1e6:+.0f} ppm the cycle before), vr "
+            f"{b['vr_pre']:.5f} V; with Q0, lock is {standing:+.2f} codes away (steps of Kc x DAC step)")
+        figure("trans_open_ppm", pre_ppm)
+        figure("trans_open_drift_ppm", (b["f_pre"] - b["f_pre_before"]) / corner.fv * 1e6)
+        figure("trans_standing_codes", standing)
 
     # ---- 6a. the model from the transistor run's start: its band, code and first measured e (its
     # placement is a prediction from the open-loop run), the ring at the frequency that the run's
     # own ring had at that code in its last cycle with the loop open (doc/notes/loop-trans-ring-start.md);
     # then the `agree` row's figure, the larger of the two comparisons
-    figure("loop_seconds", time.monotonic() - started)
-    trans_e = b["errors"]
-    if not trans_e or trans_e[0] is None:
-        raise Stop("agree: the transistor run has no first e to start the model from; no agree_pct")
-    # the run is the loop's answer to a small step only if it started as placed: a divider that
-    # started in another state moves its first e by whole ring cycles (doc/notes/loop-trans-div-start.md)
-    if abs(trans_e[0] - E0_TRANS) > E0_TRANS:
-        raise Stop(f"agree: the transistor run started at e = {trans_e[0] * 1e12:.1f} ps, not near its placed "
-                   f"{E0_TRANS * 1e12:.0f} ps (at most {E0_TRANS * 1e12:.0f} ps off); no agree_pct")
-    fit_b = dict(fit, code=code2, f=b["f_pre"], vr=b["vr_pre"], i=fit["i"] + fit["ilsb"] * (code2 - fit["code"]))
-    agree_b = compare(corner, "trans", fit_b, design, code2, trans_e[0], trans_e, len(trans_e), q0, None)
-    write_agree_csv(corner)
-    if agree_fail:
-        raise Stop(f"{agree_fail}; no agree_pct")
-    figure("agree_pct", max(agree_a, agree_b))
+    def compare_transistors(self):
+        corner, fit, b, code2 = self.corner, self.fit, self.transistor, self.code2
+        figure("loop_seconds", time.monotonic() - self.started)
+        trans_e = b["errors"]
+        if not trans_e or trans_e[0] is None:
+            raise Stop("agree: the transistor run has no first e to start the model from; no agree_pct")
+        # the run is the loop's answer to a small step only if it started as placed: a divider that
+        # started in another state moves its first e by whole ring cycles (doc/notes/loop-trans-div-start.md)
+        if abs(trans_e[0] - E0_TRANS) > E0_TRANS:
+            raise Stop(f"agree: the transistor run started at e = {trans_e[0] * 1e12:.1f} ps, not near its placed "
+                       f"{E0_TRANS * 1e12:.0f} ps (at most {E0_TRANS * 1e12:.0f} ps off); no agree_pct")
+        fit_b = dict(fit, code=code2, f=b["f_pre"], vr=b["vr_pre"], i=fit["i"] + fit["ilsb"] * (code2 - fit["code"]))
+        agree_b = compare(corner, "trans", fit_b, self.design, code2, trans_e[0], trans_e, len(trans_e), self.q0, None)
+        write_agree_csv(corner)
+        if self.agree_fail:
+            raise Stop(f"{self.agree_fail}; no agree_pct")
+        figure("agree_pct", max(self.agree_settle, agree_b))
 
 
 AGREE_ROWS = []
