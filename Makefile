@@ -100,13 +100,13 @@ lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
 	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt doc/plots/lock_tt.png
 
-# ---- CI's tests: the whole sign-off run; its last line is the verdict. One run more than the
-# cores, at most nine (the tuning bench's six corner and temperature points and the loop bench's
-# three corners start first): nine runs side by side on two cores made every run dearer in CPU
-# (doc/runs/ci.md), so a small machine runs fewer at once.
+# ---- CI's tests: the measurements' tests (seconds), then the whole sign-off run, whose last line
+# is the verdict. signoff runs whatever the tests found, so that its verdict stays the last line,
+# and make then fails if either did. One run more than the cores, at most nine (the tuning bench's
+# six corner and temperature points and the loop bench's three corners start first): nine runs
+# side by side on two cores made every run dearer in CPU (doc/runs/ci.md), so a small machine runs
+# fewer at once.
 JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
-# The measurements' tests run first and in seconds; signoff runs whatever they found, so that its
-# verdict stays the last line, and make then fails if either did.
 test: cosim vco
 	@python3 tests/run.py; units=$$?; \
 	echo "signoff run $(CONFIG) -j $(JOBS)"; signoff run $(CONFIG) -j $(JOBS); verdict=$$?; \
