@@ -45,6 +45,7 @@ import datetime
 import json
 import os
 import re
+import measure
 from runcost import cpu_seconds
 import subprocess
 import sys
@@ -192,10 +193,7 @@ def write_deck(path, corner, temp, n, segs, tmax, signoff=None, force_trap=False
     return tstop, vdd
 
 
-def crossings(t, x, th, rising):
-    a = x > th
-    i = np.where((~a[:-1] & a[1:]) if rising else (a[:-1] & ~a[1:]))[0]
-    return t[i] + (th - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+crossings = measure.crossings
 
 
 def analyse(dat, n, segs, tstop, vdd):

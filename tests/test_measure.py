@@ -106,6 +106,7 @@ class Edges(unittest.TestCase):
 
 class BenchEdges(unittest.TestCase):
     def test_benches_find_the_same_edges(self):
+        import channels
         import idl_budget
         import offset
         import tdc
@@ -113,7 +114,8 @@ class BenchEdges(unittest.TestCase):
         t, v = square(4e-9, 1.5e-9, 12e-9, 5e-12, delay=1e-9)
         up, down = measure.rising(t, v, 0.35), measure.falling(t, v, 0.35)
         self.assertEqual(len(up), 3)
-        for name, find in (("tune", tune._crossings), ("tdc", tdc.crossings), ("jitter budget", idl_budget._crossings)):
+        for name, find in (("tune", tune._crossings), ("tdc", tdc.crossings), ("channels", channels.crossings),
+                           ("jitter budget", idl_budget._crossings)):
             with self.subTest(name):
                 self.assertEqual(list(find(t, v, 0.35, True)), up)
                 self.assertEqual(list(find(t, v, 0.35, False)), down)
