@@ -26,13 +26,15 @@ figures are left out of the comparison.
 | loop, tt (run_loop split into LoopRun's steps) | b01203e | 53 | 0 | 1,425 / 1,523 |
 | channels, tt (N = 20 and 23) | 83292c7 against a98dab4 | 7 | 0 | 222 / 218 |
 | tdc, tt | 83292c7 against a98dab4 | none: both stopped at cal16 | | |
+| tdc, ss | 1f44830 against a98dab4 | N = 16's cycle table (tdc_16.csv): the same byte for byte; both stopped at N = 24's fit | | 379 / 425 at N = 16 |
 
 Each run was `signoff sim signoff/inudriftlock.toml BENCH --corner CORNER --out build/chk_BENCH`
 on 2026-12-22, two ngspice runs at a time on a shared machine, so the CPU figures compare loosely.
 The logs of the model, offset, loop and divider benches are the same line for line, lines with
 CPU or wall time aside. The loop bench's settle.csv and agree.csv are the same byte for byte. The
-TDC bench stopped at its first calibration run in both trees with the same log
-(doc/notes/tdc-bench-tt-cal16.md). The jitter_budget bench was not run, since no row reads it, but
+TDC bench stopped at tt at its first calibration run in both trees with the same log, and at ss,
+after N = 16, at N = 24's fit ("too few cycles of each bit inside tau to fit the charges", 5 with
+0 and 1 with 1) in both trees (doc/notes/tdc-bench-stops.md). The jitter_budget bench was not run, since no row reads it, but
 the model bench at ss makes the same estimate.
 
 The first tuning run (at a6c3592) stopped after its first sweep run: the module, imported as
