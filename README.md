@@ -140,8 +140,8 @@ everything that failed is on signoff/pending.
 
     make lock    # the main job: builds the logic for d_cosim, runs the loop bench at the typical
                  # corner (build/lock/) and draws its lock transient (doc/plots/lock_tt.png)
-    make test    # CI's tests: builds the logic and the model, then `signoff run
-                 # signoff/inudriftlock.toml`, whole
+    make test    # CI's tests: builds the logic and the model, runs the measurements' tests
+                 # (tests/run.py), then `signoff run signoff/inudriftlock.toml`, whole
 
 `.ci/run` installs what it uses, calls `make test`, and then prints the run's CPU time (each
 bench's cpu_seconds summed) and the machine's core count.
@@ -152,12 +152,16 @@ temperature end, which sizes the start wait; doc/runs/bias-start.md), `make logi
 latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library),
 `make dac-worst` (the loop's equations at the mismatch bench's worst DAC seed, read from one sign-off
 run's folder; doc/runs/dac-worst.md), `make range-extremes` (the tuning sweep with iref scaled to I0's
-3-sigma extremes at ss 0 C and ff 105 C; doc/runs/match-bias.md). `python3 -m unittest tests/test_dac_worst.py` runs the tests
-of that model's measurements (not yet part of `make test`).
+3-sigma extremes at ss 0 C and ff 105 C; doc/runs/match-bias.md).
+
+The tests of the project's own measurements (bench/measure.py and the benches' figures; tests/,
+inputs in tests/cases/) run first in `make test` and alone in `make unit`, and close with a line
+`N passed, N failed`. A failing test listed in signoff/pending under its key `test-NAME` is a miss
+that does not fail the run, and a listed miss that passes does.
 
 ## Layout of the repository
 
-analog/ (blocks), bench/ (benches: tune, tdc, offset, match, channels, logic, reset, the loop's deck
+analog/ (blocks), bench/ (the measurements, measure.py; benches: tune, tdc, offset, match, channels, logic, reset, the loop's deck
 builders, the pump's fits, the jitter budget's decks), rtl/ and tb/ (SystemVerilog), model/ (the
 command benches' entry idl_model.py, the Verilog-A ring and divider, the behavioural loop deck, the
 model bench, the loop's equations, the jitter budget, the worst DAC seed's loop, behavioural
