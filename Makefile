@@ -157,3 +157,25 @@ range-extremes:
 	  $(BUILD)/extremes/ss0 -0.0549
 	python3 bench/range_extremes.py $(TUNE_RUN)/ff_temp_105/header.spice $(TUNE_RUN)/ff_temp_105/cells.spice \
 	  $(BUILD)/extremes/ff105 0.0484
+
+# ---- benches that no row reads (bench/sweeps.toml, which includes the sign-off configuration for
+# its corners, cells and ngspice settings): CI does not run them.
+SWEEPS := bench/sweeps.toml
+
+# `make tdc`: bench tdc (the TDC's transfer with the real divider, bench/tdc.py) at the three
+# corners, one after another (one ngspice process at a time, 1,100 to 1,800 s of CPU a corner),
+# then its plot doc/plots/tdc_transfer.png and its section of doc/runs/tdc.md, both naming the
+# runs' commit. The tree must be clean, as the plot and the record name its commit.
+# `make tdc-plot` redraws both from runs already made (TDC_RUN, COMMIT if that checkout has moved).
+.PHONY: tdc tdc-plot jitter-budget plots
+TDC_CORNERS := tt ss ff
+TDC_RUN ?= $(BUILD)/tdc
+tdc:
+	python3 bench/run_plots.py clean .
+	for corner in $(TDC_CORNERS); do \
+	  signoff sim $(SWEEPS) tdc --corner $$corner --out $(TDC_RUN)/$$corner || exit 1; \
+	done
+	$(MAKE) tdc-plot
+
+tdc-plot:
+	python3 bench/run_plots.py tdc $(TDC_RUN) doc/plots/tdc_transfer.png doc/runs/tdc.md $(if $(COMMIT),--commit $(COMMIT))
