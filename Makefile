@@ -94,10 +94,12 @@ $(VCO_OSDI): model/idl_vco.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# ---- the main job: the loop bench at the typical corner, then its plot
+# ---- the main job: the loop bench at the typical corner, then its plot build/lock/lock_tt.png,
+# whose caption names the run and its commit (and says so when the tree had uncommitted changes).
+# doc/plots/lock_tt.png is drawn by `make plots` from a CI run, with the README's figures.
 lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
-	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt doc/plots/lock_tt.png
+	python3 bench/run_plots.py lock $(BUILD)/lock $(BUILD)/lock/lock_tt.png --allow-dirty
 
 # ---- CI's tests: the whole sign-off run; its last line is the verdict. One run more than the
 # cores, at most nine (the tuning bench's six corner and temperature points and the loop bench's
@@ -179,3 +181,18 @@ tdc:
 
 tdc-plot:
 	python3 bench/run_plots.py tdc $(TDC_RUN) doc/plots/tdc_transfer.png doc/runs/tdc.md $(if $(COMMIT),--commit $(COMMIT))
+
+# `make jitter-budget`: the jitter budget with its own fits (model/idl_budget.py) at ss, about 150 s
+# of CPU, and its phase noise by source (build/jitter_budget/phase_noise_ss.png). The model bench
+# gives the row's estimate and doc/plots/phase_noise_ss.png from its own fitted laws.
+jitter-budget:
+	signoff sim $(SWEEPS) jitter_budget --corner ss --out $(BUILD)/jitter_budget
+	python3 bench/run_plots.py budget $(BUILD)/jitter_budget $(BUILD)/jitter_budget/phase_noise_ss.png --allow-dirty
+
+# `make plots`: the plots of one finished sign-off run (RUN, by default the last `make test`) into
+# PLOTS: tuning.png, lock_tt.png, agree_tt.png, model_transfer_tt.png and phase_noise_ss.png. The
+# commit is read from the checkout that made the run (clean, HEAD older than the run), or given as
+# COMMIT. CI does not plot; matplotlib is needed here only.
+PLOTS ?= doc/plots
+plots:
+	python3 bench/run_plots.py ci $(RUN) $(PLOTS) $(if $(COMMIT),--commit $(COMMIT))

@@ -3,7 +3,9 @@
 f against band at DAC codes 0 and 1023, with the 4.0 to 6.0 GHz output range and the plan's 3.8 to
 6.3 GHz range marked.
 
-    python3 bench/plot_tune.py RUN_FOLDER/tune.csv doc/plots/tuning.png
+    python3 bench/plot_tune.py RUN_FOLDER/tune.csv OUT.png --caption TEXT
+
+(make plots draws doc/plots/tuning.png through bench/run_plots.py, which writes the caption.)
 """
 import csv
 import sys
@@ -12,8 +14,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+import plot_caption
 
-def main(src, dst):
+
+def main(src, dst, caption):
     rows = list(csv.DictReader(open(src)))
     if not rows:
         sys.stderr.write(f"plot_tune: {src} has no rows\n")
@@ -29,16 +33,17 @@ def main(src, dst):
     ax.set_xlabel("band code b[4:0] (larger: more capacitance)")
     ax.set_ylabel("ring frequency (GHz)")
     ax.set_title(f"InuDriftLock ring tuning, schematic: corner {corner}, {temp} C, "
-                 f"VDD {float(vdd):.3f} V (signoff sim tune)", fontsize=10)
+                 f"VDD {float(vdd):.3f} V", fontsize=10)
     ax.grid(True, alpha=0.4)
     ax.legend()
-    fig.tight_layout()
+    plot_caption.add(fig, caption)
     fig.savefig(dst)
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.stderr.write("usage: plot_tune.py TUNE_CSV OUT_PNG\n")
-        sys.exit(2)
-    sys.exit(main(sys.argv[1], sys.argv[2]))
+    ap = plot_caption.parser("the tuning bench's table as a plot")
+    ap.add_argument("table")
+    ap.add_argument("out")
+    args = ap.parse_args()
+    sys.exit(main(args.table, args.out, args.caption))

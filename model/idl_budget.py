@@ -36,12 +36,12 @@ i_ring (A), vr (V), temp, and may have kp (the pump's kp, default 1) and pump_on
 pump halves conduct each cycle, the PFD's reset pulse; default PUMP_ON_S). It runs 1 transient and
 about 26 .noise decks, one ngspice process at a time.
 
-By hand (and as the command bench jitter_budget, which no row reads), inside a signoff-set
-environment:
+As the command bench jitter_budget of bench/sweeps.toml, which no row reads (`make jitter-budget`
+runs it at ss and draws its plot), or by hand inside a signoff-set environment:
 
-    signoff sim signoff/inudriftlock.toml jitter_budget --corner ss --out build/jitter-jitter_budget-ss
+    signoff sim bench/sweeps.toml jitter_budget --corner ss --out build/jitter_budget
     python3 model/idl_budget.py                      (with every SIGNOFF_* variable set)
-    python3 model/idl_budget.py plot CSV PNG         (phase noise by source, from phase_noise.csv)
+    python3 model/idl_budget.py plot CSV PNG --caption TEXT   (phase noise by source, from phase_noise.csv)
 
 The command first fits what estimate() takes at the corner (band and code nearest fv, Kc, the
 DAC's step, the pump's current and tau, by the tuning and pump benches' functions) and designs the
@@ -592,9 +592,11 @@ def write_csv(path, result):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def plot(src, dst):
-    """Phase noise by source at the output (from write_csv's table) as a small PNG."""
+def plot(src, dst, caption):
+    """Phase noise by source at the output (from write_csv's table) as a small PNG, its caption
+    naming the run (bench/run_plots.py writes it)."""
     import csv
+    import plot_caption
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -602,6 +604,8 @@ def plot(src, dst):
     if not rows:
         raise BudgetError(f"{src} has no rows")
     title = Path(src).with_suffix(".title").read_text().strip() if Path(src).with_suffix(".title").is_file() else ""
+    # the benches end the title with the command they assume; the caption names the actual run
+    title = re.sub(r"\s*\(signoff sim [^)]*\)$", "", title)
     f = [float(r["offset_hz"]) for r in rows]
     fig, ax = plt.subplots(figsize=(8, 5), dpi=80)
     for key in rows[0]:
@@ -616,16 +620,17 @@ def plot(src, dst):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8, ncol=2)
     ax.set_title(title or "InuDriftLock phase noise by source (estimate)", fontsize=9)
-    fig.tight_layout()
+    plot_caption.add(fig, caption)
     fig.savefig(dst)
     return 0
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "plot":
-        return plot(argv[2], argv[3])
+    if len(argv) == 6 and argv[1] == "plot" and argv[4] == "--caption":
+        return plot(argv[2], argv[3], argv[5])
     if len(argv) != 1:
-        print(f"usage: {argv[0]}   (signoff's SIGNOFF_* set)  |  {argv[0]} plot CSV PNG", file=sys.stderr)
+        print(f"usage: {argv[0]}   (signoff's SIGNOFF_* set)  |  {argv[0]} plot CSV PNG --caption TEXT",
+              file=sys.stderr)
         return 2
     import idl_model
     try:

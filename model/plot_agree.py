@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Draws the loop bench's comparison of the model with its two runs (the `agree` row): e at the
 detector each reference cycle, the run's and the behavioural loop's (model/idl_loop.cir) from the
-same start. Usage: plot_agree.py RUN_FOLDER OUT.png (RUN_FOLDER holds agree.csv, from
-`signoff sim signoff/inudriftlock.toml loop --corner CORNER`; the corner is the folder's name)."""
+same start. Usage: plot_agree.py RUN_FOLDER OUT.png --caption TEXT (RUN_FOLDER holds agree.csv,
+the loop bench's folder at one corner, whose name is the corner; bench/run_plots.py writes the
+caption for make plots)."""
 
 import csv
 import sys
@@ -13,11 +14,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import plot_caption  # noqa: E402
+
 RUNS = (("settle", "settling run (schematic; ring and divider behavioural)"),
         ("trans", "transistor run (schematic, the whole idl_pll)"))
 
 
-def main(folder, out):
+def main(folder, out, caption):
     rows = list(csv.DictReader(open(Path(folder) / "agree.csv")))
     present = [(key, label) for key, label in RUNS if any(r["run"] == key for r in rows)]
     if not present:
@@ -38,13 +42,13 @@ def main(folder, out):
         ax.legend(fontsize=7, loc="best")
     axes[-1, 0].set_xlabel("reference cycle (4 ns) from the first compared edge")
     axes[0, 0].set_title(f"InuDriftLock phase-step response, model against schematic runs at {corner}", fontsize=9)
-    fig.text(0.01, 0.01, f"run: signoff sim signoff/inudriftlock.toml loop --corner {corner} (model/idl_model.py loop)",
-             fontsize=7)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    plot_caption.add(fig, caption)
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    ap = plot_caption.parser("the loop bench's comparison of the model with its runs as a plot")
+    ap.add_argument("folder")
+    ap.add_argument("out")
+    args = ap.parse_args()
+    main(args.folder, args.out, args.caption)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws the loop bench's settling run: phase error at the detector and the integral code, each
-reference cycle. Usage: plot_lock.py RUN_FOLDER OUT.png (RUN_FOLDER holds settle.csv, from
-`signoff sim signoff/inudriftlock.toml loop --corner CORNER`; the corner is the folder's name)."""
+reference cycle. Usage: plot_lock.py RUN_FOLDER OUT.png --caption TEXT (RUN_FOLDER holds
+settle.csv, the loop bench's folder at one corner, whose name is the corner; bench/run_plots.py
+writes the caption for make lock and make plots)."""
 
 import csv
 import sys
@@ -12,8 +13,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import plot_caption  # noqa: E402
 
-def main(folder, out):
+
+def main(folder, out, caption):
     rows = list(csv.DictReader(open(Path(folder) / "settle.csv")))
     cycles = [int(r["cycle"]) for r in rows if r["e_ps"]]
     errors = [float(r["e_ps"]) for r in rows if r["e_ps"]]
@@ -28,13 +32,13 @@ def main(folder, out):
     bottom.step(range(len(codes)), codes, where="post")
     bottom.set_ylabel("integral code")
     bottom.set_xlabel("reference cycle (4 ns)")
-    fig.text(0.01, 0.01, f"run: signoff sim signoff/inudriftlock.toml loop --corner {corner} (model/idl_model.py loop)",
-             fontsize=7)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    plot_caption.add(fig, caption)
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    ap = plot_caption.parser("the loop bench's settling run as a plot")
+    ap.add_argument("folder")
+    ap.add_argument("out")
+    args = ap.parse_args()
+    main(args.folder, args.out, args.caption)

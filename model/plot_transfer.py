@@ -4,30 +4,37 @@ the behavioural loop's, as the loop's equations fitted to its simulated phase st
 directly from the responses' spectrum (thin, pale), and the loop's equations from the fitted
 blocks (dotted).
 
-    python3 model/plot_transfer.py RUN_DIR/transfer.csv doc/plots/model_transfer_tt.png [title]
+    python3 model/plot_transfer.py RUN_DIR/transfer.csv OUT.png --caption TEXT [--title TITLE]
 
-RUN_DIR is the model bench's run folder (signoff sim ... model --corner C --out D: D/spec/model/C).
+RUN_DIR is the model bench's folder at one corner; make plots draws doc/plots/model_transfer_tt.png
+through bench/run_plots.py, which writes the caption.
 """
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import plot_caption  # noqa: E402
+
 
 def main(argv):
-    if len(argv) < 3:
-        print(__doc__, file=sys.stderr)
-        return 2
+    ap = plot_caption.parser("the model bench's closed-loop transfer as a plot")
+    ap.add_argument("table")
+    ap.add_argument("out")
+    ap.add_argument("--title", default="closed-loop phase transfer (model); dotted: loop equations")
+    args = ap.parse_args(argv[1:])
     curves = {}
-    with open(argv[1]) as handle:
+    with open(args.table) as handle:
         for row in csv.DictReader(handle):
             key = (int(row["n"]), float(row["temp_c"]))
             curves.setdefault(key, []).append((float(row["f_hz"]), float(row["sim_gain_db"]), float(row["eq_gain_db"]),
                                                float(row["fit_gain_db"])))
     if not curves:
-        print(f"plot_transfer: no rows in {argv[1]}", file=sys.stderr)
+        print(f"plot_transfer: no rows in {args.table}", file=sys.stderr)
         return 1
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     colours = {16: "tab:blue", 20: "tab:green", 24: "tab:red"}
@@ -45,11 +52,11 @@ def main(argv):
     ax.set_ylim(-20, 4)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("|div phase / ref phase| (dB)")
-    ax.set_title(argv[3] if len(argv) > 3 else "closed-loop phase transfer (model); dotted: loop equations", fontsize=9)
+    ax.set_title(args.title, fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    fig.tight_layout()
-    fig.savefig(argv[2])
+    plot_caption.add(fig, args.caption)
+    fig.savefig(args.out)
     return 0
 
 
