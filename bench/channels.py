@@ -37,8 +37,9 @@ is given. At most two ngspice runs at a time (--jobs), one thread each.
                     of --record, if given)
     --reanalyse     no runs: the runs already in --out analysed again into --record, naming the
                     commands that made them (--made-by)
-    --signoff       a sign-off command bench: the corner and temperature from SIGNOFF_*, the
-                    corner's own ratio and N = 23, sign-off's header and netlist, in SIGNOFF_DIR
+    --signoff       bench channels of bench/sweeps.toml (signoff sim, one corner or --at point):
+                    the corner and temperature from SIGNOFF_*, the corner's own ratio and N = 23,
+                    sign-off's header and netlist, in SIGNOFF_DIR
 """
 import argparse
 import datetime

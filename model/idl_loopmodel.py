@@ -28,8 +28,8 @@ At the corner that sign-off names through its SIGNOFF_* variables, bench `model`
      rows' figures); the transfer read directly from the responses' spectrum (noisier: the TDC's
      and the code's quantisation) goes to the log beside it and to transfer.csv;
   5. at the slow corner, prints the jitter estimate of model/idl_budget.py when that file is in
-     the tree (`jitter_ps`) and writes its phase noise by source (phase_noise.csv, for
-     `python3 model/idl_budget.py plot`); and `cpu_seconds`.
+     the tree (`jitter_ps`) and writes its phase noise by source (phase_noise.csv, which `make
+     plots` draws); and `cpu_seconds`.
 
 phase_step(corner, fit, design, e0, cycles) runs the same behavioural loop from the loop bench's
 fit and design (one band's laws, linearised at its fitted point) and returns e per cycle.
@@ -514,7 +514,7 @@ def jitter_hook(corner, rings, blocks):
         f"kp {params['kp']} Ki 2^-{params['k']} bp {bp:.4f}; ring in the ISF run {c['f_ring_hz'] / 1e9:.4f} GHz; "
         f"k_vr {c['h_vr_over_2pi_kc']:.3f} Kc; {c['jitter_ps_with_kc']:.3f} ps had Kc been taken; largest kick "
         f"error {c['kick_stderr_max'] * 1e-15:.5f} rad/fC against h_o1 rms {c['h_o1_rms'] * 1e-15:.4f} rad/fC")
-    # the phase noise by source, for the plot (python3 model/idl_budget.py plot CSV PNG)
+    # the phase noise by source, for make plots
     budget.write_csv(corner.dir / "phase_noise.csv", result)
     (corner.dir / "phase_noise.title").write_text(
         "InuDriftLock: phase noise at clk_out by source, an estimate from schematic sensitivities and device "
