@@ -68,6 +68,27 @@ model bench now writes) by `python3 model/idl_budget.py plot CSV PNG`. The total
 -90 dBc/Hz from 50 kHz to 500 kHz, the bias block's noise inside the loop's bandwidth, where before it
 peaked at -75 dBc/Hz near 1 MHz.
 
+## The budget's own bench against the model bench (make jitter-budget)
+
+The bench jitter_budget (model/idl_budget.py with its own fits: the tuning bench's band and code
+nearest fv, the pump's charge slope, the TDC's delay-path tau) now lives in bench/sweeps.toml and
+runs as `make jitter-budget`. Its estimate is the same function that the model bench calls, so it
+is a cross-check of the model bench's operating point, not a second row.
+
+    signoff sim bench/sweeps.toml jitter_budget --corner ss --out build/jitter-ss   (commit 2e00b99, 2026-12-21 23:59 UTC)
+
+| run | commit | band, code | kp, Ki | bp | tau | k_vr | jitter_ps | bias | DAC | ring | iref | TDC bits | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| jitter_budget (above) | 2e00b99 | 3, 954 | 2, 2^-1 | 0.1454 | 42.41 ps | 0.872 Kc | 1.115 | 0.826 | 0.485 | 0.430 | 0.259 | 0.260 | 153 |
+| model bench, CI run (doc/runs/ci.md) | a2e9a14 | 2, 418 | 2, 2^-1 | 0.1494 | 51.75 ps | 0.941 Kc | 1.132 | 0.937 | 0.270 | 0.449 | 0.240 | 0.261 | 486 (the whole bench) |
+
+Estimates in ps rms, schematic sensitivities and device noise. The circuits are the same (the
+cells differ between the two commits in comments only). The totals agree within 0.02 ps; the
+shares move with the code (the DAC's share is larger at code 954 than at 418), and k_vr with the
+ring's current. The budget's bench takes the delay path's tau estimate, the model bench the TDC's
+fitted 1/(2 gain) at 105 C. The model bench's estimate and its phase noise plot stay the row's and
+doc/plots/phase_noise_ss.png; `make jitter-budget` draws its own plot in build/jitter_budget/.
+
 ## The DC operating point with the filters (tuning bench at tt)
 
 `signoff sim signoff/inudriftlock.toml tune --corner tt --out build/h-tune-tt`, commit 2191eb4,
