@@ -67,6 +67,7 @@ step_s (the largest step of the run that ended).
 import csv
 import os
 import re
+import plot_caption
 from runcost import cpu_seconds
 import subprocess
 import sys
@@ -225,7 +226,11 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
                   "Nckp2 ck ckn VDD VDD pmos_lvt nfin=4 l=20n",
                   "Cw_ckr ckr VSS {cwire*cscale}", "Cw_ckn ckn VSS {cwire*cscale}",
                   "Cw_ck ck VSS {cwire*cscale}",
-                  "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider"]
+                  "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider",
+                  "* The last cell's slave latch and div start low, as in the loop's decks. With the bias",
+                  "* sized for matching, the tt deck found no operating point without them (every",
+                  "* stepping failed at the gate's reset devices).",
+                  ".ic v(xdiv.x3.q)=0 v(div)=0"]
         lines += [f"Rp{j} p{j} {'VDD' if (n - 16) >> j & 1 else 'VSS'} 1k" for j in range(4)]
     lines += [f"Cw_{x} {x} VSS {{cwire*cscale}}" for x in
               ("refr", "refn", "ref", "div", "vbp", "vbn", "up", "dn", "upb", "dnb", "upl", "dnl", "bit")]
@@ -586,10 +591,11 @@ def c2(header, netlist, work, tau):
     print(f"gain_d50_per_ps = {base['gain_per_s'] * 1e-12:.5f}")
 
 
-def plot(out, dirs):
+def plot(out, dirs, caption):
     """The transfer at each corner from the bench's cycle tables: vint's step per cycle against e
     by the bit used, and the density that the fitted charges give (run: python3 bench/tdc.py plot
-    OUT.png RUNDIR...; each RUNDIR is a bench run's folder holding tdc_16.csv and tdc_24.csv)."""
+    OUT.png RUNDIR... --caption TEXT; each RUNDIR is a bench run's folder holding tdc_16.csv and
+    tdc_24.csv; make tdc writes the caption through bench/run_plots.py)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -613,13 +619,18 @@ def plot(out, dirs):
     ax2.set_xlabel("e (ps)"); ax2.set_ylabel("density of ones"); ax2.grid(alpha=0.3)
     ax2.set_title("density from the charges", fontsize=9)
     ax2.legend(fontsize=6)
-    fig.tight_layout()
+    fig.suptitle("InuDriftLock TDC transfer, schematic, the real divider at N = 16 and 24", fontsize=9)
+    plot_caption.add(fig, caption)
     fig.savefig(out, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2 and sys.argv[1] == "plot":
-        plot(sys.argv[2], sys.argv[3:])
+    if len(sys.argv) > 1 and sys.argv[1] == "plot":
+        ap = plot_caption.parser("the TDC bench's transfer as a plot")
+        ap.add_argument("out")
+        ap.add_argument("dirs", nargs="+")
+        args = ap.parse_args(sys.argv[2:])
+        plot(args.out, args.dirs, args.caption)
         sys.exit(0)
     try:
         main()
