@@ -9,6 +9,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -195,13 +196,13 @@ def record_block(folders, commit, start, plot):
     names = list(values[corners[0]])
     for corner in corners[1:]:
         names += [n for n in values[corner] if n not in names]
-    lines = [RECORD_BEGIN, "## make tdc", "",
+    lines = [RECORD_BEGIN, "## The bench at every corner (make tdc)", "",
              f"Runs of `make tdc` at commit {commit}, the first started {utc(start)}, one corner at a time:", ""]
     for f in folders:
         lines.append(f"    signoff sim bench/sweeps.toml tdc --corner {f.name} --out {f.parents[2]}")
-    lines += ["", "Schematic. The figures as the bench printed them (its header defines each); ps, V, mV, /ps. "
-              f"Plot: {plot}, from the same runs (left, vint's step per cycle against e, measured; right, "
-              "the density that the fitted charges give).", "",
+    lines += ["", textwrap.fill("Schematic. The figures as the bench printed them (its header defines each); "
+                                f"ps, V, mV, /ps. Plot: {plot}, from the same runs (left, vint's step per cycle "
+                                "against e, measured; right, the density that the fitted charges give).", 100), "",
               "| figure | " + " | ".join(corners) + " |",
               "|---|" + "---|" * len(corners)]
     for name in names:
