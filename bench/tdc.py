@@ -14,15 +14,15 @@ last two stages (plain inverters of 4 + 5 and 4 + 4 fins, as idl_buf's divider t
 edges; the buffer's AC-coupled input stays out, as it forces a 2 ps step, and kit cells there cost
 time: the note on the TDC's convergence).
 
-Method. One ngspice run at each N walks e through a schedule, one reference cycle a point (ref's
-edges are placed from a short calibration run of the same deck, which finds div's phase; every
-cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0, then six
-points from -0.6 to +0.6 tau, then two cycles at +2 tau and three at -2 tau. In every cycle the
-bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns before ref's
-edge, all clocks low), the step of vint over the cycle (the integrator's charge) and tau at the
-gate's inputs (c2a - c1a less e, either bit). A first-order delta-sigma loop's density at a fixed
-e is fixed by its two charges per cycle, q0(e) with bit 0 and q1(e) with bit 1:
-d(e) = q0 / (q0 - q1), since the integrator's level stays bounded and the charges must balance
+Method. One ngspice run at each N walks e through a schedule, one reference cycle at a time
+(ref's edges are placed from a short calibration run of the same deck, which finds div's phase;
+every cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0,
+then six points from -0.6 to +0.6 tau, two cycles each, then two cycles at +2 tau and three at
+-2 tau. In every cycle the bench reads e at the pins, the bit the muxes used (the select latch,
+sampled 1 ns before ref's edge, all clocks low), the step of vint over the cycle (the integrator's
+charge) and tau at the gate's inputs (c2a - c1a less e, either bit). A first-order delta-sigma
+loop's density at a fixed e is fixed by its two charges per cycle, q0(e) with bit 0 and q1(e)
+with bit 1: d(e) = q0 / (q0 - q1), since the integrator's level stays bounded and the charges must balance
 over a long count. q0 and q1 are straight lines in e inside +-tau; they are fitted over the cycles
 with |e| <= 0.75 tau, and the density, its zero (d = 1/2) and its gain (dd/de at the zero)
 follow. A count of bits would need hundreds of cycles a point for a 2 ps zero (one count of 16
@@ -375,7 +375,9 @@ def run_divider(header, netlist, work, n, tau):
     latency = tr[0] - cal_src[0]
     first = td[0]        # the sweep checks every cycle's e against its target: a divider that
                          # counts wrong or a phase that moved fails there
-    es = schedule(tau)
+    # Each point twice: with one cycle a point, the ss run (bias sized for matching) spent the first
+    # four points climbing from vint's start below vcm on bit 0 and had one cycle of bit 1 to fit.
+    es = schedule(tau, per=2)
     # cycle k: div rises at first + k T; one more ref edge closes the last cycle
     src = [first + k * T - e - latency for k, e in enumerate(es + [0.0])]
     if src[0] < 0.1e-9:
