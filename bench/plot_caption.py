@@ -11,7 +11,7 @@ def parser(description):
 
 def add(fig, text, fontsize=7):
     """Writes text along the figure's foot and lays the axes out above it."""
-    width = int(fig.get_figwidth() * 72 / (0.55 * fontsize))
+    width = int(fig.get_figwidth() * 72 / (0.62 * fontsize))
     lines = textwrap.wrap(text, width)
     fig.text(0.01, 0.01, "\n".join(lines), fontsize=fontsize, va="bottom")
     foot = (len(lines) * 1.25 * fontsize + 6) / (fig.get_figheight() * 72)
