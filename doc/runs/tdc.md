@@ -5,6 +5,58 @@ ss 0.665 V 105 C (rscale = cscale = 1.15), ff 0.735 V 0 C (0.85). "Hand run" mea
 functions (bench/tdc.py) driven from a work-folder script with the corner's header and the leaf
 files, one ngspice process at a time, on a machine shared with seven more sessions.
 
+<!-- make tdc: written by bench/run_plots.py from the runs it names -->
+## The bench at every corner (make tdc)
+
+Runs of `make tdc` at commit c2b40d4, the first started 2026-12-22 00:42 UTC, one corner at a time:
+
+    signoff sim bench/sweeps.toml tdc --corner tt --out build/tdc/tt
+    signoff sim bench/sweeps.toml tdc --corner ss --out build/tdc/ss
+    signoff sim bench/sweeps.toml tdc --corner ff --out build/tdc/ff
+
+Schematic. The figures as the bench printed them (its header defines each); ps, V, mV, /ps. Plot:
+doc/plots/tdc_transfer.png, from the same runs (left, vint's step per cycle against e, measured;
+right, the density that the fitted charges give).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gain16_per_ps | 0.01240 | 0.00973 | 0.01477 |
+| zero16_ps | 0.29 | -0.20 | -0.08 |
+| tdc_zero16_ps | 0.63 | 0.28 | 0.27 |
+| pfd_zero16_ps | 0.34 | 0.48 | 0.35 |
+| tau16_ps | 38.03 | 49.87 | 30.85 |
+| gain24_per_ps | 0.01236 | 0.00974 | 0.01469 |
+| zero24_ps | 0.10 | -0.10 | 0.15 |
+| tdc_zero24_ps | 0.49 | 0.27 | 0.43 |
+| pfd_zero24_ps | 0.39 | 0.37 | 0.27 |
+| tau24_ps | 38.15 | 50.00 | 30.89 |
+| gain_per_ps | 0.01236 | 0.00973 | 0.01469 |
+| gain_err_pct | -5.7 | -3.0 | -9.3 |
+| zero_ps | 0.29 | -0.20 | 0.15 |
+| tau_ps | 38.09 | 49.94 | 30.87 |
+| sat_ok | 1 | 1 | 1 |
+| vcm_op_v | 0.3442 | 0.3431 | 0.3339 |
+| vint_op_v | 0.3432 | 0.3426 | 0.3330 |
+| xn_op_v | 0.2730 | 0.2499 | 0.2827 |
+| dn_sat_margin_v | 0.1418 | 0.0951 | 0.1653 |
+| vcm_v | 0.3471 | 0.3497 | 0.3364 |
+| vint_v | 0.3407 | 0.3362 | 0.3351 |
+| vint_dev_mv | 32.4 | 51.6 | 33.7 |
+| xn_v | 0.2719 | 0.2466 | 0.2826 |
+| xn_dip_v | 0.0372 | 0.0256 | 0.0552 |
+| c1_wrong | 0 | 0 | 0 |
+| c1_ok | 1 | 1 | 1 |
+| zero_d40_ps | -0.01 | -0.48 | -0.00 |
+| zero_shift_d40_ps | 0.00 | 0.03 | 0.03 |
+| gain_d40_pct | 0.1 | 0.1 | 0.6 |
+| zero_d60_ps | -0.03 | -0.52 | -0.11 |
+| zero_shift_d60_ps | -0.01 | -0.02 | -0.07 |
+| gain_d60_pct | 0.0 | 0.0 | -1.9 |
+| zero_d50_ps | -0.02 | -0.51 | -0.03 |
+| gain_d50_per_ps | 0.01241 | 0.00966 | 0.01448 |
+| cpu_seconds | 1435 | 1331 | 1729 |
+<!-- /make tdc -->
+
 ## Third round (2026-12-21): fit() at every corner, in the model bench; tau at 25 kohm; C1 and C2
 
 ### fit(): its stop at ff, and its cost
