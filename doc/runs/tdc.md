@@ -57,6 +57,23 @@ right, the density that the fitted charges give).
 | cpu_seconds | 1435 | 1331 | 1729 |
 <!-- /make tdc -->
 
+Reading them (the plan's and design review R1's targets):
+- tau, 40 ps +-25% (30 to 50 ps): 38.09 / 49.94 / 30.87 ps at tt / ss / ff, inside at every
+  corner; at ss N = 24 reads 50.00 ps, at the window's top, and N = 16 49.87 ps. Against the
+  second round below (50.27 ps at ss, the cells before the sizing for matching) tau at ss fell
+  0.33 ps.
+- Gain against 1/(2 tau), within 25%: -5.7 / -3.0 / -9.3%. Zero less the PFD's, within 2 ps:
+  +0.29 / -0.20 / +0.15 ps.
+- Saturation, case C1 (the charge's sign over the whole cycle) and case C2 (40% and 60% ref duty:
+  zero within 0.07 ps, gain within 1.9% of the 50% run) pass at every corner.
+- CPU 1,435 / 1,331 / 1,729 s, 4,495 s for `make tdc`, beside two to four ngspice runs of other
+  sessions on the machine.
+
+Two earlier starts of `make tdc` stopped, and the bench was mended for each: at 4289b7a the tt
+divider deck found no operating point (doc/notes/tdc-bench-divider-op.md), and at b2de9d9 the ss
+sweep had too few cycles of bit 1 to fit (doc/notes/tdc-bench-sweep-bits.md; its tt run at
+b2de9d9 had tau 38.24 ps, gain -6.3%, zero -0.36 ps, 984 s of CPU, one cycle a point).
+
 ## Third round (2026-12-21): fit() at every corner, in the model bench; tau at 25 kohm; C1 and C2
 
 ### fit(): its stop at ff, and its cost
