@@ -70,7 +70,8 @@ def check_inputs(root, commit, folder):
 
 def run_commit(folders, given=None, allow_dirty=False):
     """The commit the runs were made from: COMMIT as given, or the checkout's HEAD when its tree is
-    clean and HEAD is older than every run. Returns (commit text, start of the first run)."""
+    clean and HEAD is older than every run. With allow_dirty (plots kept in build/ only) the caption
+    says so instead of failing. Returns (commit text, start of the first run)."""
     root = project_root(folders)
     start = min(started(folder) for folder in folders)
     if given:
@@ -78,6 +79,8 @@ def run_commit(folders, given=None, allow_dirty=False):
     else:
         commit = git(root, "rev-parse", "--short", "HEAD").strip()
         if int(git(root, "log", "-1", "--format=%ct", "HEAD")) > start:
+            if allow_dirty:
+                return f"not known (HEAD, {commit}, was committed after the run started)", start
             raise Failed(f"{root}: HEAD ({commit}) was committed after the run started, so the run's commit "
                          "is not known; give it as COMMIT=...")
     for folder in folders:
