@@ -95,7 +95,8 @@ $(VCO_OSDI): model/idl_vco.va
 	openvaf $< -o $@
 
 # ---- the main job: the loop bench at the typical corner, then its plot build/lock/lock_tt.png,
-# whose caption names the run and its commit (and says so when the tree had uncommitted changes).
+# whose caption names the run and its commit (or says that the tree had uncommitted changes, or
+# that HEAD moved during the run).
 # doc/plots/lock_tt.png is drawn by `make plots` from a CI run, with the README's figures.
 lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
@@ -165,7 +166,7 @@ range-extremes:
 SWEEPS := bench/sweeps.toml
 
 # `make tdc`: bench tdc (the TDC's transfer with the real divider, bench/tdc.py) at the three
-# corners, one after another (one ngspice process at a time, 1,100 to 1,800 s of CPU a corner),
+# corners, one after another (one ngspice process at a time, 1,330 to 1,730 s of CPU a corner),
 # then its plot doc/plots/tdc_transfer.png and its section of doc/runs/tdc.md, both naming the
 # runs' commit. The tree must be clean, as the plot and the record name its commit.
 # `make tdc-plot` redraws both from runs already made (TDC_RUN, COMMIT if that checkout has moved).
@@ -182,7 +183,7 @@ tdc:
 tdc-plot:
 	python3 bench/run_plots.py tdc $(TDC_RUN) doc/plots/tdc_transfer.png doc/runs/tdc.md $(if $(COMMIT),--commit $(COMMIT))
 
-# `make jitter-budget`: the jitter budget with its own fits (model/idl_budget.py) at ss, about 150 s
+# `make jitter-budget`: the jitter budget with its own fits (model/idl_budget.py) at ss, 150 to 215 s
 # of CPU, and its phase noise by source (build/jitter_budget/phase_noise_ss.png). The model bench
 # gives the row's estimate and doc/plots/phase_noise_ss.png from its own fitted laws.
 jitter-budget:
