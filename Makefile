@@ -95,10 +95,13 @@ $(VCO_OSDI): model/idl_vco.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# ---- the main job: the loop bench at the typical corner, then its plot
+# ---- the main job: the loop bench at the typical corner, then its plot build/lock/lock_tt.png,
+# whose caption names the run and its commit (or says that the tree had uncommitted changes, or
+# that HEAD moved during the run).
+# doc/plots/lock_tt.png is drawn by `make plots` from a CI run, with the README's figures.
 lock: cosim vco
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/lock
-	python3 model/plot_lock.py $(BUILD)/lock/spec/loop/tt doc/plots/lock_tt.png
+	python3 bench/run_plots.py lock $(BUILD)/lock $(BUILD)/lock/lock_tt.png --allow-dirty
 
 # ---- CI's tests: the measurements' tests (seconds), then the whole sign-off run, whose last line
 # is the verdict. signoff runs whatever the tests found, so that its verdict stays the last line,
@@ -167,3 +170,40 @@ range-extremes:
 	  $(BUILD)/extremes/ss0 -0.0549
 	python3 bench/range_extremes.py $(TUNE_RUN)/ff_temp_105/header.spice $(TUNE_RUN)/ff_temp_105/cells.spice \
 	  $(BUILD)/extremes/ff105 0.0484
+
+# ---- benches that no row reads (bench/sweeps.toml, which includes the sign-off configuration for
+# its corners, cells and ngspice settings): CI does not run them.
+SWEEPS := bench/sweeps.toml
+
+# `make tdc`: bench tdc (the TDC's transfer with the real divider, bench/tdc.py) at the three
+# corners, one after another (one ngspice process at a time, 1,330 to 1,730 s of CPU a corner),
+# then its plot doc/plots/tdc_transfer.png and its section of doc/runs/tdc.md, both naming the
+# runs' commit. The tree must be clean, as the plot and the record name its commit.
+# `make tdc-plot` redraws both from runs already made (TDC_RUN, COMMIT if that checkout has moved).
+.PHONY: tdc tdc-plot jitter-budget plots
+TDC_CORNERS := tt ss ff
+TDC_RUN ?= $(BUILD)/tdc
+tdc:
+	python3 bench/run_plots.py clean .
+	for corner in $(TDC_CORNERS); do \
+	  signoff sim $(SWEEPS) tdc --corner $$corner --out $(TDC_RUN)/$$corner || exit 1; \
+	done
+	$(MAKE) tdc-plot
+
+tdc-plot:
+	python3 bench/run_plots.py tdc $(TDC_RUN) doc/plots/tdc_transfer.png doc/runs/tdc.md $(if $(COMMIT),--commit $(COMMIT))
+
+# `make jitter-budget`: the jitter budget with its own fits (model/idl_budget.py) at ss, 150 to 215 s
+# of CPU, and its phase noise by source (build/jitter_budget/phase_noise_ss.png). The model bench
+# gives the row's estimate and doc/plots/phase_noise_ss.png from its own fitted laws.
+jitter-budget:
+	signoff sim $(SWEEPS) jitter_budget --corner ss --out $(BUILD)/jitter_budget
+	python3 bench/run_plots.py budget $(BUILD)/jitter_budget $(BUILD)/jitter_budget/phase_noise_ss.png --allow-dirty
+
+# `make plots`: the plots of one finished sign-off run (RUN, by default the last `make test`) into
+# PLOTS: tuning.png, lock_tt.png, agree_tt.png, model_transfer_tt.png and phase_noise_ss.png. The
+# commit is read from the checkout that made the run (clean, HEAD older than the run), or given as
+# COMMIT. CI does not plot; matplotlib is needed here only.
+PLOTS ?= doc/plots
+plots:
+	python3 bench/run_plots.py ci $(RUN) $(PLOTS) $(if $(COMMIT),--commit $(COMMIT))

@@ -14,15 +14,15 @@ last two stages (plain inverters of 4 + 5 and 4 + 4 fins, as idl_buf's divider t
 edges; the buffer's AC-coupled input stays out, as it forces a 2 ps step, and kit cells there cost
 time: the note on the TDC's convergence).
 
-Method. One ngspice run at each N walks e through a schedule, one reference cycle a point (ref's
-edges are placed from a short calibration run of the same deck, which finds div's phase; every
-cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0, then six
-points from -0.6 to +0.6 tau, then two cycles at +2 tau and three at -2 tau. In every cycle the
-bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns before ref's
-edge, all clocks low), the step of vint over the cycle (the integrator's charge) and tau at the
-gate's inputs (c2a - c1a less e, either bit). A first-order delta-sigma loop's density at a fixed
-e is fixed by its two charges per cycle, q0(e) with bit 0 and q1(e) with bit 1:
-d(e) = q0 / (q0 - q1), since the integrator's level stays bounded and the charges must balance
+Method. One ngspice run at each N walks e through a schedule, one reference cycle at a time
+(ref's edges are placed from a short calibration run of the same deck, which finds div's phase;
+every cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0,
+then six points from -0.6 to +0.6 tau, two cycles each, then two cycles at +2 tau and three at
+-2 tau. In every cycle the bench reads e at the pins, the bit the muxes used (the select latch,
+sampled 1 ns before ref's edge, all clocks low), the step of vint over the cycle (the integrator's
+charge) and tau at the gate's inputs (c2a - c1a less e, either bit). A first-order delta-sigma
+loop's density at a fixed e is fixed by its two charges per cycle, q0(e) with bit 0 and q1(e)
+with bit 1: d(e) = q0 / (q0 - q1), since the integrator's level stays bounded and the charges must balance
 over a long count. q0 and q1 are straight lines in e inside +-tau; they are fitted over the cycles
 with |e| <= 0.75 tau, and the density, its zero (d = 1/2) and its gain (dd/de at the zero)
 follow. A count of bits would need hundreds of cycles a point for a 2 ps zero (one count of 16
@@ -68,6 +68,7 @@ import csv
 import os
 import re
 import measure
+import plot_caption
 from runcost import cpu_seconds
 import subprocess
 import sys
@@ -226,7 +227,11 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
                   "Nckp2 ck ckn VDD VDD pmos_lvt nfin=4 l=20n",
                   "Cw_ckr ckr VSS {cwire*cscale}", "Cw_ckn ckn VSS {cwire*cscale}",
                   "Cw_ck ck VSS {cwire*cscale}",
-                  "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider"]
+                  "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider",
+                  "* The last cell's slave latch and div start low, as in the loop's decks. With the bias",
+                  "* sized for matching, the tt deck found no operating point without them (every",
+                  "* stepping failed at the gate's reset devices).",
+                  ".ic v(xdiv.x3.q)=0 v(div)=0"]
         lines += [f"Rp{j} p{j} {'VDD' if (n - 16) >> j & 1 else 'VSS'} 1k" for j in range(4)]
     lines += [f"Cw_{x} {x} VSS {{cwire*cscale}}" for x in
               ("refr", "refn", "ref", "div", "vbp", "vbn", "up", "dn", "upb", "dnb", "upl", "dnl", "bit")]
@@ -371,7 +376,9 @@ def run_divider(header, netlist, work, n, tau):
     latency = tr[0] - cal_src[0]
     first = td[0]        # the sweep checks every cycle's e against its target: a divider that
                          # counts wrong or a phase that moved fails there
-    es = schedule(tau)
+    # Each point twice: with one cycle a point, the ss run (bias sized for matching) spent the first
+    # four points climbing from vint's start below vcm on bit 0 and had one cycle of bit 1 to fit.
+    es = schedule(tau, per=2)
     # cycle k: div rises at first + k T; one more ref edge closes the last cycle
     src = [first + k * T - e - latency for k, e in enumerate(es + [0.0])]
     if src[0] < 0.1e-9:
@@ -587,10 +594,11 @@ def c2(header, netlist, work, tau):
     print(f"gain_d50_per_ps = {base['gain_per_s'] * 1e-12:.5f}")
 
 
-def plot(out, dirs):
+def plot(out, dirs, caption):
     """The transfer at each corner from the bench's cycle tables: vint's step per cycle against e
     by the bit used, and the density that the fitted charges give (run: python3 bench/tdc.py plot
-    OUT.png RUNDIR...; each RUNDIR is a bench run's folder holding tdc_16.csv and tdc_24.csv)."""
+    OUT.png RUNDIR... --caption TEXT; each RUNDIR is a bench run's folder holding tdc_16.csv and
+    tdc_24.csv; make tdc writes the caption through bench/run_plots.py)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -614,13 +622,18 @@ def plot(out, dirs):
     ax2.set_xlabel("e (ps)"); ax2.set_ylabel("density of ones"); ax2.grid(alpha=0.3)
     ax2.set_title("density from the charges", fontsize=9)
     ax2.legend(fontsize=6)
-    fig.tight_layout()
+    fig.suptitle("InuDriftLock TDC transfer, schematic, the real divider at N = 16 and 24", fontsize=9)
+    plot_caption.add(fig, caption)
     fig.savefig(out, dpi=90)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2 and sys.argv[1] == "plot":
-        plot(sys.argv[2], sys.argv[3:])
+    if len(sys.argv) > 1 and sys.argv[1] == "plot":
+        ap = plot_caption.parser("the TDC bench's transfer as a plot")
+        ap.add_argument("out")
+        ap.add_argument("dirs", nargs="+")
+        args = ap.parse_args(sys.argv[2:])
+        plot(args.out, args.dirs, args.caption)
         sys.exit(0)
     try:
         main()
