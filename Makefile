@@ -157,3 +157,14 @@ range-extremes:
 	  $(BUILD)/extremes/ss0 -0.0549
 	python3 bench/range_extremes.py $(TUNE_RUN)/ff_temp_105/header.spice $(TUNE_RUN)/ff_temp_105/cells.spice \
 	  $(BUILD)/extremes/ff105 0.0484
+
+# ---- the corners' crossings (design review of the second loop, M7): each block's shortest bench
+# once at slow and cold, fast and hot at low supply, and passives against transistors, at most
+# three ngspice runs at a time, one run folder a bench and case under build/crossings/; the record
+# is doc/runs/crossings.md. TDC_CONFIG names the configuration that holds bench tdc. Not CI's.
+.PHONY: crossings
+CROSS_CONFIG ?= $(CONFIG)
+TDC_CONFIG ?= $(CROSS_CONFIG)
+crossings:
+	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py run --out $(BUILD)/crossings --jobs 3
+	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py table --out $(BUILD)/crossings --record doc/runs/crossings.md

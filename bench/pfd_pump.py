@@ -15,7 +15,9 @@ Two ngspice runs:
        div's edge moves by e each second cycle over -50..+50 ps; the pump's net charge is the
        integral of its vr current over the second cycle of each pair. Then two cycles at
        e = +50 ps with pen low (the PFD must hold in reset: no charge).
-Gate biases come from the bias block (idl_bias), its iref fed 10 uA from VDD through a resistor.
+Gate biases come from the bias block (idl_bias), its iref fed 10 uA from VDD through a bench PMOS
+mirror (as the tuning and match benches feed it). The pump takes nu from its instance in
+analog/idl_pll.sp.
 Its base ring current I0 (about 1.8 mA) flows into vr as in the loop, so the stand-in for the
 ring is 100 ohm (its small-signal resistance) to 0.30 V: a ring that draws 2 mA at 0.50 V.
 """
@@ -43,13 +45,25 @@ E_LIST = [-50, -40, -30, -20, -10, -5, -3, -2, -1, 0, 1, 2, 3, 5, 10, 20, 30, 40
 KP = ["00", "01", "10", "11"]
 VR_SWEEP = (0.40, 0.55, 0.025)
 
+# the pump's nu as idl_pll instantiates it
+_pll = open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "analog", "idl_pll.sp")).read()
+_inst = re.search(r"(?im)^X\S*\s.*\bidl_pump\b(.*)$", _pll)
+_nu = re.search(r"\bnu\s*=\s*(\S+)", _inst.group(1)) if _inst else None
+if not _nu:
+    sys.stderr.write("pfd_pump: no idl_pump instance with nu in analog/idl_pll.sp\n")
+    sys.exit(2)
+NU = _nu.group(1)
+
 COMMON = """* pfd_pump bench: common part
 .include {header}
 .include {netlist}
 Vdd VDD 0 {{vdd}}
-* gate biases from the bias block; iref = 10 uA from VDD through a resistor (a real source
-* impedance: 0.36 V across 36 kohm to the bias block's NMOS diode)
-Rref VDD iref {{36.3k*rscale}}
+* gate biases from the bias block; iref = 10 uA sourced from VDD through a bench PMOS mirror
+Iset pbr 0 10u
+Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n
+Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
+Cw_pbr pbr 0 {{cwire*cscale}}
+Cw_iref iref 0 {{cwire*cscale}}
 Xbias VDD 0 iref vr vbp vbn idl_bias
 """
 
@@ -88,8 +102,7 @@ Vk1in k1in 0 0
     inv("ik1", "k1in", "kp1") + """* vr forced: the bias block's I0 goes into it too, so the pump has its own meter Vr on vrp
 Vvr vr 0 0.5
 Vr vrp vr 0
-Xp VDD 0 up dnb vbp vbn kp0 kp1 vrp idl_pump
-.control
+""" + "Xp VDD 0 up dnb vbp vbn kp0 kp1 vrp idl_pump nu=%s\n" % NU + """.control
 set wr_singlescale
 set wr_vecnames
 """
@@ -153,7 +166,7 @@ tr += """Xpfd VDDP 0 ref div pen up dn upb dnb idl_pfd
 * upb and dn have no load in the loop but their wire
 Cupb upb 0 {{0.5f*cscale}}
 Cdn dn 0 {{0.5f*cscale}}
-Xpump VDDP 0 up dnb vbp vbn kp0 kp1 vrp idl_pump
+Xpump VDDP 0 up dnb vbp vbn kp0 kp1 vrp idl_pump nu={nu}
 * meter: the pump's current into vr
 Vmeas vrp vr 0
 * stand-in for the ring's supply node
@@ -164,7 +177,7 @@ Cw_ref ref 0 {{cwire*cscale}}
 Cw_div div 0 {{cwire*cscale}}
 Cw_pen pen 0 {{cwire*cscale}}
 .tran 0.5p {tstop} 0 1p
-""".format(vring=VRING, tstop=tstop)
+""".format(vring=VRING, tstop=tstop, nu=NU)
 for e, k in mcyc.items():
     a, b = T0 + k * T - 1.5e-9, T0 + k * T + 2.5e-9
     tag = ("m%d" % -e) if e < 0 else ("p%d" % e)

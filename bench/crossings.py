@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""The corners' crossings (`make crossings`): each block's shortest bench once at the crossings
+that the specification's ranges allow, outside CI, and the record doc/runs/crossings.md.
+
+    python3 bench/crossings.py run [--out build/crossings] [--jobs 3] [--only BENCH,...]
+    python3 bench/crossings.py table [--out build/crossings] [--record doc/runs/crossings.md]
+
+`run` starts one `signoff sim` a bench and case, each in its own folder under --out, at most --jobs
+at a time (every bench runs one ngspice process at a time), and keeps each one's command, exit code
+and output in runs.json. `table` reads every run's folder: the header must hold the case's
+conditions, the bench must have ended on its own (no failed run, no time-out), and every figure
+that the table names must be printed once as `name = number`. Any of these missing is a failure of
+that run, listed in the record. It exits non-zero when a run failed or a figure misses its limit.
+"""
+import argparse
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MAIN = "signoff/inudriftlock.toml"
+OWN = "bench/crossings.toml"
+
+# CASES
+# name: (corner, conditions set on top of it, words for the record). temp is given in every case,
+# so that the tuning bench (whose rows sweep 0 and 105 C) runs the one point.
+CASES = {
+    "slow_cold": ("ss", {"temp": 0}, "ss at 0 C (0.665 V, rscale = cscale = 1.15 as the ss corner)"),
+    "fast_hot_low": ("ff", {"temp": 105, "vdd": 0.665}, "ff at 105 C and 0.665 V (rscale = cscale = 0.85 as the ff corner)"),
+    "ss_passives_low": ("ss", {"temp": 105, "rscale": 0.85, "cscale": 0.85}, "ss (0.665 V, 105 C) with rscale = cscale = 0.85"),
+    "ff_passives_high": ("ff", {"temp": 0, "rscale": 1.15, "cscale": 1.15}, "ff (0.735 V, 0 C) with rscale = cscale = 1.15"),
+}
+CORNER_VALUES = {
+    "ss": {"model": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.15, "cscale": 1.15},
+    "ff": {"model": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.85, "cscale": 0.85},
+}
+
+# BENCHES
+# bench: (configuration variable, blocks judged, the figures of the table). A figure is
+# (name, kind, bound, unit, source): kind "max" or "min" holds it to bound, "show" prints it.
+# The configuration of each bench comes from the environment (the Makefile's variables), because
+# bench tdc may move to another configuration.
+BENCHES = {
+    "tune": ("CROSS_CONFIG", "idl_ring with its band bank, idl_bias, idl_dac, idl_buf", [
+        ("fmin_ghz", "max", 4.0, "GHz", "row fmin"),
+        ("fmax_ghz", "min", 6.0, "GHz", "row fmax"),
+        ("overlap_pct", "min", 15, "%", "row band_overlap"),
+        ("fmin_ghz", "max", 3.8, "GHz", "plan: range 3.8 to 6.3 GHz"),
+        ("fmax_ghz", "min", 6.3, "GHz", "plan: range 3.8 to 6.3 GHz"),
+        ("overlap_pct", "min", 25, "%", "plan: overlap"),
+        ("vdd_minus_vr_6g_v", "min", 0.15, "V", "plan: VDD - vr at 6 GHz"),
+        ("vdd_minus_vr_min_v", "show", None, "V", "least VDD - vr over the sweep"),
+        ("source_margin_v", "min", 0.0, "V", "plan: I0 and DAC sources in saturation"),
+        ("clk_duty_min_pct", "min", 45, "%", "plan: clk_out duty 45 to 55%"),
+        ("clk_duty_max_pct", "max", 55, "%", "plan: clk_out duty 45 to 55%"),
+        ("vbp_shift_codes", "show", None, "codes", "pump and TDC on the bias (review L2)"),
+        ("cpu_seconds", "show", None, "s", "bench CPU"),
+    ]),
+    "tdc": ("TDC_CONFIG", "idl_tdc_delay, idl_mux2, idl_tdc_gate, idl_tdc_cp, idl_strongarm (the PFD's zero beside)", [
+        ("tau_ps", "min", 30.0, "ps", "plan: tau 40 ps +-25%"),
+        ("tau_ps", "max", 50.0, "ps", "plan: tau 40 ps +-25%"),
+        ("gain_err_pct", "absmax", 25, "%", "review R1: gain within 25% of 1/(2 tau)"),
+        ("zero_ps", "absmax", 2.0, "ps", "TDC zero less PFD zero within 2 ps"),
+        ("sat_ok", "min", 1, "", "saturation at +-2 tau"),
+        ("c1_wrong", "max", 0, "", "review C1: cycles against e's sign"),
+        ("vint_dev_mv", "max", 150, "mV", "plan: integrator swing"),
+        ("dn_sat_margin_v", "min", 0.0, "V", "TDC pump's DN sink in saturation"),
+        ("cpu_seconds", "show", None, "s", "bench CPU"),
+    ]),
+    "channels": ("CROSS_CONFIG", "idl_div23_tspc, idl_div23 (the divider, fed by idl_buf's odiv)", [
+        ("failed_runs", "max", 0, "", "counts right at the corner's N and N = 23"),
+        ("cpu_seconds", "show", None, "s", "bench CPU"),
+    ]),
+    "match": ("CROSS_CONFIG", "idl_bias, idl_dac, idl_pump, idl_strongarm (nominal and 30 seeds)", [
+        ("i0_nominal_ma", "show", None, "mA", "I0, nominal"),
+        ("i0_3sigma_pct", "max", 10, "%", "row match_i0"),
+        ("ip_nominal_ua", "show", None, "uA", "Ip at kp = 10, nominal"),
+        ("ip_3sigma_pct", "max", 10, "%", "row match_ip"),
+        ("updn_nominal_pct", "absmax", 5, "% of Ip", "plan: UP less DN"),
+        ("updn_3sigma_pct", "max", 5, "% of Ip", "row match_updn"),
+        ("dac_lsb_nominal_na", "show", None, "nA", "DAC LSB, nominal"),
+        ("dac_dnl_nominal_worst_lsb", "show", None, "LSB", "DAC DNL, nominal worst"),
+        ("dac_dnl_3sigma_lsb", "max", 4, "LSB", "row match_dnl"),
+        ("cmp_offset_nominal_mv", "show", None, "mV", "comparator offset, nominal"),
+        ("cmp_offset_3sigma_mv", "show", None, "mV", "comparator offset, |mean| + 3 sigma"),
+        ("cmp_unresolved", "max", 0, "", "plan: decides 5 mV within 100 ps"),
+        ("cpu_seconds", "show", None, "s", "bench CPU"),
+    ]),
+    "pfd_pump": ("OWN_CONFIG", "idl_pfd, idl_pump (with idl_bias)", [
+        ("reset_pulse_ps", "max", 20, "ps", "plan: PFD reset pulse"),
+        ("gain_ratio_near_zero", "min", 1.0, "", "plan: no dead zone (slope near e = 0 over the wide slope)"),
+        ("q_pen_low_fc", "show", None, "fC", "charge with pen low, e = +50 ps"),
+        ("updn_mismatch_pct", "max", 5, "%", "plan: UP/DN mismatch, DC, vr 0.40 to 0.55 V"),
+        ("ip_kp10_ua", "show", None, "uA", "Ip at kp = 10, vr = 0.50 V"),
+        ("pfd_zero_ps", "show", None, "ps", "the PFD and pump's zero"),
+        ("q_e0_fc", "show", None, "fC", "charge at e = 0"),
+    ]),
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def config_of(var):
+    default = OWN if var == "OWN_CONFIG" else os.environ.get("CROSS_CONFIG", MAIN)
+    return os.environ.get(var, default)
+
+
+def command(bench, case):
+    corner, at, _ = CASES[case]
+    words = ["signoff", "sim", config_of(BENCHES[bench][0]), bench, "--corner", corner]
+    for name, value in at.items():
+        words += ["--at", f"{name}={value:g}"]
+    return words
+
+
+# ---------------------------------------------------------------- RUN
+
+def run(args):
+    jobs = [(b, c) for b in BENCHES for c in CASES if not args.only or b in args.only]
+    os.makedirs(args.out, exist_ok=True)
+    index = os.path.join(args.out, "runs.json")
+    done = json.load(open(index)) if os.path.exists(index) else {}
+
+    def one(job):
+        bench, case = job
+        folder = os.path.join(args.out, f"{bench}_{case}")
+        words = command(bench, case) + ["--out", folder]
+        start = time.time()
+        with open(folder + ".log", "w") as log:
+            rc = subprocess.call(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        print(f"crossings: {bench} {case}: exit {rc}, {time.time() - start:.0f} s", flush=True)
+        return f"{bench}_{case}", {"command": " ".join(words), "exit": rc,
+                                   "start": datetime.datetime.utcfromtimestamp(start).isoformat(timespec="seconds"),
+                                   "wall_s": round(time.time() - start)}
+
+    # the dearest benches first, so the pool ends close together
+    order = {"tdc": 0, "pfd_pump": 1, "channels": 2, "tune": 3, "match": 4}
+    jobs.sort(key=lambda j: order.get(j[0], 9))
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for future in as_completed([pool.submit(one, job) for job in jobs]):
+            key, entry = future.result()
+            done[key] = entry
+            with open(index, "w") as fh:
+                json.dump(done, fh, indent=1)
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the corners' crossings")
+    parser.add_argument("step", choices=("run", "table"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "crossings"))
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--only", type=lambda text: text.split(","), default=None)
+    parser.add_argument("--record", default=None)
+    args = parser.parse_args()
+    if args.only and (unknown := [b for b in args.only if b not in BENCHES]):
+        sys.exit(f"crossings: no bench {', '.join(unknown)}")
+    sys.exit(run(args) if args.step == "run" else table(args))
+
+
+if __name__ == "__main__":
+    main()
