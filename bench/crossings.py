@@ -124,6 +124,11 @@ def run(args):
     os.makedirs(args.out, exist_ok=True)
     index = os.path.join(args.out, "runs.json")
     done = json.load(open(index)) if os.path.exists(index) else {}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                      capture_output=True, text=True, check=True).stdout.strip():
+        commit += " with uncommitted changes"
 
     def one(job):
         bench, case = job
@@ -131,11 +136,15 @@ def run(args):
         words = command(bench, case) + ["--out", folder]
         start = time.time()
         with open(folder + ".log", "w") as log:
-            rc = subprocess.call(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        print(f"crossings: {bench} {case}: exit {rc}, {time.time() - start:.0f} s", flush=True)
-        return f"{bench}_{case}", {"command": " ".join(words), "exit": rc,
-                                   "start": datetime.datetime.utcfromtimestamp(start).isoformat(timespec="seconds"),
-                                   "wall_s": round(time.time() - start)}
+            child = subprocess.Popen(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            # wait4's usage holds the child and every process under it that was waited for
+            _, status, usage = os.wait4(child.pid, 0)
+        rc = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        print(f"crossings: {bench} {case}: exit {rc}, {time.time() - start:.0f} s, {cpu:.0f} s of CPU", flush=True)
+        return f"{bench}_{case}", {"command": " ".join(words), "exit": rc, "commit": commit,
+                                   "start": datetime.datetime.fromtimestamp(start, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                                   "wall_s": round(time.time() - start), "cpu_s": round(cpu)}
 
     # the dearest benches first, so the pool ends close together
     order = {"tdc": 0, "pfd_pump": 1, "channels": 2, "tune": 3, "match": 4}

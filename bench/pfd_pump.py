@@ -23,6 +23,7 @@ ring is 100 ohm (its small-signal resistance) to 0.30 V: a ring that draws 2 mA 
 """
 import os
 import re
+from runcost import cpu_seconds
 import subprocess
 import sys
 
@@ -286,6 +287,7 @@ if v is None:
 else:
     out.append(("power_uw", -v * VDD * 1e6))
 
+out.append(("cpu_seconds", cpu_seconds()))
 for name, val in out:
     print("%s = %.6g" % (name, val))
 if failed:
