@@ -158,6 +158,208 @@ def run(args):
     return 0
 
 
+# ---------------------------------------------------------------- TABLE
+
+def header_values(path):
+    """Process, temperature and parameters that a run's header.spice set."""
+    text = open(path).read()
+    found = {}
+    model = re.search(r"(?im)^\.include\s+\S*7nm_(\w+)\.pm", text)
+    temp = re.search(rf"(?im)^\.temp\s+({NUMBER})\s*$", text)
+    if model:
+        found["model"] = model.group(1).upper()
+    if temp:
+        found["temp"] = float(temp.group(1))
+    for name, value in re.findall(rf"(?im)^\.param\s+(\w+)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def figures(path):
+    """Every `name = number` line of a command.log; a line of that form whose value is not a
+    number, or a name printed twice with two values, is an error."""
+    values, errors = {}, []
+    for line in open(path, errors="replace"):
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$", line)
+        if not match:
+            continue
+        name, word = match.groups()
+        if not re.fullmatch(NUMBER, word):
+            errors.append(f"unparsed line '{line.strip()}'")
+            continue
+        if name in values and values[name] != float(word):
+            errors.append(f"{name} printed twice ({values[name]:g}, {word})")
+        values[name] = float(word)
+    return values, errors
+
+
+def holds(kind, bound, value):
+    if kind == "max":
+        return value <= bound
+    if kind == "min":
+        return value >= bound
+    if kind == "absmax":
+        return abs(value) <= bound
+    return True
+
+
+def limit_words(kind, bound, unit):
+    unit = f" {unit}" if unit else ""
+    return {"max": f"at most {bound:g}{unit}", "min": f"at least {bound:g}{unit}",
+            "absmax": f"within +-{bound:g}{unit}", "show": "(shown)"}[kind]
+
+
+def check_run(args, bench, case, index):
+    """(values, failures) of one run: its header, its end and its figures."""
+    key = f"{bench}_{case}"
+    fails = []
+    entry = index.get(key)
+    if entry is None:
+        return {}, ["not run (no entry in runs.json)"], None
+    folder = os.path.join(args.out, key)
+    headers = sorted(__import__("glob").glob(os.path.join(folder, "spec", bench, "*", "header.spice")))
+    if len(headers) != 1:
+        return {}, [f"{len(headers)} run folders under {folder}/spec/{bench}, not one"], entry
+    corner, at, _ = CASES[case]
+    want = dict(CORNER_VALUES[corner], **at)
+    got = header_values(headers[0])
+    for name, value in want.items():
+        if name not in got:
+            fails.append(f"header.spice sets no {name}")
+        elif (got[name] != value) if name == "model" else abs(got[name] - value) > 1e-9:
+            fails.append(f"header.spice has {name} = {got[name]}, the case {value}")
+    # the bench's end: signoff prints the run's figures after its label, or in their place the
+    # fault (a non-zero exit, a time-out, no figure)
+    label = open(headers[0]).readline().lstrip("* ").strip()
+    output = open(os.path.join(args.out, key + ".log"), errors="replace").read()
+    summary = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(label)}: (.*)$", output)
+    if len(summary) != 1:
+        fails.append(f"signoff printed {len(summary)} summaries of run '{bench} {label}', not one")
+    elif not re.fullmatch(r"\w+=\S+( \w+=\S+)*( and \d+ more)?", summary[0]):
+        fails.append(f"the bench stopped: {summary[0][:300]}")
+    log = os.path.join(os.path.dirname(headers[0]), "command.log")
+    if not os.path.exists(log):
+        return {}, fails + ["no command.log"], entry
+    values, errors = figures(log)
+    fails += errors
+    for name, *_ in BENCHES[bench][2]:
+        if name not in values:
+            fails.append(f"no figure {name}")
+    if entry["exit"] != 0 and not fails and all(
+            holds(kind, bound, values[name]) for name, kind, bound, _, _ in BENCHES[bench][2]):
+        # signoff sim exits 1 for a missed row as well; a row missed is in the table
+        rows = re.findall(r"(?m)^row (\w+), (\w[^:]*):", output)
+        if not any(status != "met" and not status.startswith("met") for _, status in rows):
+            fails.append(f"signoff sim exited {entry['exit']} with no row missed")
+    return values, fails, entry
+
+
+def table(args):
+    index_path = os.path.join(args.out, "runs.json")
+    if not os.path.exists(index_path):
+        sys.exit(f"crossings: no {index_path}: run `python3 bench/crossings.py run` first")
+    index = json.load(open(index_path))
+    results = {(b, c): check_run(args, b, c, index) for b in BENCHES for c in CASES}
+    broken = [(b, c, f) for (b, c), (_, fails, _) in results.items() for f in fails]
+    missed = []
+    lines = []
+    for bench, (var, blocks, rows) in BENCHES.items():
+        lines += ["", f"### {bench}: {blocks}", "",
+                  "| figure | limit | from | " + " | ".join(CASES) + " |",
+                  "|---|---|---|" + "---|" * len(CASES)]
+        for name, kind, bound, unit, source in rows:
+            cells = []
+            for case in CASES:
+                values, fails, _ = results[(bench, case)]
+                if name not in values:
+                    cells.append("not measured")
+                    continue
+                ok = holds(kind, bound, values[name])
+                cells.append(f"{values[name]:.4g}" + ("" if kind == "show" else " met" if ok else " **missed**"))
+                if not ok:
+                    missed.append((bench, case, name, values[name], limit_words(kind, bound, unit), source))
+            lines.append(f"| {name} | {limit_words(kind, bound, unit)} | {source} | " + " | ".join(cells) + " |")
+    runs = ["| run | command | commit | start | exit | wall (s) | CPU (s) | failures |",
+            "|---|---|---|---|---|---|---|---|"]
+    cpu_total = 0
+    for (bench, case), (_, fails, entry) in results.items():
+        if entry is None:
+            runs.append(f"| {bench}_{case} | {' '.join(command(bench, case))} | | | | | | not run |")
+            continue
+        cpu_total += entry["cpu_s"]
+        runs.append(f"| {bench}_{case} | `{entry['command']}` | {entry['commit']} | {entry['start']} | "
+                    f"{entry['exit']} | {entry['wall_s']} | {entry['cpu_s']} | {'; '.join(fails) or 'none'} |")
+    summary = [f"- {b} at {c}: {n} = {v:.4g}, limit {w} ({s})" for b, c, n, v, w, s in missed]
+    summary += [f"- {b} at {c}: {f}" for b, c, f in broken]
+    record = RECORD.format(
+        cases="\n".join(f"| {name} | {words} |" for name, (_, _, words) in CASES.items()),
+        figures="\n".join(lines).strip("\n"), runs="\n".join(runs), cpu=cpu_total,
+        summary="\n".join(summary) or "- none", index=os.path.relpath(index_path, ROOT))
+    text = record
+    if args.record:
+        with open(args.record, "w") as fh:
+            fh.write(text)
+    print(text)
+    return 1 if broken or missed else 0
+
+
+RECORD = """# Run: the corners' crossings
+
+Each block's shortest bench is run once, outside CI, where the specification's ranges cross
+beyond the three sign-off corners (tt 0.70 V 25 C, ss 0.665 V 105 C with rscale = cscale = 1.15,
+ff 0.735 V 0 C with 0.85). The figures are from the schematic (transistors, nothing analog is
+drawn on ASAP7), made by `make crossings`, which runs `python3 bench/crossings.py run` and then
+`python3 bench/crossings.py table`. Each run is one `signoff sim` of one bench at one case, its
+command, commit and start in the table of runs below. Every run's header.spice is checked against
+its case, and a run that stops, leaves no log or misses a figure is listed as a failure.
+
+## Cases
+
+| case | conditions |
+|---|---|
+{cases}
+
+## Benches
+
+Each block is judged by the shortest bench that already holds it to its limit or budget:
+
+- tune: the ring with its band bank, the bias, the DAC and the buffer, loaded by the divider's
+  first cell (fmin, fmax, overlap, VDD - vr, the sources' margin, clk_out's duty, the pump's and
+  TDC's pull on vbp). Its rows sweep 0 and 105 C, so each case gives its temperature and the
+  bench runs that one point.
+- tdc: the TDC's leaves in the loop's surroundings with the transistor divider (tau, gain, zero
+  against the PFD's, saturation, case C1, the integrator's swing). The model bench's cheaper
+  fit() does not judge tau at the gate or saturation.
+- channels (`--signoff`): the divider at the corner's own N and N = 23, driven through idl_buf's
+  odiv (7 GHz at ss as well).
+- match: the bias, DAC, pump and comparator, nominal and over 30 fixed seeds of threshold
+  mismatch (the four matching rows and their nominal figures).
+- pfd_pump (bench/crossings.toml): the PFD and the pump through the PFD (reset pulse, dead zone,
+  pen, UP/DN mismatch at DC over vr 0.40 to 0.55 V); the pump at nu as idl_pll instantiates it.
+
+The loop and model benches are not block benches and are not run at the crossings (about
+1,400 s and 420 s of CPU a point).
+
+## Figures
+
+Limits are the specification's rows ("row") or the plan's budgets ("plan", InuDriftLock:
+architecture and budgets, sections Analog blocks and Budgets).
+
+{figures}
+
+## Misses and failures
+
+{summary}
+
+## Runs
+
+{runs}
+
+CPU of the runs (each `signoff sim` with every process under it, user + system): {cpu} s. The
+runs' index is {index}.
+"""
+
+
 def main():
     parser = argparse.ArgumentParser(description="the corners' crossings")
     parser.add_argument("step", choices=("run", "table"))

@@ -16,7 +16,7 @@ time: the note on the TDC's convergence).
 
 Method. One ngspice run at each N walks e through a schedule, one reference cycle a point (ref's
 edges are placed from a short calibration run of the same deck, which finds div's phase; every
-cycle's e must land within 5 ps of its place, else the bench fails): one cycle at e = 0, then six
+cycle's e must land within 5 ps of its place, else the bench fails): SWEEP_WARM cycles at e = 0, then six
 points from -0.6 to +0.6 tau, then two cycles at +2 tau and three at -2 tau. In every cycle the
 bench reads e at the pins, the bit the muxes used (the select latch, sampled 1 ns before ref's
 edge, all clocks low), the step of vint over the cycle (the integrator's charge) and tau at the
@@ -95,6 +95,10 @@ FIT_SPAN = 0.75          # q0, q1 fitted over |e| <= FIT_SPAN tau
 INSIDE = (-0.6, -0.36, -0.12, 0.12, 0.36, 0.6)   # e / tau, the points inside tau
 FIT_INSIDE = (-0.6, -0.2, 0.2, 0.6)              # fit()'s points, each twice (four a bit, about)
 WARM = 1                 # cycles at e = 0 before the points (not used in the fits)
+# The divider runs' sweep starts vint 15 to 47 mV off vcm (seen at the corners' crossings), and
+# one pass of the points then held too few cycles of one bit to fit its charge. Six cycles at
+# e = 0 bring the integrator into its limit cycle first (steps of about 17 mV a cycle).
+SWEEP_WARM = 6
 CK_START = 0.0          # the divider's clock starts here (a quiet first ns let the step grow while
                          # the comparator regenerated from its start: "timestep too small")
 CELLS = ("idl_tdc_delay", "idl_mux2", "idl_tdc_gate", "idl_tdc_cp", "idl_strongarm", "idl_bias",
@@ -370,7 +374,7 @@ def run_divider(header, netlist, work, n, tau):
     latency = tr[0] - cal_src[0]
     first = td[0]        # the sweep checks every cycle's e against its target: a divider that
                          # counts wrong or a phase that moved fails there
-    es = schedule(tau)
+    es = schedule(tau, warm=SWEEP_WARM)
     # cycle k: div rises at first + k T; one more ref edge closes the last cycle
     src = [first + k * T - e - latency for k, e in enumerate(es + [0.0])]
     if src[0] < 0.1e-9:
@@ -497,7 +501,7 @@ def main():
                             f"{r['dv'] * 1e3:.2f}", f"{r['tau'] * 1e12:.2f}", f"{r['w_up'] * 1e12:.2f}",
                             f"{r['w_dn'] * 1e12:.2f}", f"{r['vint']:.4f}", f"{r['vcm']:.4f}", f"{r['xn']:.4f}",
                             f"{r['xn_min']:.4f}"])
-        body = rows[WARM:]
+        body = rows[SWEEP_WARM:]
         tr = transfer(body, tau)
         inside = [r for r in body if abs(r["target"]) <= 0.61 * tau]
         # saturation: at +2 tau every cycle moves vint up, whichever bit it used (so both charges
@@ -598,9 +602,12 @@ def plot(out, dirs):
         corner = Path(d).name
         for n, mark in ((16, "o"), (24, "^")):
             with open(Path(d) / f"tdc_{n}.csv") as fh:
-                rows = [{"e": float(r["e_ps"]) * 1e-12, "bit": int(r["bit_used"]), "dv": float(r["dvint_mv"]) * 1e-3,
-                         "tau": float(r["tau_ps"]) * 1e-12, "w_up": float(r["pfd_up_ps"]),
-                         "w_dn": float(r["pfd_dn_ps"])} for r in csv.DictReader(fh)][WARM:]
+                table = list(csv.DictReader(fh))
+            # the warm cycles at e = 0 lead the table (one in runs before SWEEP_WARM)
+            first = next(k for k, r in enumerate(table) if float(r["e_target_ps"]) != 0.0)
+            rows = [{"e": float(r["e_ps"]) * 1e-12, "bit": int(r["bit_used"]), "dv": float(r["dvint_mv"]) * 1e-3,
+                     "tau": float(r["tau_ps"]) * 1e-12, "w_up": float(r["pfd_up_ps"]),
+                     "w_dn": float(r["pfd_dn_ps"])} for r in table[first:]]
             tau = float(np.mean([r["tau"] for r in rows]))
             tr = transfer(rows, tau)
             line = ax1.plot([r["e"] * 1e12 for r in rows], [r["dv"] * 1e3 for r in rows], mark, ms=3,
