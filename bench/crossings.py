@@ -35,7 +35,15 @@ CASES = {
     "ss_passives_low": ("ss", {"temp": 105, "rscale": 0.85, "cscale": 0.85}, "ss (0.665 V, 105 C) with rscale = cscale = 0.85"),
     "ff_passives_high": ("ff", {"temp": 0, "rscale": 1.15, "cscale": 1.15}, "ff (0.735 V, 0 C) with rscale = cscale = 1.15"),
 }
+# the sign-off corners themselves, for a bench mended at a crossing (`run --cases tt,ss,ff`); not
+# for bench tune, whose rows run two temperatures at each corner
+CORNERS = {
+    "tt": ("tt", {}, "the sign-off corner tt (0.70 V, 25 C)"),
+    "ss": ("ss", {}, "the sign-off corner ss (0.665 V, 105 C, rscale = cscale = 1.15)"),
+    "ff": ("ff", {}, "the sign-off corner ff (0.735 V, 0 C, rscale = cscale = 0.85)"),
+}
 CORNER_VALUES = {
+    "tt": {"model": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
     "ss": {"model": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.15, "cscale": 1.15},
     "ff": {"model": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.85, "cscale": 0.85},
 }
@@ -109,8 +117,12 @@ def config_of(var):
     return os.environ.get(var, default)
 
 
+def case_of(name):
+    return CASES.get(name) or CORNERS[name]
+
+
 def command(bench, case):
-    corner, at, _ = CASES[case]
+    corner, at, _ = case_of(case)
     words = ["signoff", "sim", config_of(BENCHES[bench][0]), bench, "--corner", corner]
     for name, value in at.items():
         words += ["--at", f"{name}={value:g}"]
@@ -120,7 +132,7 @@ def command(bench, case):
 # ---------------------------------------------------------------- RUN
 
 def run(args):
-    jobs = [(b, c) for b in BENCHES for c in CASES if not args.only or b in args.only]
+    jobs = [(b, c) for b in BENCHES for c in args.cases if not args.only or b in args.only]
     os.makedirs(args.out, exist_ok=True)
     index = os.path.join(args.out, "runs.json")
     done = json.load(open(index)) if os.path.exists(index) else {}
@@ -129,6 +141,15 @@ def run(args):
     if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                       capture_output=True, text=True, check=True).stdout.strip():
         commit += " with uncommitted changes"
+
+    # a run made again keeps the earlier one's outcome in its entry, since its folder is emptied
+    earlier = {}
+    for bench, case in jobs:
+        key = f"{bench}_{case}"
+        if key in done:
+            _, fails, old = check_run(args, bench, case, done)
+            kept = {k: v for k, v in old.items() if k != "earlier"}
+            earlier[key] = old.get("earlier", []) + [dict(kept, failures=fails)]
 
     def one(job):
         bench, case = job
@@ -152,7 +173,7 @@ def run(args):
     with ThreadPoolExecutor(args.jobs) as pool:
         for future in as_completed([pool.submit(one, job) for job in jobs]):
             key, entry = future.result()
-            done[key] = entry
+            done[key] = dict(entry, earlier=earlier[key]) if key in earlier else entry
             with open(index, "w") as fh:
                 json.dump(done, fh, indent=1)
     return 0
@@ -205,8 +226,10 @@ def holds(kind, bound, value):
 
 def limit_words(kind, bound, unit):
     unit = f" {unit}" if unit else ""
+    if kind == "show":
+        return f"(shown){unit}"
     return {"max": f"at most {bound:g}{unit}", "min": f"at least {bound:g}{unit}",
-            "absmax": f"within +-{bound:g}{unit}", "show": "(shown)"}[kind]
+            "absmax": f"within +-{bound:g}{unit}"}[kind]
 
 
 def check_run(args, bench, case, index):
@@ -220,7 +243,7 @@ def check_run(args, bench, case, index):
     headers = sorted(__import__("glob").glob(os.path.join(folder, "spec", bench, "*", "header.spice")))
     if len(headers) != 1:
         return {}, [f"{len(headers)} run folders under {folder}/spec/{bench}, not one"], entry
-    corner, at, _ = CASES[case]
+    corner, at, _ = case_of(case)
     want = dict(CORNER_VALUES[corner], **at)
     got = header_values(headers[0])
     for name, value in want.items():
@@ -242,9 +265,9 @@ def check_run(args, bench, case, index):
         return {}, fails + ["no command.log"], entry
     values, errors = figures(log)
     fails += errors
-    for name, *_ in BENCHES[bench][2]:
-        if name not in values:
-            fails.append(f"no figure {name}")
+    absent = list(dict.fromkeys(name for name, *_ in BENCHES[bench][2] if name not in values))
+    if absent:
+        fails.append(f"no figure {', '.join(absent)}")
     if entry["exit"] != 0 and not fails and all(
             holds(kind, bound, values[name]) for name, kind, bound, _, _ in BENCHES[bench][2]):
         # signoff sim exits 1 for a missed row as well; a row missed is in the table
@@ -259,17 +282,21 @@ def table(args):
     if not os.path.exists(index_path):
         sys.exit(f"crossings: no {index_path}: run `python3 bench/crossings.py run` first")
     index = json.load(open(index_path))
+    # a sign-off corner's column is shown for a bench that was run there
+    shown = list(CASES) + [c for c in CORNERS if any(f"{b}_{c}" in index for b in BENCHES)]
     results = {(b, c): check_run(args, b, c, index) for b in BENCHES for c in CASES}
+    results |= {(b, c): check_run(args, b, c, index) for b in BENCHES for c in CORNERS if f"{b}_{c}" in index}
     broken = [(b, c, f) for (b, c), (_, fails, _) in results.items() for f in fails]
     missed = []
     lines = []
     for bench, (var, blocks, rows) in BENCHES.items():
+        columns = [c for c in shown if (bench, c) in results]
         lines += ["", f"### {bench}: {blocks}", "",
-                  "| figure | limit | from | " + " | ".join(CASES) + " |",
-                  "|---|---|---|" + "---|" * len(CASES)]
+                  "| figure | limit | from | " + " | ".join(columns) + " |",
+                  "|---|---|---|" + "---|" * len(columns)]
         for name, kind, bound, unit, source in rows:
             cells = []
-            for case in CASES:
+            for case in columns:
                 values, fails, _ = results[(bench, case)]
                 if name not in values:
                     cells.append("not measured")
@@ -279,21 +306,30 @@ def table(args):
                 if not ok:
                     missed.append((bench, case, name, values[name], limit_words(kind, bound, unit), source))
             lines.append(f"| {name} | {limit_words(kind, bound, unit)} | {source} | " + " | ".join(cells) + " |")
-    runs = ["| run | command | commit | start | exit | wall (s) | CPU (s) | failures |",
-            "|---|---|---|---|---|---|---|---|"]
-    cpu_total = 0
+    runs = ["| run | command | commit | start | exit | CPU (s) | failures |",
+            "|---|---|---|---|---|---|---|"]
+    cpu_last = cpu_all = 0
+
+    def row(key, entry, fails):
+        words = "; ".join(fails) or "none"
+        return (f"| {key} | `{entry['command'].split(' --out ')[0]}` | {entry['commit']} | {entry['start']} | "
+                f"{entry['exit']} | {entry['cpu_s']} | {words[:240]} |")
+
     for (bench, case), (_, fails, entry) in results.items():
+        key = f"{bench}_{case}"
         if entry is None:
-            runs.append(f"| {bench}_{case} | {' '.join(command(bench, case))} | | | | | | not run |")
+            runs.append(f"| {key} | `{' '.join(command(bench, case))}` | | | | | not run |")
             continue
-        cpu_total += entry["cpu_s"]
-        runs.append(f"| {bench}_{case} | `{entry['command']}` | {entry['commit']} | {entry['start']} | "
-                    f"{entry['exit']} | {entry['wall_s']} | {entry['cpu_s']} | {'; '.join(fails) or 'none'} |")
+        cpu_last += entry["cpu_s"]
+        cpu_all += entry["cpu_s"] + sum(old["cpu_s"] for old in entry.get("earlier", []))
+        runs.append(row(key, entry, fails))
+        for old in entry.get("earlier", []):
+            runs.append(row(key + " (earlier)", old, old["failures"]))
     summary = [f"- {b} at {c}: {n} = {v:.4g}, limit {w} ({s})" for b, c, n, v, w, s in missed]
     summary += [f"- {b} at {c}: {f}" for b, c, f in broken]
     record = RECORD.format(
-        cases="\n".join(f"| {name} | {words} |" for name, (_, _, words) in CASES.items()),
-        figures="\n".join(lines).strip("\n"), runs="\n".join(runs), cpu=cpu_total,
+        cases="\n".join(f"| {name} | {case_of(name)[2]} |" for name in shown),
+        figures="\n".join(lines).strip("\n"), runs="\n".join(runs), cpu=cpu_last, cpu_all=cpu_all,
         summary="\n".join(summary) or "- none", index=os.path.relpath(index_path, ROOT))
     text = record
     if args.record:
@@ -355,8 +391,10 @@ architecture and budgets, sections Analog blocks and Budgets).
 
 {runs}
 
-CPU of the runs (each `signoff sim` with every process under it, user + system): {cpu} s. The
-runs' index is {index}.
+Each run's folder is build/crossings/RUN (the command's --out). A run made again lists its
+earlier outcome below it. CPU (each `signoff sim` with every process under it, user + system):
+{cpu} s for the last run of each bench and case, {cpu_all} s with the earlier runs. The runs'
+index is {index}.
 """
 
 
@@ -366,10 +404,13 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "crossings"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--only", type=lambda text: text.split(","), default=None)
+    parser.add_argument("--cases", type=lambda text: text.split(","), default=list(CASES))
     parser.add_argument("--record", default=None)
     args = parser.parse_args()
     if args.only and (unknown := [b for b in args.only if b not in BENCHES]):
         sys.exit(f"crossings: no bench {', '.join(unknown)}")
+    if unknown := [c for c in args.cases if c not in CASES and c not in CORNERS]:
+        sys.exit(f"crossings: no case {', '.join(unknown)}")
     sys.exit(run(args) if args.step == "run" else table(args))
 
 
