@@ -333,12 +333,18 @@ def table(args):
         summary="\n".join(summary) or "- none", index=os.path.relpath(index_path, ROOT))
     text = record
     if args.record:
+        # the hand-written reading at the record's end is kept
+        if os.path.exists(args.record):
+            old = open(args.record).read()
+            if READING in old:
+                text = text.rstrip("\n") + "\n\n" + old[old.index(READING):]
         with open(args.record, "w") as fh:
             fh.write(text)
     print(text)
     return 1 if broken or missed else 0
 
 
+READING = "## Reading"
 RECORD = """# Run: the corners' crossings
 
 Each block's shortest bench is run once, outside CI, where the specification's ranges cross
