@@ -14,6 +14,7 @@ that run, listed in the record. It exits non-zero when a run failed or a figure 
 """
 import argparse
 import datetime
+import fcntl
 import json
 import os
 import re
@@ -169,13 +170,18 @@ def run(args):
 
     # the dearest benches first, so the pool ends close together
     order = {"tdc": 0, "pfd_pump": 1, "channels": 2, "tune": 3, "match": 4}
-    jobs.sort(key=lambda j: order.get(j[0], 9))
+    jobs.sort(key=lambda j: (j[0] not in args.first, order.get(j[0], 9)))
     with ThreadPoolExecutor(args.jobs) as pool:
         for future in as_completed([pool.submit(one, job) for job in jobs]):
             key, entry = future.result()
-            done[key] = dict(entry, earlier=earlier[key]) if key in earlier else entry
-            with open(index, "w") as fh:
-                json.dump(done, fh, indent=1)
+            # two runs of this script may share the index: each entry is merged in under a lock
+            with open(index + ".lock", "w") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                current = json.load(open(index)) if os.path.exists(index) else {}
+                current[key] = dict(entry, earlier=earlier[key]) if key in earlier else entry
+                with open(index + ".new", "w") as fh:
+                    json.dump(current, fh, indent=1)
+                os.replace(index + ".new", index)
     return 0
 
 
@@ -411,6 +417,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--only", type=lambda text: text.split(","), default=None)
     parser.add_argument("--cases", type=lambda text: text.split(","), default=list(CASES))
+    parser.add_argument("--first", type=lambda text: text.split(","), default=[],
+                        help="these benches ahead of the dearest")
     parser.add_argument("--record", default=None)
     args = parser.parse_args()
     if args.only and (unknown := [b for b in args.only if b not in BENCHES]):
