@@ -22,8 +22,8 @@
 * ---- flop U, clocked by ref
 Npu0 xu0 rst VDD VDD pmos_rvt nfin=2 l=20n $ precharge stack, off during reset; rvt: least leakage onto xu while it holds 0 for up to 2 ns
 Npu1 xu ref xu0 VDD pmos_rvt nfin=2 l=20n $ precharge while ref is low; it has >= 300 ps, so rvt and 2 fins suffice
-Nnu1 xu rst VSS VSS nmos_lvt nfin=6 l=20n $ reset pull-down: in the reset loop, lvt and 6 fins for a short pulse (4 gave 23.4 ps at ss)
-Npu2 yu xu VDD VDD pmos_lvt nfin=4 l=20n $ pulls y high once x falls: in the reset loop, as the pull-down
+Nnu1 xu rst VSS VSS nmos_lvt nfin=4 l=20n $ reset pull-down: in the reset loop, lvt and 4 fins for a short pulse
+Npu2 yu xu VDD VDD pmos_lvt nfin=3 l=20n $ pulls y high once x falls: in the reset loop, as the pull-down
 Nnu2 yu ref su VSS nmos_lvt nfin=3 l=20n $ evaluate on ref's edge: clock device next to y (x arrives first); sets ref-to-up delay
 Nnu3 su xu VSS VSS nmos_lvt nfin=3 l=20n $ matched to Nnu2, stack of two outruns the 1-fin keeper
 Nkpu yu qu VDD VDD pmos_rvt nfin=1 l=20n $ keeper: holds y high while ref is low; 1 rvt fin, ~1/4 of the stack it yields to
@@ -42,8 +42,8 @@ Nnbu upb bu VSS VSS nmos_lvt nfin=4 l=20n $ as the PMOS
 * ---- flop D, clocked by div (the same devices and sizes as flop U)
 Npd0 xd0 rst VDD VDD pmos_rvt nfin=2 l=20n $ as Npu0
 Npd1 xd div xd0 VDD pmos_rvt nfin=2 l=20n $ as Npu1
-Nnd1 xd rst VSS VSS nmos_lvt nfin=6 l=20n $ as Nnu1
-Npd2 yd xd VDD VDD pmos_lvt nfin=4 l=20n $ as Npu2
+Nnd1 xd rst VSS VSS nmos_lvt nfin=4 l=20n $ as Nnu1
+Npd2 yd xd VDD VDD pmos_lvt nfin=3 l=20n $ as Npu2
 Nnd2 yd div sd VSS nmos_lvt nfin=3 l=20n $ as Nnu2
 Nnd3 sd xd VSS VSS nmos_lvt nfin=3 l=20n $ as Nnu3
 Nkpd yd qd VDD VDD pmos_rvt nfin=1 l=20n $ as Nkpu
@@ -60,16 +60,16 @@ Npbd dnb bd VDD VDD pmos_lvt nfin=4 l=20n $ output dnb: drives the pump's 5-fin 
 Nnbd dnb bd VSS VSS nmos_lvt nfin=4 l=20n $ as the PMOS
 *
 * ---- reset: r0 = not((yu + yd) & pen), then two inverters (the reset delay) to rst
-Npra r0a yu VDD VDD pmos_lvt nfin=7 l=20n $ series pair: r0 rises when both y fall (both fired); 7 fins against the stack's slowness, it starts the pulse
-Nprb r0 yd r0a VDD pmos_lvt nfin=7 l=20n $ as above
+Npra r0a yu VDD VDD pmos_lvt nfin=6 l=20n $ series pair: r0 rises when both y fall (both fired); 6 fins against the stack's slowness, it starts the pulse
+Nprb r0 yd r0a VDD pmos_lvt nfin=6 l=20n $ as above
 Nprc r0 pen VDD VDD pmos_lvt nfin=2 l=20n $ pen low forces reset; static, 2 fins
 Nnra r0 yu r0m VSS nmos_lvt nfin=2 l=20n $ either y rising ends the pulse
 Nnrb r0 yd r0m VSS nmos_lvt nfin=2 l=20n $ as above
 Nnrc r0m pen VSS VSS nmos_lvt nfin=4 l=20n $ in series with both: twice the fins
-Npr1 r1 r0 VDD VDD pmos_lvt nfin=4 l=20n $ delay inverter 1: about 3 ps; taper x2.5 into the second
-Nnr1 r1 r0 VSS VSS nmos_lvt nfin=4 l=20n $ as the PMOS
-Npr2 rst r1 VDD VDD pmos_lvt nfin=10 l=20n $ delay inverter 2: drives 16 fins of reset gates in the two flops, taper x2.5
-Nnr2 rst r1 VSS VSS nmos_lvt nfin=10 l=20n $ as the PMOS
+Npr1 r1 r0 VDD VDD pmos_lvt nfin=3 l=20n $ delay inverter 1: about 3 ps; taper x3 from the OAI
+Nnr1 r1 r0 VSS VSS nmos_lvt nfin=3 l=20n $ as the PMOS
+Npr2 rst r1 VDD VDD pmos_lvt nfin=8 l=20n $ delay inverter 2: drives 12 fins of reset gates in the two flops, taper x2.7
+Nnr2 rst r1 VSS VSS nmos_lvt nfin=8 l=20n $ as the PMOS
 *
 * ---- local wire loads
 Cw_xu0 xu0 VSS {cwire*cscale}
