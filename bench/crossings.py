@@ -148,9 +148,10 @@ def run(args):
     for bench, case in jobs:
         key = f"{bench}_{case}"
         if key in done:
-            _, fails, old = check_run(args, bench, case, done)
+            values, fails, old = check_run(args, bench, case, done)
             kept = {k: v for k, v in old.items() if k != "earlier"}
-            earlier[key] = old.get("earlier", []) + [dict(kept, failures=fails)]
+            shown = {name: values[name] for name, *_ in BENCHES[bench][2] if name in values}
+            earlier[key] = old.get("earlier", []) + [dict(kept, failures=fails, values=shown)]
 
     def one(job):
         bench, case = job
