@@ -327,7 +327,7 @@ def table(args):
         if entry is None:
             runs.append(f"| {key} | `{' '.join(command(bench, case))}` | | | | | not run |")
             continue
-        cpu_last += entry["cpu_s"]
+        cpu_last += entry["cpu_s"] if case in CASES else 0
         cpu_all += entry["cpu_s"] + sum(old["cpu_s"] for old in entry.get("earlier", []))
         runs.append(row(key, entry, fails))
         for old in entry.get("earlier", []):
@@ -406,8 +406,8 @@ architecture and budgets, sections Analog blocks and Budgets).
 
 Each run's folder is build/crossings/RUN (the command's --out). A run made again lists its
 earlier outcome below it. CPU (each `signoff sim` with every process under it, user + system):
-{cpu} s for the last run of each bench and case, {cpu_all} s with the earlier runs. The runs'
-index is {index}.
+{cpu} s for the last run of each bench at the four crossings (what one `make crossings` costs),
+{cpu_all} s with the sign-off corners' runs and the earlier runs. The runs' index is {index}.
 """
 
 

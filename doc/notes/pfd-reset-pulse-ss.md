@@ -45,6 +45,8 @@ The bench at the crossings with attempt 1 (`python3 bench/crossings.py run --onl
 | ff at 105 C and 0.665 V | 17.2 / 13.6 ps | 1.83 / 3.55 | -7.07 / -3.00 ps |
 | ss with passives 0.85 | 22.8 / 17.9 ps | 1.70 / 3.54 | -8.65 / -5.13 ps |
 | ff with passives 1.15 | 15.4 / 12.1 ps | 1.80 / 2.38 | -5.92 / -2.62 ps |
+| tt | 18.2 / 14.4 ps | 1.75 / 2.81 | -5.89 / -3.45 ps |
+| ss | 23.4 / 17.9 ps | 1.63 / 3.49 | -7.94 / -4.79 ps |
 
 The pulse met 20 ps everywhere, with no dead zone, but the pump's charge near e = 0 grew much
 steeper: at ss with passives 0.85 it rose by 5.9 fC from e = -3 to +3 ps (about 1 fC a ps, 3.5 times

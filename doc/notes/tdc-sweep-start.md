@@ -18,4 +18,8 @@ happened to leave enough of both bits.
 **Fix.** The divider runs now begin with six cycles at e = 0 (SWEEP_WARM in bench/tdc.py), which
 brings the integrator into its limit cycle from up to about 100 mV away before the points start.
 fit() and case C1 keep their single warm cycle. The cost is five more reference cycles at each N.
-The reruns at the crossings and at tt, ss and ff are in doc/runs/crossings.md.
+After it (b22f7a7) the bench ran at all four crossings with every
+figure inside its limit: tau 35.3 to 46.2 ps, the gain within 6.2% of 1/(2 tau), the zero within
+0.74 ps of the PFD's, at 1,314 to 1,748 s of CPU a run (967 s before, at the one crossing that
+ran). At ss and ff it ran too (tau 50.08 and 31.01 ps); at tt its calibration deck found no
+operating point, which the warm cycles do not touch (doc/runs/crossings.md).
