@@ -207,3 +207,14 @@ jitter-budget:
 PLOTS ?= doc/plots
 plots:
 	python3 bench/run_plots.py ci $(RUN) $(PLOTS) $(if $(COMMIT),--commit $(COMMIT))
+
+# ---- the corners' crossings (design review of the second loop, M7): each block's shortest bench
+# once at slow and cold, fast and hot at low supply, and passives against transistors, at most
+# three ngspice runs at a time, one run folder a bench and case under build/crossings/; the record
+# is doc/runs/crossings.md. Every bench runs through bench/sweeps.toml. Not CI's.
+.PHONY: crossings
+CROSS_CONFIG ?= $(SWEEPS)
+TDC_CONFIG ?= $(CROSS_CONFIG)
+crossings:
+	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py run --out $(BUILD)/crossings --jobs 3
+	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py table --out $(BUILD)/crossings --record doc/runs/crossings.md
