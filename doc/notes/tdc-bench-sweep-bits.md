@@ -16,6 +16,9 @@ climbed 9 to 20 mV a cycle to vcm. The cycle table (build/tdc/ss/spec/tdc/ss/tdc
 | bit used | 0 | 0 | 0 | 0 | 1 | 0 |
 | vint at the cycle's start (V) | 0.299 | 0.307 | 0.320 | 0.337 | 0.356 | 0.343 |
 
-**Fix.** Each point of the divider's sweep is run twice, as fit() runs its points, so the points
-past vint's climb give both bits (bench/tdc.py, run_divider). It adds six reference cycles at each
-N. Starting vint at the operating point's vcm would remove the climb itself; not tried.
+**Fix.** The sweep now starts with six reference cycles at e = 0 (SWEEP_WARM in bench/tdc.py,
+the note on the sweep's start), so vint has reached its limit cycle about vcm before the first
+point, and each point keeps one cycle. A first fix ran each point twice (c2b40d4, as fit() runs
+its points); `make tdc`'s runs at c2b40d4 were made with it. The two were merged as one: the warm
+cycles, which cost six cycles at each N where the doubled points cost six and fix the cause
+rather than outlast it.
