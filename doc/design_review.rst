@@ -275,7 +275,11 @@ The second loop
      - medium
      - each block's shortest bench at the four crossings
      - ``make crossings``
-     - M7_STATE
+     - closed for the range, the divider, the TDC and the matching rows at all four crossings
+       (b22f7a7, doc/runs/crossings.md, schematic; bench tdc mended for its sweep's start); open:
+       the PFD's reset pulse 21.7 and 22.8 ps at two crossings and 23.4 ps at ss
+       (``crossings-pfd-reset``), the pump's UP/DN 5.57% at vr 0.55 V at ff 105 C 0.665 V
+       (``crossings-pump-updn``)
    * - M8
      - Plots and figures from other runs than their captions named, and three comments that
        disagreed with their devices (idl_ring's Cvr, idl_bias's Npd density, idl_strongarm's

@@ -139,7 +139,7 @@ for the plots). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOF
 everything that failed is on signoff/pending.
 
     make lock    # the main job: builds the logic for d_cosim, runs the loop bench at the typical
-                 # corner (build/lock/) and draws its lock transient (doc/plots/lock_tt.png)
+                 # corner (build/lock/) and draws its lock transient (build/lock/lock_tt.png)
     make test    # CI's tests: builds the logic and the model, runs the measurements' tests
                  # (tests/run.py), then `signoff run signoff/inudriftlock.toml`, whole
 
@@ -152,7 +152,15 @@ temperature end, which sizes the start wait; doc/runs/bias-start.md), `make logi
 latches), `make cosim-ctrl` (idl_ctrl as a d_cosim block), `make vco` (the model's OSDI library),
 `make dac-worst` (the loop's equations at the mismatch bench's worst DAC seed, read from one sign-off
 run's folder; doc/runs/dac-worst.md), `make range-extremes` (the tuning sweep with iref scaled to I0's
-3-sigma extremes at ss 0 C and ff 105 C; doc/runs/match-bias.md).
+3-sigma extremes at ss 0 C and ff 105 C; doc/runs/match-bias.md), `make crossings` (each block's
+shortest bench at the corners' crossings: ss at 0 C, ff at 105 C and 0.665 V, and the passives
+against the transistors; doc/runs/crossings.md), `make tdc` (bench tdc at the three corners, its
+record in doc/runs/tdc.md and doc/plots/tdc_transfer.png; `make tdc-plot` redraws them),
+`make jitter-budget` (the jitter budget with its own fits at ss, a cross-check of the model
+bench's estimate) and `make plots RUN=...` (the plots of one finished sign-off run, each captioned
+with its run, commit and corner). Benches that no row reads (tdc, jitter_budget, channels,
+pfd_pump) are in bench/sweeps.toml, which includes the sign-off configuration: CI runs exactly the
+benches of signoff/inudriftlock.toml.
 
 The tests of the project's own measurements (bench/measure.py and the benches' figures; tests/,
 inputs in tests/cases/) run first in `make test` and alone in `make unit`, and close with a line
@@ -166,5 +174,5 @@ builders, the pump's fits, the jitter budget's decks), rtl/ and tb/ (SystemVeril
 command benches' entry idl_model.py, the Verilog-A ring and divider, the behavioural loop deck, the
 model bench, the loop's equations, the jitter budget, the worst DAC seed's loop, behavioural
 stand-ins), tests/ (tests of the project's own measurements), signoff/
-(configuration, the locked limits copy, the open items), doc/ (interfaces, review table, notes on
-design failures, run records, plots).
+(configuration, the locked limits copy, the open items), doc/ (interfaces, the design review
+table design_review.rst, notes on design failures, run records, plots).
