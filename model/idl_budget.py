@@ -174,17 +174,6 @@ def _crossings(t, v, level, rising):
     return measure.crossings(t, v, level, rising).tolist()
 
 
-def _interp(t, v, x):
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
-    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
-
-
 def _solve(a, b):
     """Least squares by the normal equations (small, well posed systems)."""
     n = len(a[0])
@@ -282,7 +271,7 @@ def isf(corner, params):
         x = ((tk - rise) / period) % 1.0
         h = -2 * math.pi * shift / period / Q_KICK      # an earlier edge is a phase advance
         hold = tk - period                              # the same phase one cycle before the kick
-        volts = {name: _interp(t, data[f"v({name})"], hold) for name in ("o1", "o2", "o3", "vr")}
+        volts = {name: measure.interp(t, data[f"v({name})"], hold) for name in ("o1", "o2", "o3", "vr")}
         out[node].append({"x": x, "h": h, "shift": shift, "volts": volts})
         out["stderr"].append(abs(stderr * 2 * math.pi / period / Q_KICK))
     for node in ("o1", "vr"):
