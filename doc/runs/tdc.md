@@ -8,7 +8,7 @@ files, one ngspice process at a time, on a machine shared with seven more sessio
 <!-- make tdc: written by bench/run_plots.py from the runs it names -->
 ## The bench at every corner (make tdc)
 
-Runs of `make tdc` at commit c2b40d4, the first started 2026-12-22 00:42 UTC, one corner at a time:
+Runs of `make tdc` at commit 24f24e9, the first started 2026-12-22 02:19 UTC, one corner at a time:
 
     signoff sim bench/sweeps.toml tdc --corner tt --out build/tdc/tt
     signoff sim bench/sweeps.toml tdc --corner ss --out build/tdc/ss
@@ -20,30 +20,30 @@ right, the density that the fitted charges give).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain16_per_ps | 0.01240 | 0.00973 | 0.01477 |
-| zero16_ps | 0.29 | -0.20 | -0.08 |
-| tdc_zero16_ps | 0.63 | 0.28 | 0.27 |
-| pfd_zero16_ps | 0.34 | 0.48 | 0.35 |
-| tau16_ps | 38.03 | 49.87 | 30.85 |
-| gain24_per_ps | 0.01236 | 0.00974 | 0.01469 |
-| zero24_ps | 0.10 | -0.10 | 0.15 |
-| tdc_zero24_ps | 0.49 | 0.27 | 0.43 |
-| pfd_zero24_ps | 0.39 | 0.37 | 0.27 |
-| tau24_ps | 38.15 | 50.00 | 30.89 |
-| gain_per_ps | 0.01236 | 0.00973 | 0.01469 |
-| gain_err_pct | -5.7 | -3.0 | -9.3 |
-| zero_ps | 0.29 | -0.20 | 0.15 |
-| tau_ps | 38.09 | 49.94 | 30.87 |
+| gain16_per_ps | 0.01251 | 0.00994 | 0.01455 |
+| zero16_ps | 0.06 | 0.08 | 0.06 |
+| tdc_zero16_ps | 0.42 | 0.56 | 0.42 |
+| pfd_zero16_ps | 0.37 | 0.47 | 0.36 |
+| tau16_ps | 37.78 | 49.93 | 30.94 |
+| gain24_per_ps | 0.01263 | 0.00970 | 0.01454 |
+| zero24_ps | 0.25 | 0.01 | -0.07 |
+| tdc_zero24_ps | 0.65 | 0.35 | 0.20 |
+| pfd_zero24_ps | 0.39 | 0.34 | 0.27 |
+| tau24_ps | 37.79 | 50.19 | 31.08 |
+| gain_per_ps | 0.01251 | 0.00970 | 0.01455 |
+| gain_err_pct | -5.5 | -2.6 | -10.0 |
+| zero_ps | 0.25 | 0.08 | -0.07 |
+| tau_ps | 37.79 | 50.06 | 31.01 |
 | sat_ok | 1 | 1 | 1 |
 | vcm_op_v | 0.3442 | 0.3431 | 0.3339 |
 | vint_op_v | 0.3432 | 0.3426 | 0.3330 |
 | xn_op_v | 0.2730 | 0.2499 | 0.2827 |
 | dn_sat_margin_v | 0.1418 | 0.0951 | 0.1653 |
-| vcm_v | 0.3471 | 0.3497 | 0.3364 |
-| vint_v | 0.3407 | 0.3362 | 0.3351 |
-| vint_dev_mv | 32.4 | 51.6 | 33.7 |
-| xn_v | 0.2719 | 0.2466 | 0.2826 |
-| xn_dip_v | 0.0372 | 0.0256 | 0.0552 |
+| vcm_v | 0.3472 | 0.3497 | 0.3363 |
+| vint_v | 0.3420 | 0.3444 | 0.3372 |
+| vint_dev_mv | 15.3 | 26.4 | 21.8 |
+| xn_v | 0.2719 | 0.2465 | 0.2826 |
+| xn_dip_v | 0.0362 | 0.0264 | 0.0547 |
 | c1_wrong | 0 | 0 | 0 |
 | c1_ok | 1 | 1 | 1 |
 | zero_d40_ps | -0.01 | -0.48 | -0.00 |
@@ -54,20 +54,28 @@ right, the density that the fitted charges give).
 | gain_d60_pct | 0.0 | 0.0 | -1.9 |
 | zero_d50_ps | -0.02 | -0.51 | -0.03 |
 | gain_d50_per_ps | 0.01241 | 0.00966 | 0.01448 |
-| cpu_seconds | 1435 | 1331 | 1729 |
+| cpu_seconds | 1332 | 1162 | 1529 |
 <!-- /make tdc -->
 
+The three commands above were run side by side (one ngspice process each, on a machine also
+running a CI run) rather than one after another as `make tdc` runs them; the record and plot
+were then written by `make tdc-plot COMMIT=24f24e9`. The bench at 24f24e9 starts its sweep with
+six cycles at e = 0 (doc/notes/tdc-sweep-start.md) and one cycle a point.
+
 Reading them (the plan's and design review R1's targets):
-- tau, 40 ps +-25% (30 to 50 ps): 38.09 / 49.94 / 30.87 ps at tt / ss / ff, inside at every
-  corner; at ss N = 24 reads 50.00 ps, at the window's top, and N = 16 49.87 ps. Against the
-  second round below (50.27 ps at ss, the cells before the sizing for matching) tau at ss fell
-  0.33 ps.
-- Gain against 1/(2 tau), within 25%: -5.7 / -3.0 / -9.3%. Zero less the PFD's, within 2 ps:
-  +0.29 / -0.20 / +0.15 ps.
-- Saturation, case C1 (the charge's sign over the whole cycle) and case C2 (40% and 60% ref duty:
-  zero within 0.07 ps, gain within 1.9% of the 50% run) pass at every corner.
-- CPU 1,435 / 1,331 / 1,729 s, 4,495 s for `make tdc`, beside two to four ngspice runs of other
-  sessions on the machine.
+- tau, 40 ps +-25% (30 to 50 ps): 37.79 / 50.06 / 31.01 ps at tt / ss / ff; at ss N = 24 reads
+  50.19 ps and N = 16 49.93 ps, so ss is 0.06 ps over the window's top (signoff/pending,
+  tdc-tau-corners). Against the second round below (50.27 ps at ss, the cells before the sizing
+  for matching) tau at ss fell 0.21 ps.
+- Gain against 1/(2 tau), within 25%: -5.5 / -2.6 / -10.0%. Zero less the PFD's, within 2 ps:
+  +0.25 / +0.08 / -0.07 ps.
+- Saturation, case C1 (the charge's sign over the whole cycle) and case C2 (40% and 60% ref duty)
+  pass at every corner.
+- CPU 1,332 / 1,162 / 1,529 s, 4,023 s in all.
+
+The runs at c2b40d4 (00:42 UTC, each point of the sweep run twice in place of the warm cycles)
+gave tau 38.09 / 49.94 / 30.87 ps, gain -5.7 / -3.0 / -9.3%, zero +0.29 / -0.20 / +0.15 ps and
+1,435 / 1,331 / 1,729 s of CPU.
 
 Two earlier starts of `make tdc` stopped, and the bench was mended for each: at 4289b7a the tt
 divider deck found no operating point (doc/notes/tdc-bench-divider-op.md), and at b2de9d9 the ss
