@@ -289,4 +289,7 @@ The second loop
        README's figures from one CI run; the three comments mended; benches that no row reads
        moved to make targets
      - ``make plots`` on the CI run that the README names
-     - M8_STATE
+     - closed: the plots drawn by ``make plots`` from the CI run of ae9eade and by bench tdc's runs
+       at 24f24e9, each caption naming its run and commit; the README's figures from the CI run
+       of ae9eade; bench tdc, jitter_budget and channels moved to bench/sweeps.toml and make
+       targets, so signoff/inudriftlock.toml holds only what CI runs

@@ -222,3 +222,23 @@ clone, empty HOME, CI=true, nothing else running on the machine; `make test` ran
   173 / 166 (ss), 198 / 165 (ff); loop 1,425 / 1,358 / 1,477 (tt / ss / ff); model 414 / 486 /
   412; offset 332 / 294 / 336; match 61 / 55 / 60; logic 27.0; reset 0.8.
 
+
+## Issue "the second loop's other repairs": commits 5fa229a and ae9eade (2026-12-22)
+
+Both runs under `taskset -c 2-7` (6 cores, so `make test` ran 7 benches at a time), beside one
+or two bench tdc runs of the same design on cores 0 and 1. `make test` now runs the measurements'
+tests first (tests/run.py) and then `signoff run`.
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| 5fa229a (after the share table, the tests and the configuration's benches) | 70 passed, 0 failed | SIGNOFF OPEN, exit 0, 19 of 27 | 33 min 27 s | 9,064 s (2.52 h) over 20 bench runs |
+| ae9eade (with the crossings' target and tests) | 76 passed, 0 failed | SIGNOFF OPEN, exit 0, 19 of 27 | 32 min 6 s | 8,360 s (2.32 h) over 20 bench runs |
+
+- Every row figure of both runs equals the CI run of a2e9a14 (values.csv compared row by row), and
+  the benches' other printed figures (loop, model, offset, match, tune, logic, reset logs, all
+  lines with `=` but the CPU and wall-time lines) are the same line for line. The logic bench now
+  has 28 cases (the four share-table cases added) and still 0 failures.
+- The benches tdc, jitter_budget and channels left the configuration (bench/sweeps.toml), which
+  CI never ran, so the sum does not move for them.
+- Not run on 2 cores this time: the 2-core figures stand from b431d23 (9,442 s, 79 min 28 s).
+  The benches and their work are those of that run with the measurements' tests added (about 5 s).
