@@ -214,7 +214,6 @@ plots:
 # is doc/runs/crossings.md. Every bench runs through bench/sweeps.toml. Not CI's.
 .PHONY: crossings
 CROSS_CONFIG ?= $(SWEEPS)
-TDC_CONFIG ?= $(CROSS_CONFIG)
 crossings:
-	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py run --out $(BUILD)/crossings --jobs 3
-	CROSS_CONFIG=$(CROSS_CONFIG) TDC_CONFIG=$(TDC_CONFIG) python3 bench/crossings.py table --out $(BUILD)/crossings --record doc/runs/crossings.md
+	CROSS_CONFIG=$(CROSS_CONFIG) python3 bench/crossings.py run --out $(BUILD)/crossings --jobs 3
+	CROSS_CONFIG=$(CROSS_CONFIG) python3 bench/crossings.py table --out $(BUILD)/crossings --record doc/runs/crossings.md

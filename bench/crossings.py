@@ -49,12 +49,12 @@ CORNER_VALUES = {
 }
 
 # BENCHES
-# bench: (configuration variable, blocks judged, the figures of the table). A figure is
+# bench: (blocks judged, the figures of the table). A figure is
 # (name, kind, bound, unit, source): kind "max" or "min" holds it to bound, "show" prints it.
-# The configuration of each bench comes from the environment (the Makefile's variables); every
-# bench is in bench/sweeps.toml, which includes the sign-off configuration.
+# Every bench runs through one configuration, CROSS_CONFIG from the environment (the Makefile's
+# variable), by default bench/sweeps.toml, which includes the sign-off configuration.
 BENCHES = {
-    "tune": ("CROSS_CONFIG", "idl_ring with its band bank, idl_bias, idl_dac, idl_buf", [
+    "tune": ("idl_ring with its band bank, idl_bias, idl_dac, idl_buf", [
         ("fmin_ghz", "max", 4.0, "GHz", "row fmin"),
         ("fmax_ghz", "min", 6.0, "GHz", "row fmax"),
         ("overlap_pct", "min", 15, "%", "row band_overlap"),
@@ -69,7 +69,7 @@ BENCHES = {
         ("vbp_shift_codes", "show", None, "codes", "pump and TDC on the bias (review L2)"),
         ("cpu_seconds", "show", None, "s", "bench CPU"),
     ]),
-    "tdc": ("TDC_CONFIG", "idl_tdc_delay, idl_mux2, idl_tdc_gate, idl_tdc_cp, idl_strongarm (the PFD's zero beside)", [
+    "tdc": ("idl_tdc_delay, idl_mux2, idl_tdc_gate, idl_tdc_cp, idl_strongarm (the PFD's zero beside)", [
         ("tau_ps", "min", 30.0, "ps", "plan: tau 40 ps +-25%"),
         ("tau_ps", "max", 50.0, "ps", "plan: tau 40 ps +-25%"),
         ("gain_err_pct", "absmax", 25, "%", "review R1: gain within 25% of 1/(2 tau)"),
@@ -80,11 +80,11 @@ BENCHES = {
         ("dn_sat_margin_v", "min", 0.0, "V", "TDC pump's DN sink in saturation"),
         ("cpu_seconds", "show", None, "s", "bench CPU"),
     ]),
-    "channels": ("CROSS_CONFIG", "idl_div23_tspc, idl_div23 (the divider, fed by idl_buf's odiv)", [
+    "channels": ("idl_div23_tspc, idl_div23 (the divider, fed by idl_buf's odiv)", [
         ("failed_runs", "max", 0, "", "counts right at the corner's N and N = 23"),
         ("cpu_seconds", "show", None, "s", "bench CPU"),
     ]),
-    "match": ("CROSS_CONFIG", "idl_bias, idl_dac, idl_pump, idl_strongarm (nominal and 30 seeds)", [
+    "match": ("idl_bias, idl_dac, idl_pump, idl_strongarm (nominal and 30 seeds)", [
         ("i0_nominal_ma", "show", None, "mA", "I0, nominal"),
         ("i0_3sigma_pct", "max", 10, "%", "row match_i0"),
         ("ip_nominal_ua", "show", None, "uA", "Ip at kp = 10, nominal"),
@@ -99,7 +99,7 @@ BENCHES = {
         ("cmp_unresolved", "max", 0, "", "plan: decides 5 mV within 100 ps"),
         ("cpu_seconds", "show", None, "s", "bench CPU"),
     ]),
-    "pfd_pump": ("CROSS_CONFIG", "idl_pfd, idl_pump (with idl_bias)", [
+    "pfd_pump": ("idl_pfd, idl_pump (with idl_bias)", [
         ("reset_pulse_ps", "max", 20, "ps", "plan: PFD reset pulse"),
         ("gain_ratio_near_zero", "min", 1.0, "", "plan: no dead zone (slope near e = 0 over the wide slope)"),
         ("q_pen_low_fc", "show", None, "fC", "charge with pen low, e = +50 ps"),
@@ -112,8 +112,8 @@ BENCHES = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def config_of(var):
-    return os.environ.get(var, os.environ.get("CROSS_CONFIG", SWEEPS))
+def config():
+    return os.environ.get("CROSS_CONFIG", SWEEPS)
 
 
 def case_of(name):
@@ -122,7 +122,7 @@ def case_of(name):
 
 def command(bench, case):
     corner, at, _ = case_of(case)
-    words = ["signoff", "sim", config_of(BENCHES[bench][0]), bench, "--corner", corner]
+    words = ["signoff", "sim", config(), bench, "--corner", corner]
     for name, value in at.items():
         words += ["--at", f"{name}={value:g}"]
     return words
@@ -148,7 +148,7 @@ def run(args):
         if key in done:
             values, fails, old = check_run(args, bench, case, done)
             kept = {k: v for k, v in old.items() if k != "earlier"}
-            shown = {name: values[name] for name, *_ in BENCHES[bench][2] if name in values}
+            shown = {name: values[name] for name, *_ in BENCHES[bench][1] if name in values}
             earlier[key] = old.get("earlier", []) + [dict(kept, failures=fails, values=shown)]
 
     def one(job):
@@ -270,11 +270,11 @@ def check_run(args, bench, case, index):
         return {}, fails + ["no command.log"], entry
     values, errors = figures(log)
     fails += errors
-    absent = list(dict.fromkeys(name for name, *_ in BENCHES[bench][2] if name not in values))
+    absent = list(dict.fromkeys(name for name, *_ in BENCHES[bench][1] if name not in values))
     if absent:
         fails.append(f"no figure {', '.join(absent)}")
     if entry["exit"] != 0 and not fails and all(
-            holds(kind, bound, values[name]) for name, kind, bound, _, _ in BENCHES[bench][2]):
+            holds(kind, bound, values[name]) for name, kind, bound, _, _ in BENCHES[bench][1]):
         # signoff sim exits 1 for a missed row as well; a row missed is in the table
         rows = re.findall(r"(?m)^row (\w+), (\w[^:]*):", output)
         if not any(status != "met" and not status.startswith("met") for _, status in rows):
@@ -294,7 +294,7 @@ def table(args):
     broken = [(b, c, f) for (b, c), (_, fails, _) in results.items() for f in fails]
     missed = []
     lines = []
-    for bench, (var, blocks, rows) in BENCHES.items():
+    for bench, (blocks, rows) in BENCHES.items():
         columns = [c for c in shown if (bench, c) in results]
         lines += ["", f"### {bench}: {blocks}", "",
                   "| figure | limit | from | " + " | ".join(columns) + " |",
