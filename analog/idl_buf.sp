@@ -31,8 +31,8 @@ Np4 out d VDD VDD pmos_lvt nfin=12 l=20n $ symmetric edges keep clk_out's duty
 Nn5 odiv c VSS VSS nmos_lvt nfin=4 l=20n $ drives the TSPC cell's clock (~1 fF)
 Np5 odiv c VDD VDD pmos_lvt nfin=4 l=20n $ symmetric edges
 * Local wire loads.
-Cw_a a VSS {cwire*cscale}
-Cw_b b VSS {cwire*cscale}
-Cw_c c VSS {cwire*cscale}
-Cw_d d VSS {cwire*cscale}
+Cw_a a VSS {cwire*cscale*wires}
+Cw_b b VSS {cwire*cscale*wires}
+Cw_c c VSS {cwire*cscale*wires}
+Cw_d d VSS {cwire*cscale*wires}
 .ends idl_buf

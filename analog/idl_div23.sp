@@ -73,28 +73,28 @@ Npm8 modout mq VDD VDD pmos_lvt nfin=2 l=20n $ modout: separate driver, the same
 Nnm8 modout mq VSS VSS nmos_lvt nfin=2 l=20n $ equal fins
 *
 * ---- local wire loads
-Cw_ckb ckb VSS {cwire*cscale}
-Cw_dq dq VSS {cwire*cscale}
-Cw_dq1 dq1 VSS {cwire*cscale}
-Cw_dq2 dq2 VSS {cwire*cscale}
-Cw_dm dm VSS {cwire*cscale}
-Cw_dn1 dn1 VSS {cwire*cscale}
-Cw_qa qa VSS {cwire*cscale}
-Cw_qab qab VSS {cwire*cscale}
-Cw_qf1 qf1 VSS {cwire*cscale}
-Cw_qf2 qf2 VSS {cwire*cscale}
-Cw_qs qs VSS {cwire*cscale}
-Cw_q q VSS {cwire*cscale}
-Cw_qf3 qf3 VSS {cwire*cscale}
-Cw_qf4 qf4 VSS {cwire*cscale}
-Cw_ob ob VSS {cwire*cscale}
-Cw_ma ma VSS {cwire*cscale}
-Cw_mab mab VSS {cwire*cscale}
-Cw_mf1 mf1 VSS {cwire*cscale}
-Cw_mf2 mf2 VSS {cwire*cscale}
-Cw_ms ms VSS {cwire*cscale}
-Cw_mq mq VSS {cwire*cscale}
-Cw_mf3 mf3 VSS {cwire*cscale}
-Cw_mf4 mf4 VSS {cwire*cscale}
-Cw_m m VSS {cwire*cscale}
+Cw_ckb ckb VSS {cwire*cscale*wires}
+Cw_dq dq VSS {cwire*cscale*wires}
+Cw_dq1 dq1 VSS {cwire*cscale*wires}
+Cw_dq2 dq2 VSS {cwire*cscale*wires}
+Cw_dm dm VSS {cwire*cscale*wires}
+Cw_dn1 dn1 VSS {cwire*cscale*wires}
+Cw_qa qa VSS {cwire*cscale*wires}
+Cw_qab qab VSS {cwire*cscale*wires}
+Cw_qf1 qf1 VSS {cwire*cscale*wires}
+Cw_qf2 qf2 VSS {cwire*cscale*wires}
+Cw_qs qs VSS {cwire*cscale*wires}
+Cw_q q VSS {cwire*cscale*wires}
+Cw_qf3 qf3 VSS {cwire*cscale*wires}
+Cw_qf4 qf4 VSS {cwire*cscale*wires}
+Cw_ob ob VSS {cwire*cscale*wires}
+Cw_ma ma VSS {cwire*cscale*wires}
+Cw_mab mab VSS {cwire*cscale*wires}
+Cw_mf1 mf1 VSS {cwire*cscale*wires}
+Cw_mf2 mf2 VSS {cwire*cscale*wires}
+Cw_ms ms VSS {cwire*cscale*wires}
+Cw_mq mq VSS {cwire*cscale*wires}
+Cw_mf3 mf3 VSS {cwire*cscale*wires}
+Cw_mf4 mf4 VSS {cwire*cscale*wires}
+Cw_m m VSS {cwire*cscale*wires}
 .ends idl_div23

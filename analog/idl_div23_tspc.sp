@@ -68,22 +68,22 @@ Npk2 zm mb VDD VDD pmos_lvt nfin=1 l=40n $ keeper
 Nnk2 zm mb VSS VSS nmos_lvt nfin=1 l=40n $ keeper
 *
 * ---- local wire loads
-Cw_xq1 xq1 VSS {cwire*cscale}
-Cw_xq2 xq2 VSS {cwire*cscale}
-Cw_xq3 xq3 VSS {cwire*cscale}
-Cw_xq xq VSS {cwire*cscale}
-Cw_yq yq VSS {cwire*cscale}
-Cw_yq1 yq1 VSS {cwire*cscale}
-Cw_zq zq VSS {cwire*cscale}
-Cw_zq1 zq1 VSS {cwire*cscale}
-Cw_xm1 xm1 VSS {cwire*cscale}
-Cw_xm2 xm2 VSS {cwire*cscale}
-Cw_xm xm VSS {cwire*cscale}
-Cw_ym ym VSS {cwire*cscale}
-Cw_ym1 ym1 VSS {cwire*cscale}
-Cw_zm zm VSS {cwire*cscale}
-Cw_zm1 zm1 VSS {cwire*cscale}
-Cw_qb qb VSS {cwire*cscale}
-Cw_modinb modinb VSS {cwire*cscale}
-Cw_mb mb VSS {cwire*cscale}
+Cw_xq1 xq1 VSS {cwire*cscale*wires}
+Cw_xq2 xq2 VSS {cwire*cscale*wires}
+Cw_xq3 xq3 VSS {cwire*cscale*wires}
+Cw_xq xq VSS {cwire*cscale*wires}
+Cw_yq yq VSS {cwire*cscale*wires}
+Cw_yq1 yq1 VSS {cwire*cscale*wires}
+Cw_zq zq VSS {cwire*cscale*wires}
+Cw_zq1 zq1 VSS {cwire*cscale*wires}
+Cw_xm1 xm1 VSS {cwire*cscale*wires}
+Cw_xm2 xm2 VSS {cwire*cscale*wires}
+Cw_xm xm VSS {cwire*cscale*wires}
+Cw_ym ym VSS {cwire*cscale*wires}
+Cw_ym1 ym1 VSS {cwire*cscale*wires}
+Cw_zm zm VSS {cwire*cscale*wires}
+Cw_zm1 zm1 VSS {cwire*cscale*wires}
+Cw_qb qb VSS {cwire*cscale*wires}
+Cw_modinb modinb VSS {cwire*cscale*wires}
+Cw_mb mb VSS {cwire*cscale*wires}
 .ends idl_div23_tspc

@@ -14,11 +14,11 @@ X2 VDD VSS o1 p2 mod3 mod2 o2 idl_div23
 * the last cell's modin is tied high: it asks to swallow once in every one of its output cycles
 X3 VDD VSS o2 p3 VDD mod3 div idl_div23
 * local wire loads
-Cw_o0 o0 VSS {cwire*cscale}
-Cw_o1 o1 VSS {cwire*cscale}
-Cw_o2 o2 VSS {cwire*cscale}
-Cw_mod0 mod0 VSS {cwire*cscale}
-Cw_mod1 mod1 VSS {cwire*cscale}
-Cw_mod2 mod2 VSS {cwire*cscale}
-Cw_mod3 mod3 VSS {cwire*cscale}
+Cw_o0 o0 VSS {cwire*cscale*wires}
+Cw_o1 o1 VSS {cwire*cscale*wires}
+Cw_o2 o2 VSS {cwire*cscale*wires}
+Cw_mod0 mod0 VSS {cwire*cscale*wires}
+Cw_mod1 mod1 VSS {cwire*cscale*wires}
+Cw_mod2 mod2 VSS {cwire*cscale*wires}
+Cw_mod3 mod3 VSS {cwire*cscale*wires}
 .ends idl_divider

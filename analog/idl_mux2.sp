@@ -26,10 +26,10 @@ Npsa2 pa2 sb VDD VDD pmos_lvt nfin=1 l=20n $ copy 2
 * Output inverter: drives up to two mux/gate inputs and the wire (about 1 fF).
 Nnyo y z VSS VSS nmos_lvt nfin=2 l=20n $ drives about 1 fF
 Npyo y z VDD VDD pmos_lvt nfin=2 l=20n $ matches Nyo
-Cw_sb sb VSS {cwire*cscale}
-Cw_z z VSS {cwire*cscale}
-Cw_na na VSS {cwire*cscale}
-Cw_nb nb VSS {cwire*cscale}
-Cw_pa1 pa1 VSS {cwire*cscale}
-Cw_pa2 pa2 VSS {cwire*cscale}
+Cw_sb sb VSS {cwire*cscale*wires}
+Cw_z z VSS {cwire*cscale*wires}
+Cw_na na VSS {cwire*cscale*wires}
+Cw_nb nb VSS {cwire*cscale*wires}
+Cw_pa1 pa1 VSS {cwire*cscale*wires}
+Cw_pa2 pa2 VSS {cwire*cscale*wires}
 .ends idl_mux2

@@ -72,23 +72,23 @@ Npr2 rst r1 VDD VDD pmos_lvt nfin=8 l=20n $ delay inverter 2: drives 12 fins of 
 Nnr2 rst r1 VSS VSS nmos_lvt nfin=8 l=20n $ as the PMOS
 *
 * ---- local wire loads
-Cw_xu0 xu0 VSS {cwire*cscale}
-Cw_xu xu VSS {cwire*cscale}
-Cw_yu yu VSS {cwire*cscale}
-Cw_su su VSS {cwire*cscale}
-Cw_qu qu VSS {cwire*cscale}
-Cw_au au VSS {cwire*cscale}
-Cw_bu bu VSS {cwire*cscale}
-Cw_xd0 xd0 VSS {cwire*cscale}
-Cw_xd xd VSS {cwire*cscale}
-Cw_yd yd VSS {cwire*cscale}
-Cw_sd sd VSS {cwire*cscale}
-Cw_qd qd VSS {cwire*cscale}
-Cw_ad ad VSS {cwire*cscale}
-Cw_bd bd VSS {cwire*cscale}
-Cw_r0a r0a VSS {cwire*cscale}
-Cw_r0 r0 VSS {cwire*cscale}
-Cw_r0m r0m VSS {cwire*cscale}
-Cw_r1 r1 VSS {cwire*cscale}
-Cw_rst rst VSS {cwire*cscale}
+Cw_xu0 xu0 VSS {cwire*cscale*wires}
+Cw_xu xu VSS {cwire*cscale*wires}
+Cw_yu yu VSS {cwire*cscale*wires}
+Cw_su su VSS {cwire*cscale*wires}
+Cw_qu qu VSS {cwire*cscale*wires}
+Cw_au au VSS {cwire*cscale*wires}
+Cw_bu bu VSS {cwire*cscale*wires}
+Cw_xd0 xd0 VSS {cwire*cscale*wires}
+Cw_xd xd VSS {cwire*cscale*wires}
+Cw_yd yd VSS {cwire*cscale*wires}
+Cw_sd sd VSS {cwire*cscale*wires}
+Cw_qd qd VSS {cwire*cscale*wires}
+Cw_ad ad VSS {cwire*cscale*wires}
+Cw_bd bd VSS {cwire*cscale*wires}
+Cw_r0a r0a VSS {cwire*cscale*wires}
+Cw_r0 r0 VSS {cwire*cscale*wires}
+Cw_r0m r0m VSS {cwire*cscale*wires}
+Cw_r1 r1 VSS {cwire*cscale*wires}
+Cw_rst rst VSS {cwire*cscale*wires}
 .ends idl_pfd

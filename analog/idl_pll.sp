@@ -20,15 +20,15 @@ Xring vr VSS b0 b1 b2 b3 b4 o1 o2 o3 idl_ring
 Xbuf VDD VSS o3 clk_out odiv idl_buf
 Xdiv VDD VSS odiv p0 p1 p2 p3 div idl_divider
 * local wire loads
-Cw_vr vr VSS {cwire*cscale}
-Cw_vbp vbp VSS {cwire*cscale}
-Cw_vbn vbn VSS {cwire*cscale}
-Cw_up up VSS {cwire*cscale}
-Cw_dn dn VSS {cwire*cscale}
-Cw_upb upb VSS {cwire*cscale}
-Cw_dnb dnb VSS {cwire*cscale}
-Cw_o1 o1 VSS {cwire*cscale}
-Cw_o2 o2 VSS {cwire*cscale}
-Cw_o3 o3 VSS {cwire*cscale}
-Cw_odiv odiv VSS {cwire*cscale}
+Cw_vr vr VSS {cwire*cscale*wires}
+Cw_vbp vbp VSS {cwire*cscale*wires}
+Cw_vbn vbn VSS {cwire*cscale*wires}
+Cw_up up VSS {cwire*cscale*wires}
+Cw_dn dn VSS {cwire*cscale*wires}
+Cw_upb upb VSS {cwire*cscale*wires}
+Cw_dnb dnb VSS {cwire*cscale*wires}
+Cw_o1 o1 VSS {cwire*cscale*wires}
+Cw_o2 o2 VSS {cwire*cscale*wires}
+Cw_o3 o3 VSS {cwire*cscale*wires}
+Cw_odiv odiv VSS {cwire*cscale*wires}
 .ends idl_pll

@@ -127,37 +127,37 @@ Cc vgn cz {500f*cscale} $ dominant pole; also holds vgn against the sinks' gate 
 Rz cz VSS {1k*rscale} $ compensation zero
 *
 * ---- local wire loads
-Cw_upa upa VSS {cwire*cscale}
-Cw_upc upc VSS {cwire*cscale}
-Cw_upsw upsw VSS {cwire*cscale}
-Cw_dna dna VSS {cwire*cscale}
-Cw_dnc dnc VSS {cwire*cscale}
-Cw_dnsw dnsw VSS {cwire*cscale}
-Cw_psb psb VSS {cwire*cscale}
-Cw_ps0 ps0 VSS {cwire*cscale}
-Cw_ps1 ps1 VSS {cwire*cscale}
-Cw_nsb nsb VSS {cwire*cscale}
-Cw_ns0 ns0 VSS {cwire*cscale}
-Cw_ns1 ns1 VSS {cwire*cscale}
-Cw_k0b k0b VSS {cwire*cscale}
-Cw_k1b k1b VSS {cwire*cscale}
-Cw_g0p g0p VSS {cwire*cscale}
-Cw_g1p g1p VSS {cwire*cscale}
-Cw_g0n g0n VSS {cwire*cscale}
-Cw_g1n g1n VSS {cwire*cscale}
-Cw_rps rps VSS {cwire*cscale}
-Cw_r r VSS {cwire*cscale}
-Cw_rns rns VSS {cwire*cscale}
-Cw_at at VSS {cwire*cscale}
-Cw_ad ad VSS {cwire*cscale}
-Cw_vgn vgn VSS {cwire*cscale}
-Cw_cz cz VSS {cwire*cscale}
-Cw_ptb ptb VSS {cwire*cscale}
-Cw_pt0 pt0 VSS {cwire*cscale}
-Cw_pt1 pt1 VSS {cwire*cscale}
-Cw_ntb ntb VSS {cwire*cscale}
-Cw_nt0 nt0 VSS {cwire*cscale}
-Cw_nt1 nt1 VSS {cwire*cscale}
-Cw_rpt rpt VSS {cwire*cscale}
-Cw_rnt rnt VSS {cwire*cscale}
+Cw_upa upa VSS {cwire*cscale*wires}
+Cw_upc upc VSS {cwire*cscale*wires}
+Cw_upsw upsw VSS {cwire*cscale*wires}
+Cw_dna dna VSS {cwire*cscale*wires}
+Cw_dnc dnc VSS {cwire*cscale*wires}
+Cw_dnsw dnsw VSS {cwire*cscale*wires}
+Cw_psb psb VSS {cwire*cscale*wires}
+Cw_ps0 ps0 VSS {cwire*cscale*wires}
+Cw_ps1 ps1 VSS {cwire*cscale*wires}
+Cw_nsb nsb VSS {cwire*cscale*wires}
+Cw_ns0 ns0 VSS {cwire*cscale*wires}
+Cw_ns1 ns1 VSS {cwire*cscale*wires}
+Cw_k0b k0b VSS {cwire*cscale*wires}
+Cw_k1b k1b VSS {cwire*cscale*wires}
+Cw_g0p g0p VSS {cwire*cscale*wires}
+Cw_g1p g1p VSS {cwire*cscale*wires}
+Cw_g0n g0n VSS {cwire*cscale*wires}
+Cw_g1n g1n VSS {cwire*cscale*wires}
+Cw_rps rps VSS {cwire*cscale*wires}
+Cw_r r VSS {cwire*cscale*wires}
+Cw_rns rns VSS {cwire*cscale*wires}
+Cw_at at VSS {cwire*cscale*wires}
+Cw_ad ad VSS {cwire*cscale*wires}
+Cw_vgn vgn VSS {cwire*cscale*wires}
+Cw_cz cz VSS {cwire*cscale*wires}
+Cw_ptb ptb VSS {cwire*cscale*wires}
+Cw_pt0 pt0 VSS {cwire*cscale*wires}
+Cw_pt1 pt1 VSS {cwire*cscale*wires}
+Cw_ntb ntb VSS {cwire*cscale*wires}
+Cw_nt0 nt0 VSS {cwire*cscale*wires}
+Cw_nt1 nt1 VSS {cwire*cscale*wires}
+Cw_rpt rpt VSS {cwire*cscale*wires}
+Cw_rnt rnt VSS {cwire*cscale*wires}
 .ends idl_pump

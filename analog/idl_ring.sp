@@ -28,51 +28,51 @@ Nmn3 o3 o2 VSS VSS nmos_lvt nfin=420 l=40n $ stage 3 pull-down, see above
 Cf1 o1 VSS {100f*cscale} $ fixed node load, sets band 0
 Cb10 o1 x10 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
 Ns10 x10 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
-Cw_x10 x10 VSS {cwire*cscale}
+Cw_x10 x10 VSS {cwire*cscale*wires}
 Cb11 o1 x11 {23f*cscale} $ band bit 1: 2 x 11.5 fF
 Ns11 x11 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
-Cw_x11 x11 VSS {cwire*cscale}
+Cw_x11 x11 VSS {cwire*cscale*wires}
 Cb12 o1 x12 {46f*cscale} $ band bit 2: 4 x 11.5 fF
 Ns12 x12 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
-Cw_x12 x12 VSS {cwire*cscale}
+Cw_x12 x12 VSS {cwire*cscale*wires}
 Cb13 o1 x13 {92f*cscale} $ band bit 3: 8 x 11.5 fF
 Ns13 x13 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
-Cw_x13 x13 VSS {cwire*cscale}
+Cw_x13 x13 VSS {cwire*cscale*wires}
 Cb14 o1 x14 {184f*cscale} $ band bit 4: 16 x 11.5 fF
 Ns14 x14 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
-Cw_x14 x14 VSS {cwire*cscale}
+Cw_x14 x14 VSS {cwire*cscale*wires}
 Cf2 o2 VSS {100f*cscale} $ fixed node load, sets band 0
 Cb20 o2 x20 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
 Ns20 x20 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
-Cw_x20 x20 VSS {cwire*cscale}
+Cw_x20 x20 VSS {cwire*cscale*wires}
 Cb21 o2 x21 {23f*cscale} $ band bit 1: 2 x 11.5 fF
 Ns21 x21 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
-Cw_x21 x21 VSS {cwire*cscale}
+Cw_x21 x21 VSS {cwire*cscale*wires}
 Cb22 o2 x22 {46f*cscale} $ band bit 2: 4 x 11.5 fF
 Ns22 x22 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
-Cw_x22 x22 VSS {cwire*cscale}
+Cw_x22 x22 VSS {cwire*cscale*wires}
 Cb23 o2 x23 {92f*cscale} $ band bit 3: 8 x 11.5 fF
 Ns23 x23 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
-Cw_x23 x23 VSS {cwire*cscale}
+Cw_x23 x23 VSS {cwire*cscale*wires}
 Cb24 o2 x24 {184f*cscale} $ band bit 4: 16 x 11.5 fF
 Ns24 x24 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
-Cw_x24 x24 VSS {cwire*cscale}
+Cw_x24 x24 VSS {cwire*cscale*wires}
 Cf3 o3 VSS {100f*cscale} $ fixed node load, sets band 0
 Cb30 o3 x30 {11.5f*cscale} $ band bit 0: 1 x 11.5 fF
 Ns30 x30 b0 VSS VSS nmos_lvt nfin=15 l=20n $ 1 x 15 fins, R*C about 6 ps
-Cw_x30 x30 VSS {cwire*cscale}
+Cw_x30 x30 VSS {cwire*cscale*wires}
 Cb31 o3 x31 {23f*cscale} $ band bit 1: 2 x 11.5 fF
 Ns31 x31 b1 VSS VSS nmos_lvt nfin=30 l=20n $ 2 x 15 fins, R*C about 6 ps
-Cw_x31 x31 VSS {cwire*cscale}
+Cw_x31 x31 VSS {cwire*cscale*wires}
 Cb32 o3 x32 {46f*cscale} $ band bit 2: 4 x 11.5 fF
 Ns32 x32 b2 VSS VSS nmos_lvt nfin=60 l=20n $ 4 x 15 fins, R*C about 6 ps
-Cw_x32 x32 VSS {cwire*cscale}
+Cw_x32 x32 VSS {cwire*cscale*wires}
 Cb33 o3 x33 {92f*cscale} $ band bit 3: 8 x 11.5 fF
 Ns33 x33 b3 VSS VSS nmos_lvt nfin=120 l=20n $ 8 x 15 fins, R*C about 6 ps
-Cw_x33 x33 VSS {cwire*cscale}
+Cw_x33 x33 VSS {cwire*cscale*wires}
 Cb34 o3 x34 {184f*cscale} $ band bit 4: 16 x 11.5 fF
 Ns34 x34 b4 VSS VSS nmos_lvt nfin=240 l=20n $ 16 x 15 fins, R*C about 6 ps
-Cw_x34 x34 VSS {cwire*cscale}
+Cw_x34 x34 VSS {cwire*cscale*wires}
 * vr: a little explicit capacitance against the ring's own current ripple. The ring's dynamic
 * resistance dvr/dI is about 58 ohm (tune bench, tt); with this 200 fF and an estimated 100 fF of
 * device capacitance on vr the time constant is near 17 ps (an estimate, not a simulated step), a

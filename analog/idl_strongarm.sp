@@ -35,13 +35,13 @@ Nnb1 qb a1 VSS VSS nmos_lvt nfin=2 l=20n $ mirror of q's NOR2
 Nnb2 qb q VSS VSS nmos_lvt nfin=2 l=20n $ mirror
 Npb1 nb1 a1 VDD VDD pmos_lvt nfin=4 l=20n $ mirror
 Npb2 qb q nb1 VDD pmos_lvt nfin=4 l=20n $ mirror
-Cw_ts ts VSS {cwire*cscale}
-Cw_x1 x1 VSS {cwire*cscale}
-Cw_x2 x2 VSS {cwire*cscale}
-Cw_o1 o1 VSS {cwire*cscale}
-Cw_o2 o2 VSS {cwire*cscale}
-Cw_a1 a1 VSS {cwire*cscale}
-Cw_a2 a2 VSS {cwire*cscale}
-Cw_nq1 nq1 VSS {cwire*cscale}
-Cw_nb1 nb1 VSS {cwire*cscale}
+Cw_ts ts VSS {cwire*cscale*wires}
+Cw_x1 x1 VSS {cwire*cscale*wires}
+Cw_x2 x2 VSS {cwire*cscale*wires}
+Cw_o1 o1 VSS {cwire*cscale*wires}
+Cw_o2 o2 VSS {cwire*cscale*wires}
+Cw_a1 a1 VSS {cwire*cscale*wires}
+Cw_a2 a2 VSS {cwire*cscale*wires}
+Cw_nq1 nq1 VSS {cwire*cscale*wires}
+Cw_nb1 nb1 VSS {cwire*cscale*wires}
 .ends idl_strongarm

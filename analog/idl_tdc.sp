@@ -38,17 +38,17 @@ Xsel VDD VSS bit sel any sel idl_mux2
 * sink's 1/gm (about 5 kohm), so vcm recovers within the reference cycle.
 Cvcm vcm VSS {500f*cscale} $ holds the sink's gate through a pulse
 * Local wire loads.
-Cw_tin tin VSS {cwire*cscale}
-Cw_dly dly VSS {cwire*cscale}
-Cw_c1a c1a VSS {cwire*cscale}
-Cw_c2a c2a VSS {cwire*cscale}
-Cw_up up VSS {cwire*cscale}
-Cw_dn dn VSS {cwire*cscale}
-Cw_cmpclk cmpclk VSS {cwire*cscale}
-Cw_vint vint VSS {cwire*cscale}
-Cw_vcm vcm VSS {cwire*cscale}
-Cw_bitb bitb VSS {cwire*cscale}
-Cw_sel sel VSS {cwire*cscale}
-Cw_any1 any1 VSS {cwire*cscale}
-Cw_any any VSS {cwire*cscale}
+Cw_tin tin VSS {cwire*cscale*wires}
+Cw_dly dly VSS {cwire*cscale*wires}
+Cw_c1a c1a VSS {cwire*cscale*wires}
+Cw_c2a c2a VSS {cwire*cscale*wires}
+Cw_up up VSS {cwire*cscale*wires}
+Cw_dn dn VSS {cwire*cscale*wires}
+Cw_cmpclk cmpclk VSS {cwire*cscale*wires}
+Cw_vint vint VSS {cwire*cscale*wires}
+Cw_vcm vcm VSS {cwire*cscale*wires}
+Cw_bitb bitb VSS {cwire*cscale*wires}
+Cw_sel sel VSS {cwire*cscale*wires}
+Cw_any1 any1 VSS {cwire*cscale*wires}
+Cw_any any VSS {cwire*cscale*wires}
 .ends idl_tdc

@@ -53,10 +53,10 @@ Cint vint VSS {30f*cscale} $ 20 mV for a 40 ps pulse of 15 uA
 * puts the operating point at vcm and costs nothing in operation: RC = 0.3 us is 75 cycles, and a
 * mean deviation of 10 mV leaks 4 aC a cycle, 0.3 ps of e against the pump's 15 uA.
 Rlk vint vcm {10meg*rscale} $ DC path to vcm: vint starts at vcm
-Cw_xp xp VSS {cwire*cscale}
-Cw_xn xn VSS {cwire*cscale}
-Cw_upb upb VSS {cwire*cscale}
-Cw_dnb dnb VSS {cwire*cscale}
-Cw_dnd dnd VSS {cwire*cscale}
-Cw_dumx dumx VSS {cwire*cscale}
+Cw_xp xp VSS {cwire*cscale*wires}
+Cw_xn xn VSS {cwire*cscale*wires}
+Cw_upb upb VSS {cwire*cscale*wires}
+Cw_dnb dnb VSS {cwire*cscale*wires}
+Cw_dnd dnd VSS {cwire*cscale*wires}
+Cw_dumx dumx VSS {cwire*cscale*wires}
 .ends idl_tdc_cp

@@ -21,7 +21,7 @@ Nl2 xl x VDD VDD pmos_lvt nfin=1 l=20n $ load: the dummy's PMOS
 * window's OR).
 Nn2 out x VSS VSS nmos_slvt nfin=1 l=20n $ slvt, as stage 1
 Np2 out x VDD VDD pmos_slvt nfin=1 l=20n $ matches Nn2
-Cw_a a VSS {cwire*cscale}
-Cw_x x VSS {cwire*cscale}
-Cw_xl xl VSS {cwire*cscale}
+Cw_a a VSS {cwire*cscale*wires}
+Cw_x x VSS {cwire*cscale*wires}
+Cw_xl xl VSS {cwire*cscale*wires}
 .ends idl_tdc_delay

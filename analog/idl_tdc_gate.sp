@@ -119,44 +119,44 @@ Npcb cka q2b VDD VDD pmos_lvt nfin=1 l=20n $ NAND2
 Nncc cmpclk cka VSS VSS nmos_lvt nfin=2 l=20n $ drives the StrongARM's clock (about 1 fF)
 Npcc cmpclk cka VDD VDD pmos_lvt nfin=2 l=20n $ matches
 * ---------------- local wire loads ----------------
-Cw_c1b c1b VSS {cwire*cscale}
-Cw_s1 s1 VSS {cwire*cscale}
-Cw_s1p s1p VSS {cwire*cscale}
-Cw_m1 m1 VSS {cwire*cscale}
-Cw_m1p m1p VSS {cwire*cscale}
-Cw_m1b m1b VSS {cwire*cscale}
-Cw_m1bp m1bp VSS {cwire*cscale}
-Cw_t1 t1 VSS {cwire*cscale}
-Cw_t1p t1p VSS {cwire*cscale}
-Cw_q1 q1 VSS {cwire*cscale}
-Cw_q1p q1p VSS {cwire*cscale}
-Cw_q1b q1b VSS {cwire*cscale}
-Cw_q1bp q1bp VSS {cwire*cscale}
-Cw_c2b c2b VSS {cwire*cscale}
-Cw_s2 s2 VSS {cwire*cscale}
-Cw_s2p s2p VSS {cwire*cscale}
-Cw_m2 m2 VSS {cwire*cscale}
-Cw_m2p m2p VSS {cwire*cscale}
-Cw_m2b m2b VSS {cwire*cscale}
-Cw_m2bp m2bp VSS {cwire*cscale}
-Cw_t2 t2 VSS {cwire*cscale}
-Cw_t2p t2p VSS {cwire*cscale}
-Cw_q2 q2 VSS {cwire*cscale}
-Cw_q2p q2p VSS {cwire*cscale}
-Cw_q2b q2b VSS {cwire*cscale}
-Cw_q2bp q2bp VSS {cwire*cscale}
-Cw_ra ra VSS {cwire*cscale}
-Cw_rai rai VSS {cwire*cscale}
-Cw_rb rb VSS {cwire*cscale}
-Cw_rst rst VSS {cwire*cscale}
-Cw_upp1 upp1 VSS {cwire*cscale}
-Cw_upp2 upp2 VSS {cwire*cscale}
-Cw_dnp1 dnp1 VSS {cwire*cscale}
-Cw_dnp2 dnp2 VSS {cwire*cscale}
-Cw_q1x q1x VSS {cwire*cscale}
-Cw_q1d q1d VSS {cwire*cscale}
-Cw_q2x q2x VSS {cwire*cscale}
-Cw_q2d q2d VSS {cwire*cscale}
-Cw_cka cka VSS {cwire*cscale}
-Cw_ncka ncka VSS {cwire*cscale}
+Cw_c1b c1b VSS {cwire*cscale*wires}
+Cw_s1 s1 VSS {cwire*cscale*wires}
+Cw_s1p s1p VSS {cwire*cscale*wires}
+Cw_m1 m1 VSS {cwire*cscale*wires}
+Cw_m1p m1p VSS {cwire*cscale*wires}
+Cw_m1b m1b VSS {cwire*cscale*wires}
+Cw_m1bp m1bp VSS {cwire*cscale*wires}
+Cw_t1 t1 VSS {cwire*cscale*wires}
+Cw_t1p t1p VSS {cwire*cscale*wires}
+Cw_q1 q1 VSS {cwire*cscale*wires}
+Cw_q1p q1p VSS {cwire*cscale*wires}
+Cw_q1b q1b VSS {cwire*cscale*wires}
+Cw_q1bp q1bp VSS {cwire*cscale*wires}
+Cw_c2b c2b VSS {cwire*cscale*wires}
+Cw_s2 s2 VSS {cwire*cscale*wires}
+Cw_s2p s2p VSS {cwire*cscale*wires}
+Cw_m2 m2 VSS {cwire*cscale*wires}
+Cw_m2p m2p VSS {cwire*cscale*wires}
+Cw_m2b m2b VSS {cwire*cscale*wires}
+Cw_m2bp m2bp VSS {cwire*cscale*wires}
+Cw_t2 t2 VSS {cwire*cscale*wires}
+Cw_t2p t2p VSS {cwire*cscale*wires}
+Cw_q2 q2 VSS {cwire*cscale*wires}
+Cw_q2p q2p VSS {cwire*cscale*wires}
+Cw_q2b q2b VSS {cwire*cscale*wires}
+Cw_q2bp q2bp VSS {cwire*cscale*wires}
+Cw_ra ra VSS {cwire*cscale*wires}
+Cw_rai rai VSS {cwire*cscale*wires}
+Cw_rb rb VSS {cwire*cscale*wires}
+Cw_rst rst VSS {cwire*cscale*wires}
+Cw_upp1 upp1 VSS {cwire*cscale*wires}
+Cw_upp2 upp2 VSS {cwire*cscale*wires}
+Cw_dnp1 dnp1 VSS {cwire*cscale*wires}
+Cw_dnp2 dnp2 VSS {cwire*cscale*wires}
+Cw_q1x q1x VSS {cwire*cscale*wires}
+Cw_q1d q1d VSS {cwire*cscale*wires}
+Cw_q2x q2x VSS {cwire*cscale*wires}
+Cw_q2d q2d VSS {cwire*cscale*wires}
+Cw_cka cka VSS {cwire*cscale*wires}
+Cw_ncka ncka VSS {cwire*cscale*wires}
 .ends idl_tdc_gate

@@ -66,7 +66,7 @@ def write_deck(path, corner, temp, tmax, load=False, tramp="100n"):
             elif re.match(r"\.temp\b", line):
                 line = f".temp {temp}"
             elif line.startswith(".param vdd="):
-                line = f".param vdd={vdd} cwire={CWIRE} cscale={scale} rscale={scale}"
+                line = f".param vdd={vdd} cwire={CWIRE} wires=1 cscale={scale} rscale={scale}"
             elif line.startswith(".param vrun="):
                 line = f".param vrun={VRUN[(corner, temp)]}"
             elif line.startswith("Vr vr 0 ") and load:

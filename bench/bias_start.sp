@@ -33,7 +33,7 @@
 .include ../analog/idl_bias.sp
 .include ../analog/idl_dac.sp
 .temp 25
-.param vdd=0.7 cwire=0.15f cscale=1 rscale=1 $ set by bias_start.py: the corner
+.param vdd=0.7 cwire=0.15f wires=1 cscale=1 rscale=1 $ set by bias_start.py: the corner
 .param vrun=0.440 $ set by bias_start.py: vr held at the running ring's value (tuning bench, the point nearest 6 GHz)
 .param code=512 tramp=100n tstop=100u tmax=20n $ set by bias_start.py: the DAC's code, the ramp, the run's length, largest step
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
@@ -59,8 +59,8 @@ Xdac VDD 0 vbp vid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 Vi0 vi0 vr 0
 Vid vid vr 0
 Vr vr 0 pwl(0 0 {tramp} {vrun}) $ set by bias_start.py: vr held, or a load in its place
-Cw_vbp vbp 0 {cwire*cscale}
-Cw_vbn vbn 0 {cwire*cscale}
+Cw_vbp vbp 0 {cwire*cscale*wires}
+Cw_vbn vbn 0 {cwire*cscale*wires}
 
 * the code's bits: each a level that rises with VDD (1) or stays at 0
 Vd0 d0 0 pwl(0 0 {tramp} {b0*vdd})

@@ -175,8 +175,8 @@ def write_deck(path, corner, temp, n, segs, tmax, signoff=None, force_trap=False
         elif re.match(r"\.temp\b", line):
             line = f".temp {temp}"
         elif line.startswith(".param vdd="):
-            line = ("* the corner's vdd, cwire, cscale and rscale: sign-off's header" if signoff
-                    else f".param vdd={vdd} cwire={CWIRE} cscale={scale} rscale={scale}")
+            line = ("* the corner's vdd, cwire, wires, cscale and rscale: sign-off's header" if signoff
+                    else f".param vdd={vdd} cwire={CWIRE} wires=1 cscale={scale} rscale={scale}")
         elif line.startswith(".param vr="):
             line = f".param vr={VR}"
         elif line.startswith(".param fmhz="):

@@ -48,7 +48,7 @@ Adac [sat q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [sat_a b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] d
 * two INVx2 in series: the dac_bridge's ramp becomes a real CMOS edge at the bit's output
 X1 VSS VDD in mid INVx2_ASAP7_75t_R
 X2 VSS VDD mid out INVx2_ASAP7_75t_R
-Cw_mid mid VSS {cwire*cscale}
+Cw_mid mid VSS {cwire*cscale*wires}
 .ends idl_smoke_bit
 
 Xd9 0 VDD b9 d9 idl_smoke_bit
@@ -62,16 +62,16 @@ Xd2 0 VDD b2 d2 idl_smoke_bit
 Xd1 0 VDD b1 d1 idl_smoke_bit
 Xd0 0 VDD b0 d0 idl_smoke_bit
 * each bit's load: its wire and about one DAC switch gate (2 fF)
-C9 d9 0 {2f*cscale+cwire*cscale}
-C8 d8 0 {2f*cscale+cwire*cscale}
-C7 d7 0 {2f*cscale+cwire*cscale}
-C6 d6 0 {2f*cscale+cwire*cscale}
-C5 d5 0 {2f*cscale+cwire*cscale}
-C4 d4 0 {2f*cscale+cwire*cscale}
-C3 d3 0 {2f*cscale+cwire*cscale}
-C2 d2 0 {2f*cscale+cwire*cscale}
-C1 d1 0 {2f*cscale+cwire*cscale}
-C0 d0 0 {2f*cscale+cwire*cscale}
+C9 d9 0 {2f*cscale+cwire*cscale*wires}
+C8 d8 0 {2f*cscale+cwire*cscale*wires}
+C7 d7 0 {2f*cscale+cwire*cscale*wires}
+C6 d6 0 {2f*cscale+cwire*cscale*wires}
+C5 d5 0 {2f*cscale+cwire*cscale*wires}
+C4 d4 0 {2f*cscale+cwire*cscale*wires}
+C3 d3 0 {2f*cscale+cwire*cscale*wires}
+C2 d2 0 {2f*cscale+cwire*cscale*wires}
+C1 d1 0 {2f*cscale+cwire*cscale*wires}
+C0 d0 0 {2f*cscale+cwire*cscale*wires}
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@
 .include ../analog/idl_div23.sp
 .include ../analog/idl_divider.sp
 .temp 25
-.param vdd=0.7 cwire=0.15f cscale=1 rscale=1 $ set by channels.py: the corner
+.param vdd=0.7 cwire=0.15f wires=1 cscale=1 rscale=1 $ set by channels.py: the corner
 .param vr=0.43 $ set by channels.py: the ring's supply (tuning bench, tt: 0.428 to 0.439 V in every band)
 .param fmhz=5000 nn=20 nper=4 tmax=10p $ set by channels.py: input frequency, ratio, counted periods, largest step
 .options method=trap chgtol=1e-17
@@ -58,7 +58,7 @@ Cring ring 0 {4f*cscale}
 * device under test
 Xbuf VDDB VSS ring clk_out odiv idl_buf
 Xdiv VDDD VSS odiv p0 p1 p2 p3 div idl_divider
-Cw_odiv odiv 0 {cwire*cscale}
+Cw_odiv odiv 0 {cwire*cscale*wires}
 
 * loads: clk_out into BUFx12f plus 5 fF of wire; div into a kit inverter plus 2 fF
 Xroot VSS VDDK clk_out root BUFx12f_ASAP7_75t_R

@@ -6,7 +6,7 @@
 * the supply node vr at a few; the edges of o1, o2 and o3 before and after each kick give the phase
 * each kick moves (model/idl_budget.py). The runner sets every .param line below and the two
 * .include lines of the corner (signoff's header and netlist); the corner's header sets vdd, cscale,
-* rscale and cwire.
+* rscale, cwire and wires.
 .include HEADER
 .include NETLIST
 .param bb0=0 bb1=0 bb2=0 bb3=0 bb4=0

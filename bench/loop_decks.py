@@ -294,7 +294,7 @@ def cosim_lines(cosim_lib, init_code, k, vdd):
     lines.append(f"Adac_out [{' '.join(f'lds{j}' for j in range(10))}] [{' '.join(f'dn{j}' for j in range(10))}] ldac")
     for j in range(10):
         lines.append(f"Xdi{j} VSS vddl dn{j} d{j} INVx2_ASAP7_75t_R")
-        lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale}}")
+        lines.append(f"Cw_dn{j} dn{j} VSS {{cwire*cscale*wires}}")
     return lines
 
 
@@ -309,7 +309,7 @@ def common_lines(ref_delay, pen_at, rst_at):
         "Rref refs refr 200        $ the reference's source impedance",
         "Xrefa VSS vddl refr refn INVx2_ASAP7_75t_R",
         "Xrefb VSS vddl refn ref INVx2_ASAP7_75t_R",
-        "Cw_refn refn VSS {cwire*cscale}",
+        "Cw_refn refn VSS {cwire*cscale*wires}",
         "* iref: 10 uA through a bench PMOS mirror from VDD (a real source impedance), as in the tuning bench",
         "Iset pbr 0 10u",
         "Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n",
@@ -399,7 +399,7 @@ def settle_deck(corner, beh, design, code, end, mode, e0=0.0, vint0=None, cosim_
          f"rr={beh['rr']:.6e} kc={beh['kc']:.6e} nn={corner.nratio} fref={FREF:.6e} phi0={phi0:.9e} "
          f"high={beh['high']:.6e} cvr={beh['cvr']:.6e}"),
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),
-        *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div", "vr", "tdc_bit")],
+        *[f"Cw_{n} {n} VSS {{cwire*cscale*wires}}" for n in ("up", "dn", "upb", "dnb", "vbp", "vbn", "ref", "div", "vr", "tdc_bit")],
         *cosim_lines(cosim_lib, code, design["k"], corner.vdd),
         *([] if "tdc" in behavioural else
           ["* the TDC starts as after a reset: its integrator at the comparator's reference, and the",
@@ -524,7 +524,7 @@ def pll_deck(corner, band, code, design, ref_delay, cycles, name, pen_at, cosim_
         "* clk_out drives the clock tree's root: the kit's BUFx12f plus 5 fF of wire",
         "Xroot VSS VDD clk_out root BUFx12f_ASAP7_75t_R",
         "Croot root VSS {5f*cscale}",
-        *[f"Cw_{n} {n} VSS {{cwire*cscale}}" for n in ("ref", "div", "tdc_bit", "pen")],
+        *[f"Cw_{n} {n} VSS {{cwire*cscale*wires}}" for n in ("ref", "div", "tdc_bit", "pen")],
         *[line for j, v in enumerate(bits(band, 5)) for line in static_lines(f"b{j}", v)],
         *[line for j, v in enumerate(bits(corner.nratio - 16, 4)) for line in static_lines(f"p{j}", v)],
         *static_lines("kp0", design["kp"] & 1), *static_lines("kp1", design["kp"] >> 1 & 1),

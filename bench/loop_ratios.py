@@ -123,6 +123,7 @@ def write_corner_files(work, corner, n):
         f".param rscale={params['rscale']:g}",
         f".param cscale={params['cscale']:g}",
         f".param cwire={params['cwire']:g}",
+        ".param wires=1",
         f".param nratio={n}", ""]))
     cells = loop_cells()
     kit = [c for c in cells if not c.startswith("idl_")]

@@ -203,7 +203,7 @@ def state_circuit(cfg, state, nodeset=None):
     vdd, vr, pump = cfg["vdd"], cfg["vr"], cfg["pump_text"]
     name, code, up, dn = state
     bits = "\n".join(f"Vd{i} d{i}s 0 dc {vdd * ((code >> i) & 1)}\nRd{i} d{i}s d{i} {{1k*rscale}}\n"
-                     f"Cw_d{i} d{i} VSS {{cwire*cscale}}" for i in range(BITS))
+                     f"Cw_d{i} d{i} VSS {{cwire*cscale*wires}}" for i in range(BITS))
     return f"""* match state {name}
 .include {cfg['header']}
 .include {cfg['netlist']}
@@ -234,16 +234,16 @@ Rkp0 kp0s kp0 {{1k*rscale}}
 Vkp1 kp1s 0 dc {vdd}
 Rkp1 kp1s kp1 {{1k*rscale}}
 {bits}
-Cw_pbr pbr VSS {{cwire*cscale}}
-Cw_iref iref VSS {{cwire*cscale}}
-Cw_vbp vbp VSS {{cwire*cscale}}
-Cw_vbn vbn VSS {{cwire*cscale}}
-Cw_upin upin VSS {{cwire*cscale}}
-Cw_up up VSS {{cwire*cscale}}
-Cw_dnin dnin VSS {{cwire*cscale}}
-Cw_dnb dnb VSS {{cwire*cscale}}
-Cw_kp0 kp0 VSS {{cwire*cscale}}
-Cw_kp1 kp1 VSS {{cwire*cscale}}
+Cw_pbr pbr VSS {{cwire*cscale*wires}}
+Cw_iref iref VSS {{cwire*cscale*wires}}
+Cw_vbp vbp VSS {{cwire*cscale*wires}}
+Cw_vbn vbn VSS {{cwire*cscale*wires}}
+Cw_upin upin VSS {{cwire*cscale*wires}}
+Cw_up up VSS {{cwire*cscale*wires}}
+Cw_dnin dnin VSS {{cwire*cscale*wires}}
+Cw_dnb dnb VSS {{cwire*cscale*wires}}
+Cw_kp0 kp0 VSS {{cwire*cscale*wires}}
+Cw_kp1 kp1 VSS {{cwire*cscale*wires}}
 """ + "\n".join(nodeset_lines(nodeset or [])) + "\n.end\n"
 
 
@@ -309,9 +309,9 @@ Rinn inns inn {{5k*rscale}}
 Cinn inn VSS {{500f*cscale}}
 Xsa VDD VSS clk inp inn q qb idl_strongarm
 Cq q VSS {{1f*cscale}}
-Cw_clkr clkr VSS {{cwire*cscale}}
-Cw_clk clk VSS {{cwire*cscale}}
-Cw_qb qb VSS {{cwire*cscale}}
+Cw_clkr clkr VSS {{cwire*cscale*wires}}
+Cw_clk clk VSS {{cwire*cscale*wires}}
+Cw_qb qb VSS {{cwire*cscale*wires}}
 * the SR latch starts at q = 0, not metastable in the operating point
 .ic v(q)=0 v(qb)={vdd}"""
 

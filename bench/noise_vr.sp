@@ -18,8 +18,8 @@ Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
 Xbias VDD 0 iref vr vbp vbn idl_bias
 Xdac VDD 0 vbp vr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 Xpump VDD 0 up dnb vbp vbn kp0 kp1 vr idl_pump nu={nu}
-Cw_vbp vbp 0 {cwire*cscale}
-Cw_vbn vbn 0 {cwire*cscale}
+Cw_vbp vbp 0 {cwire*cscale*wires}
+Cw_vbn vbn 0 {cwire*cscale*wires}
 Vvr vrs 0 {vvr}
 Vmv vrs vr 0
 H1 hout 0 Vmv 1

@@ -42,14 +42,14 @@ Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
 Xbias VDD VSS iref vr vbp vbn idl_bias
 Vvr vr 0 {0.6*vdd}
 * Wire on every net between blocks (as idl_pll).
-Cw_div1 div1 VSS {cwire*cscale}
-Cw_div2 div2 VSS {cwire*cscale}
-Cw_ref ref VSS {cwire*cscale}
-Cw_div div VSS {cwire*cscale}
-Cw_refn refn VSS {cwire*cscale}
-Cw_divn divn VSS {cwire*cscale}
-Cw_vbp vbp VSS {cwire*cscale}
-Cw_vbn vbn VSS {cwire*cscale}
+Cw_div1 div1 VSS {cwire*cscale*wires}
+Cw_div2 div2 VSS {cwire*cscale*wires}
+Cw_ref ref VSS {cwire*cscale*wires}
+Cw_div div VSS {cwire*cscale*wires}
+Cw_refn refn VSS {cwire*cscale*wires}
+Cw_divn divn VSS {cwire*cscale*wires}
+Cw_vbp vbp VSS {cwire*cscale*wires}
+Cw_vbn vbn VSS {cwire*cscale*wires}
 .endl common
 
 .lib tdc
@@ -72,8 +72,8 @@ Xldiv VSS vddl div ldiv offset_inv
 + v(xtdc.xgate.m1b)=0 v(xtdc.xgate.m2b)=0 v(xtdc.xgate.rst)=0
 * The logic's input flop and wire on the comparator's bit.
 Cbit bit VSS {1f*cscale}
-Cw_lref lref VSS {cwire*cscale}
-Cw_ldiv ldiv VSS {cwire*cscale}
+Cw_lref lref VSS {cwire*cscale*wires}
+Cw_ldiv ldiv VSS {cwire*cscale*wires}
 .endl tdc
 
 .lib pfd
@@ -86,10 +86,10 @@ Xpump VDD VSS up dnb vbp vbn VSS VDD vrp idl_pump nu=4
 Vvrp vrp 0 {0.6*vdd}
 Xlref VSS vddl ref lref offset_inv
 Xldiv VSS vddl div ldiv offset_inv
-Cw_up up VSS {cwire*cscale}
-Cw_dn dn VSS {cwire*cscale}
-Cw_upb upb VSS {cwire*cscale}
-Cw_dnb dnb VSS {cwire*cscale}
-Cw_lref lref VSS {cwire*cscale}
-Cw_ldiv ldiv VSS {cwire*cscale}
+Cw_up up VSS {cwire*cscale*wires}
+Cw_dn dn VSS {cwire*cscale*wires}
+Cw_upb upb VSS {cwire*cscale*wires}
+Cw_dnb dnb VSS {cwire*cscale*wires}
+Cw_lref lref VSS {cwire*cscale*wires}
+Cw_ldiv ldiv VSS {cwire*cscale*wires}
 .endl pfd

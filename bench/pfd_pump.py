@@ -63,8 +63,8 @@ Vdd VDD 0 {{vdd}}
 Iset pbr 0 10u
 Nbr1 pbr pbr VDD VDD pmos_lvt nfin=4 l=40n
 Nbr2 iref pbr VDD VDD pmos_lvt nfin=4 l=40n
-Cw_pbr pbr 0 {{cwire*cscale}}
-Cw_iref iref 0 {{cwire*cscale}}
+Cw_pbr pbr 0 {{cwire*cscale*wires}}
+Cw_iref iref 0 {{cwire*cscale*wires}}
 Xbias VDD 0 iref vr vbp vbn idl_bias
 """
 
@@ -174,9 +174,9 @@ Vmeas vrp vr 0
 Rring vr vring {{100*rscale}}
 Vring vring 0 {vring}
 Cring vr 0 {{200f*cscale}}
-Cw_ref ref 0 {{cwire*cscale}}
-Cw_div div 0 {{cwire*cscale}}
-Cw_pen pen 0 {{cwire*cscale}}
+Cw_ref ref 0 {{cwire*cscale*wires}}
+Cw_div div 0 {{cwire*cscale*wires}}
+Cw_pen pen 0 {{cwire*cscale*wires}}
 .tran 0.5p {tstop} 0 1p
 """.format(vring=VRING, tstop=tstop, nu=NU)
 for e, k in mcyc.items():

@@ -218,7 +218,7 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
                   "Rdiv divs divr 200",
                   f"Xdiva VSS vddl divr divn {KIT_INV}",
                   f"Xdivb VSS vddl divn div {KIT_INV}",
-                  "Cw_divr divr VSS {cwire*cscale}", "Cw_divn divn VSS {cwire*cscale}"]
+                  "Cw_divr divr VSS {cwire*cscale*wires}", "Cw_divn divn VSS {cwire*cscale*wires}"]
     else:
         fck = n / T
         lines += [f"Vck cks 0 PULSE(0 {vdd:.4g} {ck_delay:.6e} {EDGE:.0e} {EDGE:.0e} "
@@ -229,15 +229,15 @@ def deck(header, netlist, name, ref_rises, end, div_rises=None, n=None, ck_delay
                   "Nckp1 ckn ckr VDD VDD pmos_lvt nfin=5 l=20n",
                   "Nckn2 ck ckn VSS VSS nmos_lvt nfin=4 l=20n",
                   "Nckp2 ck ckn VDD VDD pmos_lvt nfin=4 l=20n",
-                  "Cw_ckr ckr VSS {cwire*cscale}", "Cw_ckn ckn VSS {cwire*cscale}",
-                  "Cw_ck ck VSS {cwire*cscale}",
+                  "Cw_ckr ckr VSS {cwire*cscale*wires}", "Cw_ckn ckn VSS {cwire*cscale*wires}",
+                  "Cw_ck ck VSS {cwire*cscale*wires}",
                   "Xdiv VDD VSS ck p0 p1 p2 p3 div idl_divider",
                   "* The last cell's slave latch and div start low, as in the loop's decks. With the bias",
                   "* sized for matching, the tt deck found no operating point without them (every",
                   "* stepping failed at the gate's reset devices).",
                   ".ic v(xdiv.x3.q)=0 v(div)=0"]
         lines += [f"Rp{j} p{j} {'VDD' if (n - 16) >> j & 1 else 'VSS'} 1k" for j in range(4)]
-    lines += [f"Cw_{x} {x} VSS {{cwire*cscale}}" for x in
+    lines += [f"Cw_{x} {x} VSS {{cwire*cscale*wires}}" for x in
               ("refr", "refn", "ref", "div", "vbp", "vbn", "up", "dn", "upb", "dnb", "upl", "dnl", "bit")]
     vecs = ("v(ref) v(div) v(bit) v(xt.sel) v(xt.vint) v(xt.vcm) v(xt.c1a) v(xt.c2a) v(up) v(dn) "
             "v(xt.xcp.xn)")

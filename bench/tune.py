@@ -262,9 +262,9 @@ Xdac VDD 0 vbp vr_s d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idl_dac
 * ammeter: the ring current, bias I0 plus DAC
 Vir vr_s vr 0
 Xring vr 0 b0 b1 b2 b3 b4 o1 o2 o3 idl_ring
-Cw_vr vr 0 {{cwire*cscale}}
-Cw_vbp vbp 0 {{cwire*cscale}}
-Cw_vbn vbn 0 {{cwire*cscale}}
+Cw_vr vr 0 {{cwire*cscale*wires}}
+Cw_vbp vbp 0 {{cwire*cscale*wires}}
+Cw_vbn vbn 0 {{cwire*cscale*wires}}
 * band and code bits: PWL steps at each window's start, through the logic's output impedance
 {nl.join(src)}
 {out}

@@ -26,6 +26,6 @@ Bdiv divs VSS V = {vdd/2}*(1+tanh(60*(cos(2*3.14159265358979*({fref}*time + v(ph
 Rdiv divs divr 200
 Xda VSS VDD divr divn INVx2_ASAP7_75t_R
 Xdb VSS VDD divn div INVx2_ASAP7_75t_R
-Cw_divr divr VSS {cwire*cscale}
-Cw_divn divn VSS {cwire*cscale}
+Cw_divr divr VSS {cwire*cscale*wires}
+Cw_divn divn VSS {cwire*cscale*wires}
 .ends idl_vcodiv_beh

@@ -1,0 +1,2 @@
+* wire loads as estimated
+.param wires=1

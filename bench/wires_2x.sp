@@ -1,0 +1,2 @@
+* every local net's wire load doubled (the datasheet's margins under doubled wire loads, make wire2)
+.param wires=2

@@ -17,9 +17,11 @@ doc/notes/ and the datasheet give the measured number and the reason.
 - Every device's size has its reason in a short comment beside it (`$ ...` at the line's end or a
   `*` line above it).
 - Every local net (every node inside a subcircuit that is not a port) carries
-  `Cw_<net> <net> VSS {cwire*cscale}`. Ideal capacitors are `{C*cscale}` (e.g. `{4f*cscale}`),
+  `Cw_<net> <net> VSS {cwire*cscale*wires}`. Ideal capacitors are `{C*cscale}` (e.g. `{4f*cscale}`),
   resistors `{R*rscale}`. No ideal source, switch, delay or amplifier inside a block.
-- Parameters that decks and signoff define: `vdd`, `cwire` (0.15 fF), `cscale`, `rscale`, `nratio`.
+- Parameters that decks and signoff define: `vdd`, `cwire` (0.15 fF), `cscale`, `rscale`, `nratio`,
+  and `wires`, the multiple of every wire load (1, or 2 in the study of doubled wire loads; signoff's
+  header includes bench/wires_1x.sp or bench/wires_2x.sp by the configuration's variable `wires`).
 
 ## Ports (as the architecture's table)
 
