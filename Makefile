@@ -217,3 +217,20 @@ CROSS_CONFIG ?= $(SWEEPS)
 crossings:
 	CROSS_CONFIG=$(CROSS_CONFIG) python3 bench/crossings.py run --out $(BUILD)/crossings --jobs 3
 	CROSS_CONFIG=$(CROSS_CONFIG) python3 bench/crossings.py table --out $(BUILD)/crossings --record doc/runs/crossings.md
+
+# ---- doubled wire loads: every bench at every corner with every local net's wire load doubled
+# (the configuration's variant wires = 2x), each row beside a whole run with the loads as
+# estimated (RUN, by default the last `make test`) with both margins, in doc/runs/wire2.md,
+# misses too. About as much CPU as CI (8,400 s); the tree must be clean, as the record names the
+# commit. `make wire2-record` rewrites the record from runs already made (COMMIT_ONE and
+# COMMIT_TWO where a checkout has moved). Not CI's.
+.PHONY: wire2 wire2-record
+WIRE2_RUN ?= $(BUILD)/wire2
+wire2: cosim vco
+	python3 bench/run_plots.py clean .
+	signoff run $(CONFIG) -D wires=2x -j $(JOBS) --only spec,goals --out $(WIRE2_RUN); verdict=$$?; \
+	$(MAKE) wire2-record || exit 1; exit $$verdict
+
+wire2-record:
+	python3 bench/wire2.py $(RUN) $(WIRE2_RUN) --record doc/runs/wire2.md \
+	  $(if $(COMMIT_ONE),--commit-one $(COMMIT_ONE)) $(if $(COMMIT_TWO),--commit-two $(COMMIT_TWO))
