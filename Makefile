@@ -234,3 +234,11 @@ wire2: cosim vco
 wire2-record:
 	python3 bench/wire2.py $(RUN) $(WIRE2_RUN) --record doc/runs/wire2.md \
 	  $(if $(COMMIT_ONE),--commit-one $(COMMIT_ONE)) $(if $(COMMIT_TWO),--commit-two $(COMMIT_TWO))
+
+# ---- the datasheet's table of rows (doc/datasheet.md, between its markers) from a whole sign-off
+# run (RUN) and the run of make wire2 (WIRE2_RUN), each naming its commit (COMMIT_ONE and
+# COMMIT_TWO where a checkout has moved)
+.PHONY: datasheet
+datasheet:
+	python3 bench/datasheet.py $(RUN) $(WIRE2_RUN) doc/datasheet.md \
+	  $(if $(COMMIT_ONE),--commit-one $(COMMIT_ONE)) $(if $(COMMIT_TWO),--commit-two $(COMMIT_TWO))
