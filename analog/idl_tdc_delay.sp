@@ -13,14 +13,14 @@
 * Stage 1: drives the resistor; 2 fins so the RC, not this stage, sets most of the delay.
 Nn1 a in VSS VSS nmos_slvt nfin=2 l=20n $ slvt: least spread over the corners
 Np1 a in VDD VDD pmos_slvt nfin=2 l=20n $ matches Nn1
-* RC: 27 kohm into stage 2's gate, a 1 + 1 fin load and the wire (about 0.6 fF): about 12 ps at tt.
+* RC: 27 kohm into stage 2's gate (2 + 2 fins), a 1 + 1 fin load and the wire.
 Rd a x {27k*rscale} $ sets tau: 30 kohm gave 38.4 ps at tt and 50.0 ps at ss in the TDC
 Nl1 xl x VSS VSS nmos_lvt nfin=1 l=20n $ load: a dummy inverter's gate, output xl unused
 Nl2 xl x VDD VDD pmos_lvt nfin=1 l=20n $ load: the dummy's PMOS
 * Stage 2: restores the edge; drives three mux inputs (the two channels' muxes and the select
-* window's OR).
-Nn2 out x VSS VSS nmos_slvt nfin=1 l=20n $ slvt, as stage 1
-Np2 out x VDD VDD pmos_slvt nfin=1 l=20n $ matches Nn2
+* window's OR), whose data devices are twice their first size, so stage 2 is too.
+Nn2 out x VSS VSS nmos_slvt nfin=2 l=20n $ slvt, as stage 1; 2 fins for the muxes' inputs
+Np2 out x VDD VDD pmos_slvt nfin=2 l=20n $ matches Nn2
 Cw_a a VSS {cwire*cscale*wires}
 Cw_x x VSS {cwire*cscale*wires}
 Cw_xl xl VSS {cwire*cscale*wires}
