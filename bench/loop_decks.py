@@ -51,8 +51,10 @@ PLL_MAX_STEP = 2e-12
 # deck (by hand, doc/runs/loop-tt.md, the transistor deck's time step): at tt 3 and 4 ps took
 # 192 and 170 s of CPU for 3.5 cycles with the divided period 0.8 and 2.0 ps long (0.02% and
 # 0.05%, 2 and 5 codes), and 5 ps stopped at 29 ps; at ff 4 ps stopped at 22 ps (trap) and
-# 3.4 ns (gear). So 2 ps stays.
-PLL_METHOD = {"ff": "gear maxord=2"}
+# 3.4 ns (gear). So 2 ps stays. At tt with every wire load doubled the closed-loop run with trap
+# stopped the same way, at 32.4 and 28.4 ns (make wire2 at 3fb5fb3 and 42d0b10), and ran to its
+# end with gear of order 2 (doc/notes/loop-tt-trans-timestep.md), so tt takes gear too.
+PLL_METHOD = {"tt": "gear maxord=2", "ff": "gear maxord=2"}
 # The reference's two kit inverters delay its edge by about 25 ps at tt (the settling runs' first
 # cycles, by hand); the behavioural div has the same two inverters, so this only centres the
 # first edges; each run measures e itself.

@@ -225,6 +225,24 @@ def record(one_run, two_run, bounds, commits):
     return "\n".join(out) + "\n", missed, lost
 
 
+BEGIN = "<!-- make wire2: written by bench/wire2.py from the runs it names -->"
+END = "<!-- /make wire2 -->"
+
+
+def write_record(path, text):
+    """The record's generated part goes between its markers; notes outside them are kept."""
+    path = Path(path)
+    block = f"{BEGIN}\n{text}{END}\n"
+    if not path.is_file():
+        path.write_text(block)
+        return
+    page = path.read_text()
+    if page.count(BEGIN) != 1 or page.count(END) != 1:
+        raise Failed(f"{path}: needs one pair of the markers of make wire2")
+    head, rest = page.split(BEGIN, 1)
+    path.write_text(head + block + rest.split(END + "\n", 1)[1])
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("one", help="a whole sign-off run with the wire loads as estimated")
@@ -239,11 +257,12 @@ def main(argv):
         commits = [run_plots.run_commit([args.one], args.commit_one),
                    run_plots.run_commit([args.two], args.commit_two)]
         text, missed, lost = record(args.one, args.two, bounds, commits)
+        if args.record:
+            write_record(args.record, text)
     except (Failed, run_plots.Failed, OSError, KeyError, ValueError) as err:
         print(f"wire2: FAILED: {err}")
         return 1
     if args.record:
-        Path(args.record).write_text(text)
         print(f"wire2: {args.record}")
     else:
         sys.stdout.write(text)

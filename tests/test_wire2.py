@@ -88,5 +88,20 @@ class Values(unittest.TestCase):
             wire2.compare({("nolimit", "tt"): [1.0]}, {}, {"static_error": AT_MOST})
 
 
+class Record(unittest.TestCase):
+    def test_wire2_record_keeps_notes_outside_its_markers(self):
+        path = Path(tempfile.mkdtemp()) / "wire2.md"
+        wire2.write_record(path, "first\n")
+        path.write_text(path.read_text() + "## Earlier runs\nkept\n")
+        wire2.write_record(path, "second\n")
+        self.assertEqual(path.read_text(), f"{wire2.BEGIN}\nsecond\n{wire2.END}\n## Earlier runs\nkept\n")
+
+    def test_wire2_record_without_markers_fails(self):
+        path = Path(tempfile.mkdtemp()) / "wire2.md"
+        path.write_text("# a record written by hand\n")
+        with self.assertRaises(wire2.Failed):
+            wire2.write_record(path, "text\n")
+
+
 if __name__ == "__main__":
     unittest.main()
