@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIG := signoff/inudriftlock.toml
 BUILD := build
 
-.PHONY: all cosim vco lock test unit clean cosim-ctrl logic-bench reset-bench logic-synth logic-plot
+.PHONY: all cosim vco lock test unit clean cosim-ctrl logic-bench reset-bench logic-synth logic-plot flow flow-plot reset-routed
 
 all: cosim vco
 
@@ -70,6 +70,18 @@ $(RESET_VVP): $(LOGIC_SRC) tb/idl_ctrl_reset_tb.sv
 	@mkdir -p $(BUILD)/reset
 	iverilog -g2012 -Wall -o $@ tb/idl_ctrl_reset_tb.sv $(LOGIC_SRC)
 
+# the same test on the routed netlist of `make flow` with the platform's cell models. Icarus
+# answers "sorry" to the models' edge paths with ifnone in their specify blocks and builds without
+# them, which only drops timing that this zero-delay test does not use.
+CELL_MODELS := $(wildcard $(FLOW_HOME)/platforms/asap7/verilog/stdcell/asap7sc7p5t_*_RVT_*.v)
+RESET_NET_VVP := $(BUILD)/reset/idl_ctrl_reset_routed.vvp
+reset-routed: $(RESET_NET_VVP)
+$(RESET_NET_VVP): $(BUILD)/flow/results/asap7/idl_ctrl/base/6_final.v tb/idl_ctrl_reset_tb.sv
+	@mkdir -p $(BUILD)/reset && rm -f $@
+	@[ -n "$(CELL_MODELS)" ] || { echo "reset-routed: no cell models under $$FLOW_HOME/platforms/asap7"; exit 1; }
+	iverilog -g2012 -o $@ tb/idl_ctrl_reset_tb.sv $< $(CELL_MODELS) 2>&1 | grep -v "sorry: ifnone with an edge-sensitive path" || true
+	@[ -f $@ ] || { echo "reset-routed: iverilog failed"; exit 1; }
+
 # synthesis check (no latches, no errors): Yosys with its built-in slang front end. --top is
 # needed: slang takes the uninstantiated modules as tops (the two cosim wrappers) and flattens
 # idl_ctrl into them, so without it `synth -top idl_ctrl` finds no such module.
@@ -84,6 +96,32 @@ logic-synth:
 logic-plot: $(LOGIC_BIN)
 	IDL_TRACE=1 $(LOGIC_BIN) > $(BUILD)/logic/trace.txt
 	python3 bench/plot_logic.py $(BUILD)/logic/trace.txt $(BUILD)/logic/logic_hop.png
+
+# ---- the logic through the kit's stock OpenROAD flow (flow/idl_ctrl.tcl), results and logs in
+# build/flow/. It runs again only when a file in rtl/ or flow/ is newer than its time record
+# build/flow/time.txt (GNU time: the flow's CPU, which bench flow adds to its own, and wall time),
+# which is written only when the flow reached its routed, extracted and checked results.
+FLOW_DIR := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_DIR)/results/asap7/idl_ctrl/base
+FLOW_TIME := $(FLOW_DIR)/time.txt
+
+flow:
+	@if [ -f $(FLOW_TIME) ] && [ -f $(FLOW_RESULTS)/6_final.odb ] && [ -z "$$(find rtl flow -newer $(FLOW_TIME))" ]; then \
+	  echo "flow: $(FLOW_RESULTS) is up to date"; \
+	else \
+	  mkdir -p $(FLOW_DIR) && rm -f $(FLOW_TIME) $(FLOW_DIR)/time.tmp && \
+	  /usr/bin/time -f "user_seconds = %U\nsystem_seconds = %S\nwall_seconds = %e" -o $(FLOW_DIR)/time.tmp \
+	    tclsh flow/idl_ctrl.tcl || { tail -n 20 $(FLOW_DIR)/flow.log; exit 1; }; \
+	  for f in 6_final.odb 6_final.v 6_final.gds 6_final.spef; do \
+	    [ -f $(FLOW_RESULTS)/$$f ] || { echo "flow: $(FLOW_RESULTS)/$$f is missing"; exit 1; }; \
+	  done; \
+	  mv $(FLOW_DIR)/time.tmp $(FLOW_TIME) && cat $(FLOW_TIME); \
+	fi
+
+# the routed layout's picture doc/plots/flow_layout.png from the last `make flow`; the flow's
+# record (doc/runs/flow.md) names the commit it was drawn from
+flow-plot: flow
+	$$PYTHON_EXE bench/plot_layout.py $(FLOW_RESULTS)/6_final.gds doc/plots/flow_layout.png
 
 # ---- the ring and divider's phase-domain model (model/idl_vco.va) as an OSDI library for ngspice;
 # the model bench's loop deck loads build/osdi/idl_vco.osdi. Rebuilt when the source is newer.
@@ -110,7 +148,7 @@ lock: cosim vco
 # side by side on two cores made every run dearer in CPU (doc/runs/ci.md), so a small machine runs
 # fewer at once.
 JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
-test: cosim vco
+test: cosim vco flow
 	@python3 tests/run.py; units=$$?; \
 	echo "signoff run $(CONFIG) -j $(JOBS)"; signoff run $(CONFIG) -j $(JOBS); verdict=$$?; \
 	if [ $$units -ne 0 ]; then exit $$units; fi; exit $$verdict
