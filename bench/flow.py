@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""InuDriftLock: bench `flow`, the routed logic of `make flow` judged at its slow and fast corners.
+
+Each corner is timed in its own openroad session (flow/sta_corner.tcl) with only that corner's
+Liberty, the project's SDC with its 5% derate, and the parasitics that the flow extracted from the
+routed layout (OpenRCX, 6_final.spef). Exits non-zero, printing no figure, when the flow's results
+are missing or older than rtl/ or flow/, or when a report or figure is missing or unparsed.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from runcost import cpu_seconds
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "asap7" / "idl_ctrl" / "base"
+LOGS = WORK / "logs" / "asap7" / "idl_ctrl" / "base"
+REPORTS = WORK / "reports" / "asap7" / "idl_ctrl" / "base"
+CORNERS = ("slow", "fast")
+
+
+class FlowError(Exception):
+    pass
+
+
+# ---- PARSERS
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"not a number: {text!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise FlowError(f"not a finite number: {text!r}")
+    return value
+
+
+def read_corners(text):
+    """corners.txt of the flow: one line a corner, its name then its Liberty files."""
+    libs = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] not in CORNERS or len(words) < 2 or words[0] in libs:
+            raise FlowError(f"unexpected line in the corners' list: {line!r}")
+        libs[words[0]] = words[1:]
+    for corner in CORNERS:
+        if corner not in libs:
+            raise FlowError(f"no Liberty for the {corner} corner")
+    return libs
+
+
+def parse_sta(text, corner):
+    """Worst setup and hold slack (ns) of one corner's session; it must name that corner and end."""
+    if f"idl corner {corner}" not in text.splitlines() or "idl end" not in text.splitlines():
+        raise FlowError(f"the {corner} corner's timing session did not run to its end")
+    slack = {}
+    for kind in ("max", "min"):
+        found = re.findall(rf"^worst slack {kind} (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"{len(found)} worst {kind} slack lines at the {corner} corner")
+        slack[kind] = number(found[0])
+    return slack["max"], slack["min"]
+
+
+def parse_route_drc(text):
+    """The detailed router's violation count on the final route (its metrics, 5_2_route.json)."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"the route's metrics are not JSON: {error}") from None
+    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise FlowError(f"no violation count in the route's metrics: {value!r}")
+    return value
+
+
+def parse_lyrdb(text):
+    """Items of a KLayout report database (the kit's DRC of the block)."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the DRC report is not XML: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError("the DRC report has no items section")
+    return len(items.findall("item"))
+
+
+def parse_final_metrics(text):
+    """Cell count, cell area (um2) and utilisation (%) of the routed block (6_report.json)."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"the final metrics are not JSON: {error}") from None
+    keys = {"cells": "finish__design__instance__count__stdcell",
+            "area_um2": "finish__design__instance__area__stdcell",
+            "utilization_pct": "finish__design__instance__utilization__stdcell"}
+    figures = {}
+    for name, key in keys.items():
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise FlowError(f"no {key} in the final metrics")
+        figures[name] = float(value)
+    figures["utilization_pct"] *= 100.0
+    return figures
+
+
+def parse_flow_time(text):
+    """CPU seconds (user + system) and wall seconds of `make flow`, as GNU time wrote them."""
+    found = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"(user|system|wall)_seconds = (\S+)", line.strip())
+        if m:
+            if m.group(1) in found:
+                raise FlowError(f"{m.group(1)}_seconds given twice")
+            found[m.group(1)] = number(m.group(2))
+    if set(found) != {"user", "system", "wall"}:
+        raise FlowError("the flow's time record lacks a user, system or wall time")
+    return found["user"] + found["system"], found["wall"]
+
+
+def worst_slacks(setup, hold):
+    """The worse corner's setup and hold slack, each corner given as {corner: ns}."""
+    for figures in (setup, hold):
+        if set(figures) != set(CORNERS):
+            raise FlowError(f"slacks given for {sorted(figures)}, not for {list(CORNERS)}")
+    return min(setup.values()), min(hold.values())
+
+
+# ---- RUN
+
+def newest_source():
+    files = [p for folder in ("rtl", "flow") for p in (ROOT / folder).rglob("*") if p.is_file()]
+    return max(p.stat().st_mtime for p in files)
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"{path.relative_to(ROOT)} is missing: run make flow")
+    return path.read_text()
+
+
+def main():
+    needed = [RESULTS / "6_final.odb", RESULTS / "6_final.spef", RESULTS / "6_final.v",
+              REPORTS / "6_finish.rpt", REPORTS / "6_drc.lyrdb", LOGS / "5_2_route.json",
+              LOGS / "6_report.json", WORK / "corners.txt", WORK / "time.txt"]
+    for path in needed:
+        if not path.is_file():
+            raise FlowError(f"{path.relative_to(ROOT)} is missing: run make flow")
+    oldest = min(path.stat().st_mtime for path in needed)
+    if oldest < newest_source():
+        raise FlowError("the flow's results are older than rtl/ or flow/: run make flow")
+
+    libs = read_corners(read(WORK / "corners.txt"))
+    route = parse_route_drc(read(LOGS / "5_2_route.json"))
+    drc = parse_lyrdb(read(REPORTS / "6_drc.lyrdb"))
+    design = parse_final_metrics(read(LOGS / "6_report.json"))
+    flow_cpu, flow_wall = parse_flow_time(read(WORK / "time.txt"))
+
+    setup, hold = {}, {}
+    for corner in CORNERS:
+        env = dict(os.environ, IDL_CORNER=corner, IDL_LIBS=" ".join(libs[corner]),
+                   IDL_RESULTS=str(RESULTS))
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
+                              str(ROOT / "flow" / "sta_corner.tcl")],
+                             capture_output=True, text=True, env=env, cwd=ROOT)
+        (WORK / f"sta_{corner}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise FlowError(f"openroad stopped at the {corner} corner (build/flow/sta_{corner}.log)")
+        setup[corner], hold[corner] = parse_sta(run.stdout, corner)
+
+    print(f"route_violations = {route}")
+    print(f"drc_violations = {drc}")
+    print(f"violations = {route + drc}")
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+    worst_setup, worst_hold = worst_slacks(setup, hold)
+    print(f"setup_slack_ns = {worst_setup:.4f}")
+    print(f"hold_slack_ns = {worst_hold:.4f}")
+    print(f"cells = {design['cells']:.0f}")
+    print(f"area_um2 = {design['area_um2']:.1f}")
+    print(f"utilization_pct = {design['utilization_pct']:.1f}")
+    print(f"flow_wall_seconds = {flow_wall:.1f}")
+    # the bench's own CPU and the recorded CPU of the flow it reads (make flow, build/flow/time.txt)
+    print(f"cpu_seconds = {cpu_seconds() + flow_cpu:.1f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow bench: FAILED: {error}", flush=True)
+        sys.exit(1)
