@@ -70,16 +70,20 @@ $(RESET_VVP): $(LOGIC_SRC) tb/idl_ctrl_reset_tb.sv
 	@mkdir -p $(BUILD)/reset
 	iverilog -g2012 -Wall -o $@ tb/idl_ctrl_reset_tb.sv $(LOGIC_SRC)
 
-# the same test on the routed netlist of `make flow` with the platform's cell models. Icarus
+# the same test on the routed netlist of `make flow` with the platform's cell models. The platform
+# ships models of its RVT cells only: the LVT cells, which the flow's repair also takes, are the
+# same functions, so their models are the RVT ones renamed, written under build/reset/. Icarus
 # answers "sorry" to the models' edge paths with ifnone in their specify blocks and builds without
 # them, which only drops timing that this zero-delay test does not use.
 CELL_MODELS := $(wildcard $(FLOW_HOME)/platforms/asap7/verilog/stdcell/asap7sc7p5t_*_RVT_*.v)
+LVT_MODELS := $(BUILD)/reset/asap7sc7p5t_lvt_models.v
 RESET_NET_VVP := $(BUILD)/reset/idl_ctrl_reset_routed.vvp
 reset-routed: $(RESET_NET_VVP)
 $(RESET_NET_VVP): $(BUILD)/flow/results/asap7/idl_ctrl/base/6_final.v tb/idl_ctrl_reset_tb.sv
 	@mkdir -p $(BUILD)/reset && rm -f $@
 	@[ -n "$(CELL_MODELS)" ] || { echo "reset-routed: no cell models under $$FLOW_HOME/platforms/asap7"; exit 1; }
-	iverilog -g2012 -o $@ tb/idl_ctrl_reset_tb.sv $< $(CELL_MODELS) 2>&1 | grep -v "sorry: ifnone with an edge-sensitive path" || true
+	sed 's/_ASAP7_75t_R\b/_ASAP7_75t_L/g' $(CELL_MODELS) > $(LVT_MODELS)
+	iverilog -g2012 -o $@ tb/idl_ctrl_reset_tb.sv $< $(CELL_MODELS) $(LVT_MODELS) 2>&1 | grep -v "sorry: ifnone with an edge-sensitive path" || true
 	@[ -f $@ ] || { echo "reset-routed: iverilog failed"; exit 1; }
 
 # synthesis check (no latches, no errors): Yosys with its built-in slang front end. --top is
@@ -100,7 +104,8 @@ logic-plot: $(LOGIC_BIN)
 # ---- the logic through the kit's stock OpenROAD flow (flow/idl_ctrl.tcl), results and logs in
 # build/flow/. It runs again only when a file in rtl/ or flow/ is newer than its time record
 # build/flow/time.txt (GNU time: the flow's CPU, which bench flow adds to its own, and wall time),
-# which is written only when the flow reached its routed, extracted and checked results.
+# which is written only when the flow reached its routed, extracted and checked results. The
+# record takes the run's start time, so that a source edited during the run counts as newer.
 FLOW_DIR := $(BUILD)/flow
 FLOW_RESULTS := $(FLOW_DIR)/results/asap7/idl_ctrl/base
 FLOW_TIME := $(FLOW_DIR)/time.txt
@@ -109,13 +114,13 @@ flow:
 	@if [ -f $(FLOW_TIME) ] && [ -f $(FLOW_RESULTS)/6_final.odb ] && [ -z "$$(find rtl flow -newer $(FLOW_TIME))" ]; then \
 	  echo "flow: $(FLOW_RESULTS) is up to date"; \
 	else \
-	  mkdir -p $(FLOW_DIR) && rm -f $(FLOW_TIME) $(FLOW_DIR)/time.tmp && \
+	  mkdir -p $(FLOW_DIR) && rm -f $(FLOW_TIME) $(FLOW_DIR)/time.tmp && touch $(FLOW_DIR)/started && \
 	  /usr/bin/time -f "user_seconds = %U\nsystem_seconds = %S\nwall_seconds = %e" -o $(FLOW_DIR)/time.tmp \
 	    tclsh flow/idl_ctrl.tcl || { tail -n 20 $(FLOW_DIR)/flow.log; exit 1; }; \
 	  for f in 6_final.odb 6_final.v 6_final.gds 6_final.spef; do \
 	    [ -f $(FLOW_RESULTS)/$$f ] || { echo "flow: $(FLOW_RESULTS)/$$f is missing"; exit 1; }; \
 	  done; \
-	  mv $(FLOW_DIR)/time.tmp $(FLOW_TIME) && cat $(FLOW_TIME); \
+	  mv $(FLOW_DIR)/time.tmp $(FLOW_TIME) && touch -r $(FLOW_DIR)/started $(FLOW_TIME) && cat $(FLOW_TIME); \
 	fi
 
 # the routed layout's picture doc/plots/flow_layout.png from the last `make flow`; the flow's

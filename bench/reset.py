@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """InuDriftLock: bench `reset`, the logic from reset in Icarus (command bench, no corners).
 
-Builds tb/idl_ctrl_reset_tb.sv with the logic's sources (`make reset-bench`: iverilog -g2012)
-and runs it for a fixed count of reference cycles. Prints `unknown_bits` (output bits of
-idl_ctrl that were ever x or z after reset) and `cpu_seconds` (this process and its children,
-user + system). Exits non-zero, printing no figure, when the build fails, the run crashes or
-does not reach its end, or the figure is missing.
+Builds tb/idl_ctrl_reset_tb.sv with the logic's sources (`make reset-bench`: iverilog -g2012),
+and again with the routed netlist of `make flow` and the platform's cell models
+(`make reset-routed`), and runs each for a fixed count of reference cycles. Prints
+`unknown_bits_rtl` and `unknown_bits_routed` (output bits of idl_ctrl that were ever x or z after
+reset), their sum as `unknown_bits`, and `cpu_seconds` (this process and its children, user +
+system). Exits non-zero, printing no total, when a build fails, the routed netlist is missing or
+older than rtl/ or flow/, a run crashes or does not reach its end, or a figure is missing.
 """
 import re
 from runcost import cpu_seconds
@@ -15,6 +17,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "reset" / "idl_ctrl_reset_tb.vvp"
+ROUTED_VVP = ROOT / "build" / "reset" / "idl_ctrl_reset_routed.vvp"
+FLOW_TIME = ROOT / "build" / "flow" / "time.txt"
+ROUTED = ROOT / "build" / "flow" / "results" / "asap7" / "idl_ctrl" / "base" / "6_final.v"
 END = "reset test: end reached"
 
 
@@ -25,12 +30,15 @@ def fail(msg):
     sys.exit(1)
 
 
-def main():
-    b = subprocess.run(["make", "-C", str(ROOT), "reset-bench"], capture_output=True, text=True)
-    if b.returncode != 0 or not VVP.exists():
+def build(target, vvp):
+    b = subprocess.run(["make", "-C", str(ROOT), target], capture_output=True, text=True)
+    if b.returncode != 0 or not vvp.exists():
         sys.stdout.write(b.stdout[-3000:] + b.stderr[-3000:])
-        fail("the build (make reset-bench) failed")
-    r = subprocess.run(["vvp", "-n", str(VVP)], capture_output=True, text=True, cwd=ROOT)
+        fail(f"the build (make {target}) failed")
+
+
+def run(vvp, name):
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=ROOT)
     out = r.stdout
     n = None
     for line in out.splitlines():
@@ -38,15 +46,39 @@ def main():
         if m:
             n = int(m.group(1))
         else:
-            print(line)
+            print(f"{name}: {line}")
     if r.returncode != 0:
         sys.stdout.write(r.stderr[-3000:])
-        fail(f"vvp exited with code {r.returncode}")
+        fail(f"vvp exited with code {r.returncode} ({name})")
     if END not in out:
-        fail("the run did not reach its end")
+        fail(f"the run did not reach its end ({name})")
     if n is None:
-        fail("no figure unknown_bits in the run's output")
-    print(f"unknown_bits = {n}")
+        fail(f"no figure unknown_bits in the run's output ({name})")
+    return n
+
+
+def routed_is_current():
+    if not ROUTED.is_file() or not FLOW_TIME.is_file():
+        return False
+    sources = [p for folder in ("rtl", "flow") for p in (ROOT / folder).rglob("*") if p.is_file()]
+    newest = max(p.stat().st_mtime for p in sources)
+    # the time record carries the flow run's start time (make flow)
+    start = FLOW_TIME.stat().st_mtime
+    return ROUTED.stat().st_mtime >= start >= newest
+
+
+def main():
+    build("reset-bench", VVP)
+    rtl = run(VVP, "rtl")
+    print(f"unknown_bits_rtl = {rtl}")
+
+    if not routed_is_current():
+        fail("the routed netlist of make flow is missing or older than rtl/ or flow/")
+    build("reset-routed", ROUTED_VVP)
+    routed = run(ROUTED_VVP, "routed")
+    print(f"unknown_bits_routed = {routed}")
+
+    print(f"unknown_bits = {rtl + routed}")
     print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
 
 
