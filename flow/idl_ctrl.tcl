@@ -13,9 +13,11 @@ set sources {
 # ---- ORFS variables
 # The platform's default corner is the fast one: synthesis maps against the slow Liberty
 # (CORNER WC), and every later step repairs both corners. ABC maps for the integral filter's
-# 3.6 ns, its longest paths, instead of the first clock's period.
+# 3.6 ns, its longest paths, instead of the first clock's period. Those paths miss 3.6 ns at the
+# slow corner in RVT cells alone, so the repair may take LVT cells as well.
 set config [dict create \
     PLATFORM asap7 \
+    ASAP7_USE_VT {RVT LVT} \
     DESIGN_NAME idl_ctrl \
     DESIGN_NICKNAME idl_ctrl \
     VERILOG_FILES [join [lmap f $sources {file join $root rtl $f}]] \
