@@ -154,8 +154,12 @@ def main():
     for path in needed:
         if not path.is_file():
             raise FlowError(f"{path.relative_to(ROOT)} is missing: run make flow")
-    oldest = min(path.stat().st_mtime for path in needed)
-    if oldest < newest_source():
+    # time.txt carries the run's start time: every result must come from that run, and no
+    # source may have changed since it started
+    start = (WORK / "time.txt").stat().st_mtime
+    if min(path.stat().st_mtime for path in needed if path.name != "time.txt") < start:
+        raise FlowError("a result of the flow is older than its run: run make flow")
+    if start < newest_source():
         raise FlowError("the flow's results are older than rtl/ or flow/: run make flow")
 
     libs = read_corners(read(WORK / "corners.txt"))
