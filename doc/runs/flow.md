@@ -80,18 +80,19 @@ and then global-route parasitics):
 | after floorplan | -462 | +16.8 |
 | after detailed placement | -503 | +17.8 |
 | after clock tree and its repair | +21.6 | +20.1 |
-| global route, repair at iteration 220 | -35.5 | |
+| after global route and its repair | +20.3 | +21.1 |
 
 CPU of run 3 by stage (user and system, seconds): synthesis 500, floorplan 172, placement 547,
 clock tree synthesis and its repair 2,076 (of which 699 in repair_timing, and 398 of system time
-from three threads). Through the clock tree that is 3,300 s of CPU in 36 minutes of wall time.
-The flow was still in the repair after global routing at 05:48 UTC, so run 3 has no routed
-figure, no bench `flow` output and no layout picture in this record yet.
+from three threads), global route and its repair 3,889 (28 minutes of wall time). Through global
+routing that is 7,190 s of CPU in 61 minutes of wall time, with 28,559 cells (3,227 um2, 47.5%
+utilisation). Detailed routing began at 05:57 UTC, so run 3 has no routed figure, no bench `flow`
+output and no layout picture in this record yet.
 
 ## Cost
 
 The flow does not fit CI as it stands. CI has about 2,400 s of bench CPU left under its 3 hours
-(8,360 s at ae9eade), and run 3 had used 3,300 s before routing. Most of it is timing repair of
+(8,360 s at ae9eade), and run 3 had used 7,190 s before detailed routing. Most of it is timing repair of
 the integral filter's accumulator path (share multiplier and two adders in one div cycle, about
 4.1 ns in RVT cells at the slow corner). On two cores the wall time would be close to the CPU
 time, since most steps run on one thread. A register after the multiplier in idl_integral would
