@@ -68,8 +68,8 @@ loaded in one session), not from bench `flow`, unless said otherwise.
 
 | Run | Commit | Cells | What happened |
 |---|---|---|---|
-| 1 | 7093996's constraints before the enables' fix, by hand | 25,661 after synthesis (3,034 um2) | stopped in clock tree synthesis: the enables' synchroniser held to div's 1.5 ns (doc/notes/flow-integral-enables.md); -2.59 ns at the slow corner after placement |
-| 2 | 7a30454 (RVT only) | 25,661 after synthesis | stopped in the repair after clock tree synthesis at -521 ps, iteration 160 (doc/notes/flow-rvt-setup.md) |
+| 1 | uncommitted first constraints, the flow's Makefile by hand | 25,661 after synthesis (3,034 um2) | stopped in clock tree synthesis: the enables' synchroniser held to div's 1.5 ns (doc/notes/flow-integral-enables.md); -2.59 ns at the slow corner after placement |
+| 2 | 7093996 (RVT only) | 25,661 after synthesis | stopped in the repair after clock tree synthesis at -521 ps, iteration 160 (doc/notes/flow-rvt-setup.md) |
 | 3 | 3f4beb7 (RVT and LVT) | 25,665 after synthesis (3,058 um2), 28,533 after the clock tree (3,224 um2, 47.5% utilisation) | see below |
 
 Run 3, worst setup and hold slack of the flow's repair (both corners in one session, placement
@@ -86,8 +86,10 @@ CPU of run 3 by stage (user and system, seconds): synthesis 500, floorplan 172, 
 clock tree synthesis and its repair 2,076 (of which 699 in repair_timing, and 398 of system time
 from three threads), global route and its repair 3,889 (28 minutes of wall time). Through global
 routing that is 7,190 s of CPU in 61 minutes of wall time, with 28,559 cells (3,227 um2, 47.5%
-utilisation). Detailed routing began at 05:57 UTC, so run 3 has no routed figure, no bench `flow`
-output and no layout picture in this record yet.
+utilisation). Detailed routing began at 05:57 UTC and was at 20% of its first iteration, with no
+violation, at 06:05 UTC, so run 3 has no routed figure, no bench `flow` output, no reset test of
+the routed netlist and no layout picture in this record yet. The layout fault
+(tests/faults/flow_setup_margin.patch) has not been tried.
 
 ## Cost
 
