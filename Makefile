@@ -153,7 +153,11 @@ lock: cosim vco
 # side by side on two cores made every run dearer in CPU (doc/runs/ci.md), so a small machine runs
 # fewer at once.
 JOBS := $(shell n=$$(nproc); echo $$(( n + 1 < 9 ? n + 1 : 9 )))
-test: cosim vco flow
+# The logic's flow is not built here: it took 7,190 s of CPU up to global routing (doc/runs/flow.md),
+# more than what is left of CI's 3 hours, so bench flow finds no routed result in CI and fails, and
+# its rows stay on signoff/pending (flow-ci-cost). `make flow` builds it, and then bench flow
+# (signoff sim $(CONFIG) flow) and bench reset_routed (signoff sim $(SWEEPS) reset_routed) judge it.
+test: cosim vco
 	@python3 tests/run.py; units=$$?; \
 	echo "signoff run $(CONFIG) -j $(JOBS)"; signoff run $(CONFIG) -j $(JOBS); verdict=$$?; \
 	if [ $$units -ne 0 ]; then exit $$units; fi; exit $$verdict

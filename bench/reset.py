@@ -2,12 +2,13 @@
 """InuDriftLock: bench `reset`, the logic from reset in Icarus (command bench, no corners).
 
 Builds tb/idl_ctrl_reset_tb.sv with the logic's sources (`make reset-bench`: iverilog -g2012),
-and again with the routed netlist of `make flow` and the platform's cell models
-(`make reset-routed`), and runs each for a fixed count of reference cycles. Prints
-`unknown_bits_rtl` and `unknown_bits_routed` (output bits of idl_ctrl that were ever x or z after
-reset), their sum as `unknown_bits`, and `cpu_seconds` (this process and its children, user +
-system). Exits non-zero, printing no total, when a build fails, the routed netlist is missing or
-older than rtl/ or flow/, a run crashes or does not reach its end, or a figure is missing.
+or with --routed with the routed netlist of `make flow` and the platform's cell models
+(`make reset-routed`; bench reset_routed of bench/sweeps.toml, since CI does not build the flow),
+and runs it for a fixed count of reference cycles. Prints `unknown_bits_rtl` or
+`unknown_bits_routed` (output bits of idl_ctrl that were ever x or z after reset), the same as
+`unknown_bits`, and `cpu_seconds` (this process and its children, user + system). Exits non-zero,
+printing no total, when a build fails, the routed netlist is missing or older than rtl/ or flow/,
+a run crashes or does not reach its end, or a figure is missing.
 """
 import re
 from runcost import cpu_seconds
@@ -67,20 +68,23 @@ def routed_is_current():
     return ROUTED.stat().st_mtime >= start >= newest
 
 
-def main():
-    build("reset-bench", VVP)
-    rtl = run(VVP, "rtl")
-    print(f"unknown_bits_rtl = {rtl}")
-
-    if not routed_is_current():
-        fail("the routed netlist of make flow is missing or older than rtl/ or flow/")
-    build("reset-routed", ROUTED_VVP)
-    routed = run(ROUTED_VVP, "routed")
-    print(f"unknown_bits_routed = {routed}")
-
-    print(f"unknown_bits = {rtl + routed}")
+def main(argv):
+    if argv not in ([], ["--routed"]):
+        fail(f"unknown arguments {' '.join(argv)} (none, or --routed)")
+    if not argv:
+        build("reset-bench", VVP)
+        rtl = run(VVP, "rtl")
+        print(f"unknown_bits_rtl = {rtl}")
+        print(f"unknown_bits = {rtl}")
+    else:
+        if not routed_is_current():
+            fail("the routed netlist of make flow is missing or older than rtl/ or flow/")
+        build("reset-routed", ROUTED_VVP)
+        routed = run(ROUTED_VVP, "routed")
+        print(f"unknown_bits_routed = {routed}")
+        print(f"unknown_bits = {routed}")
     print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
