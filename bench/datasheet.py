@@ -103,12 +103,7 @@ def block(one_run, two_run, config, commits):
 
 
 def write(path, text):
-    path = Path(path)
-    page = path.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise wire2.Failed(f"{path}: needs one pair of the markers of make datasheet")
-    head, rest = page.split(BEGIN, 1)
-    path.write_text(head + text + rest.split(END + "\n", 1)[1])
+    wire2.replace_block(path, BEGIN, END, text)
 
 
 def main(argv):

@@ -229,18 +229,24 @@ BEGIN = "<!-- make wire2: written by bench/wire2.py from the runs it names -->"
 END = "<!-- /make wire2 -->"
 
 
-def write_record(path, text):
-    """The record's generated part goes between its markers; notes outside them are kept."""
+def replace_block(path, begin, end, block, create=False):
+    """block (from its begin marker to its end marker) in place of the page's own; the rest of the
+    page is kept. A page without exactly one pair of markers fails, unless it is missing and
+    create is set."""
     path = Path(path)
-    block = f"{BEGIN}\n{text}{END}\n"
-    if not path.is_file():
+    if create and not path.is_file():
         path.write_text(block)
         return
     page = path.read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1:
-        raise Failed(f"{path}: needs one pair of the markers of make wire2")
-    head, rest = page.split(BEGIN, 1)
-    path.write_text(head + block + rest.split(END + "\n", 1)[1])
+    if page.count(begin) != 1 or page.count(end) != 1:
+        raise Failed(f"{path}: needs one pair of the markers {begin}")
+    head, rest = page.split(begin, 1)
+    path.write_text(head + block + rest.split(end + "\n", 1)[1])
+
+
+def write_record(path, text):
+    """The record's generated part goes between its markers; notes outside them are kept."""
+    replace_block(path, BEGIN, END, f"{BEGIN}\n{text}{END}\n", create=True)
 
 
 def main(argv):

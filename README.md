@@ -19,15 +19,15 @@ every divider ratio, the loop bench's judge. The logic is built with its self-ch
 reset test; the behavioural model (an OpenVAF phase-domain ring and divider in an ngspice loop)
 gives bandwidth and peaking at every channel; a jitter budget estimates random jitter. The
 currents that set range and loop gain (the bias's roots, the DAC, the pump's replica and amplifier)
-and the TDC's comparator are sized for the plan's mismatch law and shown over 30 seeds by the
-mismatch bench `match`, and the offset bench closes the TDC's loop through its own comparator and
-measures the PFD and pump's zero under the same seeds. The other findings of the second loop's
-review are worked through too: the share table survives every reset of the loop (logic bench),
-the project's own measurements are one module with tests that `make test` runs first, each block's
-shortest bench has run at the corners' crossings (`make crossings`), and the review table is
-doc/design_review.rst. Not built
-yet: the temperature ramp, the spectrum monitor, the logic's flow, the doubled wire loads, the
-datasheet and the planted faults. signoff/pending lists every open item with its reason.
+and the TDC's comparator and timing path are sized for the plan's mismatch law and shown over 30
+seeds by the mismatch bench `match` and the offset bench. The other findings of the second loop's
+review are worked through too (doc/design_review.rst). Every bench has run at every corner with
+every wire load doubled (`make wire2`, doc/runs/wire2.md), and the datasheet (doc/datasheet.md)
+gives each row's margin at both loads. The logic goes through the kit's stock OpenROAD flow by
+one Tcl script (`make flow`), but the flow costs more CPU than CI has left, so CI does not build
+it and its rows stay open. A fault planted in the logic is caught by the logic bench. Not built
+yet: the temperature ramp, the spectrum monitor and the two faults in circuits. signoff/pending
+lists every open item with its reason.
 
 ## Block diagram
 
@@ -142,7 +142,8 @@ code, Ip from the pump's charge per cycle through the PFD near e = 0, tau from t
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice
 45 with ASAP7's OSDI model, OpenVAF, Verilator, Icarus Verilog and make (and Python's matplotlib
-for the plots). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+for the plots, and for `make flow` OpenROAD-flow-scripts in $FLOW_HOME with Yosys, OpenROAD and
+KLayout). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on signoff/pending.
 
     make lock    # the main job: builds the logic for d_cosim, runs the loop bench at the typical
@@ -164,10 +165,17 @@ shortest bench at the corners' crossings: ss at 0 C, ff at 105 C and 0.665 V, an
 against the transistors; doc/runs/crossings.md), `make tdc` (bench tdc at the three corners, its
 record in doc/runs/tdc.md and doc/plots/tdc_transfer.png; `make tdc-plot` redraws them),
 `make jitter-budget` (the jitter budget with its own fits at ss, a cross-check of the model
-bench's estimate) and `make plots RUN=...` (the plots of one finished sign-off run, each captioned
-with its run, commit and corner). Benches that no row reads (tdc, jitter_budget, channels,
-pfd_pump) are in bench/sweeps.toml, which includes the sign-off configuration: CI runs exactly the
-benches of signoff/inudriftlock.toml.
+bench's estimate), `make plots RUN=...` (the plots of one finished sign-off run, each captioned
+with its run, commit and corner), `make wire2` (every bench at every corner with every wire load
+doubled, the configuration's variant `-D wires=2x`, and its record doc/runs/wire2.md against the
+run RUN), `make datasheet RUN=... WIRE2_RUN=...` (the datasheet's table of rows from both runs),
+`make flow` (the logic through the stock OpenROAD flow on ASAP7, flow/idl_ctrl.tcl, results in
+build/flow/; then `signoff sim signoff/inudriftlock.toml flow` judges it and
+`signoff sim bench/sweeps.toml reset_routed` runs the reset test on its routed netlist) and
+`make flow-plot` (the routed layout's picture). Benches that no row reads (tdc, jitter_budget,
+channels, pfd_pump, reset_routed) are in bench/sweeps.toml, which includes the sign-off
+configuration: CI runs exactly the benches of signoff/inudriftlock.toml. CI does not build the
+flow (its cost, signoff/pending), so bench flow fails there and its rows stay open.
 
 The tests of the project's own measurements (bench/measure.py and the benches' figures; tests/,
 inputs in tests/cases/) run first in `make test` and alone in `make unit`, and close with a line
@@ -181,5 +189,6 @@ builders, the pump's fits, the jitter budget's decks), rtl/ and tb/ (SystemVeril
 command benches' entry idl_model.py, the Verilog-A ring and divider, the behavioural loop deck, the
 model bench, the loop's equations, the jitter budget, the worst DAC seed's loop, behavioural
 stand-ins), tests/ (tests of the project's own measurements), signoff/
-(configuration, the locked limits copy, the open items), doc/ (interfaces, the design review
-table design_review.rst, notes on design failures, run records, plots).
+(configuration, the locked limits copy, the open items), flow/ (the logic's flow script, its SDC
+and the corner timing script, Tcl), doc/ (the datasheet, interfaces, the design review table
+design_review.rst, notes on design failures, run records, plots).
