@@ -17,7 +17,7 @@ END = "<!-- /make datasheet -->"
 CORNERS = ("tt", "ss", "ff")
 SOURCE = {"tune": "schematic", "loop": "schematic, loop bench", "offset": "schematic, 30 seeds",
           "match": "schematic, 30 seeds", "model": "model", "logic": "RTL, Verilator",
-          "reset": "RTL and routed netlist, Icarus", "flow": "routed layout, OpenROAD",
+          "reset": "RTL, Icarus", "flow": "routed layout, OpenROAD",
           "ramp": "model", "ramp10": "model", "monitor": "model"}
 
 
@@ -93,7 +93,7 @@ def block(one_run, two_run, config, commits):
         margins = [least(one, row, bound), least(two, row, bound)]
         if margins == [None, None]:
             lines.append(f"| {name} | {sources.get(row, '')} | {wire2.limit_text(bound)}{unit} | "
-                         "not measured: not built yet (signoff/pending) | | | |")
+                         "not measured in these runs (signoff/pending) | | | |")
             continue
         margin = " / ".join("-" if m is None else wire2.fmt(m) for m in margins)
         lines.append(f"| {name} | {sources.get(row, '')} | {wire2.limit_text(bound)}{unit} | "

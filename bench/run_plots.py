@@ -35,7 +35,9 @@ def project_root(folders):
     """The checkout that made the runs, from sign-off's command lines (cd ROOT && ...)."""
     roots = set()
     for folder in folders:
-        for cmd in Path(folder).rglob("command.log.cmd"):
+        # a whole run's faults/ holds the runs of planted copies, made elsewhere
+        for cmd in (c for c in Path(folder).rglob("command.log.cmd")
+                    if c.relative_to(folder).parts[0] != "faults"):
             found = re.match(r"cd (\S+) && ", cmd.read_text())
             if not found:
                 raise Failed(f"{cmd}: no project root in the command line")

@@ -112,6 +112,19 @@ def inputs(run):
     return found
 
 
+def inputs_line(one, two):
+    """Whether the files that both runs read are the same, and which only one of them read."""
+    both = sorted(set(one) & set(two))
+    changed = [p for p in both if one[p] != two[p]]
+    text = (f"Of the {len(both)} files both runs read (the hashes in their reports), "
+            + (f"{len(changed)} differ: {', '.join(changed)}." if changed else "none differs."))
+    for tag, mine, other in (("1x", one, two), ("2x", two, one)):
+        only = sorted(set(mine) - set(other))
+        if only:
+            text += f" Only the {tag} run read {', '.join(only)}."
+    return text
+
+
 def cpu_seconds(run):
     """Summed cpu_seconds of the run's bench logs, and how many logs printed none."""
     total, missing = 0.0, 0
@@ -219,8 +232,7 @@ def record(one_run, two_run, bounds, commits):
         share, e = best
         out += [f"- Largest margin loss: {e['row']} at {e['where']}, margin {fmt(e['1x'][1])} at 1x and "
                 f"{fmt(e['2x'][1])} at 2x ({share * 100:.0f}% of it)."]
-    same = inputs(one_run) == inputs(two_run)
-    out += [f"- The two runs read {'the same' if same else 'different'} cell files (the hashes in their reports)."]
+    out += ["- " + inputs_line(inputs(one_run), inputs(two_run))]
     out += ["", "## Every row", ""] + table(lines)
     return "\n".join(out) + "\n", missed, lost
 

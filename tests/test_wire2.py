@@ -89,6 +89,16 @@ class Values(unittest.TestCase):
 
 
 class Record(unittest.TestCase):
+    def test_wire2_inputs_line_names_changed_and_lone_files(self):
+        one = {"analog/a.sp": "1", "analog/b.sp": "2", "bench/wires_1x.sp": "3"}
+        two = {"analog/a.sp": "1", "analog/b.sp": "9", "bench/wires_2x.sp": "4"}
+        line = wire2.inputs_line(one, two)
+        self.assertIn("Of the 2 files both runs read", line)
+        self.assertIn("1 differ: analog/b.sp.", line)
+        self.assertIn("Only the 1x run read bench/wires_1x.sp.", line)
+        self.assertIn("Only the 2x run read bench/wires_2x.sp.", line)
+        self.assertIn("none differs.", wire2.inputs_line(one, one))
+
     def test_wire2_record_keeps_notes_outside_its_markers(self):
         path = Path(tempfile.mkdtemp()) / "wire2.md"
         wire2.write_record(path, "first\n")

@@ -51,67 +51,32 @@ include. Interfaces, signs, idl_ctrl's ports and registers: doc/interfaces.md.
 
 ## Results
 
-Sources: "schematic" is transistors with estimated wire loads and no layout (nothing analog is
-drawn on ASAP7); "model" is the behavioural loop with its parameters fitted from schematic runs at
-the same corner in the same bench run. Corners: tt (0.70 V, 25 C, N = 20), ss (0.665 V, 105 C,
-N = 24), ff (0.735 V, 0 C, N = 16); the tuning rows also at 0 and 105 C. Each figure names its run;
-the run records are in doc/runs/. "CI run" is `.ci/run` on a clean clone (doc/runs/ci.md).
+The datasheet, doc/datasheet.md, holds every row of the specification at each corner with the
+wire loads as estimated and doubled, its limit and margin, the mismatch figures and the further
+figures, each naming its run and whether it comes from the model or the schematic. The main rows,
+from the CI run of 2f1c08e (doc/runs/ci.md) and, after the slash, the run of `make wire2` at
+dbf7c5c (every wire load doubled, doc/runs/wire2.md):
 
-| figure | tt | ss | ff | limit | run, source |
+| row | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 31, code 0 (0 / 105 C) | 2.54 / 2.74 GHz | 2.05 / 2.17 GHz | 3.14 / 3.42 GHz | <= 4.0 GHz (plan 3.8) | tuning bench, CI run of ae9eade (doc/runs/ci.md), schematic |
-| highest frequency, band 0, code 1023 (0 / 105 C) | 8.10 / 8.37 GHz | 6.94 / 7.07 GHz | 9.24 / 9.64 GHz | >= 6.0 GHz (plan 6.3) | as above |
-| least band overlap (0 / 105 C) | 45.3 / 42.7% | 38.1 / 34.9% | 52.7 / 50.6% | >= 15% (plan 25%) | as above |
-| I0 and DAC sources beyond saturation, least (0 / 105 C) | 0.118 / 0.091 V | 0.047 / 0.017 V | 0.188 / 0.165 V | >= 0 (plan) | as above |
-| VDD - vr at 6 GHz (0 / 105 C) | 0.259 / 0.279 V | 0.216 / 0.202 V | 0.316 / 0.322 V | >= 0.15 V at ss (plan) | as above |
-| clk_out duty, point nearest 5 GHz (0 / 105 C) | 51.5 / 51.0% | 51.0 / 50.7% | 51.3 / 51.3% | 45 to 55% (plan) | as above |
-| I0 and DAC moved by vbp's other loads (0 / 105 C) | 0.003 / 0.157 codes | 0.004 / 0.146 | 0.003 / 0.177 | < 1 code (review L2) | as above |
-| loop: locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop bench, CI run of ae9eade (doc/runs/ci.md), schematic |
-| static error (settled tail), tail drift | 1.49 ps, -0.66 ps (32 cycles) | 0.63 ps, -0.84 ps (32 cycles) | 0.30 ps, -0.58 ps (32 cycles) | <= 10 ps | settling run, as above |
-| delta (UP less DN, tail) | +2.75 ps | +1.21 ps | +0.64 ps | <= 6 ps (plan) | settling run, as above |
-| reference spur | -45.6 dBc | -45.7 dBc | -49.8 dBc | <= -35 dBc | settling run (behavioural ring's phase), as above |
-| codes in the tail; distance from the DAC's ends | 289; 289 | 348 to 349; 348 | 535; 488 | inside [16, 1007] | settling run, as above |
-| behavioural against transistor ring at one code | +0.73 codes | +0.22 codes | -0.47 codes | <= 3 (review L1) | loop bench's open-loop runs, as above |
-| TDC's vcm in the loop deck | 0.347 V | 0.349 V | 0.336 V | near VDD/2 (review L6) | loop bench's open-loop run, as above |
-| power, all analog blocks, 5 GHz | 1.89 mW | 1.74 mW | 2.05 mW | <= 30 mW (tt) | transistor run, as above |
-| model against transistors (agree) | 47.5% (settling run 47.5%, transistor run 12.5%) | 13.7% (settling run 10.0%, transistor run 13.7%) | 49.2% (settling run 49.2%, transistor run 26.5%) | <= 20% | loop bench, CI run of ae9eade, model against schematic; met at ss, not at tt and ff (signoff/pending) |
-| bandwidth, every channel, 0 and 105 C | 5.80 to 8.01 MHz | 6.24 to 7.45 MHz | 6.28 to 7.46 MHz | 3 to 15 MHz | model bench, CI run of ae9eade, model (the TDC fitted at the corner) |
-| peaking, every channel, 0 and 105 C | 0.33 to 1.26 dB | 0.75 to 1.17 dB | 0.39 to 1.09 dB | <= 2 dB | as above |
-| random jitter, 10 kHz to 100 MHz | | 1.13 ps (estimate) | | <= 5 ps (ss); stretch 4 ps | model bench, CI run of ae9eade: an estimate from simulated sensitivities (ISF) and device noise (.noise); 13.9 ps before the bias's and DAC's gate filters (doc/runs/jitter.md) |
-| TDC offset (its comparator closing its loop), 3 sigma over 30 seeds | 4.73 ps | 7.32 ps | 3.22 ps | <= 10 ps | offset bench, CI run of ae9eade, schematic |
-| PFD and pump's zero; Delta (TDC zero less PFD zero), 3 sigma over the same seeds | 10.6; 12.6 ps | 13.1; 16.7 ps | 10.2; 11.3 ps | Delta <= 6 ps (plan; signoff/pending, pfd-delta) | as above |
-| static phase error goal (static error + offset) | 6.22 ps | 7.95 ps | 3.52 ps | <= 10 ps | each corner's sum, CI run of ae9eade; signoff's goal figure is 8.81 ps, the worst static error (tt) plus the worst offset (ss) |
-| TDC gain against 1/(2 tau); zero from the PFD's; tau | -5.5%; +0.25 ps; 37.79 ps | -2.6%; +0.08 ps; 50.06 ps | -10.0%; -0.07 ps; 31.01 ps | 25%; 2 ps (review R1); tau 30 to 50 ps (plan; signoff/pending, tdc-tau-corners) | bench tdc with the real divider (`make tdc`'s commands) at 24f24e9 (doc/runs/tdc.md), schematic |
-| TDC gain against 1/(2 tau); zero from the PFD's, the model's fit (0 / 105 C) | -6.8 / -4.0%; -0.33 / +0.38 ps | -5.2 / -2.7%; -0.90 / -0.51 ps | -10.2 / -6.3%; -0.03 / -0.31 ps | 25%; 2 ps (review L6) | model bench's fit of the TDC (div from a source with the divider's high time), CI run of ae9eade, schematic |
-| tau | 38.0 ps | 50.3 ps | 31.0 ps | 40 ps +-25% (plan) | the loop bench's fit of the TDC at the corner, CI run of ae9eade, schematic |
-| I0, 3-sigma spread over 30 seeds of threshold mismatch | 5.5% | 4.1% | 6.4% | <= 10% (row match_i0) | match bench, CI run of ae9eade (doc/runs/match.md), schematic |
-| pump's Ip at kp = 10, 3-sigma spread | 3.7% | 2.8% | 4.3% | <= 10% (row match_ip) | as above |
-| pump's UP less DN with both switches on, mean plus 3 sigma | 2.7% of Ip | 2.1% | 3.1% | <= 5% (row match_updn) | as above |
-| DAC's DNL at the worst major transition, mean plus 3 sigma | 1.79 LSB | 1.39 LSB | 2.01 LSB | <= 4 LSB (row match_dnl) | as above |
-| DAC's span, 3-sigma spread | 7.3% | 5.5% | 8.7% | (range at the extremes) | as above |
-| TDC comparator's offset, mean plus 3 sigma | 34.4 mV | 34.5 mV | 35.1 mV | (in the TDC offset above) | as above |
-| the loop at the worst DAC seed's step: static error; idle tone at fref/2 | +0.00 ps; -47.9 dBc | +0.00 ps; -49.3 dBc | +0.00 ps; -49.0 dBc | (review M2) | make dac-worst on the CI run's figures (doc/runs/dac-worst.md), model with the seed's measured steps |
-| range at I0's 3-sigma extremes: fmax and overlap at ss 0 C; fmin and overlap at ff 105 C | | 6.72 GHz, 38.4% | 3.52 GHz, 50.4% | >= 6.0 GHz; <= 4.0 GHz; >= 15% | make range-extremes on the tuning runs of 9450461 (iref scaled by I0's 3-sigma share, doc/runs/match-bias.md), schematic |
-| divider: every ratio N = 16 to 24 counts right | yes (0, 25, 105 C) | yes (0, 105 C, to 7 GHz) | yes (0, 105 C) | every ratio (review L9) | make channels, 63 of 63 runs, doc/runs/channels.md, schematic |
-| loop's transistor deck (loop open) at every ratio N = 16 to 24 | 9 of 9 right | 9 of 9 right | 9 of 9 right | every ratio (review L9) | make loop-ratios by hand at 6468719 (doc/runs/channels.md), schematic |
-| logic bench: failures; calibration-failure case flagged | 0; 1 | | | 0; 1 | logic bench (Verilator), CI run of ae9eade |
-| PFD's reset pulse at e = 0 | 18.2 ps | 23.4 ps | 14.6 ps | <= 20 ps (plan; signoff/pending, crossings-pfd-reset) | bench pfd_pump of bench/sweeps.toml at b22f7a7 (doc/runs/crossings.md), schematic |
-| the corners' crossings (ss 0 C; ff 105 C 0.665 V; ss with passives at 0.85; ff at 1.15), each block's shortest bench | | | | every row and budget | make crossings at b22f7a7 (doc/runs/crossings.md), schematic: range, divider, TDC and the matching rows met at all four; the PFD's reset pulse 21.7 and 22.8 ps at ss 0 C and ss with passives at 0.85, the pump's UP/DN 5.57% at vr 0.55 V at ff 105 C 0.665 V (signoff/pending) |
-| bias's start: I0 + DAC within one DAC step after a 100 ns ramp of VDD and iref (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us (TWAIT) | make bias-start by hand (doc/runs/bias-start.md), schematic |
-| reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), CI run of ae9eade |
-| CPU of one CI run, all benches | 8,360 s (2.32 h) summed over 20 bench runs, 32 min 6 s wall on 6 cores (ae9eade); on 2 cores 9,442 s, 79 min 28 s (b431d23, `make test` at `-j 3`) | | | 3 h (review L7); CI inside 120 minutes on 2 cores | CI runs of ae9eade (6 cores) and b431d23 (2 cores), doc/runs/ci.md |
+| fmin, fmax (worst of 0 and 105 C) | 2.74, 8.10 / 2.74, 8.07 GHz | 2.17, 6.94 / 2.17, 6.91 GHz | 3.42, 9.24 / 3.42, 9.21 GHz | <= 4.0, >= 6.0 GHz | tuning bench, schematic |
+| least band overlap | 42.7 / 43.9% | 34.9 / 36.1% | 50.6 / 51.3% | >= 15% | as above |
+| locked (settling run and transistor run) | 1 / 1 | 1 / 1 | 1 / 1 | 1 | loop bench, schematic |
+| static error | 0.19 / 0.09 ps | 0.55 / 1.08 ps | 0.78 / 0.47 ps | <= 10 ps | loop bench's settling run, schematic |
+| TDC offset, 3 sigma over 30 seeds | 3.04 / 4.06 ps | 4.78 / 6.40 ps | 2.22 / 2.93 ps | <= 10 ps | offset bench, schematic |
+| reference spur | -48.0 / -48.5 dBc | -45.8 / -46.0 dBc | -52.1 / -50.0 dBc | <= -35 dBc | loop bench's settling run, schematic |
+| power at 5 GHz | 1.89 / 1.90 mW | | | <= 30 mW | loop bench's transistor run, schematic |
+| bandwidth, every channel (least) | 5.70 / 6.68 MHz | 6.33 / 6.40 MHz | 6.34 / 5.88 MHz | 3 to 15 MHz | model bench, model |
+| peaking, every channel (most) | 1.24 / 1.12 dB | 1.15 / 1.32 dB | 0.93 / 1.18 dB | <= 2 dB | as above |
+| random jitter, 10 kHz to 100 MHz | | 1.13 / 1.25 ps | | <= 5 ps | model bench: an estimate from sensitivities and device noise |
+| model against transistors (agree) | 45.0 / 46.0% | 15.4 / 18.5% | 49.8 / 47.2% | <= 20% | loop bench, model against schematic; not met at tt and ff (signoff/pending) |
+| logic's flow: violations, setup and hold slack | | | | 0; >= 0; >= 0 | not in CI, its cost (signoff/pending); make flow's record doc/runs/flow.md |
 
-Not built yet, so not in the table: the temperature ramp, the spectrum monitor, the logic's flow
-(route and slack), the doubled wire loads (signoff/pending).
-
-Plots: doc/plots/tuning.png (tuning curves, tt, 0 C), doc/plots/lock_tt.png (the loop bench's
-settling run at tt), doc/plots/agree_tt.png (the model against both runs at tt),
-doc/plots/model_transfer_tt.png (the model's closed-loop transfer, tt) and
-doc/plots/phase_noise_ss.png (phase noise by source, the jitter budget at ss: an estimate) are
-drawn by `make plots` from the CI run of ae9eade, whose figures are the table's;
-doc/plots/tdc_transfer.png (the TDC's density against edge difference, three corners) is drawn
-from bench tdc's runs at 24f24e9 (doc/runs/tdc.md). Each image's caption names its run, commit and
-corner, and says whether it shows the model or the schematic.
+CPU of the CI run of 2f1c08e: 10,216 s of bench CPU summed over 22 bench runs (2.84 h, under the 3
+hours), 51 minutes of wall time on 6 cores of a machine that ran the doubled-wire-load study and
+the logic's flow beside it; on 2 cores 9,442 s and 79 min 28 s at b431d23 (doc/runs/ci.md).
+Plots: doc/plots/ (tuning curves, lock transient, model against transistors, closed-loop
+transfer, phase noise by source, the TDC's transfer), listed in the datasheet.
 
 ## The loop bench and its two runs
 

@@ -242,3 +242,25 @@ tests first (tests/run.py) and then `signoff run`.
   CI never ran, so the sum does not move for them.
 - Not run on 2 cores this time: the 2-core figures stand from b431d23 (9,442 s, 79 min 28 s).
   The benches and their work are those of that run with the measurements' tests added (about 5 s).
+
+## Issue "Doubled wire loads, the datasheet and the logic's flow": commit 2f1c08e (2026-12-22, 06:09 to 07:00 UTC)
+
+Under `taskset -c 0-5` (6 cores), beside the third run of `make wire2` (its loop benches, on cores
+2 to 7) and the logic's flow (3 threads, detailed routing), so the machine ran 12 to 15 processes
+on 8 cores for most of the run.
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| 2f1c08e | 105 passed, 0 failed | SIGNOFF OPEN, exit 0, 3 passed (lock, goals, faults); spec open | 50 min 57 s | 10,216 s (2.84 h) over 22 bench runs |
+
+- New since ae9eade: the wire loads as the variable `wires` (1x here), the TDC's timing path sized
+  for the threshold law (42d0b10), gear of order 2 for the loop bench's transistor runs at tt
+  (dbf7c5c), the logic's fault (rewrite_unmasked, caught: the logic bench's three share_reset
+  cases), bench flow (fails: CI does not build the flow, flow-ci-cost) and the reset bench on the
+  RTL alone.
+- The TDC's offset is 3.04 / 4.78 / 2.22 ps at tt / ss / ff (4.73 / 7.32 / 3.22 ps at ae9eade), the
+  goal 5.56 ps (8.81), the static error 0.19 / 0.55 / 0.78 ps and the spur -48.0 / -45.8 / -52.1 dBc.
+  Tuning and match figures equal those of ae9eade.
+- The CPU figure is high from the load: the tuning bench took 273 to 341 s a point against 148 to
+  180 s at ae9eade, with the same figures. The 2-core figures stand from b431d23 (9,442 s,
+  79 min 28 s).
