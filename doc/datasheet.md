@@ -217,7 +217,12 @@ band search, up to 9.64 GHz / 16), with the integral filter at 3.6 ns since it r
 Each crossing between the two is bounded by a maximum delay of one period of its receiving clock
 (doc/runs/flow.md).
 
-FLOW FIGURES.
+The flow's third run (3f4beb7, doc/runs/flow.md) placed 28,559 cells in 3,227 um2 (47.5% of the
+core) and met setup and hold by the flow's own figures after global routing, +20.3 ps and +21.1 ps
+(both corners loaded in one session; bench flow judges each corner alone, and has not run on a
+routed result yet). Its detailed routing was resumed by hand from the global route and had 572
+violations left after its third iteration, on the way down; the routed figures are in the record
+once it ends.
 
 The flow's cost keeps it out of CI: 7,190 s of CPU up to global routing, most of it the timing
 repair of the integral filter's share multiplier and adders in one div cycle. The rows
