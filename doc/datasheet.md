@@ -217,15 +217,14 @@ band search, up to 9.64 GHz / 16), with the integral filter at 3.6 ns since it r
 Each crossing between the two is bounded by a maximum delay of one period of its receiving clock
 (doc/runs/flow.md).
 
-The flow's third run (3f4beb7, doc/runs/flow.md) placed 28,559 cells in 3,227 um2 (47.5% of the
-core) and met setup and hold by the flow's own figures after global routing, +20.3 ps and +21.1 ps
-(both corners loaded in one session; bench flow judges each corner alone, and has not run on a
-routed result yet). Its detailed routing was resumed by hand from the global route and had 572
-violations left after its third iteration, on the way down; the routed figures are in the record
-once it ends.
+The flow's third run (3f4beb7, doc/runs/flow.md), its detailed routing resumed by hand, placed
+28,559 cells in 3,227 um2 (47.5% of the core) and routed them with no router violation. Each
+corner timed alone on the routed result with its extracted parasitics gives setup +0.150 ns and
+hold +0.053 ns at slow, setup +0.832 ns and hold +0.018 ns at fast (by hand, with the bench's own
+corner script). The flow's KLayout DRC had not finished.
 
-The flow's cost keeps it out of CI: 7,190 s of CPU up to global routing, most of it the timing
-repair of the integral filter's share multiplier and adders in one div cycle. The rows
+The flow's cost keeps it out of CI: about 18,400 s of CPU, most of it the timing repair of the
+integral filter's share multiplier and adders in one div cycle and the detailed routing. The rows
 route_violations, setup_slack and hold_slack therefore stay open (signoff/pending, flow-ci-cost).
 
 ## Further figures

@@ -264,3 +264,10 @@ on 8 cores for most of the run.
 - The CPU figure is high from the load: the tuning bench took 273 to 341 s a point against 148 to
   180 s at ae9eade, with the same figures. The 2-core figures stand from b431d23 (9,442 s,
   79 min 28 s).
+
+## The same issue, final run: commit a0eb53a (2026-12-22, 07:06 to 07:40 UTC)
+
+Records and docs only since 2f1c08e. Under `taskset -c 0-4` (5 cores), with the logic's flow
+pinned to cores 5 to 7 beside it. SIGNOFF OPEN, exit 0, 3 passed (lock, goals, faults), spec open;
+106 tests passed, 0 failed; 33 min 42 s of wall time; 8,140 s (2.26 h) of bench CPU summed over 22
+bench runs. The figures equal those of 2f1c08e.

@@ -99,3 +99,25 @@ the integral filter's accumulator path (share multiplier and two adders in one d
 4.1 ns in RVT cells at the slow corner). On two cores the wall time would be close to the CPU
 time, since most steps run on one thread. A register after the multiplier in idl_integral would
 leave the repair little to do, and fewer threads would cut the system time.
+
+## Run 3, routed (resumed by hand)
+
+The flow process of run 3 ended at 06:06 UTC in detailed routing. Its stages were resumed from the
+global route with the flow's own Makefile and the same configuration (`make -C $FLOW_HOME
+DESIGN_CONFIG=build/flow/config.mk WORK_HOME=build/flow finish`, then `drc`), 2026-12-22 from
+06:10 UTC, 3 threads. Detailed routing ended with 0 violations after 5 iterations (6,494, 927, 572,
+4, 0), 116,673 um of wire and 0 antenna violations; finish took the rest, 11,192 s of CPU and
+68 minutes of wall time in all for the resumed stages, so run 3 cost about 18,400 s of CPU.
+The flow's KLayout DRC was still running after 63 minutes when this record was written: no DRC
+figure.
+
+Each corner timed by hand with flow/sta_corner.tcl (openroad, that corner's Liberty only, the SDC
+with its 5% derate, the flow's 6_final.spef), as bench flow does; bench flow itself was not run,
+as the resumed run wrote no time record:
+
+| corner | setup slack | hold slack | setup TNS |
+|---|---:|---:|---:|
+| slow | +0.150 ns | +0.053 ns | 0 |
+| fast | +0.832 ns | +0.018 ns | 0 |
+
+So setup +0.150 ns and hold +0.018 ns at the worse corner, routed with no router violation, by hand.
