@@ -72,9 +72,9 @@ dbf7c5c (every wire load doubled, doc/runs/wire2.md):
 | model against transistors (agree) | 45.0 / 46.0% | 15.4 / 18.5% | 49.8 / 47.2% | <= 20% | loop bench, model against schematic; not met at tt and ff (signoff/pending) |
 | logic's flow: violations, setup and hold slack | | | | 0; >= 0; >= 0 | not in CI, its cost (signoff/pending); make flow's record doc/runs/flow.md |
 
-CPU of the CI run of 2f1c08e: 10,216 s of bench CPU summed over 22 bench runs (2.84 h, under the 3
-hours), 51 minutes of wall time on 6 cores of a machine that ran the doubled-wire-load study and
-the logic's flow beside it; on 2 cores 9,442 s and 79 min 28 s at b431d23 (doc/runs/ci.md).
+CPU of CI: 8,140 s of bench CPU summed over 22 bench runs (2.26 h, under the 3 hours), 33 min 42 s
+of wall time on 5 cores (the final run, of a0eb53a, whose figures equal those of 2f1c08e); on 2
+cores 9,442 s and 79 min 28 s at b431d23 (doc/runs/ci.md).
 Plots: doc/plots/ (tuning curves, lock transient, model against transistors, closed-loop
 transfer, phase noise by source, the TDC's transfer), listed in the datasheet.
 
