@@ -4,7 +4,6 @@ a whole sign-off run (1x) and the run of make wire2 (2x): each row's worst figur
 both, its limit, its least margin in both and where the figure comes from (make datasheet)."""
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,15 +23,8 @@ SOURCE = {"tune": "schematic", "loop": "schematic, loop bench", "offset": "schem
 def row_sources(config):
     """{row: source} from each row's figure (BENCH.NAME); agree compares the model with the
     transistor runs, and a goal is a sum of rows."""
-    found, todo, seen = {}, [Path(config)], set()
-    while todo:
-        path = todo.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        data = tomllib.loads(path.read_text())
-        includes = data.get("include", [])
-        todo += [ROOT / p for p in ([includes] if isinstance(includes, str) else includes)]
+    found = {}
+    for data in wire2.config_tables(config):
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".")[0]
             if bench not in SOURCE:

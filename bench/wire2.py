@@ -23,10 +23,9 @@ class Failed(Exception):
 
 # ---- limits
 
-def limits(config):
-    """{row: {min, max, stretch, unit}} of every [[spec]] and [[goal]] the configuration and its
-    includes hold."""
-    found, seen, todo = {}, set(), [Path(config)]
+def config_tables(config):
+    """The parsed TOML of the configuration and of every file it includes, each once."""
+    seen, todo = set(), [Path(config)]
     while todo:
         path = todo.pop()
         if path in seen:
@@ -37,6 +36,14 @@ def limits(config):
         data = tomllib.loads(path.read_text())
         includes = data.get("include", [])
         todo += [ROOT / p for p in ([includes] if isinstance(includes, str) else includes)]
+        yield data
+
+
+def limits(config):
+    """{row: {min, max, stretch, unit}} of every [[spec]] and [[goal]] the configuration and its
+    includes hold."""
+    found = {}
+    for data in config_tables(config):
         for spec in data.get("spec", []):
             found[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
                                    "stretch": bool(spec.get("stretch")), "unit": spec.get("unit", "")}
