@@ -273,6 +273,30 @@ tdc:
 tdc-plot:
 	python3 bench/run_plots.py tdc $(TDC_RUN) doc/plots/tdc_transfer.png doc/runs/tdc.md $(if $(COMMIT),--commit $(COMMIT))
 
+# `make start`, `make ramp`: the whole logic in the model loop (model/idl_ramp.py, the logic in
+# d_cosim, built by cosim-ctrl). start: cold starts at N = 16, 20 and 24 at each corner's own
+# temperature; ramp: benches ramp and ramp10 at each corner. Each corner's runs go side by side,
+# one ngspice process a bench and corner, into build/start/CORNER and build/ramp/BENCH-CORNER;
+# their records are doc/runs/start.md and doc/runs/ramp.md. `make ramp-plot` draws the ramp at
+# tt from those runs (doc/plots/ramp_tt.png; RAMP_RUN, COMMIT if that checkout has moved).
+.PHONY: start ramp ramp-plot
+MODEL_CORNERS := tt ss ff
+RAMP_RUN ?= $(BUILD)/ramp/ramp-tt
+start: cosim-ctrl vco
+	mkdir -p $(BUILD)/start
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(SWEEPS) start --corner $$corner --out $(BUILD)/start/$$corner >$(BUILD)/start/$$corner.log 2>&1 & \
+	done; wait
+
+ramp: cosim-ctrl vco
+	mkdir -p $(BUILD)/ramp
+	for bench in ramp ramp10; do for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(SWEEPS) $$bench --corner $$corner --out $(BUILD)/ramp/$$bench-$$corner >$(BUILD)/ramp/$$bench-$$corner.log 2>&1 & \
+	done; done; wait
+
+ramp-plot:
+	python3 bench/run_plots.py ramp $(RAMP_RUN) doc/plots/ramp_tt.png $(if $(COMMIT),--commit $(COMMIT))
+
 # `make jitter-budget`: the jitter budget with its own fits (model/idl_budget.py) at ss, 150 to 215 s
 # of CPU, and its phase noise by source (build/jitter_budget/phase_noise_ss.png). The model bench
 # gives the row's estimate and doc/plots/phase_noise_ss.png from its own fitted laws.

@@ -159,6 +159,8 @@ def plot_one(kind, run, out, given, allow_dirty):
                  "Loop bench's settling run, corner {corner}, schematic with the ring and divider behavioural"),
         "budget": ("jitter_budget", "model/idl_budget.py", "phase_noise.csv",
                    "Jitter budget bench, corner {corner}, an estimate from schematic sensitivities and device noise"),
+        "ramp": ("ramp", "model/plot_ramp.py", "ramp.csv",
+                 "Ramp bench, corner {corner}, the model with the logic in d_cosim, fitted to the schematic's runs"),
     }[kind]
     folders = sorted((run / "spec" / bench).glob("*"))
     if len(folders) != 1:
@@ -166,7 +168,7 @@ def plot_one(kind, run, out, given, allow_dirty):
     folder = folders[0]
     reached_end(folder)
     commit, start = run_commit([run], given, allow_dirty)
-    config = "bench/sweeps.toml" if bench == "jitter_budget" else "signoff/inudriftlock.toml"
+    config = "bench/sweeps.toml" if bench in ("jitter_budget", "ramp") else "signoff/inudriftlock.toml"
     text = caption(f"signoff sim {config} {bench} --corner {folder.name}", commit, start,
                    what.format(corner=folder.name))
     args = ("plot",) if kind == "budget" else ()
@@ -253,8 +255,8 @@ def main(argv):
     ci = sub.add_parser("ci", help="the five plots of a finished signoff run")
     ci.add_argument("run")
     ci.add_argument("out")
-    for kind in ("lock", "budget"):
-        one = sub.add_parser(kind, help=f"the plot of make {'lock' if kind == 'lock' else 'jitter-budget'}'s run")
+    for kind in ("lock", "budget", "ramp"):
+        one = sub.add_parser(kind, help=f"the plot of make {dict(budget='jitter-budget').get(kind, kind)}'s run")
         one.add_argument("run")
         one.add_argument("out")
         one.add_argument("--allow-dirty", action="store_true",
@@ -265,13 +267,13 @@ def main(argv):
     tdc.add_argument("record", nargs="?")
     clean = sub.add_parser("clean", help="fail unless the checkout has no uncommitted changes")
     clean.add_argument("root")
-    for parser in (ci, tdc, *[sub.choices[k] for k in ("lock", "budget")]):
+    for parser in (ci, tdc, *[sub.choices[k] for k in ("lock", "budget", "ramp")]):
         parser.add_argument("--commit", help="the runs' commit, when the checkout that made them has moved")
     args = ap.parse_args(argv)
     try:
         if args.kind == "ci":
             plots_ci(args.run, args.out, args.commit)
-        elif args.kind in ("lock", "budget"):
+        elif args.kind in ("lock", "budget", "ramp"):
             plot_one(args.kind, args.run, args.out, args.commit, args.allow_dirty)
         elif args.kind == "tdc":
             plot_tdc(args.run, args.plot, args.record, args.commit)

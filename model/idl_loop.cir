@@ -90,7 +90,7 @@ Vb4 b4 0 {vdd*bitof(band, 4)}
 .model lvco idl_vco ta={ta} tb={tb} iref={iref} r0a={r0a} r1a={r1a} r2a={r2a} al0a={al0a} al1a={al1a}
 + v1a={v1a} betaa={betaa} r0b={r0b} r1b={r1b} r2b={r2b} al0b={al0b} al1b={al1b} v1b={v1b}
 + betab={betab} nn={nn} fref={fref} phi0={0.5 + e0*fref} duty={duty} vdd={vdd} cvr={cvr} rout={rout}
-Nvco vr div b0 b1 b2 b3 b4 temp 0 lvco
+Nvco vr div b0 b1 b2 b3 b4 temp eph 0 lvco
 Cdiv div 0 2f
 
 * ---- into the digital domain at vdd/2; every delay set (not the 1 ns default)

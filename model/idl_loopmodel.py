@@ -159,7 +159,7 @@ def freq(law, band, current):
     return (current / IREF) ** (law["al0"] + law["al1"] * band) / (law["r0"] + law["r1"] * band + law["r2"] * band ** 2)
 
 
-def fit_blocks(corner, headers, vr):
+def fit_blocks(corner, headers, vr, temps=TEMPS):
     """At both temperatures: the pump's DC current at each kp, its charge slope through the PFD
     near e = 0 and its charge per cycle there (Q0), both at kp = 1 and taken to the other kp by
     the DC current; and the TDC's transfer (bench/tdc.py fit: the TDC with the loop's bias, ref and
@@ -173,7 +173,7 @@ def fit_blocks(corner, headers, vr):
     import tdc
     nu = loop_decks.pump_nu()
     out = {}
-    for temp in TEMPS:
+    for temp in temps:
         work = corner.dir / f"fit_t{temp:g}" / "blocks"
         try:
             dc = pump_fit.pump_currents(headers[temp], corner.netlist, work, vr[temp], nu)
@@ -225,14 +225,16 @@ def operating_point(ring, fv):
 
 
 def design_channel(n, rings, blocks):
-    """kp, Ki and the operating point of channel n at both temperature ends. An end where the band
+    """kp, Ki and the operating point of channel n at each temperature of rings (the model bench:
+    both temperature ends). An end where the band
     search's band can't reach fv inside the codes [16, 1007] is returned as {"unreachable": reason}
     and takes no part in choosing kp and Ki."""
     fv = n * FREF
     target = 0.135 if n >= 22 else 0.15     # as the loop bench: bp 0.12 to 0.15 for N >= 22
-    ops = {temp: operating_point(rings[temp], fv) for temp in TEMPS}
+    temps = list(rings)
+    ops = {temp: operating_point(rings[temp], fv) for temp in temps}
     out, live = {}, []
-    for t in TEMPS:
+    for t in temps:
         q0_kp1 = blocks[t]["q0_kp1"]
         # the preset moves by Q0 at the chosen kp; the range check uses kp = 1's (within a code)
         code = round(ops[t]["code_exact"] - q0_kp1 * FREF / rings[t]["ilsb"])

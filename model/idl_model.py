@@ -753,8 +753,20 @@ def model(corner):
         raise Stop(str(stop)) from None
 
 
-BENCHES = {"loop": loop, "model": model}
-NOT_BUILT = ("ramp", "ramp10", "monitor")
+def ramps(bench):
+    """Benches `start`, `ramp` and `ramp10`: the whole logic in the model loop (model/idl_ramp.py)."""
+    def run(corner):
+        import idl_loopmodel
+        import idl_ramp
+        try:
+            idl_ramp.BENCHES[bench](corner)
+        except (idl_ramp.RampStop, idl_loopmodel.ModelStop) as stop:
+            raise Stop(str(stop)) from None
+    return run
+
+
+BENCHES = {"loop": loop, "model": model, "start": ramps("start"), "ramp": ramps("ramp"), "ramp10": ramps("ramp10")}
+NOT_BUILT = ("monitor",)
 
 
 def main(argv):

@@ -67,8 +67,11 @@
 // hop. At a hop r is rescaled as the offset is (r x (1 + q_up) to the slower band, r x
 // (1 - q_dn) to the faster one: the code's rate for a given drift of f is proportional to the
 // ring current), by a shift-and-add over the 13 div edges after the hop. A block is not used after reset, after a hop (it holds the hop's correction),
-// while an override is held (rate_hold: the loop is open or changed; r is then 0) or when the
-// code was clamped at either end. The rate loop's error halves each block, a time constant of
+// while an override is held (rate_hold: the loop is open or changed; r is then 0), when the
+// code was clamped at either end, or when the TDC's bit held one value for 64 edges in a row
+// (saturated: the loop is slewing after a start or a step, and that motion is no drift; learnt,
+// it kept the model's loop in a cycle of +-240 ps at N = 24 after a cold start,
+// doc/notes/rtl-rate-acquisition.md). The rate loop's error halves each block, a time constant of
 // about 740 reference cycles (3 us), some 50 times the phase loop's (about 14 cycles: zeta 1.14,
 // wn 0.062 rad a cycle at tt), so the phase loop's transfer near its bandwidth is unchanged
 // (from the loop's equations; not simulated in ngspice). acc carries 10 finer fraction bits (acc_f) that
@@ -151,7 +154,9 @@ module idl_integral (
     logic signed [17:0] m_blk;     // the Ki path's motion in the block, 2^-6 units
     logic signed [17:0] m_next;
     logic signed [18:0] r_sum;
-    logic               blk_skip;  // this block is not used (after reset, a hop, a hold, a clamp)
+    logic               blk_skip;  // this block is not used (after reset, a hop, a hold, a clamp, a run)
+    logic [5:0]         run_len;   // equal bits in a row before this edge's, held at 63
+    logic               bit_last;
     logic               drift_chg; // the drift changed in the rewrite's span: no rewrite
     localparam logic signed [17:0] M_TOL = 18'sd256;   // 4 codes of Ki-path motion a block
     assign held    = hold != 3'd0;
@@ -305,6 +310,8 @@ module idl_integral (
             drift_chg <= 1'b0;
             rs_on     <= 1'b0;
             rs_q      <= 13'd0;
+            run_len   <= 6'd0;
+            bit_last  <= 1'b0;
         end else if (!rate_on) begin
             rate      <= 18'sd0;
             t_blk     <= 9'd0;
@@ -312,6 +319,7 @@ module idl_integral (
             blk_skip  <= 1'b1;
             drift_chg <= 1'b0;
             rs_on     <= 1'b0;
+            run_len   <= 6'd0;
         end else if (hop_f || hop_s) begin
             t_blk     <= 9'd0;         // the block after a hop holds its correction: not used
             m_blk     <= 18'sd0;
@@ -320,7 +328,9 @@ module idl_integral (
             rs_on     <= rate != 18'sd0;
             rs_q      <= hop_s ? pair_q_up : pair_q_dn;
         end else begin
-            t_blk <= t_blk + 9'd1;
+            t_blk    <= t_blk + 9'd1;
+            bit_last <= tdc_bit;
+            run_len  <= (tdc_bit != bit_last) ? 6'd0 : ((run_len == 6'd63) ? 6'd63 : run_len + 6'd1);
             // |r| x q / 2^16 is the last step's sum above its 4 low bits (13 steps, 16 - 13 = 3
             // bits below the upper part, and the step's own shift)
             if (rs_last) begin
@@ -329,7 +339,7 @@ module idl_integral (
                        : (r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0];
             end
             if (t_blk == 9'd511) begin
-                if (!blk_skip && !clamp_lo && !clamp_hi)
+                if (!blk_skip && !clamp_lo && !clamp_hi && run_len != 6'd63)
                     rate <= (r_sum > 19'(R_MAX))  ? R_MAX
                           : (r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0];
                 // the rewrite's two blocks (edges 513..1536 after a hop; the blocks restart
@@ -342,7 +352,7 @@ module idl_integral (
                 blk_skip <= 1'b0;
             end else begin
                 m_blk <= m_next;
-                if (clamp_lo || clamp_hi) blk_skip <= 1'b1;
+                if (clamp_lo || clamp_hi || run_len == 6'd63) blk_skip <= 1'b1;
             end
         end
     end

@@ -1,0 +1,550 @@
+"""InuDriftLock's model runs with the whole logic: benches `start`, `ramp` and `ramp10`
+(python3 model/idl_model.py start | ramp | ramp10), on model/idl_loop_ctrl.cir.
+
+Every run is a cold start: reset, the bring-up writes over the register bus (C0, N, KI, KP and
+TWAIT while stopped, then CTRL = 0b1111), the band search, acquisition and lock, all in the logic
+(rtl/idl_ctrl.sv in d_cosim). The model's bias is ideal (I0 is there from t = 0), so TWAIT is
+written as 256 cycles, in place of the 16,384 that silicon's bias filters need.
+
+  start    at the corner's temperature, N = 16, 20 and 24: the chosen band and start code, the
+           cycles from the start to lock, and the shares that the search recorded for the
+           boundaries within reach, read back over the bus, against the fitted ring's own.
+  ramp     the ring's laws fitted at 0, 35, 70 and 105 C, the pump and the TDC at 0 and 105 C;
+           N at the corner's channel; from lock at 0 C the die goes to 105 C and back in 100 us
+           with the hops live. Case C3 of the second review of the plan: two more runs start from
+           codes near the ends of the code (the loop placed in the next band by the band override
+           until it locks there, then released), heating from 0 C in one and cooling from 105 C
+           in the other, so that the drift takes each across a hop threshold; the bench fails when
+           no hop up or no hop down is seen in them. Prints slips, max_error_ps (the largest |e|
+           at the detector over every ramp, hops included), the hops up and down, and whether lol
+           or the out-of-range flag rose.
+  ramp10   the same ramp in 10 us, from the search's own start (stretch rows, printed only).
+
+e is the VCO model's phase output (model/idl_vco.va, eph) read at each ref edge: the divided
+clock's edge less the reference's, unwrapped, so a slip is a step of one reference period.
+"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import idl_loopmodel as lm
+import measure  # bench/measure.py
+from runcost import cpu_seconds  # bench/runcost.py
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "model" / "idl_loop_ctrl.cir"
+CTRL_LIB = ROOT / "build" / "cosim_ctrl" / "idl_ctrl_cosim.so"
+FREF, T = lm.FREF, lm.T
+T_PS = T * 1e12
+
+RAMP_TEMPS = (0.0, 35.0, 70.0, 105.0)
+TCOARSE = 250e-12          # the largest step while pen is low (the search); near 20 ps while high
+TWAIT = 256                # reference cycles: the model's ideal bias needs no start wait
+WEXP = 13                  # the count window 8,192 cycles
+RESET_CYCLES = 4
+FIRST_WRITE = 80           # after the share table's 64 cycles of reset writes
+# The search: 19 counts of 8,192 + 32 cycles, its arithmetic under 1,000 (rtl/idl_band_search.sv);
+# the placement and each ramp start only after lock has held, checked in every run.
+SEARCH_CYCLES = 19 * (8192 + 32) + 1000
+SETTLE = 4000              # cycles after the search before anything else is done
+HOLD = 3000                # cycles of constant temperature after a ramp, inside its window
+PLACE = 6000               # cycles with the band held while the loop locks at a code near an end
+
+# register addresses (doc/interfaces.md, Register map)
+CTRL, N_REG, KI, KP, OVR, BAND_OVR, C0, STATUS, BSEL, CSTART, TWAIT_REG = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x08, 0x09, 0x0C, 0x0D, 0x60
+Q_DN, Q_UP = 0x20, 0x40
+RUN_ALL = 0b1111           # run with hop, gear and rate on
+STOP_BITS = {"lol": 1, "out_of_range": 7}
+
+
+class RampStop(Exception):
+    pass
+
+
+say, figure = lm.say, lm.figure
+
+
+# --------------------------------------------------------------------------------------- bus
+
+class Bus:
+    """The register bus as a d_source file: rst_n, we, address and data, one write a cycle, each
+    set at ref's falling edge (kT) and taken at its rising edge ((k + 1/2) T)."""
+
+    def __init__(self):
+        self.events = []       # (cycle, we, address, data)
+
+    def write(self, cycle, address, data):
+        self.events.append((cycle, 1, address, data))
+        self.events.append((cycle + 1, 0, address, data))
+
+    def point(self, cycle, address):
+        """Sets the address for a read; the data is read READ_AFTER cycles later."""
+        self.events.append((cycle, 0, address, 0))
+
+    def text(self):
+        cycles = [c for c, *_ in self.events]
+        if len(set(cycles)) != len(cycles) or cycles != sorted(cycles):
+            raise RampStop(f"the bus's events must fall on distinct cycles in order: {cycles}")
+        rows = [self._row(0.0, 1, 0, 0, 0), self._row(0.25 * T, 0, 0, 0, 0), self._row((RESET_CYCLES + 1) * T, 1, 0, 0, 0)]
+        if cycles and cycles[0] <= RESET_CYCLES + 1:
+            raise RampStop("a bus event inside the reset")
+        rows += [self._row(c * T, 1, we, a, d) for c, we, a, d in self.events]
+        return "\n".join(rows) + "\n"
+
+    @staticmethod
+    def _row(t, rstn, we, address, data):
+        if not (0 <= address < 256 and 0 <= data < 65536):
+            raise RampStop(f"bus word out of range: address {address}, data {data}")
+        bits = [rstn, we] + [(address >> j) & 1 for j in range(7, -1, -1)] + [(data >> j) & 1 for j in range(15, -1, -1)]
+        return f"{t:.6e} " + " ".join(f"{b}s" for b in bits)
+
+
+READ_AFTER = 6
+
+
+def bring_up(bus, c0, n, k, kp):
+    """C0, N, KI, KP and TWAIT while stopped, then CTRL; returns the cycle of CTRL's write."""
+    cycle = FIRST_WRITE
+    for address, data in ((C0, c0), (N_REG, n), (KI, 64 >> k), (KP, kp), (TWAIT_REG, TWAIT)):
+        bus.write(cycle, address, data)
+        cycle += 2
+    bus.write(cycle, CTRL, RUN_ALL)
+    return cycle
+
+
+# --------------------------------------------------------------------------------------- runs
+
+def check_built():
+    lm.check_built()
+    if not CTRL_LIB.is_file():
+        raise RampStop(f"the logic's d_cosim library {CTRL_LIB} is missing: run `make cosim-ctrl`")
+
+
+def temp_pwl(points):
+    """Vtemp's PWL from [(cycle, degrees C)]."""
+    return "Vtemp temp 0 pwl(" + " ".join(f"{c * T:.6e} {v:g}" for c, v in points) + ")"
+
+
+def run_deck(workdir, name, params, temps, bus):
+    """Writes the deck with its .param lines, temperature and bus set, runs it and returns its
+    rows (one a reference cycle); fails unless it reached its end."""
+    text = DECK.read_text()
+    for key, value in params.items():
+        text, count = re.subn(rf"(?m)^\.param {key} = .*$", f".param {key} = {value:.10g}", text)
+        if count != 1:
+            raise RampStop(f"the deck has no single `.param {key} = ...` line")
+    text, count = re.subn(r"(?m)^Vtemp temp 0 pwl\(.*\)$", temp_pwl(temps), text)
+    if count != 1:
+        raise RampStop("the deck has no single Vtemp line")
+    text = (text.replace('"build/cosim_ctrl/', f'"{ROOT}/build/cosim_ctrl/')
+                .replace(" build/osdi/", f" {ROOT}/build/osdi/")
+                .replace('input_file="regs.txt"', f'input_file="{name}.bus"')
+                .replace("wrdata ctrl.dat", f"wrdata {name}.dat"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.bus").write_text(bus.text())
+    (workdir / f"{name}.cir").write_text(text)
+    with open(workdir / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error|failed to load", log, re.M):
+        raise RampStop(f"ngspice failed on {workdir / name}.cir; see its log")
+    reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
+    end = params["ncyc"] * T
+    if not reached or float(reached[-1]) < end * (1 - 1e-6):
+        raise RampStop(f"ngspice did not reach {end:g} s on {workdir / name}.cir")
+    rows = read_rows(workdir / f"{name}.dat")
+    (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
+    return rows
+
+
+COLUMNS = ("time", "v(eph)", "v(codev)", "v(bandv)", "v(locka)", "v(lola)", "v(calfa)", "v(pena)", "v(rdv)", "v(temp)")
+
+
+def read_rows(path):
+    data = measure.read_table(path, COLUMNS)
+    half = 0.5
+    return {"cycle": [round(t / T - 0.5) for t in data["time"]], "e": data["v(eph)"],
+            "code": data["v(codev)"], "band": data["v(bandv)"], "temp": data["v(temp)"],
+            "lock": [v > half * 0.7 for v in data["v(locka)"]], "lol": [v > half * 0.7 for v in data["v(lola)"]],
+            "cal_fail": [v > half * 0.7 for v in data["v(calfa)"]], "pen": [v > half * 0.7 for v in data["v(pena)"]],
+            "rd": data["v(rdv)"]}
+
+
+# --------------------------------------------------------------------------------------- measurements
+
+def slips(e_ps, period_ps):
+    """Cycle slips in an unwrapped phase error: the number of times e moves into another period,
+    floor((e + P/2)/P) changing between samples (a slip and its return count two)."""
+    if period_ps <= 0:
+        raise measure.MeasureError(f"period {period_ps} is not positive")
+    if len(e_ps) < 2:
+        raise measure.MeasureError("fewer than two samples of e")
+    slots = [math.floor((e + period_ps / 2) / period_ps) for e in e_ps]
+    return sum(abs(b - a) for a, b in zip(slots, slots[1:]))
+
+
+def hops(bands):
+    """Band hops (up: the band code rises, a slower ring; down: it falls) in a sampled band code.
+    A sample caught between two bands rounds to one of them; a change of more than one band
+    between samples is no hop of the logic's and fails."""
+    if len(bands) < 2:
+        raise measure.MeasureError("fewer than two samples of the band")
+    codes = [round(b) for b in bands]
+    up = down = 0
+    for k, (a, b) in enumerate(zip(codes, codes[1:])):
+        if abs(b - a) > 1:
+            raise measure.MeasureError(f"the band moves from {a} to {b} in one cycle (sample {k})")
+        up += b > a
+        down += b < a
+    return up, down
+
+
+def first_high(flags, cycles, after):
+    """The first cycle at or after `after` where the flag is high, or None."""
+    for c, f in zip(cycles, flags):
+        if c >= after and f:
+            return c
+    return None
+
+
+def at_cycle(rows, key, cycle):
+    try:
+        return rows[key][rows["cycle"].index(cycle)]
+    except ValueError:
+        raise RampStop(f"no row at cycle {cycle}") from None
+
+
+def window(rows, key, start, end):
+    return [v for c, v in zip(rows["cycle"], rows[key]) if start <= c <= end]
+
+
+# --------------------------------------------------------------------------------------- fits
+
+def fit_rings(corner, temps):
+    headers = {t: lm.header_at(corner, t) for t in temps}
+    rings = {t: lm.fit_ring(corner, t, headers[t]) for t in temps}
+    return headers, rings
+
+
+def vr_mid(ring):
+    return ring["law"]["v1"] * ((ring["i0"] + 512 * ring["ilsb"]) / lm.IREF) ** ring["law"]["beta"]
+
+
+def interp(temps, values, t):
+    """Piecewise linear in temperature through (temps, values), as the deck and the VCO model."""
+    if t <= temps[0]:
+        return values[0]
+    for (ta, va), (tb, vb) in zip(zip(temps, values), zip(temps[1:], values[1:])):
+        if t <= tb:
+            return va + (t - ta) / (tb - ta) * (vb - va)
+    return values[-1]
+
+
+class Fitted:
+    """The fitted ring (laws, I0 and the DAC's step) at one to four temperatures and the pump and
+    TDC at up to two, as the deck's parameters and as the law of the code at lock."""
+
+    def __init__(self, rings, blocks, kp, k):
+        self.temps = sorted(rings)
+        self.rings, self.blocks, self.kp, self.k = rings, blocks, kp, k
+        self.btemps = sorted(blocks)
+
+    def law_at(self, t):
+        return {key: interp(self.temps, [self.rings[x]["law"][key] for x in self.temps], t)
+                for key in ("r0", "r1", "r2", "al0", "al1", "v1", "beta")}
+
+    def i0(self, t):
+        return interp(self.temps, [self.rings[x]["i0"] for x in self.temps], t)
+
+    def ilsb(self, t):
+        return interp(self.temps, [self.rings[x]["ilsb"] for x in self.temps], t)
+
+    def ip(self, t):
+        return interp(self.btemps, [self.blocks[x]["ips"][self.kp] for x in self.btemps], t)
+
+    def q0(self, t):
+        return interp(self.btemps, [self.blocks[x]["q0_kp1"] * self.blocks[x]["dc"][self.kp] / self.blocks[x]["dc"][1]
+                                    for x in self.btemps], t)
+
+    def current(self, band, f, t):
+        law = self.law_at(t)
+        al = law["al0"] + law["al1"] * band
+        return lm.IREF * (f * (law["r0"] + law["r1"] * band + law["r2"] * band ** 2)) ** (1 / al)
+
+    def code(self, band, fv, t):
+        """The integral code at lock in a band (the DAC's current with I0 and the pump's steady
+        charge making the ring's current for fv)."""
+        return (self.current(band, fv, t) - self.i0(t) - self.q0(t) * FREF) / self.ilsb(t)
+
+    def shares(self, band, t, c0):
+        """The fitted ring's own shares of boundary `band` (2^-16 units), as the search measures
+        them: q_dn at cB = 896 in the slower band, q_up at cA = 128 in the faster one."""
+        law = self.law_at(t)
+        i_b = self.i0(t) + 896 * self.ilsb(t)
+        i_dn = self.current(band, lm.freq(law, band + 1, i_b), t)
+        i_a = self.i0(t) + 128 * self.ilsb(t)
+        i_up = self.current(band + 1, lm.freq(law, band, i_a), t)
+        return 65536 * (i_b - i_dn) / i_b, 65536 * (i_up - i_a) / i_a
+
+    def c0(self):
+        """C0 = I0/Ilsb, the mean over the fitted temperatures."""
+        return round(sum(self.rings[t]["i0"] / self.rings[t]["ilsb"] for t in self.temps) / len(self.temps))
+
+    def params(self, n, ncyc):
+        """The deck's .param values."""
+        temps = list(self.temps) + [self.temps[-1] + 1e3 * (j + 1) for j in range(4 - len(self.temps))]
+        rings = [self.rings[t] for t in self.temps]
+        rings += [rings[-1]] * (4 - len(rings))
+        out = {"nn": n, "ncyc": ncyc, "tcoarse": TCOARSE, "iref": lm.IREF, "duty": 8 / n,
+               "ipa": self.ip(0.0), "ipb": self.ip(105.0), "q0a": self.q0(0.0), "q0b": self.q0(105.0),
+               "tau": sum(self.blocks[t]["tau"] for t in self.btemps) / len(self.btemps),
+               "zero0": interp(self.btemps, [self.blocks[t]["zero"] for t in self.btemps], 0.0),
+               "zero1": interp(self.btemps, [self.blocks[t]["zero"] for t in self.btemps], 105.0)}
+        for letter, t, ring in zip("abcd", temps, rings):
+            out[f"t{letter}"] = t
+            out[f"i0{letter}"] = ring["i0"]
+            out[f"ilsb{letter}"] = ring["ilsb"]
+            for key in ("r0", "r1", "r2", "al0", "al1", "v1", "beta"):
+                out[f"{key}{letter}"] = ring["law"][key]
+        return out
+
+
+def fit_all(corner, ring_temps, block_temps, n):
+    """The ring at ring_temps, the pump and TDC at block_temps, and the channel's kp and Ki as
+    the model bench designs them (bp nearest its target, the largest Ki with zeta >= 1)."""
+    headers, rings = fit_rings(corner, ring_temps)
+    for t in block_temps:
+        if t not in headers:
+            headers[t] = lm.header_at(corner, t)
+    ring_at = {t: rings[t] if t in rings else None for t in block_temps}
+    for t in block_temps:
+        if ring_at[t] is None:
+            raise RampStop(f"the pump and TDC are fitted only where the ring is ({t:g} C is not)")
+    blocks = lm.fit_blocks(corner, headers, {t: vr_mid(rings[t]) for t in block_temps}, temps=block_temps)
+    design = lm.design_channel(n, {t: rings[t] for t in block_temps}, blocks)
+    live = [d for d in design.values() if "unreachable" not in d]
+    if not live:
+        raise RampStop(f"N = {n}: " + "; ".join(d["unreachable"] for d in design.values()))
+    return Fitted(rings, blocks, live[0]["kp"], live[0]["k"]), design
+
+
+# --------------------------------------------------------------------------------------- plans
+
+READ_SPACING = 8           # cycles between two reads (a share reads three edges after its address)
+MARGIN = 30                # codes: a placed start stays this far inside the hop thresholds
+LOW, HIGH = 51, 972        # the hop thresholds (rtl/idl_integral.sv)
+
+
+def search_start(c_run):
+    """The search begins on the edge after CTRL's write, or when TWAIT is over."""
+    return max(c_run + 1, RESET_CYCLES + 1 + TWAIT)
+
+
+def place(fit, fv, t, end):
+    """A band and its code at lock at temperature t, nearest the `end` of the code ('bottom' or
+    'top') while MARGIN inside that end's hop threshold."""
+    codes = {b: fit.code(b, fv, t) for b in range(32)}
+    if end == "bottom":
+        near = {b: c for b, c in codes.items() if LOW + MARGIN <= c <= 1023}
+        pick = min(near, key=near.get) if near else None
+    else:
+        near = {b: c for b, c in codes.items() if 0 <= c <= HIGH - MARGIN}
+        pick = max(near, key=near.get) if near else None
+    if pick is None:
+        raise RampStop(f"no band locks near the {end} of the code at {t:g} C")
+    return pick, round(codes[pick])
+
+
+def hold_at(bus, cycle, band, code):
+    """Band and code held at a placed start (OVR = 3, code first so that the ring never runs at
+    the new band with the old code); returns the cycle of the OVR write."""
+    bus.write(cycle, 0x06, code)          # DAC_OVR
+    bus.write(cycle + 2, BAND_OVR, band)
+    bus.write(cycle + 4, OVR, 0b011)
+    return cycle + 4
+
+
+def segment(rows, name, first, last):
+    """Slips, the largest |e|, the hops and whether lol rose in the cycles first..last, e taken
+    from the whole period nearest the segment's first e (the search's free run leaves e many
+    periods off)."""
+    e = window(rows, "e", first, last)
+    if len(e) < 2:
+        raise RampStop(f"{name}: no rows in cycles {first} to {last}")
+    shift = T_PS * round(e[0] / T_PS)
+    e = [x - shift for x in e]
+    up, down = hops(window(rows, "band", first, last))
+    return {"name": name, "first": first, "last": last, "slips": slips(e, T_PS), "max_error_ps": max(abs(x) for x in e),
+            "up": up, "down": down, "lock_at_start": at_cycle(rows, "lock", first),
+            "lol": any(window(rows, "lol", first, last)), "e": e}
+
+
+# --------------------------------------------------------------------------------------- start
+
+START_CHANNELS = (16, 20, 24)
+
+
+def start(corner):
+    """Bench `start`: a cold start at N = 16, 20 and 24 at the corner's temperature."""
+    started = cpu_seconds()
+    check_built()
+    t = corner.temp
+    headers, rings = fit_rings(corner, [t])
+    blocks = lm.fit_blocks(corner, headers, {t: vr_mid(rings[t])}, temps=[t])
+    say(f"fits: {cpu_seconds() - started:.0f} s of CPU")
+    for n in START_CHANNELS:
+        design = lm.design_channel(n, {t: rings[t]}, blocks)[t]
+        if "unreachable" in design:
+            raise RampStop(f"N = {n}: {design['unreachable']}")
+        fit = Fitted(rings, blocks, design["kp"], design["k"])
+        fv = n * FREF
+        bus = Bus()
+        c_run = bring_up(bus, fit.c0(), n, fit.k, fit.kp)
+        s0 = search_start(c_run)
+        read0 = s0 + SEARCH_CYCLES + SETTLE
+        reads = [STATUS, BSEL, CSTART, N_REG, KP] + [Q_DN + b for b in range(31)] + [Q_UP + b for b in range(31)]
+        for j, address in enumerate(reads):
+            bus.point(read0 + j * READ_SPACING, address)
+        ncyc = read0 + len(reads) * READ_SPACING + 10
+        t0 = cpu_seconds()
+        rows = run_deck(corner.dir / "start", f"start_n{n}", fit.params(n, ncyc), [(0, t)], bus)
+        cpu = cpu_seconds() - t0
+        got = {a: round(at_cycle(rows, "rd", read0 + j * READ_SPACING + READ_AFTER)) for j, a in enumerate(reads)}
+        acq = first_high(rows["pen"], rows["cycle"], s0)
+        lock = first_high(rows["lock"], rows["cycle"], s0)
+        if lock is None or not at_cycle(rows, "lock", read0):
+            raise RampStop(f"N = {n}: not locked by cycle {read0} (lock first rose at {lock})")
+        if got[N_REG] != n or got[KP] != fit.kp:
+            raise RampStop(f"N = {n}: read back N {got[N_REG]} and KP {got[KP]}, written {n} and {fit.kp}")
+        if any(window(rows, "cal_fail", s0, ncyc)) or any(window(rows, "lol", s0, ncyc)):
+            raise RampStop(f"N = {n}: cal_fail or lol rose in the cold start")
+        band, code = got[BSEL], got[CSTART]
+        say(f"N {n} at {t:g} C: kp {fit.kp}, Ki 2^-{fit.k}, C0 {fit.c0()} written; the search chose band {band} "
+            f"(the fitted ring's nearest at mid code: {design['band']}) and start code {code} (the law's code at "
+            f"lock there: {fit.code(band, fv, t):.1f}); pen rose {acq - c_run} cycles after CTRL's write, lock "
+            f"{lock - c_run} ({lock - acq} after pen); STATUS {got[STATUS]:#04x}; {cpu:.0f} s of CPU for "
+            f"{ncyc} cycles")
+        worst = 0.0
+        for b in range(max(band - 2, 0), min(band + 2, 31)):
+            own_dn, own_up = fit.shares(b, t, fit.c0())
+            rec_dn, rec_up = got[Q_DN + b], got[Q_UP + b]
+            err = max(abs(rec_dn / own_dn - 1), abs(rec_up / own_up - 1)) * 100
+            worst = max(worst, err)
+            say(f"N {n}: boundary {b} ({b} to {b + 1}): recorded Q_DN {rec_dn} Q_UP {rec_up}, the fitted ring's "
+                f"own {own_dn:.0f} {own_up:.0f} ({(rec_dn / own_dn - 1) * 100:+.2f}%, {(rec_up / own_up - 1) * 100:+.2f}%)")
+        figure("band", band)
+        figure("start_code", code)
+        figure("lock_cycles", lock - c_run)
+        figure("share_error_pct", worst)
+    figure("cpu_seconds", cpu_seconds() - started)
+
+
+# --------------------------------------------------------------------------------------- ramps
+
+def ramp_run(corner, name, ramp_cycles, c3):
+    """A cold start at 0 C, then the ramp 0 to 105 C and back over ramp_cycles, and with c3 the two
+    placed runs of case C3; prints the figures and returns the segments."""
+    started = cpu_seconds()
+    check_built()
+    n = corner.nratio
+    fv = n * FREF
+    fit, design = fit_all(corner, RAMP_TEMPS, (0.0, 105.0), n)
+    say(f"fits: {cpu_seconds() - started:.0f} s of CPU; N {n}, kp {fit.kp}, Ki 2^-{fit.k}, C0 {fit.c0()}")
+    bus = Bus()
+    c_run = bring_up(bus, fit.c0(), n, fit.k, fit.kp)
+    s0 = search_start(c_run)
+    r0 = s0 + SEARCH_CYCLES + SETTLE
+    half = ramp_cycles // 2
+    for j, address in enumerate((STATUS, BSEL, CSTART)):
+        bus.point(r0 - 40 + j * READ_SPACING, address)
+    temps = [(0, 0.0), (r0, 0.0), (r0 + half, 105.0), (r0 + 2 * half, 0.0)]
+    plan = [("ramp", r0, r0 + 2 * half + HOLD)]
+    cycle = r0 + 2 * half + HOLD
+    if c3:
+        band0 = design[0.0]["band"] if "band" in design.get(0.0, {}) else design[105.0]["band"]
+        drift = fit.code(band0, fv, 105.0) - fit.code(band0, fv, 0.0)
+        heat_end = "bottom" if drift < 0 else "top"
+        cool_end = "top" if drift < 0 else "bottom"
+        b_a, c_a = place(fit, fv, 0.0, heat_end)
+        b_b, c_b = place(fit, fv, 105.0, cool_end)
+        for label, b, c, t0, t1 in (("A", b_a, c_a, 0.0, 105.0), ("B", b_b, c_b, 105.0, 0.0)):
+            moved = fit.code(b, fv, t1) - fit.code(b, fv, t0)
+            say(f"case C3, run {label}: placed at band {b}, code {c} at {t0:g} C; the law moves that band's code "
+                f"by {moved:+.0f} to {t1:g} C, {'across' if (c + moved < LOW or c + moved > HIGH) else 'short of'} "
+                f"the hop threshold")
+        held = hold_at(bus, cycle, b_a, c_a)
+        bus.write(held + PLACE, OVR, 0)
+        a0 = held + PLACE + 2
+        temps += [(a0, 0.0), (a0 + half, 105.0), (a0 + 2 * half, 0.0)]
+        plan.append(("C3 A", a0, a0 + 2 * half + HOLD))
+        cycle = a0 + 2 * half + HOLD
+        temps += [(cycle, 0.0), (cycle + half, 105.0)]
+        plan.append(("to 105 C", cycle, cycle + half + HOLD))
+        cycle += half + HOLD
+        held = hold_at(bus, cycle, b_b, c_b)
+        bus.write(held + PLACE, OVR, 0)
+        b0 = held + PLACE + 2
+        temps += [(b0, 105.0), (b0 + half, 0.0), (b0 + 2 * half, 105.0)]
+        plan.append(("C3 B", b0, b0 + 2 * half + HOLD))
+        cycle = b0 + 2 * half + HOLD
+    bus.point(cycle, STATUS)
+    ncyc = cycle + READ_AFTER + 4
+    t0 = cpu_seconds()
+    rows = run_deck(corner.dir / name, name, fit.params(n, ncyc), temps, bus)
+    say(f"{name}: {cpu_seconds() - t0:.0f} s of CPU for {ncyc} reference cycles")
+    reads = {a: round(at_cycle(rows, "rd", r0 - 40 + j * READ_SPACING + READ_AFTER)) for j, a in enumerate((STATUS, BSEL, CSTART))}
+    status = round(at_cycle(rows, "rd", cycle + READ_AFTER))
+    lock = first_high(rows["lock"], rows["cycle"], s0)
+    say(f"cold start at 0 C: band {reads[BSEL]}, start code {reads[CSTART]}, lock {lock - c_run if lock else None} "
+        f"cycles after CTRL's write; STATUS before the ramp {reads[STATUS]:#04x}, at the end {status:#04x}")
+    segments = [segment(rows, *p) for p in plan]
+    for s in segments:
+        if not s["lock_at_start"]:
+            raise RampStop(f"{name}, {s['name']}: the loop was not locked at cycle {s['first']}, where it begins")
+        say(f"{name}, {s['name']} (cycles {s['first']} to {s['last']}): slips {s['slips']}, largest |e| "
+            f"{s['max_error_ps']:.2f} ps, hops up {s['up']} down {s['down']} (up: a larger band code, a slower ring), "
+            f"lol {'rose' if s['lol'] else 'low'}")
+    write_csv(corner.dir / f"{name}.csv", rows, plan)
+    figure("slips", sum(s["slips"] for s in segments))
+    figure("max_error_ps", max(s["max_error_ps"] for s in segments))
+    figure("hops_up", sum(s["up"] for s in segments))
+    figure("hops_down", sum(s["down"] for s in segments))
+    figure("lol", int(bool(status >> STOP_BITS["lol"] & 1) or any(window(rows, "lol", s0, ncyc))))
+    figure("out_of_range", status >> STOP_BITS["out_of_range"] & 1)
+    figure("cpu_seconds", cpu_seconds() - started)
+    if c3:
+        placed = [s for s in segments if s["name"] != "ramp"]
+        up, down = sum(s["up"] for s in placed), sum(s["down"] for s in placed)
+        if not up or not down:
+            raise RampStop(f"case C3: the placed runs hopped up {up} and down {down} times; a hop "
+                           f"{'up' if not up else 'down'} is missing")
+    return segments
+
+
+def write_csv(path, rows, plan):
+    """Every tenth cycle of the judged segments: cycle, temperature, band, code, e (ps), for the plot."""
+    lines = ["segment,cycle,temp_c,band,code,e_ps"]
+    for name, first, last in plan:
+        shift = None
+        for c, tc, b, code, e in zip(rows["cycle"], rows["temp"], rows["band"], rows["code"], rows["e"]):
+            if first <= c <= last:
+                if shift is None:
+                    shift = T_PS * round(e / T_PS)
+                if (c - first) % 10 == 0:
+                    lines.append(f"{name},{c},{tc:.3f},{b:.3f},{code:.2f},{e - shift:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ramp(corner):
+    """Bench `ramp`: 0 to 105 C and back in 100 us, with case C3."""
+    ramp_run(corner, "ramp", 25000, c3=True)
+
+
+def ramp10(corner):
+    """Bench `ramp10`: the same in 10 us (stretch rows)."""
+    ramp_run(corner, "ramp10", 2500, c3=False)
+
+
+BENCHES = {"start": start, "ramp": ramp, "ramp10": ramp10}

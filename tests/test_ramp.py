@@ -1,0 +1,119 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import idl_ramp  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+P = 4000.0    # the reference period, ps
+
+
+class Slips(unittest.TestCase):
+    def test_none_inside_half_a_period(self):
+        self.assertEqual(idl_ramp.slips([0.0, 1500.0, -1900.0, 1999.0, -1999.0], P), 0)
+
+    def test_one_slip_and_its_return(self):
+        self.assertEqual(idl_ramp.slips([0.0, 1500.0, 2100.0, 3000.0], P), 1)
+        self.assertEqual(idl_ramp.slips([0.0, 2100.0, 1900.0], P), 2)
+
+    def test_slips_either_way(self):
+        self.assertEqual(idl_ramp.slips([0.0, -2100.0, -6100.0], P), 2)
+        self.assertEqual(idl_ramp.slips([-6100.0, -2100.0, 0.0], P), 2)
+
+    def test_two_periods_in_one_sample(self):
+        self.assertEqual(idl_ramp.slips([0.0, 8100.0], P), 2)
+
+    def test_a_wrong_period_counts_otherwise(self):
+        e = [0.0, 1200.0, 0.0]
+        self.assertEqual(idl_ramp.slips(e, P), 0)
+        self.assertEqual(idl_ramp.slips(e, P / 2), 2)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(MeasureError):
+            idl_ramp.slips([0.0], P)
+        with self.assertRaises(MeasureError):
+            idl_ramp.slips([0.0, 1.0], 0.0)
+
+
+class Hops(unittest.TestCase):
+    def test_up_then_down(self):
+        self.assertEqual(idl_ramp.hops([3.0, 3.0, 4.0, 4.0, 3.0]), (1, 1))
+
+    def test_down_then_up(self):
+        self.assertEqual(idl_ramp.hops([5.0, 4.0, 4.0, 5.0, 5.0, 6.0]), (2, 1))
+
+    def test_a_sample_between_two_bands(self):
+        # 7 to 8 switches four bits at once, so a sample may land half-way
+        self.assertEqual(idl_ramp.hops([7.0, 7.5, 8.0, 8.0]), (1, 0))
+        self.assertEqual(idl_ramp.hops([8.0, 7.5, 7.0]), (0, 1))
+
+    def test_two_bands_in_one_cycle_fails(self):
+        with self.assertRaises(MeasureError):
+            idl_ramp.hops([3.0, 5.0])
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(MeasureError):
+            idl_ramp.hops([3.0])
+
+
+class Segment(unittest.TestCase):
+    def rows(self, e, band):
+        n = len(e)
+        return {"cycle": list(range(100, 100 + n)), "e": e, "band": band, "lock": [True] * n, "lol": [False] * n}
+
+    def test_e_taken_from_the_nearest_period(self):
+        # the search's free run leaves e whole periods off: 30 periods and 1.5 ps here
+        e = [120001.5, 120010.0, 119985.0, 120003.0]
+        s = idl_ramp.segment(self.rows(e, [9.0, 9.0, 10.0, 10.0]), "ramp", 100, 103)
+        self.assertAlmostEqual(s["max_error_ps"], 15.0)
+        self.assertEqual((s["slips"], s["up"], s["down"]), (0, 1, 0))
+
+    def test_a_segment_with_no_rows_fails(self):
+        with self.assertRaises(idl_ramp.RampStop):
+            idl_ramp.segment(self.rows([0.0, 1.0], [9.0, 9.0]), "ramp", 200, 300)
+
+
+class Bus(unittest.TestCase):
+    def test_a_write_as_the_source_file_gives_it(self):
+        bus = idl_ramp.Bus()
+        bus.write(90, 0x08, 7669)
+        rows = bus.text().splitlines()
+        # reset high, then low, then released; the write, then the strobe back low
+        self.assertEqual(len(rows), 5)
+        self.assertTrue(rows[1].split()[1] == "0s" and rows[2].split()[1] == "1s")
+        t, *bits = rows[3].split()
+        self.assertAlmostEqual(float(t), 90 * idl_ramp.T, delta=1e-15)
+        self.assertEqual(bits[:2], ["1s", "1s"])
+        self.assertEqual("".join(b[0] for b in bits[2:10]), "00001000")
+        self.assertEqual(int("".join(b[0] for b in bits[10:]), 2), 7669)
+        self.assertEqual(rows[4].split()[2], "0s")
+
+    def test_two_events_on_one_cycle_fail(self):
+        bus = idl_ramp.Bus()
+        bus.write(90, 0x08, 1)
+        bus.point(91, 0x09)
+        with self.assertRaises(idl_ramp.RampStop):
+            bus.text()
+
+    def test_a_word_out_of_range_fails(self):
+        bus = idl_ramp.Bus()
+        bus.write(90, 0x08, 70000)
+        with self.assertRaises(idl_ramp.RampStop):
+            bus.text()
+
+
+class Rows(unittest.TestCase):
+    def test_a_table_without_the_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "ctrl.dat"
+            path.write_text("time v(eph)\n2e-09 0.5\n6e-09 0.6\n")
+            with self.assertRaises(MeasureError):
+                idl_ramp.read_rows(path)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -216,13 +216,17 @@ bits: a stop is CTRL = 0b1110, which keeps hop, gear and rate on.
 
 ### d_cosim vectors of idl_ctrl_cosim (rtl/idl_ctrl_cosim.sv)
 
-In the decks the logic runs inside ngspice as one d_cosim block (Verilator through vlnggen), with
-one input and one output vector, because vlnggen lists a Verilated block's ports in Verilator's
-order, not the source's. d_cosim maps the nodes of an instance's bracket from the vector's most
-significant bit down: the first node is din[28] (dout[40]), the last din[0] (dout[0]).
+In the model's decks the logic runs inside ngspice as one d_cosim block (Verilator through
+vlnggen), with one input and one output vector, because vlnggen lists a Verilated block's ports in
+Verilator's order, not the source's. d_cosim maps the nodes of an instance's bracket from the
+vector's most significant bit down: the first node is din[28] (dout[31]), the last din[0] (dout[0]).
+Neither vector may pass 32 bits: vlnggen's shim tests a bit as `x & (1 << i)` on an int, so bit 32
+of a wider vector reads bit 0 (doc/notes/model-cosim-32-bits.md). So the output carries the low 13
+bits of reg_rdata (no register that the model reads is wider), and leaves out p and kp, which are
+the registers N and KP as written and are read back over the bus.
 
     din[28:0]  = {reg_wdata[15:0], reg_addr[7:0], reg_we, tdc_bit, rst_n, div, ref}
-    dout[40:0] = {reg_rdata[15:0], cal_fail, lol, lock, pen, kp[1:0], p[3:0], dac[9:0], band[4:0]}
+    dout[31:0] = {reg_rdata[12:0], cal_fail, lol, lock, pen, dac[9:0], band[4:0]}
 
 | vector bits | signal |
 |---|---|
@@ -233,24 +237,23 @@ significant bit down: the first node is din[28] (dout[40]), the last din[0] (dou
 | din[2] | rst_n |
 | din[1] | div |
 | din[0] | ref (ref_clk) |
-| dout[40:25] | reg_rdata[15:0] |
-| dout[24] | cal_fail |
-| dout[23] | lol |
-| dout[22] | lock |
-| dout[21] | pen |
-| dout[20:19] | kp[1:0] |
-| dout[18:15] | p[3:0] |
+| dout[31:19] | reg_rdata[12:0] |
+| dout[18] | cal_fail |
+| dout[17] | lol |
+| dout[16] | lock |
+| dout[15] | pen |
 | dout[14:5] | dac[9:0] |
 | dout[4:0] | band[4:0] |
 
-Instance in a deck (29 inputs, 41 outputs):
+Instance in a deck (29 inputs, 32 outputs):
 
-    actl [wd15 .. wd0 a7 .. a0 we tdc_bit rst_n div ref]
-    +    [rd15 .. rd0 cal_fail lol lock pen kp1 kp0 p3 p2 p1 p0 d9 .. d0 b4 .. b0] idl_ctrl_cosim
+    actl [wd15 .. wd0 ad7 .. ad0 we tdc_bit rst_n div ref]
+    +    [rd12 .. rd0 cal_fail lol lock pen d9 .. d0 b4 .. b0] idl_ctrl_cosim
 
 Reset in a deck: the flops reset on rst_n's falling edge in simulation (silicon resets on the
 level), so a deck drives rst_n high at time 0, then low for a few reference cycles, then high;
 Verilator's initial zeros are not the reset values (doc/notes/rtl-cosim-reset-edge.md). A deck
 that runs the loop writes C0 and CTRL through reg_we, reg_addr and reg_wdata as bring-up does,
 one write a reference cycle, with the data settled around ref's rising edge. The library is built
-by `make cosim-ctrl` (build/cosim_ctrl/idl_ctrl_cosim.so); it has not been run in ngspice yet.
+by `make cosim-ctrl` (build/cosim_ctrl/idl_ctrl_cosim.so). model/idl_loop_ctrl.cir runs it in the
+model's loop (benches start, ramp and ramp10), its bus driven from a d_source file of writes.
