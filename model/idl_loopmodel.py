@@ -300,18 +300,23 @@ def run_deck(workdir, name, params):
     text = text.replace("wrdata loop.dat", f"wrdata {name}.dat")
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.cir").write_text(text)
+    run_ngspice(workdir, name, params["ncyc"] * T)
+    edges = read_edges(workdir / f"{name}.dat", params["vdd"])
+    (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
+    return edges
+
+
+def run_ngspice(workdir, name, end):
+    """Runs NAME.cir in workdir; fails unless ngspice ended cleanly and printed a reached_end of
+    at least `end` seconds (ASAP7 runs can stop early with exit code 0)."""
     with open(workdir / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     log = (workdir / f"{name}.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error|failed to load", log, re.M):
         raise ModelStop(f"ngspice failed on {workdir / name}.cir; see its log")
     reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
-    end = params["ncyc"] * T
     if not reached or float(reached[-1]) < end * (1 - 1e-6):
         raise ModelStop(f"ngspice did not reach {end:g} s on {workdir / name}.cir")
-    edges = read_edges(workdir / f"{name}.dat", params["vdd"])
-    (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
-    return edges
 
 
 def read_edges(path, vdd):

@@ -26,7 +26,6 @@ clock's edge less the reference's, unwrapped, so a slip is a step of one referen
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import idl_loopmodel as lm
@@ -48,7 +47,8 @@ FIRST_WRITE = 80           # after the share table's 64 cycles of reset writes
 # The search: 19 counts of 8,192 + 32 cycles, its arithmetic under 1,000 (rtl/idl_band_search.sv);
 # the placement and each ramp start only after lock has held, checked in every run.
 SEARCH_CYCLES = 19 * (8192 + 32) + 1000
-SETTLE = 4000              # cycles after the search before anything else is done
+SETTLE = 8000              # cycles after the search before anything else is done
+LOCKED = 1024              # cycles of lock held before a segment begins
 HOLD = 3000                # cycles of constant temperature after a ramp, inside its window
 PLACE = 6000               # cycles with the band held while the loop locks at a code near an end
 
@@ -145,15 +145,7 @@ def run_deck(workdir, name, params, temps, bus):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.bus").write_text(bus.text())
     (workdir / f"{name}.cir").write_text(text)
-    with open(workdir / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    log = (workdir / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error|failed to load", log, re.M):
-        raise RampStop(f"ngspice failed on {workdir / name}.cir; see its log")
-    reached = re.findall(r"(?m)^reached_end\s*=\s*(\S+)", log)
-    end = params["ncyc"] * T
-    if not reached or float(reached[-1]) < end * (1 - 1e-6):
-        raise RampStop(f"ngspice did not reach {end:g} s on {workdir / name}.cir")
+    lm.run_ngspice(workdir, name, params["ncyc"] * T)
     rows = read_rows(workdir / f"{name}.dat")
     (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
     return rows
@@ -342,19 +334,18 @@ def search_start(c_run):
     return max(c_run + 1, RESET_CYCLES + 1 + TWAIT)
 
 
-def place(fit, fv, t, end):
-    """A band and its code at lock at temperature t, nearest the `end` of the code ('bottom' or
-    'top') while MARGIN inside that end's hop threshold."""
-    codes = {b: fit.code(b, fv, t) for b in range(32)}
+def place(fit, fv, t, end, bands):
+    """Of `bands`, the one whose code at lock at temperature t is nearest the `end` of the code
+    ('bottom' or 'top') while MARGIN inside that end's hop threshold, and that code; None if none
+    locks there."""
+    codes = {b: fit.code(b, fv, t) for b in bands}
     if end == "bottom":
         near = {b: c for b, c in codes.items() if LOW + MARGIN <= c <= 1023}
         pick = min(near, key=near.get) if near else None
     else:
         near = {b: c for b, c in codes.items() if 0 <= c <= HIGH - MARGIN}
         pick = max(near, key=near.get) if near else None
-    if pick is None:
-        raise RampStop(f"no band locks near the {end} of the code at {t:g} C")
-    return pick, round(codes[pick])
+    return None if pick is None else (pick, round(codes[pick]))
 
 
 def hold_at(bus, cycle, band, code):
@@ -364,6 +355,17 @@ def hold_at(bus, cycle, band, code):
     bus.write(cycle + 2, BAND_OVR, band)
     bus.write(cycle + 4, OVR, 0b011)
     return cycle + 4
+
+
+def placed(bus, temps, plan, cycle, name, band, code, ends, half):
+    """Band and code held from `cycle` for PLACE cycles, then released, then the ramp from ends[0]
+    to ends[1] and back over 2*half cycles and HOLD more; returns the cycle after it."""
+    held = hold_at(bus, cycle, band, code)
+    bus.write(held + PLACE, OVR, 0)
+    first = held + PLACE + 2
+    temps += [(first, ends[0]), (first + half, ends[1]), (first + 2 * half, ends[0])]
+    plan.append((name, first, first + 2 * half + HOLD))
+    return first + 2 * half + HOLD
 
 
 def segment(rows, name, first, last):
@@ -376,8 +378,9 @@ def segment(rows, name, first, last):
     shift = T_PS * round(e[0] / T_PS)
     e = [x - shift for x in e]
     up, down = hops(window(rows, "band", first, last))
+    held = window(rows, "lock", first - LOCKED, first)
     return {"name": name, "first": first, "last": last, "slips": slips(e, T_PS), "max_error_ps": max(abs(x) for x in e),
-            "up": up, "down": down, "lock_at_start": at_cycle(rows, "lock", first),
+            "up": up, "down": down, "lock_at_start": len(held) > LOCKED and all(held),
             "lol": any(window(rows, "lol", first, last)), "e": e}
 
 
@@ -462,33 +465,41 @@ def ramp_run(corner, name, ramp_cycles, c3):
     temps = [(0, 0.0), (r0, 0.0), (r0 + half, 105.0), (r0 + 2 * half, 0.0)]
     plan = [("ramp", r0, r0 + 2 * half + HOLD)]
     cycle = r0 + 2 * half + HOLD
+    due = []
     if c3:
-        band0 = design[0.0]["band"] if "band" in design.get(0.0, {}) else design[105.0]["band"]
+        # The search measures the boundaries of its band +-2 alone, so a placed start stays inside
+        # those bands (a start outside them hops on the table's reset shares). A run is due where
+        # the law carries the placed code across its threshold: its hop is then required.
+        if "band" not in design[0.0]:
+            raise RampStop(f"case C3: N = {n} at 0 C: {design[0.0]['unreachable']}")
+        band0 = design[0.0]["band"]
+        reach = [b for b in range(band0 - 2, band0 + 3) if 0 <= b <= 31]
         drift = fit.code(band0, fv, 105.0) - fit.code(band0, fv, 0.0)
-        heat_end = "bottom" if drift < 0 else "top"
-        cool_end = "top" if drift < 0 else "bottom"
-        b_a, c_a = place(fit, fv, 0.0, heat_end)
-        b_b, c_b = place(fit, fv, 105.0, cool_end)
-        for label, b, c, t0, t1 in (("A", b_a, c_a, 0.0, 105.0), ("B", b_b, c_b, 105.0, 0.0)):
-            moved = fit.code(b, fv, t1) - fit.code(b, fv, t0)
-            say(f"case C3, run {label}: placed at band {b}, code {c} at {t0:g} C; the law moves that band's code "
-                f"by {moved:+.0f} to {t1:g} C, {'across' if (c + moved < LOW or c + moved > HIGH) else 'short of'} "
-                f"the hop threshold")
-        held = hold_at(bus, cycle, b_a, c_a)
-        bus.write(held + PLACE, OVR, 0)
-        a0 = held + PLACE + 2
-        temps += [(a0, 0.0), (a0 + half, 105.0), (a0 + 2 * half, 0.0)]
-        plan.append(("C3 A", a0, a0 + 2 * half + HOLD))
-        cycle = a0 + 2 * half + HOLD
-        temps += [(cycle, 0.0), (cycle + half, 105.0)]
-        plan.append(("to 105 C", cycle, cycle + half + HOLD))
-        cycle += half + HOLD
-        held = hold_at(bus, cycle, b_b, c_b)
-        bus.write(held + PLACE, OVR, 0)
-        b0 = held + PLACE + 2
-        temps += [(b0, 105.0), (b0 + half, 0.0), (b0 + 2 * half, 105.0)]
-        plan.append(("C3 B", b0, b0 + 2 * half + HOLD))
-        cycle = b0 + 2 * half + HOLD
+        runs = (("C3 A", (0.0, 105.0), "bottom" if drift < 0 else "top"),
+                ("C3 B", (105.0, 0.0), "top" if drift < 0 else "bottom"))
+        for label, ends, end in runs:
+            spot = place(fit, fv, ends[0], end, reach)
+            if spot is None:
+                say(f"case C3, run {label[-1]}: no band of {reach[0]} to {reach[-1]} locks near the {end} of the code "
+                    f"at {ends[0]:g} C: not made")
+                continue
+            b, c = spot
+            moved = fit.code(b, fv, ends[1]) - fit.code(b, fv, ends[0])
+            crosses = c + moved < LOW or c + moved > HIGH
+            say(f"case C3, run {label[-1]}: placed at band {b}, code {c} at {ends[0]:g} C; the law moves that band's "
+                f"code by {moved:+.0f} to {ends[1]:g} C, {'across' if crosses else 'short of'} the hop threshold"
+                f"{'' if crosses else ': no hop is due, run not made'}")
+            if not crosses:
+                continue
+            if label == "C3 B" and ends[0] != 0.0:
+                temps += [(cycle, 0.0), (cycle + half, 105.0)]
+                plan.append(("to 105 C", cycle, cycle + half + HOLD))
+                cycle += half + HOLD
+            due.append((label, "up" if moved < 0 else "down"))
+            cycle = placed(bus, temps, plan, cycle, label, b, c, ends, half)
+        if not due:
+            raise RampStop(f"case C3: no placed run inside bands {reach[0]} to {reach[-1]} is carried across a hop "
+                           f"threshold by the ramp at N = {n}")
     bus.point(cycle, STATUS)
     ncyc = cycle + READ_AFTER + 4
     t0 = cpu_seconds()
@@ -502,7 +513,8 @@ def ramp_run(corner, name, ramp_cycles, c3):
     segments = [segment(rows, *p) for p in plan]
     for s in segments:
         if not s["lock_at_start"]:
-            raise RampStop(f"{name}, {s['name']}: the loop was not locked at cycle {s['first']}, where it begins")
+            raise RampStop(f"{name}, {s['name']}: the loop had not held lock for the {LOCKED} cycles before cycle "
+                           f"{s['first']}, where it begins")
         say(f"{name}, {s['name']} (cycles {s['first']} to {s['last']}): slips {s['slips']}, largest |e| "
             f"{s['max_error_ps']:.2f} ps, hops up {s['up']} down {s['down']} (up: a larger band code, a slower ring), "
             f"lol {'rose' if s['lol'] else 'low'}")
@@ -514,12 +526,12 @@ def ramp_run(corner, name, ramp_cycles, c3):
     figure("lol", int(bool(status >> STOP_BITS["lol"] & 1) or any(window(rows, "lol", s0, ncyc))))
     figure("out_of_range", status >> STOP_BITS["out_of_range"] & 1)
     figure("cpu_seconds", cpu_seconds() - started)
-    if c3:
-        placed = [s for s in segments if s["name"] != "ramp"]
-        up, down = sum(s["up"] for s in placed), sum(s["down"] for s in placed)
-        if not up or not down:
-            raise RampStop(f"case C3: the placed runs hopped up {up} and down {down} times; a hop "
-                           f"{'up' if not up else 'down'} is missing")
+    if c3 and reads[BSEL] != band0:
+        raise RampStop(f"case C3: the search chose band {reads[BSEL]}, the placements assumed band {band0}")
+    missing = [f"{label} (a hop {way})" for label, way in due
+               if not next(s for s in segments if s["name"] == label)[way]]
+    if missing:
+        raise RampStop(f"case C3: no hop in " + ", ".join(missing))
     return segments
 
 

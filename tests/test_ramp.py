@@ -61,20 +61,51 @@ class Hops(unittest.TestCase):
 
 
 class Segment(unittest.TestCase):
-    def rows(self, e, band):
-        n = len(e)
-        return {"cycle": list(range(100, 100 + n)), "e": e, "band": band, "lock": [True] * n, "lol": [False] * n}
+    def rows(self, e, band, lock=True):
+        # LOCKED cycles before the segment, then the segment from cycle 2000 on
+        pad = idl_ramp.LOCKED + 1
+        n = pad + len(e)
+        return {"cycle": list(range(2000 - pad, 2000 + len(e))), "e": [e[0]] * pad + e, "band": [band[0]] * pad + band,
+                "lock": [lock] * n, "lol": [False] * n}
 
     def test_e_taken_from_the_nearest_period(self):
         # the search's free run leaves e whole periods off: 30 periods and 1.5 ps here
         e = [120001.5, 120010.0, 119985.0, 120003.0]
-        s = idl_ramp.segment(self.rows(e, [9.0, 9.0, 10.0, 10.0]), "ramp", 100, 103)
+        s = idl_ramp.segment(self.rows(e, [9.0, 9.0, 10.0, 10.0]), "ramp", 2000, 2003)
         self.assertAlmostEqual(s["max_error_ps"], 15.0)
         self.assertEqual((s["slips"], s["up"], s["down"]), (0, 1, 0))
+        self.assertTrue(s["lock_at_start"])
+
+    def test_lock_must_be_held_before_the_segment(self):
+        rows = self.rows([0.0, 1.0], [9.0, 9.0])
+        rows["lock"][10] = False
+        self.assertFalse(idl_ramp.segment(rows, "ramp", 2000, 2001)["lock_at_start"])
+        self.assertFalse(idl_ramp.segment(self.rows([0.0, 1.0], [9.0, 9.0], lock=False), "ramp", 2000, 2001)["lock_at_start"])
 
     def test_a_segment_with_no_rows_fails(self):
         with self.assertRaises(idl_ramp.RampStop):
-            idl_ramp.segment(self.rows([0.0, 1.0], [9.0, 9.0]), "ramp", 200, 300)
+            idl_ramp.segment(self.rows([0.0, 1.0], [9.0, 9.0]), "ramp", 5000, 6000)
+
+
+class Place(unittest.TestCase):
+    class Law:
+        # codes at lock by band, falling 400 codes from 0 to 105 C
+        codes = {7: 1250.0, 8: 840.0, 9: 447.0, 10: 60.0}
+
+        def code(self, band, fv, t):
+            return self.codes[band] - 400 * t / 105
+
+    def test_nearest_each_end_inside_the_margin(self):
+        law = self.Law()
+        self.assertEqual(idl_ramp.place(law, 5e9, 0.0, "bottom", [7, 8, 9, 10]), (9, 447))
+        self.assertEqual(idl_ramp.place(law, 5e9, 0.0, "top", [7, 8, 9, 10]), (8, 840))
+        self.assertEqual(idl_ramp.place(law, 5e9, 105.0, "top", [7, 8, 9, 10]), (7, 850))
+
+    def test_only_the_bands_given(self):
+        law = self.Law()
+        self.assertEqual(idl_ramp.place(law, 5e9, 0.0, "bottom", [8]), (8, 840))
+        self.assertEqual(idl_ramp.place(law, 5e9, 0.0, "top", [7, 10]), (10, 60))
+        self.assertIsNone(idl_ramp.place(law, 5e9, 0.0, "top", [7]))
 
 
 class Bus(unittest.TestCase):

@@ -385,6 +385,38 @@ corner aimed at; the bench took 610, 560 and 571 s against 385, 433 and 353 s in
 a50a664 (+225, +127 and +218 s: the TDC's fits and the machine's load, which moved the same
 bench's other fits by tens of seconds before, section Cost).
 
+## The circuit fault on the bandwidth row (2026-12-23)
+
+The fault `pump_sized_by_dc` (tests/faults/pump_sized_by_dc.patch, a `[[fault]]` of the sign-off
+configuration) sets the pump's unit in idl_pll to nu = 11, the unit that sizing the pump by its DC
+current would give for the Ip that bp wants, where the pump is sized by its charge per cycle near
+e = 0 (nu = 4). The model bench fits that pump and designs the loop from it, so the row it aims at
+is the model's bandwidth. Runs by hand on a clean clone of 7c4a690, the patch applied to a copy,
+`signoff sim signoff/inudriftlock.toml model --corner X`, against the same clone unpatched
+(schematic fits, model runs; pump figures at 0 C / 105 C, DC at kp 0 to 3 and the charge slope at
+kp 1):
+
+| run | pump DC, uA | charge slope, uA | kp, Ki | bp (equations) | bandwidth, MHz | peaking, dB | cpu_seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 140.1-230.1 / 155.5-255.2 | 315.0 / 385.0 | kp 2 or 1, Ki 2^-1 or 2^-2 | 0.122-0.157 | 5.70-8.13 | 0.19-1.24 | 238.8 |
+| tt, fault | 385.2-632.8 / 427.7-701.9 | 1,522.5 / 2,286.3 | kp 0, Ki 1 | 0.484-0.653 | 26.99-44.39 | 0.00-0.37 | 238.4 |
+| ss | 132.4-217.5 / 144.6-237.3 | 292.5 / 347.5 | kp 2 (1 at N = 23), Ki 2^-1 | 0.125-0.154 | 6.33-7.50 | 0.57-1.15 | 275.5 |
+| ss, fault | 364.2-598.3 / 397.5-652.5 | 1,210.0 / 1,650.0 | kp 0, Ki 1 | 0.401-0.512 | 21.37-28.29 | 0.00-0.16 | 274.3 |
+| ff | 147.6-242.5 / 165.3-271.1 | 352.5 / 437.5 | kp 1, Ki 2^-2 | 0.131-0.150 | 6.34-7.48 | 0.19-0.93 | 238.1 |
+| ff, fault | 406.0-666.9 / 454.5-745.5 | 2,400.0 / 2,935.0 | kp 0, Ki 1 | 0.737-0.830 | 53.48-83.71 | 0.00-0.37 | 237.9 |
+
+- Every patched run ended with its figures (misfit at most 3.4% of the step, the code settled
+  before the steps), and the bandwidth row is missed at all three corners, at every channel and
+  both temperature ends. Peaking is met, so the fault names the bandwidth row.
+- The charge per cycle grows faster than the DC current with nu (2.7 to 5.3 times the DC current
+  at nu = 11, 1.8 to 2.2 at nu = 4), so even kp = 00 leaves bp two to five times its target.
+- Slips tried and not taken (the pump's fit by hand at tt): the UP side's degeneration written as
+  114k for 11.4k starves UP and, through the replica, DN, but its bp near 0.05 makes the model's
+  step fit miss its 5% bound (8.5% at N = 16, 0 C), so the bench stops without figures; 1.14k
+  gave 1.5 times the charge slope, l = 20n on the UP sources 1.9 to 2.1 times, nu left at its
+  default 8 about 2.5 times (bandwidth near 15 MHz, no sure miss).
+- The fault reruns the model bench at each corner in CI: about 750 s of CPU.
+
 ## Not run, not done
 
 - jitter: the hook (`jitter_hook`) calls model/idl_budget.py's `estimate(corner, params)` at the
