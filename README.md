@@ -11,7 +11,8 @@ settled after power-up: the start wait TWAIT, 65.5 us from reset's release, doc/
 a counter band search that records each band's code offset, the integral
 filter that hops one band without a glitch near either end of its code, a lock and loss-of-lock
 detector and a register block. In the loop's decks the integral filter runs inside ngspice as a
-d_cosim block (Verilator).
+d_cosim block (Verilator), and in the model's cold starts and temperature ramps the whole logic
+does, brought up over its register bus.
 
 State: the third loop. Every analog block is a transistor design, with the review of the first
 loop (L1 to L9) worked through: the TDC's common mode, the bias's vbp, the range at every corner,
@@ -33,8 +34,14 @@ routed block's violations (the router's and the DRC's) and both corners' timing,
 also runs on the routed netlist. On the routed layout of that run the DRC finds 5,052 items, nearly all inside the kit's own flops
 and tie cells, which break the kit's deck standing alone (`make drc-cells`; signoff/pending). A fault planted
 in the logic is caught by the logic bench; the layout's fault is planted alone by `make
-layout-fault`. Not built yet: the temperature ramp, the spectrum monitor and the two faults in
-circuits. signoff/pending lists every open item with its reason.
+layout-fault`. The whole logic runs in the model's loop (model/idl_loop_ctrl.cir): cold starts
+from reset lock at N = 16, 20 and 24 at every corner (`make start`, doc/runs/start.md), and the
+0 to 105 C ramp in 100 us with band hops gives no slip and 34.1 / 20.9 / 40.0 ps of phase error
+at tt / ss / ff (`make ramp`, doc/runs/ramp.md, model). A cold start is 157,000 reference cycles
+of band search, so the ramp benches run by make and not in CI, whose 3 hours of bench CPU can't
+hold them; their rows stay open. The pump sized by its DC current is the circuit fault that the
+model's bandwidth row catches. Not built yet: the spectrum monitor and the second fault in a
+circuit. signoff/pending lists every open item with its reason.
 
 ## Block diagram
 
@@ -138,7 +145,9 @@ run's folder; doc/runs/dac-worst.md), `make range-extremes` (the tuning sweep wi
 shortest bench at the corners' crossings: ss at 0 C, ff at 105 C and 0.665 V, and the passives
 against the transistors; doc/runs/crossings.md), `make tdc` (bench tdc at the three corners, its
 record in doc/runs/tdc.md and doc/plots/tdc_transfer.png; `make tdc-plot` redraws them),
-`make jitter-budget` (the jitter budget with its own fits at ss, a cross-check of the model
+`make start` and `make ramp` (the whole logic in the model's loop: cold starts at N = 16, 20 and
+24, and benches ramp and ramp10, at every corner; records doc/runs/start.md and doc/runs/ramp.md;
+`make ramp-plot` draws doc/plots/ramp_tt.png), `make jitter-budget` (the jitter budget with its own fits at ss, a cross-check of the model
 bench's estimate), `make plots RUN=...` (the plots of one finished sign-off run, each captioned
 with its run, commit and corner), `make wire2` (every bench at every corner with every wire load
 doubled, the configuration's variant `-D wires=2x`, and its record doc/runs/wire2.md against the

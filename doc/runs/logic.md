@@ -5,6 +5,15 @@ model of `tb/idl_ctrl_bench.cpp` (the equations of "InuDriftLock: architecture a
 section Loop, with figures like the transistors': the tuning and loop benches' fits at tt). None
 is from the schematic; no ngspice process ran for this record.
 
+## The drift-rate path's run rule (386a713, 2026-12-23)
+
+The first cold starts with the whole logic in ngspice (doc/runs/start.md) showed the drift-rate
+path learning the acquisition's slew (doc/notes/rtl-rate-acquisition.md). A block with a run of 64
+equal TDC bits is no longer used (rtl/idl_integral.sv, 7 flops). The logic bench on that RTL (by
+hand, `python3 bench/logic.py`): 0 failures, calibration failure flagged; the 4 ppm hop cases'
+largest |e| 1.59 and 1.61 ps, the 5%-off hop cases 32.52 to 34.39 ps (tau 38.3 ps). The same
+bench on the RTL before the change was not run that day, so no case is compared.
+
 ## The logic sized for its job (review of the third loop, N1 to N4)
 
 The logic was rewritten around one shared sequential multiplier and divider, a share table with
