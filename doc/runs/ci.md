@@ -345,3 +345,43 @@ layout's picture and editing only. `make flow` now runs the kit's DRC after `fin
 - Every analog figure equals the CI run of 7249256 (static error 0.19 / 0.55 / 0.78 ps, spur
   -48.0 / -45.8 / -52.1 dBc, offset 3.04 / 4.78 / 2.22 ps, agree 45.0 / 15.4 / 49.8%, jitter
   1.13 ps at ss, an estimate).
+
+## The whole logic in the model, the circuit fault on bandwidth: commit 303e03d (2026-12-23, 02:32 to 04:17 UTC)
+
+`.ci/run` on two clean clones of 303e03d, each with an empty HOME and CI=true, side by side: one
+under `taskset -c 2-6` (5 cores) from 02:32:30, the other under `taskset -c 0,1` (2 cores) from
+02:35:09, after the first had finished its apt-get. Core 7 held editing only. New since 5b4ff05:
+the drift-rate path's run rule in the logic (the flow reran), the VCO model's phase output (the
+model's decks), and the `[[fault]]` pump_sized_by_dc, which reruns the model bench at each corner.
+The ramp benches are not in CI (doc/runs/ramp.md, section Why these benches are not in CI).
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| 303e03d, 5 cores | 134 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 77 min 53 s | 9,800 s (2.72 h) over 25 bench runs |
+| 303e03d, 2 cores | 134 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 102 min 6 s | 9,910 s (2.75 h) over 25 bench runs |
+
+- Bench CPU, 5 cores: flow 3,507 (detailed routing 1,984, the DRC 959, global route 234); loop
+  1,026 / 954 / 1,060 (tt / ss / ff); model 298 / 312 / 256; offset 236 / 222 / 261; match 33 / 32
+  / 35; tune 100 to 131 a point; logic 20.0; reset 7.5; the faults check 872 s (the model bench
+  at three corners with the pump fault, and the logic bench with its own).
+- Bench CPU, 2 cores: flow 3,723 (detailed routing 2,072, the DRC 1,063); loop 974 / 983 / 950;
+  model 295 / 342 / 271; offset 211 / 216 / 227; match 44 / 39 / 44; tune 103 to 129 a point;
+  logic 18.6; reset 13.1; the faults check 877 s.
+- Both runs shared the machine's cores with each other for their whole length, so each bench's
+  CPU reads up to 25% above the runs of 5b4ff05 beside the new work's own; the 2-core run's 102
+  minutes hold its share of that contention, inside CI's 120.
+- The circuit fault: the model bench with nu = 11 in idl_pll failed the bandwidth row at every
+  corner (the faults check passed, 2 of 2 items), as in its runs by hand (doc/runs/model.md).
+- The logic's flow, the same in both runs: 8,668 cells after synthesis (1,166.2 um2), 9,035 routed
+  (1,138.7 um2, 66.1% of the core), 0 router violations and 5,058 items of the kit's DRC
+  (route_violations open); setup +0.2493 ns and hold +0.0490 ns at slow, setup +0.9409 ns and hold
+  +0.0169 ns at fast (met). The reset test: 0 unknown bits on the RTL and on the routed netlist.
+  Logic bench 0 failures; its fault caught.
+- Every transistor figure equals the run of 5b4ff05 (static error 0.19 / 0.55 / 0.78 ps, spur
+  -48.0 / -45.8 / -52.1 dBc, offset 3.04 / 4.78 / 2.22 ps, power 1.89 mW, the matching rows), and
+  so does the jitter estimate (1.13 ps at ss). The model's figures moved with the change to the
+  VCO model (its phase output node and its temperature pieces), which we take to have given the
+  behavioural runs other time points (not traced further): bandwidth 5.66 to 8.09 / 6.25 to
+  7.48 / 6.45 to 7.48 MHz and peaking up to 1.28 / 1.21 / 0.97 dB at tt / ss / ff (5.70 to 8.13 /
+  6.33 to 7.50 / 6.34 to 7.48 MHz and 1.24 / 1.15 / 0.93 dB at 5b4ff05), agree 45.7 / 14.7 /
+  47.1% (45.0 / 15.4 / 49.8%). All are identical in both runs.
