@@ -77,6 +77,7 @@ the search's band +-2.
 A cold start is 157,064 reference cycles of band search before any ramp, and the model's deck
 costs about 0.55 ms of CPU a cycle in the search and about 6 ms a cycle in the loop. With their
 fits at four temperatures, bench ramp costs 850 to 1,150 s a corner and ramp10 about 450 s: about
-4,400 s at three corners. CI's last run (5b4ff05) summed 8,258 s of bench CPU of its 3 hours
-(10,800 s), and the circuit fault on the model's bandwidth adds about 750 s; so the ramp rows stay
-in signoff/pending with these figures, and the benches run here.
+4,400 s at three corners. The CI run of 303e03d summed 9,910 s of bench CPU on two cores of its 3
+hours (10,800 s), the circuit fault's reruns of the model bench (about 870 s) included, which
+leaves 890 s; so the ramp rows stay in signoff/pending with these figures, and the benches run
+here (doc/runs/ci.md).
