@@ -152,6 +152,9 @@ def plots_ci(run, out, given):
 
 # ---- the loop bench of make lock, the jitter budget of make jitter-budget
 
+ONE_RUN = ("lock", "budget", "ramp")   # the plots of one bench's run: make lock, jitter-budget, ramp-plot
+
+
 def plot_one(kind, run, out, given, allow_dirty):
     run = Path(run)
     bench, script, source, what = {
@@ -162,13 +165,13 @@ def plot_one(kind, run, out, given, allow_dirty):
         "ramp": ("ramp", "model/plot_ramp.py", "ramp.csv",
                  "Ramp bench, corner {corner}, the model with the logic in d_cosim, fitted to the schematic's runs"),
     }[kind]
+    config = "signoff/inudriftlock.toml" if kind == "lock" else "bench/sweeps.toml"
     folders = sorted((run / "spec" / bench).glob("*"))
     if len(folders) != 1:
         raise Failed(f"{run}: {len(folders)} corners of bench {bench}, one expected")
     folder = folders[0]
     reached_end(folder)
     commit, start = run_commit([run], given, allow_dirty)
-    config = "bench/sweeps.toml" if bench in ("jitter_budget", "ramp") else "signoff/inudriftlock.toml"
     text = caption(f"signoff sim {config} {bench} --corner {folder.name}", commit, start,
                    what.format(corner=folder.name))
     args = ("plot",) if kind == "budget" else ()
@@ -255,7 +258,7 @@ def main(argv):
     ci = sub.add_parser("ci", help="the five plots of a finished signoff run")
     ci.add_argument("run")
     ci.add_argument("out")
-    for kind in ("lock", "budget", "ramp"):
+    for kind in ONE_RUN:
         one = sub.add_parser(kind, help=f"the plot of make {dict(budget='jitter-budget').get(kind, kind)}'s run")
         one.add_argument("run")
         one.add_argument("out")
@@ -267,13 +270,13 @@ def main(argv):
     tdc.add_argument("record", nargs="?")
     clean = sub.add_parser("clean", help="fail unless the checkout has no uncommitted changes")
     clean.add_argument("root")
-    for parser in (ci, tdc, *[sub.choices[k] for k in ("lock", "budget", "ramp")]):
+    for parser in (ci, tdc, *[sub.choices[k] for k in ONE_RUN]):
         parser.add_argument("--commit", help="the runs' commit, when the checkout that made them has moved")
     args = ap.parse_args(argv)
     try:
         if args.kind == "ci":
             plots_ci(args.run, args.out, args.commit)
-        elif args.kind in ("lock", "budget", "ramp"):
+        elif args.kind in ONE_RUN:
             plot_one(args.kind, args.run, args.out, args.commit, args.allow_dirty)
         elif args.kind == "tdc":
             plot_tdc(args.run, args.plot, args.record, args.commit)

@@ -226,9 +226,8 @@ def operating_point(ring, fv):
 
 def design_channel(n, rings, blocks):
     """kp, Ki and the operating point of channel n at each temperature of rings (the model bench:
-    both temperature ends). An end where the band
-    search's band can't reach fv inside the codes [16, 1007] is returned as {"unreachable": reason}
-    and takes no part in choosing kp and Ki."""
+    both temperature ends). A temperature where the band search's band can't reach fv inside the
+    codes [16, 1007] is returned as {"unreachable": reason} and takes no part in choosing kp and Ki."""
     fv = n * FREF
     target = 0.135 if n >= 22 else 0.15     # as the loop bench: bp 0.12 to 0.15 for N >= 22
     temps = list(rings)

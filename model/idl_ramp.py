@@ -12,10 +12,10 @@ written as 256 cycles, in place of the 16,384 that silicon's bias filters need.
   ramp     the ring's laws fitted at 0, 35, 70 and 105 C, the pump and the TDC at 0 and 105 C;
            N at the corner's channel; from lock at 0 C the die goes to 105 C and back in 100 us
            with the hops live. Case C3 of the second review of the plan: two more runs start from
-           codes near the ends of the code (the loop placed in the next band by the band override
-           until it locks there, then released), heating from 0 C in one and cooling from 105 C
-           in the other, so that the drift takes each across a hop threshold; the bench fails when
-           no hop up or no hop down is seen in them. Prints slips, max_error_ps (the largest |e|
+           codes near the ends of the code (band and code held by the overrides at a lock point
+           inside the search's band +-2, then released), heating from 0 C in one and cooling from
+           105 C in the other; a run is made where the fitted law carries its code across a hop
+           threshold, and the bench fails when its hop is missing. Prints slips, max_error_ps (the largest |e|
            at the detector over every ramp, hops included), the hops up and down, and whether lol
            or the out-of-range flag rose.
   ramp10   the same ramp in 10 us, from the search's own start (stretch rows, printed only).
@@ -41,19 +41,20 @@ T_PS = T * 1e12
 RAMP_TEMPS = (0.0, 35.0, 70.0, 105.0)
 TCOARSE = 250e-12          # the largest step while pen is low (the search); near 20 ps while high
 TWAIT = 256                # reference cycles: the model's ideal bias needs no start wait
-WEXP = 13                  # the count window 8,192 cycles
+WEXP = 13                  # the count window 2^13 = 8,192 cycles (the reset value)
 RESET_CYCLES = 4
 FIRST_WRITE = 80           # after the share table's 64 cycles of reset writes
-# The search: 19 counts of 8,192 + 32 cycles, its arithmetic under 1,000 (rtl/idl_band_search.sv);
+# The search: 19 counts of W + 32 cycles, its arithmetic under 1,000 (rtl/idl_band_search.sv);
 # the placement and each ramp start only after lock has held, checked in every run.
-SEARCH_CYCLES = 19 * (8192 + 32) + 1000
+SEARCH_CYCLES = 19 * (2 ** WEXP + 32) + 1000
 SETTLE = 8000              # cycles after the search before anything else is done
 LOCKED = 1024              # cycles of lock held before a segment begins
 HOLD = 3000                # cycles of constant temperature after a ramp, inside its window
 PLACE = 6000               # cycles with the band held while the loop locks at a code near an end
 
 # register addresses (doc/interfaces.md, Register map)
-CTRL, N_REG, KI, KP, OVR, BAND_OVR, C0, STATUS, BSEL, CSTART, TWAIT_REG = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x08, 0x09, 0x0C, 0x0D, 0x60
+CTRL, N_REG, KI, KP, OVR, BAND_OVR, DAC_OVR = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06
+C0, STATUS, BSEL, CSTART, TWAIT_REG = 0x08, 0x09, 0x0C, 0x0D, 0x60
 Q_DN, Q_UP = 0x20, 0x40
 RUN_ALL = 0b1111           # run with hop, gear and rate on
 STOP_BITS = {"lol": 1, "out_of_range": 7}
@@ -154,13 +155,15 @@ def run_deck(workdir, name, params, temps, bus):
 COLUMNS = ("time", "v(eph)", "v(codev)", "v(bandv)", "v(locka)", "v(lola)", "v(calfa)", "v(pena)", "v(rdv)", "v(temp)")
 
 
+MID = 0.35                 # V: half the deck's vdd, the logic level of its flags
+
+
 def read_rows(path):
     data = measure.read_table(path, COLUMNS)
-    half = 0.5
+    flag = {key: [v > MID for v in data[f"v({key}a)"]] for key in ("lock", "lol", "calf", "pen")}
     return {"cycle": [round(t / T - 0.5) for t in data["time"]], "e": data["v(eph)"],
             "code": data["v(codev)"], "band": data["v(bandv)"], "temp": data["v(temp)"],
-            "lock": [v > half * 0.7 for v in data["v(locka)"]], "lol": [v > half * 0.7 for v in data["v(lola)"]],
-            "cal_fail": [v > half * 0.7 for v in data["v(calfa)"]], "pen": [v > half * 0.7 for v in data["v(pena)"]],
+            "lock": flag["lock"], "lol": flag["lol"], "cal_fail": flag["calf"], "pen": flag["pen"],
             "rd": data["v(rdv)"]}
 
 
@@ -307,13 +310,8 @@ def fit_all(corner, ring_temps, block_temps, n):
     """The ring at ring_temps, the pump and TDC at block_temps, and the channel's kp and Ki as
     the model bench designs them (bp nearest its target, the largest Ki with zeta >= 1)."""
     headers, rings = fit_rings(corner, ring_temps)
-    for t in block_temps:
-        if t not in headers:
-            headers[t] = lm.header_at(corner, t)
-    ring_at = {t: rings[t] if t in rings else None for t in block_temps}
-    for t in block_temps:
-        if ring_at[t] is None:
-            raise RampStop(f"the pump and TDC are fitted only where the ring is ({t:g} C is not)")
+    if missing := [t for t in block_temps if t not in rings]:
+        raise RampStop(f"the pump and TDC are fitted only where the ring is ({missing} C are not)")
     blocks = lm.fit_blocks(corner, headers, {t: vr_mid(rings[t]) for t in block_temps}, temps=block_temps)
     design = lm.design_channel(n, {t: rings[t] for t in block_temps}, blocks)
     live = [d for d in design.values() if "unreachable" not in d]
@@ -351,7 +349,7 @@ def place(fit, fv, t, end, bands):
 def hold_at(bus, cycle, band, code):
     """Band and code held at a placed start (OVR = 3, code first so that the ring never runs at
     the new band with the old code); returns the cycle of the OVR write."""
-    bus.write(cycle, 0x06, code)          # DAC_OVR
+    bus.write(cycle, DAC_OVR, code)
     bus.write(cycle + 2, BAND_OVR, band)
     bus.write(cycle + 4, OVR, 0b011)
     return cycle + 4
@@ -368,20 +366,24 @@ def placed(bus, temps, plan, cycle, name, band, code, ends, half):
     return first + 2 * half + HOLD
 
 
+def nearest_period(e_ps):
+    """The whole reference periods in e (ps): the search's free run leaves e many periods off."""
+    return T_PS * round(e_ps / T_PS)
+
+
 def segment(rows, name, first, last):
     """Slips, the largest |e|, the hops and whether lol rose in the cycles first..last, e taken
-    from the whole period nearest the segment's first e (the search's free run leaves e many
-    periods off)."""
+    from the whole period nearest the segment's first e."""
     e = window(rows, "e", first, last)
     if len(e) < 2:
         raise RampStop(f"{name}: no rows in cycles {first} to {last}")
-    shift = T_PS * round(e[0] / T_PS)
+    shift = nearest_period(e[0])
     e = [x - shift for x in e]
     up, down = hops(window(rows, "band", first, last))
     held = window(rows, "lock", first - LOCKED, first)
     return {"name": name, "first": first, "last": last, "slips": slips(e, T_PS), "max_error_ps": max(abs(x) for x in e),
             "up": up, "down": down, "lock_at_start": len(held) > LOCKED and all(held),
-            "lol": any(window(rows, "lol", first, last)), "e": e}
+            "lol": any(window(rows, "lol", first, last))}
 
 
 # --------------------------------------------------------------------------------------- start
@@ -491,9 +493,10 @@ def ramp_run(corner, name, ramp_cycles, c3):
                 f"{'' if crosses else ': no hop is due, run not made'}")
             if not crosses:
                 continue
-            if label == "C3 B" and ends[0] != 0.0:
-                temps += [(cycle, 0.0), (cycle + half, 105.0)]
-                plan.append(("to 105 C", cycle, cycle + half + HOLD))
+            if temps[-1][1] != ends[0]:
+                # the die taken to the run's start at the ramp's rate, with the loop live
+                temps += [(cycle, temps[-1][1]), (cycle + half, ends[0])]
+                plan.append((f"to {ends[0]:g} C", cycle, cycle + half + HOLD))
                 cycle += half + HOLD
             due.append((label, "up" if moved < 0 else "down"))
             cycle = placed(bus, temps, plan, cycle, label, b, c, ends, half)
@@ -543,7 +546,7 @@ def write_csv(path, rows, plan):
         for c, tc, b, code, e in zip(rows["cycle"], rows["temp"], rows["band"], rows["code"], rows["e"]):
             if first <= c <= last:
                 if shift is None:
-                    shift = T_PS * round(e / T_PS)
+                    shift = nearest_period(e)
                 if (c - first) % 10 == 0:
                     lines.append(f"{name},{c},{tc:.3f},{b:.3f},{code:.2f},{e - shift:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")

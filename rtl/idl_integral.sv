@@ -157,6 +157,7 @@ module idl_integral (
     logic               blk_skip;  // this block is not used (after reset, a hop, a hold, a clamp, a run)
     logic [5:0]         run_len;   // equal bits in a row before this edge's, held at 63
     logic               bit_last;
+    logic               blk_bad;   // this edge spoils the block: a clamp, or a saturated run
     logic               drift_chg; // the drift changed in the rewrite's span: no rewrite
     localparam logic signed [17:0] M_TOL = 18'sd256;   // 4 codes of Ki-path motion a block
     assign held    = hold != 3'd0;
@@ -183,6 +184,7 @@ module idl_integral (
                     + 28'(rate_add);
     assign clamp_lo = sum_x < 28'sd0;
     assign clamp_hi = sum_x > $signed({2'b00, ACC_MAX, {RF{1'b0}}});
+    assign blk_bad  = clamp_lo || clamp_hi || run_len == 6'd63;
     assign acc_next   = clamp_lo ? 16'd0 : (clamp_hi ? ACC_MAX : sum_x[25:RF]);
     assign acc_f_next = (clamp_lo || clamp_hi) ? '0 : sum_x[RF-1:0];
 
@@ -339,7 +341,7 @@ module idl_integral (
                        : (r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0];
             end
             if (t_blk == 9'd511) begin
-                if (!blk_skip && !clamp_lo && !clamp_hi && run_len != 6'd63)
+                if (!blk_skip && !blk_bad)
                     rate <= (r_sum > 19'(R_MAX))  ? R_MAX
                           : (r_sum < -19'(R_MAX)) ? -R_MAX : r_sum[17:0];
                 // the rewrite's two blocks (edges 513..1536 after a hop; the blocks restart
@@ -352,7 +354,7 @@ module idl_integral (
                 blk_skip <= 1'b0;
             end else begin
                 m_blk <= m_next;
-                if (clamp_lo || clamp_hi || run_len == 6'd63) blk_skip <= 1'b1;
+                if (blk_bad) blk_skip <= 1'b1;
             end
         end
     end
