@@ -8,17 +8,20 @@
 * the pump and the TDC's zero are linear or piecewise linear in v(temp) from their own fits; the
 * TDC's delay is one value (a digital delay can't follow a node).
 * The time step: the search counts edges and needs no fine step, so the largest step is tcoarse
-* (a quarter of div's shortest high time in the search) and a small swing on a dummy node (vstep)
-* holds the step near 20 ps whenever pen is high.
+* (set by the runner at 500 ps: two steps or more in div's shortest high time in the search, 8/N
+* of the reference period, 1.33 ns at N = 24) and a small swing on a dummy node (vstep) holds the
+* step near 20 ps whenever pen is high.
 * Writes one row a reference cycle at the ref edges (.options interp): e (ps, unwrapped), the
-* code, the band, lock, lol, cal_fail, pen and the register bus's read data.
+* code, the band and pen; and the events of the digital nodes lock, lol, cal_fail and the register
+* bus's read data (eprint), which need no analog bridge: each bridge output is loaded at every
+* time point, and the 16 that these took cost about a fifth of the run's CPU.
 
 * ---- set by the runner
 .param vdd = 0.7
 .param fref = 2.5e+08
 .param nn = 20
 .param ncyc = 2000
-.param tcoarse = 2.5e-10
+.param tcoarse = 5e-10
 .param duty = 0.4
 .param iref = 0.001
 .param cvr = 5e-13
@@ -174,9 +177,7 @@ Actl [wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ad7 
 .model lctl d_cosim(simulation="build/cosim_ctrl/idl_ctrl_cosim.so" delay=10e-12)
 Aband [g4 g3 g2 g1 g0] [b4 b3 b2 b1 b0] lbit
 Acode [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] lbit
-Aflag [lock lol calf pen] [locka lola calfa pena] lbit
-Ard [rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0]
-+ [ra12 ra11 ra10 ra9 ra8 ra7 ra6 ra5 ra4 ra3 ra2 ra1 ra0] lbit
+Aflag [pen] [pena] lbit
 
 * ---- bias and DAC: I0 + Ilsb*code into vr, both piecewise linear in temperature; the code is
 * summed on a 1 ohm node (1 V a code) from the bits' bridges
@@ -194,27 +195,13 @@ Rcode codev 0 1
 Bdac 0 vr I = pwl(v(temp), {ta}, {i0a}, {tb}, {i0b}, {tc}, {i0c}, {td}, {i0d})
 + + pwl(v(temp), {ta}, {ilsba}, {tb}, {ilsbb}, {tc}, {ilsbc}, {td}, {ilsbd})*v(codev)
 
-* ---- records: the band (1 V a band) and the read data (1 V a count)
+* ---- records: the band (1 V a band)
 Gb0 0 bandv b0 0 {1/vdd}
 Gb1 0 bandv b1 0 {2/vdd}
 Gb2 0 bandv b2 0 {4/vdd}
 Gb3 0 bandv b3 0 {8/vdd}
 Gb4 0 bandv b4 0 {16/vdd}
 Rband bandv 0 1
-Gr0 0 rdv ra0 0 {1/vdd}
-Gr1 0 rdv ra1 0 {2/vdd}
-Gr2 0 rdv ra2 0 {4/vdd}
-Gr3 0 rdv ra3 0 {8/vdd}
-Gr4 0 rdv ra4 0 {16/vdd}
-Gr5 0 rdv ra5 0 {32/vdd}
-Gr6 0 rdv ra6 0 {64/vdd}
-Gr7 0 rdv ra7 0 {128/vdd}
-Gr8 0 rdv ra8 0 {256/vdd}
-Gr9 0 rdv ra9 0 {512/vdd}
-Gr10 0 rdv ra10 0 {1024/vdd}
-Gr11 0 rdv ra11 0 {2048/vdd}
-Gr12 0 rdv ra12 0 {4096/vdd}
-Rrd rdv 0 1
 
 * ---- the step: 5 mV at 2 GHz on 1 fF while pen is high keeps the step near the model bench's
 * 20 ps there (on its phase-step deck: 127,000 time points against 162,000 at a 20 ps largest
@@ -223,7 +210,7 @@ Bstep vstep 0 V = 0.005*v(pena)/{vdd}*sin(2*pi*2e9*time)
 Cstep vstep 0 1f
 
 .options method=trap chgtol=1e-17 interp
-.save v(eph) v(codev) v(bandv) v(locka) v(lola) v(calfa) v(pena) v(rdv) v(temp)
+.save v(eph) v(codev) v(bandv) v(pena) v(temp)
 .tran {tper} {tend} {tper/2} {tcoarse}
 .control
 pre_osdi build/osdi/idl_vco.osdi
@@ -234,6 +221,7 @@ run
 let reached_end = time[length(time) - 1]
 print reached_end
 rusage totiter traniter tranpoints trancuttime
-wrdata ctrl.dat v(eph) v(codev) v(bandv) v(locka) v(lola) v(calfa) v(pena) v(rdv) v(temp)
+wrdata ctrl.dat v(eph) v(codev) v(bandv) v(pena) v(temp)
+eprint lock lol calf rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 > ctrl.evt
 .endc
 .end

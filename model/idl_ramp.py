@@ -13,8 +13,9 @@ written as 256 cycles, in place of the 16,384 that silicon's bias filters need.
            N at the corner's channel; from lock at 0 C the die goes to 105 C and back in 100 us
            with the hops live. Case C3 of the second review of the plan: two more runs start from
            codes near the ends of the code (band and code held by the overrides at a lock point
-           inside the search's band +-2, then released), heating from 0 C in one and cooling from
-           105 C in the other; a run is made where the fitted law carries its code across a hop
+           inside the search's band +-2, then released), one heating from 0 to 105 C and one
+           cooling from 105 to 0 C at the ramp's rate (the leg that carries the placed code to its
+           end of the code); a run is made where the fitted law carries its code across a hop
            threshold, and the bench fails when its hop is missing. Prints slips, max_error_ps (the largest |e|
            at the detector over every ramp, hops included), the hops up and down, and whether lol
            or the out-of-range flag rose.
@@ -39,7 +40,7 @@ FREF, T = lm.FREF, lm.T
 T_PS = T * 1e12
 
 RAMP_TEMPS = (0.0, 35.0, 70.0, 105.0)
-TCOARSE = 250e-12          # the largest step while pen is low (the search); near 20 ps while high
+TCOARSE = 500e-12          # the largest step while pen is low (the search); near 20 ps while high
 TWAIT = 256                # reference cycles: the model's ideal bias needs no start wait
 WEXP = 13                  # the count window 2^13 = 8,192 cycles (the reset value)
 RESET_CYCLES = 4
@@ -118,7 +119,10 @@ def bring_up(bus, c0, n, k, kp):
 # --------------------------------------------------------------------------------------- runs
 
 def check_built():
-    lm.check_built()
+    """The deck's two built parts: the VCO model and the logic's d_cosim library (not the
+    integral filter's, which the model bench's decks load)."""
+    if not lm.OSDI.is_file() or lm.OSDI.stat().st_mtime < lm.VA.stat().st_mtime:
+        raise RampStop(f"{lm.OSDI} is missing or older than {lm.VA}: run `make vco`")
     if not CTRL_LIB.is_file():
         raise RampStop(f"the logic's d_cosim library {CTRL_LIB} is missing: run `make cosim-ctrl`")
 
@@ -142,29 +146,75 @@ def run_deck(workdir, name, params, temps, bus):
     text = (text.replace('"build/cosim_ctrl/', f'"{ROOT}/build/cosim_ctrl/')
                 .replace(" build/osdi/", f" {ROOT}/build/osdi/")
                 .replace('input_file="regs.txt"', f'input_file="{name}.bus"')
-                .replace("wrdata ctrl.dat", f"wrdata {name}.dat"))
+                .replace("wrdata ctrl.dat", f"wrdata {name}.dat")
+                .replace("> ctrl.evt", f"> {name}.evt"))
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.bus").write_text(bus.text())
     (workdir / f"{name}.cir").write_text(text)
     lm.run_ngspice(workdir, name, params["ncyc"] * T)
-    rows = read_rows(workdir / f"{name}.dat")
+    rows = read_rows(workdir / f"{name}.dat", workdir / f"{name}.evt")
     (workdir / f"{name}.dat").unlink()     # a waveform: read once, not kept
+    (workdir / f"{name}.evt").unlink()
     return rows
 
 
-COLUMNS = ("time", "v(eph)", "v(codev)", "v(bandv)", "v(locka)", "v(lola)", "v(calfa)", "v(pena)", "v(rdv)", "v(temp)")
+COLUMNS = ("time", "v(eph)", "v(codev)", "v(bandv)", "v(pena)", "v(temp)")
+EVENTS = ("lock", "lol", "calf") + tuple(f"rd{j}" for j in range(12, -1, -1))   # the deck's eprint, in order
+MID = 0.35                 # V: half the deck's vdd, the logic level of pen
 
 
-MID = 0.35                 # V: half the deck's vdd, the logic level of its flags
+def read_events(path):
+    """eprint's table of the digital nodes EVENTS: [(time, {node: 0 or 1})], one row an event
+    time. Fails on a missing or garbled table, and on a value that is neither 0 nor 1."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    try:
+        head = lines.index("Time or Step")
+    except ValueError:
+        raise measure.MeasureError(f"{path}: no eprint table") from None
+    if tuple(lines[head + 1:head + 1 + len(EVENTS)]) != EVENTS:
+        raise measure.MeasureError(f"{path}: the table's nodes are not {' '.join(EVENTS)}")
+    out = []
+    for line in lines[head + 1 + len(EVENTS):]:
+        if line.startswith("****"):
+            break
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 1 + len(EVENTS) or any(w[:1] not in "01" or len(w) != 2 for w in words[1:]):
+            raise measure.MeasureError(f"{path}: can't read the event row {line!r}")
+        try:
+            t = float(words[0])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: can't read the event row {line!r}") from None
+        if out and t < out[-1][0]:
+            raise measure.MeasureError(f"{path}: event times out of order at {t:g} s")
+        out.append((t, {node: int(w[0]) for node, w in zip(EVENTS, words[1:])}))
+    if not out or out[0][0] != 0.0:
+        raise measure.MeasureError(f"{path}: the events do not start at t = 0")
+    return out
 
 
-def read_rows(path):
+def read_rows(path, events_path):
+    """The rows of one run, a reference cycle each: wrdata's analog columns at the ref edges, and
+    the digital nodes' values at each row's time (the last event at or before it)."""
     data = measure.read_table(path, COLUMNS)
-    flag = {key: [v > MID for v in data[f"v({key}a)"]] for key in ("lock", "lol", "calf", "pen")}
+    events = read_events(events_path)
+    sampled = {node: [] for node in EVENTS}
+    j = 0
+    for t in data["time"]:
+        while j + 1 < len(events) and events[j + 1][0] <= t:
+            j += 1
+        for node in EVENTS:
+            sampled[node].append(events[j][1][node])
+    rd = [sum(sampled[f"rd{b}"][k] << b for b in range(13)) for k in range(len(data["time"]))]
     return {"cycle": [round(t / T - 0.5) for t in data["time"]], "e": data["v(eph)"],
             "code": data["v(codev)"], "band": data["v(bandv)"], "temp": data["v(temp)"],
-            "lock": flag["lock"], "lol": flag["lol"], "cal_fail": flag["calf"], "pen": flag["pen"],
-            "rd": data["v(rdv)"]}
+            "lock": [bool(v) for v in sampled["lock"]], "lol": [bool(v) for v in sampled["lol"]],
+            "cal_fail": [bool(v) for v in sampled["calf"]], "pen": [v > MID for v in data["v(pena)"]],
+            "rd": rd}
 
 
 # --------------------------------------------------------------------------------------- measurements
@@ -356,14 +406,15 @@ def hold_at(bus, cycle, band, code):
 
 
 def placed(bus, temps, plan, cycle, name, band, code, ends, half):
-    """Band and code held from `cycle` for PLACE cycles, then released, then the ramp from ends[0]
-    to ends[1] and back over 2*half cycles and HOLD more; returns the cycle after it."""
+    """Band and code held from `cycle` for PLACE cycles, then released, then the ramp's one leg
+    from ends[0] to ends[1] over half cycles (the leg that carries the placed code across its
+    threshold) and HOLD more; returns the cycle after it."""
     held = hold_at(bus, cycle, band, code)
     bus.write(held + PLACE, OVR, 0)
     first = held + PLACE + 2
-    temps += [(first, ends[0]), (first + half, ends[1]), (first + 2 * half, ends[0])]
-    plan.append((name, first, first + 2 * half + HOLD))
-    return first + 2 * half + HOLD
+    temps += [(first, ends[0]), (first + half, ends[1])]
+    plan.append((name, first, first + half + HOLD))
+    return first + half + HOLD
 
 
 def nearest_period(e_ps):

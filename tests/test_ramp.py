@@ -137,13 +137,56 @@ class Bus(unittest.TestCase):
             bus.text()
 
 
+def eprint_table(rows):
+    """An eprint table of the deck's digital nodes, as ngspice writes it: rows of (time, lock, lol,
+    calf, rd)."""
+    names = "\n".join(idl_ramp.EVENTS)
+    lines = [f"{t:.9e}    " + "    ".join(f"{b}s" for b in [lock, lol, calf] + [(rd >> j) & 1 for j in range(12, -1, -1)])
+             for t, lock, lol, calf, rd in rows]
+    return ("\n**** Results Data ****\n\nTime or Step\n" + names + "\n\n\n" + "\n".join(lines)
+            + "\n\n\n\n**** Messages ****\n\n**** Statistics ****\n")
+
+
+WRDATA = ("time v(eph) v(codev) v(bandv) v(pena) v(temp)\n"
+          "2e-09 0.5 300 9 0.7 0\n6e-09 0.6 301 9 0.7 0\n1e-08 0.7 302 10 0.0 1\n")
+
+
 class Rows(unittest.TestCase):
-    def test_a_table_without_the_code_fails(self):
+    def rows(self, events, table=WRDATA):
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "ctrl.dat"
-            path.write_text("time v(eph)\n2e-09 0.5\n6e-09 0.6\n")
-            with self.assertRaises(MeasureError):
-                idl_ramp.read_rows(path)
+            path, evt = Path(folder) / "ctrl.dat", Path(folder) / "ctrl.evt"
+            path.write_text(table)
+            evt.write_text(events)
+            return idl_ramp.read_rows(path, evt)
+
+    def test_each_row_takes_the_last_event_at_or_before_it(self):
+        # lock rises between the first and second rows, lol exactly at the third; rd 4,100 then 5
+        rows = self.rows(eprint_table([(0.0, 0, 0, 0, 0), (1e-9, 0, 0, 0, 4100), (3e-9, 1, 0, 0, 4100),
+                                       (1e-8, 1, 1, 0, 5), (1.1e-8, 0, 0, 1, 7)]))
+        self.assertEqual(rows["cycle"], [0, 1, 2])
+        self.assertEqual(rows["lock"], [False, True, True])
+        self.assertEqual(rows["lol"], [False, False, True])
+        self.assertEqual(rows["cal_fail"], [False, False, False])
+        self.assertEqual(rows["rd"], [4100, 4100, 5])
+        self.assertEqual(rows["pen"], [True, True, False])
+        self.assertEqual(rows["band"], [9, 9, 10])
+
+    def test_a_table_without_the_code_fails(self):
+        with self.assertRaises(MeasureError):
+            self.rows(eprint_table([(0.0, 0, 0, 0, 0)]), "time v(eph)\n2e-09 0.5\n6e-09 0.6\n")
+
+    def test_an_unknown_value_fails(self):
+        table = eprint_table([(0.0, 0, 0, 0, 0), (1e-9, 1, 0, 0, 0)]).replace("1.000000000e-09    1s", "1.000000000e-09    Us")
+        with self.assertRaises(MeasureError):
+            self.rows(table)
+
+    def test_a_garbled_or_missing_event_table_fails(self):
+        good = eprint_table([(0.0, 0, 0, 0, 0), (1e-9, 1, 0, 0, 0)])
+        for bad in ("", good.replace("Time or Step", "Time"), good.replace("\nlol\n", "\nlock\n"),
+                    good.replace("1.000000000e-09", "1.0e-09x"), good.replace("0.000000000e+00", "5.000000000e-10")):
+            with self.subTest(bad=bad[:60]):
+                with self.assertRaises(MeasureError):
+                    self.rows(bad)
 
 
 if __name__ == "__main__":
