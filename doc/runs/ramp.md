@@ -11,58 +11,60 @@ with the hops, the gear and the drift-rate path live. e is the VCO model's phase
 each ref edge, unwrapped, so a slip is a step of one reference period. Every judged segment must
 begin with lock held for the 1,024 cycles before it.
 
-Case C3 of the second review of the plan (bench ramp only): two more ramps start from a placed
+Case C3 of the second review of the plan (bench ramp only): two more runs start from a placed
 code near an end of the code. The loop is placed by the override (DAC_OVR, BAND_OVR, then OVR = 3
 for 6,000 cycles, then released) at the lock code of a band inside the search's band +-2 (the
 boundaries the search measured), the one nearest the end that the ramp's drift approaches: run A
-heats from 0 C, run B cools from 105 C (after a ramp to 105 C that is judged too). A run is made
-where the fitted law carries its placed code across the hop threshold (51 or 972); its hop is
-then required, and the bench fails without it.
+heats from 0 to 105 C, run B cools from 105 to 0 C, each one leg of the ramp at its rate (50 us)
+and 3,000 cycles held after it. A run is made where the fitted law carries its placed code across
+the hop threshold (51 or 972); its hop is then required, and the bench fails without it.
 
-Runs: `make ramp` on a clean clone of 8d70f7c, the six benches side by side (with one model bench
-beside them), 2026-12-23 02:12 to 02:32 UTC. Model, fitted to the schematic's runs. The picture of
-the run at tt is doc/plots/ramp_tt.png.
+Runs: `make ramp` on a clean clone of 87af7db, the six benches side by side with `make start`'s
+three and, for part of the time, up to three model runs by hand (at most twelve processes on eight
+cores), 2026-12-23 05:26 to 05:41 UTC. Model, fitted to the schematic's runs. The picture of the
+run at tt is doc/plots/ramp_tt.png.
 
 ## Bench ramp (0 to 105 C and back in 100 us)
 
 | corner | N, kp, Ki | start | segment | slips | largest \|e\| | hops up, down |
 |---|---|---|---|---|---|---|
-| tt | 20, 2, 2^-1 | band 9, code 448 | ramp | 0 | 34.06 ps | 1, 0 |
-| | | | C3 A (band 9, code 447 at 0 C) | 0 | 12.93 ps | 1, 0 |
-| | | | to 105 C | 0 | 7.23 ps | 0, 0 |
-| | | | C3 B (band 11, code 608 at 105 C) | 0 | 30.66 ps | 0, 1 |
-| ss | 24, 2, 2^-1 | band 2, code 756 | ramp | 0 | 9.29 ps | 0, 0 |
-| | | | C3 A (band 1, code 118 at 0 C) | 0 | 20.94 ps | 1, 0 |
+| tt | 20, 2, 2^-1 | band 9, code 448 | ramp | 0 | 34.34 ps | 1, 0 |
+| | | | C3 A (band 9, code 447 at 0 C, heating) | 0 | 6.87 ps | 1, 0 |
+| | | | C3 B (band 11, code 608 at 105 C, cooling) | 0 | 30.12 ps | 0, 1 |
+| ss | 24, 2, 2^-1 | band 2, code 756 | ramp | 0 | 9.53 ps | 0, 0 |
+| | | | C3 A (band 1, code 118 at 0 C, heating) | 0 | 21.20 ps | 1, 0 |
 | | | | C3 B: not due (below) | | | |
-| ff | 16, 1, 2^-2 | band 23, code 557 | ramp | 0 | 38.79 ps | 2, 1 |
-| | | | C3 A (band 21, code 110 at 0 C) | 0 | 39.98 ps | 4, 1 |
-| | | | to 105 C | 0 | 38.84 ps | 1, 0 |
-| | | | C3 B (band 25, code 255 at 105 C) | 0 | 39.24 ps | 1, 1 |
+| ff | 16, 1, 2^-2 | band 23, code 557 | ramp | 0 | 38.76 ps | 2, 1 |
+| | | | C3 A (band 21, code 110 at 0 C, heating) | 0 | 39.08 ps | 4, 0 |
+| | | | C3 B (band 25, code 255 at 105 C, cooling) | 0 | 12.25 ps | 0, 1 |
 
-- ramp_slips and ramp_error: 0 slips and 34.06 / 20.94 / 39.98 ps at tt / ss / ff, against 0 and
+- ramp_slips and ramp_error: 0 slips and 34.34 / 21.20 / 39.08 ps at tt / ss / ff, against 0 and
   50 ps. lol stayed low, lock was held at the end (STATUS 0x31) and the out-of-range flag did not
-  rise at any corner.
+  rise at any corner. Hops over the bench: 2 up and 1 down at tt, 1 and 0 at ss, 6 and 2 at ff.
 - The largest errors are at hops: at tt the main ramp's hop 9 to 10 near 70 C reaches 34 ps, and
-  C3 A's hop across the same boundary, after the first hop's rewrite of its shares, 13 ps. The
-  plan's budget line (a hop at most 20 ps, the ramp at most 25 ps) is missed at tt and ff.
+  C3 B's hop 11 to 10, 30 ps. The plan's budget line (a hop at most 20 ps, the ramp at most 25 ps)
+  is missed at tt and ff.
 - At ss, N = 24, the ring's code moves by only 339 to 354 codes over 105 C against a band step of
   about 640 codes: band 2 locks at code 415 at 105 C and 754 at 0 C, band 3 past 1023. No start
   inside the search's bands is carried across 972 by cooling, so no hop down can occur at this
   channel and run B is not made; the bench says so in its log.
-- CPU (loaded machine): 1,148 / 850 / 1,106 s at tt / ss / ff, of them 262 to 281 s for the fits
-  and 570 to 886 s for the one ngspice run (227,533 to 277,039 reference cycles).
+- CPU (a loaded machine): 743.7 / 652.4 / 714.7 s at tt / ss / ff, of them 261 to 269 s for the
+  fits and 383 to 480 s for the one ngspice run (215,033 to 236,539 reference cycles).
 
-A first run at 386a713 placed C3 B at ff in band 28, outside the search's bands: its three hops
-used the share table's reset values and reached 315 to 328 ps. The placements are now kept inside
-the search's band +-2.
+The run of 8d70f7c (the same fits; the records through analog bridges, the search's largest step
+250 ps, and C3's placed runs over both legs, with a judged ramp to 105 C between them) gave 0
+slips and 34.06 / 20.94 / 39.98 ps, with the same hops in the main ramp; the figures moved by up
+to 0.9 ps with the deck's time points. A first run at 386a713 placed C3 B at ff in band 28,
+outside the search's bands: its three hops used the share table's reset values and reached 315 to
+328 ps. The placements are now kept inside the search's band +-2.
 
 ## Bench ramp10 (the same ramp in 10 us, stretch rows)
 
 | corner | slips | largest \|e\| | hops up, down | STATUS at the end |
 |---|---|---|---|---|
-| tt | 0 | 1,229.6 ps | 1, 0 | 0x20 (acquiring) |
-| ss | 0 | 243.1 ps | 0, 0 | 0x31 (locked) |
-| ff | 2 | 2,300.2 ps | 1, 0 | 0x20 (acquiring) |
+| tt | 0 | 1,229.7 ps | 1, 0 | 0x20 (acquiring) |
+| ss | 0 | 242.6 ps | 0, 0 | 0x31 (locked) |
+| ff | 2 | 2,299.6 ps | 1, 0 | 0x20 (acquiring) |
 
 - Both stretch rows are missed at every corner but ss's slips. The 10 us ramp asks the code to move
   about 0.50 / 0.28 / 0.59 codes a cycle at tt / ss / ff (626, 354 and 743 codes in 1,250 cycles),
@@ -70,14 +72,35 @@ the search's band +-2.
   saturated, the drift-rate path skips those blocks (doc/notes/rtl-rate-acquisition.md), and the
   proportional path alone holds the rest as a static error. At ff the loop slipped out and back
   within one lock window, so the count stayed right and lol did not rise.
-- CPU: 450 / 454 / 449 s, of them 268 to 275 s for the fits.
+- CPU: 386.5 / 390.5 / 376.0 s, of them 259 to 267 s for the fits and 117 to 125 s for the run
+  (450 / 454 / 449 s at 8d70f7c, with 1,229.6 / 243.1 / 2,300.2 ps).
 
 ## Why these benches are not in CI
 
-A cold start is 157,064 reference cycles of band search before any ramp, and the model's deck
-costs about 0.55 ms of CPU a cycle in the search and about 6 ms a cycle in the loop. With their
-fits at four temperatures, bench ramp costs 850 to 1,150 s a corner and ramp10 about 450 s: about
-4,400 s at three corners. The CI run of 303e03d summed 9,910 s of bench CPU on two cores of its 3
-hours (10,800 s), the circuit fault's reruns of the model bench (about 870 s) included, which
-leaves 890 s; so the ramp rows stay in signoff/pending with these figures, and the benches run
-here (doc/runs/ci.md).
+CI's budget is 3 hours of bench CPU in one run (10,800 s); the CI run of 303e03d used 9,910 s on
+two cores, the circuit fault's reruns of the model bench (about 870 s) included, which leaves
+about 890 s for three corners. Three recorded attempts at a ramp bench that fits:
+
+1. 8d70f7c, the bench as first built: 850 to 1,148 s a corner (fits 262 to 281 s, the run 570
+   to 886 s), ramp10 about 450 s; about 4,400 s at three corners.
+2. The dummy swing that holds the step near 20 ps while pen is high, at 1 GHz and at 500 MHz in
+   place of 2 GHz (largest steps near 40 and 80 ps), on the cold start and the main ramp at tt
+   (runs by hand at b21ca15 with the bench's fits): 300 and 247 s of ngspice CPU
+   against 335 s, and the largest |e| 34.50 and 47.97 ps against 33.68 ps. Not taken: at 500 MHz
+   the hop's transient is not resolved (14 ps off), and 1 GHz saves 11%. The time points a cycle
+   come mostly from the loop's own events and edges, not from the largest step.
+3. 87af7db (taken): the records' 16 analog bridges (lock, lol, cal_fail and 13 bits of read
+   data) replaced by ngspice's event table (eprint), since each bridge output is loaded at every
+   time point (on 20,000 cycles of search the deck's CPU fell from 10.1 to 8.2 s); the search's
+   largest step 500 ps in place of 250 ps (5.2 s, half the time points, with the same counts,
+   band, code and lock cycle on the same fits); C3's placed runs one leg each (79,000 cycles of
+   loop after the search in place of 119,500). The bench costs 652 to 744 s a corner and ramp10
+   376 to 391 s (above), both on a loaded machine.
+
+What is left is the floor of this bench as the specification asks it: the fits, about 260 s a
+corner (the ring at four temperatures, about 35 s each; the pump and the TDC at two, about 71 s
+each, of which the TDC's transfer 35 to 44 s and the pump's charge 26 s); the search's 157,064
+cycles at about 0.26 ms; and the loop's 79,000 cycles at about 5 to 6 ms each (about 220 time
+points a cycle at the 20 ps step that the model bench's accuracy sets). About 650 s a corner, so
+about 2,000 s at three corners and 1,150 s more for ramp10, against the 890 s left. The ramp rows
+stay in signoff/pending with these figures, and `make ramp` runs them.
