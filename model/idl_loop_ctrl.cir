@@ -169,9 +169,18 @@ Acmpin [vint] [vpos] lcmpadc
 Aq vpos cmpclk NULL NULL bit NULL lff
 
 * ---- the logic: idl_ctrl in d_cosim, its bus driven from regs.txt (rst_n, we, address, data)
+* Its ref clock is the reference a quarter period late (1 ns at 250 MHz), from a source and bridge
+* of its own: d_cosim dropped the logic's ref edge whenever div's edge followed it within about a
+* picosecond, as it does in lock (42 of about 1,000 cycles at tt, N = 24; a digital delay on dref
+* lost far more), and a quarter period apart the two never meet while |e| stays under 1 ns
+* (doc/notes/model-cosim-ref-edges.md). The logic's two clock domains meet only through its
+* synchronisers, and the bus, set at ref's falling edges, is taken 3 ns after it changes and 1 ns
+* before it changes again.
+Breflg reflg 0 V = {vdd/2}*(1 + tanh(300*sin(2*pi*({fref}*time - 0.75))))
+Aadclg [reflg] [dreflg] ladc
 Aregs [rstn we ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0] lregs
 .model lregs d_source(input_file="regs.txt")
-Actl [wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 we bit rstn ddiv dref]
+Actl [wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 ad7 ad6 ad5 ad4 ad3 ad2 ad1 ad0 we bit rstn ddiv dreflg]
 + [rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 calf lol lock pen
 +  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 g4 g3 g2 g1 g0] lctl
 .model lctl d_cosim(simulation="build/cosim_ctrl/idl_ctrl_cosim.so" delay=10e-12)

@@ -72,7 +72,8 @@ say, figure = lm.say, lm.figure
 
 class Bus:
     """The register bus as a d_source file: rst_n, we, address and data, one write a cycle, each
-    set at ref's falling edge (kT) and taken at its rising edge ((k + 1/2) T)."""
+    set at ref's falling edge (kT) and taken at the logic's ref edge ((k + 3/4) T, a quarter
+    period after ref's rising edge: the deck's note on the logic's ref clock)."""
 
     def __init__(self):
         self.events = []       # (cycle, we, address, data)
