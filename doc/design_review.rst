@@ -83,7 +83,7 @@ The plan
        rescaled at each hop, rewritten after each hop
      - logic bench hop cases with a share 5% off; the ramp bench
      - logic bench closed (33.3 to 34.0 ps, tau 38.3 ps, doc/runs/logic.md); the ramp bench at every
-       corner by ``make ramp`` at 87af7db: largest error 34.3 / 21.2 / 39.1 ps at tt / ss / ff, at
+       corner by ``make ramp`` at 49f5dcd: largest error 34.2 / 21.1 / 38.0 ps at tt / ss / ff, at
        hops (model, doc/runs/ramp.md); not in CI, its CPU (``inudriftlock:spec:ramp_error``)
    * - R7
      - vr sits up to 0.29 V under VDD at ff 105 C, and a buffer switching against VDD gave 25 to
@@ -128,7 +128,7 @@ The plan
      - medium
      - the ramp bench starts from codes near both ends and fails when a hop up or down is missing
      - bench ``ramp``
-     - closed by ``make ramp`` at 87af7db: the placed runs hop up and down at tt and ff, and up at
+     - closed by ``make ramp`` at 49f5dcd: the placed runs hop up and down at tt and ff, and up at
        ss, where the drift at N = 24 (about 350 codes) can't carry any start across 972 (band step
        about 640 codes), so no hop down is due there (doc/runs/ramp.md); the bench is not in CI
 

@@ -36,8 +36,8 @@ and tie cells, which break the kit's deck standing alone (`make drc-cells`; sign
 in the logic is caught by the logic bench; the layout's fault is planted alone by `make
 layout-fault`. The whole logic runs in the model's loop (model/idl_loop_ctrl.cir): cold starts
 from reset lock at N = 16, 20 and 24 at every corner (`make start`, doc/runs/start.md), and the
-0 to 105 C ramp in 100 us with band hops gives no slip and 34.3 / 21.2 / 39.1 ps of phase error
-at tt / ss / ff (`make ramp`, doc/runs/ramp.md, model). The ramp benches cost about 3,300 s of
+0 to 105 C ramp in 100 us with band hops gives no slip and 34.2 / 21.1 / 38.0 ps of phase error
+at tt / ss / ff (`make ramp`, doc/runs/ramp.md, model). The ramp benches cost about 3,400 s of
 CPU at three corners (fits at four temperatures, a cold start of 157,000 reference cycles of band
 search, the ramp), so they run by make and not in CI, whose 3 hours of bench CPU can't hold them;
 their rows stay open. The pump sized by its DC current is the circuit fault that the

@@ -261,9 +261,9 @@ estimated wire loads, "model" the behavioural loop fitted to schematic runs at t
 | range at I0's 3-sigma extremes: fmax and overlap at ss 0 C; fmin and overlap at ff 105 C | | 6.72 GHz, 38.4% | 3.52 GHz, 50.4% | 6.0 GHz; 4.0 GHz; 15% | make range-extremes at 9450461 (doc/runs/match-bias.md), schematic |
 | bias's start: I0 and DAC within one DAC step after a 100 ns ramp (0 / 105 C) | 27.2 / 26.0 us | 35.9 / 34.4 us | 19.6 / 18.8 us | the start wait, 65.5 us | make bias-start (doc/runs/bias-start.md), schematic |
 | PFD's reset pulse at e = 0 | 18.2 ps | 23.4 ps | 14.6 ps | 20 ps (plan; signoff/pending, crossings-pfd-reset) | bench pfd_pump at b22f7a7 (doc/runs/crossings.md), schematic |
-| cold start to lock at N = 16 / 20 / 24: cycles from CTRL's write; shares against the ring's own | 158,602 / 159,114 / 159,882; within 0.85%, two reads at N = 24 5.7% and 4.2% off (the model's bus through d_cosim, signoff/pending) | 158,602 / 158,602 / 158,346; within 0.85% | 157,834 / 158,346 / 158,346; within 1.08% | | make start at 87af7db (doc/runs/start.md), model with the logic in d_cosim |
-| 0 to 105 C and back in 100 us: slips; largest phase error | 0; 34.34 ps | 0; 21.20 ps | 0; 39.08 ps | 0; 50 ps (not judged in CI) | make ramp at 87af7db (doc/runs/ramp.md), model with the logic in d_cosim |
-| the same in 10 us (stretch): slips; largest phase error | 0; 1,229.7 ps | 0; 242.6 ps | 2; 2,299.6 ps | 0; 50 ps (stretch) | as above |
+| cold start to lock at N = 16 / 20 / 24: cycles from CTRL's write; shares against the ring's own | 158,346 / 159,370 / 159,370; within 0.99% | 159,882 / 158,602 / 158,346; within 0.95% | 158,602 / 158,858 / 157,578; within 1.24% | | make start at 49f5dcd (doc/runs/start.md), model with the logic in d_cosim |
+| 0 to 105 C and back in 100 us: slips; largest phase error | 0; 34.20 ps | 0; 21.10 ps | 0; 38.01 ps | 0; 50 ps (not judged in CI) | make ramp at 49f5dcd (doc/runs/ramp.md), model with the logic in d_cosim |
+| the same in 10 us (stretch): slips; largest phase error | 0; 1,229.8 ps | 0; 211.0 ps | 2; 2,299.1 ps | 0; 50 ps (stretch) | as above |
 | logic bench: failures; calibration failure flagged | 0; 1 | | | 0; 1 | logic bench (Verilator) |
 | reset test: unknown output bits | 0 | | | 0 | reset bench (Icarus), RTL |
 
@@ -279,6 +279,6 @@ or the schematic.
 - doc/plots/agree_tt.png: the model against both transistor runs at tt.
 - doc/plots/model_transfer_tt.png: the model's closed-loop transfer at tt.
 - doc/plots/phase_noise_ss.png: phase noise by source at ss, an estimate.
-- doc/plots/ramp_tt.png: the ramp at tt with case C3's placed runs (model, make ramp at 87af7db).
+- doc/plots/ramp_tt.png: the ramp at tt with case C3's placed runs (model, make ramp at 49f5dcd).
 - doc/plots/tdc_transfer.png: the TDC's density against edge difference at the three corners
   (bench tdc at 24f24e9, the timing path at its first size).

@@ -19,42 +19,44 @@ heats from 0 to 105 C, run B cools from 105 to 0 C, each one leg of the ramp at 
 and 3,000 cycles held after it. A run is made where the fitted law carries its placed code across
 the hop threshold (51 or 972); its hop is then required, and the bench fails without it.
 
-Runs: `make ramp` on a clean clone of 87af7db, the six benches side by side with `make start`'s
-three and, for part of the time, up to three model runs by hand (at most twelve processes on eight
-cores), 2026-12-23 05:26 to 05:41 UTC. Model, fitted to the schematic's runs. The picture of the
+Runs: `make ramp` on a clean clone of 49f5dcd (the logic's ref clock a quarter period after ref,
+doc/notes/model-cosim-ref-edges.md), the six benches side by side with `make start`'s three (nine
+ngspice processes on eight cores), 2026-12-23 06:09 to 06:23 UTC. Model, fitted to the schematic's runs. The picture of the
 run at tt is doc/plots/ramp_tt.png.
 
 ## Bench ramp (0 to 105 C and back in 100 us)
 
 | corner | N, kp, Ki | start | segment | slips | largest \|e\| | hops up, down |
 |---|---|---|---|---|---|---|
-| tt | 20, 2, 2^-1 | band 9, code 448 | ramp | 0 | 34.34 ps | 1, 0 |
-| | | | C3 A (band 9, code 447 at 0 C, heating) | 0 | 6.87 ps | 1, 0 |
-| | | | C3 B (band 11, code 608 at 105 C, cooling) | 0 | 30.12 ps | 0, 1 |
-| ss | 24, 2, 2^-1 | band 2, code 756 | ramp | 0 | 9.53 ps | 0, 0 |
-| | | | C3 A (band 1, code 118 at 0 C, heating) | 0 | 21.20 ps | 1, 0 |
+| tt | 20, 2, 2^-1 | band 9, code 448 | ramp | 0 | 34.20 ps | 1, 0 |
+| | | | C3 A (band 9, code 447 at 0 C, heating) | 0 | 6.76 ps | 1, 0 |
+| | | | C3 B (band 11, code 608 at 105 C, cooling) | 0 | 31.00 ps | 0, 1 |
+| ss | 24, 2, 2^-1 | band 2, code 755 | ramp | 0 | 9.76 ps | 0, 0 |
+| | | | C3 A (band 1, code 118 at 0 C, heating) | 0 | 21.10 ps | 1, 0 |
 | | | | C3 B: not due (below) | | | |
-| ff | 16, 1, 2^-2 | band 23, code 557 | ramp | 0 | 38.76 ps | 2, 1 |
-| | | | C3 A (band 21, code 110 at 0 C, heating) | 0 | 39.08 ps | 4, 0 |
-| | | | C3 B (band 25, code 255 at 105 C, cooling) | 0 | 12.25 ps | 0, 1 |
+| ff | 16, 1, 2^-2 | band 23, code 557 | ramp | 0 | 38.01 ps | 2, 1 |
+| | | | C3 A (band 21, code 110 at 0 C, heating) | 0 | 37.80 ps | 4, 0 |
+| | | | C3 B (band 25, code 255 at 105 C, cooling) | 0 | 12.27 ps | 0, 1 |
 
-- ramp_slips and ramp_error: 0 slips and 34.34 / 21.20 / 39.08 ps at tt / ss / ff, against 0 and
+- ramp_slips and ramp_error: 0 slips and 34.20 / 21.10 / 38.01 ps at tt / ss / ff, against 0 and
   50 ps. lol stayed low, lock was held at the end (STATUS 0x31) and the out-of-range flag did not
   rise at any corner. Hops over the bench: 2 up and 1 down at tt, 1 and 0 at ss, 6 and 2 at ff.
 - The largest errors are at hops: at tt the main ramp's hop 9 to 10 near 70 C reaches 34 ps, and
-  C3 B's hop 11 to 10, 30 ps. The plan's budget line (a hop at most 20 ps, the ramp at most 25 ps)
+  C3 B's hop 11 to 10, 31 ps. The plan's budget line (a hop at most 20 ps, the ramp at most 25 ps)
   is missed at tt and ff.
 - At ss, N = 24, the ring's code moves by only 339 to 354 codes over 105 C against a band step of
   about 640 codes: band 2 locks at code 415 at 105 C and 754 at 0 C, band 3 past 1023. No start
   inside the search's bands is carried across 972 by cooling, so no hop down can occur at this
   channel and run B is not made; the bench says so in its log.
-- CPU (a loaded machine): 743.7 / 652.4 / 714.7 s at tt / ss / ff, of them 261 to 269 s for the
-  fits and 383 to 480 s for the one ngspice run (215,033 to 236,539 reference cycles).
+- CPU (a loaded machine): 766.2 / 682.3 / 740.4 s at tt / ss / ff, of them 249 to 254 s for the
+  fits and 428 to 517 s for the one ngspice run (215,033 to 236,539 reference cycles).
 
-The run of 8d70f7c (the same fits; the records through analog bridges, the search's largest step
-250 ps, and C3's placed runs over both legs, with a judged ramp to 105 C between them) gave 0
-slips and 34.06 / 20.94 / 39.98 ps, with the same hops in the main ramp; the figures moved by up
-to 0.9 ps with the deck's time points. A first run at 386a713 placed C3 B at ff in band 28,
+Earlier runs, with the logic's ref clock on ref itself, where d_cosim could drop a ref edge of the
+logic's whenever div's followed it within a picosecond (doc/notes/model-cosim-ref-edges.md): at
+87af7db (this deck otherwise) 0 slips and 34.34 / 21.20 / 39.08 ps with the same hops; at 8d70f7c
+(the same fits; the records through analog bridges, the search's largest step 250 ps, and C3's
+placed runs over both legs, with a judged ramp to 105 C between them) 0 slips and 34.06 / 20.94 /
+39.98 ps, with the same hops in the main ramp. A first run at 386a713 placed C3 B at ff in band 28,
 outside the search's bands: its three hops used the share table's reset values and reached 315 to
 328 ps. The placements are now kept inside the search's band +-2.
 
@@ -62,9 +64,9 @@ outside the search's bands: its three hops used the share table's reset values a
 
 | corner | slips | largest \|e\| | hops up, down | STATUS at the end |
 |---|---|---|---|---|
-| tt | 0 | 1,229.7 ps | 1, 0 | 0x20 (acquiring) |
-| ss | 0 | 242.6 ps | 0, 0 | 0x31 (locked) |
-| ff | 2 | 2,299.6 ps | 1, 0 | 0x20 (acquiring) |
+| tt | 0 | 1,229.8 ps | 1, 0 | 0x20 (acquiring) |
+| ss | 0 | 211.0 ps | 0, 0 | 0x31 (locked) |
+| ff | 2 | 2,299.1 ps | 1, 0 | 0x20 (acquiring) |
 
 - Both stretch rows are missed at every corner but ss's slips. The 10 us ramp asks the code to move
   about 0.50 / 0.28 / 0.59 codes a cycle at tt / ss / ff (626, 354 and 743 codes in 1,250 cycles),
@@ -72,8 +74,9 @@ outside the search's bands: its three hops used the share table's reset values a
   saturated, the drift-rate path skips those blocks (doc/notes/rtl-rate-acquisition.md), and the
   proportional path alone holds the rest as a static error. At ff the loop slipped out and back
   within one lock window, so the count stayed right and lol did not rise.
-- CPU: 386.5 / 390.5 / 376.0 s, of them 259 to 267 s for the fits and 117 to 125 s for the run
-  (450 / 454 / 449 s at 8d70f7c, with 1,229.6 / 243.1 / 2,300.2 ps).
+- CPU: 390.1 / 404.2 / 394.0 s, of them 250 to 255 s for the fits and 140 to 149 s for the run
+  (450 / 454 / 449 s at 8d70f7c, with 1,229.6 / 243.1 / 2,300.2 ps; 1,229.7 / 242.6 / 2,299.6 ps at
+  87af7db).
 
 ## Why these benches are not in CI
 
@@ -94,13 +97,14 @@ about 890 s for three corners. Three recorded attempts at a ramp bench that fits
    time point (on 20,000 cycles of search the deck's CPU fell from 10.1 to 8.2 s); the search's
    largest step 500 ps in place of 250 ps (5.2 s, half the time points, with the same counts,
    band, code and lock cycle on the same fits); C3's placed runs one leg each (79,000 cycles of
-   loop after the search in place of 119,500). The bench costs 652 to 744 s a corner and ramp10
-   376 to 391 s (above), both on a loaded machine.
+   loop after the search in place of 119,500). The bench cost 652 to 744 s a corner and ramp10
+   376 to 391 s at 87af7db, and 682 to 766 s and 390 to 404 s at 49f5dcd (above), all on a loaded
+   machine.
 
 What is left is the floor of this bench as the specification asks it: the fits, about 260 s a
 corner (the ring at four temperatures, about 35 s each; the pump and the TDC at two, about 71 s
 each, of which the TDC's transfer 35 to 44 s and the pump's charge 26 s); the search's 157,064
 cycles at about 0.26 ms; and the loop's 79,000 cycles at about 5 to 6 ms each (about 220 time
-points a cycle at the 20 ps step that the model bench's accuracy sets). About 650 s a corner, so
-about 2,000 s at three corners and 1,150 s more for ramp10, against the 890 s left. The ramp rows
+points a cycle at the 20 ps step that the model bench's accuracy sets). About 650 to 770 s a
+corner, so about 2,200 s at three corners and 1,200 s more for ramp10, against the 890 s left. The ramp rows
 stay in signoff/pending with these figures, and `make ramp` runs them.
