@@ -321,8 +321,8 @@ The third loop
        pair) and the rewrite; r's rescale on the filter's own measurement adder; the share table
        at 13 bits in the kit's fakeram7_64x21 macro; registers sized for their ranges
      - bench ``flow`` (``cells``); the logic bench's cases as before
-     - partly closed: 8,668 cells after synthesis (13,077 with the table in flops), the flow
-       with its DRC 3,507 s of CPU and inside CI (CI runs of 303e03d, doc/runs/ci.md;
+     - partly closed: 8,589 cells after synthesis (13,077 with the table in flops), the flow
+       with its DRC 3,681 s of CPU and inside CI (CI runs of e4e541b, doc/runs/ci.md;
        doc/runs/flow.md); the budget line of 6,000 cells is missed (``logic-cells``)
    * - N2
      - Three crossings not through a synchroniser: the share pair read straight from the
@@ -384,8 +384,8 @@ The third loop
      - bench ``flow`` (route_violations, setup_slack, hold_slack) and the reset test of the routed
        netlist in CI; the layout fault's run
      - partly closed: the flow, its DRC (flat mode) and the routed netlist's reset test run in
-       CI, and setup_slack and hold_slack are met there (+0.249 and +0.017 ns at the worse
-       corners, CI runs of 303e03d on 5 and 2 cores); route_violations is 5,058, the kit's DRC's
+       CI, and setup_slack and hold_slack are met there (+0.242 and +0.019 ns at the worse
+       corners, CI runs of e4e541b on 5 and 2 cores); route_violations is 5,083, the kit's DRC's
        items, nearly all inside the kit's flops and ties, which break the kit's deck standing
        alone: out of reach by the kit's cells after three recorded attempts (13,200 to 5,052,
        doc/notes/flow-drc-kit-cells.md); the layout fault is release-only and planted alone by

@@ -27,11 +27,11 @@ every wire load doubled (`make wire2`, doc/runs/wire2.md), and the datasheet (do
 gives each row's margin at both loads. The logic was rewritten after the review of the third loop
 (N1 to N4): one shared sequential multiplier and divider for the rare arithmetic, the share table
 in the kit's fakeram7_64x21 macro, every crossing through a synchroniser or a toggle handshake, a
-loss of lock flagged at the end of the range and hops held by an override. It synthesises to 8,668
-cells (25,665 before; CI run of 303e03d), and goes through the kit's stock OpenROAD flow by one Tcl script (`make
+loss of lock flagged at the end of the range and hops held by an override. It synthesises to 8,589
+cells (25,665 before; CI runs of e4e541b), and goes through the kit's stock OpenROAD flow by one Tcl script (`make
 flow`), then the kit's KLayout DRC, which CI builds beside its sign-off run: bench flow judges the
 routed block's violations (the router's and the DRC's) and both corners' timing, and the reset test
-also runs on the routed netlist. On the routed layout of that run the DRC finds 5,058 items, nearly all inside the kit's own flops
+also runs on the routed netlist. On the routed layout of those runs the DRC finds 5,083 items, nearly all inside the kit's own flops
 and tie cells, which break the kit's deck standing alone (`make drc-cells`; signoff/pending). A fault planted
 in the logic is caught by the logic bench; the layout's fault is planted alone by `make
 layout-fault`. The whole logic runs in the model's loop (model/idl_loop_ctrl.cir): cold starts
@@ -85,12 +85,12 @@ dbf7c5c (every wire load doubled, doc/runs/wire2.md):
 | peaking, every channel (most) | 1.24 / 1.12 dB | 1.15 / 1.32 dB | 0.93 / 1.18 dB | <= 2 dB | as above |
 | random jitter, 10 kHz to 100 MHz | | 1.13 / 1.25 ps | | <= 5 ps | model bench: an estimate from sensitivities and device noise |
 | model against transistors (agree) | 45.0 / 46.0% | 15.4 / 18.5% | 49.8 / 47.2% | <= 20% | loop bench, model against schematic; not met at tt and ff (signoff/pending) |
-| logic's flow: violations, setup and hold slack | | 5,058 (router 0); +0.249 ns; +0.049 ns | 5,058 (router 0); +0.941 ns; +0.017 ns | 0; >= 0; >= 0 | routed layout, CI run of 303e03d (doc/runs/ci.md); the violations are the kit's DRC's, nearly all inside the kit's cells (signoff/pending) |
+| logic's flow: violations, setup and hold slack | | 5,083 (router 0); +0.242 ns; +0.043 ns | 5,083 (router 0); +0.950 ns; +0.019 ns | 0; >= 0; >= 0 | routed layout, CI runs of e4e541b (doc/runs/ci.md); the violations are the kit's DRC's, nearly all inside the kit's cells (signoff/pending) |
 
 CPU of CI, with the logic's flow, its DRC and the circuit fault's three reruns of the model bench:
-9,800 s of bench CPU summed over 25 bench runs (2.72 h, under the 3 hours) and 77 min 53 s of wall
-time on 5 cores; on 2 cores 9,910 s and 102 min 6 s (both runs of 303e03d side by side,
-doc/runs/ci.md; the flow 3,507 and 3,723 s of them).
+9,482 s of bench CPU summed over 25 bench runs (2.63 h, under the 3 hours) and 78 min 4 s of wall
+time on 5 cores; on 2 cores 9,837 s and 93 min 37 s (both runs of e4e541b side by side,
+doc/runs/ci.md; the flow 3,681 and 3,575 s of them).
 Plots: doc/plots/ (tuning curves, lock transient, model against transistors, closed-loop
 transfer, phase noise by source, the TDC's transfer, the logic's routed layout), listed in the
 datasheet.

@@ -223,15 +223,16 @@ counter during the band search, up to 9.64 GHz / 16), with the integral filter a
 runs only in lock. Every path between the two clocks ends on a synchroniser or is a handshake's
 held data, and only those are bounded (doc/runs/flow.md).
 
-In the CI run of 303e03d (doc/runs/ci.md) the logic is 8,668 cells after synthesis (1,166.2 um2;
-25,665 before the review of the third loop), 9,035 cells placed and routed in 1,138.7 um2 (66.1% of
-the core) with no router violation. Each corner timed alone on the routed result with its
-extracted parasitics: setup +0.249 ns and hold +0.049 ns at slow, setup +0.941 ns and hold
-+0.017 ns at fast. The flow cost 3,507 s of CPU on one thread, 1,984 s of it detailed routing and
-959 s the kit's KLayout DRC of the routed layout, which finds 5,058 items: about 4,400 inside the
+In the CI runs of e4e541b (doc/runs/ci.md) the logic is 8,589 cells after synthesis (1,165.1 um2;
+25,665 before the review of the third loop), 9,049 cells placed and routed in 1,142.3 um2 with no
+router violation. Each corner timed alone on the routed result with its
+extracted parasitics: setup +0.242 ns and hold +0.043 ns at slow, setup +0.950 ns and hold
++0.019 ns at fast. The flow cost 3,681 s of CPU on one thread, 2,068 s of it detailed routing and
+1,025 s the kit's KLayout DRC of the routed layout, which finds 5,083 items (5,052 at 5b4ff05,
+whose items were sorted by kind: about 4,400 inside the
 kit's DFFASRHQNx1 flops and tie cells, which break the kit's deck standing alone (`make
 drc-cells`), and about 600 others: M1 spacings inside cells beside their neighbours, the
-routing's M4 spacings and the grid's two-row V4 arrays. One tie
+routing's M4 spacings and the grid's two-row V4 arrays). One tie
 serves 16 inputs, and the grid's via stacks are drawn to the deck, which took the count from
 13,200 (doc/runs/flow.md, Attempts at the kit's DRC; signoff/pending). The routed block is
 doc/plots/flow_layout.png (the same run).

@@ -385,3 +385,43 @@ The ramp benches are not in CI (doc/runs/ramp.md, section Why these benches are 
   7.48 / 6.45 to 7.48 MHz and peaking up to 1.28 / 1.21 / 0.97 dB at tt / ss / ff (5.70 to 8.13 /
   6.33 to 7.50 / 6.34 to 7.48 MHz and 1.24 / 1.15 / 0.93 dB at 5b4ff05), agree 45.7 / 14.7 /
   47.1% (45.0 / 15.4 / 49.8%). All are identical in both runs.
+
+## The model deck's ref clock, the ramp's cost: commit e4e541b (2026-12-23, 06:25 to 08:00 UTC)
+
+`.ci/run` on two clean clones of e4e541b, each with an empty HOME and CI=true, side by side: one
+under `taskset -c 2-6` (5 cores) from 06:25:15, the other under `taskset -c 0,1` (2 cores) from
+06:26:31, after the first had finished its apt-get. Core 7 held editing and a few one-process
+model runs by hand. New since 303e03d: the integral filter's spoiled-block condition written once
+(the flow reran), and the model deck with the logic (its records as ngspice's event table, the
+logic's ref clock a quarter period after ref), which no CI bench runs. The ramp benches are not in
+CI (doc/runs/ramp.md, section Why these benches are not in CI). A first pair of runs of 2fc5b65
+was stopped about 20 minutes in, when the deck's dropped ref edges were found; its figures are not
+used.
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| e4e541b, 5 cores | 137 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 78 min 4 s | 9,482 s (2.63 h) over 25 bench runs |
+| e4e541b, 2 cores | 137 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 93 min 37 s | 9,837 s (2.73 h) over 25 bench runs |
+
+The wall times run from the launch to the log's last line; SIGNOFF OPEN is exit 0 by signoff's
+rule and the script exits with make's status, which the launch did not capture.
+
+- Bench CPU, 5 cores: flow 3,681 (detailed routing 2,068, the DRC 1,025); loop 939 / 854 / 978
+  (tt / ss / ff); model 273 / 297 / 256; offset 196 / 192 / 234; match 43 / 39 / 38; tune 89 to
+  125 a point; logic 18.5; reset 20.5; the faults check 775 s (the model bench at three corners
+  with the pump fault, 246 / 275 / 251 s, and the logic bench with its own).
+- Bench CPU, 2 cores: flow 3,575 (detailed routing 2,155, the DRC 856); loop 994 / 980 / 1,166;
+  model 311 / 342 / 241; offset 260 / 223 / 299; match 36 / 35 / 38; tune 90 to 113 a point;
+  logic 15.9; reset 7.7; the faults check 723 s.
+- The logic's flow, the same in both runs: 8,589 cells after synthesis (1,165.1 um2), 9,049
+  routed (1,142.3 um2), 0 router violations and 5,083 items of the kit's DRC (route_violations
+  open); setup +0.2420 ns and hold +0.0431 ns at slow, setup +0.9502 ns and hold +0.0192 ns at
+  fast (met). The RTL's change from 303e03d is written to do the same (the logic bench's case
+  lines as before); synthesis made 79 fewer cells of it. The reset test: 0 unknown bits on the
+  RTL and on the routed netlist. Logic bench 0 failures; its fault caught.
+- The circuit fault: the model bench with nu = 11 in idl_pll failed the bandwidth row at every
+  corner (faults check passed, 2 of 2 items).
+- The analog figures read here equal the CI runs of 303e03d: static error 0.19 / 0.55 / 0.78 ps
+  and spur -48.0 / -45.8 / -52.1 dBc at tt / ss / ff, agree 45.7 / 14.7 / 47.1%, jitter 1.13 ps
+  at ss (an estimate); the goal static_phase_error_ps reads 5.56 ps. The two runs print the same
+  analog figures (their lines compared whole).

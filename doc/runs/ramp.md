@@ -80,9 +80,9 @@ outside the search's bands: its three hops used the share table's reset values a
 
 ## Why these benches are not in CI
 
-CI's budget is 3 hours of bench CPU in one run (10,800 s); the CI run of 303e03d used 9,910 s on
-two cores, the circuit fault's reruns of the model bench (about 870 s) included, which leaves
-about 890 s for three corners. Three recorded attempts at a ramp bench that fits:
+CI's budget is 3 hours of bench CPU in one run (10,800 s); the CI runs of e4e541b used 9,482 s on
+five cores and 9,837 s on two (9,910 s at 303e03d), the circuit fault's reruns of the model bench
+(720 to 780 s) included, which leaves about 960 s for three corners. Three recorded attempts at a ramp bench that fits:
 
 1. 8d70f7c, the bench as first built: 850 to 1,148 s a corner (fits 262 to 281 s, the run 570
    to 886 s), ramp10 about 450 s; about 4,400 s at three corners.
@@ -106,5 +106,5 @@ corner (the ring at four temperatures, about 35 s each; the pump and the TDC at 
 each, of which the TDC's transfer 35 to 44 s and the pump's charge 26 s); the search's 157,064
 cycles at about 0.26 ms; and the loop's 79,000 cycles at about 5 to 6 ms each (about 220 time
 points a cycle at the 20 ps step that the model bench's accuracy sets). About 650 to 770 s a
-corner, so about 2,200 s at three corners and 1,200 s more for ramp10, against the 890 s left. The ramp rows
+corner, so about 2,200 s at three corners and 1,200 s more for ramp10, against the 960 s left. The ramp rows
 stay in signoff/pending with these figures, and `make ramp` runs them.
