@@ -272,11 +272,15 @@ def design_channel(n, rings, blocks):
 
 # --------------------------------------------------------------------------------------- runs
 
+def check_vco():
+    if not OSDI.is_file() or OSDI.stat().st_mtime < VA.stat().st_mtime:
+        raise ModelStop(f"{OSDI} is missing or older than {VA}: run `make vco`")
+
+
 def check_built():
     if not COSIM_LIB.is_file():
         raise ModelStop(f"the integral filter's d_cosim library {COSIM_LIB} is missing: run `make cosim`")
-    if not OSDI.is_file() or OSDI.stat().st_mtime < VA.stat().st_mtime:
-        raise ModelStop(f"{OSDI} is missing or older than {VA}: run `make vco`")
+    check_vco()
 
 
 def law_params(rings):

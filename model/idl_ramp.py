@@ -122,8 +122,7 @@ def bring_up(bus, c0, n, k, kp):
 def check_built():
     """The deck's two built parts: the VCO model and the logic's d_cosim library (not the
     integral filter's, which the model bench's decks load)."""
-    if not lm.OSDI.is_file() or lm.OSDI.stat().st_mtime < lm.VA.stat().st_mtime:
-        raise RampStop(f"{lm.OSDI} is missing or older than {lm.VA}: run `make vco`")
+    lm.check_vco()
     if not CTRL_LIB.is_file():
         raise RampStop(f"the logic's d_cosim library {CTRL_LIB} is missing: run `make cosim-ctrl`")
 
