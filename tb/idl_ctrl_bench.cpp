@@ -5,9 +5,9 @@
 //   ring      f = F(band) * ((I0 + code*Ilsb)/I0)^alpha * m(t) + s*Kc*Ip,   Kc = alpha*f/I
 //             F(band): steps of 4% (band 0) falling to 2% (band 30), each off by up to 10% (a
 //             fixed-seed draw); the DAC's span ((I0 + 1023 Ilsb)/I0)^alpha - 1 = 7.7%;
-//             m(t) a disturbance (drift, step) set by a case. Figures like the transistors'
-//             (the tuning bench at tt): 2.7 to 7.3 GHz, I0 1.75 mA, Ilsb 193 nA, Ip 369 uA at
-//             kp = 1 (the pump's slope), so bp = Kc*Ip/fv = 0.14 at 5 GHz.
+//             m(t) a disturbance (drift, step) set by a case. The bench's own figures, from fits
+//             of the transistors at tt when it was written: 2.7 to 7.3 GHz, I0 1.75 mA, Ilsb
+//             193 nA, Ip 369 uA at kp = 1 (the pump's slope), so bp = Kc*Ip/fv = 0.14 at 5 GHz.
 //   PFD       tri-state: a ref edge moves s up, a div edge down, s in {-1, 0, +1}; s = 0 while
 //             pen is low (held in reset). While s = +1 the pump's UP current Ip speeds the ring.
 //             A pulse of width e moves div by bp*e: e[n+1] = e[n] - bp*e[n] - g*c[n].
@@ -16,7 +16,7 @@
 //   TDC       first-order delta-sigma on e = t(div) - t(nearest ref edge), |e| <= T/2:
 //             u = clamp(e/tau, -1, 1), v <- v + u - y, y = +1 if v >= 0 (bit 1), so
 //             E[2b - 1] = e/tau; the bit settles T/2 after div's edge (the comparator's clock).
-//             tau = 38.3 ps (the loop bench's fit at tt).
+//             tau = 38.3 ps (the bench's own, from a loop-bench fit at tt when it was written).
 //   ref       250 MHz, 50% duty.
 //   bias      I0 is steady from reset in every case but bias_start, where it rises from reset's
 //             release as the transistor bias's I0 does from power-up at its slowest point (ss,
@@ -48,10 +48,10 @@ namespace {
 constexpr double T_REF = 4e-9;        // 250 MHz
 constexpr double ALPHA = 0.7;         // dln f / dln I of the ring
 constexpr double I0 = 1.75e-3;        // base ring current
-constexpr double ILSB = 193e-9;       // DAC LSB (loop bench's fit at tt)
-constexpr double IP_KP1 = 369e-6;     // pump slope at kp = 1 (loop bench's fit at tt)
+constexpr double ILSB = 193e-9;       // DAC LSB (the bench's own, from an earlier fit at tt)
+constexpr double IP_KP1 = 369e-6;     // pump slope at kp = 1 (the bench's own, earlier fit at tt)
 constexpr double KP_SCALE[4] = {0.70 / 0.85, 1.0, 1.0 / 0.85, 1.2 / 0.85};
-constexpr double TAU = 38.3e-12;      // TDC delay (loop bench's fit at tt)
+constexpr double TAU = 38.3e-12;      // TDC delay (the bench's own, from an earlier fit at tt)
 constexpr double F0 = 6.78e9;         // band 0 at code 0
 constexpr int DIV_HIGH = 8;           // ring cycles div stays high
 // I0's start from power-up, fitted to the bias's start-up run at ss, 0 C (the slowest point): its

@@ -146,7 +146,7 @@ the register keeps its value and STATUS bit 3 (bad_write) is set. A refused writ
 | 0x05 | BAND_OVR | 4:0 | 16 | band code while OVR bit 0 is set |
 | 0x06 | DAC_OVR | 9:0 | 512 | integral code while OVR bit 1 is set |
 | 0x07 | WEXP | 3:0 | 13 | count window W = 2^WEXP reference cycles, 13 or 14 (W >= 6,000 at N = 24: design review R6) |
-| 0x08 | C0 | 14:0 | 9000 | I0/Ilsb, the ring's base current in DAC LSBs, 1 to 32,767 (about 9,000 in the design; 15 bits leave a factor of 3.6); 0 and larger values refused (below) |
+| 0x08 | C0 | 14:0 | 9000 | I0/Ilsb, the ring's base current in DAC LSBs, 1 to 32,767 (about 7,000 at tt, below; 15 bits leave a factor of 4.7); 0 and larger values refused (below) |
 | 0x09 | STATUS | r, w1c | | [0] lock, [1] lol (sticky, write 1 to clear), [2] cal_fail, [3] bad_write (sticky, write 1 to clear), [6:4] sequencer state: 0 IDLE, 1 SEARCH, 2 ACQ, 3 LOCK, 4 CALFAIL, 5 WAIT (a start held by TWAIT), [7] out of range (sticky, write 1 to clear) |
 | 0x0A | BAND | r | | band code at the ring |
 | 0x0B | DAC | r | | integral code at the DAC |
@@ -202,12 +202,16 @@ x (from the equations, not run); but a share written over the bus, or any share 
 the ring's own, is a fraction of the true ring current only when C0 is the design's ratio. So
 bring-up writes C0, while the loop is stopped and before the first run, with I0/Ilsb of the
 corner from the design's fits (I0 the bias block's base current into vr, Ilsb the DAC's step).
-At tt the loop bench's fit gives Ilsb = 193 nA; the logic bench's model ring has I0 = 1.75 mA and
-writes C0 = 9,067 (1.75 mA / 193 nA). The transistors' I0 is not yet given as one fitted figure
-(about 1.8 mA fed the pump bench's ring stand-in, doc/runs/pfd-pump-tt.md), so the value for
-silicon is open. The reset value 9,000 is a placeholder: with it, 0.7% under the model's ratio,
-the logic bench's shares written in the model's units gave steps 0.7% short, its "5% off" shares
-4.3% and 5.7% off (doc/notes/rtl-bench-c0-units.md).
+At tt the match bench's nominal circuit gives I0 = 1.8179 mA into vr held at 0.432 V and a DAC step
+of 260.55 nA (the DAC's span over 1,023 codes), so C0 = 6,977; the same run gives 7,039 at ss, 105 C
+(1.7483 mA / 248.36 nA) and 6,744 at ff, 0 C (1.8822 mA / 279.11 nA) (the match bench in the CI run
+of 9450461, doc/runs/match.md, section "After the sizing for matching"; schematic). Since that run
+the bias's and the DAC's netlists have changed only in their wire capacitors to VSS, which carry no
+DC current, and in a comment. The model's benches start and ramp write the ratio of their own fit of
+the ring, with vr free as the ring loads it: 7,218 at tt, 3.5% above (make start at 49f5dcd,
+doc/runs/start.md). The reset value 9,000 is a placeholder, 29% above the tt ratio, so bring-up must
+write C0. The logic bench's model ring has constants of its own and writes its own ratio
+(doc/notes/rtl-bench-c0-units.md).
 
 Bring-up order: hold rst_n until VDD and iref are up; write C0 (and N, KI, WEXP, TWAIT if not the
 reset values) while stopped, then CTRL = 0b1111 (run with hop, gear and rate on); wait for STATUS
