@@ -425,3 +425,30 @@ rule and the script exits with make's status, which the launch did not capture.
   and spur -48.0 / -45.8 / -52.1 dBc at tt / ss / ff, agree 45.7 / 14.7 / 47.1%, jitter 1.13 ps
   at ss (an estimate); the goal static_phase_error_ps reads 5.56 ps. The two runs print the same
   analog figures (their lines compared whole).
+
+## Issue 32 (documents: C0 for bring-up): commit 2783e13 (2026-12-23, 19:14:50 to 21:12:58 UTC)
+
+`.ci/run` on one clean clone of 2783e13 (beside the shared documents), empty HOME, CI=true, all 8
+cores, nothing else running on the machine. The change from e4e541b is in documents, comments and
+the VCO model's build check (397fb94, behaviour unchanged); no bench's deck or RTL changed.
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| 2783e13, 8 cores | 137 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 118 min 8 s | 16,548 s (4.60 h) over 25 bench runs |
+
+- The figures equal the CI runs of e4e541b: static error 0.19 / 0.55 / 0.78 ps and spur -48.0 /
+  -45.8 / -52.1 dBc at tt / ss / ff, agree 45.7 / 14.7 / 47.1%, jitter 1.13 ps at ss (an
+  estimate); the flow 8,589 cells, 9,049 routed, 5,083 DRC items, setup +0.2420 / +0.9502 ns and
+  hold +0.0431 / +0.0192 ns; `.ci/run`'s exit status 0.
+- **The CPU budget (3 hours) is missed on this run: 16,548 s.** Bench CPU: flow 6,118 (detailed
+  routing 3,514 s, the DRC 1,486 s, global route 455 s); loop 1,613 / 1,509 / 1,636 (tt / ss / ff);
+  model 507 / 557 / 445; offset 431 / 418 / 466; match 71 / 60 / 68; tune 189 to 239 a point; logic
+  37.7; reset 25.4; the faults check 836 s. The same work took 9,482 s in the 5-core run of e4e541b:
+  each bench took 1.5 to 2.2 times its CPU there, the reset test 1.2 times. The flow's inputs are
+  the same as there, and its detailed routing ran on one thread with the machine's load average at
+  1.0 at the two readings taken while it ran (nothing beside it) and took 3,514 s against 2,068 s,
+  so this machine gave less work per CPU second than the one of e4e541b's runs (its CPU reads "AMD
+  EPYC" at 1,996 MHz; the other's was not recorded). Not told apart further. The wall time was
+  mostly the flow's chain of one-thread stages (detailed routing 59 min, the DRC 25 min, global
+  route 8 min). On 2 cores of this speed the benches alone would take at least 138 minutes, past
+  CI's 120: open item ci-cpu-budget.
