@@ -16,7 +16,7 @@
 //   TDC       first-order delta-sigma on e = t(div) - t(nearest ref edge), |e| <= T/2:
 //             u = clamp(e/tau, -1, 1), v <- v + u - y, y = +1 if v >= 0 (bit 1), so
 //             E[2b - 1] = e/tau; the bit settles T/2 after div's edge (the comparator's clock).
-//             tau = 38.3 ps (the bench's own, from a loop-bench fit at tt when it was written).
+//             tau = 38.3 ps (the bench's own, as the ring's figures).
 //   ref       250 MHz, 50% duty.
 //   bias      I0 is steady from reset in every case but bias_start, where it rises from reset's
 //             release as the transistor bias's I0 does from power-up at its slowest point (ss,
@@ -48,10 +48,10 @@ namespace {
 constexpr double T_REF = 4e-9;        // 250 MHz
 constexpr double ALPHA = 0.7;         // dln f / dln I of the ring
 constexpr double I0 = 1.75e-3;        // base ring current
-constexpr double ILSB = 193e-9;       // DAC LSB (the bench's own, from an earlier fit at tt)
-constexpr double IP_KP1 = 369e-6;     // pump slope at kp = 1 (the bench's own, earlier fit at tt)
+constexpr double ILSB = 193e-9;       // DAC LSB
+constexpr double IP_KP1 = 369e-6;     // pump slope at kp = 1
 constexpr double KP_SCALE[4] = {0.70 / 0.85, 1.0, 1.0 / 0.85, 1.2 / 0.85};
-constexpr double TAU = 38.3e-12;      // TDC delay (the bench's own, from an earlier fit at tt)
+constexpr double TAU = 38.3e-12;      // TDC delay
 constexpr double F0 = 6.78e9;         // band 0 at code 0
 constexpr int DIV_HIGH = 8;           // ring cycles div stays high
 // I0's start from power-up, fitted to the bias's start-up run at ss, 0 C (the slowest point): its

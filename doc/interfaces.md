@@ -204,14 +204,14 @@ bring-up writes C0, while the loop is stopped and before the first run, with I0/
 corner from the design's fits (I0 the bias block's base current into vr, Ilsb the DAC's step).
 At tt the match bench's nominal circuit gives I0 = 1.8179 mA into vr held at 0.432 V and a DAC step
 of 260.55 nA (the DAC's span over 1,023 codes), so C0 = 6,977; the same run gives 7,039 at ss, 105 C
-(1.7483 mA / 248.36 nA) and 6,744 at ff, 0 C (1.8822 mA / 279.11 nA) (the match bench in the CI run
-of 9450461, doc/runs/match.md, section "After the sizing for matching"; schematic). Since that run
-the bias's and the DAC's netlists have changed only in their wire capacitors to VSS, which carry no
-DC current, and in a comment. The model's benches start and ramp write the ratio of their own fit of
-the ring, with vr free as the ring loads it: 7,218 at tt, 3.5% above (make start at 49f5dcd,
-doc/runs/start.md). The reset value 9,000 is a placeholder, 29% above the tt ratio, so bring-up must
-write C0. The logic bench's model ring has constants of its own and writes its own ratio
-(doc/notes/rtl-bench-c0-units.md).
+(1.7483 mA / 248.36 nA) and 6,744 at ff, 0 C (1.8822 mA / 279.11 nA). These are the match bench's
+figures in the CI run of 9450461 (doc/runs/match.md, section "After the sizing for matching";
+schematic). Since that run the bias's and the DAC's netlists have changed only in their wire
+capacitors to VSS, which carry no DC current, and in a comment. The model's benches start and ramp
+write the ratio of their own fit of the ring, with vr free as the ring loads it: 7,218 at tt, 3.5%
+above (make start at 49f5dcd, doc/runs/start.md). The reset value 9,000 is a placeholder, 29% above
+the tt ratio, so bring-up must write C0. The logic bench's model ring has constants of its own and
+writes its own ratio (doc/notes/rtl-bench-c0-units.md).
 
 Bring-up order: hold rst_n until VDD and iref are up; write C0 (and N, KI, WEXP, TWAIT if not the
 reset values) while stopped, then CTRL = 0b1111 (run with hop, gear and rate on); wait for STATUS
