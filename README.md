@@ -90,7 +90,9 @@ dbf7c5c (every wire load doubled, doc/runs/wire2.md):
 CPU of CI, with the logic's flow, its DRC and the circuit fault's three reruns of the model bench:
 9,482 s of bench CPU summed over 25 bench runs (2.63 h, under the 3 hours) and 78 min 4 s of wall
 time on 5 cores; on 2 cores 9,837 s and 93 min 37 s (both runs of e4e541b side by side,
-doc/runs/ci.md; the flow 3,681 and 3,575 s of them).
+doc/runs/ci.md; the flow 3,681 and 3,575 s of them). The same benches in the CI run of 2783e13 on
+8 cores summed 16,548 s (4.60 h, over the 3 hours) in 118 min 8 s, each bench 1.2 to 2.2 times
+dearer on that machine: open item ci-cpu-budget (signoff/pending).
 Plots: doc/plots/ (tuning curves, lock transient, model against transistors, closed-loop
 transfer, phase noise by source, the TDC's transfer, the logic's routed layout), listed in the
 datasheet.
