@@ -17,7 +17,9 @@ set sources {
 }
 
 # One thread: a second one costs more CPU in placement and clock tree synthesis, and in CI the
-# flow shares two cores with the other benches (The logic's stock flow, section Cost).
+# flow shares two cores with the other benches (The logic's stock flow, section Cost). Global
+# and detailed routing take every core (flow/idl_ctrl_route_threads.tcl), to keep the chain of
+# stages inside CI's time.
 set threads 1
 
 # ---- ORFS variables
@@ -58,6 +60,8 @@ set config [dict create \
     SKIP_REPAIR_TIE_FANOUT 1 \
     POST_FLOORPLAN_TCL [file join $root flow idl_ctrl_ties.tcl] \
     PDN_TCL [file join $root flow idl_ctrl_pdn.tcl] \
+    PRE_GLOBAL_ROUTE_TCL [file join $root flow idl_ctrl_route_threads.tcl] \
+    PRE_DETAIL_ROUTE_TCL [file join $root flow idl_ctrl_route_threads.tcl] \
 ]
 
 # ---- a clean run folder

@@ -21,7 +21,7 @@ routed layout with OpenRCX (6_final.spef, one RC set for both corners).
 | Corners | CORNERS = slow fast, $(WC_NLDM_LIB_FILES) and $(BC_NLDM_LIB_FILES) with the macro's view |
 | Margins | SETUP_SLACK_MARGIN = HOLD_SLACK_MARGIN = 20 ps |
 | Floorplan | CORE_UTILIZATION = 65%, PLACE_DENSITY = 0.75 |
-| Threads | NUM_CORES = 1 |
+| Threads | NUM_CORES = 1; global and detailed routing on every core (flow/idl_ctrl_route_threads.tcl, PRE_GLOBAL_ROUTE_TCL and PRE_DETAIL_ROUTE_TCL), since runs 15 and 16 |
 | Ties | one tie cell for each 16 tied inputs (flow/idl_ctrl_ties.tcl, POST_FLOORPLAN_TCL, with SKIP_REPAIR_TIE_FANOUT), since run 12 |
 | Power grid | the platform's grid with M5 stripes 0.216 um wide and the M3 level of the M2 to M5 stacks split into single cuts (flow/idl_ctrl_pdn.tcl, PDN_TCL), since run 14 |
 | DRC | the kit's deck with `deep` set to `flat` and `threads(8)` to `threads(1)`, every rule as written (doc/notes/flow-drc-flat.md); in every `make flow` since 5b4ff05 |
@@ -333,3 +333,34 @@ address), 66 ties, 9,029 routed (1,134.9 um2, 65.9%), 0 router violations, 5,052
 kit's DRC; setup +0.2714 / +0.9422 ns and hold +0.0441 / +0.0180 ns at slow / fast. The flow's CPU
 was 3,318 s on 5 cores (detailed routing 1,955 s, the DRC 877 s) and 3,399 s on 2 (the DRC
 925 s); the reset test of the routed netlist found 0 unknown bits.
+
+### Routing on every core (runs 15 and 16)
+
+The CI run of 91715e4 was stopped at its 120 minutes with the faults group still to come, and the
+CI run of 2783e13 on this machine had taken 118 minutes, most of it the flow's chain of one-thread
+stages (detailed routing 59 minutes, the DRC 25, global routing 8; doc/notes/ci-timeout-flow-one-thread.md).
+Runs 15 and 16 are `make flow` of 91715e4's RTL and settings in two clean clones on this machine,
+side by side from 2026-12-23 23:40 and 2026-12-24 00:01 UTC (8 cores, nothing else running), with
+flow/idl_ctrl_route_threads.tcl's `set_thread_count [cpu_count]` (eight threads): run 15 before
+detailed routing only, run 16 before global routing as well. Figures are from the flow's logs, its
+stage record (build/flow/stages.txt) and, for run 16, bench flow (`signoff sim ... flow`).
+
+| | run 15 | run 16 | CI run of 2783e13 (one thread) |
+|---|---|---|---|
+| global routing, wall / CPU (s) | 369 / 369 (one thread; pin access 294 s) | 153 / 707 (pin access 78 s) | 455 s of CPU |
+| detailed routing, wall / CPU (s) | 890 / 5,745 | 769 / 4,575 | about 3,540 (59 minutes) / 3,514 |
+| the kit's DRC, wall / CPU (s) | 1,684 / 1,594 | 1,314 / 1,313 | 1,486 s of CPU |
+| the whole flow, wall / CPU (s) | 3,429 / 8,211 | 2,906 / 7,226 | 6,118 s of CPU |
+| detailed routing's violations by iteration | 2,460, 321, 238, 6, 0 | the same | not recorded |
+| the kit's DRC | 5,083 | 5,083 | 5,083 |
+
+- Global routing wrote the same 5_1_grt.odb on one thread (run 15) and on eight (run 16): ORFS's
+  checksum 35c352d48b7a1878ef88 in both. Detailed routing wrote the same 5_2_route.odb in both
+  runs (6281f1554437fce4e38d) and the same 6_final.v.
+- Run 16 through bench flow: 8,589 cells after synthesis, 9,049 routed, router 0, 5,083 DRC items,
+  setup +0.242 / +0.9502 ns and hold +0.0431 / +0.0192 ns at slow / fast: every figure as in the
+  CI runs of e4e541b and 2783e13 on one thread.
+- Eight threads cost more CPU here: detailed routing 1.3 and 1.6 times its one-thread CPU in CI,
+  run 15's the higher with the other flow's stages beside it. Its wall time fell from 59 minutes to
+  13 to 15, and the flow's from about 102 minutes to 48 to 57. The DRC, one thread in flat mode, is
+  now the largest step of the chain (22 to 28 minutes).
