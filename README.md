@@ -88,11 +88,13 @@ dbf7c5c (every wire load doubled, doc/runs/wire2.md):
 | logic's flow: violations, setup and hold slack | | 5,083 (router 0); +0.242 ns; +0.043 ns | 5,083 (router 0); +0.950 ns; +0.019 ns | 0; >= 0; >= 0 | routed layout, CI runs of e4e541b (doc/runs/ci.md); the violations are the kit's DRC's, nearly all inside the kit's cells (signoff/pending) |
 
 CPU of CI, with the logic's flow, its DRC and the circuit fault's three reruns of the model bench:
-9,482 s of bench CPU summed over 25 bench runs (2.63 h, under the 3 hours) and 78 min 4 s of wall
-time on 5 cores; on 2 cores 9,837 s and 93 min 37 s (both runs of e4e541b side by side,
-doc/runs/ci.md; the flow 3,681 and 3,575 s of them). The same benches in the CI run of 2783e13 on
-8 cores summed 16,548 s (4.60 h, over the 3 hours) in 118 min 8 s, each bench 1.2 to 2.2 times
-dearer on that machine: open item ci-cpu-budget (signoff/pending).
+the CI run of 2260f3a on 8 cores took 76 min 5 s of wall time and summed 21,332 s of bench CPU
+over 25 bench runs (5.93 h, over the 3 hours; doc/runs/ci.md), the flow 8,856 s of it. Its global
+and detailed routing take every core, so that the flow's chain of stages stays inside CI's 120
+minutes (the CI run of 91715e4, routing on one thread, was stopped there); on this machine that
+costs CPU, the routing's own and that of the benches beside it. The same benches summed 9,482 s
+(2.63 h) in 78 min 4 s on 5 cores of a faster machine, with the routing on one thread (the run of
+e4e541b). Open item ci-cpu-budget (signoff/pending).
 Plots: doc/plots/ (tuning curves, lock transient, model against transistors, closed-loop
 transfer, phase noise by source, the TDC's transfer, the logic's routed layout), listed in the
 datasheet.

@@ -218,18 +218,20 @@ reference spur: 20 log10(bp fv Delta) is about -39 dBc at ss with Delta at its 3
 The logic (idl_ctrl and what it instantiates) goes through the kit's stock OpenROAD flow on ASAP7
 by flow/idl_ctrl.tcl (`make flow`, which CI builds beside its sign-off run): RVT and LVT cells,
 the share table in the kit's fakeram7_64x21 macro, the slow and fast corners, a 5% derate, 65%
-core utilisation, one thread. Its clocks are ref_clk at 4.0 ns and div at 1.5 ns (the edge
-counter during the band search, up to 9.64 GHz / 16), with the integral filter at 3.6 ns since it
-runs only in lock. Every path between the two clocks ends on a synchroniser or is a handshake's
+core utilisation, one thread but in global and detailed routing, which take every core. Its
+clocks are ref_clk at 4.0 ns and div at 1.5 ns (the edge counter during the band search, up to
+9.64 GHz / 16), with the integral filter at 3.6 ns since it runs only in lock. Every path between the two clocks ends on a synchroniser or is a handshake's
 held data, and only those are bounded (doc/runs/flow.md).
 
 In the CI runs of e4e541b (doc/runs/ci.md) the logic is 8,589 cells after synthesis (1,165.1 um2;
 25,665 before the review of the third loop), 9,049 cells placed and routed in 1,142.3 um2 with no
 router violation. Each corner timed alone on the routed result with its
 extracted parasitics: setup +0.242 ns and hold +0.043 ns at slow, setup +0.950 ns and hold
-+0.019 ns at fast. The flow cost 3,681 s of CPU on one thread, 2,068 s of it detailed routing and
-1,025 s the kit's KLayout DRC of the routed layout, which finds 5,083 items (5,052 at 5b4ff05,
-whose items were sorted by kind: about 4,400 inside the
++0.019 ns at fast (the same in the CI run of 2260f3a, with routing on every core). The flow cost
+3,681 s of CPU on one thread, 2,068 s of it detailed routing and 1,025 s the kit's KLayout DRC of
+the routed layout (in the CI run of 2260f3a 8,856 s, 6,045 s of it detailed routing on eight
+threads of a slower, loaded machine, and 1,433 s the DRC), which finds 5,083 items (5,052 at
+5b4ff05, whose items were sorted by kind: about 4,400 inside the
 kit's DFFASRHQNx1 flops and tie cells, which break the kit's deck standing alone (`make
 drc-cells`), and about 600 others: M1 spacings inside cells beside their neighbours, the
 routing's M4 spacings and the grid's two-row V4 arrays). One tie

@@ -26,3 +26,9 @@ against 3,514 s on one thread in CI: on this machine a loaded core does less wor
 wall time falls and the summed CPU rises (open item ci-cpu-budget). The kit's DRC, one thread in
 flat mode (doc/notes/flow-drc-flat.md), is now the chain's largest step: 28 minutes in the same
 run.
+
+**After the fix.** The CI run of 2260f3a (doc/runs/ci.md) ended after 76 min 5 s, with every
+figure as before: the flow's chain was 63 minutes (detailed routing 22 beside the loop benches,
+the DRC 24 alone at the end), and the faults group came after it. Its summed bench CPU rose from
+16,548 s to 21,332 s: the routing's threads and the benches beside them cost more CPU on the
+loaded machine (open item ci-cpu-budget).

@@ -452,3 +452,36 @@ the VCO model's build check (397fb94, behaviour unchanged); no bench's deck or R
   mostly the flow's chain of one-thread stages (detailed routing 59 min, the DRC 25 min, global
   route 8 min). On 2 cores of this speed the benches alone would take at least 138 minutes, past
   CI's 120: open item ci-cpu-budget.
+
+## Issue 32, CI inside its time: commit 2260f3a (2026-12-24, 00:50:33 to 02:06:38 UTC)
+
+The CI run of 91715e4 (the same work as 2783e13 but for text) was stopped at CI's 7,200 s after
+signoff's goals group, before the faults group (doc/notes/ci-timeout-flow-one-thread.md). 2260f3a
+runs the flow's global and detailed routing on every core, every other stage on one thread as
+before. `.ci/run` on one clean clone of 2260f3a beside the shared documents, empty HOME, CI=true,
+all 8 cores, nothing else running on the machine.
+
+| run | tests | verdict | wall | summed bench CPU |
+|---|---|---|---|---|
+| 2260f3a, 8 cores | 137 passed, 0 failed | SIGNOFF OPEN, 3 passed (lock, goals, faults: 2 of 2 caught); spec open, 21 of 27 | 76 min 5 s | 21,332 s (5.93 h) over 25 bench runs |
+
+- `.ci/run`'s exit status 0. The figures equal the CI runs of e4e541b and 2783e13: static error
+  0.19 / 0.55 / 0.78 ps and spur -48.0 / -45.8 / -52.1 dBc at tt / ss / ff, agree 45.7 / 14.7 /
+  47.1%, jitter 1.13 ps at ss (an estimate); the flow 8,589 cells, 9,049 routed, router 0, 5,083
+  DRC items, setup +0.2420 / +0.9502 ns and hold +0.0431 / +0.0192 ns at slow / fast; the reset
+  test 0 unknown bits on the RTL and on the routed netlist.
+- The time line: the flow's stages before global routing took 9 minutes, global routing 4 (254 s),
+  detailed routing 22 (1,342 s, with the loop benches' transistor runs beside it), the DRC 24
+  (1,433 s, alone on the machine from about 01:38); the flow's whole wall time was 3,762 s. The
+  analog benches had ended by about 01:38, 48 minutes in. signoff had printed its goals group by
+  01:58 and the faults group (761 s) at 02:06.
+- **The CPU budget (3 hours) is missed by more than before: 21,332 s against 16,548 s in the run
+  of 2783e13.** Bench CPU: flow 8,856 (detailed routing 6,045, global routing 715, the DRC 1,433);
+  loop 2,082 / 1,975 / 2,102 (tt / ss / ff; 1,613 / 1,509 / 1,636 in 2783e13's run); model 646 /
+  780 / 721 (507 / 557 / 445); offset 547 / 510 / 587 (431 / 418 / 466); match 88 to 90; tune 154
+  to 192 a point (189 to 239); logic 47.0; reset 16.9; the faults check 1,215 s (the model bench
+  with the pump fault 379 / 431 / 379 s, the logic bench with its own 26 s). The routing's eight
+  threads ran beside the loop, model and offset benches, and on this machine a loaded core does
+  less work a second: those benches took 22 to 62% more CPU than in 2783e13's run, where the flow's
+  one thread left them more of the machine, and the routing itself 1.7 times its one-thread CPU.
+  The tuning points, which ran before the routing, took less. Open item ci-cpu-budget.

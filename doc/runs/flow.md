@@ -126,7 +126,9 @@ threads against run 10 on one, below: 46 s of system time against 17 s from synt
 tree, 270 s of CPU against 251 s) and halves the wall time of detailed routing without changing
 its CPU (run 4 on two threads and run 9 on one, both 13 minutes of CPU for the first iteration on
 the same 13,077 cells). In CI the flow shares two cores with three benches, so a second thread
-would take its time from them: NUM_CORES = 1.
+would take its time from them: NUM_CORES = 1. Since runs 15 and 16 global and detailed routing
+take every core all the same, to keep the flow's chain inside CI's time (section Routing on every
+core).
 
 CI spent 8,140 s of bench CPU in the final run of a0eb53a, against its 10,800 s. The flow adds
 about 2,200 s (run 8), and bench flow's timing and the reset test of the routed netlist a few tens
@@ -364,3 +366,7 @@ stage record (build/flow/stages.txt) and, for run 16, bench flow (`signoff sim .
   run 15's the higher with the other flow's stages beside it. Its wall time fell from 59 minutes to
   13 to 15, and the flow's from about 102 minutes to 48 to 57. The DRC, one thread in flat mode, is
   now the largest step of the chain (22 to 28 minutes).
+- In the CI run of 2260f3a (doc/runs/ci.md) the flow ran beside the sign-off run on 8 cores:
+  the same figures, global routing 254 s of wall time and 715 s of CPU, detailed routing 1,342 s
+  and 6,045 s (1.7 times its one-thread CPU in the run of 2783e13), the DRC 1,433 s alone at the
+  end, the whole flow 3,762 s of wall time and 8,856 s of CPU; the CI run ended after 76 minutes.
