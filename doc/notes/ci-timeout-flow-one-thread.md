@@ -9,8 +9,8 @@ same work, 2 minutes inside the limit.
 cores among the flow and three benches: The logic's stock flow, section Cost). Its stages form one
 chain beside the sign-off run, and the benches reset and flow, and after them the faults group,
 wait for its end. In the run of 2783e13 that chain was about 102 minutes: detailed routing 59
-(3,514 s of CPU), the kit's DRC 25, global routing 8, of which 294 s in pin access. The analog
-benches had ended long before. On a machine that gives less work per CPU second than the one
+(3,514 s of CPU), the kit's DRC 25, global routing 8 (on one thread in run 15 below, 294 s of
+its 369 were pin access). On a machine that gives less work per CPU second than the one
 where the single thread was chosen (each bench 1.5 to 2.2 times its CPU there), the chain alone
 reached the limit.
 

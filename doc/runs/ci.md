@@ -472,8 +472,8 @@ all 8 cores, nothing else running on the machine.
   test 0 unknown bits on the RTL and on the routed netlist.
 - The time line: the flow's stages before global routing took 9 minutes, global routing 4 (254 s),
   detailed routing 22 (1,342 s, with the loop benches' transistor runs beside it), the DRC 24
-  (1,433 s, alone on the machine from about 01:38); the flow's whole wall time was 3,762 s. The
-  analog benches had ended by about 01:38, 48 minutes in. signoff had printed its goals group by
+  (1,433 s, alone on the machine by 01:41, load average 1.08); the flow's whole wall time was 3,762 s. The
+  analog benches had ended by 01:41, 51 minutes in. signoff had printed its goals group by
   01:58 and the faults group (761 s) at 02:06.
 - **The CPU budget (3 hours) is missed by more than before: 21,332 s against 16,548 s in the run
   of 2783e13.** Bench CPU: flow 8,856 (detailed routing 6,045, global routing 715, the DRC 1,433);

@@ -342,7 +342,7 @@ The CI run of 91715e4 was stopped at its 120 minutes with the faults group still
 CI run of 2783e13 on this machine had taken 118 minutes, most of it the flow's chain of one-thread
 stages (detailed routing 59 minutes, the DRC 25, global routing 8; doc/notes/ci-timeout-flow-one-thread.md).
 Runs 15 and 16 are `make flow` of 91715e4's RTL and settings in two clean clones on this machine,
-side by side from 2026-12-23 23:40 and 2026-12-24 00:01 UTC (8 cores, nothing else running), with
+side by side from 2026-12-23 23:40 and 2026-12-24 00:01 UTC (8 cores; nothing else ran beside them but a load test of about 20 s), with
 flow/idl_ctrl_route_threads.tcl's `set_thread_count [cpu_count]` (eight threads): run 15 before
 detailed routing only, run 16 before global routing as well. Figures are from the flow's logs, its
 stage record (build/flow/stages.txt) and, for run 16, bench flow (`signoff sim ... flow`).
